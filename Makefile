@@ -1,0 +1,44 @@
+CONFIG := signoff/pll.toml
+BENCH ?= ring
+CORNER ?= tt
+CORNERS := tt ss_hot ff_cold
+PYTHON ?= python3
+
+.PHONY: all test bench loop blocks plots tuning signoff pending crossings clean
+
+all: test
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+blocks:
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+loop:
+	mkdir -p doc/plots
+	PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $(CORNER)
+
+tuning:
+	mkdir -p doc/plots
+	PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+plots: loop tuning
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@cat signoff/pending
+
+crossings:
+	mkdir -p runs
+	( for bench in bias tspc pfd divider chargepump opamp regulator level_shifter driver ring; do \
+	    signoff sim $(CONFIG) $$bench --corner ss_hot --at temp=-40; \
+	    signoff sim $(CONFIG) $$bench --corner ff_cold --at temp=105 --at vdd=1.71; \
+	  done ) 2>&1 | tee runs/crossings.log
+
+clean:
+	rm -rf build .pytest_cache

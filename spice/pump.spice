@@ -1,0 +1,74 @@
+.subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP
+
+* reference and dn sink
+XMN1 refmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 10 uA at vov near 0.12 V, long for matching
+XMN2 IREF ncascode refmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode, so both units see the same vds
+XMN3 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
+XMN4 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
+XMN5 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
+XMN6 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
+XMN7 sinkout ncascode sinkmid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ vov near 0.12 V at 40 uA
+XMN8 VCP DN sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow for little injected charge
+XMN9 dump DNB sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the vcp switch
+
+* up source
+XMN10 copymid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 10 uA into the pmos mirror
+XMN11 pgate ncascode copymid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode
+XMP1 pmirrormid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, vov near 0.15 V at 10 uA
+XMP2 pgate pcascode pmirrormid VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the source cascode
+XMP3 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
+XMP4 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
+XMP5 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
+XMP6 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
+XMP7 sourceout pcascode sourcemid VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt and short for headroom at vcp = 1.2 V
+XMP8 VCP UPB sourceout VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt so that it still conducts at vcp = 0.6 V
+XMP9 dump UP sourceout VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the vcp switch
+
+* cascode gates
+XMN12 IBUF IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 10 uA
+XMN13 pcascode IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half unit, 5 uA
+XMP10 pcascode pcascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak, leaves about 0.3 V across the sources
+XMP11 ncascode pcascode VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copies the 5 uA
+XMN14 ncascode ncascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ weak, leaves about 0.2 V across the sinks
+
+* dump buffer
+XMN15 buftail IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, two make the 20 uA tail
+XMN16 buftail IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, two make the 20 uA tail
+XMN17 bufdrive VREF buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at vref = 0.855 V
+XMN18 bufmirror dump buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the vref input
+XMP12 bufmirror bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, so the output gate stays light
+XMP13 bufdrive bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the diode load
+XMP14 dump bufdrive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight loads at their density, 80 uA
+XMN19 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN20 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN21 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN22 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN23 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN24 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN25 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XMN26 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
+XC1 bufdrive bufcomp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, unity gain near 40 MHz
+XR1 bufcomp dump VSS sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kohm, zero near the output pole
+XC2 dump VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF carries a 1 ns step before the buffer answers
+
+* wire estimates
+Cwiref IREF VSS 3f $ wire estimate
+Cwibuf IBUF VSS 4f $ wire estimate
+Cwrefmid refmid VSS 1f $ wire estimate
+Cwsinkmid sinkmid VSS 3f $ wire estimate
+Cwsinkout sinkout VSS 2f $ wire estimate
+Cwcopymid copymid VSS 1f $ wire estimate
+Cwpgate pgate VSS 4f $ wire estimate
+Cwpmirrormid pmirrormid VSS 1f $ wire estimate
+Cwsourcemid sourcemid VSS 4f $ wire estimate
+Cwsourceout sourceout VSS 2f $ wire estimate
+Cwpcascode pcascode VSS 3f $ wire estimate
+Cwncascode ncascode VSS 4f $ wire estimate
+Cwdump dump VSS 6f $ wire estimate
+Cwbuftail buftail VSS 2f $ wire estimate
+Cwbufdrive bufdrive VSS 2f $ wire estimate
+Cwbufmirror bufmirror VSS 2f $ wire estimate
+Cwbufcomp bufcomp VSS 1f $ wire estimate
+Cwvcp VCP VSS 4f $ wire estimate
+Cwvref VREF VSS 3f $ wire estimate
+.ends
