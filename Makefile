@@ -1,10 +1,11 @@
 CONFIG := signoff/pll.toml
 BENCH ?= ring
+STAGE ?= loop_behavioural
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 
-.PHONY: all test bench loop blocks plots tuning signoff pending crossings clean
+.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean
 
 all: test
 
@@ -13,6 +14,9 @@ test:
 
 bench:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+behavioural:
+	STAGE=$(STAGE) signoff sim $(CONFIG) behavioural --corner $(CORNER)
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
@@ -23,7 +27,8 @@ loop:
 
 tuning:
 	mkdir -p doc/plots
-	PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) blocks --corner $(CORNER)
+	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/tuning_$(CORNER)
+	$(PYTHON) -m pll.plots ring-log build/tuning_$(CORNER)/spec/ring/$(CORNER)/run.log doc/plots/tuning_$(CORNER).png
 
 plots: loop tuning
 

@@ -1,0 +1,6 @@
+.subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP
+Bsource VDD VCP i={icp*v(UP,VSS)/v(VDD,VSS)}
+Bsink VCP VSS i={icp*v(DN,VSS)/v(VDD,VSS)}
+Rdiode IREF VSS 60k
+Rbuf IBUF VSS 60k
+.ends

@@ -1,0 +1,57 @@
+import numbers
+import resource
+import sys
+import time
+
+from pll import blocks
+
+USAGE = "usage: python3 -m pll.bench blocks|loop"
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def show(figures):
+    for name, value in figures.items():
+        if isinstance(value, numbers.Integral):
+            print(f"{name} = {int(value)}")
+        else:
+            print(f"{name} = {float(value):.6g}")
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in ("blocks", "loop"):
+        print(USAGE, file=sys.stderr)
+        return 2
+
+    try:
+        figures = blocks.measure_all()
+    except blocks.BlockFailure as failure:
+        show(failure.figures)
+        for line in failure.failures:
+            print(f"blocks failed: {line}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 1
+    except (RuntimeError, ValueError) as error:
+        print(f"blocks failed: {error}", file=sys.stderr)
+        return 1
+    show(figures)
+
+    if arguments[0] == "loop":
+        # imported here so that the blocks bench runs while the loop code is missing or broken
+        try:
+            from pll import loop
+            show(loop.run(figures))
+        except Exception as error:
+            print(f"loop failed: {type(error).__name__}: {error}", file=sys.stderr)
+            print(f"cpu_s = {cpu_seconds():.1f}")
+            return 1
+
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

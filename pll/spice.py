@@ -1,0 +1,118 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from pll import rawfile
+
+ROOT = Path(__file__).resolve().parent.parent
+
+_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
+_ERROR = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|interrupted due to error|timestep too small|doanalyses|"
+    r"no such vector|could not find a valid modelname|is not available or has zero length|no such command|"
+    r"unable to find definition of model|too (few|many) parameters for subcircuit|^\s*undefined parameter|"
+    r"could not find include file|unknown subckt",
+    re.I | re.M)
+
+
+def _path(variable):
+    value = os.environ.get(variable)
+    if not value:
+        raise RuntimeError(f"${variable} is not set; run through signoff or set it by hand")
+    path = Path(value)
+    if not path.is_file():
+        raise RuntimeError(f"${variable} names {path}, which is not a file")
+    return path
+
+
+def header():
+    return _path("SIGNOFF_HEADER")
+
+
+def netlist():
+    return _path("SIGNOFF_NETLIST")
+
+
+def corner():
+    """The corner that signoff runs: name, process, vdd and temp."""
+    try:
+        return {"name": os.environ["SIGNOFF_CORNER"], "process": os.environ["SIGNOFF_PROCESS"],
+                "vdd": float(os.environ["SIGNOFF_VDD"]), "temp": float(os.environ["SIGNOFF_TEMP"])}
+    except KeyError as missing:
+        raise RuntimeError(f"${missing.args[0]} is not set; run through signoff") from None
+    except ValueError as error:
+        raise RuntimeError(f"corner variables do not parse: {error}") from None
+
+
+def _folder(folder):
+    if folder is None:
+        value = os.environ.get("SIGNOFF_DIR")
+        if not value:
+            raise RuntimeError("$SIGNOFF_DIR is not set and no folder was given")
+        folder = value
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def _simulate(name, text, folder, timeout):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(_INIT) + "\n")
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment, timeout=timeout,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"ngspice ran {name} for more than {timeout} s") from None
+    except OSError as error:
+        raise RuntimeError(f"cannot start ngspice: {error}") from None
+    log.write_text(done.stdout)
+    found = [line.strip() for line in done.stdout.splitlines() if _ERROR.search(line)]
+    if found or done.returncode != 0:
+        shown = "; ".join(found[:3]) or f"exit code {done.returncode}"
+        raise RuntimeError(f"ngspice failed on {name}: {shown} (see {log})")
+    return done.stdout
+
+
+def _deck(name, body, includes, cells=None):
+    lines = [f"{name}", f'.include "{header()}"', f'.include "{cells or netlist()}"']
+    lines += [f'.include "{ROOT / path}"' for path in includes]
+    return lines + [body.strip()]
+
+
+def run(name, body, folder=None, includes=(), timeout=1800, cells=None):
+    """Run a deck and return the vectors of its raw file name.raw.
+
+    A body without a .control block gets one that runs it and writes name.raw; a body with its own
+    must write name.raw itself (binary, the default). cells replaces $SIGNOFF_NETLIST by a file made
+    from it.
+    """
+    folder = _folder(folder)
+    lines = _deck(name, body, includes, cells)
+    if not re.search(r"^\s*\.control\b", body, re.I | re.M):
+        lines += [".control", "set filetype=binary", "run", f"write {name}.raw", ".endc"]
+    raw = folder / f"{name}.raw"
+    raw.unlink(missing_ok=True)
+    _simulate(name, "\n".join(lines + [".end"]) + "\n", folder, timeout)
+    return rawfile.read(raw)
+
+
+def run_text(name, body, folder=None, includes=(), timeout=1800):
+    """Run a deck that prints its own results and return ngspice's output."""
+    folder = _folder(folder)
+    return _simulate(name, "\n".join(_deck(name, body, includes) + [".end"]) + "\n", folder, timeout)
+
+
+def printed(text):
+    """Values of the lines 'name = number' in ngspice's output, by lower-case name (the last one wins)."""
+    values = {}
+    for match in re.finditer(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.I | re.M):
+        try:
+            values[match[1].lower()] = float(match[2])
+        except ValueError:
+            continue
+    return values

@@ -1,0 +1,34 @@
+.subckt pll_core VDD VSS REF EN FAST CAL P0 P1 PUMP_EN B0 B1 B2 N0 N1 N2 N3 N4 CLK_OUT FB
+* references
+Xbias VDD VSS EN FAST VREF IREF IBUF bias
+
+* phase detection
+Xpfd VDD VSS REF FB PUMP_EN UP UPB DN DNB pfd
+
+* up and dn are crossed here because the op-amp integrator inverts
+Xpump VDD VSS DN DNB UP UPB IREF IBUF VREF VCP pump
+
+* integrator and supply of the ring
+Xregulator VDD VSS VREF VCP VREG CAL P0 P1 regulator
+Xfilter VCP VREG VSS loop_filter
+
+* oscillator and output path
+Xring VREG VSS B0 B1 B2 RING_OUT ring
+Xshifter VDD VSS RING_OUT CLK level_shifter
+Xdivider VDD VSS CLK N0 N1 N2 N3 N4 FB divider
+Xdriver VDD VSS CLK CLK_OUT driver
+
+Cwvref VREF VSS 10f $ wire estimate
+Cwiref IREF VSS 8f $ wire estimate
+Cwibuf IBUF VSS 8f $ wire estimate
+Cwup UP VSS 6f $ wire estimate
+Cwupb UPB VSS 6f $ wire estimate
+Cwdn DN VSS 6f $ wire estimate
+Cwdnb DNB VSS 6f $ wire estimate
+Cwvcp VCP VSS 10f $ wire estimate
+Cwvreg VREG VSS 1p $ wire estimate, with the bottom plates of the filter capacitors
+Cwring RING_OUT VSS 5f $ wire estimate
+Cwclk CLK VSS 10f $ wire estimate
+Cwfb FB VSS 6f $ wire estimate
+Cwout CLK_OUT VSS 10f $ wire estimate
+.ends

@@ -1,0 +1,97 @@
+.subckt ring VREG VSS B0 B1 B2 OUT
+
+* ring stages
+XMN1 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt for 0.8 v at ss, width sets 1.3 ma at v_mid
+XMP1 n2 n1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ lvt minimum length, width balances the nmos at v_mid
+XMN2 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt for 0.8 v at ss, width sets 1.3 ma at v_mid
+XMP2 n3 n2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ lvt minimum length, width balances the nmos at v_mid
+XMN3 n1 n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt for 0.8 v at ss, width sets 1.3 ma at v_mid
+XMP3 n1 n3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=44 l=0.35 nf=8 ad=6.38 as=7.975 pd=46.32 ps=57.9 $ lvt minimum length, width balances the nmos at v_mid
+
+* fixed node load
+XCF1 n1 VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 83 ff puts band 0 near 1.1 ghz at v_mid, tt
+XCF2 n2 VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 83 ff puts band 0 near 1.1 ghz at v_mid, tt
+XCF3 n3 VSS sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3 $ 83 ff puts band 0 near 1.1 ghz at v_mid, tt
+
+* band capacitors and switches
+XC10a n1 s10 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ one unit of 94 ff, a quarter of the node load
+XMS10 s10 g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow on purpose, its 60 ps rc evens out the band steps
+XC11a n1 s11 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 1, one of two units
+XC11b n1 s11 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 1, one of two units
+XMS11 s11 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice bit 0 for the same rc
+XC12a n1 s12 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC12b n1 s12 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC12c n1 s12 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC12d n1 s12 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XMS12 s12 g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ four times bit 0 for the same rc
+XC20a n2 s20 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ one unit of 94 ff, a quarter of the node load
+XMS20 s20 g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow on purpose, its 60 ps rc evens out the band steps
+XC21a n2 s21 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 1, one of two units
+XC21b n2 s21 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 1, one of two units
+XMS21 s21 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice bit 0 for the same rc
+XC22a n2 s22 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC22b n2 s22 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC22c n2 s22 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC22d n2 s22 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XMS22 s22 g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ four times bit 0 for the same rc
+XC30a n3 s30 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ one unit of 94 ff, a quarter of the node load
+XMS30 s30 g0 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow on purpose, its 60 ps rc evens out the band steps
+XC31a n3 s31 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 1, one of two units
+XC31b n3 s31 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 1, one of two units
+XMS31 s31 g1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice bit 0 for the same rc
+XC32a n3 s32 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC32b n3 s32 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC32c n3 s32 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XC32d n3 s32 sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7 $ bit 2, one of four units
+XMS32 s32 g2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ four times bit 0 for the same rc
+
+* band gate buffers
+* the switch gates swing to vreg, not vdd, because vdd ripple on the gates would
+* modulate the switch resistance and reach the frequency past the regulator
+XMBN0a gb0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBP0a gb0 B0 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBN0b g0 gb0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBP0b g0 gb0 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBN1a gb1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBP1a gb1 B1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBN1b g1 gb1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBP1b g1 gb1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBN2a gb2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBP2a gb2 B2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBN2b g2 gb2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+XMBP2b g2 gb2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ static level, small
+
+* output buffer and matching loads
+XMON1 d1 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the output buffer, equal load on every node
+XMOP1 d1 n1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the output buffer, equal load on every node
+XMON2 d2 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the output buffer, equal load on every node
+XMOP2 d2 n2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the output buffer, equal load on every node
+XMON3 OUT n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt drives the coupling capacitor at 0.8 v
+XMOP3 OUT n3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt minimum length, twice the nmos
+
+* wire estimates
+Cwn1 n1 VSS 20f $ wire estimate, node with its capacitor bank
+Cwn2 n2 VSS 20f $ wire estimate, node with its capacitor bank
+Cwn3 n3 VSS 20f $ wire estimate, node with its capacitor bank
+Cws10 s10 VSS 3f $ wire estimate
+Cws11 s11 VSS 5f $ wire estimate
+Cws12 s12 VSS 9f $ wire estimate
+Cws20 s20 VSS 3f $ wire estimate
+Cws21 s21 VSS 5f $ wire estimate
+Cws22 s22 VSS 9f $ wire estimate
+Cws30 s30 VSS 3f $ wire estimate
+Cws31 s31 VSS 5f $ wire estimate
+Cws32 s32 VSS 9f $ wire estimate
+Cwg0 g0 VSS 8f $ wire estimate
+Cwg1 g1 VSS 8f $ wire estimate
+Cwg2 g2 VSS 8f $ wire estimate
+Cwgb0 gb0 VSS 1f $ wire estimate
+Cwgb1 gb1 VSS 1f $ wire estimate
+Cwgb2 gb2 VSS 1f $ wire estimate
+CwB0 B0 VSS 3f $ wire estimate
+CwB1 B1 VSS 3f $ wire estimate
+CwB2 B2 VSS 3f $ wire estimate
+Cwd1 d1 VSS 1f $ wire estimate
+Cwd2 d2 VSS 1f $ wire estimate
+CwOUT OUT VSS 5f $ wire estimate
+.ends

@@ -1,0 +1,90 @@
+from pathlib import Path
+
+import pytest
+
+from pll import spice
+from test_blocks import signoff_environment
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def signoff(tmp_path, monkeypatch):
+    signoff_environment(monkeypatch, tmp_path, netlist=CASES / "divider_stub.spice", header="")
+    return tmp_path
+
+
+DIVIDER = """
+vtop top 0 1.8
+xdivider top mid 0 divider_stub
+.op
+"""
+
+
+def test_run_returns_vectors(signoff):
+    vectors = spice.run("divider", DIVIDER)
+    assert vectors["v(mid)"] == pytest.approx([1.35])
+    assert vectors["i(vtop)"] == pytest.approx([-0.45e-3])
+    deck = (signoff / "run" / "divider.sp").read_text().splitlines()
+    assert deck[0] == "divider"
+    assert (signoff / "run" / "divider.raw").is_file()
+
+
+def test_run_with_own_control_and_includes(signoff, tmp_path):
+    extra = tmp_path / "load.spice"
+    extra.write_text(".subckt load_stub a b\nr1 a b 3k\n.ends\n")
+    body = DIVIDER + "xload mid 0 load_stub\n.control\nrun\nwrite loaded.raw\n.endc\n"
+    vectors = spice.run("loaded", body, folder=tmp_path / "elsewhere", includes=[extra])
+    assert vectors["v(mid)"] == pytest.approx([1.8 * 1.5 / 2.5])
+
+
+def test_run_text_and_printed(signoff):
+    body = DIVIDER + ".control\nop\nprint v(mid)\necho mid_v = $&v(mid)\n.endc\n"
+    text = spice.run_text("printed", body)
+    assert spice.printed(text)["mid_v"] == pytest.approx(1.35)
+
+
+@pytest.mark.parametrize("body", [
+    "vtop top 0 1.8\nxdivider top mid 0 no_such_cell\n.op\n",
+    "vtop top 0 1.8\nxdivider top mid divider_stub\n.op\n",
+    "vtop top 0 1.8\nm1 top top 0 0 no_such_model w=1 l=1\n.op\n",
+    DIVIDER + ".control\nrun\nwrite broken.raw v(nowhere)\n.endc\n",
+    "vtop top 0 pulse(0 1 0 1p 1p 1p 2p)\nc1 top 0 1p ic=1\nd1 top 0 no_model\n.tran 1p 1n\n",
+])
+def test_run_raises_on_ngspice_error(signoff, body):
+    with pytest.raises(RuntimeError):
+        spice.run("broken", body)
+
+
+def test_run_raises_on_timeout(signoff):
+    body = "vtop top 0 sin(0 1 1g)\nxdivider top mid 0 divider_stub\n.tran 1p 1m\n"
+    with pytest.raises(RuntimeError, match="more than"):
+        spice.run("slow", body, timeout=1)
+
+
+def test_missing_environment_raises(signoff, monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    with pytest.raises(RuntimeError, match="SIGNOFF_HEADER"):
+        spice.header()
+    with pytest.raises(RuntimeError):
+        spice.run("divider", DIVIDER)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(RuntimeError, match="absent"):
+        spice.netlist()
+    monkeypatch.delenv("SIGNOFF_DIR")
+    with pytest.raises(RuntimeError):
+        spice.run_text("divider", DIVIDER)
+
+
+def test_corner(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.71")
+    monkeypatch.setenv("SIGNOFF_TEMP", "105")
+    assert spice.corner() == {"name": "ss_hot", "process": "ss", "vdd": 1.71, "temp": 105.0}
+    monkeypatch.setenv("SIGNOFF_VDD", "high")
+    with pytest.raises(RuntimeError):
+        spice.corner()
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    with pytest.raises(RuntimeError):
+        spice.corner()

@@ -1,0 +1,82 @@
+# humming-rail
+
+humming-rail is a 560 to 720 MHz clock PLL for the forwarded clock of a die-to-die link on SKY130. It
+multiplies a 40 MHz reference by N = 14 to 18 and drives a 1 pF pad, from the shared 1.8 V rail (1.71
+to 1.89 V) between -40 and 105 °C. Its ring oscillator runs on a regulated supply V_REG, and the one
+op-amp that regulates V_REG is also the loop filter's integrator, so the charge pump output V_CP sits at
+V_REF at every corner and frequency. The technique follows "A 990-µW 1.6-GHz PLL Based on a Novel
+Supply-Regulated Active-Loop-Filter VCO" (Choi et al., IEEE TCAS-II, 2013), section II.
+
+```
+          +-------+ UP,DN  +------+ I_CP
+ REF ---->|  PFD  |------->| pump |------+---------------- V_CP
+          +-------+ swapped+------+      |                   |
+              ^ FB            ^ dump     |            R1-C1 || R2-C2
+          +-------+           | V_REF  +-+--------+          |
+          |divider|       +------+---->|- op-amp  |          |
+          +-------+       | bias |     |+ (V_CP)  |          |
+              ^           +------+     +----+-----+          |
+              |                             | gate, R_C-C_C to VDD
+              |                        [pass PMOS from VDD]  |
+              |                             +---------------- V_REG
+          +---------+   +--------------+    |
+          | level   |<--| 3-stage ring |<---+
+          | shifter |   | BAND[2:0]    |
+          +----+----+   +--------------+
+               +--> driver --> CLK_OUT (pad, 1 pF)
+```
+
+Every block is a hand-written SPICE subcircuit on the kit's devices, with junction areas and estimated
+wire loads on every net. The loop has been closed on transistors and locks at the typical corner. The
+logic (pll_ctrl), the loop model, the layout and several benches are not built yet, and
+signoff/pending lists them with every row that is not met.
+
+## Blocks
+
+| Block | File | Function |
+|---|---|---|
+| bias | spice/bias.spice | beta multiplier with start-up (IBUF), IREF = (VDD - V_SG)/R_SET, V_REF = VDD/2 behind a two-section filter with the FAST bypass |
+| tspc_dff | spice/tspc_dff.spice | true single-phase-clock flop with reset, used by the PFD and the divider |
+| pfd | spice/pfd.spice | tristate PFD of two TSPC flops, reset through a delay, EN holds both in reset |
+| divider | spice/divider.spice | 4/5 prescaler with program and swallow counters, N = 4P + S from 14 to 18 |
+| pump | spice/pump.spice | cascoded current-steering pump, 4 × IREF, dump node on its own unity-gain buffer of V_REF |
+| opamp | spice/opamp.spice | self-biased folded-cascode OTA into a complementary self-biased stage |
+| regulator | spice/regulator.spice | the op-amp, the pass PMOS, R_C and C_C to VDD, the CAL preset network (V_MID, V_LOW, V_HIGH) |
+| loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |
+| ring | spice/ring.spice | three inverters on V_REG with 3-bit binary MIM bands, band gates buffered on V_REG |
+| level_shifter | spice/level_shifter.spice | MIM coupling into a self-biased inverter on VDD |
+| driver | spice/driver.spice | tapered inverter chain into the 1 pF pad |
+| pll_core | spice/pll_core.spice | the analog top that holds every block above |
+
+doc/blocks/ describes each block with its figures and the run that made them, doc/failures.md keeps the
+design failures with their causes and fixes, and doc/design_review.rst the review cases and their tests.
+
+## Results
+
+RESULTS_TABLE
+
+## Tools
+
+The project needs the kit and tools of the machine image: ngspice, the SKY130 PDK under $PDK_ROOT and
+`signoff`, the sign-off command. `signoff run signoff/pll.toml` judges every row of the specification
+and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in signoff/pending, which is the state of this design now. Python 3
+with numpy, scipy, matplotlib and pytest runs the measurements, the plots and the tests.
+
+## Use
+
+On a fresh machine with the image's tools, the typical transistor loop runs, prints its figures and
+writes doc/plots/lock_tt.png with:
+
+    python3 -m pip install numpy scipy matplotlib pytest && make loop
+
+The tests pass with:
+
+    python3 -m pip install numpy scipy matplotlib pytest && python3 -m pytest -q tests
+
+Other targets: `make bench BENCH=pump CORNER=ss_hot` runs one block bench (bias, tspc, pfd, divider,
+chargepump, opamp, regulator, ring, level_shifter, driver), `make blocks` the block measurements,
+`make behavioural STAGE=loop_swap_regulator` a stage of the behavioural loop, `make tuning` the ring
+bench and doc/plots/tuning_tt.png, `make crossings` the temperature and supply crossings of every block
+bench, and `make signoff` the whole sign-off. .ci/run installs the packages, runs the tests and the
+whole sign-off, and prints signoff/pending.

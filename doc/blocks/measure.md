@@ -1,0 +1,101 @@
+# Measurement code
+
+The measurements of humming-rail are Python functions on simulated waveforms, with an ngspice runner and a raw-file reader under them. The package `pll` holds them:
+
+| Module | Contents |
+|---|---|
+| pll/measure.py | pure functions on numpy arrays (times in seconds) |
+| pll/rawfile.py | `read(path, plot=-1)`, the ngspice raw reader |
+| pll/spice.py | `run`, `run_text`, `printed`, `header`, `netlist`, `corner` |
+| pll/blocks.py | the block measurements of the blocks and loop benches |
+| pll/bench.py | `python3 -m pll.bench blocks` and `python3 -m pll.bench loop` |
+
+## Waveform measurements
+
+Every function refuses empty, non-numeric or too short input, NaN, unsorted time and a window with no data by raising ValueError, so a broken simulation can never turn into a figure.
+
+| Function | Result |
+|---|---|
+| `crossings(t, v, level, rising=True)` | linearly interpolated times at which v passes level in one direction |
+| `frequency(t, v, level, start, stop)` | (n - 1) over the time from the first to the last of the n rising crossings inside the window |
+| `phase_errors(ref_edges, fb_edges)` | FB edge minus its nearest REF edge, for each paired REF edge (positive when FB lags) |
+| `lock_decision(ref, fb, start, stop, pp_limit=20e-12, mean_limit=100e-12)` | locked, ref_count, fb_count, error_pp, error_mean |
+| `mean_difference(t, a, b, start, stop)` | trapezoidal time average of a - b, interpolated at the window's ends |
+| `reference_spur_dbc(out_edges, f_ref, start, stop)` | reference spur in dBc from the output's rising edges |
+| `average_power(t, current, volts, start, stop)` | power delivered by a supply source, from its ngspice branch current |
+| `worst(values, kind)` | the largest ('max') or smallest ('min') value and its index |
+| `band_overlap(f_low, f_high)` | least f_high[k + 1] - f_low[k] over adjacent bands, band 0 fastest |
+
+`phase_errors` pairs each FB edge with the nearest REF edge. It refuses counts that differ by more than one, two FB edges on one REF edge, a REF edge without an FB edge between paired ones, and an FB edge within 5 % of a period of the midpoint between two REF edges.
+
+`lock_decision` counts each FB edge with its nearest REF edge, so that a pair split by the window's edge is counted once. The loop is locked only if every REF edge inside the window has exactly one FB edge, the phase error varies by less than pp_limit and its mean lies within mean_limit. An FB with no edges at all gives locked false, with NaN errors, rather than an exception.
+
+`reference_spur_dbc` fits the edge times inside the window with a straight line (the ideal edges of the mean period) and a sine and cosine at f_ref, in one least-squares solution, so that a window of partial reference cycles leaves no slope in the time-interval error. With A the amplitude of the fitted sinusoid and f_out the inverse of the fitted period, the peak phase deviation is phi = 2 pi f_out A and the spur is 20 log10(phi / 2), the narrow-band FM sideband. A sinusoidal error of 1 ps at 40 MHz on a 720 MHz clock gives -52.91 dBc.
+
+`average_power` returns the mean of -V I, because ngspice's branch current flows into the source's positive node and so reads negative for a supply that delivers power. A result that is not positive raises ValueError, since it means the current was taken with the wrong sign or from the wrong source.
+
+## Raw files and the runner
+
+`rawfile.read` reads binary and ascii raw files, real and complex, with any number of plots, and returns the chosen plot (the last by default) as a dictionary of lower-case vector names. Branch currents appear under both spellings, `i(vdd)` and `vdd#branch`. The scale of a complex plot (frequency) is returned as real. A missing file, a header that does not parse, unknown flags and a file shorter than its header promises all raise ValueError.
+
+`spice.run(name, body, folder=None, includes=(), timeout=1800)` writes `folder/name.sp` (folder defaults to $SIGNOFF_DIR) with a title line, `.include` of $SIGNOFF_HEADER, $SIGNOFF_NETLIST and each of includes (relative paths are taken from the project root), then the body. A body without a `.control` block gets one that runs it and writes `name.raw`. A body with its own block must write `name.raw` itself. The runner writes a `.spiceinit` beside the deck (one thread, ngbehavior=hsa, as signoff's own runs use) and runs `ngspice -b` in that folder. A time-out, a non-zero exit or any error line in the log (lines that begin with Error or Fatal, aborted or interrupted simulations, Timestep too small, doAnalyses, a missing vector, a model or subcircuit that cannot be found, wrong parameter counts, a missing include file) raises RuntimeError that names the log. `run_text` does the same for a deck that prints its own results and returns ngspice's output, which `printed` turns into a dictionary of `name = number` lines. `header`, `netlist` and `corner` raise RuntimeError when signoff's variables are unset or name a missing file.
+
+## Block measurements
+
+`blocks.measure_all()` measures every block at the corner that signoff sets, in small decks of the leaf cells from $SIGNOFF_NETLIST. Each block is measured even when another fails. A failure raises BlockFailure, which carries the figures that were measured and one line for each block that was not, and the bench prints both and exits with 1.
+
+| Figure | Unit | Testbench |
+|---|---|---|
+| f_mid_mhz_b0 .. b7 | MHz | each band's ring with its level_shifter, which drives a driver into 1 pF, supplied from a source through 1 ohm at V_MID = 0.65 VDD |
+| kvco_mhz_per_v_b0 .. b7 | MHz/V | the same at V_MID - 5 % and V_MID + 5 % (half a band step either side), frequency difference over the difference of the ring's own supply |
+| ring_current_ma | mA | largest band's mean supply current at V_MID |
+| icp_up_ua, icp_dn_ua | µA | bias and pump with V_CP held by a source at the bias's settled V_REF, UP alone and then DN alone (both currents read positive) |
+| opamp_gain_db, opamp_ugf_mhz | dB, MHz | .ac from V_CP to the pass device's gate inside the regulator, CAL low, ring as a resistor |
+| opamp_pole1_hz, opamp_pole2_hz | Hz | -3 dB point, and the frequency at which the phase reaches -135° |
+| filter_r1_ohm, filter_c1_f, filter_r2_ohm, filter_c2_f | Ω, F | two series RC branches fitted to the loop_filter cell's admittance from V_CP to V_REG, 1 kHz to 1 GHz |
+
+The ring measurement runs three decks of 30 ns, one for each supply level, with one ring for each band. The rings start with OUT held low by `.ic`, and the frequency is taken at half the ring's supply from the fourth rising edge to the end of the run. The first cycles after the release run up to 2 % short, and a window that began at a fixed 5 ns took one of them into the slow bands' average, which moved band 4 at ss_hot by 4 % and made its K_VCO lower than band 5's. A ring that gives fewer than six rising edges in 30 ns fails the measurement, so a ring below about 200 MHz needs a longer run.
+
+The pump deck raises EN at 100 ns so that the bias block's start-up latch acts, keeps FAST high for the first microsecond, and runs twice. The first run finds V_REF at 1.4 µs and the second holds V_CP there. The currents are averaged over the last 200 ns of each 500 ns pulse, and a V_CP more than 5 mV from V_REF during either window fails the measurement.
+
+The op-amp is measured inside the regulator with its own load, the pass device's gate with R_C and C_C. The gate net is the fifth node of the regulator's `opamp` instance. V_REG is loaded by a resistor that draws the largest band current at V_MID, and a DC servo from V_REG through a divider and a 1 MH inductor sets V_CP so that V_REG sits at V_MID with V_REF on INN. The AC enters V_CP through 1 F. A response whose low-frequency phase is not near 0° (INP acting as the inverting input) fails the measurement. Note that the response from V_CP to the gate carries the zero of R_C and C_C (near 19 MHz with 410 Ω and 20 pF), so the two-pole figures describe it well only up to about 10 MHz. At tt the phase at the unity-gain frequency is about -50° where a two-pole response with the same poles would give -96°.
+
+The filter fit starts from a linear least-squares solution and is refined on the relative error of the admittance. A fit worse than 5 % anywhere in the sweep fails. The branch with the larger capacitor is reported as R2 and C2, the zero branch.
+
+## Tests
+
+The tests run with `cd /work/main && python3 -m pytest -q tests`. Every waveform function is checked on a synthetic signal with a known answer: a 720 MHz clock with FB 30 ps late (+30 ps, and -30 ps with REF and FB swapped), a 1 ps sinusoidal error at 40 MHz (-52.91 dBc, and 6.02 dB more at 2 ps), a supply delivering 5 mA at 1.8 V (9 mW), and the worst of unequal values in both orders. The raw reader is checked on an RC step deck (tests/cases/rc_step.sp) that ngspice runs at test time into binary and ascii files, on a hand-written two-plot file (tests/cases/two_plots.raw), and on truncated and garbled copies. The runner is checked with an empty header and a resistor divider (tests/cases/divider_stub.spice) and with decks that must fail. The block measurements and the bench are checked against behavioural stand-ins with known answers (tests/cases/stand_in_cells.spice and stand_in_regulator.spice, test use only). The 87 tests take about 15 s.
+
+## Measured figures
+
+All figures are from the schematic, made with `signoff sim signoff/pll.toml blocks --corner CORNER` at tt, ss_hot and ff_cold with the netlists of the blocks as they stood at the time of the run.
+
+| Band | f at V_MID, tt (MHz) | K_VCO, tt (MHz/V) | f, ss_hot | K_VCO, ss_hot | f, ff_cold | K_VCO, ff_cold |
+|---|---|---|---|---|---|---|
+| 0 | 1128.9 | 1897.8 | 792.92 | 1409.7 | 1617.1 | 2463.7 |
+| 1 | 935.08 | 1660.4 | 662.63 | 1228.6 | 1349.5 | 2175.1 |
+| 2 | 768.2 | 1416.1 | 536.98 | 1044.7 | 1128.2 | 1882.4 |
+| 3 | 650.3 | 1221.2 | 449.8 | 893.66 | 967.18 | 1642.4 |
+| 4 | 556.6 | 1053.7 | 379.82 | 761.28 | 837.86 | 1436.6 |
+| 5 | 489.44 | 930.78 | 331.38 | 666.41 | 742.62 | 1280.7 |
+| 6 | 435.2 | 829.2 | 292.51 | 588.6 | 664.84 | 1150.5 |
+| 7 | 392.53 | 748.93 | 262.49 | 528.39 | 602.75 | 1045.6 |
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring_current_ma | 1.309 | 0.918 | 1.900 |
+| icp_up_ua | 39.99 | 33.67 | 48.92 |
+| icp_dn_ua | 40.19 | 33.77 | 49.34 |
+| opamp_gain_db | 46.46 | 45.89 | 47.02 |
+| opamp_ugf_mhz | 31.9 | 22.4 | 75.5 |
+| opamp_pole1_hz | 82.1 k | 64.6 k | 121 k |
+| opamp_pole2_hz | 304 M | 243 M | 382 M |
+| filter_r1_ohm | 2009 | 2279 | 1750 |
+| filter_c1_f | 4.01 p | 4.49 p | 3.56 p |
+| filter_r2_ohm | 2003 | 2292 | 1731 |
+| filter_c2_f | 199.8 p | 223.2 p | 177.5 p |
+| cpu_s | 107 | 108 | 173 |
+
+## Open items
+
+The blocks bench prints the block figures only. The rows phase_margin, bandwidth_min, bandwidth_max, random_jitter, lock_time and supply_jitter need the loop model's figures, and the noise sources and the ring's impulse sensitivity are not measured yet. The loop bench has been run here only against a stand-in for the loop code.
