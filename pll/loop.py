@@ -143,7 +143,8 @@ def run(blocks_figures):
     close = feedback - PHASE_STEP - 1e-9
     ref_delay = (feedback - PHASE_STEP) % (1 / F_REF)
 
-    stop = close + SETTLE_TIME
+    # the deck prints the stop time to 7 digits, so the window must end at that same rounded time
+    stop = float(f"{close + SETTLE_TIME:.6e}")
     vectors = spice.run(f"loop_{corner['name']}", deck(band, ref_delay, stop, close), includes=INCLUDES)
     result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6}
     result.update(figures(vectors, vdd, stop))

@@ -64,7 +64,7 @@ The first bench read supply current and IBUF at single time points while FAST wa
 
 The testbench is benches/bias.sp (bench `bias`). VDD comes from {vdd} through a series ripple source and 0.5 Ω, and EN and FAST are driven through 1 kΩ with 100 ps edges. EN and FAST rise together at 1 µs and FAST falls 1.6 µs later. IREF and IBUF each drive a diode-connected nfet_01v8 of W/L = 2/1, and V_REF carries 40 fF. vref_err_pct is the V_REF error against its settled value 1.6 µs after EN rises, vref_step_mv the change from just before FAST falls to 1 µs later, and vref_range_mv the peak-to-peak in that microsecond. The ripple figures are from an .ac analysis at the settled point, and the IREF span from a DC sweep of the IREF load's source.
 
-Every figure is from the schematic, made from /work/main by:
+Every figure is from the schematic, made from the project's root by:
 
 | Condition | Command |
 |---|---|

@@ -47,7 +47,7 @@ FB is the counter's first bit through two inverters, so its rising edge follows 
 
 ## Measured figures
 
-All figures are from the schematic with junction areas and estimated wire loads, run from /work/main with `signoff sim signoff/pll.toml BENCH --corner CORNER`. The crossings add `--at temp=...` to the named corner.
+All figures are from the schematic with junction areas and estimated wire loads, run from the project's root with `signoff sim signoff/pll.toml BENCH --corner CORNER`. The crossings add `--at temp=...` to the named corner.
 
 ### tspc (toggle flop, QB fed back to D)
 

@@ -28,7 +28,7 @@ A regulator pole at 20 MHz takes about 3° more. The phase margin and bandwidth 
 
 ## Behavioural loop and block swaps
 
-benches/behavioural/ holds a model of every block with the block's own ports (`<block>_model.sp`), the common testbench loop_bench.inc and one deck for each stage of the bring-up. The decks instantiate pll_core itself, so the top-level wiring is exercised from the first run. The models are a phase-integrating VCO with f = f0 + K_VCO (V_REG - V_MID) and an output swinging to V_REG, a comparator level shifter, an XSPICE divide-by-18 and tristate PFD with a 250 ps reset path, B-source pump currents, a single-pole op-amp (60 dB, 10 kHz) driving a transconductance pass device into a 600 Ω ring load, a VDD/2 bias with 10 µA sources, and a 50 Ω driver. The loop_filter cell is always the kit's. A stage deck is run from a scratch folder as a copy in which a corner's model header, loop_filter.spice and the leaf cells that the stage swaps in are included right after the title line, and the deck's relative .include paths are made absolute. The deck pulls in the non-leaf cells (regulator, pll_core) itself.
+benches/behavioural/ holds a model of every block with the block's own ports (`<block>_model.sp`), the common testbench loop_bench.inc and one deck for each stage of the bring-up. The decks instantiate pll_core itself, so the top-level wiring is exercised from the first run. The models are a phase-integrating VCO with f = f0 + K_VCO (V_REG - V_MID) and an output swinging to V_REG, a comparator level shifter, an XSPICE divide-by-18 and tristate PFD with a 250 ps reset path, B-source pump currents, a single-pole op-amp (60 dB, 10 kHz) driving a transconductance pass device into a 600 Ω ring load, a VDD/2 bias with 10 µA sources, and a 50 Ω driver. The loop_filter cell is always the kit's. `make behavioural STAGE=loop_swap_regulator` runs a stage through signoff at a corner (pll/behavioural.py). The runner takes the leaf cells from signoff's netlist less those that the stage's models stand in for, finds the first FB edge in a short run in CAL, places REF 2 ns ahead of it, runs 4 µs after the close and judges lock over the last 40 reference cycles. The stage table below was made with an earlier form of the same steps outside the project, before the runner was written. `make behavioural STAGE=loop_behavioural` at tt gives locked = 1 with 8.2 ps peak to peak and -0.8 ps mean error (schematic of the kit's loop filter, behavioural blocks).
 
 Each stage starts from the preset point with REF placed 2 ns ahead of the first FB edge after PUMP_EN rises, found by a short run with the loop open. The stages with the behavioural regulator hold V_REG at V_MID and V_CP at V_REF by .ic, and the stage with the transistor regulator presets V_REG in CAL mode. Lock is judged by `measure.lock_decision` over the last 40 reference cycles.
 
@@ -58,29 +58,28 @@ The swaps found these faults:
 
 `pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz (band 2 at tt). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the FB edges. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads an FB edge by 2 ns, and runs 3.6 µs beyond that. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved. The figures are taken over the last 40 reference cycles.
 
-| Figure | tt | Limit |
-|---|---|---|
-| locked | 1 | 1 |
-| error_pp_ps | 18.3 | under 20 |
-| static_phase_error_ps | -8.5 | ±100 |
-| vcp_offset_mv | 0.66 | 60 |
-| ref_spur_dbc | -69.7 | -35 |
-| power_mw | 6.46 | 16 |
-| f_out_mhz | 719.989 | |
-| vreg_v | 1.135 | |
-| sim_us | 3.5 | |
-| loop_cpu_s | 1196 | 1800 |
+| Figure | tt | ss_hot | Limit |
+|---|---|---|---|
+| locked | 1 | 0 | 1 |
+| error_pp_ps | 4.0 | 47.3 | under 20 |
+| static_phase_error_signed_ps | -4.1 | -30.0 | ±100 |
+| vcp_offset_mv | 0.66 | 0.41 | 60 |
+| ref_spur_dbc | -67.1 | -89.9 | -35 |
+| power_mw | 6.46 | 5.71 | 16 (tt) |
+| f_out_mhz | 720.0 | 719.96 | |
+| sim_us | 3.77 | 3.77 | |
+| loop_cpu_s | 1592 | about 1600 | 1800 |
 
-These figures are from the schematic, made at tt from /work/main by `PLL_PLOT_DIR=/work/main/doc/plots signoff sim signoff/pll.toml loop --corner tt`, which also wrote doc/plots/lock_tt.png. That run still used the earlier start (the loop closing at 150 ns and FB reaching the PFD 23 ns ahead of REF) and a 3.35 µs settling time. It acquired in about 2 µs and held lock with 18.3 ps of peak-to-peak error, so the window sat close to the end of the settling. The start was then corrected and the settling time raised to 3.6 µs, which has not been run in full yet. An earlier run at tt with a 4.4 ns initial error, stopped 4.15 µs after the start, gave 4.0 ps peak to peak, -4.0 ps mean error, 0.66 mV, -67.6 dBc and 6.46 mW, and its error stayed under 20 ps peak to peak from 3.4 µs on. That run took 1838 s of CPU on a loaded machine, against 1196 s for the 3.5 µs run, so the CPU time of a corner varies by about a third with the machine's load.
+The tt figures are from the schematic, made from the project's root by `make loop` (`signoff sim signoff/pll.toml loop --corner tt` with PLL_PLOT_DIR set), which also drew doc/plots/lock_tt.png. The ss_hot run of the same command ended 0.1 fs short of the measurement window because the deck printed its stop time rounded, so its figures were taken from that run's raw file with `pll.loop.figures` over the last 40 reference cycles of the data. The stop time is now rounded before the window is set. At ss_hot the loop is frequency-locked but still settling at the end of the run, with the phase error varying by 47 ps peak to peak. At ff_cold the same run passed the 30-minute time-out of the runner (1800 s) and was stopped, so nothing was measured there. That ff_cold run already had a 1 TΩ shunt on every node (`rshunt`) in the deck, which its operating point needs: without it ngspice fell back to its transient operating point and started the bias filter from zero, so V_REF read 0.17 V and the ring did not run. The tt and ss_hot runs above were made before the shunt was added.
 
 The bench also reports that V_REF steps by -0.5 mV when CAL falls (0.89994 V before, 0.89938 V after, tt). The step comes from the regulator's V_CP switch, whose middle node is tied to V_REF while CAL is low, and it decays with the bias filter's time constant of tens of microseconds. It is too small to matter to the loop.
 
 ## Open points
 
-The loop has been run at tt only. At ss_hot and ff_cold the ring's gain per band, the pump current and the preset band's frequency error all change, and the acquisition from a preset band that is up to half a band step off will take longer where the band step is larger. The settling time and the 30 minute CPU limit then have to be checked again, and if a corner does not fit, the settling run with behavioural oscillator and divider and the ten-cycle transistor run take its place.
+The transistor loop settles within its 3.6 µs only at tt. At ss_hot the pump current is 34 µA and the preset band starts further from 720 MHz, so the acquisition takes longer, and at ff_cold the run does not finish within 30 minutes. A longer run does not fit the 30-minute limit, so the settling run with behavioural oscillator and divider and the ten-cycle transistor run must take its place at those corners.
 
 The ring's K_VCO VDD / f is 3.3 at the lock point, against 1.6 in the plan's bandwidth and pushing budgets. The filter was scaled for it, so the bandwidth stays near 1.5 MHz, but the pushing budget (DR6, 2.2 at the worst lock point) does not hold for this ring.
 
-The model_agreement row is not measured, because the loop bench prints no model_error_pct. The bench also names vcp_offset_mv as seeming to lack its unit's prefix, since 0.66 mV is far under 60 mV. The value is right, and the loop bench needs `as_printed = ["vcp_offset_mv"]` in signoff/pll.toml.
+The model_agreement row is not measured, because the loop bench prints no model_error_pct until the model exists. The loop bench lists vcp_offset_mv in as_printed, since 0.66 mV is far under 60 mV and would otherwise read as a missing unit prefix.
 
-doc/plots/tuning_tt.png was drawn by `python3 -m pll.plots tuning SWEEP_CSV PNG` from a CSV of band, vreg_v and f_mhz, made with the blocks bench's ring deck at 0.47, 0.56, 0.65, 0.725 and 0.80 VDD (tt, schematic). At 0.47 VDD bands 2 to 7 gave too few edges in that deck's 30 ns to be measured, so those points are missing. `pll.plots.tuning(sweep, path)` takes the same data as a dictionary, and the blocks bench does not call it yet.
+doc/plots/tuning_tt.png is drawn by `make tuning` from the ring bench's band table at V_LOW, V_MID and V_HIGH (tt, schematic), with the V_REG levels that the preset network set in that run.

@@ -49,7 +49,7 @@ The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz w
 | pulse_charge_fc | mean charge into VCP per 1.25 ns UP pulse |
 | reset_charge_fc | net charge into VCP per cycle with UP and DN on together for 250 ps |
 
-Every figure is from the schematic, made from /work/main by:
+Every figure is from the schematic, made from the project's root by:
 
 | Condition | Command |
 |---|---|
