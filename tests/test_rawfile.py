@@ -50,16 +50,16 @@ def test_binary_and_ascii_agree(rc_step):
 
 
 def test_hand_written_file():
-    transient = rawfile.read(CASES / "two_plots.raw", plot=0)
+    transient = rawfile.read(CASES / "two_plots_raw.txt", plot=0)
     assert transient["time"] == pytest.approx([0.0, 1e-9, 2e-9, 4e-9])
     assert transient["v(out)"] == pytest.approx([0.0, 0.25, 0.5, 1.0])
     assert transient["vsup#branch"] == pytest.approx([-1e-3, -2e-3, -3e-3, -4e-3])
-    ac = rawfile.read(CASES / "two_plots.raw")
+    ac = rawfile.read(CASES / "two_plots_raw.txt")
     assert ac["frequency"].dtype == float
     assert ac["frequency"] == pytest.approx([1e3, 1e6])
     assert ac["v(out)"] == pytest.approx([1.0 - 0.5j, 0.2 + 0.3j])
     with pytest.raises(ValueError):
-        rawfile.read(CASES / "two_plots.raw", plot=2)
+        rawfile.read(CASES / "two_plots_raw.txt", plot=2)
 
 
 @pytest.mark.parametrize("name, keep", [
@@ -75,7 +75,7 @@ def test_truncated_copy_is_refused(rc_step, tmp_path, name, keep):
 
 
 def test_truncated_hand_written_file_is_refused(tmp_path):
-    lines = (CASES / "two_plots.raw").read_text().splitlines(keepends=True)
+    lines = (CASES / "two_plots_raw.txt").read_text().splitlines(keepends=True)
     cut = tmp_path / "cut.raw"
     cut.write_text("".join(lines[:20]))
     with pytest.raises(ValueError):

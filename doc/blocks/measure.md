@@ -64,7 +64,7 @@ The filter fit starts from a linear least-squares solution and is refined on the
 
 ## Tests
 
-The tests run with `python3 -m pytest -q tests` from the project's root. Every waveform function is checked on a synthetic signal with a known answer: a 720 MHz clock with FB 30 ps late (+30 ps, and -30 ps with REF and FB swapped), a 1 ps sinusoidal error at 40 MHz (-52.91 dBc, and 6.02 dB more at 2 ps), a supply delivering 5 mA at 1.8 V (9 mW), and the worst of unequal values in both orders. The raw reader is checked on an RC step deck (tests/cases/rc_step.sp) that ngspice runs at test time into binary and ascii files, on a hand-written two-plot file (tests/cases/two_plots.raw), and on truncated and garbled copies. The runner is checked with an empty header and a resistor divider (tests/cases/divider_stub.spice) and with decks that must fail. The block measurements and the bench are checked against behavioural stand-ins with known answers (tests/cases/stand_in_cells.spice and stand_in_regulator.spice, test use only). The tests of the measurement code take about 15 s.
+The tests run with `python3 -m pytest -q tests` from the project's root. Every waveform function is checked on a synthetic signal with a known answer: a 720 MHz clock with FB 30 ps late (+30 ps, and -30 ps with REF and FB swapped), a 1 ps sinusoidal error at 40 MHz (-52.91 dBc, and 6.02 dB more at 2 ps), a supply delivering 5 mA at 1.8 V (9 mW), and the worst of unequal values in both orders. The raw reader is checked on an RC step deck (tests/cases/rc_step.sp) that ngspice runs at test time into binary and ascii files, on a hand-written two-plot file (tests/cases/two_plots_raw.txt), and on truncated and garbled copies. The runner is checked with an empty header and a resistor divider (tests/cases/divider_stub.spice) and with decks that must fail. The block measurements and the bench are checked against behavioural stand-ins with known answers (tests/cases/stand_in_cells.spice and stand_in_regulator.spice, test use only). The tests of the measurement code take about 15 s.
 
 ## Measured figures
 
