@@ -57,17 +57,17 @@ so (a scratch deck or run).
 
 Every figure below is from the schematic with junction areas and estimated wire loads, at tt (1.80 V,
 25 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 °C,
-low). The loop figures come from `make loop` at tt and the bench `loop` at ss_hot (doc/blocks/loop.md),
-and the others from `signoff run signoff/pll.toml` (build/signoff/pll/spec/values.csv). Rows of the
+low). They come from one `signoff run signoff/pll.toml`, as .ci/run runs it on a clean clone (the loop
+figures from the bench loop's log, the others from build/signoff/pll/spec/values.csv). Rows of the
 model, the logic, the monitor and the flow are not built yet.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source |
 |---|---|---|---|---|---|
-| transistor loop locked at 720 MHz | 1 | 0 (still settling at 3.6 µs) | not run to the end (over 30 min) | 1 | schematic, loop |
-| static phase error (ps) | 4.1 | 30.0 | not measured | 100 | schematic, loop |
-| V_CP - V_REF in lock at 720 MHz (mV) | 0.66 | 0.41 | not measured | 60 | schematic, loop |
-| reference spur (dBc) | -67.1 | -89.9 | not measured | -35 | schematic, loop |
-| power with the pad driver (mW) | 6.46 | | | 16 at tt | schematic, loop |
+| transistor loop locked at 720 MHz | 1 | 0 (still settling at 3.6 µs, 47 ps peak to peak) | stopped at the 30-minute limit | 1 | schematic, loop |
+| static phase error (ps) | 4.2 | 29.8 | not measured | 100 | schematic, loop |
+| V_CP - V_REF in lock at 720 MHz (mV) | 0.66 | 0.41 (not in lock) | not measured | 60 | schematic, loop |
+| reference spur (dBc) | -67.2 | -88.4 | not measured | -35 | schematic, loop |
+| power with the pad driver (mW) | 6.46 | 5.71 | not measured | 16 at tt | schematic, loop |
 | lowest frequency covered (MHz) | 160.2 | 107.3 | 255.8 | at most 560 | schematic, ring with regulator |
 | highest frequency covered (MHz) | 1640.3 | 1199.0 | 2282.1 | at least 720 | schematic, ring with regulator |
 | least band overlap (MHz) | 423.3 | 296.7 | 611.9 | at least 15 | schematic, ring with regulator |
@@ -76,7 +76,7 @@ model, the logic, the monitor and the flow are not built yet.
 | V_LOW preset over VDD | 0.4699 | 0.4696 | 0.4711 | 0.46 to 0.48 (plan) | schematic, regulator |
 | V_REF movement, 5 % one-sided pump charge (mV) | 0.021 | 0.014 | 0.030 | 1 (plan) | schematic, chargepump |
 | V_REF error at the end of BIAS (%) | 0.07 | 0.32 | 0.16 | 1 (plan) | schematic, bias |
-| loop CPU time of one corner (s) | 1592 | about 1600 | over 1800 | 1800 | schematic, loop |
+| loop CPU time of one corner (s) | 1782 | 1658 | over 1800 (stopped) | 1800 | schematic, loop |
 | V_CP - V_REF at 560 MHz, pump bench | | | | 60 mV | bench not built |
 | supply pushing (%/%) | | | | 0.05 | bench not built |
 | phase margin, bandwidth, random jitter | | | | 50°, 0.8 to 2.5 MHz, 15 ps | model not built |

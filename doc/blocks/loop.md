@@ -61,16 +61,18 @@ The swaps found these faults:
 | Figure | tt | ss_hot | Limit |
 |---|---|---|---|
 | locked | 1 | 0 | 1 |
-| error_pp_ps | 4.0 | 47.3 | under 20 |
-| static_phase_error_signed_ps | -4.1 | -30.0 | ±100 |
+| error_pp_ps | 4.7 | 47.4 | under 20 |
+| static_phase_error_signed_ps | -4.2 | -29.8 | ±100 |
 | vcp_offset_mv | 0.66 | 0.41 | 60 |
-| ref_spur_dbc | -67.1 | -89.9 | -35 |
+| ref_spur_dbc | -67.2 | -88.4 | -35 |
 | power_mw | 6.46 | 5.71 | 16 (tt) |
 | f_out_mhz | 720.0 | 719.96 | |
-| sim_us | 3.77 | 3.77 | |
-| loop_cpu_s | 1592 | about 1600 | 1800 |
+| preset_band | 2 | 1 | |
+| loop_cpu_s | 1782 | 1658 | 1800 |
 
-The tt figures are from the schematic, made from the project's root by `make loop` (`signoff sim signoff/pll.toml loop --corner tt` with PLL_PLOT_DIR set), which also drew doc/plots/lock_tt.png. The ss_hot run of the same command ended 0.1 fs short of the measurement window because the deck printed its stop time rounded, so its figures were taken from that run's raw file with `pll.loop.figures` over the last 40 reference cycles of the data. The stop time is now rounded before the window is set. At ss_hot the loop is frequency-locked but still settling at the end of the run, with the phase error varying by 47 ps peak to peak. At ff_cold the same run passed the 30-minute time-out of the runner (1800 s) and was stopped, so nothing was measured there. That ff_cold run already had a 1 TΩ shunt on every node (`rshunt`) in the deck, which its operating point needs: without it ngspice fell back to its transient operating point and started the bias filter from zero, so V_REF read 0.17 V and the ring did not run. The tt and ss_hot runs above were made before the shunt was added.
+These figures are from the schematic, made by `signoff run signoff/pll.toml` as .ci/run runs it on a clean clone, with three loop runs and the other benches sharing the machine. `make loop` runs the tt case alone and draws doc/plots/lock_tt.png. The plot in the project was drawn by an earlier `make loop` run of the same deck without the 1 TΩ shunt described below, whose figures agree with the table within 0.7 ps and 0.2 dB. At ss_hot the loop is frequency-locked but still settling at the end of the run, with the phase error varying by 47 ps peak to peak. At ff_cold the main ngspice run passes the runner's 30-minute time-out (1800 s) and is stopped, so nothing is measured there. The deck carries a 1 TΩ shunt on every node (`rshunt`), which the operating point at ff_cold needs: without it ngspice fell back to its transient operating point and started the bias filter from zero, so V_REF read 0.17 V and the ring did not run. An earlier ss_hot run ended 0.1 fs short of the measurement window, because the deck printed its stop time rounded, and the stop time is now rounded before the window is set.
+
+Note that the tt run took 1782 s of CPU with the other corners running beside it, close to the 1800 s time-out of its main ngspice run.
 
 The bench also reports that V_REF steps by -0.5 mV when CAL falls (0.89994 V before, 0.89938 V after, tt). The step comes from the regulator's V_CP switch, whose middle node is tied to V_REF while CAL is low, and it decays with the bias filter's time constant of tens of microseconds. It is too small to matter to the loop.
 
