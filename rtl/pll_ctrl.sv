@@ -1,0 +1,547 @@
+module pll_ctrl (
+    input  logic        ref_clk,
+    input  logic        rst_n,
+    input  logic        fb,
+    input  logic [2:0]  address,
+    input  logic [15:0] write_data,
+    input  logic        write,
+    output logic [15:0] read_data,
+    output logic        en,
+    output logic        fast,
+    output logic        cal,
+    output logic        p0,
+    output logic        p1,
+    output logic        pump_en,
+    output logic [2:0]  band,
+    output logic [4:0]  div,
+    output logic        locked,
+    output logic        fault
+);
+
+    localparam logic [2:0] ADDRESS_CTRL = 3'd0;
+    localparam logic [2:0] ADDRESS_DIV = 3'd1;
+    localparam logic [2:0] ADDRESS_BAND = 3'd2;
+    localparam logic [2:0] ADDRESS_STATUS = 3'd3;
+
+    localparam logic [7:0] TARGET = 8'd64;
+    localparam logic [7:0] BAND_STEP = 8'd16;
+    localparam logic [7:0] BIAS_CYCLES = 8'd64;
+    localparam logic [7:0] SEARCH_WAIT = 8'd16;
+    localparam logic [7:0] LAST_WINDOW_CYCLE = 8'd63;
+    localparam logic [7:0] LAST_WAIT_CYCLE = 8'd255;
+
+    // the stall flag and the sequencer add two cycles, so FAULT_NOFB is out 256 cycles after the handshake starts
+    localparam logic [7:0] LAST_HANDSHAKE_CYCLE = 8'd254;
+
+    typedef enum logic [3:0] {
+        OFF     = 4'd0,
+        BIAS    = 4'd1,
+        PRESET  = 4'd2,
+        SEARCH  = 4'd3,
+        REACH   = 4'd4,
+        CLOSE   = 4'd5,
+        LOCKING = 4'd6,
+        LOCKED  = 4'd7,
+        FAULT   = 4'd8
+    } state_t;
+
+    typedef enum logic [1:0] {
+        WINDOW_IDLE  = 2'd0,
+        WINDOW_ARM   = 2'd1,
+        WINDOW_OPEN  = 2'd2,
+        WINDOW_CLOSE = 2'd3
+    } window_t;
+
+    // registers
+    logic       enable, start, manual;
+    logic [4:0] divide;
+    logic [2:0] band_set;
+    logic       error;
+
+    // sequencer
+    state_t     state, state_next;
+    logic [7:0] timer, timer_next;
+    logic [1:0] step, step_next;
+    logic       measuring, measuring_next;
+    logic [2:0] code, code_next;
+    logic [7:0] slow_count, slow_count_next;
+    logic       slow_valid, slow_valid_next;
+    logic [2:0] band_next;
+    logic [2:0] band_found, band_found_next;
+    logic [1:0] preset_next;
+    logic       reach_high, reach_high_next;
+    logic [1:0] good, good_next;
+    logic [1:0] bad, bad_next;
+    logic       lost, lost_next;
+    logic       fault_noband, fault_noband_next;
+    logic       fault_nofb, fault_nofb_next;
+    logic       measure_start, measure_start_next;
+    logic       measure_abort, measure_abort_next;
+
+    // window and count handshake
+    window_t    window;
+    logic [7:0] window_timer;
+    logic       window_request;
+    logic       ack_seen;
+    logic       ack_meta, ack_sync;
+    logic       measure_done, measure_stall;
+    logic [7:0] measure_count;
+
+    // fb domain
+    logic       fb_reset_meta, fb_reset_n;
+    logic       request_meta, request_sync;
+    logic       fb_open;
+    logic [7:0] fb_count;
+
+    // reset, released on REF and on FB by their own synchronisers
+    logic reset_meta, reset_n;
+
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_meta <= 1'b0;
+            reset_n <= 1'b0;
+        end else begin
+            reset_meta <= 1'b1;
+            reset_n <= reset_meta;
+        end
+    end
+
+    // register port
+    logic write_ctrl, write_div, write_band, write_status;
+    logic div_valid, div_accepted, clear_lost;
+
+    assign write_ctrl = write && address == ADDRESS_CTRL;
+    assign write_div = write && address == ADDRESS_DIV;
+    assign write_band = write && address == ADDRESS_BAND;
+    assign write_status = write && address == ADDRESS_STATUS;
+    assign div_valid = write_data >= 16'd14 && write_data <= 16'd18;
+    assign div_accepted = write_div && div_valid;
+    assign clear_lost = write_status && write_data[5];
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            enable <= 1'b0;
+            start <= 1'b0;
+            manual <= 1'b0;
+            divide <= 5'd18;
+            band_set <= 3'd0;
+            error <= 1'b0;
+        end else begin
+            if (write_ctrl) begin
+                enable <= write_data[0];
+                manual <= write_data[2];
+            end
+
+            // start is a command, dropped once the sequence leaves OFF
+            if (write_ctrl)
+                start <= write_data[1];
+            else if (state != OFF)
+                start <= 1'b0;
+
+            if (div_accepted)
+                divide <= write_data[4:0];
+
+            if (write_band)
+                band_set <= write_data[2:0];
+
+            if (write_div && !div_valid)
+                error <= 1'b1;
+            else if (write_status && write_data[8])
+                error <= 1'b0;
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            read_data <= 16'd0;
+        else
+            case (address)
+                ADDRESS_CTRL:   read_data <= {13'd0, manual, start, enable};
+                ADDRESS_DIV:    read_data <= {11'd0, divide};
+                ADDRESS_BAND:   read_data <= {9'd0, band_found, 1'b0, band_set};
+                ADDRESS_STATUS: read_data <= {6'd0, 1'b0, error, fault_nofb, fault_noband, lost, locked, state};
+                default:        read_data <= 16'd0;
+            endcase
+    end
+
+    // fb edge counter
+    always_ff @(posedge fb or negedge rst_n) begin
+        if (!rst_n) begin
+            fb_reset_meta <= 1'b0;
+            fb_reset_n <= 1'b0;
+        end else begin
+            fb_reset_meta <= 1'b1;
+            fb_reset_n <= fb_reset_meta;
+        end
+    end
+
+    always_ff @(posedge fb or negedge fb_reset_n) begin
+        if (!fb_reset_n) begin
+            request_meta <= 1'b0;
+            request_sync <= 1'b0;
+            fb_open <= 1'b0;
+            fb_count <= 8'd0;
+        end else begin
+            request_meta <= window_request;
+            request_sync <= request_meta;
+            fb_open <= request_sync;
+            if (request_sync && !fb_open)
+                fb_count <= 8'd1;
+            else if (request_sync && fb_count != 8'd255)
+                fb_count <= fb_count + 8'd1;
+        end
+    end
+
+    // window in the ref domain; fb_count is read only after fb_open is seen low again, so it is held
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            ack_meta <= 1'b0;
+            ack_sync <= 1'b0;
+        end else begin
+            ack_meta <= fb_open;
+            ack_sync <= ack_meta;
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            window <= WINDOW_IDLE;
+            window_timer <= 8'd0;
+            window_request <= 1'b0;
+            ack_seen <= 1'b0;
+            measure_done <= 1'b0;
+            measure_stall <= 1'b0;
+            measure_count <= 8'd0;
+        end else begin
+            measure_done <= 1'b0;
+            measure_stall <= 1'b0;
+
+            if (measure_abort) begin
+                window <= WINDOW_IDLE;
+                window_request <= 1'b0;
+            end else
+                case (window)
+                    WINDOW_IDLE:
+                        if (measure_start) begin
+                            window <= WINDOW_ARM;
+                            window_timer <= 8'd0;
+                        end
+
+                    WINDOW_ARM:
+                        if (!ack_sync) begin
+                            window <= WINDOW_OPEN;
+                            window_request <= 1'b1;
+                            window_timer <= 8'd0;
+                            ack_seen <= 1'b0;
+                        end else if (window_timer == LAST_HANDSHAKE_CYCLE) begin
+                            window <= WINDOW_IDLE;
+                            measure_stall <= 1'b1;
+                        end else
+                            window_timer <= window_timer + 8'd1;
+
+                    WINDOW_OPEN: begin
+                        if (ack_sync)
+                            ack_seen <= 1'b1;
+                        if (window_timer == LAST_WINDOW_CYCLE) begin
+                            window <= WINDOW_CLOSE;
+                            window_request <= 1'b0;
+                            window_timer <= 8'd0;
+                        end else
+                            window_timer <= window_timer + 8'd1;
+                    end
+
+                    WINDOW_CLOSE: begin
+                        if (ack_sync)
+                            ack_seen <= 1'b1;
+                        if (ack_seen && !ack_sync) begin
+                            window <= WINDOW_IDLE;
+                            measure_count <= fb_count;
+                            measure_done <= 1'b1;
+                        end else if (window_timer == LAST_HANDSHAKE_CYCLE) begin
+                            window <= WINDOW_IDLE;
+                            measure_stall <= 1'b1;
+                        end else
+                            window_timer <= window_timer + 8'd1;
+                    end
+                endcase
+        end
+    end
+
+    // sequencer
+    logic [7:0] distance_low, distance_high;
+    logic [2:0] kept;
+    logic [7:0] kept_distance;
+    logic       window_good;
+    logic [2:0] code_found;
+
+    assign distance_low = measure_count >= TARGET ? measure_count - TARGET : TARGET - measure_count;
+    assign distance_high = TARGET - slow_count;
+    assign window_good = measure_count >= TARGET - 8'd1 && measure_count <= TARGET + 8'd1;
+    assign code_found = measure_count >= TARGET ? band : code;
+
+    always_comb begin
+        kept = band;
+        kept_distance = distance_low;
+        if (slow_valid && band != 3'd7 && distance_high < distance_low) begin
+            kept = band + 3'd1;
+            kept_distance = distance_high;
+        end
+    end
+
+    always_comb begin
+        state_next = state;
+        timer_next = timer;
+        step_next = step;
+        measuring_next = measuring;
+        code_next = code;
+        slow_count_next = slow_count;
+        slow_valid_next = slow_valid;
+        band_next = band;
+        band_found_next = band_found;
+        preset_next = {p1, p0};
+        reach_high_next = reach_high;
+        good_next = good;
+        bad_next = bad;
+        lost_next = lost;
+        fault_noband_next = fault_noband;
+        fault_nofb_next = fault_nofb;
+        measure_start_next = 1'b0;
+        measure_abort_next = 1'b0;
+
+        if (clear_lost)
+            lost_next = 1'b0;
+
+        if (!enable) begin
+            state_next = OFF;
+            measuring_next = 1'b0;
+            measure_abort_next = 1'b1;
+            band_next = 3'd0;
+            preset_next = 2'b00;
+        end else if (div_accepted && state != OFF && state != BIAS) begin
+            state_next = PRESET;
+            timer_next = 8'd0;
+            measuring_next = 1'b0;
+            measure_abort_next = 1'b1;
+            preset_next = 2'b00;
+            fault_noband_next = 1'b0;
+            fault_nofb_next = 1'b0;
+        end else
+            case (state)
+                OFF:
+                    if (start) begin
+                        state_next = BIAS;
+                        timer_next = 8'd0;
+                        preset_next = 2'b00;
+                        fault_noband_next = 1'b0;
+                        fault_nofb_next = 1'b0;
+                    end
+
+                BIAS:
+                    if (timer == BIAS_CYCLES - 8'd1) begin
+                        state_next = PRESET;
+                        timer_next = 8'd0;
+                    end else
+                        timer_next = timer + 8'd1;
+
+                PRESET:
+                    if (timer != LAST_WAIT_CYCLE)
+                        timer_next = timer + 8'd1;
+                    else if (manual) begin
+                        state_next = CLOSE;
+                        band_next = band_set;
+                        band_found_next = band_set;
+                    end else begin
+                        state_next = SEARCH;
+                        timer_next = 8'd0;
+                        step_next = 2'd0;
+                        code_next = 3'd0;
+                        slow_valid_next = 1'b0;
+                        slow_count_next = 8'd0;
+                        band_next = 3'b100;
+                    end
+
+                SEARCH:
+                    if (!measuring) begin
+                        if (timer == SEARCH_WAIT - 8'd1) begin
+                            measure_start_next = 1'b1;
+                            measuring_next = 1'b1;
+                        end else
+                            timer_next = timer + 8'd1;
+                    end else if (measure_stall) begin
+                        state_next = FAULT;
+                        measuring_next = 1'b0;
+                        fault_nofb_next = 1'b1;
+                        preset_next = 2'b00;
+                    end else if (measure_done) begin
+                        measuring_next = 1'b0;
+                        timer_next = 8'd0;
+                        if (step != 2'd3) begin
+                            // a count below target marks the trial as the slow end of the interval
+                            code_next = code_found;
+                            if (measure_count < TARGET) begin
+                                slow_count_next = measure_count;
+                                slow_valid_next = 1'b1;
+                            end
+                            case (step)
+                                2'd0:    band_next = code_found | 3'b010;
+                                2'd1:    band_next = code_found | 3'b001;
+                                default: band_next = code_found;
+                            endcase
+                            step_next = step + 2'd1;
+                        end else if (band == 3'd0 && measure_count < TARGET) begin
+                            state_next = REACH;
+                            reach_high_next = 1'b1;
+                            preset_next = 2'b10;
+                        end else if (band == 3'd7 && measure_count > TARGET) begin
+                            state_next = REACH;
+                            reach_high_next = 1'b0;
+                            preset_next = 2'b01;
+                        end else if (kept_distance <= BAND_STEP) begin
+                            state_next = CLOSE;
+                            band_next = kept;
+                            band_found_next = kept;
+                        end else begin
+                            state_next = FAULT;
+                            fault_noband_next = 1'b1;
+                            preset_next = 2'b00;
+                        end
+                    end
+
+                REACH:
+                    if (!measuring) begin
+                        if (timer == LAST_WAIT_CYCLE) begin
+                            measure_start_next = 1'b1;
+                            measuring_next = 1'b1;
+                        end else
+                            timer_next = timer + 8'd1;
+                    end else if (measure_stall) begin
+                        state_next = FAULT;
+                        measuring_next = 1'b0;
+                        fault_nofb_next = 1'b1;
+                        preset_next = 2'b00;
+                    end else if (measure_done) begin
+                        measuring_next = 1'b0;
+                        if (reach_high ? measure_count >= TARGET : measure_count <= TARGET) begin
+                            state_next = CLOSE;
+                            band_found_next = band;
+                        end else begin
+                            state_next = FAULT;
+                            fault_noband_next = 1'b1;
+                            preset_next = 2'b00;
+                        end
+                    end
+
+                CLOSE: begin
+                    state_next = LOCKING;
+                    good_next = 2'd0;
+                    bad_next = 2'd0;
+                end
+
+                LOCKING, LOCKED:
+                    if (!measuring) begin
+                        measure_start_next = 1'b1;
+                        measuring_next = 1'b1;
+                    end else if (measure_stall) begin
+                        state_next = FAULT;
+                        measuring_next = 1'b0;
+                        fault_nofb_next = 1'b1;
+                        preset_next = 2'b00;
+                    end else if (measure_done) begin
+                        measuring_next = 1'b0;
+                        if (window_good) begin
+                            bad_next = 2'd0;
+                            if (state == LOCKING) begin
+                                if (good == 2'd3)
+                                    state_next = LOCKED;
+                                else
+                                    good_next = good + 2'd1;
+                            end
+                        end else if (state == LOCKED) begin
+                            state_next = LOCKING;
+                            lost_next = 1'b1;
+                            good_next = 2'd0;
+                            bad_next = 2'd1;
+                        end else begin
+                            good_next = 2'd0;
+                            if (bad == 2'd3) begin
+                                state_next = PRESET;
+                                timer_next = 8'd0;
+                                preset_next = 2'b00;
+                            end else
+                                bad_next = bad + 2'd1;
+                        end
+                    end
+
+                default: begin
+                    state_next = FAULT;
+                    preset_next = 2'b00;
+                end
+            endcase
+    end
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            state <= OFF;
+            timer <= 8'd0;
+            step <= 2'd0;
+            measuring <= 1'b0;
+            code <= 3'd0;
+            slow_count <= 8'd0;
+            slow_valid <= 1'b0;
+            band_found <= 3'd0;
+            reach_high <= 1'b0;
+            good <= 2'd0;
+            bad <= 2'd0;
+            lost <= 1'b0;
+            fault_noband <= 1'b0;
+            fault_nofb <= 1'b0;
+            measure_start <= 1'b0;
+            measure_abort <= 1'b0;
+        end else begin
+            state <= state_next;
+            timer <= timer_next;
+            step <= step_next;
+            measuring <= measuring_next;
+            code <= code_next;
+            slow_count <= slow_count_next;
+            slow_valid <= slow_valid_next;
+            band_found <= band_found_next;
+            reach_high <= reach_high_next;
+            good <= good_next;
+            bad <= bad_next;
+            lost <= lost_next;
+            fault_noband <= fault_noband_next;
+            fault_nofb <= fault_nofb_next;
+            measure_start <= measure_start_next;
+            measure_abort <= measure_abort_next;
+        end
+    end
+
+    // outputs, each from its own flop so that no decode glitch reaches pll_core
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            en <= 1'b0;
+            fast <= 1'b0;
+            cal <= 1'b0;
+            p1 <= 1'b0;
+            p0 <= 1'b0;
+            pump_en <= 1'b0;
+            band <= 3'd0;
+            locked <= 1'b0;
+            fault <= 1'b0;
+        end else begin
+            en <= state_next != OFF;
+            fast <= state_next == BIAS;
+            cal <= state_next == BIAS || state_next == PRESET || state_next == SEARCH
+                   || state_next == REACH || state_next == FAULT;
+            {p1, p0} <= preset_next;
+            pump_en <= state_next == LOCKING || state_next == LOCKED;
+            band <= band_next;
+            locked <= state_next == LOCKED;
+            fault <= fault_noband_next || fault_nofb_next;
+        end
+    end
+
+    assign div = divide;
+
+endmodule

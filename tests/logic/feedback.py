@@ -1,0 +1,119 @@
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
+
+from pll import bandtable, model
+
+PERIOD_PS = 25000
+
+STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "REACH", "CLOSE", "LOCKING", "LOCKED", "FAULT")
+STATE = {name: code for code, name in enumerate(STATES)}
+
+ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6}
+ENABLE, START, MANUAL = 1, 2, 4
+LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT = (1 << bit for bit in range(4, 10))
+
+PINS = ("en", "fast", "cal", "p0", "p1", "pump_en", "band")
+
+
+def table(corner):
+    return bandtable.read(bandtable.path(corner))
+
+
+class Feedback:
+    """FB from the sampled loop model: each REF period the controller's pins go into
+    SampledLoop.reference_cycle and the FB rising edges it returns are driven with 50 % duty."""
+
+    def __init__(self, dut, band_table):
+        self.dut = dut
+        self.parameters = model.LoopParameters.nominal(band_table)
+        self.loop = model.SampledLoop(self.parameters, band_table)
+        self.table = band_table
+        self.stopped = False
+        self.cycle = 0
+        self.state = STATE["OFF"]
+        self.history = []
+        self.pump_cycles = 0
+        self.events = []
+        self.last_rise = None
+        self.fb_period = PERIOD_PS
+
+    def replace_table(self, band_table):
+        """A new plant with the same V_REG, as when the ring's frequencies move under the loop."""
+        self.parameters = model.LoopParameters.nominal(band_table)
+        self.loop = model.SampledLoop(self.parameters, band_table, v_reg=self.loop.v_reg)
+        self.table = band_table
+
+    def pins(self):
+        values = {name: int(getattr(self.dut, name).value) for name in PINS}
+        values["n"] = int(self.dut.div.value)
+        return values
+
+    def _schedule(self, rise, now):
+        rise = max(rise, now + 1)
+
+        # a pending fall at or after this rise would swallow it, so it moves to the midpoint
+        if self.events and self.events[-1][1] == 0 and self.events[-1][0] >= rise:
+            self.events[-1] = (max((self.last_rise + rise) // 2, now + 1), 0)
+            if self.events[-1][0] >= rise:
+                rise = self.events[-1][0] + 1
+        if self.last_rise is not None:
+            self.fb_period = min(rise - self.last_rise, 40 * PERIOD_PS)
+        self.events.append((rise, 1))
+        self.events.append((rise + max(self.fb_period // 2, 1), 0))
+        self.last_rise = rise
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            now = get_sim_time("ps")
+            self.cycle += 1
+            state = int(dut.state.value)
+            if state != self.state:
+                self.history.append((self.cycle, STATES[state] if state < len(STATES) else state))
+                self.state = state
+            pins = self.pins()
+            if pins["pump_en"]:
+                self.pump_cycles += 1
+
+            edges = self.loop.reference_cycle(**pins)
+            if not self.stopped:
+                for edge in edges:
+                    self._schedule(now + round(edge * 1e12), now)
+
+            end = now + PERIOD_PS
+            while self.events and self.events[0][0] < end:
+                time, level = self.events.pop(0)
+                await Timer(max(time - get_sim_time("ps"), 1), unit="ps")
+                dut.fb.value = level
+
+    def visited(self, name):
+        return any(state == name for _, state in self.history)
+
+
+async def write_register(dut, name, value):
+    await FallingEdge(dut.ref_clk)
+    dut.address.value = ADDRESS[name]
+    dut.write_data.value = value
+    dut.write.value = 1
+    await FallingEdge(dut.ref_clk)
+    dut.write.value = 0
+
+
+async def read_register(dut, name):
+    await FallingEdge(dut.ref_clk)
+    dut.address.value = ADDRESS[name]
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+    return int(dut.read_data.value)
+
+
+async def wait_for(dut, condition, limit):
+    """Cycles until condition() holds after a REF edge, or None after limit cycles."""
+    for cycle in range(1, limit + 1):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        if condition():
+            return cycle
+    return None

@@ -1,0 +1,34 @@
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
+
+from pll_ctrl_cases import record
+
+OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault")
+
+
+def unknown_bits(dut):
+    return {name: sum(bit not in "01" for bit in str(getattr(dut, name).value)) for name in OUTPUTS}
+
+
+# every flop starts unknown in Icarus, so this is run as the first thing in a fresh simulation
+@cocotb.test()
+async def unknown_outputs_after_reset(dut):
+    record("unknown_outputs", -1)
+    dut.rst_n.value = 0
+    dut.fb.value = 0
+    dut.address.value = 0
+    dut.write_data.value = 0
+    dut.write.value = 0
+    Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start(start_high=False)
+    await ClockCycles(dut.ref_clk, 3)
+    await FallingEdge(dut.ref_clk)
+    dut.rst_n.value = 1
+    await RisingEdge(dut.ref_clk)
+    await ReadOnly()
+
+    unknown = unknown_bits(dut)
+    total = sum(unknown.values())
+    record("unknown_outputs", total)
+    dut._log.info("unknown output bits after the first edge: %d %s", total, unknown)
+    assert total == 0, f"unknown output bits {unknown}"

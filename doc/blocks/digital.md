@@ -1,4 +1,4 @@
-# TSPC flop, PFD and divider
+# TSPC flop, PFD, divider and controller
 
 ## TSPC flop
 
@@ -113,3 +113,111 @@ The reset pulse at zero offset is 323 ps at ss_hot and 335 ps at ss, -40 °C. Wi
 At ss, -40 °C, UPB rises 19 ps before UP falls. The pass gate of the UP path is slower than the inverter it stands in for when the devices are slow and cold, and its size has not yet been tuned at that crossing.
 
 The figures come from the schematic only. No layout exists yet for these blocks, and the PFD has not yet been run with the pump as its load.
+
+## Controller
+
+pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search and the loop close, runs the lock and loss-of-lock detector, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
+
+### Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | REF, 40 MHz, clocks everything except the FB counter |
+| rst_n | input | asynchronous reset, active low, released on REF and on FB through two-flop synchronisers |
+| fb | input | divided clock from pll_core, asynchronous to REF during the search |
+| address[2:0], write_data[15:0], write | input | register port, sampled on the rising edge of REF |
+| read_data[15:0] | output | the register at address, one REF cycle after address is presented |
+| en, fast, cal, p0, p1, pump_en | output | pll_core's EN, FAST, CAL, P0, P1 and PUMP_EN |
+| band[2:0] | output | B2..B0 |
+| div[4:0] | output | N4..N0, binary N |
+| locked, fault | output | state LOCKED, and FAULT_NOBAND or FAULT_NOFB |
+
+### States
+
+| State | Code | EN | FAST | CAL | P1 P0 | PUMP_EN | Leaves |
+|---|---|---|---|---|---|---|---|
+| OFF | 0 | 0 | 0 | 0 | 00 | 0 | to BIAS when ENABLE and START are both set |
+| BIAS | 1 | 1 | 1 | 1 | 00 | 0 | to PRESET after 64 cycles, which drops FAST |
+| PRESET | 2 | 1 | 0 | 1 | 00 | 0 | after 256 cycles, to SEARCH, or to CLOSE with BAND_SET when MANUAL is set |
+| SEARCH | 3 | 1 | 0 | 1 | 00 | 0 | to CLOSE, REACH or FAULT after the fourth window |
+| REACH | 4 | 1 | 0 | 1 | 10 or 01 | 0 | to CLOSE when the target is reached, otherwise to FAULT |
+| CLOSE | 5 | 1 | 0 | 0 | held | 0 | to LOCKING on the next cycle |
+| LOCKING | 6 | 1 | 0 | 0 | held | 1 | to LOCKED after 4 good windows in a row, to PRESET after 4 bad ones |
+| LOCKED | 7 | 1 | 0 | 0 | held | 1 | to LOCKING on a bad window, which sets LOST |
+| FAULT | 8 | 1 | 0 | 1 | 00 | 0 | only on a valid DIV write or ENABLE low |
+
+Two events override the table. ENABLE low returns every state to OFF on the next cycle, with all pins low and BAND at 0. A valid DIV write returns every state after BIAS to PRESET on the edge that takes the write, and clears FAULT_NOBAND and FAULT_NOFB. In OFF and BIAS the new N is only stored. Because the sequence leaves OFF only on ENABLE and START, and reset clears both, EN stays low while VDD comes up. START is a command bit and reads back as 0 once BIAS is entered. An unused state code falls into FAULT.
+
+### Band search
+
+A higher band code switches in more capacitance, so it runs slower. The search is a successive approximation over BAND[2:0] with V_REG held at V_MID. Each step sets a trial code, waits 16 cycles and counts FB edges over a 64-cycle window. A count of 64 or more keeps the trial bit. A count below 64 clears it, and that count is kept as the count of the slow end. After three steps the final code c is the slowest code that counted at least 64 (0 when none did), and c + 1, when it exists, is the last trial that counted below 64.
+
+The fourth window counts c itself, which the three steps never count when c is 0. The controller then decides as follows:
+- c = 0 and the count is below 64: band 0 is still slow, so REACH presets V_HIGH (P1 P0 = 10).
+- c = 7 and the count is above 64: band 7 is still fast, so REACH presets V_LOW (P1 P0 = 01).
+- Otherwise c + 1 is kept if its distance from 64 is strictly smaller than that of c, and c is kept on a tie, as model.lock_point does.
+- The kept count must lie within 16 of 64 (one band step of 25 %), or the search ends in FAULT with FAULT_NOBAND.
+
+REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised. Note that the counts carry one count (1.6 %) of quantisation, so where the two candidate bands lie within about 1.5 % of the same distance from the target the search can keep either.
+
+### Lock detector
+
+In LOCKING and LOCKED the FB count is taken in back-to-back 64-cycle windows, with about 8 cycles between them for the handshake. A window is good when the count is 63 to 65, so the FB and REF counts agree within one, and bad when it differs from 64 by 2 or more. LOST is sticky and is cleared only by writing 1 to it.
+
+### FB count crossing
+
+FB edges are counted in FB's own domain by an 8-bit saturating counter. The REF side raises a window request for 64 cycles, and the request reaches the FB domain through two flops. The FB side clears the count on the first edge that sees the request and counts every edge while it stays high. A third FB flop, the acknowledge, follows the synchronised request and returns to REF through two flops. REF reads the count only after it has seen the acknowledge high and then low again, when the counter has stopped and the value is held. Start and stop pass through the same synchronisers, so a window counts 64 REF periods of FB edges within one count.
+
+Before a window opens, the acknowledge must be low. If it is still high (FB stopped inside an earlier window), or if it does not return low after the window closes, the wait is limited. FAULT_NOFB is raised 256 REF cycles after the handshake starts, and the pump stays off. The count is multi-bit data that crosses without its own synchroniser, so the flow must treat fb_count into measure_count as a held path (false path or a max delay of one REF period) and the two synchronisers as clock-domain crossings.
+
+### Registers
+
+| Address | Register | Bits | Access | Reset |
+|---|---|---|---|---|
+| 0 | CTRL | [0] ENABLE, [1] START, [2] MANUAL | read, write | 0 |
+| 1 | DIV | [4:0] N, 14 to 18 | read, write | 18 |
+| 2 | BAND | [2:0] BAND_SET, [6:4] BAND_FOUND | BAND_SET read and write, BAND_FOUND read only | 0 |
+| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG | read, and writing 1 clears LOST [5] and ERR [8] | 0 |
+| 4, 5, 6 | MON_LO, MON_HI, MON_COUNT | reserved for the frequency monitor | read as 0, writes ignored | 0 |
+| 7 | none | | read as 0 | 0 |
+
+A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. MON_FLAG reads 0 until the monitor is built.
+
+### Timing
+
+| Step | REF cycles |
+|---|---|
+| BIAS | 64 |
+| PRESET | 256 |
+| search step: wait, start, window, handshake | 16 + 2 + 64 + about 6 |
+| REACH: preset wait, window, handshake | 256 + 2 + 64 + about 6 |
+| CLOSE | 1 |
+| lock: 4 good windows | about 4 × 72 |
+| handshake limit (FAULT_NOFB) | 256 |
+
+### Verification
+
+The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and after the first REF edge counts the output bits that are X or Z. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED with the band and the V_REG (within 5 mV) of model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles.
+
+| Case | What is checked |
+|---|---|
+| lock_every_n, N 14 to 18 at tt, ss_hot and ff_cold | lock with each corner's committed band table |
+| reach_ff_cold_560 | N = 14 at ff_cold locks in band 7 through REACH at V_LOW |
+| reach_beyond_band_7, reach_beyond_band_0 | tt table scaled so that N = 16 lies 3 % beyond band 7 or band 0 at V_MID, which must lock through REACH |
+| no_band_slow, no_band_fast | tt table scaled so that band 0 at V_HIGH is 10 % slow (N = 18) or band 7 at V_LOW 10 % fast (N = 14), which must raise FAULT_NOBAND with PUMP_EN never high |
+| fb_stopped_in_search, fb_stopped_in_lock | FB stopped inside a window, then FAULT_NOFB within 256 cycles of the window's close |
+| div_write_in_search, steps 0 to 3 | DIV write inside each window of the search, then PRESET on the next edge and lock at the new N |
+| div_write_in_reach | DIV write in REACH at ff_cold, then lock at N = 17 |
+| div_write_locked_ss_hot | locked at N = 14 at ss_hot, then N = 18 and lock in band 1 |
+| div_write_other_states | writes in PRESET, CLOSE and LOCKING restart, writes in OFF and BIAS only store N |
+| div_write_in_fault | a write in FAULT starts a new search that locks |
+| bad_div_values | 13, 19, 0 and 31 refused while locked, N kept, ERR set and cleared |
+| lasting_loss | band table scaled under the locked loop so that the band falls 5 % short at the top of V_REG, then LOST, a new search and lock in another band with LOST still set |
+| enable_low_mid_sequence, reset_mid_sequence | every pin low at once, nothing starts on ENABLE alone, and a new start locks |
+| manual_band | MANUAL with BAND_SET at the lock point's band locks without a search |
+
+The bench prints failures (failed cases plus the yosys check), fault_detected (1 when both no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs. It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic/run` (model, committed band tables): failures = 0, fault_detected = 1, unknown_outputs = 0 over 36 cases, 730 yosys cells (113 flops) and 30 s of CPU. START to LOCKED took 963 to 968 cycles (24.2 µs) without REACH and 1367 to 1369 cycles (34.2 µs) with it.
+
+### Open items
+
+At ss_hot, N = 15 lies between band 1 (71.6 ideal counts) and band 2 (58.0 ideal counts), which are 1.5 counts from a tie. The committed table locks in band 2 as model.lock_point does, but the outcome rests on the phase of FB at the two windows. ff_cold at N = 16 is closer still (67.0 against 60.7). The frequency monitor (MON_LO, MON_HI, MON_COUNT, MON_FLAG) is not built.
