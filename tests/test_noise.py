@@ -1,0 +1,296 @@
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from pll import model, noise, rawfile
+
+CASES = Path(__file__).parent / "cases"
+BOLTZMANN = 1.380649e-23
+
+
+# integration
+
+def test_flat_phase_noise_gives_its_rms_jitter():
+    frequency = numpy.logspace(3, 8, 51)
+    density = numpy.full(len(frequency), 2 * 10 ** (-100 / 10))
+    expected = math.sqrt(2e-10 * (20e6 - 10e3)) / (2 * math.pi * 700e6) * 1e12
+    assert expected == pytest.approx(14.377, abs=1e-3)
+    assert noise.jitter_ps(frequency, density, 700e6) == pytest.approx(expected, rel=1e-9)
+    assert noise.dbc_per_hz(density[:1])[0] == pytest.approx(-100.0)
+
+
+def test_power_law_integral_is_exact_on_a_coarse_grid():
+    frequency = numpy.array([1e3, 1e5, 1e7, 1e8])
+    density = 1e-2 / frequency ** 2
+    expected = 1e-2 * (1 / 10e3 - 1 / 20e6)
+    assert noise.integrate_power_law(frequency, density) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    ([1e3, 1e5, 1e8], [1e-10, math.nan, 1e-10]),
+    ([1e3, 1e5, 1e8], [1e-10, -1e-10, 1e-10]),
+    ([1e3, 1e8, 1e5], [1e-10, 1e-10, 1e-10]),
+    ([1e5, 1e6, 1e8], [1e-10, 1e-10, 1e-10]),
+    ([1e3, 1e8], [1e-10]),
+])
+def test_bad_spectrum_fails(frequency, density):
+    with pytest.raises(ValueError):
+        noise.integrate_power_law(frequency, density)
+
+
+# impulse sensitivity
+
+def sinusoidal_record(gamma, charge=5e-15, period=1.4e-9):
+    kicks = noise.kick_times(period)
+    t = numpy.arange(0, kicks[-1] + (noise.KICK_SPACING + 1.5) * period, period / 400)
+    centres = kicks + noise.KICK_WIDTH / 2
+    phase = numpy.zeros(len(t))
+    for centre in centres:
+        phase[t >= centre] += gamma((centre / period) % 1.0) * charge
+    reference = numpy.sin(2 * math.pi * t / period)
+    kicked = numpy.sin(2 * math.pi * t / period + phase)
+    return t, kicked, reference, kicks, charge
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_isf_of_a_known_sinusoid(sign):
+    def gamma(x):
+        return 1e12 * (0.2 + sign * math.cos(2 * math.pi * x - 0.5))
+
+    t, kicked, reference, kicks, charge = sinusoidal_record(gamma)
+    found = noise.impulse_sensitivity(t, kicked, reference, kicks, charge)
+    assert found["period"] == pytest.approx(1.4e-9, rel=1e-6)
+    expected = numpy.array([gamma(x) for x in found["phase"]])
+    assert numpy.sort(found["phase"])[[0, -1]] == pytest.approx([0.0036, 0.9723], abs=2e-3)
+    assert found["gamma"] == pytest.approx(expected, abs=5e-3 * 1e12)
+    mean, rms = noise.isf_moments(found["phase"], found["gamma"])
+    assert mean == pytest.approx(0.2e12, rel=0.02)
+    assert rms == pytest.approx(math.sqrt(0.04 + 0.5) * 1e12, rel=0.01)
+
+
+def test_isf_record_without_oscillation_fails():
+    t, kicked, reference, kicks, charge = sinusoidal_record(lambda x: 1e12)
+    with pytest.raises(ValueError):
+        noise.impulse_sensitivity(t, kicked, numpy.zeros(len(t)), kicks, charge)
+
+
+def test_isf_record_cut_short_fails():
+    t, kicked, reference, kicks, charge = sinusoidal_record(lambda x: 1e12)
+    short = t < kicks[-1]
+    with pytest.raises(ValueError):
+        noise.impulse_sensitivity(t[short], kicked[short], reference[short], kicks, charge)
+
+
+def test_isf_record_with_nan_fails():
+    t, kicked, reference, kicks, charge = sinusoidal_record(lambda x: 1e12)
+    kicked[len(t) // 2] = math.nan
+    with pytest.raises(ValueError):
+        noise.impulse_sensitivity(t, kicked, reference, kicks, charge)
+
+
+# ring phase noise from the ISF
+
+def test_white_noise_folds_with_gamma_squared():
+    points = 8
+    gamma = numpy.full(points, 2e12)
+    white = numpy.full((points, 1), 1e-22)
+    flicker = numpy.zeros((points, 1, 3))
+    frequency = numpy.array([1e4, 1e5, 1e6])
+    density = noise.ring_phase_density(gamma, flicker, white, frequency)
+    assert density == pytest.approx(3 * 4e24 * 1e-22 / (2 * math.pi * frequency) ** 2, rel=1e-12)
+
+
+def test_flicker_needs_a_dc_part_of_the_isf():
+    points = 16
+    x = numpy.arange(points) / points
+    frequency = numpy.array([1e4, 1e6])
+    flicker = numpy.tile(1e-16 / frequency, (points, 1, 1))
+    white = numpy.zeros((points, 1))
+    balanced = noise.ring_phase_density(1e12 * numpy.cos(2 * math.pi * x), flicker, white, frequency)
+    offset = noise.ring_phase_density(1e12 * (0.5 + numpy.cos(2 * math.pi * x)), flicker, white, frequency)
+    assert balanced == pytest.approx([0, 0], abs=1e-30)
+    assert offset == pytest.approx(3 * 0.25e24 * 1e-16 / frequency / (2 * math.pi * frequency) ** 2, rel=1e-9)
+
+
+# loop shaping
+
+@pytest.fixture
+def loop():
+    parameters = model.LoopParameters(
+        f_ref=40e6, icp_up=40e-6, icp_dn=40e-6, r1=2e3, c1=4e-12, r2=2e3, c2=200e-12, opamp_gain=660.0,
+        opamp_pole1_hz=77e3, opamp_pole2_hz=60e6, reset_width_s=300e-12, tau_preset_s=1.8e-6, vdd=1.8,
+        v_ref=0.9, v_low=0.846, v_mid=1.17, v_high=1.44, v_reg_max=1.55)
+    frequency = numpy.array([10e3, 20e6])
+    return frequency, model.open_loop_gain(frequency, parameters, 1.4e9, 18)
+
+
+def test_vco_noise_passes_above_the_bandwidth_and_not_below(loop):
+    frequency, gain = loop
+    out = noise.shaped(frequency, gain, 1.4e9, 18, 40e-6, vco={"ring": numpy.ones(2)})["ring"]
+    assert out[0] < 1e-6
+    assert out[1] == pytest.approx(1.0, rel=0.05)
+
+
+def test_supply_noise_reaches_the_phase_through_kvco(loop):
+    frequency, gain = loop
+    out = noise.shaped(frequency, gain, 1.4e9, 18, 40e-6, supply={"opamp": numpy.full(2, 1e-15)})["opamp"]
+    assert out[1] == pytest.approx((1.4e9 / 20e6) ** 2 * 1e-15, rel=0.05)
+    assert out[0] < 1e-3 * (1.4e9 / 10e3) ** 2 * 1e-15
+
+
+def test_pump_noise_passes_below_the_bandwidth_and_not_above(loop):
+    frequency, gain = loop
+    out = noise.shaped(frequency, gain, 1.4e9, 18, 40e-6, pump={"pump": numpy.full(2, 1e-24)})["pump"]
+    assert out[0] == pytest.approx((2 * math.pi * 18 / 40e-6) ** 2 * 1e-24, rel=1e-3)
+    assert out[1] < 5e-3 * out[0]
+
+
+def test_a_source_at_two_places_adds(loop):
+    frequency, gain = loop
+    out = noise.shaped(frequency, gain, 1.4e9, 18, 40e-6, supply={"pump": numpy.full(2, 1e-15)},
+                       pump={"pump": numpy.full(2, 1e-24)})
+    alone = noise.shaped(frequency, gain, 1.4e9, 18, 40e-6, pump={"pump": numpy.full(2, 1e-24)})
+    assert numpy.all(out["pump"] > alone["pump"])
+
+
+def test_loop_gain_of_the_wrong_length_fails(loop):
+    frequency, gain = loop
+    with pytest.raises(ValueError):
+        noise.shaped(frequency, gain[:1], 1.4e9, 18, 40e-6, vco={"ring": numpy.ones(2)})
+
+
+# worst lock point
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_worst_lock_point_in_both_orders(order):
+    rows = [{"n": 14, "jitter": 9.0}, {"n": 16, "jitter": 12.5}, {"n": 18, "jitter": 11.0}]
+    assert noise.worst_row([rows[index] for index in order])["n"] == 16
+
+
+def test_no_lock_points_fail():
+    with pytest.raises(ValueError):
+        noise.worst_row([])
+
+
+# device noise from ngspice
+
+@pytest.fixture(scope="module")
+def divider(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise_divider")
+    shutil.copy(CASES / "noise_divider.sp", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "noise_divider.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "noise_divider.raw"
+
+
+def test_divider_resistors_give_their_thermal_noise(divider):
+    devices = noise.device_spectra(rawfile.read(divider))
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    top, top_flicker = devices["xtop.r1"]
+    bottom, _ = devices["xbottom.r1"]
+    assert top == pytest.approx(numpy.full(len(top), four_kt * 1e3 * 0.75 ** 2), rel=1e-3)
+    assert bottom == pytest.approx(numpy.full(len(bottom), four_kt * 3e3 * 0.25 ** 2), rel=1e-3)
+    assert numpy.all(top_flicker == 0)
+    groups = noise.grouped(devices, {"xtop": "upper", "xbottom": "lower"})
+    assert groups["upper"][0] == pytest.approx(3 * groups["lower"][0], rel=1e-6)
+
+
+def test_device_outside_every_group_fails(divider):
+    devices = noise.device_spectra(rawfile.read(divider))
+    with pytest.raises(noise.NoiseFailure):
+        noise.grouped(devices, {"xtop": "upper"})
+
+
+def test_noise_plot_without_total_fails(divider):
+    vectors = rawfile.read(divider)
+    del vectors["onoise_spectrum"]
+    with pytest.raises(noise.NoiseFailure):
+        noise.device_spectra(vectors)
+
+
+def test_noise_plot_missing_a_device_fails(divider):
+    vectors = rawfile.read(divider)
+    for name in [name for name in vectors if name.startswith("onoise_r.xtop")]:
+        del vectors[name]
+    with pytest.raises(noise.NoiseFailure):
+        noise.device_spectra(vectors)
+
+
+def test_noise_plot_on_another_sweep_fails(divider):
+    vectors = rawfile.read(divider)
+    with pytest.raises(noise.NoiseFailure):
+        noise.on_grid(vectors["frequency"], noise.device_spectra(vectors))
+
+
+def test_truncated_noise_raw_fails(divider, tmp_path):
+    text = divider.read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:len(text) * 2 // 3])
+    with pytest.raises(ValueError):
+        rawfile.read(cut)
+
+
+# curves
+
+def test_curves_round_trip_and_garbled_table_fails(tmp_path):
+    frequency = noise.SWEEP_HZ
+    row = {"n": 18, "band": 2, "v_reg": 1.13, "densities": {"ring": numpy.full(len(frequency), 2e-10)},
+           "total": numpy.full(len(frequency), 2e-9)}
+    path = tmp_path / "curves.csv"
+    noise.write_curves(path, row)
+    curves = noise.read_curves(path)
+    assert curves["ring"] == pytest.approx(numpy.full(len(frequency), -100.0), abs=1e-3)
+    assert curves["total"][0] == pytest.approx(-90.0, abs=1e-3)
+    path.write_text(path.read_text().replace("-100.000", "x", 1))
+    with pytest.raises(ValueError):
+        noise.read_curves(path)
+
+
+# supply ripple
+
+def test_driver_delay_alone_gives_twice_its_swing():
+    frequency = numpy.logspace(5, 7, 41)
+    zero = numpy.zeros(len(frequency), dtype=complex)
+    pp = noise.supply_jitter(frequency, zero, zero, 1e9, 720e6, 0.0, -200e-12)
+    assert pp == pytest.approx(2 * 200e-12 * 20e-3 * 1e12, rel=1e-9)
+
+
+def test_regulated_ripple_is_worst_at_the_lowest_frequency_without_a_loop():
+    frequency = numpy.logspace(5, 7, 41)
+    rejection = numpy.full(len(frequency), 0.01, dtype=complex)
+    zero = numpy.zeros(len(frequency), dtype=complex)
+    pp = noise.supply_jitter(frequency, rejection, zero, 1.4e9, 720e6, 0.0, 0.0)
+    expected = 2 * 1.4e9 * 0.01 * 20e-3 / 100e3 / (2 * math.pi * 720e6) * 1e12
+    assert pp == pytest.approx(expected, rel=1e-9)
+
+
+def test_shifter_inside_the_loop_is_corrected_and_the_driver_is_not():
+    frequency = numpy.array([1e5, 1e7])
+    gain = numpy.full(2, 1e3, dtype=complex)
+    zero = numpy.zeros(2, dtype=complex)
+    shifter = noise.supply_jitter(frequency, zero, gain, 1.4e9, 720e6, -200e-12, 0.0)
+    driver = noise.supply_jitter(frequency, zero, gain, 1.4e9, 720e6, 0.0, -200e-12)
+    assert driver == pytest.approx(8.0, rel=1e-9)
+    assert shifter < 0.01 * driver
+
+
+def test_ripple_sweep_outside_its_range_fails():
+    frequency = numpy.logspace(3, 4, 11)
+    zero = numpy.zeros(len(frequency), dtype=complex)
+    with pytest.raises(ValueError):
+        noise.supply_jitter(frequency, zero, zero, 1e9, 720e6, 0.0, 1e-12)
+
+
+def test_figures_need_lock_points_and_a_reset_width(tmp_path):
+    parameters = model.LoopParameters(
+        f_ref=40e6, icp_up=40e-6, icp_dn=40e-6, r1=2e3, c1=4e-12, r2=2e3, c2=200e-12, opamp_gain=660.0,
+        opamp_pole1_hz=77e3, opamp_pole2_hz=60e6, reset_width_s=0.0, tau_preset_s=1.8e-6, vdd=1.8,
+        v_ref=0.9, v_low=0.846, v_mid=1.17, v_high=1.44, v_reg_max=1.55)
+    with pytest.raises(ValueError):
+        noise.figures(1.8, parameters, [], tmp_path)
+    with pytest.raises(ValueError):
+        noise.figures(1.8, parameters, [(18, 2, 1.13, 1.4e9)], tmp_path)
