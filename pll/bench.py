@@ -26,8 +26,9 @@ def main(arguments):
         print(USAGE, file=sys.stderr)
         return 2
 
+    # the loop bench does not pay for the noise runs
     try:
-        figures = blocks.measure_all()
+        figures = blocks.measure_all(noise=arguments[0] == "blocks")
     except blocks.BlockFailure as failure:
         show(failure.figures)
         for line in failure.failures:

@@ -1,17 +1,28 @@
 import math
 import re
+import resource
 
 import numpy
 from scipy import optimize
 
-from pll import measure, spice
+from pll import bandtable, measure, model, spice
 
 BANDS = 8
 MID_FRACTION = 0.65
 HALF_STEP = 0.05
+LOCK_STEP = 0.01
 RING_STOP = 30e-9
 SETTLING_EDGES = 3
 REGULATOR = "spice/regulator.spice"
+PFD = "spice/pfd.spice"
+PRESET_STEP = 20e-9
+PRESET_STOP = 14e-6
+
+
+def _cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 class BlockFailure(RuntimeError):
@@ -23,60 +34,105 @@ class BlockFailure(RuntimeError):
         self.failures = failures
 
 
-def ring_deck(v_reg, vdd):
-    """Eight rings, one per band, each on its own V_REG source through 1 ohm, loaded as in pll_core."""
+def ring_deck(entries, vdd):
+    """One ring per (band, V_REG) entry, each on its own V_REG source through 1 ohm, loaded as in pll_core."""
     lines = [f"vdd vdd 0 {vdd}", f"vhigh band_high 0 {vdd}"]
     saved = []
-    for band in range(BANDS):
+    for index, (band, v_reg) in enumerate(entries):
         bits = [(band >> bit) & 1 for bit in range(3)]
         lines += [
             "",
-            f"* band {band}",
-            f"vsup{band} sup{band} 0 {v_reg:.6g}",
-            f"rsup{band} sup{band} vreg{band} 1",
-            *(f"rb{bit}_{band} b{bit}_{band} {'band_high' if level else '0'} 1k" for bit, level in enumerate(bits)),
-            f"xring{band} vreg{band} 0 b0_{band} b1_{band} b2_{band} out{band} ring",
-            f"xshifter{band} vdd 0 out{band} clk{band} level_shifter",
-            f"xdriver{band} vdd 0 clk{band} pad{band} driver",
-            f"cpad{band} pad{band} 0 1p",
+            f"* ring {index}, band {band}",
+            f"vsup{index} sup{index} 0 {v_reg:.6g}",
+            f"rsup{index} sup{index} vreg{index} 1",
+            *(f"rb{bit}_{index} b{bit}_{index} {'band_high' if level else '0'} 1k" for bit, level in enumerate(bits)),
+            f"xring{index} vreg{index} 0 b0_{index} b1_{index} b2_{index} out{index} ring",
+            f"xshifter{index} vdd 0 out{index} clk{index} level_shifter",
+            f"xdriver{index} vdd 0 clk{index} pad{index} driver",
+            f"cpad{index} pad{index} 0 1p",
             "* out starts low so that the ring cannot rest at its metastable dc point",
-            f".ic v(out{band})=0",
+            f".ic v(out{index})=0",
         ]
-        saved += [f"v(out{band})", f"v(vreg{band})", f"i(vsup{band})"]
+        saved += [f"v(out{index})", f"v(vreg{index})", f"i(vsup{index})"]
     lines += ["", f".tran 5p {RING_STOP:.3g} 0 10p", ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
+
+
+def ring_run(name, entries, vdd, folder=None):
+    """Frequency, mean supply and current of every ring of one deck."""
+    vectors = spice.run(name, ring_deck(entries, vdd), folder)
+    t = vectors["time"]
+    stop = t[-1]
+    results = []
+    for index, (band, v_reg) in enumerate(entries):
+        output = vectors[f"v(out{index})"]
+
+        # the first cycles after the release from .ic run up to 2 % short, so skip them
+        edges = measure.crossings(t, output, v_reg / 2)
+        if len(edges) < SETTLING_EDGES + 3:
+            raise ValueError(f"band {band} ring gives {len(edges)} rising edges in {stop * 1e9:.0f} ns at {v_reg:.3f} V")
+        start = edges[SETTLING_EDGES]
+        supply = measure.mean_difference(t, vectors[f"v(vreg{index})"], 0.0, start, stop)
+        results.append({"frequency": measure.frequency(t, output, supply / 2, start, stop), "supply": supply,
+                        "current": -measure.mean_difference(t, vectors[f"i(vsup{index})"], 0.0, start, stop)})
+    return results
 
 
 def ring_figures(vdd, folder=None):
     """Frequency at V_MID and K_VCO from half a band step (5 % of V_MID) either side, for every band."""
     v_mid = MID_FRACTION * vdd
     levels = {"low": v_mid * (1 - HALF_STEP), "mid": v_mid, "high": v_mid * (1 + HALF_STEP)}
-    frequency, supply, current = {}, {}, {}
-    for name, v_reg in levels.items():
-        vectors = spice.run(f"ring_{name}", ring_deck(v_reg, vdd), folder)
-        t = vectors["time"]
-        stop = t[-1]
-        for band in range(BANDS):
-            output = vectors[f"v(out{band})"]
-
-            # the first cycles after the release from .ic run up to 2 % short, so skip them
-            edges = measure.crossings(t, output, v_reg / 2)
-            if len(edges) < SETTLING_EDGES + 3:
-                raise ValueError(f"band {band} ring gives {len(edges)} rising edges in {stop * 1e9:.0f} ns at {v_reg:.3f} V")
-            start = edges[SETTLING_EDGES]
-
-            ring_supply = measure.mean_difference(t, vectors[f"v(vreg{band})"], 0.0, start, stop)
-            frequency[name, band] = measure.frequency(t, output, ring_supply / 2, start, stop)
-            supply[name, band] = ring_supply
-            current[name, band] = -measure.mean_difference(t, vectors[f"i(vsup{band})"], 0.0, start, stop)
+    runs = {name: ring_run(f"ring_{name}", [(band, v_reg) for band in range(BANDS)], vdd, folder)
+            for name, v_reg in levels.items()}
 
     figures = {}
     for band in range(BANDS):
-        slope = (frequency["high", band] - frequency["low", band]) / (supply["high", band] - supply["low", band])
-        figures[f"f_mid_mhz_b{band}"] = float(frequency["mid", band] / 1e6)
+        low, mid, high = (runs[name][band] for name in ("low", "mid", "high"))
+        slope = (high["frequency"] - low["frequency"]) / (high["supply"] - low["supply"])
+        figures[f"f_mid_mhz_b{band}"] = float(mid["frequency"] / 1e6)
         figures[f"kvco_mhz_per_v_b{band}"] = float(slope / 1e6)
-    figures["ring_current_ma"] = float(max(current["mid", band] for band in range(BANDS)) * 1e3)
+        for name in ("low", "mid", "high"):
+            figures[f"ring_{name}_f_mhz_b{band}"] = float(runs[name][band]["frequency"] / 1e6)
+            figures[f"ring_{name}_v_b{band}"] = float(runs[name][band]["supply"])
+    figures["ring_current_ma"] = float(max(run["current"] for run in runs["mid"]) * 1e3)
     return figures
+
+
+def ring_table(figures, vdd, tau_preset_s):
+    """A band table over V_MID and half a band step either side, from ring_figures."""
+    levels = []
+    for name in ("low", "mid", "high"):
+        supplies = [figures[f"ring_{name}_v_b{band}"] for band in range(BANDS)]
+        levels.append(float(numpy.mean(supplies)))
+    frequencies = [[figures[f"ring_{name}_f_mhz_b{band}"] * 1e6 for name in ("low", "mid", "high")]
+                   for band in range(BANDS)]
+    return bandtable.BandTable(corner=spice.corner()["name"], vdd=vdd, v_low=levels[0], v_mid=levels[1],
+                               v_high=levels[2], f_hz=numpy.array(frequencies), tau_preset_s=tau_preset_s)
+
+
+def lock_figures(vdd, parameters, table, folder=None):
+    """For each N, the band the search selects at V_MID and K_VCO measured with rings at the lock
+    V_REG plus and minus LOCK_STEP; all rings of one level share a deck."""
+    points = {n: model.lock_point(parameters, table, n) for n in model.DIVIDES}
+    runs = {}
+    for name, sign in (("below", -1), ("above", 1)):
+        entries = [(points[n][0], points[n][1] + sign * LOCK_STEP) for n in model.DIVIDES]
+        runs[name] = ring_run(f"ring_lock_{name}", entries, vdd, folder)
+
+    figures, measured = {}, {}
+    for index, n in enumerate(model.DIVIDES):
+        below, above = runs["below"][index], runs["above"][index]
+        gain = (above["frequency"] - below["frequency"]) / (above["supply"] - below["supply"])
+        if not gain > 0:
+            raise ValueError(f"the band {points[n][0]} ring does not speed up with V_REG at N = {n}")
+        middle = (above["supply"] + below["supply"]) / 2
+        target = n * parameters.f_ref
+        v_lock = middle + (target - (above["frequency"] + below["frequency"]) / 2) / gain
+        measured[n] = (points[n][0], float(v_lock), float(gain))
+        figures[f"lock_band_n{n}"] = int(points[n][0])
+        figures[f"lock_vreg_v_n{n}"] = float(v_lock)
+        figures[f"kvco_mhz_per_v_n{n}"] = float(gain / 1e6)
+    return figures, measured
 
 
 def pump_deck(vdd):
@@ -231,11 +287,18 @@ def opamp_figures(vdd, ring_current, folder=None, regulator=REGULATOR):
     load = MID_FRACTION * vdd / ring_current
     vectors = spice.run("opamp", opamp_deck(vdd, load, gate), folder, includes=[regulator])
     response = open_loop_response(vectors["frequency"], vectors[f"v(xregulator.{gate})"] / vectors["v(vcp)"])
+
+    # the pass device inverts, so V_REG falls as V_CP rises
+    forward = open_loop_response(vectors["frequency"], -vectors["v(vreg)"] / vectors["v(vcp)"])
     return {
         "opamp_gain_db": response["gain_db"],
         "opamp_ugf_mhz": response["ugf_hz"] / 1e6,
         "opamp_pole1_hz": response["pole1_hz"],
         "opamp_pole2_hz": response["pole2_hz"],
+        "regulator_gain_db": forward["gain_db"],
+        "regulator_ugf_mhz": forward["ugf_hz"] / 1e6,
+        "regulator_pole1_hz": forward["pole1_hz"],
+        "regulator_pole2_hz": forward["pole2_hz"],
     }
 
 
@@ -300,24 +363,199 @@ def filter_figures(folder=None):
             "filter_r2_ohm": values["r2"], "filter_c2_f": values["c2"]}
 
 
-def measure_all(folder=None, regulator=None):
-    """Every block figure at the current corner; raises BlockFailure naming each block that failed."""
+def preset_deck(vdd, load_ohm):
+    """The regulator in CAL stepped from V_MID to V_HIGH, beside static copies at V_LOW and V_HIGH and a
+    copy with V_CP held at ground for the dropout ceiling; each drives the filter and a ring equivalent."""
+    high = f"{vdd}"
+    step = f"pwl(0 0 {PRESET_STEP:.6g} 0 {PRESET_STEP + 100e-12:.6g} {high})"
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        "ven en_source 0 {vdd}",
+        "ren en_source en 1k",
+        "vfast fast_source 0 0",
+        "rfast fast_source fast 1k",
+        "xbias vdd 0 en fast vref iref ibuf bias",
+        f"vhigh logic_high 0 {vdd}",
+        "* an idle pump loads iref and ibuf as in pll_core",
+        "xpump vdd 0 0 logic_high 0 logic_high iref ibuf vref vcp_pump pump",
+        f"vpump vcp_pump 0 {vdd / 2}",
+        f"vstep step_source 0 {step}",
+    ]
+    copies = (("step", "logic_high", "0", "step_source"), ("low", "logic_high", "logic_high", "0"),
+              ("high", "logic_high", "0", "logic_high"))
+    for name, cal, p0, p1 in copies:
+        lines += [
+            "",
+            f"rcal_{name} {cal} cal_{name} 50",
+            f"rp0_{name} {p0} p0_{name} 50",
+            f"rp1_{name} {p1} p1_{name} 50",
+            f"xreg_{name} vdd 0 vref vcp_{name} vreg_{name} cal_{name} p0_{name} p1_{name} regulator",
+            f"xfilter_{name} vcp_{name} vreg_{name} 0 loop_filter",
+            f"rring_{name} vreg_{name} 0 {load_ohm:.6g}",
+        ]
+    lines += [
+        "",
+        "* dropout: V_CP at ground turns the pass device fully on; twice the V_MID ring current stands",
+        "* in for the ring near the ceiling",
+        "xreg_drop vdd 0 vref 0 vreg_drop 0 0 0 regulator",
+        f"idrop vreg_drop 0 {2 * MID_FRACTION * vdd / load_ohm:.6g}",
+        "",
+        f".tran 10n {PRESET_STOP:.6g} 0 10n",
+        ".save v(vref) v(vreg_step) v(vreg_low) v(vreg_high) v(vreg_drop)",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def preset_time_constant(t, v, start, final):
+    """Time constant of the tail of a step response: a straight-line fit of log |final - v| from
+    60 % down to 3 % of the step still to go."""
+    t, v = numpy.asarray(t, dtype=float), numpy.asarray(v, dtype=float)
+    if len(t) < 10 or len(v) != len(t) or not numpy.all(numpy.isfinite(v)):
+        raise ValueError("preset transient is missing or garbled")
+    initial = float(numpy.interp(start, t, v))
+    size = final - initial
+    if abs(size) < 1e-3:
+        raise ValueError(f"the preset step is only {size * 1e3:.2f} mV")
+    remaining = (final - v) / size
+    window = (t > start) & (remaining < 0.6) & (remaining > 0.03)
+    if numpy.count_nonzero(window) < 5:
+        raise ValueError("V_REG does not settle from 60 % to 3 % of the preset step within the run")
+    after = numpy.flatnonzero(window)
+    if numpy.any(remaining[after[-1]:] > 0.03 * 1.5):
+        raise ValueError("V_REG leaves the preset again")
+    slope, _ = numpy.polyfit(t[window], numpy.log(remaining[window]), 1)
+    if not slope < 0:
+        raise ValueError("V_REG does not approach the preset")
+    return -1 / slope
+
+
+def preset_figures(vdd, folder=None, ring_current=1.3e-3, regulator=REGULATOR):
+    """Preset levels, the preset time constant, V_REF and the dropout ceiling."""
+    if not ring_current > 0:
+        raise ValueError("the preset load needs the ring's current")
+    load = MID_FRACTION * vdd / ring_current
+    vectors = spice.run("preset", preset_deck(vdd, load), folder, includes=[regulator])
+    t = vectors["time"]
+    before = t < PRESET_STEP
+    if numpy.count_nonzero(before) < 1:
+        raise ValueError("the preset run holds no point before the step")
+    levels = {name: float(vectors[f"v(vreg_{name})"][0]) for name in ("low", "high")}
+    levels["mid"] = float(vectors["v(vreg_step)"][0])
+    tau = preset_time_constant(t, vectors["v(vreg_step)"], PRESET_STEP, levels["high"])
+    return {"vreg_low_v": levels["low"], "vreg_mid_v": levels["mid"], "vreg_high_v": levels["high"],
+            "tau_preset_us": tau * 1e6, "vref_v": float(vectors["v(vref)"][0]),
+            "vreg_max_v": float(numpy.min(vectors["v(vreg_drop)"])), "vdd_v": float(vdd)}
+
+
+def pfd_deck(vdd):
+    """REF and FB in phase through 50 ohm with 100 ps edges, the PFD driving the pump's switch gates
+    crossed as in pll_core, V_CP held at V_REF's nominal level."""
+    period = 1 / model.F_REF
+    clock = f"pulse(0 {vdd} 2n 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    return "\n".join([
+        f"vdd vdd 0 {vdd}",
+        f"vref_clock ref_source 0 {clock}",
+        f"vfb_clock fb_source 0 {clock}",
+        "rref ref_source ref 50",
+        "rfb fb_source fb 50",
+        f"ven en_source 0 {vdd}",
+        "ren en_source en 50",
+        "vfast fast_source 0 0",
+        "rfast fast_source fast 1k",
+        "xbias vdd 0 en fast vref iref ibuf bias",
+        "xpfd vdd 0 ref fb en up upb dn dnb pfd",
+        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
+        f"vhold vcp 0 {vdd / 2}",
+        "",
+        f".tran 5p {2e-9 + 2 * period:.6g} 0 10p",
+        ".save v(up) v(dn)",
+    ]) + "\n"
+
+
+def reset_width(t, up, dn, level, start):
+    """Overlap of the first UP and DN pulses after start, from rising to falling crossings."""
+    times = []
+    for name, signal in (("UP", up), ("DN", dn)):
+        rises = measure.crossings(t, signal, level)
+        falls = measure.crossings(t, signal, level, rising=False)
+        rises = rises[rises > start]
+        if not len(rises):
+            raise ValueError(f"{name} does not pulse after {start * 1e9:.1f} ns")
+        falls = falls[falls > rises[0]]
+        if not len(falls):
+            raise ValueError(f"{name} does not fall after its pulse")
+        times.append((rises[0], falls[0]))
+    width = min(times[0][1], times[1][1]) - max(times[0][0], times[1][0])
+    if not 0 < width < 2e-9:
+        raise ValueError(f"UP and DN overlap by {width * 1e12:.0f} ps; they do not pulse together")
+    return float(width)
+
+
+def pfd_figures(vdd, folder=None, pfd=PFD):
+    """The PFD's reset width with REF and FB in phase, loaded by the pump's switch gates."""
+    vectors = spice.run("pfd_reset", pfd_deck(vdd), folder, includes=[pfd])
+    # the second cycle, after the bias and the flops have settled from the operating point
+    start = 2e-9 + 1 / model.F_REF - 1e-9
+    width = reset_width(vectors["time"], vectors["v(up)"], vectors["v(dn)"], vdd / 2, start)
+    return {"pfd_reset_ps": width * 1e12}
+
+
+def model_figures(figures, folder=None):
+    """Lock points and the loop model's figures over N = 14 to 18."""
+    vdd = figures["vdd_v"]
+    parameters = model.parameters_from_blocks(figures)
+    table = ring_table(figures, vdd, parameters.tau_preset_s)
+    found, measured = lock_figures(vdd, parameters, table, folder)
+    results, _, _ = model.figures(parameters, table, kvco_at_lock=measured)
+    found.update(results)
+    found["bandwidth_spread_pct"] = 100 * (results["bandwidth_n18_mhz"] / results["bandwidth_n14_mhz"] - 1)
+    return found
+
+
+def noise_figures(figures, folder=None):
+    """Random jitter and phase noise from pll/noise.py at this run's lock points; nothing where that
+    module is absent."""
+    try:
+        from pll import noise
+    except ModuleNotFoundError as error:
+        if error.name != "pll.noise":
+            raise
+        return {}
+    parameters = model.parameters_from_blocks(figures)
+    points = [(n, int(figures[f"lock_band_n{n}"]), figures[f"lock_vreg_v_n{n}"], figures[f"kvco_mhz_per_v_n{n}"] * 1e6)
+              for n in model.DIVIDES]
+    return noise.figures(figures["vdd_v"], parameters, points, folder)
+
+
+def measure_all(folder=None, regulator=None, noise=True, pfd=None):
+    """Every block figure at the current corner, then the loop model's figures from them; raises
+    BlockFailure naming each block that failed."""
     vdd = spice.corner()["vdd"]
     regulator = regulator or REGULATOR
     figures, failures = {}, []
 
-    def attempt(name, step, *arguments):
+    def attempt(name, step, *arguments, **keywords):
+        start = _cpu()
         try:
-            figures.update(step(*arguments))
+            figures.update(step(*arguments, **keywords))
+            figures[f"cpu_{name}_s"] = round(_cpu() - start, 1)
         except (RuntimeError, ValueError) as error:
             failures.append(f"{name}: {error}")
         except KeyError as error:
-            failures.append(f"{name}: no vector {error} in the results")
+            failures.append(f"{name}: no vector or figure {error}")
 
     attempt("ring", ring_figures, vdd, folder)
+    ring_current = figures.get("ring_current_ma", math.nan) * 1e-3
     attempt("pump", pump_figures, vdd, folder)
-    attempt("opamp", opamp_figures, vdd, figures.get("ring_current_ma", math.nan) * 1e-3, folder, regulator)
+    attempt("opamp", opamp_figures, vdd, ring_current, folder, regulator)
     attempt("loop_filter", filter_figures, folder)
+    attempt("preset", preset_figures, vdd, folder, ring_current, regulator)
+    attempt("pfd", pfd_figures, vdd, folder, pfd or PFD)
+    if failures:
+        raise BlockFailure(figures, failures)
+    attempt("model", model_figures, dict(figures), folder)
+    if noise and not failures:
+        attempt("noise", noise_figures, dict(figures), folder)
     if failures:
         raise BlockFailure(figures, failures)
     return figures

@@ -5,14 +5,29 @@ import pytest
 
 import pll
 from pll import bench, blocks
-from test_blocks import CASES, REGULATOR, signoff_environment
+from test_blocks import CASES, PFD, PRESET_REGULATOR, design_filter_netlist, signoff_environment
 
 
 @pytest.fixture
 def stand_in(tmp_path, monkeypatch):
-    signoff_environment(monkeypatch, tmp_path)
-    monkeypatch.setattr(blocks, "REGULATOR", str(REGULATOR))
+    signoff_environment(monkeypatch, tmp_path, netlist=design_filter_netlist(tmp_path))
+    monkeypatch.setattr(blocks, "REGULATOR", str(PRESET_REGULATOR))
+    monkeypatch.setattr(blocks, "PFD", str(PFD))
     return tmp_path
+
+
+def fake_noise(monkeypatch, figures):
+    calls = []
+    module = types.ModuleType("pll.noise")
+
+    def measure(vdd, parameters, lock_points, folder):
+        calls.append(lock_points)
+        return figures(vdd, parameters, lock_points)
+
+    module.figures = measure
+    monkeypatch.setitem(sys.modules, "pll.noise", module)
+    monkeypatch.setattr(pll, "noise", module, raising=False)
+    return calls
 
 
 def fake_loop(monkeypatch, run):
@@ -26,12 +41,28 @@ def printed(text):
     return dict(line.split(" = ") for line in text.splitlines())
 
 
-def test_blocks_prints_figures_and_cpu_time(stand_in, capsys):
+def test_blocks_prints_figures_and_cpu_time(stand_in, monkeypatch, capsys):
+    calls = fake_noise(monkeypatch, lambda vdd, parameters, points: {"random_jitter_ps": 12.5})
     assert bench.main(["blocks"]) == 0
     values = printed(capsys.readouterr().out)
     assert float(values["icp_dn_ua"]) == pytest.approx(38.0, rel=1e-3)
     assert float(values["kvco_mhz_per_v_b7"]) == pytest.approx(550.0, rel=1e-3)
+    assert float(values["random_jitter_ps"]) == 12.5
+    assert float(values["phase_margin_deg"]) > 0
+    assert [point[0] for point in calls[0]] == [14, 15, 16, 17, 18]
     assert float(values["cpu_s"]) > 0
+
+
+def test_noise_failure_fails_the_blocks_bench(stand_in, monkeypatch, capsys):
+    def broken(vdd, parameters, points):
+        raise ValueError("no impulse sensitivity")
+
+    fake_noise(monkeypatch, broken)
+    assert bench.main(["blocks"]) == 1
+    captured = capsys.readouterr()
+    assert "noise: no impulse sensitivity" in captured.err
+    assert "random_jitter_ps" not in captured.out
+    assert "phase_margin_deg" in captured.out
 
 
 def test_loop_runs_on_fresh_block_figures(stand_in, monkeypatch, capsys):
@@ -42,6 +73,7 @@ def test_loop_runs_on_fresh_block_figures(stand_in, monkeypatch, capsys):
         return {"locked": True, "static_phase_error_ps": 12.5}
 
     fake_loop(monkeypatch, run)
+    fake_noise(monkeypatch, lambda vdd, parameters, points: pytest.fail("the loop bench ran the noise figures"))
     assert bench.main(["loop"]) == 0
     values = printed(capsys.readouterr().out)
     assert values["locked"] == "1"

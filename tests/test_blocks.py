@@ -8,6 +8,21 @@ from pll import blocks
 
 CASES = Path(__file__).parent / "cases"
 REGULATOR = CASES / "stand_in_regulator.spice"
+PRESET_REGULATOR = CASES / "stand_in_preset_regulator.spice"
+PFD = CASES / "stand_in_pfd.spice"
+FILTER = {"r2 VCP zero 50k": "r2 VCP zero 2k", "c2 zero VREG 6p": "c2 zero VREG 200p",
+          "r1 VCP ripple 10k": "r1 VCP ripple 2k", "c1 ripple VREG 0.5p": "c1 ripple VREG 4p"}
+
+
+def design_filter_netlist(folder):
+    """The stand-in cells with the design's filter values, so that the model's loop is a real one."""
+    text = (CASES / "stand_in_cells.spice").read_text()
+    for old, new in FILTER.items():
+        assert old in text
+        text = text.replace(old, new)
+    path = folder / "stand_in_design_filter.spice"
+    path.write_text(text)
+    return path
 
 
 def signoff_environment(monkeypatch, folder, netlist=CASES / "stand_in_cells.spice", header=".param vdd=1.8\n"):
@@ -28,9 +43,10 @@ def stand_in(tmp_path, monkeypatch):
 
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("blocks")
     with pytest.MonkeyPatch.context() as monkeypatch:
-        signoff_environment(monkeypatch, tmp_path_factory.mktemp("blocks"))
-        return blocks.measure_all(regulator=REGULATOR)
+        signoff_environment(monkeypatch, folder, netlist=design_filter_netlist(folder))
+        return blocks.measure_all(regulator=PRESET_REGULATOR, pfd=PFD, noise=False)
 
 
 def test_ring_frequency_and_gain_per_band(figures):
@@ -54,11 +70,52 @@ def test_opamp_gain_and_poles(figures):
     assert figures["opamp_ugf_mhz"] == pytest.approx(1.0, rel=0.01)
 
 
+def test_forward_gain_through_the_pass_device(figures):
+    # 1000 from the op-amp, 5 ms into the ring load in parallel with the servo divider
+    load = 1 / (1 / (blocks.MID_FRACTION * 1.8 / (figures["ring_current_ma"] * 1e-3)) + 1 / 135e3)
+    assert figures["regulator_gain_db"] == pytest.approx(20 * math.log10(1000 * 5e-3 * load), abs=0.1)
+    assert figures["regulator_pole1_hz"] == pytest.approx(1e3, rel=0.02)
+    assert 30e6 < figures["regulator_pole2_hz"] < 100e6
+
+
 def test_filter_values(figures):
-    assert figures["filter_r1_ohm"] == pytest.approx(10e3, rel=1e-3)
-    assert figures["filter_c1_f"] == pytest.approx(0.5e-12, rel=1e-3)
-    assert figures["filter_r2_ohm"] == pytest.approx(50e3, rel=1e-3)
-    assert figures["filter_c2_f"] == pytest.approx(6e-12, rel=1e-3)
+    assert figures["filter_r1_ohm"] == pytest.approx(2e3, rel=1e-3)
+    assert figures["filter_c1_f"] == pytest.approx(4e-12, rel=1e-3)
+    assert figures["filter_r2_ohm"] == pytest.approx(2e3, rel=1e-3)
+    assert figures["filter_c2_f"] == pytest.approx(200e-12, rel=1e-3)
+
+
+def test_presets_and_time_constant(figures):
+    assert figures["vreg_low_v"] == pytest.approx(0.47 * 1.8, rel=2e-3)
+    assert figures["vreg_mid_v"] == pytest.approx(0.65 * 1.8, rel=2e-3)
+    assert figures["vreg_high_v"] == pytest.approx(0.80 * 1.8, rel=2e-3)
+    assert figures["tau_preset_us"] == pytest.approx(1.0, rel=0.02)
+    assert figures["vref_v"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["vreg_max_v"] == pytest.approx(1.6, abs=0.02)
+    assert figures["vdd_v"] == 1.8
+
+
+def test_reset_width(figures):
+    assert figures["pfd_reset_ps"] == pytest.approx(200 * math.log(2), rel=0.25)
+
+
+def test_lock_points_from_the_band_search(figures):
+    # at 1.17 V the stand-in bands run 1000 - 80 band MHz with 900 - 50 band MHz/V
+    bands = {14: 5, 15: 5, 16: 4, 17: 4, 18: 3}
+    for n, band in bands.items():
+        assert figures[f"lock_band_n{n}"] == band
+        target = n * 40.0
+        expected = 1.17 + (target - (1000 - 80 * band)) / (900 - 50 * band)
+        assert figures[f"lock_vreg_v_n{n}"] == pytest.approx(expected, abs=2e-3)
+        assert figures[f"kvco_mhz_per_v_n{n}"] == pytest.approx(900 - 50 * band, rel=2e-3)
+
+
+def test_model_rows_are_printed(figures):
+    for name in ("phase_margin_deg", "bandwidth_min_mhz", "bandwidth_max_mhz", "bandwidth_n14_mhz",
+                 "bandwidth_n18_mhz", "lock_time_us"):
+        assert math.isfinite(figures[name])
+    assert figures["bandwidth_min_mhz"] <= min(figures["bandwidth_n14_mhz"], figures["bandwidth_n18_mhz"])
+    assert "random_jitter_ps" not in figures
 
 
 def test_missing_block_fails_loudly(stand_in, tmp_path, monkeypatch):
@@ -67,15 +124,65 @@ def test_missing_block_fails_loudly(stand_in, tmp_path, monkeypatch):
     netlist.write_text(text.replace(".subckt ring ", ".subckt ring_elsewhere "))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(blocks.BlockFailure) as failure:
-        blocks.measure_all(regulator=REGULATOR)
-    assert [line.split(":")[0] for line in failure.value.failures] == ["ring", "opamp"]
+        blocks.measure_all(regulator=PRESET_REGULATOR, pfd=PFD, noise=False)
+    assert [line.split(":")[0] for line in failure.value.failures] == ["ring", "opamp", "preset"]
     assert failure.value.figures["icp_up_ua"] == pytest.approx(40.0, rel=1e-3)
     assert not any(name.startswith("f_mid") for name in failure.value.figures)
+    assert "phase_margin_deg" not in failure.value.figures
 
 
 def test_missing_regulator_fails_loudly(stand_in, tmp_path):
     with pytest.raises(blocks.BlockFailure, match="opamp"):
-        blocks.measure_all(regulator=tmp_path / "absent.spice")
+        blocks.measure_all(regulator=tmp_path / "absent.spice", pfd=PFD, noise=False)
+
+
+def test_regulator_without_presets_fails(stand_in):
+    with pytest.raises(blocks.BlockFailure, match="preset"):
+        blocks.measure_all(regulator=REGULATOR, pfd=PFD, noise=False)
+
+
+# preset, reset and lock-point helpers
+
+def test_preset_time_constant_of_an_exponential():
+    t = numpy.linspace(0, 14e-6, 1401)
+    start, final, tau = 20e-9, 1.44, 1.7e-6
+    v = numpy.where(t < start, 1.17, final + (1.17 - final) * numpy.exp(-(t - start) / tau))
+    assert blocks.preset_time_constant(t, v, start, final) == pytest.approx(tau, rel=1e-3)
+    falling = numpy.where(t < start, 1.44, 0.85 + (1.44 - 0.85) * numpy.exp(-(t - start) / tau))
+    assert blocks.preset_time_constant(t, falling, start, 0.85) == pytest.approx(tau, rel=1e-3)
+
+
+def test_preset_time_constant_refuses_bad_runs():
+    t = numpy.linspace(0, 14e-6, 1401)
+    with pytest.raises(ValueError):
+        blocks.preset_time_constant(t, numpy.full(len(t), 1.17), 20e-9, 1.44)
+    slow = 1.44 + (1.17 - 1.44) * numpy.exp(-t / 50e-6)
+    with pytest.raises(ValueError):
+        blocks.preset_time_constant(t, slow, 0.0, 1.44)
+    with pytest.raises(ValueError):
+        blocks.preset_time_constant(t[:5], slow[:5], 0.0, 1.44)
+    with pytest.raises(ValueError):
+        blocks.preset_time_constant(t, numpy.full(len(t), math.nan), 0.0, 1.44)
+
+
+def pulse(t, rise, fall, edge=50e-12):
+    return 1.8 * numpy.clip(numpy.minimum((t - rise) / edge, (fall - t) / edge) + 0.5, 0, 1)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_reset_width_is_the_overlap_either_order(order):
+    t = numpy.linspace(0, 10e-9, 100001)
+    first, second = pulse(t, 2e-9, 2.30e-9), pulse(t, 2.05e-9, 2.32e-9)
+    up, dn = (first, second) if order == 0 else (second, first)
+    assert blocks.reset_width(t, up, dn, 0.9, 1e-9) == pytest.approx(250e-12, rel=1e-3)
+
+
+def test_reset_width_refuses_missing_pulses():
+    t = numpy.linspace(0, 10e-9, 10001)
+    with pytest.raises(ValueError, match="DN"):
+        blocks.reset_width(t, pulse(t, 2e-9, 2.3e-9), numpy.zeros(len(t)), 0.9, 1e-9)
+    with pytest.raises(ValueError):
+        blocks.reset_width(t, pulse(t, 2e-9, 2.3e-9), pulse(t, 5e-9, 5.3e-9), 0.9, 1e-9)
 
 
 # response and fit helpers

@@ -1,0 +1,631 @@
+import math
+import sys
+from dataclasses import dataclass, fields
+
+import numpy
+from scipy import linalg
+
+from pll.bandtable import ABOVE, BANDS, BELOW
+
+F_REF = 40e6
+DIVIDES = range(14, 19)
+LOCK_WINDOW = 40
+LOCK_PP_S = 20e-12
+LOCK_MEAN_S = 100e-12
+DROPOUT_V = 0.25
+CLOSE_PHASES_S = (-10e-9, 0.0, 10e-9)
+ZERO_ALLOWED = ("icp_up", "icp_dn", "reset_width_s")
+
+
+@dataclass(frozen=True)
+class LoopParameters:
+    """Loop figures at one corner.
+
+    opamp_gain and its two poles describe the whole forward path from V_CP to V_REG (op-amp, pass
+    device and ring load), inverting, because that path is what closes around Z_f.
+    """
+
+    f_ref: float
+    icp_up: float
+    icp_dn: float
+    r1: float
+    c1: float
+    r2: float
+    c2: float
+    opamp_gain: float
+    opamp_pole1_hz: float
+    opamp_pole2_hz: float
+    reset_width_s: float
+    tau_preset_s: float
+    vdd: float
+    v_ref: float
+    v_low: float
+    v_mid: float
+    v_high: float
+    v_reg_max: float
+
+    def __post_init__(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"{field.name} = {value!r} is not a finite number")
+            if value < 0 or (value == 0 and field.name not in ZERO_ALLOWED):
+                raise ValueError(f"{field.name} = {value!r} is not positive")
+        if self.reset_width_s > 0.1 / self.f_ref:
+            raise ValueError(f"reset width {self.reset_width_s} s is outside 0 to a tenth of the period")
+        if self.opamp_gain <= 1:
+            raise ValueError(f"forward gain {self.opamp_gain} does not exceed one")
+        if self.opamp_pole2_hz <= self.opamp_pole1_hz:
+            raise ValueError("the second pole is not above the first")
+        if not 0 < self.v_low < self.v_mid < self.v_high <= self.v_reg_max < self.vdd:
+            raise ValueError("V_LOW, V_MID, V_HIGH and the dropout ceiling are not in order below VDD")
+        if not 0 < self.v_ref < self.vdd:
+            raise ValueError(f"V_REF {self.v_ref} V is not inside the supply")
+
+    @property
+    def period(self):
+        return 1 / self.f_ref
+
+    @property
+    def icp_lock(self):
+        """Small-signal pump current about lock: the weaker of the two, since the static error puts
+        the reset-width pulse of the stronger one on the other side."""
+        return min(self.icp_up, self.icp_dn)
+
+    @classmethod
+    def nominal(cls, table):
+        """The design's typical pump, filter and regulator values around a band table's presets."""
+        return cls(f_ref=F_REF, icp_up=40e-6, icp_dn=40e-6, r1=2.0e3, c1=4e-12, r2=2.0e3, c2=200e-12,
+                   opamp_gain=1229.0, opamp_pole1_hz=84e3, opamp_pole2_hz=60e6, reset_width_s=242e-12,
+                   tau_preset_s=table.tau_preset_s, vdd=table.vdd, v_ref=table.vdd / 2, v_low=table.v_low,
+                   v_mid=table.v_mid, v_high=table.v_high, v_reg_max=table.vdd - DROPOUT_V)
+
+
+FIGURES = {
+    "icp_up": ("icp_up_ua", 1e-6), "icp_dn": ("icp_dn_ua", 1e-6),
+    "r1": ("filter_r1_ohm", 1.0), "c1": ("filter_c1_f", 1.0), "r2": ("filter_r2_ohm", 1.0), "c2": ("filter_c2_f", 1.0),
+    "opamp_pole1_hz": ("regulator_pole1_hz", 1.0), "opamp_pole2_hz": ("regulator_pole2_hz", 1.0),
+    "reset_width_s": ("pfd_reset_ps", 1e-12), "tau_preset_s": ("tau_preset_us", 1e-6),
+    "vdd": ("vdd_v", 1.0), "v_ref": ("vref_v", 1.0), "v_low": ("vreg_low_v", 1.0), "v_mid": ("vreg_mid_v", 1.0),
+    "v_high": ("vreg_high_v", 1.0), "v_reg_max": ("vreg_max_v", 1.0),
+}
+
+
+def parameters_from_blocks(figures):
+    """LoopParameters from the blocks bench's printed figures at one corner."""
+    values = {"f_ref": F_REF}
+    missing = [name for name, _ in FIGURES.values() if name not in figures]
+    if "regulator_gain_db" not in figures:
+        missing.append("regulator_gain_db")
+    if missing:
+        raise ValueError(f"blocks figures lack {', '.join(missing)}")
+    for field, (name, scale) in FIGURES.items():
+        values[field] = float(figures[name]) * scale
+    values["opamp_gain"] = 10 ** (float(figures["regulator_gain_db"]) / 20)
+    return LoopParameters(**values)
+
+
+# lock point
+
+def select_band(table, target_hz):
+    """The band search at V_MID: three binary steps that keep a band still fast enough, then the
+    neighbour counted in a fourth window and kept if nearer. Band 0 or band 7 stands where the target
+    lies beyond them (the REACH case)."""
+    frequencies = table.f_hz[:, 1]
+    code = 0
+    for bit in (4, 2, 1):
+        if frequencies[code | bit] >= target_hz:
+            code |= bit
+    neighbour = code + 1
+    if frequencies[code] >= target_hz and neighbour < BANDS and \
+            abs(frequencies[neighbour] - target_hz) < abs(frequencies[code] - target_hz):
+        code = neighbour
+    return code
+
+
+def lock_point(parameters, table, n):
+    """Band, V_REG and K_VCO where the selected band makes n times the reference."""
+    if n not in DIVIDES:
+        raise ValueError(f"N = {n} is not 14 to 18")
+    target = n * parameters.f_ref
+    band = select_band(table, target)
+    v_reg = table.voltage(band, target)
+    if v_reg is None or v_reg > parameters.v_reg_max:
+        raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz below the dropout ceiling "
+                         f"within the table at corner {table.corner}")
+    return band, v_reg, table.gain(band, v_reg)
+
+
+# continuous-time design check
+
+def filter_impedance(s, r1, c1, r2, c2):
+    zero_branch = r2 + 1 / (s * c2)
+    ripple_branch = r1 + 1 / (s * c1)
+    return zero_branch * ripple_branch / (zero_branch + ripple_branch)
+
+
+def forward_gain(s, parameters):
+    return parameters.opamp_gain / ((1 + s / (2 * math.pi * parameters.opamp_pole1_hz))
+                                    * (1 + s / (2 * math.pi * parameters.opamp_pole2_hz)))
+
+
+def open_loop(frequency, icp, kvco, ratio, r1, c1, r2, c2, sample=1 / F_REF):
+    """T(j 2 pi f) of the pump, Z_f and oscillator, with half a reference period of sampling delay."""
+    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
+    return icp * kvco * filter_impedance(s, r1, c1, r2, c2) / (ratio * s) * numpy.exp(-s * sample / 2)
+
+
+def open_loop_gain(frequency, parameters, kvco_hz_per_v, n):
+    """T(j 2 pi f) = (I_CP / 2 pi)(2 pi K_VCO / s) Z_f A / (1 + A) / N, times exp(-s T / 2)."""
+    if not (math.isfinite(kvco_hz_per_v) and kvco_hz_per_v > 0):
+        raise ValueError(f"K_VCO {kvco_hz_per_v} Hz/V is not positive")
+    if not n > 0:
+        raise ValueError(f"N = {n} is not positive")
+    p = parameters
+    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
+    gain = forward_gain(s, p)
+    impedance = filter_impedance(s, p.r1, p.c1, p.r2, p.c2) * gain / (1 + gain)
+    return p.icp_lock * kvco_hz_per_v * impedance / (n * s) * numpy.exp(-s * p.period / 2)
+
+
+def _crossing(frequency, values, level):
+    """First frequency where values fall through level, interpolated on a log axis."""
+    below = numpy.flatnonzero(values < level)
+    if len(below) == 0 or below[0] == 0:
+        raise ValueError(f"the response does not fall through {level:.4g} inside the sweep")
+    index = below[0]
+    share = (values[index - 1] - level) / (values[index - 1] - values[index])
+    return float(10 ** (numpy.log10(frequency[index - 1]) + share * numpy.log10(frequency[index] / frequency[index - 1])))
+
+
+def loop_figures(gain, frequency):
+    """Unity-gain frequency, phase margin, closed-loop -3 dB bandwidth and peaking of T(j 2 pi f)."""
+    magnitude = numpy.abs(gain)
+    unity = _crossing(frequency, magnitude, 1.0)
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
+    closed = numpy.abs(gain / (1 + gain))
+    return {"unity_mhz": unity / 1e6,
+            "phase_margin_deg": float(180 + numpy.interp(math.log10(unity), numpy.log10(frequency), phase)),
+            "bandwidth_mhz": _crossing(frequency, closed, 1 / math.sqrt(2)) / 1e6,
+            "peaking_db": float(20 * math.log10(closed.max()))}
+
+
+SWEEP = numpy.logspace(3, 8.5, 22001)
+
+
+def margins(icp, kvco, ratio, r1, c1, r2, c2):
+    """Design figures of the bare pump, filter and oscillator, with the sampling delay."""
+    return loop_figures(open_loop(SWEEP, icp, kvco, ratio, r1, c1, r2, c2), SWEEP)
+
+
+def loop_margins(parameters, kvco_hz_per_v, n):
+    """Design figures of the full continuous model at one lock point."""
+    return loop_figures(open_loop_gain(SWEEP, parameters, kvco_hz_per_v, n), SWEEP)
+
+
+# state-space model of pump, filter and regulator
+
+class Filter:
+    """Pump current into V_CP, Z_f to V_REG and the forward path from V_CP to V_REG, as
+    x' = A x + g i + h with x = (u1, u2, y1, y2): the C1 and C2 voltages and the two poles' states.
+
+    V_CP - V_REG = d is algebraic, d = (i + u1 / R1 + u2 / R2) / (1 / R1 + 1 / R2). V_REG = V_MID - A0 y2
+    and y follows V_CP - V_REF through the two poles, so V_CP sits at V_REF when V_REG sits at V_MID.
+    With i constant over a segment, x(t) and the integral of V_REG come from A's eigenvalues exactly.
+    """
+
+    def __init__(self, parameters):
+        p = self.parameters = parameters
+        conductance = 1 / p.r1 + 1 / p.r2
+        d_state = numpy.array([1 / (p.r1 * conductance), 1 / (p.r2 * conductance), 0.0, 0.0])
+        d_current = 1 / conductance
+        self.v_reg_row = numpy.array([0.0, 0.0, 0.0, -p.opamp_gain])
+        self.d_state, self.d_current = d_state, d_current
+        w1, w2 = 2 * math.pi * p.opamp_pole1_hz, 2 * math.pi * p.opamp_pole2_hz
+
+        a = numpy.zeros((4, 4))
+        a[0] = d_state / (p.r1 * p.c1)
+        a[0, 0] -= 1 / (p.r1 * p.c1)
+        a[1] = d_state / (p.r2 * p.c2)
+        a[1, 1] -= 1 / (p.r2 * p.c2)
+        a[2] = w1 * (self.v_reg_row + d_state)
+        a[2, 2] -= w1
+        a[3, 2], a[3, 3] = w2, -w2
+        g = numpy.array([d_current / (p.r1 * p.c1), d_current / (p.r2 * p.c2), w1 * d_current, 0.0])
+        h = numpy.array([0.0, 0.0, w1 * (p.v_mid - p.v_ref), 0.0])
+        self.a, self.g, self.h = a, g, h
+
+        self.eigenvalues, self.vectors = linalg.eig(a)
+        self.inverse = linalg.inv(self.vectors)
+        self.v_reg_modes = self.v_reg_row @ self.vectors
+
+    def v_reg(self, x):
+        return float(self.v_reg_row @ x) + self.parameters.v_mid
+
+    def v_cp(self, x, current=0.0):
+        return self.v_reg(x) + float(self.d_state @ x + self.d_current * current)
+
+    def step(self, x, current, t):
+        """State after t seconds of constant pump current, and the integral of V_REG over them."""
+        z = self.eigenvalues * t
+        small = numpy.abs(z) < 1e-4
+        safe = numpy.where(small, 1.0, z)
+        growth = numpy.exp(z)
+        first = numpy.where(small, t * (1 + z / 2 + z * z / 6), (growth - 1) / safe * t)
+        second = numpy.where(small, t * t * (0.5 + z / 6 + z * z / 24), (growth - 1 - z) / (safe * safe) * t * t)
+        start = self.inverse @ x
+        drive = self.inverse @ (self.g * current + self.h)
+        modes = growth * start + first * drive
+        integral = first * start + second * drive
+        return (self.vectors @ modes).real, float((self.v_reg_modes @ integral).real) + self.parameters.v_mid * t
+
+    def equilibrium(self, v_reg):
+        """No pump current and V_REG held at v_reg: both capacitors at V_CP - V_REG."""
+        p = self.parameters
+        y = (p.v_mid - v_reg) / p.opamp_gain
+        return numpy.array([p.v_ref + y - v_reg, p.v_ref + y - v_reg, y, y])
+
+    def held(self, x, v_reg):
+        """The op-amp states moved so that V_REG reads v_reg, as at a rail."""
+        y = (self.parameters.v_mid - v_reg) / self.parameters.opamp_gain
+        x = x.copy()
+        x[2] = x[3] = y
+        return x
+
+
+class SampledLoop:
+    """The loop advanced one reference period at a time, exact for piecewise-constant pump current.
+
+    Between events (REF edge, FB edge, end of the PFD reset) the pump current is constant. The VCO
+    runs at f(V_REG) of the selected band, linearised about V_REG at each segment start, and its
+    cycles are counted to N for each FB edge.
+    """
+
+    def __init__(self, parameters, table, v_reg=0.0):
+        self.parameters = parameters
+        self.table = table
+        self.filter = Filter(parameters)
+        self.v_reg = max(float(v_reg), 0.0)
+        self.x = self.filter.equilibrium(self.v_reg)
+        self.cycles = 0.0
+        self.up = self.dn = False
+        self.reset_end = None
+        self.up_since = self.dn_since = None
+        self.time = 0.0
+        self.errors = []
+        self.cal = True
+        self._curves = [numpy.polyfit(table.levels, table.f_hz[band], 2) for band in range(BANDS)]
+        self._reach = (BELOW * table.v_low, ABOVE * table.v_high)
+
+    def _frequency(self, band, v_reg):
+        """Ring frequency and gain; the ring is not counted below the table's reach."""
+        low, high = self._reach
+        if v_reg < low:
+            return 0.0, 0.0
+        a, b, c = self._curves[band]
+        if v_reg >= high:
+            return a * high * high + b * high + c, 0.0
+        return a * v_reg * v_reg + b * v_reg + c, 2 * a * v_reg + b
+
+    def v_cp(self):
+        return self.parameters.v_ref if self.cal else self.filter.v_cp(self.x, self._pump_current())
+
+    def _clamp(self):
+        """The dropout ceiling and ground bound V_REG; the op-amp states are held at the bound."""
+        v_reg = self.filter.v_reg(self.x)
+        bounded = min(max(v_reg, 0.0), self.parameters.v_reg_max)
+        if bounded != v_reg:
+            self.x = self.filter.held(self.x, bounded)
+        self.v_reg = bounded
+
+    def _pump_current(self):
+        p = self.parameters
+
+        # UP and DN are crossed at the pump: the PFD's UP sinks from V_CP and raises V_REG
+        return (p.icp_up if self.dn else 0.0) - (p.icp_dn if self.up else 0.0)
+
+    # segments
+
+    def _advance_loop(self, tau, band, n):
+        """Closed loop over tau with the present pump current; returns the FB edge time or None."""
+        v_start = self.v_reg
+        frequency, gain = self._frequency(band, v_start)
+        current = self._pump_current()
+        remaining = n - self.cycles
+
+        def cycles_at(t):
+            x, integral = self.filter.step(self.x, current, t)
+            return frequency * t + gain * (integral - v_start * t), x
+
+        counted, final = cycles_at(tau)
+        if frequency <= 0 or counted < remaining:
+            self.x = final
+            self.cycles += max(counted, 0.0)
+            self._clamp()
+            return None
+
+        t = min(max(remaining, 0.0) / frequency, tau)
+        for _ in range(12):
+            value, x = cycles_at(t)
+            slope = frequency + gain * (self.filter.v_reg(x) - v_start)
+            step = (value - remaining) / slope
+            t = min(max(t - step, 0.0), tau)
+            if abs(step) < 1e-17:
+                break
+        _, self.x = cycles_at(t)
+        self.cycles = 0.0
+        self._clamp()
+        return t
+
+    def _advance_preset(self, tau, band, n, target):
+        """CAL: V_REG relaxes to the preset with tau_preset_s; FB edges from the integrated phase."""
+        p = self.parameters
+        v_start = self.v_reg
+        edges = []
+        steps = 4
+        span = tau / steps
+
+        def level(t):
+            return target + (v_start - target) * math.exp(-t / p.tau_preset_s)
+
+        for index in range(steps):
+            t = index * span
+            rates = [self._frequency(band, level(t + share * span))[0] for share in (0.0, 0.5, 1.0)]
+            counted = span * (rates[0] + 4 * rates[1] + rates[2]) / 6
+            left, used = counted, 0.0
+            while rates[1] > 0 and self.cycles + left >= n:
+                share = (n - self.cycles) / left
+                used += share * (span - used)
+                edges.append(t + used)
+                left -= n - self.cycles
+                self.cycles = 0.0
+            self.cycles += left
+        self.v_reg = level(tau)
+        self.x = self.filter.equilibrium(self.v_reg)
+        return edges
+
+    def _advance_hold(self, tau, band, n):
+        frequency = self._frequency(band, self.v_reg)[0]
+        edges = []
+        t = 0.0
+        while frequency > 0 and self.cycles + frequency * (tau - t) >= n:
+            t += (n - self.cycles) / frequency
+            edges.append(t)
+            self.cycles = 0.0
+        if frequency > 0:
+            self.cycles += frequency * (tau - t)
+        return edges
+
+    # PFD
+
+    def _reference_edge(self, now):
+        if self.reset_end is not None:
+            return
+        if self.dn:
+            self.errors.append(self.dn_since - now)
+            self.up = True
+            self.reset_end = now + self.parameters.reset_width_s
+        elif not self.up:
+            self.up = True
+            self.up_since = now
+
+    def _feedback_edge(self, now):
+        if self.reset_end is not None:
+            return
+        if self.up:
+            self.errors.append(now - self.up_since)
+            self.dn = True
+            self.reset_end = now + self.parameters.reset_width_s
+        elif not self.dn:
+            self.dn = True
+            self.dn_since = now
+
+    def _clear_pfd(self):
+        self.up = self.dn = False
+        self.reset_end = None
+
+    # one period
+
+    def reference_cycle(self, *, en, fast, cal, p0, p1, pump_en, band, n):
+        """FB rising-edge times (s) inside this reference period, from its REF rising edge."""
+        p = self.parameters
+        if band not in range(BANDS):
+            raise ValueError(f"band {band} is not 0 to {BANDS - 1}")
+        if n < 1:
+            raise ValueError(f"divide ratio {n} is not positive")
+        period = p.period
+        start = self.time
+        self.time += period
+        edges = []
+
+        if not en:
+            self.v_reg = 0.0
+            self.x = self.filter.equilibrium(0.0)
+            self.cycles = 0.0
+            self.cal = True
+            self._clear_pfd()
+            return edges
+
+        if cal:
+            target = {(0, 0): p.v_mid, (1, 0): p.v_high, (0, 1): p.v_low}.get((int(bool(p1)), int(bool(p0))))
+            if target is None:
+                raise ValueError("P1 P0 = 11 selects no preset")
+            self.cal = True
+            self._clear_pfd()
+            return self._advance_preset(period, band, n, target)
+
+        if self.cal:
+            self.x = self.filter.equilibrium(self.v_reg)
+            self.cal = False
+
+        if not pump_en:
+            self._clear_pfd()
+            return self._advance_hold(period, band, n)
+
+        # events inside the period: the REF edge at 0, FB edges, the end of a reset
+        t = 0.0
+        self._reference_edge(start)
+        while t < period:
+            stop = period
+            if self.reset_end is not None:
+                stop = min(stop, self.reset_end - start)
+            if stop <= t:
+                self._clear_pfd()
+                continue
+            found = self._advance_loop(stop - t, band, n)
+            if found is None:
+                t = stop
+                if self.reset_end is not None and stop >= self.reset_end - start:
+                    self._clear_pfd()
+            else:
+                t += found
+                edges.append(t)
+                self._feedback_edge(start + t)
+        return edges
+
+
+# whole runs
+
+def _closed_loop(parameters, table, n, band, v_reg0, phase_error0_s):
+    """Reference periods of the closed loop, each as (FB edge times from the first REF edge, V_REG)."""
+    if abs(phase_error0_s) >= parameters.period / 2:
+        raise ValueError("the initial phase error must lie within half a reference period")
+    loop = SampledLoop(parameters, table, v_reg=v_reg0)
+    loop.x = loop.filter.equilibrium(v_reg0)
+    loop.cal = False
+    frequency = loop._frequency(band, v_reg0)[0]
+    if frequency <= 0:
+        raise ValueError(f"V_REG {v_reg0} V is below the table's reach")
+    period = parameters.period
+    early = []
+
+    # an FB edge ahead of REF opens DN before the first period
+    if phase_error0_s < 0:
+        loop.time = phase_error0_s
+        loop.dn, loop.dn_since = True, phase_error0_s
+        early.append(phase_error0_s)
+        loop._advance_loop(-phase_error0_s, band, n)
+        loop.time = 0.0
+    else:
+        loop.cycles = n - frequency * phase_error0_s
+
+    index = 0
+    while True:
+        edges = loop.reference_cycle(en=1, fast=0, cal=0, p0=0, p1=0, pump_en=1, band=band, n=n)
+        yield early + [index * period + edge for edge in edges], loop.v_reg
+        early = []
+        index += 1
+
+
+class _Pairing:
+    """FB edges paired with their nearest REF edge, as the transistor loop's lock decision pairs them."""
+
+    def __init__(self, size, period):
+        self.period = period
+        self.errors = numpy.full(size, math.nan)
+        self.counts = numpy.zeros(size, dtype=int)
+
+    def add(self, edges):
+        for edge in edges:
+            index = int(round(edge / self.period))
+            if 0 <= index < len(self.errors):
+                self.counts[index] += 1
+                self.errors[index] = edge - index * self.period
+
+
+def simulate(parameters, table, *, n, band, v_reg0, phase_error0_s, cycles):
+    """Closed loop from V_REG = v_reg0 with the first FB edge phase_error0_s after the first REF edge."""
+    if cycles < 1:
+        raise ValueError("cycles must be at least one")
+    pairing = _Pairing(cycles + 1, parameters.period)
+    v_reg = numpy.zeros(cycles)
+    for index, (edges, level) in zip(range(cycles), _closed_loop(parameters, table, n, band, v_reg0, phase_error0_s)):
+        pairing.add(edges)
+        v_reg[index] = level
+    return {"phase_error_s": pairing.errors[:cycles], "fb_count": pairing.counts[:cycles], "v_reg": v_reg}
+
+
+def _locked(errors, counts):
+    return bool(numpy.all(counts == 1) and numpy.all(numpy.isfinite(errors))
+                and numpy.ptp(errors) < LOCK_PP_S and abs(errors.mean()) <= LOCK_MEAN_S)
+
+
+def lock_index(errors, counts, window=LOCK_WINDOW):
+    """First cycle count at which the last window cycles meet the lock criterion, or None."""
+    errors = numpy.asarray(errors, dtype=float)
+    counts = numpy.asarray(counts)
+    if len(counts) != len(errors):
+        raise ValueError("errors and counts differ in length")
+    for end in range(window, len(errors) + 1):
+        if _locked(errors[end - window:end], counts[end - window:end]):
+            return end
+    return None
+
+
+def settling_cycles(parameters, table, *, n, band, v_reg0, phase_error0_s, limit=4000):
+    """Reference cycles until the last 40 hold within 20 ps peak to peak and 100 ps mean."""
+    pairing = _Pairing(limit + 1, parameters.period)
+    run = _closed_loop(parameters, table, n, band, v_reg0, phase_error0_s)
+    for index in range(limit):
+        edges, _ = next(run)
+        pairing.add(edges)
+        end = index + 1
+        if end >= LOCK_WINDOW and _locked(pairing.errors[end - LOCK_WINDOW:end], pairing.counts[end - LOCK_WINDOW:end]):
+            return end
+    raise ValueError(f"no lock within {limit} reference cycles at N = {n}, band {band}")
+
+
+def lock_time(parameters, table, n, limit=4000):
+    """Seconds from the loop closing at V_MID in the selected band to the lock criterion, the worst of
+    FB closing 10 ns early, in phase and 10 ns late, since CLOSE does not align FB with REF."""
+    band, _, _ = lock_point(parameters, table, n)
+    cycles = max(settling_cycles(parameters, table, n=n, band=band, v_reg0=parameters.v_mid,
+                                 phase_error0_s=phase, limit=limit) for phase in CLOSE_PHASES_S)
+    return cycles * parameters.period
+
+
+# corner figures
+
+def figures(parameters, table, kvco_at_lock=None, lock_times=True):
+    """Model figures over N = 14 to 18: worst margin, bandwidth spread, DR1 ends and lock time.
+
+    kvco_at_lock maps N to (band, v_reg, K_VCO) measured at the lock point; without it the table's
+    slope stands in.
+    """
+    points = {}
+    for n in DIVIDES:
+        points[n] = kvco_at_lock[n] if kvco_at_lock else lock_point(parameters, table, n)
+    rows = {n: loop_margins(parameters, points[n][2], n) for n in DIVIDES}
+    bandwidths = [rows[n]["bandwidth_mhz"] for n in DIVIDES]
+    result = {
+        "phase_margin_deg": min(row["phase_margin_deg"] for row in rows.values()),
+        "bandwidth_min_mhz": min(bandwidths),
+        "bandwidth_max_mhz": max(bandwidths),
+        "bandwidth_n14_mhz": rows[14]["bandwidth_mhz"],
+        "bandwidth_n18_mhz": rows[18]["bandwidth_mhz"],
+        "unity_min_mhz": min(row["unity_mhz"] for row in rows.values()),
+        "peaking_max_db": max(row["peaking_db"] for row in rows.values()),
+    }
+    if lock_times:
+        result["lock_time_us"] = max(lock_time(parameters, table, n) for n in DIVIDES) * 1e6
+    return result, points, rows
+
+
+def main(arguments):
+    if arguments[:1] != ["design"] or len(arguments) > 2:
+        print("usage: python3 -m pll.model design [KVCO_MHZ_PER_V]", file=sys.stderr)
+        return 2
+    try:
+        kvco = float(arguments[1]) * 1e6 if len(arguments) == 2 else 1416e6
+    except ValueError:
+        print(f"K_VCO {arguments[1]!r} is not a number", file=sys.stderr)
+        return 2
+    values = dict(icp=40e-6, r1=2.0e3, c1=4e-12, r2=2.0e3, c2=200e-12)
+    for scale in (0.8, 1.0, 1.2):
+        result = margins(kvco=kvco * scale, ratio=18, **values)
+        print(f"kvco = {kvco * scale / 1e6:.0f} MHz/V: " + ", ".join(f"{k} = {v:.3g}" for k, v in result.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,259 @@
+import math
+from dataclasses import replace
+
+import numpy
+import pytest
+from scipy import integrate
+
+from pll import model
+from pll.bandtable import BandTable
+
+PERIOD = 25e-9
+
+
+def linear_table(f_mid=720e6, gain=1000e6, v_mid=1.17, step=0.85, tau=1.6e-6):
+    """Eight bands with f = f_mid step^band + gain step^band (V_REG - V_MID), exactly linear."""
+    levels = numpy.array([0.85, v_mid, 1.44])
+    rows = [[f_mid * step ** band + gain * step ** band * (level - v_mid) for level in levels] for band in range(8)]
+    return BandTable(corner="tt", vdd=1.8, v_low=levels[0], v_mid=levels[1], v_high=levels[2],
+                     f_hz=numpy.array(rows), tau_preset_s=tau)
+
+
+def ideal(table, **changes):
+    """A loop that is second order: C1 negligible, a forward gain far above the loop's."""
+    values = dict(icp_up=40e-6, icp_dn=40e-6, r1=1e3, c1=1e-16, opamp_gain=1e7, opamp_pole1_hz=100.0,
+                  opamp_pole2_hz=1e10, reset_width_s=0.0)
+    values.update(changes)
+    return replace(model.LoopParameters.nominal(table), **values)
+
+
+def second_order(parameters, kvco, n):
+    gain = parameters.icp_up * kvco / n
+    natural = math.sqrt(gain / parameters.c2)
+    damping = gain * parameters.r2 / (2 * natural)
+    return natural, damping
+
+
+def test_no_pump_current_holds_the_phase():
+    table = linear_table()
+    parameters = ideal(table, icp_up=0.0, icp_dn=0.0)
+    v_lock = table.voltage(0, 18 * 40e6)
+    run = model.simulate(parameters, table, n=18, band=0, v_reg0=v_lock, phase_error0_s=300e-12, cycles=200)
+    assert numpy.all(run["fb_count"] == 1)
+    assert numpy.allclose(run["phase_error_s"], 300e-12, atol=0.01e-12)
+    assert numpy.allclose(run["v_reg"], v_lock, atol=1e-9)
+
+
+@pytest.mark.parametrize("start", [400e-12, -400e-12])
+def test_phase_step_follows_second_order_response(start):
+    table = linear_table(gain=150e6)
+    v_lock = table.voltage(0, 18 * 40e6)
+    parameters = ideal(table, r2=6.4e3, c2=200e-12)
+    natural, damping = second_order(parameters, table.gain(0, v_lock), 18)
+    assert 0.7 < damping < 0.9 and 1e6 < natural < 2e6
+
+    run = model.simulate(parameters, table, n=18, band=0, v_reg0=v_lock, phase_error0_s=start, cycles=400)
+    t = numpy.arange(400) * PERIOD
+    damped = natural * math.sqrt(1 - damping ** 2)
+    expected = start * numpy.exp(-damping * natural * t) * (
+        numpy.cos(damped * t) - damping / math.sqrt(1 - damping ** 2) * numpy.sin(damped * t))
+    assert numpy.max(numpy.abs(run["phase_error_s"] - expected)) < 0.04 * abs(start)
+
+    # the undershoot is there and of the right size
+    assert numpy.min(run["phase_error_s"] * numpy.sign(start)) == pytest.approx(
+        numpy.min(expected * numpy.sign(start)), abs=0.02 * abs(start))
+
+
+def test_late_feedback_raises_the_frequency():
+    table = linear_table()
+    parameters = model.LoopParameters.nominal(table)
+    v_lock = table.voltage(0, 18 * 40e6)
+    late = model.simulate(parameters, table, n=18, band=0, v_reg0=v_lock, phase_error0_s=1e-9, cycles=3)
+    early = model.simulate(parameters, table, n=18, band=0, v_reg0=v_lock, phase_error0_s=-1e-9, cycles=3)
+    assert late["v_reg"][0] > v_lock + 1e-4
+    assert early["v_reg"][0] < v_lock - 1e-4
+    assert late["phase_error_s"][1] < 1e-9
+    assert early["phase_error_s"][1] > -1e-9
+
+
+def test_pump_mismatch_leaves_the_reset_width_offset():
+    table = linear_table()
+    parameters = replace(model.LoopParameters.nominal(table), icp_up=42e-6, icp_dn=40e-6, reset_width_s=250e-12)
+    v_lock = table.voltage(0, 18 * 40e6)
+    run = model.simulate(parameters, table, n=18, band=0, v_reg0=v_lock, phase_error0_s=0.0, cycles=1500)
+    assert run["phase_error_s"][-1] == pytest.approx(2e-6 * 250e-12 / 40e-6, rel=0.02)
+    swapped = replace(parameters, icp_up=40e-6, icp_dn=42e-6)
+    run = model.simulate(swapped, table, n=18, band=0, v_reg0=v_lock, phase_error0_s=0.0, cycles=1500)
+    assert run["phase_error_s"][-1] == pytest.approx(-2e-6 * 250e-12 / 40e-6, rel=0.02)
+
+
+def test_exact_step_matches_fine_integration():
+    table = linear_table()
+    parameters = model.LoopParameters.nominal(table)
+    loop_filter = model.Filter(parameters)
+    start = loop_filter.equilibrium(1.1) + numpy.array([0.02, -0.01, 1e-5, 2e-5])
+    pulse, current = 1.3e-9, -40e-6
+
+    def derivative(t, state):
+        x = state[:4]
+        drive = current if t < pulse else 0.0
+        return numpy.concatenate((loop_filter.a @ x + loop_filter.g * drive + loop_filter.h, [loop_filter.v_reg(x)]))
+
+    fine = integrate.solve_ivp(derivative, (0, PERIOD), numpy.concatenate((start, [0.0])), method="Radau",
+                               rtol=1e-10, atol=1e-14, max_step=PERIOD / 20000, first_step=1e-15)
+    x, integral = loop_filter.step(start, current, pulse)
+    x, rest = loop_filter.step(x, 0.0, PERIOD - pulse)
+    assert loop_filter.v_reg(x) == pytest.approx(loop_filter.v_reg(fine.y[:4, -1]), abs=2e-6)
+    assert numpy.allclose(x[:2], fine.y[:2, -1], atol=2e-6)
+    assert integral + rest == pytest.approx(fine.y[4, -1], rel=1e-6)
+
+
+def test_preset_hold_and_enable():
+    table = linear_table(tau=1e-6)
+    parameters = model.LoopParameters.nominal(table)
+    loop = model.SampledLoop(parameters, table, v_reg=0.0)
+    for _ in range(40):
+        loop.reference_cycle(en=1, fast=0, cal=1, p0=0, p1=0, pump_en=0, band=0, n=18)
+    assert loop.v_reg == pytest.approx(table.v_mid * (1 - math.exp(-1.0)), rel=1e-9)
+
+    loop.reference_cycle(en=1, fast=0, cal=1, p0=0, p1=1, pump_en=0, band=0, n=18)
+    assert loop.v_reg > table.v_mid * (1 - math.exp(-1.0))
+    for _ in range(400):
+        loop.reference_cycle(en=1, fast=0, cal=1, p0=1, p1=0, pump_en=0, band=0, n=18)
+    assert loop.v_reg == pytest.approx(table.v_low, abs=3e-5)
+
+    # held V_REG: FB at exactly N ring cycles
+    held = loop.v_reg
+    frequency = table.frequency(0, held)
+    edges = []
+    for index in range(20):
+        edges += [index * PERIOD + edge for edge in loop.reference_cycle(en=1, fast=0, cal=0, p0=0, p1=0,
+                                                                         pump_en=0, band=0, n=18)]
+    assert numpy.allclose(numpy.diff(edges), 18 / frequency, rtol=1e-9)
+    assert loop.v_reg == pytest.approx(held, abs=1e-9)
+
+    assert loop.reference_cycle(en=0, fast=0, cal=1, p0=0, p1=0, pump_en=0, band=0, n=18) == []
+    assert loop.v_reg == 0.0
+    with pytest.raises(ValueError):
+        loop.reference_cycle(en=1, fast=0, cal=1, p0=1, p1=1, pump_en=0, band=0, n=18)
+    with pytest.raises(ValueError):
+        loop.reference_cycle(en=1, fast=0, cal=0, p0=0, p1=0, pump_en=1, band=8, n=18)
+
+
+def test_closed_loop_locks_from_v_mid_and_counts_cycles():
+    table = linear_table()
+    parameters = model.LoopParameters.nominal(table)
+    band, v_lock, _ = model.lock_point(parameters, table, 16)
+    cycles = model.settling_cycles(parameters, table, n=16, band=band, v_reg0=table.v_mid, phase_error0_s=0.0)
+    run = model.simulate(parameters, table, n=16, band=band, v_reg0=table.v_mid, phase_error0_s=0.0, cycles=cycles)
+    assert model.lock_index(run["phase_error_s"], run["fb_count"]) == cycles
+    assert run["v_reg"][-1] == pytest.approx(v_lock, abs=1e-3)
+    assert 40 <= cycles < 1000
+
+
+def test_lock_index_either_order():
+    quiet = numpy.zeros(60)
+    noisy = numpy.where(numpy.arange(60) % 2, 25e-12, -25e-12)
+    counts = numpy.ones(60, dtype=int)
+    assert model.lock_index(numpy.concatenate((noisy, quiet)), numpy.ones(120, dtype=int)) == 100
+    assert model.lock_index(numpy.concatenate((quiet, noisy)), numpy.ones(120, dtype=int)) == 40
+    assert model.lock_index(noisy, counts) is None
+    assert model.lock_index(quiet + 150e-12, counts) is None
+    missing = counts.copy()
+    missing[50] = 0
+    assert model.lock_index(quiet, missing) == 40
+    assert model.lock_index(quiet[:50], missing[:50]) == 40
+    with pytest.raises(ValueError):
+        model.lock_index(quiet, counts[:10])
+
+
+def test_band_selection_keeps_the_nearer_neighbour():
+    table = linear_table(f_mid=1000e6, step=0.85)
+    frequencies = table.f_hz[:, 1]
+    assert model.select_band(table, frequencies[3] * 0.99) == 3
+    assert model.select_band(table, frequencies[3] * 0.95) == 3
+    assert model.select_band(table, frequencies[4] * 1.03) == 4
+    assert model.select_band(table, frequencies[0] * 1.2) == 0
+    assert model.select_band(table, frequencies[7] * 0.5) == 7
+    with pytest.raises(ValueError):
+        model.lock_point(model.LoopParameters.nominal(table), table.scaled(3.0), 14)
+
+
+def test_lock_point_solves_the_band_curve():
+    table = linear_table(f_mid=700e6, step=0.9)
+    parameters = model.LoopParameters.nominal(table)
+    band, v_reg, gain = model.lock_point(parameters, table, 18)
+    assert band == 0
+    assert table.frequency(band, v_reg) == pytest.approx(720e6, rel=1e-9)
+    assert gain == pytest.approx(1000e6, rel=1e-6)
+    with pytest.raises(ValueError):
+        model.lock_point(parameters, table, 19)
+
+
+def test_margins_of_a_second_order_loop():
+    table = linear_table()
+    parameters = ideal(table, r2=2e3, c2=200e-12)
+    kvco, n = 1400e6, 18
+    natural, damping = second_order(parameters, kvco, n)
+    result = model.loop_figures(model.open_loop_gain(model.SWEEP, replace(parameters, f_ref=40e12), kvco, n),
+                                model.SWEEP)
+    spread = 1 + 2 * damping ** 2
+    bandwidth = natural * math.sqrt(spread + math.sqrt(spread ** 2 + 1)) / (2 * math.pi)
+    assert result["bandwidth_mhz"] == pytest.approx(bandwidth / 1e6, rel=0.003)
+    unity = result["unity_mhz"] * 2e6 * math.pi
+    assert result["phase_margin_deg"] == pytest.approx(math.degrees(math.atan(unity * 2e3 * 200e-12)), abs=0.1)
+
+    # the half-period sampling delay takes 180 f_u T degrees
+    delayed = model.loop_figures(model.open_loop_gain(model.SWEEP, parameters, kvco, n), model.SWEEP)
+    lost = result["phase_margin_deg"] - delayed["phase_margin_deg"]
+    assert lost == pytest.approx(180 * delayed["unity_mhz"] * 1e6 * PERIOD, rel=0.1)
+
+
+def test_design_margins_match_the_filter_table():
+    result = model.margins(icp=40e-6, kvco=1416e6, ratio=18, r1=2e3, c1=4e-12, r2=2e3, c2=200e-12)
+    assert result["unity_mhz"] == pytest.approx(1.05, abs=0.01)
+    assert result["phase_margin_deg"] == pytest.approx(61.6, abs=0.2)
+    assert result["bandwidth_mhz"] == pytest.approx(1.53, abs=0.01)
+
+
+def test_figures_take_the_worst_over_n():
+    table = linear_table()
+    parameters = model.LoopParameters.nominal(table)
+    points = {n: (0, 1.17, 1000e6 * (1 + 0.1 * (n - 14))) for n in model.DIVIDES}
+    result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
+    assert result["bandwidth_min_mhz"] == pytest.approx(rows[14]["bandwidth_mhz"])
+    assert result["bandwidth_max_mhz"] == pytest.approx(rows[18]["bandwidth_mhz"])
+    reversed_points = {n: points[32 - n] for n in model.DIVIDES}
+    result, _, rows = model.figures(parameters, table, kvco_at_lock=reversed_points, lock_times=False)
+    assert result["bandwidth_min_mhz"] == pytest.approx(rows[18]["bandwidth_mhz"])
+    assert result["phase_margin_deg"] == min(row["phase_margin_deg"] for row in rows.values())
+
+
+@pytest.mark.parametrize("change", [dict(r2=-2e3), dict(c2=float("nan")), dict(icp_up=-1e-6), dict(v_high=1.9),
+                                    dict(opamp_pole2_hz=10.0), dict(reset_width_s=5e-9), dict(opamp_gain=0.5)])
+def test_bad_parameter_fails(change):
+    with pytest.raises(ValueError):
+        replace(model.LoopParameters.nominal(linear_table()), **change)
+
+
+def test_parameters_from_blocks():
+    figures = {"icp_up_ua": 41.0, "icp_dn_ua": 39.0, "filter_r1_ohm": 2e3, "filter_c1_f": 4e-12,
+               "filter_r2_ohm": 2e3, "filter_c2_f": 200e-12, "regulator_gain_db": 60.0, "regulator_pole1_hz": 1e3,
+               "regulator_pole2_hz": 50e6, "pfd_reset_ps": 250.0, "tau_preset_us": 1.6, "vdd_v": 1.8,
+               "vref_v": 0.9, "vreg_low_v": 0.85, "vreg_mid_v": 1.17, "vreg_high_v": 1.44, "vreg_max_v": 1.6}
+    parameters = model.parameters_from_blocks(figures)
+    assert parameters.icp_up == pytest.approx(41e-6)
+    assert parameters.icp_lock == pytest.approx(39e-6)
+    assert parameters.opamp_gain == pytest.approx(1000.0)
+    assert parameters.reset_width_s == pytest.approx(250e-12)
+    assert parameters.tau_preset_s == pytest.approx(1.6e-6)
+    del figures["pfd_reset_ps"]
+    with pytest.raises(ValueError, match="pfd_reset_ps"):
+        model.parameters_from_blocks(figures)
+
+
+def test_design_command(capsys):
+    assert model.main(["design", "1350"]) == 0
+    assert "phase_margin_deg" in capsys.readouterr().out
+    assert model.main(["other"]) == 2
+    assert model.main(["design", "fast"]) == 2

@@ -1,0 +1,132 @@
+# Loop model
+
+The loop model (pll/model.py) advances the whole loop one reference period at a time. Within a period the pump current is constant between events (the REF edge, each FB edge and the end of the PFD reset), so the filter and regulator state is carried from event to event by the exact solution of its linear equations, and the oscillator's cycles are counted to N for each FB edge. The model takes every parameter from the blocks bench at the same corner in the same run, and it serves four users: the blocks bench's loop rows, the transistor loop's settling time and comparison, the logic bench through SampledLoop, and the noise estimate through open_loop_gain. Every figure on this page is a model figure.
+
+## Equations
+
+The PFD is tristate. A REF edge sets UP and an FB edge sets DN, and when both are set they clear after the reset width w. An edge that reaches a flop already set is lost, and an edge during the reset is ignored, so the detector's range is ±2π and beyond it the error wraps while its sign is kept. The phase error is the FB edge time minus the REF edge time (positive when FB is late).
+
+UP and DN are crossed at the pump because the op-amp integrator inverts. The current into V_CP is
+
+    i = I_up · DN - I_dn · UP
+
+so a late FB sinks charge from V_CP, which raises V_REG and the frequency. For an error e > 0 one period carries Q = I_up w - I_dn (e + w). With unequal currents the loop settles at e0 = (I_up - I_dn) w / I_dn, on the side that puts the stronger current's reset pulse against the weaker current's error pulse, and the small-signal pump gain is min(I_up, I_dn).
+
+The filter Z_f = (R2 + 1/sC2) || (R1 + 1/sC1) sits between V_CP and V_REG, and the forward path from V_CP to V_REG (op-amp, pass device and ring load) is A(s) = A0 / ((1 + s/ω1)(1 + s/ω2)), inverting. With the capacitor voltages u1 and u2 and the pole states y1 and y2 as the state:
+
+    d = V_CP - V_REG = (i + u1/R1 + u2/R2) / (1/R1 + 1/R2)
+    u1' = (d - u1) / (R1 C1)        u2' = (d - u2) / (R2 C2)
+    y1' = ω1 (V_CP - V_REF - y1)     y2' = ω2 (y1 - y2)
+    V_REG = V_MID - A0 y2
+
+so V_REG(s) = V_REF - I(s) Z_f(s) A/(1 + A), which becomes V_REF - I Z_f for a large A0. V_CP sits at V_REF when V_REG sits at V_MID, and a lock elsewhere moves V_CP by (V_MID - V_REG)/A0, well under a millivolt. With i constant over a segment of length t, the state x = (u1, u2, y1, y2) obeys x' = A x + g i + h, and with A = V Λ V⁻¹
+
+    x(t) = V [e^(Λt) V⁻¹ x(0) + φ1(Λ, t) V⁻¹ (g i + h)]
+    ∫ V_REG dt = V_MID t + c V [φ1(Λ, t) V⁻¹ x(0) + φ2(Λ, t) V⁻¹ (g i + h)]
+
+with φ1 = (e^(λt) - 1)/λ and φ2 = (e^(λt) - 1 - λt)/λ² (their series near λ = 0, since the filter's charge is a pure integrator). This is the zero-order hold of each charge pulse, exact over the period, and test_model.py checks it against a fine-step integration.
+
+The oscillator runs at f(band, V_REG), the parabola through the band's three measured points, linearised about V_REG at the start of each segment, so the ring cycles in a segment are f(v0) t + K_VCO(v0) ∫ (V_REG - v0) dt. The divider puts an FB edge at every N ring cycles, found by Newton steps on that count. V_REG is bounded by ground and by the dropout ceiling V_REG,max, where the op-amp states are held at the rail.
+
+The continuous-time check is the same loop averaged:
+
+    T(s) = (I_CP / 2π) (2π K_VCO / s) Z_f(s) A/(1 + A) / N · e^(-sT/2)
+
+with I_CP = min(I_up, I_dn) and half a reference period of sampling delay. The phase margin is read at |T| = 1 and the bandwidth at the closed-loop -3 dB point of T/(1 + T). `python3 -m pll.model design [KVCO_MHZ_PER_V]` prints the design table of the bare pump, filter and oscillator at N = 18.
+
+The lock criterion is that of the transistor loop: each FB edge is paired with its nearest REF edge, and the loop is locked when each of the last 40 reference cycles has one FB edge, with the errors within 20 ps peak to peak and a mean of at most 100 ps.
+
+## Control inputs
+
+SampledLoop.reference_cycle takes pll_core's input levels for one reference period and returns the FB rising edges inside it, measured from the REF edge that starts it.
+
+| Inputs | Action |
+|---|---|
+| EN low | V_REG falls to 0, FB stops, the divider restarts |
+| CAL high | V_REG relaxes to the preset that P1 P0 select (00 V_MID, 01 V_LOW, 10 V_HIGH) with tau_preset_s, the pump dumps, the filter follows V_REG with V_CP at V_REF |
+| CAL low, PUMP_EN high | PFD, pump, filter and regulator as above |
+| CAL low, PUMP_EN low | V_REG holds |
+
+P1 P0 = 11 selects no preset leg and is refused. FAST moves only the bias filter and has no effect in the model. Below 0.9 V_LOW the ring is not counted (the band table does not reach there) and above 1.05 V_HIGH its frequency is held at that point.
+
+## Parameters
+
+Every parameter comes from the blocks bench (`python3 -m pll.bench blocks`, run by `signoff sim signoff/pll.toml blocks --corner X`) at the same corner and in the same run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with nothing cached.
+
+| Parameter | Figure | Measurement |
+|---|---|---|
+| I_up, I_dn | icp_up_ua, icp_dn_ua | pump with V_CP held at the bias cell's own V_REF, UP alone then DN alone |
+| R1, C1, R2, C2 | filter_r1_ohm ... filter_c2_f | two series RC branches fitted to the loop_filter cell's admittance (AC, 1 kHz to 1 GHz) |
+| A0, ω1, ω2 | regulator_gain_db, regulator_pole1_hz, regulator_pole2_hz | the regulator opened at V_CP with V_REG servoed to V_MID and the ring's current as its load: -V_REG/V_CP, its -3 dB point and its -135° point |
+| w | pfd_reset_ps | PFD with REF and FB in phase through 50 Ω with 100 ps edges, driving the pump's switch gates as in pll_core: overlap of UP and DN in the second cycle |
+| V_LOW, V_MID, V_HIGH, V_REF | vreg_low_v, vreg_mid_v, vreg_high_v, vref_v | operating points of the regulator in CAL with each preset, the filter and a ring equivalent, V_REF from the bias cell |
+| tau_preset_s | tau_preset_us | the same regulator stepped from V_MID to V_HIGH: slope of log of the remaining step from 60 % to 3 % |
+| V_REG,max | vreg_max_v | the regulator with V_CP at ground and twice the V_MID ring current |
+| f(band, V_REG) | ring_{low,mid,high}_f_mhz_bK | the eight rings, each with its level shifter, driver and 1 pF pad, at V_MID and 5 % either side |
+| band, V_REG, K_VCO at lock | lock_band_nN, lock_vreg_v_nN, kvco_mhz_per_v_nN | the band the search picks at V_MID for N = 14 to 18, then rings of that band at the lock V_REG ± 10 mV, all rings of a level in one deck |
+
+The band search is modelled as the controller runs it: three binary steps that keep a band still fast enough at V_MID, then the neighbour counted in a fourth window and kept if nearer. The margins and bandwidths use the measured K_VCO at each N's lock point, and the settling runs use the parabola.
+
+## Band tables
+
+tests/cases/band_table_tt.csv, band_table_ss_hot.csv and band_table_ff_cold.csv hold every band's frequency at V_LOW, V_MID and V_HIGH and the preset time constant for the logic bench and the other users of SampledLoop. They are generated by
+
+    signoff sim signoff/pll.toml ring --corner X --out build/model/ring_X
+    python3 -m pll.bandtable build/model/ring_X tests/cases/band_table_X.csv
+
+The frequencies and preset levels are read from the ring bench's log (band_k lines and vreg_low_v, vreg_mid_v, vreg_high_v). tau_preset_s is measured by the generator itself with the blocks bench's preset transient (V_MID to V_HIGH), run on the models and cells of the same ring run. The first line of each file names the command and the run.
+
+## Parameters at the corners
+
+From the blocks runs below (schematic blocks with junction areas and estimated wire loads).
+
+| Parameter | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| I_up / I_dn (µA) | 39.99 / 40.19 | 33.67 / 33.77 | 48.92 / 49.34 |
+| R1, C1 | 2.01 kΩ, 4.01 pF | 2.28 kΩ, 4.49 pF | 1.75 kΩ, 3.56 pF |
+| R2, C2 | 2.00 kΩ, 199.8 pF | 2.29 kΩ, 223.2 pF | 1.73 kΩ, 177.5 pF |
+| A0 (dB), first pole, second pole | 61.8, 83.8 kHz, 60.5 MHz | 61.1, 65.3 kHz, 47.3 MHz | 62.4, 124 kHz, 78.1 MHz |
+| reset width w (ps) | 242 | 309 | 196 |
+| V_LOW, V_MID, V_HIGH (V) | 0.846, 1.171, 1.441 | 0.804, 1.113, 1.370 | 0.888, 1.229, 1.514 |
+| tau_preset (µs) | 0.729 | 0.967 | 0.541 |
+| V_REG,max (V) | 1.729 | 1.643 | 1.815 |
+
+| N | tt band, V_REG, K_VCO | ss_hot band, V_REG, K_VCO | ff_cold band, V_REG, K_VCO |
+|---|---|---|---|
+| 14 | 4, 1.172 V, 1054 MHz/V | 2, 1.133 V, 1048 MHz/V | 7, 1.186 V, 1051 MHz/V |
+| 15 | 4, 1.210 V, 1056 MHz/V | 1, 1.060 V, 1223 MHz/V | 7, 1.224 V, 1047 MHz/V |
+| 16 | 3, 1.160 V, 1221 MHz/V | 1, 1.092 V, 1228 MHz/V | 6, 1.205 V, 1155 MHz/V |
+| 17 | 3, 1.193 V, 1223 MHz/V | 1, 1.125 V, 1232 MHz/V | 6, 1.240 V, 1150 MHz/V |
+| 18 | 2, 1.135 V, 1416 MHz/V | 1, 1.157 V, 1231 MHz/V | 5, 1.209 V, 1285 MHz/V |
+
+At ss_hot band 1 and band 2 lie almost equally far from 600 MHz at V_MID (662.6 and 537.0 MHz), so the count of the fourth window decides N = 15, and a one-count difference moves it to band 2.
+
+## Lock time and initial phase
+
+lock_time_us is the worst over N = 14 to 18 of the time from the loop closing in the band the search picks, with V_REG at V_MID, to the lock criterion. CLOSE does not align FB with REF, so each N is run with FB 10 ns early, in phase and 10 ns late, and the slowest counts. The frequency error at V_MID is up to half a band step, so the loop first slews its phase and then settles with the zero's time constant.
+
+## Figures
+
+Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are `signoff sim signoff/pll.toml blocks --corner X --out build/model/blocks_X`.
+
+| Figure (model) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| phase_margin_deg, worst over N | 59.8 | 62.7 | 55.7 | at least 50 |
+| bandwidth_min_mhz | 1.403 | 1.265 | 1.509 | at least 0.8 |
+| bandwidth_max_mhz | 1.550 | 1.489 | 1.647 | at most 2.5 |
+| bandwidth_n14_mhz | 1.490 | 1.374 | 1.647 | |
+| bandwidth_n18_mhz | 1.550 | 1.265 | 1.579 | |
+| bandwidth_spread_pct, N = 18 against N = 14 | +4.0 | -7.9 | -4.2 | within 5 (DR1) |
+| peaking_max_db | 2.24 | 1.95 | 2.68 | |
+| lock_time_us, worst over N and closing phase | 3.43 | 3.88 | 3.08 | at most 10 (stretch) |
+| random_jitter_ps, 10 kHz to 20 MHz, worst N (model estimate) | 31.2 | 33.0 | 28.0 | at most 15 |
+| phase_noise_dbc_1mhz (model estimate) | -83.1 | -84.7 | -85.5 | |
+| blocks bench CPU (s) | 180.8 | 145.6 | 194.9 | |
+
+The bench's CPU time splits into the rings (45 to 54 s), the lock-point rings (14 to 20 s), the PFD, preset, pump, op-amp and filter runs (15 to 18 s together) and the noise runs (72 to 110 s). The model itself takes about 1.3 s of Python a corner. doc/plots/phase_noise_tt.png, phase_noise_ss_hot.png and phase_noise_ff_cold.png show the phase noise of the worst N from the same runs, drawn by `python3 -m pll.noise plot`.
+
+## Open rows
+
+The bandwidth at N = 18 is 7.9 % below N = 14 at ss_hot, against the 5 % of DR1. I_CP is the same for every N, and the spread comes from where each N locks inside its band: N = 14 locks in band 2 at 1.133 V (K_VCO / f = 1.87 /V) and N = 18 in band 1 at 1.157 V (1.71 /V), because K_VCO / f falls as V_REG rises above V_MID. I_CP, R2 and C2 act on every N alike and cannot close it. Smaller band steps (a fourth band bit, steps near 11 %) keep every lock point within about 2.5 % of V_MID and the spread within about 4 %.
+
+Random jitter is 28 to 33 ps against 15 ps at every corner, and the op-amp's noise sets 30 to 32 ps of it. The op-amp's input noise appears on V_REG at unity gain, because the pump is a current source and V_CP follows V_REF, and K_VCO turns it into phase noise that the loop suppresses only below its bandwidth. The loop filter cannot remove it within the 2.5 MHz bandwidth limit, so the fix lies in the op-amp's input stage (larger input devices, more first-stage current).
