@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 
-.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean
+.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise
 
 all: test
 
@@ -31,6 +31,23 @@ tuning:
 	$(PYTHON) -m pll.plots ring-log build/tuning_$(CORNER)/spec/ring/$(CORNER)/run.log doc/plots/tuning_$(CORNER).png
 
 plots: loop tuning
+
+logic:
+	signoff sim $(CONFIG) logic
+
+band-tables:
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) ring --corner $$corner --out build/band_tables/ring_$$corner || exit 1; \
+	  $(PYTHON) -m pll.bandtable build/band_tables/ring_$$corner tests/cases/band_table_$$corner.csv || exit 1; \
+	done
+
+design:
+	$(PYTHON) -m pll.model design
+
+phase-noise:
+	mkdir -p doc/plots
+	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks_$(CORNER)
+	$(PYTHON) -m pll.noise plot build/blocks_$(CORNER)/spec/blocks/$(CORNER)/phase_noise_$(CORNER).csv doc/plots/phase_noise_$(CORNER).png
 
 signoff:
 	signoff run $(CONFIG)
