@@ -1,5 +1,7 @@
 bias block testbench
 
+.include ../spice/regulator.spice
+
 * supply with ripple source
 Vsupply vdd_source 0 {vdd}
 Vripple vdd_source vdd_ripple dc 0 ac 1 sin(0 0 100k)
@@ -12,15 +14,43 @@ Ren en_source en 1k
 Vfast fast_source 0 dc 0 pulse(0 {vdd} 1u 100p 100p 1.6u 10)
 Rfast fast_source fast 1k
 
-Xbias vdd 0 en fast vref iref ibuf bias
+* the bias block's own supply current is read through vbias
+Vbias vdd vdd_bias 0
+Xbias vdd_bias 0 en fast vref iref ibuf bias
 
-* pump input loads
-* the iref load sits on its own source, so the sweep below can lift it
-XMiref iref iref iref_foot iref_foot sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Viref iref_foot 0 0
-XMibuf ibuf ibuf ibuf_foot 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Vibuf ibuf_foot 0 0
-Cvref_load vref 0 40f
+* pump as in pll_core with PUMP_EN low, both currents dumped
+* the series sources read IREF and IBUF, and the sweep below lifts the iref pin through viref
+Viref iref iref_pump 0
+Vibuf ibuf ibuf_pump 0
+Rup 0 up 1k
+Rdn 0 dn 1k
+Rupb vdd upb 1k
+Rdnb vdd dnb 1k
+Xpump vdd 0 dn dnb up upb iref_pump ibuf_pump vref vcp pump
+
+* regulator with cal low, filter and the ring's supply current
+* the ring draws 1.32 ma at v_mid at tt and rises as v_reg to the power 3.4, from the regulator bench's fit
+Vcal cal_source 0 0
+Rcal cal_source cal 1k
+Rp0 0 p0 1k
+Rp1 0 p1 1k
+Xregulator vdd 0 vref vcp vreg cal p0 p1 regulator
+Xfilter vcp vreg 0 loop_filter
+Bring vreg 0 i = 1.32m * pow(max(v(vreg), 0) / (0.65 * {vdd}), 3.4)
+
+* dc hold
+* the integrator has no dc path, so an inductor holds v_reg 0.15 vdd above v_cp, as the loop would
+* the switch opens the hold for the start-up transient
+Lhold vreg hold 1G
+Vhold hold hold_switch {0.15*vdd}
+Shold hold_switch vcp hold_control 0 hold_model
+Vhold_control hold_control 0 1
+.model hold_model sw vt=0.5 vh=0.1 ron=1 roff=1e12
+
+* pll_core wire loads on the shared nets
+Cwvref vref 0 10f
+Cwvcp vcp 0 10f
+Cwvreg vreg 0 1p
 
 .control
 * settled state
@@ -28,7 +58,7 @@ op
 let vref_v = v(vref)
 let iref_ua = i(viref) * 1e6
 let ibuf_ua = i(vibuf) * 1e6
-let i_vdd_ua = -i(vsupply) * 1e6
+let i_vdd_ua = i(vbias) * 1e6
 let iref_node_v = v(iref)
 let ibuf_node_v = v(ibuf)
 let vref_ratio = v(vref) / v(vdd)
@@ -42,12 +72,15 @@ meas ac ripple_100k_mv_per_v find ripple at=100k
 meas ac ripple_5meg_mv_per_v find ripple at=5meg
 meas ac ripple_mv_per_v max ripple
 
-* start-up with fast high, then fast low
+* start-up from cold with cal high, as the sequencer holds it through bias and preset
+alter ven dc=0
+alter vcal dc={vdd}
+alter vhold_control dc=0
 tran 2n 4.6u 0 5n
 let vref_error = abs(v(vref) - op1.vref_v) / op1.vref_v * 100
 let vref_mv = v(vref) * 1000
-let supply_ua = -i(vsupply) * 1e6
-let supply_na = -i(vsupply) * 1e9
+let supply_ua = i(vbias) * 1e6
+let supply_na = i(vbias) * 1e9
 let ibuf_level = i(vibuf) / (op1.ibuf_ua * 1e-6)
 meas tran vref_err_pct find vref_error at=2.6u
 meas tran vref_fast_mv find vref_mv at=2.59u
@@ -64,8 +97,11 @@ let start_ns = (start_time - 1u) * 1e9
 print start_ns
 meas tran ibuf_ratio_end find ibuf_level at=4.5u
 
-* iref against its node voltage
-dc viref -0.7 0.7 0.01
+* iref against its node voltage, with the settled state back
+alter ven dc={vdd}
+alter vcal dc=0
+alter vhold_control dc=1
+dc viref -0.5 0.7 0.01
 let iref_sweep_ua = i(viref) * 1e6
 meas dc iref_ua_at_0v4 find iref_sweep_ua when v(iref)=0.4
 meas dc iref_ua_at_1v2 find iref_sweep_ua when v(iref)=1.2

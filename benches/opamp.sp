@@ -16,7 +16,7 @@ CAC inn drive 1
 VAC drive 0 dc 0 ac 1
 
 * pass device, compensation and ring equivalent as in the regulator
-XPASS vreg out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=340 l=0.85 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44
+XPASS vreg out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XRCOMP out comp vss sky130_fd_pr__res_high_po_5p73 l=6
 XCCOMP comp vdd sky130_fd_pr__cap_mim_m3_1 w=98 l=98
 XCDEC vreg vss sky130_fd_pr__cap_mim_m3_1 w=98 l=98

@@ -61,10 +61,10 @@ XMdivn divider_bottom VDD VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=
 * fast also connects this low-resistance copy of the divider, because the main divider's own source
 * resistance would settle the filter in microseconds. pmos switches here use l = 0.25, because the l = 0.15
 * bin leaks about 50 na/um at ff and 105 c, which pulls divider_mid through the divider's 225 kohm.
-XMqp quick_top fast_bar VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=0.25 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 130 ohm on, equal to the bottom switch
-XRqt quick_top divider_mid VSS sky130_fd_pr__res_high_po_0p35 l=11.6 $ 6.3 kohm source resistance with the bottom half
-XRqb divider_mid quick_bottom VSS sky130_fd_pr__res_high_po_0p35 l=11.6 $ 6.3 kohm source resistance with the top half
-XMqn quick_bottom fast_buf VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 130 ohm on, 1 % of the divider half
+XMqp quick_top fast_bar VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=0.25 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 90 ohm on, equal to the bottom switch
+XRqt quick_top divider_mid VSS sky130_fd_pr__res_high_po_0p35 l=7.7 $ 4.2 kohm source resistance with the bottom half, settles v_ref to 0.2 % in bias at ss
+XRqb divider_mid quick_bottom VSS sky130_fd_pr__res_high_po_0p35 l=7.7 $ 4.2 kohm source resistance with the top half
+XMqn quick_bottom fast_buf VSS VSS sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 90 ohm on, 1 % of the divider half
 
 * filter
 XRf1 divider_mid filter_mid VSS sky130_fd_pr__res_high_po_0p35 l=3400 $ with the divider's 225 kohm, corner below 4 khz at ff

@@ -2,7 +2,7 @@
 
 * error amplifier and pass device
 XAMP VDD VSS VCP VREF gate opamp
-XPASS VREG gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=340 l=0.85 nf=34 ad=49.3 as=52.2 pd=349.86 ps=370.44 $ long for output resistance, the 4 mA dropout at ss 105 C still leaves margin
+XPASS VREG gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ l = 1.2 for gm/gds of 29 at ss 105 c and 56 at tt, which sets the rejection at 5 mhz, 4 mA within 0.2 V at ss 105 C
 
 * compensation
 XRCOMP gate comp VSS sky130_fd_pr__res_high_po_5p73 l=6 $ 410 ohm, zero near the regulated-supply pole at light load
@@ -42,25 +42,22 @@ XMLOP2 low_bar P0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 XMLOP3 low_bar p1_bar VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum
 
 * preset divider
-XSAN VREG cal_on upper VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries v_low, where the pmos is weak
-XSAP VREG cal_bar upper VDD sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 5 % of ra at v_mid and v_high
-XRA upper tap VSS sky130_fd_pr__res_high_po_1p41 l=15.8 $ ra, 4 kohm with the switch
-XRBMID tap mid_end VSS sky130_fd_pr__res_high_po_1p41 l=58 $ ra / 0.3
-XSMID mid_end sel_mid VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 % of its leg
-XRBHIGH tap high_end VSS sky130_fd_pr__res_high_po_1p41 l=27.35 $ ra / 0.6
-XSHIGH high_end sel_high VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 % of its leg
-XRBLOW tap low_end VSS sky130_fd_pr__res_high_po_1p41 l=308 $ ra / 0.06, returned to vdd
-XSLOW low_end low_bar VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 % of its leg
+* lvt on both halves, because at v_low the switch sits near mid-rail at ss and -40 c
+XSAN VREG cal_on upper VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=6.96 pd=43.16 ps=51.48 $ about 100 ohm with its pair near mid-rail at ss, 7 % of ra
+XSAP VREG cal_bar upper VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.35 nf=8 ad=11.6 as=13.92 pd=86.32 ps=102.96 $ carries v_mid and v_high
+XRA upper tap VSS sky130_fd_pr__res_high_po_1p41 l=5.06 $ ra, 1.5 kohm with the switch, low for a fast preset
+XRBMID tap mid_end VSS sky130_fd_pr__res_high_po_1p41 l=20.6 $ ra / 0.3
+XSMID mid_end sel_mid VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 1 % of its leg, standard vt so the open leg leaks nothing
+XRBHIGH tap high_end VSS sky130_fd_pr__res_high_po_1p41 l=9.52 $ ra / 0.6
+XSHIGH high_end sel_high VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16 $ 1 % of its leg
+XRBLOW tap low_end VSS sky130_fd_pr__res_high_po_1p41 l=105 $ ra / 0.06, returned to vdd
+XSLOW low_end low_bar VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 % of its leg, l = 0.25 against leakage at ff and 105 c
 
 * v_cp switch
-* the middle of this switch is tied to vref while cal is low, so the outer half holds almost no
-* voltage and leaks next to nothing into vcp
-XSTN tap cal_on middle VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ near 1 kohm at mid-rail with its pair, so the filter charges quickly
-XSTP tap cal_bar middle VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pair of XSTN
-XSCN middle cal_on VCP VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as XSTN, its injection moves v_reg by well under 1 mV
-XSCP middle cal_bar VCP VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ pair of XSCN
-XSRN middle cal_bar VREF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ only holds the middle node
-XSRP middle cal_on VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds the middle node
+* one transmission gate, held off with both gates reverse-biased near mid-rail, so it leaks
+* under 0.3 nA into v_cp at ff and 105 c and nothing into v_ref
+XSCN tap cal_on VCP VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=22.9 ps=45.8 $ lvt, under 350 ohm at mid-rail at ss and -40 c
+XSCP tap cal_bar VCP VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 nf=4 ad=5.8 as=6.96 pd=43.16 ps=51.48 $ pair of XSCN, together about 250 ohm at ss and -40 c
 
 Cwgate gate VSS 20f $ wire estimate, pass gate
 Cwcomp comp VSS 10f $ wire estimate
@@ -70,7 +67,6 @@ Cwtap tap VSS 10f $ wire estimate
 Cwmid mid_end VSS 3f $ wire estimate
 Cwhigh high_end VSS 3f $ wire estimate
 Cwlow low_end VSS 3f $ wire estimate
-Cwmiddle middle VSS 2f $ wire estimate
 Cwcalbar cal_bar VSS 3f $ wire estimate
 Cwcalon cal_on VSS 5f $ wire estimate
 Cwp1bar p1_bar VSS 2f $ wire estimate

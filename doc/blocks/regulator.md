@@ -1,20 +1,78 @@
 # Regulator and op-amp
 
-## Design
+The regulator (spice/regulator.spice) supplies the ring on V_REG, and its op-amp (spice/opamp.spice) is also the integrator of the loop filter. The op-amp compares V_CP (INP) with V_REF (INN) and drives the gate of a PMOS pass device from VDD whose drain is V_REG. The loop filter between V_CP and V_REG closes the regulation loop, so V_REG follows V_CP above the filter zero and the op-amp holds V_CP at V_REF. While CAL is high, a switched divider holds V_REG at a fixed fraction of VDD for the band search.
 
-The regulator supplies the ring on V_REG, and its op-amp is also the integrator of the loop filter. The op-amp compares V_CP (INP) with V_REF (INN) and drives the gate of a PMOS pass device from VDD whose drain is V_REG. The loop filter between V_CP and V_REG closes the regulation loop, so V_REG follows V_CP above the filter zero and the op-amp holds V_CP at V_REF.
+Every figure in this note is from the schematic with junction areas and estimated wire loads, and names its run. The runs are made from the project's root by these commands.
 
-### Op-amp
+| Condition | Command |
+|---|---|
+| tt | `signoff sim signoff/pll.toml regulator --corner tt` |
+| ss_hot | `signoff sim signoff/pll.toml regulator --corner ss_hot` |
+| ff_cold | `signoff sim signoff/pll.toml regulator --corner ff_cold` |
+| ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml regulator --corner ss_hot --at temp=-40` |
+| ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml regulator --corner ff_cold --at temp=105 --at vdd=1.71` |
 
-The first stage is a folded-cascode OTA with an lvt PMOS input pair (W 20 µm, L 0.5 µm each) on a 60 µA tail, NMOS folding sinks and short NMOS cascodes. Its loads are PMOS devices whose gates take the output common mode from two res_high_po sense resistors, so the stage sets its own output common mode near 0.85 V. The sense resistors also set the stage gain (15 dB) and its output pole (150 to 250 MHz). Every first-stage current comes from a string of a PMOS diode, two resistors and an NMOS diode between VDD and VSS. The string always conducts, so the stage has no zero-current state and needs no start-up circuit.
+The op-amp figures come from the same commands with `opamp` in place of `regulator`.
 
-The second stage is a Bazes complementary self-biased differential stage. An NMOS pair and an lvt PMOS pair share the two first-stage outputs, and both tails take their gate from the stage's own bias node. The bias node moves against any tail imbalance, so this stage has no stable zero-current state either. The NMOS tail runs in triode, which lets the output, the pass gate, reach about 0.1 V. The op-amp draws 121 to 181 µA.
+## Performance
 
-### Regulator
+V_REG is set between V_LOW and V_HIGH (0.47 to 0.80 VDD), and over that range the ring draws 0.16 to 3.4 mA at the five conditions below. The regulation loop is measured at both ends of that range, and the rejection at V_MID.
 
-The pass device is a pfet_01v8_lvt of W 340 µm and L 0.85 µm in 34 fingers. The long channel gives the output resistance that supply rejection needs, and at ss_hot it still delivers 4 mA with 0.15 V of dropout. R_C (413 Ω, res_high_po_5p73) and C_C (20 pF MIM) in series from the gate to VDD set the dominant pole at the gate and make the gate follow VDD above it. Their zero (19.5 MHz) cancels the V_REG pole formed by the ring load and XCDEC, a 20 pF MIM capacitor from V_REG to VSS that carries the ring's switching charge. The loop filter sees XCDEC in parallel with its own V_REG node.
+| Figure (schematic, regulator bench) | Target | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
+|---|---|---|---|---|---|---|
+| vreg_mid_v (ratio to VDD) | 0.65 VDD | 1.1690 (0.6495) | 1.1107 (0.6495) | 1.2272 (0.6493) | 1.1150 (0.6520) | 1.0978 (0.6420) |
+| vreg_low_v (ratio) | 0.46 to 0.48 VDD | 0.8456 (0.4698) | 0.8031 (0.4697) | 0.8878 (0.4697) | 0.8024 (0.4692) | 0.8004 (0.4681) |
+| vreg_high_v (ratio) | 0.80 VDD | 1.4381 (0.7989) | 1.3660 (0.7988) | 1.5112 (0.7996) | 1.3678 (0.7999) | 1.3509 (0.7900) |
+| ring current at V_LOW, V_MID, V_HIGH, band 0 (mA) | | 0.39, 1.30, 2.39 | 0.27, 0.91, 1.68 | 0.58, 1.89, 3.40 | 0.16, 0.90, 1.89 | 0.46, 1.29, 2.24 |
+| dropout_v at 4 mA | 0.25 | 0.131 | 0.182 | 0.092 | 0.131 | 0.150 |
+| regulation bandwidth, light / heavy (MHz) | | 27.7 / 30.7 | 17.2 / 17.1 | 47.6 / 62.2 | 9.8 / 8.6 | 18.0 / 11.1 |
+| phase margin, light / heavy (deg) | 50 | 56.6 / 94.9 | 58.3 / 98.9 | 51.5 / 81.0 | 56.9 / 100.1 | 63.8 / 95.8 |
+| psrr_100k_db, V_REG/VDD at V_MID | -42 | -56.0 | -58.0 | -59.0 | -41.9 | -49.8 |
+| psrr_1m_db | -42 | -54.5 | -54.3 | -57.5 | -41.5 | -48.0 |
+| psrr_5m_db | -42 | -46.5 | -43.2 | -50.8 | -37.2 | -39.2 |
+| preset_err_pct, end of BIAS and PRESET from a cold start | 0.5 | 0.008 | 0.039 | 0.132 | 0.201 | 0.168 |
+| reach_high_err_pct, 256 cycles after V_MID to V_HIGH | 0.5 | 0.008 | 0.032 | 0.125 | 0.212 | 0.163 |
+| reach_low_err_pct, 256 cycles after V_MID to V_LOW | 0.5 | 0.015 | 0.075 | 0.128 | 0.206 | 0.177 |
+| vcp_offset_mv, in CAL | | -2.08 | -2.19 | -2.19 | -1.88 | -11.08 |
+| vreg_step_mv, CAL falling, fitted ring current | | 0.18 | 0.21 | 0.18 | 0.32 | 0.53 |
+| vreg_step_ring_mv, CAL falling, ring in band 0 | | 0.03 | 0.06 | 0.05 | -0.67 | 0.54 |
+| vreg_ripple_ring_mv, ring in band 0 | | 2.07 | 1.97 | 2.02 | 1.83 | 1.81 |
+| ring_f_mhz, band 0 at V_MID | | 1128 | 793 | 1613 | 878 | 1073 |
+| i_quiescent_ua, regulator without the ring | | 156 | 136 | 195 | 36 | 207 |
 
-While CAL is high, a switched divider holds V_REG at a fixed fraction of VDD. Ra (4 kΩ with its switch) runs from V_REG to a tap, the tap reaches V_CP through a switch, and one Rb leg returns the tap to VSS or VDD. The op-amp holds V_CP at V_REF, so V_REG = V_REF (1 + Ra/Rb) for a leg to VSS and V_REG = V_REF - (VDD - V_REF) Ra/Rb for the leg to VDD. All resistors are res_high_po_1p41, so the presets track VDD and the resistor corner. Their lengths were trimmed at tt to absorb the switch resistance.
+The light load is the ring in band 0 at V_LOW and the heavy load the ring in band 0 at V_HIGH, the least and the most current the ring draws at the corner. The rejection is taken at V_MID with the ring's current there. The preset errors include V_REF's own residual error at the end of BIAS (0.02 to 0.13 % at the three corners, doc/blocks/bias.md), because every preset is a multiple of V_REF. Each run takes 190 to 300 s of CPU on a loaded machine, most of it in the 41 µs preset transient.
+
+| Figure (schematic, opamp bench) | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
+|---|---|---|---|---|---|
+| dc_gain_db | 45.9 | 45.6 | 46.1 | 44.2 | 39.7 |
+| ugf_mhz, into R_C, C_C and the gate | 35.8 | 21.2 | 70.5 | 6.5 | 15.1 |
+| pole1_hz | 94 k | 67 k | 142 k | 37 k | 136 k |
+| pole2_hz, first-stage output | 156 M | 124 M | 198 M | 132 M | 140 M |
+| stage1_gain_db | 14.3 | 14.3 | 14.5 | 11.5 | 13.5 |
+| offset_mv, follower with the output at V_REF | 2.24 | 2.55 | 2.28 | 1.24 | 12.97 |
+| i_vdd_ua | 164 | 141 | 206 | 42 | 243 |
+
+The op-amp bench holds the output at V_REF in a follower, about 0.3 V below the pass gate's operating point, so its offset differs from the offset in the regulator (vcp_offset_mv above). Each op-amp run takes under 2 s of CPU.
+
+At tt the regulator draws 156 µA of its own (0.28 mW), and the ring's 1.30 mA at V_MID passes through the pass device from VDD (2.3 mW). While CAL is high the preset divider adds about 0.18 mA at V_MID, 0.36 mA at V_HIGH and 0.04 mA at V_LOW (from its resistor values).
+
+## Op-amp
+
+The first stage is a folded-cascode OTA with an lvt PMOS input pair (W 20 µm, L 0.5 µm each) on a tail of six diode units from a bias string. The pair's n-well is tied to its tail, so VDD has no path through the well into V_REF or V_CP. The folded branches are NMOS sinks (8/0.5) with short NMOS cascodes (4/0.15) and PMOS loads (1.2/0.15). Two res_high_po resistors between the outputs form the common-mode node, and that node drives the gates of the loads and of the sinks together. The output common mode therefore settles where the loads and sinks balance, near 0.77 V, instead of a fixed V_SG below VDD. The resistors also set the stage gain (14 dB) and its output pole (124 to 198 MHz). The string of a PMOS diode, two resistors and an NMOS diode sets the tail and the cascode gates, and it always conducts, so the op-amp needs no start-up circuit.
+
+The second stage is a Bazes complementary self-biased differential stage. An NMOS pair (4.8/0.5) and an lvt PMOS pair (9.6/0.5) share the two first-stage outputs, and both tails (NMOS 6.4/0.3, lvt PMOS 12.8/0.35) take their gate from the stage's own bias node. This stage has no stable zero-current state either, and its width sets the op-amp's gain at 5 MHz.
+
+Supply rejection at low frequency depends on how the op-amp's output moves with VDD when its loop is open. The pass gate must follow VDD exactly, so any open-loop movement other than one volt per volt must be made up by an input error of that difference divided by the DC gain. With the loads alone holding the first-stage common mode at a V_SG below VDD (the former design), the output moved by -0.85 V/V at 1 kHz at tt, which gave -41 dB at 0.1 and 1 MHz. With the sinks on the common-mode node as well, the first stage's common mode sits at the trip point of loads and sinks rather than a V_SG below VDD, the output stage's own supply response then carries the gate nearly with VDD, and the rejection at 0.1 and 1 MHz is 54 to 59 dB at the three corners.
+
+## Regulator
+
+The pass device is a pfet_01v8_lvt of W 400 µm and L 1.2 µm in 40 fingers. At 5 MHz the rejection is set by the pass device's gm/gds against the loop gain there, and L = 1.2 µm gives gm/gds of 29 at ss_hot and 56 at tt at 1.3 mA and V_MID, against 26 and 39 for the former L = 0.85 µm (a DC sweep of the device alone). It delivers 4 mA with 0.18 V of dropout at ss_hot.
+
+R_C (410 Ω, res_high_po_5p73) and C_C (20 pF MIM) in series from the gate to VDD set the dominant pole at the gate and make the gate follow VDD above it. Their zero (19 MHz at tt by hand) sits near the V_REG pole at light load, which the ring's small-signal resistance forms with XCDEC, a 20 pF MIM capacitor from V_REG to VSS that also carries the ring's switching charge.
+
+### Presets
+
+While CAL is high, Ra (1.5 kΩ with its switch) runs from V_REG to a tap, the tap reaches V_CP through a transmission gate, and one Rb leg returns the tap to VSS or VDD. The op-amp holds V_CP at V_REF, so V_REG = V_REF (1 + Ra/Rb) for a leg to VSS and V_REG = V_REF - (VDD - V_REF) Ra/Rb for the leg to VDD. All resistors are res_high_po_1p41, so the presets track VDD and the resistor corner, and their lengths absorb the switch resistance at tt.
 
 | P1 P0 | Preset | Rb leg | Ra/Rb |
 |---|---|---|---|
@@ -23,9 +81,11 @@ While CAL is high, a switched divider holds V_REG at a fixed fraction of VDD. Ra
 | 10 | V_HIGH = 0.80 VDD | XRBHIGH to VSS | 0.6 |
 | 11 | V_REG = V_REF | none | |
 
-The switch between the tap and V_CP is two transmission gates in series, and their middle node is tied to V_REF while CAL is low. The gate next to V_CP therefore holds only the op-amp offset (about 1 mV) when it is off. Channel leakage into V_CP is below 1 pA at every corner and at ff, 1.89 V, 105 °C, and leakage into V_REF is 176 pA at that crossing. The decode (an inverter on CAL, an inverter on P1, two 3-input NOR gates and a 3-input NAND gate) runs from VDD inside the regulator. When CAL falls every switch opens, the filter capacitors keep their charge, and V_REG moves by less than 0.5 mV.
+The preset settles with a time constant of C2 (R2 + Ra + R_sw (1 + Ra/Rb)), because C2 charges through R2 and the divider while V_CP stays at V_REF. With Ra at 1.5 kΩ, R2 at 2 kΩ and about 150 Ω in the transmission gate, the hand estimate is 0.7 µs at tt and about 0.9 µs at ss_hot, so the 6.4 µs of PRESET and of each REACH wait is more than six time constants. The switch from V_REG to Ra is an lvt transmission gate (NMOS 40/0.15, PMOS 80/0.35), because at V_LOW it sits near mid-rail. The leg switches are standard-threshold devices (NMOS to VSS, PMOS of L 0.25 µm to VDD), so the open legs leak next to nothing at ff and 105 °C.
 
-The preset settles with a time constant of roughly C2 (Ra + (R2 + R_switch)(1 + Ra/Rb)), because C2 charges through R2 and the divider while V_CP stays at V_REF. With the present filter (R2 4 kΩ, C2 100 pF) the start-up transient shows 1.5 µs at tt and 2.0 µs at ss_hot. From a cold start with CAL high, V_REG is 15 mV short of V_MID after 4 µs at tt and 29 mV short at ss_hot.
+The tap reaches V_CP through one lvt transmission gate (NMOS 20/0.15, PMOS 40/0.35, about 250 Ω at ss and -40 °C). With CAL low both of its gates are reverse-biased, because its source and drain sit near mid-rail. In an operating point with CAL low and V_CP 1 mV above V_REF it leaks at most 0.24 nA into V_CP (ff, 105 °C, V_REG at V_HIGH), which the pump makes up with 0.15 ps of static phase error, and no regulator node connects to V_REF except the op-amp's inverting input. When CAL falls every switch opens, the filter capacitors keep their charge, and V_REG moves by about 0.2 mV.
+
+The decode (an inverter on CAL, an inverter on P1, two 3-input NOR gates and a 3-input NAND gate) runs from VDD inside the regulator.
 
 ## Ports
 
@@ -39,73 +99,49 @@ The preset settles with a time constant of roughly C2 (Ra + (R2 + R_switch)(1 + 
 | regulator | Direction | Function |
 |---|---|---|
 | VDD, VSS | supply | |
-| VREF | input | V_REF from bias, about VDD/2 |
+| VREF | input | V_REF from bias, about VDD/2, one MOS gate |
 | VCP | inout | pump output and op-amp INP, filter to V_REG |
-| VREG | output | ring supply, 1 to 4 mA |
+| VREG | output | ring supply, 0.16 to 3.4 mA |
 | CAL | input | preset mode, VDD logic |
 | P0, P1 | input | preset select, VDD logic |
 
-## Results
+## Testbench
 
-All figures are from the schematic, with the commands below run from the repository root. The regulator bench uses loop_filter as it stands (R2 4 kΩ, C2 100 pF, R1 2 kΩ, C1 2.5 pF). The loop gain, rejection and presets use a ring equivalent, because a ring at its DC operating point does not present its oscillating load. The equivalent is a resistor with a parallel current source whose small-signal resistance is V/(2I). It draws 1 mA (585 Ω with 1 mA) for the light-load loop, 4 mA (146 Ω with 4 mA) for the heavy-load loop and 2.5 mA (234 Ω with 2.5 mA) for the presets and rejection, and the CAL transient adds a 2 mA peak-to-peak current at 700 MHz. A second copy in the same transient runs the ring cell in band 0 into the level shifter. V_REF comes from a res_high_po divider on a separate quiet supply, so the rejection figures are those of the regulator alone.
+benches/regulator.sp first runs the ring cell in band 0 from an ideal supply at V_LOW, V_MID and V_HIGH at the corner and fits its mean supply current as i = i_mid (V_REG/V_MID)^n (n is 3.3 to 3.4 at the three corners). Every ring equivalent in the deck takes its current or its slope from that fit. The loop gain and the rejection use the ring's small-signal resistance V/(n i) in parallel with the current that makes up i, and the preset transient uses the fitted current itself, so the load falls to zero with V_REG from a cold start.
 
-`signoff sim signoff/pll.toml opamp --corner CORNER`
+The loop gain is taken with the loop broken at the filter's V_REG side (1 GH and 1 F), with an inductor and a source holding V_CP below V_REG at DC where the pump would. The rejection copy has V_REF from a divider on a quiet supply and the ripple only on the regulator's VDD, so it shows the regulator alone (V_REF's own ripple is in doc/blocks/bias.md). The preset copy has the bias block, the idle pump and the loop filter as in pll_core. In one 41 µs transient EN and FAST rise at 0.1 µs with CAL high, FAST falls 1.6 µs later, and V_REG is read at 8.1 µs (the end of BIAS and PRESET). P1 then selects V_HIGH for 256 reference cycles, V_MID returns for 10 µs, P0 selects V_LOW for 256 cycles, and CAL falls at 40 µs. Each error is taken against the settled operating point of the same copy. A second copy runs the ring cell itself in band 0 into the level shifter, with CAL falling at 400 ns, after the preset has recovered from the ring's start (about 300 ns at ss and -40 °C), and ring_f_mhz counts 100 cycles from 450 ns. This copy is starved through a 1 GΩ feed during the long transient, where its own time steps would cost too much.
 
-| Figure | tt | ss_hot | ff_cold | Target |
-|---|---|---|---|---|
-| dc_gain_db | 46.96 | 46.84 | 47.40 | > 45 |
-| ugf_mhz, into R_C, C_C and the gate | 31.4 | 22.1 | 74.1 | > 50 |
-| phase_margin_deg, follower | 128.9 | 129.1 | 125.5 | |
-| pole1_hz | 77.5 k | 57.9 k | 116 k | |
-| pole2_hz, first-stage output | 197 M | 153 M | 253 M | |
-| offset_mv | 1.19 | 0.91 | 1.27 | << 15 |
-| i_vdd_ua | 141.6 | 121.1 | 180.6 | 0.6 mW |
+## Design failures
 
-`signoff sim signoff/pll.toml regulator --corner CORNER`
+| Attempt | Figure | Cause | Fix |
+|---|---|---|---|
+| first-stage folding sinks in triode | 6 dB of first-stage gain | fold node at 0.15 V | cascode gates 0.3 V above the sinks |
+| first-stage loads at L 0.3 µm | output common mode 0.63 V, output stage out of balance | 1.2 V of gate drive needed | loads at L 0.15 µm |
+| C_C of 10 pF with the gate as the only low pole | 4 to 13° of margin | the pass device adds a gain of about 3 | output stage current halved, C_C 20 pF, XCDEC, R_C zero on the V_REG pole |
+| minimum-size V_CP switches | preset time constant about 4.5 µs | 40 kΩ in series with C2 | wider switches |
+| one 100 µm pass finger | half the current of ten 10 µm fingers | the model bin follows the finger width | pass device sized as fingered |
+| V_CP switch with its middle node tied to V_REF | V_REF ripple 2.79 mV/V at ss_hot with the regulator attached | PMOS drains in an n-well at VDD beside the tie, input pair's well at VDD | single transmission gate without a tie, input pair's well on its tail; 0.86 mV/V |
+| Ra of 4 kΩ | V_REG 19 mV short of V_MID at ss_hot after 4.8 µs (time constant 2 µs) | C2 of 200 pF charging through R2, Ra and the switches | Ra 1.5 kΩ, one lvt transmission gate; 0.04 % after 8.0 µs at ss_hot |
+| ring load as 234 Ω with 2.5 mA | rejection figures at twice the ring's real current | fixed equivalent | equivalent fitted to the ring at each corner |
+| C_C of 10 pF (with the rejection-limited design) | -40 dB at 5 MHz at tt, 41 and 39° of margin at tt and ff_cold, no change at 0.1 MHz | the low-frequency floor does not depend on the gain-bandwidth | not kept |
+| pass device L 1.2 µm, W 480 µm alone | -39.3, -38.6, -40.0 dB at 5 MHz (tt, ss_hot, ff_cold), -41 dB at 0.1 MHz | op-amp output moving against VDD | kept later with W 400 µm |
+| output-stage tails three times wider | open-loop output -1.37 V/V against VDD at tt | more output-stage gain on the first stage's common mode | not kept |
+| loads on a fixed bias, sinks on the common-mode node | -43.7 dB at 0.1 MHz at tt, -35.3 dB at 5 MHz at ss_hot | open-loop output +2.8 V/V, overshooting VDD | not kept |
+| loads and sinks on the common-mode node | -55.9, -55.7, -60.5 dB at 0.1 MHz, but -36.1 dB at 5 MHz at ss_hot | op-amp bandwidth fell to 13 MHz at tt | kept, with a wider output stage |
+| output stage 2× | -42.6 dB at 5 MHz at ss_hot, 46.8° at ff_cold | bandwidth spread of 3 between ss_hot and ff_cold | not kept |
+| output stage 2×, R_C of 4.5 or 8 µm | 47.4 or 42.1° at ff_cold | R_C moves the crossover more than the zero helps | not kept |
+| output stage 2×, inputs at L 0.3 and 0.35 µm | -45.7 dB at 0.1 MHz at tt | output resistance and gain lost | not kept |
+| output stage 1.6× | -40.5 dB at 5 MHz at ss_hot, 55.4° at ff_cold | too little gain at 5 MHz at ss_hot | kept, with the longer pass device |
+| output stage 2×, pass L 1.2 µm, W 480 µm | -45.5 dB at 5 MHz at ss_hot, 39.8° at ff_cold | larger gate capacitance under R_C near the crossover | not kept |
+| as above with XCDEC 30 or 40 pF, or R_C of 9 or 12 µm | 41.9 or 41.5°, and 30 to 38° at ff_cold | V_REG pole below the zero at light load | not kept |
+| output stage 1.6×, pass W 480 µm | -43.5 dB at ss_hot, 49.1° at ff_cold | gate capacitance | pass W 400 µm: -43.2 dB at ss_hot and 51.5° at ff_cold, the present design |
+| lvt NMOS in the output stage | 35° at ff_cold (46.5 dB at 0.1 MHz at ss and -40 °C) | more current at every corner | not kept |
+| output stage PMOS tail twice as wide | -40.5 dB at 5 MHz at ff, 1.71 V and 105 °C, but -51 dB at 0.1 MHz at ss_hot | little gain at the crossing | not kept |
 
-| Figure | tt | ss_hot | ff_cold | Target |
-|---|---|---|---|---|
-| vreg_mid_v (ratio) | 1.1705 (0.6503) | 1.1096 (0.6489) | 1.2311 (0.6514) | 0.65 VDD |
-| vreg_low_v (ratio) | 0.8458 (0.4699) | 0.8030 (0.4696) | 0.8904 (0.4711) | 0.47 VDD |
-| vreg_high_v (ratio) | 1.4396 (0.7998) | 1.3650 (0.7982) | 1.5156 (0.8019) | 0.80 VDD |
-| vcp_offset_mv, in CAL | -1.33 | -1.15 | -1.22 | |
-| dropout_v at 4 mA | 0.111 | 0.153 | 0.079 | <= 0.25 |
-| bandwidth, 1 mA / 4 mA (MHz) | 46.7 / 72.4 | 33.5 / 41.1 | 72.3 / 124.0 | >= 20 |
-| margin, 1 mA / 4 mA (deg) | 56.4 / 71.0 | 62.1 / 92.2 | 47.9 / 48.0 | >= 55 |
-| reg_bw_mhz | 46.7 | 33.5 | 72.3 | >= 20 |
-| reg_pm_deg | 56.4 | 62.1 | 47.9 | >= 55 |
-| V_REG/VDD at 100 kHz, 1 MHz, 5 MHz (dB) | -40.3, -39.9, -36.6 | -40.4, -39.6, -33.2 | -40.6, -40.3, -39.1 | <= -36 |
-| psrr_db, worst | -36.6 | -33.2 | -39.1 | <= -36 |
-| vreg_step_mv, CAL falling, equivalent load | -0.49 | -0.42 | -0.62 | a few mV |
-| vreg_ripple_mv, equivalent load | 28.6 | 25.7 | 32.1 | |
-| vreg_step_ring_mv, CAL falling, ring in band 0 | -0.37 | -0.27 | -0.45 | a few mV |
-| vreg_ripple_ring_mv | 2.3 | 2.1 | 2.7 | |
-| ring_f_mhz, band 0 at V_MID | 1132 | 792 | 1623 | |
-
-Two checks were run outside signoff on the same files, as scratch ngspice decks with the corner headers. A supply ramp from 0 V in 200 ns with CAL high (startup.sp) starts both op-amp stages at every corner and reaches V_REG/V_REF of 1.285, 1.296 and 1.302 after 6 µs at ss_hot, tt and ff_cold. An operating point with CAL low (leak.sp, and a copy of the ff_cold header at 105 °C) gives the leakage quoted above.
-
-## Design failures and fixes
-
-The first stage gave 6 dB because its folding sinks sat in triode with the fold node at 0.15 V. The cascode gates were lifted 0.3 V above the sink gates, the input pair was widened and the branch current lowered.
-
-The first-stage loads at L 0.3 µm needed 1.2 V of gate drive, which left the output common mode at 0.63 V and pushed the Bazes stage out of balance. Loads of L 0.15 µm bring it to 0.85 V.
-
-With 10 pF of C_C and the gate as the only low pole, the loop crossed at 107 to 165 MHz with 4 to 13° of margin, because the pass device adds a gain of about 3 into the ring load. The output stage current was halved, C_C doubled to 20 pF, XCDEC added and the R_C zero moved onto the V_REG pole.
-
-A pass device of L 0.35 µm has gm/gds near 7, and its output conductance limited the rejection at 5 MHz. L 0.85 µm raises gm/gds to about 20.
-
-Minimum-size V_CP switches put about 40 kΩ in series with C2 and stretched the preset time constant to about 4.5 µs. They are now 10 µm and 20 µm.
-
-The model bin depends on the finger width. A single 100 µm finger gave half the current of ten 10 µm fingers, so the pass device was sized as fingered.
-
-The transient aborted on the open-loop copy of the regulator, whose 1 GH and 1 F loop-break elements let V_CP drift. The bench closes those loops with alter before the transient.
-
-A constant-gm reference for the first stage was tried to flatten the loop bandwidth over temperature. It narrowed the op-amp UGF spread from 3.4 to 2.7 but lost 1 dB of rejection at ss_hot, and it was not kept.
+The attempts from "C_C of 10 pF" on were run on a scratch AC deck holding only the loop-gain and rejection copies of the regulator bench, with the ring equivalents fitted at tt, ss_hot and ff_cold, so their figures differ from the bench's by a few tenths of a dB. The deck was not kept.
 
 ## Open items
 
-The rejection at 5 MHz is -33.2 dB at ss_hot against the required 36 dB. The phase margin at ff_cold is 47.9° against 55°. Both come from the spread of the loop bandwidth, 33 MHz at ss_hot against 72 to 124 MHz at ff_cold. The transconductance of both self-biased stages falls with temperature, and at ss_hot the pass device's output conductance then sets the rejection, while at ff_cold the crossover reaches the first-stage pole and the pole of R_C with the pass gate. A bias whose transconductance holds over temperature in both stages is the next change.
+At the supply and temperature crossings the rejection falls short of 42 dB at 5 MHz (-37.2 dB at ss and -40 °C, -39.2 dB at ff, 1.71 V and 105 °C), and at ss and -40 °C also at 0.1 and 1 MHz. Both crossings run at 1.71 V, where the self-biased output stage has the least headroom: at ss and -40 °C the op-amp draws only 42 µA, and at ff and 105 °C its output stage leaves its balance with the pass gate near the top of its range (11 mV of offset in CAL there). A bias that holds the output stage's current over temperature and supply is the next change.
 
-The op-amp reaches 22 to 74 MHz of unity gain into its real load against the 50 MHz target. This is deliberate, because the pass device and ring load add a gain of about 3, and 50 MHz at the op-amp would put the regulation crossover beyond 150 MHz. The DC gain has only 2 dB of margin over 45 dB.
-
-In a scratch run at tt (ringload.sp) the ring cell in band 0 drew about 1.3 mA, and the bench shows it leaving 2 to 3 mV of ripple on V_REG, far less than the 2 mA peak-to-peak equivalent. XCDEC could shrink once the ring's current over bands and corners is known, which would also move the V_REG pole that the R_C zero is placed on.
+The phase margin at ff_cold (51.5°) and the rejection at 5 MHz at ss_hot (-43.2 dB) leave little room, because the regulation bandwidth still spans 17 to 48 MHz over the three corners.
