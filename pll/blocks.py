@@ -98,14 +98,17 @@ def ring_figures(vdd, folder=None):
     return figures
 
 
-def ring_table(figures, vdd, tau_preset_s):
-    """A band table over V_MID and half a band step either side, from ring_figures."""
-    levels = []
-    for name in ("low", "mid", "high"):
-        supplies = [figures[f"ring_{name}_v_b{band}"] for band in range(BANDS)]
-        levels.append(float(numpy.mean(supplies)))
-    frequencies = [[figures[f"ring_{name}_f_mhz_b{band}"] * 1e6 for name in ("low", "mid", "high")]
+def ring_table(figures, vdd, tau_preset_s, folder=None):
+    """A band table at the preset levels V_LOW, V_MID and V_HIGH of this run, as the committed tables
+    hold, so that the model can close the loop from a REACH preset; V_MID comes from ring_figures."""
+    entries = [(band, figures[f"vreg_{name}_v"]) for name in ("low", "high") for band in range(BANDS)]
+    runs = ring_run("ring_presets", entries, vdd, folder)
+    low, high = runs[:BANDS], runs[BANDS:]
+    frequencies = [[low[band]["frequency"], figures[f"ring_mid_f_mhz_b{band}"] * 1e6, high[band]["frequency"]]
                    for band in range(BANDS)]
+    levels = [float(numpy.mean([run["supply"] for run in low])),
+              float(numpy.mean([figures[f"ring_mid_v_b{band}"] for band in range(BANDS)])),
+              float(numpy.mean([run["supply"] for run in high]))]
     return bandtable.BandTable(corner=spice.corner()["name"], vdd=vdd, v_low=levels[0], v_mid=levels[1],
                                v_high=levels[2], f_hz=numpy.array(frequencies), tau_preset_s=tau_preset_s)
 
@@ -504,7 +507,7 @@ def model_figures(figures, folder=None):
     """Lock points and the loop model's figures over N = 14 to 18."""
     vdd = figures["vdd_v"]
     parameters = model.parameters_from_blocks(figures)
-    table = ring_table(figures, vdd, parameters.tau_preset_s)
+    table = ring_table(figures, vdd, parameters.tau_preset_s, folder)
     found, measured = lock_figures(vdd, parameters, table, folder)
     results, _, _ = model.figures(parameters, table, kvco_at_lock=measured)
     found.update(results)

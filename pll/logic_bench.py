@@ -13,7 +13,7 @@ RTL = ROOT / "rtl" / "pll_ctrl.sv"
 TESTS = ROOT / "tests" / "logic"
 TOP = "pll_ctrl"
 MODULES = ("pll_ctrl_reset", "pll_ctrl_cases")
-NO_BAND_CASES = ("no_band_slow", "no_band_fast")
+NO_BAND_CASES = ("no_band_slow", "no_band_fast", "no_band_gap")
 
 # ABC says this of every design that yosys maps, because yosys hands it the logic between flops only
 HARMLESS = ("ABC: Warning: The network is combinational",)

@@ -575,12 +575,44 @@ def settling_cycles(parameters, table, *, n, band, v_reg0, phase_error0_s, limit
     raise ValueError(f"no lock within {limit} reference cycles at N = {n}, band {band}")
 
 
-def lock_time(parameters, table, n, limit=4000):
-    """Seconds from the loop closing at V_MID in the selected band to the lock criterion, the worst of
-    FB closing 10 ns early, in phase and 10 ns late, since CLOSE does not align FB with REF."""
+WINDOW_CYCLES = 64
+CLOSE_COUNTS = (63, 65)
+
+
+def close_levels(parameters, table, n):
+    """V_REG levels the loop can close from at N: V_MID, or the REACH preset where the end band's
+    count at V_MID lies outside 63 to 65. A count within one of that range can fall either side with
+    FB's phase, so both levels are returned there."""
     band, _, _ = lock_point(parameters, table, n)
-    cycles = max(settling_cycles(parameters, table, n=n, band=band, v_reg0=parameters.v_mid,
-                                 phase_error0_s=phase, limit=limit) for phase in CLOSE_PHASES_S)
+    count = WINDOW_CYCLES * table.frequency(band, parameters.v_mid) / (n * parameters.f_ref)
+    low, high = CLOSE_COUNTS
+    if band == BANDS - 1 and count > high:
+        reach = parameters.v_low
+        certain = count >= high + 1
+    elif band == 0 and count < low:
+        reach = parameters.v_high
+        certain = count <= low - 1
+    else:
+        return [parameters.v_mid]
+    return [reach] if certain else [parameters.v_mid, reach]
+
+
+def lock_time(parameters, table, n, limit=4000):
+    """Seconds from the loop closing in the selected band to the lock criterion, the worst over the
+    levels of close_levels and over FB closing 10 ns early, in phase and 10 ns late, since CLOSE does
+    not align FB with REF."""
+    band, _, _ = lock_point(parameters, table, n)
+    levels = close_levels(parameters, table, n)
+
+    # a table that stops short of the REACH preset cannot give this figure, and V_MID would understate it
+    lowest, highest = BELOW * table.v_low, ABOVE * table.v_high
+    for level in levels:
+        if not lowest <= level <= highest:
+            raise ValueError(f"the loop closes from {level:.3f} V at N = {n} (REACH), outside the band table's "
+                             f"reach of {lowest:.3f} to {highest:.3f} V at corner {table.corner}")
+
+    cycles = max(settling_cycles(parameters, table, n=n, band=band, v_reg0=level, phase_error0_s=phase, limit=limit)
+                 for level in levels for phase in CLOSE_PHASES_S)
     return cycles * parameters.period
 
 

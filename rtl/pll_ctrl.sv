@@ -24,6 +24,8 @@ module pll_ctrl (
     localparam logic [2:0] ADDRESS_STATUS = 3'd3;
 
     localparam logic [7:0] TARGET = 8'd64;
+    localparam logic [7:0] TARGET_LOW = 8'd63;
+    localparam logic [7:0] TARGET_HIGH = 8'd65;
     localparam logic [7:0] BAND_STEP = 8'd16;
     localparam logic [7:0] BIAS_CYCLES = 8'd64;
     localparam logic [7:0] SEARCH_WAIT = 8'd16;
@@ -75,6 +77,8 @@ module pll_ctrl (
     logic       lost, lost_next;
     logic       fault_noband, fault_noband_next;
     logic       fault_nofb, fault_nofb_next;
+    logic       fault_nolock, fault_nolock_next;
+    logic [1:0] attempts, attempts_next;
     logic       measure_start, measure_start_next;
     logic       measure_abort, measure_abort_next;
 
@@ -159,7 +163,8 @@ module pll_ctrl (
                 ADDRESS_CTRL:   read_data <= {13'd0, manual, start, enable};
                 ADDRESS_DIV:    read_data <= {11'd0, divide};
                 ADDRESS_BAND:   read_data <= {9'd0, band_found, 1'b0, band_set};
-                ADDRESS_STATUS: read_data <= {6'd0, 1'b0, error, fault_nofb, fault_noband, lost, locked, state};
+                ADDRESS_STATUS: read_data <= {5'd0, fault_nolock, 1'b0, error, fault_nofb, fault_noband, lost,
+                                              locked, state};
                 default:        read_data <= 16'd0;
             endcase
     end
@@ -276,7 +281,7 @@ module pll_ctrl (
 
     assign distance_low = measure_count >= TARGET ? measure_count - TARGET : TARGET - measure_count;
     assign distance_high = TARGET - slow_count;
-    assign window_good = measure_count >= TARGET - 8'd1 && measure_count <= TARGET + 8'd1;
+    assign window_good = measure_count >= TARGET_LOW && measure_count <= TARGET_HIGH;
     assign code_found = measure_count >= TARGET ? band : code;
 
     always_comb begin
@@ -305,6 +310,8 @@ module pll_ctrl (
         lost_next = lost;
         fault_noband_next = fault_noband;
         fault_nofb_next = fault_nofb;
+        fault_nolock_next = fault_nolock;
+        attempts_next = attempts;
         measure_start_next = 1'b0;
         measure_abort_next = 1'b0;
 
@@ -317,6 +324,7 @@ module pll_ctrl (
             measure_abort_next = 1'b1;
             band_next = 3'd0;
             preset_next = 2'b00;
+            attempts_next = 2'd0;
         end else if (div_accepted && state != OFF && state != BIAS) begin
             state_next = PRESET;
             timer_next = 8'd0;
@@ -325,6 +333,8 @@ module pll_ctrl (
             preset_next = 2'b00;
             fault_noband_next = 1'b0;
             fault_nofb_next = 1'b0;
+            fault_nolock_next = 1'b0;
+            attempts_next = 2'd0;
         end else
             case (state)
                 OFF:
@@ -334,6 +344,7 @@ module pll_ctrl (
                         preset_next = 2'b00;
                         fault_noband_next = 1'b0;
                         fault_nofb_next = 1'b0;
+                        fault_nolock_next = 1'b0;
                     end
 
                 BIAS:
@@ -388,11 +399,12 @@ module pll_ctrl (
                                 default: band_next = code_found;
                             endcase
                             step_next = step + 2'd1;
-                        end else if (band == 3'd0 && measure_count < TARGET) begin
+                        // a count of 63 to 65 at an end band closes at V_MID, because the loop's own range covers it
+                        end else if (band == 3'd0 && measure_count < TARGET_LOW) begin
                             state_next = REACH;
                             reach_high_next = 1'b1;
                             preset_next = 2'b10;
-                        end else if (band == 3'd7 && measure_count > TARGET) begin
+                        end else if (band == 3'd7 && measure_count > TARGET_HIGH) begin
                             state_next = REACH;
                             reach_high_next = 1'b0;
                             preset_next = 2'b01;
@@ -446,14 +458,17 @@ module pll_ctrl (
                         measuring_next = 1'b0;
                         fault_nofb_next = 1'b1;
                         preset_next = 2'b00;
+                        if (state == LOCKED)
+                            lost_next = 1'b1;
                     end else if (measure_done) begin
                         measuring_next = 1'b0;
                         if (window_good) begin
                             bad_next = 2'd0;
                             if (state == LOCKING) begin
-                                if (good == 2'd3)
+                                if (good == 2'd3) begin
                                     state_next = LOCKED;
-                                else
+                                    attempts_next = 2'd0;
+                                end else
                                     good_next = good + 2'd1;
                             end
                         end else if (state == LOCKED) begin
@@ -463,10 +478,15 @@ module pll_ctrl (
                             bad_next = 2'd1;
                         end else begin
                             good_next = 2'd0;
-                            if (bad == 2'd3) begin
+                            if (bad == 2'd3 && attempts == 2'd3) begin
+                                state_next = FAULT;
+                                fault_nolock_next = 1'b1;
+                                preset_next = 2'b00;
+                            end else if (bad == 2'd3) begin
                                 state_next = PRESET;
                                 timer_next = 8'd0;
                                 preset_next = 2'b00;
+                                attempts_next = attempts + 2'd1;
                             end else
                                 bad_next = bad + 2'd1;
                         end
@@ -495,6 +515,8 @@ module pll_ctrl (
             lost <= 1'b0;
             fault_noband <= 1'b0;
             fault_nofb <= 1'b0;
+            fault_nolock <= 1'b0;
+            attempts <= 2'd0;
             measure_start <= 1'b0;
             measure_abort <= 1'b0;
         end else begin
@@ -512,6 +534,8 @@ module pll_ctrl (
             lost <= lost_next;
             fault_noband <= fault_noband_next;
             fault_nofb <= fault_nofb_next;
+            fault_nolock <= fault_nolock_next;
+            attempts <= attempts_next;
             measure_start <= measure_start_next;
             measure_abort <= measure_abort_next;
         end
@@ -538,7 +562,7 @@ module pll_ctrl (
             pump_en <= state_next == LOCKING || state_next == LOCKED;
             band <= band_next;
             locked <= state_next == LOCKED;
-            fault <= fault_noband_next || fault_nofb_next;
+            fault <= fault_noband_next || fault_nofb_next || fault_nolock_next;
         end
     end
 

@@ -63,11 +63,13 @@ def test_yosys_log_without_statistics_fails():
 
 def test_fault_needs_every_no_band_case(tmp_path):
     figures = tmp_path / "figures.json"
-    figures.write_text('{"unknown_outputs": 0, "no_band_slow": 1, "no_band_fast": 1}')
+    figures.write_text('{"unknown_outputs": 0, "no_band_slow": 1, "no_band_fast": 1, "no_band_gap": 1}')
     assert logic_bench.figures(figures) == (1, 0)
-    figures.write_text('{"unknown_outputs": 3, "no_band_slow": 1, "no_band_fast": 0}')
+    figures.write_text('{"unknown_outputs": 3, "no_band_slow": 1, "no_band_fast": 1, "no_band_gap": 0}')
     assert logic_bench.figures(figures) == (0, 3)
-    figures.write_text('{"unknown_outputs": 0, "no_band_fast": 1}')
+    figures.write_text('{"unknown_outputs": 0, "no_band_slow": 0, "no_band_fast": 1, "no_band_gap": 1}')
+    assert logic_bench.figures(figures) == (0, 0)
+    figures.write_text('{"unknown_outputs": 0, "no_band_slow": 1, "no_band_fast": 1}')
     assert logic_bench.figures(figures) == (0, 0)
 
 
@@ -75,7 +77,7 @@ def test_missing_reset_count_fails(tmp_path):
     figures = tmp_path / "figures.json"
     with pytest.raises(logic_bench.BenchError):
         logic_bench.figures(figures)
-    figures.write_text('{"unknown_outputs": -1, "no_band_slow": 1, "no_band_fast": 1}')
+    figures.write_text('{"unknown_outputs": -1, "no_band_slow": 1, "no_band_fast": 1, "no_band_gap": 1}')
     with pytest.raises(logic_bench.BenchError):
         logic_bench.figures(figures)
 
@@ -94,7 +96,7 @@ def test_bench_that_cannot_simulate_exits_non_zero(tmp_path, monkeypatch, capsys
 
 def test_bench_counts_cases_and_a_yosys_warning(tmp_path, monkeypatch, capsys):
     def simulated(folder, figures_file):
-        figures_file.write_text('{"unknown_outputs": 0, "no_band_slow": 1, "no_band_fast": 1}')
+        figures_file.write_text('{"unknown_outputs": 0, "no_band_slow": 1, "no_band_fast": 1, "no_band_gap": 1}')
         return [("lock_every_n/corner=tt/n=14", True), ("no_band_fast", False)]
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))

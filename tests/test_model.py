@@ -151,6 +151,60 @@ def test_closed_loop_locks_from_v_mid_and_counts_cycles():
     assert 40 <= cycles < 1000
 
 
+def end_band_table(band, count, n=14):
+    """linear_table with the end band counting count in a 64-cycle window at V_MID for N = n."""
+    frequency = count / 64 * n * model.F_REF
+    return linear_table(f_mid=frequency / 0.85 ** band, gain=1000e6 / 0.85 ** band)
+
+
+@pytest.mark.parametrize("band, count, levels", [
+    (7, 69.0, ["v_low"]), (7, 64.5, ["v_mid"]), (7, 65.5, ["v_mid", "v_low"]),
+    (0, 61.0, ["v_high"]), (0, 63.5, ["v_mid"]), (0, 62.5, ["v_mid", "v_high"])])
+def test_close_levels_follow_the_reach_rule(band, count, levels):
+    table = end_band_table(band, count)
+    parameters = model.LoopParameters.nominal(table)
+    assert model.lock_point(parameters, table, 14)[0] == band
+    assert model.close_levels(parameters, table, 14) == [getattr(parameters, level) for level in levels]
+
+
+def test_lock_time_from_the_reach_preset():
+    table = end_band_table(7, 69.0)
+    parameters = model.LoopParameters.nominal(table)
+    from_low = max(model.settling_cycles(parameters, table, n=14, band=7, v_reg0=parameters.v_low, phase_error0_s=phase)
+                   for phase in model.CLOSE_PHASES_S)
+    from_mid = max(model.settling_cycles(parameters, table, n=14, band=7, v_reg0=parameters.v_mid, phase_error0_s=phase)
+                   for phase in model.CLOSE_PHASES_S)
+    assert from_low > from_mid
+    assert model.lock_time(parameters, table, 14) == pytest.approx(from_low * PERIOD)
+
+
+@pytest.mark.parametrize("slow", ["v_mid", "v_low"])
+def test_lock_time_keeps_the_slower_start(monkeypatch, slow):
+    table = end_band_table(7, 65.5)
+    parameters = model.LoopParameters.nominal(table)
+    slow_level = getattr(parameters, slow)
+
+    def settling(*args, v_reg0, phase_error0_s, **keywords):
+        return 300 if v_reg0 == slow_level else 100 + phase_error0_s * 1e9
+
+    monkeypatch.setattr(model, "settling_cycles", settling)
+    assert model.lock_time(parameters, table, 14) == pytest.approx(300 * PERIOD)
+
+
+def test_lock_time_refuses_an_n_outside_the_range():
+    table = end_band_table(7, 69.0)
+    with pytest.raises(ValueError):
+        model.lock_time(model.LoopParameters.nominal(table), table, 13)
+
+
+def test_lock_time_refuses_a_table_short_of_the_reach_preset():
+    table = end_band_table(7, 69.0)
+    parameters = model.LoopParameters.nominal(table)
+    narrow = replace(table, v_low=1.10, v_high=1.24)
+    with pytest.raises(ValueError, match="REACH"):
+        model.lock_time(replace(parameters, v_low=0.85), narrow, 14)
+
+
 def test_lock_index_either_order():
     quiet = numpy.zeros(60)
     noisy = numpy.where(numpy.arange(60) % 2, 25e-12, -25e-12)

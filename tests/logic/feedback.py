@@ -10,7 +10,8 @@ STATE = {name: code for code, name in enumerate(STATES)}
 
 ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6}
 ENABLE, START, MANUAL = 1, 2, 4
-LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT = (1 << bit for bit in range(4, 10))
+LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT, NOLOCK_BIT = (1 << bit for bit in range(4, 11))
+GOOD_COUNTS = range(63, 66)
 
 PINS = ("en", "fast", "cal", "p0", "p1", "pump_en", "band")
 
@@ -21,7 +22,9 @@ def table(corner):
 
 class Feedback:
     """FB from the sampled loop model: each REF period the controller's pins go into
-    SampledLoop.reference_cycle and the FB rising edges it returns are driven with 50 % duty."""
+    SampledLoop.reference_cycle and the FB rising edges it returns are driven with 50 % duty.
+    With held_ratio set, FB runs at exactly that fraction of REF instead whenever held_when(state, pins)
+    holds, by default while PUMP_EN is high."""
 
     def __init__(self, dut, band_table):
         self.dut = dut
@@ -36,6 +39,11 @@ class Feedback:
         self.events = []
         self.last_rise = None
         self.fb_period = PERIOD_PS
+        self.held_ratio = None
+        self.held_when = lambda state, pins: pins["pump_en"]
+        self.held_edges = None
+        self.windows = []
+        self.locking_entries = 0
 
     def replace_table(self, band_table):
         """A new plant with the same V_REG, as when the ring's frequencies move under the loop."""
@@ -72,12 +80,25 @@ class Feedback:
             state = int(dut.state.value)
             if state != self.state:
                 self.history.append((self.cycle, STATES[state] if state < len(STATES) else state))
+                if state == STATE["LOCKING"]:
+                    self.windows = []
+                    if self.state == STATE["CLOSE"]:
+                        self.locking_entries += 1
                 self.state = state
+
+            # counts of the windows completed since LOCKING was last entered
+            if int(dut.measure_done.value) and state == STATE["LOCKING"]:
+                self.windows.append(int(dut.measure_count.value))
+
             pins = self.pins()
             if pins["pump_en"]:
                 self.pump_cycles += 1
 
             edges = self.loop.reference_cycle(**pins)
+            if self.held_ratio is not None and self.held_when(state, pins):
+                edges = self._held(now)
+            else:
+                self.held_edges = None
             if not self.stopped:
                 for edge in edges:
                     self._schedule(now + round(edge * 1e12), now)
@@ -87,6 +108,20 @@ class Feedback:
                 time, level = self.events.pop(0)
                 await Timer(max(time - get_sim_time("ps"), 1), unit="ps")
                 dut.fb.value = level
+
+    def _held(self, now):
+        """Edge times at exactly held_ratio of REF, counted from one origin so that rounding does not drift."""
+        period = PERIOD_PS / self.held_ratio
+        if self.held_edges is None:
+            origin = self.last_rise if self.last_rise is not None else now
+            self.held_edges = (origin, 1)
+        origin, index = self.held_edges
+        edges = []
+        while origin + index * period < now + PERIOD_PS:
+            edges.append((origin + index * period - now) * 1e-12)
+            index += 1
+        self.held_edges = (origin, index)
+        return edges
 
     def visited(self, name):
         return any(state == name for _, state in self.history)

@@ -1,12 +1,15 @@
 import json
+import math
 import os
+from dataclasses import replace
 
 import cocotb
+import numpy
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
-from feedback import (ENABLE, ERR_BIT, LOCKED_BIT, LOST_BIT, MANUAL, NOBAND_BIT, NOFB_BIT, START, STATE,
-                      Feedback, read_register, table, wait_for, write_register)
+from feedback import (ENABLE, ERR_BIT, GOOD_COUNTS, LOCKED_BIT, LOST_BIT, MANUAL, NOBAND_BIT, NOFB_BIT, NOLOCK_BIT,
+                      START, STATE, Feedback, read_register, table, wait_for, write_register)
 from pll import model
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -17,6 +20,8 @@ LOCK_LIMIT = 1500
 HOLD_CYCLES = 400
 RELOCK_LIMIT = 1500
 STALL_LIMIT = 256
+LOCK_WINDOWS = 4
+ATTEMPTS = 4
 
 
 def record(name, value):
@@ -60,11 +65,23 @@ def state(dut):
     return int(dut.state.value)
 
 
+def lock_window(counts):
+    """Number of the window that completes the first run of four good ones, or None."""
+    run = 0
+    for number, count in enumerate(counts, 1):
+        run = run + 1 if count in GOOD_COUNTS else 0
+        if run == LOCK_WINDOWS:
+            return number
+    return None
+
+
 async def lock(dut, feedback, n, limit=LOCK_LIMIT, what="lock"):
     """Waits for LOCKED and checks the band and V_REG against the model's lock point."""
     start = feedback.cycle
     cycles = await wait_for(dut, lambda: state(dut) == STATE["LOCKED"], limit)
     assert cycles is not None, f"{what}: no lock within {limit} cycles, states {feedback.history[-12:]}"
+    windows = list(feedback.windows)
+    assert lock_window(windows) == len(windows), f"{what}: LOCKED after the windows {windows} in LOCKING"
     band, v_reg, _ = model.lock_point(feedback.parameters, feedback.table, n)
     assert int(dut.band.value) == band, f"{what}: locked in band {int(dut.band.value)}, lock point band {band}"
     assert int(dut.div.value) == n
@@ -93,11 +110,26 @@ async def until_state(dut, name, limit, extra=lambda: True):
 
 # lock at every N with every corner's band table
 
+def reach_expected(band_table, n):
+    """Whether the search must go through REACH: band 7 counting 66 or more, or band 0 counting 62 or
+    less, at V_MID. None where the count can fall either side of that with FB's phase."""
+    band = model.select_band(band_table, n * model.F_REF)
+    count = 64 * band_table.f_hz[band, 1] / (n * model.F_REF)
+    if band == 7 and count > max(GOOD_COUNTS):
+        return True if count >= max(GOOD_COUNTS) + 1 else None
+    if band == 0 and count < min(GOOD_COUNTS):
+        return True if count <= min(GOOD_COUNTS) - 1 else None
+    return False
+
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS, n=DIVIDES)
 async def lock_every_n(dut, corner, n):
-    feedback = await bring_up(dut, table(corner), n)
+    band_table = table(corner)
+    feedback = await bring_up(dut, band_table, n)
     await lock(dut, feedback, n)
+    expected = reach_expected(band_table, n)
+    if expected is not None:
+        assert feedback.visited("REACH") == expected, f"REACH {'not ' * expected}taken, states {feedback.history}"
     await hold(dut, feedback)
     status = await read_register(dut, "BAND")
     assert (status >> 4) & 7 == int(dut.band.value), f"BAND_FOUND {(status >> 4) & 7}"
@@ -133,6 +165,19 @@ async def reach_beyond_band_0(dut):
     await reach_case(dut, scaled_beyond(table("tt"), 16, 0, 0.03), 16, 0)
 
 
+@cocotb.test()
+@cocotb.parametrize(count=(65, 66))
+async def reach_rule_band_7(dut, count):
+    """FB held at exactly count/64 of REF while the search counts band 7 (ff_cold, N = 15): 65 closes
+    the loop at V_MID, 66 goes through REACH."""
+    feedback = await bring_up(dut, table("ff_cold"), 15)
+    feedback.held_ratio = count / 64
+    feedback.held_when = lambda state, pins: state == STATE["SEARCH"] and pins["band"] == 7
+    await lock(dut, feedback, 15, what=f"band 7 counting {count}")
+    assert feedback.visited("REACH") == (count > max(GOOD_COUNTS)), f"states {feedback.history}"
+    await hold(dut, feedback)
+
+
 # no band reaches the target
 
 async def no_band_case(dut, band_table, n, figure):
@@ -164,10 +209,23 @@ async def no_band_fast(dut):
     await no_band_case(dut, base.scaled(1.1 * n * model.F_REF / base.f_hz[7, 0]), n, "no_band_fast")
 
 
+@cocotb.test()
+async def no_band_gap(dut):
+    """Bands 3 and 4 lie a factor of 2 apart around the target at V_MID, so the kept band is 19 counts off."""
+    base = table("tt")
+    n = 16
+    target = n * model.F_REF
+    frequencies = base.f_hz.copy()
+    frequencies[:4] *= math.sqrt(2) * target / base.f_hz[3, 1]
+    frequencies[4:] *= target / math.sqrt(2) / base.f_hz[4, 1]
+    await no_band_case(dut, replace(base, f_hz=frequencies), n, "no_band_gap")
+
+
 # FB stopped
 
-async def stall_case(dut, feedback):
-    """Stops FB and checks FAULT_NOFB within 256 cycles of the handshake that stalls."""
+async def stall_case(dut, feedback, lost):
+    """Stops FB and checks FAULT_NOFB within 256 cycles of the handshake that stalls, and LOST
+    set only where the stall ends a lock."""
     feedback.stopped = True
     closed = await wait_for(dut, lambda: int(dut.window_request.value) == 0, 100)
     assert closed is not None, "the window never closed"
@@ -177,6 +235,7 @@ async def stall_case(dut, feedback):
     status = await read_register(dut, "STATUS")
     assert status & NOFB_BIT and not status & NOBAND_BIT, f"STATUS {status:#06x}"
     assert status & 15 == STATE["FAULT"]
+    assert bool(status & LOST_BIT) == lost, f"STATUS {status:#06x}, LOST expected {int(lost)}"
     assert int(dut.pump_en.value) == 0
     dut._log.info("FAULT_NOFB %d cycles after the handshake stalled", cycles)
 
@@ -186,7 +245,7 @@ async def fb_stopped_in_search(dut):
     feedback = await bring_up(dut, table("tt"), 16)
     await until_state(dut, "SEARCH", LOCK_LIMIT, lambda: int(dut.step.value) == 1 and int(dut.window_request.value))
     await ClockCycles(dut.ref_clk, 20)
-    await stall_case(dut, feedback)
+    await stall_case(dut, feedback, lost=False)
 
 
 @cocotb.test()
@@ -195,7 +254,33 @@ async def fb_stopped_in_lock(dut):
     await lock(dut, feedback, 16)
     await wait_for(dut, lambda: int(dut.window_request.value) == 1, 100)
     await ClockCycles(dut.ref_clk, 10)
-    await stall_case(dut, feedback)
+    await stall_case(dut, feedback, lost=True)
+
+
+@cocotb.test()
+async def fb_stopped_before_window(dut):
+    """FB stops inside a LOCKED window and a DIV write aborts it, so the acknowledge stays high and
+    the next search window times out in its arm phase."""
+    feedback = await bring_up(dut, table("tt"), 16)
+    await lock(dut, feedback, 16)
+    await wait_for(dut, lambda: int(dut.window_request.value) == 1, 100)
+    await ClockCycles(dut.ref_clk, 10)
+    feedback.stopped = True
+    await ClockCycles(dut.ref_clk, 10)
+    await write_register(dut, "DIV", 17)
+    assert state(dut) == STATE["PRESET"]
+    await until_state(dut, "SEARCH", 300)
+    armed = await wait_for(dut, lambda: int(dut.window.value) == 1, 100)
+    assert armed is not None, "the search never armed a window"
+    cycles = await wait_for(dut, lambda: int(dut.fault.value) == 1 or int(dut.window_request.value) == 1,
+                            2 * STALL_LIMIT)
+    assert int(dut.window_request.value) == 0, "a window opened with FB stopped"
+    assert cycles is not None, f"no fault within {2 * STALL_LIMIT} cycles of arming"
+    assert cycles <= STALL_LIMIT, f"fault {cycles} cycles after arming"
+    status = await read_register(dut, "STATUS")
+    assert status & NOFB_BIT and not status & NOBAND_BIT and not status & LOST_BIT, f"STATUS {status:#06x}"
+    assert status & 15 == STATE["FAULT"] and int(dut.pump_en.value) == 0
+    dut._log.info("FAULT_NOFB %d cycles after the window armed", cycles)
 
 
 # DIV writes
@@ -285,7 +370,7 @@ async def div_write_in_fault(dut):
 async def bad_div_values(dut):
     feedback = await bring_up(dut, table("tt"), 17)
     await lock(dut, feedback, 17)
-    for value in (13, 19, 0, 31):
+    for value in (13, 19, 0, 31, 0x0030, 0x8010):
         await write_register(dut, "DIV", value)
         assert int(dut.div.value) == 17, f"DIV output {int(dut.div.value)} after writing {value}"
         assert await read_register(dut, "DIV") == 17
@@ -353,7 +438,8 @@ async def enable_low_mid_sequence(dut):
 
 @cocotb.test()
 async def reset_mid_sequence(dut):
-    feedback = await bring_up(dut, table("ff_cold"), 15)
+    # band 7 counts 69 at V_MID here, so REACH is certain
+    feedback = await bring_up(dut, table("ff_cold"), 14)
     await until_state(dut, "REACH", LOCK_LIMIT)
     await ClockCycles(dut.ref_clk, 50)
     await FallingEdge(dut.ref_clk)
@@ -384,3 +470,81 @@ async def manual_band(dut):
     await lock(dut, feedback, 16, what="manual band")
     assert not feedback.visited("SEARCH")
     await hold(dut, feedback)
+
+
+# lock detector thresholds
+
+async def held_ratio_case(dut, ratio):
+    feedback = await bring_up(dut, table("tt"), 16)
+    feedback.held_ratio = ratio / 64
+    await until_state(dut, "LOCKING", LOCK_LIMIT)
+    return feedback
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=(62, 66))
+async def lock_detector_bad_ratio(dut, ratio):
+    """FB held 2 counts off in LOCKING never locks and returns to PRESET after exactly 4 bad windows."""
+    feedback = await held_ratio_case(dut, ratio)
+    await until_state(dut, "PRESET", 8 * 80)
+    assert not feedback.visited("LOCKED"), f"locked at {ratio}/64, states {feedback.history}"
+    assert feedback.windows == [ratio] * 4, f"windows {feedback.windows} before PRESET"
+
+
+@cocotb.test()
+@cocotb.parametrize(ratio=(63, 65))
+async def lock_detector_good_ratio(dut, ratio):
+    """FB held 1 count off in LOCKING locks after exactly 4 good windows."""
+    feedback = await held_ratio_case(dut, ratio)
+    await until_state(dut, "LOCKED", 8 * 80)
+    assert feedback.windows == [ratio] * 4, f"windows {feedback.windows} before LOCKED"
+    assert int(dut.locked.value) == 1
+    status = await read_register(dut, "STATUS")
+    assert status & LOCKED_BIT and not status & LOST_BIT, f"STATUS {status:#06x}"
+
+
+# a band that never locks
+
+@cocotb.test()
+async def manual_band_no_lock(dut):
+    """Band 7 falls short of N = 18 at tt, so the fourth failed LOCKING attempt raises FAULT_NOLOCK."""
+    feedback = await bring_up(dut, table("tt"), 18, manual_band=7)
+    limit = 64 + ATTEMPTS * 700
+    cycles = await wait_for(dut, lambda: int(dut.fault.value) == 1, limit)
+    assert cycles is not None, f"no fault within {limit} cycles, states {feedback.history[-12:]}"
+    await ClockCycles(dut.ref_clk, 4)
+    status = await read_register(dut, "STATUS")
+    assert status & NOLOCK_BIT and not status & (NOBAND_BIT | NOFB_BIT), f"STATUS {status:#06x}"
+    assert status & 15 == STATE["FAULT"]
+    assert int(dut.cal.value) == 1 and int(dut.pump_en.value) == 0
+    assert feedback.locking_entries == ATTEMPTS, f"{feedback.locking_entries} LOCKING attempts"
+    assert not feedback.visited("LOCKED")
+
+    await write_register(dut, "DIV", 18)
+    assert state(dut) == STATE["PRESET"]
+    status = await read_register(dut, "STATUS")
+    assert not status & NOLOCK_BIT and int(dut.fault.value) == 0, f"STATUS {status:#06x} after a DIV write"
+
+
+@cocotb.test()
+async def search_band_no_lock(dut):
+    """Bands 3 and 4 count 90 and 50 at N = 16, so the search keeps band 4 (14 counts off). Bands 4 to 7
+    are made nearly flat in V_REG, so band 4 stays about 18 % short at the top of V_REG and every new
+    search keeps it again until FAULT_NOLOCK."""
+    base = table("tt")
+    n = 16
+    target = n * model.F_REF
+    frequencies = base.f_hz.copy()
+    frequencies[:4] *= 90 / 64 * target / base.f_hz[3, 1]
+    flat = numpy.array([0.95, 1.0, 1.03]) * 50 / 64 * target
+    frequencies[4:] = [flat * 0.85 ** step for step in range(4)]
+    feedback = await bring_up(dut, replace(base, f_hz=frequencies), n)
+    limit = 64 + ATTEMPTS * 1000
+    cycles = await wait_for(dut, lambda: int(dut.fault.value) == 1, limit)
+    assert cycles is not None, f"no fault within {limit} cycles, states {feedback.history[-12:]}"
+    await ClockCycles(dut.ref_clk, 4)
+    status = await read_register(dut, "STATUS")
+    assert status & NOLOCK_BIT and not status & (NOBAND_BIT | NOFB_BIT), f"STATUS {status:#06x}"
+    assert status & 15 == STATE["FAULT"] and int(dut.pump_en.value) == 0
+    assert feedback.locking_entries == ATTEMPTS, f"{feedback.locking_entries} LOCKING attempts"
+    assert (await read_register(dut, "BAND") >> 4) & 7 == 4

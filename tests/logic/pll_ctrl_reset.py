@@ -4,6 +4,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from pll_ctrl_cases import record
 
+EDGES = 10
 OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault")
 
 
@@ -24,11 +25,16 @@ async def unknown_outputs_after_reset(dut):
     await ClockCycles(dut.ref_clk, 3)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
-    await RisingEdge(dut.ref_clk)
-    await ReadOnly()
 
-    unknown = unknown_bits(dut)
-    total = sum(unknown.values())
-    record("unknown_outputs", total)
-    dut._log.info("unknown output bits after the first edge: %d %s", total, unknown)
-    assert total == 0, f"unknown output bits {unknown}"
+    # the internal reset is held two more edges by its synchroniser, so the count runs past it
+    worst = 0
+    for edge in range(1, EDGES + 1):
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        unknown = unknown_bits(dut)
+        total = sum(unknown.values())
+        if total:
+            dut._log.info("unknown output bits at edge %d after release: %d %s", edge, total, unknown)
+        worst = max(worst, total)
+    record("unknown_outputs", worst)
+    assert worst == 0, f"up to {worst} unknown output bits in the first {EDGES} edges after release"

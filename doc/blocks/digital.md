@@ -130,7 +130,7 @@ pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It seq
 | en, fast, cal, p0, p1, pump_en | output | pll_core's EN, FAST, CAL, P0, P1 and PUMP_EN |
 | band[2:0] | output | B2..B0 |
 | div[4:0] | output | N4..N0, binary N |
-| locked, fault | output | state LOCKED, and FAULT_NOBAND or FAULT_NOFB |
+| locked, fault | output | state LOCKED, and FAULT_NOBAND, FAULT_NOFB or FAULT_NOLOCK |
 
 ### States
 
@@ -142,27 +142,33 @@ pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It seq
 | SEARCH | 3 | 1 | 0 | 1 | 00 | 0 | to CLOSE, REACH or FAULT after the fourth window |
 | REACH | 4 | 1 | 0 | 1 | 10 or 01 | 0 | to CLOSE when the target is reached, otherwise to FAULT |
 | CLOSE | 5 | 1 | 0 | 0 | held | 0 | to LOCKING on the next cycle |
-| LOCKING | 6 | 1 | 0 | 0 | held | 1 | to LOCKED after 4 good windows in a row, to PRESET after 4 bad ones |
-| LOCKED | 7 | 1 | 0 | 0 | held | 1 | to LOCKING on a bad window, which sets LOST |
+| LOCKING | 6 | 1 | 0 | 0 | held | 1 | to LOCKED after 4 good windows in a row, to PRESET after 4 bad ones, or to FAULT when those are the fourth failed attempt |
+| LOCKED | 7 | 1 | 0 | 0 | held | 1 | to LOCKING on a bad window, or to FAULT when the handshake stalls, and either sets LOST |
 | FAULT | 8 | 1 | 0 | 1 | 00 | 0 | only on a valid DIV write or ENABLE low |
 
-Two events override the table. ENABLE low returns every state to OFF on the next cycle, with all pins low and BAND at 0. A valid DIV write returns every state after BIAS to PRESET on the edge that takes the write, and clears FAULT_NOBAND and FAULT_NOFB. In OFF and BIAS the new N is only stored. Because the sequence leaves OFF only on ENABLE and START, and reset clears both, EN stays low while VDD comes up. START is a command bit and reads back as 0 once BIAS is entered. An unused state code falls into FAULT.
+Two events override the table. ENABLE low returns every state to OFF on the next cycle, with all pins low and BAND at 0. A valid DIV write returns every state after BIAS to PRESET on the edge that takes the write, and clears FAULT_NOBAND, FAULT_NOFB, FAULT_NOLOCK and the count of failed attempts. In OFF and BIAS the new N is only stored. Because the sequence leaves OFF only on ENABLE and START, and reset clears both, EN stays low while VDD comes up. START is a command bit and reads back as 0 once BIAS is entered. An unused state code falls into FAULT.
 
 ### Band search
 
 A higher band code switches in more capacitance, so it runs slower. The search is a successive approximation over BAND[2:0] with V_REG held at V_MID. Each step sets a trial code, waits 16 cycles and counts FB edges over a 64-cycle window. A count of 64 or more keeps the trial bit. A count below 64 clears it, and that count is kept as the count of the slow end. After three steps the final code c is the slowest code that counted at least 64 (0 when none did), and c + 1, when it exists, is the last trial that counted below 64.
 
 The fourth window counts c itself, which the three steps never count when c is 0. The controller then decides as follows:
-- c = 0 and the count is below 64: band 0 is still slow, so REACH presets V_HIGH (P1 P0 = 10).
-- c = 7 and the count is above 64: band 7 is still fast, so REACH presets V_LOW (P1 P0 = 01).
+- c = 0 and the count is 62 or less: band 0 is still slow, so REACH presets V_HIGH (P1 P0 = 10).
+- c = 7 and the count is 66 or more: band 7 is still fast, so REACH presets V_LOW (P1 P0 = 01).
 - Otherwise c + 1 is kept if its distance from 64 is strictly smaller than that of c, and c is kept on a tie, as model.lock_point does.
 - The kept count must lie within 16 of 64 (one band step of 25 %), or the search ends in FAULT with FAULT_NOBAND.
 
-REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised. Note that the counts carry one count (1.6 %) of quantisation, so where the two candidate bands lie within about 1.5 % of the same distance from the target the search can keep either.
+An end band that counts 63 to 65 is closed at V_MID. Its error is then within the lock detector's own window, and the loop pulls it in from V_MID by itself. At the REACH preset the band is far off instead (band 7 at V_LOW runs 58 % below 600 MHz in the committed ff_cold table), and the detour costs 256 cycles of preset, one more window and a longer settling. A one-count threshold would also make the path depend on FB's phase wherever the ideal count lies between 64 and 65 (ff_cold, N = 15, band 7 at 64.5 counts).
+
+REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised. Note that each count carries up to one count (1.6 %) of quantisation, so where the distances of the two candidate bands from 64 differ by less than 2 counts the search can keep either.
 
 ### Lock detector
 
-In LOCKING and LOCKED the FB count is taken in back-to-back 64-cycle windows, with about 8 cycles between them for the handshake. A window is good when the count is 63 to 65, so the FB and REF counts agree within one, and bad when it differs from 64 by 2 or more. LOST is sticky and is cleared only by writing 1 to it.
+In LOCKING and LOCKED the FB count is taken in back-to-back 64-cycle windows, with about 8 cycles between them for the handshake. A window is good when the count is 63 to 65, so the FB and REF counts agree within one, and bad when it differs from 64 by 2 or more. LOCKING needs 4 good windows in a row for LOCKED, and 4 bad ones in a row return it to PRESET for a new search.
+
+A return from LOCKING to PRESET counts as a failed attempt. The count is cleared on LOCKED, on a valid DIV write and on ENABLE low, and the fourth failed attempt goes to FAULT with FAULT_NOLOCK instead of PRESET. Without it a band that cannot reach the target, such as a MANUAL BAND_SET of 7 for N = 18 at tt, would cycle through PRESET and LOCKING with no flag.
+
+LOST is set when a lock ends, either by a bad window in LOCKED or by a stalled handshake (FAULT_NOFB) in LOCKED. It is sticky and is cleared only by writing 1 to it.
 
 ### FB count crossing
 
@@ -177,7 +183,7 @@ Before a window opens, the acknowledge must be low. If it is still high (FB stop
 | 0 | CTRL | [0] ENABLE, [1] START, [2] MANUAL | read, write | 0 |
 | 1 | DIV | [4:0] N, 14 to 18 | read, write | 18 |
 | 2 | BAND | [2:0] BAND_SET, [6:4] BAND_FOUND | BAND_SET read and write, BAND_FOUND read only | 0 |
-| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG | read, and writing 1 clears LOST [5] and ERR [8] | 0 |
+| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG, [10] FAULT_NOLOCK | read, and writing 1 clears LOST [5] and ERR [8] | 0 |
 | 4, 5, 6 | MON_LO, MON_HI, MON_COUNT | reserved for the frequency monitor | read as 0, writes ignored | 0 |
 | 7 | none | | read as 0 | 0 |
 
@@ -194,30 +200,41 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 | CLOSE | 1 |
 | lock: 4 good windows | about 4 × 72 |
 | handshake limit (FAULT_NOFB) | 256 |
+| failed attempt: preset, close, 4 bad windows | about 256 + 1 + 4 × 72 |
 
 ### Verification
 
-The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and after the first REF edge counts the output bits that are X or Z. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED with the band and the V_REG (within 5 mV) of model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles.
+The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED with the band and the V_REG (within 5 mV) of model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
 
 | Case | What is checked |
 |---|---|
-| lock_every_n, N 14 to 18 at tt, ss_hot and ff_cold | lock with each corner's committed band table |
-| reach_ff_cold_560 | N = 14 at ff_cold locks in band 7 through REACH at V_LOW |
+| lock_every_n, N 14 to 18 at tt, ss_hot and ff_cold | lock with each corner's committed band table, and REACH taken exactly where the end band's ideal count at V_MID is 66 or more (or 62 or less) |
+| reach_ff_cold_560 | N = 14 at ff_cold (band 7 at 69.1 counts) locks in band 7 through REACH at V_LOW |
 | reach_beyond_band_7, reach_beyond_band_0 | tt table scaled so that N = 16 lies 3 % beyond band 7 or band 0 at V_MID, which must lock through REACH |
+| reach_rule_band_7, counts 65 and 66 | ff_cold, N = 15, with FB held at the count while the search counts band 7: 65 must close at V_MID and 66 must go through REACH, and both lock |
 | no_band_slow, no_band_fast | tt table scaled so that band 0 at V_HIGH is 10 % slow (N = 18) or band 7 at V_LOW 10 % fast (N = 14), which must raise FAULT_NOBAND with PUMP_EN never high |
-| fb_stopped_in_search, fb_stopped_in_lock | FB stopped inside a window, then FAULT_NOFB within 256 cycles of the window's close |
+| no_band_gap | tt table with bands 0 to 3 moved up and 4 to 7 down so that bands 3 and 4 lie a factor of 2 apart around N = 16 (90.5 and 45.3 counts), which must raise FAULT_NOBAND |
+| fb_stopped_in_search, fb_stopped_in_lock | FB stopped inside a window, then FAULT_NOFB within 256 cycles of the window's close, with LOST set only when the stall ends a lock |
+| fb_stopped_before_window | FB stopped inside a LOCKED window and a DIV write 10 cycles later, so the next search window cannot arm, then FAULT_NOFB within 256 cycles of arming with no window opened |
 | div_write_in_search, steps 0 to 3 | DIV write inside each window of the search, then PRESET on the next edge and lock at the new N |
 | div_write_in_reach | DIV write in REACH at ff_cold, then lock at N = 17 |
 | div_write_locked_ss_hot | locked at N = 14 at ss_hot, then N = 18 and lock in band 1 |
 | div_write_other_states | writes in PRESET, CLOSE and LOCKING restart, writes in OFF and BIAS only store N |
 | div_write_in_fault | a write in FAULT starts a new search that locks |
-| bad_div_values | 13, 19, 0 and 31 refused while locked, N kept, ERR set and cleared |
+| bad_div_values | 13, 19, 0, 31, 0x0030 and 0x8010 refused while locked (the last two have 16 in their low 5 bits), N kept, ERR set and cleared |
 | lasting_loss | band table scaled under the locked loop so that the band falls 5 % short at the top of V_REG, then LOST, a new search and lock in another band with LOST still set |
-| enable_low_mid_sequence, reset_mid_sequence | every pin low at once, nothing starts on ENABLE alone, and a new start locks |
+| enable_low_mid_sequence | every pin low at once, nothing starts on ENABLE alone, and a new start locks |
+| reset_mid_sequence | reset inside REACH at ff_cold, N = 14, where REACH is certain, then every pin low, nothing starts without ENABLE and START, and a new start locks |
 | manual_band | MANUAL with BAND_SET at the lock point's band locks without a search |
+| manual_band_no_lock | MANUAL with band 7 at N = 18 at tt, which cannot lock: FAULT_NOLOCK after exactly 4 LOCKING attempts, PUMP_EN low, and a DIV write clears it |
+| search_band_no_lock | tt table with bands 3 and 4 at 90 and 50 counts for N = 16 and bands 4 to 7 nearly flat in V_REG, so the search keeps band 4 and it never locks: FAULT_NOLOCK after exactly 4 LOCKING attempts |
+| lock_detector_bad_ratio, 62/64 and 66/64 | FB held at the ratio in LOCKING never locks and returns to PRESET after exactly 4 bad windows |
+| lock_detector_good_ratio, 63/64 and 65/64 | FB held at the ratio in LOCKING locks after exactly 4 good windows |
 
-The bench prints failures (failed cases plus the yosys check), fault_detected (1 when both no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs. It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic/run` (model, committed band tables): failures = 0, fault_detected = 1, unknown_outputs = 0 over 36 cases, 730 yosys cells (113 flops) and 30 s of CPU. START to LOCKED took 963 to 968 cycles (24.2 µs) without REACH and 1367 to 1369 cycles (34.2 µs) with it.
+The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic2/final` (model, committed band tables): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 786 yosys cells (117 flops) and 31.6 s of CPU. START to LOCKED took 964 to 968 cycles (24.2 µs) without REACH and 1367 to 1370 cycles (34.2 µs) with it.
+
+Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
 ### Open items
 
-At ss_hot, N = 15 lies between band 1 (71.6 ideal counts) and band 2 (58.0 ideal counts), which are 1.5 counts from a tie. The committed table locks in band 2 as model.lock_point does, but the outcome rests on the phase of FB at the two windows. ff_cold at N = 16 is closer still (67.0 against 60.7). The frequency monitor (MON_LO, MON_HI, MON_COUNT, MON_FLAG) is not built.
+The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables) put three choices within 2 counts of a tie. These are tt at N = 18 (band 2 at 68.8 against band 3 at 58.2, 0.96 counts apart in distance), ff_cold at N = 16 (band 6 at 66.7 against band 7 at 60.5, 0.79 apart) and tt at N = 15 (band 3 at 69.9 against band 4 at 59.8, 1.68 apart). The logic bench kept the band of model.lock_point in each, but the outcome rests on the phase of FB at the two windows. ss_hot at N = 15 (band 1 at 72.0 against band 2 at 58.4) is 2.46 counts from a tie. The frequency monitor (MON_LO, MON_HI, MON_COUNT, MON_FLAG) is not built.

@@ -99,11 +99,21 @@ From the blocks runs below (schematic blocks with junction areas and estimated w
 | 17 | 3, 1.193 V, 1223 MHz/V | 1, 1.125 V, 1232 MHz/V | 6, 1.240 V, 1150 MHz/V |
 | 18 | 2, 1.135 V, 1416 MHz/V | 1, 1.157 V, 1231 MHz/V | 5, 1.209 V, 1285 MHz/V |
 
-At ss_hot band 1 and band 2 lie almost equally far from 600 MHz at V_MID (662.6 and 537.0 MHz), so the count of the fourth window decides N = 15, and a one-count difference moves it to band 2.
+The lock points above use the ring table of each blocks run, which holds the bands at V_MID and half a band step either side. At ss_hot, N = 15, those rings put band 1 and band 2 at 662.6 and 537.0 MHz at V_MID, 62.6 and 63.0 MHz from 600 MHz, so lock_point keeps band 1. The committed band table (tests/cases/band_table_ss_hot.csv, from the ring bench) has them at 675.2 and 547.9 MHz, 75.2 and 52.1 MHz from 600 MHz, and lock_point on it keeps band 2 at 1.171 V with the parameters of the same blocks run. The logic bench locks in band 2 on that table. The two ring runs differ by about 2 %, so at this N the band depends on the table and, in the chip, on one count of the fourth window.
 
 ## Lock time and initial phase
 
-lock_time_us is the worst over N = 14 to 18 of the time from the loop closing in the band the search picks, with V_REG at V_MID, to the lock criterion. CLOSE does not align FB with REF, so each N is run with FB 10 ns early, in phase and 10 ns late, and the slowest counts. The frequency error at V_MID is up to half a band step, so the loop first slews its phase and then settles with the zero's time constant.
+lock_time_us is the worst over N = 14 to 18 of the time from the loop closing in the band the search picks to the lock criterion. The loop closes where the controller leaves V_REG (close_levels in pll/model.py). That is V_MID, except where the end band counts 66 or more (band 7) or 62 or less (band 0) at V_MID, when the search goes through REACH and the loop closes from V_LOW or V_HIGH. Where the ideal count lies within one count of that rule, FB's phase decides, so both starts are run. CLOSE does not align FB with REF, so each start is run with FB 10 ns early, in phase and 10 ns late, and the slowest counts. The frequency error at V_MID is up to half a band step and at a REACH preset up to a whole step, so the loop first slews its phase and then settles with the zero's time constant.
+
+The figures need the band at the REACH preset, which the ring table of the blocks bench does not reach (it stops at 0.9 of V_MID less half a step, 1.049 V at ff_cold against V_LOW of 0.888 V). lock_time then fails rather than start from V_MID, so the blocks bench at ff_cold stops at N = 14, the one REACH point. With the parameters printed by build/model/blocks_X and the committed band tables, which span V_LOW to V_HIGH, lock_time gives the figures below (model).
+
+| Corner | worst N | start | cycles | lock_time_us |
+|---|---|---|---|---|
+| tt | 15 | V_MID | 137 | 3.43 |
+| ss_hot | 15 and 18 | V_MID | 157 | 3.93 |
+| ff_cold | 14 | V_LOW (REACH) | 186 | 4.65 |
+
+At ff_cold, N = 14 takes 135 cycles from V_MID, so the REACH start adds 51. N = 15 at ff_cold (band 7 at 64.5 counts) closes at V_MID and takes 122 cycles.
 
 ## Figures
 
@@ -118,7 +128,7 @@ Every figure below is from the model, with the parameters of the same run. Rando
 | bandwidth_n18_mhz | 1.550 | 1.265 | 1.579 | |
 | bandwidth_spread_pct, N = 18 against N = 14 | +4.0 | -7.9 | -4.2 | within 5 (DR1) |
 | peaking_max_db | 2.24 | 1.95 | 2.68 | |
-| lock_time_us, worst over N and closing phase | 3.43 | 3.88 | 3.08 | at most 10 (stretch) |
+| lock_time_us, worst over N, start and closing phase | 3.43 | 3.88 | fails at N = 14 (see Lock time) | at most 10 (stretch) |
 | random_jitter_ps, 10 kHz to 20 MHz, worst N (model estimate) | 31.2 | 33.0 | 28.0 | at most 15 |
 | phase_noise_dbc_1mhz (model estimate) | -83.1 | -84.7 | -85.5 | |
 | blocks bench CPU (s) | 180.8 | 145.6 | 194.9 | |
