@@ -1,6 +1,6 @@
 # Charge pump
 
-The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_REF by the pump's own unity-gain buffer, so in lock both ends of every switch sit at V_REF and no pump current reaches the V_REF net. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. Every figure below is from the schematic with junction areas and estimated wire loads.
+The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_REF by the pump's own unity-gain buffer, so in lock both ends of every switch sit at V_REF and no pump current reaches the V_REF net. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -15,23 +15,25 @@ The charge pump (spice/pump.spice) is a current-steering pump with cascoded sour
 
 ## Current sources
 
-IREF enters a cascoded diode (nfet_01v8, W/L = 8/1, with a 4/0.5 cascode whose gate is the common NMOS cascode bias). The reference unit therefore works at the same drain voltage as the four sink units and their 16/0.5 cascode, which keeps the ratio at 4.0 at every corner. A plain diode was tried first and lost 9 % of the current, because its drain sat at 0.67 V while the sinks sat near 0.14 V.
+IREF enters a cascoded diode (nfet_01v8, W/L = 8/1, with a 4/0.5 cascode whose gate is the common NMOS cascode bias). The reference unit therefore works at the same drain voltage as the four sink units and their 16/0.5 cascode, which keeps the ratio at 4.0 at every corner. A plain diode was tried first and lost current, because its drain sat far above the sinks' drains.
 
-A fifth NMOS unit copies 10 µA into a wide-swing PMOS mirror of pfet_01v8 units (W/L = 20/1) with an lvt cascode (40/0.35 for the source, 10/0.35 for the input). The main PMOS devices use the standard threshold on purpose. Their V_SG of 1.0 to 1.2 V leaves the input cascode at least 0.6 V of drain voltage, whereas lvt main devices left it 0.11 V at ff, 1.89 V and 105 °C, and the UP current then ran 2.7 % above DN.
+A fifth NMOS unit copies 10 µA into a wide-swing PMOS mirror of pfet_01v8 units (W/L = 20/1) with an lvt cascode (40/0.35 for the source, 10/0.35 for the input). The main PMOS devices use the standard threshold on purpose. Their V_SG leaves the input cascode enough drain voltage, whereas lvt main devices starved it at ff, 1.89 V and 105 °C and the UP current then ran above DN.
 
-The cascode gates come from IBUF. A half unit draws 5 µA through a weak lvt PMOS diode (2/1) to make the PMOS cascode gate, and a copy of that PMOS drives a weak NMOS diode (0.7/2) for the NMOS cascode gate. The sinks sit at 0.15 to 0.23 V of V_DS and the sources at 0.23 to 0.34 V of V_SD over the corners and crossings, which leaves the cascode and switch enough headroom for V_CP from 0.6 to 1.2 V at 1.71 V.
+The cascode gates come from IBUF. A half unit draws 5 µA through a weak lvt PMOS diode (2/1) to make the PMOS cascode gate, and a copy of that PMOS drives a weak NMOS diode (0.7/2) for the NMOS cascode gate. This leaves the cascodes and switches enough headroom for V_CP from 0.6 to 1.2 V at 1.71 V, as the compliance figures below show.
 
 The switches are lvt devices, PMOS 6/0.35 and NMOS 2/0.15. The PMOS pair needs the low threshold to conduct 40 µA at V_CP = 0.6 V, where its source is only about 1.0 V above ground.
+
+The source current passes two mirror stages (the NMOS copy unit and the PMOS mirror) and the sink current one. The units run at an overdrive near 0.12 V (NMOS) and 0.15 V (PMOS), so their threshold mismatch is not small against it, and the mismatch samples below show it.
 
 ## Dump buffer
 
 The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (8/1) whose gate is VREF, so the buffer never draws DC current from the V_REF net. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 4/0.5. The output is an lvt PMOS of 32/0.5 at the load's current density against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.5 pF of MIM with about 5 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
 
-The supply current is about 160 µA at tt: 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage.
+The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage, 160 µA in all at tt (i_vdd_ua below).
 
-## Testbench
+## Block testbench
 
-The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance (two RC sections of several MΩ). UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off.
+The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance. UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off.
 
 The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz with 1.25 ns pulses (50 % width), which puts 5 % of I_CP on average into VCP and takes it from the dump node. From 2.1 µs, UP and DN are pulsed together for 250 ps, 20 times.
 
@@ -49,15 +51,15 @@ The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz w
 | pulse_charge_fc | mean charge into VCP per 1.25 ns UP pulse |
 | reset_charge_fc | net charge into VCP per cycle with UP and DN on together for 250 ps |
 
-Every figure is from the schematic, made from the project's root by:
+The runs, each made from the project's root, about 8 s of wall time each:
 
 | Condition | Command |
 |---|---|
-| tt | `signoff sim signoff/pll.toml chargepump --corner tt` |
-| ss_hot | `signoff sim signoff/pll.toml chargepump --corner ss_hot` |
-| ff_cold | `signoff sim signoff/pll.toml chargepump --corner ff_cold` |
-| ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml chargepump --corner ss_hot --at temp=-40` |
-| ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml chargepump --corner ff_cold --at temp=105 --at vdd=1.71` |
+| tt | `signoff sim signoff/pll.toml chargepump --corner tt --out build/pumpbench/cp_tt` |
+| ss_hot | `signoff sim signoff/pll.toml chargepump --corner ss_hot --out build/pumpbench/cp_ss_hot` |
+| ff_cold | `signoff sim signoff/pll.toml chargepump --corner ff_cold --out build/pumpbench/cp_ff_cold` |
+| ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml chargepump --corner ss_hot --at temp=-40 --out build/pumpbench/cp_ss_cold` |
+| ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml chargepump --corner ff_cold --at temp=105 --at vdd=1.71 --out build/pumpbench/cp_ff_hot` |
 
 | Figure | Target | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
 |---|---|---|---|---|---|---|
@@ -79,11 +81,113 @@ Every figure is from the schematic, made from the project's root by:
 | vref_move_mv | 1 | 0.021 | 0.014 | 0.030 | 0.013 | 0.029 |
 | dump_move_mv | | 19.8 | 15.8 | 24.9 | 13.5 | 24.8 |
 | pulse_charge_fc | I_CP × 1.25 ns | 49.2 | 41.5 | 60.6 | 36.8 | 56.7 |
-| reset_charge_fc | | -0.69 | -0.61 | -0.71 | -0.60 | -0.73 |
+| reset_charge_fc | | -0.69 | -0.60 | -0.71 | -0.60 | -0.72 |
 
-The compliance error is the largest of the four 0.6 V and 1.2 V currents against the same side's current at V_REF, worked out from the printed figures. Each run takes about 20 s.
+The compliance error is the largest of the four 0.6 V and 1.2 V currents against the same side's current at V_REF, worked out from the printed figures. These are systematic figures only. The mismatch of the pump in the loop comes from the pump-and-regulator bench below.
+
+## Pump-and-regulator bench
+
+The bench `pump` (pll/pumpbench.py, a command bench run by signoff with every leaf cell from $SIGNOFF_NETLIST) holds the pump in the lock state at 560 MHz (N = 14) with its real neighbours, and gives the V_CP offset, the UP/DN current mismatch and the static phase error that the pump and the PFD leave in lock.
+
+### Circuit
+
+The bias block, PFD, pump, regulator and loop filter are connected as in spice/pll_core.spice, with the same wire estimates and with UP and DN crossed at the pump. EN, PUMP_EN and the band code are held high or low through 1 kΩ, and CAL, P0, P1 and FAST are low. REF and FB come from two 50 Ω sources with 100 ps edges at 40 MHz, so the PFD puts out the reset-width pulses of lock on UP and DN. The loop is open at the oscillator: the ring runs on V_REG in the band that the controller selects for N = 14 and loads V_REG as in the chip, with the level shifter, the driver and 1 pF of pad behind it, but FB does not come from it.
+
+The divider is replaced by a 22 fF MIM capacitor on CLK. Its TSPC flops left the operating point of the whole deck unsolvable in one mismatch sample (see the design failures), and it cannot reach the pump or the regulator. The level shifter runs from VDD and couples into the ring only through its 53 fF input capacitor, so the CLK net's load does not reach V_REG. The 22 fF is the divider's clock load, measured as the charge that a 560 MHz clock source delivers on its rising edges into the divider (22.5 fF at tt, scratch deck build/pumpbench/opfix/clkload.sp), and the capacitor itself gives 22.4 fF in the same measurement (mim.sp there).
+
+The band and V_REG come from the corner's committed band table through `model.lock_point` (pll/bandtable.py, pll/model.py), the band search at V_MID and the V_REG at which that band makes 560 MHz.
+
+| Corner | Band | V_REG of 560 MHz (V) |
+|---|---|---|
+| tt | 4 | 1.1719 |
+| ss_hot | 2 | 1.1320 |
+| ff_cold | 7 | 1.1852 |
+
+### Start
+
+A plain operating point is no guide here, because V_CP floats in it (the integrator's only DC path is through its capacitors). The deck therefore sets V_REG to the lock point and V_CP and both filter capacitors' inner nodes to V_REF with `.ic`, and one ring node low so that the ring starts at once. A first run of 20 ps finds the settled V_REF of that sample, `alterparam` and `reset` move the V_CP condition onto it, and the real run starts from there with the sample's mismatch kept. In the prototype runs (build/pumpbench/proto) the regulator took over the filter's charge within three reference cycles, after which V_REG sits at the lock point plus the V_CP offset, because the filter keeps its charge. The ring therefore runs within the V_CP offset times K_VCO of 560 MHz (537.8 to 576.0 MHz in the samples).
+
+### Pattern and measurement
+
+The run holds 11 reference cycles. REF and FB are in phase for two cycles, FB comes 5 ns late for one cycle and 5 ns early for the next, and then REF and FB are in phase for one cycle of recovery and a window of six cycles. The net charge into V_CP is the integral of the current through a 0 V source between the pump's VCP pin and the V_CP net, taken over each reference cycle from half a period before its REF edge.
+
+- The late cycle takes the sink current times 5 ns away and the early cycle adds the source current times 5 ns, against the mean charge of the window, so the two currents come out at V_CP near V_REF and with the real switch timing. mismatch_pct is |source - sink| over their mean.
+- The window's mean net charge Q is what the loop must cancel. Charge into V_CP lowers V_REG, so the loop settles with FB late by Q / I_sink, where the longer UP pulse takes it back through the sink. Charge out of V_CP settles with FB early by |Q| / I_source. spe_mismatch_ps is the size of that error, and spe_mismatch_signed_ps carries its sign as FB minus REF.
+- spe_current_ps is the part that the current mismatch gives with the mean reset width, (source - sink) × width / I_CP, and spe_timing_ps is the rest, which comes from unequal UP and DN widths and from the switches' own timing.
+- vcp_offset_mv is |V_CP - V_REF| averaged over the window.
+
+The bench refuses a run that V_REF shows to have lost its operating point (V_REF more than 2.5 % from VDD/2 at the start), one in which V_REG did not follow the V_CP offset to within 10 mV (the regulator did not take over the filter's charge), and one in which V_CP - V_REF still moves by more than 1 mV between the halves of the window.
+
+The transient uses trap with a 30 ps step cap and trtol = 1. With the default trtol the charge per cycle scattered by about 0.3 fC from cycle to cycle (build/pumpbench/dev1), more than the net charge itself. With trtol = 1 the spread over the window is 0.10 fC at tt, 0.11 fC at ss_hot and 0.20 fC at ff_cold (net_charge_spread_fc of the corner runs), and 0.07 to 0.22 fC over the samples. A 40 ps cap gave 17536 accepted steps against 18091 at 30 ps (build/pumpbench/exp_40 and exp_30, both on the earlier deck with the divider), because the error control sets the steps. The ring's phase against REF drifts slowly in the open loop, where in the loop it is fixed. A run with a 10 ps step cap and no phase steps (build/pumpbench/proto, fine.sp) shows the charge per cycle moving between 0.20 and 0.24 fC with it.
+
+| Figure | Meaning |
+|---|---|
+| band, vreg_target_v | band and V_REG of the 560 MHz lock point from the band table |
+| vcp_offset_mv, vcp_offset_signed_mv | V_CP - V_REF over the window, size and sign |
+| icp_source_ua, icp_sink_ua | pump currents into and out of V_CP from the phase steps |
+| mismatch_pct, mismatch_signed_pct | (source - sink) / I_CP, size and sign |
+| net_charge_fc, net_charge_spread_fc | mean net charge into V_CP per cycle in the window, and its peak-to-peak spread over the cycles |
+| spe_mismatch_ps, spe_mismatch_signed_ps | static phase error that the net charge gives, size and FB minus REF |
+| spe_current_ps, spe_timing_ps | the error's part from the current mismatch and the rest |
+| reset_up_ps, reset_dn_ps | PFD UP and DN pulse widths at VDD/2 (UP drives the pump's sink) |
+| vreg_v, f_ring_mhz | V_REG and ring frequency over the window |
+| cpu_s | CPU seconds of the bench, ngspice included |
+
+### Results
+
+Corner runs, from the project's root:
+
+| Corner | Command |
+|---|---|
+| tt | `signoff sim signoff/pll.toml pump --corner tt --samples 0 --out build/pumpbench/tt_4` |
+| ss_hot | `signoff sim signoff/pll.toml pump --corner ss_hot --samples 0 --out build/pumpbench/ss_hot_4` |
+| ff_cold | `signoff sim signoff/pll.toml pump --corner ff_cold --samples 0 --out build/pumpbench/ff_cold_4` |
+| tt, 10 samples | `signoff sim -j 2 signoff/pll.toml pump --samples 10 --out build/pumpbench/tt_samples_5` |
+
+The rows judge only the samples, so `--samples 0` is what prints a corner without mismatch.
+
+| Figure | Limit | tt | ss_hot | ff_cold | tt samples, worst |
+|---|---|---|---|---|---|
+| vcp_offset_mv | 60 | 1.99 | 2.18 | 1.98 | 22.33 (sample 10) |
+| mismatch_pct | 5 | 0.34 | 0.39 | 0.66 | 5.05 (sample 8) |
+| spe_mismatch_ps | 15 | 6.38 | 10.80 | 5.41 | 26.20 (sample 8) |
+| spe_current_ps |  | -0.87 | -1.27 | -1.36 |  |
+| spe_timing_ps |  | 7.25 | 12.07 | 6.77 |  |
+| icp_source_ua |  | 39.97 | 33.54 | 49.03 |  |
+| icp_sink_ua |  | 40.11 | 33.67 | 49.36 |  |
+| net_charge_fc |  | 0.256 | 0.364 | 0.267 |  |
+| reset_up_ps |  | 255.4 | 326.5 | 206.3 |  |
+| reset_dn_ps |  | 248.9 | 317.6 | 201.1 |  |
+| vreg_v |  | 1.1698 | 1.1296 | 1.1832 |  |
+| f_ring_mhz |  | 557.7 | 557.4 | 556.5 |  |
+| cpu_s |  | 52.7 | 48.1 | 57.0 | 44.5 to 61.2 |
+
+The ten samples at tt (run build/pumpbench/tt_samples_5), signed as printed:
+
+| Sample | V_CP - V_REF (mV) | source (µA) | sink (µA) | mismatch (%) | Q (fC) | error (ps) | current part (ps) | timing part (ps) | UP width (ps) | DN width (ps) | V_REG (V) | ring (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 13.09 | 41.46 | 42.59 | -2.68 | 0.374 | 8.8 | -7.1 | 15.9 | 261.0 | 263.5 | 1.1850 | 576.0 | 61 |
+| 2 | -6.86 | 37.09 | 38.16 | -2.85 | 0.114 | 3.0 | -7.1 | 10.1 | 251.7 | 243.3 | 1.1649 | 553.2 | 53 |
+| 3 | -16.64 | 39.14 | 39.14 | -0.01 | 0.911 | 23.3 | -0.0 | 23.3 | 257.4 | 244.4 | 1.1550 | 542.3 | 52 |
+| 4 | 4.52 | 39.28 | 40.33 | -2.63 | -0.655 | -16.7 | -6.7 | -10.0 | 262.5 | 237.0 | 1.1766 | 564.0 | 59 |
+| 5 | -11.82 | 39.56 | 40.56 | -2.49 | 0.605 | 14.9 | -6.3 | 21.3 | 254.3 | 248.9 | 1.1599 | 546.2 | 44 |
+| 6 | 6.14 | 41.50 | 40.77 | 1.77 | 0.618 | 15.2 | 4.6 | 10.5 | 266.5 | 254.4 | 1.1780 | 565.6 | 52 |
+| 7 | -10.86 | 40.66 | 40.78 | -0.31 | 0.664 | 16.3 | -0.8 | 17.0 | 249.9 | 240.2 | 1.1608 | 548.0 | 47 |
+| 8 | -10.69 | 40.40 | 38.41 | 5.05 | 1.006 | 26.2 | 12.9 | 13.3 | 255.0 | 243.1 | 1.1609 | 546.1 | 46 |
+| 9 | -4.89 | 40.07 | 40.42 | -0.87 | 0.921 | 22.8 | -2.2 | 25.0 | 256.7 | 255.9 | 1.1668 | 556.6 | 53 |
+| 10 | -22.33 | 39.64 | 38.66 | 2.52 | 0.826 | 21.4 | 6.6 | 14.8 | 262.5 | 253.9 | 1.1493 | 537.8 | 53 |
+
+vcp_offset_pump is met in every sample. pump_mismatch is missed in sample 8 (5.05 % against 5 %), and spe_mismatch in samples 3, 4, 6, 7, 8, 9 and 10 (15.2 to 26.2 ps against 15 ps), while sample 5 meets it at 14.9 ps. Across the samples the signed V_CP offset has a spread (sigma) of 11 mV, the mismatch 2.7 % and the error 12.7 ps (signoff's summary of the same run).
+
+The error's timing part dominates. It is +6.8 to +12.1 ps without mismatch at the three corners and scatters with a sigma of about 10 ps over the samples, while the current part stays within ±13 ps. The PFD's UP and DN widths differ by up to 25.5 ps in the samples (sample 4), and the switches' timing adds to that. Sample 3 has no current mismatch and UP 13 ps wider than DN, which alone would give a negative error, yet its timing part is +23.3 ps, so the switches and not the logic widths carry most of it there. The block testbench's 250 ps pulses from ideal sources give -0.6 to -0.72 fC per cycle, the opposite sign to the +0.26 to +0.36 fC that the real PFD gives here.
+
+The V_CP offset of the samples, a sigma of 11 mV, is about five times the 2 mV that the op-amp's input pair was sized for. Three times that spread still fits inside 60 mV.
+
+The draws of a sample are made over the whole netlist, so a change in any cell gives every sample new values. The revision of the op-amp and regulator that took the V_CP switch's tie to V_REF away moved sample 1's mismatch from -6.14 % (build/pumpbench/tt_samples_2, earlier cells) to -2.68 % here, and a sample near a limit can change side that way.
 
 ## Design failures
+
+Earlier designs, from runs that are not kept:
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -93,14 +197,22 @@ The compliance error is the largest of the four 0.6 V and 1.2 V currents against
 | a 40 µA step moved the dump node 48 mV, still 15 mV off 30 ns later (tt) | 10 µA tail slewing 1.25 pF of Miller capacitance and a 48 µm output gate | 20 µA tail, 0.5 pF with 5 kΩ, output at L = 0.5 µm, 2 pF on the dump node |
 | transient stopped at 100 ns with a time step too small | ngspice's default maximum step against the 25 ns pulse train | maximum step of 200 ps |
 
-The buffer's loop gain is 55 dB with 32 to 53 MHz of unity gain and 71 to 74° of phase margin at the three corners with both switches off. While it sinks 50 µA the margin falls to 53°. A one-sided step of 20 to 30 ns moves the dump node by 25 to 42 mV, and it returns to within 2 mV in 10 to 21 ns. These figures come from a copy of the cell with the buffer's feedback gate broken out for an open-loop AC analysis, and from step transients on the same copy, not from the project's testbench.
+The pump-and-regulator bench:
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| V_REG settled at 1.69 V with the pass gate at 0 V, ring at 1088 MHz (tt) | prototype decks, build/pumpbench/proto | a plain `op` before the run returned V_REF = 0.334 V, so the filter started charged 0.27 V wrong and the integrator saturated | V_REF taken from a 20 ps transient with the `.ic` in place |
+| V_REG at 0.33 V, V_REF 0.017 V (tt, sample 2) | build/pumpbench/tt_samples_1 | the operating point failed with the whole divider in the deck, and ngspice's transient fallback left the bias filter uncharged | divider replaced by its clock load; the bench now refuses a run whose V_REF starts off VDD/2 |
+| net charge scattered 0.05 to 0.77 fC from cycle to cycle (tt) | prototype decks | the default trtol at a 30 ps cap | trtol = 1 |
+| pump_mismatch 6.14 % (tt, sample 1, earlier op-amp and regulator), 5.05 % (tt, sample 8) | build/pumpbench/tt_samples_2, tt_samples_5 | the source passes two mirror stages and the sink one, with units near 0.12 to 0.15 V of overdrive | open, see below |
+| spe_mismatch up to 26.2 ps (tt, seven of ten samples) | build/pumpbench/tt_samples_5 | unequal UP and DN widths from the PFD and unequal switch timing in the pump under mismatch | open, see below |
 
 ## Open points
 
-I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner from this bench rather than take 40 µA.
+I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings of the block testbench runs (build/pumpbench/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
 
-UP and DN on together for 250 ps leave a net charge of -0.6 to -0.73 fC per cycle, about 17 ps of equivalent phase offset at 40 µA. Each switch turns on late and off early, by a different amount on each side. Alone, a 250 ps UP pulse delivers the charge of 231 ps and a DN pulse that of 246 ps (tt, transient on the same copy of the cell). The PFD's real UPB and DNB timing decides the final figure, so it should be taken from the loop run.
+pump_mismatch and spe_mismatch are missed at tt with mismatch. The current mismatch calls for more overdrive or more area in the mirror units, and a source path with fewer stages. The static error calls for matched PFD output paths (the UP and DN output paths use devices of 0.42 to 4 µm) and matched switch drive in the pump. Both belong to the PFD and pump cells, and the rows stay failing until those change.
 
-The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA. It stays under 175 µA at the three locked corners.
+The ring runs 2 to 3 % off 560 MHz in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
 
-Mismatch samples have not been run. The unit devices are long (L = 1 µm) for matching, but the mismatch figures above are systematic only.
+The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/pumpbench/cp_ff_hot). It stays under 175 µA at the three locked corners.
