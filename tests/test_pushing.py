@@ -1,0 +1,237 @@
+import math
+from pathlib import Path
+
+import numpy
+import pytest
+
+from pll import pushing
+
+CASES = Path(__file__).parent / "cases"
+F_CLOCK = 700e6
+VDD = 1.8
+
+
+def fm_edges(deviation, ripple_hz, stop, drift=0.0, settle=0.0, curve=0.0):
+    """Rising edges of a clock whose frequency is F_CLOCK (1 + deviation sin(2 pi f t)) plus a drift, a curve and a tail."""
+    t = numpy.linspace(0, stop, int(stop * F_CLOCK * 40))
+    angle = 2 * math.pi * ripple_hz * t
+    cycles = (F_CLOCK * t - F_CLOCK * deviation * (numpy.cos(angle) - 1) / (2 * math.pi * ripple_hz)
+              + F_CLOCK * drift * t ** 2 / 2 + F_CLOCK * curve * t ** 3 / 3 + settle * F_CLOCK * 50e-9 * (1 - numpy.exp(-t / 50e-9)))
+    return numpy.interp(numpy.arange(1, math.floor(cycles[-1])), cycles, t)
+
+
+def supply(ripple_hz, stop, fraction=0.01, points=20000):
+    t = numpy.linspace(0, stop, points)
+    return t, VDD * (1 + fraction * numpy.sin(2 * math.pi * ripple_hz * t))
+
+
+# pushing from edges
+
+def test_known_fm_gives_its_pushing():
+    edges = fm_edges(5e-4, 5e6, 700e-9)
+    t, vdd = supply(5e6, 700e-9)
+    result = pushing.pushing(edges, t, vdd, 5e6, 300e-9, 700e-9)
+    assert result["pct_per_pct"] == pytest.approx(0.05, rel=0.01)
+    assert result["f_hz"] == pytest.approx(F_CLOCK, rel=1e-4)
+    assert result["phase_deg"] == pytest.approx(0, abs=2)
+    assert result["vdd_ripple_fraction"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_twice_the_deviation_gives_twice_the_figure():
+    t, vdd = supply(1e6, 1.3e-6)
+    once = pushing.pushing(fm_edges(3e-4, 1e6, 1.3e-6), t, vdd, 1e6, 300e-9, 1.3e-6)
+    twice = pushing.pushing(fm_edges(6e-4, 1e6, 1.3e-6), t, vdd, 1e6, 300e-9, 1.3e-6)
+    assert once["pct_per_pct"] == pytest.approx(0.03, rel=0.01)
+    assert twice["pct_per_pct"] == pytest.approx(0.06, rel=0.01)
+
+
+def test_twice_the_ripple_halves_the_figure():
+    edges = fm_edges(5e-4, 5e6, 700e-9)
+    t, vdd = supply(5e6, 700e-9, fraction=0.02)
+    assert pushing.pushing(edges, t, vdd, 5e6, 300e-9, 700e-9)["pct_per_pct"] == pytest.approx(0.025, rel=0.01)
+
+
+def test_swapped_sign_keeps_the_size_and_turns_the_phase():
+    edges = fm_edges(-5e-4, 5e6, 700e-9)
+    t, vdd = supply(5e6, 700e-9)
+    result = pushing.pushing(edges, t, vdd, 5e6, 300e-9, 700e-9)
+    assert result["pct_per_pct"] == pytest.approx(0.05, rel=0.01)
+    assert abs(result["phase_deg"]) == pytest.approx(180, abs=2)
+
+
+def test_drift_and_settling_stay_out_of_the_figure():
+    edges = fm_edges(5e-4, 5e6, 700e-9, drift=2e-4 / 1e-6, settle=2e-3)
+    t, vdd = supply(5e6, 700e-9)
+    assert pushing.pushing(edges, t, vdd, 5e6, 300e-9, 700e-9)["pct_per_pct"] == pytest.approx(0.05, rel=0.02)
+
+
+def test_crowded_supply_points_count_for_their_time():
+    t, vdd = supply(5e6, 700e-9, points=4000)
+    crowded = numpy.linspace(400e-9, 410e-9, 20000)
+    t = numpy.sort(numpy.concatenate((t, crowded)))
+    vdd = VDD * (1 + 0.01 * numpy.sin(2 * math.pi * 5e6 * t)) + 0.02 * ((t > 400e-9) & (t < 410e-9))
+    result = pushing.pushing(fm_edges(5e-4, 5e6, 700e-9), t, vdd, 5e6, 300e-9, 700e-9)
+    assert result["vdd_ripple_fraction"] == pytest.approx(0.01, rel=0.1)
+
+
+def test_half_a_period_at_100_khz_with_drift():
+    start, stop = pushing.window(1e5)
+    edges = fm_edges(4e-4, 1e5, stop, drift=-1e-5 / 1e-6, settle=2e-3)
+    t, vdd = supply(1e5, stop, points=50000)
+    assert pushing.pushing(edges, t, vdd, 1e5, start, stop, cycles=18)["pct_per_pct"] == \
+        pytest.approx(0.04, rel=0.02)
+
+
+def test_curved_drift_over_a_whole_period():
+    edges = fm_edges(1e-4, 1e6, 1.15e-6, drift=-4e-4 / 1e-6, curve=5e-4 / 1e-12)
+    t, vdd = supply(1e6, 1.15e-6)
+    result = pushing.pushing(edges, t, vdd, 1e6, 150e-9, 1.15e-6, cycles=18)
+    assert result["pct_per_pct"] == pytest.approx(0.01, rel=0.03)
+
+
+def test_pattern_of_n_cycles_averages_out():
+    edges = fm_edges(5e-4, 5e6, 700e-9)
+    pattern = 1.5e-12 * numpy.sin(2 * math.pi * numpy.arange(len(edges)) / 18) ** 2
+    t, vdd = supply(5e6, 700e-9)
+    result = pushing.pushing(edges + pattern, t, vdd, 5e6, 150e-9, 550e-9, cycles=18)
+    assert result["pct_per_pct"] == pytest.approx(0.05, rel=0.01)
+
+
+def test_fundamental_at_a_known_frequency():
+    times = numpy.linspace(0, 2e-6, 500)
+    values = 3 + 0.5 * (times - 1e-6) / 1e-6 + 0.2 * numpy.cos(2 * math.pi * 1e6 * times + 0.7)
+    fit = pushing.fundamental(times, values, 1e6)
+    assert fit["offset"] == pytest.approx(3, rel=1e-6)
+    assert fit["drift"] == pytest.approx(0.5e6, rel=1e-6)
+    assert fit["amplitude"] == pytest.approx(0.2, rel=1e-6)
+    assert fit["phase"] == pytest.approx(0.7, abs=1e-6)
+
+
+# worst of the points
+
+def test_worst_in_either_order():
+    assert pushing.worst({14: 0.031, 18: 0.052}) == (0.052, 18)
+    assert pushing.worst({14: 0.052, 18: 0.031}) == (0.052, 14)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(ValueError):
+        pushing.worst({})
+
+
+# missing or garbled inputs
+
+def test_too_few_edges_fail():
+    t, vdd = supply(5e6, 700e-9)
+    with pytest.raises(ValueError):
+        pushing.pushing([], t, vdd, 5e6, 300e-9, 700e-9)
+    with pytest.raises(ValueError):
+        pushing.pushing([1e-9, 2e-9], t, vdd, 5e6, 300e-9, 700e-9)
+
+
+def test_unsorted_or_nan_edges_fail():
+    edges = fm_edges(5e-4, 5e6, 700e-9)
+    t, vdd = supply(5e6, 700e-9)
+    with pytest.raises(ValueError):
+        pushing.pushing(edges[::-1], t, vdd, 5e6, 300e-9, 700e-9)
+    edges[100] = math.nan
+    with pytest.raises(ValueError):
+        pushing.pushing(edges, t, vdd, 5e6, 300e-9, 700e-9)
+
+
+def test_garbled_supply_fails():
+    edges = fm_edges(5e-4, 5e6, 700e-9)
+    t, vdd = supply(5e6, 700e-9)
+    with pytest.raises(ValueError):
+        pushing.pushing(edges, t, vdd[:-1], 5e6, 300e-9, 700e-9)
+    vdd[50] = math.inf
+    with pytest.raises(ValueError):
+        pushing.pushing(edges, t, vdd, 5e6, 300e-9, 700e-9)
+
+
+def test_flat_supply_fails():
+    t, _ = supply(5e6, 700e-9)
+    with pytest.raises(ValueError):
+        pushing.pushing(fm_edges(5e-4, 5e6, 700e-9), t, numpy.full(len(t), VDD), 5e6, 300e-9, 700e-9)
+
+
+def test_window_shorter_than_half_a_period_fails():
+    t, vdd = supply(1e5, 2e-6)
+    with pytest.raises(ValueError):
+        pushing.pushing(fm_edges(5e-4, 1e5, 2e-6), t, vdd, 1e5, 300e-9, 2e-6)
+
+
+def test_window_outside_the_run_fails():
+    t, vdd = supply(5e6, 700e-9)
+    with pytest.raises(ValueError):
+        pushing.pushing(fm_edges(5e-4, 5e6, 700e-9), t, vdd, 5e6, 300e-9, 900e-9)
+
+
+def test_ripple_frequency_from_the_environment():
+    assert pushing.ripple_frequency({"SIGNOFF_RIPPLE_HZ": "5e6"}) == 5e6
+    for text in (None, "", "five", "-1e6", "nan", "0"):
+        environment = {} if text is None else {"SIGNOFF_RIPPLE_HZ": text}
+        with pytest.raises(RuntimeError):
+            pushing.ripple_frequency(environment)
+
+
+def test_window_holds_whole_periods():
+    assert pushing.window(5e6) == pytest.approx((150e-9, 550e-9))
+    assert pushing.window(1e6) == pytest.approx((150e-9, 1.15e-6))
+    assert pushing.window(2e5) == pytest.approx((150e-9, 2.65e-6))
+    assert pushing.window(1e5) == pytest.approx((150e-9, 5.15e-6))
+
+
+# lock points and the plot
+
+def test_lock_points_from_the_band_table():
+    points = pushing.lock_points("tt")
+    assert [point[0] for point in points] == [14, 18]
+    for n, band, v_reg, kvco in points:
+        assert 0 <= band <= 7
+        assert 0.8 < v_reg < 1.6
+        assert kvco > 0
+
+
+def test_lock_points_of_an_unknown_corner_fail():
+    with pytest.raises(ValueError):
+        pushing.lock_points("nokit")
+
+
+def test_plot_of_a_run(tmp_path):
+    start, stop = pushing.window(5e6)
+    t, vdd = supply(5e6, stop, points=4000)
+    edges = fm_edges(5e-4, 5e6, stop)
+    numpy.savez(tmp_path / pushing.POINTS_FILE, corner="tt", ripple_hz=5e6, start=start, stop=stop,
+                divides=numpy.array([14, 18]), **{f"{name}_n{n}": value for n in (14, 18) for name, value in
+                                                  (("ring_edges", edges), ("pad_edges", edges), ("vdd_time", t),
+                                                   ("vdd", vdd))})
+    pushing.plot(tmp_path, tmp_path / "pushing_tt.png")
+    assert (tmp_path / "pushing_tt.png").stat().st_size > 1000
+
+
+def test_snapshot_keeps_the_included_netlists(tmp_path):
+    copies = pushing.snapshot(tmp_path)
+    assert [copy.name for copy in copies] == [Path(name).name for name in pushing.INCLUDES]
+    for copy, name in zip(copies, pushing.INCLUDES):
+        assert copy.is_absolute()
+        assert copy.read_text() == (Path(__file__).parent.parent / name).read_text()
+
+
+def test_plot_without_a_run_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pushing.plot(tmp_path, tmp_path / "pushing_tt.png")
+
+
+# deck
+
+def test_deck_opens_the_loop_on_a_rippled_supply():
+    text = pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12)
+    assert "sin(1.8 0.018 5e+06 0 0 0)" in text
+    assert "Rsupply supply vdd 0.1" in text
+    for line in ("Ren vdd en 1k", "Rpump_en 0 pump_en 1k", "Rcal 0 cal 1k", "Rb0 0 b0 1k", "Rb1 vdd b1 1k",
+                 "Rb2 0 b2 1k", "Rn1 vdd n1 1k", "Rn4 vdd n4 1k", "Rn0 0 n0 1k"):
+        assert line in text
+    assert "v(xcore.vreg)=1.13 v(xcore.vcp)=0.9007 v(xcore.xfilter.nz)=0.9007" in text
+    assert "sin(1.8 0 5e+06 0 0 0)" in pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12, ripple=0)
+    assert ".tran 2.78e-11 7e-07 0 2.78e-11" in text
