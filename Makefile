@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 
-.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise
+.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise pushing
 
 all: test
 
@@ -40,6 +40,11 @@ band-tables:
 	  signoff sim $(CONFIG) ring --corner $$corner --out build/band_tables/ring_$$corner || exit 1; \
 	  $(PYTHON) -m pll.bandtable build/band_tables/ring_$$corner tests/cases/band_table_$$corner.csv || exit 1; \
 	done
+
+pushing:
+	mkdir -p doc/plots
+	signoff sim $(CONFIG) pushing --corner $(CORNER) --at ripple_hz=5e6 --out build/pushing_$(CORNER)
+	$(PYTHON) -m pll.pushing plot build/pushing_$(CORNER)/spec/pushing/$(CORNER)_ripple_hz_5000000.0 doc/plots/pushing_$(CORNER).png
 
 design:
 	$(PYTHON) -m pll.model design

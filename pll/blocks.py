@@ -12,6 +12,8 @@ MID_FRACTION = 0.65
 HALF_STEP = 0.05
 LOCK_STEP = 0.01
 RING_STOP = 30e-9
+# band 7 at V_LOW runs near 110 MHz at ss_hot and needs six periods after its settling edges
+PRESET_LOW_STOP = 80e-9
 SETTLING_EDGES = 3
 REGULATOR = "spice/regulator.spice"
 PFD = "spice/pfd.spice"
@@ -34,7 +36,7 @@ class BlockFailure(RuntimeError):
         self.failures = failures
 
 
-def ring_deck(entries, vdd):
+def ring_deck(entries, vdd, stop=RING_STOP):
     """One ring per (band, V_REG) entry, each on its own V_REG source through 1 ohm, loaded as in pll_core."""
     lines = [f"vdd vdd 0 {vdd}", f"vhigh band_high 0 {vdd}"]
     saved = []
@@ -54,13 +56,13 @@ def ring_deck(entries, vdd):
             f".ic v(out{index})=0",
         ]
         saved += [f"v(out{index})", f"v(vreg{index})", f"i(vsup{index})"]
-    lines += ["", f".tran 5p {RING_STOP:.3g} 0 10p", ".save " + " ".join(saved)]
+    lines += ["", f".tran 5p {stop:.3g} 0 10p", ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
 
 
-def ring_run(name, entries, vdd, folder=None):
+def ring_run(name, entries, vdd, folder=None, stop=RING_STOP):
     """Frequency, mean supply and current of every ring of one deck."""
-    vectors = spice.run(name, ring_deck(entries, vdd), folder)
+    vectors = spice.run(name, ring_deck(entries, vdd, stop), folder)
     t = vectors["time"]
     stop = t[-1]
     results = []
@@ -101,9 +103,9 @@ def ring_figures(vdd, folder=None):
 def ring_table(figures, vdd, tau_preset_s, folder=None):
     """A band table at the preset levels V_LOW, V_MID and V_HIGH of this run, as the committed tables
     hold, so that the model can close the loop from a REACH preset; V_MID comes from ring_figures."""
-    entries = [(band, figures[f"vreg_{name}_v"]) for name in ("low", "high") for band in range(BANDS)]
-    runs = ring_run("ring_presets", entries, vdd, folder)
-    low, high = runs[:BANDS], runs[BANDS:]
+    low = ring_run("ring_preset_low", [(band, figures["vreg_low_v"]) for band in range(BANDS)], vdd, folder,
+                   stop=PRESET_LOW_STOP)
+    high = ring_run("ring_preset_high", [(band, figures["vreg_high_v"]) for band in range(BANDS)], vdd, folder)
     frequencies = [[low[band]["frequency"], figures[f"ring_mid_f_mhz_b{band}"] * 1e6, high[band]["frequency"]]
                    for band in range(BANDS)]
     levels = [float(numpy.mean([run["supply"] for run in low])),

@@ -81,3 +81,55 @@ transistors one at a time, each stage locking at tt. doc/blocks/loop.md gives th
 | transistor loop | the operating point failed, and the transient fallback ran over 10 minutes for 30 ns | an .ic on a ring node | .nodeset on that node, and a 200 ps current pulse into it at 1 ns from the testbench to start the ring |
 | transistor loop | the initial phase error came out 4.4 ns instead of 2 ns | without a start pulse the ring starts from numerical noise, at a different time in the preset run and the main run | the start pulse makes the start time repeatable |
 | transistor loop | the loop started with FB 23 ns early instead of 2 ns late | REF was placed against the first FB edge 3 ns after the close, but the PFD compares every edge after the close | the loop closes 1 ns before a REF edge that leads an FB edge by 2 ns |
+
+## Supply rejection and V_REF (DR10, DR11, DR15)
+
+The attempts on V_REG's rejection of VDD ripple are from a scratch AC deck with the regulator bench's fitted ring loads, which is not kept. Figures are at tt, ss_hot and ff_cold unless marked, and the margin is at light load. The final design is checked with the regulator bench (`signoff sim signoff/pll.toml regulator --corner X`).
+
+| Attempt | Figure | Cause | Kept |
+|---|---|---|---|
+| baseline after the DR11 and DR15 fixes | -41.3, -41.1 and -38.5 dB at 0.1, 1 and 5 MHz at tt, -37.3 dB at 5 MHz at ss_hot | the op-amp's open-loop output moved -0.85 V/V against VDD, which set a flat floor of about 1/A0 | no |
+| C_C of 10 pF | -39.9 dB at 5 MHz at tt, 41.5° and 39.2° of margin at tt and ff_cold | the low-frequency floor does not depend on the bandwidth | no |
+| pass device L = 1.2 µm, W = 480 µm alone | -39.3, -38.6 and -40.0 dB at 5 MHz | still the low-frequency floor | later, narrower |
+| second-stage tails three times wider | open-loop output -1.37 V/V at tt | more second-stage gain on the first stage's common mode | no |
+| folding sinks on the common-mode node, loads on a fixed bias | -43.7 dB at 100 kHz at tt, -35.3 dB at 5 MHz at ss_hot | the output overshot VDD (+2.8 V/V) | no |
+| loads and sinks both on the common-mode node | -55.9, -55.7 and -60.5 dB at 100 kHz, -36.1 dB at 5 MHz at ss_hot | unity gain of the op-amp fell to 13 MHz | yes |
+| as above with the second stage twice as wide | -42.6 dB at 5 MHz at ss_hot, 46.8° at ff_cold | the regulation bandwidth spread three times over the corners | no |
+| R_C changed (l = 4.5 and 8 µm) | 47.4° and 42.1° at ff_cold | R_C moves the crossover | no |
+| second-stage inputs at L = 0.3 and 0.35 µm | -45.7 dB at 100 kHz at tt | gain lost | no |
+| second stage 1.6 times wider | -40.5 dB at 5 MHz at ss_hot, 55.4° at ff_cold | too little gain at 5 MHz | with the pass device below |
+| second stage twice as wide, pass device W = 480 µm, with C_DEC of 30 or 40 pF, with R_C of 9 or 12 kΩ | -45.5 dB at ss_hot, 30° to 41.9° at ff_cold | larger gate capacitance, the V_REG pole below the zero | no |
+| second stage 2.4 times wider | 38.6° at ff_cold | too much bandwidth at ff | no |
+| second stage 1.6 or 1.3 times wider with pass device W = 480 µm | -43.5 and -41.5 dB at ss_hot, 49.1° and 48.1° at ff_cold | gate capacitance, too little gain | no |
+| second stage 1.6 times wider, pass device W = 400 µm, L = 1.2 µm | -46.5, -43.2 and -50.8 dB at 5 MHz, 56.6°, 58.3° and 51.5° | | final |
+| lvt NMOS in the second stage, in full, at 0.625 or 0.75 times | 35° to 48.4° at ff_cold, -42.1 dB at 5 MHz at ss_hot | more current at every corner | no |
+| lvt tail or a PMOS tail twice as wide in the second stage | no change, or -51 dB at 100 kHz at tt | | no |
+
+| Failure | Cause | Fix |
+|---|---|---|
+| V_REF moved 2.79 mV/V at ss_hot once the regulator and pump loaded it | the V_CP switch's middle node was tied to V_REF beside PMOS drains in an n-well at VDD, and the op-amp input pair's n-well sat at VDD | the V_CP switch is one lvt transmission gate with no tie to V_REF, and the input pair's well is on its tail: 0.86 mV/V |
+| V_REG 19 mV short at ss_hot at the end of PRESET | the preset network's 4 kΩ leg and C2 = 200 pF gave a 2.2 µs time constant | 1.5 kΩ leg with lvt switches (0.97 µs at ss_hot), and the fast V_REF divider cut from 6.3 to 4.2 kΩ |
+| the bias bench hid the fast divider's settling | it started warm, with EN already high | the start-up transient begins with EN low |
+
+## Loop model and controller
+
+| Failure | Cause | Fix |
+|---|---|---|
+| model too slow for the logic bench, 55 ms a reference cycle | SciPy's matrix exponential on every cycle | closed-form integrals over the filter's eigenvalues, 0.25 ms a cycle, checked against a fine-step integration |
+| ss_hot N = 15 locked in band 1 where the model's rule chooses band 2, and keeping the slower band on a tie broke ff_cold N = 16 | both counts carry one count of rounding, so near-ties fall either way | the controller keeps the faster band on a tie, as the model does; the near-ties are listed in doc/blocks/digital.md |
+| the cocotb FB driver crashed | a zero-length wait for an FB edge falling exactly on a REF edge | the driver waits at least 1 ps |
+| reset_mid_sequence never reached REACH at ff_cold N = 15 | band 7 sat at 64.5 counts, so REACH depended on FB's phase | the case starts at N = 14, and REACH is taken only outside 63 to 65 counts |
+| a band that cannot lock cycled between PRESET and LOCKING with no flag | no limit on failed lock attempts | FAULT_NOLOCK after the fourth failed attempt |
+| the lock time of the blocks bench failed at ff_cold N = 14 | its band table spanned only half a band step around V_MID, while REACH closes the loop from V_LOW | the blocks bench's table holds ring runs at the measured V_LOW and V_HIGH presets |
+
+## Pump bench and pushing bench
+
+| Failure | Cause | Fix |
+|---|---|---|
+| V_REG saturated at 1.69 V with the ring at 1088 MHz | the operating point returned V_REF = 0.334 V, so the filter started wrongly charged | V_REF is taken from a 20 ps transient with the initial conditions in place |
+| tt sample 2 ran with V_REF at 0.017 V | the operating point failed with the whole divider in the deck, and ngspice's fallback left the bias filter empty | the divider is replaced by its 22 fF clock load, and the bench checks V_REF at the start |
+| the net charge scattered 0.05 to 0.77 fC from cycle to cycle | the step error control at a 30 ps step cap | trtol = 1 |
+| the first microsecond of the pushing bench moved the frequency by 0.07 % | V_CP started at VDD/2, 0.5 to 2 mV from where the op-amp holds it, and the R2 C2 tail followed | a short run without ripple finds V_CP first |
+| per-cycle fits of the pad frequency scattered | the divider puts a pattern on the pad that repeats every N cycles | the frequency is taken over runs of N cycles |
+| a pushing run spent over 10 minutes of CPU on a failed operating point | a netlist it included changed between two of its simulations | each run copies the netlists that it includes into its own folder |
+| a straight drift line got the 1 MHz figure wrong by 1.5 to 3 times | the drift is curved over a whole ripple period | second-order drift in the fit |
