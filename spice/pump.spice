@@ -1,25 +1,25 @@
 .subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP
 
 * reference and dn sink
-XMN1 refmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 10 uA at vov near 0.12 V, long for matching
+XMN1 refmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 10 uA at vov near 0.12 V, 32 um2 for matching
 XMN2 IREF ncascode refmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode, so both units see the same vds
-XMN3 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
-XMN4 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
-XMN5 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
-XMN6 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, four make 40 uA
+XMN3 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN4 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN5 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN6 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
 XMN7 sinkout ncascode sinkmid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ vov near 0.12 V at 40 uA
-XMN8 VCP DN sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow for little injected charge
-XMN9 dump DNB sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the vcp switch
+XMN8 VCP DN sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ its channel charge balances the pmos switch's at tt
+XMN9 dump DNB sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ same as the vcp switch
 
 * up source
-XMN10 copymid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, 10 uA into the pmos mirror
+XMN10 copymid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 10 uA into the pmos mirror
 XMN11 pgate ncascode copymid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode
-XMP1 pmirrormid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, vov near 0.15 V at 10 uA
+XMP1 pmirrormid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, vov near 0.15 V at 10 uA, 80 um2 for matching
 XMP2 pgate pcascode pmirrormid VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the source cascode
-XMP3 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
-XMP4 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
-XMP5 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
-XMP6 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit, four make 40 uA
+XMP3 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, four make 40 uA
+XMP4 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, four make 40 uA
+XMP5 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, four make 40 uA
+XMP6 sourcemid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, four make 40 uA
 XMP7 sourceout pcascode sourcemid VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ lvt and short for headroom at vcp = 1.2 V
 XMP8 VCP UPB sourceout VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ lvt so that it still conducts at vcp = 0.6 V
 XMP9 dump UP sourceout VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ same as the vcp switch
@@ -34,8 +34,8 @@ XMN14 ncascode ncascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.
 * dump buffer
 XMN15 buftail IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, two make the 20 uA tail
 XMN16 buftail IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, two make the 20 uA tail
-XMN17 bufdrive VREF buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at vref = 0.855 V
-XMN18 bufmirror dump buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the vref input
+XMN17 bufdrive VCP buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at vcp = 0.855 V
+XMN18 bufmirror dump buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the vcp input
 XMP12 bufmirror bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, so the output gate stays light
 XMP13 bufdrive bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the diode load
 XMP14 dump bufdrive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight loads at their density, 80 uA

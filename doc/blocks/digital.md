@@ -112,7 +112,9 @@ The reset pulse at zero offset is 323 ps at ss_hot and 335 ps at ss, -40 °C. Wi
 
 At ss, -40 °C, UPB rises 19 ps before UP falls. The pass gate of the UP path is slower than the inverter it stands in for when the devices are slow and cold, and its size has not yet been tuned at that crossing.
 
-The figures come from the schematic only. No layout exists yet for these blocks, and the PFD has not yet been run with the pump as its load.
+The figures come from the schematic only. No layout exists yet for these blocks.
+
+With the pump as its load (pump bench, doc/blocks/pump.md), UP is 6.6 to 11.0 ps wider than DN at the three corners without mismatch, and at tt the difference grew from 6.5 to 11.3 ps when the pump's NMOS switches (on UP and UPB) were widened from 2/0.15 to 6/0.35 against its PMOS switches (on DN and DNB), so it follows the pump's gate loads. The pump's switch sizes cancel it at tt. Under mismatch the difference reaches 27.2 ps (tt, sample 4 of build/pumpfix/final_samples_2), and it is the largest term left in the static phase error. Wider output paths do not cure it (a sigma of 12.8 ps fell only to 10.2 ps at twice the width in a 20-seed scratch deck, build/pumpfix/pfdmc), so most of it comes from the flops' clock-to-Q and reset-to-Q delays.
 
 ## Controller
 

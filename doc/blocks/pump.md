@@ -1,6 +1,6 @@
 # Charge pump
 
-The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_REF by the pump's own unity-gain buffer, so in lock both ends of every switch sit at V_REF and no pump current reaches the V_REF net. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
+The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_CP by the pump's own unity-gain buffer, so both ends of every switch sit at the same voltage whatever the op-amp's offset, and no pump current reaches the V_REF net. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -10,24 +10,26 @@ The charge pump (spice/pump.spice) is a current-steering pump with cascoded sour
 | DN, DNB | input, logic | DN high steers the sink onto VCP, DNB is its complement |
 | IREF | input, current | 10 µA sourced by the bias block, sets I_CP = 4 × IREF |
 | IBUF | input, current | 10 µA sourced by the bias block, biases the cascodes and the dump buffer |
-| VREF | input | V_REF, drives one MOS gate only |
+| VREF | input | V_REF, not connected inside the cell since the dump buffer follows VCP |
 | VCP | output | pump output, held at V_REF by the op-amp in lock |
 
 ## Current sources
 
-IREF enters a cascoded diode (nfet_01v8, W/L = 8/1, with a 4/0.5 cascode whose gate is the common NMOS cascode bias). The reference unit therefore works at the same drain voltage as the four sink units and their 16/0.5 cascode, which keeps the ratio at 4.0 at every corner. A plain diode was tried first and lost current, because its drain sat far above the sinks' drains.
+IREF enters a cascoded diode (nfet_01v8, W/L = 16/2, with a 4/0.5 cascode whose gate is the common NMOS cascode bias). The reference unit therefore works at the same drain voltage as the four sink units and their 16/0.5 cascode, which keeps the ratio at 4.0 at every corner. A plain diode was tried first and lost current, because its drain sat far above the sinks' drains.
 
-A fifth NMOS unit copies 10 µA into a wide-swing PMOS mirror of pfet_01v8 units (W/L = 20/1) with an lvt cascode (40/0.35 for the source, 10/0.35 for the input). The main PMOS devices use the standard threshold on purpose. Their V_SG leaves the input cascode enough drain voltage, whereas lvt main devices starved it at ff, 1.89 V and 105 °C and the UP current then ran above DN.
+A fifth NMOS unit copies 10 µA into a wide-swing PMOS mirror of pfet_01v8 units (W/L = 40/2) with an lvt cascode (40/0.35 for the source, 10/0.35 for the input). The main PMOS devices use the standard threshold on purpose. Their V_SG leaves the input cascode enough drain voltage, whereas lvt main devices starved it at ff, 1.89 V and 105 °C and the UP current then ran above DN.
 
 The cascode gates come from IBUF. A half unit draws 5 µA through a weak lvt PMOS diode (2/1) to make the PMOS cascode gate, and a copy of that PMOS drives a weak NMOS diode (0.7/2) for the NMOS cascode gate. This leaves the cascodes and switches enough headroom for V_CP from 0.6 to 1.2 V at 1.71 V, as the compliance figures below show.
 
-The switches are lvt devices, PMOS 6/0.35 and NMOS 2/0.15. The PMOS pair needs the low threshold to conduct 40 µA at V_CP = 0.6 V, where its source is only about 1.0 V above ground.
+The switches are lvt devices, PMOS 6/0.35 and NMOS 3.6/0.25. The PMOS pair needs the low threshold to conduct 40 µA at V_CP = 0.6 V, where its source is only about 1.0 V above ground. The NMOS size is set by the static phase error rather than by the current. Each steering edge puts channel charge and gate coupling of both pairs into V_CP, and the PMOS and NMOS parts cancel only near one ratio of gate areas. In the pump bench at tt without mismatch, the timing part of the error was +7.9 ps with an NMOS switch of 2/0.15, -15.6 ps with 6/0.35 (the PMOS size) and is -1.8 ps with 3.6/0.25. Its larger gate also loads the PFD's UP and UPB, which drive it, and widens UP at V_DD/2 by about 2 ps against DN.
 
-The source current passes two mirror stages (the NMOS copy unit and the PMOS mirror) and the sink current one. The units run at an overdrive near 0.12 V (NMOS) and 0.15 V (PMOS), so their threshold mismatch is not small against it, and the mismatch samples below show it.
+The source current passes two mirror stages (the NMOS copy unit and the PMOS mirror) and the sink current one. A second stage for the sink would add its own mismatch rather than cancel the source's, so the units are instead drawn at four times the gate area of the first design (32 µm² NMOS, 80 µm² PMOS) at the same W/L. The overdrive stays near 0.12 V (NMOS) and 0.15 V (PMOS), so the cascode biases and the headroom are unchanged, and the threshold part of the mismatch is halved. The worst of the ten mismatch samples fell from 5.05 % to 2.70 %.
 
 ## Dump buffer
 
-The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (8/1) whose gate is VREF, so the buffer never draws DC current from the V_REF net. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 4/0.5. The output is an lvt PMOS of 32/0.5 at the load's current density against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.5 pF of MIM with about 5 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
+The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (8/1) whose gate is VCP, so the buffer draws no DC current from the V_CP net. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 4/0.5. The output is an lvt PMOS of 32/0.5 at the load's current density against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.5 pF of MIM with about 5 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
+
+The buffer follows V_CP rather than V_REF. In lock V_CP sits at V_REF plus the op-amp's offset, and with the dump node at V_REF the common sources of both switch pairs moved by that offset at every steering edge, which put a charge in proportion to the offset into V_CP. In the samples of the earlier design (build/pumpbench/tt_samples_5) the timing part of the error, with the PFD's width difference taken off, followed V_CP - V_REF at roughly -0.5 ps per mV, read from the printed figures. The change has not been run on its own, so its share of the improvement below is not separated from the switch sizing. Between two sample runs of the present pump with different op-amps (build/pumpfix/final_samples and final_samples_2), sample 6 moved from 7.8 to 11.7 mV of V_CP offset while that part moved by 0.5 ps.
 
 The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage, 160 µA in all at tt (i_vdd_ua below).
 
@@ -55,33 +57,35 @@ The runs, each made from the project's root, about 8 s of wall time each:
 
 | Condition | Command |
 |---|---|
-| tt | `signoff sim signoff/pll.toml chargepump --corner tt --out build/pumpbench/cp_tt` |
-| ss_hot | `signoff sim signoff/pll.toml chargepump --corner ss_hot --out build/pumpbench/cp_ss_hot` |
-| ff_cold | `signoff sim signoff/pll.toml chargepump --corner ff_cold --out build/pumpbench/cp_ff_cold` |
-| ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml chargepump --corner ss_hot --at temp=-40 --out build/pumpbench/cp_ss_cold` |
-| ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml chargepump --corner ff_cold --at temp=105 --at vdd=1.71 --out build/pumpbench/cp_ff_hot` |
+| tt | `signoff sim signoff/pll.toml chargepump --corner tt --out build/pumpfix/cp_tt` |
+| ss_hot | `signoff sim signoff/pll.toml chargepump --corner ss_hot --out build/pumpfix/cp_ss_hot` |
+| ff_cold | `signoff sim signoff/pll.toml chargepump --corner ff_cold --out build/pumpfix/cp_ff_cold` |
+| ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml chargepump --corner ss_hot --at temp=-40 --out build/pumpfix/cp_ss_cold` |
+| ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml chargepump --corner ff_cold --at temp=105 --at vdd=1.71 --out build/pumpfix/cp_ff_hot` |
 
 | Figure | Target | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
 |---|---|---|---|---|---|---|
-| icp_up_ua | 4 × IREF | 39.99 | 33.67 | 48.91 | 29.56 | 45.94 |
-| icp_dn_ua | 4 × IREF | 40.19 | 33.77 | 49.34 | 29.92 | 46.04 |
-| mismatch_pct | 2 at tt | -0.50 | -0.30 | -0.87 | -1.20 | -0.22 |
-| icp_up_06_ua | within 5 % | 40.04 | 33.70 | 48.98 | 29.58 | 46.00 |
-| icp_up_12_ua | within 5 % | 39.90 | 33.56 | 48.82 | 29.46 | 45.76 |
-| icp_dn_06_ua | within 5 % | 40.15 | 33.75 | 49.24 | 29.88 | 46.01 |
-| icp_dn_12_ua | within 5 % | 40.21 | 33.77 | 49.38 | 29.92 | 46.06 |
-| largest compliance error (%) | 5 | 0.24 | 0.32 | 0.20 | 0.35 | 0.41 |
-| i_off_na | 50 | 0.000001 | 0.0034 | 0.00000003 | 0.00000001 | 0.0034 |
-| i_off_06_na, i_off_12_na (larger) | 50 | 0.0006 | 0.0040 | 0.0007 | 0.0007 | 0.0051 |
+| icp_up_ua | 4 × IREF | 40.04 | 33.70 | 48.97 | 29.61 | 45.99 |
+| icp_dn_ua | 4 × IREF | 40.20 | 33.79 | 49.33 | 29.91 | 46.07 |
+| mismatch_pct | 2 at tt | -0.41 | -0.25 | -0.72 | -1.02 | -0.16 |
+| icp_up_06_ua | within 5 % | 40.07 | 33.73 | 49.01 | 29.62 | 46.02 |
+| icp_up_12_ua | within 5 % | 39.97 | 33.63 | 48.91 | 29.53 | 45.88 |
+| icp_dn_06_ua | within 5 % | 40.17 | 33.77 | 49.24 | 29.88 | 46.04 |
+| icp_dn_12_ua | within 5 % | 40.21 | 33.79 | 49.35 | 29.92 | 46.08 |
+| largest compliance error (%) | 5 | 0.16 | 0.22 | 0.17 | 0.26 | 0.25 |
+| i_off_na | 50 | 0.000002 | 0.0070 | 0.00000001 | 0 | 0.0070 |
+| i_off_06_na, i_off_12_na (larger) | 50 | 0.0006 | 0.0077 | 0.0007 | 0.0007 | 0.0065 |
 | i_vdd_ua | about 200 | 160.3 | 153.1 | 174.0 | 113.9 | 215.8 |
-| iref_ua | 10 at tt | 10.02 | 8.43 | 12.26 | 7.42 | 11.50 |
+| iref_ua | 10 at tt | 10.02 | 8.43 | 12.26 | 7.43 | 11.51 |
 | ibuf_ua | 10 | 9.94 | 10.07 | 10.11 | 7.01 | 14.32 |
-| v_iref (V) | 0.4 to 1.2 | 0.672 | 0.638 | 0.703 | 0.708 | 0.627 |
-| dump_offset_mv | | -0.19 | -0.17 | -0.20 | -0.36 | -0.11 |
-| vref_move_mv | 1 | 0.021 | 0.014 | 0.030 | 0.013 | 0.029 |
-| dump_move_mv | | 19.8 | 15.8 | 24.9 | 13.5 | 24.8 |
-| pulse_charge_fc | I_CP × 1.25 ns | 49.2 | 41.5 | 60.6 | 36.8 | 56.7 |
-| reset_charge_fc | | -0.69 | -0.60 | -0.71 | -0.60 | -0.72 |
+| v_iref (V) | 0.4 to 1.2 | 0.646 | 0.606 | 0.681 | 0.687 | 0.597 |
+| dump_offset_mv | | -0.19 | -0.15 | -0.16 | -0.34 | -0.11 |
+| vref_move_mv | 1 | 0 | 0 | 0 | 0 | 0 |
+| dump_move_mv | | 19.7 | 15.7 | 24.7 | 13.4 | 24.7 |
+| pulse_charge_fc | I_CP × 1.25 ns | 49.3 | 41.5 | 60.6 | 36.8 | 56.8 |
+| reset_charge_fc | | -0.48 | -0.48 | -0.44 | -0.41 | -0.47 |
+
+vref_move_mv is exactly 0 because no device of the pump connects to VREF, and the V_REF net of the testbench is loaded by the bias cell alone.
 
 The compliance error is the largest of the four 0.6 V and 1.2 V currents against the same side's current at V_REF, worked out from the printed figures. These are systematic figures only. The mismatch of the pump in the loop comes from the pump-and-regulator bench below.
 
@@ -105,7 +109,7 @@ The band and V_REG come from the corner's committed band table through `model.lo
 
 ### Start
 
-A plain operating point is no guide here, because V_CP floats in it (the integrator's only DC path is through its capacitors). The deck therefore sets V_REG to the lock point and V_CP and both filter capacitors' inner nodes to V_REF with `.ic`, and one ring node low so that the ring starts at once. A first run of 20 ps finds the settled V_REF of that sample, `alterparam` and `reset` move the V_CP condition onto it, and the real run starts from there with the sample's mismatch kept. In the prototype runs (build/pumpbench/proto) the regulator took over the filter's charge within three reference cycles, after which V_REG sits at the lock point plus the V_CP offset, because the filter keeps its charge. The ring therefore runs within the V_CP offset times K_VCO of 560 MHz (537.8 to 576.0 MHz in the samples).
+A plain operating point is no guide here, because V_CP floats in it (the integrator's only DC path is through its capacitors). The deck therefore sets V_REG to the lock point and V_CP and both filter capacitors' inner nodes to V_REF with `.ic`, and one ring node low so that the ring starts at once. A first run of 20 ps finds the settled V_REF of that sample, `alterparam` and `reset` move the V_CP condition onto it, and the real run starts from there with the sample's mismatch kept. In the prototype runs (build/pumpbench/proto) the regulator took over the filter's charge within three reference cycles, after which V_REG sits at the lock point plus the V_CP offset, because the filter keeps its charge. The ring therefore runs within the V_CP offset times K_VCO of 560 MHz (552.5 to 568.4 MHz in the samples).
 
 ### Pattern and measurement
 
@@ -139,51 +143,48 @@ Corner runs, from the project's root:
 
 | Corner | Command |
 |---|---|
-| tt | `signoff sim signoff/pll.toml pump --corner tt --samples 0 --out build/pumpbench/tt_4` |
-| ss_hot | `signoff sim signoff/pll.toml pump --corner ss_hot --samples 0 --out build/pumpbench/ss_hot_4` |
-| ff_cold | `signoff sim signoff/pll.toml pump --corner ff_cold --samples 0 --out build/pumpbench/ff_cold_4` |
-| tt, 10 samples | `signoff sim -j 2 signoff/pll.toml pump --samples 10 --out build/pumpbench/tt_samples_5` |
+| tt | `signoff sim signoff/pll.toml pump --corner tt --samples 0 --out build/pumpfix/final_tt` |
+| ss_hot | `signoff sim signoff/pll.toml pump --corner ss_hot --samples 0 --out build/pumpfix/final_ss_hot` |
+| ff_cold | `signoff sim signoff/pll.toml pump --corner ff_cold --samples 0 --out build/pumpfix/final_ff_cold` |
+| tt, 10 samples | `signoff sim -j 2 signoff/pll.toml pump --samples 10 --out build/pumpfix/final_samples_2` |
 
 The rows judge only the samples, so `--samples 0` is what prints a corner without mismatch.
 
 | Figure | Limit | tt | ss_hot | ff_cold | tt samples, worst |
 |---|---|---|---|---|---|
-| vcp_offset_mv | 60 | 1.99 | 2.18 | 1.98 | 22.33 (sample 10) |
-| mismatch_pct | 5 | 0.34 | 0.39 | 0.66 | 5.05 (sample 8) |
-| spe_mismatch_ps | 15 | 6.38 | 10.80 | 5.41 | 26.20 (sample 8) |
-| spe_current_ps |  | -0.87 | -1.27 | -1.36 |  |
-| spe_timing_ps |  | 7.25 | 12.07 | 6.77 |  |
-| icp_source_ua |  | 39.97 | 33.54 | 49.03 |  |
-| icp_sink_ua |  | 40.11 | 33.67 | 49.36 |  |
-| net_charge_fc |  | 0.256 | 0.364 | 0.267 |  |
-| reset_up_ps |  | 255.4 | 326.5 | 206.3 |  |
-| reset_dn_ps |  | 248.9 | 317.6 | 201.1 |  |
-| vreg_v |  | 1.1698 | 1.1296 | 1.1832 |  |
-| f_ring_mhz |  | 557.7 | 557.4 | 556.5 |  |
-| cpu_s |  | 52.7 | 48.1 | 57.0 | 44.5 to 61.2 |
+| vcp_offset_mv | 60 | 2.89 | 3.98 | 2.76 | 11.70 (sample 6) |
+| mismatch_pct | 5 | 0.08 | 0.06 | 0.38 | 2.77 (sample 8) |
+| spe_mismatch_ps | 15 | 1.68 | 1.64 | 0.10 | 16.87 (sample 4) |
+| spe_current_ps |  | 0.20 | -0.19 | -0.77 |  |
+| spe_timing_ps |  | -1.88 | 1.83 | 0.88 |  |
+| icp_source_ua |  | 40.25 | 33.78 | 49.36 |  |
+| icp_sink_ua |  | 40.22 | 33.80 | 49.55 |  |
+| net_charge_fc |  | -0.068 | 0.056 | 0.005 |  |
+| reset_up_ps |  | 257.1 | 328.2 | 208.4 |  |
+| reset_dn_ps |  | 249.0 | 317.1 | 201.7 |  |
+| vreg_v |  | 1.1689 | 1.1279 | 1.1824 |  |
+| f_ring_mhz |  | 556.9 | 555.6 | 555.8 |  |
+| cpu_s |  | 52.9 | 52.0 | 48.5 | 49 to 71 |
 
-The ten samples at tt (run build/pumpbench/tt_samples_5), signed as printed:
+The ten samples at tt (run build/pumpfix/final_samples_2), signed as printed:
 
 | Sample | V_CP - V_REF (mV) | source (µA) | sink (µA) | mismatch (%) | Q (fC) | error (ps) | current part (ps) | timing part (ps) | UP width (ps) | DN width (ps) | V_REG (V) | ring (MHz) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 13.09 | 41.46 | 42.59 | -2.68 | 0.374 | 8.8 | -7.1 | 15.9 | 261.0 | 263.5 | 1.1850 | 576.0 | 61 |
-| 2 | -6.86 | 37.09 | 38.16 | -2.85 | 0.114 | 3.0 | -7.1 | 10.1 | 251.7 | 243.3 | 1.1649 | 553.2 | 53 |
-| 3 | -16.64 | 39.14 | 39.14 | -0.01 | 0.911 | 23.3 | -0.0 | 23.3 | 257.4 | 244.4 | 1.1550 | 542.3 | 52 |
-| 4 | 4.52 | 39.28 | 40.33 | -2.63 | -0.655 | -16.7 | -6.7 | -10.0 | 262.5 | 237.0 | 1.1766 | 564.0 | 59 |
-| 5 | -11.82 | 39.56 | 40.56 | -2.49 | 0.605 | 14.9 | -6.3 | 21.3 | 254.3 | 248.9 | 1.1599 | 546.2 | 44 |
-| 6 | 6.14 | 41.50 | 40.77 | 1.77 | 0.618 | 15.2 | 4.6 | 10.5 | 266.5 | 254.4 | 1.1780 | 565.6 | 52 |
-| 7 | -10.86 | 40.66 | 40.78 | -0.31 | 0.664 | 16.3 | -0.8 | 17.0 | 249.9 | 240.2 | 1.1608 | 548.0 | 47 |
-| 8 | -10.69 | 40.40 | 38.41 | 5.05 | 1.006 | 26.2 | 12.9 | 13.3 | 255.0 | 243.1 | 1.1609 | 546.1 | 46 |
-| 9 | -4.89 | 40.07 | 40.42 | -0.87 | 0.921 | 22.8 | -2.2 | 25.0 | 256.7 | 255.9 | 1.1668 | 556.6 | 53 |
-| 10 | -22.33 | 39.64 | 38.66 | 2.52 | 0.826 | 21.4 | 6.6 | 14.8 | 262.5 | 253.9 | 1.1493 | 537.8 | 53 |
+| 1 | -1.45 | 41.06 | 41.52 | -1.13 | 0.659 | 15.9 | -3.0 | 18.9 | 262.5 | 263.1 | 1.1703 | 559.1 | 50 |
+| 2 | -2.53 | 38.62 | 39.01 | -1.00 | -0.200 | -5.2 | -2.5 | -2.7 | 253.4 | 243.3 | 1.1693 | 556.6 | 52 |
+| 3 | -3.09 | 39.77 | 39.66 | 0.28 | -0.123 | -3.1 | 0.7 | -3.8 | 258.8 | 244.2 | 1.1688 | 556.2 | 49 |
+| 4 | -3.33 | 39.81 | 40.22 | -1.04 | -0.672 | -16.9 | -2.6 | -14.3 | 264.1 | 236.9 | 1.1686 | 557.2 | 51 |
+| 5 | -2.07 | 39.94 | 40.30 | -0.89 | 0.045 | 1.1 | -2.3 | 3.4 | 256.2 | 249.2 | 1.1698 | 555.4 | 61 |
+| 6 | 11.70 | 40.76 | 40.22 | 1.35 | 0.564 | 14.0 | 3.6 | 10.5 | 268.7 | 254.7 | 1.1834 | 572.5 | 65 |
+| 7 | -9.96 | 40.39 | 40.41 | -0.05 | -0.002 | -0.1 | -0.1 | 0.1 | 251.7 | 240.6 | 1.1618 | 550.3 | 67 |
+| 8 | -2.30 | 40.42 | 39.32 | 2.77 | 0.140 | 3.6 | 7.0 | -3.5 | 256.6 | 243.1 | 1.1695 | 553.9 | 66 |
+| 9 | -3.10 | 40.06 | 40.10 | -0.10 | 0.472 | 11.8 | -0.2 | 12.0 | 258.6 | 255.7 | 1.1687 | 559.2 | 63 |
+| 10 | 4.64 | 39.72 | 39.12 | 1.52 | -0.389 | -9.8 | 4.0 | -13.8 | 264.6 | 254.1 | 1.1765 | 564.8 | 71 |
 
-vcp_offset_pump is met in every sample. pump_mismatch is missed in sample 8 (5.05 % against 5 %), and spe_mismatch in samples 3, 4, 6, 7, 8, 9 and 10 (15.2 to 26.2 ps against 15 ps), while sample 5 meets it at 14.9 ps. Across the samples the signed V_CP offset has a spread (sigma) of 11 mV, the mismatch 2.7 % and the error 12.7 ps (signoff's summary of the same run).
+vcp_offset_pump and pump_mismatch are met in every sample. spe_mismatch is met in eight samples and missed in samples 4 and 1 (16.9 and 15.9 ps against 15 ps). Across the samples the signed error has a spread (sigma) of 10.6 ps, against 12.7 ps before, and the mismatch 1.3 % against 2.7 % (signoff's summaries of this run and of build/pumpbench/tt_samples_5). The signed V_CP offset has a sigma of 5.7 mV. The same cells with the op-amp of a few minutes earlier (build/pumpfix/final_samples) missed only in sample 4 (16.9 ps), with sample 1 at 14.7 ps, which shows how close sample 1 lies to the limit.
 
-The error's timing part dominates. It is +6.8 to +12.1 ps without mismatch at the three corners and scatters with a sigma of about 10 ps over the samples, while the current part stays within ±13 ps. The PFD's UP and DN widths differ by up to 25.5 ps in the samples (sample 4), and the switches' timing adds to that. Sample 3 has no current mismatch and UP 13 ps wider than DN, which alone would give a negative error, yet its timing part is +23.3 ps, so the switches and not the logic widths carry most of it there. The block testbench's 250 ps pulses from ideal sources give -0.6 to -0.72 fC per cycle, the opposite sign to the +0.26 to +0.36 fC that the real PFD gives here.
-
-The V_CP offset of the samples, a sigma of 11 mV, is about five times the 2 mV that the op-amp's input pair was sized for. Three times that spread still fits inside 60 mV.
-
-The draws of a sample are made over the whole netlist, so a change in any cell gives every sample new values. The revision of the op-amp and regulator that took the V_CP switch's tie to V_REF away moved sample 1's mismatch from -6.14 % (build/pumpbench/tt_samples_2, earlier cells) to -2.68 % here, and a sample near a limit can change side that way.
+The timing part now dominates the spread alone. Its largest single term is the PFD's width difference, which reaches 27.2 ps in sample 4 (UP wider, so the sink runs longer), and with the width difference taken off the switch timing of the pump still scatters by about 7 ps (samples 6 and 10 give +24.4 and -3.3 ps). Without mismatch the PFD's UP is 6.6 to 11.0 ps wider than DN at the three corners, and the switch sizing above cancels it together with the pump's own part. 
+The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The samples of the PFD kept their draws through the pump's changes here (sample 4 gave the largest width difference before and after, 25.5 and 27.2 ps), and a sample near a limit can change side with a change elsewhere.
 
 ## Design failures
 
@@ -204,15 +205,17 @@ The pump-and-regulator bench:
 | V_REG settled at 1.69 V with the pass gate at 0 V, ring at 1088 MHz (tt) | prototype decks, build/pumpbench/proto | a plain `op` before the run returned V_REF = 0.334 V, so the filter started charged 0.27 V wrong and the integrator saturated | V_REF taken from a 20 ps transient with the `.ic` in place |
 | V_REG at 0.33 V, V_REF 0.017 V (tt, sample 2) | build/pumpbench/tt_samples_1 | the operating point failed with the whole divider in the deck, and ngspice's transient fallback left the bias filter uncharged | divider replaced by its clock load; the bench now refuses a run whose V_REF starts off VDD/2 |
 | net charge scattered 0.05 to 0.77 fC from cycle to cycle (tt) | prototype decks | the default trtol at a 30 ps cap | trtol = 1 |
-| pump_mismatch 6.14 % (tt, sample 1, earlier op-amp and regulator), 5.05 % (tt, sample 8) | build/pumpbench/tt_samples_2, tt_samples_5 | the source passes two mirror stages and the sink one, with units near 0.12 to 0.15 V of overdrive | open, see below |
-| spe_mismatch up to 26.2 ps (tt, seven of ten samples) | build/pumpbench/tt_samples_5 | unequal UP and DN widths from the PFD and unequal switch timing in the pump under mismatch | open, see below |
+| pump_mismatch 6.14 % (tt, sample 1, earlier op-amp and regulator), 5.05 % (tt, sample 8) | build/pumpbench/tt_samples_2, tt_samples_5 | the source passes two mirror stages and the sink one, with units near 0.12 to 0.15 V of overdrive | units at four times the gate area and the same W/L, 2.77 % worst (build/pumpfix/final_samples_2) |
+| spe_mismatch up to 26.2 ps (tt, seven of ten samples) | build/pumpbench/tt_samples_5 | unequal UP and DN widths from the PFD, unequal switch timing in the pump, and a dump node at V_REF while V_CP sat at the op-amp's offset | dump buffer on V_CP, NMOS switch 3.6/0.25, 16.9 ps worst, two samples of ten above 15 ps (build/pumpfix/final_samples_2), open, see below |
+| timing part -15.6 ps without mismatch (tt) | build/pumpfix/tree/build/pumpfix/a1_tt | NMOS switch at the PMOS switch's 6/0.35, whose channel charge and load on the PFD's UP outweigh the PMOS pair | NMOS switch 3.6/0.25, -1.9 ps |
+| timing part -20.9 ps (NMOS switch 6/0.35) and -6.8 ps (3/0.25) without mismatch (tt) | build/pumpfix/tree/build/pumpfix/a2a_tt, build/pumpfix/tree2/build/pumpfix/a2b_tt | PFD output drivers at twice the width, whose faster edges moved the balance of injected charge towards the sink | drivers kept at their size |
 
 ## Open points
 
 I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings of the block testbench runs (build/pumpbench/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
 
-pump_mismatch and spe_mismatch are missed at tt with mismatch. The current mismatch calls for more overdrive or more area in the mirror units, and a source path with fewer stages. The static error calls for matched PFD output paths (the UP and DN output paths use devices of 0.42 to 4 µm) and matched switch drive in the pump. Both belong to the PFD and pump cells, and the rows stay failing until those change.
+spe_mismatch is missed in two samples of ten (16.9 ps in sample 4, 15.9 ps in sample 1). What remains is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q.
 
-The ring runs 2 to 3 % off 560 MHz in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
+The ring runs up to 1.5 % off 560 MHz in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
 
 The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/pumpbench/cp_ff_hot). It stays under 175 µA at the three locked corners.
