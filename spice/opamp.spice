@@ -9,37 +9,39 @@ XRB2 bias_cascode bias_n VSS sky130_fd_pr__res_high_po_0p35 l=34 $ lifts the cas
 XMB2 bias_n bias_n VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ foot of the string, sets the cascode gate level
 
 * input pair and tail
-XMT tail bias_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ six times the diode
-XM1 fold1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ area for about 2 mV offset sigma, lvt for headroom, own well on the tail keeps vdd off the inputs
-XM2 fold2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matched to XM1
+XMT tail bias_p VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=15 ad=9.28 as=9.28 pd=68.64 ps=68.64 $ fifteen fingers of the diode, about 105 uA at tt, for input-pair gm
+XM1 fold1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ wide for gm near weak inversion, which divides the sinks' noise at v_reg, no wider and shortest lvt l because its gate couples the tail's supply ripple into v_ref, own well on the tail keeps vdd off the inputs
+XM2 fold2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matched to XM1
 
 * folded branches
 * loads and sinks share the common-mode gate, so the output common mode sits at their trip point
 * instead of a fixed v_sg below vdd, and the output stage's own supply response then makes the pass
 * gate follow vdd
-XM3 fold1 common VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the tail plus the branch, gate on the common-mode node
-XM4 fold2 common VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matched to XM3
-XM5 out1 bias_cascode fold1 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short cascode keeps the fold pole high
-XM6 out2 bias_cascode fold2 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM5
-XM7 out1 common VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ branch load, balances XM3 near 0.77 V of common mode
+* the sinks are lvt because sky130's nfet_01v8 flicker set the v_reg noise, and a larger nfet_01v8
+* sink loads the common-mode node enough to lose the rejection at 5 mhz
+XM3 fold1 common VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ half the tail plus the branch, gate on the common-mode node, l = 1 keeps the common-mode node fast
+XM4 fold2 common VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matched to XM3
+XM5 out1 bias_cascode fold1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short cascode keeps the fold pole high, lvt leaves the sinks their drain headroom
+XM6 out2 bias_cascode fold2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM5
+XM7 out1 common VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ branch load, balances XM3 near 0.66 V of common mode
 XM8 out2 common VDD VDD sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ matched to XM7
-XRC1 out1 common VSS sky130_fd_pr__res_high_po_0p35 l=35 $ common-mode sense, also sets the stage gain and its 200 MHz pole
-XRC2 out2 common VSS sky130_fd_pr__res_high_po_0p35 l=35 $ matched to XRC1
+XRC1 out1 common VSS sky130_fd_pr__res_high_po_0p35 l=14 $ common-mode sense, also sets the stage gain against the wide input pair
+XRC2 out2 common VSS sky130_fd_pr__res_high_po_0p35 l=14 $ matched to XRC1
 
 * complementary output stage
 XM9 tail_n self_bias VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=0.3 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ self-biased tail, runs in triode for output swing to 0.1 V
-XM10 self_bias out2 tail_n VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ n half of the pair, long for output resistance, width sets the gain at 5 mhz
-XM11 OUT out1 tail_n VSS sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ matched to XM10
+XM10 self_bias out2 tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ n half of the pair, lvt for the 0.66 V common mode, long for output resistance, width sets the gain at 5 mhz
+XM11 OUT out1 tail_n VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to XM10
 XM12 tail_p self_bias VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.35 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ self-biased tail
-XM13 self_bias out2 tail_p VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ p half of the pair, lvt for headroom above the 0.77 V inputs
+XM13 self_bias out2 tail_p VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ p half of the pair, lvt for headroom above the inputs
 XM14 OUT out1 tail_p VDD sky130_fd_pr__pfet_01v8_lvt w=9.6 l=0.5 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ matched to XM13
 
-Cwtail tail VSS 2f $ wire estimate
-Cwfold1 fold1 VSS 2f $ wire estimate
-Cwfold2 fold2 VSS 2f $ wire estimate
+Cwtail tail VSS 4f $ wire estimate
+Cwfold1 fold1 VSS 5f $ wire estimate
+Cwfold2 fold2 VSS 5f $ wire estimate
 Cwout1 out1 VSS 3f $ wire estimate
 Cwout2 out2 VSS 3f $ wire estimate
-Cwcommon common VSS 2f $ wire estimate
+Cwcommon common VSS 4f $ wire estimate
 Cwbiasp bias_p VSS 2f $ wire estimate
 Cwbiasn bias_n VSS 2f $ wire estimate
 Cwbiasc bias_cascode VSS 2f $ wire estimate

@@ -20,49 +20,51 @@ V_REG is set between V_LOW and V_HIGH (0.47 to 0.80 VDD), and over that range th
 
 | Figure (schematic, regulator bench) | Target | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
 |---|---|---|---|---|---|---|
-| vreg_mid_v (ratio to VDD) | 0.65 VDD | 1.1690 (0.6495) | 1.1107 (0.6495) | 1.2272 (0.6493) | 1.1150 (0.6520) | 1.0978 (0.6420) |
-| vreg_low_v (ratio) | 0.46 to 0.48 VDD | 0.8456 (0.4698) | 0.8031 (0.4697) | 0.8878 (0.4697) | 0.8024 (0.4692) | 0.8004 (0.4681) |
-| vreg_high_v (ratio) | 0.80 VDD | 1.4381 (0.7989) | 1.3660 (0.7988) | 1.5112 (0.7996) | 1.3678 (0.7999) | 1.3509 (0.7900) |
+| vreg_mid_v (ratio to VDD) | 0.65 VDD | 1.1679 (0.6488) | 1.1084 (0.6482) | 1.2262 (0.6488) | 1.1154 (0.6523) | 1.0924 (0.6388) |
+| vreg_low_v (ratio) | 0.46 to 0.48 VDD | 0.8447 (0.4693) | 0.8016 (0.4688) | 0.8869 (0.4693) | 0.8025 (0.4693) | 0.7976 (0.4664) |
+| vreg_high_v (ratio) | 0.80 VDD | 1.4369 (0.7983) | 1.3633 (0.7973) | 1.5104 (0.7991) | 1.3688 (0.8005) | 1.3442 (0.7861) |
 | ring current at V_LOW, V_MID, V_HIGH, band 0 (mA) | | 0.39, 1.30, 2.39 | 0.27, 0.91, 1.68 | 0.58, 1.89, 3.40 | 0.16, 0.90, 1.89 | 0.46, 1.29, 2.24 |
-| dropout_v at 4 mA | 0.25 | 0.131 | 0.182 | 0.092 | 0.131 | 0.150 |
-| regulation bandwidth, light / heavy (MHz) | | 27.7 / 30.7 | 17.2 / 17.1 | 47.6 / 62.2 | 9.8 / 8.6 | 18.0 / 11.1 |
-| phase margin, light / heavy (deg) | 50 | 56.6 / 94.9 | 58.3 / 98.9 | 51.5 / 81.0 | 56.9 / 100.1 | 63.8 / 95.8 |
-| psrr_100k_db, V_REG/VDD at V_MID | -42 | -56.0 | -58.0 | -59.0 | -41.9 | -49.8 |
-| psrr_1m_db | -42 | -54.5 | -54.3 | -57.5 | -41.5 | -48.0 |
-| psrr_5m_db | -42 | -46.5 | -43.2 | -50.8 | -37.2 | -39.2 |
-| preset_err_pct, end of BIAS and PRESET from a cold start | 0.5 | 0.008 | 0.039 | 0.132 | 0.201 | 0.168 |
-| reach_high_err_pct, 256 cycles after V_MID to V_HIGH | 0.5 | 0.008 | 0.032 | 0.125 | 0.212 | 0.163 |
-| reach_low_err_pct, 256 cycles after V_MID to V_LOW | 0.5 | 0.015 | 0.075 | 0.128 | 0.206 | 0.177 |
-| vcp_offset_mv, in CAL | | -2.08 | -2.19 | -2.19 | -1.88 | -11.08 |
-| vreg_step_mv, CAL falling, fitted ring current | | 0.18 | 0.21 | 0.18 | 0.32 | 0.53 |
-| vreg_step_ring_mv, CAL falling, ring in band 0 | | 0.03 | 0.06 | 0.05 | -0.67 | 0.54 |
-| vreg_ripple_ring_mv, ring in band 0 | | 2.07 | 1.97 | 2.02 | 1.83 | 1.81 |
-| ring_f_mhz, band 0 at V_MID | | 1128 | 793 | 1613 | 878 | 1073 |
-| i_quiescent_ua, regulator without the ring | | 156 | 136 | 195 | 36 | 207 |
+| dropout_v at 4 mA | 0.25 | 0.131 | 0.182 | 0.092 | 0.131 | 0.151 |
+| regulation bandwidth, light / heavy (MHz) | | 32.4 / 42.8 | 17.9 / 19.1 | 58.3 / 88.1 | 13.2 / 15.0 | 19.9 / 14.5 |
+| phase margin, light / heavy (deg) | 50 | 60.4 / 92.8 | 62.7 / 102.2 | 54.2 / 73.6 | 58.1 / 105.8 | 66.3 / 99.2 |
+| psrr_100k_db, V_REG/VDD at V_MID | -42 | -55.0 | -58.1 | -49.1 | -44.4 | -46.3 |
+| psrr_1m_db | -42 | -55.1 | -55.3 | -49.7 | -44.0 | -45.4 |
+| psrr_5m_db | -42 | -48.7 | -44.1 | -48.6 | -40.4 | -39.8 |
+| preset_err_pct, end of BIAS and PRESET from a cold start | 0.5 | 0.008 | 0.039 | 0.132 | 0.203 | 0.168 |
+| reach_high_err_pct, 256 cycles after V_MID to V_HIGH | 0.5 | 0.009 | 0.032 | 0.124 | 0.215 | 0.164 |
+| reach_low_err_pct, 256 cycles after V_MID to V_LOW | 0.5 | 0.017 | 0.076 | 0.125 | 0.211 | 0.178 |
+| vcp_offset_mv, in CAL | | -2.96 | -3.99 | -2.94 | -1.50 | -15.18 |
+| vreg_step_mv, CAL falling, fitted ring current | | 0.19 | 0.21 | 0.19 | 0.29 | 0.68 |
+| vreg_step_ring_mv, CAL falling, ring in band 0 | | 0.07 | 0.11 | 0.08 | -0.42 | 0.71 |
+| vreg_ripple_ring_mv, ring in band 0 | | 2.07 | 1.97 | 2.02 | 1.85 | 1.80 |
+| ring_f_mhz, band 0 at V_MID | | 1126 | 790 | 1611 | 880 | 1064 |
+| i_quiescent_ua, regulator without the ring | | 275 | 232 | 343 | 91 | 358 |
 
-The light load is the ring in band 0 at V_LOW and the heavy load the ring in band 0 at V_HIGH, the least and the most current the ring draws at the corner. The rejection is taken at V_MID with the ring's current there. The preset errors include V_REF's own residual error at the end of BIAS (0.02 to 0.13 % at the three corners, doc/blocks/bias.md), because every preset is a multiple of V_REF. Each run takes 190 to 300 s of CPU on a loaded machine, most of it in the 41 µs preset transient.
+The light load is the ring in band 0 at V_LOW and the heavy load the ring in band 0 at V_HIGH, the least and the most current the ring draws at the corner. The rejection is taken at V_MID with the ring's current there. The preset errors include V_REF's own residual error at the end of BIAS (0.02 to 0.13 % at the three corners, doc/blocks/bias.md), because every preset is a multiple of V_REF. Each run takes 175 to 240 s of CPU on a loaded machine, most of it in the 41 µs preset transient.
 
 | Figure (schematic, opamp bench) | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
 |---|---|---|---|---|---|
-| dc_gain_db | 45.9 | 45.6 | 46.1 | 44.2 | 39.7 |
-| ugf_mhz, into R_C, C_C and the gate | 35.8 | 21.2 | 70.5 | 6.5 | 15.1 |
-| pole1_hz | 94 k | 67 k | 142 k | 37 k | 136 k |
-| pole2_hz, first-stage output | 156 M | 124 M | 198 M | 132 M | 140 M |
-| stage1_gain_db | 14.3 | 14.3 | 14.5 | 11.5 | 13.5 |
-| offset_mv, follower with the output at V_REF | 2.24 | 2.55 | 2.28 | 1.24 | 12.97 |
-| i_vdd_ua | 164 | 141 | 206 | 42 | 243 |
+| dc_gain_db | 47.3 | 46.1 | 48.0 | 46.6 | 39.5 |
+| ugf_mhz, into R_C, C_C and the gate | 72.4 | 25.1 | 140.3 | 11.0 | 20.1 |
+| pole1_hz | 95 k | 66 k | 142 k | 43 k | 171 k |
+| pole2_hz, first-stage output | 321 M | 256 M | 385 M | 314 M | 257 M |
+| stage1_gain_db | 18.0 | 17.7 | 18.7 | 15.2 | 16.9 |
+| offset_mv, follower with the output at V_REF | 3.10 | 4.34 | 3.01 | 1.01 | 17.31 |
+| i_vdd_ua | 285 | 242 | 357 | 97 | 408 |
 
 The op-amp bench holds the output at V_REF in a follower, about 0.3 V below the pass gate's operating point, so its offset differs from the offset in the regulator (vcp_offset_mv above). Each op-amp run takes under 2 s of CPU.
 
-At tt the regulator draws 156 µA of its own (0.28 mW), and the ring's 1.30 mA at V_MID passes through the pass device from VDD (2.3 mW). While CAL is high the preset divider adds about 0.18 mA at V_MID, 0.36 mA at V_HIGH and 0.04 mA at V_LOW (from its resistor values).
+At tt the regulator draws 275 µA of its own (0.49 mW), and the ring's 1.30 mA at V_MID passes through the pass device from VDD (2.3 mW). While CAL is high the preset divider adds about 0.18 mA at V_MID, 0.36 mA at V_HIGH and 0.04 mA at V_LOW (from its resistor values).
 
 ## Op-amp
 
-The first stage is a folded-cascode OTA with an lvt PMOS input pair (W 20 µm, L 0.5 µm each) on a tail of six diode units from a bias string. The pair's n-well is tied to its tail, so VDD has no path through the well into V_REF or V_CP. The folded branches are NMOS sinks (8/0.5) with short NMOS cascodes (4/0.15) and PMOS loads (1.2/0.15). Two res_high_po resistors between the outputs form the common-mode node, and that node drives the gates of the loads and of the sinks together. The output common mode therefore settles where the loads and sinks balance, near 0.77 V, instead of a fixed V_SG below VDD. The resistors also set the stage gain (14 dB) and its output pole (124 to 198 MHz). The string of a PMOS diode, two resistors and an NMOS diode sets the tail and the cascode gates, and it always conducts, so the op-amp needs no start-up circuit.
+The first stage is a folded-cascode OTA with an lvt PMOS input pair (W 60 µm in 6 fingers, L 0.35 µm each) on a tail of fifteen diode fingers from a bias string, about 105 µA at tt. The pair's n-well is tied to its tail, so VDD has no path through the well into V_REF or V_CP. The folded branches are nfet_01v8_lvt sinks (24/1 in 4 fingers) with short lvt NMOS cascodes (4/0.15) and PMOS loads (1.2/0.15). Two res_high_po resistors between the outputs form the common-mode node, and that node drives the gates of the loads and of the sinks together. The output common mode therefore settles where the loads and sinks balance, near 0.66 V at tt, instead of a fixed V_SG below VDD. The resistors (L 14 µm) also set the stage gain. The string of a PMOS diode, two resistors and an NMOS diode sets the tail and the cascode gates, and it always conducts, so the op-amp needs no start-up circuit.
 
-The second stage is a Bazes complementary self-biased differential stage. An NMOS pair (4.8/0.5) and an lvt PMOS pair (9.6/0.5) share the two first-stage outputs, and both tails (NMOS 6.4/0.3, lvt PMOS 12.8/0.35) take their gate from the stage's own bias node. This stage has no stable zero-current state either, and its width sets the op-amp's gain at 5 MHz.
+The op-amp's input-referred noise reaches V_REG with a gain of one, and V_REG noise moves the ring's frequency directly, so the first stage is sized for noise. The sinks are lvt because the flicker noise of nfet_01v8 sinks set the random jitter, and an nfet_01v8_lvt of a few µm² gives far less. The sinks are kept short (L 1 µm), because their gate capacitance sits on the common-mode node, and a slower node loses the rejection at 5 MHz. The wide input pair on the stronger tail divides the sinks' and loads' noise by its own gm, and the shorter resistors hold the stage gain where it was. The pair is no larger because the tail carries VDD ripple (its current follows VDD through the bias string), and the pair's gate capacitance couples it into V_REF. A pair of 120/0.5 µm gave 2.21 mV/V of V_REF ripple at 5 MHz at tt in the bias bench, against the specification's 2 mV/V. The lvt cascodes leave the sinks their drain headroom. The search that led here is in doc/attempts/random_jitter.md.
 
-Supply rejection at low frequency depends on how the op-amp's output moves with VDD when its loop is open. The pass gate must follow VDD exactly, so any open-loop movement other than one volt per volt must be made up by an input error of that difference divided by the DC gain. With the loads alone holding the first-stage common mode at a V_SG below VDD (the former design), the output moved by -0.85 V/V at 1 kHz at tt, which gave -41 dB at 0.1 and 1 MHz. With the sinks on the common-mode node as well, the first stage's common mode sits at the trip point of loads and sinks rather than a V_SG below VDD, the output stage's own supply response then carries the gate nearly with VDD, and the rejection at 0.1 and 1 MHz is 54 to 59 dB at the three corners.
+The second stage is a Bazes complementary self-biased differential stage. An lvt NMOS pair (4/0.5) and an lvt PMOS pair (9.6/0.5) share the two first-stage outputs, and both tails (NMOS 6.4/0.3, lvt PMOS 12.8/0.35) take their gate from the stage's own bias node. This stage has no stable zero-current state either, and its width sets the op-amp's gain at 5 MHz. Its NMOS pair is lvt because the first stage's common mode now sits near 0.66 V.
+
+Supply rejection at low frequency depends on how the op-amp's output moves with VDD when its loop is open. The pass gate must follow VDD exactly, so any open-loop movement other than one volt per volt must be made up by an input error of that difference divided by the DC gain. With the loads alone holding the first-stage common mode at a V_SG below VDD (the former design), the output moved by -0.85 V/V at 1 kHz at tt, which gave -41 dB at 0.1 and 1 MHz. With the sinks on the common-mode node as well, the first stage's common mode sits at the trip point of loads and sinks rather than a V_SG below VDD, the output stage's own supply response then carries the gate nearly with VDD, and the rejection at 0.1 and 1 MHz is 49 to 58 dB at the three corners. This balance depends on how far the common-mode node moves with VDD, which is the loads' and the tail's supply current against the sinks' gm. The present design moves it by 0.21 to 0.25 V/V at 100 kHz, and the open-loop gate follows VDD by 0.76 to 1.18 V/V there (a scratch copy of the bench's rejection deck). Sinks at a larger overdrive with less gm moved the node by 0.40 V/V and cost about 15 dB of rejection (doc/attempts/random_jitter.md).
 
 ## Regulator
 
@@ -137,11 +139,16 @@ The loop gain is taken with the loop broken at the filter's V_REG side (1 GH and
 | output stage 1.6×, pass W 480 µm | -43.5 dB at ss_hot, 49.1° at ff_cold | gate capacitance | pass W 400 µm: -43.2 dB at ss_hot and 51.5° at ff_cold, the present design |
 | lvt NMOS in the output stage | 35° at ff_cold (46.5 dB at 0.1 MHz at ss and -40 °C) | more current at every corner | not kept |
 | output stage PMOS tail twice as wide | -40.5 dB at 5 MHz at ff, 1.71 V and 105 °C, but -51 dB at 0.1 MHz at ss_hot | little gain at the crossing | not kept |
+| op-amp sinks nfet_01v8 8/0.5 | 30 ps of random jitter from the op-amp alone (model) | sink flicker, 91 % of V_REG noise to 1 MHz at tt | lvt sinks, wider input pair, stronger tail |
+| sinks nfet_01v8 24/2 | -39.7 dB at 5 MHz at tt | sink gate capacitance on the common-mode node | not kept |
+| lvt sinks 7.5/4 at a high overdrive | -38 dB from 0.1 to 5 MHz at tt | common-mode node moving 0.40 V/V with VDD | not kept |
+| lvt sinks 14/1, lvt output NMOS, input pair 60/0.5 | 47.7° at ff_cold, 12 to 15 ps from the op-amp (model) | too little input-pair gm for the margin it costs | tail 2.5 times the former, input pair 60/0.35, R_C of 14 µm |
+| input pair 120/0.5 on the stronger tail | V_REF ripple 2.21 mV/V at 5 MHz at tt (bias bench) | the tail follows VDD through the bias string, and the pair's gate couples it into V_REF | input pair 60/0.35, 0.98 mV/V |
 
 The attempts from "C_C of 10 pF" on were run on a scratch AC deck holding only the loop-gain and rejection copies of the regulator bench, with the ring equivalents fitted at tt, ss_hot and ff_cold, so their figures differ from the bench's by a few tenths of a dB. The deck was not kept.
 
 ## Open items
 
-At the supply and temperature crossings the rejection falls short of 42 dB at 5 MHz (-37.2 dB at ss and -40 °C, -39.2 dB at ff, 1.71 V and 105 °C), and at ss and -40 °C also at 0.1 and 1 MHz. Both crossings run at 1.71 V, where the self-biased output stage has the least headroom: at ss and -40 °C the op-amp draws only 42 µA, and at ff and 105 °C its output stage leaves its balance with the pass gate near the top of its range (11 mV of offset in CAL there). A bias that holds the output stage's current over temperature and supply is the next change.
+At the supply and temperature crossings the rejection falls short of 42 dB at 5 MHz (-40.4 dB at ss and -40 °C, -39.8 dB at ff, 1.71 V and 105 °C). Both crossings run at 1.71 V, where the self-biased output stage has the least headroom, and at ff and 105 °C the output stage leaves its balance with the pass gate near the top of its range (15 mV of offset in CAL there, and V_MID 1.7 % low). A bias that holds the output stage's current over temperature and supply is the next change.
 
-The phase margin at ff_cold (51.5°) and the rejection at 5 MHz at ss_hot (-43.2 dB) leave little room, because the regulation bandwidth still spans 17 to 48 MHz over the three corners.
+The op-amp's own share of the random jitter is 6.3 ps at tt and 8.0 ps at ss_hot (model, doc/attempts/random_jitter.md), above the plan's 6 ps for op-amp and V_REF, although the total of 9.3 ps at ss_hot is inside the specification's 15 ps. The first-stage PMOS loads and the sinks' channel noise lead now.
