@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed twice before design work, by reviewers who had no part in it and worked from the
 specification and the plan alone. The first review found DR1 to DR9, which were fixed in the plan. The
-second found the cases R2-1 to R2-4, which were worked through once the blocks existed. The table keeps
-the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+second found the cases R2-1 to R2-4, which were worked through once the blocks existed. A third review,
+held on the first transistor loop, found DR10 to DR16, and a review of the controller and the loop model
+found C1 to C10. The tables keep the failing case, its severity, the fix or the reason for none, and the
+test or run that covers it.
 Where that test is not built yet, the row says so and the part stands in signoff/pending.
 The figures in the last column are from the schematic, in ``signoff run signoff/pll.toml`` at tt,
 ss_hot and ff_cold.
@@ -83,3 +85,104 @@ ss_hot and ff_cold.
      - REACH, range_low
      - for V_LOW the divider leg at V_CP goes to VDD instead of ground
      - fixed in spice/regulator.spice; rows preset_low_ratio_low and preset_low_ratio_high (regulator bench): 0.4696 to 0.4711 of VDD; the ring bench sets every V_REG level through the preset network
+   * - DR10
+     - V_REG/VDD was -32.8 dB at 5 MHz at ss_hot, so pushing reached 0.057 to 0.080 %/% with K_VCO VDD / f of 2.9 to 3.55
+     - supply_pushing
+     - op-amp loads and folding sinks on the first stage's common-mode node, a wider second stage, a pass device of 400/1.2 µm; design target 0.035 %/% at the pad
+     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
+   * - DR11
+     - V_REF moved 2.4 to 2.8 mV/V at ss_hot once the regulator and pump loaded it, against a bench that loaded it with 40 fF
+     - dr3_vref_ripple, supply_pushing
+     - the V_CP switch is one transmission gate with no tie to V_REF, the op-amp input pair's well is on its tail, and the pump no longer touches V_REF
+     - row dr3_vref_ripple on the bias bench, which now loads V_REF with the regulator, the filter, the idle pump and the ring's current
+   * - DR12
+     - an unlocked ss_hot run printed a static phase error, a spur and a V_CP offset that were recorded as met
+     - static_phase_error, reference_spur, vcp_offset_loop
+     - the loop prints those figures and the power only from a run whose locked figure is 1
+     - tests/test_loop.py feeds an unlocked run and expects none of them
+   * - DR13
+     - the ss_hot run was still settling at 3.6 µs, and the ff_cold run came near the 30-minute limit under load
+     - lock_corners
+     - each corner's run length follows the model's settling time from the run's own block figures, plus the 40-cycle window
+     - rows lock_corners, vcp_offset_loop, static_phase_error and reference_spur at every corner (doc/blocks/loop.md)
+   * - DR14
+     - no mismatch was simulated, though the budget spends 16 ps and 15 mV on it
+     - vcp_offset_pump, static_phase_error
+     - the pump bench runs 10 fixed-seed samples; pump mirror units of four times the gate area and lvt NMOS switches sized against the PMOS injection
+     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.87 ps after three attempts (doc/attempts/spe_mismatch.md)
+   * - DR15
+     - the preset settled with 1.6 to 2 µs of time constant and left V_REG 19 mV short at ss_hot at the end of PRESET
+     - lock from start-up
+     - 1.5 kΩ preset leg with lvt switches and a faster V_REF divider in BIAS; PRESET and REACH wait 256 cycles
+     - rows dr15_preset_settled and dr15_reach_settled (regulator bench, cold start and preset change), the logic bench with the model's preset dynamics
+   * - DR16
+     - a quiet machine ended CI in SIGNOFF FAIL and a loaded one passed, because the ff_cold loop beat or missed an 1800 s time-out
+     - every loop row at ff_cold
+     - run lengths from simulated time, time-outs only as guards far above the loaded CPU time, and the choice of run fixed by corner in pll/loop.py
+     - the verdict of .ci/run does not depend on CPU time; tests/test_spice.py and tests/test_loop.py
+   * - DR17
+     - the op-amp's folding sinks (nfet 8/0.5) put 71 nV/√Hz of flicker-dominated noise on V_REG at 1 MHz, which reaches the ring with a gain of one; random jitter 27 to 33 ps
+     - random_jitter
+     - lvt folding sinks and cascodes, a stronger tail and an input pair of 60/0.35 µm
+     - row random_jitter (blocks bench, model estimate); attempts in doc/attempts/random_jitter.md
+
+Controller and model review
+---------------------------
+
+The controller, its logic bench and the loop model were read, and mutated copies of the RTL were run against
+the bench. The cases below were found and fixed. Each mutation named in the last column now fails its case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 42
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix and test
+   * - C1
+     - reset_mid_sequence waited for REACH at ff_cold N = 15, where band 7 sat at 64.5 counts, so its reset checks never ran
+     - logic_bench
+     - the case starts at N = 14, where REACH is certain
+   * - C2
+     - the reset test looked only at the first REF edge after release, while the internal reset was still held; a flop without reset passed
+     - logic_reset
+     - unknown outputs are counted at each of the first 10 REF edges after release
+   * - C3
+     - a good window widened to 64 ± 2 and LOCKED after one good window both passed the bench
+     - logic_bench
+     - the bench checks LOCKED at exactly the fourth good window; FB held at 62/64 and 66/64 never locks, at 63/64 and 65/64 it does
+   * - C4
+     - FAULT_NOBAND from a gap between two middle bands and FAULT_NOFB by the arming time-out were never exercised
+     - calibration_fault
+     - cases no_band_gap and fb_stopped_before_window
+   * - C5
+     - DIV's comparison of all 16 bits was untested
+     - logic_bench
+     - 0x0030 and 0x8010 added to the refused values
+   * - C6
+     - the model's lock time always started at V_MID, while REACH closes the loop from V_LOW or V_HIGH
+     - lock_time
+     - the model starts where the controller's rule leaves V_REG
+   * - C7
+     - a band that cannot lock cycled between PRESET and LOCKING with no flag
+     - lock
+     - FAULT_NOLOCK after the fourth failed lock attempt; cases manual_band_no_lock and search_band_no_lock
+   * - C8
+     - LOST was not set when FB stopped while LOCKED
+     - lock status
+     - LOST is set on that path; case fb_stopped_in_lock
+   * - C9
+     - REACH was taken on a count one above 64, which sent band 7 at 0.8 % fast to V_LOW and made the path depend on FB's phase
+     - lock time
+     - REACH only outside 63 to 65 counts; case reach_rule_band_7
+   * - C10
+     - figures in doc/blocks/digital.md and doc/blocks/model.md came from runs before the band tables were regenerated
+     - documents
+     - every kept figure re-made from a named run
+
+The pump's dump buffer now follows V_CP instead of V_REF. Because the op-amp holds V_CP at V_REF in lock and in
+the preset, the dump node still sits at V_REF, and the V_REF net is loaded by the op-amp's input alone. The
+change was made with the pump's mismatch attempts (doc/attempts/spe_mismatch.md) and is covered by row
+dr2_vref_move (chargepump bench), which reads 0 mV at every corner because no pump device touches V_REF.
+

@@ -9,17 +9,40 @@ import numpy
 from pll import measure, spice
 
 F_REF = 40e6
+PERIOD = 1 / F_REF
 N_LOCK = 18
 TARGET_HZ = N_LOCK * F_REF
 BANDS = 8
-INCLUDES = ("spice/pfd.spice", "spice/divider.spice", "spice/regulator.spice", "spice/pll_core.spice")
+MID_FRACTION = 0.65
+TRANSISTOR_INCLUDES = ("spice/pfd.spice", "spice/divider.spice", "spice/regulator.spice", "spice/pll_core.spice")
+BEHAVIOURAL_INCLUDES = ("spice/pfd.spice", "benches/behavioural/divider_model.sp", "spice/regulator.spice",
+                        "spice/pll_core.spice", "benches/behavioural/ring_model.sp")
+MODELLED = {"ring"}
 
-CLOSE_TIME = 150e-9
+CLOSE_TIME = 60e-9
 PHASE_STEP = 2e-9
-SETTLE_TIME = 3.6e-6
 WINDOW_CYCLES = 40
 MAX_STEP = 28e-12
 SAVED = ("v(ref)", "v(fb)", "v(xcore.vcp)", "v(xcore.vref)", "v(xcore.vreg)", "v(clk_out)", "i(vsupply)")
+IN_LOCK = ("static_phase_error_ps", "static_phase_error_signed_ps", "vcp_offset_mv", "ref_spur_dbc", "power_mw")
+
+# The method of each corner is part of the design. The behavioural settling run costs as much CPU as the
+# transistor run at ss_hot and ff_cold (the level shifter, the driver and the rest of the loop still run
+# at 720 MHz on transistors), and its divider's time quantization puts 10 to 20 ps outliers into the
+# phase error, so every corner runs on transistors and no corner uses the two runs. A settling run
+# longer than CYCLE_LIMIT fails rather than switching method.
+TWO_RUN = frozenset()
+CYCLE_LIMIT = 200
+
+# ten transistor cycles started in lock, once with FB late and once with FB early by TEN_STEP
+TEN_CYCLES = 10
+TEN_STEP = 500e-12
+TEN_OPENING = 150e-9
+TEN_SETTLE = 100e-9
+
+
+class Unsettled(RuntimeError):
+    pass
 
 
 def preset_band(blocks_figures):
@@ -36,26 +59,35 @@ def preset_band(blocks_figures):
     return int(numpy.argmin(numpy.abs(frequencies - TARGET_HZ))), frequencies
 
 
+def method(corner):
+    return "two_run" if corner in TWO_RUN else "transistor"
+
+
 def _control(name, level):
     return f"R{name} {'high' if level else 'low'} {name} 1k"
 
 
-def deck(band, ref_delay, stop, close=CLOSE_TIME):
-    """Transistor loop deck around pll_core at N = 18 in the given band."""
+def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None):
+    """Loop deck around pll_core at N = 18 in the given band.
+
+    behavioural holds the oscillator model's parameters (fvco0, kvco) for a settling run with the
+    behavioural ring and divider. start holds V_REG and V_CP for a run started in lock, with CAL low
+    throughout and the pump enabled at close.
+    """
     code = [(band >> bit) & 1 for bit in range(3)]
     divide = [(N_LOCK >> bit) & 1 for bit in range(5)]
-    period = 1 / F_REF
+    cal_level = "0" if start else "{vdd}"
     lines = [
         "* supply and reference",
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd 0.1",
-        f"Vclock ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+        f"Vclock ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
         "Rclock ref_source ref 50",
         "",
         "* logic levels through 1 kohm",
         "Vhigh high 0 {vdd}",
         "Vlow low 0 0",
-        f"Vcal cal_source 0 pwl(0 {{vdd}} {close:.6e} {{vdd}} {close + 100e-12:.6e} 0)",
+        f"Vcal cal_source 0 pwl(0 {cal_level} {close:.6e} {cal_level} {close + 100e-12:.6e} 0)",
         f"Vpump pump_source 0 pwl(0 0 {close:.6e} 0 {close + 100e-12:.6e} {{vdd}})",
         "Rcal cal_source cal 1k",
         "Rpump pump_source pump_en 1k",
@@ -71,11 +103,30 @@ def deck(band, ref_delay, stop, close=CLOSE_TIME):
         "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb pll_core",
         "Cpad clk_out 0 1p",
         "",
-        "* the ring rests at its metastable dc point and would start from numerical noise, at a time that",
-        "* changes from run to run, so a short pulse starts it at 1 ns; an .ic on the same node stops the",
-        "* operating point converging",
-        ".nodeset v(xcore.xring.n1)=0 v(xcore.vref)={vdd/2} v(xcore.vcp)={vdd/2} v(xcore.vreg)={0.65*vdd}",
-        "Ikick 0 xcore.xring.n1 pulse(0 300u 1n 50p 50p 200p 1)",
+    ]
+    if behavioural:
+        lines += [
+            "* oscillator and divider models fitted to the blocks bench at this corner",
+            ".param " + " ".join(f"{name}={value:.6e}" for name, value in behavioural.items()),
+            f".param vmid={{{MID_FRACTION}*vdd}} nratio={N_LOCK} count0=0",
+        ]
+    else:
+        lines += [
+            "* the ring rests at its metastable dc point and would start from numerical noise, at a time that",
+            "* changes from run to run, so a short pulse starts it at 1 ns; an .ic on the same node stops the",
+            "* operating point converging",
+            ".nodeset v(xcore.xring.n1)=0",
+            "Ikick 0 xcore.xring.n1 pulse(0 300u 1n 50p 50p 200p 1)",
+        ]
+    if start:
+        lines += [
+            "* the filter capacitors hold the lock point, V_CP - V_REG, from the settling run",
+            f".ic v(xcore.vreg)={start['v_reg']:.6e} v(xcore.vcp)={start['v_cp']:.6e}",
+            f".nodeset v(xcore.vref)={start['v_ref']:.6e}",
+        ]
+    else:
+        lines.append(".nodeset v(xcore.vref)={vdd/2} v(xcore.vcp)={vdd/2} v(xcore.vreg)={0.65*vdd}")
+    lines += [
         "",
         "* the operating point fails at ff and -40 C without a shunt, and ngspice's transient fallback then",
         "* starts the bias filter from zero; 1 tohm on every node is far below any leakage that matters",
@@ -99,14 +150,22 @@ def _first_feedback_edge(vectors, vdd, after):
     edges = _edges(vectors, "v(fb)", vdd)
     edges = edges[edges > after]
     if not len(edges):
-        raise RuntimeError("FB does not toggle in the preset; the ring or the divider is not running")
+        raise RuntimeError("FB does not toggle before the loop closes; the ring or the divider is not running")
     return float(edges[0])
 
 
+def _ended(vectors, stop):
+    """A raw file of a stopped run still holds its vectors, so the run must reach its stop time."""
+    end = float(vectors["time"][-1])
+    if end < stop * (1 - 1e-9):
+        raise RuntimeError(f"the run ended at {end * 1e6:.4f} us, before its stop time {stop * 1e6:.4f} us")
+
+
 def figures(vectors, vdd, stop):
-    """Lock and the loop's figures over the last 40 reference cycles of a run."""
+    """Lock over the last 40 reference cycles, and the in-lock figures only when the run locked."""
+    _ended(vectors, stop)
     t = vectors["time"]
-    start = stop - WINDOW_CYCLES / F_REF
+    start = stop - WINDOW_CYCLES * PERIOD
     ref_edges = _edges(vectors, "v(ref)", vdd)
     fb_edges = _edges(vectors, "v(fb)", vdd)
     decision = measure.lock_decision(ref_edges, fb_edges, start, stop)
@@ -115,84 +174,273 @@ def figures(vectors, vdd, stop):
         "ref_count": decision["ref_count"],
         "fb_count": decision["fb_count"],
         "error_pp_ps": decision["error_pp"] * 1e12,
+        "error_mean_ps": decision["error_mean"] * 1e12,
+        "vreg_v": measure.mean_difference(t, vectors["v(xcore.vreg)"], 0.0, start, stop),
+        "f_out_mhz": measure.frequency(t, vectors["v(clk_out)"], vdd / 2, start, stop) / 1e6,
+    }
+    if not decision["locked"]:
+        return result
+
+    out_edges = _edges(vectors, "v(clk_out)", vdd)
+    result.update({
         "static_phase_error_ps": abs(decision["error_mean"]) * 1e12,
         "static_phase_error_signed_ps": decision["error_mean"] * 1e12,
         "vcp_offset_mv": abs(measure.mean_difference(t, vectors["v(xcore.vcp)"], vectors["v(xcore.vref)"],
                                                      start, stop)) * 1e3,
-        "vreg_v": measure.mean_difference(t, vectors["v(xcore.vreg)"], 0.0, start, stop),
+        "ref_spur_dbc": measure.reference_spur_dbc(out_edges, F_REF, start, stop),
         "power_mw": measure.average_power(t, vectors["i(vsupply)"], vdd, start, stop) * 1e3,
-    }
-    out_edges = _edges(vectors, "v(clk_out)", vdd)
-    result["f_out_mhz"] = measure.frequency(t, vectors["v(clk_out)"], vdd / 2, start, stop) / 1e6
-    result["ref_spur_dbc"] = measure.reference_spur_dbc(out_edges, F_REF, start, stop)
+    })
     return result
 
 
-def run(blocks_figures):
-    """The transistor loop at 720 MHz from the preset band, settled over 3.6 us after the loop closes."""
-    corner = spice.corner()
+def cycle_errors(ref_edges, fb_edges, close, stop):
+    """FB edge minus REF edge for each reference cycle from the first REF edge after the close to stop.
+
+    Each FB edge belongs to its nearest REF edge, as in the model, and every REF edge must have
+    exactly one, so a cycle slip fails rather than being compared.
+    """
+    ref_edges = measure._edges(ref_edges, "REF edges", 2)
+    fb_edges = measure._edges(fb_edges, "FB edges", 1)
+    ref_edges = ref_edges[(ref_edges > close) & (ref_edges <= stop)]
+    if len(ref_edges) < 2:
+        raise ValueError("fewer than two REF edges after the close")
+    errors = []
+    for edge in ref_edges:
+        near = fb_edges[(fb_edges > edge - PERIOD / 2) & (fb_edges <= edge + PERIOD / 2)]
+        if len(near) != 1:
+            raise ValueError(f"the REF edge at {edge * 1e6:.4f} us has {len(near)} FB edges within half a period")
+        errors.append(near[0] - edge)
+    return numpy.array(errors)
+
+
+def model_error_pct(transistor, model):
+    """RMS of the model's per-cycle phase error less the transistor run's, in % of the transistor RMS."""
+    transistor = measure._vector(transistor, "transistor phase error", 2)
+    model = measure._vector(model, "model phase error", 2)
+    if len(transistor) != len(model):
+        raise ValueError(f"{len(model)} model cycles against {len(transistor)} transistor cycles")
+    scale = math.sqrt(float(numpy.mean(transistor ** 2)))
+    if scale == 0:
+        raise ValueError("the transistor phase error is zero in every cycle")
+    return 100 * math.sqrt(float(numpy.mean((model - transistor) ** 2))) / scale
+
+
+def model_inputs(blocks_figures):
+    """Loop parameters from this run's blocks figures, and a band table over V_MID and half a band step
+    either side from the same run's rings, which holds the whole settling of a loop that starts at V_MID."""
+    from pll import bandtable, model
+
+    parameters = model.parameters_from_blocks(blocks_figures)
+    levels = ("low", "mid", "high")
+    try:
+        supplies = [float(numpy.mean([blocks_figures[f"ring_{name}_v_b{band}"] for band in range(BANDS)]))
+                    for name in levels]
+        frequencies = [[float(blocks_figures[f"ring_{name}_f_mhz_b{band}"]) * 1e6 for name in levels]
+                       for band in range(BANDS)]
+    except KeyError as missing:
+        raise ValueError(f"blocks figures lack {missing.args[0]}") from None
+    table = bandtable.BandTable(corner=spice.corner()["name"], vdd=parameters.vdd, v_low=supplies[0],
+                                v_mid=supplies[1], v_high=supplies[2], f_hz=numpy.array(frequencies),
+                                tau_preset_s=parameters.tau_preset_s)
+    return parameters, table
+
+
+def run_cycles(parameters, table, band, v_reg0, phase_error0):
+    """Reference cycles of a settling run: the model's settling time, the cycle at which its last 40
+    cycles first meet the lock criterion, plus a 40-cycle window over which the run is judged."""
+    from pll import model
+
+    settling = model.settling_cycles(parameters, table, n=N_LOCK, band=band, v_reg0=v_reg0,
+                                     phase_error0_s=phase_error0)
+    if not (isinstance(settling, (int, numpy.integer)) and settling > 0):
+        raise Unsettled(f"the model gives no settling time ({settling!r})")
+    return int(settling) + WINDOW_CYCLES, int(settling)
+
+
+def model_agreement(parameters, table, band, trajectory, v_reg0):
+    from pll import model
+
+    simulated = model.simulate(parameters, table, n=N_LOCK, band=band, v_reg0=v_reg0,
+                               phase_error0_s=float(trajectory[0]), cycles=len(trajectory))
+    return model_error_pct(trajectory, numpy.asarray(simulated["phase_error_s"], dtype=float))
+
+
+def _simulate(name, text, includes, cells=None):
+    return spice.run(name, text, includes=includes, cells=cells)
+
+
+def _value_at(vectors, name, time):
+    return float(numpy.interp(time, vectors["time"], vectors[name]))
+
+
+def settling_run(corner, band, blocks_figures, parameters, table, behavioural=None):
+    """The loop from the preset with FB 2 ns behind REF, for the model's settling time and the window."""
     vdd = corner["vdd"]
-    band, frequencies = preset_band(blocks_figures)
-    cpu = _cpu()
+    if behavioural:
+        includes, cells, prefix = BEHAVIOURAL_INCLUDES, behavioural_cells(), "behavioural"
+    else:
+        includes, cells, prefix = TRANSISTOR_INCLUDES, None, "loop"
 
     # The preset is the regulator's own CAL mode, so the loop starts from a true dc point at V_MID.
     # A run that stays in CAL finds the FB edges. The loop then closes 1 ns before REF and REF comes
     # 2 ns before an FB edge, so that no FB edge reaches the PFD ahead of the first REF edge.
-    opening = spice.run("loop_open", deck(band, 0.0, CLOSE_TIME + 2 / F_REF, close=CLOSE_TIME + 3 / F_REF), includes=INCLUDES)
+    opening = _simulate(f"{prefix}_open", deck(band, 0.0, CLOSE_TIME + 2 * PERIOD, close=CLOSE_TIME + 3 * PERIOD,
+                                                behavioural=behavioural), includes, cells)
     feedback = _first_feedback_edge(opening, vdd, CLOSE_TIME + PHASE_STEP + 1e-9)
     close = feedback - PHASE_STEP - 1e-9
-    ref_delay = (feedback - PHASE_STEP) % (1 / F_REF)
+    ref_delay = (feedback - PHASE_STEP) % PERIOD
+    v_reg0 = _value_at(opening, "v(xcore.vreg)", close)
+
+    cycles, settling = run_cycles(parameters, table, band, v_reg0, PHASE_STEP)
+    if not behavioural and cycles > CYCLE_LIMIT:
+        raise Unsettled(f"the transistor settling run needs {cycles} reference cycles at {corner['name']}, "
+                        f"more than the design's {CYCLE_LIMIT}")
 
     # the deck prints the stop time to 7 digits, so the window must end at that same rounded time
-    stop = float(f"{close + SETTLE_TIME:.6e}")
-    vectors = spice.run(f"loop_{corner['name']}", deck(band, ref_delay, stop, close), includes=INCLUDES)
+    stop = float(f"{close + cycles * PERIOD:.6e}")
+    name = f"{prefix}_{corner['name']}"
+    vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural), includes, cells)
+    result = figures(vectors, vdd, stop)
+    result.update({
+        "model_settling_cycles": settling,
+        "run_cycles": cycles,
+        "sim_us": stop * 1e6,
+        "settled_us": (stop - close) * 1e6,
+        "vreg_close_v": _value_at(vectors, "v(xcore.vreg)", close),
+    })
+
+    # a comparison that cannot be made leaves model_error_pct unprinted, so its row fails
+    try:
+        trajectory = cycle_errors(_edges(vectors, "v(ref)", vdd), _edges(vectors, "v(fb)", vdd), close,
+                                  stop - PERIOD / 2)
+        result["phase_error_initial_ps"] = float(trajectory[0]) * 1e12
+        result["model_error_pct"] = model_agreement(parameters, table, band, trajectory, result["vreg_close_v"])
+    except (RuntimeError, ValueError) as error:
+        print(f"loop failed: model agreement: {error}", file=sys.stderr)
+    end = stop - PERIOD / 2
+    state = {"v_reg": _value_at(vectors, "v(xcore.vreg)", end), "v_cp": _value_at(vectors, "v(xcore.vcp)", end),
+             "v_ref": _value_at(vectors, "v(xcore.vref)", end)}
+    return result, vectors, close, state
+
+
+def behavioural_cells():
+    """The corner's leaf cells less those that the oscillator model stands in for."""
+    from pll import behavioural
+
+    folder = Path(spice._folder(None))
+    cells = folder / "cells_loop_behavioural.spice"
+    cells.write_text(behavioural.without(spice.netlist().read_text(), MODELLED))
+    return cells
+
+
+def oscillator_model(blocks_figures):
+    """fvco0 at V_MID and K_VCO of a line through the ring's measured lock point at N = 18 with its
+    measured gain there, so that the model locks at the transistor ring's own V_REG."""
+    try:
+        v_lock = float(blocks_figures[f"lock_vreg_v_n{N_LOCK}"])
+        gain = float(blocks_figures[f"kvco_mhz_per_v_n{N_LOCK}"]) * 1e6
+    except KeyError as missing:
+        raise ValueError(f"blocks figures lack {missing.args[0]}") from None
+    v_mid = MID_FRACTION * spice.corner()["vdd"]
+    values = {"fvco0": TARGET_HZ + gain * (v_mid - v_lock), "kvco": gain}
+    if not all(math.isfinite(value) and value > 0 for value in values.values()):
+        raise ValueError(f"the lock point at N = {N_LOCK} gives no usable oscillator model")
+    return values
+
+
+def ten_cycle_check(late, early, vdd):
+    """Count and correction of the two ten-cycle transistor runs, FB late and FB early by TEN_STEP.
+
+    Each run must pair one FB edge with each of its ten REF edges. Half the difference of the two
+    runs' phase errors removes what they share (static error, any frequency offset of the start), so
+    it starts near TEN_STEP and must shrink, and V_REG must end higher in the run whose FB was late.
+    """
+    counts, errors, moves = [], [], []
+    for run in (late, early):
+        vectors, close = run
+        ref_edges = _edges(vectors, "v(ref)", vdd)
+        fb_edges = _edges(vectors, "v(fb)", vdd)
+        ref_edges = ref_edges[ref_edges > close][:TEN_CYCLES]
+        if len(ref_edges) < TEN_CYCLES:
+            raise RuntimeError(f"the ten-cycle run holds {len(ref_edges)} REF edges after the close")
+        decision = measure.lock_decision(ref_edges, fb_edges, ref_edges[0] - PERIOD / 4,
+                                         ref_edges[-1] + PERIOD / 4, pp_limit=math.inf, mean_limit=math.inf)
+        counts.append(decision["fb_count"])
+        errors.append(cycle_errors(ref_edges, fb_edges, close, ref_edges[-1] + PERIOD / 2))
+        t = vectors["time"]
+        v_reg = vectors["v(xcore.vreg)"]
+        moves.append(measure.mean_difference(t, v_reg, 0.0, ref_edges[-2], ref_edges[-1])
+                     - measure.mean_difference(t, v_reg, 0.0, close - PERIOD / 2, close))
+    difference = (errors[0][:TEN_CYCLES] - errors[1][:TEN_CYCLES]) / 2
+    result = {
+        "ten_cycle_fb_count": min(counts),
+        "ten_cycle_error_first_ps": float(difference[0]) * 1e12,
+        "ten_cycle_error_last_ps": float(difference[-1]) * 1e12,
+        "ten_cycle_vreg_mv": (moves[0] - moves[1]) / 2 * 1e3,
+    }
+    result["ten_cycle_ok"] = int(counts[0] == counts[1] == TEN_CYCLES and 0 <= difference[-1] < difference[0]
+                                 and moves[0] > moves[1])
+    return result
+
+
+def ten_cycle_runs(corner, band, state):
+    """Ten reference cycles on transistors alone, started in lock from the settling run's final state."""
+    vdd = corner["vdd"]
+    name = corner["name"]
+    opening = _simulate(f"ten_open_{name}", deck(band, 0.0, TEN_OPENING, close=TEN_OPENING + PERIOD, start=state),
+                        TRANSISTOR_INCLUDES)
+    feedback = _first_feedback_edge(opening, vdd, TEN_SETTLE + PHASE_STEP)
+    runs = []
+    for label, step in (("late", TEN_STEP), ("early", -TEN_STEP)):
+        close = feedback - step - 1e-9
+        ref_delay = (feedback - step) % PERIOD
+        stop = float(f"{close + (TEN_CYCLES + 0.5) * PERIOD:.6e}")
+        vectors = _simulate(f"ten_{label}_{name}", deck(band, ref_delay, stop, close, start=state),
+                            TRANSISTOR_INCLUDES)
+        _ended(vectors, stop)
+        runs.append((vectors, close))
+    return ten_cycle_check(*runs, vdd)
+
+
+def run(blocks_figures):
+    """The loop at 720 MHz from the preset band at this corner, by the corner's method."""
+    corner = spice.corner()
+    band, frequencies = preset_band(blocks_figures)
+    parameters, table = model_inputs(blocks_figures)
+    cpu = _cpu()
     result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6}
-    result.update(figures(vectors, vdd, stop))
-    result["sim_us"] = stop * 1e6
+
+    if method(corner["name"]) == "transistor":
+        result["two_run"] = 0
+        settled, vectors, close, _ = settling_run(corner, band, blocks_figures, parameters, table)
+        result.update(settled)
+    else:
+        result["two_run"] = 1
+        settled, vectors, close, state = settling_run(corner, band, blocks_figures, parameters, table,
+                                                      behavioural=oscillator_model(blocks_figures))
+        result["settling_cpu_s"] = _cpu() - cpu
+        try:
+            checked = ten_cycle_runs(corner, band, state)
+        except (RuntimeError, ValueError) as error:
+            print(f"loop failed: ten transistor cycles: {error}", file=sys.stderr)
+            checked = {"ten_cycle_ok": 0}
+        locked = settled["locked"] and checked["ten_cycle_ok"]
+        result.update(settled)
+        result.update(checked)
+        result["settling_locked"] = settled["locked"]
+        result["locked"] = int(locked)
+
+        # the behavioural oscillator's supply current is a resistor, so its power is no figure
+        result.pop("power_mw", None)
+        if not locked:
+            for name in IN_LOCK:
+                result.pop(name, None)
     result["loop_cpu_s"] = _cpu() - cpu
 
     plot_folder = os.environ.get("PLL_PLOT_DIR")
     if plot_folder:
         from pll import plots
-        raw = Path(os.environ["SIGNOFF_DIR"]) / f"loop_{corner['name']}.raw"
-        plots.lock(raw, Path(plot_folder) / f"lock_{corner['name']}.png", vdd=vdd, close=close)
+        prefix = "behavioural" if result["two_run"] else "loop"
+        raw = Path(os.environ["SIGNOFF_DIR"]) / f"{prefix}_{corner['name']}.raw"
+        plots.lock(raw, Path(plot_folder) / f"lock_{corner['name']}.png", vdd=corner["vdd"], close=close)
     return result
-
-
-def open_loop(frequency, icp, kvco, ratio, r1, c1, r2, c2, sample=1 / F_REF):
-    """T(j 2 pi f) of the charge-pump loop with the filter between V_CP and V_REG, with half a
-    reference period of delay for the sampling."""
-    s = 2j * math.pi * numpy.asarray(frequency, dtype=float)
-    zero_branch = r2 + 1 / (s * c2)
-    ripple_branch = r1 + 1 / (s * c1)
-    impedance = zero_branch * ripple_branch / (zero_branch + ripple_branch)
-    return icp * kvco * impedance / (ratio * s) * numpy.exp(-s * sample / 2)
-
-
-def margins(icp, kvco, ratio, r1, c1, r2, c2):
-    """Unity-gain frequency, phase margin, closed-loop -3 dB bandwidth and peaking."""
-    frequency = numpy.logspace(3, 8, 50001)
-    gain = open_loop(frequency, icp, kvco, ratio, r1, c1, r2, c2)
-    unity = int(numpy.argmax(numpy.abs(gain) < 1))
-    closed = numpy.abs(gain / (1 + gain))
-    corner = int(numpy.argmax(closed < 1 / math.sqrt(2)))
-    return {"unity_mhz": frequency[unity] / 1e6,
-            "phase_margin_deg": 180 + math.degrees(numpy.angle(gain[unity])),
-            "bandwidth_mhz": frequency[corner] / 1e6,
-            "peaking_db": 20 * math.log10(closed.max())}
-
-
-def main(arguments):
-    if arguments[:1] != ["design"] or len(arguments) > 2:
-        print("usage: python3 -m pll.loop design [KVCO_MHZ_PER_V]", file=sys.stderr)
-        return 2
-    kvco = float(arguments[1]) * 1e6 if len(arguments) == 2 else 1416e6
-    values = dict(icp=40e-6, r1=2.0e3, c1=4e-12, r2=2.0e3, c2=200e-12)
-    for scale in (0.8, 1.0, 1.2):
-        result = margins(kvco=kvco * scale, ratio=N_LOCK, **values)
-        print(f"kvco = {kvco * scale / 1e6:.0f} MHz/V: " + ", ".join(f"{k} = {v:.3g}" for k, v in result.items()))
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -7,6 +7,10 @@ from pll import rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 
+# a guard against a hung ngspice, far above the CPU time of any run on a loaded machine; no run is
+# shortened to fit it and no figure depends on it
+TIMEOUT_S = 3 * 3600
+
 _INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
 
 _ERROR = re.compile(
@@ -84,7 +88,7 @@ def _deck(name, body, includes, cells=None):
     return lines + [body.strip()]
 
 
-def run(name, body, folder=None, includes=(), timeout=1800, cells=None):
+def run(name, body, folder=None, includes=(), timeout=TIMEOUT_S, cells=None):
     """Run a deck and return the vectors of its raw file name.raw.
 
     A body without a .control block gets one that runs it and writes name.raw; a body with its own
@@ -101,7 +105,7 @@ def run(name, body, folder=None, includes=(), timeout=1800, cells=None):
     return rawfile.read(raw)
 
 
-def run_text(name, body, folder=None, includes=(), timeout=1800):
+def run_text(name, body, folder=None, includes=(), timeout=TIMEOUT_S):
     """Run a deck that prints its own results and return ngspice's output."""
     folder = _folder(folder)
     return _simulate(name, "\n".join(_deck(name, body, includes) + [".end"]) + "\n", folder, timeout)

@@ -88,3 +88,8 @@ def test_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(RuntimeError):
         spice.corner()
+
+
+def test_timeout_is_only_a_guard():
+    # the transistor loop takes up to about 30 minutes of CPU a corner on a loaded machine
+    assert spice.TIMEOUT_S >= 4 * 1800

@@ -15,7 +15,7 @@ The values were checked against the kit at tt with an operating point and a 1 MH
 
 The filter is designed for I_CP = 40 µA and N = 18 with the ring's measured gain. Band 2 is the band nearest 720 MHz at V_MID at tt (768 MHz), and its K_VCO between 0.95 and 1.05 V_MID is 1416 MHz/V (`blocks.ring_figures` at tt, schematic). The loop locks 720 MHz in band 2 near V_REG = 1.135 V, where the gain is about 1350 MHz/V. K_VCO VDD / f is therefore 3.3 to 3.4, about twice the 1.6 that the plan assumed. A first filter for 640 MHz/V (R2 = 4.0 kΩ, C2 = 100 pF, R1 = 2.0 kΩ, C1 = 2.5 pF) was replaced when the ring's gain was measured.
 
-I_CP R2 K_VCO / N sets the unity-gain frequency, R2 C2 puts the zero at 0.40 MHz, and C1 = C2 / 50 with R1 puts the ripple pole near 20 MHz, which costs about 2° of margin. The margins below include half a reference period (12.5 ns) of sampling delay and are printed by `python3 -m pll.loop design` (K_VCO at 0.8, 1 and 1.2 times 1416 MHz/V) and `python3 -m pll.loop design 1350`.
+I_CP R2 K_VCO / N sets the unity-gain frequency, R2 C2 puts the zero at 0.40 MHz, and C1 = C2 / 50 with R1 puts the ripple pole near 20 MHz, which costs about 2° of margin. The margins below include half a reference period (12.5 ns) of sampling delay and are printed by `python3 -m pll.model design` (K_VCO at 0.8, 1 and 1.2 times 1416 MHz/V) and `python3 -m pll.model design 1350`.
 
 | K_VCO (MHz/V) | Unity gain (MHz) | Phase margin (°) | Closed-loop -3 dB (MHz) | Peaking (dB) |
 |---|---|---|---|---|
@@ -56,32 +56,122 @@ The swaps found these faults:
 
 ## Transistor loop
 
-`pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz (band 2 at tt). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the FB edges. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads an FB edge by 2 ns, and runs 3.6 µs beyond that. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved. The figures are taken over the last 40 reference cycles.
+`pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz, which is the band the search selects (band 2 at tt, band 1 at ss_hot, band 5 at ff_cold). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the first FB edge after 63 ns. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads that FB edge by 2 ns. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved.
 
-| Figure | tt | ss_hot | Limit |
+The length of the main run is a count of reference cycles, fixed before it starts. `model.settling_cycles` is given the loop parameters and the band table that this run's own blocks figures give (`model.parameters_from_blocks`, `blocks.ring_table`), the band, V_REG at the close from the CAL run and the 2 ns phase error. It returns the cycle at which the model's last 40 cycles first meet the lock criterion. The run lasts that many cycles plus a 40-cycle window, and lock is judged over that window. No figure depends on CPU time. The ngspice time-out (3 hours, pll/spice.py) and the bench's 120 minutes only guard against a hung run.
+
+Lock is judged by `measure.lock_decision`, which needs one FB edge for each of the 40 REF edges, less than 20 ps peak to peak and at most 100 ps of mean error. Every run prints locked, error_pp_ps, error_mean_ps, vreg_v and f_out_mhz. The in-lock figures (static_phase_error_ps, vcp_offset_mv, ref_spur_dbc and power_mw) are printed only when that run locked, so a run that did not lock leaves those rows without a figure and they fail. tests/cases/loop_unlocked_raw.txt, a reduced run with FB drifting 2 ps a cycle, checks this.
+
+### Method by corner
+
+| Corner | Model settling (cycles) | Transistor run, first 40-cycle window in lock (cycle) | Run (cycles) |
 |---|---|---|---|
-| locked | 1 | 0 | 1 |
-| error_pp_ps | 4.7 | 47.4 | under 20 |
-| static_phase_error_signed_ps | -4.2 | -29.8 | ±100 |
-| vcp_offset_mv | 0.66 | 0.41 | 60 |
-| ref_spur_dbc | -67.2 | -88.4 | -35 |
-| power_mw | 6.46 | 5.71 | 16 (tt) |
-| f_out_mhz | 720.0 | 719.96 | |
-| preset_band | 2 | 1 | |
-| loop_cpu_s | 1782 | 1658 | 1800 |
+| tt | 128 | 126 | 168 |
+| ss_hot | 151 | 152 | 191 |
+| ff_cold | 114 | 114 | 154 |
 
-These figures are from the schematic, made by `signoff run signoff/pll.toml` as .ci/run runs it on a clean clone, with three loop runs and the other benches sharing the machine. `make loop` runs the tt case alone and draws doc/plots/lock_tt.png. The plot in the project was drawn by an earlier `make loop` run of the same deck without the 1 TΩ shunt described below, whose figures agree with the table within 0.7 ps and 0.2 dB. At ss_hot the loop is frequency-locked but still settling at the end of the run, with the phase error varying by 47 ps peak to peak. At ff_cold the main ngspice run passes the runner's 30-minute time-out (1800 s) and is stopped, so nothing is measured there. The deck carries a 1 TΩ shunt on every node (`rshunt`), which the operating point at ff_cold needs: without it ngspice fell back to its transient operating point and started the bias filter from zero, so V_REF read 0.17 V and the ring did not run. An earlier ss_hot run ended 0.1 fs short of the measurement window, because the deck printed its stop time rounded, and the stop time is now rounded before the window is set.
+The model column is from the loop bench at each corner with its own blocks figures, and the transistor column from longer runs (cmp_tt_base, explore_ss_hot, explore_ff_cold below). On one core of a machine whose other cores are busy, the transistor deck costs about 185 s of CPU per simulated µs at tt, 205 s at ss_hot and 260 s at ff_cold. With the blocks figures and the CAL run, and at twice an idle core on a loaded machine, that is about 27 minutes at tt, 34 minutes at ss_hot and 36 minutes at ff_cold.
 
-Note that the tt run took 1782 s of CPU with the other corners running beside it, close to the 1800 s time-out of its main ngspice run.
+Every corner runs on transistors (`loop.TWO_RUN` is empty). The two runs of the specification were built and run at ss_hot and ff_cold (runs v4_ss_hot and v4_ff_cold below), and they do not save CPU here. The behavioural settling run still carries the level shifter, the driver, the PFD and the pump at 720 MHz on transistors under the same 28 ps step cap, and it cost 184 s per simulated µs at ss_hot and 255 s at ff_cold, against 205 and 260 s on transistors. The whole bench took 1129 s of CPU at ss_hot and 1308 s at ff_cold with the two runs, against about 1090 and 1130 s with the transistor run. A settling run of more than 200 cycles (`loop.CYCLE_LIMIT`) fails rather than switching method.
 
-The bench also reports that V_REF steps by -0.5 mV when CAL falls (0.89994 V before, 0.89938 V after, tt). The step comes from the regulator's V_CP switch, whose middle node is tied to V_REF while CAL is low, and it decays with the bias filter's time constant of tens of microseconds. It is too small to matter to the loop.
+### Deck cost
+
+The 28 ps step cap sets the number of time points, with 4.5 to 5 Newton iterations a point and about 70 % of the time in the device loads. Each change below was first tried for 0.5 µs at ff_cold (first 14 cycles after the close) and the promising ones on the whole tt run, where the static phase error over the last 40 cycles must move by less than 1 ps.
+
+| Change | Newton iterations, ff_cold 0.5 µs | Time points | Phase error change in the first 14 cycles | tt static phase error | tt loop CPU |
+|---|---|---|---|---|---|
+| none | 101,204 | 20,376 | | -4.07 ps | 971 s |
+| 40 ps cap | 94,897 | 16,080 | up to 154 ps | | |
+| 56 ps cap | 112,503 | 14,745 | up to 313 ps | | |
+| 100 ps cap | 123,112 | 14,321 | up to 475 ps | | |
+| reltol 2e-3 | 91,014 | 19,103 | up to 7.4 ps | -12.47 ps | 764 s |
+| 40 ps cap and reltol 2e-3 | | | | +2.74 ps | 763 s |
+| bypass=1 | 66,208 | 18,732 | the divider miscounts, FB runs at 8 to 14 MHz | | |
+| loop closed at 60 ns, not 150 ns | | | | -4.11 ps | 849 s |
+
+A larger cap leaves the step to the error control, and ngspice then spends more Newton iterations on each step, so the cost hardly falls while the ring's frequency moves. The static phase error moves by 7 to 8 ps with either a looser reltol or a larger cap, so neither is taken, and the schematic's static phase error is known only to a few picoseconds (far inside its 100 ps limit). With bypass=1 the FB edges came 72 to 122 ns apart. Closing the loop at 60 ns instead of 150 ns moves the tt static phase error by 0.04 ps and saves 13 % of the CPU (the CAL run and the first 90 ns of the main run), so the loop now closes at 60 ns. The tt runs of this table are 4.25 µs after the close on the same design, which differs from the final one.
+
+## Two-run method
+
+`pll.loop` also holds the specification's two runs, for a corner listed in `loop.TWO_RUN`. No corner is listed at present, for the reasons above.
+
+The settling run is the same deck with the ring and the divider replaced by benches/behavioural/ring_model.sp and divider_model.sp, and every other block on transistors. The oscillator model is a phase integrator whose frequency is a straight line through the ring's measured lock point at N = 18 with the ring's measured gain there (lock_vreg_v_n18 and kvco_mhz_per_v_n18 of the blocks bench at that corner), so that the model locks at the transistor ring's own V_REG. The divider is an XSPICE divide-by-18. The run is placed, sized and judged as the transistor run, and it prints no power, because the model's supply current is a resistor.
+
+Ten reference cycles on transistors alone then start in lock. V_REG and V_CP are set by .ic to their values at the end of the settling run, with CAL low and the pump off, so the filter capacitors hold the lock point. A 150 ns run finds an FB edge after 100 ns, and two runs close the loop with that FB edge 500 ps after its REF edge and 500 ps before it. Each run must pair one FB edge with each of its ten REF edges (the count). Half the difference of the two runs' phase errors removes what they share (the static error and any frequency offset of the start), so it starts at 500 ps and must shrink, and V_REG must end higher in the run whose FB was late (the sign of the correction). locked at such a corner is 1 only when the settling run locked and the ten cycles pass.
+
+| Figure (v4 runs, behavioural settling run and transistor ten cycles) | ss_hot | ff_cold |
+|---|---|---|
+| settling run locked | 0 | 1 |
+| error peak to peak, last 40 cycles (ps) | 23.2 | 14.7 |
+| mean error (ps) | 23.1 | 15.8 |
+| V_CP - V_REF (mV) | | 2.15 |
+| reference spur (dBc) | | -77.2 |
+| model error (%) | 11.6 | 29.1 |
+| ten cycles: FB edges for 10 REF edges | 10 | 10 |
+| ten cycles: half the difference of the errors, first and tenth cycle (ps) | 498, 80 | 499, 14 |
+| ten cycles: V_REG, late run less early run (mV) | 0.76 | 0.78 |
+| CPU of the settling run, all runs (s) | 893, 1129 | 999, 1308 |
+
+The behavioural divider turns CLK into digital events at ngspice's time points, so an FB edge lands up to one time step late. At ss_hot that put 10 to 20 ps outliers into the last window, and the settling run missed lock by 3 ps, where a 229-cycle run of the same deck (new_ss_hot) had locked with 13.7 ps. The ten transistor cycles passed at both corners.
+
+## Model agreement
+
+model_error_pct compares `model.simulate` with the settling run of the same bench. The model starts from that run's own initial state (band, V_REG at the close and the first cycle's phase error), with the parameters and band table of the same run's blocks figures. For each reference cycle from the close to the end of the run, the phase error at the PFD is the FB edge nearest each REF edge minus that REF edge, as the model defines it, and every REF edge must have exactly one. The figure is the RMS of the model's per-cycle error less the run's, as a percentage of the run's own RMS. A slip, a missing cycle or unequal lengths fail the comparison.
+
+## Results
+
+The loop bench was run at each corner on the design as it stood at the end of the work (`signoff sim signoff/pll.toml loop --corner CORNER --out build/loop/final_CORNER` with PLL_PLOT_DIR=doc/plots). All three runs stopped in the blocks bench before the loop, because `blocks.ring_table` measures every band at V_LOW for 30 ns and the slow bands give too few edges there ("band 2 ring gives 5 rising edges in 30 ns at 0.844 V" at tt, band 1 at 0.800 V at ss_hot, band 5 at 0.886 V at ff_cold). No loop figure comes from those runs.
+
+The figures below are from the same circuits with the blocks script that came before that change, which builds its band table from V_MID and half a band step either side. They are runs of the same command on a copy of the project (final2_tt, final2_ss_hot and final3_ff_cold, schematic, every figure from the transistor loop), and they drew doc/plots/lock_CORNER.png. At ss_hot and ff_cold the copy also holds the model module that came before its REACH check, since the present one refuses the narrower table at ff_cold, and model.settling_cycles and model.simulate are the same in both.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Run | final2_tt | final2_ss_hot | final3_ff_cold |
+| locked | 1 | 1 | 1 |
+| error peak to peak, last 40 cycles (ps) | 5.2 | 1.3 | 5.6 |
+| static phase error, signed (ps) | -3.33 | -16.92 | -0.63 |
+| V_CP - V_REF (mV) | 2.95 | 4.19 | 2.97 |
+| reference spur (dBc) | -67.5 | -65.5 | -59.9 |
+| power (mW) | 6.71 | 5.91 | 8.52 |
+| f_out (MHz) | 719.999 | 719.998 | 719.998 |
+| V_REG in lock (V) | 1.1348 | 1.1567 | 1.2096 |
+| band | 2 | 1 | 5 |
+| model settling (cycles) | 128 | 152 | 113 |
+| run after the close (cycles) | 168 | 192 | 153 |
+| simulated time (µs) | 4.277 | 4.863 | 3.903 |
+| model error (%) | 24.5 | not printed | 23.9 |
+| CPU of the loop runs (s) | 821 | 778 | 767 |
+| CPU of the bench (s) | 906 | 834 | 854 |
+
+At ss_hot the phase error passed half a reference period during the acquisition (the REF edge at 0.314 µs has no FB edge within 12.5 ns), so the comparison with the model refuses the run and model_error_pct is not printed there.
+
+CPU time is getrusage of the bench's ngspice runs on one core of a machine whose other cores were busy. At about twice an idle core on a loaded machine, the three runs (2594 s here) need about 79 minutes of CPU together, above the 75 minutes that CI leaves them, and the bench's own guard (120 minutes) and the ngspice time-out stay far above any of them.
+
+## Runs behind the design choices
+
+Each run below is the loop bench (`signoff sim signoff/pll.toml loop --corner CORNER --out build/loop/RUN`) on a copy of the project taken when it was started, schematic. The cmp and explore runs used the loop code that came before this one, with the stop time set by hand.
+
+| Run | Corner and deck | What it gave |
+|---|---|---|
+| explore_ss_hot | ss_hot, 7 µs after the close | locked; first window in lock ends at cycle 152, peak phase error 11.5 ns at cycle 11, static phase error -17.4 ps, 1365 s of loop CPU |
+| explore_ff_cold | ff_cold, 4 µs | locked; first window at cycle 114, static phase error -1.4 ps, spur -61.8 dBc, V_CP offset 0.85 mV, 8.2 mW, 1031 s |
+| cmp_tt_base | tt, 4.25 µs, 28 ps cap | static phase error -4.07 ps, first window at cycle 126, 971 s |
+| cmp_tt_reltol | tt, 4.25 µs, reltol 2e-3 | -12.47 ps, 764 s |
+| cmp_tt_cheap | tt, 4.25 µs, 40 ps cap and reltol 2e-3 | +2.74 ps, 763 s |
+| cmp_tt_close60 | tt, 4.25 µs, loop closed at 60 ns | -4.11 ps, 849 s |
+| probe decks | the explore_ff_cold deck cut to 0.5 µs, one change each, run by hand | the deck cost table above |
+| new2_tt | tt, this code, model length | locked, 168 cycles, static phase error 3.61 ps, model error 16.9 %, 888 s |
+| new_ss_hot | ss_hot, two runs, settling run stretched to 229 cycles | settling run locked (13.7 ps p-p), ten cycles passed, 1064 s |
+| v4_ss_hot, v4_ff_cold | two runs, model length | the two-run table above |
 
 ## Open points
 
-The transistor loop settles within its 3.6 µs only at tt. At ss_hot the pump current is 34 µA and the preset band starts further from 720 MHz, so the acquisition takes longer, and at ff_cold the run does not finish within 30 minutes. A longer run does not fit the 30-minute limit, so the settling run with behavioural oscillator and divider and the ten-cycle transistor run must take its place at those corners.
+The three transistor runs need more CPU than CI leaves them, and ss_hot and ff_cold each pass 30 minutes on a loaded machine. No deck change tried so far saves CPU without moving the tt static phase error by more than 1 ps, and the two runs of the specification cost as much as the transistor run here. A behavioural divider that places FB at the interpolated CLK crossing, and a cheaper path for the level shifter and driver in the settling run, are what remain.
+
+The model_agreement row fails at tt and ff_cold (24.5 and 23.9 % against 20 %) with the present regulator, where an earlier regulator gave 16.9 % at tt (new2_tt), and at ss_hot it is not measured because the transistor run slips a cycle during the acquisition. A comparison that follows the PFD through a slip, as the model does, would measure it. The transistor loop at tt undershoots less and returns more slowly than the model (6.6 ns against 7.6 ns at cycle 10, 0.9 ns against 0.3 ns at cycle 45, new2_tt).
 
 The ring's K_VCO VDD / f is 3.3 at the lock point, against 1.6 in the plan's bandwidth and pushing budgets. The filter was scaled for it, so the bandwidth stays near 1.5 MHz, but the pushing budget (DR6, 2.2 at the worst lock point) does not hold for this ring.
 
-The model_agreement row is not measured, because the loop bench prints no model_error_pct until the model exists. The loop bench lists vcp_offset_mv in as_printed, since 0.66 mV is far under 60 mV and would otherwise read as a missing unit prefix.
+The loop bench lists vcp_offset_mv in as_printed, since a V_CP offset of about 1 mV is far under 60 mV and would otherwise read as a missing unit prefix.
 
 doc/plots/tuning_tt.png is drawn by `make tuning` from the ring bench's band table at V_LOW, V_MID and V_HIGH (tt, schematic), with the V_REG levels that the preset network set in that run.
