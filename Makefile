@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 
-.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise pushing
+.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise pushing loop-corners
 
 all: test
 
@@ -24,6 +24,10 @@ blocks:
 loop:
 	mkdir -p doc/plots
 	PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $(CORNER)
+
+loop-corners:
+	mkdir -p doc/plots
+	status=0; for corner in $(CORNERS); do PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $$corner --out build/loop_$$corner || status=1; done; exit $$status
 
 tuning:
 	mkdir -p doc/plots
