@@ -19,10 +19,14 @@ SETTLE_TIME = 150e-9
 HOLD_TIME = (80e-9, 120e-9)
 LEAST_WINDOW = 400e-9
 LONGEST_WINDOW = 2e-6
-LEAST_PERIODS = 0.45
+LONGEST_FRACTION = 0.25
+LEAST_PERIODS = 0.2
+HALF_PERIOD = 0.45
+SWITCH_START = 0.5
+DIVIDER_LOAD = 21.3e-15
 FREQUENCY_TOLERANCE = 0.02
 LIMIT = 0.05
-INCLUDES = ("spice/pfd.spice", "spice/divider.spice", "spice/regulator.spice", "spice/pll_core.spice")
+INCLUDES = ("spice/pfd.spice", "spice/regulator.spice", "spice/pll_core.spice")
 SAVED = ("v(vdd)", "v(xcore.ring_out)", "v(clk_out)", "v(xcore.vreg)", "v(xcore.vcp)", "v(xcore.vref)")
 POINTS_FILE = "pushing_points.npz"
 
@@ -67,7 +71,8 @@ def fundamental(times, values, frequency, weights=None, ends=None, order=1):
     The least-squares model is a polynomial of the given order in (t - t_mid) plus amplitude
     cos(2 pi f t + phase), so a settling tail and a slow drift stay out of the amplitude. With ends,
     each value is the mean of the model from times to ends, as a frequency measured over whole
-    cycles is. The samples must span nearly half a period of the frequency or more.
+    cycles is. The samples must span a fifth of a period of the frequency or more, and order 0 is
+    the only one that a span shorter than nearly half a period can tell from the sinusoid.
     """
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
@@ -82,12 +87,14 @@ def fundamental(times, values, frequency, weights=None, ends=None, order=1):
         raise ValueError("the fit's samples hold NaN or infinity")
     if not (math.isfinite(frequency) and frequency > 0):
         raise ValueError(f"fit frequency {frequency} is not positive")
-    if order not in (1, 2):
-        raise ValueError(f"drift order {order} is not 1 or 2")
+    if order not in (0, 1, 2):
+        raise ValueError(f"drift order {order} is not 0, 1 or 2")
     latest = times.max() if ends is None else ends.max()
     span = latest - times.min()
     if span * frequency < LEAST_PERIODS:
         raise ValueError(f"{span * 1e9:.0f} ns holds less than {LEAST_PERIODS} of a period at {frequency:.4g} Hz")
+    if order and span * frequency < HALF_PERIOD:
+        raise ValueError(f"a drift of order {order} can't be told from {span * frequency:.2f} of a period")
 
     middle = (latest + times.min()) / 2
     basis = _basis(times, ends, frequency, middle, span, order)
@@ -96,7 +103,8 @@ def fundamental(times, values, frequency, weights=None, ends=None, order=1):
         root = numpy.sqrt(numpy.asarray(weights, dtype=float))
         basis, target = basis * root[:, None], values * root
     solution, *_ = numpy.linalg.lstsq(basis, target, rcond=None)
-    offset, drift, cosine, sine = solution[0], solution[1], solution[-2], solution[-1]
+    offset, cosine, sine = solution[0], solution[-2], solution[-1]
+    drift = solution[1] if order else 0.0
     return {"offset": float(offset), "drift": float(drift / span), "amplitude": float(math.hypot(cosine, sine)),
             "phase": float(math.atan2(-sine, cosine))}
 
@@ -126,12 +134,14 @@ def pushing(edges, t, vdd, ripple_hz, start, stop, cycles=1):
     inside = (first >= start) & (last <= stop)
     if inside.sum() < 8:
         raise ValueError(f"only {int(inside.sum())} runs of {cycles} cycles inside [{start}, {stop}]")
-    # a curved drift needs the second order wherever a whole period tells it from the ripple
-    order = 2 if (stop - start) * ripple_hz > 1 - 1e-6 else 1
+    # a curved drift needs the second order wherever a whole period tells it from the ripple, and a
+    # window shorter than half a period has to rest on a start state that doesn't drift
+    periods = (stop - start) * ripple_hz
+    order = 2 if periods > 1 - 1e-6 else 1 if periods >= HALF_PERIOD else 0
     clock = fundamental(first[inside], frequencies[inside], ripple_hz, ends=last[inside], order=order)
 
     span = (t >= start) & (t <= stop)
-    supply = fundamental(t[span], vdd[span], ripple_hz, weights=_time_weights(t[span]))
+    supply = fundamental(t[span], vdd[span], ripple_hz, weights=_time_weights(t[span]), order=min(order, 1))
     if not (supply["offset"] > 0 and supply["amplitude"] > LEAST_RIPPLE * supply["offset"]):
         raise ValueError("the supply carries no ripple at the fit frequency")
     ratio = (clock["amplitude"] / clock["offset"]) / (supply["amplitude"] / supply["offset"])
@@ -168,12 +178,12 @@ def ripple_frequency(environment=None):
 def window(ripple_hz):
     """The fit's window after the settling time: whole ripple periods and at least LEAST_WINDOW.
 
-    A period longer than LONGEST_WINDOW is fitted over its first half only, because a whole period
-    at 100 kHz costs over half an hour of CPU for each N.
+    A period longer than LONGEST_WINDOW is fitted over its first quarter only, without a drift
+    term, because a whole period at 100 kHz costs over half an hour of CPU for each N.
     """
     period = 1 / ripple_hz
     if period > LONGEST_WINDOW:
-        return SETTLE_TIME, SETTLE_TIME + period / 2
+        return SETTLE_TIME, SETTLE_TIME + LONGEST_FRACTION * period
     return SETTLE_TIME, SETTLE_TIME + max(1, math.ceil(LEAST_WINDOW / period - 1e-9)) * period
 
 
@@ -200,11 +210,24 @@ def _level(name, high):
     return f"R{name} {'vdd' if high else '0'} {name} {LEVEL_OHM}"
 
 
+def switch_nodes(band):
+    """The ring's band-capacitor bottom plates that the band leaves on open switches."""
+    return [f"xcore.xring.s{stage}{bit}" for bit in range(3) if not (band >> bit) & 1 for stage in (1, 2, 3)]
+
+
 def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRACTION):
     """pll_core with PUMP_EN low and V_REG held by the integrator, on a VDD with 1 % ripple."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     divide = [(n >> bit) & 1 for bit in range(5)]
+    floating = " ".join(f"v({node})={SWITCH_START * v_reg:.6g}" for node in switch_nodes(band))
     lines = [
+        "* the divider only loads CLK here, so its clock load stands in for it and FB rests low; the",
+        "* load is a fixed capacitor, because a mim one would follow the corner's capacitor skew",
+        ".subckt divider VDD VSS CLK N0 N1 N2 N3 N4 FB",
+        f"Cload CLK VSS {DIVIDER_LOAD:g}",
+        "Rfb FB VSS 1k",
+        ".ends",
+        "",
         "* supply with its ripple",
         f"Vsupply supply 0 dc {vdd} sin({vdd} {ripple * vdd:.6g} {ripple_hz:.6g} 0 0 0)",
         f"Rsupply supply vdd {SUPPLY_OHM:g}",
@@ -229,6 +252,11 @@ def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRA
         "* idle pump leaves the integrator holding it there",
         f".ic v(xcore.vreg)={v_reg:.6g} v(xcore.vcp)={v_cp:.6g} v(xcore.xfilter.nz)={v_cp:.6g} "
         f"v(xcore.xfilter.np)={v_cp:.6g}",
+        "",
+        "* a band capacitor on an open switch swings below VSS and pumps its bottom plate up through the",
+        "* switch for microseconds, which moves the frequency by 0.1 % or more, so each such plate",
+        "* starts near where the pumping stops",
+        *([f".ic {floating}"] if floating else []),
         "",
         "* the ring would rest at its metastable point, so a short pulse starts it at 1 ns",
         "Ikick 0 xcore.xring.n1 pulse(0 300u 1n 50p 50p 200p 1)",
@@ -350,7 +378,9 @@ def plot(folder, out):
         t, vdd = data[f"vdd_time_n{n}"], data[f"vdd_n{n}"]
         stop = min(stop, t[-1])
         inside = (t >= start) & (t <= stop)
-        supply = fundamental(t[inside], vdd[inside], ripple_hz, weights=_time_weights(t[inside]))
+        periods = (stop - start) * ripple_hz
+        supply = fundamental(t[inside], vdd[inside], ripple_hz, weights=_time_weights(t[inside]),
+                             order=1 if periods >= HALF_PERIOD else 0)
         axis.plot(t[inside] * 1e6, LIMIT * 100 * (vdd[inside] / supply["offset"] - 1), color="0.6", lw=0.8,
                   label=f"{LIMIT} x VDD deviation")
         for name, colour in (("ring", "C0"), ("pad", "C1")):

@@ -75,11 +75,37 @@ def test_crowded_supply_points_count_for_their_time():
 
 
 def test_half_a_period_at_100_khz_with_drift():
-    start, stop = pushing.window(1e5)
+    start, stop = 150e-9, 5.15e-6
     edges = fm_edges(4e-4, 1e5, stop, drift=-1e-5 / 1e-6, settle=2e-3)
     t, vdd = supply(1e5, stop, points=50000)
     assert pushing.pushing(edges, t, vdd, 1e5, start, stop, cycles=18)["pct_per_pct"] == \
         pytest.approx(0.04, rel=0.02)
+
+
+def test_quarter_period_at_100_khz_without_drift():
+    start, stop = pushing.window(1e5)
+    edges = fm_edges(4e-4, 1e5, stop)
+    t, vdd = supply(1e5, stop, points=30000)
+    result = pushing.pushing(edges, t, vdd, 1e5, start, stop, cycles=18)
+    assert result["pct_per_pct"] == pytest.approx(0.04, rel=0.02)
+    assert result["phase_deg"] == pytest.approx(0, abs=3)
+
+
+def test_quarter_period_keeps_the_sign():
+    start, stop = pushing.window(1e5)
+    edges = fm_edges(-1e-4, 1e5, stop)
+    t, vdd = supply(1e5, stop, points=30000)
+    result = pushing.pushing(edges, t, vdd, 1e5, start, stop, cycles=14)
+    assert result["pct_per_pct"] == pytest.approx(0.01, rel=0.02)
+    assert abs(result["phase_deg"]) == pytest.approx(180, abs=3)
+
+
+def test_drift_term_over_a_quarter_period_fails():
+    times = numpy.linspace(0, 2.5e-6, 200)
+    values = 1 + 1e-4 * numpy.sin(2 * math.pi * 1e5 * times)
+    assert pushing.fundamental(times, values, 1e5, order=0)["amplitude"] == pytest.approx(1e-4, rel=1e-6)
+    with pytest.raises(ValueError):
+        pushing.fundamental(times, values, 1e5, order=1)
 
 
 def test_curved_drift_over_a_whole_period():
@@ -155,7 +181,7 @@ def test_flat_supply_fails():
         pushing.pushing(fm_edges(5e-4, 5e6, 700e-9), t, numpy.full(len(t), VDD), 5e6, 300e-9, 700e-9)
 
 
-def test_window_shorter_than_half_a_period_fails():
+def test_window_shorter_than_a_fifth_of_a_period_fails():
     t, vdd = supply(1e5, 2e-6)
     with pytest.raises(ValueError):
         pushing.pushing(fm_edges(5e-4, 1e5, 2e-6), t, vdd, 1e5, 300e-9, 2e-6)
@@ -178,8 +204,8 @@ def test_ripple_frequency_from_the_environment():
 def test_window_holds_whole_periods():
     assert pushing.window(5e6) == pytest.approx((150e-9, 550e-9))
     assert pushing.window(1e6) == pytest.approx((150e-9, 1.15e-6))
-    assert pushing.window(2e5) == pytest.approx((150e-9, 2.65e-6))
-    assert pushing.window(1e5) == pytest.approx((150e-9, 5.15e-6))
+    assert pushing.window(2e5) == pytest.approx((150e-9, 1.4e-6))
+    assert pushing.window(1e5) == pytest.approx((150e-9, 2.65e-6))
 
 
 # lock points and the plot
@@ -235,3 +261,16 @@ def test_deck_opens_the_loop_on_a_rippled_supply():
     assert "v(xcore.vreg)=1.13 v(xcore.vcp)=0.9007 v(xcore.xfilter.nz)=0.9007" in text
     assert "sin(1.8 0 5e+06 0 0 0)" in pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12, ripple=0)
     assert ".tran 2.78e-11 7e-07 0 2.78e-11" in text
+    assert "Cload CLK VSS 2.13e-14" in text
+
+
+def test_open_band_switches_start_at_half_v_reg():
+    assert pushing.switch_nodes(7) == []
+    assert pushing.switch_nodes(6) == ["xcore.xring.s10", "xcore.xring.s20", "xcore.xring.s30"]
+    assert pushing.switch_nodes(1) == ["xcore.xring.s11", "xcore.xring.s21", "xcore.xring.s31",
+                                       "xcore.xring.s12", "xcore.xring.s22", "xcore.xring.s32"]
+    assert len(pushing.switch_nodes(0)) == 9
+    text = pushing.deck(18, 5, 1.2, 0.94, 1.89, 5e6, 700e-9, 27.8e-12)
+    assert ".ic v(xcore.xring.s11)=0.6 v(xcore.xring.s21)=0.6 v(xcore.xring.s31)=0.6\n" in text
+    assert "xring.s10" not in text and "xring.s12" not in text
+    assert "xring.s" not in pushing.deck(14, 7, 1.19, 0.94, 1.89, 5e6, 700e-9, 35.7e-12)

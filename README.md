@@ -26,10 +26,13 @@ Supply-Regulated Active-Loop-Filter VCO" (Choi et al., IEEE TCAS-II, 2013), sect
                +--> driver --> CLK_OUT (pad, 1 pF)
 ```
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, with junction areas and estimated
-wire loads on every net. The loop has been closed on transistors and locks at the typical corner. The
-logic (pll_ctrl), the loop model, the layout and several benches are not built yet, and
-signoff/pending lists them with every row that is not met.
+Every analog block is a hand-written SPICE subcircuit on the kit's devices, with junction areas and
+estimated wire loads on every net. The whole loop closes on transistors and locks at tt, ss_hot and
+ff_cold. pll_ctrl, the controller in rtl/, brings the loop up, searches the band and watches lock, and it
+is verified in Icarus against the sampled loop model of pll/model.py, whose parameters come from the
+block benches at each corner. The drawn oscillator, the frequency monitor, the OpenROAD flow, the
+datasheet and the planted faults are not built yet, and signoff/pending lists them with every row that is
+not met.
 
 ## Blocks
 
@@ -39,14 +42,16 @@ signoff/pending lists them with every row that is not met.
 | tspc_dff | spice/tspc_dff.spice | true single-phase-clock flop with reset, used by the PFD and the divider |
 | pfd | spice/pfd.spice | tristate PFD of two TSPC flops, reset through a delay, EN holds both in reset |
 | divider | spice/divider.spice | 4/5 prescaler with program and swallow counters, N = 4P + S from 14 to 18 |
-| pump | spice/pump.spice | cascoded current-steering pump, 4 × IREF, dump node on its own unity-gain buffer of V_REF |
-| opamp | spice/opamp.spice | self-biased folded-cascode OTA into a complementary self-biased stage |
+| pump | spice/pump.spice | cascoded current-steering pump, 4 × IREF, dump node on its own unity-gain buffer, which follows V_CP (held at V_REF by the op-amp) |
+| opamp | spice/opamp.spice | self-biased folded-cascode OTA with lvt folding sinks, into a complementary self-biased stage |
 | regulator | spice/regulator.spice | the op-amp, the pass PMOS, R_C and C_C to VDD, the CAL preset network (V_MID, V_LOW, V_HIGH) |
 | loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |
 | ring | spice/ring.spice | three inverters on V_REG with 3-bit binary MIM bands, band gates buffered on V_REG |
 | level_shifter | spice/level_shifter.spice | MIM coupling into a self-biased inverter on VDD |
 | driver | spice/driver.spice | tapered inverter chain into the 1 pF pad |
 | pll_core | spice/pll_core.spice | the analog top that holds every block above |
+| pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search with REACH, lock and loss-of-lock detector and registers, clocked by REF |
+| model | pll/model.py | sampled z-domain loop model, with the band tables of tests/cases/ for the logic bench |
 
 doc/blocks/ describes each block with its figures and the run that made them, doc/failures.md keeps the
 design failures with their causes and fixes, and doc/design_review.rst the review cases and their tests.
@@ -83,26 +88,39 @@ model, the logic, the monitor and the flow are not built yet.
 
 ## Tools
 
-The project needs the kit and tools of the machine image: ngspice, the SKY130 PDK under $PDK_ROOT and
-`signoff`, the sign-off command. `signoff run signoff/pll.toml` judges every row of the specification
-and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is listed in signoff/pending, which is the state of this design now. Python 3
-with numpy, scipy, matplotlib and pytest runs the measurements, the plots and the tests.
+The project needs the kit and tools of the machine image: ngspice, the SKY130 PDK under $PDK_ROOT, Icarus
+Verilog, Yosys and `signoff`, the sign-off command. `signoff run signoff/pll.toml` judges every row of the
+specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is listed in signoff/pending, which is the state of this design now. Python 3
+with numpy, scipy, matplotlib and pytest runs the measurements, the model, the plots and the tests, and
+cocotb 2.1 (with find_libpython) runs the logic bench.
 
 ## Use
 
 On a fresh machine with the image's tools, the typical transistor loop runs, prints its figures and
 writes doc/plots/lock_tt.png with:
 
-    python3 -m pip install numpy scipy matplotlib pytest && make loop
+    python3 -m pip install numpy scipy matplotlib pytest cocotb find_libpython && make loop
 
 The tests pass with:
 
-    python3 -m pip install numpy scipy matplotlib pytest && python3 -m pytest -q tests
+    python3 -m pip install numpy scipy matplotlib pytest cocotb find_libpython && python3 -m pytest -q tests
 
-Other targets: `make bench BENCH=pump CORNER=ss_hot` runs one block bench (bias, tspc, pfd, divider,
-chargepump, opamp, regulator, ring, level_shifter, driver), `make blocks` the block measurements,
-`make behavioural STAGE=loop_swap_regulator` a stage of the behavioural loop, `make tuning` the ring
-bench and doc/plots/tuning_tt.png, `make crossings` the temperature and supply crossings of every block
-bench, and `make signoff` the whole sign-off. .ci/run installs the packages, runs the tests and the
-whole sign-off, and prints signoff/pending.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make bench BENCH=regulator CORNER=ss_hot` | one block bench (bias, tspc, pfd, divider, chargepump, opamp, regulator, ring, level_shifter, driver, pump) |
+| `make blocks` | the block measurements and the model's figures at a corner |
+| `make loop-corners` | the transistor loop at tt, ss_hot and ff_cold, with the lock plots |
+| `make logic` | pll_ctrl in Icarus against the model, its reset test and Yosys |
+| `make pushing` | the pushing bench at 5 MHz and its plot |
+| `make phase-noise` | the blocks bench and the phase-noise plot by source |
+| `make band-tables` | the ring bench at the three corners and the committed band tables |
+| `make design` | the continuous-time loop check of the filter |
+| `make behavioural STAGE=loop_swap_regulator` | a stage of the behavioural loop |
+| `make tuning` | the ring bench and doc/plots/tuning_tt.png |
+| `make crossings` | the temperature and supply crossings of every block bench |
+| `make signoff` | the whole sign-off |
+
+.ci/run installs the packages, runs the tests and the whole sign-off, and prints signoff/pending.

@@ -4,7 +4,7 @@ The pushing bench measures how much a sinusoidal ripple on VDD moves the output 
 
 ## Testbench
 
-The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ring, level shifter, divider and driver carry the same loads as in the loop, and the pad carries 1 pF.
+The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ring, level shifter and driver carry the same loads as in the loop, and the pad carries 1 pF. The divider is replaced by its clock load.
 
 ```
  Vsupply, VDD (1 + 0.01 sin 2 pi f t) --- 0.1 ohm ---+--- VDD pin of pll_core
@@ -16,8 +16,9 @@ The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ri
  |  PFD, held in reset by PUMP_EN low                                                 |
  |  pump, both currents to its dump node --> V_CP (.ic)                               |
  |  op-amp and pass PMOS --> V_REG (.ic), R1 C1 || R2 C2 between V_CP and V_REG       |
- |  ring (band) --> RING_OUT --> level shifter --> CLK --> driver --> CLK_OUT --------+--- 1 pF
- |                                                 CLK --> divider (N) --> FB --> PFD |
+ |  ring (band, open switches' plates .ic) --> RING_OUT --> level shifter --> CLK     |
+ |  CLK --> driver --> CLK_OUT -------------------------------------------------------+--- 1 pF
+ |  CLK --> 21.3 fF (divider's clock load), FB --> 1 kohm --> VSS                    |
  +------------------------------------------------------------------------------------+
 ```
 
@@ -26,13 +27,44 @@ The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ri
 | supply | 1 % sinusoid on the corner's VDD through 0.1 Ω, from t = 0 | the loop deck's source impedance |
 | logic levels | EN, CAL, P0, P1, FAST, PUMP_EN, B0..B2, N0..N4 and REF through 1 kΩ to the rippled VDD or to VSS | the controller's outputs move with VDD (second review, case 2); REF is stopped low |
 | loop | PUMP_EN low | the PFD holds reset and the pump steers both currents to its dump node |
+| divider | a 21.3 fF capacitor on CLK, FB held low through 1 kΩ | the divider is only a load on CLK while the loop is open |
 | V_REG | .ic on V_REG, and on V_CP and both filter nodes at the V_CP where the op-amp holds V_REG | the integrator holds the lock point with the pump idle |
-| time step | at most 1/50 of the target period (27.8 ps at N = 18, 35.7 ps at N = 14) | 50 steps a cycle for frequency |
+| band capacitors | .ic at 0.5 × V_REG on the bottom plate of every capacitor whose switch is open | the plate's settled level, see below |
+| time step | at most 1/50 of the target period (27.8 ps at N = 18, 35.7 ps at N = 14) | see below |
 | options | trap, KLU, rshunt = 1 TΩ | the operating point fails at ff_cold without the shunt |
 
-The operating point is a DC solution of every block at the nominal VDD with V_REG, V_CP and the filter nodes forced, and a 300 µA pulse of 200 ps into a ring node starts the ring at 1 ns. The V_CP that goes into the .ic comes from a short run of the same deck without ripple (120 ns), averaged from 80 to 120 ns. A V_CP set at VDD/2 is 0.5 to 2 mV from where the op-amp holds it (V_REF plus the op-amp's offset), and the filter then relaxes through R2 C2 (0.4 µs). In a scratch run of an earlier form of the bench with V_CP at VDD/2 (tt, N = 14, 100 kHz), the frequency moved by 0.07 % over the first microsecond, as much as the pushing itself, and the half-period fit gave 0.052 %/% where its two quarters gave 0.118 and 0.030.
+The operating point is a DC solution of every block at the nominal VDD with V_REG, V_CP, the filter nodes and the open switches' plates forced, and a 300 µA pulse of 200 ps into a ring node starts the ring at 1 ns. The V_CP that goes into the .ic comes from a short run of the same deck without ripple (120 ns), averaged from 80 to 120 ns. A V_CP set at VDD/2 is 0.5 to 2 mV from where the op-amp holds it (V_REF plus the op-amp's offset), and the filter then relaxes through R2 C2 (0.4 µs).
 
-The bench copies pfd.spice, divider.spice, regulator.spice and pll_core.spice into the run folder (netlists/) when it starts, and every simulation of the run includes those copies. The leaf cells come from signoff's own netlist, which it writes at the same moment. A run therefore sees one regulator even while the files change.
+The bench copies pfd.spice, regulator.spice and pll_core.spice into the run folder (netlists/) when it starts, and every simulation of the run includes those copies. The leaf cells come from signoff's own netlist, which it writes at the same moment. A run therefore sees one regulator even while the files change.
+
+### Start state of the band capacitors
+
+A band capacitor whose switch is open has its bottom plate floating on the switch's drain. In the operating point the plate sits near VSS, and once the ring runs, the 94 fF unit couples nearly the whole ring swing onto it, so the plate swings about 0.45 V below VSS. The open switch (lvt, gate at VSS) conducts as soon as its drain goes below VSS and pumps the plate up, ever more slowly as the negative peak shrinks. This moves the ring's frequency for microseconds. In a run without ripple and with the plates starting from the operating point (ss_hot, N = 18, band 1, build/pushing2/diag/ss18_free), the plates' mean rose from 0.13 to 0.27 V between 50 and 800 ns while their negative peak went from -0.45 to -0.29 V, and the frequency rose by 0.096 % from 150 to 800 ns. V_REG, V_CP, the filter's inner node, V_REF and the level shifter's self-bias node stayed within 1 mV over the same run. This drift was what the earlier half-period fit at 100 kHz read as pushing.
+
+The bench therefore starts every open plate at 0.5 × V_REG, where its negative peak is about -35 mV and the switch barely conducts. With that start the frequency held within 0.0001 % from 150 to 600 ns (build/pushing2/diag/ss18_s0.50), and a start at 0.42 × V_REG (negative peak -0.13 V) held it within 0.0001 % as well (build/pushing2/diag/ss18_s0.42), so the exact level is not critical. With the bench's own start state and V_CP from the short run, a run without ripple over the 100 kHz window (ss_hot, N = 18, build/pushing2/resid/ss18) drifted by -2.6 ppm/µs, -6.5 ppm from the first tenth of the window to the last, with 1.4 ppm rms about that line. Fitted as if it carried a 1 % ripple, its edges give 0.0006 %/% at 100 kHz and 1 MHz and 0.0002 %/% at 5 MHz, at the ring and at the pad alike, which is the bench's floor and about 1 % of the limit.
+
+### Divider's clock load
+
+The divider's prescaler toggles at the output rate, but it reaches the output path only as a load on CLK. Its clock load, measured as the charge that a clock of the corner's VDD with 60 ps edges delivers on its rising edges, is 21.1 to 21.6 fF at 560 and 720 MHz at all three corners (build/pushing2/clkload). A 3.2 µm × 3.2 µm MIM capacitor measured the same way gives 22.4 fF at tt but 26.5 fF at ss_hot and 18.9 fF at ff_cold, because it follows the corner's capacitor skew, so the stand-in is a fixed 21.3 fF. At ss_hot and 5 MHz the stand-in halves the CPU time. The whole divider and the MIM stand-in gave these figures at ss_hot and 5 MHz, both with the same netlists and start state:
+
+| Load on CLK | Ring, N = 14 and 18 (%/%) | Pad, N = 14 and 18 (%/%) | CPU (s) | Run |
+|---|---|---|---|---|
+| divider | 0.0192, 0.0236 | 0.0498, 0.0525 | 272 | build/pushing2/ss_hot_5e6_s50div |
+| MIM 3.2 µm, 26.5 fF | 0.0194, 0.0244 | 0.0512, 0.0547 | 112 | build/pushing2/ss_hot_5e6_s50 |
+
+The MIM stand-in, 25 % above the divider's load at ss_hot, read 1 to 4 % high against the divider, and the fixed 21.3 fF that replaced it matches the measured load at every corner. The fixed capacitor itself was not run against the divider.
+
+### Time step
+
+The step cap sets the figure more than the error control does. At ss_hot and 5 MHz, with the MIM stand-in, the figures against the number of steps in a target period are:
+
+| Steps a cycle | Ring, N = 14 and 18 (%/%) | Pad, N = 14 and 18 (%/%) | CPU (s) | Run |
+|---|---|---|---|---|
+| 25 | 0.0223, 0.0281 | 0.0551, 0.0566 | 86 | build/pushing2/ss_hot_5e6_s25 |
+| 50 | 0.0194, 0.0244 | 0.0512, 0.0547 | 112 | build/pushing2/ss_hot_5e6_s50 |
+| 100 | 0.0193, 0.0223 | 0.0509, 0.0533 | 249 | build/pushing2/ss_hot_5e6_s100 |
+
+The error falls roughly in proportion to the step, and it raises the figure. Extrapolated to a zero step, the ring at N = 18 is near 0.021 and the pad near 0.052 %/%, so at 50 steps a cycle the ring reads up to about 18 % high and the pad about 4 % high. 25 steps would move the ring's figure by 15 % against 50, so the bench keeps 50. The runs of this table and the one above used the op-amp and pump before their last change, so they differ from the results below by a few percent.
 
 ## Lock points
 
@@ -40,58 +72,55 @@ For each corner the bench reads the committed band table (pll.bandtable, tests/c
 
 | Corner | N | Band | V_REG set (V) | V_REG in the run (V) | V_CP (V) | K_VCO VDD / f | Frequency (MHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14 | 4 | 1.1719 | 1.1719 | 0.8979 | 3.32 | 559.2 | -0.14 |
-| tt | 18 | 2 | 1.1335 | 1.1335 | 0.8980 | 3.47 | 717.7 | -0.33 |
-| ss_hot | 14 | 2 | 1.1320 | 1.1322 | 0.8526 | 3.13 | 558.9 | -0.20 |
-| ss_hot | 18 | 1 | 1.1575 | 1.1577 | 0.8524 | 2.85 | 720.2 | +0.03 |
-| ff_cold | 14 | 7 | 1.1852 | 1.1852 | 0.9429 | 3.45 | 558.4 | -0.28 |
-| ff_cold | 18 | 5 | 1.2088 | 1.2087 | 0.9429 | 3.28 | 718.8 | -0.17 |
+| tt | 14 | 4 | 1.1719 | 1.1719 | 0.8971 | 3.32 | 559.8 | -0.04 |
+| tt | 18 | 2 | 1.1335 | 1.1335 | 0.8971 | 3.47 | 719.0 | -0.14 |
+| ss_hot | 14 | 2 | 1.1320 | 1.1322 | 0.8508 | 3.13 | 560.0 | +0.01 |
+| ss_hot | 18 | 1 | 1.1575 | 1.1577 | 0.8507 | 2.85 | 722.4 | +0.33 |
+| ff_cold | 14 | 7 | 1.1852 | 1.1851 | 0.9421 | 3.45 | 558.4 | -0.28 |
+| ff_cold | 18 | 5 | 1.2088 | 1.2087 | 0.9421 | 3.28 | 719.1 | -0.12 |
 
-The rows are from the 5 MHz runs of the results table (tt from build/pushing/tt_5e6). V_REG in the run is its mean over the window, and the frequency is the ring's.
+The rows are from the 5 MHz runs of the results table (build/pushing2/pre_tt_5e6, fin_ss_hot_5e6 and fin_ff_cold_5e6). V_REG in the run is its mean over the window, and the frequency is the ring's. With its plates settled, ss_hot at N = 18 runs 0.33 % above 720 MHz, where the start from the operating point gave +0.03 % in build/pushing/ss_hot_5e6_final (an earlier op-amp).
 
-K_VCO is the slope of the band table's parabola at the lock point. ff_cold at N = 14 needs band 7 below V_MID (the REACH case) and has the largest K_VCO VDD / f.
+K_VCO is the slope of the band table's parabola at the lock point. ff_cold at N = 14 needs band 7 below V_MID (the REACH case) and has the largest K_VCO VDD / f. Band 7 leaves no switch open.
 
 ## Measurement
 
-The ring's rising crossings of half the mean V_REG and the pad's rising crossings of VDD/2 give the edges. The frequency is taken over every run of N consecutive cycles, one FB period, because the divider's load on CLK and its supply current repeat every N cycles and put about 1 ps of period pattern on the pad. Each run of N cycles is one sample, and the least-squares model is a drift polynomial in (t - t_mid) plus A cos(2π f t + φ) at the known ripple frequency, each term averaged over the same N cycles. The supply at the pll_core pin is fitted to the same model with trapezoid weights, because the simulator crowds its points at every edge. The figure is (A / offset) of the frequency divided by (A / offset) of VDD, in %/%, and the phase is that of the frequency against VDD (0 when the frequency rises with VDD).
+The ring's rising crossings of half the mean V_REG and the pad's rising crossings of VDD/2 give the edges. The frequency is taken over every run of N consecutive cycles, one FB period, so that any pattern that repeats with the divider's cycle averages out. Each run of N cycles is one sample, and the least-squares model is a drift polynomial in (t - t_mid) plus A cos(2π f t + φ) at the known ripple frequency, each term averaged over the same N cycles. The supply at the pll_core pin is fitted to the same model with trapezoid weights, because the simulator crowds its points at every edge. The figure is (A / offset) of the frequency divided by (A / offset) of VDD, in %/%, and the phase is that of the frequency against VDD (0 when the frequency rises with VDD).
 
-| Ripple | Window after 150 ns of settling | Simulated per N |
-|---|---|---|
-| 5 MHz | two periods, 400 ns | 0.55 µs |
-| 1 MHz | one period | 1.15 µs |
-| 100 kHz | the first half of the period, 5 µs | 5.15 µs |
+| Ripple | Window after 150 ns of settling | Drift terms | Simulated per N |
+|---|---|---|---|
+| 5 MHz | two periods, 400 ns | offset, slope, curve | 0.55 µs |
+| 1 MHz | one period | offset, slope, curve | 1.15 µs |
+| 100 kHz | the first quarter of the period, 2.5 µs | offset only | 2.65 µs |
 
-At 100 kHz a whole period costs over half an hour of CPU for each N, so the fit uses the first half period, the rise and fall of the ripple from one zero crossing to the next. The drift is then a straight line, because a curve can't be told from half a sinusoid. Where the window holds whole periods the drift has a second-order term as well.
+Where the window holds whole periods the drift has a slope and a second-order term, which take out what remains of the start. A window of half a period or more can carry a slope, and a window shorter than that can carry none, because a slope and a quarter of a sinusoid can't be told apart. At 100 kHz the fit therefore rests on the start state above, and any drift left in the run goes straight into the figure. The fit refuses a window shorter than a fifth of a period.
 
-The ring's frequency drifts by itself after the start, while V_REG averaged over ten cycles repeats to within 10 µV from one ripple period to the next. Without ripple (build/pushing/reference_ss_hot_n18, the ss_hot N = 18 deck with the ripple set to zero) the frequency rises by 0.07 % over the first 0.4 µs of the window, 0.11 % over the first microsecond and 0.19 % over 5 µs, along a curve. The bands leave band capacitors on open switches, whose bottom plates settle slowly, which is the likely cause, and the drift is smaller at ff_cold, where band 7 (N = 14) leaves none open. Over two periods at 5 MHz the fit takes the drift out: subtracting the run without ripple, cycle by cycle, changes the ss_hot N = 18 figures by 1 % or less (0.0291 against 0.0287 %/% at the ring, 0.0579 against 0.0575 at the pad). Over one period at 1 MHz the second-order term leaves part of it (0.0093 against 0.0156 at the ring, 0.0141 against 0.0191 at the pad), so the 1 MHz figures read high. Over half a period at 100 kHz the fit fails at ss_hot: the subtraction gives 0.0053 %/% at the ring and at the pad where the fit gives 0.095, so the ss_hot 100 kHz figure of the bench is the drift, not the pushing. At ff_cold the drift is smaller and the 100 kHz figure (0.0102) moves to 0.0055 when the fit starts at 1 µs.
-
-The bench therefore needs the run without ripple at every N at 100 kHz, subtracted cycle by cycle, before the 100 kHz figures stand. That doubles the 100 kHz cost. A beat of about 0.003 % between the step grid and the ring period adds a small random part at every frequency.
+Over a quarter period the in-phase part of the fit rests on the slope of the frequency and the quadrature part on its curvature, so the 100 kHz figure is the less certain one. The simulator adds its own frequency error, which shifts when the pattern of time steps within a ring cycle changes. In build/pushing2/pre_ss_hot_1e5 at N = 14 the steps locked from 53.3 to exactly 52.0 a cycle at 1.55 µs, and the frequency stepped down by 28 ppm with V_REG (15 µV) at that moment, which the fit took as a quadrature part (phase 95°). At ff_cold, N = 14 (build/pushing2/pre_ff_cold_1e5), the frequency wandered by up to 20 ppm about its trend with the step count moving between 58.0 and 58.9 a cycle. A 1 % ripple moves the frequency by 10 ppm for each 0.001 %/%, so these steps and wanders put about ±0.005 %/% on a 100 kHz figure. A regression of the frequency on the VDD of the same run, which reads only the in-phase part, is given beside the 100 kHz figures for comparison. At 1 MHz and 5 MHz the drift terms take most of such a step out.
 
 The bench prints the worst of the two N for each row (pushing_pct_per_pct at the ring, pushing_pad_pct_per_pct at the pad, with worst_n and worst_pad_n), and for each N the band, the V_REG set and measured, the V_CP found, K_VCO VDD / f, the mean frequency and its error against N × 40 MHz, the VDD ripple found at the pin, the figure and phase at the ring and at the pad, and the CPU seconds of that N. cpu_s is the run's total.
 
 ## Results
 
-Each run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=F --out RUN`. The regulator, op-amp and bias are those committed with the regulator redesign (pass device W 400 µm, L 1.2 µm), the same apart from comments in every run, except tt at 5 MHz in build/pushing/tt_5e6_final, which ran on the op-amp of the working tree after it (input pair W 120 µm, lvt folding devices). build/pushing/tt_5e6 ran on the committed op-amp with the first form of the fit, whose straight drift line gives the same 5 MHz figures within 1 % (0.0168 both ways at N = 14). CPU is the run's total as printed (cpu_s), on a machine shared with other simulations.
+Each run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=F --out RUN`, and every run used the same spice/ netlists, those of the op-amp with lvt folding devices and the pump with mirror units of four times the gate area. The band tables were regenerated while the runs went on, and the three runs started after that (tt at 100 kHz and 1 MHz, ss_hot at 1 MHz) set V_REG within 0.5 mV of the others, in the same bands. The phase is that of the ring's frequency against VDD for N = 14 and 18. CPU is the run's total as printed (cpu_s), on a machine that ran eight to nine simulations at once.
 
-| Corner | Ripple | Ring, worst N (%/%) | Pad, worst N (%/%) | Ring, N = 14 and 18 | Pad, N = 14 and 18 | CPU (s) | Run |
-|---|---|---|---|---|---|---|---|
-| tt | 100 kHz | not run | | | | | |
-| tt | 1 MHz | 0.0113 (14) | 0.0146 (14) | 0.0113, 0.0097 | 0.0146, 0.0120 | 418 | build/pushing/tt_1e6_final |
-| tt | 5 MHz | 0.0168 (14) | 0.0398 (14) | 0.0168, 0.0146 | 0.0398, 0.0381 | 209 | build/pushing/tt_5e6 |
-| tt | 5 MHz | 0.0095 (14) | 0.0336 (14) | 0.0095, 0.0073 | 0.0336, 0.0324 | 242 | build/pushing/tt_5e6_final |
-| ss_hot | 100 kHz | 0.0948 (18), drift | 0.0955 (18), drift | 0.0574, 0.0948 | 0.0580, 0.0955 | 1595 | build/pushing/ss_hot_1e5 |
-| ss_hot | 1 MHz | 0.0156 (18) | 0.0191 (18) | 0.0095, 0.0156 | 0.0140, 0.0191 | 390 | build/pushing/ss_hot_1e6_final |
-| ss_hot | 5 MHz | 0.0287 (18) | 0.0575 (18) | 0.0249, 0.0287 | 0.0553, 0.0575 | 221 | build/pushing/ss_hot_5e6_final |
-| ff_cold | 100 kHz | 0.0102 (18) | 0.0104 (18) | 0.0069, 0.0102 | 0.0073, 0.0104 | 1984 | build/pushing/ff_cold_1e5 |
-| ff_cold | 1 MHz | 0.0070 (14) | 0.0096 (14) | 0.0070, 0.0069 | 0.0096, 0.0092 | 454 | build/pushing/ff_cold_1e6 |
-| ff_cold | 5 MHz | 0.0105 (14) | 0.0267 (18) | 0.0105, 0.0099 | 0.0261, 0.0267 | 264 | build/pushing/ff_cold_5e6 |
+| Corner | Ripple | Ring, worst N (%/%) | Pad, worst N (%/%) | Ring, N = 14 and 18 | Pad, N = 14 and 18 | Phase (°) | CPU (s) | Run |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 kHz | 0.0091 (14) | 0.0092 (14) | 0.0091, 0.0075 | 0.0092, 0.0076 | -160, -179 | 535 | build/pushing2/fin_tt_1e5 |
+| tt | 1 MHz | 0.0072 (18) | 0.0100 (18) | 0.0037, 0.0072 | 0.0083, 0.0100 | 134, 160 | 238 | build/pushing2/fin_tt_1e6 |
+| tt | 5 MHz | 0.0113 (18) | 0.0357 (14) | 0.0113, 0.0113 | 0.0357, 0.0356 | 97, 113 | 148 | build/pushing2/pre_tt_5e6 |
+| ss_hot | 100 kHz | 0.0192 (14) | 0.0190 (14) | 0.0192, 0.0020 | 0.0190, 0.0023 | -165, 165 | 535 | build/pushing2/fin_ss_hot_1e5 |
+| ss_hot | 1 MHz | 0.0080 (14) | 0.0139 (14) | 0.0080, 0.0066 | 0.0139, 0.0130 | 126, 75 | 245 | build/pushing2/fin_ss_hot_1e6 |
+| ss_hot | 5 MHz | 0.0252 (18) | 0.0554 (18) | 0.0219, 0.0252 | 0.0534, 0.0554 | 83, 71 | 104 | build/pushing2/fin_ss_hot_5e6 |
+| ff_cold | 100 kHz | 0.0126 (14) | 0.0127 (14) | 0.0126, 0.0114 | 0.0127, 0.0118 | -169, -176 | 668 | build/pushing2/fin_ff_cold_1e5 |
+| ff_cold | 1 MHz | 0.0097 (18) | 0.0108 (18) | 0.0087, 0.0097 | 0.0089, 0.0108 | 177, 171 | 259 | build/pushing2/pre_ff_cold_1e6 |
+| ff_cold | 5 MHz | 0.0116 (18) | 0.0261 (18) | 0.0106, 0.0116 | 0.0241, 0.0261 | 157, 150 | 177 | build/pushing2/fin_ff_cold_5e6 |
 
-With the run without ripple subtracted at ss_hot and N = 18 (build/pushing/reference_ss_hot_n18, 903 s of CPU), the figures are 0.0053, 0.0093 and 0.0291 %/% at the ring and 0.0053, 0.0141 and 0.0579 %/% at the pad at 100 kHz, 1 MHz and 5 MHz.
+At 100 kHz the regression of the frequency on VDD over the same window (in-phase part only, sign kept) gives, for N = 14 and 18, -0.0134 and -0.0026 %/% at the ring at ss_hot (build/pushing2/fin_ss_hot_1e5), -0.0053 and -0.0074 %/% at tt (build/pushing2/fin_tt_1e5) and -0.0098 and -0.0105 %/% at ff_cold (build/pushing2/fin_ff_cold_1e5), with the pad within 0.001 of the ring. The ss_hot figure at N = 14 (0.0192) is the simulator's step lock described under Measurement. Its time steps locked from 53.3 to 52.0 a cycle after about 0.9 µs and the frequency stepped down by about 30 ppm. The same point gave 0.0061 %/% in build/pushing2/pre_ss_hot_1e5 (an earlier op-amp), where the lock came at 1.55 µs. At N = 18 the step count held at 52.2 a cycle and the figure is 0.0020. The 100 kHz figure at ss_hot and N = 14 is therefore not resolved, and the bench's printed worst for that point is the lock, not the pushing.
 
-The ring meets 0.05 %/% at every corner and frequency that was resolved, with its largest figure, 0.029, at ss_hot and 5 MHz. The pad misses at ss_hot and 5 MHz (0.0575 at N = 18, 0.0553 at N = 14), where the level shifter's and driver's delay on raw VDD adds to the ring's own pushing, and meets elsewhere. The phase of the frequency against VDD is 50 to 60° at the ring and near 70° at the pad at 5 MHz (ss_hot and tt), so the output path's share leads the ring's. The 100 kHz row at tt was not run, and the ss_hot 100 kHz figure printed by the bench is set by the drift described above.
+The ring meets 0.05 %/% at every point, with its largest figure, 0.0252 at N = 18, at ss_hot and 5 MHz. The pad misses at ss_hot and 5 MHz (0.0554 at N = 18 and 0.0534 at N = 14), where the level shifter's and driver's delay on raw VDD adds to the ring's own pushing, and meets at every other point, with 0.0357 at tt and 5 MHz next. At 5 MHz the frequency leads VDD by 70 to 115° at ss_hot and tt, and at ff_cold it falls as VDD rises (150 to 160°), at 100 kHz as well. At ss_hot, 1 MHz and N = 18 the earlier bench, which started the plates from the operating point, printed 0.0156 %/% at the ring where subtracting a run without ripple gave 0.0093 (build/pushing/ss_hot_1e6_final and reference_ss_hot_n18, an earlier op-amp), and this bench gives 0.0066.
 
-One period at 100 kHz would cost about 4000 s for the two N at ff_cold, and the half period costs 1600 to 2000 s, against about 450 s at 1 MHz and 220 to 260 s at 5 MHz. The nine runs take about 7500 s of CPU, and with the run without ripple at every N at 100 kHz about 12500 s.
+The nine runs took 2909 s of CPU together on the loaded machine (about 7500 s before), of which the three 100 kHz runs took 1738 s. The whole divider in place of its load would more than double the cost of every run (272 against 112 s at ss_hot and 5 MHz).
 
 ## Running it
 
-`signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. doc/plots/pushing_tt.png is drawn from build/pushing/tt_5e6_final, pushing_ss_hot.png from build/pushing/ss_hot_5e6_final and pushing_ff_cold.png from build/pushing/ff_cold_5e6.
+`signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. doc/plots/pushing_tt.png is drawn from build/pushing2/pre_tt_5e6, pushing_ss_hot.png from build/pushing2/fin_ss_hot_5e6 and pushing_ff_cold.png from build/pushing2/fin_ff_cold_5e6, all at 5 MHz.
