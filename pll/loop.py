@@ -193,24 +193,31 @@ def figures(vectors, vdd, stop):
     return result
 
 
-def cycle_errors(ref_edges, fb_edges, close, stop):
-    """FB edge minus REF edge for each reference cycle from the first REF edge after the close to stop.
+def phase_errors(ref_edges, fb_edges, close, stop, reset_width=0.0):
+    """The PFD's comparisons from the first REF edge after the close to the last REF edge by stop,
+    FB edge minus REF edge, and the edges that the PFD lost as cycle slips.
 
-    Each FB edge belongs to its nearest REF edge, as in the model, and every REF edge must have
-    exactly one, so a cycle slip fails rather than being compared.
+    Edges are paired by count from the close, as the tristate PFD pairs them, so the error may run
+    past half a period during acquisition up to the PFD's range of a full period either way.
     """
+    from pll import model
+
     ref_edges = measure._edges(ref_edges, "REF edges", 2)
     fb_edges = measure._edges(fb_edges, "FB edges", 1)
     ref_edges = ref_edges[(ref_edges > close) & (ref_edges <= stop)]
     if len(ref_edges) < 2:
         raise ValueError("fewer than two REF edges after the close")
-    errors = []
-    for edge in ref_edges:
-        near = fb_edges[(fb_edges > edge - PERIOD / 2) & (fb_edges <= edge + PERIOD / 2)]
-        if len(near) != 1:
-            raise ValueError(f"the REF edge at {edge * 1e6:.4f} us has {len(near)} FB edges within half a period")
-        errors.append(near[0] - edge)
-    return numpy.array(errors)
+
+    # an FB edge a period past the last REF edge would wait for a REF edge that is not in the list
+    fb_edges = fb_edges[(fb_edges > close) & (fb_edges <= ref_edges[-1] + PERIOD)]
+    errors, slips = model.pfd_errors(ref_edges, fb_edges, reset_width)
+    if len(errors) < 2:
+        raise ValueError(f"the PFD makes {len(errors)} comparisons after the close")
+    return errors, slips
+
+
+def cycle_errors(ref_edges, fb_edges, close, stop, reset_width=0.0):
+    return phase_errors(ref_edges, fb_edges, close, stop, reset_width)[0]
 
 
 def model_error_pct(transistor, model):
@@ -257,11 +264,15 @@ def run_cycles(parameters, table, band, v_reg0, phase_error0):
     return int(settling) + WINDOW_CYCLES, int(settling)
 
 
-def model_agreement(parameters, table, band, trajectory, v_reg0):
+def model_agreement(parameters, table, band, trajectory, v_reg0, slips=0):
+    """model_error_pct of the sampled model started from the transistor run's own V_REG and first
+    phase error. Both sides count cycle slips, and a different count leaves no comparison."""
     from pll import model
 
     simulated = model.simulate(parameters, table, n=N_LOCK, band=band, v_reg0=v_reg0,
                                phase_error0_s=float(trajectory[0]), cycles=len(trajectory))
+    if simulated["slips"] != slips:
+        raise ValueError(f"the model slips {simulated['slips']} cycles against the transistor run's {slips}")
     return model_error_pct(trajectory, numpy.asarray(simulated["phase_error_s"], dtype=float))
 
 
@@ -311,10 +322,13 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
 
     # a comparison that cannot be made leaves model_error_pct unprinted, so its row fails
     try:
-        trajectory = cycle_errors(_edges(vectors, "v(ref)", vdd), _edges(vectors, "v(fb)", vdd), close,
-                                  stop - PERIOD / 2)
+        trajectory, slips = phase_errors(_edges(vectors, "v(ref)", vdd), _edges(vectors, "v(fb)", vdd), close,
+                                         stop - PERIOD / 2, parameters.reset_width_s)
         result["phase_error_initial_ps"] = float(trajectory[0]) * 1e12
-        result["model_error_pct"] = model_agreement(parameters, table, band, trajectory, result["vreg_close_v"])
+        result["phase_error_peak_ns"] = float(trajectory[numpy.argmax(numpy.abs(trajectory))]) * 1e9
+        result["cycle_slips"] = slips
+        result["model_error_pct"] = model_agreement(parameters, table, band, trajectory, result["vreg_close_v"],
+                                                    slips)
     except (RuntimeError, ValueError) as error:
         print(f"loop failed: model agreement: {error}", file=sys.stderr)
     end = stop - PERIOD / 2
@@ -366,7 +380,10 @@ def ten_cycle_check(late, early, vdd):
         decision = measure.lock_decision(ref_edges, fb_edges, ref_edges[0] - PERIOD / 4,
                                          ref_edges[-1] + PERIOD / 4, pp_limit=math.inf, mean_limit=math.inf)
         counts.append(decision["fb_count"])
-        errors.append(cycle_errors(ref_edges, fb_edges, close, ref_edges[-1] + PERIOD / 2))
+        found, slips = phase_errors(ref_edges, fb_edges, close, ref_edges[-1] + PERIOD / 2)
+        if slips or len(found) < TEN_CYCLES:
+            raise ValueError(f"the ten-cycle run's FB edges give {len(found)} comparisons and {slips} slips")
+        errors.append(found)
         t = vectors["time"]
         v_reg = vectors["v(xcore.vreg)"]
         moves.append(measure.mean_difference(t, v_reg, 0.0, ref_edges[-2], ref_edges[-1])

@@ -533,16 +533,56 @@ class _Pairing:
                 self.errors[index] = edge - index * self.period
 
 
+def pfd_errors(ref_edges, fb_edges, reset_width=0.0):
+    """FB edge minus REF edge of each comparison that a tristate PFD makes of the two edge lists.
+
+    The PFD pairs edges by count, so the error runs to a full period either way. An edge that
+    arrives while its own side already waits, or inside the reset, is lost to the PFD (a cycle
+    slip), and the lost edges are counted.
+    """
+    events = sorted([(float(t), 0) for t in ref_edges] + [(float(t), 1) for t in fb_edges])
+    errors = []
+    slips = 0
+    waiting, since, reset_end = None, 0.0, -math.inf
+    for time, side in events:
+        if time < reset_end or waiting == side:
+            slips += 1
+        elif waiting is None:
+            waiting, since = side, time
+        else:
+            errors.append(time - since if side == 1 else since - time)
+            waiting, reset_end = None, time + reset_width
+    return numpy.array(errors), slips
+
+
 def simulate(parameters, table, *, n, band, v_reg0, phase_error0_s, cycles):
-    """Closed loop from V_REG = v_reg0 with the first FB edge phase_error0_s after the first REF edge."""
+    """Closed loop from V_REG = v_reg0 with the first FB edge phase_error0_s after the first REF edge.
+
+    phase_error_s holds the PFD's first `cycles` comparisons, paired by count as the PFD pairs them,
+    and slips the edges that the PFD lost on the way.
+    """
     if cycles < 1:
         raise ValueError("cycles must be at least one")
-    pairing = _Pairing(cycles + 1, parameters.period)
-    v_reg = numpy.zeros(cycles)
-    for index, (edges, level) in zip(range(cycles), _closed_loop(parameters, table, n, band, v_reg0, phase_error0_s)):
-        pairing.add(edges)
-        v_reg[index] = level
-    return {"phase_error_s": pairing.errors[:cycles], "fb_count": pairing.counts[:cycles], "v_reg": v_reg}
+    period = parameters.period
+    pairing = _Pairing(cycles + 1, period)
+    v_reg = []
+    fb_edges = []
+    run = _closed_loop(parameters, table, n, band, v_reg0, phase_error0_s)
+
+    # every slip that loses a REF edge costs one comparison, so the run goes on until it has them all
+    for index in range(2 * cycles + 8):
+        edges, level = next(run)
+        fb_edges += edges
+        if index < cycles:
+            pairing.add(edges)
+            v_reg.append(level)
+        if index + 1 >= cycles:
+            errors, slips = pfd_errors(period * numpy.arange(index + 1), fb_edges, parameters.reset_width_s)
+            if len(errors) >= cycles:
+                break
+    errors = numpy.concatenate((errors, numpy.full(max(cycles - len(errors), 0), math.nan)))[:cycles]
+    return {"phase_error_s": errors, "fb_count": pairing.counts[:cycles], "v_reg": numpy.array(v_reg),
+            "slips": slips}
 
 
 def _locked(errors, counts):

@@ -90,17 +90,39 @@ def test_cycle_errors_follow_each_reference_edge():
     errors = numpy.linspace(2e-9, -0.5e-9, 12)
     found = loop.cycle_errors(ref, ref + errors, close=9e-9, stop=ref[-1] + 1e-9)
     assert found == pytest.approx(errors, abs=1e-15)
-    later = loop.cycle_errors(ref, ref + errors, close=ref[3], stop=ref[-1] + 1e-9)
+    later = loop.cycle_errors(ref, ref + errors, close=ref[4] - 1e-9, stop=ref[-1] + 1e-9)
     assert later == pytest.approx(errors[4:], abs=1e-15)
 
 
-def test_cycle_errors_refuse_a_slip():
+def test_cycle_errors_past_half_a_period():
+    ref = 10e-9 + 25e-9 * numpy.arange(60)
+    errors = 2e-9 + 20e-9 * numpy.sin(2 * numpy.pi * numpy.arange(60) / 40)
+    found, slips = loop.phase_errors(ref, ref + errors, close=9e-9, stop=ref[-1] + 1e-9, reset_width=240e-12)
+    assert slips == 0
+    assert found == pytest.approx(errors, abs=1e-15)
+    assert found.max() > 20e-9 and found.min() < -17e-9
+
+
+def test_cycle_errors_count_a_slip():
     ref = 10e-9 + 25e-9 * numpy.arange(12)
+
+    # a lost FB edge leaves REF 6 waiting behind REF 5, so REF 5 meets FB 6 a period late
     fb = numpy.delete(ref + 1e-9, 5)
-    with pytest.raises(ValueError, match="0 FB edges"):
-        loop.cycle_errors(ref, fb, close=9e-9, stop=ref[-1] + 1e-9)
+    found, slips = loop.phase_errors(ref, fb, close=9e-9, stop=ref[-1] + 1e-9)
+    assert slips == 1
+    assert found == pytest.approx(numpy.array([1, 1, 1, 1, 1, 26, 1, 1, 1, 1, 1]) * 1e-9, abs=1e-15)
+
+    # an extra FB edge while DN waits is lost the other way
+    fb = numpy.sort(numpy.append(ref - 3e-9, ref[5] - 13e-9))
+    found, slips = loop.phase_errors(ref, fb, close=5e-9, stop=ref[-1] + 1e-9)
+    assert slips == 1
+    assert found[5] == pytest.approx(-13e-9, abs=1e-15)
+    assert numpy.delete(found, 5) == pytest.approx(numpy.full(11, -3e-9), abs=1e-15)
+
     with pytest.raises(ValueError):
         loop.cycle_errors(ref, [], close=9e-9, stop=ref[-1] + 1e-9)
+    with pytest.raises(ValueError):
+        loop.cycle_errors(ref[:1], ref[:1] + 1e-9, close=9e-9, stop=ref[-1] + 1e-9)
 
 
 def test_model_error_known_values():

@@ -311,3 +311,57 @@ def test_design_command(capsys):
     assert "phase_margin_deg" in capsys.readouterr().out
     assert model.main(["other"]) == 2
     assert model.main(["design", "fast"]) == 2
+
+
+# phase error at the PFD
+
+def test_pfd_errors_pair_edges_by_count():
+    ref = PERIOD * numpy.arange(60)
+    errors = 2e-9 + 20e-9 * numpy.sin(2 * numpy.pi * numpy.arange(60) / 40)
+    found, slips = model.pfd_errors(ref, ref + errors, reset_width=240e-12)
+    assert slips == 0
+    assert found == pytest.approx(errors, abs=1e-15)
+
+    found, slips = model.pfd_errors(ref[:8], numpy.delete(ref[:8] + 1e-9, 3))
+    assert slips == 1
+    assert found == pytest.approx(numpy.array([1, 1, 1, 26, 1, 1, 1]) * 1e-9, abs=1e-15)
+
+    # an FB edge inside the reset is lost as well
+    found, slips = model.pfd_errors([0.0, PERIOD], [1e-9, 1.1e-9, PERIOD + 2e-9], reset_width=240e-12)
+    assert slips == 1
+    assert found == pytest.approx([1e-9, 2e-9], abs=1e-15)
+
+
+def _pfd_record(parameters, table, n, band, v_reg0, phase_error0_s, cycles):
+    loop = model.SampledLoop(parameters, table, v_reg=v_reg0)
+    loop.x = loop.filter.equilibrium(v_reg0)
+    loop.cal = False
+    loop.cycles = n - loop._frequency(band, v_reg0)[0] * phase_error0_s
+    for _ in range(cycles):
+        loop.reference_cycle(en=1, fast=0, cal=0, p0=0, p1=0, pump_en=1, band=band, n=n)
+    return numpy.array(loop.errors)
+
+
+def test_simulate_follows_the_pfd_past_half_a_period():
+    table = linear_table()
+    parameters = replace(model.LoopParameters.nominal(table), icp_up=20e-6, icp_dn=20e-6)
+    v_fast = table.voltage(0, 18 * 40e6) + 0.05
+    run = model.simulate(parameters, table, n=18, band=0, v_reg0=v_fast, phase_error0_s=2e-9, cycles=300)
+    errors = run["phase_error_s"]
+    assert run["slips"] == 0
+    assert errors.min() < -PERIOD / 2
+    assert numpy.abs(numpy.diff(errors)).max() < PERIOD / 4
+    assert abs(errors[-1]) < 100e-12
+    record = _pfd_record(parameters, table, 18, 0, v_fast, 2e-9, 300)
+    assert errors == pytest.approx(record[:300], abs=1e-15)
+
+
+def test_simulate_counts_slips_as_the_pfd_loses_edges():
+    table = linear_table()
+    parameters = replace(model.LoopParameters.nominal(table), icp_up=10e-6, icp_dn=10e-6)
+    v_fast = table.voltage(0, 18 * 40e6) + 0.1
+    run = model.simulate(parameters, table, n=18, band=0, v_reg0=v_fast, phase_error0_s=2e-9, cycles=400)
+    assert run["slips"] == 8
+    assert numpy.all(numpy.abs(run["phase_error_s"]) < PERIOD)
+    record = _pfd_record(parameters, table, 18, 0, v_fast, 2e-9, 400)
+    assert run["phase_error_s"] == pytest.approx(record[:400], abs=1e-15)

@@ -36,6 +36,8 @@ with I_CP = min(I_up, I_dn) and half a reference period of sampling delay. The p
 
 The lock criterion is that of the transistor loop: each FB edge is paired with its nearest REF edge, and the loop is locked when each of the last 40 reference cycles has one FB edge, with the errors within 20 ps peak to peak and a mean of at most 100 ps.
 
+The trajectory that `simulate` returns is the PFD's own: its edges are paired by count from the first REF edge, as the tristate PFD pairs them, so the phase error may run past half a reference period during acquisition and up to a full period either way. An edge that arrives while its own side already waits, or inside the reset, is lost to the PFD, and `simulate` counts these slips. `pfd_errors` applies the same rule to the transistor loop's edges.
+
 ## Control inputs
 
 SampledLoop.reference_cycle takes pll_core's input levels for one reference period and returns the FB rising edges inside it, measured from the REF edge that starts it.
