@@ -60,31 +60,55 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, at tt (1.80 V,
-25 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 °C,
-low). They come from one `signoff run signoff/pll.toml`, as .ci/run runs it on a clean clone (the loop
-figures from the bench loop's log, the others from build/signoff/pll/spec/values.csv). Rows of the
-model, the logic, the monitor and the flow are not built yet.
+Every figure below comes from one `signoff run signoff/pll.toml`, as .ci/run runs it on a clean clone of
+this state of the design (build/signoff/pll/spec/values.csv and each bench's log). Figures marked model
+are from the sampled loop model with the block figures of the same corner and run; the random jitter is an
+estimate from .noise and the ring's impulse sensitivity, not from a noisy transient. The other figures are
+from the schematic with junction areas and estimated wire loads. The corners are tt (1.80 V, 25 °C), ss_hot
+(ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 °C, low). The transistor
+loop runs at N = 18 (720 MHz) from the preset band at V_MID with a 2 ns phase error, for the model's
+settling time at that corner plus 40 reference cycles, and the in-lock figures come only from runs that
+locked.
 
-| Figure | tt | ss_hot | ff_cold | Limit | Source |
+| Figure | tt | ss_hot | ff_cold | Limit | Source, bench |
 |---|---|---|---|---|---|
-| transistor loop locked at 720 MHz | 1 | 0 (still settling at 3.6 µs, 47 ps peak to peak) | stopped at the 30-minute limit | 1 | schematic, loop |
-| static phase error (ps) | 4.2 | 29.8 | not measured | 100 | schematic, loop |
-| V_CP - V_REF in lock at 720 MHz (mV) | 0.66 | 0.41 (not in lock) | not measured | 60 | schematic, loop |
-| reference spur (dBc) | -67.2 | -88.4 | not measured | -35 | schematic, loop |
-| power with the pad driver (mW) | 6.46 | 5.71 | not measured | 16 at tt | schematic, loop |
-| lowest frequency covered (MHz) | 160.2 | 107.3 | 255.8 | at most 560 | schematic, ring with regulator |
-| highest frequency covered (MHz) | 1640.3 | 1199.0 | 2282.1 | at least 720 | schematic, ring with regulator |
-| least band overlap (MHz) | 423.3 | 296.7 | 611.9 | at least 15 | schematic, ring with regulator |
-| band 0 over band 7 at V_MID | 2.88 | 3.02 | 2.69 | at least 2.6 (plan) | schematic, ring |
-| largest band step at V_MID (%) | 21.8 | 23.4 | 19.8 | at most 25 (plan) | schematic, ring |
-| V_LOW preset over VDD | 0.4699 | 0.4696 | 0.4711 | 0.46 to 0.48 (plan) | schematic, regulator |
-| V_REF movement, 5 % one-sided pump charge (mV) | 0.021 | 0.014 | 0.030 | 1 (plan) | schematic, chargepump |
-| V_REF error at the end of BIAS (%) | 0.07 | 0.32 | 0.16 | 1 (plan) | schematic, bias |
-| loop CPU time of one corner (s) | 1782 | 1658 | over 1800 (stopped) | 1800 | schematic, loop |
-| V_CP - V_REF at 560 MHz, pump bench | | | | 60 mV | bench not built |
-| supply pushing (%/%) | | | | 0.05 | bench not built |
-| phase margin, bandwidth, random jitter | | | | 50°, 0.8 to 2.5 MHz, 15 ps | model not built |
+| transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | schematic, loop |
+| simulated time after the close (µs) | 4.28 | 4.86 | 3.90 | | schematic, loop |
+| static phase error (ps) | 10.7 | 26.4 | 4.2 | 100 | schematic, loop |
+| V_CP - V_REF in lock at 720 MHz (mV) | 2.78 | 4.00 | 2.81 | 60 | schematic, loop |
+| reference spur (dBc) | -63.4 | -65.1 | -62.7 | -35 | schematic, loop |
+| power with the pad driver (mW) | 6.72 | | | 16 at tt | schematic, loop |
+| model against transistors, phase-error trajectory (%) | 23.9 | 11.0 | 24.1 | 20 | model and schematic, loop |
+| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.7 | | | 60 | schematic, pump |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.78 | | | 5 (plan) | schematic, pump |
+| static phase error from mismatch, worst of 10 samples (ps) | 16.8 | | | 15 (plan) | schematic, pump |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0113 | 0.0251 | 0.0126 | 0.05 | schematic, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0357 | 0.0553 | 0.0262 | 0.05 (project) | schematic, pushing |
+| phase margin, worst over N 14 to 18 (°) | 60.0 | 62.7 | 55.8 | 50 | model, blocks |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.40 to 1.55 | 1.27 to 1.49 | 1.51 to 1.65 | 0.8 to 2.5 | model, blocks |
+| bandwidth at N = 18 against N = 14 (%) | +4.0 | -7.9 | -4.2 | ±5 (DR1) | model, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.25 | 9.27 | 5.50 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.45 | 3.93 | 4.65 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 26.7 | 41.7 | 37.3 | 60 (stretch) | model, blocks |
+| lowest frequency covered (MHz) | 159.2 | 106.0 | 252.0 | at most 560 | schematic, ring with regulator |
+| highest frequency covered (MHz) | 1626.2 | 1161.0 | 2269.9 | at least 720 | schematic, ring with regulator |
+| least band overlap (MHz) | 418.3 | 286.5 | 610.5 | at least 15 | schematic, ring with regulator |
+| band 0 over band 7 at V_MID | 2.88 | 3.03 | 2.69 | at least 2.6 (plan) | schematic, ring |
+| largest band step at V_MID (%) | 21.8 | 23.5 | 19.9 | at most 25 (plan) | schematic, ring |
+| V_REG/VDD, worst of 0.1, 1 and 5 MHz (dB) | -48.7 | -44.1 | -48.6 | -42 (plan) | schematic, regulator |
+| regulation loop margin, light and heavy load (°) | 60.4 | 62.7 | 54.2 | 50 | schematic, regulator |
+| V_REG error at the end of PRESET from a cold start (%) | 0.008 | 0.039 | 0.132 | 0.5 (plan) | schematic, regulator |
+| V_REG error 256 cycles after a preset change (%) | 0.017 | 0.076 | 0.125 | 0.5 (plan) | schematic, regulator |
+| V_LOW preset over VDD | 0.4693 | 0.4688 | 0.4693 | 0.46 to 0.48 (plan) | schematic, regulator |
+| V_REF ripple with its real load (mV/V) | 0.98 | 0.98 | 0.98 | 2 (plan) | schematic, bias |
+| V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
+| logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
+
+The mismatch samples run at tt only, as the rows ask. The loop benches took 826, 838 and 856 s of CPU at
+tt, ss_hot and ff_cold, the pushing bench 2472 s over its nine points, the blocks bench 636 s, the ten pump
+samples 521 s and the logic bench 24 s. With the deck benches (about 1100 s in their earlier runs) the
+sign-off takes about 7200 s of CPU, about an hour on a 2-core machine, and this run took 18 minutes on 8 cores. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps
+the recorded attempts on the rows that are still open.
 
 ## Tools
 
