@@ -89,7 +89,7 @@ ss_hot and ff_cold.
      - V_REG/VDD was -32.8 dB at 5 MHz at ss_hot, so pushing reached 0.057 to 0.080 %/% with K_VCO VDD / f of 2.9 to 3.55
      - supply_pushing
      - op-amp loads and folding sinks on the first stage's common-mode node, a wider second stage, a pass device of 400/1.2 µm; design target 0.035 %/% at the pad
-     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
+     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz), of which pushing_pad misses at ss_hot and 5 MHz (0.0553 %/%, pending); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
    * - DR11
      - V_REF moved 2.4 to 2.8 mV/V at ss_hot once the regulator and pump loaded it, against a bench that loaded it with 40 fF
      - dr3_vref_ripple, supply_pushing
@@ -109,7 +109,7 @@ ss_hot and ff_cold.
      - no mismatch was simulated, though the budget spends 16 ps and 15 mV on it
      - vcp_offset_pump, static_phase_error
      - the pump bench runs 10 fixed-seed samples; pump mirror units of four times the gate area and lvt NMOS switches sized against the PMOS injection
-     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.87 ps after three attempts (doc/attempts/spe_mismatch.md)
+     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.81 ps (sample 4 in the clean-clone sign-off run) after three attempts (doc/attempts/spe_mismatch.md)
    * - DR15
      - the preset settled with 1.6 to 2 µs of time constant and left V_REG 19 mV short at ss_hot at the end of PRESET
      - lock from start-up
