@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 
-.PHONY: all test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise pushing loop-corners
+.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise pushing loop-corners
 
 all: test
 
@@ -66,10 +66,21 @@ pending:
 
 crossings:
 	mkdir -p runs
-	( for bench in bias tspc pfd divider chargepump opamp regulator level_shifter driver ring; do \
+	( for bench in bias tspc pfd divider chargepump opamp regulator vco_output driver ring; do \
 	    signoff sim $(CONFIG) $$bench --corner ss_hot --at temp=-40; \
 	    signoff sim $(CONFIG) $$bench --corner ff_cold --at temp=105 --at vdd=1.71; \
 	  done ) 2>&1 | tee runs/crossings.log
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco.tcl </dev/null
+	test -s build/layout/vco.gds
+
+layout-plot: build/layout/vco.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,12 +1,10 @@
 pad driver edges and supply current at 720 MHz into 1 pF
 
-VSHIFT vdd_shift 0 {vdd}
 VDRIVER vdd 0 {vdd}
 
-* ring-side clock at 720 MHz through the level shifter, which gives the driver its real input edges
-VIN in_source 0 pulse(0 1.17 0 100p 100p 594.4p 1.3889n)
-RIN in_source in 50
-XSHIFT vdd_shift 0 in clk level_shifter
+* clock at 720 MHz from the oscillator cell's output through 50 ohm
+VIN in_source 0 pulse(0 {vdd} 0 100p 100p 594.4p 1.3889n)
+RIN in_source clk 50
 
 XDRIVER vdd 0 clk pad driver
 CPAD pad 0 1p
@@ -14,18 +12,18 @@ CPAD pad 0 1p
 .options method=trap
 .control
 set noaskquit
-tran 5p 80n 0 5p
+tran 5p 30n 0 5p
 let vdd_value = @vdriver[dc]
 let low_level = 0.1 * vdd_value
 let high_level = 0.9 * vdd_value
 
-* settled after 60 ns of level-shifter self-bias
-meas tran rise_start when v(pad)=$&low_level rise=1 td=60n
-meas tran rise_end when v(pad)=$&high_level rise=1 td=60n
-meas tran fall_start when v(pad)=$&high_level fall=1 td=60n
-meas tran fall_end when v(pad)=$&low_level fall=1 td=60n
-meas tran window_start when v(pad)=$&high_level rise=1 td=62n
-meas tran window_end when v(pad)=$&high_level rise=11 td=62n
+* edges after the first cycles
+meas tran rise_start when v(pad)=$&low_level rise=1 td=10n
+meas tran rise_end when v(pad)=$&high_level rise=1 td=$&rise_start
+meas tran fall_start when v(pad)=$&high_level fall=1 td=10n
+meas tran fall_end when v(pad)=$&low_level fall=1 td=$&fall_start
+meas tran window_start when v(pad)=$&high_level rise=1 td=12n
+meas tran window_end when v(pad)=$&high_level rise=11 td=12n
 meas tran supply avg i(vdriver) from=$&window_start to=$&window_end
 
 let tr_ps = (rise_end - rise_start) * 1e12

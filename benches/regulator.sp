@@ -16,9 +16,8 @@ XCREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * the sweep below runs it at v_low, v_mid and v_high and fits i = i_mid (v / v_mid)^n, and every
 * ring equivalent in this deck takes its current or its slope from that fit
 VRING_CAL vreg_cal 0 {0.65*vdd}
-XRING_CAL vreg_cal vss vss vss vss ring_cal_out ring
-.ic v(xring_cal.n1)=0
-XSHIFT_CAL vdd vss ring_cal_out clock_cal level_shifter
+XVCO_CAL vdd vreg_cal vss vss vss vss clock_cal vco
+.ic v(xvco_cal.n1)=0
 VRING_AMP ring_amp 0 1.3m
 VRING_MID ring_mid 0 {0.65*vdd}
 VRING_EXP ring_exp 0 3
@@ -47,7 +46,7 @@ CWVREF vref_bias vss 10f
 CWVCP vcp vss 10f
 CWVREG vreg vss 1p
 
-* the ring itself in band 0, driving the level shifter
+* the oscillator cell itself in band 0
 * rfeed starves it during the long preset run, where its own time steps would cost too much
 VBAND band_source 0 0
 RB0 band_source b0 50
@@ -58,8 +57,7 @@ RCAL_RING cal_ring_source cal_ring 50
 XREG_RING vdd vss vref vcp_ring vreg_ring cal_ring vss vss regulator
 XFILTER_RING vcp_ring vreg_ring vss loop_filter
 RFEED vreg_ring ring_supply 1m
-XRING ring_supply vss b0 b1 b2 ring_out ring
-XSHIFT vdd vss ring_out clock level_shifter
+XVCO vdd ring_supply vss b0 b1 b2 clock vco
 CWVREG_RING vreg_ring vss 1p
 
 * loop gain, broken at the filter's v_reg side
@@ -235,8 +233,9 @@ tran 30p 600n
 meas tran ring_before avg v(vreg_ring) from=350n to=398n
 meas tran ring_after avg v(vreg_ring) from=560n to=600n
 meas tran ring_ripple_pp pp v(vreg_ring) from=560n to=600n
-meas tran ring_start when v(ring_out)=v(vreg_ring)/2 rise=1 td=450n
-meas tran ring_stop when v(ring_out)=v(vreg_ring)/2 rise=101 td=450n
+let clock_threshold = $vdd_value / 2
+meas tran ring_start when v(clock)=$&clock_threshold rise=1 td=450n
+meas tran ring_stop when v(clock)=$&clock_threshold rise=101 td=450n
 let vreg_step_ring_mv = 1000*(ring_after - ring_before)
 let vreg_ripple_ring_mv = 1000*ring_ripple_pp
 let ring_f_mhz = 100/(ring_stop - ring_start)/1e6

@@ -31,15 +31,14 @@ RB1 b1_source b1 50
 VB2 b2_source 0 0
 RB2 b2_source b2 50
 
-* ring with its level shifter and the pad driver behind it
+* oscillator cell with the pad driver behind it
 VSENSE vreg vreg_ring 0
-XRING vreg_ring 0 b0 b1 b2 ring_out ring
-XSHIFT vdd 0 ring_out clk level_shifter
+XVCO vdd vreg_ring 0 b0 b1 b2 clk vco
 XDRIVER vdd 0 clk pad driver
 CPAD pad 0 1p
 
 * the operating point starts from one ring node pulled low, so every run starts oscillating at once
-.ic v(xring.n1)=0
+.ic v(xvco.n1)=0
 
 .options method=trap
 .control
@@ -85,9 +84,9 @@ foreach level low mid high
           let first_rise = 0
           let second_rise = 0
           meas tran vreg_level avg v(vreg) from=$&settle to=$&stop
-          let vth = vreg_level / 2
-          meas tran first_rise when v(ring_out)=$&vth rise=1 td=$&settle
-          meas tran second_rise when v(ring_out)=$&vth rise=2 td=$&settle
+          let vth = vdd_value / 2
+          meas tran first_rise when v(clk)=$&vth rise=1 td=$&settle
+          meas tran second_rise when v(clk)=$&vth rise=2 td=$&settle
           let period = second_rise - first_rise
           let tries = tries + 1
           if tries > 3
@@ -102,7 +101,7 @@ foreach level low mid high
         if rises < 2
           let rises = 2
         end
-        meas tran last_rise when v(ring_out)=$&vth rise=$&rises td=$&settle
+        meas tran last_rise when v(clk)=$&vth rise=$&rises td=$&settle
         meas tran ring_supply avg i(vsense) from=$&first_rise to=$&last_rise
         let frequency = (rises - 1) / (last_rise - first_rise) / 1e6
         let vreg_sum = vreg_sum + vreg_level

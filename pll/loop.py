@@ -16,8 +16,8 @@ BANDS = 8
 MID_FRACTION = 0.65
 TRANSISTOR_INCLUDES = ("spice/pfd.spice", "spice/divider.spice", "spice/regulator.spice", "spice/pll_core.spice")
 BEHAVIOURAL_INCLUDES = ("spice/pfd.spice", "benches/behavioural/divider_model.sp", "spice/regulator.spice",
-                        "spice/pll_core.spice", "benches/behavioural/ring_model.sp")
-MODELLED = {"ring"}
+                        "spice/pll_core.spice", "benches/behavioural/vco_model.sp")
+MODELLED = {"vco"}
 
 CLOSE_TIME = 60e-9
 PHASE_STEP = 2e-9
@@ -115,8 +115,8 @@ def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None):
             "* the ring rests at its metastable dc point and would start from numerical noise, at a time that",
             "* changes from run to run, so a short pulse starts it at 1 ns; an .ic on the same node stops the",
             "* operating point converging",
-            ".nodeset v(xcore.xring.n1)=0",
-            "Ikick 0 xcore.xring.n1 pulse(0 300u 1n 50p 50p 200p 1)",
+            ".nodeset v(xcore.xvco.n1)=0",
+            "Ikick 0 xcore.xvco.n1 pulse(0 300u 1n 50p 50p 200p 1)",
         ]
     if start:
         lines += [

@@ -257,24 +257,23 @@ def bands(band):
 
 
 def period_deck(vdd, band, v_reg, period):
-    """The ring alone with its level shifter, long enough to settle and time a few cycles."""
+    """The oscillator cell alone, long enough to settle and time a few cycles."""
     step = period / (STEPS_PER_CYCLE / 2)
     lines = [f"vdd vdd 0 {vdd}"]
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
     lines += [f"vsup sup 0 {v_reg:.6g}",
               "rsup sup vreg 1",
-              "xring vreg 0 b0 b1 b2 out ring",
-              "xshifter vdd 0 out clk level_shifter",
-              ".ic v(xring.n1)=0",
+              "xvco vdd vreg 0 b0 b1 b2 clk vco",
+              ".ic v(xvco.n1)=0",
               f".tran {step:.4e} {PERIOD_CYCLES * period:.6e} 0 {step:.4e}",
-              ".save v(xring.n1)"]
+              ".save v(xvco.n1)"]
     return "\n".join(lines) + "\n"
 
 
 def ring_period(vdd, band, v_reg, estimate, folder, tag):
     """Period of the free-running ring, from the rising crossings of its second half."""
     vectors = spice.run(f"noise_period_{tag}", period_deck(vdd, band, v_reg, estimate), folder)
-    t, node = vectors["time"], vectors["v(xring.n1)"]
+    t, node = vectors["time"], vectors["v(xvco.n1)"]
     late = t > t[-1] / 2
     rising = measure.crossings(t, node, (node[late].max() + node[late].min()) / 2)
     rising = rising[rising > t[-1] / 2]
@@ -284,7 +283,7 @@ def ring_period(vdd, band, v_reg, estimate, folder, tag):
 
 
 def isf_deck(vdd, band, v_reg, period):
-    """A kicked ring and its unkicked copy on the same V_REG, each with the level shifter it drives."""
+    """A kicked oscillator cell and its unkicked copy on the same V_REG."""
     kicks = kick_times(period)
     points = ["0", "0"]
     for start in kicks:
@@ -297,16 +296,15 @@ def isf_deck(vdd, band, v_reg, period):
     for copy in ("kicked", "reference"):
         lines += [f"vsup_{copy} sup_{copy} 0 {v_reg:.6g}",
                   f"rsup_{copy} sup_{copy} vreg_{copy} 1",
-                  f"xring_{copy} vreg_{copy} 0 b0 b1 b2 out_{copy} ring",
-                  f"xshifter_{copy} vdd 0 out_{copy} clk_{copy} level_shifter"]
+                  f"xvco_{copy} vdd vreg_{copy} 0 b0 b1 b2 clk_{copy} vco"]
     lines += [
         "",
         "* the kicks go into n1 of one copy only",
-        f"ikick 0 xring_kicked.n1 pwl({' '.join(points)})",
+        f"ikick 0 xvco_kicked.n1 pwl({' '.join(points)})",
         "* n1 starts low so that neither ring can rest at its metastable dc point",
-        ".ic v(xring_kicked.n1)=0 v(xring_reference.n1)=0",
+        ".ic v(xvco_kicked.n1)=0 v(xvco_reference.n1)=0",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        ".save v(xring_kicked.n1) v(xring_reference.n1) v(xring_reference.n2) v(xring_reference.n3) "
+        ".save v(xvco_kicked.n1) v(xvco_reference.n1) v(xvco_reference.n2) v(xvco_reference.n3) "
         "i(vsup_reference)",
     ]
     return "\n".join(lines) + "\n", kicks
@@ -319,12 +317,11 @@ def frozen_deck(vdd, band, v_reg, points, frequency, name):
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
     first = points[0]
     lines += [
-        "xring vreg 0 b0 b1 b2 out ring",
-        "xshifter vdd 0 out clk level_shifter",
+        "xvco vdd vreg 0 b0 b1 b2 clk vco",
         f"vhold1 held1 0 dc {first[0]:.6g} ac 1",
-        "vsense xring.n1 held1 0",
-        f"vhold2 xring.n2 0 {first[1]:.6g}",
-        f"vhold3 xring.n3 0 {first[2]:.6g}",
+        "vsense xvco.n1 held1 0",
+        f"vhold2 xvco.n2 0 {first[1]:.6g}",
+        f"vhold3 xvco.n3 0 {first[2]:.6g}",
         "hsense sense 0 vsense 1",
         "",
         ".control",
@@ -398,16 +395,16 @@ def ring_noise(vdd, band, v_reg, f_out, folder, tag):
     t = vectors["time"]
     if t[-1] < kicks[-1] + KICK_SPACING * period:
         raise NoiseFailure("the ISF transient ended early")
-    isf = impulse_sensitivity(t, vectors["v(xring_kicked.n1)"], vectors["v(xring_reference.n1)"], kicks,
+    isf = impulse_sensitivity(t, vectors["v(xvco_kicked.n1)"], vectors["v(xvco_reference.n1)"], kicks,
                               KICK_CHARGE)
 
     # one cycle of the reference copy, from its last complete rising crossing
-    reference = vectors["v(xring_reference.n1)"]
+    reference = vectors["v(xvco_reference.n1)"]
     rising = measure.crossings(t, reference, isf["level"])
     start = rising[rising < t[-1] - 1.1 * isf["period"]][-1]
     phases = numpy.arange(FROZEN_POINTS) / FROZEN_POINTS
     times = start + phases * isf["period"]
-    nodes = [numpy.interp(times, t, vectors[f"v(xring_reference.{node})"]) for node in ("n1", "n2", "n3")]
+    nodes = [numpy.interp(times, t, vectors[f"v(xvco_reference.{node})"]) for node in ("n1", "n2", "n3")]
     points = list(zip(*nodes))
     late = t > kicks[0]
     swing = float(reference[late].max() - reference[late].min())
@@ -532,25 +529,26 @@ def pump_noise(vdd, duty, folder):
 # supply ripple
 
 def output_path_deck(vdd, band, v_reg, period):
-    """The ring driving two copies of the output path, one on VDD a step low and one a step high.
-    Each level shifter drives its pad driver into 1 pF and two toggling flops, which stand for the
-    prescaler's clock load."""
+    """Two oscillator cells on the same V_REG, one on VDD a step low and one a step high. Each level
+    shifter drives its pad driver into 1 pF and two toggling flops, which stand for the prescaler's
+    clock load."""
     lines = [f"vdd vdd 0 {vdd}"]
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
-    lines += [f"vsup sup 0 {v_reg:.6g}", "rsup sup vreg 1", "xring vreg 0 b0 b1 b2 out ring"]
-    saved = ["v(out)"]
+    saved = []
     for name, level in (("low", vdd * (1 - PATH_STEP)), ("high", vdd * (1 + PATH_STEP))):
         lines += [
+            f"vsup_{name} sup_{name} 0 {v_reg:.6g}",
+            f"rsup_{name} sup_{name} vreg_{name} 1",
             f"vdd_{name} vdd_{name} 0 {level:.6g}",
-            f"xshifter_{name} vdd_{name} 0 out clk_{name} level_shifter",
+            f"xvco_{name} vdd_{name} vreg_{name} 0 b0 b1 b2 clk_{name} vco",
             f"xdriver_{name} vdd_{name} 0 clk_{name} pad_{name} driver",
             f"cpad_{name} pad_{name} 0 1p",
             *(f"xflop{index}_{name} vdd_{name} 0 clk_{name} qb{index}_{name} q{index}_{name} qb{index}_{name} "
               f"vdd_{name} tspc_dff" for index in (1, 2)),
         ]
-        saved += [f"v(clk_{name})", f"v(pad_{name})"]
+        saved += [f"v(xvco_{name}.rout)", f"v(clk_{name})", f"v(pad_{name})"]
     step = period / (STEPS_PER_CYCLE / 2)
-    lines += [".ic v(xring.n1)=0", f".tran {step:.4e} {PATH_CYCLES * period:.6e} 0 {step:.4e}",
+    lines += [".ic v(xvco_low.n1)=0 v(xvco_high.n1)=0", f".tran {step:.4e} {PATH_CYCLES * period:.6e} 0 {step:.4e}",
               ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
 
@@ -568,7 +566,7 @@ def edge_delay(t, early, late, level_early, level_late, start):
         delays.append(nearest - edge)
     delays = numpy.array(delays)
     if numpy.ptp(delays) > 0.1 * numpy.median(numpy.diff(first)):
-        raise NoiseFailure("the two output paths do not track each other edge for edge")
+        raise NoiseFailure("the output path does not follow the ring edge for edge")
     return float(delays.mean())
 
 
@@ -579,10 +577,15 @@ def path_sensitivity(vdd, band, v_reg, period, folder, tag):
     if t[-1] < PATH_CYCLES * period * 0.999:
         raise NoiseFailure("the output path transient ended early")
     start = t[-1] - PATH_MEASURED * period
-    low, high = vdd * (1 - PATH_STEP), vdd * (1 + PATH_STEP)
-    shifter = edge_delay(t, vectors["v(clk_low)"], vectors["v(clk_high)"], low / 2, high / 2, start)
-    total = edge_delay(t, vectors["v(pad_low)"], vectors["v(pad_high)"], low / 2, high / 2, start)
-    return shifter / (high - low), (total - shifter) / (high - low)
+    delays = {}
+    for name, level in (("low", vdd * (1 - PATH_STEP)), ("high", vdd * (1 + PATH_STEP))):
+        ring = vectors[f"v(xvco_{name}.rout)"]
+        delays[name] = [edge_delay(t, ring, vectors[f"v({node}_{name})"], v_reg / 2, level / 2, start)
+                        for node in ("clk", "pad")]
+    step = 2 * PATH_STEP * vdd
+    shifter = (delays["high"][0] - delays["low"][0]) / step
+    total = (delays["high"][1] - delays["low"][1]) / step
+    return shifter, total - shifter
 
 
 def supply_jitter(frequency, rejection, loop_gain, kvco_hz_per_v, f_out, shifter_s_per_v, driver_s_per_v,

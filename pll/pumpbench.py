@@ -21,7 +21,7 @@ SETTLED_V = 1e-3
 MAX_STEP = 30e-12
 INCLUDES = ("spice/pfd.spice", "spice/regulator.spice")
 VREF_TOLERANCE = 0.025
-SAVED = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "v(vref)", "v(vreg)", "v(ring_out)", "i(vsense)")
+SAVED = ("v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vcp)", "v(vref)", "v(vreg)", "v(clk)", "i(vsense)")
 
 
 def feedback_shifts():
@@ -80,8 +80,7 @@ def deck(band, v_reg, vdd, shifts=None):
         "Vsense vcp_pump vcp 0",
         "Xregulator vdd 0 vref vcp vreg cal p0 p1 regulator",
         "Xfilter vcp vreg 0 loop_filter",
-        "Xring vreg 0 b0 b1 b2 ring_out ring",
-        "Xshifter vdd 0 ring_out clk level_shifter",
+        "Xvco vdd vreg 0 b0 b1 b2 clk vco",
         "Xdriver vdd 0 clk clk_out driver",
         "",
         "* the divider's tspc flops leave the operating point unsolvable in some mismatch samples, and",
@@ -92,12 +91,12 @@ def deck(band, v_reg, vdd, shifts=None):
         "* wire estimates of pll_core",
         "Cwvref vref 0 10f", "Cwiref iref 0 8f", "Cwibuf ibuf 0 8f",
         "Cwup up 0 6f", "Cwupb upb 0 6f", "Cwdn dn 0 6f", "Cwdnb dnb 0 6f",
-        "Cwvcp vcp 0 10f", "Cwvreg vreg 0 1p", "Cwring ring_out 0 5f", "Cwclk clk 0 10f",
+        "Cwvcp vcp 0 10f", "Cwvreg vreg 0 1p", "Cwclk clk 0 10f",
         "Cwout clk_out 0 10f",
         "",
         "* the filter starts charged to the lock point with V_CP at V_REF, and one ring node low so",
         "* that the ring starts at once",
-        ".ic v(vreg)={vreg_start} v(vcp)={vcp_start} v(xfilter.nz)={vcp_start} v(xfilter.np)={vcp_start} v(xring.n1)=0",
+        ".ic v(vreg)={vreg_start} v(vcp)={vcp_start} v(xfilter.nz)={vcp_start} v(xfilter.np)={vcp_start} v(xvco.n1)=0",
         "* the default trtol left about 0.3 fC of numerical scatter in each cycle's charge at the 30 ps",
         "* cap, more than the net charge itself; trtol=1 brings it to about 0.1 fC at tt",
         ".options method=trap trtol=1",
@@ -259,7 +258,7 @@ def figures(vectors, vdd, v_reg_start, shifts=None):
         "reset_up_ps": float(numpy.mean(up)) * 1e12,
         "reset_dn_ps": float(numpy.mean(down)) * 1e12,
         "vreg_v": v_reg,
-        "f_ring_mhz": measure.frequency(t, vectors["v(ring_out)"], v_reg / 2, start, stop) / 1e6,
+        "f_ring_mhz": measure.frequency(t, vectors["v(clk)"], vdd / 2, start, stop) / 1e6,
     }
 
 

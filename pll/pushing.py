@@ -27,7 +27,7 @@ DIVIDER_LOAD = 21.3e-15
 FREQUENCY_TOLERANCE = 0.02
 LIMIT = 0.05
 INCLUDES = ("spice/pfd.spice", "spice/regulator.spice", "spice/pll_core.spice")
-SAVED = ("v(vdd)", "v(xcore.ring_out)", "v(clk_out)", "v(xcore.vreg)", "v(xcore.vcp)", "v(xcore.vref)")
+SAVED = ("v(vdd)", "v(xcore.xvco.rout)", "v(clk_out)", "v(xcore.vreg)", "v(xcore.vcp)", "v(xcore.vref)")
 POINTS_FILE = "pushing_points.npz"
 
 
@@ -212,7 +212,7 @@ def _level(name, high):
 
 def switch_nodes(band):
     """The ring's band-capacitor bottom plates that the band leaves on open switches."""
-    return [f"xcore.xring.s{stage}{bit}" for bit in range(3) if not (band >> bit) & 1 for stage in (1, 2, 3)]
+    return [f"xcore.xvco.s{stage}{bit}" for bit in range(3) if not (band >> bit) & 1 for stage in (1, 2, 3)]
 
 
 def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRACTION):
@@ -259,7 +259,7 @@ def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRA
         *([f".ic {floating}"] if floating else []),
         "",
         "* the ring would rest at its metastable point, so a short pulse starts it at 1 ns",
-        "Ikick 0 xcore.xring.n1 pulse(0 300u 1n 50p 50p 200p 1)",
+        "Ikick 0 xcore.xvco.n1 pulse(0 300u 1n 50p 50p 200p 1)",
         "",
         "* without a shunt the operating point fails at ff and -40 C and the bias comes up unstarted;",
         "* 1 tohm on every node leaks under 1 pa into V_CP, a drift that the fit takes out",
@@ -293,7 +293,7 @@ def measure_point(vectors, n, vdd, ripple_hz, start, stop):
     if t[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the run ended at {t[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
     v_reg = measure.mean_difference(t, vectors["v(xcore.vreg)"], 0.0, start, stop)
-    ring_edges = measure.crossings(t, vectors["v(xcore.ring_out)"], v_reg / 2)
+    ring_edges = measure.crossings(t, vectors["v(xcore.xvco.rout)"], v_reg / 2)
     pad_edges = measure.crossings(t, vectors["v(clk_out)"], vdd / 2)
     ring = pushing(ring_edges, t, vectors["v(vdd)"], ripple_hz, start, stop, cycles=n)
     pad = pushing(pad_edges, t, vectors["v(vdd)"], ripple_hz, start, stop, cycles=n)

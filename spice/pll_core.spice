@@ -13,8 +13,7 @@ Xregulator VDD VSS VREF VCP VREG CAL P0 P1 regulator
 Xfilter VCP VREG VSS loop_filter
 
 * oscillator and output path
-Xring VREG VSS B0 B1 B2 RING_OUT ring
-Xshifter VDD VSS RING_OUT CLK level_shifter
+Xvco VDD VREG VSS B0 B1 B2 CLK vco
 Xdivider VDD VSS CLK N0 N1 N2 N3 N4 FB divider
 Xdriver VDD VSS CLK CLK_OUT driver
 
@@ -27,7 +26,6 @@ Cwdn DN VSS 6f $ wire estimate
 Cwdnb DNB VSS 6f $ wire estimate
 Cwvcp VCP VSS 10f $ wire estimate
 Cwvreg VREG VSS 1p $ wire estimate, with the bottom plates of the filter capacitors
-Cwring RING_OUT VSS 5f $ wire estimate
 Cwclk CLK VSS 10f $ wire estimate
 Cwfb FB VSS 6f $ wire estimate
 Cwout CLK_OUT VSS 10f $ wire estimate

@@ -31,7 +31,7 @@ def test_without_unpaired_ends():
 
 
 def test_modelled_names_of_stage():
-    deck = (behavioural.FOLDER / "loop_swap_ring.sp").read_text()
+    deck = (behavioural.FOLDER / "loop_swap_vco.sp").read_text()
     names = behavioural.modelled(deck)
-    assert {"pfd", "regulator", "level_shifter", "divider", "driver"} <= names
-    assert "ring" not in names and "bias" not in names and "pump" not in names
+    assert {"pfd", "regulator", "divider", "driver"} <= names
+    assert "vco" not in names and "bias" not in names and "pump" not in names

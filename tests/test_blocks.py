@@ -120,8 +120,8 @@ def test_model_rows_are_printed(figures):
 
 def test_missing_block_fails_loudly(stand_in, tmp_path, monkeypatch):
     text = (CASES / "stand_in_cells.spice").read_text()
-    netlist = tmp_path / "without_ring.spice"
-    netlist.write_text(text.replace(".subckt ring ", ".subckt ring_elsewhere "))
+    netlist = tmp_path / "without_vco.spice"
+    netlist.write_text(text.replace(".subckt vco ", ".subckt vco_elsewhere "))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
     with pytest.raises(blocks.BlockFailure) as failure:
         blocks.measure_all(regulator=PRESET_REGULATOR, pfd=PFD, noise=False)

@@ -165,7 +165,7 @@ def test_method_fixed_by_corner(monkeypatch):
 
 def test_transistor_deck_kicks_the_ring():
     text = loop.deck(2, 3e-9, 1e-6, close=170e-9)
-    assert "Ikick 0 xcore.xring.n1" in text
+    assert "Ikick 0 xcore.xvco.n1" in text
     assert "Rb0 low b0" in text and "Rb1 high b1" in text and "Rb2 low b2" in text
     assert "Rn1 high n1" in text and "Rn4 high n4" in text and "Rn0 low n0" in text
     assert "pwl(0 {vdd} 1.700000e-07 {vdd} 1.701000e-07 0)" in text
@@ -173,7 +173,7 @@ def test_transistor_deck_kicks_the_ring():
 
 def test_behavioural_deck_sets_the_oscillator():
     text = loop.deck(1, 3e-9, 1e-6, behavioural={"fvco0": 665e6, "kvco": 1.3e9})
-    assert "xring.n1" not in text
+    assert "xvco.n1" not in text
     assert "fvco0=6.650000e+08" in text and "kvco=1.300000e+09" in text
     assert "nratio=18" in text
 

@@ -135,7 +135,7 @@ def synthetic(source=39.6e-6, sink=40.4e-6, width=250e-12, offset=-1e-3, vdd=1.8
     return {
         "time": t, "i(vsense)": current, "v(up)": up, "v(dn)": down, "v(vref)": vref,
         "v(vcp)": vref + offset, "v(vreg)": numpy.full(len(t), 1.17),
-        "v(ring_out)": 0.6 + 0.5 * numpy.sin(2 * math.pi * 560e6 * t),
+        "v(clk)": 0.9 + 0.9 * numpy.sin(2 * math.pi * 560e6 * t),
     }
 
 

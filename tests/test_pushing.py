@@ -266,11 +266,11 @@ def test_deck_opens_the_loop_on_a_rippled_supply():
 
 def test_open_band_switches_start_at_half_v_reg():
     assert pushing.switch_nodes(7) == []
-    assert pushing.switch_nodes(6) == ["xcore.xring.s10", "xcore.xring.s20", "xcore.xring.s30"]
-    assert pushing.switch_nodes(1) == ["xcore.xring.s11", "xcore.xring.s21", "xcore.xring.s31",
-                                       "xcore.xring.s12", "xcore.xring.s22", "xcore.xring.s32"]
+    assert pushing.switch_nodes(6) == ["xcore.xvco.s10", "xcore.xvco.s20", "xcore.xvco.s30"]
+    assert pushing.switch_nodes(1) == ["xcore.xvco.s11", "xcore.xvco.s21", "xcore.xvco.s31",
+                                       "xcore.xvco.s12", "xcore.xvco.s22", "xcore.xvco.s32"]
     assert len(pushing.switch_nodes(0)) == 9
     text = pushing.deck(18, 5, 1.2, 0.94, 1.89, 5e6, 700e-9, 27.8e-12)
-    assert ".ic v(xcore.xring.s11)=0.6 v(xcore.xring.s21)=0.6 v(xcore.xring.s31)=0.6\n" in text
-    assert "xring.s10" not in text and "xring.s12" not in text
-    assert "xring.s" not in pushing.deck(14, 7, 1.19, 0.94, 1.89, 5e6, 700e-9, 35.7e-12)
+    assert ".ic v(xcore.xvco.s11)=0.6 v(xcore.xvco.s21)=0.6 v(xcore.xvco.s31)=0.6\n" in text
+    assert "xvco.s10" not in text and "xvco.s12" not in text
+    assert "xvco.s" not in pushing.deck(14, 7, 1.19, 0.94, 1.89, 5e6, 700e-9, 35.7e-12)

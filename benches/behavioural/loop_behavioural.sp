@@ -3,8 +3,7 @@ humming-rail loop on behavioural blocks
 .include pfd_model.sp
 .include pump_model.sp
 .include regulator_model.sp
-.include ring_model.sp
-.include level_shifter_model.sp
+.include vco_model.sp
 .include divider_model.sp
 .include driver_model.sp
 .include ../../spice/pll_core.spice

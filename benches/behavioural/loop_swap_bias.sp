@@ -2,8 +2,7 @@ humming-rail loop with the bias on transistors
 .include pfd_model.sp
 .include pump_model.sp
 .include regulator_model.sp
-.include ring_model.sp
-.include level_shifter_model.sp
+.include vco_model.sp
 .include divider_model.sp
 .include driver_model.sp
 .include ../../spice/pll_core.spice

@@ -1,16 +1,13 @@
 * behavioural stand-ins with known answers for the block measurements, test use only
 
 * f = 1000 - 80 band MHz at 1.17 V, slope 900 - 50 band MHz/V; draws V_REG / 500 ohm
-.subckt ring VREG VSS B0 B1 B2 OUT
+.subckt vco VDD VREG VSS B0 B1 B2 OUT
 bband band VSS v={v(B0,VSS)/1.8 + 2*v(B1,VSS)/1.8 + 4*v(B2,VSS)/1.8}
 bfrequency frequency VSS v={(1000 - 80*v(band,VSS) + (900 - 50*v(band,VSS))*(v(VREG,VSS) - 1.17))*1e6}
-bout OUT VSS v={v(VREG,VSS)/2*(1 + sin(2*pi*v(frequency,VSS)*time))}
+bout OUT VSS v={v(VDD,VSS)/2*(1 + sin(2*pi*v(frequency,VSS)*time))}
 rload VREG VSS 500
-.ends
-
-.subckt level_shifter VDD VSS IN OUT
-cin IN VSS 5f
-bout OUT VSS v={v(IN,VSS) > 0.6 ? v(VDD,VSS) : 0}
+cn1 n1 VSS 1f
+rn1 n1 VSS 1meg
 .ends
 
 .subckt driver VDD VSS IN OUT

@@ -1,8 +1,8 @@
-.subckt ring VREG VSS B0 B1 B2 OUT
+.subckt vco VDD VREG VSS B0 B1 B2 OUT
 * phase in cycles, frequency linear in V_REG about V_MID
 Bfreq VSS phase i={fvco0 + kvco*(v(VREG,VSS)-vmid)}
 Cphase phase VSS 1
-Bout OUT VSS v={v(VREG,VSS)/2*(1+tanh(8*sin(2*pi*v(phase,VSS))))}
+Bout OUT VSS v={v(VDD,VSS)/2*(1+tanh(8*sin(2*pi*v(phase,VSS))))}
 
 * supply current of the ring at about 2 mA
 Rload VREG VSS 600
@@ -10,4 +10,4 @@ Cload VREG VSS 2p
 .ends
 
 * a pure integrator has no dc solution, so its phase starts from zero
-.ic v(xcore.xring.phase)=0
+.ic v(xcore.xvco.phase)=0

@@ -1,4 +1,4 @@
-.subckt ring VREG VSS B0 B1 B2 OUT
+.subckt vco VDD VREG VSS B0 B1 B2 OUT
 
 * ring stages
 XMN1 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt for 0.8 v at ss, width sets 1.3 ma at v_mid
@@ -66,32 +66,20 @@ XMON1 d1 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.
 XMOP1 d1 n1 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the output buffer, equal load on every node
 XMON2 d2 n2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the output buffer, equal load on every node
 XMOP2 d2 n2 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of the output buffer, equal load on every node
-XMON3 OUT n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt drives the coupling capacitor at 0.8 v
-XMOP3 OUT n3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt minimum length, twice the nmos
+XMON3 rout n3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt drives the coupling capacitor at 0.8 v
+XMOP3 rout n3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt minimum length, twice the nmos
 
-* wire estimates
-Cwn1 n1 VSS 20f $ wire estimate, node with its capacitor bank
-Cwn2 n2 VSS 20f $ wire estimate, node with its capacitor bank
-Cwn3 n3 VSS 20f $ wire estimate, node with its capacitor bank
-Cws10 s10 VSS 3f $ wire estimate
-Cws11 s11 VSS 5f $ wire estimate
-Cws12 s12 VSS 9f $ wire estimate
-Cws20 s20 VSS 3f $ wire estimate
-Cws21 s21 VSS 5f $ wire estimate
-Cws22 s22 VSS 9f $ wire estimate
-Cws30 s30 VSS 3f $ wire estimate
-Cws31 s31 VSS 5f $ wire estimate
-Cws32 s32 VSS 9f $ wire estimate
-Cwg0 g0 VSS 8f $ wire estimate
-Cwg1 g1 VSS 8f $ wire estimate
-Cwg2 g2 VSS 8f $ wire estimate
-Cwgb0 gb0 VSS 1f $ wire estimate
-Cwgb1 gb1 VSS 1f $ wire estimate
-Cwgb2 gb2 VSS 1f $ wire estimate
-CwB0 B0 VSS 3f $ wire estimate
-CwB1 B1 VSS 3f $ wire estimate
-CwB2 B2 VSS 3f $ wire estimate
-Cwd1 d1 VSS 1f $ wire estimate
-Cwd2 d2 VSS 1f $ wire estimate
-CwOUT OUT VSS 5f $ wire estimate
+* level shifter on vdd, in its own n-well
+* coupling and self bias
+XCC rout x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 ff, eight times the inverter input, passes about 0.9 of the swing
+XRF y x VSS sky130_fd_pr__res_high_po_0p35 l=270 $ 250 kohm, 10 mhz high-pass corner and under 40 mv of feedback ripple at 450 mhz
+
+* input inverter held at its trip point
+XMN4 y x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its bias current flows all the time
+XMP4 y x VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regular vt like the nmos for equal overdrive and a 50 % duty
+
+* output inverter
+* it is a scaled copy of the input inverter, so its threshold sits at the dc level of y
+XMN5 OUT y VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the input stage, drives the driver and the prescaler clock
+XMP5 OUT y VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the input stage, same ratio
 .ends
