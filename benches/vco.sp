@@ -32,7 +32,8 @@ XDIVIDER vdd 0 clk d0 d1 d2 d3 d4 fb divider
 XDRIVER vdd 0 clk pad driver
 CPAD pad 0 1p
 
-* one ring node starts low, so the ring cannot rest at its metastable point
+* the run starts from zero with one ring node held low, because the divider's flops leave the
+* operating point unsolvable at some corners
 .ic v(xvco.n1)=0
 
 .options method=trap
@@ -40,7 +41,7 @@ CPAD pad 0 1p
 set noaskquit
 let vdd_value = @vdd[dc]
 let vth = vdd_value / 2
-tran 10p 60n 0 10p
+tran 10p 60n 0 10p uic
 
 * the level shifter's self-bias settles in about 40 ns
 meas tran first_rise when v(clk)=$&vth rise=1 td=40n

@@ -31,6 +31,8 @@ XDIVIDER vdd 0 clk d0 d1 d2 d3 d4 fb divider
 XDRIVER vdd 0 clk pad driver
 CPAD pad 0 1p
 
+* every run starts from zero with one ring node held low, because the divider's flops leave the
+* operating point unsolvable at some corners
 .ic v(xvco.n1)=0
 
 .options method=trap
@@ -57,7 +59,7 @@ foreach name slowest middle fastest
   if point = 2
     alter vb2 dc = 0
   end
-  tran $&step 60n 0 $&step
+  tran $&step 60n 0 $&step uic
 
   meas tran rise_a when v(clk)=$&vth rise=2 td=40n
   meas tran fall_a when v(clk)=$&vth fall=1 td=$&rise_a
