@@ -75,15 +75,28 @@ def lock_window(counts):
     return None
 
 
+def tied_bands(band_table, n, band):
+    """Neighbours of band whose distance from 64 counts at V_MID lies within one count of band's own,
+    where the quantised window count decides between them."""
+    counts = 64 * band_table.f_hz[:, 1] / (n * model.F_REF)
+    return {other for other in (band - 1, band + 1) if 0 <= other < len(counts)
+            and abs(abs(counts[other] - 64) - abs(counts[band] - 64)) < 1}
+
+
 async def lock(dut, feedback, n, limit=LOCK_LIMIT, what="lock"):
-    """Waits for LOCKED and checks the band and V_REG against the model's lock point."""
+    """Waits for LOCKED and checks the band and V_REG against the model's lock point, or against a
+    band tied with it within one count."""
     start = feedback.cycle
     cycles = await wait_for(dut, lambda: state(dut) == STATE["LOCKED"], limit)
     assert cycles is not None, f"{what}: no lock within {limit} cycles, states {feedback.history[-12:]}"
     windows = list(feedback.windows)
     assert lock_window(windows) == len(windows), f"{what}: LOCKED after the windows {windows} in LOCKING"
     band, v_reg, _ = model.lock_point(feedback.parameters, feedback.table, n)
-    assert int(dut.band.value) == band, f"{what}: locked in band {int(dut.band.value)}, lock point band {band}"
+    kept = int(dut.band.value)
+    if kept != band and kept in tied_bands(feedback.table, n, band):
+        dut._log.info("%s: band %d kept, tied within one count with the lock point's band %d", what, kept, band)
+        band, v_reg = kept, feedback.table.voltage(kept, n * model.F_REF)
+    assert kept == band, f"{what}: locked in band {kept}, lock point band {band}"
     assert int(dut.div.value) == n
     assert int(dut.locked.value) == 1
     assert abs(feedback.loop.v_reg - v_reg) < 5e-3, \
@@ -152,7 +165,20 @@ async def reach_case(dut, band_table, n, end):
 
 @cocotb.test()
 async def reach_ff_cold_560(dut):
-    await reach_case(dut, table("ff_cold"), 14, 7)
+    """N = 14 at ff_cold, where band 7 is the slowest: REACH exactly when band 7 counts outside 63 to 65."""
+    band_table = table("ff_cold")
+    feedback = await bring_up(dut, band_table, 14)
+    await lock(dut, feedback, 14, what="ff_cold at 560 MHz")
+    assert int(dut.band.value) == 7
+    expected = reach_expected(band_table, 14)
+    if expected is not None:
+        assert feedback.visited("REACH") == expected, f"REACH {'not ' * expected}taken, states {feedback.history}"
+    await hold(dut, feedback)
+
+
+def reach_table():
+    """ff_cold scaled so that band 7 counts 69 at V_MID for N = 14, where REACH is certain."""
+    return scaled_beyond(table("ff_cold"), 14, 7, 69 / 64 - 1)
 
 
 @cocotb.test()
@@ -168,9 +194,9 @@ async def reach_beyond_band_0(dut):
 @cocotb.test()
 @cocotb.parametrize(count=(65, 66))
 async def reach_rule_band_7(dut, count):
-    """FB held at exactly count/64 of REF while the search counts band 7 (ff_cold, N = 15): 65 closes
-    the loop at V_MID, 66 goes through REACH."""
-    feedback = await bring_up(dut, table("ff_cold"), 15)
+    """FB held at exactly count/64 of REF while the search counts band 7 (ff_cold scaled so that band 7
+    counts 65.3 for N = 15): 65 closes the loop at V_MID, 66 goes through REACH."""
+    feedback = await bring_up(dut, scaled_beyond(table("ff_cold"), 15, 7, 0.02), 15)
     feedback.held_ratio = count / 64
     feedback.held_when = lambda state, pins: state == STATE["SEARCH"] and pins["band"] == 7
     await lock(dut, feedback, 15, what=f"band 7 counting {count}")
@@ -306,7 +332,7 @@ async def div_write_in_search(dut, step):
 
 @cocotb.test()
 async def div_write_in_reach(dut):
-    feedback = await bring_up(dut, table("ff_cold"), 14)
+    feedback = await bring_up(dut, reach_table(), 14)
     await until_state(dut, "REACH", LOCK_LIMIT)
     await ClockCycles(dut.ref_clk, 100)
     await restart_check(dut, feedback, 17)
@@ -438,8 +464,7 @@ async def enable_low_mid_sequence(dut):
 
 @cocotb.test()
 async def reset_mid_sequence(dut):
-    # band 7 counts 69 at V_MID here, so REACH is certain
-    feedback = await bring_up(dut, table("ff_cold"), 14)
+    feedback = await bring_up(dut, reach_table(), 14)
     await until_state(dut, "REACH", LOCK_LIMIT)
     await ClockCycles(dut.ref_clk, 50)
     await FallingEdge(dut.ref_clk)

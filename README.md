@@ -19,10 +19,11 @@ Supply-Regulated Active-Loop-Filter VCO" (Choi et al., IEEE TCAS-II, 2013), sect
               |                             | gate, R_C-C_C to VDD
               |                        [pass PMOS from VDD]  |
               |                             +---------------- V_REG
-          +---------+   +--------------+    |
-          | level   |<--| 3-stage ring |<---+
-          | shifter |   | BAND[2:0]    |
-          +----+----+   +--------------+
+          +-----------------------------+   |
+          | vco: level   <-- 3-stage    |<--+
+          |      shifter     ring       |
+          |                  BAND[2:0]  |
+          +----+------------------------+
                +--> driver --> CLK_OUT (pad, 1 pF)
 ```
 
@@ -46,8 +47,7 @@ not met.
 | opamp | spice/opamp.spice | self-biased folded-cascode OTA with lvt folding sinks, into a complementary self-biased stage |
 | regulator | spice/regulator.spice | the op-amp, the pass PMOS, R_C and C_C to VDD, the CAL preset network (V_MID, V_LOW, V_HIGH) |
 | loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |
-| ring | spice/ring.spice | three inverters on V_REG with 3-bit binary MIM bands, band gates buffered on V_REG |
-| level_shifter | spice/level_shifter.spice | MIM coupling into a self-biased inverter on VDD |
+| vco | spice/vco.spice, layout/vco.tcl | the drawn cell: three inverters on V_REG with 3-bit binary MIM bands and band gates buffered on V_REG, and the level shifter (MIM coupling into a self-biased inverter on VDD) |
 | driver | spice/driver.spice | tapered inverter chain into the 1 pF pad |
 | pll_core | spice/pll_core.spice | the analog top that holds every block above |
 | pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search with REACH, lock and loss-of-lock detector and registers, clocked by REF |
@@ -113,8 +113,10 @@ the recorded attempts on the rows that are still open.
 ## Tools
 
 The project needs the kit and tools of the machine image: ngspice, the SKY130 PDK under $PDK_ROOT, Icarus
-Verilog, Yosys and `signoff`, the sign-off command. `signoff run signoff/pll.toml` judges every row of the
-specification and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+Verilog, Yosys, Magic, KLayout (with its Python module under $PYTHON_EXE, for the layout plot) and
+`signoff`, the sign-off command. `signoff run signoff/vco.toml` holds the drawn oscillator cell to DRC, LVS
+and its one row, and `signoff run signoff/pll.toml` judges every row of the specification on the
+extracted cell. Each prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which is the state of this design now. Python 3
 with numpy, scipy, matplotlib and pytest runs the measurements, the model, the plots and the tests, and
 cocotb 2.1 (with find_libpython) runs the logic bench.
@@ -134,7 +136,9 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=regulator CORNER=ss_hot` | one block bench (bias, tspc, pfd, divider, chargepump, opamp, regulator, ring, level_shifter, driver, pump) |
+| `make bench BENCH=regulator CORNER=ss_hot` | one block bench (bias, tspc, pfd, divider, chargepump, opamp, regulator, ring, vco_output, driver, pump) |
+| `make layout` | the oscillator cell drawn by Magic from layout/vco.tcl, into build/layout/vco.gds |
+| `make layout-plot` | doc/plots/vco_layout.png from the GDS, with KLayout's Python module |
 | `make blocks` | the block measurements and the model's figures at a corner |
 | `make loop-corners` | the transistor loop at tt, ss_hot and ff_cold, with the lock plots |
 | `make logic` | pll_ctrl in Icarus against the model, its reset test and Yosys |
@@ -147,4 +151,5 @@ Other targets:
 | `make crossings` | the temperature and supply crossings of every block bench |
 | `make signoff` | the whole sign-off |
 
-.ci/run installs the packages, runs the tests and the whole sign-off, and prints signoff/pending.
+.ci/run installs the packages, runs the tests, draws the oscillator cell, runs the whole sign-off of both
+configurations (signoff/vco.toml, then signoff/pll.toml) and prints signoff/pending.
