@@ -32,6 +32,8 @@ VB2 b2_source 0 0
 RB2 b2_source b2 50
 
 * oscillator cell with the pad driver behind it
+* the frequency is read at the ring's own output, because the level shifter's self-bias drifts for
+* tens of ns after the start
 VSENSE vreg vreg_ring 0
 XVCO vdd vreg_ring 0 b0 b1 b2 clk vco
 XDRIVER vdd 0 clk pad driver
@@ -84,9 +86,9 @@ foreach level low mid high
           let first_rise = 0
           let second_rise = 0
           meas tran vreg_level avg v(vreg) from=$&settle to=$&stop
-          let vth = vdd_value / 2
-          meas tran first_rise when v(clk)=$&vth rise=1 td=$&settle
-          meas tran second_rise when v(clk)=$&vth rise=2 td=$&settle
+          let vth = vreg_level / 2
+          meas tran first_rise when v(xvco.rout)=$&vth rise=1 td=$&settle
+          meas tran second_rise when v(xvco.rout)=$&vth rise=2 td=$&settle
           let period = second_rise - first_rise
           let tries = tries + 1
           if tries > 3
@@ -101,7 +103,7 @@ foreach level low mid high
         if rises < 2
           let rises = 2
         end
-        meas tran last_rise when v(clk)=$&vth rise=$&rises td=$&settle
+        meas tran last_rise when v(xvco.rout)=$&vth rise=$&rises td=$&settle
         meas tran ring_supply avg i(vsense) from=$&first_rise to=$&last_rise
         let frequency = (rises - 1) / (last_rise - first_rise) / 1e6
         let vreg_sum = vreg_sum + vreg_level

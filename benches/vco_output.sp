@@ -43,6 +43,7 @@ let vth = vdd_value / 2
 compose fractions values 0.47 0.65 0.8
 compose band_levels values 1 0 0
 compose steps values 40e-12 16e-12 10e-12
+compose stops values 75e-9 60e-9 60e-9
 let duty_all = vector(3)
 let toggles = 1
 let point = 0
@@ -53,13 +54,14 @@ foreach name slowest middle fastest
   let v_reg = fractions[point] * vdd_value
   let b_low = band_levels[point] * vdd_value
   let step = steps[point]
+  let stop = stops[point]
   alter vreg dc = $&v_reg
   alter vb0 dc = $&b_low
   alter vb1 dc = $&b_low
   if point = 2
     alter vb2 dc = 0
   end
-  tran $&step 60n 0 $&step uic
+  tran $&step $&stop 0 $&step uic
 
   meas tran rise_a when v(clk)=$&vth rise=2 td=40n
   meas tran fall_a when v(clk)=$&vth fall=1 td=$&rise_a

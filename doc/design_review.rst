@@ -5,11 +5,11 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
 specification and the plan alone. The first review found DR1 to DR9, which were fixed in the plan. The
 second found the cases R2-1 to R2-4, which were worked through once the blocks existed. A third review,
 held on the first transistor loop, found DR10 to DR16, and a review of the controller and the loop model
-found C1 to C10. The tables keep the failing case, its severity, the fix or the reason for none, and the
+found C1 to C10. The review of the drawn oscillator cell found V1 to V4. The tables keep the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it.
 Where that test is not built yet, the row says so and the part stands in signoff/pending.
-The figures in the last column are from the schematic, in ``signoff run signoff/pll.toml`` at tt,
-ss_hot and ff_cold.
+The figures in the last column are from the schematic, or from the extracted oscillator cell where the
+row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ ss_hot and ff_cold.
      - bands at V_MID spanned 1.70 to 1.95, too little for the corners
      - blocks lock at ss and ff
      - band 0 at least 2.6 times band 7, steps at most 25 %
-     - rows dr4_band_span and dr4_band_step (ring bench): 2.69 to 3.02 and 19.8 to 23.4 %; the logic bench with each corner's band table is pending (logic)
+     - rows dr4_band_span and dr4_band_step (ring bench, extracted cell): 2.62 to 2.93 and 19.6 to 22.3 %; the logic bench locks with each corner's band table
    * - DR5
      - a 3-step search cannot decide FAULT at both ends
      - calibration_fault, lock
@@ -54,7 +54,7 @@ ss_hot and ff_cold.
      - schematic range 500 to 800 MHz did not survive extraction
      - range rows, lock_corners
      - loaded schematic covers 450 to 960 MHz
-     - rows dr7_schematic_low and dr7_schematic_high (ring bench): 107 to 256 MHz and 1199 to 2282 MHz; the extracted ring is pending (layout)
+     - rows dr7_schematic_low and dr7_schematic_high and the range rows (ring bench), now on the extracted oscillator cell: 99 to 236 MHz and 1067 to 2085 MHz; the cell runs at 0.81 to 0.92 of its bare schematic (doc/blocks/vco.md)
    * - DR8
      - a DIV write or a lasting loss of lock never searched again
      - relock
@@ -180,6 +180,47 @@ the bench. The cases below were found and fixed. Each mutation named in the last
      - figures in doc/blocks/digital.md and doc/blocks/model.md came from runs before the band tables were regenerated
      - documents
      - every kept figure re-made from a named run
+
+Oscillator cell review
+----------------------
+
+The drawn oscillator cell, its extraction and the benches that now simulate it were read, and the loop,
+ring, logic and output benches were run on the extracted cell at tt, ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - the 20 fF wire estimate per ring node was low: the extraction puts about 73 fF on each node (35 fF of MIM plate edge to the node's own band nets, the rest tracks, drops and finger coupling)
+     - range rows, lock
+     - none needed in the cell: every bench simulates the extracted netlist, and the band tables and lock points are re-measured from it
+     - ring bench (range rows, dr4 rows) and loop bench at the three corners on the extracted cell (doc/blocks/vco.md)
+   * - V2
+     - Magic extracts about 5 fF between the plates of each MIM unit while the kit's MIM model already holds a perimeter term, so that fringe is counted twice
+     - range rows (pessimistic)
+     - none: the error slows the ring and is on the safe side for range_high; written down in doc/blocks/layout.md
+     - row drawn_top (vco bench) and the ring bench on the extracted cell
+   * - V3
+     - the vco bench's operating point failed at tt and ff_cold with the divider as the load, and ngspice's fallback ran for over 15 minutes
+     - drawn_top
+     - the bench starts from zero with n1 held low (uic), as does the output bench
+     - vco bench at three corners in ``signoff run signoff/vco.toml``
+   * - V4
+     - logic cases held facts of the old band tables (REACH at ff_cold for N = 14, band 7 searched at N = 15), and the extracted tables put a true tie at tt for N = 14
+     - logic_bench
+     - REACH cases run on a scaled ff_cold table, reach_ff_cold_560 takes REACH from the table, and a band tied within one count with the lock point's band is accepted
+     - logic bench, 46 cases on the extracted band tables
+   * - V5
+     - a band capacitor unit left unconnected in the layout (a planted slip, not a finding)
+     - range rows, band_overlap
+     - planted fault tests/faults/vco_band_unit_open.patch
+     - the faults check of ``signoff run signoff/vco.toml`` (LVS)
 
 The pump's dump buffer now follows V_CP instead of V_REF. Because the op-amp holds V_CP at V_REF in lock and in
 the preset, the dump node still sits at V_REF, and the V_REF net is loaded by the op-amp's input alone. The

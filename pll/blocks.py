@@ -54,7 +54,7 @@ def ring_deck(entries, vdd, stop=RING_STOP):
             "* n1 starts low so that the ring cannot rest at its metastable dc point",
             f".ic v(xvco{index}.n1)=0",
         ]
-        saved += [f"v(clk{index})", f"v(vreg{index})", f"i(vsup{index})"]
+        saved += [f"v(xvco{index}.rout)", f"v(vreg{index})", f"i(vsup{index})"]
     lines += ["", f".tran 5p {stop:.3g} 0 10p", ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
 
@@ -66,15 +66,16 @@ def ring_run(name, entries, vdd, folder=None, stop=RING_STOP):
     stop = t[-1]
     results = []
     for index, (band, v_reg) in enumerate(entries):
-        output = vectors[f"v(clk{index})"]
+        # the ring's own output, because the level shifter's self-bias drifts for tens of ns after the start
+        output = vectors[f"v(xvco{index}.rout)"]
 
         # the first cycles after the release from .ic run up to 2 % short, so skip them
-        edges = measure.crossings(t, output, vdd / 2)
+        edges = measure.crossings(t, output, v_reg / 2)
         if len(edges) < SETTLING_EDGES + 3:
             raise ValueError(f"band {band} ring gives {len(edges)} rising edges in {stop * 1e9:.0f} ns at {v_reg:.3f} V")
         start = edges[SETTLING_EDGES]
         supply = measure.mean_difference(t, vectors[f"v(vreg{index})"], 0.0, start, stop)
-        results.append({"frequency": measure.frequency(t, output, vdd / 2, start, stop), "supply": supply,
+        results.append({"frequency": measure.frequency(t, output, supply / 2, start, stop), "supply": supply,
                         "current": -measure.mean_difference(t, vectors[f"i(vsup{index})"], 0.0, start, stop)})
     return results
 

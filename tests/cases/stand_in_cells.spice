@@ -5,6 +5,7 @@
 bband band VSS v={v(B0,VSS)/1.8 + 2*v(B1,VSS)/1.8 + 4*v(B2,VSS)/1.8}
 bfrequency frequency VSS v={(1000 - 80*v(band,VSS) + (900 - 50*v(band,VSS))*(v(VREG,VSS) - 1.17))*1e6}
 bout OUT VSS v={v(VDD,VSS)/2*(1 + sin(2*pi*v(frequency,VSS)*time))}
+bring rout VSS v={v(VREG,VSS)/2*(1 + sin(2*pi*v(frequency,VSS)*time))}
 rload VREG VSS 500
 cn1 n1 VSS 1f
 rn1 n1 VSS 1meg

@@ -133,3 +133,12 @@ The attempts on V_REG's rejection of VDD ripple are from a scratch AC deck with 
 | per-cycle fits of the pad frequency scattered | the divider puts a pattern on the pad that repeats every N cycles | the frequency is taken over runs of N cycles |
 | a pushing run spent over 10 minutes of CPU on a failed operating point | a netlist it included changed between two of its simulations | each run copies the netlists that it includes into its own folder |
 | a straight drift line got the 1 MHz figure wrong by 1.5 to 3 times | the drift is curved over a whole ripple period | second-order drift in the fit |
+
+## Oscillator cell and layout
+
+| Failure | Cause | Fix |
+|---|---|---|
+| the vco bench spent over 15 minutes in ngspice's fallback operating point at tt and ff_cold | the divider's TSPC flops, which load OUT as in pll_core, leave the operating point unsolvable | the vco and output benches start from zero with n1 held low (uic) |
+| the output bench found no third edge for band 7 at V_LOW at ss_hot | the 60 ns run held only two periods at 100 MHz after the 40 ns of level-shifter settling | the slowest point runs 75 ns |
+| the resistor of the level shifter failed LVS by 1.1 % | twelve 22.5 µm snake segments extract as 267.3 µm against 270 µm | 22.75 µm segments, which extract as 270.3 µm |
+| six logic cases failed on the band tables of the extracted cell | the cases held facts of the old tables (REACH at ff_cold for N = 14, band 7 searched at N = 15), and tt at N = 14 became a true tie between bands 3 and 4 | REACH cases on a scaled table, reach_ff_cold_560 takes REACH from the table, a band tied within one count is accepted |

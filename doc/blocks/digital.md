@@ -160,7 +160,7 @@ The fourth window counts c itself, which the three steps never count when c is 0
 - Otherwise c + 1 is kept if its distance from 64 is strictly smaller than that of c, and c is kept on a tie, as model.lock_point does.
 - The kept count must lie within 16 of 64 (one band step of 25 %), or the search ends in FAULT with FAULT_NOBAND.
 
-An end band that counts 63 to 65 is closed at V_MID. Its error is then within the lock detector's own window, and the loop pulls it in from V_MID by itself. At the REACH preset the band is far off instead (band 7 at V_LOW runs 58 % below 600 MHz in the committed ff_cold table), and the detour costs 256 cycles of preset, one more window and a longer settling. A one-count threshold would also make the path depend on FB's phase wherever the ideal count lies between 64 and 65 (ff_cold, N = 15, band 7 at 64.5 counts).
+An end band that counts 63 to 65 is closed at V_MID. Its error is then within the lock detector's own window, and the loop pulls it in from V_MID by itself. At the REACH preset the band is far off instead (band 7 at V_LOW runs 61 % below 600 MHz in the committed ff_cold table), and the detour costs 256 cycles of preset, one more window and a longer settling. A one-count threshold would also make the path depend on FB's phase wherever the ideal count lies between 64 and 65 (ff_cold, N = 14, band 7 at 64.5 counts).
 
 REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised. Note that each count carries up to one count (1.6 %) of quantisation, so where the distances of the two candidate bands from 64 differ by less than 2 counts the search can keep either.
 
@@ -206,37 +206,37 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 
 ### Verification
 
-The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED with the band and the V_REG (within 5 mV) of model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
+The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED with the band and the V_REG (within 5 mV) of model.lock_point, or of a neighbouring band whose distance from 64 counts lies within one count of the lock point band's, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
 
 | Case | What is checked |
 |---|---|
 | lock_every_n, N 14 to 18 at tt, ss_hot and ff_cold | lock with each corner's committed band table, and REACH taken exactly where the end band's ideal count at V_MID is 66 or more (or 62 or less) |
-| reach_ff_cold_560 | N = 14 at ff_cold (band 7 at 69.1 counts) locks in band 7 through REACH at V_LOW |
+| reach_ff_cold_560 | N = 14 at ff_cold locks in band 7, through REACH exactly when band 7's ideal count at V_MID is 66 or more (64.5 counts in the committed table, so no REACH) |
 | reach_beyond_band_7, reach_beyond_band_0 | tt table scaled so that N = 16 lies 3 % beyond band 7 or band 0 at V_MID, which must lock through REACH |
-| reach_rule_band_7, counts 65 and 66 | ff_cold, N = 15, with FB held at the count while the search counts band 7: 65 must close at V_MID and 66 must go through REACH, and both lock |
+| reach_rule_band_7, counts 65 and 66 | ff_cold scaled so that band 7 counts 65.3 at N = 15, with FB held at the count while the search counts band 7: 65 must close at V_MID and 66 must go through REACH, and both lock |
 | no_band_slow, no_band_fast | tt table scaled so that band 0 at V_HIGH is 10 % slow (N = 18) or band 7 at V_LOW 10 % fast (N = 14), which must raise FAULT_NOBAND with PUMP_EN never high |
 | no_band_gap | tt table with bands 0 to 3 moved up and 4 to 7 down so that bands 3 and 4 lie a factor of 2 apart around N = 16 (90.5 and 45.3 counts), which must raise FAULT_NOBAND |
 | fb_stopped_in_search, fb_stopped_in_lock | FB stopped inside a window, then FAULT_NOFB within 256 cycles of the window's close, with LOST set only when the stall ends a lock |
 | fb_stopped_before_window | FB stopped inside a LOCKED window and a DIV write 10 cycles later, so the next search window cannot arm, then FAULT_NOFB within 256 cycles of arming with no window opened |
 | div_write_in_search, steps 0 to 3 | DIV write inside each window of the search, then PRESET on the next edge and lock at the new N |
-| div_write_in_reach | DIV write in REACH at ff_cold, then lock at N = 17 |
+| div_write_in_reach | DIV write in REACH (ff_cold scaled so that band 7 counts 69 at N = 14), then lock at N = 17 |
 | div_write_locked_ss_hot | locked at N = 14 at ss_hot, then N = 18 and lock in band 1 |
 | div_write_other_states | writes in PRESET, CLOSE and LOCKING restart, writes in OFF and BIAS only store N |
 | div_write_in_fault | a write in FAULT starts a new search that locks |
 | bad_div_values | 13, 19, 0, 31, 0x0030 and 0x8010 refused while locked (the last two have 16 in their low 5 bits), N kept, ERR set and cleared |
 | lasting_loss | band table scaled under the locked loop so that the band falls 5 % short at the top of V_REG, then LOST, a new search and lock in another band with LOST still set |
 | enable_low_mid_sequence | every pin low at once, nothing starts on ENABLE alone, and a new start locks |
-| reset_mid_sequence | reset inside REACH at ff_cold, N = 14, where REACH is certain, then every pin low, nothing starts without ENABLE and START, and a new start locks |
+| reset_mid_sequence | reset inside REACH (ff_cold scaled so that band 7 counts 69 at N = 14), then every pin low, nothing starts without ENABLE and START, and a new start locks |
 | manual_band | MANUAL with BAND_SET at the lock point's band locks without a search |
 | manual_band_no_lock | MANUAL with band 7 at N = 18 at tt, which cannot lock: FAULT_NOLOCK after exactly 4 LOCKING attempts, PUMP_EN low, and a DIV write clears it |
 | search_band_no_lock | tt table with bands 3 and 4 at 90 and 50 counts for N = 16 and bands 4 to 7 nearly flat in V_REG, so the search keeps band 4 and it never locks: FAULT_NOLOCK after exactly 4 LOCKING attempts |
 | lock_detector_bad_ratio, 62/64 and 66/64 | FB held at the ratio in LOCKING never locks and returns to PRESET after exactly 4 bad windows |
 | lock_detector_good_ratio, 63/64 and 65/64 | FB held at the ratio in LOCKING locks after exactly 4 good windows |
 
-The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic2/final` (model, committed band tables): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 786 yosys cells (117 flops) and 31.6 s of CPU. START to LOCKED took 964 to 968 cycles (24.2 µs) without REACH and 1367 to 1370 cycles (34.2 µs) with it.
+The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic_ext` (model, committed band tables of the extracted oscillator cell): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 786 yosys cells (117 flops) and 28.7 s of CPU. START to LOCKED took 962 to 970 cycles (24.2 µs) without REACH and 1369 cycles (34.2 µs) with it.
 
 Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
 ### Open items
 
-The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables) put three choices within 2 counts of a tie. These are tt at N = 18 (band 2 at 68.8 against band 3 at 58.2, 0.96 counts apart in distance), ff_cold at N = 16 (band 6 at 66.7 against band 7 at 60.5, 0.79 apart) and tt at N = 15 (band 3 at 69.9 against band 4 at 59.8, 1.68 apart). The logic bench kept the band of model.lock_point in each, but the outcome rests on the phase of FB at the two windows. ss_hot at N = 15 (band 1 at 72.0 against band 2 at 58.4) is 2.46 counts from a tie. The frequency monitor (MON_LO, MON_HI, MON_COUNT, MON_FLAG) is not built.
+The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables, which come from the extracted oscillator cell) put five choices within 2.5 counts of a tie. tt at N = 14 is a true tie (band 4 at 59.2 against band 3 at 68.9, 0.03 counts apart in distance). The others are ff_cold at N = 15 (band 6 at 66.2 against band 7 at 60.2, 1.60 apart), ss_hot at N = 14 (band 1 at 69.4 against band 2 at 56.8, 1.81 apart), ss_hot at N = 17 (2.37 apart) and ff_cold at N = 18 (2.33 apart). Within one count of a tie the window count's quantisation decides, so the bench accepts either band there and checks V_REG against the kept band's own lock point (tied_bands in tests/logic/pll_ctrl_cases.py). At tt, N = 14, the search keeps band 3 where model.lock_point gives band 4, and both lock. The frequency monitor (MON_LO, MON_HI, MON_COUNT, MON_FLAG) is not built.
