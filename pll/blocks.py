@@ -19,6 +19,10 @@ REGULATOR = "spice/regulator.spice"
 PFD = "spice/pfd.spice"
 PRESET_STEP = 20e-9
 PRESET_STOP = 14e-6
+CORE = "spice/pll_core.spice"
+DIVIDER = "spice/divider.spice"
+PULSE_CLOSE = 60e-9
+PULSE_MAX_STEP = 28e-12
 
 
 def _cpu():
@@ -505,6 +509,122 @@ def pfd_figures(vdd, folder=None, pfd=PFD):
     return {"pfd_reset_ps": width * 1e12}
 
 
+def pulse_core(core):
+    """pll_core renamed pulse_core with the divider's output cut from FB, so that the testbench drives
+    the PFD's FB input while the divider still loads the ring as in the chip."""
+    try:
+        text = open(core).read()
+    except OSError as error:
+        raise RuntimeError(f"cannot read {core}: {error}") from None
+    lines, cut, named = [], 0, 0
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "pll_core":
+            line = line.replace(words[1], "pulse_core", 1)
+            named += 1
+        elif words and words[0].lower().startswith("x") and words[-1].lower() == "divider":
+            if words[-2].lower() != "fb":
+                raise RuntimeError(f"the divider in {core} drives {words[-2]}, not FB")
+            line = " ".join(words[:-2] + ["fb_divided", words[-1]])
+            cut += 1
+        lines.append(line)
+    if named != 1 or cut != 1:
+        raise RuntimeError(f"{core} holds {named} pll_core definitions and {cut} divider instances, not one of each")
+    return "\n".join(lines) + "\n"
+
+
+def pulse_deck(vdd, band, offsets, first_edge):
+    """pll_core with FB from the testbench: the CAL preset at V_MID until PULSE_CLOSE, then one REF edge a
+    period with FB rising offsets[k] after the k-th (positive when FB is late). FB falls with REF, so a
+    detector that also compares falling edges sees the same error."""
+    period = 1 / model.F_REF
+    code = [(band >> bit) & 1 for bit in range(3)]
+    divide = [(max(model.DIVIDES) >> bit) & 1 for bit in range(5)]
+    points = ["0 0"]
+    for index, offset in enumerate(offsets):
+        rise = first_edge + index * period + offset
+        fall = first_edge + index * period + period / 2
+        points += [f"{rise:.6e} 0", f"{rise + 100e-12:.6e} {vdd}", f"{fall:.6e} {vdd}", f"{fall + 100e-12:.6e} 0"]
+    rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+
+    def control(name, level):
+        return f"r{name} {'high' if level else 'low'} {name} 1k"
+
+    lines = [
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.1",
+        f"vref_clock ref_source 0 pulse(0 {vdd} {first_edge:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+        "rref ref_source ref 50",
+        "vfb_clock fb_source 0 pwl(" + rows[0],
+        *(f"+ {row}" for row in rows[1:]),
+        "+ )",
+        "rfb fb_source fb 50",
+        "",
+        f"vhigh high 0 {vdd}",
+        "vlow low 0 0",
+        f"vcal cal_source 0 pwl(0 {vdd} {PULSE_CLOSE:.6e} {vdd} {PULSE_CLOSE + 100e-12:.6e} 0)",
+        f"vpump pump_source 0 pwl(0 0 {PULSE_CLOSE:.6e} 0 {PULSE_CLOSE + 100e-12:.6e} {vdd})",
+        "rcal cal_source cal 1k",
+        "rpump pump_source pump_en 1k",
+        control("en", 1),
+        control("fast", 0),
+        control("p0", 0),
+        control("p1", 0),
+        *(control(f"b{bit}", level) for bit, level in enumerate(code)),
+        *(control(f"n{bit}", level) for bit, level in enumerate(divide)),
+        "",
+        "xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb pulse_core",
+        "cpad clk_out 0 1p",
+        "",
+        "* a short pulse starts the ring at 1 ns, as in the loop deck",
+        ".nodeset v(xcore.xvco.n1)=0",
+        "ikick 0 xcore.xvco.n1 pulse(0 300u 1n 50p 50p 200p 1)",
+        f".nodeset v(xcore.vref)={vdd / 2} v(xcore.vcp)={vdd / 2} v(xcore.vreg)={MID_FRACTION * vdd}",
+        "",
+        ".options method=trap klu rshunt=1e12",
+        f".tran 20p {first_edge + (len(offsets) + 0.5) * period:.6e} 0 {PULSE_MAX_STEP:.3e}",
+        ".save v(xcore.vreg) v(xcore.vcp) v(xcore.vref) v(xcore.clk)",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_figures(vdd, figures, folder=None, regulator=REGULATOR, pfd=PFD, divider=DIVIDER, core=CORE):
+    """Proportional resistance of the pump, filter and regulator on trains of pump pulses, FB late and
+    early by each of model.PULSE_OFFSETS_S, at the band nearest 720 MHz at V_MID."""
+    target = max(model.DIVIDES) * model.F_REF
+    band = int(numpy.argmin([abs(figures[f"f_mid_mhz_b{index}"] * 1e6 - target) for index in range(BANDS)]))
+    capacitance = figures["filter_c1_f"] + figures["filter_c2_f"]
+    folder = spice._folder(folder)
+    cell = folder / "pulse_core.spice"
+    cell.write_text(pulse_core(spice.ROOT / core))
+    offsets = model.pulse_sequence()
+    first_edge = PULSE_CLOSE + 1e-9
+    vectors = spice.run("pulse", pulse_deck(vdd, band, offsets, first_edge), folder,
+                        includes=[pfd, divider, regulator, cell])
+    t = vectors["time"]
+    period = 1 / model.F_REF
+    if t[-1] < first_edge + (len(offsets) + 0.5) * period * (1 - 1e-9):
+        raise RuntimeError(f"the pulse run ended at {t[-1] * 1e9:.1f} ns")
+
+    # windows centred on the REF edges, which cross half the supply 50 ps after their start
+    centres = first_edge + 50e-12 + period * numpy.arange(len(offsets))
+    means = [measure.mean_difference(t, vectors["v(xcore.vreg)"], 0.0, centre - period / 2, centre + period / 2)
+             for centre in centres]
+
+    # the ring under its own regulator, over the periods in phase after the first train
+    quiet = [index for index, offset in enumerate(offsets) if offset == 0 and index >= model.PULSE_QUIET]
+    frequencies = [measure.frequency(t, vectors["v(xcore.clk)"], vdd / 2, centres[index] - period / 2,
+                                     centres[index] + period / 2) for index in quiet]
+    found = {"pulse_band": band, "pulse_ring_f_mhz": float(numpy.mean(frequencies)) / 1e6,
+             "pulse_ring_v": float(numpy.mean([means[index] for index in quiet]))}
+    steps = model.pulse_steps(means, offsets)
+    for offset, resistance in model.pulse_resistances(means, offsets, capacitance).items():
+        side = "late" if offset > 0 else "early"
+        found[model.pulse_name("pulse_rp_ohm", side, abs(offset))] = resistance
+        found[model.pulse_name("pulse_step_mv", side, abs(offset))] = steps[offset] * 1e3
+    return found
+
+
 def model_figures(figures, folder=None):
     """Lock points and the loop model's figures over N = 14 to 18."""
     vdd = figures["vdd_v"]
@@ -532,7 +652,7 @@ def noise_figures(figures, folder=None):
     return noise.figures(figures["vdd_v"], parameters, points, folder)
 
 
-def measure_all(folder=None, regulator=None, noise=True, pfd=None):
+def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None):
     """Every block figure at the current corner, then the loop model's figures from them; raises
     BlockFailure naming each block that failed."""
     vdd = spice.corner()["vdd"]
@@ -556,6 +676,9 @@ def measure_all(folder=None, regulator=None, noise=True, pfd=None):
     attempt("loop_filter", filter_figures, folder)
     attempt("preset", preset_figures, vdd, folder, ring_current, regulator)
     attempt("pfd", pfd_figures, vdd, folder, pfd or PFD)
+    if failures:
+        raise BlockFailure(figures, failures)
+    attempt("pulse", pulse_figures, vdd, dict(figures), folder, regulator, pfd or PFD, divider or DIVIDER)
     if failures:
         raise BlockFailure(figures, failures)
     attempt("model", model_figures, dict(figures), folder)

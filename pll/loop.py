@@ -18,6 +18,7 @@ TRANSISTOR_INCLUDES = ("spice/pfd.spice", "spice/divider.spice", "spice/regulato
 BEHAVIOURAL_INCLUDES = ("spice/pfd.spice", "benches/behavioural/divider_model.sp", "spice/regulator.spice",
                         "spice/pll_core.spice", "benches/behavioural/vco_model.sp")
 MODELLED = {"vco"}
+RING_OFFSET_LIMIT = 0.05
 
 CLOSE_TIME = 60e-9
 PHASE_STEP = 2e-9
@@ -234,7 +235,8 @@ def model_error_pct(transistor, model):
 
 def model_inputs(blocks_figures):
     """Loop parameters from this run's blocks figures, and a band table over V_MID and half a band step
-    either side from the same run's rings, which holds the whole settling of a loop that starts at V_MID."""
+    either side from the same run's rings, which holds the whole settling of a loop that starts at V_MID.
+    The table's levels are moved by ring_offset, so that it holds the ring as it runs in pll_core."""
     from pll import bandtable, model
 
     parameters = model.parameters_from_blocks(blocks_figures)
@@ -249,7 +251,30 @@ def model_inputs(blocks_figures):
     table = bandtable.BandTable(corner=spice.corner()["name"], vdd=parameters.vdd, v_low=supplies[0],
                                 v_mid=supplies[1], v_high=supplies[2], f_hz=numpy.array(frequencies),
                                 tau_preset_s=parameters.tau_preset_s)
-    return parameters, table
+    offset = ring_offset(blocks_figures, table)
+    return parameters, bandtable.BandTable(corner=table.corner, vdd=table.vdd, v_low=table.v_low + offset,
+                                           v_mid=table.v_mid + offset, v_high=table.v_high + offset,
+                                           f_hz=table.f_hz, tau_preset_s=table.tau_preset_s)
+
+
+def ring_offset(blocks_figures, table):
+    """V_REG that the ring needs in pll_core beyond what the ring bench gives for the same frequency,
+    from the periods in phase of the blocks bench's pulse run (the ring under its own regulator)."""
+    try:
+        band = int(blocks_figures["pulse_band"])
+        frequency = float(blocks_figures["pulse_ring_f_mhz"]) * 1e6
+        supply = float(blocks_figures["pulse_ring_v"])
+    except KeyError as missing:
+        raise ValueError(f"blocks figures lack {missing.args[0]}") from None
+    if band not in range(BANDS) or not (math.isfinite(frequency) and math.isfinite(supply)):
+        raise ValueError("the pulse run's ring figures are garbled")
+    expected = table.voltage(band, frequency)
+    if expected is None:
+        raise ValueError(f"band {band} does not reach {frequency / 1e6:.1f} MHz within the ring table")
+    offset = supply - expected
+    if abs(offset) > RING_OFFSET_LIMIT:
+        raise ValueError(f"the ring in pll_core runs {offset * 1e3:+.1f} mV away from the ring bench")
+    return offset
 
 
 def run_cycles(parameters, table, band, v_reg0, phase_error0):
@@ -331,6 +356,15 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
                                                     slips)
     except (RuntimeError, ValueError) as error:
         print(f"loop failed: model agreement: {error}", file=sys.stderr)
+
+    # the same comparison without the regulator's pulse term, for reference only
+    if "model_error_pct" in result:
+        from pll import model
+        try:
+            result["model_error_linear_pct"] = model_agreement(model.small_signal(parameters), table, band, trajectory,
+                                                               result["vreg_close_v"], slips)
+        except ValueError as error:
+            print(f"loop: no linear model agreement: {error}", file=sys.stderr)
     end = stop - PERIOD / 2
     state = {"v_reg": _value_at(vectors, "v(xcore.vreg)", end), "v_cp": _value_at(vectors, "v(xcore.vcp)", end),
              "v_ref": _value_at(vectors, "v(xcore.vref)", end)}
@@ -425,7 +459,9 @@ def run(blocks_figures):
     band, frequencies = preset_band(blocks_figures)
     parameters, table = model_inputs(blocks_figures)
     cpu = _cpu()
-    result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6}
+    bench_mid = float(numpy.mean([blocks_figures[f"ring_mid_v_b{index}"] for index in range(BANDS)]))
+    result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6,
+              "ring_offset_mv": (table.v_mid - bench_mid) * 1e3}
 
     if method(corner["name"]) == "transistor":
         result["two_run"] = 0

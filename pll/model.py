@@ -1,6 +1,6 @@
 import math
 import sys
-from dataclasses import dataclass, fields
+from dataclasses import dataclass, fields, replace
 
 import numpy
 from scipy import linalg
@@ -15,6 +15,11 @@ LOCK_MEAN_S = 100e-12
 DROPOUT_V = 0.25
 CLOSE_PHASES_S = (-10e-9, 0.0, 10e-9)
 ZERO_ALLOWED = ("icp_up", "icp_dn", "reset_width_s")
+PULSE_OFFSETS_S = (1e-9, 3e-9, 6e-9)
+PULSE_QUIET = 3
+PULSE_TRAIN = 6
+PULSE_SKIP = 3
+PULSE_TABLES = ("pulse_offsets_s", "pulse_rp_late_ohm", "pulse_rp_early_ohm")
 
 
 @dataclass(frozen=True)
@@ -23,6 +28,10 @@ class LoopParameters:
 
     opamp_gain and its two poles describe the whole forward path from V_CP to V_REG (op-amp, pass
     device and ring load), inverting, because that path is what closes around Z_f.
+
+    pulse_rp_late_ohm and pulse_rp_early_ohm hold the proportional resistance that the blocks bench
+    measures on trains of pump pulses with FB late or early by each of pulse_offsets_s (see
+    pulse_resistances). They are left empty where only the small-signal figures are known.
     """
 
     f_ref: float
@@ -43,9 +52,22 @@ class LoopParameters:
     v_mid: float
     v_high: float
     v_reg_max: float
+    pulse_offsets_s: tuple = ()
+    pulse_rp_late_ohm: tuple = ()
+    pulse_rp_early_ohm: tuple = ()
 
     def __post_init__(self):
+        tables = [getattr(self, name) for name in PULSE_TABLES]
+        if not all(isinstance(table, tuple) and len(table) == len(tables[0]) for table in tables):
+            raise ValueError("the pulse offsets and both proportional resistances must be tuples of one length")
+        for name, table in zip(PULSE_TABLES, tables):
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in table):
+                raise ValueError(f"{name} = {table!r} holds a value that is not a positive number")
+        if list(tables[0]) != sorted(set(tables[0])):
+            raise ValueError("the pulse offsets do not rise")
         for field in fields(self):
+            if field.name in PULSE_TABLES:
+                continue
             value = getattr(self, field.name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{field.name} = {value!r} is not a finite number")
@@ -102,7 +124,139 @@ def parameters_from_blocks(figures):
     for field, (name, scale) in FIGURES.items():
         values[field] = float(figures[name]) * scale
     values["opamp_gain"] = 10 ** (float(figures["regulator_gain_db"]) / 20)
+    values["pulse_offsets_s"] = PULSE_OFFSETS_S
+    for side in ("late", "early"):
+        names = [pulse_name("pulse_rp_ohm", side, offset) for offset in PULSE_OFFSETS_S]
+        absent = [name for name in names if name not in figures]
+        if absent:
+            raise ValueError(f"blocks figures lack {', '.join(absent)}")
+        values[f"pulse_rp_{side}_ohm"] = tuple(float(figures[name]) for name in names)
     return LoopParameters(**values)
+
+
+def small_signal(parameters):
+    """The same parameters without the pulse figures, so that the model runs on its linear filter alone."""
+    return replace(parameters, **{name: () for name in PULSE_TABLES})
+
+
+def pulse_name(prefix, side, offset):
+    return f"{prefix}_{side}_{offset * 1e9:.0f}ns"
+
+
+# pulse trains
+
+def pulse_sequence(offsets=PULSE_OFFSETS_S):
+    """FB minus REF of each reference period of the pulse bench: PULSE_QUIET periods in phase, then
+    PULSE_TRAIN periods at the offset, for each offset late and then early."""
+    sequence = []
+    for offset in offsets:
+        for sign in (1, -1):
+            sequence += [0.0] * PULSE_QUIET + [sign * offset] * PULSE_TRAIN
+    return sequence
+
+
+def _trains(means, offsets, period):
+    """(offset, V_REG step per pulse, proportional share) of each train of the sequence, from a line
+    through the windows of the train after its first PULSE_SKIP."""
+    means = numpy.asarray(means, dtype=float)
+    offsets = numpy.asarray(offsets, dtype=float)
+    if len(means) != len(offsets) or len(means) < PULSE_QUIET + PULSE_TRAIN or not numpy.all(numpy.isfinite(means)):
+        raise ValueError("pulse train means are missing or garbled")
+    starts = [index for index in range(1, len(offsets)) if offsets[index] != 0 and offsets[index - 1] == 0]
+    if not starts:
+        raise ValueError("the pulse sequence holds no train")
+    cycles = numpy.arange(PULSE_SKIP, PULSE_TRAIN)
+    for start in starts:
+        offset = offsets[start]
+        train = offsets[start:start + PULSE_TRAIN]
+        if len(train) < PULSE_TRAIN or numpy.any(train != offset):
+            raise ValueError(f"the train at period {start} is not {PULSE_TRAIN} periods at one offset")
+        step, intercept = numpy.polyfit(cycles, means[start + PULSE_SKIP:start + PULSE_TRAIN], 1)
+        if not step * offset > 0:
+            raise ValueError(f"V_REG steps {step * 1e3:+.3f} mV a pulse with FB {offset * 1e9:+.1f} ns late; "
+                             "a late FB must raise it")
+        share = (intercept - means[start - 1]) / step - 0.5 + offset / (2 * period)
+        yield float(offset), float(step), float(share)
+
+
+def pulse_steps(means, offsets, period=1 / F_REF):
+    """V_REG step per pulse of each train."""
+    return {offset: step for offset, step, _ in _trains(means, offsets, period)}
+
+
+def pulse_resistances(means, offsets, capacitance, period=1 / F_REF):
+    """Proportional resistance of each train from the mean V_REG of each reference period.
+
+    A window of one period centred on each REF edge holds one charge pulse Q, centred offset / 2
+    after the edge. Once the train is steady, the window means rise by s = Q / C a pulse (C = C1 + C2)
+    and sit Q R_p / T above the charge's own staircase, which starts at the last window before the
+    train (V0) and averages V0 + s (k + 1/2 - offset / 2T) over window k. A line m_k = a + s k through
+    the windows after the first PULSE_SKIP gives
+
+        R_p = T / C ((a - V0) / s - 1/2 + offset / 2T)
+
+    For the bare filter and an ideal regulator R_p approaches R2 C2^2 / C^2 + R1 C1^2 / C^2, within 1 %
+    for the design's values and short by what the train has not yet built up for a slower filter.
+    """
+    if not (math.isfinite(capacitance) and capacitance > 0):
+        raise ValueError(f"filter capacitance {capacitance!r} is not positive")
+    found = {}
+    for offset, _, share in _trains(means, offsets, period):
+        resistance = share * period / capacitance
+        if not resistance > 0:
+            raise ValueError(f"the train at {offset * 1e9:+.1f} ns gives a proportional resistance of "
+                             f"{resistance:.4g} ohm")
+        found[offset] = float(resistance)
+    return found
+
+
+def linear_pulse_means(parameters, offsets):
+    """Mean V_REG over each period of the pulse sequence from the linear Filter, windows centred on the
+    REF edges as in the bench, from rest at V_MID."""
+    p = parameters
+    loop_filter = Filter(p)
+    period = p.period
+    segments = []
+    for index, offset in enumerate(offsets):
+        edge = index * period
+        both = p.icp_up - p.icp_dn
+        if offset > 0:
+            segments += [(edge, -p.icp_dn), (edge + offset, both), (edge + offset + p.reset_width_s, 0.0)]
+        elif offset < 0:
+            segments += [(edge + offset, p.icp_up), (edge, both), (edge + p.reset_width_s, 0.0)]
+        else:
+            segments += [(edge, both), (edge + p.reset_width_s, 0.0)]
+    x = loop_filter.equilibrium(p.v_mid)
+    time, current, means = -period / 2, 0.0, []
+    changes = iter(segments + [(math.inf, 0.0)])
+    change = next(changes)
+    for index in range(len(offsets)):
+        stop = (index + 0.5) * period
+        area = 0.0
+        while change[0] < stop:
+            x, part = loop_filter.step(x, current, change[0] - time)
+            area += part
+            time, current = change
+            change = next(changes)
+        x, part = loop_filter.step(x, current, stop - time)
+        area += part
+        time = stop
+        means.append(area / period)
+    return means
+
+
+def pulse_excess(parameters):
+    """(offsets, excess late, excess early): the measured proportional resistance less the linear
+    Filter's on the same trains, with no excess at zero offset; None without pulse figures."""
+    p = parameters
+    if not p.pulse_offsets_s:
+        return None
+    sequence = pulse_sequence(p.pulse_offsets_s)
+    linear = pulse_resistances(linear_pulse_means(p, sequence), sequence, p.c1 + p.c2, p.period)
+    offsets = (0.0,) + tuple(p.pulse_offsets_s)
+    late = (0.0,) + tuple(r - linear[o] for o, r in zip(p.pulse_offsets_s, p.pulse_rp_late_ohm))
+    early = (0.0,) + tuple(r - linear[-o] for o, r in zip(p.pulse_offsets_s, p.pulse_rp_early_ohm))
+    return numpy.array(offsets), numpy.array(late), numpy.array(early)
 
 
 # lock point
@@ -296,6 +450,8 @@ class SampledLoop:
         self.cal = True
         self._curves = [numpy.polyfit(table.levels, table.f_hz[band], 2) for band in range(BANDS)]
         self._reach = (BELOW * table.v_low, ABOVE * table.v_high)
+        self._excess = pulse_excess(parameters)
+        self.band = None
 
     def _frequency(self, band, v_reg):
         """Ring frequency and gain; the ring is not counted below the table's reach."""
@@ -398,11 +554,25 @@ class SampledLoop:
 
     # PFD
 
+    def _pulse_kick(self, error):
+        """Ring cycles that the regulator's large-signal pulse response adds to a comparison of this
+        error beyond the linear filter's: K_VCO dR_p(error) Q, with Q the charge that the error pulse
+        draws from V_CP. dR_p is interpolated on |error| between the bench's offsets and held beyond
+        the last, and it is zero at zero error, where the small-signal figures hold."""
+        if self._excess is None or self.band is None:
+            return
+        offsets, late, early = self._excess
+        p = self.parameters
+        excess = numpy.interp(abs(error), offsets, late if error > 0 else early)
+        charge = (p.icp_dn if error > 0 else p.icp_up) * error
+        self.cycles += self._frequency(self.band, self.v_reg)[1] * excess * charge
+
     def _reference_edge(self, now):
         if self.reset_end is not None:
             return
         if self.dn:
             self.errors.append(self.dn_since - now)
+            self._pulse_kick(self.errors[-1])
             self.up = True
             self.reset_end = now + self.parameters.reset_width_s
         elif not self.up:
@@ -414,6 +584,7 @@ class SampledLoop:
             return
         if self.up:
             self.errors.append(now - self.up_since)
+            self._pulse_kick(self.errors[-1])
             self.dn = True
             self.reset_end = now + self.parameters.reset_width_s
         elif not self.dn:
@@ -436,6 +607,7 @@ class SampledLoop:
         period = p.period
         start = self.time
         self.time += period
+        self.band = band
         edges = []
 
         if not en:

@@ -5,7 +5,7 @@ import pytest
 
 import pll
 from pll import bench, blocks
-from test_blocks import CASES, PFD, PRESET_REGULATOR, design_filter_netlist, signoff_environment
+from test_blocks import CASES, DIVIDER, PFD, PRESET_REGULATOR, design_filter_netlist, signoff_environment
 
 
 @pytest.fixture
@@ -13,6 +13,7 @@ def stand_in(tmp_path, monkeypatch):
     signoff_environment(monkeypatch, tmp_path, netlist=design_filter_netlist(tmp_path))
     monkeypatch.setattr(blocks, "REGULATOR", str(PRESET_REGULATOR))
     monkeypatch.setattr(blocks, "PFD", str(PFD))
+    monkeypatch.setattr(blocks, "DIVIDER", str(DIVIDER))
     return tmp_path
 
 

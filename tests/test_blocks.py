@@ -10,6 +10,7 @@ CASES = Path(__file__).parent / "cases"
 REGULATOR = CASES / "stand_in_regulator.spice"
 PRESET_REGULATOR = CASES / "stand_in_preset_regulator.spice"
 PFD = CASES / "stand_in_pfd.spice"
+DIVIDER = CASES / "stand_in_divider.spice"
 FILTER = {"r2 VCP zero 50k": "r2 VCP zero 2k", "c2 zero VREG 6p": "c2 zero VREG 200p",
           "r1 VCP ripple 10k": "r1 VCP ripple 2k", "c1 ripple VREG 0.5p": "c1 ripple VREG 4p"}
 
@@ -46,7 +47,7 @@ def figures(tmp_path_factory):
     folder = tmp_path_factory.mktemp("blocks")
     with pytest.MonkeyPatch.context() as monkeypatch:
         signoff_environment(monkeypatch, folder, netlist=design_filter_netlist(folder))
-        return blocks.measure_all(regulator=PRESET_REGULATOR, pfd=PFD, noise=False)
+        return blocks.measure_all(regulator=PRESET_REGULATOR, pfd=PFD, divider=DIVIDER, noise=False)
 
 
 def test_ring_frequency_and_gain_per_band(figures):
@@ -116,6 +117,50 @@ def test_model_rows_are_printed(figures):
         assert math.isfinite(figures[name])
     assert figures["bandwidth_min_mhz"] <= min(figures["bandwidth_n14_mhz"], figures["bandwidth_n18_mhz"])
     assert "random_jitter_ps" not in figures
+
+
+def test_pulse_trains_on_the_stand_ins(figures):
+    assert figures["pulse_band"] == 3
+    for offset in (1, 3, 6):
+        assert figures[f"pulse_step_mv_late_{offset}ns"] > 0
+        assert figures[f"pulse_step_mv_early_{offset}ns"] < 0
+        assert figures[f"pulse_rp_ohm_late_{offset}ns"] > 0
+        assert figures[f"pulse_rp_ohm_early_{offset}ns"] > 0
+    assert figures["pulse_step_mv_late_6ns"] > 4 * figures["pulse_step_mv_late_1ns"]
+
+    # band 3 of the stand-in ring runs at 760 MHz + 750 MHz/V (V_REG - 1.17 V); its phase is f(t) t and
+    # not an integral, so the drift of V_REG over the run moves the count and only the range is checked
+    expected = 760 + 750 * (figures["pulse_ring_v"] - 1.17)
+    assert figures["pulse_ring_f_mhz"] == pytest.approx(expected, rel=0.05)
+
+
+def test_pulse_core_cuts_only_the_divider_from_fb(tmp_path):
+    text = blocks.pulse_core(blocks.spice.ROOT / blocks.CORE)
+    assert text.lower().startswith(".subckt pulse_core ")
+    divider = [line for line in text.splitlines() if line.split() and line.split()[-1].lower() == "divider"]
+    assert len(divider) == 1 and divider[0].split()[-2] == "fb_divided"
+    pfd = [line for line in text.splitlines() if line.split() and line.split()[-1].lower() == "pfd"]
+    assert pfd[0].split()[4] == "FB"
+
+    core = tmp_path / "core.spice"
+    core.write_text(text.replace("fb_divided", "elsewhere").replace("pulse_core", "pll_core"))
+    with pytest.raises(RuntimeError, match="drives elsewhere"):
+        blocks.pulse_core(core)
+    core.write_text("\n".join(line for line in text.splitlines() if "divider" not in line))
+    with pytest.raises(RuntimeError, match="0 divider"):
+        blocks.pulse_core(core)
+
+
+def test_pulse_deck_holds_the_sequence():
+    offsets = [0.0, 2e-9, -3e-9]
+    deck = blocks.pulse_deck(1.8, 5, offsets, 61e-9)
+    points = " ".join(line.lstrip("+") for line in deck.splitlines() if "vfb_clock" in line or line.startswith("+"))
+    times = [float(word) for word in points.replace("pwl(", " ").replace(")", " ").split()[3:]][0::2]
+    rises, falls = times[1::4], times[3::4]
+    assert rises == pytest.approx([61e-9 + index * 25e-9 + offset for index, offset in enumerate(offsets)], abs=1e-15)
+    assert falls == pytest.approx([73.5e-9 + index * 25e-9 for index in range(3)], abs=1e-15)
+    assert "rb0 high b0 1k" in deck and "rb1 low b1 1k" in deck and "rb2 high b2 1k" in deck
+    assert "rn1 high n1 1k" in deck and "rn4 high n4 1k" in deck and "rn0 low n0 1k" in deck
 
 
 def test_missing_block_fails_loudly(stand_in, tmp_path, monkeypatch):

@@ -250,6 +250,7 @@ def ring_figures(scale=1.0):
         for name, factor, supply in (("low", 0.9, 1.11), ("mid", 1.0, 1.17), ("high", 1.1, 1.23)):
             values[f"ring_{name}_f_mhz_b{band}"] = middle * factor
             values[f"ring_{name}_v_b{band}"] = supply
+    values.update(pulse_band=2, pulse_ring_f_mhz=1100.0 * 0.82 ** 2, pulse_ring_v=1.17)
     return values
 
 
@@ -260,10 +261,42 @@ def test_model_table_from_the_run_rings(monkeypatch):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     monkeypatch.setattr(model, "parameters_from_blocks", lambda figures: SimpleNamespace(vdd=1.8, tau_preset_s=1e-6))
     _, table = loop.model_inputs(ring_figures())
-    assert (table.v_low, table.v_mid, table.v_high) == (1.11, 1.17, 1.23)
+    assert (table.v_low, table.v_mid, table.v_high) == pytest.approx((1.11, 1.17, 1.23), abs=1e-9)
     assert table.frequency(2, 1.17) == pytest.approx(1100e6 * 0.82 ** 2)
     assert table.frequency(2, 1.23) == pytest.approx(1.1 * 1100e6 * 0.82 ** 2)
     broken = ring_figures()
     del broken["ring_high_v_b5"]
     with pytest.raises(ValueError, match="ring_high_v_b5"):
+        loop.model_inputs(broken)
+
+
+def test_ring_offset_moves_the_table(monkeypatch):
+    from types import SimpleNamespace
+    from pll import model
+    for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    monkeypatch.setattr(model, "parameters_from_blocks", lambda figures: SimpleNamespace(vdd=1.8, tau_preset_s=1e-6))
+
+    # the ring in pll_core makes the bench's V_MID frequency only at 4 mV more
+    figures = ring_figures()
+    figures["pulse_ring_v"] = 1.174
+    _, table = loop.model_inputs(figures)
+    assert (table.v_low, table.v_mid, table.v_high) == pytest.approx((1.114, 1.174, 1.234), abs=1e-12)
+    assert table.frequency(2, 1.174) == pytest.approx(1100e6 * 0.82 ** 2)
+
+    # a slower ring at the same supply needs more V_REG, so the table moves up
+    figures = ring_figures()
+    figures["pulse_ring_f_mhz"] *= 0.99
+    _, table = loop.model_inputs(figures)
+    slope = 0.1 * 1100e6 * 0.82 ** 2 / 0.06
+    assert table.v_mid - 1.17 == pytest.approx(0.01 * 1100e6 * 0.82 ** 2 / slope, rel=0.05)
+
+    for name, value in (("pulse_ring_v", math.nan), ("pulse_ring_v", 1.3), ("pulse_band", 9)):
+        broken = ring_figures()
+        broken[name] = value
+        with pytest.raises(ValueError):
+            loop.model_inputs(broken)
+    broken = ring_figures()
+    del broken["pulse_ring_f_mhz"]
+    with pytest.raises(ValueError, match="pulse_ring_f_mhz"):
         loop.model_inputs(broken)

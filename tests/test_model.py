@@ -295,7 +295,13 @@ def test_parameters_from_blocks():
                "filter_r2_ohm": 2e3, "filter_c2_f": 200e-12, "regulator_gain_db": 60.0, "regulator_pole1_hz": 1e3,
                "regulator_pole2_hz": 50e6, "pfd_reset_ps": 250.0, "tau_preset_us": 1.6, "vdd_v": 1.8,
                "vref_v": 0.9, "vreg_low_v": 0.85, "vreg_mid_v": 1.17, "vreg_high_v": 1.44, "vreg_max_v": 1.6}
+    for index, offset in enumerate(model.PULSE_OFFSETS_S):
+        figures[model.pulse_name("pulse_rp_ohm", "late", offset)] = 2000.0 + index
+        figures[model.pulse_name("pulse_rp_ohm", "early", offset)] = 1900.0 - index
     parameters = model.parameters_from_blocks(figures)
+    assert parameters.pulse_offsets_s == model.PULSE_OFFSETS_S
+    assert parameters.pulse_rp_late_ohm == (2000.0, 2001.0, 2002.0)
+    assert parameters.pulse_rp_early_ohm == (1900.0, 1899.0, 1898.0)
     assert parameters.icp_up == pytest.approx(41e-6)
     assert parameters.icp_lock == pytest.approx(39e-6)
     assert parameters.opamp_gain == pytest.approx(1000.0)
@@ -304,6 +310,124 @@ def test_parameters_from_blocks():
     del figures["pfd_reset_ps"]
     with pytest.raises(ValueError, match="pfd_reset_ps"):
         model.parameters_from_blocks(figures)
+    figures["pfd_reset_ps"] = 250.0
+    del figures["pulse_rp_ohm_early_3ns"]
+    with pytest.raises(ValueError, match="pulse_rp_ohm_early_3ns"):
+        model.parameters_from_blocks(figures)
+    figures["pulse_rp_ohm_early_3ns"] = float("nan")
+    with pytest.raises(ValueError, match="pulse_rp_early_ohm"):
+        model.parameters_from_blocks(figures)
+
+
+# pulse trains
+
+def filter_resistance(parameters):
+    total = parameters.c1 + parameters.c2
+    return (parameters.r2 * parameters.c2 ** 2 + parameters.r1 * parameters.c1 ** 2) / total ** 2
+
+
+def test_pulse_resistance_of_steady_trains():
+    sequence = model.pulse_sequence()
+    means, level = [], 1.17
+    for index, offset in enumerate(sequence):
+        if offset == 0:
+            means.append(level)
+            continue
+        first = sequence.index(offset)
+        step = 0.2e-3 * offset / 1e-9
+        means.append(level + step * (index - first + 0.5 - offset / (2 * PERIOD)) + step * 2000.0 * 204e-12 / PERIOD)
+        if index + 1 == len(sequence) or sequence[index + 1] != offset:
+            level += step * model.PULSE_TRAIN
+    found = model.pulse_resistances(means, sequence, 204e-12)
+    assert sorted(found) == sorted({offset for offset in sequence if offset})
+    assert list(found.values()) == pytest.approx([2000.0] * 6, rel=1e-9)
+    assert model.pulse_steps(means, sequence)[-3e-9] == pytest.approx(-0.6e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("r1, r2, tolerance", [(2e3, 2e3, 0.02), (1e3, 3e3, 0.05)])
+def test_pulse_resistance_of_the_bare_filter(r1, r2, tolerance):
+    parameters = ideal(linear_table(), r1=r1, r2=r2, c1=4e-12)
+    sequence = model.pulse_sequence()
+    means = model.linear_pulse_means(parameters, sequence)
+    found = model.pulse_resistances(means, sequence, parameters.c1 + parameters.c2)
+    for offset, resistance in found.items():
+        assert resistance == pytest.approx(filter_resistance(parameters), rel=tolerance)
+    steps = model.pulse_steps(means, sequence)
+    for offset, step in steps.items():
+        assert step == pytest.approx(40e-6 * offset / (parameters.c1 + parameters.c2), rel=tolerance)
+
+
+def test_pulse_resistance_refuses_bad_trains():
+    parameters = ideal(linear_table())
+    sequence = model.pulse_sequence()
+    means = numpy.array(model.linear_pulse_means(parameters, sequence))
+    with pytest.raises(ValueError, match="must raise"):
+        model.pulse_resistances(2 * means[0] - means, sequence, 204e-12)
+    garbled = means.copy()
+    garbled[20] = math.nan
+    with pytest.raises(ValueError, match="garbled"):
+        model.pulse_resistances(garbled, sequence, 204e-12)
+    with pytest.raises(ValueError, match="garbled"):
+        model.pulse_resistances(means[:-1], sequence, 204e-12)
+    with pytest.raises(ValueError, match="no train"):
+        model.pulse_resistances(means, [0.0] * len(means), 204e-12)
+    with pytest.raises(ValueError, match="capacitance"):
+        model.pulse_resistances(means, sequence, 0.0)
+
+
+def measured_pulses(parameters, late_extra=0.0, early_extra=0.0):
+    """Pulse tables as the bench would give them for a regulator that adds a fixed resistance on one side."""
+    sequence = model.pulse_sequence()
+    linear = model.pulse_resistances(model.linear_pulse_means(parameters, sequence), sequence,
+                                     parameters.c1 + parameters.c2)
+    offsets = model.PULSE_OFFSETS_S
+    return replace(parameters, pulse_offsets_s=offsets,
+                   pulse_rp_late_ohm=tuple(linear[offset] + late_extra for offset in offsets),
+                   pulse_rp_early_ohm=tuple(linear[-offset] + early_extra for offset in offsets))
+
+
+@pytest.mark.parametrize("error", [2e-9, -2e-9, 8e-9])
+def test_pulse_kick_adds_the_excess_area(error):
+    table = linear_table()
+    parameters = measured_pulses(model.LoopParameters.nominal(table), late_extra=600.0)
+    loop = model.SampledLoop(parameters, table, v_reg=1.15)
+    loop.band = 0
+    loop._pulse_kick(error)
+    expected = 600.0 * 40e-6 * error * table.gain(0, 1.15) if error > 0 else 0.0
+    assert loop.cycles == pytest.approx(expected, rel=1e-6, abs=1e-9)
+
+    # between the bench's offsets the excess falls linearly to none at zero error
+    loop.cycles = 0.0
+    loop._pulse_kick(0.5e-9)
+    assert loop.cycles == pytest.approx(300.0 * 40e-6 * 0.5e-9 * table.gain(0, 1.15), rel=1e-6)
+
+
+def test_pulse_tables_move_only_the_trajectory():
+    table = linear_table()
+    plain = model.LoopParameters.nominal(table)
+    v_lock = table.voltage(0, 18 * 40e6)
+    start = dict(n=18, band=0, v_reg0=v_lock, phase_error0_s=3e-9, cycles=60)
+    linear = measured_pulses(plain)
+    assert numpy.allclose(model.simulate(linear, table, **start)["phase_error_s"],
+                          model.simulate(plain, table, **start)["phase_error_s"], atol=1e-15)
+
+    # a regulator with more proportional gain on late pulses corrects a late FB faster
+    strong = measured_pulses(plain, late_extra=600.0)
+    assert model.simulate(strong, table, **start)["phase_error_s"][1] < \
+        model.simulate(plain, table, **start)["phase_error_s"][1] - 20e-12
+    assert model.loop_margins(strong, 1.4e9, 18) == model.loop_margins(plain, 1.4e9, 18)
+    assert numpy.array_equal(model.simulate(model.small_signal(strong), table, **start)["phase_error_s"],
+                             model.simulate(plain, table, **start)["phase_error_s"])
+
+
+@pytest.mark.parametrize("change", [dict(pulse_offsets_s=(1e-9,)), dict(pulse_rp_late_ohm=(1.0, 2.0, -3.0)),
+                                    dict(pulse_offsets_s=(3e-9, 1e-9, 6e-9)), dict(pulse_rp_early_ohm=[1.0, 2.0, 3.0])])
+def test_bad_pulse_tables_fail(change):
+    tables = dict(pulse_offsets_s=(1e-9, 3e-9, 6e-9), pulse_rp_late_ohm=(1.0, 2.0, 3.0),
+                  pulse_rp_early_ohm=(1.0, 2.0, 3.0))
+    tables.update(change)
+    with pytest.raises(ValueError):
+        replace(model.LoopParameters.nominal(linear_table()), **tables)
 
 
 def test_design_command(capsys):

@@ -8,11 +8,38 @@ The specification holds the sampled loop model within 20 % of the transistor loo
 |---|---|---|---|---|---|
 | 1 | first comparison, each FB edge paired with its nearest REF edge | 24.5 % (build/loop/final2_tt) | refused: the error passed 12.5 ns | 23.9 % (build/loop/final3_ff_cold) | the pairing allowed only half a period, while the tristate PFD spans a whole period either way |
 | 2 | edges paired by count as the PFD pairs them, with cycle slips counted (recomputed from the same runs, then one new run at tt) | 24.5 %, and 23.9 % in build/agree/tt | 10.9 % | 23.9 % | see below |
+| 3 | the regulator's pulse response and the ring's offset in pll_core, both measured by the blocks bench of the same run, taken into the model | 2.9 % (build/agree3/r2_tt) | 16.9 % (build/agree3/r2_ss_hot) | 5.2 % (build/agree3/r2_ff_cold) | met, see below |
 
 The inputs of the model were checked against attempt 2's runs. The band and V_REG at the close, the first cycle's error and the close timing are the run's own. Each FB period's frequency matches the band table at that period's mean V_REG within 0.1 % at tt and 0.14 % at ff_cold. The model's filter, driven by the run's own pump pulses, ends within 0.02 mV of the run's V_REG at tt. A third of the op-amp's second pole or ten times its first pole moves the figure by less than a point.
 
 The difference sits in the regulator's large-signal response. During the long pump pulses of acquisition (5 to 6 ns, cycles 4 to 20 at tt) each pulse puts a 40 to 70 mV step on V_CP, the op-amp's input pair runs near weak inversion, and the mean of V_CP - V_REF over each period falls 5.3 mV below its lock value, with V_REG following. This acts as about 30 % more proportional gain than the small-signal path that the blocks bench measures. Scaling R2 by 1.3 brings the figure to 5 % at tt and 10 % at ff_cold, which shows the cause, but such a factor would be fitted to the answer and is not used. At ss_hot and ff_cold the run's V_REG also ends 1.6 and 2.7 mV above the model's when the model's filter is driven by the run's own pulses, which points to a charge or initial-state difference not yet found.
 
+### Attempt 3
+
+The blocks bench now runs pll_core itself with the divider's output cut from FB and drives REF and FB from the testbench (`blocks.pulse_figures`, doc/blocks/measure.md). From the CAL preset at V_MID it applies trains of six pump pulses with FB late, and then early, by 1, 3 and 6 ns, each after three periods in phase. The per-period mean of V_REG gives each train's proportional resistance R_p, and the model drives its own linear filter through the same sequence and analysis. The difference is added to the model's ring count at each comparison (doc/blocks/model.md). The phase margin and bandwidth stay on the small-signal path.
+
+| Figure (blocks bench in the loop runs, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| R_p, FB late by 1 / 3 / 6 ns (Ω) | 1509 / 1441 / 1475 | 1426 / 1621 / 1611 | 1119 / 1208 / 1316 |
+| R_p, FB early by 1 / 3 / 6 ns (Ω) | 2246 / 2690 / 2429 | 2420 / 2725 / 2767 | 2333 / 2444 / 1957 |
+| R_p of the model's linear filter on the same trains (Ω) | 1878 to 1910 | 2023 to 2103 | 1653 to 1663 |
+| ring in pll_core, CLK at the mean V_REG | 692.32 MHz at 1.1705 V | 736.68 MHz at 1.1106 V | 689.86 MHz at 1.2296 V |
+| ring_offset_mv | 3.58 | 6.29 | 2.45 |
+| cpu_pulse_s | 339 | 308 | 359 |
+
+The regulator does not simply add proportional gain. Trains that raise V_REG (FB late) give 20 to 32 % less proportional area than the linear filter, and trains that lower it give 16 to 47 % more, already at 1 ns. The 1 ns figures moved by up to 5 % between two runs of the same deck (build/agree3/r1_CORNER and r2_CORNER), so they carry some noise.
+
+Since attempt 2 the oscillator cell holds the ring and the level shifter in one leaf, and the loop at tt now runs in band 3. The runs build/agree3/r1_CORNER carried the pulse term alone. With it the figure fell from 28.4, 65.8 and 24.8 % (the same runs with the model on its linear filter, recomputed) to 16.8, 45.1 and 13.3 %. At ss_hot the transistor loop locked at V_REG = 1.0976 V where the model locked at 1.0922 V, and at tt and ff_cold 3.7 and 2.5 mV above the model. The ring bench supplies each ring from a source through 1 Ω, and under its own regulator in pll_core the ring needs a few millivolts more V_REG for the same frequency. The pulse run now also measures the ring's frequency and mean V_REG during its periods in phase, and the loop comparison moves the band table by the resulting offset (`loop.ring_offset`). The offset was measured in the blocks bench and not set from the loop run, and it puts the model's lock at 1.1915, 1.0985 and 1.2549 V against the transistor loops' 1.1916, 1.0977 and 1.2550 V.
+
+| Model (against the same transistor runs) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| linear filter, ring bench table (r1, recomputed) | 28.4 % | 65.8 % | 24.8 % |
+| pulse term, ring bench table (r1) | 16.8 % | 45.1 % | 13.3 % |
+| linear filter, table moved by the ring offset (r2, model_error_linear_pct) | 17.2 % | 20.8 % | 18.2 % |
+| pulse term, table moved by the ring offset (r2, model_error_pct) | 2.9 % | 16.9 % | 5.2 % |
+
+Every run locked with no cycle slip. The model's phase margin and bandwidth are the same with and without the pulse term (59.9°, 1.39 to 1.57 MHz at tt, 63.1°, 1.33 to 1.50 MHz at ss_hot, 55.6°, 1.49 to 1.69 MHz at ff_cold, model with the blocks figures of the r2 runs).
+
 ## State
 
-The row misses at tt and ff_cold by about 4 points after two recorded attempts. The next attempt is a large-signal figure of the regulator in the blocks bench (pump, filter and regulator with the ring's load, driven with pulses of 1 to 6 ns), from which the model takes its effective proportional term at the same corner.
+The row is met at every corner on the schematic in the r2 runs. ss_hot keeps the least room (16.9 %). Its acquisition is short (peak error -2.1 ns), so its own RMS is small, and the 1 ns figures, which carry the most noise, matter most there. The pulse term is added at the comparison, while on the chip it builds up over the 15 ns or so after the pulse, and that timing is not yet modelled.

@@ -118,7 +118,9 @@ The behavioural divider turns CLK into digital events at ngspice's time points, 
 
 model_error_pct compares `model.simulate` with the settling run of the same bench. The model starts from that run's own initial state (band, V_REG at the close and the first cycle's phase error), with the parameters and band table of the same run's blocks figures. The phase error of each cycle is taken at the PFD: from the close, REF and FB edges are paired by count as the tristate PFD pairs them (`model.pfd_errors`, with the blocks bench's reset width), so it may exceed half a reference period during acquisition, up to the PFD's range of a full period either way. An edge that the PFD loses is a cycle slip, printed as cycle_slips, and the model's trajectory is taken by the same rule. The figure is the RMS of the model's per-cycle error less the run's, as a percentage of the run's own RMS. A different slip count, unequal lengths or a non-finite error fail the comparison. phase_error_peak_ns is the largest error of the run.
 
-The ring follows the band table through the whole settling (the frequency of each FB period is within 0.14 % of the table at the period's mean V_REG at tt and ff_cold), and the filter charge agrees (the model's filter, driven by the run's own pump pulses, ends within 0.05 mV of the run's V_REG at tt). The difference lies in the regulator. While the pump pulses are long (about 5 ns at tt, cycles 4 to 20), the mean of V_CP - V_REF over each period moves 5.3 mV below its value in lock, with V_REF steady, and V_REG follows it. A linear forward path with the measured gain cannot hold such a mean, so this is the op-amp's large-signal response to the V_CP steps of 40 to 70 mV that each pulse makes across R1 || R2. It acts as about 30 % more proportional gain, so the transistor loop undershoots less and returns more slowly than the model. The blocks bench measures the regulator in small signal only, so the model has no parameter for it.
+The ring follows the band table through the whole settling (the frequency of each FB period is within 0.14 % of the table at the period's mean V_REG at tt and ff_cold), and the filter charge agrees (the model's filter, driven by the run's own pump pulses, ends within 0.05 mV of the run's V_REG at tt). The difference lies in the regulator. While the pump pulses are long (about 5 ns at tt, cycles 4 to 20), the mean of V_CP - V_REF over each period moves 5.3 mV below its value in lock, with V_REF steady, and V_REG follows it. A linear forward path with the measured gain cannot hold such a mean, so this is the op-amp's large-signal response to the V_CP steps of 40 to 70 mV that each pulse makes across R1 || R2. It acts as about 30 % more proportional gain on the early side, so the transistor loop undershoots less and returns more slowly than the linear model. The blocks bench now measures this response on trains of pump pulses in pll_core (pulse_rp_ohm figures), and the model adds the difference from its linear filter at each comparison (doc/blocks/model.md, Pulse response of the regulator).
+
+The same pulse run gives the ring's frequency under its own regulator during the periods in phase (pulse_ring_f_mhz at the mean V_REG pulse_ring_v). The ring bench supplies each ring from a source through 1 Ω, and in pll_core the band of the loop needs a few millivolts more V_REG for the same frequency. `loop.model_inputs` moves the levels of the comparison's band table by that offset (`loop.ring_offset`, printed as ring_offset_mv), which moves the model's lock point to the transistor loop's. The blocks bench's lock points and K_VCO stay on the ring bench. model_error_linear_pct is the same comparison with the model on its linear filter alone, printed for reference.
 
 ## Results
 

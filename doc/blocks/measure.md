@@ -53,6 +53,10 @@ Every function refuses empty, non-numeric or too short input, NaN, unsorted time
 | opamp_gain_db, opamp_ugf_mhz | dB, MHz | .ac from V_CP to the pass device's gate inside the regulator, CAL low, ring as a resistor |
 | opamp_pole1_hz, opamp_pole2_hz | Hz | -3 dB point, and the frequency at which the phase reaches -135° |
 | filter_r1_ohm, filter_c1_f, filter_r2_ohm, filter_c2_f | Ω, F | two series RC branches fitted to the loop_filter cell's admittance from V_CP to V_REG, 1 kHz to 1 GHz |
+| pulse_rp_ohm_late_1ns .. pulse_rp_ohm_early_6ns | Ω | proportional resistance of pump, filter and regulator on trains of pump pulses, FB late or early by 1, 3 and 6 ns, in pll_core with FB from the testbench |
+| pulse_step_mv_late_1ns .. pulse_step_mv_early_6ns | mV | V_REG step per pulse of the same trains |
+| pulse_band | | the band of those trains, the one nearest 720 MHz at V_MID |
+| pulse_ring_f_mhz, pulse_ring_v | MHz, V | mean frequency of CLK and mean V_REG over the periods in phase of the same run, after the first train |
 
 The ring measurement runs three decks of 30 ns, one for each supply level, with one ring for each band. The rings start with OUT held low by `.ic`, and the frequency is taken at half the ring's supply from the fourth rising edge to the end of the run. The first cycles after the release run up to 2 % short, and a window that began at a fixed 5 ns took one of them into the slow bands' average, which moved band 4 at ss_hot by 4 % and made its K_VCO lower than band 5's. A ring that gives fewer than six rising edges in 30 ns fails the measurement, so a ring below about 200 MHz needs a longer run.
 
@@ -62,9 +66,11 @@ The op-amp is measured inside the regulator with its own load, the pass device's
 
 The filter fit starts from a linear least-squares solution and is refined on the relative error of the admittance. A fit worse than 5 % anywhere in the sweep fails. The branch with the larger capacitor is reported as R2 and C2, the zero branch.
 
+The pulse measurement runs pll_core itself with the divider's output cut from the PFD's FB input (`blocks.pulse_core`), so every block and wire load is as in the chip and the divider still loads the ring. REF and FB come from 50 Ω sources with 100 ps edges and every control input from a logic-level source through 1 kΩ, as in the loop deck, with N = 18. The regulator holds the CAL preset at V_MID until 60 ns, and then CAL falls and PUMP_EN rises 1 ns before the first REF edge. For each offset, late and then early, the sequence (`model.pulse_sequence`) holds three periods with FB in phase and six with FB rising that much after (or before) REF, and FB always falls with REF. The mean of V_REG over each period, centred on the REF edge, gives the step and R_p through `model.pulse_resistances`, from a line through the last three windows of each train and the last window before it. The periods in phase after the first train also give the ring's frequency at CLK and the mean V_REG, the ring under its own regulator. A train in which V_REG steps the wrong way, or an R_p that is not positive, fails the measurement. The run is 1.41 µs long with the loop deck's 28 ps step cap, and it costs 240 to 283 s of CPU (cpu_pulse_s of the loop runs build/agree3/r1_CORNER).
+
 ## Tests
 
-The tests run with `python3 -m pytest -q tests` from the project's root. Every waveform function is checked on a synthetic signal with a known answer: a 720 MHz clock with FB 30 ps late (+30 ps, and -30 ps with REF and FB swapped), a 1 ps sinusoidal error at 40 MHz (-52.91 dBc, and 6.02 dB more at 2 ps), a supply delivering 5 mA at 1.8 V (9 mW), and the worst of unequal values in both orders. The raw reader is checked on an RC step deck (tests/cases/rc_step.sp) that ngspice runs at test time into binary and ascii files, on a hand-written two-plot file (tests/cases/two_plots_raw.txt), and on truncated and garbled copies. The runner is checked with an empty header and a resistor divider (tests/cases/divider_stub.spice) and with decks that must fail. The block measurements and the bench are checked against behavioural stand-ins with known answers (tests/cases/stand_in_cells.spice and stand_in_regulator.spice, test use only). The tests of the measurement code take about 15 s.
+The tests run with `python3 -m pytest -q tests` from the project's root. Every waveform function is checked on a synthetic signal with a known answer: a 720 MHz clock with FB 30 ps late (+30 ps, and -30 ps with REF and FB swapped), a 1 ps sinusoidal error at 40 MHz (-52.91 dBc, and 6.02 dB more at 2 ps), a supply delivering 5 mA at 1.8 V (9 mW), and the worst of unequal values in both orders. The raw reader is checked on an RC step deck (tests/cases/rc_step.sp) that ngspice runs at test time into binary and ascii files, on a hand-written two-plot file (tests/cases/two_plots_raw.txt), and on truncated and garbled copies. The runner is checked with an empty header and a resistor divider (tests/cases/divider_stub.spice) and with decks that must fail. The block measurements and the bench are checked against behavioural stand-ins with known answers (tests/cases/stand_in_cells.spice, stand_in_regulator.spice, stand_in_preset_regulator.spice and stand_in_divider.spice, test use only). The tests of the measurement code take about 15 s.
 
 ## Measured figures
 

@@ -38,6 +38,20 @@ The lock criterion is that of the transistor loop: each FB edge is paired with i
 
 The trajectory that `simulate` returns is the PFD's own: its edges are paired by count from the first REF edge, as the tristate PFD pairs them, so the phase error may run past half a reference period during acquisition and up to a full period either way. An edge that arrives while its own side already waits, or inside the reset, is lost to the PFD, and `simulate` counts these slips. `pfd_errors` applies the same rule to the transistor loop's edges.
 
+### Pulse response of the regulator
+
+The forward path A(s) is measured in small signal, and the regulator departs from it on the long pump pulses of acquisition. The blocks bench therefore also measures the proportional resistance R_p of pump, filter and regulator together on trains of pump pulses, with FB late and with FB early by 1, 3 and 6 ns (pulse_rp_ohm_late_1ns ... pulse_rp_ohm_early_6ns). In a steady train each pulse of charge Q steps V_REG by s = Q / C with C = C1 + C2, and the mean of V_REG over each reference period sits Q R_p / T above the charge's own staircase. `pulse_resistances` takes R_p from those means, and `linear_pulse_means` drives the Filter above with the bench's own sequence, so that the same analysis gives the linear model's R_p,lin. What the regulator adds is
+
+    ΔR_p(e) = R_p(e) - R_p,lin(e)
+
+on each side. At each comparison of error e the model adds to the ring's count
+
+    Δn = K_VCO(V_REG) ΔR_p(e) Q(e),    Q(e) = I_dn e for e > 0, I_up e for e < 0
+
+which is the extra area ΔR_p Q of V_REG turned into ring cycles. ΔR_p is interpolated linearly on |e| between the bench's offsets, falls to zero at e = 0 and is held beyond 6 ns. Note that the area is added at once, while on the chip it builds up over the 15 ns or so after the pulse, before the next FB edge.
+
+The term moves only the trajectory (`simulate`, `settling_cycles` and `lock_time`). The phase margin, bandwidth, peaking and the noise estimate stay on T(s) above, because in lock the pulses are the reset width and the small-signal figures hold there. LoopParameters without pulse figures (`LoopParameters.nominal`, the logic bench) have no such term.
+
 ## Control inputs
 
 SampledLoop.reference_cycle takes pll_core's input levels for one reference period and returns the FB rising edges inside it, measured from the REF edge that starts it.
@@ -64,8 +78,11 @@ Every parameter comes from the blocks bench (`python3 -m pll.bench blocks`, run 
 | V_LOW, V_MID, V_HIGH, V_REF | vreg_low_v, vreg_mid_v, vreg_high_v, vref_v | operating points of the regulator in CAL with each preset, the filter and a ring equivalent, V_REF from the bias cell |
 | tau_preset_s | tau_preset_us | the same regulator stepped from V_MID to V_HIGH: slope of log of the remaining step from 60 % to 3 % |
 | V_REG,max | vreg_max_v | the regulator with V_CP at ground and twice the V_MID ring current |
+| R_p late and early at 1, 3 and 6 ns | pulse_rp_ohm_late_1ns ... pulse_rp_ohm_early_6ns | pll_core with the divider cut from FB, REF and FB from the testbench: trains of six pump pulses after three periods in phase, in the band nearest 720 MHz at V_MID (see doc/blocks/measure.md) |
 | f(band, V_REG) | ring_{low,mid,high}_f_mhz_bK | the eight rings, each with its level shifter, driver and 1 pF pad, at V_MID and 5 % either side |
 | band, V_REG, K_VCO at lock | lock_band_nN, lock_vreg_v_nN, kvco_mhz_per_v_nN | the band the search picks at V_MID for N = 14 to 18, then rings of that band at the lock V_REG ± 10 mV, all rings of a level in one deck |
+
+The loop bench's comparison also moves the band table's levels by the ring's offset in pll_core, from the same pulse run (`loop.ring_offset`, doc/blocks/loop.md). The blocks bench's own rows use the ring bench's table as it stands.
 
 The band search is modelled as the controller runs it: three binary steps that keep a band still fast enough at V_MID, then the neighbour counted in a fourth window and kept if nearer. The margins and bandwidths use the measured K_VCO at each N's lock point, and the settling runs use the parabola.
 

@@ -40,15 +40,15 @@ Every figure below is from the extracted cell (capacitance only, Magic through `
 
 ### Ring bench
 
-Command: `signoff sim signoff/pll.toml ring --corner CORNER --out build/ext_ring_CORNER` from the project root. The same run folders made the committed band tables (`python3 -m pll.bandtable build/ext_ring_CORNER tests/cases/band_table_CORNER.csv`).
+Command: `signoff sim signoff/pll.toml ring --corner CORNER --out build/ext2_ring_CORNER` from the project root. The same run folders made the committed band tables (`python3 -m pll.bandtable build/ext2_ring_CORNER tests/cases/band_table_CORNER.csv`). The frequency is read at the ring's own output (rout), because the level shifter's self-bias drifts for tens of nanoseconds after the start.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| f_low_mhz (band 7 at V_LOW), row range_low | 149.5 | 99.3 | 236.4 | at most 560 |
-| f_high_mhz (band 0 at V_HIGH), row range_high | 1493.6 | 1066.5 | 2085.1 | at least 720 |
-| overlap_mhz, row band_overlap | 394.9 | 271.9 | 573.2 | at least 15 |
+| f_low_mhz (band 7 at V_LOW), row range_low | 149.4 | 99.2 | 236.4 | at most 560 |
+| f_high_mhz (band 0 at V_HIGH), row range_high | 1493.2 | 1066.2 | 2085.0 | at least 720 |
+| overlap_mhz, row band_overlap | 394.9 | 271.4 | 573.2 | at least 15 |
 | band_ratio_mid, row dr4_band_span | 2.80 | 2.93 | 2.62 | at least 2.6 |
-| max_step_pct, row dr4_band_step | 20.7 | 22.3 | 19.6 | at most 25 |
+| max_step_pct, row dr4_band_step | 20.7 | 22.4 | 19.6 | at most 25 |
 | vreg_low_v | 0.845 | 0.802 | 0.887 | 0.47 VDD |
 | vreg_mid_v | 1.169 | 1.112 | 1.226 | 0.65 VDD |
 | vreg_high_v | 1.441 | 1.378 | 1.511 | 0.80 VDD |
@@ -56,22 +56,22 @@ Command: `signoff sim signoff/pll.toml ring --corner CORNER --out build/ext_ring
 
 ### Extraction
 
-The table gives each band at V_MID three ways: the ring and level shifter schematics with their wire estimates (the band tables committed before the cell was drawn), the cell's schematic without wire estimates (`signoff sim signoff/pll.toml ring --corner CORNER --schematic --out build/sch_ring_CORNER`), and the extracted cell (the ring bench above). Frequencies in MHz.
+The table gives each band at V_MID three ways: the ring and level shifter schematics with their wire estimates (the band tables committed before the cell was drawn), the cell's schematic without wire estimates (`signoff sim signoff/pll.toml ring --corner CORNER --schematic --out build/sch2_ring_CORNER`), and the extracted cell (the ring bench above). Frequencies in MHz.
 
 | Band | tt, estimates | tt, schematic | tt, extracted | ss_hot, estimates | ss_hot, schematic | ss_hot, extracted | ff_cold, estimates | ff_cold, schematic | ff_cold, extracted |
 |---|---|---|---|---|---|---|---|---|---|
-| 0 | 1131.1 | 1278.0 | 1033.6 | 796.3 | 894.7 | 727.4 | 1618.0 | 1836.0 | 1479.5 |
-| 1 | 936.4 | 1040.4 | 857.2 | 665.2 | 740.2 | 607.8 | 1349.8 | 1500.2 | 1237.2 |
-| 2 | 768.6 | 832.9 | 710.1 | 538.6 | 584.1 | 496.8 | 1127.9 | 1224.7 | 1041.9 |
-| 3 | 650.3 | 690.9 | 602.8 | 450.9 | 478.9 | 417.9 | 966.5 | 1029.5 | 895.0 |
-| 4 | 556.5 | 584.2 | 517.7 | 380.6 | 398.9 | 355.3 | 837.2 | 881.8 | 776.0 |
-| 5 | 489.2 | 508.0 | 456.8 | 332.2 | 344.2 | 310.9 | 741.8 | 772.6 | 690.2 |
-| 6 | 434.8 | 448.4 | 407.2 | 292.9 | 301.8 | 275.4 | 664.0 | 686.4 | 620.8 |
-| 7 | 392.1 | 401.6 | 368.9 | 263.0 | 269.2 | 248.1 | 601.9 | 617.8 | 564.4 |
+| 0 | 1131.1 | 1278.0 | 1033.5 | 796.3 | 894.5 | 727.2 | 1618.0 | 1836.1 | 1479.5 |
+| 1 | 936.4 | 1040.3 | 857.1 | 665.2 | 739.7 | 607.6 | 1349.8 | 1500.2 | 1237.2 |
+| 2 | 768.6 | 832.8 | 709.9 | 538.6 | 583.9 | 496.6 | 1127.9 | 1224.8 | 1041.9 |
+| 3 | 650.3 | 690.8 | 602.7 | 450.9 | 478.7 | 417.6 | 966.5 | 1029.5 | 895.0 |
+| 4 | 556.5 | 584.2 | 517.6 | 380.6 | 398.8 | 355.1 | 837.2 | 881.7 | 776.0 |
+| 5 | 489.2 | 507.9 | 456.6 | 332.2 | 344.1 | 310.7 | 741.8 | 772.6 | 690.2 |
+| 6 | 434.8 | 448.3 | 407.8 | 292.9 | 301.6 | 275.2 | 664.0 | 686.3 | 620.7 |
+| 7 | 392.1 | 401.5 | 368.8 | 263.0 | 269.0 | 247.9 | 601.9 | 617.7 | 564.3 |
 
-The extracted cell runs at 0.81 (band 0) to 0.92 (band 7) of its bare schematic at every corner, above the 0.45 to 0.8 that the plan allowed for, because the MIM capacitors already dominate each node. The 20 fF wire estimate per node was low. Each ring node carries about 73 fF in the extraction (doc/blocks/layout.md), so band 0 falls 9 % below the estimated schematic and band 7 6 %. Band 0 at V_HIGH still reaches 1066 MHz at ss_hot, and the band span at V_MID fell from 2.69 to 2.62 at ff_cold, where row dr4_band_span needs 2.6.
+The extracted cell runs at 0.81 (band 0) to 0.92 (band 7) of its bare schematic at every corner, above the 0.45 to 0.8 that the plan allowed for, because the MIM capacitors already dominate each node. The 20 fF wire estimate per node was low. Each ring node carries about 73 fF in the extraction (doc/blocks/layout.md), so band 0 falls 9 % below the estimated schematic and band 7 6 %. Band 0 at V_HIGH still reaches 1066 MHz at ss_hot, and the band span at V_MID fell from 2.69 to 2.62 at ff_cold, where row dr4_band_span needs 2.6. The bare schematic's largest step at ss_hot is 26.7 %, over the 25 % of row dr4_band_step, and the extraction brings it to 22.4 %, because the added node capacitance does not switch.
 
-At V_MID the bands now span 248.1 to 727.4 MHz at ss_hot and 564.4 to 1479.5 MHz at ff_cold. At ss_hot 720 MHz lies only 1 % below band 0 at V_MID, so N = 18 locks in band 0 at 1.10 V. Band 7 at ff_cold counts 64.5 for N = 14, inside the 63 to 65 that closes the loop at V_MID, so REACH is no longer needed there.
+At V_MID the bands now span 247.9 to 727.2 MHz at ss_hot and 564.3 to 1479.5 MHz at ff_cold. At ss_hot 720 MHz lies only 1 % below band 0 at V_MID, so N = 18 locks in band 0 at 1.10 V. Band 7 at ff_cold counts 64.5 for N = 14, inside the 63 to 65 that closes the loop at V_MID, so REACH is no longer needed there.
 
 ### Oscillator gain
 
