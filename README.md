@@ -28,12 +28,13 @@ Supply-Regulated Active-Loop-Filter VCO" (Choi et al., IEEE TCAS-II, 2013), sect
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, with junction areas and
-estimated wire loads on every net. The whole loop closes on transistors and locks at tt, ss_hot and
-ff_cold. pll_ctrl, the controller in rtl/, brings the loop up, searches the band and watches lock, and it
-is verified in Icarus against the sampled loop model of pll/model.py, whose parameters come from the
-block benches at each corner. The drawn oscillator, the frequency monitor, the OpenROAD flow, the
-datasheet and the planted faults are not built yet, and signoff/pending lists them with every row that is
-not met.
+estimated wire loads on every net. The oscillator cell (the ring with its band switches and the level
+shifter) is drawn in Magic by layout/vco.tcl, and every bench simulates its extracted netlist. The whole
+loop closes on transistors, with the extracted oscillator, and locks at tt, ss_hot and ff_cold. pll_ctrl,
+the controller in rtl/, brings the loop up, searches the band and watches lock, and it is verified in
+Icarus against the sampled loop model of pll/model.py, whose parameters come from the block benches at
+each corner. The frequency monitor, the OpenROAD flow, the datasheet and three of the four planted faults
+are not built yet, and signoff/pending lists them with every row that is not met.
 
 ## Blocks
 

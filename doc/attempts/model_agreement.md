@@ -40,6 +40,20 @@ Since attempt 2 the oscillator cell holds the ring and the level shifter in one 
 
 Every run locked with no cycle slip. The model's phase margin and bandwidth are the same with and without the pulse term (59.9°, 1.39 to 1.57 MHz at tt, 63.1°, 1.33 to 1.50 MHz at ss_hot, 55.6°, 1.49 to 1.69 MHz at ff_cold, model with the blocks figures of the r2 runs).
 
+### Attempt 3 on the extracted oscillator cell
+
+The same model then ran against the loop with the extracted oscillator cell (`signoff sim signoff/pll.toml loop --corner CORNER --out build/ext3_loop_CORNER`, model and extracted cell with the schematic blocks).
+
+| Model (against the same transistor runs) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| linear filter, table moved by the ring offset (model_error_linear_pct) | 16.9 % | 22.5 % | 21.8 % |
+| pulse term, table moved by the ring offset (model_error_pct) | 4.2 % | 27.7 % | 9.3 % |
+| ring_offset_mv | 1.19 | 1.66 | 0.86 |
+
+Most of the ring offset of the schematic runs above was a measurement error of the blocks bench, not of the ring. Its rings were read at the level shifter's output, whose self-bias still drifts during the 30 ns runs, and that read the ring 0.6 to 0.85 % fast. The rings are now read at the ring's own output (rout), and the offset that remains is 0.9 to 1.7 mV. Without the pulse term and without the offset, the extracted cell gave 24.7, 44.2 and 24.4 % (build/ext2_loop_CORNER).
+
+At ss_hot the loop starts in band 0, only 1 % fast, so its acquisition is short (transistor RMS 311 ps over 154 cycles, against 836 ps at tt). The first 20 cycles carry most of the difference (206 ps RMS). The transistor error falls from 1.93 ns to 0.78 ns in four cycles and the model with the pulse term to 1.11 ns, because the pulse run measures less proportional area for FB late (1379 to 1636 Ω against about 2050 Ω on the linear filter) while the loop's first comparisons act with more. The tail adds the transistor loop's static phase error of -34 ps, which the model does not hold. The row therefore still misses at ss_hot after three recorded attempts.
+
 ## State
 
-The row is met at every corner on the schematic in the r2 runs. ss_hot keeps the least room (16.9 %). Its acquisition is short (peak error -2.1 ns), so its own RMS is small, and the 1 ns figures, which carry the most noise, matter most there. The pulse term is added at the comparison, while on the chip it builds up over the 15 ns or so after the pulse, and that timing is not yet modelled.
+After three recorded attempts the row is met at tt (4.2 %) and ff_cold (9.3 %) and misses at ss_hot (27.7 %) on the extracted oscillator cell. The pulse term helps at tt and ff_cold and hurts at ss_hot, where the first comparisons of a short acquisition see more proportional area than the trains of the pulse run. A pulse run that starts with one large error after a period in phase, as the loop's first comparison does, and the static phase error of the PFD and pump in the model are the next steps.

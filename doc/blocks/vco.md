@@ -75,18 +75,18 @@ At V_MID the bands now span 247.9 to 727.2 MHz at ss_hot and 564.3 to 1479.5 MHz
 
 ### Oscillator gain
 
-K_VCO is the slope between half a band step (5 % of V_MID) below and above V_MID, with V_REG from a source through 1 Ω and the pad driver as the load. The figures come from the blocks measurements of the loop runs (`signoff sim signoff/pll.toml loop --corner CORNER --out build/ext_loop_CORNER`, figures kvco_mhz_per_v_bB and f_mid_mhz_bB), on the extracted cell.
+K_VCO is the slope between half a band step (5 % of V_MID) below and above V_MID, with V_REG from a source through 1 Ω and the pad driver as the load. The figures come from the blocks measurements of the loop runs (`signoff sim signoff/pll.toml loop --corner CORNER --out build/ext3_loop_CORNER`, figures kvco_mhz_per_v_bB and f_mid_mhz_bB), on the extracted cell. The frequency is read at rout.
 
 | Band | tt (MHz/V) | K_VCO VDD / f, tt | ss_hot (MHz/V) | K_VCO VDD / f, ss_hot | ff_cold (MHz/V) | K_VCO VDD / f, ff_cold |
 |---|---|---|---|---|---|---|
-| 0 | 1766 | 3.05 | 1327 | 3.10 | 2299 | 2.92 |
-| 1 | 1542 | 3.21 | 1146 | 3.20 | 2019 | 3.07 |
-| 2 | 1331 | 3.35 | 987 | 3.38 | 1762 | 3.18 |
-| 3 | 1150 | 3.41 | 846 | 3.44 | 1537 | 3.23 |
-| 4 | 993 | 3.43 | 725 | 3.47 | 1344 | 3.26 |
-| 5 | 880 | 3.45 | 634 | 3.48 | 1201 | 3.27 |
-| 6 | 786 | 3.45 | 562 | 3.47 | 1082 | 3.28 |
-| 7 | 711 | 3.45 | 505 | 3.47 | 986 | 3.29 |
+| 0 | 1762 | 3.07 | 1310 | 3.08 | 2286 | 2.91 |
+| 1 | 1540 | 3.23 | 1142 | 3.22 | 2017 | 3.08 |
+| 2 | 1319 | 3.34 | 975 | 3.36 | 1752 | 3.17 |
+| 3 | 1139 | 3.40 | 834 | 3.42 | 1529 | 3.22 |
+| 4 | 986 | 3.43 | 716 | 3.46 | 1336 | 3.25 |
+| 5 | 873 | 3.44 | 628 | 3.47 | 1194 | 3.27 |
+| 6 | 781 | 3.44 | 557 | 3.46 | 1077 | 3.28 |
+| 7 | 707 | 3.45 | 501 | 3.46 | 981 | 3.28 |
 
 K_VCO VDD / f is 2.9 to 3.5 at V_MID, as on the schematic. V_MID is only about 2.4 times the NMOS threshold, so the drive current rises steeply with V_REG, and the regulator must reject VDD ripple by about 42 dB to 5 MHz for the pushing row to close.
 
