@@ -61,55 +61,66 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/pll.toml`, as .ci/run runs it on a clean clone of
-this state of the design (build/signoff/pll/spec/values.csv and each bench's log). Figures marked model
-are from the sampled loop model with the block figures of the same corner and run; the random jitter is an
-estimate from .noise and the ring's impulse sensitivity, not from a noisy transient. The other figures are
-from the schematic with junction areas and estimated wire loads. The corners are tt (1.80 V, 25 °C), ss_hot
-(ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold (ff, 1.89 V, -40 °C, low). The transistor
-loop runs at N = 18 (720 MHz) from the preset band at V_MID with a 2 ns phase error, for the model's
-settling time at that corner plus 40 reference cycles, and the in-lock figures come only from runs that
-locked.
+Every figure below comes from one clean-clone run of .ci/run (`signoff run signoff/pll.toml`, its
+spec/values.csv and each bench's log). The oscillator cell is its extracted netlist (capacitance only) in
+every bench, and every other block is its schematic with junction areas and estimated wire loads. Note
+that signoff's table labels every row of this kind models configuration "on the schematic"; the notes of
+the same run list the blocks simulated from their SPICE netlists, and vco is not among them. Figures marked
+model are from the sampled loop model with the block figures of the same corner and run; the random
+jitter is an estimate from .noise and the ring's impulse sensitivity, not from a noisy transient. The
+corners are tt (1.80 V, 25 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold
+(ff, 1.89 V, -40 °C, low). The transistor loop runs at N = 18 (720 MHz) from the preset band at V_MID with
+a 2 ns phase error, for the model's settling time at that corner plus 40 reference cycles, and the in-lock
+figures come only from runs that locked.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source, bench |
 |---|---|---|---|---|---|
-| transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | schematic, loop |
-| simulated time after the close (µs) | 4.28 | 4.86 | 3.90 | | schematic, loop |
-| static phase error (ps) | 10.7 | 26.4 | 4.2 | 100 | schematic, loop |
-| V_CP - V_REF in lock at 720 MHz (mV) | 2.78 | 4.00 | 2.81 | 60 | schematic, loop |
-| reference spur (dBc) | -63.4 | -65.1 | -62.7 | -35 | schematic, loop |
-| power with the pad driver (mW) | 6.72 | | | 16 at tt | schematic, loop |
-| model against transistors, phase-error trajectory (%) | 23.9 | 11.0 | 24.1 | 20 | model and schematic, loop |
-| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.7 | | | 60 | schematic, pump |
-| pump UP/DN mismatch, worst of 10 samples (%) | 2.78 | | | 5 (plan) | schematic, pump |
-| static phase error from mismatch, worst of 10 samples (ps) | 16.8 | | | 15 (plan) | schematic, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0113 | 0.0251 | 0.0126 | 0.05 | schematic, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0357 | 0.0553 | 0.0262 | 0.05 (project) | schematic, pushing |
-| phase margin, worst over N 14 to 18 (°) | 60.0 | 62.7 | 55.8 | 50 | model, blocks |
-| closed-loop bandwidth over N 14 to 18 (MHz) | 1.40 to 1.55 | 1.27 to 1.49 | 1.51 to 1.65 | 0.8 to 2.5 | model, blocks |
-| bandwidth at N = 18 against N = 14 (%) | +4.0 | -7.9 | -4.2 | ±5 (DR1) | model, blocks |
-| random jitter, 10 kHz to 20 MHz (ps rms) | 7.25 | 9.27 | 5.50 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.45 | 3.93 | 4.65 | 10 (stretch) | model, blocks |
-| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 26.7 | 41.7 | 37.3 | 60 (stretch) | model, blocks |
-| lowest frequency covered (MHz) | 159.2 | 106.0 | 252.0 | at most 560 | schematic, ring with regulator |
-| highest frequency covered (MHz) | 1626.2 | 1161.0 | 2269.9 | at least 720 | schematic, ring with regulator |
-| least band overlap (MHz) | 418.3 | 286.5 | 610.5 | at least 15 | schematic, ring with regulator |
-| band 0 over band 7 at V_MID | 2.88 | 3.03 | 2.69 | at least 2.6 (plan) | schematic, ring |
-| largest band step at V_MID (%) | 21.8 | 23.5 | 19.9 | at most 25 (plan) | schematic, ring |
+| transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
+| simulated time after the close (µs) | 3.90 | 3.85 | 3.98 | | extracted vco, loop |
+| static phase error (ps) | 9.0 | 33.8 | 4.2 | 100 | extracted vco, loop |
+| V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.83 | 2.90 | 60 | extracted vco, loop |
+| reference spur (dBc) | -62.3 | -71.2 | -63.3 | -35 | extracted vco, loop |
+| power with the pad driver (mW) | 6.99 | | | 16 at tt | extracted vco, loop |
+| model against transistors, phase-error trajectory (%) | 4.2 | 27.7 | 9.3 | 20 | model and extracted vco, loop |
+| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.6 | | | 60 | extracted vco, pump |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.77 | | | 5 (plan) | extracted vco, pump |
+| static phase error from mismatch, worst of 10 samples (ps) | 16.8 | | | 15 (plan) | extracted vco, pump |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0143 | 0.0187 | 0.0107 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0401 | 0.0532 | 0.0272 | 0.05 (project) | extracted vco, pushing |
+| phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.41 to 1.53 | 1.32 to 1.48 | 1.48 to 1.59 | 0.8 to 2.5 | model, blocks |
+| bandwidth at N = 18 against N = 14 (%) | +3.4 | -9.7 | -4.8 | ±5 (DR1) | model, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.20 | 9.22 | 5.43 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.53 | 4.10 | 3.63 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 27.2 | 41.7 | 37.9 | 60 (stretch) | model, blocks |
+| lowest frequency covered (MHz) | 149.4 | 99.2 | 236.4 | at most 560 | extracted vco, ring with regulator |
+| highest frequency covered (MHz) | 1493.2 | 1066.2 | 2085.0 | at least 720 | extracted vco, ring with regulator |
+| least band overlap (MHz) | 394.9 | 271.4 | 573.2 | at least 15 | extracted vco, ring with regulator |
+| band 0 over band 7 at V_MID | 2.80 | 2.93 | 2.62 | at least 2.6 (plan) | extracted vco, ring |
+| largest band step at V_MID (%) | 20.7 | 22.4 | 19.6 | at most 25 (plan) | extracted vco, ring |
 | V_REG/VDD, worst of 0.1, 1 and 5 MHz (dB) | -48.7 | -44.1 | -48.6 | -42 (plan) | schematic, regulator |
-| regulation loop margin, light and heavy load (°) | 60.4 | 62.7 | 54.2 | 50 | schematic, regulator |
-| V_REG error at the end of PRESET from a cold start (%) | 0.008 | 0.039 | 0.132 | 0.5 (plan) | schematic, regulator |
+| regulation loop margin, light and heavy load (°) | 60.4 | 62.6 | 54.2 | 50 | schematic, regulator |
+| V_REG error at the end of PRESET from a cold start (%) | 0.008 | 0.039 | 0.133 | 0.5 (plan) | schematic, regulator |
 | V_REG error 256 cycles after a preset change (%) | 0.017 | 0.076 | 0.125 | 0.5 (plan) | schematic, regulator |
 | V_LOW preset over VDD | 0.4693 | 0.4688 | 0.4693 | 0.46 to 0.48 (plan) | schematic, regulator |
 | V_REF ripple with its real load (mV/V) | 0.98 | 0.98 | 0.98 | 2 (plan) | schematic, bias |
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
 
-The mismatch samples run at tt only, as the rows ask. The loop benches took 826, 838 and 856 s of CPU at
-tt, ss_hot and ff_cold, the pushing bench 2472 s over its nine points, the blocks bench 636 s, the ten pump
-samples 521 s and the logic bench 24 s. With the deck benches (about 1100 s in their earlier runs) the
-sign-off takes about 7200 s of CPU, about an hour on a 2-core machine, and this run took 18 minutes on 8 cores. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps
-the recorded attempts on the rows that are still open.
+The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
+and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
+source, loaded as in pll_core: 1491.0, 1054.3 and 2084.3 MHz at tt, ss_hot and ff_cold, at least 720), and
+its planted fault (one band capacitor unit left unconnected) fails LVS. The cell is 114.0 by 76.35 µm
+(8704 µm²), and each ring node carries 73.0 fF in the extraction. doc/blocks/vco.md gives every band
+before and after extraction.
+
+The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 1847, 1464 and
+1515 s of CPU at tt, ss_hot and ff_cold (the loop decks 914, 843 and 1042 s, the pulse runs of the blocks
+measurement 309 to 395 s), the blocks bench 2511 s over the three corners, the pushing bench 3729 s over
+its nine points, the ten pump samples 734 s and the logic bench 31 s. With the deck benches the sign-off
+takes about 13,000 s of CPU, about 1.8 hours on a 2-core machine, and the whole of .ci/run took 32.5
+minutes on 8 cores. signoff/pending lists every row that is not met with its reason, and doc/attempts/
+keeps the recorded attempts on the rows that are still open.
 
 ## Tools
 

@@ -56,7 +56,7 @@ The swaps found these faults:
 
 ## Transistor loop
 
-`pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz, which is the band the search selects (band 2 at tt, band 1 at ss_hot, band 5 at ff_cold). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the first FB edge after 63 ns. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads that FB edge by 2 ns. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved.
+`pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz, which is the band the search selects (band 2 at tt, band 0 at ss_hot and band 5 at ff_cold on the extracted cell). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the first FB edge after 63 ns. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads that FB edge by 2 ns. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved.
 
 The length of the main run is a count of reference cycles, fixed before it starts. `model.settling_cycles` is given the loop parameters and the band table that this run's own blocks figures give (`model.parameters_from_blocks`, `blocks.ring_table`), the band, V_REG at the close from the CAL run and the 2 ns phase error. It returns the cycle at which the model's last 40 cycles first meet the lock criterion. The run lasts that many cycles plus a 40-cycle window, and lock is judged over that window. No figure depends on CPU time. The ngspice time-out (3 hours, pll/spice.py) and the bench's 120 minutes only guard against a hung run.
 
@@ -124,9 +124,28 @@ The same pulse run gives the ring's frequency under its own regulator during the
 
 ## Results
 
+The loop bench on the extracted oscillator cell (`signoff sim signoff/pll.toml loop --corner CORNER --out build/ext3_loop_CORNER` with PLL_PLOT_DIR=build/plots_ext) gives the figures below, and drew doc/plots/lock_CORNER.png. The oscillator is the extracted cell and every other block the schematic, and the model comparison holds the regulator's pulse term.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset band, its frequency at V_MID (MHz) | 2, 710.5 | 0, 726.3 | 5, 691.1 |
+| locked | 1 | 1 | 1 |
+| error peak to peak, last 40 cycles (ps) | 1.8 | 6.0 | 4.2 |
+| static phase error, signed (ps) | -9.00 | -33.77 | -4.24 |
+| V_CP - V_REF (mV) | 2.88 | 3.83 | 2.90 |
+| reference spur (dBc) | -62.3 | -71.2 | -63.3 |
+| power (mW) | 6.99 | 5.65 | 8.95 |
+| V_REG in lock (V) | 1.1769 | 1.1068 | 1.2517 |
+| run after the close (cycles) | 156 | 154 | 159 |
+| peak phase error (ns), cycle slips | 2.59, 0 | 1.93, 0 | 5.62, 0 |
+| model error, with and without the pulse term (%) | 4.2, 16.9 | 27.7, 22.5 | 9.3, 21.8 |
+| CPU of the loop runs, of the bench (s) | 892, 1478 | 825, 1365 | 1075, 1827 |
+
+The figures further below come from the schematic ring and level shifter with wire estimates, before the cell was drawn.
+
 The loop bench was run at each corner on the design as it stood at the end of the work (`signoff sim signoff/pll.toml loop --corner CORNER --out build/loop/final_CORNER` with PLL_PLOT_DIR=doc/plots). All three runs stopped in the blocks bench before the loop, because `blocks.ring_table` measures every band at V_LOW for 30 ns and the slow bands give too few edges there ("band 2 ring gives 5 rising edges in 30 ns at 0.844 V" at tt, band 1 at 0.800 V at ss_hot, band 5 at 0.886 V at ff_cold). No loop figure comes from those runs.
 
-The figures below are from the same circuits with the blocks script that came before that change, which builds its band table from V_MID and half a band step either side. They are runs of the same command on a copy of the project (final2_tt, final2_ss_hot and final3_ff_cold, schematic, every figure from the transistor loop), and they drew doc/plots/lock_CORNER.png. At ss_hot and ff_cold the copy also holds the model module that came before its REACH check, since the present one refuses the narrower table at ff_cold, and model.settling_cycles and model.simulate are the same in both.
+The figures below are from the same circuits with the blocks script that came before that change, which builds its band table from V_MID and half a band step either side. They are runs of the same command on a copy of the project (final2_tt, final2_ss_hot and final3_ff_cold, schematic, every figure from the transistor loop), and they drew the lock plots of that time. At ss_hot and ff_cold the copy also holds the model module that came before its REACH check, since the present one refuses the narrower table at ff_cold, and model.settling_cycles and model.simulate are the same in both.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -178,4 +197,4 @@ The ring's K_VCO VDD / f is 3.3 at the lock point, against 1.6 in the plan's ban
 
 The loop bench lists vcp_offset_mv in as_printed, since a V_CP offset of about 1 mV is far under 60 mV and would otherwise read as a missing unit prefix.
 
-doc/plots/tuning_tt.png is drawn by `make tuning` from the ring bench's band table at V_LOW, V_MID and V_HIGH (tt, schematic), with the V_REG levels that the preset network set in that run.
+doc/plots/tuning_tt.png is drawn by `make tuning` from the ring bench's band table at V_LOW, V_MID and V_HIGH (tt, extracted oscillator cell, from the log of build/ext2_ring_tt), with the V_REG levels that the preset network set in that run.

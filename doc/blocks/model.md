@@ -136,26 +136,26 @@ At ff_cold, N = 14 takes 135 cycles from V_MID, so the REACH start adds 51. N = 
 
 ## Figures
 
-Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are `signoff sim signoff/pll.toml blocks --corner X --out build/model/blocks_X`.
+Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER).
 
 | Figure (model) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| phase_margin_deg, worst over N | 59.8 | 62.7 | 55.7 | at least 50 |
-| bandwidth_min_mhz | 1.403 | 1.265 | 1.509 | at least 0.8 |
-| bandwidth_max_mhz | 1.550 | 1.489 | 1.647 | at most 2.5 |
-| bandwidth_n14_mhz | 1.490 | 1.374 | 1.647 | |
-| bandwidth_n18_mhz | 1.550 | 1.265 | 1.579 | |
-| bandwidth_spread_pct, N = 18 against N = 14 | +4.0 | -7.9 | -4.2 | within 5 (DR1) |
-| peaking_max_db | 2.24 | 1.95 | 2.68 | |
-| lock_time_us, worst over N, start and closing phase | 3.43 | 3.88 | fails at N = 14 (see Lock time) | at most 10 (stretch) |
-| random_jitter_ps, 10 kHz to 20 MHz, worst N (model estimate) | 31.2 | 33.0 | 28.0 | at most 15 |
-| phase_noise_dbc_1mhz (model estimate) | -83.1 | -84.7 | -85.5 | |
-| blocks bench CPU (s) | 180.8 | 145.6 | 194.9 | |
+| phase_margin_deg, worst over N | 60.0 | 63.1 | 55.5 | at least 50 |
+| bandwidth_min_mhz | 1.406 | 1.318 | 1.482 | at least 0.8 |
+| bandwidth_max_mhz | 1.529 | 1.485 | 1.590 | at most 2.5 |
+| bandwidth_n14_mhz | 1.406 | 1.485 | 1.556 | |
+| bandwidth_n18_mhz | 1.454 | 1.341 | 1.482 | |
+| bandwidth_spread_pct, N = 18 against N = 14 | +3.4 | -9.7 | -4.8 | within 5 (DR1) |
+| peaking_max_db | 2.23 | 1.89 | 2.71 | |
+| lock_time_us, worst over N, start and closing phase | 3.53 | 4.10 | 3.63 | at most 10 (stretch) |
+| random_jitter_ps, 10 kHz to 20 MHz, worst N (model estimate) | 7.20 | 9.22 | 5.43 | at most 15 |
+| phase_noise_dbc_1mhz (model estimate) | -96.4 | -96.3 | -99.4 | |
+| blocks bench CPU (s) | 859 | 740 | 913 | |
 
-The bench's CPU time splits into the rings (45 to 54 s), the lock-point rings (14 to 20 s), the PFD, preset, pump, op-amp and filter runs (15 to 18 s together) and the noise runs (72 to 110 s). The model itself takes about 1.3 s of Python a corner. doc/plots/phase_noise_tt.png, phase_noise_ss_hot.png and phase_noise_ff_cold.png show the phase noise of the worst N from the same runs, drawn by `python3 -m pll.noise plot`.
+The bench's CPU time now includes the pulse run of pll_core (about 300 to 400 s a corner) and the noise runs. doc/plots/phase_noise_tt.png, phase_noise_ss_hot.png and phase_noise_ff_cold.png show the phase noise of the worst N from the same runs.
 
 ## Open rows
 
-The bandwidth at N = 18 is 7.9 % below N = 14 at ss_hot, against the 5 % of DR1. I_CP is the same for every N, and the spread comes from where each N locks inside its band: N = 14 locks in band 2 at 1.133 V (K_VCO / f = 1.87 /V) and N = 18 in band 1 at 1.157 V (1.71 /V), because K_VCO / f falls as V_REG rises above V_MID. I_CP, R2 and C2 act on every N alike and cannot close it. Smaller band steps (a fourth band bit, steps near 11 %) keep every lock point within about 2.5 % of V_MID and the spread within about 4 %.
+The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and the spread comes from where each N locks inside its band: N = 14 locks in band 1 at 1.070 V (K_VCO / f = 2.03 /V) and N = 18 in band 0 at 1.106 V (1.82 /V), because K_VCO / f falls as V_REG rises and from band to band. I_CP, R2 and C2 act on every N alike and cannot close it. Smaller band steps (a fourth band bit, steps near 11 %) keep every lock point within about 2.5 % of V_MID and the spread within about 4 %.
 
-Random jitter is 28 to 33 ps against 15 ps at every corner, and the op-amp's noise sets 30 to 32 ps of it. The op-amp's input noise appears on V_REG at unity gain, because the pump is a current source and V_CP follows V_REF, and K_VCO turns it into phase noise that the loop suppresses only below its bandwidth. The loop filter cannot remove it within the 2.5 MHz bandwidth limit, so the fix lies in the op-amp's input stage (larger input devices, more first-stage current).
+Random jitter meets 15 ps at every corner since the op-amp's noise was lowered (DR17). The op-amp with V_REF still gives 6.3 and 8.0 ps at tt and ss_hot, over the plan's 6 ps share (signoff/pending, opamp_noise_share).

@@ -40,37 +40,29 @@ The stretch figure takes a 20 mV sinusoidal VDD ripple (amplitude) from 100 kHz 
 
 ## Results
 
-All figures are model estimates at the worst lock point of each corner, from the blocks bench.
+All figures are model estimates at the worst lock point of each corner, from the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER). The ring's impulse sensitivity and .noise come from the extracted cell.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| random_jitter_ps | 30.5 | 32.7 | 26.9 | 15 at the worst corner |
-| worst N (band) | 18 (2) | 15 (1) | 14 (7) | |
-| phase_noise_dbc_1mhz | -83.3 | -84.8 | -85.8 | |
-| jitter_opamp_ps | 30.3 | 32.3 | 26.7 | 6 with V_REF (plan) |
-| jitter_vref_ps | 0.46 | 0.50 | 0.41 | |
-| jitter_regulator_ps | 0.21 | 0.35 | 0.11 | |
-| jitter_ring_ps | 2.38 | 3.22 | 1.81 | 8 (plan) |
-| jitter_filter_ps | 2.36 | 2.95 | 1.85 | 5 with the pump (plan) |
-| jitter_pump_ps | 1.12 | 1.44 | 0.85 | |
-| jitter_iref_ps | 0.04 | 0.06 | 0.05 | |
-| ring_pn_free_dbc_1mhz | -105.4 | -104.5 | -109.7 | |
-| isf_gamma_rms | 1.10 | 1.17 | 1.01 | |
-| isf_gamma_dc | -0.058 | -0.097 | -0.037 | |
-| supply_jitter_pp_ps | 161.4 | 162.2 | 151.8 | 60 (stretch) |
-| shifter_delay_ps_per_v | -158 | -197 | -103 | |
-| driver_delay_ps_per_v | -228 | -312 | -160 | |
-| CPU of figures() (s) | 140 | 109 | 106 | 180 (target) |
+| random_jitter_ps | 7.20 | 9.22 | 5.43 | 15 at the worst corner |
+| worst N | 17 | 14 | 15 | |
+| phase_noise_dbc_1mhz | -96.4 | -96.3 | -99.4 | |
+| jitter_opamp_ps | 6.27 | 8.01 | 4.68 | 6 with V_REF (plan) |
+| jitter_ring_ps | 2.35 | 3.13 | 1.84 | |
+| jitter_filter_ps | 2.34 | 2.94 | 1.81 | |
+| jitter_pump_ps | 1.13 | 1.45 | 0.86 | |
+| jitter_vref_ps, jitter_regulator_ps, jitter_iref_ps | 0.46, 0.16, 0.11 | 0.50, 0.32, 0.17 | 0.41, 0.07, 0.08 | |
+| supply_jitter_pp_ps | 27.2 | 41.7 | 37.9 | 60 (stretch) |
 
-The random jitter misses the specification's 15 ps at every corner. The op-amp alone gives 27 to 32 ps. Its noise reaches V_REG with a gain of one, as the architecture states. V_REG noise at tt is 460 nV/√Hz at 10 kHz, 71 nV/√Hz at 1 MHz and 35 nV/√Hz at 10 MHz, and flicker is 98 % of it at 10 kHz and 86 % at 1 MHz. The folded-branch current sinks XM3 and XM4 (nfet_01v8, 8/0.5) give 78 to 90 % of the V_REG noise from 10 kHz to 10 MHz at tt and ss_hot, the input pair 2 to 10 %. Because the loop's error transfer is above one from 1.5 to 10 MHz, V_REG noise there is not reduced at all. Meeting the plan's 6 ps needs 5.4 times less noise voltage at V_REG from 100 kHz to 5 MHz (at ss_hot). Every other source is inside its share of the plan's budget.
+The random jitter meets 15 ps at every corner. The op-amp with V_REF is the largest source (6.3, 8.0 and 4.7 ps), over the plan's 6 ps share at tt and ss_hot (signoff/pending, opamp_noise_share), and the ring itself gives 1.8 to 3.1 ps. The supply jitter meets its 60 ps stretch limit at every corner. Before the op-amp's noise was lowered (DR17, doc/attempts/random_jitter.md) the estimate was 26.9 to 32.7 ps.
 
-The supply-jitter stretch row misses too. V_REG/VDD is -39 dB from 100 kHz to 1 MHz and -34 to -37 dB at 10 MHz, and with K_VCO of 1.0 to 1.4 GHz/V a 20 mV ripple near 1 MHz still moves the frequency by about 300 kHz, which the loop cannot follow. On their own, the delays on raw VDD would give 15 ps (tt) to 20 ps (ss_hot) peak to peak.
+doc/plots/phase_noise_CORNER.png shows the output phase noise of each source at the worst lock point of each corner, with the integration range shaded. It is drawn from the curves that `figures()` writes to phase_noise_CORNER.csv in the run folder, here those of the CI run on the extracted cell:
 
-doc/plots/phase_noise_tt.png shows the output phase noise of each source at tt, N = 18, with the integration range shaded. It is drawn from the curves that `figures()` writes to phase_noise_CORNER.csv in the run folder:
-
-    python3 -m pll.noise plot build/noise/final_tt/spec/blocks/tt/phase_noise_tt.csv doc/plots/phase_noise_tt.png "tt, N = 18, output phase noise (model estimate)"
+    python3 -m pll.noise plot build/signoff/pll/spec/blocks/tt/phase_noise_tt.csv doc/plots/phase_noise_tt.png
 
 ## Runs
+
+The runs below were made on the schematic ring before the oscillator cell was drawn, for the CPU figures that follow.
 
 | Corner | Run | Note |
 |---|---|---|

@@ -101,6 +101,16 @@ The bench prints the worst of the two N for each row (pushing_pct_per_pct at the
 
 ## Results
 
+On the extracted oscillator cell, the clean-clone CI run (`signoff run signoff/pll.toml`, build/signoff/pll/spec/pushing) gives the worst of N = 14 and 18 below, and drew doc/plots/pushing_CORNER.png (5 MHz).
+
+| Corner | Ring, 0.1 / 1 / 5 MHz (%/%) | Pad, 0.1 / 1 / 5 MHz (%/%) | CPU of the three runs (s) |
+|---|---|---|---|
+| tt | 0.0056 / 0.0064 / 0.0143 | 0.0055 / 0.0099 / 0.0401 | 1217 |
+| ss_hot | 0.0158 / 0.0070 / 0.0187 | 0.0154 / 0.0152 / 0.0532 | 1167 |
+| ff_cold | 0.0101 / 0.0087 / 0.0107 | 0.0101 / 0.0112 / 0.0272 | 1345 |
+
+The ring meets 0.05 %/% at every point. The pad misses at ss_hot and 5 MHz (0.0532 at N = 14 and 0.0513 at N = 18), as on the schematic. The tables below are from the schematic ring and level shifter with wire estimates, before the cell was drawn.
+
 Each run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=F --out RUN`, and every run used the same spice/ netlists, those of the op-amp with lvt folding devices and the pump with mirror units of four times the gate area. The band tables were regenerated while the runs went on, and the three runs started after that (tt at 100 kHz and 1 MHz, ss_hot at 1 MHz) set V_REG within 0.5 mV of the others, in the same bands. The phase is that of the ring's frequency against VDD for N = 14 and 18. CPU is the run's total as printed (cpu_s), on a machine that ran eight to nine simulations at once.
 
 | Corner | Ripple | Ring, worst N (%/%) | Pad, worst N (%/%) | Ring, N = 14 and 18 | Pad, N = 14 and 18 | Phase (°) | CPU (s) | Run |
