@@ -59,6 +59,7 @@ compose p1_codes values 0 0 1
 compose windows values 24e-9 11e-9 8e-9
 compose time_steps values 25e-12 20e-12 14e-12
 let preset = 0
+let oscillates = 1
 
 * presets in the order v_low, v_mid, v_high
 foreach level low mid high
@@ -97,6 +98,10 @@ foreach level low mid high
           if period <= 0
             let stop = stop + 2 * windows[preset]
           end
+        end
+        if period <= 0
+          let oscillates = 0
+          let period = stop
         end
 
         let rises = floor((stop - first_rise) / period)
@@ -138,7 +143,11 @@ while band < 8
   let band = band + 1
 end
 
-* figures
+* figures, left unprinted when a band stopped, so that every row fails
+if oscillates = 0
+  echo "a band gives fewer than two rising edges in the longest window"
+  quit 1
+end
 let f_low_mhz = f_low[7]
 let f_high_mhz = f_high[0]
 let overlaps = f_high[1,7] - f_low[0,6]

@@ -54,7 +54,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - schematic range 500 to 800 MHz did not survive extraction
      - range rows, lock_corners
      - loaded schematic covers 450 to 960 MHz
-     - rows dr7_schematic_low and dr7_schematic_high and the range rows (ring bench), now on the extracted oscillator cell: 99 to 236 MHz and 1067 to 2085 MHz; the cell runs at 0.81 to 0.92 of its bare schematic (doc/blocks/vco.md)
+     - rows dr7_schematic_low and dr7_schematic_high and the range rows (ring bench), now on the extracted oscillator cell: 99 to 236 MHz and 1067 to 2085 MHz; the cell runs at 0.81 to 0.92 of its bare schematic; at the crossings the range rows hold, the band step reaches 26.6 % at ss and -40 °C and the span 2.44 at ff, 105 °C and 1.71 V (pending: crossings, doc/blocks/vco.md)
    * - DR8
      - a DIV write or a lasting loss of lock never searched again
      - relock

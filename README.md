@@ -114,8 +114,8 @@ its planted fault (one band capacitor unit left unconnected) fails LVS. The cell
 (8704 µm²), and each ring node carries 73.0 fF in the extraction. doc/blocks/vco.md gives every band
 before and after extraction.
 
-The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 1847, 1464 and
-1515 s of CPU at tt, ss_hot and ff_cold (the loop decks 914, 843 and 1042 s, the pulse runs of the blocks
+The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 1515, 1464 and
+1847 s of CPU at tt, ss_hot and ff_cold (the loop decks 914, 843 and 1042 s, the pulse runs of the blocks
 measurement 309 to 395 s), the blocks bench 2511 s over the three corners, the pushing bench 3729 s over
 its nine points, the ten pump samples 734 s and the logic bench 31 s. With the deck benches the sign-off
 takes about 13,000 s of CPU, about 1.8 hours on a 2-core machine, and the whole of .ci/run took 32.5

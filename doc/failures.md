@@ -142,3 +142,4 @@ The attempts on V_REG's rejection of VDD ripple are from a scratch AC deck with 
 | the output bench found no third edge for band 7 at V_LOW at ss_hot | the 60 ns run held only two periods at 100 MHz after the 40 ns of level-shifter settling | the slowest point runs 75 ns |
 | the resistor of the level shifter failed LVS by 1.1 % | twelve 22.5 µm snake segments extract as 267.3 µm against 270 µm | 22.75 µm segments, which extract as 270.3 µm |
 | six logic cases failed on the band tables of the extracted cell | the cases held facts of the old tables (REACH at ff_cold for N = 14, band 7 searched at N = 15), and tt at N = 14 became a true tie between bands 3 and 4 | REACH cases on a scaled table, reach_ff_cold_560 takes REACH from the table, a band tied within one count is accepted |
+| the ring bench on the extracted cell gave no figures at ss and -40 °C | band 7 at V_LOW (56.6 MHz) held one edge in the first window, and signoff voids a run on a failed measure that the deck's retry expects | first_rise and second_rise in the bench's may_fail, and the deck quits with an error when a band never gives two edges |

@@ -73,6 +73,20 @@ The extracted cell runs at 0.81 (band 0) to 0.92 (band 7) of its bare schematic 
 
 At V_MID the bands now span 247.9 to 727.2 MHz at ss_hot and 564.3 to 1479.5 MHz at ff_cold. At ss_hot 720 MHz lies only 1 % below band 0 at V_MID, so N = 18 locks in band 0 at 1.10 V. Band 7 at ff_cold counts 64.5 for N = 14, inside the 63 to 65 that closes the loop at V_MID, so REACH is no longer needed there.
 
+### Crossings
+
+The ring bench was run once on the extracted cell at the two crossings that the specification's ranges allow (`signoff sim signoff/pll.toml ring --corner ss_hot --at temp=-40 --out build/ext_ring_ss_cold2` and `--corner ff_cold --at temp=105 --at vdd=1.71 --out build/ext_ring_ff_hot`).
+
+| Figure | ss, 1.71 V, -40 °C | ff, 1.71 V, 105 °C | Limit |
+|---|---|---|---|
+| f_low_mhz | 56.6 | 202.0 | at most 560 |
+| f_high_mhz | 1307.5 | 1378.1 | at least 720 |
+| overlap_mhz | 363.2 | 361.6 | at least 15 |
+| band_ratio_mid | 3.28 | 2.44 | at least 2.6 (plan, DR4) |
+| max_step_pct | 26.6 | 16.8 | at most 25 (plan, DR4) |
+
+The range rows hold at both crossings, and 560 to 720 MHz lies inside the bands at V_MID at both. The band steps do not: the largest step is 26.6 % (band 0 to band 1) at ss and -40 °C, and the span falls to 2.44 at ff, 105 °C and 1.71 V, because the MIM capacitors and the transistors move apart across temperature. The dr4 rows judge the corners only, so the two misses stand in signoff/pending (crossings). At ss and -40 °C band 7 at V_LOW runs at 56.6 MHz, and the first window of the bench held fewer than two edges there. The bench lengthens such a run (first_rise and second_rise are in the bench's may_fail) and prints no figure when a band never gives two edges.
+
 ### Oscillator gain
 
 K_VCO is the slope between half a band step (5 % of V_MID) below and above V_MID, with V_REG from a source through 1 Ω and the pad driver as the load. The figures come from the blocks measurements of the loop runs (`signoff sim signoff/pll.toml loop --corner CORNER --out build/ext3_loop_CORNER`, figures kvco_mhz_per_v_bB and f_mid_mhz_bB), on the extracted cell. The frequency is read at rout.
