@@ -119,7 +119,7 @@ The mismatch samples run at tt only, as the rows ask. In this run the loop bench
 measurement 309 to 395 s), the blocks bench 2511 s over the three corners, the pushing bench 3729 s over
 its nine points, the ten pump samples 734 s and the logic bench 31 s. With the deck benches the sign-off
 takes about 13,000 s of CPU, about 1.8 hours on a 2-core machine, and the whole of .ci/run took 32.5
-minutes on 8 cores. signoff/pending lists every row that is not met with its reason, and doc/attempts/
+and 29.5 minutes on 8 cores in two clean-clone runs (0a07dad and b40673f), which gave the same values. signoff/pending lists every row that is not met with its reason, and doc/attempts/
 keeps the recorded attempts on the rows that are still open.
 
 ## Tools
