@@ -48,6 +48,14 @@ proc pin {name layer x y number use} {
   }
 }
 
+# bottom plate down in metal2, across at the jog and down to the switch drain
+proc plate_to_switch {x y jog drain_x drain_y} {
+  via 2 $x $y
+  wire m2 0.3 $x $y $x $jog
+  wire m2 0.3 $x $jog $drain_x $jog
+  wire m2 0.3 $drain_x $jog $drain_x $drain_y
+}
+
 # finger geometry of the kit generator at these sizes, relative to the device centre
 proc pitch {l} { expr {$l + 0.29} }
 proc strip_x {nf l i} { expr {($i - $nf / 2.0) * [pitch $l]} }
@@ -218,18 +226,9 @@ proc build {} {
     wire m4 0.4 [expr {$left - 0.73}] $bus_y [expr {$right - 0.73}] $bus_y
 
     # bottom plates to their switches
-    via 2 [expr {$left + 2.9}] $y3
-    wire m2 0.3 [expr {$left + 2.9}] $y3 [expr {$left + 2.9}] $jog_y
-    wire m2 0.3 [expr {$left + 2.9}] $jog_y [expr {$x + 3.22}] $jog_y
-    wire m2 0.3 [expr {$x + 3.22}] $jog_y [expr {$x + 3.22}] $drain2
-    via 2 [expr {$left + 3.5}] $y1
-    wire m2 0.3 [expr {$left + 3.5}] $y1 [expr {$left + 3.5}] $jog_y
-    wire m2 0.3 [expr {$left + 3.5}] $jog_y [expr {$x + 9.22}] $jog_y
-    wire m2 0.3 [expr {$x + 9.22}] $jog_y [expr {$x + 9.22}] $drain0
-    via 2 [expr {$right + 2.9}] $y2
-    wire m2 0.3 [expr {$right + 2.9}] $y2 [expr {$right + 2.9}] $jog_y
-    wire m2 0.3 [expr {$right + 2.9}] $jog_y [expr {$x + 15.22}] $jog_y
-    wire m2 0.3 [expr {$x + 15.22}] $jog_y [expr {$x + 15.22}] $drain1
+    plate_to_switch [expr {$left + 2.9}] $y3 $jog_y [expr {$x + 3.22}] $drain2
+    plate_to_switch [expr {$left + 3.5}] $y1 $jog_y [expr {$x + 9.22}] $drain0
+    plate_to_switch [expr {$right + 2.9}] $y2 $jog_y [expr {$x + 15.22}] $drain1
     via 2 [expr {$right + 3.6}] $y1
     wire m2 0.3 [expr {$right + 3.6}] $y1 [expr {$right + 3.6}] $switch_vss_y
     via 1 [expr {$right + 3.6}] $switch_vss_y

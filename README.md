@@ -110,9 +110,10 @@ figures come only from runs that locked.
 The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
 and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
 source, loaded as in pll_core: 1491.0, 1054.3 and 2084.3 MHz at tt, ss_hot and ff_cold, at least 720), and
-its planted fault (one band capacitor unit left unconnected) fails LVS. The cell is 114.0 by 76.35 µm
-(8704 µm²), and each ring node carries 73.0 fF in the extraction. doc/blocks/vco.md gives every band
-before and after extraction.
+its planted fault (one band capacitor unit left unconnected) fails LVS. The run prints the cell's area,
+8703.9 µm² (vco.area_um2). doc/blocks/layout.md gives the capacitance of each net, summed from the
+netlist that `signoff extract signoff/vco.toml vco` writes, and doc/blocks/vco.md every band before and
+after extraction.
 
 The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 1515, 1464 and
 1847 s of CPU at tt, ss_hot and ff_cold (the loop decks 914, 843 and 1042 s, the pulse runs of the blocks
