@@ -24,12 +24,12 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - pump current scaled with N, so the bandwidth fell to 0.80 MHz at ss_hot and N = 14
      - bandwidth rows
      - I_CP fixed at 40 µA for every N
-     - blocks bench prints I_CP once for all N; the bandwidth over N 14 to 18 waits for the loop model (pending: model)
+     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 in the band the controller selects): +3.4, -9.7 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of c089b47; the low row misses at ss_hot (signoff/pending)
    * - DR2
      - dump current into the unbuffered V_REF net put V_REF's source impedance in series with Z_f
      - blocks lock
      - dump node on the pump's own unity-gain buffer
-     - row dr2_vref_move (chargepump bench, 5 % one-sided charge): V_REF moves 0.014 to 0.030 mV at the three corners
+     - row dr2_vref_move (chargepump bench, 5 % one-sided charge): 0 mV at the three corners in the clean-clone CI run of c089b47, because the dump buffer now follows V_CP and no pump device touches V_REF
    * - DR3
      - V_MID inherited V_REF's ±18 % window
      - bandwidth, pushing, headroom
@@ -44,12 +44,12 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - a 3-step search cannot decide FAULT at both ends
      - calibration_fault, lock
      - fourth window, REACH state, handshake time-out
-     - pending: logic (the logic bench's end-band and stopped-FB cases)
+     - rows logic_bench and calibration_fault (logic bench: the end-band REACH cases, no_band_gap, fb_stopped_before_window and the stopped-FB cases)
    * - DR6
      - the pushing budget closed only at nominal gain
      - supply_pushing
      - budget at K_VCO VDD / f = 2.2 with 36 dB and 2 mV/V
-     - pending: pushing_bench. The ring measures K_VCO VDD / f = 2.9 to 3.4 at V_MID, so the budget does not hold (pending: ring_gain, regulator_rejection)
+     - rows supply_pushing and pushing_pad (pushing bench at the lock points of N = 14 and 18, 0.1, 1 and 5 MHz). The ring measures K_VCO VDD / f = 2.9 to 3.4 at V_MID, so the budget was rebuilt on 42 dB of rejection (DR10)
    * - DR7
      - schematic range 500 to 800 MHz did not survive extraction
      - range rows, lock_corners
@@ -59,27 +59,27 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - a DIV write or a lasting loss of lock never searched again
      - relock
      - back to PRESET and SEARCH
-     - pending: logic (DIV write while locked)
+     - row logic_bench (the cases of a DIV write while locked and of a lasting loss of lock)
    * - DR9
      - V_REF's 200 µs filter outlasted the 1.6 µs BIAS state
      - wrong band at start-up
      - FAST bypasses the filter during BIAS
-     - row dr9_vref_settled (bias bench): 0.07 to 0.32 % at the end of BIAS
+     - row dr9_vref_settled (bias bench): 0.019, 0.057 and 0.133 % at the end of BIAS at tt, ss_hot and ff_cold in the clean-clone CI run of c089b47
    * - R2-1
      - the search can settle a whole band step from V_MID, where K_VCO VDD / f and the bandwidth exceed the half-step benches
      - supply_pushing, bandwidth_max
      - count the neighbouring band and keep the nearer; judge pushing and bandwidth at the V_REG where the selected band makes each N
-     - not built yet: the rule stands in the pending row logic, and the pushing and model benches are pending
+     - the logic bench's search cases on the three band tables; the pushing bench and the model run at the V_REG of each N's lock point (pll.model.lock_point)
    * - R2-2
      - VDD ripple reached the frequency through band-switch gates driven from VDD, past the regulator and the pushing bench
      - supply_pushing
      - B0 to B2 are buffered inside the ring by inverters on V_REG, so the switch gates swing to V_REG; the ring has no VDD port
-     - fixed in spice/ring.spice; the pushing bench, which must derive B0 to B2 from the rippled VDD in the heaviest band used, is pending (pushing_bench)
+     - fixed in spice/vco.spice (the drawn cell keeps the buffers); the pushing bench drives B0 to B2 through 1 kΩ from the rippled VDD in the band of each N's lock point
    * - R2-3
      - a DIV write during SEARCH left the controller in SEARCH with no fault
      - lock, calibration_fault
      - a valid DIV write returns to PRESET from every state after BIAS, and a failed final check goes to FAULT
-     - not built yet: the rule stands in the pending row logic
+     - row logic_bench (the cases div_write_in_search, div_write_in_reach, div_write_locked_ss_hot and div_write_other_states)
    * - R2-4
      - the preset network could not make V_LOW, which is below V_REF
      - REACH, range_low
@@ -89,7 +89,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - V_REG/VDD was -32.8 dB at 5 MHz at ss_hot, so pushing reached 0.057 to 0.080 %/% with K_VCO VDD / f of 2.9 to 3.55
      - supply_pushing
      - op-amp loads and folding sinks on the first stage's common-mode node, a wider second stage, a pass device of 400/1.2 µm; design target 0.035 %/% at the pad
-     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz), of which pushing_pad misses at ss_hot and 5 MHz (0.0553 %/%, pending); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
+     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz), of which pushing_pad misses at ss_hot and 5 MHz (0.0532 %/% in the clean-clone CI run of c089b47, pending); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
    * - DR11
      - V_REF moved 2.4 to 2.8 mV/V at ss_hot once the regulator and pump loaded it, against a bench that loaded it with 40 fF
      - dr3_vref_ripple, supply_pushing
@@ -109,7 +109,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - no mismatch was simulated, though the budget spends 16 ps and 15 mV on it
      - vcp_offset_pump, static_phase_error
      - the pump bench runs 10 fixed-seed samples; pump mirror units of four times the gate area and lvt NMOS switches sized against the PMOS injection
-     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.81 ps (sample 4 in the clean-clone sign-off run) after three attempts (doc/attempts/spe_mismatch.md)
+     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.75 ps (the worst of 10 samples in the clean-clone CI run of c089b47) after three attempts (doc/attempts/spe_mismatch.md)
    * - DR15
      - the preset settled with 1.6 to 2 µs of time constant and left V_REG 19 mV short at ss_hot at the end of PRESET
      - lock from start-up
