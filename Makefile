@@ -5,7 +5,7 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 
-.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic band-tables design phase-noise pushing loop-corners
+.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners
 
 all: test
 
@@ -38,6 +38,9 @@ plots: loop tuning
 
 logic:
 	signoff sim $(CONFIG) logic
+
+monitor:
+	signoff sim $(CONFIG) monitor
 
 band-tables:
 	for corner in $(CORNERS); do \

@@ -22,6 +22,9 @@ module pll_ctrl (
     localparam logic [2:0] ADDRESS_DIV = 3'd1;
     localparam logic [2:0] ADDRESS_BAND = 3'd2;
     localparam logic [2:0] ADDRESS_STATUS = 3'd3;
+    localparam logic [2:0] ADDRESS_MON_LO = 3'd4;
+    localparam logic [2:0] ADDRESS_MON_HI = 3'd5;
+    localparam logic [2:0] ADDRESS_MON_COUNT = 3'd6;
 
     localparam logic [7:0] TARGET = 8'd64;
     localparam logic [7:0] TARGET_LOW = 8'd63;
@@ -31,6 +34,7 @@ module pll_ctrl (
     localparam logic [7:0] SEARCH_WAIT = 8'd16;
     localparam logic [7:0] LAST_WINDOW_CYCLE = 8'd63;
     localparam logic [7:0] LAST_WAIT_CYCLE = 8'd255;
+    localparam logic [10:0] LAST_MONITOR_CYCLE = 11'd1023;
 
     // the stall flag and the sequencer add two cycles, so FAULT_NOFB is out 256 cycles after the handshake starts
     localparam logic [7:0] LAST_HANDSHAKE_CYCLE = 8'd254;
@@ -54,11 +58,18 @@ module pll_ctrl (
         WINDOW_CLOSE = 2'd3
     } window_t;
 
+    typedef enum logic [1:0] {
+        MONITOR_IDLE  = 2'd0,
+        MONITOR_OPEN  = 2'd1,
+        MONITOR_CLOSE = 2'd2
+    } monitor_t;
+
     // registers
     logic       enable, start, manual;
     logic [4:0] divide;
     logic [2:0] band_set;
     logic       error;
+    logic [15:0] monitor_low, monitor_high;
 
     // sequencer
     state_t     state, state_next;
@@ -91,11 +102,23 @@ module pll_ctrl (
     logic       measure_done, measure_stall;
     logic [7:0] measure_count;
 
+    // frequency monitor
+    monitor_t    monitor;
+    logic [10:0] monitor_timer;
+    logic        monitor_request;
+    logic        monitor_ack_seen;
+    logic        monitor_ack_meta, monitor_ack_sync;
+    logic [15:0] monitor_count;
+    logic        monitor_flag;
+
     // fb domain
     logic       fb_reset_meta, fb_reset_n;
     logic       request_meta, request_sync;
     logic       fb_open;
     logic [7:0] fb_count;
+    logic        monitor_request_meta, monitor_request_sync;
+    logic        monitor_open;
+    logic [15:0] monitor_fb_count;
 
     // reset, released on REF and on FB by their own synchronisers
     logic reset_meta, reset_n;
@@ -111,16 +134,22 @@ module pll_ctrl (
     end
 
     // register port
-    logic write_ctrl, write_div, write_band, write_status;
-    logic div_valid, div_accepted, clear_lost;
+    logic write_ctrl, write_div, write_band, write_status, write_low, write_high;
+    logic div_valid, div_accepted, clear_lost, clear_flag;
+    logic low_refused, high_refused;
 
     assign write_ctrl = write && address == ADDRESS_CTRL;
     assign write_div = write && address == ADDRESS_DIV;
     assign write_band = write && address == ADDRESS_BAND;
     assign write_status = write && address == ADDRESS_STATUS;
+    assign write_low = write && address == ADDRESS_MON_LO;
+    assign write_high = write && address == ADDRESS_MON_HI;
     assign div_valid = write_data >= 16'd14 && write_data <= 16'd18;
     assign div_accepted = write_div && div_valid;
     assign clear_lost = write_status && write_data[5];
+    assign clear_flag = write_status && write_data[9];
+    assign low_refused = write_low && write_data > monitor_high;
+    assign high_refused = write_high && write_data < monitor_low;
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -130,6 +159,8 @@ module pll_ctrl (
             divide <= 5'd18;
             band_set <= 3'd0;
             error <= 1'b0;
+            monitor_low <= 16'h0000;
+            monitor_high <= 16'hFFFF;
         end else begin
             if (write_ctrl) begin
                 enable <= write_data[0];
@@ -148,7 +179,13 @@ module pll_ctrl (
             if (write_band)
                 band_set <= write_data[2:0];
 
-            if (write_div && !div_valid)
+            if (write_low && !low_refused)
+                monitor_low <= write_data;
+
+            if (write_high && !high_refused)
+                monitor_high <= write_data;
+
+            if ((write_div && !div_valid) || low_refused || high_refused)
                 error <= 1'b1;
             else if (write_status && write_data[8])
                 error <= 1'b0;
@@ -160,12 +197,15 @@ module pll_ctrl (
             read_data <= 16'd0;
         else
             case (address)
-                ADDRESS_CTRL:   read_data <= {13'd0, manual, start, enable};
-                ADDRESS_DIV:    read_data <= {11'd0, divide};
-                ADDRESS_BAND:   read_data <= {9'd0, band_found, 1'b0, band_set};
-                ADDRESS_STATUS: read_data <= {5'd0, fault_nolock, 1'b0, error, fault_nofb, fault_noband, lost,
-                                              locked, state};
-                default:        read_data <= 16'd0;
+                ADDRESS_CTRL:      read_data <= {13'd0, manual, start, enable};
+                ADDRESS_DIV:       read_data <= {11'd0, divide};
+                ADDRESS_BAND:      read_data <= {9'd0, band_found, 1'b0, band_set};
+                ADDRESS_STATUS:    read_data <= {5'd0, fault_nolock, monitor_flag, error, fault_nofb, fault_noband,
+                                                 lost, locked, state};
+                ADDRESS_MON_LO:    read_data <= monitor_low;
+                ADDRESS_MON_HI:    read_data <= monitor_high;
+                ADDRESS_MON_COUNT: read_data <= monitor_count;
+                default:           read_data <= 16'd0;
             endcase
     end
 
@@ -269,6 +309,86 @@ module pll_ctrl (
                             window_timer <= window_timer + 8'd1;
                     end
                 endcase
+        end
+    end
+
+    // monitor fb edge counter, with its own handshake beside the band search's
+    always_ff @(posedge fb or negedge fb_reset_n) begin
+        if (!fb_reset_n) begin
+            monitor_request_meta <= 1'b0;
+            monitor_request_sync <= 1'b0;
+            monitor_open <= 1'b0;
+            monitor_fb_count <= 16'd0;
+        end else begin
+            monitor_request_meta <= monitor_request;
+            monitor_request_sync <= monitor_request_meta;
+            monitor_open <= monitor_request_sync;
+            if (monitor_request_sync && !monitor_open)
+                monitor_fb_count <= 16'd1;
+            else if (monitor_request_sync && monitor_fb_count != 16'hFFFF)
+                monitor_fb_count <= monitor_fb_count + 16'd1;
+        end
+    end
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            monitor_ack_meta <= 1'b0;
+            monitor_ack_sync <= 1'b0;
+        end else begin
+            monitor_ack_meta <= monitor_open;
+            monitor_ack_sync <= monitor_ack_meta;
+        end
+    end
+
+    // monitor window, read only when the sequencer stays in LOCKED from the request to the read
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            monitor <= MONITOR_IDLE;
+            monitor_timer <= 11'd0;
+            monitor_request <= 1'b0;
+            monitor_ack_seen <= 1'b0;
+            monitor_count <= 16'd0;
+            monitor_flag <= 1'b0;
+        end else begin
+            if (clear_flag)
+                monitor_flag <= 1'b0;
+
+            if (monitor_ack_sync)
+                monitor_ack_seen <= 1'b1;
+
+            case (monitor)
+                // the acknowledge must be low first, so a new window never goes on with a dropped window's count
+                MONITOR_IDLE:
+                    if (state == LOCKED && !monitor_ack_sync) begin
+                        monitor <= MONITOR_OPEN;
+                        monitor_request <= 1'b1;
+                        monitor_timer <= 11'd0;
+                        monitor_ack_seen <= 1'b0;
+                    end
+
+                MONITOR_OPEN:
+                    if (state != LOCKED) begin
+                        monitor <= MONITOR_IDLE;
+                        monitor_request <= 1'b0;
+                    end else if (monitor_timer == LAST_MONITOR_CYCLE) begin
+                        monitor <= MONITOR_CLOSE;
+                        monitor_request <= 1'b0;
+                    end else
+                        monitor_timer <= monitor_timer + 11'd1;
+
+                MONITOR_CLOSE:
+                    if (state != LOCKED)
+                        monitor <= MONITOR_IDLE;
+                    else if (monitor_ack_seen && !monitor_ack_sync) begin
+                        monitor <= MONITOR_IDLE;
+                        monitor_count <= monitor_fb_count;
+                        if (monitor_fb_count < monitor_low || monitor_fb_count > monitor_high)
+                            monitor_flag <= 1'b1;
+                    end
+
+                default:
+                    monitor <= MONITOR_IDLE;
+            endcase
         end
     end
 

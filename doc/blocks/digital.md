@@ -118,13 +118,13 @@ With the pump as its load (pump bench, doc/blocks/pump.md), UP is 6.6 to 11.0 ps
 
 ## Controller
 
-pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search and the loop close, runs the lock and loss-of-lock detector, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
+pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search and the loop close, runs the lock and loss-of-lock detector and the frequency monitor, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
 
 ### Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| ref_clk | input | REF, 40 MHz, clocks everything except the FB counter |
+| ref_clk | input | REF, 40 MHz, clocks everything except the two FB counters |
 | rst_n | input | asynchronous reset, active low, released on REF and on FB through two-flop synchronisers |
 | fb | input | divided clock from pll_core, asynchronous to REF during the search |
 | address[2:0], write_data[15:0], write | input | register port, sampled on the rising edge of REF |
@@ -178,6 +178,16 @@ FB edges are counted in FB's own domain by an 8-bit saturating counter. The REF 
 
 Before a window opens, the acknowledge must be low. If it is still high (FB stopped inside an earlier window), or if it does not return low after the window closes, the wait is limited. FAULT_NOFB is raised 256 REF cycles after the handshake starts, and the pump stays off. The count is multi-bit data that crosses without its own synchroniser, so the flow must treat fb_count into measure_count as a held path (false path or a max delay of one REF period) and the two synchronisers as clock-domain crossings.
 
+### Frequency monitor
+
+The monitor counts FB edges over windows of exactly 1024 REF cycles while the sequencer is in LOCKED, and compares each count with a programmed range. FB is the divided clock, so a locked loop counts 1024 in a window at every N, and one count is 0.1 % of frequency. This is finer than the lock detector, whose good window of 63 to 65 counts in 64 allows about 1.6 %. A user who wants a flag outside ±0.5 % programs MON_LO = 1019 and MON_HI = 1029. The count itself carries up to one count of quantisation, so a frequency within 0.1 % of either end can read on either side of it.
+
+The crossing repeats that of the band search with its own signals. The REF side raises monitor_request for 1024 cycles. It reaches the FB domain through monitor_request_meta and monitor_request_sync, and a 16-bit counter (monitor_fb_count) restarts at the first FB edge that sees it and counts while it stays high. The counter saturates at 0xFFFF. The acknowledge monitor_open returns through monitor_ack_meta and monitor_ack_sync, and REF reads the count into MON_COUNT only after it has seen the acknowledge high and then low again, when the count is held. A new window opens on the cycle after the read. The flow must treat monitor_fb_count into monitor_count as a held path and the monitor's two synchronisers as clock-domain crossings, as for the band search's.
+
+A complete window whose count is below MON_LO or above MON_HI sets MON_FLAG. Both ends lie inside the range, and the flag is sticky until STATUS is written with bit 9 set. A window is dropped when the sequencer leaves LOCKED at any time from the request to the read, which covers a loss of lock, a DIV write, ENABLE low and a reset. A dropped window changes neither MON_COUNT nor MON_FLAG, and the next window opens once the sequencer is back in LOCKED and the old acknowledge has fallen.
+
+The range is kept ordered. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused, the old value is kept and ERR is set. The reset range (0 to 0xFFFF) can never raise the flag. To move the range past its present ends, the end on that side is written first (MON_HI before MON_LO when raising it).
+
 ### Registers
 
 | Address | Register | Bits | Access | Reset |
@@ -185,11 +195,13 @@ Before a window opens, the acknowledge must be low. If it is still high (FB stop
 | 0 | CTRL | [0] ENABLE, [1] START, [2] MANUAL | read, write | 0 |
 | 1 | DIV | [4:0] N, 14 to 18 | read, write | 18 |
 | 2 | BAND | [2:0] BAND_SET, [6:4] BAND_FOUND | BAND_SET read and write, BAND_FOUND read only | 0 |
-| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG, [10] FAULT_NOLOCK | read, and writing 1 clears LOST [5] and ERR [8] | 0 |
-| 4, 5, 6 | MON_LO, MON_HI, MON_COUNT | reserved for the frequency monitor | read as 0, writes ignored | 0 |
+| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG, [10] FAULT_NOLOCK | read, and writing 1 clears LOST [5], ERR [8] and MON_FLAG [9] | 0 |
+| 4 | MON_LO | [15:0] lowest count inside the range | read, write (refused above MON_HI) | 0x0000 |
+| 5 | MON_HI | [15:0] highest count inside the range | read, write (refused below MON_LO) | 0xFFFF |
+| 6 | MON_COUNT | [15:0] FB count of the last complete monitor window | read only, writes ignored | 0 |
 | 7 | none | | read as 0 | 0 |
 
-A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. MON_FLAG reads 0 until the monitor is built.
+A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO or MON_HI write.
 
 ### Timing
 
@@ -203,6 +215,8 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 | lock: 4 good windows | about 4 × 72 |
 | handshake limit (FAULT_NOFB) | 256 |
 | failed attempt: preset, close, 4 bad windows | about 256 + 1 + 4 × 72 |
+| monitor window | 1024 |
+| monitor read to read, back to back | 1024 + 5 to 7 |
 
 ### Verification
 
@@ -233,10 +247,48 @@ The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first sy
 | lock_detector_bad_ratio, 62/64 and 66/64 | FB held at the ratio in LOCKING never locks and returns to PRESET after exactly 4 bad windows |
 | lock_detector_good_ratio, 63/64 and 65/64 | FB held at the ratio in LOCKING locks after exactly 4 good windows |
 
-The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic_ext` (model, committed band tables of the extracted oscillator cell): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 786 yosys cells (117 flops) and 28.7 s of CPU. START to LOCKED took 962 to 970 cycles (24.2 µs) without REACH and 1369 cycles (34.2 µs) with it.
+The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic_final` (model, committed band tables of the extracted oscillator cell): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 1384 yosys cells (209 flops, the frequency monitor included) and 26.0 s of CPU. START to LOCKED took 962 to 970 cycles (24.2 µs) without REACH and 1369 cycles (34.2 µs) with it.
 
 Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
+### Monitor bench
+
+The monitor bench (`python3 -m pll.monitor_bench`, the signoff bench monitor, `make monitor`) builds pll_ctrl alone in Icarus with a time precision of 1 fs and runs tests/logic/pll_ctrl_monitor.py. FB is a clock driven by the bench at a set x = 1024 f_FB / f_REF, neither through the loop model nor through a divider. Its period is rounded to 2 fs, which keeps x within 1e-7 of the value asked for, and none of the periods is a simple fraction of REF, so the window phase moves from one window to the next. A new period takes effect at a falling edge of FB, so no edge is lost or added. Every case writes its N to DIV, starts with MANUAL and BAND_SET = 3 so that the search is skipped, and reaches LOCKED through the lock detector on the bench's FB. N does not change FB, so the start of FB is offset by 3.1 ns × (N − 13) to give each N its own phase.
+
+On every REF edge the bench follows monitor_request, the monitor's state, the sequencer's state and MON_COUNT, and each read must meet the following:
+- the request was high for exactly 1024 REF cycles,
+- the sequencer was in LOCKED from the request to the read,
+- in a window that started after FB's last change, the count is floor(x) or ceil(x),
+- in back-to-back windows, reads are spaced as the timing table gives,
+- MON_COUNT changes at no other time.
+
+| Case | What is checked |
+|---|---|
+| monitor_range, N 14 to 18 | MON_LO = 1020 and MON_HI = 1028. With x = 1.01 × 1028 the first window sets MON_FLAG, a STATUS write without bit 9 keeps it and one with bit 9 clears it. With x = 0.99 × 1020 the first window after the change sets it. With x = 1020.5 and then 1027.5 (half a count inside each end), four windows each, with the flag cleared before every window, never set it. |
+| broken_window, div_write, enable_low, lock_lost | a window broken 400 cycles in by a DIV write (16 to 17), by ENABLE low followed by a new START, or by FB at 67/64 for one lock-detector window: nothing is read until LOCKED returns, MON_COUNT keeps the last complete window's count, MON_FLAG stays clear, and two windows are read after the relock |
+| broken_window, handshake | the same with the DIV write between the fall of the request and the read |
+| reset_mid_window | reset 300 cycles into a window that follows a flagged one: MON_LO 0, MON_HI 0xFFFF, MON_COUNT 0 and MON_FLAG 0, no unknown output bit over the first 10 edges after release, and after a new start a window at x = 1.01 × 1028 sets no flag with the reset range |
+| refused_range | MON_LO above MON_HI and MON_HI below MON_LO are refused with ERR set and the old value kept, equal ends are accepted, and a write to MON_COUNT is ignored |
+
+In broken_window the FB period is switched halfway through the window before the broken one. That window then counts 1025 or 1026 and the broken one would count 1027 or 1028, so a read of the broken window shows in MON_COUNT.
+
+The bench prints flag_above and flag_below (1 only when MON_FLAG was set at every N), flag_inside (1 when it was set inside the range at any N, or when a window there was never read), failures (failed cases), windows (reads whose count was checked against x) and cases. It exits non-zero when Icarus cannot build, the module leaves no results, or a flag is missing for any N. The figures below come from `signoff sim signoff/pll.toml monitor --out build/monitor_final`. They are from an RTL simulation in which FB is driven by the bench, so neither the loop model nor a transistor netlist is involved.
+
+| Figure | Value |
+|---|---|
+| flag_above | 1 |
+| flag_below | 1 |
+| flag_inside | 0 |
+| failures | 0 of 11 cases |
+| windows | 64 |
+| CPU | 7.2 s |
+
+Reads in back-to-back windows came 1030 or 1031 cycles apart in that run.
+
+Each check was confirmed against a copy of rtl/pll_ctrl.sv with one change, and each copy failed the cases named: a window of 1025 cycles (every case but refused_range, with flag_inside = 1), MON_HI compared as outside when equal (monitor_range and broken_window), MON_LO compared likewise (monitor_range), a read without waiting for the acknowledge to fall (every case but refused_range), no drop while the request is high (broken_window with div_write and lock_lost), no drop during the handshake (broken_window with handshake), a refused MON_LO or MON_HI accepted, no ERR on a refusal, or a writable MON_COUNT (refused_range), MON_FLAG never cleared (monitor_range) and MON_HI reset to 0x0FFF (reset_mid_window). The planted fault tests/faults/monitor_window_long.patch is the 1025-cycle window. Applied to a copy of the project, it gave flag_inside = 1 and failures = 10 (`signoff sim signoff/pll.toml monitor --out build/monitor_window_long` in that copy), so it fails the row monitor_inside.
+
 ### Open items
 
-The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables, which come from the extracted oscillator cell) put five choices within 2.5 counts of a tie. tt at N = 14 is a true tie (band 4 at 59.2 against band 3 at 68.9, 0.03 counts apart in distance). The others are ff_cold at N = 15 (band 6 at 66.2 against band 7 at 60.2, 1.60 apart), ss_hot at N = 14 (band 1 at 69.4 against band 2 at 56.8, 1.81 apart), ss_hot at N = 17 (2.37 apart) and ff_cold at N = 18 (2.33 apart). Within one count of a tie the window count's quantisation decides, so the bench accepts either band there and checks V_REG against the kept band's own lock point (tied_bands in tests/logic/pll_ctrl_cases.py). At tt, N = 14, the search keeps band 3 where model.lock_point gives band 4, and both lock. The frequency monitor (MON_LO, MON_HI, MON_COUNT, MON_FLAG) is not built.
+The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables, which come from the extracted oscillator cell) put five choices within 2.5 counts of a tie. tt at N = 14 is a true tie (band 4 at 59.2 against band 3 at 68.9, 0.03 counts apart in distance). The others are ff_cold at N = 15 (band 6 at 66.2 against band 7 at 60.2, 1.60 apart), ss_hot at N = 14 (band 1 at 69.4 against band 2 at 56.8, 1.81 apart), ss_hot at N = 17 (2.37 apart) and ff_cold at N = 18 (2.33 apart). Within one count of a tie the window count's quantisation decides, so the bench accepts either band there and checks V_REG against the kept band's own lock point (tied_bands in tests/logic/pll_ctrl_cases.py). At tt, N = 14, the search keeps band 3 where model.lock_point gives band 4, and both lock.
+
+Two parts of the monitor are not exercised by any case, and copies without them passed the monitor bench. The counter's saturation at 0xFFFF cannot be reached while the lock detector holds LOCKED, because FB is then within 65/64 of REF. The wait for a low acknowledge before a window opens matters only if LOCKED returned within a few cycles of a dropped window, and a return to LOCKED takes at least four lock-detector windows.
