@@ -23,11 +23,11 @@ LONGEST_FRACTION = 0.25
 LEAST_PERIODS = 0.2
 HALF_PERIOD = 0.45
 SWITCH_START = 0.5
-DIVIDER_LOAD = 21.3e-15
+LEAST_FB_PERIODS = 4
 FREQUENCY_TOLERANCE = 0.02
 LIMIT = 0.05
-INCLUDES = ("spice/pfd.spice", "spice/regulator.spice", "spice/pll_core.spice")
-SAVED = ("v(vdd)", "v(xcore.xvco.rout)", "v(clk_out)", "v(xcore.vreg)", "v(xcore.vcp)", "v(xcore.vref)")
+INCLUDES = ("spice/pfd.spice", "spice/divider.spice", "spice/regulator.spice", "spice/pll_core.spice")
+SAVED = ("v(vdd)", "v(xcore.xvco.rout)", "v(clk_out)", "v(fb)", "v(xcore.vreg)", "v(xcore.vcp)", "v(xcore.vref)")
 POINTS_FILE = "pushing_points.npz"
 
 
@@ -151,6 +151,24 @@ def pushing(edges, t, vdd, ripple_hz, start, stop, cycles=1):
             "vdd_ripple_fraction": supply["amplitude"] / supply["offset"]}
 
 
+def divide_counts(clock_edges, fb_edges, start, stop):
+    """Clock cycles in each FB period that starts and ends inside [start, stop].
+
+    Each FB period is counted between points half a clock period away from the clock edge that
+    launched its FB edge, so that a few picoseconds of delay modulation can't move an edge across
+    a boundary.
+    """
+    clock = measure._edges(clock_edges, "clock edges", 3)
+    fb = measure._edges(fb_edges, "FB edges", 2)
+    fb = fb[(fb >= start) & (fb <= stop) & (fb > clock[0])]
+    if len(fb) < 2:
+        raise ValueError(f"only {len(fb)} FB edges inside [{start}, {stop}]")
+    period = numpy.median(numpy.diff(clock))
+    lag = numpy.median(fb - clock[numpy.searchsorted(clock, fb) - 1])
+    boundaries = fb - lag + period / 2
+    return numpy.diff(numpy.searchsorted(clock, boundaries))
+
+
 def worst(per_point):
     """The largest figure of a mapping N -> figure, and its N."""
     if not per_point:
@@ -221,13 +239,6 @@ def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRA
     divide = [(n >> bit) & 1 for bit in range(5)]
     floating = " ".join(f"v({node})={SWITCH_START * v_reg:.6g}" for node in switch_nodes(band))
     lines = [
-        "* the divider only loads CLK here, so its clock load stands in for it and FB rests low; the",
-        "* load is a fixed capacitor, because a mim one would follow the corner's capacitor skew",
-        ".subckt divider VDD VSS CLK N0 N1 N2 N3 N4 FB",
-        f"Cload CLK VSS {DIVIDER_LOAD:g}",
-        "Rfb FB VSS 1k",
-        ".ends",
-        "",
         "* supply with its ripple",
         f"Vsupply supply 0 dc {vdd} sin({vdd} {ripple * vdd:.6g} {ripple_hz:.6g} 0 0 0)",
         f"Rsupply supply vdd {SUPPLY_OHM:g}",
@@ -288,17 +299,20 @@ def _cpu():
 
 
 def measure_point(vectors, n, vdd, ripple_hz, start, stop):
-    """Pushing at the ring's output and at the pad, and the mean V_REG, from one run."""
+    """Pushing at the ring's output and at the pad, the mean V_REG and the divider's count, from one run."""
     t = vectors["time"]
     if t[-1] < stop * (1 - 1e-6):
         raise ValueError(f"the run ended at {t[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
     v_reg = measure.mean_difference(t, vectors["v(xcore.vreg)"], 0.0, start, stop)
     ring_edges = measure.crossings(t, vectors["v(xcore.xvco.rout)"], v_reg / 2)
     pad_edges = measure.crossings(t, vectors["v(clk_out)"], vdd / 2)
+    fb_edges = measure.crossings(t, vectors["v(fb)"], vdd / 2)
+    counts = divide_counts(ring_edges, fb_edges, start, stop)
     ring = pushing(ring_edges, t, vectors["v(vdd)"], ripple_hz, start, stop, cycles=n)
     pad = pushing(pad_edges, t, vectors["v(vdd)"], ripple_hz, start, stop, cycles=n)
     thinned = numpy.unique(numpy.append(numpy.arange(0, len(t), max(1, len(t) // 4000)), len(t) - 1))
-    return {"ring": ring, "pad": pad, "v_reg": v_reg, "ring_edges": ring_edges, "pad_edges": pad_edges,
+    return {"ring": ring, "pad": pad, "v_reg": v_reg, "counts": counts, "ring_edges": ring_edges,
+            "pad_edges": pad_edges, "fb_edges": fb_edges,
             "vdd_time": t[thinned], "vdd": vectors["v(vdd)"][thinned]}
 
 
@@ -342,8 +356,14 @@ def run(folder=None):
         figures[f"pushing_pad_n{n}_pct_per_pct"] = point["pad"]["pct_per_pct"]
         figures[f"phase_n{n}_deg"] = point["ring"]["phase_deg"]
         figures[f"phase_pad_n{n}_deg"] = point["pad"]["phase_deg"]
-        for name in ("ring_edges", "pad_edges", "vdd_time", "vdd"):
+        figures[f"fb_periods_n{n}"] = len(point["counts"])
+        figures[f"fb_cycles_min_n{n}"] = int(point["counts"].min())
+        figures[f"fb_cycles_max_n{n}"] = int(point["counts"].max())
+        for name in ("ring_edges", "pad_edges", "fb_edges", "vdd_time", "vdd"):
             saved[f"{name}_n{n}"] = point[name]
+        if len(point["counts"]) < LEAST_FB_PERIODS or numpy.any(point["counts"] != n):
+            failures.append(f"the divider set to N = {n} gave FB periods of {int(point['counts'].min())} to "
+                            f"{int(point['counts'].max())} cycles over {len(point['counts'])} periods")
         if abs(point["ring"]["f_hz"] / target - 1) > FREQUENCY_TOLERANCE:
             failures.append(f"N = {n} runs at {point['ring']['f_hz'] / 1e6:.1f} MHz, more than "
                             f"{100 * FREQUENCY_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")

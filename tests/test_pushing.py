@@ -208,6 +208,59 @@ def test_window_holds_whole_periods():
     assert pushing.window(1e5) == pytest.approx((150e-9, 2.65e-6))
 
 
+# divider's count
+
+def divided(n, periods, lag, period=1 / F_CLOCK, pattern=None):
+    """Clock edges and FB edges lag after every n-th clock edge, or after the cycles of pattern in turn."""
+    pattern = [n] * periods if pattern is None else list(pattern)
+    clock = 5e-9 + period * numpy.arange(sum(pattern) + 2 * n)
+    starts = numpy.concatenate(([0], numpy.cumsum(pattern)))
+    return clock, clock[starts] + lag
+
+
+def test_count_of_a_divider_by_n():
+    for n in (14, 18):
+        clock, fb = divided(n, 20, 300e-12)
+        counts = pushing.divide_counts(clock, fb, 0, 1)
+        assert len(counts) == 20 and numpy.all(counts == n)
+
+
+def test_count_tells_14_from_18():
+    clock, fb = divided(14, 20, 300e-12)
+    assert numpy.all(pushing.divide_counts(clock, fb, 0, 1) == 14)
+    assert not numpy.any(pushing.divide_counts(clock, fb, 0, 1) == 18)
+
+
+def test_count_finds_one_long_period_in_either_place():
+    for pattern in ([18] * 5 + [19] + [18] * 5, [18] * 5 + [17] + [18] * 5):
+        clock, fb = divided(18, 0, 300e-12, pattern=pattern)
+        counts = pushing.divide_counts(clock, fb, 0, 1)
+        assert list(counts) == pattern
+
+
+def test_count_holds_when_fb_lands_next_to_a_clock_edge():
+    period = 1 / F_CLOCK
+    for lag in (2e-12, period - 2e-12):
+        clock, fb = divided(14, 12, lag)
+        fb = fb + 4e-12 * numpy.sin(numpy.arange(len(fb)))
+        assert numpy.all(pushing.divide_counts(clock, fb, 0, 1) == 14)
+
+
+def test_count_keeps_to_the_window():
+    clock, fb = divided(14, 20, 300e-12)
+    counts = pushing.divide_counts(clock, fb, fb[5] - 1e-12, fb[15] + 1e-12)
+    assert len(counts) == 10
+
+
+def test_count_without_fb_fails():
+    clock, fb = divided(14, 20, 300e-12)
+    for bad in ([], fb[:1], [fb[3], fb[2]], [fb[2], math.nan]):
+        with pytest.raises(ValueError):
+            pushing.divide_counts(clock, numpy.array(bad), 0, 1)
+    with pytest.raises(ValueError):
+        pushing.divide_counts(clock, fb, 1, 2)
+
+
 # lock points and the plot
 
 def test_lock_points_from_the_band_table():
@@ -261,7 +314,13 @@ def test_deck_opens_the_loop_on_a_rippled_supply():
     assert "v(xcore.vreg)=1.13 v(xcore.vcp)=0.9007 v(xcore.xfilter.nz)=0.9007" in text
     assert "sin(1.8 0 5e+06 0 0 0)" in pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12, ripple=0)
     assert ".tran 2.78e-11 7e-07 0 2.78e-11" in text
-    assert "Cload CLK VSS 2.13e-14" in text
+
+
+def test_deck_keeps_the_whole_divider():
+    text = pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12)
+    assert ".subckt" not in text.lower()
+    assert "spice/divider.spice" in pushing.INCLUDES
+    assert "v(fb)" in pushing.SAVED
 
 
 def test_open_band_switches_start_at_half_v_reg():

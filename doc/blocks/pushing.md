@@ -1,10 +1,10 @@
 # Supply pushing bench
 
-The pushing bench measures how much a sinusoidal ripple on VDD moves the output frequency while the loop is open, which is the specification's supply_pushing row (at most 0.05 % of frequency per 1 % of VDD from 100 kHz to 5 MHz, at the ring's output) and the project's own pushing_pad row (the same limit at the pad). It is the command bench `pushing` (pll/pushing.py), and signoff runs it once for each corner and each ripple_hz of the rows (100 kHz, 1 MHz and 5 MHz), passing the frequency in $SIGNOFF_RIPPLE_HZ. Every figure on this page is from the schematic with junction areas and estimated wire loads.
+The pushing bench measures how much a sinusoidal ripple on VDD moves the output frequency while the loop is open, which is the specification's supply_pushing row (at most 0.05 % of frequency per 1 % of VDD from 100 kHz to 5 MHz, at the ring's output) and the project's own pushing_pad row (the same limit at the pad). It is the command bench `pushing` (pll/pushing.py), and signoff runs it once for each corner and each ripple_hz of the rows (100 kHz, 1 MHz and 5 MHz), passing the frequency in $SIGNOFF_RIPPLE_HZ. The oscillator cell is the extracted layout wherever build/layout/vco.gds exists, and every other block is a schematic with junction areas and estimated wire loads. Each table says which of the two oscillator cells it used.
 
 ## Testbench
 
-The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ring, level shifter and driver carry the same loads as in the loop, and the pad carries 1 pF. The divider is replaced by its clock load.
+The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ring, level shifter, divider and driver carry the same loads as in the loop, and the pad carries 1 pF.
 
 ```
  Vsupply, VDD (1 + 0.01 sin 2 pi f t) --- 0.1 ohm ---+--- VDD pin of pll_core
@@ -18,7 +18,7 @@ The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ri
  |  op-amp and pass PMOS --> V_REG (.ic), R1 C1 || R2 C2 between V_CP and V_REG       |
  |  ring (band, open switches' plates .ic) --> RING_OUT --> level shifter --> CLK     |
  |  CLK --> driver --> CLK_OUT -------------------------------------------------------+--- 1 pF
- |  CLK --> 21.3 fF (divider's clock load), FB --> 1 kohm --> VSS                    |
+ |  CLK --> divider (N0..N4 = N) --> FB --> PFD clock input                          |
  +------------------------------------------------------------------------------------+
 ```
 
@@ -27,7 +27,7 @@ The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ri
 | supply | 1 % sinusoid on the corner's VDD through 0.1 Ω, from t = 0 | the loop deck's source impedance |
 | logic levels | EN, CAL, P0, P1, FAST, PUMP_EN, B0..B2, N0..N4 and REF through 1 kΩ to the rippled VDD or to VSS | the controller's outputs move with VDD (second review, case 2); REF is stopped low |
 | loop | PUMP_EN low | the PFD holds reset and the pump steers both currents to its dump node |
-| divider | a 21.3 fF capacitor on CLK, FB held low through 1 kΩ | the divider is only a load on CLK while the loop is open |
+| divider | the whole divider on CLK at the run's N, FB into the PFD as in pll_core | its supply current and kickback reach the level shifter and the driver as in the chip |
 | V_REG | .ic on V_REG, and on V_CP and both filter nodes at the V_CP where the op-amp holds V_REG | the integrator holds the lock point with the pump idle |
 | band capacitors | .ic at 0.5 × V_REG on the bottom plate of every capacitor whose switch is open | the plate's settled level, see below |
 | time step | at most 1/50 of the target period (27.8 ps at N = 18, 35.7 ps at N = 14) | see below |
@@ -35,7 +35,7 @@ The deck instantiates pll_core itself, so bias, pump, PFD, regulator, filter, ri
 
 The operating point is a DC solution of every block at the nominal VDD with V_REG, V_CP, the filter nodes and the open switches' plates forced, and a 300 µA pulse of 200 ps into a ring node starts the ring at 1 ns. The V_CP that goes into the .ic comes from a short run of the same deck without ripple (120 ns), averaged from 80 to 120 ns. A V_CP set at VDD/2 is 0.5 to 2 mV from where the op-amp holds it (V_REF plus the op-amp's offset), and the filter then relaxes through R2 C2 (0.4 µs).
 
-The bench copies pfd.spice, regulator.spice and pll_core.spice into the run folder (netlists/) when it starts, and every simulation of the run includes those copies. The leaf cells come from signoff's own netlist, which it writes at the same moment. A run therefore sees one regulator even while the files change.
+The bench copies pfd.spice, divider.spice, regulator.spice and pll_core.spice into the run folder (netlists/) when it starts, and every simulation of the run includes those copies. The leaf cells come from signoff's own netlist, which it writes at the same moment. A run therefore sees one regulator even while the files change.
 
 ### Start state of the band capacitors
 
@@ -43,16 +43,21 @@ A band capacitor whose switch is open has its bottom plate floating on the switc
 
 The bench therefore starts every open plate at 0.5 × V_REG, where its negative peak is about -35 mV and the switch barely conducts. With that start the frequency held within 0.0001 % from 150 to 600 ns (build/pushing2/diag/ss18_s0.50), and a start at 0.42 × V_REG (negative peak -0.13 V) held it within 0.0001 % as well (build/pushing2/diag/ss18_s0.42), so the exact level is not critical. With the bench's own start state and V_CP from the short run, a run without ripple over the 100 kHz window (ss_hot, N = 18, build/pushing2/resid/ss18) drifted by -2.6 ppm/µs, -6.5 ppm from the first tenth of the window to the last, with 1.4 ppm rms about that line. Fitted as if it carried a 1 % ripple, its edges give 0.0006 %/% at 100 kHz and 1 MHz and 0.0002 %/% at 5 MHz, at the ring and at the pad alike, which is the bench's floor and about 1 % of the limit.
 
-### Divider's clock load
+### Divider
 
-The divider's prescaler toggles at the output rate, but it reaches the output path only as a load on CLK. Its clock load, measured as the charge that a clock of the corner's VDD with 60 ps edges delivers on its rising edges, is 21.1 to 21.6 fF at 560 and 720 MHz at all three corners (build/pushing2/clkload). A 3.2 µm × 3.2 µm MIM capacitor measured the same way gives 22.4 fF at tt but 26.5 fF at ss_hot and 18.9 fF at ff_cold, because it follows the corner's capacitor skew, so the stand-in is a fixed 21.3 fF. At ss_hot and 5 MHz the stand-in halves the CPU time. The whole divider and the MIM stand-in gave these figures at ss_hot and 5 MHz, both with the same netlists and start state:
+The divider runs from the rippled VDD with N0 to N4 set to the run's N, and FB drives the PFD's clock input (held in reset by PUMP_EN) and its wire estimate, as in the loop. Its prescaler toggles at the output rate, so its supply current and its kickback into CLK reach the level shifter and the driver as in the chip.
 
-| Load on CLK | Ring, N = 14 and 18 (%/%) | Pad, N = 14 and 18 (%/%) | CPU (s) | Run |
-|---|---|---|---|---|
-| divider | 0.0192, 0.0236 | 0.0498, 0.0525 | 272 | build/pushing2/ss_hot_5e6_s50div |
-| MIM 3.2 µm, 26.5 fF | 0.0194, 0.0244 | 0.0512, 0.0547 | 112 | build/pushing2/ss_hot_5e6_s50 |
+Every run counts the ring's rising edges in each FB period that lies inside the window. Each period is counted between points half a ring period away from the ring edge that launched its FB edge, so that delay modulation of a few picoseconds cannot move an edge across a boundary. A run gives no figure unless every period holds exactly N cycles, and it prints fb_periods_nN, fb_cycles_min_nN and fb_cycles_max_nN.
 
-The MIM stand-in, 25 % above the divider's load at ss_hot, read 1 to 4 % high against the divider, and the fixed 21.3 fF that replaced it matches the measured load at every corner. The fixed capacitor itself was not run against the divider.
+Until this bench carried the divider, a fixed 21.3 fF on CLK (the divider's clock load at 560 and 720 MHz, measured in build/pushing2/clkload) stood in for it, and FB rested low through 1 kΩ. At 5 MHz on the extracted oscillator cell the two give the figures below. The stand-in figures are those of the clean-clone CI run (build/signoff/pll/spec/pushing), and each divider run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6`.
+
+| Corner | Ring, stand-in (%/%) | Ring, divider (%/%) | Pad, stand-in (%/%) | Pad, divider (%/%) | FB cycles, N = 14 and 18 | CPU, divider (s) | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 0.0143 | 0.0140 (14) | 0.0401 | 0.0394 (14) | 14, 18 in 15 periods each | 284 | build/push_tt_5e6 |
+| ss_hot | 0.0187 | 0.0187 (18) | 0.0532 | 0.0517 (14) | 14, 18 in 15 periods each | 271 | build/push_ss_hot_5e6 |
+| ff_cold | 0.0107 | 0.0109 (18) | 0.0272 | 0.0271 (14) | 14, 18 in 15 periods each | 394 | build/push_ff_cold_5e6 |
+
+The worst N is given in parentheses. The whole divider moves the figures by 3 % or less, and lowers the pad's figure at ss_hot from 0.0532 to 0.0517 %/%, which still misses 0.05. On the schematic oscillator cell, an earlier run with the divider and one with a 26.5 fF MIM stand-in at ss_hot and 5 MHz gave a pad figure of 0.0525 against 0.0547 (build/pushing2/ss_hot_5e6_s50div and ss_hot_5e6_s50).
 
 ### Time step
 
@@ -101,7 +106,7 @@ The bench prints the worst of the two N for each row (pushing_pct_per_pct at the
 
 ## Results
 
-On the extracted oscillator cell, the clean-clone CI run (`signoff run signoff/pll.toml`, build/signoff/pll/spec/pushing) gives the worst of N = 14 and 18 below, and drew doc/plots/pushing_CORNER.png (5 MHz).
+On the extracted oscillator cell and with the divider's 21.3 fF stand-in, the clean-clone CI run (`signoff run signoff/pll.toml`, build/signoff/pll/spec/pushing) gave the worst of N = 14 and 18 below, and drew doc/plots/pushing_CORNER.png (5 MHz).
 
 | Corner | Ring, 0.1 / 1 / 5 MHz (%/%) | Pad, 0.1 / 1 / 5 MHz (%/%) | CPU of the three runs (s) |
 |---|---|---|---|
@@ -129,7 +134,7 @@ At 100 kHz the regression of the frequency on VDD over the same window (in-phase
 
 The ring meets 0.05 %/% at every point, with its largest figure, 0.0252 at N = 18, at ss_hot and 5 MHz. The pad misses at ss_hot and 5 MHz (0.0554 at N = 18 and 0.0534 at N = 14), where the level shifter's and driver's delay on raw VDD adds to the ring's own pushing, and meets at every other point, with 0.0357 at tt and 5 MHz next. At 5 MHz the frequency leads VDD by 70 to 115° at ss_hot and tt, and at ff_cold it falls as VDD rises (150 to 160°), at 100 kHz as well. At ss_hot, 1 MHz and N = 18 the earlier bench, which started the plates from the operating point, printed 0.0156 %/% at the ring where subtracting a run without ripple gave 0.0093 (build/pushing/ss_hot_1e6_final and reference_ss_hot_n18, an earlier op-amp), and this bench gives 0.0066.
 
-The nine runs took 2909 s of CPU together on the loaded machine (about 7500 s before), of which the three 100 kHz runs took 1738 s. The whole divider in place of its load would more than double the cost of every run (272 against 112 s at ss_hot and 5 MHz).
+The nine runs took 2909 s of CPU together on the loaded machine (about 7500 s before), of which the three 100 kHz runs took 1738 s. On the schematic oscillator cell the whole divider more than doubled the cost of a run (272 against 112 s at ss_hot and 5 MHz).
 
 ## Running it
 
