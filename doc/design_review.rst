@@ -24,7 +24,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - pump current scaled with N, so the bandwidth fell to 0.80 MHz at ss_hot and N = 14
      - bandwidth rows
      - I_CP fixed at 40 µA for every N
-     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 in the band the controller selects): +3.4, -9.7 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of c089b47; the low row misses at ss_hot (signoff/pending)
+     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 in the band the controller selects): +3.4, -9.7 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of c089b47; the low row misses at ss_hot after three recorded attempts (doc/attempts/dr1_bandwidth.md, signoff/pending)
    * - DR2
      - dump current into the unbuffered V_REF net put V_REF's source impedance in series with Z_f
      - blocks lock

@@ -121,6 +121,7 @@ The attempts on V_REG's rejection of VDD ripple are from a scratch AC deck with 
 | reset_mid_sequence never reached REACH at ff_cold N = 15 | band 7 sat at 64.5 counts, so REACH depended on FB's phase | the case starts at N = 14, and REACH is taken only outside 63 to 65 counts |
 | a band that cannot lock cycled between PRESET and LOCKING with no flag | no limit on failed lock attempts | FAULT_NOLOCK after the fourth failed attempt |
 | the lock time of the blocks bench failed at ff_cold N = 14 | its band table spanned only half a band step around V_MID, while REACH closes the loop from V_LOW | the blocks bench's table holds ring runs at the measured V_LOW and V_HIGH presets |
+| bandwidth at N = 18 9.7 % below N = 14 at ss_hot (DR1), and -8.6 % at tt when the controller keeps band 3 for N = 14 | K_VCO / f at a lock point follows the kept band's count at V_MID and the band's own K_VCO / f, which is 10 % lower in band 0 than in band 3, and 720 / 560 = 1.286 does not match the band steps of 1.10 to 1.22 | none kept after three attempts; a pump current trimmed in 1/32 steps from the kept band and its count holds -2.3 to +1.2 % in the model (doc/attempts/dr1_bandwidth.md) |
 
 ## Pump bench and pushing bench
 

@@ -156,6 +156,6 @@ The bench's CPU time now includes the pulse run of pll_core (about 300 to 400 s 
 
 ## Open rows
 
-The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and the spread comes from where each N locks inside its band: N = 14 locks in band 1 at 1.070 V (K_VCO / f = 2.03 /V) and N = 18 in band 0 at 1.106 V (1.82 /V), because K_VCO / f falls as V_REG rises and from band to band. I_CP, R2 and C2 act on every N alike and cannot close it. Smaller band steps (a fourth band bit, steps near 11 %) keep every lock point within about 2.5 % of V_MID and the spread within about 4 %.
+The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and K_VCO / f at a lock point is the kept band's K_VCO / f at V_MID times the count that the band gives at V_MID over 64. N = 14 locks in band 1, which counts 69.3 (K_VCO / f = 2.03 /V at the lock point), and N = 18 in band 0, which counts 64.6 and has 4 % less K_VCO / f at V_MID to begin with (1.82 /V at the lock point). I_CP, R2 and C2 act on every N alike. Neither another rule for the kept band nor a finer band trim holds the row across process in the model, while a pump current set from the kept band and its count holds it within 3 %. At tt, N = 14 lies on a tie between band 4, which the model keeps, and band 3, which the controller keeps unless band 3 counts 69 and band 4 counts 60, and a blocks run with band 3 gives -8.6 %. doc/attempts/dr1_bandwidth.md holds the analysis and three recorded attempts.
 
 Random jitter meets 15 ps at every corner since the op-amp's noise was lowered (DR17). The op-amp with V_REF still gives 6.3 and 8.0 ps at tt and ss_hot, over the plan's 6 ps share (signoff/pending, opamp_noise_share).
