@@ -4,8 +4,9 @@ STAGE ?= loop_behavioural
 CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
+FLOW_RUN ?= $(or $(TMPDIR),/tmp)/pll_ctrl_flow
 
-.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners
+.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow
 
 all: test
 
@@ -84,6 +85,13 @@ build/layout/vco.gds: layout/vco.tcl
 layout-plot: build/layout/vco.gds
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py build/layout/vco.gds doc/plots/vco_layout.png
+
+flow:
+	rm -rf $(FLOW_RUN)
+	flow/run.sh $(FLOW_RUN)
+	$(PYTHON) -m pll.flow_bench --read $(FLOW_RUN)
+	mkdir -p doc/plots
+	$(PYTHON_EXE) flow/plot.py $(FLOW_RUN)/work/results/sky130hd/pll_ctrl/base/6_final.gds doc/plots/pll_ctrl_layout.png
 
 clean:
 	rm -rf build .pytest_cache
