@@ -12,8 +12,8 @@ MID_FRACTION = 0.65
 HALF_STEP = 0.05
 LOCK_STEP = 0.01
 RING_STOP = 30e-9
-# band 7 at V_LOW runs near 110 MHz at ss_hot and needs six periods after its settling edges
-PRESET_LOW_STOP = 80e-9
+# band 7 at V_LOW runs near 57 MHz at ss and -40 C and needs six periods after its settling edges
+PRESET_LOW_STOP = 130e-9
 SETTLING_EDGES = 3
 REGULATOR = "spice/regulator.spice"
 PFD = "spice/pfd.spice"
