@@ -43,13 +43,12 @@ let vth = vdd_value / 2
 compose fractions values 0.47 0.65 0.8
 compose band_levels values 1 0 0
 compose steps values 40e-12 16e-12 10e-12
-compose stops values 120e-9 60e-9 60e-9
+compose stops values 75e-9 60e-9 60e-9
 let duty_all = vector(3)
 let toggles = 1
 let point = 0
 
 * band 7 at v_low, band 4 at v_mid and band 0 at v_high
-* band 7 at v_low runs near 57 MHz at ss and -40 C, so its run holds three periods after 40 ns
 * the level shifter's self-bias settles in about 40 ns
 foreach name slowest middle fastest
   let v_reg = fractions[point] * vdd_value
