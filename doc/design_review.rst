@@ -227,3 +227,35 @@ the preset, the dump node still sits at V_REF, and the V_REF net is loaded by th
 change was made with the pump's mismatch attempts (doc/attempts/spe_mismatch.md) and is covered by row
 dr2_vref_move (chargepump bench), which reads 0 mV at every corner because no pump device touches V_REF.
 
+
+Planted faults
+--------------
+
+Each planted fault is a slip that a designer could make, held as a patch under tests/faults/ that the sign-off
+applies to a copy of the project. The product keeps no switch for any of them. The figures in the last column
+come from the faulted runs named there, made before the clean-clone CI run that checks all four.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 14 46
+
+   * - Case
+     - Slip
+     - Row that catches it
+     - Faulted run
+   * - F1
+     - the second half of R2 (XR2b) left out of spice/loop_filter.spice, so R2 is 4.0k
+     - bandwidth_max (model)
+     - tests/faults/loop_filter_r2_half.patch, blocks bench: bandwidth_max_mhz 3.078, 3.099 and 3.009 MHz at tt, ss_hot and ff_cold against 2.5 (``signoff run signoff/pll.toml --only faults``). R2b written with R1's length (1.34k in all) was tried first and moved phase_margin out only at ff_cold (41.4°), with 50.6° at ss_hot, so the half left out was kept
+   * - F2
+     - the lower V_REF divider resistor in spice/bias.spice drawn l=405 instead of l=450
+     - dr3_vref_ratio_low
+     - tests/faults/vref_divider_short.patch, bias bench: V_REF at 0.4737 of VDD at every corner against 0.495. The dump buffer's input taken from the dump node was tried first and moves no row, because no pump device touches V_REF (dump_offset_mv -874 mV at tt, which no row judges)
+   * - F3
+     - the frequency monitor's window one REF cycle too long (1025)
+     - monitor_inside
+     - tests/faults/monitor_window_long.patch, monitor bench: flag_inside = 1 and failures = 10 on a patched copy (``signoff sim signoff/pll.toml monitor``)
+   * - F4
+     - one band capacitor unit of n2 left off its switch in layout/vco.tcl
+     - lvs of signoff/vco.toml
+     - tests/faults/vco_band_unit_open.patch (case V5)
