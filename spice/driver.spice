@@ -1,14 +1,16 @@
 .subckt driver VDD VSS IN OUT
 
-* taper of about 3.5 into the pad
-XMN1 d1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on the level shifter
-XMP1 d1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ 2.5 times the nmos for equal edges
-XMN2 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 3.5 times the first stage
-XMP2 d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=2 ad=1.305 as=2.61 pd=9.58 ps=19.16 $ 3.5 times the first stage
-XMN3 d3 d2 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 3.5 times the second stage
-XMP3 d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 3.5 times the second stage
-XMN4 OUT d3 VSS VSS sky130_fd_pr__nfet_01v8 w=44 l=0.15 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 122 ps fall into 1 pf at ss
-XMP4 OUT d3 VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ 131 ps rise into 1 pf at ss, wider would pass the 3.5 mw budget
+* taper of about 2.8 into the pad
+* lvt nmos devices and a wide first stage keep the chain short, because its delay on raw vdd
+* moves with the ripple and adds to the pushing at the pad
+XMN1 d1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 d1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMN2 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+XMP2 d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=2 ad=2.175 as=4.35 pd=15.58 ps=31.16
+XMN3 d3 d2 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMP3 d3 d2 VDD VDD sky130_fd_pr__pfet_01v8 w=38 l=0.15 nf=6 ad=5.51 as=7.347 pd=39.74 ps=52.99
+XMN4 OUT d3 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=44 l=0.15 nf=4 ad=6.38 as=9.57 pd=45.16 ps=67.74 $ 110 ps fall into 1 pf at ss
+XMP4 OUT d3 VDD VDD sky130_fd_pr__pfet_01v8 w=108 l=0.15 nf=12 ad=15.66 as=18.27 pd=111.5 ps=130.1 $ 138 ps rise into 1 pf at ss, wider would pass the 3.5 mw budget
 
 * wire estimates
 CwIN IN VSS 3f $ wire estimate

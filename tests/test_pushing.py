@@ -261,6 +261,33 @@ def test_count_without_fb_fails():
         pushing.divide_counts(clock, fb, 1, 2)
 
 
+def run_vectors(n, stuck=False):
+    """A run at 560 MHz whose FB toggles every n / 2 ring cycles, or rests low."""
+    start, stop = pushing.window(5e6)
+    t = numpy.linspace(0, stop, int(stop * 560e6 * 60))
+    phase = 560e6 * t
+    ring = 1.2 * numpy.clip(0.5 + 4 * numpy.sin(2 * math.pi * phase), 0, 1)
+    fb = numpy.zeros_like(t) if stuck else VDD * (numpy.floor(phase - 0.3) % n < n / 2)
+    return {"time": t, "v(xcore.vreg)": numpy.full_like(t, 1.2), "v(xcore.xvco.rout)": ring,
+            "v(clk_out)": VDD * ring / 1.2, "v(fb)": fb,
+            "v(vdd)": VDD * (1 + 0.01 * numpy.sin(2 * math.pi * 5e6 * t))}
+
+
+def test_run_counts_the_divider():
+    start, stop = pushing.window(5e6)
+    point = pushing.measure_point(run_vectors(14), 14, VDD, 5e6, start, stop)
+    assert len(point["counts"]) >= 14 and numpy.all(point["counts"] == 14)
+    assert point["ring"]["pct_per_pct"] < 1e-3
+    point = pushing.measure_point(run_vectors(18), 18, VDD, 5e6, start, stop)
+    assert numpy.all(point["counts"] == 18)
+
+
+def test_run_with_fb_at_rest_fails():
+    start, stop = pushing.window(5e6)
+    with pytest.raises(ValueError):
+        pushing.measure_point(run_vectors(14, stuck=True), 14, VDD, 5e6, start, stop)
+
+
 # lock points and the plot
 
 def test_lock_points_from_the_band_table():

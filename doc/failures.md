@@ -134,6 +134,10 @@ The attempts on V_REG's rejection of VDD ripple are from a scratch AC deck with 
 | per-cycle fits of the pad frequency scattered | the divider puts a pattern on the pad that repeats every N cycles | the frequency is taken over runs of N cycles |
 | a pushing run spent over 10 minutes of CPU on a failed operating point | a netlist it included changed between two of its simulations | each run copies the netlists that it includes into its own folder |
 | a straight drift line got the 1 MHz figure wrong by 1.5 to 3 times | the drift is curved over a whole ripple period | second-order drift in the fit |
+| the whole divider in the pump bench failed the operating point in tt samples 1, 2 and 4 | the level shifter holds CLK at its trip point in the operating point, between the prescaler flops' states | the 22 fF clock load stays in the pump bench |
+| pushing_pad 0.0532 %/% at ss_hot and 5 MHz (0.0517 with the whole divider) | the driver's two rising stages on raw VDD added 0.0177 %/% of delay modulation to the level shifter's 0.0169 and the ring's 0.0175, all within 20° of each other in phase | lvt NMOS in every driver stage, a first stage of 2/5 µm and a taper of 2.8, last PMOS 108 µm: 0.0479 %/% (doc/attempts/pushing_pad.md) |
+| a three-stage driver left pushing_pad at 0.0511 %/% | the level shifter's falling edge is modulated as much as its rising one, and the chain still had two rising stages on the pad's rising path | not kept |
+| a driver skewed towards the rising edge met pushing_pad (0.0444 %/%) but its falling edges gave 0.0519 %/% and a duty of 59 to 63 % at ss_hot | the skew moved the delay from the rising path to the falling one | not kept |
 
 ## Oscillator cell and layout
 

@@ -97,7 +97,7 @@ The bench `pump` (pll/pumpbench.py, a command bench run by signoff with every le
 
 The bias block, PFD, pump, regulator and loop filter are connected as in spice/pll_core.spice, with the same wire estimates and with UP and DN crossed at the pump. EN, PUMP_EN and the band code are held high or low through 1 kΩ, and CAL, P0, P1 and FAST are low. REF and FB come from two 50 Ω sources with 100 ps edges at 40 MHz, so the PFD puts out the reset-width pulses of lock on UP and DN. The loop is open at the oscillator: the ring runs on V_REG in the band that the controller selects for N = 14 and loads V_REG as in the chip, with the level shifter, the driver and 1 pF of pad behind it, but FB does not come from it.
 
-The divider is replaced by a 22 fF MIM capacitor on CLK. Its TSPC flops left the operating point of the whole deck unsolvable in one mismatch sample (see the design failures), and it cannot reach the pump or the regulator. The level shifter runs from VDD and couples into the ring only through its 53 fF input capacitor, so the CLK net's load does not reach V_REG. The 22 fF is the divider's clock load, measured as the charge that a 560 MHz clock source delivers on its rising edges into the divider (22.5 fF at tt, scratch deck build/pumpbench/opfix/clkload.sp), and the capacitor itself gives 22.4 fF in the same measurement (mim.sp there).
+The divider is replaced by a 22 fF MIM capacitor on CLK. With the whole divider, the operating point failed in three of the first four mismatch samples at tt (V_REF at 0.02 to 0.28 V), with a shunt of 1 TΩ on every node, a .nodeset of V_REF and, in sample 1, a .nodeset of every node at the solution with the stand-in. In the operating point the level shifter holds CLK at its trip point (0.68 V at tt), between the states of every prescaler flop, and neither a rail on CLK nor a uic start is open to the bench without an ideal source or a change in the drawn oscillator cell. The divider cannot reach the pump or the regulator. In the pushing bench, which carries the whole divider, the ring's pushing is 0.0187 %/% at ss_hot and 5 MHz with the divider and with the 21.3 fF stand-in alike (doc/blocks/pushing.md). The level shifter runs from VDD and couples into the ring only through its 53 fF input capacitor, so the CLK net's load does not reach V_REG. The 22 fF is the divider's clock load, measured as the charge that a 560 MHz clock source delivers on its rising edges into the divider (22.5 fF at tt, scratch deck build/pumpbench/opfix/clkload.sp), and the capacitor itself gives 22.4 fF in the same measurement (mim.sp there).
 
 The band and V_REG come from the corner's committed band table through `model.lock_point` (pll/bandtable.py, pll/model.py), the band search at V_MID and the V_REG at which that band makes 560 MHz.
 

@@ -49,7 +49,7 @@ The divider runs from the rippled VDD with N0 to N4 set to the run's N, and FB d
 
 Every run counts the ring's rising edges in each FB period that lies inside the window. Each period is counted between points half a ring period away from the ring edge that launched its FB edge, so that delay modulation of a few picoseconds cannot move an edge across a boundary. A run gives no figure unless every period holds exactly N cycles, and it prints fb_periods_nN, fb_cycles_min_nN and fb_cycles_max_nN.
 
-Until this bench carried the divider, a fixed 21.3 fF on CLK (the divider's clock load at 560 and 720 MHz, measured in build/pushing2/clkload) stood in for it, and FB rested low through 1 kΩ. At 5 MHz on the extracted oscillator cell the two give the figures below. The stand-in figures are those of the clean-clone CI run (build/signoff/pll/spec/pushing), and each divider run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6`.
+Until this bench carried the divider, a fixed 21.3 fF on CLK (the divider's clock load at 560 and 720 MHz, measured in build/pushing2/clkload) stood in for it, and FB rested low through 1 kΩ. At 5 MHz on the extracted oscillator cell and with the earlier driver (four standard-threshold stages with a taper of 3.5), the two give the figures below. The stand-in figures are those of the clean-clone CI run (build/signoff/pll/spec/pushing), and each divider run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6`.
 
 | Corner | Ring, stand-in (%/%) | Ring, divider (%/%) | Pad, stand-in (%/%) | Pad, divider (%/%) | FB cycles, N = 14 and 18 | CPU, divider (s) | Run |
 |---|---|---|---|---|---|---|---|
@@ -77,16 +77,16 @@ For each corner the bench reads the committed band table (pll.bandtable, tests/c
 
 | Corner | N | Band | V_REG set (V) | V_REG in the run (V) | V_CP (V) | K_VCO VDD / f | Frequency (MHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 14 | 4 | 1.1719 | 1.1719 | 0.8971 | 3.32 | 559.8 | -0.04 |
-| tt | 18 | 2 | 1.1335 | 1.1335 | 0.8971 | 3.47 | 719.0 | -0.14 |
-| ss_hot | 14 | 2 | 1.1320 | 1.1322 | 0.8508 | 3.13 | 560.0 | +0.01 |
-| ss_hot | 18 | 1 | 1.1575 | 1.1577 | 0.8507 | 2.85 | 722.4 | +0.33 |
-| ff_cold | 14 | 7 | 1.1852 | 1.1851 | 0.9421 | 3.45 | 558.4 | -0.28 |
-| ff_cold | 18 | 5 | 1.2088 | 1.2087 | 0.9421 | 3.28 | 719.1 | -0.12 |
+| tt | 14 | 4 | 1.2124 | 1.2124 | 0.8969 | 3.12 | 560.6 | +0.11 |
+| tt | 18 | 2 | 1.1764 | 1.1764 | 0.8970 | 3.23 | 720.3 | +0.05 |
+| ss_hot | 14 | 1 | 1.0687 | 1.0688 | 0.8511 | 3.37 | 558.9 | -0.20 |
+| ss_hot | 18 | 0 | 1.1061 | 1.1062 | 0.8509 | 3.08 | 720.7 | +0.10 |
+| ff_cold | 14 | 7 | 1.2219 | 1.2218 | 0.9420 | 3.22 | 559.6 | -0.08 |
+| ff_cold | 18 | 5 | 1.2520 | 1.2519 | 0.9420 | 3.05 | 720.5 | +0.07 |
 
-The rows are from the 5 MHz runs of the results table (build/pushing2/pre_tt_5e6, fin_ss_hot_5e6 and fin_ff_cold_5e6). V_REG in the run is its mean over the window, and the frequency is the ring's. With its plates settled, ss_hot at N = 18 runs 0.33 % above 720 MHz, where the start from the operating point gave +0.03 % in build/pushing/ss_hot_5e6_final (an earlier op-amp).
+The rows are from the 5 MHz runs of build/push_final on the extracted oscillator cell. V_REG in the run is its mean over the window, and the frequency is the ring's.
 
-K_VCO is the slope of the band table's parabola at the lock point. ff_cold at N = 14 needs band 7 below V_MID (the REACH case) and has the largest K_VCO VDD / f. Band 7 leaves no switch open.
+K_VCO is the slope of the band table's parabola at the lock point. ff_cold at N = 14 needs band 7, which leaves no switch open.
 
 ## Measurement
 
@@ -106,7 +106,25 @@ The bench prints the worst of the two N for each row (pushing_pct_per_pct at the
 
 ## Results
 
-On the extracted oscillator cell and with the divider's 21.3 fF stand-in, the clean-clone CI run (`signoff run signoff/pll.toml`, build/signoff/pll/spec/pushing) gave the worst of N = 14 and 18 below, and drew doc/plots/pushing_CORNER.png (5 MHz).
+With the whole divider and the driver of attempt 2 in doc/attempts/pushing_pad.md, the bench gives the figures below on the extracted oscillator cell, with every other block on the schematic. All nine points are one run, `signoff sim signoff/pll.toml pushing --corner tt,ss_hot,ff_cold -j 2 --out build/push_final`, on a machine that ran about eight simulations at once. Every FB period that was counted held exactly N ring cycles. The phase is that of the pad's frequency against VDD, and CPU is the run's total (cpu_s).
+
+| Corner | Ripple | Ring, worst N (%/%) | Pad, worst N (%/%) | Ring, N = 14 and 18 | Pad, N = 14 and 18 | Phase at the pad (°) | FB periods counted, N = 14 and 18 | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 kHz | 0.0066 (18) | 0.0068 (18) | 0.0053, 0.0066 | 0.0055, 0.0068 | 171, -174 | 99, 99 | 1103 |
+| tt | 1 MHz | 0.0056 (14) | 0.0091 (18) | 0.0056, 0.0054 | 0.0087, 0.0091 | 121, 116 | 39, 39 | 499 |
+| tt | 5 MHz | 0.0131 (14) | 0.0348 (14) | 0.0131, 0.0122 | 0.0348, 0.0330 | 88, 91 | 15, 15 | 294 |
+| ss_hot | 100 kHz | 0.0050 (18) | 0.0047 (18) | 0.0043, 0.0050 | 0.0040, 0.0047 | 164, -172 | 99, 99 | 980 |
+| ss_hot | 1 MHz | 0.0071 (18) | 0.0132 (18) | 0.0046, 0.0071 | 0.0107, 0.0132 | 101, 83 | 39, 39 | 467 |
+| ss_hot | 5 MHz | 0.0179 (14) | 0.0479 (14) | 0.0179, 0.0173 | 0.0479, 0.0455 | 82, 79 | 15, 15 | 250 |
+| ff_cold | 100 kHz | 0.0122 (14) | 0.0125 (14) | 0.0122, 0.0110 | 0.0125, 0.0109 | -174, -179 | 99, 99 | 1155 |
+| ff_cold | 1 MHz | 0.0111 (14) | 0.0120 (14) | 0.0111, 0.0091 | 0.0120, 0.0102 | 153, 149 | 39, 39 | 534 |
+| ff_cold | 5 MHz | 0.0121 (18) | 0.0242 (14) | 0.0120, 0.0121 | 0.0242, 0.0242 | 113, 109 | 15, 15 | 370 |
+
+The ring and the pad meet 0.05 %/% at every point. The largest pad figure is 0.0479 %/% at ss_hot, 5 MHz and N = 14, and the largest ring figure is 0.0179 %/% at the same point. The nine points took 5652 s of CPU together, against 3729 s for the CI run with the stand-in. At ss_hot the 100 kHz figure is 0.0050 %/% at the ring, against 0.0158 in the CI run with the stand-in below. That point was not run with the stand-in and the new driver, so it is not known how much of the difference comes from the divider and how much from the simulator's step pattern described under Measurement. doc/plots/pushing_CORNER.png is drawn from the 5 MHz runs of build/push_final.
+
+### Earlier figures
+
+On the extracted oscillator cell, with the divider's 21.3 fF stand-in and the earlier driver (four standard-threshold stages with a taper of 3.5), the clean-clone CI run (`signoff run signoff/pll.toml`, build/signoff/pll/spec/pushing) gave the worst of N = 14 and 18 below.
 
 | Corner | Ring, 0.1 / 1 / 5 MHz (%/%) | Pad, 0.1 / 1 / 5 MHz (%/%) | CPU of the three runs (s) |
 |---|---|---|---|
@@ -114,7 +132,7 @@ On the extracted oscillator cell and with the divider's 21.3 fF stand-in, the cl
 | ss_hot | 0.0158 / 0.0070 / 0.0187 | 0.0154 / 0.0152 / 0.0532 | 1167 |
 | ff_cold | 0.0101 / 0.0087 / 0.0107 | 0.0101 / 0.0112 / 0.0272 | 1345 |
 
-The ring meets 0.05 %/% at every point. The pad misses at ss_hot and 5 MHz (0.0532 at N = 14 and 0.0513 at N = 18), as on the schematic. The tables below are from the schematic ring and level shifter with wire estimates, before the cell was drawn.
+The pad missed at ss_hot and 5 MHz (0.0532 at N = 14 and 0.0513 at N = 18), as on the schematic. The tables below are from the schematic ring and level shifter with wire estimates, before the cell was drawn.
 
 Each run is `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=F --out RUN`, and every run used the same spice/ netlists, those of the op-amp with lvt folding devices and the pump with mirror units of four times the gate area. The band tables were regenerated while the runs went on, and the three runs started after that (tt at 100 kHz and 1 MHz, ss_hot at 1 MHz) set V_REG within 0.5 mV of the others, in the same bands. The phase is that of the ring's frequency against VDD for N = 14 and 18. CPU is the run's total as printed (cpu_s), on a machine that ran eight to nine simulations at once.
 
@@ -138,4 +156,4 @@ The nine runs took 2909 s of CPU together on the loaded machine (about 7500 s be
 
 ## Running it
 
-`signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. doc/plots/pushing_tt.png is drawn from build/pushing2/pre_tt_5e6, pushing_ss_hot.png from build/pushing2/fin_ss_hot_5e6 and pushing_ff_cold.png from build/pushing2/fin_ff_cold_5e6, all at 5 MHz.
+`signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. `make pushing CORNER=...` runs the 5 MHz point and redraws the corner's plot.
