@@ -15,10 +15,10 @@ SPOT_HZ = 1e6
 SWEEP = "dec 20 1k 100meg"
 SWEEP_HZ = numpy.logspace(3, 8, 101)
 REGULATOR = "spice/regulator.spice"
-STAGES = 3
+RING_NODES = ("n1", "n2", "n3")
 WORKERS = 2
 
-KICKS = 32
+KICKS = 36
 KICK_SPACING = 3
 KICK_CHARGE = 5e-15
 KICK_WIDTH = 10e-12
@@ -27,6 +27,13 @@ PERIOD_CYCLES = 14
 STEPS_PER_CYCLE = 200
 FROZEN_POINTS = 24
 
+EDGE_REF_PERIODS = 2.6
+EDGE_POINTS = 3
+EDGE_DELAY_MAX = 1e-9
+EDGE_WHITE_HZ = 1e9
+PFD = "spice/pfd.spice"
+DIVIDER = "spice/divider.spice"
+
 RIPPLE_V = 20e-3
 PATH_STEP = 0.01
 PATH_CYCLES = 72
@@ -34,12 +41,38 @@ PATH_MEASURED = 20
 RIPPLE_START_HZ = 100e3
 RIPPLE_STOP_HZ = 10e6
 
-SOURCES = ("ring", "opamp", "regulator", "vref", "filter", "pump", "iref")
+SOURCES = ("ring", "opamp", "regulator", "vref", "filter", "pump", "iref", "pfd", "divider", "shifter", "driver")
 SUPPLY_GROUPS = {"xbias": "vref", "xregulator.xamp": "opamp", "xregulator": "regulator", "xfilter": "filter",
                  "xpump": "pump"}
 PUMP_GROUPS = {"xpump": "pump", "xbias": "iref"}
 COMPONENTS = (".1overf", ".id", ".igb", ".igd", ".igs", ".rbdb", ".rbpb", ".rbpd", ".rbps", ".rbsb", ".rd",
               ".rg", ".rs", "_1overf", "_thermal")
+
+# each path starts at the node that triggers it; the coupling node xvco.x is held but is no path node
+EDGE_PATHS = {
+    "shifter": ("xvco.n3", "xvco.rout", "xvco.y", "clk"),
+    "driver": ("clk", "xdriver.d1", "xdriver.d2", "xdriver.d3", "pad"),
+    "divider": ("clk", "xdivider.prescale_first_b", "xdivider.prescale_first", "xdivider.count_clock_b",
+                "xdivider.count_clock", "xdivider.count_first_b", "xdivider.count_first", "xdivider.feedback_b",
+                "fb"),
+    "pfd_ref": ("ref", "xpfd.up_qb", "xpfd.up_q", "xpfd.up_inverted", "xpfd.up_matched", "up"),
+    "pfd_fb": ("fb", "xpfd.dn_qb", "xpfd.dn_q", "xpfd.dn_inverted", "xpfd.dn_matched", "dn"),
+}
+EDGE_FLOPS = ("xdivider.xprescale_first", "xdivider.xprescale_second", "xdivider.xprescale_third",
+              "xdivider.xcount_first", "xdivider.xcount_second", "xpfd.xreference", "xpfd.xfeedback")
+EDGE_HELD = (
+    "ref", "clk", "fb", "pad", "up", "upb", "dn", "dnb", "vref", "iref", "ibuf",
+    *(f"xvco.{node}" for node in ("n1", "n2", "n3", "d1", "d2", "rout", "x", "y")),
+    *(f"xdriver.{node}" for node in ("d1", "d2", "d3")),
+    *(f"xdivider.{node}" for node in (
+        "prescale_first", "prescale_first_b", "prescale_second", "prescale_second_b", "prescale_third",
+        "prescale_third_b", "prescale_next", "swallow", "swallow_two", "swallow_one", "count_clock_b", "count_clock",
+        "count_first", "count_first_b", "count_second", "count_second_b", "count_next", "four_b", "feedback_b")),
+    *(f"xpfd.{node}" for node in (
+        "up_q", "up_qb", "dn_q", "dn_qb", "up_inverted", "up_matched", "upb_first", "upb_second", "dn_inverted",
+        "dn_matched", "dnb_first", "dnb_second", "enable_b", "reset_early", "reset_late", "reset_n")),
+    *(f"{flop}.{node}" for flop in EDGE_FLOPS for node in ("front", "middle")),
+)
 
 
 class NoiseFailure(RuntimeError):
@@ -283,67 +316,68 @@ def ring_period(vdd, band, v_reg, estimate, folder, tag):
 
 
 def isf_deck(vdd, band, v_reg, period):
-    """A kicked oscillator cell and its unkicked copy on the same V_REG."""
+    """A kicked oscillator cell and its unkicked copy on the same V_REG. The kicks take the ring nodes in
+    turn, so each node gets every third kick and a third of the phases of the cycle."""
     kicks = kick_times(period)
-    points = ["0", "0"]
-    for start in kicks:
-        points += [f"{start:.6e}", "0", f"{start + KICK_WIDTH / 2:.6e}", f"{2 * KICK_CHARGE / KICK_WIDTH:.6e}",
-                   f"{start + KICK_WIDTH:.6e}", "0"]
-    stop = kicks[-1] + (KICK_SPACING + 1.5) * period
-    step = period / STEPS_PER_CYCLE
     lines = [f"vdd vdd 0 {vdd}"]
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
     for copy in ("kicked", "reference"):
         lines += [f"vsup_{copy} sup_{copy} 0 {v_reg:.6g}",
                   f"rsup_{copy} sup_{copy} vreg_{copy} 1",
                   f"xvco_{copy} vdd vreg_{copy} 0 b0 b1 b2 clk_{copy} vco"]
+    lines += [""]
+    for place, node in enumerate(RING_NODES):
+        points = ["0", "0"]
+        for start in kicks[place::len(RING_NODES)]:
+            points += [f"{start:.6e}", "0", f"{start + KICK_WIDTH / 2:.6e}",
+                       f"{2 * KICK_CHARGE / KICK_WIDTH:.6e}", f"{start + KICK_WIDTH:.6e}", "0"]
+        lines.append(f"ikick_{node} 0 xvco_kicked.{node} pwl({' '.join(points)})")
+    stop = kicks[-1] + (KICK_SPACING + 1.5) * period
+    step = period / STEPS_PER_CYCLE
     lines += [
-        "",
-        "* the kicks go into n1 of one copy only",
-        f"ikick 0 xvco_kicked.n1 pwl({' '.join(points)})",
         "* n1 starts low so that neither ring can rest at its metastable dc point",
         ".ic v(xvco_kicked.n1)=0 v(xvco_reference.n1)=0",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        ".save v(xvco_kicked.n1) v(xvco_reference.n1) v(xvco_reference.n2) v(xvco_reference.n3) "
-        "i(vsup_reference)",
+        ".save v(xvco_kicked.n1) " + " ".join(f"v(xvco_reference.{node})" for node in RING_NODES)
+        + " i(vsup_reference)",
     ]
     return "\n".join(lines) + "\n", kicks
 
 
 def frozen_deck(vdd, band, v_reg, points, frequency, name):
-    """The ring with its three nodes held at each point of the cycle; .noise of the current into n1
-    and an .ac of n1's admittance at the oscillation frequency, both written to name_pK.raw."""
+    """The ring with its three nodes held at each point of the cycle. For every node, a .noise of the
+    current into it and an .ac of its admittance at the oscillation frequency are written to
+    name_pK_NODE.raw."""
     lines = [f"vdd vdd 0 {vdd}", f"vreg vreg 0 {v_reg:.6g}"]
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
-    first = points[0]
-    lines += [
-        "xvco vdd vreg 0 b0 b1 b2 clk vco",
-        f"vhold1 held1 0 dc {first[0]:.6g} ac 1",
-        "vsense xvco.n1 held1 0",
-        f"vhold2 xvco.n2 0 {first[1]:.6g}",
-        f"vhold3 xvco.n3 0 {first[2]:.6g}",
-        "hsense sense 0 vsense 1",
-        "",
-        ".control",
-        "set filetype=binary",
-        "set appendwrite",
-    ]
-    for index, (v1, v2, v3) in enumerate(points):
-        lines += [
-            f"alter vhold1 dc = {v1:.6g}",
-            f"alter vhold2 dc = {v2:.6g}",
-            f"alter vhold3 dc = {v3:.6g}",
-            f"noise v(sense) vhold1 {SWEEP} 1",
-            f"setplot noise{2 * index + 1}",
-            f"write {name}_p{index}.raw",
-            f"ac lin 1 {frequency:.6g} {frequency:.6g}",
-            f"write {name}_p{index}.raw",
-        ]
+    lines += ["xvco vdd vreg 0 b0 b1 b2 clk vco", "vnoise probe 0 dc 0 ac 1"]
+    for place, node in enumerate(RING_NODES):
+        lines += [f"vhold_{node} held_{node} 0 dc {points[0][place]:.6g} ac 0",
+                  f"vsense_{node} xvco.{node} held_{node} 0",
+                  f"hsense_{node} sense_{node} 0 vsense_{node} 1"]
+    # every plot is destroyed once written, because ngspice slows with each plot it keeps
+    lines += ["", ".control", "set filetype=binary", "set appendwrite"]
+    analyses = 0
+    for index, voltages in enumerate(points):
+        lines += [f"alter vhold_{node} dc = {voltage:.6g}" for node, voltage in zip(RING_NODES, voltages)]
+        for node in RING_NODES:
+            raw = f"{name}_p{index}_{node}.raw"
+            lines += [
+                *(["destroy all"] if analyses else []),
+                f"noise v(sense_{node}) vnoise {SWEEP} 1",
+                "setplot noise1",
+                f"write {raw}",
+                f"alter vhold_{node} acmag = 1",
+                f"ac lin 1 {frequency:.6g} {frequency:.6g}",
+                f"write {raw} v(sense_{node})",
+                f"alter vhold_{node} acmag = 0",
+            ]
+            analyses += 1
     lines += [f"write {name}.raw", ".endc"]
     return "\n".join(lines) + "\n"
 
 
-def node_noise(plots, frequency):
+def node_noise(plots, frequency, sense="sense"):
     """Per point and device: flicker density on the sweep (A^2/Hz) and white density at the
     oscillation frequency, plus n1's capacitance at that frequency (F)."""
     flicker, white, capacitance = [], [], []
@@ -363,15 +397,16 @@ def node_noise(plots, frequency):
                                            numpy.log(numpy.maximum(total, 1e-300))))
             level.append(max(high - flick[-1] * SWEEP_HZ[-1] / frequency, 0.0))
         white.append(level)
-        admittance = numpy.asarray(ac.get("v(sense)", []), dtype=complex)
+        admittance = numpy.asarray(ac.get(f"v({sense})", []), dtype=complex)
         if admittance.shape != (1,) or not numpy.isfinite(admittance[0]):
-            raise NoiseFailure("ac plot of a frozen point lacks v(sense)")
+            raise NoiseFailure(f"ac plot of a frozen point lacks v({sense})")
         capacitance.append(abs(admittance[0].imag) / (2 * math.pi * frequency))
     return numpy.array(flicker), numpy.array(white), float(numpy.mean(capacitance)), names
 
 
-def ring_phase_density(gamma_points, flicker, white, frequency=SWEEP_HZ, stages=STAGES):
-    """Free-running phase density (rad^2/Hz) of a ring from its ISF at the frozen points (rad/C).
+def ring_phase_density(gamma_points, flicker, white, frequency=SWEEP_HZ):
+    """Free-running phase density (rad^2/Hz) from one ring node's ISF at the frozen points (rad/C) and
+    the noise of the devices into that node.
 
     White noise folds with the mean of Gamma^2 S; flicker rises with the square of the mean of
     Gamma sqrt(S), taken device by device because the devices' noise is uncorrelated.
@@ -384,47 +419,55 @@ def ring_phase_density(gamma_points, flicker, white, frequency=SWEEP_HZ, stages=
     omega = 2 * math.pi * numpy.asarray(frequency, dtype=float)
     white_part = numpy.sum(numpy.mean(gamma_points[:, None] ** 2 * white, axis=0))
     flicker_part = numpy.sum(numpy.mean(gamma_points[:, None, None] * numpy.sqrt(flicker), axis=0) ** 2, axis=0)
-    return stages * (white_part + flicker_part) / omega ** 2
+    return (white_part + flicker_part) / omega ** 2
 
 
 def ring_noise(vdd, band, v_reg, f_out, folder, tag):
-    """ISF transient and frozen-point .noise of the ring at one lock point."""
+    """ISF transient and frozen-point .noise of the ring at one lock point, node by node."""
     period = ring_period(vdd, band, v_reg, 1 / f_out, folder, tag)
     deck, kicks = isf_deck(vdd, band, v_reg, period)
     vectors = spice.run(f"noise_isf_{tag}", deck, folder)
     t = vectors["time"]
     if t[-1] < kicks[-1] + KICK_SPACING * period:
         raise NoiseFailure("the ISF transient ended early")
-    isf = impulse_sensitivity(t, vectors["v(xvco_kicked.n1)"], vectors["v(xvco_reference.n1)"], kicks,
-                              KICK_CHARGE)
-
-    # one cycle of the reference copy, from its last complete rising crossing
     reference = vectors["v(xvco_reference.n1)"]
-    rising = measure.crossings(t, reference, isf["level"])
-    start = rising[rising < t[-1] - 1.1 * isf["period"]][-1]
-    phases = numpy.arange(FROZEN_POINTS) / FROZEN_POINTS
-    times = start + phases * isf["period"]
-    nodes = [numpy.interp(times, t, vectors[f"v(xvco_reference.{node})"]) for node in ("n1", "n2", "n3")]
-    points = list(zip(*nodes))
-    late = t > kicks[0]
-    swing = float(reference[late].max() - reference[late].min())
-    current = -measure.mean_difference(t, vectors["i(vsup_reference)"], 0.0, t[-1] - 20 * isf["period"], t[-1])
+    first = impulse_sensitivity(t, vectors["v(xvco_kicked.n1)"], reference, kicks, KICK_CHARGE)
+    isfs = {node: {"phase": first["phase"][place::len(RING_NODES)], "gamma": first["gamma"][place::len(RING_NODES)]}
+            for place, node in enumerate(RING_NODES)}
 
-    frequency = 1 / isf["period"]
+    # one cycle of the reference copy, from its last complete rising crossing of n1
+    rising = measure.crossings(t, reference, first["level"])
+    start = rising[rising < t[-1] - 1.1 * first["period"]][-1]
+    phases = numpy.arange(FROZEN_POINTS) / FROZEN_POINTS
+    times = start + phases * first["period"]
+    held = [numpy.interp(times, t, vectors[f"v(xvco_reference.{node})"]) for node in RING_NODES]
+    points = list(zip(*held))
+    late = t > kicks[0]
+    current = -measure.mean_difference(t, vectors["i(vsup_reference)"], 0.0, t[-1] - 20 * first["period"], t[-1])
+
+    frequency = 1 / first["period"]
     name = f"noise_ring_{tag}"
-    raws = [run_folder(folder) / f"{name}_p{index}.raw" for index in range(FROZEN_POINTS)]
-    for raw in raws:
+    raws = {node: [run_folder(folder) / f"{name}_p{index}_{node}.raw" for index in range(FROZEN_POINTS)]
+            for node in RING_NODES}
+    for raw in sum(raws.values(), []):
         raw.unlink(missing_ok=True)
     spice.run(name, frozen_deck(vdd, band, v_reg, points, frequency, name), folder)
-    plots = [(rawfile.read(raw, 0), rawfile.read(raw, 1)) for raw in raws]
-    flicker, white, capacitance, _ = node_noise(plots, frequency)
 
-    gamma_points = periodic_interp(phases, isf["phase"], isf["gamma"])
-    density = ring_phase_density(gamma_points, flicker, white)
-    charge = capacitance * swing
-    mean, rms = isf_moments(isf["phase"], isf["gamma"])
-    return {"density": density, "frequency": frequency, "current": current, "gamma_dc": mean * charge,
-            "gamma_rms": rms * charge, "q_max": charge, "isf": isf}
+    density = numpy.zeros(len(SWEEP_HZ))
+    nodes = {}
+    for node in RING_NODES:
+        plots = [(rawfile.read(raw, 0), rawfile.read(raw, 1)) for raw in raws[node]]
+        flicker, white, capacitance, _ = node_noise(plots, frequency, f"sense_{node}")
+        isf = isfs[node]
+        gamma_points = periodic_interp(phases, isf["phase"], isf["gamma"])
+        own = ring_phase_density(gamma_points, flicker, white)
+        density = density + own
+        voltage = vectors[f"v(xvco_reference.{node})"][late]
+        charge = capacitance * float(voltage.max() - voltage.min())
+        mean, rms = isf_moments(isf["phase"], isf["gamma"])
+        nodes[node] = {"density": own, "gamma_dc": mean * charge, "gamma_rms": rms * charge, "q_max": charge,
+                       "isf": isf}
+    return {"density": density, "frequency": frequency, "current": current, "nodes": nodes}
 
 
 # regulator, bias, filter and pump
@@ -524,6 +567,248 @@ def pump_noise(vdd, duty, folder):
     devices = on_grid(vectors["frequency"], device_spectra(vectors))
     weighted = {path: (duty * (total - flick) + duty ** 2 * flick, flick) for path, (total, flick) in devices.items()}
     return grouped(weighted, PUMP_GROUPS)
+
+
+# digital edges
+
+def edge_deck(vdd, band, v_reg, n, f_ref):
+    """The oscillator cell at a lock point driving the divider at N and the pad driver, and the divider
+    driving the PFD against REF, with the pump and bias behind the PFD, loaded as in pll_core."""
+    divide = [(n >> bit) & 1 for bit in range(5)]
+    period = 1 / f_ref
+    step = period / n / STEPS_PER_CYCLE
+    lines = [
+        "* the supplies ramp from zero, because the divider's flops leave the operating point unsolvable",
+        f"vdd vdd 0 pwl(0 0 1n {vdd})",
+        f"vsup sup 0 pwl(0 0 1n {v_reg:.6g})",
+        "rsup sup vreg 1",
+        *(f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))),
+        *(f"vn{bit} n{bit} 0 {vdd if level else 0}" for bit, level in enumerate(divide)),
+        f"ven en 0 {vdd}",
+        "vfast fast 0 0",
+        f"vref_clock ref_source 0 pulse(0 {vdd} {period / 2:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+        "rref ref_source ref 50",
+        "ikick 0 xvco.n1 pulse(0 300u 1.5n 50p 50p 200p 1)",
+        *edge_circuit(),
+        ".options method=trap klu rshunt=1e12",
+        f".tran {step:.4e} {EDGE_REF_PERIODS * period:.6e} 0 {step:.4e}",
+        ".save " + " ".join(f"v({node})" for node in EDGE_HELD),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def edge_circuit(bias=True):
+    return [
+        "xvco vdd vreg 0 b0 b1 b2 clk vco",
+        "xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
+        "xdriver vdd 0 clk pad driver",
+        "cpad pad 0 1p",
+        "xpfd vdd 0 ref fb en up upb dn dnb pfd",
+        *(["xbias vdd 0 en fast vref iref ibuf bias"] if bias else []),
+        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
+        "ehold vcp 0 vref 0 1",
+        "cwclk clk 0 10f $ wire estimate of pll_core",
+        "cwfb fb 0 6f $ wire estimate of pll_core",
+        "cwout pad 0 10f $ wire estimate of pll_core",
+        *(f"cw{node} {node} 0 6f $ wire estimate of pll_core" for node in ("up", "upb", "dn", "dnb")),
+    ]
+
+
+def edge_chain(t, vectors, path, rising, stop):
+    """Crossing time, slope and window start of each node of a path, walked back from the last node's
+    last crossing in the given direction before stop."""
+    crossings = []
+    bound = stop
+    for index, node in enumerate(reversed(path)):
+        values = numpy.asarray(vectors[f"v({node})"], dtype=float)
+        late = t > t[-1] / 2
+        level = (values[late].max() + values[late].min()) / 2
+        if values[late].max() - values[late].min() < 0.2:
+            raise NoiseFailure(f"{node} does not switch")
+        directions = [rising] if index == 0 else [True, False]
+        found = [time for direction in directions
+                 for time in measure.crossings(t, values, level, direction) if time < bound]
+        if not found:
+            raise NoiseFailure(f"{node} does not cross {level:.3f} V before {bound * 1e9:.3f} ns")
+        time = max(found)
+        if index and bound - time > EDGE_DELAY_MAX:
+            raise NoiseFailure(f"{node} leads {path[-index]} by {(bound - time) * 1e12:.0f} ps")
+        at = numpy.searchsorted(t, time)
+        slope = (values[at] - values[at - 1]) / (t[at] - t[at - 1])
+        swing = values[late].max() - values[late].min()
+        crossings.append({"node": node, "time": float(time), "slope": float(slope), "swing": float(swing)})
+        bound = time
+    crossings.reverse()
+    chain = []
+    for previous, current in zip(crossings[:-1], crossings[1:]):
+        ramp = current["swing"] / abs(current["slope"])
+        current["start"] = min(previous["time"], current["time"] - ramp / 2)
+        chain.append(current)
+    return chain
+
+
+def edge_chains(t, vectors, n, f_ref):
+    """Every measured edge: the shifter and driver on both edges, the divider and PFD on rising ones."""
+    stop = t[-1] - EDGE_DELAY_MAX
+    feedback = measure.crossings(t, vectors["v(fb)"], vectors["v(fb)"].max() / 2)
+    clock = measure.crossings(t, vectors["v(clk)"], vectors["v(clk)"].max() / 2)
+    if not numpy.any(feedback > t[-1] / 2) or len(clock) < 2 * n:
+        raise NoiseFailure("the divider gives no feedback edge in the second half of the edge transient")
+    clock_period = float(numpy.median(numpy.diff(clock)))
+    if len(feedback) >= 2 and abs(numpy.diff(feedback)[-1] / (n * clock_period) - 1) > 0.02:
+        raise NoiseFailure(f"the divider does not divide by {n}")
+    chains = {}
+    for stage in ("shifter", "driver"):
+        for rising in (True, False):
+            chains[(stage, rising)] = edge_chain(t, vectors, EDGE_PATHS[stage], rising, stop)
+    for stage in ("divider", "pfd_ref", "pfd_fb"):
+        chains[(stage, True)] = edge_chain(t, vectors, EDGE_PATHS[stage], True, stop)
+    return chains
+
+
+def frozen_edge_deck(vdd, band, v_reg, n, states, senses, name):
+    """The edge circuit with every held node at its transient voltage at each frozen state; for each
+    (state, node) in senses a .noise of the current into the node at EDGE_WHITE_HZ, and after the last
+    state of a node an .ac of its admittance, in name_eK.raw for the K-th node."""
+    divide = [(n >> bit) & 1 for bit in range(5)]
+    lines = [
+        f"vdd vdd 0 {vdd}",
+        f"vsup sup 0 {v_reg:.6g}",
+        "rsup sup vreg 1",
+        *(f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))),
+        *(f"vn{bit} n{bit} 0 {vdd if level else 0}" for bit, level in enumerate(divide)),
+        f"ven en 0 {vdd}",
+        "vfast fast 0 0",
+        "vnoise probe 0 dc 0 ac 1",
+        "* the bias block is left out and its outputs are held, because its start-up makes every operating",
+        "* point of this deck need gmin stepping",
+        *edge_circuit(bias=False),
+    ]
+    for index, node in enumerate(EDGE_HELD):
+        lines += [f"vhold{index} held{index} 0 dc {states[0][index]:.6g} ac 0",
+                  f"vsense{index} {node} held{index} 0",
+                  f"hsense{index} sense{index} 0 vsense{index} 1"]
+    # a .noise at a single frequency makes no integrated plot, so the spectrum stays the current plot, and
+    # every plot is destroyed once written, because ngspice slows with each plot it keeps
+    lines += ["", ".control", "set filetype=binary", "set appendwrite"]
+    for number, (node, frozen) in enumerate(senses):
+        index = EDGE_HELD.index(node)
+        raw = f"{name}_e{number}.raw"
+        if number:
+            lines.append("destroy all")
+        for state in frozen:
+            lines += [f"alter vhold{place} dc = {voltage:.6g}" for place, voltage in enumerate(states[state])]
+            lines += [f"noise v(sense{index}) vnoise lin 1 {EDGE_WHITE_HZ:.6g} {EDGE_WHITE_HZ:.6g} 1",
+                      f"write {raw}"]
+        lines += [f"alter vhold{index} acmag = 1",
+                  f"ac lin 1 {EDGE_WHITE_HZ:.6g} {EDGE_WHITE_HZ:.6g}",
+                  f"write {raw} v(sense{index})",
+                  f"alter vhold{index} acmag = 0"]
+    lines += [f"write {name}.raw", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def white_current(vectors):
+    """White part (A^2/Hz) of the current noise into a held node at the single frequency of the plot."""
+    devices = device_spectra(vectors)
+    white = sum(total - flicker for total, flicker in devices.values())
+    white = numpy.asarray(white, dtype=float)
+    if white.shape != (1,) or not white[0] > 0:
+        raise NoiseFailure("a frozen edge gives no white noise")
+    return float(white[0])
+
+
+def node_capacitance(vectors, sense, frequency=EDGE_WHITE_HZ):
+    admittance = numpy.asarray(vectors.get(f"v({sense})", []), dtype=complex)
+    if admittance.shape != (1,) or not numpy.isfinite(admittance[0]) or admittance[0].imag == 0:
+        raise NoiseFailure(f"ac plot of a frozen edge lacks v({sense})")
+    return abs(admittance[0].imag) / (2 * math.pi * frequency)
+
+
+def edge_variance(times, white, capacitance, slope):
+    """Timing variance (s^2) of one node's crossing: the white current noise (one-sided, A^2/Hz) at the
+    given times, integrated from the window start to the crossing and divided by the charging current
+    C dV/dt at the crossing."""
+    times = numpy.asarray(times, dtype=float)
+    white = numpy.asarray(white, dtype=float)
+    if times.ndim != 1 or len(times) < 2 or white.shape != times.shape or numpy.any(numpy.diff(times) < 0):
+        raise ValueError("edge window and noise densities do not match")
+    if not (numpy.all(numpy.isfinite(white)) and numpy.all(white >= 0)):
+        raise ValueError("edge noise density is negative or not finite")
+    current = capacitance * slope
+    if not (math.isfinite(current) and current != 0):
+        raise ValueError(f"charging current {current} A of an edge is not usable")
+    charge = numpy.sum((white[1:] + white[:-1]) / 2 * numpy.diff(times)) / 2
+    return float(charge / current ** 2)
+
+
+def edge_noise(vdd, band, v_reg, n, f_ref, folder, tag):
+    """Timing variance (s^2) of each stage's edge at one lock point: rise and fall for the shifter and
+    driver, the CLK to FB edge for the divider, and REF to UP with FB to DN for the PFD."""
+    vectors = spice.run(f"noise_edges_{tag}", edge_deck(vdd, band, v_reg, n, f_ref), folder,
+                        includes=[PFD, DIVIDER])
+    t = numpy.asarray(vectors["time"], dtype=float)
+    if t[-1] < EDGE_REF_PERIODS / f_ref * 0.999:
+        raise NoiseFailure("the edge transient ended early")
+    chains = edge_chains(t, vectors, n, f_ref)
+
+    states, senses, owners = [], [], []
+    for key, chain in chains.items():
+        for crossing in chain:
+            times = numpy.linspace(crossing["start"], crossing["time"], EDGE_POINTS)
+            first = len(states)
+            states += [[float(numpy.interp(time, t, vectors[f"v({node})"])) for node in EDGE_HELD] for time in times]
+            senses.append((crossing["node"], list(range(first, len(states)))))
+            owners.append((key, crossing, times))
+
+    name = f"noise_edges_frozen_{tag}"
+    raws = [run_folder(folder) / f"{name}_e{number}.raw" for number in range(len(senses))]
+    for raw in raws:
+        raw.unlink(missing_ok=True)
+    spice.run(name, frozen_edge_deck(vdd, band, v_reg, n, states, senses, name), folder, includes=[PFD, DIVIDER])
+
+    variances = {key: 0.0 for key in chains}
+    for raw, (key, crossing, times) in zip(raws, owners):
+        white = [white_current(rawfile.read(raw, point)) for point in range(EDGE_POINTS)]
+        sense = f"sense{EDGE_HELD.index(crossing['node'])}"
+        capacitance = node_capacitance(rawfile.read(raw, EDGE_POINTS), sense)
+        variances[key] += edge_variance(times, white, capacitance, crossing["slope"])
+    return {
+        "shifter_rise": variances[("shifter", True)], "shifter_fall": variances[("shifter", False)],
+        "driver_rise": variances[("driver", True)], "driver_fall": variances[("driver", False)],
+        "divider": variances[("divider", True)],
+        "pfd": variances[("pfd_ref", True)] + variances[("pfd_fb", True)],
+    }
+
+
+def edge_densities(frequency, loop_gain, n, f_ref, variances):
+    """Output phase densities (rad^2/Hz) of the edge jitter of each stage, white from edge to edge.
+
+    The PFD and divider act once a reference period and reach the output through N T/(1+T). The driver
+    adds both its edges straight to the output. The shifter does the same and also feeds the divider,
+    so its rising edge is taken again as an edge inside the loop.
+    """
+    frequency = numpy.asarray(frequency, dtype=float)
+    loop_gain = numpy.asarray(loop_gain, dtype=complex)
+    if loop_gain.shape != frequency.shape or not numpy.all(numpy.isfinite(loop_gain)):
+        raise ValueError("loop gain is missing or does not match its frequencies")
+    missing = {"pfd", "divider", "shifter_rise", "shifter_fall", "driver_rise", "driver_fall"} - set(variances)
+    if missing:
+        raise ValueError(f"no edge variance for {', '.join(sorted(missing))}")
+    if any(not (math.isfinite(value) and value >= 0) for value in variances.values()):
+        raise ValueError("an edge variance is negative or not finite")
+    f_out = n * f_ref
+    omega = 2 * math.pi * f_out
+    closed = numpy.abs(loop_gain / (1 + loop_gain)) ** 2
+    inside = omega ** 2 * 2 / f_ref * closed
+    straight = numpy.full(len(frequency), omega ** 2 / f_out)
+    return {
+        "pfd": variances["pfd"] * inside,
+        "divider": variances["divider"] * inside,
+        "shifter": (variances["shifter_rise"] + variances["shifter_fall"]) / 2 * straight
+                   + variances["shifter_rise"] * inside,
+        "driver": (variances["driver_rise"] + variances["driver_fall"]) / 2 * straight,
+    }
 
 
 # supply ripple
@@ -646,6 +931,8 @@ def figures(vdd, parameters, lock_points, folder):
 
     # each job has its own folder, because every run rewrites its folder's .spiceinit
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        edge_job = pool.submit(edge_noise, vdd, fastest[1], fastest[2], fastest[0], parameters.f_ref,
+                               folder / "noise_edges", f"n{fastest[0]}")
         pump_job = pool.submit(pump_noise, vdd, duty, folder / "noise_pump")
         path_job = pool.submit(path_sensitivity, vdd, fastest[1], fastest[2], 1 / (fastest[0] * parameters.f_ref),
                                folder / "noise_path", f"n{fastest[0]}")
@@ -653,6 +940,7 @@ def figures(vdd, parameters, lock_points, folder):
                 for point in lock_points]
         pump = pump_job.result()
         shifter, driver = path_job.result()
+        edges = edge_job.result()
         measured = [job.result() for job in jobs]
 
     rows = []
@@ -662,12 +950,14 @@ def figures(vdd, parameters, lock_points, folder):
         loop_gain = model.open_loop_gain(SWEEP_HZ, parameters, kvco, n)
         combined = shaped(SWEEP_HZ, loop_gain, kvco, n, parameters.icp_lock, vco={"ring": ring["density"]},
                           supply=supply, pump=pump)
+        combined.update(edge_densities(SWEEP_HZ, loop_gain, n, parameters.f_ref, edges))
         missing = set(SOURCES) - set(combined)
         if missing:
             raise NoiseFailure(f"no noise from {', '.join(sorted(missing))} at N = {n}")
         total = sum(combined.values())
         rows.append({
-            "n": n, "band": band, "v_reg": v_reg, "f_out": f_out, "ring": ring, "densities": combined,
+            "n": n, "band": band, "v_reg": v_reg, "kvco": kvco, "f_out": f_out, "loop_gain": loop_gain, "ring": ring,
+            "densities": combined,
             "total": total, "jitter": jitter_ps(SWEEP_HZ, total, f_out),
             "sources": {name: jitter_ps(SWEEP_HZ, density, f_out) for name, density in combined.items()},
             "supply_pp": supply_jitter(SWEEP_HZ, rejection, loop_gain, kvco, f_out, shifter, driver),
@@ -685,8 +975,14 @@ def figures(vdd, parameters, lock_points, folder):
     ring = worst["ring"]
     result["ring_pn_free_dbc_1mhz"] = float(numpy.interp(math.log(SPOT_HZ), numpy.log(SWEEP_HZ),
                                                          dbc_per_hz(ring["density"])))
-    result["isf_gamma_rms"] = ring["gamma_rms"]
-    result["isf_gamma_dc"] = ring["gamma_dc"]
+    for node, own in ring["nodes"].items():
+        result[f"isf_gamma_rms_{node}"] = own["gamma_rms"]
+        result[f"isf_gamma_dc_{node}"] = own["gamma_dc"]
+        alone = shaped(SWEEP_HZ, worst["loop_gain"], worst["kvco"], worst["n"], parameters.icp_lock,
+                       vco={node: own["density"]})
+        result[f"jitter_ring_{node}_ps"] = jitter_ps(SWEEP_HZ, alone[node], worst["f_out"])
+    for name, variance in edges.items():
+        result[f"edge_{name}_fs"] = math.sqrt(variance) * 1e15
     for row in rows:
         result[f"random_jitter_n{row['n']}_ps"] = row["jitter"]
     result["supply_jitter_pp_ps"] = max(row["supply_pp"] for row in rows)
@@ -739,18 +1035,19 @@ def plot(table, image, title=None):
     curves = read_curves(table)
     frequency = curves.pop("frequency_hz")
     figure, axes = pyplot.subplots(figsize=(7, 4.5))
-    for name, values in curves.items():
+    colours = pyplot.get_cmap("tab20").colors
+    for index, (name, values) in enumerate(curves.items()):
         if name == "total":
             axes.semilogx(frequency, values, "k--", label=name, linewidth=1.8)
         else:
-            axes.semilogx(frequency, values, label=name, linewidth=1.2)
+            axes.semilogx(frequency, values, label=name, linewidth=1.2, color=colours[2 * index % 20 + index // 10])
     axes.axvspan(START_HZ, STOP_HZ, color="0.93", zorder=0)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
     axes.set_title(title or "output phase noise, model estimate")
     axes.set_ylim(max(min(curves["total"].min(), axes.get_ylim()[1]) - 60, -200), curves["total"].max() + 10)
     axes.grid(True, which="both", alpha=0.3)
-    axes.legend(fontsize=8, ncol=2)
+    axes.legend(fontsize=7, ncol=3, loc="lower left")
     figure.tight_layout()
     figure.savefig(image, dpi=120)
     pyplot.close(figure)

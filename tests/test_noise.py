@@ -65,7 +65,7 @@ def test_isf_of_a_known_sinusoid(sign):
     found = noise.impulse_sensitivity(t, kicked, reference, kicks, charge)
     assert found["period"] == pytest.approx(1.4e-9, rel=1e-6)
     expected = numpy.array([gamma(x) for x in found["phase"]])
-    assert numpy.sort(found["phase"])[[0, -1]] == pytest.approx([0.0036, 0.9723], abs=2e-3)
+    assert numpy.sort(found["phase"])[[0, -1]] == pytest.approx([0.0036, 35 / 36 + 0.0036], abs=2e-3)
     assert found["gamma"] == pytest.approx(expected, abs=5e-3 * 1e12)
     mean, rms = noise.isf_moments(found["phase"], found["gamma"])
     assert mean == pytest.approx(0.2e12, rel=0.02)
@@ -101,7 +101,7 @@ def test_white_noise_folds_with_gamma_squared():
     flicker = numpy.zeros((points, 1, 3))
     frequency = numpy.array([1e4, 1e5, 1e6])
     density = noise.ring_phase_density(gamma, flicker, white, frequency)
-    assert density == pytest.approx(3 * 4e24 * 1e-22 / (2 * math.pi * frequency) ** 2, rel=1e-12)
+    assert density == pytest.approx(4e24 * 1e-22 / (2 * math.pi * frequency) ** 2, rel=1e-12)
 
 
 def test_flicker_needs_a_dc_part_of_the_isf():
@@ -113,7 +113,29 @@ def test_flicker_needs_a_dc_part_of_the_isf():
     balanced = noise.ring_phase_density(1e12 * numpy.cos(2 * math.pi * x), flicker, white, frequency)
     offset = noise.ring_phase_density(1e12 * (0.5 + numpy.cos(2 * math.pi * x)), flicker, white, frequency)
     assert balanced == pytest.approx([0, 0], abs=1e-30)
-    assert offset == pytest.approx(3 * 0.25e24 * 1e-16 / frequency / (2 * math.pi * frequency) ** 2, rel=1e-9)
+    assert offset == pytest.approx(0.25e24 * 1e-16 / frequency / (2 * math.pi * frequency) ** 2, rel=1e-9)
+
+
+def test_kicks_take_the_three_nodes_in_turn():
+    period = 1.4e-9
+    deck, kicks = noise.isf_deck(1.8, 2, 1.17, period)
+    sources = {line.split()[2]: line for line in deck.splitlines() if line.startswith("ikick_")}
+    assert sorted(sources) == ["xvco_kicked.n1", "xvco_kicked.n2", "xvco_kicked.n3"]
+    for place, node in enumerate(noise.RING_NODES):
+        words = sources[f"xvco_kicked.{node}"].split("pwl(")[1].rstrip(")").split()
+        starts = [float(word) for word in words[2::6]]
+        assert len(starts) == noise.KICKS // 3
+        assert starts == pytest.approx(list(kicks[place::3]), rel=1e-6)
+
+
+def test_each_node_folds_its_own_devices_through_its_own_isf():
+    points = 8
+    white = numpy.full((points, 1), 1e-22)
+    flicker = numpy.zeros((points, 1, 1))
+    frequency = numpy.array([1e6])
+    first = noise.ring_phase_density(numpy.full(points, 1e12), flicker, white, frequency)
+    second = noise.ring_phase_density(numpy.full(points, 2e12), flicker, 3 * white, frequency)
+    assert second == pytest.approx(12 * first, rel=1e-12)
 
 
 # loop shaping
@@ -232,6 +254,147 @@ def test_truncated_noise_raw_fails(divider, tmp_path):
     cut.write_text(text[:len(text) * 2 // 3])
     with pytest.raises(ValueError):
         rawfile.read(cut)
+
+
+# digital edges
+
+def ramp_record(rising_output=False):
+    """A trigger ramp crossing at 1 ns and an inverting output crossing at 1.05 ns, 1.8 V in 50 ps."""
+    t = numpy.arange(0, 4e-9, 1e-12)
+    slope = 1.8 / 50e-12
+
+    def ramp(centre, sign):
+        return numpy.clip(0.9 + sign * slope * (t - centre), 0, 1.8)
+
+    trigger = ramp(1e-9, 1) - ramp(3e-9, 1) + 0.0
+    output = 1.8 - ramp(1.05e-9, 1) + ramp(3.05e-9, 1)
+    vectors = {"v(trigger)": trigger, "v(output)": output}
+    return t, vectors, slope
+
+
+def test_edge_chain_finds_the_inverting_edge_and_its_slope():
+    t, vectors, slope = ramp_record()
+    (falling,) = noise.edge_chain(t, vectors, ("trigger", "output"), False, 2.5e-9)
+    assert falling["time"] == pytest.approx(1.05e-9, abs=1e-13)
+    assert falling["slope"] == pytest.approx(-slope, rel=1e-6)
+    assert falling["start"] == pytest.approx(1.0e-9, abs=1e-13)
+    (rising,) = noise.edge_chain(t, vectors, ("trigger", "output"), True, 3.9e-9)
+    assert rising["time"] == pytest.approx(3.05e-9, abs=1e-13)
+    assert rising["slope"] == pytest.approx(slope, rel=1e-6)
+
+
+def test_edge_missing_from_the_window_fails():
+    t, vectors, _ = ramp_record()
+    with pytest.raises(noise.NoiseFailure):
+        noise.edge_chain(t, vectors, ("trigger", "output"), True, 2.5e-9)
+
+
+def test_edge_far_behind_its_trigger_fails():
+    t = numpy.arange(0, 4e-9, 1e-12)
+    slope = 1.8 / 50e-12
+    vectors = {"v(trigger)": numpy.clip(0.9 + slope * (t - 2.1e-9), 0, 1.8),
+               "v(output)": numpy.clip(0.9 - slope * (t - 3.25e-9), 0, 1.8)}
+    with pytest.raises(noise.NoiseFailure, match="leads"):
+        noise.edge_chain(t, vectors, ("trigger", "output"), False, 3.9e-9)
+    vectors["v(output)"] = numpy.clip(0.9 - slope * (t - 2.95e-9), 0, 1.8)
+    (falling,) = noise.edge_chain(t, vectors, ("trigger", "output"), False, 3.9e-9)
+    assert falling["start"] == pytest.approx(2.1e-9, abs=1e-13)
+
+
+def test_ramp_with_known_noise_gives_its_jitter():
+    # 1e-23 A^2/Hz for 50 ps into 10 fF at 36 V/ns: (1e-23 * 50e-12 / 2) / (10e-15 * 3.6e10)^2
+    expected = 1e-23 * 50e-12 / 2 / (10e-15 * 3.6e10) ** 2
+    times = numpy.linspace(1.0e-9, 1.05e-9, 3)
+    white = numpy.full(3, 1e-23)
+    assert noise.edge_variance(times, white, 10e-15, 3.6e10) == pytest.approx(expected, rel=1e-12)
+    assert noise.edge_variance(times, white, 10e-15, -3.6e10) == pytest.approx(expected, rel=1e-12)
+    assert math.sqrt(expected) * 1e15 == pytest.approx(43.92, abs=0.01)
+    rising = noise.edge_variance(times, numpy.array([0, 1e-23, 2e-23]), 10e-15, 3.6e10)
+    assert rising == pytest.approx(expected, rel=1e-12)
+
+
+@pytest.mark.parametrize("times, white, slope", [
+    ([1e-9, 1.05e-9], [1e-23, math.nan], 3.6e10),
+    ([1e-9, 1.05e-9], [1e-23, -1e-23], 3.6e10),
+    ([1.05e-9, 1e-9], [1e-23, 1e-23], 3.6e10),
+    ([1e-9, 1.05e-9], [1e-23], 3.6e10),
+    ([1e-9, 1.05e-9], [1e-23, 1e-23], 0.0),
+])
+def test_bad_edge_fails(times, white, slope):
+    with pytest.raises(ValueError):
+        noise.edge_variance(times, white, 10e-15, slope)
+
+
+def edge_set(**changed):
+    variances = {"pfd": 0.0, "divider": 0.0, "shifter_rise": 0.0, "shifter_fall": 0.0, "driver_rise": 0.0,
+                 "driver_fall": 0.0}
+    variances.update(changed)
+    return variances
+
+
+def test_driver_edges_reach_the_output_straight(loop):
+    frequency, loop_gain = loop
+    densities = noise.edge_densities(frequency, loop_gain, 18, 40e6, edge_set(driver_rise=1e-24, driver_fall=1e-24))
+    assert densities["driver"] == pytest.approx((2 * math.pi * 720e6) ** 2 * 1e-24 / 720e6, rel=1e-12)
+    spectrum = numpy.logspace(3, 8, 51)
+    flat = numpy.full(len(spectrum), densities["driver"][0])
+    assert noise.jitter_ps(spectrum, flat, 720e6) == pytest.approx(math.sqrt((20e6 - 10e3) / 720e6), rel=1e-9)
+
+
+def test_pfd_edges_pass_below_the_bandwidth_times_n(loop):
+    frequency, loop_gain = loop
+    densities = noise.edge_densities(frequency, loop_gain, 18, 40e6, edge_set(pfd=1e-24, divider=4e-24))
+    inside = (2 * math.pi * 720e6) ** 2 * 2 * 1e-24 / 40e6
+    assert densities["pfd"][0] == pytest.approx(inside, rel=0.02)
+    assert densities["pfd"][1] < 0.01 * inside
+    assert densities["divider"] == pytest.approx(4 * densities["pfd"], rel=1e-12)
+    assert densities["driver"] == pytest.approx([0, 0], abs=0)
+
+
+def test_shifter_edges_count_straight_and_inside_the_loop(loop):
+    frequency, loop_gain = loop
+    densities = noise.edge_densities(frequency, loop_gain, 18, 40e6, edge_set(shifter_rise=1e-24))
+    straight = (2 * math.pi * 720e6) ** 2 * 0.5e-24 / 720e6
+    inside = (2 * math.pi * 720e6) ** 2 * 2 * 1e-24 / 40e6
+    assert densities["shifter"][0] == pytest.approx(straight + inside, rel=0.02)
+    assert densities["shifter"][1] == pytest.approx(straight, rel=0.02)
+
+
+def test_missing_or_negative_edge_variance_fails(loop):
+    frequency, loop_gain = loop
+    variances = edge_set()
+    del variances["divider"]
+    with pytest.raises(ValueError):
+        noise.edge_densities(frequency, loop_gain, 18, 40e6, variances)
+    with pytest.raises(ValueError):
+        noise.edge_densities(frequency, loop_gain, 18, 40e6, edge_set(pfd=-1e-24))
+
+
+@pytest.fixture(scope="module")
+def held_resistor(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise_held")
+    shutil.copy(CASES / "noise_held.sp", folder)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "noise_held.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "noise_held.raw"
+
+
+def test_held_node_reads_the_current_noise_and_capacitance(held_resistor):
+    four_kt = 4 * BOLTZMANN * (27 + 273.15)
+    assert noise.white_current(rawfile.read(held_resistor, 0)) == pytest.approx(four_kt / 10e3, rel=1e-3)
+    capacitance = noise.node_capacitance(rawfile.read(held_resistor, 1), "sense", 1e9)
+    assert capacitance == pytest.approx(20e-15, rel=1e-3)
+
+
+def test_garbled_edge_noise_fails(held_resistor):
+    vectors = rawfile.read(held_resistor, 0)
+    del vectors["onoise_spectrum"]
+    with pytest.raises(noise.NoiseFailure):
+        noise.white_current(vectors)
+    with pytest.raises(noise.NoiseFailure):
+        noise.node_capacitance(rawfile.read(held_resistor, 0), "sense", 1e9)
+    with pytest.raises(noise.NoiseFailure):
+        noise.node_capacitance(rawfile.read(held_resistor, 1), "other", 1e9)
 
 
 # curves

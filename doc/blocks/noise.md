@@ -6,13 +6,13 @@ Every figure on this page is a model estimate. ngspice has no periodic noise ana
 
 ### Ring
 
-The ring's impulse sensitivity function (ISF) comes from one transient of two copies of the ring on the lock point's V_REG and band, each driving its level shifter. One copy gets 32 charge kicks of 5 fC into node n1, each a 10 ps triangle. The kicks are 3 + 1/32 cycles apart, so they walk through the cycle in steps of 1/32. The period is timed first in a short run of the ring alone, because the band table's frequency at that V_REG can differ from the ring alone by a few per cent and the kicks would then bunch at one phase. The phase shift of each kick is the change of the kicked copy's delay behind the unkicked copy, averaged over the rising and falling mid-level crossings in the 1.6 cycles before the next kick. Both copies share the time steps, so the numerical error of the crossings cancels to about 3 fs against shifts of up to 3 ps. The ISF is kept in rad/C. Normalised values (Γ_rms and Γ_dc) use q_max = C_n1 × swing, with C_n1 taken from an .ac of the held node at the oscillation frequency.
+The ring's impulse sensitivity function (ISF) is measured on each of its three nodes (n1, n2 and n3 inside the oscillator cell, labelled the same on the extracted cell). It comes from one transient of two copies of the ring on the lock point's V_REG and band, each driving its level shifter. One copy gets 36 charge kicks of 5 fC, each a 10 ps triangle, which take n1, n2 and n3 in turn. The kicks are 3 + 1/36 cycles apart, so they walk through the cycle in steps of 1/36, and each node gets 12 kicks 1/12 of a cycle apart. The period is timed first in a short run of the ring alone, because the band table's frequency at that V_REG can differ from the ring alone by a few per cent and the kicks would then bunch at one phase. The phase shift of each kick is the change of the kicked copy's delay behind the unkicked copy at n1, averaged over the rising and falling mid-level crossings in the 1.6 cycles before the next kick. Every kick's place in the cycle is taken from the unkicked copy's rising crossing of n1, so the three ISFs and the frozen points below share one time axis. Both copies share the time steps, so the numerical error of the crossings cancels to about 3 fs against shifts of up to 3 ps. The ISF is kept in rad/C. Normalised values (Γ_rms and Γ_dc) use q_max = C × swing of the node, with C taken from an .ac of the held node at the oscillation frequency.
 
-The device noise comes from .noise runs at 24 points of one cycle. At each point the three ring nodes are held at their transient voltages by sources, and the short-circuit current noise into n1 is read through the holding source (one .noise and one .ac for each point, no KLU). Each device's flicker part is taken from ngspice's 1/f component and its white part at the oscillation frequency. The free-running phase density follows Hajimiri's expression with the cyclostationary noise kept device by device:
+The device noise comes from .noise runs at 24 points of one cycle. At each point the three ring nodes are held at their transient voltages by sources, and the short-circuit current noise into each node is read through its own holding source (three .noise and three .ac runs for each point, no KLU). Because the other two nodes are held, each reading contains only the devices on that node: the stage that drives it, its band switches and the gates it drives. Each device's flicker part is taken from ngspice's 1/f component and its white part at the oscillation frequency. The free-running phase density follows Hajimiri's expression with the cyclostationary noise kept device by device and node by node:
 
-S_φ(f) = 3 × Σ_devices [ mean(Γ² S_white) + (mean(Γ √S_flicker(f)))² ] / (2πf)²
+S_φ(f) = Σ_nodes Σ_devices of the node [ mean(Γ_node² S_white) + (mean(Γ_node √S_flicker(f)))² ] / (2πf)²
 
-with the means taken over the cycle and the factor 3 for the three identical stages. The flicker term uses the product of the ISF and each device's own conduction, which has a large mean even where Γ_dc is small, because each device only conducts on one edge. In the tt run the free-running ring's flicker part is larger than its white part below about 1.5 MHz (at N = 18), so flicker sets the ring's own phase noise inside the loop bandwidth.
+with the means taken over the cycle. The flicker term uses the product of the ISF and each device's own conduction, which has a large mean even where Γ_dc is small, because each device only conducts on one edge.
 
 ### Regulator, V_REF and filter
 
@@ -21,6 +21,28 @@ One .noise run for each lock point holds the bias (EN high, FAST low), the pump 
 ### Pump and IREF
 
 A second .noise run holds V_CP at the bias block's V_REF with UP and DN both on, and reads the current noise into V_CP. In lock both sources are on only for the PFD reset, so each device's white part is weighted by the duty d = reset width × f_ref and its flicker part by d², which is what reaches baseband. The bias devices in this run are the IREF noise.
+
+### PFD, divider, level shifter and driver
+
+These stages add the timing noise of their edges, which is white from edge to edge. One transient at the lock point of the highest N holds the oscillator cell at that band and V_REG, the divider at that N, the pad driver into 1 pF, and the PFD between FB and a 40 MHz REF with 100 ps edges through 50 Ω, with the pump and the bias behind the PFD and V_CP held at V_REF. CLK, FB, CLK_OUT, UP, UPB, DN and DNB carry the wire estimates of pll_core. The supplies ramp from zero in 1 ns, because the divider's flops leave the operating point unsolvable, and the transient runs for 2.6 reference periods at 200 steps a CLK cycle. The divider must divide by N within 2 %, or the step fails.
+
+| Stage | Nodes of the path, from its trigger | Edges |
+|---|---|---|
+| level shifter | xvco.n3, xvco.rout, xvco.y, CLK | rising and falling CLK |
+| pad driver | CLK, d1, d2, d3, CLK_OUT | rising and falling CLK_OUT |
+| divider | CLK, prescale_first_b, prescale_first, count_clock_b, count_clock, count_first_b, count_first, feedback_b, FB | rising FB |
+| PFD | REF, up_qb, up_q, up_inverted, up_matched, UP | rising UP |
+| PFD | FB, dn_qb, dn_q, dn_inverted, dn_matched, DN | rising DN |
+
+Each path is walked back from the last crossing of its last node at least 1 ns before the end of the run, taking for every node its latest mid-level crossing before that of the node it drives. A node that leads the next one by more than 1 ns fails the step. The trigger is not counted, because it belongs to the stage before. The coupling node xvco.x is not a path node, so the noise of its 250 kΩ bias resistor is not included.
+
+Every node of a path is frozen at three instants, evenly spaced from the start of its window to its crossing. The window starts at the crossing of the node before it, or half the node's own ramp (swing over slope) before its crossing if that is earlier. At each instant every signal node of the deck is held at its transient voltage, and the white current noise into the path node is read through its holding source at 1 GHz, with each device's 1/f part removed. An .ac of the held node at the crossing gives its capacitance C. The node's timing variance is the charge noise collected in its window over its charging current:
+
+σ² = ∫ S_i(t)/2 dt / (C dV/dt)²
+
+with S_i one-sided and dV/dt the slope of the transient at the crossing. A stage's variance is the sum over its nodes. In the frozen runs the bias block is left out and its outputs (V_REF, IREF, IBUF) are held at their transient voltages, because its start-up circuit made every operating point of the deck need gmin stepping and the runs about seven times slower.
+
+An edge variance σ² repeated at a rate f_e gives a one-sided phase density (2π f_out)² × 2σ²/f_e at the output. The PFD and divider act once a reference period. The driver acts on both edges at f_out, and the mean of their variances is used. The level shifter acts the same way, but its output CLK also clocks the divider, so its rising edge is taken again as an edge inside the loop. The two parts are added as if uncorrelated, which overstates the level shifter inside the loop bandwidth by about 2/N.
 
 ### Loop shaping
 
@@ -31,6 +53,9 @@ Each source reaches the output phase through its own transfer, with T(f) from `m
 | ring (free-running phase) | 1 / (1 + T) |
 | V_REG noise with the loop opened at the pump (op-amp, regulator, V_REF, filter) | (K_VCO / jf) / (1 + T) |
 | current into V_CP (pump, IREF) | (2π N / I_CP) × T / (1 + T) |
+| edge variance of the PFD and divider (s²) | (2π f_out)² × 2 / f_ref × \|T / (1 + T)\|² |
+| edge variance of the driver, mean of both edges (s²) | (2π f_out)² / f_out |
+| edge variance of the level shifter (s²) | as the driver, plus its rising edge as the divider |
 
 The densities are integrated exactly for a power law between the points of the sweep (20 points a decade). L(f) is half the one-sided phase density.
 
@@ -40,46 +65,64 @@ The stretch figure takes a 20 mV sinusoidal VDD ripple (amplitude) from 100 kHz 
 
 ## Results
 
-All figures are model estimates at the worst lock point of each corner, from the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER). The ring's impulse sensitivity and .noise come from the extracted cell.
+All figures are model estimates at the worst lock point of each corner, from the blocks bench run on the extracted oscillator cell (runs in the table under "Runs"). The ring's impulse sensitivity and .noise, and the level shifter's edges, come from the extracted cell. The other stages are schematics with their wire estimates.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| random_jitter_ps | 7.20 | 9.22 | 5.43 | 15 at the worst corner |
+| random_jitter_ps | 7.19 | 9.20 | 5.42 | 15 at the worst corner |
 | worst N | 17 | 14 | 15 | |
 | phase_noise_dbc_1mhz | -96.4 | -96.3 | -99.4 | |
 | jitter_opamp_ps | 6.27 | 8.01 | 4.68 | 6 with V_REF (plan) |
-| jitter_ring_ps | 2.35 | 3.13 | 1.84 | |
-| jitter_filter_ps | 2.34 | 2.94 | 1.81 | |
+| jitter_vref_ps | 0.46 | 0.50 | 0.41 | |
+| jitter_ring_ps | 2.29 | 3.05 | 1.80 | 8 (plan) |
+| jitter_ring_n1_ps, jitter_ring_n2_ps, jitter_ring_n3_ps | 1.32, 1.32, 1.32 | 1.76, 1.76, 1.77 | 1.04, 1.04, 1.04 | |
+| jitter_filter_ps | 2.34 | 2.94 | 1.81 | 5 with the pump (plan) |
 | jitter_pump_ps | 1.13 | 1.45 | 0.86 | |
-| jitter_vref_ps, jitter_regulator_ps, jitter_iref_ps | 0.46, 0.16, 0.11 | 0.50, 0.32, 0.17 | 0.41, 0.07, 0.08 | |
+| jitter_regulator_ps, jitter_iref_ps | 0.16, 0.11 | 0.32, 0.17 | 0.07, 0.08 | |
+| jitter_pfd_ps | 0.124 | 0.184 | 0.117 | 4 with the divider and buffers (plan) |
+| jitter_divider_ps | 0.082 | 0.114 | 0.097 | |
+| jitter_shifter_ps | 0.052 | 0.082 | 0.045 | |
+| jitter_driver_ps | 0.014 | 0.021 | 0.016 | |
 | supply_jitter_pp_ps | 27.2 | 41.7 | 37.9 | 60 (stretch) |
 
-The random jitter meets 15 ps at every corner. The op-amp with V_REF is the largest source (6.3, 8.0 and 4.7 ps), over the plan's 6 ps share at tt and ss_hot (signoff/pending, opamp_noise_share), and the ring itself gives 1.8 to 3.1 ps. The supply jitter meets its 60 ps stretch limit at every corner. Before the op-amp's noise was lowered (DR17, doc/attempts/random_jitter.md) the estimate was 26.9 to 32.7 ps.
+The random jitter meets 15 ps at every corner. The op-amp with V_REF is the largest source (6.3, 8.0 and 4.7 ps together), over the plan's 6 ps share at tt and ss_hot (signoff/pending, opamp_noise_share). The ring gives 2.3, 3.1 and 1.8 ps, against 8 ps in the plan, and its three nodes contribute equally to within 1 %. The PFD, divider, level shifter and driver together give 0.16, 0.23 and 0.16 ps (root sum of squares), far inside their 4 ps share. The PFD's floor lies near -132 dBc/Hz inside the loop bandwidth at tt, at least 23 dB below the total from 10 kHz to 1 MHz, so these stages move the random jitter by less than 0.01 ps. The supply jitter meets its 60 ps stretch limit at every corner.
 
-doc/plots/phase_noise_CORNER.png shows the output phase noise of each source at the worst lock point of each corner, with the integration range shaded. It is drawn from the curves that `figures()` writes to phase_noise_CORNER.csv in the run folder, here those of the CI run on the extracted cell:
+The edge jitter of each stage at the lock point of the highest N is listed below (rms of one edge).
 
-    python3 -m pll.noise plot build/signoff/pll/spec/blocks/tt/phase_noise_tt.csv doc/plots/phase_noise_tt.png
+| Edge (fs rms) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| level shifter, rising / falling CLK | 128 / 197 | 211 / 245 | 92 / 217 |
+| pad driver, rising / falling CLK_OUT | 72 / 91 | 110 / 110 | 54 / 112 |
+| divider, CLK to FB | 240 | 342 | 271 |
+| PFD, REF to UP and FB to DN together | 363 | 555 | 328 |
+
+With the ISF of n1 taken for all three nodes and without the digital stages, the earlier code gave 2.35, 3.13 and 1.84 ps from the ring and 7.20, 9.22 and 5.43 ps in total on the same lock points (runs build/jit_base/CORNER). The per-node estimate of the ring is 2 to 3 % lower.
+
+doc/plots/phase_noise_CORNER.png shows the output phase noise of each source at the worst lock point of each corner, with the integration range shaded. It is drawn from the curves that `figures()` writes to phase_noise_CORNER.csv in the run folder:
+
+    python3 -m pll.noise plot build/jit_tt/spec/blocks/tt/phase_noise_tt.csv doc/plots/phase_noise_tt.png
 
 ## Runs
 
-The runs below were made on the schematic ring before the oscillator cell was drawn, for the CPU figures that follow.
+| Corner | Run | Wall time of the bench | CPU of the noise step (s) | CPU of the earlier noise code (s) |
+|---|---|---|---|---|
+| tt | `signoff sim signoff/pll.toml blocks --corner tt --out build/jit_tt` | 14 min 18 s | 339 | 168 |
+| ss_hot | `signoff sim signoff/pll.toml blocks --corner ss_hot --out build/jit_ss_hot` | 13 min 25 s | 360 | 181 |
+| ff_cold | `signoff sim signoff/pll.toml blocks --corner ff_cold --out build/jit_ff_cold` | 14 min 34 s | 286 | 221 |
 
-| Corner | Run | Note |
-|---|---|---|
-| tt | `signoff sim signoff/pll.toml blocks --corner tt --out build/noise/final_tt` | blocks bench, model estimate |
-| ss_hot | `signoff sim signoff/pll.toml blocks --corner ss_hot --out build/noise/final_ss_hot` | blocks bench, model estimate |
-| ff_cold | `signoff sim signoff/pll.toml blocks --corner ff_cold --out build/noise/blocks_ff_cold` | blocks bench, model estimate |
-
-The CPU time of `figures()` alone was read with the corner's environment set by hand and the lock points of the same run (two ngspice runs at a time, on a loaded machine).
+The benches were run two at a time on a loaded machine, each with its own two ngspice workers in the noise step, and the CPU of the noise step is the bench's cpu_noise_s. The last column is the noise code before the per-node ISF and the digital stages, run by a scratch driver that calls its `figures()` with the same run's header, cells, block figures and lock points (runs build/jit_base/CORNER, ngspice CPU only). The change adds 65 to 180 s of CPU to each corner's blocks bench. The noise step took 289, 285 and 152 s of wall time at tt, ss_hot and ff_cold, against 116, 124 and 121 s for the earlier code run alone. CPU read this way varies with the load on the machine, so the spread between corners is not all the code's. The edges take about 50 s for their transient and 35 s for their frozen points at tt, and the rest of the increase is the longer ISF transient and the three .noise runs per frozen point.
 
 ## What the estimate leaves out
 
-- The PFD, divider, level shifter and pad driver are not in the random jitter. The plan gives them 4 ps.
-- The ISF is measured on n1 only and taken as the same for the other two nodes, shifted by a third of a cycle. The ring's own supply-current noise acting through the regulator's output impedance is not included.
+- The PFD, divider, level shifter and driver give a white floor only. Their flicker noise, which would modulate the edge delays slowly, is not included.
+- The edges are measured at the lock point of the highest N and used at every lock point of the corner, with that lock point's N, f_out and T(f). A scratch run of `edge_noise` at tt on N = 14 (band 4, 1.211 V) gave every stage's edge within 3 % of N = 18 (band 2, 1.176 V), runs build/jit_dev/edges14 and build/jit_dev/edges.
+- The noise of the PFD's reset path is common to UP and DN and is not included. The REF path starts at the REF pin, so the reference clock's own noise is outside the IP and not included either.
+- The ring's own supply-current noise acting through the regulator's output impedance is not included.
 - The pump's noise uses the reset width alone as its on-time, not the static phase error.
 - The supply-jitter figure uses the quasi-static delay sensitivity of the level shifter and driver. Above about 10 MHz the level shifter's 16 ns bias network no longer follows VDD, so the figure is less exact at the top of the sweep.
-- The reference clock's own noise is outside the IP and not included.
 
 ## Tests
 
-tests/test_noise.py checks the ISF extraction on a synthetic record with a known sinusoidal ISF of either sign, the integration of a flat -100 dBc/Hz (14.377 ps at 700 MHz) and of a 1/f² density, the folding of white and flicker noise through the ISF, the loop shaping of a VCO, a V_REG and a pump source above and below the bandwidth, the choice of the worst lock point in both orders, thermal noise of two resistors from a real ngspice .noise run (tests/cases/noise_divider.sp), and that a missing, truncated or garbled simulator output fails.
+tests/test_noise.py checks the ISF extraction on a synthetic record with a known sinusoidal ISF of either sign, the integration of a flat -100 dBc/Hz (14.377 ps at 700 MHz) and of a 1/f² density, that the ISF deck's kicks take n1, n2 and n3 in turn, the folding of white and flicker noise through the ISF and the sum over nodes with their own ISFs and devices, the loop shaping of a VCO, a V_REG and a pump source above and below the bandwidth, the choice of the worst lock point in both orders, thermal noise of two resistors from a real ngspice .noise run (tests/cases/noise_divider.sp), and that a missing, truncated or garbled simulator output fails.
+
+For the digital stages it checks the crossing, slope and window of an inverting ramp pair on both edges, that an edge missing from the window or more than 1 ns behind its trigger fails, that 1e-23 A²/Hz for 50 ps into 10 fF at 36 V/ns gives 43.92 fs on a rising or a falling edge, the transfers of the PFD, divider, driver and level shifter above and below the bandwidth (a driver edge of 1 ps rms gives √(20 MHz / 720 MHz) ps), the current noise 4kT/R and the capacitance of a held node from a real ngspice run (tests/cases/noise_held.sp), and that a garbled or missing noise or ac plot fails.
