@@ -70,7 +70,8 @@ def synthesise(folder):
     return yosys_report(done.stdout)
 
 
-def simulate(folder, figures_file):
+def run_modules(folder, modules, timescale, environment):
+    """Builds pll_ctrl in Icarus and runs each cocotb module; the cases of every module, in order."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -82,24 +83,28 @@ def simulate(folder, figures_file):
     runner = get_runner("icarus")
     build = folder / "sim_build"
     try:
-        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, timescale=("1ns", "1ps"),
+        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, timescale=timescale,
                      build_args=["-Wall"], always=True, log_file=folder / "build.log")
     except (RuntimeError, SystemExit) as error:
         raise BenchError(f"Icarus build failed: {error}, see {folder / 'build.log'}") from None
 
     found = []
-    for module in MODULES:
+    for module in modules:
         results = folder / f"{module}.xml"
         if results.exists():
             results.unlink()
         try:
             runner.test(test_module=module, hdl_toplevel=TOP, build_dir=build, test_dir=folder,
-                        results_xml=str(results), timescale=("1ns", "1ps"), log_file=folder / f"{module}.log", seed=1,
-                        extra_env={"LOGIC_FIGURES": str(figures_file)})
+                        results_xml=str(results), timescale=timescale, log_file=folder / f"{module}.log", seed=1,
+                        extra_env=environment)
         except (RuntimeError, SystemExit) as error:
             raise BenchError(f"{module} did not run: {error}, see {folder / (module + '.log')}") from None
         found += cases(results)
     return found
+
+
+def simulate(folder, figures_file):
+    return run_modules(folder, MODULES, ("1ns", "1ps"), {"LOGIC_FIGURES": str(figures_file)})
 
 
 def figures(figures_file):

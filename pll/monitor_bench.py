@@ -4,12 +4,9 @@ import os
 import sys
 from pathlib import Path
 
-from pll.logic_bench import BenchError, cases, cpu_seconds
+from pll.logic_bench import BenchError, cpu_seconds, run_modules
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "pll_ctrl.sv"
-TESTS = ROOT / "tests" / "logic"
-TOP = "pll_ctrl"
 MODULE = "pll_ctrl_monitor"
 DIVIDES = (14, 15, 16, 17, 18)
 WINDOW = 1024
@@ -65,32 +62,7 @@ def figures(figures_file):
 
 
 def simulate(folder, figures_file):
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        raise BenchError(f"cocotb is not installed: {error}") from None
-
-    for path in (str(TESTS), str(ROOT)):
-        if path not in sys.path:
-            sys.path.insert(0, path)
-    runner = get_runner("icarus")
-    build = folder / "sim_build"
-    try:
-        runner.build(sources=[RTL], hdl_toplevel=TOP, build_dir=build, timescale=TIMESCALE, build_args=["-Wall"],
-                     always=True, log_file=folder / "build.log")
-    except (RuntimeError, SystemExit) as error:
-        raise BenchError(f"Icarus build failed: {error}, see {folder / 'build.log'}") from None
-
-    results = folder / f"{MODULE}.xml"
-    if results.exists():
-        results.unlink()
-    try:
-        runner.test(test_module=MODULE, hdl_toplevel=TOP, build_dir=build, test_dir=folder, results_xml=str(results),
-                    timescale=TIMESCALE, log_file=folder / f"{MODULE}.log", seed=1,
-                    extra_env={"MONITOR_FIGURES": str(figures_file)})
-    except (RuntimeError, SystemExit) as error:
-        raise BenchError(f"{MODULE} did not run: {error}, see {folder / (MODULE + '.log')}") from None
-    return cases(results)
+    return run_modules(folder, [MODULE], TIMESCALE, {"MONITOR_FIGURES": str(figures_file)})
 
 
 def main(arguments):
