@@ -493,9 +493,7 @@ def supply_deck(vdd, v_reg, current, conductance, raw):
         "xfilter vcp vreg 0 loop_filter",
         "cwvreg vreg 0 1p $ wire estimate of pll_core",
         f"gring vreg 0 cur='{current:.6g} + {conductance:.6g} * (v(vreg) - {v_reg:.6g})'",
-        # a gain of 100 leaves V_REG within the op-amp's offset over 100 of the lock point (14.6 mV of
-        # offset at ff, 1.71 V and 105 C put it 15 mV off with a gain of one)
-        f"bservo servo 0 v = v(vref) + 100 * (v(vreg) - {v_reg:.6g})",
+        f"bservo servo 0 v = v(vref) + v(vreg) - {v_reg:.6g}",
         "lservo servo vcp 1meg",
         "vnoise probe 0 dc 0 ac 1",
         "",
