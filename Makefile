@@ -5,6 +5,12 @@ CORNER ?= tt
 CORNERS := tt ss_hot ff_cold
 PYTHON ?= python3
 FLOW_RUN ?= $(or $(TMPDIR),/tmp)/pll_ctrl_flow
+JOBS ?= 3
+CROSSINGS := ss_cold ff_hot ss_lowrc ff_highrc
+CROSSING_DECKS := ring bias tspc pfd divider chargepump opamp regulator vco_output driver
+CROSSING_CONFIG := benches/crossings.toml
+CROSSING_RECORD := build/crossings
+CI_RECORD ?=
 
 .PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow
 
@@ -69,11 +75,17 @@ pending:
 	@cat signoff/pending
 
 crossings:
-	mkdir -p runs
-	( for bench in bias tspc pfd divider chargepump opamp regulator vco_output driver ring; do \
-	    signoff sim $(CONFIG) $$bench --corner ss_hot --at temp=-40; \
-	    signoff sim $(CONFIG) $$bench --corner ff_cold --at temp=105 --at vdd=1.71; \
-	  done ) 2>&1 | tee runs/crossings.log
+	$(PYTHON) -m pll.crossings run $(CROSSING_RECORD) $(CROSSING_DECKS) --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) --jobs $(JOBS)
+
+# pump and pushing read the band table of their crossing
+	for corner in $(CROSSINGS); do \
+	  rm -f tests/cases/band_table_$$corner.csv; \
+	  $(PYTHON) -m pll.bandtable --config $(CROSSING_CONFIG) $(CROSSING_RECORD)/ring_$$corner tests/cases/band_table_$$corner.csv \
+	    > $(CROSSING_RECORD)/band_table_$$corner.log 2>&1 || echo "band table at $$corner failed: $(CROSSING_RECORD)/band_table_$$corner.log"; \
+	done
+
+	$(PYTHON) -m pll.crossings run $(CROSSING_RECORD) pump blocks pushing --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) --jobs $(JOBS)
+	$(PYTHON) -m pll.crossings doc $(CROSSING_RECORD) doc/crossings.md --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) $(if $(CI_RECORD),--ci $(CI_RECORD))
 
 layout: build/layout/vco.gds
 

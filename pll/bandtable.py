@@ -204,7 +204,7 @@ def preset_time_constant(run, folder, ring_current):
     return blocks.preset_figures(run["vdd"], folder, ring_current)["tau_preset_us"] * 1e-6
 
 
-def generate(run_folder, output, tau_preset_s=None):
+def generate(run_folder, output, tau_preset_s=None, config="signoff/pll.toml"):
     run = ring_run(run_folder)
     f_hz, levels = ring_log(run["log"].read_text())
     if tau_preset_s is None:
@@ -216,18 +216,21 @@ def generate(run_folder, output, tau_preset_s=None):
     table = BandTable(corner=run["corner"], vdd=run["vdd"], v_low=levels["vreg_low_v"], v_mid=levels["vreg_mid_v"],
                       v_high=levels["vreg_high_v"], f_hz=f_hz, tau_preset_s=tau_preset_s)
     origin = (f"python3 -m pll.bandtable {run_folder} {output} from {run['log']} "
-              f"(signoff sim signoff/pll.toml ring --corner {run['corner']} --out {run_folder}); "
+              f"(signoff sim {config} ring --corner {run['corner']} --out {run_folder}); "
               f"tau_preset_s from {how}")
     write(table, output, origin)
     return table
 
 
 def main(arguments):
+    config = "signoff/pll.toml"
+    if arguments[:1] == ["--config"] and len(arguments) > 1:
+        config, arguments = arguments[1], arguments[2:]
     if len(arguments) not in (2, 3):
-        print("usage: python3 -m pll.bandtable RING_RUN_FOLDER OUTPUT.csv [TAU_PRESET_S]", file=sys.stderr)
+        print("usage: python3 -m pll.bandtable [--config CONFIG] RING_RUN_FOLDER OUTPUT.csv [TAU_PRESET_S]", file=sys.stderr)
         return 2
     try:
-        table = generate(arguments[0], arguments[1], float(arguments[2]) if len(arguments) == 3 else None)
+        table = generate(arguments[0], arguments[1], float(arguments[2]) if len(arguments) == 3 else None, config)
     except (OSError, RuntimeError, ValueError) as error:
         print(f"band table failed: {error}", file=sys.stderr)
         return 1

@@ -148,3 +148,42 @@ The attempts on V_REG's rejection of VDD ripple are from a scratch AC deck with 
 | the resistor of the level shifter failed LVS by 1.1 % | twelve 22.5 µm snake segments extract as 267.3 µm against 270 µm | 22.75 µm segments, which extract as 270.3 µm |
 | six logic cases failed on the band tables of the extracted cell | the cases held facts of the old tables (REACH at ff_cold for N = 14, band 7 searched at N = 15), and tt at N = 14 became a true tie between bands 3 and 4 | REACH cases on a scaled table, reach_ff_cold_560 takes REACH from the table, a band tied within one count is accepted |
 | the ring bench on the extracted cell gave no figures at ss and -40 °C | band 7 at V_LOW (56.6 MHz) held one edge in the first window, and signoff voids a run on a failed measure that the deck's retry expects | first_rise and second_rise in the bench's may_fail, and the deck quits with an error when a band never gives two edges |
+
+## Crossings
+
+The crossing runs of `make crossings` (doc/crossings.md, benches/crossings.toml): ss at -40 °C (ss_cold), ff at 105 °C and 1.71 V (ff_hot), ss with low resistors and capacitors (ss_lowrc) and ff with high ones (ff_highrc). Each run folder is build/crossings/BENCH_CROSSING of the run that doc/crossings.md names.
+
+### Rows of the configuration missed at a crossing
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| V_REG rejects VDD ripple by only 40.4 dB at 5 MHz at ss_cold and 39.8 dB at ff_hot (dr10_rejection, 42 dB) | regulator_ss_cold, regulator_ff_hot (schematic) | Both crossings run at 1.71 V. At ss_cold the op-amp's unity gain falls to 11.0 MHz (opamp_ss_cold), so it has little gain left at 5 MHz. At ff_hot its DC gain falls to 39.5 dB and its offset rises to 17.3 mV (opamp_ff_hot), the regulator's V_CP offset in CAL is -15.2 mV and V_MID sits 1.7 % low (vreg_mid_ratio 0.639). Both passive crossings meet the row (-45.4 dB). | Not changed. A bias that holds the op-amp's output-stage current over temperature and supply is the next change (doc/blocks/regulator.md). The miss stands. |
+| Largest band step 26.6 % at ss_cold (dr4_band_step, 25 %) | ring_ss_cold (extracted vco) | The step from band 0 to band 1 is the largest, and with high capacitors and slow transistors the first band capacitor weighs most against the bare ring. | Not changed. The ring needs a finer top step (a smaller first capacitor or a fourth band bit). The miss stands. |
+| Band span 2.435 at ff_hot and 2.577 at ss_lowrc (dr4_band_span, 2.6) | ring_ff_hot, ring_ss_lowrc (extracted vco) | Both crossings have low capacitors at 105 °C. The MIM band capacitors are then the smallest share of the stage load, so band 7 runs relatively fast. ff_cold, also with low capacitors, gives 2.622 in CI. | Not changed. By a first-order estimate (not run), about 12 % more band capacitance would restore the span, but it would widen the step that already misses at ss_cold, so it must come with the finer top step. The miss stands. |
+| Model bandwidth at N = 18 5.69 % below N = 14 at ss_cold (dr1_bandwidth_spread_low, -5 %) | blocks_ss_cold (model, on 924fdf2) | As at ss_hot: N = 14 locks in band 1 and N = 18 in band 0. | Not changed. The attempts in doc/attempts/dr1_bandwidth.md apply. ss_lowrc (+1.6 %) and ff_highrc (+3.5 %) meet the row. |
+| The clock at the pad moves 0.0505 %/% at 5 MHz at ss_lowrc on the new pad driver (pushing_pad, 0.05), N = 18, and moved 0.0537 %/% there with the former driver | pushing_ss_lowrc on 3412586 (5 MHz only), and its first run on 11ee58d (extracted vco, whole divider) | The level shifter and driver on raw VDD add their delay modulation to the ring's own 0.0228 %/%. The new driver (c8e9dd3) takes 0.003 %/% off there, which is not enough. ff_hot gives 0.0459 %/% on the new driver. | Not changed. The row is met at the sign-off corners and missed at this crossing, so it goes in pending as a crossing row. |
+
+The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to peak (blocks_ss_cold, model). The poor rejection at 5 MHz there is the likely cause, and the row gates nothing.
+
+### Plan targets missed at a crossing
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| I_CP R2 falls 20.4 % at ss_cold against the plan's 18 % (icp_r2_spread, re-measured) | bias_ss_cold, chargepump_ss_cold (schematic) | The voltage across R_SET (rset_drop_v) is 0.828 V against 1.038 V at tt (-20.2 %), because V_SG of the lvt diode is largest at ss, -40 °C and 1.71 V. I_CP / IREF is 3.986 against 3.995 at tt. R2 and R_SET are both res_high_po, so their corner cancels. At the other crossings the drop stays within -6.8 % (ss_lowrc) and +8.3 % (ff_highrc). The model's bandwidth at ss_cold is still 1.52 to 1.81 MHz, because K_VCO is higher there. | Not changed. Forcing a fraction of V_REF (VDD/2) across R_SET with a small amplifier would remove V_SG from IREF and leave only the supply's ±5 %. |
+| Pump supply current 215.8 µA at ff_hot and 232.6 µA at ss_lowrc against about 200 µA (pump_power, re-measured) | chargepump_ff_hot, chargepump_ss_lowrc (schematic) | The figure at ff_hot is the same 215.8 µA as the earlier run in doc/blocks/pump.md, so the grown mirror units did not change it. IBUF from the beta multiplier rises to 14.3 µA at ff_hot and 16.3 µA at ss_lowrc (9.9 µA at tt), and the cascodes and dump buffer run from IBUF. | Not changed. Biasing them from IREF, which rises 15 % at most at the crossings, would tie the current to I_CP (not run). The power row is judged at tt only (7.0 mW of 16 mW in CI), and 33 µA more at 1.71 V costs 0.06 mW. |
+| Regulation bandwidth 13.0 MHz at ss_cold, 14.4 MHz at ff_hot and 18.8 MHz at ss_lowrc against 20 MHz (regulator_bandwidth) | regulator_* (schematic) | The op-amp's unity gain into R_C, C_C and the gate is 11.0, 20.1 and 20.6 MHz there (opamp bench). | Not changed. Same cause and next change as the rejection miss. |
+| Regulation margin 54.7° at ss_lowrc and at ff_highrc against the plan's 55° (regulator_margin) | regulator_ss_lowrc, regulator_ff_highrc (schematic) | Light load, as at ff_cold (54.2°). The specification's 50° holds. | Not changed. |
+| Op-amp DC gain 39.5 dB at ff_hot against 45 dB, and unity gain 11.0, 20.1 and 20.6 MHz at ss_cold, ff_hot and ss_lowrc against 50 MHz | opamp_* (schematic) | The self-biased output stage loses current and gain at 1.71 V. | Not changed. See the rejection miss. |
+| PFD reset pulse 334.6 ps at ss_cold and 323.4 ps at ss_lowrc against about 250 ps (pfd_reset_width) | pfd_ss_cold, pfd_ss_lowrc (schematic) | Slow transistors in the reset delay, as at ss_hot (315.5 ps in CI). | Not changed. No row bounds the reset width. |
+| Op-amp random jitter 9.1 ps at ss_cold and 7.2 ps at ss_lowrc against the 6 ps share (opamp_noise_share) | blocks_ss_cold, blocks_ss_lowrc (model, noise estimate before 4b49d5d) | As at ss_hot. The totals are 10.1 and 8.3 ps against 15 ps. | Not changed. |
+
+### Benches that failed at a crossing
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| vco_output at ss_cold gives no figure ("the measure rise_a, fall_a, rise_b, supply found nothing") | vco_output_ss_cold (extracted vco) | At the bench's slowest point (band 7 at V_LOW, 0.804 V from a source) the ring itself stops: its output rout swings for about 20 ns after the start and then rests at 0.80 V, so CLK rests at 0.43 to 0.45 V. The ring bench, which supplies the cell through the regulator at the same preset, reads 56.6 MHz there. The lock points at ss_cold are band 2 (N = 14) and band 0 (N = 18), far above that point, and a stopped FB raises FAULT_NOFB. | Not changed. The ring's loop gain with band 7 at 0.80 V at ss and -40 °C is marginal; the point stands as a bench miss, listed in signoff/pending. |
+| pump at ss_cold stops with "V_CP - V_REF moves from -2.99 to -1.50 mV inside the window" | pump_ss_cold | The regulator and op-amp are slowest at ss_cold (13 MHz loop, 11 MHz op-amp), and V_CP is still settling in the measured window. The bench refuses the run as it should. | More settling cycles before the window at slow corners (SETTLE_CYCLES in pll/pumpbench.py). |
+| pushing at ss_cold stops with "N = 14 runs at 708.3 MHz, more than 2 % from 560 MHz; N = 18 runs at 808.8 MHz" at 100 kHz | pushing_ss_cold (ss_cold_ripple_hz_100000.0) | The short hold run that finds V_CP gives 0.749 V at N = 14, 106 mV below V_REF, so the op-amp has not settled within it at ss_cold, and V_REG then sits at 1.266 V instead of 1.162 V. The run was stopped after that point (exit 143), because the other ripple points start from the same hold run. | Lengthen the hold run at slow corners, or refuse a hold run whose V_CP still moves, in pll/pushing.py. |
+| blocks at ss_cold stopped with "band 5 ring gives 5 rising edges in 80 ns at 0.802 V" | blocks_ss_cold, first run | The V_LOW ring run for the model's band table stopped at 80 ns, and bands 5 to 7 run at 57 to 71 MHz at V_LOW there. | Fixed on main by 924fdf2 (130 ns). The run on it ends cleanly. |
+| blocks at ff_hot stops in its noise stage, first with "the supply noise bench holds V_REG at 1.0866 V, not 1.1012 V" and, with a servo gain of 100 that was tried and reverted (3412586), with "holds V_REG at 2.1307 V, not 1.1012 V" | blocks_ff_hot, first run on 11ee58d and the record's run on 3412586 | With the servo gain of one, V_REG was held off the lock point by the op-amp's offset, 14.6 mV at ff_hot. With main's servo gain of 100 (pll/noise.py, supply_deck) the operating point of the deck lands at V_REG = 2.13 V, above the 1.71 V supply, so that servo does not hold at ff_hot. A trial of the same gain in a scratch copy gave the same 2.1307 V. The model figures printed before the noise stage on 3412586 include phase_margin_deg = 55.0 and bandwidth_spread_pct = -0.77. | The gain of one was restored, because the gain of 100 also gave a false operating point at tt (2.14 V). A starting point for the .op near the lock point is the next change; the miss stands. |
+| blocks at ff_highrc timed out after 20 minutes | blocks_ff_highrc, first run | The machine was loaded (load 11 on 8 cores), and the run had 681 s of CPU in 20 minutes. | patience = 2 in benches/crossings.toml. The repeated run ended cleanly in 17.4 minutes. |
