@@ -33,8 +33,9 @@ shifter) is drawn in Magic by layout/vco.tcl, and every bench simulates its extr
 loop closes on transistors, with the extracted oscillator, and locks at tt, ss_hot and ff_cold. pll_ctrl,
 the controller in rtl/, brings the loop up, searches the band and watches lock, and it is verified in
 Icarus against the sampled loop model of pll/model.py, whose parameters come from the block benches at
-each corner. The frequency monitor, the OpenROAD flow, the datasheet and three of the four planted faults
-are not built yet, and signoff/pending lists them with every row that is not met.
+each corner. pll_ctrl also holds the frequency monitor, and it goes through the stock OpenROAD flow on
+sky130hd by flow/run.sh. doc/datasheet.md is the reference manual for a user who integrates the IP, with
+the source and run of every figure, and signoff/pending lists every row that is not met.
 
 ## Blocks
 
@@ -51,11 +52,12 @@ are not built yet, and signoff/pending lists them with every row that is not met
 | vco | spice/vco.spice, layout/vco.tcl | the drawn cell: three inverters on V_REG with 3-bit binary MIM bands and band gates buffered on V_REG, and the level shifter (MIM coupling into a self-biased inverter on VDD) |
 | driver | spice/driver.spice | tapered inverter chain into the 1 pF pad |
 | pll_core | spice/pll_core.spice | the analog top that holds every block above |
-| pll_ctrl | rtl/pll_ctrl.sv | sequencer, band search with REACH, lock and loss-of-lock detector and registers, clocked by REF |
+| pll_ctrl | rtl/pll_ctrl.sv, flow/ | sequencer, band search with REACH, lock and loss-of-lock detector, frequency monitor and registers, clocked by REF; flow/run.sh takes it through OpenROAD |
 | model | pll/model.py | sampled z-domain loop model, with the band tables of tests/cases/ for the logic bench |
 
 doc/blocks/ describes each block with its figures and the run that made them, doc/failures.md keeps the
-design failures with their causes and fixes, and doc/design_review.rst the review cases and their tests.
+design failures with their causes and fixes, doc/design_review.rst the review cases, the planted faults and
+their tests, and doc/crossings.md the crossing runs.
 A few figures in doc/blocks come from throwaway decks that are not kept in the project, and those say
 so (a scratch deck or run).
 
@@ -126,8 +128,9 @@ keeps the recorded attempts on the rows that are still open.
 ## Tools
 
 The project needs the kit and tools of the machine image: ngspice, the SKY130 PDK under $PDK_ROOT, Icarus
-Verilog, Yosys, Magic, KLayout (with its Python module under $PYTHON_EXE, for the layout plot) and
-`signoff`, the sign-off command. `signoff run signoff/vco.toml` holds the drawn oscillator cell to DRC, LVS
+Verilog, Yosys, Magic, KLayout (with its Python module under $PYTHON_EXE, for the layout plots), OpenROAD
+with the OpenROAD-flow-scripts at $FLOW_HOME (pll_ctrl to a routed layout on sky130hd, doc/blocks/flow.md)
+and `signoff`, the sign-off command. `signoff run signoff/vco.toml` holds the drawn oscillator cell to DRC, LVS
 and its one row, and `signoff run signoff/pll.toml` judges every row of the specification on the
 extracted cell. Each prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending, which is the state of this design now. Python 3
@@ -161,7 +164,9 @@ Other targets:
 | `make design` | the continuous-time loop check of the filter |
 | `make behavioural STAGE=loop_swap_regulator` | a stage of the behavioural loop |
 | `make tuning` | the ring bench and doc/plots/tuning_tt.png |
-| `make crossings` | the temperature and supply crossings of every block bench |
+| `make crossings` | every block bench, the pump and the pushing bench at the four crossing corners of benches/crossings.toml, JOBS runs at a time (3), recorded in doc/crossings.md |
+| `make monitor` | the frequency monitor in Icarus with FB from the bench: flags above, below and inside the range at every N, dropped windows, reset and refused range |
+| `make flow` | pll_ctrl through the OpenROAD flow in $TMPDIR/pll_ctrl_flow, its figures and doc/plots/pll_ctrl_layout.png |
 | `make signoff` | the whole sign-off |
 
 .ci/run installs the packages, runs the tests, draws the oscillator cell, runs the whole sign-off of both

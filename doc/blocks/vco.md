@@ -26,7 +26,7 @@ The level shifter couples rout through a 53 fF MIM capacitor into an inverter on
 
 ## Pad driver
 
-The driver is a chain of four inverters on VDD with a taper of about 3.5, ending in 44 µm of NMOS and 120 µm of PMOS. It is non-inverting. The last stage is sized for edges under 150 ps at ss_hot into 1 pF, and no larger, because the 1 pF load alone takes 2.3 mW of the 3.5 mW budget at 720 MHz.
+The driver is a chain of four inverters on VDD with a taper of about 2.8, ending in 44 µm of NMOS and 108 µm of PMOS. It is non-inverting. Every NMOS is lvt and the first stage is 2/5 µm, which keeps the chain short, because its delay on raw VDD moves with the supply ripple and adds to the pushing at the pad (doc/attempts/pushing_pad.md). The last stage is sized for edges under 150 ps at ss_hot into 1 pF, and no larger, because the 1 pF load alone takes 2.3 mW of the 3.5 mW budget at 720 MHz.
 
 | Port | Direction | Function |
 |---|---|---|
