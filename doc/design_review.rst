@@ -233,7 +233,7 @@ Planted faults
 
 Each planted fault is a slip that a designer could make, held as a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The product keeps no switch for any of them. The figures in the last column
-come from the faulted runs named there, made before the clean-clone CI run that checks all four.
+come from the faulted runs named there. The clean-clone CI run of commit c64558d caught all four: bandwidth_max at 3.009 to 3.099 MHz, dr3_vref_ratio_low at 0.4737 and monitor_inside at 1 in the faults check of ``signoff run signoff/pll.toml`` (1754 s), and LVS in that of ``signoff run signoff/vco.toml``.
 
 .. list-table::
    :header-rows: 1

@@ -63,13 +63,15 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below comes from one clean-clone run of .ci/run (`signoff run signoff/pll.toml`, its
-spec/values.csv and each bench's log). The oscillator cell is its extracted netlist (capacitance only) in
+Every figure below comes from the clean-clone run of .ci/run on commit c64558d (`signoff run
+signoff/pll.toml`, its spec/values.csv and each bench's log); doc/datasheet.md gives the same figures with
+their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only) in
 every bench, and every other block is its schematic with junction areas and estimated wire loads. Note
 that signoff's table labels every row of this kind models configuration "on the schematic"; the notes of
 the same run list the blocks simulated from their SPICE netlists, and vco is not among them. Figures marked
 model are from the sampled loop model with the block figures of the same corner and run; the random
-jitter is an estimate from .noise and the ring's impulse sensitivity, not from a noisy transient. The
+jitter is an estimate from .noise, the ring's impulse sensitivity on each of its three nodes and the edge
+noise of the PFD, divider, level shifter and driver, not from a noisy transient. The
 corners are tt (1.80 V, 25 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold
 (ff, 1.89 V, -40 °C, low). The transistor loop runs at N = 18 (720 MHz) from the preset band at V_MID with
 a 2 ns phase error, for the model's settling time at that corner plus 40 reference cycles, and the in-lock
@@ -78,23 +80,23 @@ figures come only from runs that locked.
 | Figure | tt | ss_hot | ff_cold | Limit | Source, bench |
 |---|---|---|---|---|---|
 | transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
-| simulated time after the close (µs) | 3.90 | 3.85 | 3.98 | | extracted vco, loop |
-| static phase error (ps) | 9.0 | 33.8 | 4.2 | 100 | extracted vco, loop |
+| settled after the close (µs) | 3.95 | 3.90 | 4.00 | | extracted vco, loop |
+| static phase error (ps) | 16.3 | 41.3 | 4.8 | 100 | extracted vco, loop |
 | V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.83 | 2.90 | 60 | extracted vco, loop |
-| reference spur (dBc) | -62.3 | -71.2 | -63.3 | -35 | extracted vco, loop |
-| power with the pad driver (mW) | 6.99 | | | 16 at tt | extracted vco, loop |
-| model against transistors, phase-error trajectory (%) | 4.2 | 27.7 | 9.3 | 20 | model and extracted vco, loop |
+| reference spur (dBc) | -66.1 | -71.7 | -67.7 | -35 | extracted vco, loop |
+| power with the pad driver (mW) | 7.06 | | | 16 at tt | extracted vco, loop |
+| model against transistors, phase-error trajectory (%) | 4.2 | 26.4 | 9.2 | 20 | model and extracted vco, loop |
 | V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.6 | | | 60 | extracted vco, pump |
-| pump UP/DN mismatch, worst of 10 samples (%) | 2.77 | | | 5 (plan) | extracted vco, pump |
-| static phase error from mismatch, worst of 10 samples (ps) | 16.8 | | | 15 (plan) | extracted vco, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0143 | 0.0187 | 0.0107 | 0.05 | extracted vco, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0401 | 0.0532 | 0.0272 | 0.05 (project) | extracted vco, pushing |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.80 | | | 5 (plan) | extracted vco, pump |
+| static phase error from mismatch, worst of 10 samples (ps) | 16.9 | | | 15 (plan) | extracted vco, pump |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0131 | 0.0179 | 0.0122 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0349 | 0.0479 | 0.0242 | 0.05 (project) | extracted vco, pushing |
 | phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
-| closed-loop bandwidth over N 14 to 18 (MHz) | 1.41 to 1.53 | 1.32 to 1.48 | 1.48 to 1.59 | 0.8 to 2.5 | model, blocks |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.406 to 1.529 | 1.318 to 1.485 | 1.482 to 1.590 | 0.8 to 2.5 | model, blocks |
 | bandwidth at N = 18 against N = 14 (%) | +3.4 | -9.7 | -4.8 | ±5 (DR1) | model, blocks |
-| random jitter, 10 kHz to 20 MHz (ps rms) | 7.20 | 9.22 | 5.43 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.53 | 4.10 | 3.63 | 10 (stretch) | model, blocks |
-| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 27.2 | 41.7 | 37.9 | 60 (stretch) | model, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.19 | 9.20 | 5.42 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.70 | 4.20 | 3.28 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 25.3 | 38.7 | 39.3 | 60 (stretch) | model, blocks |
 | lowest frequency covered (MHz) | 149.4 | 99.2 | 236.4 | at most 560 | extracted vco, ring with regulator |
 | highest frequency covered (MHz) | 1493.2 | 1066.2 | 2085.0 | at least 720 | extracted vco, ring with regulator |
 | least band overlap (MHz) | 394.9 | 271.4 | 573.2 | at least 15 | extracted vco, ring with regulator |
@@ -108,6 +110,10 @@ figures come only from runs that locked.
 | V_REF ripple with its real load (mV/V) | 0.98 | 0.98 | 0.98 | 2 (plan) | schematic, bias |
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
+| monitor flag above, below and inside the range, bench failures | 1, 1, 0, 0 | | | 1, 1, 0, 0 | RTL, monitor (Icarus) |
+| pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl setup slack, slow and fast corner (ns) | 1.211, 4.955 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl hold slack, slow and fast corner (ns) | 0.393, 0.179 | | | 0 | routed pll_ctrl, flow |
 
 The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
 and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
@@ -117,13 +123,16 @@ its planted fault (one band capacitor unit left unconnected) fails LVS. The run 
 netlist that `signoff extract signoff/vco.toml vco` writes, and doc/blocks/vco.md every band before and
 after extraction.
 
-The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 1515, 1464 and
-1847 s of CPU at tt, ss_hot and ff_cold (the loop decks 914, 843 and 1042 s, the pulse runs of the blocks
-measurement 309 to 395 s), the blocks bench 2511 s over the three corners, the pushing bench 3729 s over
-its nine points, the ten pump samples 734 s and the logic bench 31 s. With the deck benches the sign-off
-takes about 13,000 s of CPU, about 1.8 hours on a 2-core machine, and the whole of .ci/run took 32.5
-and 29.5 minutes on 8 cores in two clean-clone runs (0a07dad and b40673f), which gave the same values. signoff/pending lists every row that is not met with its reason, and doc/attempts/
-keeps the recorded attempts on the rows that are still open.
+The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 2226, 1976 and
+2536 s of CPU at tt, ss_hot and ff_cold, the blocks bench 1316, 1213 and 1403 s, the pushing bench 8252 s
+over its nine points (its 100 kHz points 1519 to 1692 s each), the ten pump samples 877 s, the flow bench
+528 s, and the logic and monitor benches 28 and 10 s. The faults check reran the blocks bench at the three
+corners under the planted R2 slip, the bias bench under the V_REF divider slip and the monitor bench under
+the long window, and caught all three in 1754 s of wall time. The whole of .ci/run took 5027 s (83.8
+minutes) on 8 cores with CI=true and an empty HOME, against the aim of 30 minutes: the spec group took
+3176 s and the faults 1754 s. With about 25,000 s of CPU, a 2-core machine would need about 3.5 hours.
+signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the recorded
+attempts on the rows that are still open.
 
 ## Tools
 

@@ -272,7 +272,7 @@ On every REF edge the bench follows monitor_request, the monitor's state, the se
 
 In broken_window the FB period is switched halfway through the window before the broken one. That window then counts 1025 or 1026 and the broken one would count 1027 or 1028, so a read of the broken window shows in MON_COUNT.
 
-The bench prints flag_above and flag_below (1 only when MON_FLAG was set at every N), flag_inside (1 when it was set inside the range at any N, or when a window there was never read), failures (failed cases), windows (reads whose count was checked against x) and cases. It exits non-zero when Icarus cannot build, the module leaves no results, or a flag is missing for any N. The figures below come from `signoff sim signoff/pll.toml monitor --out build/monitor_final`. They are from an RTL simulation in which FB is driven by the bench, so neither the loop model nor a transistor netlist is involved.
+The bench prints flag_above and flag_below (1 only when MON_FLAG was set at every N), flag_inside (1 when it was set inside the range at any N, or when a window there was never read), failures (failed cases), windows (reads whose count was checked against x) and cases. It exits non-zero when Icarus cannot build, the module leaves no results, or a flag is missing for any N. The figures below come from `signoff sim signoff/pll.toml monitor --out build/monitor_final`. They are from an RTL simulation in which FB is driven by the bench, so neither the loop model nor a transistor netlist is involved. The monitor bench of the clean-clone CI run of commit c64558d printed the same figures.
 
 | Figure | Value |
 |---|---|

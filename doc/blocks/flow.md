@@ -71,7 +71,7 @@ pll/flow_bench.py is the command bench `flow` of signoff/pll.toml. It runs flow/
 
 ## Results
 
-The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in `signoff sim signoff/pll.toml flow --corner tt --out build/flow_bench`. Its flow ran in /tmp/pll_ctrl_flow_z_6w6u8m, and the reports it read are kept in build/flow_bench/spec/flow/tt. The RTL was rtl/pll_ctrl.sv of commit 0f69822, which holds the frequency monitor.
+The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench of the clean-clone CI run of commit c64558d (`signoff run signoff/pll.toml`, build/signoff/pll/spec/flow/tt/command.log, flow folder /tmp/pll_ctrl_flow_id42qsrn, 376 s of wall time and 528 s of CPU). The same figures, to the last printed digit, came from `signoff sim signoff/pll.toml flow --corner tt --out build/flow_bench` on the RTL of commit 0f69822, which already held the frequency monitor.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -85,7 +85,7 @@ The figures below are from the routed layout, with the parasitics that the flow 
 | die_area_um2 | 40830 (202.1 µm square) | |
 | utilisation_pct | 36.2 | |
 
-Of the 1904 cells, 209 are flops, 518 are tap cells, 122 are repair buffers and 40 are in the clock trees. Synthesis gave 1303 cells. The worst setup path at the slow corner is the increment of monitor_fb_count in the FB domain. The worst hold check at both corners is the removal of reset_n at window_timer. The run took 329 s of wall time and 467 s of CPU on 2 threads while the machine was loaded, and most of it was global (60 s) and detailed (186 s) routing. `make flow` on the same RTL and files (run folder /tmp/pll_ctrl_flow) gave the same figures to the last printed digit and the same routed database.
+Of the 1904 cells, 209 are flops, 518 are tap cells, 122 are repair buffers and 40 are in the clock trees. Synthesis gave 1303 cells. The worst setup path at the slow corner is the increment of monitor_fb_count in the FB domain. The worst hold check at both corners is the removal of reset_n at window_timer. In the build/flow_bench run the flow took 329 s of wall time and 467 s of CPU on 2 threads while the machine was loaded, and most of it was global (60 s) and detailed (186 s) routing. `make flow` on the same RTL and files (run folder /tmp/pll_ctrl_flow) gave the same figures to the last printed digit and the same routed database.
 
 ![Routed pll_ctrl](../plots/pll_ctrl_layout.png)
 

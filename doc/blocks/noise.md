@@ -102,6 +102,8 @@ doc/plots/phase_noise_CORNER.png shows the output phase noise of each source at 
 
     python3 -m pll.noise plot build/jit_tt/spec/blocks/tt/phase_noise_tt.csv doc/plots/phase_noise_tt.png
 
+The clean-clone CI run of commit c64558d (`signoff run signoff/pll.toml`, blocks bench) printed a random jitter of 7.186, 9.201 and 5.416 ps at tt, ss_hot and ff_cold, the figures above to their rounding.
+
 ## Runs
 
 | Corner | Run | Wall time of the bench | CPU of the noise step (s) | CPU of the earlier noise code (s) |

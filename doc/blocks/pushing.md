@@ -154,6 +154,8 @@ The ring meets 0.05 %/% at every point, with its largest figure, 0.0252 at N = 1
 
 The nine runs took 2909 s of CPU together on the loaded machine (about 7500 s before), of which the three 100 kHz runs took 1738 s. On the schematic oscillator cell the whole divider more than doubled the cost of a run (272 against 112 s at ss_hot and 5 MHz).
 
+The clean-clone CI run of commit c64558d (`signoff run signoff/pll.toml`, pushing bench) printed the worst pushing at the pad as 0.0349, 0.0479 and 0.0242 %/% and at the ring as 0.0131, 0.0179 and 0.0122 %/% at tt, ss_hot and ff_cold, the figures above to their rounding.
+
 ## Running it
 
 `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. `make pushing CORNER=...` runs the 5 MHz point and redraws the corner's plot.
