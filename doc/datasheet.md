@@ -11,7 +11,8 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
 - Automatic band search with end-band presets, or a band set by register
 - Lock and loss-of-lock detector with a sticky LOST flag, and fault flags for a missing band, a stopped FB and a failed lock
 - Frequency monitor over 1024 reference cycles with a programmed range and a sticky flag
-- Inverter-chain driver for a 1 pF pad
+- pll_ctrl routed by the stock OpenROAD flow on sky130hd
+- Four-stage inverter driver for a 1 pF pad
 - Synchronous 16-bit register port clocked by REF
 
 ## Block diagram
@@ -70,6 +71,8 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
 
 The pump's sources are steered either to V_CP or to a dump node that a unity-gain buffer in the pump holds at V_CP, so no pump current reaches the V_REF net. The filter holds R1 = 2 kΩ, C1 = 4 pF, R2 = 2 kΩ and C2 = 200 pF of res_high_po and cap_mim_m3_1, and I_CP is 4 × IREF (40 µA at tt) for every N. While CAL is high the regulator holds V_REG at a preset fraction of VDD chosen by P1 P0, and pll_ctrl keeps PUMP_EN low, so the pump dumps both currents. The oscillator cell (vco) holds the ring, its band capacitors and switches, and the level shifter. It is the only drawn block (layout/vco.tcl). Every other block is a schematic with junction areas and estimated wire loads.
 
+The pad driver (spice/driver.spice) is a non-inverting chain of four inverters on VDD with a taper of about 2.8, ending in 44 µm of NMOS and 108 µm of PMOS. Every NMOS is lvt and the first stage is 2/5 µm, which keeps the chain's delay short. That delay sits on raw VDD, so it moves with supply ripple and adds to the pushing at the pad. The last stage is sized for edges under 150 ps at ss_hot into 1 pF and no larger, because the 1 pF load alone takes 2.3 mW of the driver's 3.5 mW budget at 720 MHz.
+
 ## Pins
 
 ### IP pins
@@ -119,7 +122,7 @@ The project holds no netlist that joins the two parts. pll_ctrl has been simulat
 
 The benches drive REF from a 50 Ω source with 100 ps edges. The phase noise of the reference is outside the IP and is in no figure below.
 
-The figures are taken at three corners. The crossings that the specification's ranges also allow (ss at -40 °C, ff at 105 °C and 1.71 V) are described under Characteristics not yet met.
+The figures are taken at three corners. Four crossings that the specification's ranges also allow were run outside CI and are described under Crossings.
 
 | Corner | Process | VDD (V) | Temperature (°C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -129,7 +132,7 @@ The figures are taken at three corners. The crossings that the specification's r
 
 ## Electrical characteristics
 
-The figures in this section come from the clean-clone CI run of commit c089b47 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
+The figures in this section come from the clean-clone CI run of commit c64558d unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
 
 | Source | What was simulated |
 |---|---|
@@ -139,16 +142,18 @@ The figures in this section come from the clean-clone CI run of commit c089b47 u
 | model | the sampled loop model (pll/model.py) on block figures measured in the same run, with the extracted oscillator and schematic blocks |
 | estimate | a model estimate from .noise and the ring's impulse sensitivity, shaped by the loop model. It is not a noisy transient |
 | schematic | schematic blocks only |
+| RTL | pll_ctrl from rtl/pll_ctrl.sv, in Icarus or yosys |
+| flow | the routed pll_ctrl with the parasitics that the OpenROAD flow extracts |
 
 ### Frequency and band coverage
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency in lock | N = 18 | 719.994 (ss_hot) | 719.999 | 719.999 (ff_cold) | MHz | | loop | pll.toml, loop |
+| Output frequency in lock | N = 18 | 719.996 (ss_hot) | 719.999 | 719.999 (ff_cold) | MHz | | loop | pll.toml, loop |
 | Lowest frequency covered | band 7 at V_LOW | 99.2 (ss_hot) | 149.4 | 236.4 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
-| Highest frequency covered | band 0 at V_HIGH | 1066.2 (ss_hot) | 1493.2 | 2085.0 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
+| Highest frequency covered | band 0 at V_HIGH | 1066.2 (ss_hot) | 1493.3 | 2084.5 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
 | Least overlap of adjacent bands | V_LOW to V_HIGH | 271.4 (ss_hot) | 394.9 | 573.2 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
-| Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, loaded as in pll_core | 1054.3 (ss_hot) | 1491.0 | 2084.3 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
+| Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, loaded as in pll_core | 1054.3 (ss_hot) | 1491.1 | 2084.4 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
 
 The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept.
 
@@ -167,27 +172,38 @@ The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of in
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transistor loop locked | N = 18 | 1 (all corners) | 1 | 1 | | 1 at each corner | loop | pll.toml, loop |
-| Lock time from the preset band | worst over N, start level and closing phase | 3.53 (tt) | 3.53 | 4.10 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
-| Static phase error, magnitude | N = 18, in lock | 4.2 (ff_cold) | 9.0 | 33.8 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
+| Lock time from the preset band | worst over N, start level and closing phase | 3.28 (ff_cold) | 3.70 | 4.20 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
+| Static phase error, magnitude | N = 18, in lock | 4.8 (ff_cold) | 16.3 | 41.3 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.83 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 1.54 (sample 1) | | 11.6 (sample 6) | mV | at most 60 | bench | pll.toml, pump |
-| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.04 (sample 7) | | 2.77 (sample 8) | % | at most 5 (plan) | bench | pll.toml, pump |
-| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 0.07 (sample 7) | | 16.75 (sample 4) | ps | at most 15 (plan), not met | bench | pll.toml, pump |
-| Reference spur | 40 MHz offset, N = 18 | -71.2 (ss_hot) | -62.3 | -62.3 (tt) | dBc | at most -35 | loop | pll.toml, loop |
+| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.03 (sample 7) | | 2.80 (sample 8) | % | at most 5 | bench | pll.toml, pump |
+| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 0.07 (sample 7) | | 16.88 (sample 4) | ps | at most 15, not met | bench | pll.toml, pump |
+| Reference spur | 40 MHz offset, N = 18 | -71.7 (ss_hot) | -66.1 | -66.1 (tt) | dBc | at most -35 | loop | pll.toml, loop |
 
-FB leads REF in lock at all three corners (signed static phase error -9.0, -33.8 and -4.2 ps at tt, ss_hot and ff_cold).
+FB leads REF in lock at all three corners (signed static phase error -16.3, -41.3 and -4.8 ps at tt, ss_hot and ff_cold).
 
 ### Jitter and supply sensitivity
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Random jitter [[update: random jitter with the PFD, divider, level shifter and driver noise added]] | 10 kHz to 20 MHz, worst N of the corner | 5.43 (ff_cold) | 7.20 | 9.22 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
-| Phase noise [[update: phase noise with the PFD, divider, level shifter and driver noise added]] | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -96.4 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
-| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 27.2 (tt) | 27.2 | 41.7 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
-| Supply pushing at the ring [[update: pushing at the ring with the whole divider in the pushing bench]] | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, worst of N = 14 and 18 | 0.0107 (ff_cold) | 0.0143 | 0.0187 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
-| Supply pushing at the pad [[update: pushing at the pad with the whole divider in the pushing bench]] | as above, at CLK_OUT | 0.0272 (ff_cold) | 0.0401 | 0.0532 (ss_hot, 5 MHz) | %/% | at most 0.05 (project), not met | bench | pll.toml, pushing |
+| Random jitter | 10 kHz to 20 MHz, worst N of the corner | 5.42 (ff_cold) | 7.19 | 9.20 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
+| Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -96.4 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
+| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 25.3 (tt) | 25.3 | 39.3 (ff_cold) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
+| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, worst of N = 14 and 18 | 0.0122 (ff_cold, 100 kHz) | 0.0131 | 0.0179 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
+| Supply pushing at the pad | as above, at CLK_OUT | 0.0242 (ff_cold, 5 MHz) | 0.0348 | 0.0479 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 
-The random jitter and phase noise include the ring, the op-amp, V_REF, the rest of the regulator, the filter resistors, the pump and IREF. The PFD, divider, level shifter and driver are not yet in the estimate. The op-amp is the largest source (6.3, 8.0 and 4.7 ps at tt, ss_hot and ff_cold, same run). The pushing bench loads CLK with a fixed 21.3 fF in place of the divider.
+The random jitter and phase noise estimate holds these sources:
+
+| Source | How it enters |
+|---|---|
+| ring | impulse sensitivity and .noise on each of its three nodes, extracted cell |
+| op-amp, V_REF, rest of the regulator, filter resistors | .noise of V_REG with the loop opened at the pump |
+| pump and IREF | current noise into V_CP, weighted by the PFD reset width |
+| PFD, divider, level shifter, pad driver | white timing noise of their edges at the lock point of the highest N |
+
+The op-amp is the largest source (6.27, 8.01 and 4.68 ps at tt, ss_hot and ff_cold, same run), over the plan's 6 ps share at tt and ss_hot. The PFD, divider, level shifter and driver give 0.19 ps or less each. They add a white floor only, and their flicker noise, the noise of the PFD's reset path and the reference's own noise are not included.
+
+The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pump, from V_CP and V_REG set at the lock point of each N. The whole divider runs on CLK at that N, and every FB period that the bench counts must hold exactly N ring cycles.
 
 ### Loop dynamics
 
@@ -204,12 +220,14 @@ The margins include half a reference period of sampling delay.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF | 5.65 (ss_hot) | 6.99 | 8.95 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
-| CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 92.1 (ff_cold) | 110.9 | 131.2 (ss_hot) | ps | | schematic | driver bench, doc/blocks/vco.md |
-| CLK_OUT fall time, 90 to 10 % | as above | 68.7 (ff_cold) | 94.9 | 121.6 (ss_hot) | ps | | schematic | driver bench, doc/blocks/vco.md |
+| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF | 5.71 (ss_hot) | 7.05 | 9.02 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
+| CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 99.2 (ff_cold) | 117.6 | 138.0 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
+| CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
+| Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
+| CLK_OUT duty cycle | N = 14 and 18, ss_hot, 5 MHz ripple | 49.0 | | 49.2 | % | | bench | pushing bench, build/pad_a2_ss_hot_5e6 |
 | Area of the oscillator cell | 114.0 × 76.35 µm | | 8703.9 | | µm² | | layout | vco.toml, vco.area_um2 |
 
-The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. The driver rows are not from the CI run. The duty cycle at the pad was not measured. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
+The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md, and the duty cycle was read at the pad in the pushing bench of the same driver. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
 ## Start-up sequence
 
@@ -271,7 +289,7 @@ The port is synchronous to REF and has no synchroniser, so the host must drive i
 | 5 | MON_HI | 15:0 | MON_HI | read, write | 0xFFFF | highest count inside the range |
 | 6 | MON_COUNT | 15:0 | MON_COUNT | read | 0 | FB count of the last complete monitor window |
 
-A DIV write outside 14 to 18 is refused, and the whole 16-bit word is compared, so 0x8010 is refused as well. The old N is kept, ERR is set and the sequence goes on undisturbed. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused in the same way. Writing STATUS acts only on bits 5, 8 and 9, where a 1 clears the flag. In the RTL of commit c089b47 the monitor is not yet built, so addresses 4 to 6 and MON_FLAG read 0 there [[update: monitor registers in rtl/pll_ctrl.sv]].
+A DIV write outside 14 to 18 is refused, and the whole 16-bit word is compared, so 0x8010 is refused as well. The old N is kept, ERR is set and the sequence goes on undisturbed. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused in the same way. Writing STATUS acts only on bits 5, 8 and 9, where a 1 clears the flag. A write to MON_COUNT is ignored.
 
 ## Frequency monitor
 
@@ -279,7 +297,16 @@ The monitor counts FB over windows of 1024 REF cycles (25.6 µs), back to back w
 
 At the end of each complete window the count is written to MON_COUNT, and MON_FLAG is set when the count lies below MON_LO or above MON_HI. Both ends belong to the range. MON_FLAG is sticky until STATUS is written with bit 9 set. The reset range of 0 to 0xFFFF never flags. A range of ±0.5 % is MON_LO = 1019 and MON_HI = 1029.
 
-The monitor bench must show the flag with FB 1 % above and 1 % below the range and no flag inside it. Those rows were not measured in the CI run of commit c089b47 [[update: frequency monitor bench figures]].
+The monitor bench runs pll_ctrl alone in Icarus with FB driven by the bench at a set ratio to REF, so neither the loop model nor a transistor netlist is involved. Each case writes N (14 to 18), starts with MANUAL set and reaches LOCKED through the lock detector on the bench's FB. With MON_LO = 1020 and MON_HI = 1028, FB 1 % above MON_HI and 1 % below MON_LO must set MON_FLAG at every N, and FB half a count inside either end must never set it. Further cases break a window by a DIV write, ENABLE low, a loss of lock or a reset, and write an inverted range. In the CI run (RTL, pll.toml, monitor) the bench gave the figures below.
+
+| Row | Figure | Result | Limit |
+|---|---|---|---|
+| monitor_above | flag_above | 1 | 1 |
+| monitor_below | flag_below | 1 | 1 |
+| monitor_inside | flag_inside | 0 | 0 |
+| monitor_failures | failures | 0 of 11 cases | 0 |
+
+The run checked the count of 64 windows against the set ratio.
 
 ## Programming
 
@@ -290,7 +317,7 @@ The monitor bench must show the flag with FB 1 % above and 1 % below the range a
 3. Write CTRL = 0x0003 (ENABLE and START).
 4. Wait for the locked pin or STATUS bit 4, and watch the fault pin.
 
-CLK_OUT is not gated. It toggles whenever the ring runs, also during the search and in FAULT, so the receiver must qualify it with locked. After a start the band is 0 while V_REG rises to V_MID in BIAS and PRESET, so the output runs at the frequency of band 0 at V_MID for several microseconds. On the extracted cell that is 1033.5 MHz at tt, 727.2 MHz at ss_hot and 1479.5 MHz at ff_cold (bench, ring bench runs build/ext2_ring_CORNER in doc/blocks/vco.md, not the CI run).
+CLK_OUT is not gated. It toggles whenever the ring runs, also during the search and in FAULT, so the receiver must qualify it with locked. After a start the band is 0 while V_REG rises to V_MID in BIAS and PRESET, so the output runs at the frequency of band 0 at V_MID for several microseconds. With V_REG at V_MID from a source, band 0 runs at 1034.4 MHz at tt, 726.3 MHz at ss_hot and 1482.6 MHz at ff_cold (bench, blocks bench of the CI run, f_mid_mhz_b0).
 
 ### Changing N
 
@@ -327,16 +354,42 @@ FAULT is left only on a valid DIV write or ENABLE low. A new START from OFF also
 ## Integration
 
 - REF must reach pll_core's REF and pll_ctrl's ref_clk. The outputs of pll_ctrl change on the rising edge of REF, and rst_n low clears them at once.
-- FB is counted in pll_ctrl by a counter clocked by FB. The window request crosses to FB and the acknowledge back to REF through two-flop synchronisers, and the count crosses as held data that REF reads only after the handshake. The flow must treat fb_count into measure_count as a held path (a false path or a maximum delay of one REF period) and the synchronisers as clock-domain crossings.
+- FB is counted in pll_ctrl by a counter clocked by FB. The window request crosses to FB and the acknowledge back to REF through two-flop synchronisers, and the count crosses as held data that REF reads only after the handshake. Timing must treat the FB counts into measure_count and monitor_count as held paths (a maximum delay of one REF period) and the synchronisers as clock-domain crossings, as flow/pll_ctrl.sdc does (see pll_ctrl implementation).
 - rst_n is released on REF and on FB by separate synchronisers. The FB side leaves reset on the second FB edge after rst_n rises, so it waits for the ring to start.
 - CLK_OUT is the driver's output and is sized for the 1 pF pad alone.
-- pll_ctrl is to be routed by the stock OpenROAD flow on sky130hd, with no negative slack at the slow and fast corners and a 5 % derate. The results of that flow are not yet available.
 
-| pll_ctrl implementation | Figure | Source, run |
-|---|---|---|
-| Generic cells after yosys synthesis | 786 | RTL, pll.toml, logic |
-| Standard cells, area, route violations | not measured [[update: OpenROAD flow results for pll_ctrl, cell count and area]] | |
-| Setup and hold slack, slow and fast corners, 5 % derate | not measured [[update: OpenROAD flow slacks for pll_ctrl]] | |
+## pll_ctrl implementation
+
+pll_ctrl is taken from rtl/pll_ctrl.sv to a routed layout by the stock OpenROAD-flow-scripts on sky130hd (flow/run.sh with flow/config.mk and flow/pll_ctrl.sdc). Synthesis reads the SystemVerilog through slang. Repair runs against both Liberty corners, sky130_fd_sc_hd__ss_100C_1v60 (slow) and sky130_fd_sc_hd__ff_n40C_1v95 (fast), with 0.1 ns of setup and hold margin, after the clock trees are built. The core is placed at 30 % utilisation. After the flow, each corner is timed on its own in a fresh OpenROAD session with its Liberty alone, the final netlist and the SPEF that the flow extracts, with propagated clocks. The flow's own LVS step fails as installed and is not used.
+
+| Clock | Port | Period | Basis |
+|---|---|---|---|
+| REF | ref_clk | 25 ns | the 40 MHz reference |
+| FB | fb | 6.7 ns | 149 MHz, the oscillator's top at ff_cold (about 2085 MHz) over N = 14 |
+
+A derate of 0.95 early and 1.05 late applies to every cell and net. Every input is driven by a sky130_fd_sc_hd__buf_2 and every output carries 10 fF. The register port and the outputs to pll_core are timed against REF with 10 ns of the cycle left to the host, and with no hold credit. The exceptions are listed below, and no other path between REF and FB is excepted, so a crossing added without a synchroniser fails timing.
+
+| Paths | Exception |
+|---|---|
+| from rst_n to its four reset synchroniser flops | max delay 6.7 ns, no hold |
+| REF to the *_meta flops of the request synchronisers, FB to the *_meta flops of the acknowledge synchronisers | max delay 6.7 ns without clock latency, no hold |
+| FB counts into measure_count, monitor_count and monitor_flag (held data, read after the handshake) | max delay 25 ns without clock latency, no hold |
+
+The flow bench (`signoff sim signoff/pll.toml flow`) runs the flow in a fresh folder and reads its reports. A missing or unreadable report, a slack that is not in ns or is out of range, or a non-zero exit of the flow fails the bench. The figures below are from the flow bench of the CI run, on the routed layout with the flow's extracted parasitics. The cell count holds tap cells and leaves out fill cells.
+
+| Row | Figure | Value | Limit | Source, run |
+|---|---|---|---|---|
+| | generic cells after yosys synthesis | 1384 | | RTL, pll.toml, logic |
+| flow_route | route_violations | 0 | 0 | flow, pll.toml, flow |
+| flow_setup_slow | setup_slack_slow_ns | 1.211 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_slow | hold_slack_slow_ns | 0.393 ns | at least 0 | flow, pll.toml, flow |
+| flow_setup_fast | setup_slack_fast_ns | 4.955 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_fast | hold_slack_fast_ns | 0.179 ns | at least 0 | flow, pll.toml, flow |
+| | cell_count | 1904 | | flow, pll.toml, flow |
+| | core_area_um2 | 14148.6 µm² | | flow, pll.toml, flow |
+| | die_area_um2 | 40830.3 µm² (202.1 µm square) | | flow, pll.toml, flow |
+
+The cells take 36.2 % of the core. The flow and its timing took 376 s of wall time in the CI run.
 
 ## Plots
 
@@ -344,24 +397,97 @@ FAULT is left only on a valid DIV write or ENABLE low. A new START from OFF also
 |---|---|
 | [tuning_tt.png](plots/tuning_tt.png) | the frequency of each band at V_LOW, V_MID and V_HIGH at tt, extracted cell, ring bench run build/ext2_ring_tt |
 | [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, loop bench runs build/ext3_loop_CORNER |
-| [phase_noise_tt.png](plots/phase_noise_tt.png), [phase_noise_ss_hot.png](plots/phase_noise_ss_hot.png), [phase_noise_ff_cold.png](plots/phase_noise_ff_cold.png) | output phase noise of each source at the worst N of the corner, model estimate, blocks bench of the clean-clone CI run recorded in doc/blocks/noise.md |
-| [pushing_tt.png](plots/pushing_tt.png), [pushing_ss_hot.png](plots/pushing_ss_hot.png), [pushing_ff_cold.png](plots/pushing_ff_cold.png) | frequency at the ring and at the pad against 0.05 times the VDD deviation, 5 MHz ripple, pushing bench of the clean-clone CI run recorded in doc/blocks/pushing.md |
+| [phase_noise_tt.png](plots/phase_noise_tt.png), [phase_noise_ss_hot.png](plots/phase_noise_ss_hot.png), [phase_noise_ff_cold.png](plots/phase_noise_ff_cold.png) | output phase noise of each source, the PFD, divider, level shifter and driver included, at the worst N of the corner, model estimate, blocks bench runs build/jit_CORNER (doc/blocks/noise.md) |
+| [pushing_tt.png](plots/pushing_tt.png), [pushing_ss_hot.png](plots/pushing_ss_hot.png), [pushing_ff_cold.png](plots/pushing_ff_cold.png) | frequency at the ring and at the pad against 0.05 times the VDD deviation, 5 MHz ripple, with the whole divider and the present driver, pushing bench run build/push_final (doc/blocks/pushing.md) |
 | [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell, from build/layout/vco.gds |
-| [pll_ctrl_layout.png](plots/pll_ctrl_layout.png) | the routed pll_ctrl [[update: routed pll_ctrl plot from the OpenROAD flow]] |
+| [pll_ctrl_layout.png](plots/pll_ctrl_layout.png) | the routed pll_ctrl, from 6_final.gds of `make flow` on the present RTL, drawn by flow/plot.py (doc/blocks/flow.md) |
+
+The plots come from the runs named in the table, which are not part of CI. The tuning and lock plots were made before the present pad driver, so their figures differ from the tables above.
+
+## Verification
+
+The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run signoff/vco.toml`, which .ci/run runs on a clean clone after the unit tests and `make layout`. Each row of the tables above names its bench. Four planted faults check that the benches catch a typical slip. Each is a patch under tests/faults/ that the sign-off applies to a copy of the project, and the named row must fail on that copy. The product holds no switch for any of them.
+
+| Case | Slip | Patch | Row that catches it | Configuration | CI run |
+|---|---|---|---|---|---|
+| F1 | the second half of R2 left out of the loop filter, so R2 is 4.0 kΩ | tests/faults/loop_filter_r2_half.patch | bandwidth_max (model, blocks bench) | pll.toml | bandwidth_max fails, 3.08, 3.10 and 3.01 MHz at tt, ss_hot and ff_cold |
+| F2 | the lower V_REF divider resistor drawn with l=405 in place of l=450, so V_REF sits near 0.474 VDD | tests/faults/vref_divider_short.patch | dr3_vref_ratio_low (bias bench) | pll.toml | dr3_vref_ratio_low fails, V_REF at 0.4737 VDD at every corner |
+| F3 | the monitor window one REF cycle too long (1025) | tests/faults/monitor_window_long.patch | monitor_inside (monitor bench) | pll.toml | monitor_inside fails, flag_inside = 1 |
+| F4 | one band capacitor unit on n2 left off its switch in layout/vco.tcl | tests/faults/vco_band_unit_open.patch | LVS | vco.toml | LVS fails, with one more MIM capacitor and one more net in the layout than in the schematic |
+
+The faults step passed in the CI run for both configurations, 3 of 3 in signoff/pll.toml and 1 of 1 in signoff/vco.toml.
+
+## Crossings
+
+The three sign-off corners leave out some combinations that the specification's ranges allow. Four crossings cover them.
+
+| Crossing | Process | VDD (V) | Temperature (°C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high |
+| ff_hot | ff | 1.71 | 105 | low |
+| ss_lowrc | ss | 1.71 | 105 | low |
+| ff_highrc | ff | 1.89 | -40 | high |
+
+`make crossings` runs the block, pump and pushing benches of benches/crossings.toml at each crossing. That configuration includes signoff/pll.toml, so every bench and row is the sign-off's own, with the oscillator cell from its extracted layout and every other block from its schematic. The runs are outside CI, on the commits that doc/crossings.md lists for each run (c089b47 to 3412586). The pushing runs at ff_hot and ss_lowrc hold the present driver and were run at 5 MHz only. The run at ff_highrc holds the earlier driver. The transistor loop bench was not run at the crossings, and the logic, monitor and flow benches have no transistor corner. The rows judged on mismatch samples at tt are judged at the crossings on the nominal pump, which runs without samples.
+
+| Bench | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|
+| bias | met | met | met | met |
+| chargepump | met | met | met | met |
+| regulator | dr10_rejection missed | dr10_rejection missed | met | met |
+| ring | dr4_band_step missed | dr4_band_span missed | dr4_band_span missed | met |
+| blocks (model) | dr1_bandwidth_spread_low and supply_jitter missed | failed | met | met |
+| pump, nominal | failed | met | met | met |
+| pushing | failed | met at 5 MHz | pushing_pad missed at 5 MHz | met |
+| vco_output | failed | no row | no row | no row |
+| tspc, pfd, divider, opamp, driver | no row | no row | no row | no row |
+
+A bench marked met ended cleanly with every row that bounds its figures met. A bench marked no row ran cleanly, but no row bounds its figures, and the plan's targets for those blocks are checked under Characteristics not yet met. The misses and the failed runs stand in signoff/pending and are listed there. The stretch row supply_jitter is missed at ss_cold with 128.8 ps peak to peak against 60 ps (model, blocks bench at ss_cold), where the regulator's weak rejection at 5 MHz is the likely cause. A stretch row gates nothing, so it is not among the pending rows.
 
 ## Characteristics not yet met
 
-The CI run of commit c089b47 ends in SIGNOFF OPEN for signoff/pll.toml and SIGNOFF PASS for signoff/vco.toml. The rows below fail in that run and stand in signoff/pending with their reasons. Each figure is that run's worst.
+The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 45 of 48 spec items passed and exactly the three rows of the specification below open, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
+
+### Rows of the specification
 
 | Row | Figure | Limit | Source | Reason |
 |---|---|---|---|---|
-| pushing_pad | 0.0532 %/% at ss_hot and 5 MHz, N = 14 (0.0513 at N = 18) | at most 0.05 (project) | bench | the level shifter and driver on raw VDD add their delay modulation to the ring's 0.0187 %/% [[update: pushing_pad with the whole divider in the pushing bench]] |
-| spe_mismatch | 16.75 ps in sample 4 (3 of 10 samples above the limit) | at most 15 (plan) | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, after three recorded attempts (doc/attempts/spe_mismatch.md) |
-| dr1_bandwidth_spread_low | -9.7 % at ss_hot (1.341 against 1.485 MHz) | at least -5 (DR1) | model | N = 14 locks in band 1 and N = 18 in band 0, where K_VCO / f is lower. Finer band steps are the remedy |
-| model_agreement | 27.7 % at ss_hot (4.2 % at tt, 9.3 % at ff_cold) | at most 20 | model against loop | the short acquisition at ss_hot is set by the first comparisons and by the loop's static phase error, which the model does not hold, after three recorded attempts (doc/attempts/model_agreement.md) |
-| monitor_above, monitor_below, monitor_inside | not measured | flag at 1 % above and below, none inside | RTL | the monitor and its bench were not built at commit c089b47 [[update: frequency monitor bench figures]] |
-| flow_route, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast | not measured | no violation, no negative slack | flow | the OpenROAD flow script for pll_ctrl was not built at commit c089b47 [[update: OpenROAD flow results for pll_ctrl]] |
+| spe_mismatch | 16.88 ps in sample 4 at tt, with 15.46 and 15.14 ps in samples 1 and 6 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md) |
+| dr1_bandwidth_spread_low | -9.65 % at ss_hot (1.341 against 1.485 MHz), +3.40 % at tt and -4.76 % at ff_cold | at least -5 % | model | N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
+| model_agreement | 26.4 % at ss_hot (4.2 % at tt, 9.2 % at ff_cold) | at most 20 % | model against loop | the short acquisition at ss_hot is set by the first comparisons and by the loop's static phase error, which the model does not hold, after three recorded attempts (doc/attempts/model_agreement.md) |
 
-The rows are judged at tt, ss_hot and ff_cold only. At the crossings, which were run once outside CI, the ring bench on the extracted cell holds the range rows at ss and -40 °C and at ff, 105 °C and 1.71 V, but the largest band step reaches 26.6 % at ss and -40 °C and the band span falls to 2.44 at ff, 105 °C and 1.71 V, against the plan's 25 % and 2.6 (runs build/ext_ring_ss_cold2 and build/ext_ring_ff_hot, doc/blocks/vco.md). The regulator rejects VDD ripple by 40.4 dB at 5 MHz at ss and -40 °C and by 39.8 dB at ff, 105 °C and 1.71 V, against the plan's 42 dB, and at the latter V_MID sits 1.7 % low (schematic, regulator bench, doc/blocks/regulator.md). The loop, pump and pushing benches were not run at the crossings [[update: crossing runs of every block bench, doc/crossings.md]].
+### Block targets of the plan
 
-The planted faults of the circuits and of the logic are not written yet, so only the oscillator cell's layout fault (one band capacitor unit left open, caught by LVS) is checked.
+| Entry | Figure | Target | Source |
+|---|---|---|---|
+| regulator_crossings | V_REG rejects VDD ripple at 5 MHz by 40.4 dB at ss_cold and 39.8 dB at ff_hot (45.4 dB at both passive crossings). At ff_hot the op-amp's gain is 39.5 dB and its V_CP offset in CAL -15.2 mV | 42 dB | schematic, regulator and opamp benches at the crossings |
+| regulator_bandwidth | unity gain of the regulation loop is 17.8 MHz at ss_hot (32.4 MHz at tt, 58.5 MHz at ff_cold). 13.0 MHz at ss_cold, 14.4 MHz at ff_hot, 18.8 MHz at ss_lowrc | 20 MHz | schematic, regulator bench |
+| regulator_margin | 54.2° of phase margin at ff_cold at light load. 54.7° at ss_lowrc and ff_highrc | 55° (the specification's 50° is met) | schematic, regulator bench |
+| opamp_noise_share | the op-amp's random jitter (under Jitter and supply sensitivity) exceeds the share at tt and ss_hot, and V_REF adds 0.46 and 0.50 ps there. At ss_cold and ss_lowrc the op-amp gave 9.1 and 7.2 ps in the noise estimate before the edge sources were added | 6 ps | estimate, blocks bench |
+| pfd_reset_width | PFD reset pulse 315.5 ps at ss_hot (247.2 ps at tt, blocks bench). 334.6 ps at ss_cold and 323.4 ps at ss_lowrc | about 250 ps | schematic, blocks and pfd benches |
+| band_near_ties | the committed band tables put a true tie at tt, N = 14 (bands 3 and 4, 0.03 counts apart), and four more choices within 2.5 counts of a tie (ff_cold N = 15 and 18, ss_hot N = 14 and 17). Either band locks. With band 3 at tt, N = 14, which the controller keeps, the bandwidth spread is -8.64 % (build/dr1_tie_tt), while the dr1 rows take band 4 | | model, on the band tables of the extracted cell |
+| icp_r2_spread | the voltage across R_SET falls by 20.2 % at ss_cold (0.828 V against 1.038 V at tt), so I_CP R2 is 20.4 % low there. The model's bandwidth at ss_cold is still 1.52 to 1.81 MHz | 18 % | schematic, bias and chargepump benches at the crossings |
+| pump_power | the pump draws 215.8 µA at ff_hot and 232.6 µA at ss_lowrc, because IBUF rises to 14.3 and 16.3 µA there. The power row is judged at tt | about 200 µA | schematic, chargepump bench at the crossings |
+
+### Benches that stand in for part of the chip
+
+| Entry | Description |
+|---|---|
+| bench_divider_load | the pump bench loads CLK with a 22 fF MIM capacitor, the divider's measured clock load, in place of the divider, because with the whole divider its operating point failed in three of the first four tt mismatch samples. The divider's supply current and kickback are not in the pump figures. The pushing bench carries the whole divider (doc/blocks/pump.md) |
+
+### Crossings missed
+
+| Entry | Figure | Limit | Source |
+|---|---|---|---|
+| crossings_pushing_pad | the clock at the pad moves 0.0505 %/% at ss_lowrc, 5 MHz and N = 18 on the present driver (0.0459 at ff_hot). The ring's own figure there is 0.0228 %/% | 0.05 %/% | bench, pushing bench at the crossings |
+| crossings_ring | largest band step 26.6 % at ss_cold, band span 2.435 at ff_hot and 2.577 at ss_lowrc. The range rows are met. A finer top band step with about 12 % more band capacitance is the next change | 25 % and 2.6 (dr4) | bench, ring bench at the crossings |
+| crossings_dr1 | the bandwidth at N = 18 is 5.69 % below N = 14 at ss_cold, for the cause of dr1_bandwidth_spread_low | -5 % | model, blocks bench at ss_cold |
+| crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops because its supply noise deck leaves V_REG 14.6 mV (the op-amp's offset) off the lock point, beyond its 10 mV check. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
+| opamp_crossings | the op-amp's unity gain is 11.0 MHz at ss_cold and 20.1 to 20.6 MHz at the 105 °C crossings, and its gain 39.5 dB at ff_hot | 50 MHz and 45 dB | schematic, opamp bench at the crossings |
+
+### Bench findings
+
+| Entry | Description |
+|---|---|
+| blocks_pulse_start | the pulse run of the blocks bench does not check V_REF at its start. With R2 at 1.34 kΩ, a planted slip that was tried, the tt deck's operating point failed and ngspice's fallback started it with V_REF at 0.243 V, and the bench then failed with a message that does not name the cause. A start check on V_REF, as the pump bench has, is the fix |
+| dump_node_row | no row judges the dump node's offset from V_CP (-0.19 mV at tt in the chargepump bench). The dump buffer's input taken from the dump node moves it to -874 mV at tt and is caught by no row, so a row of about 10 mV either way would guard the pump |
