@@ -24,12 +24,12 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - pump current scaled with N, so the bandwidth fell to 0.80 MHz at ss_hot and N = 14
      - bandwidth rows
      - I_CP fixed at 40 µA for every N
-     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 in the band the controller selects): +3.4, -9.7 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of c089b47; the low row misses at ss_hot after three recorded attempts (doc/attempts/dr1_bandwidth.md, signoff/pending)
+     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 in the band the controller selects): +3.4, -9.7 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI runs of c089b47 and c64558d; the low row misses at ss_hot after three recorded attempts (doc/attempts/dr1_bandwidth.md, signoff/pending)
    * - DR2
      - dump current into the unbuffered V_REF net put V_REF's source impedance in series with Z_f
      - blocks lock
      - dump node on the pump's own unity-gain buffer
-     - row dr2_vref_move (chargepump bench, 5 % one-sided charge): 0 mV at the three corners in the clean-clone CI run of c089b47, because the dump buffer now follows V_CP and no pump device touches V_REF
+     - row dr2_vref_move (chargepump bench, 5 % one-sided charge): 0 mV at the three corners in the clean-clone CI runs of c089b47 and c64558d, because the dump buffer now follows V_CP and no pump device touches V_REF
    * - DR3
      - V_MID inherited V_REF's ±18 % window
      - bandwidth, pushing, headroom
@@ -64,7 +64,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - V_REF's 200 µs filter outlasted the 1.6 µs BIAS state
      - wrong band at start-up
      - FAST bypasses the filter during BIAS
-     - row dr9_vref_settled (bias bench): 0.019, 0.057 and 0.133 % at the end of BIAS at tt, ss_hot and ff_cold in the clean-clone CI run of c089b47
+     - row dr9_vref_settled (bias bench): 0.019, 0.057 and 0.133 % at the end of BIAS at tt, ss_hot and ff_cold in the clean-clone CI runs of c089b47 and c64558d
    * - R2-1
      - the search can settle a whole band step from V_MID, where K_VCO VDD / f and the bandwidth exceed the half-step benches
      - supply_pushing, bandwidth_max
@@ -89,7 +89,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - V_REG/VDD was -32.8 dB at 5 MHz at ss_hot, so pushing reached 0.057 to 0.080 %/% with K_VCO VDD / f of 2.9 to 3.55
      - supply_pushing
      - op-amp loads and folding sinks on the first stage's common-mode node, a wider second stage, a pass device of 400/1.2 µm; design target 0.035 %/% at the pad
-     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz), of which pushing_pad misses at ss_hot and 5 MHz (0.0532 %/% in the clean-clone CI run of c089b47, pending); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
+     - rows dr10_rejection and dr10_regulation_margin (regulator bench), supply_pushing and pushing_pad (pushing bench at N = 14 and 18, 0.1, 1 and 5 MHz), of which pushing_pad missed at ss_hot and 5 MHz (0.0532 %/% in the clean-clone CI run of c089b47) until the pad driver took lvt NMOS and a wider first stage (0.0479 %/% in that of c64558d, doc/attempts/pushing_pad.md); see doc/blocks/regulator.md and doc/blocks/pushing.md for the figures and doc/failures.md for the attempts
    * - DR11
      - V_REF moved 2.4 to 2.8 mV/V at ss_hot once the regulator and pump loaded it, against a bench that loaded it with 40 fF
      - dr3_vref_ripple, supply_pushing
@@ -109,7 +109,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - no mismatch was simulated, though the budget spends 16 ps and 15 mV on it
      - vcp_offset_pump, static_phase_error
      - the pump bench runs 10 fixed-seed samples; pump mirror units of four times the gate area and lvt NMOS switches sized against the PMOS injection
-     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.75 ps (the worst of 10 samples in the clean-clone CI run of c089b47) after three attempts (doc/attempts/spe_mismatch.md)
+     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.88 ps (the worst of 10 samples in the clean-clone CI run of c64558d) after three attempts (doc/attempts/spe_mismatch.md)
    * - DR15
      - the preset settled with 1.6 to 2 µs of time constant and left V_REG 19 mV short at ss_hot at the end of PRESET
      - lock from start-up
