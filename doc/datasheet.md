@@ -224,10 +224,9 @@ The margins include half a reference period of sampling delay.
 | CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 99.2 (ff_cold) | 117.6 | 138.0 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
-| CLK_OUT duty cycle | N = 14 and 18, ss_hot, 5 MHz ripple | 49.0 | | 49.2 | % | | bench | pushing bench, build/pad_a2_ss_hot_5e6 |
 | Area of the oscillator cell | 114.0 × 76.35 µm | | 8703.9 | | µm² | | layout | vco.toml, vco.area_um2 |
 
-The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md, and the duty cycle was read at the pad in the pushing bench of the same driver. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
+The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The duty cycle at the pad is printed by no committed bench, so none is given. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
 ## Start-up sequence
 
