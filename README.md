@@ -117,7 +117,7 @@ figures come only from runs that locked.
 
 The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
 and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
-source, loaded as in pll_core: 1491.0, 1054.3 and 2084.3 MHz at tt, ss_hot and ff_cold, at least 720), and
+source, loaded as in pll_core: 1491.1, 1054.3 and 2084.4 MHz at tt, ss_hot and ff_cold, at least 720), and
 its planted fault (one band capacitor unit left unconnected) fails LVS. The run prints the cell's area,
 8703.9 µm² (vco.area_um2). doc/blocks/layout.md gives the capacitance of each net, summed from the
 netlist that `signoff extract signoff/vco.toml vco` writes, and doc/blocks/vco.md every band before and

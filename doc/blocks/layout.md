@@ -99,8 +99,8 @@ Command: `signoff run signoff/vco.toml` from the project root.
 
 The planted fault leaves one bit 2 unit of n2 without its switch. LVS then finds one more net than the schematic, and one more MIM capacitor once parallel units are merged.
 
-The vco bench (benches/vco.sp) runs the extracted cell in band 0 at V_REG = 0.80 VDD, loaded by the divider and the pad driver. The figures below are from the same `signoff run signoff/vco.toml`, on the extracted netlist.
+The vco bench (benches/vco.sp) runs the extracted cell in band 0 at V_REG = 0.80 VDD, loaded by the divider and the pad driver. The figures below are from `signoff run signoff/vco.toml` in the clean-clone CI run of c64558d, on the extracted netlist.
 
 | Figure | tt | ss_hot | ff_cold | Target |
 |---|---|---|---|---|
-| f_high_mhz (row drawn_top) | 1491.0 | 1054.3 | 2084.3 | at least 720 |
+| f_high_mhz (row drawn_top) | 1491.1 | 1054.3 | 2084.4 | at least 720 |

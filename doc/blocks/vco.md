@@ -116,7 +116,7 @@ Command: `signoff sim signoff/pll.toml vco_output --corner CORNER --out build/ex
 | level shifter current at band 0 (µA) | 174 | 121 | 245 |
 | toggles (full swing at OUT) | 1 | 1 | 1 |
 
-The vco bench of signoff/vco.toml (benches/vco.sp, row drawn_top) runs band 0 at 0.80 VDD in the same way and prints f_high_mhz: 1491.0, 1054.3 and 2084.3 MHz at tt, ss_hot and ff_cold (`signoff run signoff/vco.toml`).
+The vco bench of signoff/vco.toml (benches/vco.sp, row drawn_top) runs band 0 at 0.80 VDD in the same way and prints f_high_mhz: 1491.1, 1054.3 and 2084.4 MHz at tt, ss_hot and ff_cold (`signoff run signoff/vco.toml` in the clean-clone CI run of c64558d, with the present pad driver as its load; 1491.0 and 2084.3 MHz at tt and ff_cold with the former driver).
 
 ### Driver bench
 
