@@ -5,7 +5,7 @@ import time
 
 from pll import blocks
 
-USAGE = "usage: python3 -m pll.bench blocks|loop"
+USAGE = "usage: python3 -m pll.bench blocks|loop|margins"
 
 
 def cpu_seconds():
@@ -22,13 +22,23 @@ def show(figures):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("blocks", "loop"):
+    if len(arguments) != 1 or arguments[0] not in ("blocks", "loop", "margins"):
         print(USAGE, file=sys.stderr)
         return 2
 
-    # the loop bench does not pay for the noise runs
+    if arguments[0] == "margins":
+        try:
+            show(blocks.margin_figures())
+        except (RuntimeError, ValueError, KeyError) as error:
+            print(f"margins failed: {type(error).__name__}: {error}", file=sys.stderr)
+            print(f"cpu_s = {cpu_seconds():.1f}")
+            return 1
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 0
+
+    # the loop bench takes only the small-signal figures that its model comparison needs
     try:
-        figures = blocks.measure_all(noise=arguments[0] == "blocks")
+        figures = blocks.measure_all(loop=arguments[0] == "loop")
     except blocks.BlockFailure as failure:
         show(failure.figures)
         for line in failure.failures:

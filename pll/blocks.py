@@ -1,6 +1,7 @@
 import math
 import re
 import resource
+from dataclasses import replace
 
 import numpy
 from scipy import optimize
@@ -141,6 +142,7 @@ def lock_figures(vdd, parameters, table, folder=None):
         figures[f"lock_band_n{n}"] = int(points[n][0])
         figures[f"lock_vreg_v_n{n}"] = float(v_lock)
         figures[f"kvco_mhz_per_v_n{n}"] = float(gain / 1e6)
+    figures["lock_ring_current_ma"] = float(max(run["current"] for name in runs for run in runs[name]) * 1e3)
     return figures, measured
 
 
@@ -637,6 +639,29 @@ def model_figures(figures, folder=None):
     return found
 
 
+def margin_figures(folder=None, regulator=REGULATOR):
+    """Phase margin and bandwidth over N = 14 to 18 from the pump current, the op-amp's and the filter's
+    ac and the ring's K_VCO at the lock points that the committed band table of this corner gives; the
+    short form of the blocks bench's model figures, without the noise, pulse and preset runs."""
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    table = bandtable.read(bandtable.path(corner["name"]))
+    if table.corner != corner["name"]:
+        raise ValueError(f"the band table for {corner['name']} names corner {table.corner}")
+    nominal = model.LoopParameters.nominal(table)
+    figures, measured = lock_figures(vdd, nominal, table, folder)
+    figures.update(pump_figures(vdd, folder))
+    figures.update(opamp_figures(vdd, figures["lock_ring_current_ma"] * 1e-3, folder, regulator))
+    figures.update(filter_figures(folder))
+    parameters = replace(nominal, **{field: float(figures[name]) * scale for field, (name, scale)
+                                     in model.FIGURES.items() if name in figures},
+                         opamp_gain=10 ** (figures["regulator_gain_db"] / 20))
+    results, _, _ = model.figures(parameters, table, kvco_at_lock=measured, lock_times=False)
+    figures.update(results)
+    figures["bandwidth_spread_pct"] = 100 * (results["bandwidth_n18_mhz"] / results["bandwidth_n14_mhz"] - 1)
+    return figures
+
+
 def noise_figures(figures, folder=None):
     """Random jitter and phase noise from pll/noise.py at this run's lock points; nothing where that
     module is absent."""
@@ -652,9 +677,10 @@ def noise_figures(figures, folder=None):
     return noise.figures(figures["vdd_v"], parameters, points, folder)
 
 
-def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None):
+def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None, loop=False):
     """Every block figure at the current corner, then the loop model's figures from them; raises
-    BlockFailure naming each block that failed."""
+    BlockFailure naming each block that failed. With loop, only the small-signal figures that the
+    loop bench's model takes: no pulse trains, lock points, model figures or noise."""
     vdd = spice.corner()["vdd"]
     regulator = regulator or REGULATOR
     figures, failures = {}, []
@@ -678,6 +704,8 @@ def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None)
     attempt("pfd", pfd_figures, vdd, folder, pfd or PFD)
     if failures:
         raise BlockFailure(figures, failures)
+    if loop:
+        return figures
     attempt("pulse", pulse_figures, vdd, dict(figures), folder, regulator, pfd or PFD, divider or DIVIDER)
     if failures:
         raise BlockFailure(figures, failures)

@@ -41,6 +41,13 @@ TEN_STEP = 500e-12
 TEN_OPENING = 150e-9
 TEN_SETTLE = 100e-9
 
+# the ring offset from the last 40 ns of the CAL run, 29 cycles at 720 MHz
+OFFSET_WINDOW = 40e-9
+
+# a REF phase step after the in-lock window, small enough that V_CP's excursion stays within the
+# op-amp's linear range; the run prints that excursion
+STEP_DELAY = 200e-12
+
 
 class Unsettled(RuntimeError):
     pass
@@ -68,12 +75,29 @@ def _control(name, level):
     return f"R{name} {'high' if level else 'low'} {name} 1k"
 
 
-def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None):
+def reference_source(ref_delay, stop, step=None):
+    """REF's source: a pulse train from ref_delay, or with step = (time, delay) the same edges as a
+    piecewise-linear source in which every rising edge after time comes delay later."""
+    if step is None:
+        return [f"Vclock ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})"]
+    time, delay = step
+    points = ["0 0"]
+    for index in range(int(math.ceil((stop - ref_delay) / PERIOD)) + 1):
+        edge = ref_delay + index * PERIOD
+        edge += delay if edge > time else 0.0
+        points += [f"{edge:.9e} 0", f"{edge + 100e-12:.9e} {{vdd}}", f"{edge + PERIOD / 2:.9e} {{vdd}}",
+                   f"{edge + PERIOD / 2 + 100e-12:.9e} 0"]
+    rows = [" ".join(points[first:first + 8]) for first in range(0, len(points), 8)]
+    return ["Vclock ref_source 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )"]
+
+
+def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, step=None):
     """Loop deck around pll_core at N = 18 in the given band.
 
     behavioural holds the oscillator model's parameters (fvco0, kvco) for a settling run with the
     behavioural ring and divider. start holds V_REG and V_CP for a run started in lock, with CAL low
-    throughout and the pump enabled at close.
+    throughout and the pump enabled at close. step = (time, delay) moves every REF edge after time
+    later by delay.
     """
     code = [(band >> bit) & 1 for bit in range(3)]
     divide = [(N_LOCK >> bit) & 1 for bit in range(5)]
@@ -82,7 +106,7 @@ def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None):
         "* supply and reference",
         "Vsupply supply 0 {vdd}",
         "Rsupply supply vdd 0.1",
-        f"Vclock ref_source 0 pulse(0 {{vdd}} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})",
+        *reference_source(ref_delay, stop, step),
         "Rclock ref_source ref 50",
         "",
         "* logic levels through 1 kohm",
@@ -162,9 +186,10 @@ def _ended(vectors, stop):
         raise RuntimeError(f"the run ended at {end * 1e6:.4f} us, before its stop time {stop * 1e6:.4f} us")
 
 
-def figures(vectors, vdd, stop):
-    """Lock over the last 40 reference cycles, and the in-lock figures only when the run locked."""
-    _ended(vectors, stop)
+def figures(vectors, vdd, stop, end=None):
+    """Lock over the 40 reference cycles up to stop, and the in-lock figures only when the run locked;
+    the run itself must reach end (stop when not given)."""
+    _ended(vectors, stop if end is None else end)
     t = vectors["time"]
     start = stop - WINDOW_CYCLES * PERIOD
     ref_edges = _edges(vectors, "v(ref)", vdd)
@@ -234,12 +259,12 @@ def model_error_pct(transistor, model):
 
 
 def model_inputs(blocks_figures):
-    """Loop parameters from this run's blocks figures, and a band table over V_MID and half a band step
-    either side from the same run's rings, which holds the whole settling of a loop that starts at V_MID.
-    The table's levels are moved by ring_offset, so that it holds the ring as it runs in pll_core."""
+    """Small-signal loop parameters from this run's blocks figures, and a band table over V_MID and half
+    a band step either side from the same run's rings, which holds the whole settling of a loop that
+    starts at V_MID."""
     from pll import bandtable, model
 
-    parameters = model.parameters_from_blocks(blocks_figures)
+    parameters = model.parameters_from_blocks(blocks_figures, pulse=False)
     levels = ("low", "mid", "high")
     try:
         supplies = [float(numpy.mean([blocks_figures[f"ring_{name}_v_b{band}"] for band in range(BANDS)]))
@@ -251,30 +276,34 @@ def model_inputs(blocks_figures):
     table = bandtable.BandTable(corner=spice.corner()["name"], vdd=parameters.vdd, v_low=supplies[0],
                                 v_mid=supplies[1], v_high=supplies[2], f_hz=numpy.array(frequencies),
                                 tau_preset_s=parameters.tau_preset_s)
-    offset = ring_offset(blocks_figures, table)
-    return parameters, bandtable.BandTable(corner=table.corner, vdd=table.vdd, v_low=table.v_low + offset,
-                                           v_mid=table.v_mid + offset, v_high=table.v_high + offset,
-                                           f_hz=table.f_hz, tau_preset_s=table.tau_preset_s)
+    return parameters, table
 
 
-def ring_offset(blocks_figures, table):
+def moved(table, offset):
+    """The band table with its levels moved by offset volts."""
+    from pll import bandtable
+
+    return bandtable.BandTable(corner=table.corner, vdd=table.vdd, v_low=table.v_low + offset,
+                               v_mid=table.v_mid + offset, v_high=table.v_high + offset, f_hz=table.f_hz,
+                               tau_preset_s=table.tau_preset_s)
+
+
+def ring_offset(vectors, vdd, table, band):
     """V_REG that the ring needs in pll_core beyond what the ring bench gives for the same frequency,
-    from the periods in phase of the blocks bench's pulse run (the ring under its own regulator)."""
-    try:
-        band = int(blocks_figures["pulse_band"])
-        frequency = float(blocks_figures["pulse_ring_f_mhz"]) * 1e6
-        supply = float(blocks_figures["pulse_ring_v"])
-    except KeyError as missing:
-        raise ValueError(f"blocks figures lack {missing.args[0]}") from None
-    if band not in range(BANDS) or not (math.isfinite(frequency) and math.isfinite(supply)):
-        raise ValueError("the pulse run's ring figures are garbled")
+    from the last OFFSET_WINDOW of the CAL run, where the regulator holds the preset and the ring, the
+    level shifter, the driver and the divider run as in the chip."""
+    t = vectors["time"]
+    stop = float(t[-1])
+    start = stop - OFFSET_WINDOW
+    frequency = measure.frequency(t, vectors["v(clk_out)"], vdd / 2, start, stop)
+    supply = measure.mean_difference(t, vectors["v(xcore.vreg)"], 0.0, start, stop)
     expected = table.voltage(band, frequency)
     if expected is None:
         raise ValueError(f"band {band} does not reach {frequency / 1e6:.1f} MHz within the ring table")
     offset = supply - expected
     if abs(offset) > RING_OFFSET_LIMIT:
         raise ValueError(f"the ring in pll_core runs {offset * 1e3:+.1f} mV away from the ring bench")
-    return offset
+    return offset, frequency, supply
 
 
 def run_cycles(parameters, table, band, v_reg0, phase_error0):
@@ -289,6 +318,22 @@ def run_cycles(parameters, table, band, v_reg0, phase_error0):
     return int(settling) + WINDOW_CYCLES, int(settling)
 
 
+def lock_level(table, band):
+    """The table's V_REG for 720 MHz in the band."""
+    v_lock = table.voltage(band, TARGET_HZ)
+    if v_lock is None:
+        raise ValueError(f"band {band} does not reach {TARGET_HZ / 1e6:.0f} MHz within the ring table")
+    return v_lock
+
+
+def step_cycles(parameters, table, band):
+    """Reference cycles after the REF phase step: the model's settling time from its own lock point."""
+    from pll import model
+
+    return int(model.settling_cycles(parameters, table, n=N_LOCK, band=band, v_reg0=lock_level(table, band),
+                                     phase_error0_s=-STEP_DELAY))
+
+
 def model_agreement(parameters, table, band, trajectory, v_reg0, slips=0):
     """model_error_pct of the sampled model started from the transistor run's own V_REG and first
     phase error. Both sides count cycle slips, and a different count leaves no comparison."""
@@ -301,6 +346,27 @@ def model_agreement(parameters, table, band, trajectory, v_reg0, slips=0):
     return model_error_pct(trajectory, numpy.asarray(simulated["phase_error_s"], dtype=float))
 
 
+def step_agreement(parameters, table, band, deviation):
+    """model_error_pct on the response to the REF phase step. Each side starts in its own lock, with
+    filter and regulator at rest and the ring at 720 MHz, and each error is taken from its own static
+    phase error, so deviation is the transistor run's error less its error in the window before the step.
+    """
+    from pll import model
+
+    deviation = measure._vector(deviation, "phase step response", 2)
+    v_lock = lock_level(table, band)
+    cycles = len(deviation)
+    resting = model.simulate(parameters, table, n=N_LOCK, band=band, v_reg0=v_lock, phase_error0_s=0.0,
+                             cycles=cycles)["phase_error_s"]
+    static = float(numpy.mean(resting[-WINDOW_CYCLES:]))
+    stepped = model.simulate(parameters, table, n=N_LOCK, band=band, v_reg0=v_lock,
+                             phase_error0_s=float(deviation[0]) + static, cycles=cycles)
+    if stepped["slips"]:
+        raise ValueError(f"the model slips {stepped['slips']} cycles on a step of {deviation[0] * 1e12:.0f} ps")
+    response = numpy.asarray(stepped["phase_error_s"], dtype=float) - static
+    return {"model_error_pct": model_error_pct(deviation, response), "model_static_ps": static * 1e12}
+
+
 def _simulate(name, text, includes, cells=None):
     return spice.run(name, text, includes=includes, cells=cells)
 
@@ -309,8 +375,39 @@ def _value_at(vectors, name, time):
     return float(numpy.interp(time, vectors["time"], vectors[name]))
 
 
+def _peak(vectors, start, stop):
+    """Largest |V_CP - V_REF| in [start, stop] (mV)."""
+    t = vectors["time"]
+    inside = (t >= start) & (t <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise ValueError(f"no time points between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+    return float(numpy.max(numpy.abs(vectors["v(xcore.vcp)"][inside] - vectors["v(xcore.vref)"][inside]))) * 1e3
+
+
+def step_figures(vectors, vdd, parameters, table, band, result, window_stop, stop):
+    """The REF phase step after the in-lock window: the transistor response against the model's, and
+    the V_CP excursion that the step drives, beside the largest one in lock before it."""
+    found = {"step_ps": STEP_DELAY * 1e12,
+             "lock_vcp_peak_mv": _peak(vectors, window_stop - WINDOW_CYCLES * PERIOD, window_stop),
+             "step_vcp_peak_mv": _peak(vectors, window_stop, stop)}
+    if not result["locked"]:
+        raise ValueError("the run is not in lock before the REF phase step")
+    errors, slips = phase_errors(_edges(vectors, "v(ref)", vdd), _edges(vectors, "v(fb)", vdd), window_stop,
+                                 stop - PERIOD / 2, parameters.reset_width_s)
+    if slips:
+        raise ValueError(f"the transistor loop slips {slips} cycles after the REF phase step")
+    deviation = errors - result["static_phase_error_signed_ps"] * 1e-12
+    found["step_first_ps"] = float(deviation[0]) * 1e12
+    found["step_rms_ps"] = math.sqrt(float(numpy.mean(deviation ** 2))) * 1e12
+    found["step_compared_cycles"] = len(deviation)
+    found["step_lock_offset_mv"] = (result["vreg_v"] - lock_level(table, band)) * 1e3
+    found.update(step_agreement(parameters, table, band, deviation))
+    return found
+
+
 def settling_run(corner, band, blocks_figures, parameters, table, behavioural=None):
-    """The loop from the preset with FB 2 ns behind REF, for the model's settling time and the window."""
+    """The loop from the preset with FB 2 ns behind REF, for the model's settling time and the window,
+    then a REF phase step of STEP_DELAY and the model's settling time from that step."""
     vdd = corner["vdd"]
     if behavioural:
         includes, cells, prefix = BEHAVIOURAL_INCLUDES, behavioural_cells(), "behavioural"
@@ -318,54 +415,62 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
         includes, cells, prefix = TRANSISTOR_INCLUDES, None, "loop"
 
     # The preset is the regulator's own CAL mode, so the loop starts from a true dc point at V_MID.
-    # A run that stays in CAL finds the FB edges. The loop then closes 1 ns before REF and REF comes
-    # 2 ns before an FB edge, so that no FB edge reaches the PFD ahead of the first REF edge.
+    # A run that stays in CAL finds the FB edges and the ring's offset from the ring bench. The loop
+    # then closes 1 ns before REF and REF comes 2 ns before an FB edge, so that no FB edge reaches the
+    # PFD ahead of the first REF edge.
     opening = _simulate(f"{prefix}_open", deck(band, 0.0, CLOSE_TIME + 2 * PERIOD, close=CLOSE_TIME + 3 * PERIOD,
                                                 behavioural=behavioural), includes, cells)
     feedback = _first_feedback_edge(opening, vdd, CLOSE_TIME + PHASE_STEP + 1e-9)
     close = feedback - PHASE_STEP - 1e-9
     ref_delay = (feedback - PHASE_STEP) % PERIOD
     v_reg0 = _value_at(opening, "v(xcore.vreg)", close)
+    result = {}
+    if not behavioural:
+        offset, frequency, supply = ring_offset(opening, vdd, table, band)
+        table = moved(table, offset)
+        result = {"ring_offset_mv": offset * 1e3, "cal_ring_f_mhz": frequency / 1e6, "cal_vreg_v": supply}
 
     cycles, settling = run_cycles(parameters, table, band, v_reg0, PHASE_STEP)
     if not behavioural and cycles > CYCLE_LIMIT:
         raise Unsettled(f"the transistor settling run needs {cycles} reference cycles at {corner['name']}, "
                         f"more than the design's {CYCLE_LIMIT}")
+    after = 0 if behavioural else step_cycles(parameters, table, band)
 
-    # the deck prints the stop time to 7 digits, so the window must end at that same rounded time
-    stop = float(f"{close + cycles * PERIOD:.6e}")
+    # the deck prints the stop time to 7 digits, so the run must be judged to that same rounded time
+    window_stop = close + cycles * PERIOD
+    stop = float(f"{close + (cycles + after) * PERIOD:.6e}")
     name = f"{prefix}_{corner['name']}"
-    vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural), includes, cells)
-    result = figures(vectors, vdd, stop)
+    step = None if behavioural else (window_stop, STEP_DELAY)
+    vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural, step=step), includes,
+                        cells)
+    result.update(figures(vectors, vdd, window_stop, stop))
     result.update({
         "model_settling_cycles": settling,
         "run_cycles": cycles,
+        "step_cycles": after,
         "sim_us": stop * 1e6,
-        "settled_us": (stop - close) * 1e6,
+        "settled_us": (window_stop - close) * 1e6,
         "vreg_close_v": _value_at(vectors, "v(xcore.vreg)", close),
     })
 
-    # a comparison that cannot be made leaves model_error_pct unprinted, so its row fails
+    # a comparison that cannot be made leaves its figure unprinted, so its row fails
     try:
         trajectory, slips = phase_errors(_edges(vectors, "v(ref)", vdd), _edges(vectors, "v(fb)", vdd), close,
-                                         stop - PERIOD / 2, parameters.reset_width_s)
+                                         window_stop - PERIOD / 2, parameters.reset_width_s)
         result["phase_error_initial_ps"] = float(trajectory[0]) * 1e12
         result["phase_error_peak_ns"] = float(trajectory[numpy.argmax(numpy.abs(trajectory))]) * 1e9
         result["cycle_slips"] = slips
-        result["model_error_pct"] = model_agreement(parameters, table, band, trajectory, result["vreg_close_v"],
-                                                    slips)
+        result["model_error_acquisition_pct"] = model_agreement(parameters, table, band, trajectory,
+                                                                result["vreg_close_v"], slips)
     except (RuntimeError, ValueError) as error:
-        print(f"loop failed: model agreement: {error}", file=sys.stderr)
-
-    # the same comparison without the regulator's pulse term, for reference only
-    if "model_error_pct" in result:
-        from pll import model
+        print(f"loop failed: model agreement on the acquisition: {error}", file=sys.stderr)
+    if step:
         try:
-            result["model_error_linear_pct"] = model_agreement(model.small_signal(parameters), table, band, trajectory,
-                                                               result["vreg_close_v"], slips)
-        except ValueError as error:
-            print(f"loop: no linear model agreement: {error}", file=sys.stderr)
-    end = stop - PERIOD / 2
+            result.update(step_figures(vectors, vdd, parameters, table, band, result, window_stop, stop))
+        except (RuntimeError, ValueError) as error:
+            print(f"loop failed: model agreement on the phase step: {error}", file=sys.stderr)
+
+    end = window_stop - PERIOD / 2
     state = {"v_reg": _value_at(vectors, "v(xcore.vreg)", end), "v_cp": _value_at(vectors, "v(xcore.vcp)", end),
              "v_ref": _value_at(vectors, "v(xcore.vref)", end)}
     return result, vectors, close, state
@@ -459,9 +564,7 @@ def run(blocks_figures):
     band, frequencies = preset_band(blocks_figures)
     parameters, table = model_inputs(blocks_figures)
     cpu = _cpu()
-    bench_mid = float(numpy.mean([blocks_figures[f"ring_mid_v_b{index}"] for index in range(BANDS)]))
-    result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6,
-              "ring_offset_mv": (table.v_mid - bench_mid) * 1e3}
+    result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6}
 
     if method(corner["name"]) == "transistor":
         result["two_run"] = 0

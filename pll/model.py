@@ -113,8 +113,9 @@ FIGURES = {
 }
 
 
-def parameters_from_blocks(figures):
-    """LoopParameters from the blocks bench's printed figures at one corner."""
+def parameters_from_blocks(figures, pulse=True):
+    """LoopParameters from the blocks bench's printed figures at one corner; without pulse, the
+    small-signal figures alone, as the loop bench measures them."""
     values = {"f_ref": F_REF}
     missing = [name for name, _ in FIGURES.values() if name not in figures]
     if "regulator_gain_db" not in figures:
@@ -124,6 +125,8 @@ def parameters_from_blocks(figures):
     for field, (name, scale) in FIGURES.items():
         values[field] = float(figures[name]) * scale
     values["opamp_gain"] = 10 ** (float(figures["regulator_gain_db"]) / 20)
+    if not pulse:
+        return LoopParameters(**values)
     values["pulse_offsets_s"] = PULSE_OFFSETS_S
     for side in ("late", "early"):
         names = [pulse_name("pulse_rp_ohm", side, offset) for offset in PULSE_OFFSETS_S]

@@ -287,3 +287,45 @@ def test_opamp_output_net(tmp_path):
         blocks.opamp_output(other)
     with pytest.raises(RuntimeError):
         blocks.opamp_output(tmp_path / "absent.spice")
+
+
+# margins bench
+
+def margin_netlist(folder, r2):
+    text = design_filter_netlist(folder).read_text().replace("r2 VCP zero 2k", f"r2 VCP zero {r2}")
+    path = folder / f"stand_in_margins_{r2}.spice"
+    path.write_text(text)
+    return path
+
+
+def test_margins_from_the_committed_table(tmp_path, monkeypatch):
+    from pll import bandtable, model
+    signoff_environment(monkeypatch, tmp_path, netlist=margin_netlist(tmp_path, "2k"))
+    found = blocks.margin_figures(regulator=PRESET_REGULATOR)
+    table = bandtable.read(bandtable.path("tt"))
+    for n in model.DIVIDES:
+        band = model.lock_point(model.LoopParameters.nominal(table), table, n)[0]
+        assert found[f"lock_band_n{n}"] == band
+        assert found[f"kvco_mhz_per_v_n{n}"] == pytest.approx(900 - 50 * band, rel=2e-3)
+    assert found["icp_up_ua"] == pytest.approx(40, rel=0.02) and found["icp_dn_ua"] == pytest.approx(38, rel=0.02)
+    assert found["filter_r2_ohm"] == pytest.approx(2000, rel=1e-3)
+    assert found["bandwidth_min_mhz"] <= found["bandwidth_max_mhz"]
+    assert found["phase_margin_deg"] > 0
+
+    # twice R2 nearly doubles the bandwidth
+    (tmp_path / "doubled").mkdir()
+    signoff_environment(monkeypatch, tmp_path / "doubled", netlist=margin_netlist(tmp_path, "4k"))
+    doubled = blocks.margin_figures(regulator=PRESET_REGULATOR)
+    assert doubled["filter_r2_ohm"] == pytest.approx(4000, rel=1e-3)
+    assert 1.6 < doubled["bandwidth_max_mhz"] / found["bandwidth_max_mhz"] < 2.2
+
+
+def test_margins_refuse_another_corners_table(tmp_path, monkeypatch):
+    from pll import bandtable
+    signoff_environment(monkeypatch, tmp_path)
+    table = bandtable.read(bandtable.path("tt"))
+    monkeypatch.setattr(bandtable, "read", lambda path: bandtable.BandTable(
+        corner="ss_hot", vdd=table.vdd, v_low=table.v_low, v_mid=table.v_mid, v_high=table.v_high,
+        f_hz=table.f_hz, tau_preset_s=table.tau_preset_s))
+    with pytest.raises(ValueError, match="names corner ss_hot"):
+        blocks.margin_figures(regulator=PRESET_REGULATOR)

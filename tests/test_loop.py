@@ -259,8 +259,10 @@ def test_model_table_from_the_run_rings(monkeypatch):
     from pll import model
     for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    monkeypatch.setattr(model, "parameters_from_blocks", lambda figures: SimpleNamespace(vdd=1.8, tau_preset_s=1e-6))
-    _, table = loop.model_inputs(ring_figures())
+    monkeypatch.setattr(model, "parameters_from_blocks",
+                        lambda figures, pulse=True: SimpleNamespace(vdd=1.8, tau_preset_s=1e-6, pulse=pulse))
+    parameters, table = loop.model_inputs(ring_figures())
+    assert parameters.pulse is False
     assert (table.v_low, table.v_mid, table.v_high) == pytest.approx((1.11, 1.17, 1.23), abs=1e-9)
     assert table.frequency(2, 1.17) == pytest.approx(1100e6 * 0.82 ** 2)
     assert table.frequency(2, 1.23) == pytest.approx(1.1 * 1100e6 * 0.82 ** 2)
@@ -270,33 +272,89 @@ def test_model_table_from_the_run_rings(monkeypatch):
         loop.model_inputs(broken)
 
 
-def test_ring_offset_moves_the_table(monkeypatch):
-    from types import SimpleNamespace
-    from pll import model
-    for name, value in (("CORNER", "tt"), ("PROCESS", "tt"), ("VDD", "1.8"), ("TEMP", "25")):
-        monkeypatch.setenv(f"SIGNOFF_{name}", value)
-    monkeypatch.setattr(model, "parameters_from_blocks", lambda figures: SimpleNamespace(vdd=1.8, tau_preset_s=1e-6))
+def cal_run(frequency, v_reg, stop=110e-9):
+    """The CAL run's clock at frequency and V_REG at v_reg, as triangle waves crossing half VDD."""
+    t = numpy.linspace(0.0, stop, 20001)
+    edges = numpy.arange(1e-9, stop, 1 / frequency)
+    return {"time": t, "v(clk_out)": loop_raw.triangle(t, edges, 1 / frequency),
+            "v(xcore.vreg)": numpy.full_like(t, v_reg)}
+
+
+def ring_table(scale=1.0):
+    from pll import bandtable
+    f_hz = [[1100e6 * 0.82 ** band * factor * scale for factor in (0.9, 1.0, 1.1)] for band in range(8)]
+    return bandtable.BandTable(corner="tt", vdd=1.8, v_low=1.11, v_mid=1.17, v_high=1.23, f_hz=f_hz,
+                               tau_preset_s=1e-6)
+
+
+def test_ring_offset_from_the_cal_run():
+    table = ring_table()
+    frequency = 1100e6 * 0.82 ** 2
 
     # the ring in pll_core makes the bench's V_MID frequency only at 4 mV more
-    figures = ring_figures()
-    figures["pulse_ring_v"] = 1.174
-    _, table = loop.model_inputs(figures)
-    assert (table.v_low, table.v_mid, table.v_high) == pytest.approx((1.114, 1.174, 1.234), abs=1e-12)
-    assert table.frequency(2, 1.174) == pytest.approx(1100e6 * 0.82 ** 2)
+    offset, found, supply = loop.ring_offset(cal_run(frequency, 1.174), 1.8, table, 2)
+    assert offset == pytest.approx(0.004, abs=2e-5)
+    assert found == pytest.approx(frequency, rel=1e-4)
+    assert supply == pytest.approx(1.174)
+    assert loop.moved(table, offset).frequency(2, 1.174) == pytest.approx(frequency, rel=1e-4)
 
-    # a slower ring at the same supply needs more V_REG, so the table moves up
-    figures = ring_figures()
-    figures["pulse_ring_f_mhz"] *= 0.99
-    _, table = loop.model_inputs(figures)
-    slope = 0.1 * 1100e6 * 0.82 ** 2 / 0.06
-    assert table.v_mid - 1.17 == pytest.approx(0.01 * 1100e6 * 0.82 ** 2 / slope, rel=0.05)
+    # a slower ring at the same supply needs more V_REG, so the table moves up, and a faster one down
+    slope = 0.1 * frequency / 0.06
+    slow, _, _ = loop.ring_offset(cal_run(0.99 * frequency, 1.17), 1.8, table, 2)
+    fast, _, _ = loop.ring_offset(cal_run(1.01 * frequency, 1.17), 1.8, table, 2)
+    assert slow == pytest.approx(0.01 * frequency / slope, rel=0.05)
+    assert fast == pytest.approx(-0.01 * frequency / slope, rel=0.05)
 
-    for name, value in (("pulse_ring_v", math.nan), ("pulse_ring_v", 1.3), ("pulse_band", 9)):
-        broken = ring_figures()
-        broken[name] = value
-        with pytest.raises(ValueError):
-            loop.model_inputs(broken)
-    broken = ring_figures()
-    del broken["pulse_ring_f_mhz"]
-    with pytest.raises(ValueError, match="pulse_ring_f_mhz"):
-        loop.model_inputs(broken)
+
+def test_ring_offset_refuses_a_broken_cal_run():
+    table = ring_table()
+    frequency = 1100e6 * 0.82 ** 2
+    with pytest.raises(ValueError, match="away from the ring bench"):
+        loop.ring_offset(cal_run(frequency, 1.30), 1.8, table, 2)
+    with pytest.raises(ValueError):
+        loop.ring_offset(cal_run(frequency, math.nan), 1.8, table, 2)
+    silent = cal_run(frequency, 1.17)
+    silent["v(clk_out)"] = numpy.zeros_like(silent["time"])
+    with pytest.raises(ValueError):
+        loop.ring_offset(silent, 1.8, table, 2)
+
+
+def test_reference_step_moves_only_later_edges():
+    plain = loop.reference_source(3e-9, 200e-9)
+    assert len(plain) == 1 and "pulse(0 {vdd} 3.000000e-09" in plain[0]
+    lines = loop.reference_source(3e-9, 200e-9, step=(80e-9, 200e-12))
+    values = " ".join(line.replace("Vclock ref_source 0 pwl(", "").lstrip("+ ").rstrip(")") for line in lines)
+    rises = numpy.array([float(word) for index, word in enumerate(values.split()) if index % 8 == 2])
+    expected = 3e-9 + 25e-9 * numpy.arange(len(rises))
+    expected[expected > 80e-9] += 200e-12
+    assert len(rises) >= 8
+    assert rises == pytest.approx(expected, abs=1e-15)
+    assert rises[-1] >= 200e-9 - 25e-9
+
+
+def test_step_agreement_known_answers():
+    from pll import bandtable, model
+    table = bandtable.read(bandtable.path("tt"))
+    parameters = model.LoopParameters.nominal(table)
+    band = model.lock_point(parameters, table, 18)[0]
+    v_lock = loop.lock_level(table, band)
+    response = model.simulate(parameters, table, n=18, band=band, v_reg0=v_lock, phase_error0_s=-200e-12,
+                              cycles=60)["phase_error_s"]
+
+    # the model's own response agrees with itself; its pump is matched, so it holds no static error
+    own = loop.step_agreement(parameters, table, band, response)
+    assert own["model_error_pct"] < 1
+    assert abs(own["model_static_ps"]) < 0.5
+
+    # a transistor response that decays twice as slowly, and one that corrects the wrong way, do not
+    slower = numpy.concatenate(([response[0]], numpy.repeat(response[1:30], 2)))[:60]
+    assert loop.step_agreement(parameters, table, band, slower)["model_error_pct"] > 20
+    wrong = numpy.concatenate(([response[0]], 2 * response[0] - response[1:]))
+    assert loop.step_agreement(parameters, table, band, wrong)["model_error_pct"] > 80
+
+    # the first error sets the model's step, so a response of the other sign agrees too
+    assert loop.step_agreement(parameters, table, band, -response)["model_error_pct"] < 1
+    with pytest.raises(ValueError):
+        loop.step_agreement(parameters, table, band, response[:1])
+    with pytest.raises(ValueError):
+        loop.step_agreement(parameters, table, band, numpy.full(60, math.nan))
