@@ -87,12 +87,20 @@ crossings:
 	$(PYTHON) -m pll.crossings run $(CROSSING_RECORD) pump blocks pushing --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) --jobs $(JOBS)
 	$(PYTHON) -m pll.crossings doc $(CROSSING_RECORD) doc/crossings.md --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) $(if $(CI_RECORD),--ci $(CI_RECORD))
 
-layout: build/layout/vco.gds
+layout: build/layout/vco.gds build/layout/vco_merged.spice
 
 build/layout/vco.gds: layout/vco.tcl
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/vco.tcl </dev/null
 	test -s build/layout/vco.gds
+
+# the netlist that signoff/pll.toml simulates: Magic's flat extraction of the GDS, one device per finger,
+# then parallel fingers merged as the schematic writes them (w the total width, nf the finger count).
+# Both files are removed first, so that a failed step leaves no older netlist behind.
+build/layout/vco_merged.spice: build/layout/vco.gds layout/extract.tcl pll/fingers.py
+	rm -f build/layout/vco_fingers.spice $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/extract.tcl </dev/null
+	$(PYTHON) -m pll.fingers build/layout/vco_fingers.spice $@
 
 layout-plot: build/layout/vco.gds
 	mkdir -p doc/plots

@@ -151,10 +151,12 @@ proc build {} {
     wire m2 0.3 [expr {$xa + 0.27}] 4.8 [expr {$xa + 1.6}] 4.8
     via 1 [expr {$xa + 1.6}] 4.8
     wire m1 0.3 [expr {$xa + 1.6}] 4.8 $xb 4.8
+    pin gb$bit m1 [expr {$xa + 2.4}] 4.8 0 signal
     set gy [lindex $gtrack_y $bit]
     wire m2 0.3 [expr {$xb + 0.27}] 6.68 [expr {$xb + 0.27}] $gy
     wire m2 0.3 [expr {$xb + 0.27}] $gy [expr {[lindex $column_x 3] + 16}] $gy
     pin B$bit m1 $xa 4.2 [expr {4 + $bit}] signal
+    pin g$bit m2 [expr {$xb + 0.27}] $gy 0 signal
   }
 
   # ring columns, stage k drives node k+1
@@ -175,7 +177,7 @@ proc build {} {
     strap m1 0.3 [expr {$x + 15}] $ogate $qgate
     wire m2 0.3 [expr {$x + 15.22}] $odrain [expr {$x + 15.22}] 13.5
     wire m2 0.3 [expr {$x + 15}] $qdrain [expr {$x + 15.22}] $qdrain
-    if {$k < 3} { pin d$k m2 [expr {$x + 15.22}] 13.0 0 signal }
+    pin [lindex {- d1 d2 rout} $k] m2 [expr {$x + 15.22}] 13.0 0 signal
 
     # each drop crosses all three tracks to give every node the same wiring
     wire m1 0.3 [expr {$x + 1.5}] 7.3 [expr {$x + 15}] 7.3
@@ -229,6 +231,9 @@ proc build {} {
     plate_to_switch [expr {$left + 2.9}] $y3 $jog_y [expr {$x + 3.22}] $drain2
     plate_to_switch [expr {$left + 3.5}] $y1 $jog_y [expr {$x + 9.22}] $drain0
     plate_to_switch [expr {$right + 2.9}] $y2 $jog_y [expr {$x + 15.22}] $drain1
+    pin s${k}2 m2 [expr {$left + 2.9}] [expr {$jog_y + 0.6}] 0 signal
+    pin s${k}0 m2 [expr {$left + 3.5}] [expr {$jog_y + 0.6}] 0 signal
+    pin s${k}1 m2 [expr {$right + 2.9}] [expr {$jog_y + 0.6}] 0 signal
     via 2 [expr {$right + 3.6}] $y1
     wire m2 0.3 [expr {$right + 3.6}] $y1 [expr {$right + 3.6}] $switch_vss_y
     via 1 [expr {$right + 3.6}] $switch_vss_y
@@ -269,6 +274,7 @@ proc build {} {
   # x: coupling plate, resistor and input gate
   place cc $mim [expr {$shifter_x + 5}] 20.0 w 5 l 5
   wire m1 0.3 $xb 5.8 [expr {$rx - 4.565}] 5.8
+  pin x m1 [expr {$xb + 2}] 5.8 0 signal
   wire m1 0.3 [expr {$rx - 4.565}] 5.8 [expr {$rx - 4.565}] $term_y
   via 2 [expr {$shifter_x + 7.5}] 20.0
   wire m2 0.3 [expr {$shifter_x + 7.5}] 20.0 [expr {$shifter_x + 7.5}] 5.8
@@ -277,6 +283,7 @@ proc build {} {
   # y: resistor, input drain and output gate
   wire m2 0.3 [expr {$xb + 0.22}] $term_y [expr {$xb + 0.22}] $ndrain4
   wire m2 0.3 [expr {$xb + 0.22}] $term_y [expr {$rx + 4.565}] $term_y
+  pin y m2 [expr {$xb + 2}] $term_y 0 signal
   via 1 [expr {$rx + 4.565}] $term_y
   wire m1 0.3 $xa 5.0 [expr {$xa + 2}] 5.0
   via 1 [expr {$xa + 2}] 5.0

@@ -49,7 +49,7 @@ Other metal3 stays at least 1.34 µm from every MIM (capm.11). Each via2 onto a 
 
 ## Ports
 
-The ports are labels on metal in the top cell, made with `port make` in the order below. The nodes n1, n2 and n3 carry plain labels on their tracks (no ports), so that the benches can probe v(xvco.n1). The nets d1 and d2 are labelled the same way.
+The ports are labels on metal in the top cell, made with `port make` in the order below. The nodes n1, n2 and n3 carry plain labels on their tracks (no ports), so that the benches can probe v(xvco.n1). Every other inner net is labelled the same way with its schematic name (d1, d2, rout, x, y, g0 to g2, gb0 to gb2 and the band plates s10 to s32), so that the project's own extraction keeps the names that the benches probe.
 
 | Order | Port | Layer | Use |
 |---|---|---|---|
@@ -85,6 +85,10 @@ The three nodes agree within 0.1 %. Most of each total is not wiring. Magic extr
 | g0 | 13.6 |
 | g1 | 14.4 |
 | g2 | 12.6 |
+
+## Merged netlist
+
+`make layout` also writes build/layout/vco_merged.spice, the netlist that signoff/pll.toml simulates through the `extracted` key of its vco cell. layout/extract.tcl extracts the flattened GDS in Magic with the settings of `signoff extract` (capacitance only, no threshold), and pll/fingers.py then merges the parallel fingers into one transistor each, written as the schematic writes it (w the total width, nf the finger count, and each terminal's junction area and perimeter summed over its fingers). It holds 37 transistors in place of Magic's 70 and the same 392.8 fF as build/extracted/vco.spice (73.0 fF on each of n1, n2 and n3). The runs build/extract_ring_before and build/extract_ring_after (ring bench at tt, the same extracted layout with and without the merge, started together on a loaded machine) took 259.8 s and 213.2 s of CPU, and no band frequency at V_LOW, V_MID or V_HIGH moved by more than 0.03 %. The vco_output bench took 54.3 s and 45.9 s (build/extract_vco_output_before and build/extract_vco_output_after). signoff/vco.toml keeps signoff's own extraction, so the cell's sign-off still simulates Magic's netlist one finger per device.
 
 ## Verification
 
