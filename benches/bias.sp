@@ -52,6 +52,7 @@ Cwvref vref 0 10f
 Cwvcp vcp 0 10f
 Cwvreg vreg 0 1p
 
+.options klu
 .control
 * settled state
 op

@@ -26,6 +26,7 @@ xdivider vdd_divider 0 clk n0 n1 n2 n3 n4 fb divider
 * pfd input flop as the load
 xload vdd 0 fb vdd load_q load_qb vdd tspc_dff
 
+.options klu
 .control
 * 720 MHz
 tran 20p 89n

@@ -57,6 +57,7 @@ xoff_upb upb_off vdd gate_load
 xoff_dn dn_off vdd gate_load
 xoff_dnb dnb_off vdd gate_load
 
+.options klu
 .control
 tran 5p 80n
 meas tran supply avg v(vdd) from=0 to=1n

@@ -87,7 +87,7 @@ CWVREG_PSRR vreg_psrr vss 1p
 XDROP vdd vss vref vss vreg_drop vss vss vss regulator
 IDROP vreg_drop vss 4m
 
-.options method=trap
+.options method=trap klu
 .control
 let vdd_value = @vdd[dc]
 set vdd_value = "$&vdd_value"

@@ -42,7 +42,7 @@ CPAD pad 0 1p
 * the operating point starts from one ring node pulled low, so every run starts oscillating at once
 .ic v(xvco.n1)=0
 
-.options method=trap
+.options method=trap klu
 .control
 set noaskquit
 let vdd_value = @vdd[dc]

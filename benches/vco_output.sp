@@ -35,7 +35,7 @@ CPAD pad 0 1p
 * operating point unsolvable at some corners
 .ic v(xvco.n1)=0
 
-.options method=trap
+.options method=trap klu
 .control
 set noaskquit
 let vdd_value = @vdd[dc]

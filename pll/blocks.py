@@ -60,7 +60,7 @@ def ring_deck(entries, vdd, stop=RING_STOP):
             f".ic v(xvco{index}.n1)=0",
         ]
         saved += [f"v(xvco{index}.rout)", f"v(vreg{index})", f"i(vsup{index})"]
-    lines += ["", f".tran 5p {stop:.3g} 0 10p", ".save " + " ".join(saved)]
+    lines += ["", ".options klu", f".tran 5p {stop:.3g} 0 10p", ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
 
 
@@ -184,6 +184,7 @@ def pump_deck(vdd):
         ".save v(vref) v(vcp) i(vhold)",
         "",
         "* the first run finds the settled V_REF, and the second holds V_CP there",
+        ".options klu",
         ".control",
         "set filetype=binary",
         "tran 1n 1.4u",
@@ -411,6 +412,7 @@ def preset_deck(vdd, load_ohm):
         "xreg_drop vdd 0 vref 0 vreg_drop 0 0 0 regulator",
         f"idrop vreg_drop 0 {2 * MID_FRACTION * vdd / load_ohm:.6g}",
         "",
+        ".options klu",
         f".tran 10n {PRESET_STOP:.6g} 0 10n",
         ".save v(vref) v(vreg_step) v(vreg_low) v(vreg_high) v(vreg_drop)",
     ]
@@ -478,6 +480,7 @@ def pfd_deck(vdd):
         "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
         f"vhold vcp 0 {vdd / 2}",
         "",
+        ".options klu",
         f".tran 5p {2e-9 + 2 * period:.6g} 0 10p",
         ".save v(up) v(dn)",
     ]) + "\n"

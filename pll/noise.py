@@ -298,6 +298,7 @@ def period_deck(vdd, band, v_reg, period):
               "rsup sup vreg 1",
               "xvco vdd vreg 0 b0 b1 b2 clk vco",
               ".ic v(xvco.n1)=0",
+              ".options klu",
               f".tran {step:.4e} {PERIOD_CYCLES * period:.6e} 0 {step:.4e}",
               ".save v(xvco.n1)"]
     return "\n".join(lines) + "\n"
@@ -337,6 +338,7 @@ def isf_deck(vdd, band, v_reg, period):
     lines += [
         "* n1 starts low so that neither ring can rest at its metastable dc point",
         ".ic v(xvco_kicked.n1)=0 v(xvco_reference.n1)=0",
+        ".options klu",
         f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
         ".save v(xvco_kicked.n1) " + " ".join(f"v(xvco_reference.{node})" for node in RING_NODES)
         + " i(vsup_reference)",
@@ -833,7 +835,8 @@ def output_path_deck(vdd, band, v_reg, period):
         ]
         saved += [f"v(xvco_{name}.rout)", f"v(clk_{name})", f"v(pad_{name})"]
     step = period / (STEPS_PER_CYCLE / 2)
-    lines += [".ic v(xvco_low.n1)=0 v(xvco_high.n1)=0", f".tran {step:.4e} {PATH_CYCLES * period:.6e} 0 {step:.4e}",
+    lines += [".ic v(xvco_low.n1)=0 v(xvco_high.n1)=0", ".options klu",
+              f".tran {step:.4e} {PATH_CYCLES * period:.6e} 0 {step:.4e}",
               ".save " + " ".join(saved)]
     return "\n".join(lines) + "\n"
 

@@ -99,7 +99,7 @@ def deck(band, v_reg, vdd, shifts=None):
         ".ic v(vreg)={vreg_start} v(vcp)={vcp_start} v(xfilter.nz)={vcp_start} v(xfilter.np)={vcp_start} v(xvco.n1)=0",
         "* the default trtol left about 0.3 fC of numerical scatter in each cycle's charge at the 30 ps",
         "* cap, more than the net charge itself; trtol=1 brings it to about 0.1 fC at tt",
-        ".options method=trap trtol=1",
+        ".options method=trap trtol=1 klu",
         ".save " + " ".join(SAVED),
         "",
         "* a first short run finds the settled V_REF, and the real run starts the filter there; a plain",
