@@ -12,9 +12,11 @@ MID_FRACTION = 0.65
 HALF_STEP = 0.05
 LOCK_STEP = 0.01
 RING_STOP = 30e-9
-# band 7 at V_LOW runs near 57 MHz at ss and -40 C and needs six periods after its settling edges
+# band 7 at V_LOW runs near 57 MHz at ss and -40 C; a slower ring is run again for longer
 PRESET_LOW_STOP = 130e-9
+PRESET_LOW_RERUNS = 3
 SETTLING_EDGES = 3
+MEASURED_EDGES = 3
 REGULATOR = "spice/regulator.spice"
 PFD = "spice/pfd.spice"
 PRESET_STEP = 20e-9
@@ -63,25 +65,50 @@ def ring_deck(entries, vdd, stop=RING_STOP):
     return "\n".join(lines) + "\n"
 
 
-def ring_run(name, entries, vdd, folder=None, stop=RING_STOP):
-    """Frequency, mean supply and current of every ring of one deck."""
-    vectors = spice.run(name, ring_deck(entries, vdd, stop), folder)
-    t = vectors["time"]
-    stop = t[-1]
-    results = []
-    for index, (band, v_reg) in enumerate(entries):
-        # the ring's own output, because the level shifter's self-bias drifts for tens of ns after the start
-        output = vectors[f"v(xvco{index}.rout)"]
+def ring_run(name, entries, vdd, folder=None, stop=RING_STOP, reruns=0):
+    """Frequency, mean supply and current of every ring of one deck. A ring with too few edges is run
+    again, alone with the other short ones, up to reruns times, each time for long enough to give its
+    edges at the period it showed (twice as long where it showed no period)."""
+    results = [None] * len(entries)
+    waiting, attempt = list(range(len(entries))), 0
+    while True:
+        deck = name if attempt == 0 else f"{name}_longer{attempt}"
+        vectors = spice.run(deck, ring_deck([entries[index] for index in waiting], vdd, stop), folder)
+        t = vectors["time"]
+        end = t[-1]
+        short, stops = [], []
+        for position, index in enumerate(waiting):
+            band, v_reg = entries[index]
+            # the ring's own output, because the level shifter's self-bias drifts for tens of ns after the start
+            output = vectors[f"v(xvco{position}.rout)"]
 
-        # the first cycles after the release from .ic run up to 2 % short, so skip them
-        edges = measure.crossings(t, output, v_reg / 2)
-        if len(edges) < SETTLING_EDGES + 3:
-            raise ValueError(f"band {band} ring gives {len(edges)} rising edges in {stop * 1e9:.0f} ns at {v_reg:.3f} V")
-        start = edges[SETTLING_EDGES]
-        supply = measure.mean_difference(t, vectors[f"v(vreg{index})"], 0.0, start, stop)
-        results.append({"frequency": measure.frequency(t, output, supply / 2, start, stop), "supply": supply,
-                        "current": -measure.mean_difference(t, vectors[f"i(vsup{index})"], 0.0, start, stop)})
-    return results
+            # the first cycles after the release from .ic run up to 2 % short, so skip them
+            edges = measure.crossings(t, output, v_reg / 2)
+            if len(edges) < SETTLING_EDGES + MEASURED_EDGES:
+                if attempt == reruns:
+                    raise ValueError(f"band {band} ring gives {len(edges)} rising edges in {end * 1e9:.0f} ns "
+                                     f"at {v_reg:.3f} V")
+                short.append(index)
+                stops.append(ring_stop(edges, end))
+                continue
+            start = edges[SETTLING_EDGES]
+            supply = measure.mean_difference(t, vectors[f"v(vreg{position})"], 0.0, start, end)
+            current = -measure.mean_difference(t, vectors[f"i(vsup{position})"], 0.0, start, end)
+            results[index] = {"frequency": measure.frequency(t, output, supply / 2, start, end), "supply": supply,
+                              "current": current}
+        if not short:
+            return results
+        waiting, stop, attempt = short, max(stops), attempt + 1
+
+
+def ring_stop(edges, stop):
+    """The stop time of a run again for a ring that gave these rising edges in a run to stop: the
+    edges ring_run needs and one more, projected from its last period, or twice stop without one."""
+    if len(edges) < 2:
+        return 2 * stop
+    period = edges[-1] - edges[-2]
+    needed = SETTLING_EDGES + MEASURED_EDGES + 1
+    return max(float(edges[-1] + (needed - len(edges) + 0.5) * period), stop + period)
 
 
 def ring_figures(vdd, folder=None):
@@ -108,7 +135,7 @@ def ring_table(figures, vdd, tau_preset_s, folder=None):
     """A band table at the preset levels V_LOW, V_MID and V_HIGH of this run, as the committed tables
     hold, so that the model can close the loop from a REACH preset; V_MID comes from ring_figures."""
     low = ring_run("ring_preset_low", [(band, figures["vreg_low_v"]) for band in range(BANDS)], vdd, folder,
-                   stop=PRESET_LOW_STOP)
+                   stop=PRESET_LOW_STOP, reruns=PRESET_LOW_RERUNS)
     high = ring_run("ring_preset_high", [(band, figures["vreg_high_v"]) for band in range(BANDS)], vdd, folder)
     frequencies = [[low[band]["frequency"], figures[f"ring_mid_f_mhz_b{band}"] * 1e6, high[band]["frequency"]]
                    for band in range(BANDS)]

@@ -287,3 +287,48 @@ def test_opamp_output_net(tmp_path):
         blocks.opamp_output(other)
     with pytest.raises(RuntimeError):
         blocks.opamp_output(tmp_path / "absent.spice")
+
+
+# preset rings at V_LOW
+
+def stand_in_supply(frequency_mhz, band):
+    """The source level that runs a stand-in band at frequency_mhz behind the deck's 1 ohm."""
+    v_ring = 1.17 + (frequency_mhz - (1000 - 80 * band)) / (900 - 50 * band)
+    return v_ring * 501 / 500
+
+
+def test_slow_ring_runs_again_for_its_edges(stand_in):
+    entries = [(7, stand_in_supply(30.0, 7)), (0, 1.17)]
+    once = blocks.ring_run("ring_once", entries[1:], 1.8, stop=blocks.PRESET_LOW_STOP)
+    slow, fast = blocks.ring_run("ring_preset_low", entries, 1.8, stop=blocks.PRESET_LOW_STOP,
+                                 reruns=blocks.PRESET_LOW_RERUNS)
+    assert slow["frequency"] == pytest.approx(30e6, rel=1e-3)
+    assert fast["frequency"] == pytest.approx(once[0]["frequency"], rel=1e-9)
+    assert fast["frequency"] == pytest.approx((1000 + 900 * (1.17 * 500 / 501 - 1.17)) * 1e6, rel=2e-4)
+
+    # 30 MHz gives edges near 0, 33, 67 and 100 ns in 130 ns, so the slow ring alone runs again to
+    # 3.5 periods past its last edge, which gives the seven that leave three periods after settling
+    folder = stand_in / "run"
+    deck = (folder / "ring_preset_low_longer1.sp").read_text()
+    assert "xvco0 " in deck and "xvco1 " not in deck
+    stop = [float(line.split()[2]) for line in deck.splitlines() if line.startswith(".tran")]
+    assert stop == [pytest.approx(100e-9 + 3.5 / 30e6, rel=5e-3)]
+    assert not (folder / "ring_preset_low_longer2.sp").exists()
+
+
+def test_slow_ring_without_reruns_fails(stand_in):
+    with pytest.raises(ValueError, match="band 7 ring gives 4 rising edges in 130 ns"):
+        blocks.ring_run("ring_preset_low", [(7, stand_in_supply(30.0, 7))], 1.8, stop=blocks.PRESET_LOW_STOP)
+
+
+def test_ring_without_edges_fails_after_its_reruns(stand_in):
+    with pytest.raises(ValueError, match="band 7 ring gives 0 rising edges in 520 ns"):
+        blocks.ring_run("ring_preset_low", [(7, 0.0)], 1.8, stop=blocks.PRESET_LOW_STOP, reruns=2)
+
+
+def test_ring_stop_from_the_last_period():
+    edges = numpy.array([10e-9, 21e-9, 31e-9])
+    assert blocks.ring_stop(edges, 35e-9) == pytest.approx(31e-9 + 4.5 * 10e-9)
+    assert blocks.ring_stop(edges[:1], 35e-9) == pytest.approx(70e-9)
+    assert blocks.ring_stop(edges[:0], 35e-9) == pytest.approx(70e-9)
+
