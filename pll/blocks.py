@@ -25,6 +25,7 @@ CORE = "spice/pll_core.spice"
 DIVIDER = "spice/divider.spice"
 PULSE_CLOSE = 60e-9
 PULSE_MAX_STEP = 28e-12
+PULSE_VREF_TOLERANCE = 0.025
 
 
 def _cpu():
@@ -629,6 +630,10 @@ def pulse_figures(vdd, figures, folder=None, regulator=REGULATOR, pfd=PFD, divid
     vectors = spice.run("pulse", pulse_deck(vdd, band, offsets, first_edge), folder,
                         includes=[pfd, divider, regulator, cell])
     t = vectors["time"]
+    v_ref = float(vectors["v(xcore.vref)"][0])
+    if not abs(v_ref / vdd - 0.5) < PULSE_VREF_TOLERANCE:
+        raise ValueError(f"V_REF starts the pulse run at {v_ref:.4f} V, not {vdd / 2:.3f} V within "
+                         f"{PULSE_VREF_TOLERANCE * vdd * 1e3:.0f} mV; the operating point failed")
     period = 1 / model.F_REF
     if t[-1] < first_edge + (len(offsets) + 0.5) * period * (1 - 1e-9):
         raise RuntimeError(f"the pulse run ended at {t[-1] * 1e9:.1f} ns")

@@ -332,3 +332,18 @@ def test_ring_stop_from_the_last_period():
     assert blocks.ring_stop(edges[:1], 35e-9) == pytest.approx(70e-9)
     assert blocks.ring_stop(edges[:0], 35e-9) == pytest.approx(70e-9)
 
+
+# pulse run start
+
+@pytest.mark.parametrize("bottom, v_ref", [("15.6k", 0.243), ("88k", 0.843)])
+def test_pulse_run_refuses_a_wrong_vref_at_its_start(tmp_path, monkeypatch, bottom, v_ref):
+    text = (CASES / "stand_in_cells.spice").read_text()
+    assert "rbottom VREF VSS 100k" in text
+    netlist = tmp_path / "low_vref.spice"
+    netlist.write_text(text.replace("rbottom VREF VSS 100k", f"rbottom VREF VSS {bottom}"))
+    signoff_environment(monkeypatch, tmp_path, netlist=netlist)
+    figures = {f"f_mid_mhz_b{band}": 1000.0 - 80 * band for band in range(8)}
+    figures.update(filter_c1_f=4e-12, filter_c2_f=200e-12)
+    with pytest.raises(ValueError, match="V_REF starts the pulse run at .* within 45 mV") as failure:
+        blocks.pulse_figures(1.8, figures, regulator=PRESET_REGULATOR, pfd=PFD, divider=DIVIDER)
+    assert float(str(failure.value).split()[6]) == pytest.approx(v_ref, abs=2e-3)
