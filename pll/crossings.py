@@ -104,9 +104,6 @@ class Row:
     def applies(self, corner):
         return not self.corners or corner in self.corners
 
-    def holds(self, value):
-        return (self.low is None or value >= self.low) and (self.high is None or value <= self.high)
-
     def worst(self, values):
         """The value that comes closest to failing this row, or past it furthest."""
         values = list(values)
@@ -198,9 +195,10 @@ def agrees(console, log):
 
 def read_console(text, bench, corner, logs=lambda suffix: None):
     """Printed figures {suffix: {figure: (least, greatest)}} and row verdicts {(row, where): verdict} of the
-    console of one signoff sim run. A figure printed as none has no value (NaN), and any other line is an
-    error. The console lists a long run's first figures only ("and 14 more"), so the rest are read from the
-    bench's own log, given by logs(suffix), after the listed ones are checked against it."""
+    console of one signoff sim run. A figure printed as none has no value (NaN), and any other line, a
+    verdict line that does not parse among them, is an error. The console lists a long run's first figures
+    only ("and 14 more"), so the rest are read from the bench's own log, given by logs(suffix), after the
+    listed ones are checked against it."""
     printed, verdicts = {}, {}
     head = re.compile(rf"{re.escape(bench)} {re.escape(corner)}((?: \w+=\S+)*): (.*)")
     verdict = re.compile(r"row (\w+), (met|missed) on the [\w ]+: .*? at (\w+(?: \w+=[^\s;]+)*)(?:; .*)?")
@@ -211,6 +209,8 @@ def read_console(text, bench, corner, logs=lambda suffix: None):
         if match:
             verdicts[(match[1], match[3])] = match[2]
             continue
+        if line.startswith("row "):
+            raise ValueError(f"unparsed verdict line {line.strip()[:160]!r}")
         match = head.fullmatch(line)
         if not match:
             raise ValueError(f"unexpected line {line.strip()[:160]!r}")
@@ -297,7 +297,10 @@ def read_run(record, bench, corner):
         run.failure = f"unreadable {STATUS_FILE} ({error})"
         return run
     console = folder / CONSOLE_FILE
-    text = console.read_text() if console.is_file() else ""
+    if not console.is_file():
+        run.failure = f"no {CONSOLE_FILE}"
+        return run
+    text = console.read_text()
     match = re.search(r"Schematic of (.*?); runs in", text)
     run.schematic = match[1] if match else ""
     if run.status not in (0, 1):
@@ -320,27 +323,24 @@ def read_run(record, bench, corner):
     return run
 
 
-# judging
+# marks
 
-def judge(run, rows, figure, suffix):
-    """(mark, rows missed) of one printed figure of a run against the rows that bound it at the run's corner."""
+def judge(run, rows, suffix):
+    """(mark, rows missed) of a figure of a run, from signoff's verdicts on the rows that bound it
+    at the run's corner: missed where any verdict is missed, met where every row has a met verdict, and no
+    mark ("") where a row has no verdict."""
     rows = [row for row in rows if row.applies(run.corner)]
     if not rows:
         return "not judged", []
     if run.failure:
         return "failed", []
-    missed = []
-    for row in rows:
-        value = run.values.get((row.name, run.corner + suffix))
-        if value is None and row.samples:
-            # rows with samples are left out of a run without them, so the printed figure is judged
-            printed = run.printed.get(suffix, {}).get(figure)
-            value = row.worst(printed) if printed else None
-        if value is None or math.isnan(value):
-            return "no figure", []
-        if not row.holds(value) or run.verdicts.get((row.name, run.corner + suffix)) == "missed":
-            missed.append(row.name)
-    return ("missed" if missed else "met"), missed
+    verdicts = {row.name: run.verdicts.get((row.name, run.corner + suffix)) for row in rows}
+    missed = [name for name, verdict in verdicts.items() if verdict == "missed"]
+    if missed:
+        return "missed", missed
+    if all(verdict == "met" for verdict in verdicts.values()):
+        return "met", []
+    return "", []
 
 
 def ci_value(values, rows, corner, suffix):
@@ -415,11 +415,11 @@ def bench_table(bench, runs, rows, reference):
         for run in runs:
             text = cell(run, figure, suffix)
             if bounding:
-                mark, missed = judge(run, bounding, figure, suffix)
+                mark, missed = judge(run, bounding, suffix)
                 misses += [(name, run, figure, suffix) for name in missed]
                 if mark == "missed":
                     text += " **missed**"
-                elif mark == "met" or text not in ("failed", "not run", "no figure"):
+                elif mark and text not in ("failed", "not run", "no figure"):
                     text += f" {mark}"
             line.append(text)
         if reference is not None:
@@ -479,11 +479,11 @@ def document(record, config, benches, crossings, ci_path=None, root=ROOT, comman
     lines += ["## Reading the tables", "",
               "Each bench has one table with every figure it printed at the crossings. A figure that a run "
               "printed more than once is given as its least and greatest value. Where a row of the configuration "
-              "bounds a figure, the limit and a mark are given. A mark is met only where the run ended cleanly and "
-              "its values.csv holds a value inside every row's limit. A run that failed, or printed nothing, is "
-              "marked failed. Rows that hold mismatch samples at tt are judged on the nominal pump figure, because "
-              "the pump runs at a crossing without samples. Rows limited to named corners are not judged at the "
-              "crossings."]
+              "bounds a figure, its limit is given, and the mark comes from the row verdicts that signoff sim "
+              "printed for the run. A figure is marked missed where a verdict is missed, and met where every row "
+              "that bounds it has a met verdict. A figure that no verdict covers is left unmarked, for example one "
+              "whose row holds mismatch samples, because a crossing runs without samples. A run that failed, or "
+              "printed nothing, is marked failed. Rows limited to named corners are not judged at the crossings."]
     if reference is not None:
         lines += ["", f"The CI columns hold the last clean-clone CI run ({ci_path}). A figure that a row bounds "
                       "is the row's value in its spec/values.csv, the worst over samples where the row has them. "
