@@ -52,7 +52,7 @@ monitor:
 band-tables:
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) ring --corner $$corner --out build/band_tables/ring_$$corner || exit 1; \
-	  $(PYTHON) -m pll.bandtable build/band_tables/ring_$$corner tests/cases/band_table_$$corner.csv || exit 1; \
+	  $(PYTHON) -m pll.band_generator build/band_tables/ring_$$corner tests/cases/band_table_$$corner.csv || exit 1; \
 	done
 
 pushing:
@@ -80,7 +80,7 @@ crossings:
 # pump and pushing read the band table of their crossing
 	for corner in $(CROSSINGS); do \
 	  rm -f tests/cases/band_table_$$corner.csv; \
-	  $(PYTHON) -m pll.bandtable --config $(CROSSING_CONFIG) $(CROSSING_RECORD)/ring_$$corner tests/cases/band_table_$$corner.csv \
+	  $(PYTHON) -m pll.band_generator --config $(CROSSING_CONFIG) $(CROSSING_RECORD)/ring_$$corner tests/cases/band_table_$$corner.csv \
 	    > $(CROSSING_RECORD)/band_table_$$corner.log 2>&1 || echo "band table at $$corner failed: $(CROSSING_RECORD)/band_table_$$corner.log"; \
 	done
 

@@ -517,7 +517,7 @@ def document(record, config, benches, crossings, ci_path=None, root=ROOT, comman
     lines += ["", "## Runs", "",
               f"Each run is `signoff sim {config} BENCH --corner CROSSING --out {record}/BENCH_CROSSING -j 1`, "
               "and the Options column of the run table lists what a run added. The pump and pushing benches read the band table of their crossing "
-              "(tests/cases/band_table_CROSSING.csv), which python3 -m pll.bandtable makes from the ring run at "
+              "(tests/cases/band_table_CROSSING.csv), which python3 -m pll.band_generator makes from the ring run at "
               "that crossing.", ""]
     for earlier, later in zip(commits, commits[1:]):
         between = git("diff", "--name-only", earlier, later, root=root)
