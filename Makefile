@@ -103,7 +103,7 @@ flow:
 	flow/run.sh $(FLOW_RUN)
 	$(PYTHON) -m pll.flow_bench --read $(FLOW_RUN)
 	mkdir -p doc/plots
-	$(PYTHON_EXE) flow/plot.py $(FLOW_RUN)/work/results/sky130hd/pll_ctrl/base/6_final.gds doc/plots/pll_ctrl_layout.png
+	$(PYTHON_EXE) layout/plot.py --routed $(FLOW_RUN)/work/results/sky130hd/pll_ctrl/base/6_final.gds doc/plots/pll_ctrl_layout.png
 
 clean:
 	rm -rf build .pytest_cache

@@ -399,7 +399,7 @@ The cells take 36.2 % of the core. The flow and its timing took 376 s of wall ti
 | [phase_noise_tt.png](plots/phase_noise_tt.png), [phase_noise_ss_hot.png](plots/phase_noise_ss_hot.png), [phase_noise_ff_cold.png](plots/phase_noise_ff_cold.png) | output phase noise of each source, the PFD, divider, level shifter and driver included, at the worst N of the corner, model estimate, blocks bench runs build/jit_CORNER (doc/blocks/noise.md) |
 | [pushing_tt.png](plots/pushing_tt.png), [pushing_ss_hot.png](plots/pushing_ss_hot.png), [pushing_ff_cold.png](plots/pushing_ff_cold.png) | frequency at the ring and at the pad against 0.05 times the VDD deviation, 5 MHz ripple, with the whole divider and the present driver, pushing bench run build/push_final (doc/blocks/pushing.md) |
 | [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell, from build/layout/vco.gds |
-| [pll_ctrl_layout.png](plots/pll_ctrl_layout.png) | the routed pll_ctrl, from 6_final.gds of `make flow` on the present RTL, drawn by flow/plot.py (doc/blocks/flow.md) |
+| [pll_ctrl_layout.png](plots/pll_ctrl_layout.png) | the routed pll_ctrl, from 6_final.gds of `make flow` on the present RTL, drawn by layout/plot.py --routed (doc/blocks/flow.md) |
 
 The plots come from the runs named in the table, which are not part of CI. The tuning and lock plots were made before the present pad driver, so their figures differ from the tables above.
 

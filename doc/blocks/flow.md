@@ -89,4 +89,4 @@ Of the 1904 cells, 209 are flops, 518 are tap cells, 122 are repair buffers and 
 
 ![Routed pll_ctrl](../plots/pll_ctrl_layout.png)
 
-Figure: the routed pll_ctrl from 6_final.gds of `make flow`, drawn by flow/plot.py with KLayout's Python module. Cell pin labels are left out. The power grid is the platform's met4 and met5 straps over the met1 rails.
+Figure: the routed pll_ctrl from 6_final.gds of `make flow`, drawn by layout/plot.py --routed with KLayout's Python module. Cell pin labels are left out. The power grid is the platform's met4 and met5 straps over the met1 rails.
