@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy
 
 from pll import measure, spice
+from pll.pushing import SWITCH_START, switch_nodes
 
 F_REF = 40e6
 PERIOD = 1 / F_REF
@@ -91,13 +92,13 @@ def reference_source(ref_delay, stop, step=None):
     return ["Vclock ref_source 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )"]
 
 
-def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, step=None):
+def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, step=None, plates=None):
     """Loop deck around pll_core at N = 18 in the given band.
 
     behavioural holds the oscillator model's parameters (fvco0, kvco) for a settling run with the
     behavioural ring and divider. start holds V_REG and V_CP for a run started in lock, with CAL low
     throughout and the pump enabled at close. step = (time, delay) moves every REF edge after time
-    later by delay.
+    later by delay. plates is the level (V) at which the band capacitors on open switches start.
     """
     code = [(band >> bit) & 1 for bit in range(3)]
     divide = [(N_LOCK >> bit) & 1 for bit in range(5)]
@@ -143,6 +144,14 @@ def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, 
             ".nodeset v(xcore.xvco.n1)=0",
             "Ikick 0 xcore.xvco.n1 pulse(0 300u 1n 50p 50p 200p 1)",
         ]
+        floating = switch_nodes(band)
+        if floating and plates is not None:
+            lines += [
+                "* a band capacitor on an open switch is pumped up through the switch for microseconds after",
+                "* the ring starts, which drifts the ring as the loop settles; in the chip the band has run",
+                "* through the search and the preset wait, so each such plate starts where the pumping stops",
+                ".ic " + " ".join(f"v({node})={plates:.6g}" for node in floating),
+            ]
     if start:
         lines += [
             "* the filter capacitors hold the lock point, V_CP - V_REG, from the settling run",
@@ -418,8 +427,9 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
     # A run that stays in CAL finds the FB edges and the ring's offset from the ring bench. The loop
     # then closes 1 ns before REF and REF comes 2 ns before an FB edge, so that no FB edge reaches the
     # PFD ahead of the first REF edge.
+    plates = SWITCH_START * MID_FRACTION * vdd
     opening = _simulate(f"{prefix}_open", deck(band, 0.0, CLOSE_TIME + 2 * PERIOD, close=CLOSE_TIME + 3 * PERIOD,
-                                                behavioural=behavioural), includes, cells)
+                                                behavioural=behavioural, plates=plates), includes, cells)
     feedback = _first_feedback_edge(opening, vdd, CLOSE_TIME + PHASE_STEP + 1e-9)
     close = feedback - PHASE_STEP - 1e-9
     ref_delay = (feedback - PHASE_STEP) % PERIOD
@@ -441,8 +451,8 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
     stop = float(f"{close + (cycles + after) * PERIOD:.6e}")
     name = f"{prefix}_{corner['name']}"
     step = None if behavioural else (window_stop, STEP_DELAY)
-    vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural, step=step), includes,
-                        cells)
+    vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural, step=step,
+                                   plates=plates), includes, cells)
     result.update(figures(vectors, vdd, window_stop, stop))
     result.update({
         "model_settling_cycles": settling,
@@ -543,7 +553,9 @@ def ten_cycle_runs(corner, band, state):
     """Ten reference cycles on transistors alone, started in lock from the settling run's final state."""
     vdd = corner["vdd"]
     name = corner["name"]
-    opening = _simulate(f"ten_open_{name}", deck(band, 0.0, TEN_OPENING, close=TEN_OPENING + PERIOD, start=state),
+    plates = SWITCH_START * state["v_reg"]
+    opening = _simulate(f"ten_open_{name}", deck(band, 0.0, TEN_OPENING, close=TEN_OPENING + PERIOD, start=state,
+                                                 plates=plates),
                         TRANSISTOR_INCLUDES)
     feedback = _first_feedback_edge(opening, vdd, TEN_SETTLE + PHASE_STEP)
     runs = []
@@ -551,7 +563,7 @@ def ten_cycle_runs(corner, band, state):
         close = feedback - step - 1e-9
         ref_delay = (feedback - step) % PERIOD
         stop = float(f"{close + (TEN_CYCLES + 0.5) * PERIOD:.6e}")
-        vectors = _simulate(f"ten_{label}_{name}", deck(band, ref_delay, stop, close, start=state),
+        vectors = _simulate(f"ten_{label}_{name}", deck(band, ref_delay, stop, close, start=state, plates=plates),
                             TRANSISTOR_INCLUDES)
         _ended(vectors, stop)
         runs.append((vectors, close))
