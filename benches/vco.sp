@@ -36,7 +36,7 @@ CPAD pad 0 1p
 * operating point unsolvable at some corners
 .ic v(xvco.n1)=0
 
-.options method=trap klu
+.options method=trap
 .control
 set noaskquit
 let vdd_value = @vdd[dc]
