@@ -13,8 +13,8 @@ MID_FRACTION = 0.65
 HALF_STEP = 0.05
 LOCK_STEP = 0.01
 RING_STOP = 30e-9
-# band 7 at V_LOW runs near 57 MHz at ss and -40 C; a slower ring is run again for longer
-PRESET_LOW_STOP = 130e-9
+# the slow bands at V_LOW give too few edges in RING_STOP and run again for longer from the period they
+# showed (band 7 near 57 MHz at ss and -40 C needs about 120 ns)
 PRESET_LOW_RERUNS = 3
 SETTLING_EDGES = 3
 MEASURED_EDGES = 3
@@ -137,7 +137,7 @@ def ring_table(figures, vdd, tau_preset_s, folder=None):
     """A band table at the preset levels V_LOW, V_MID and V_HIGH of this run, as the committed tables
     hold, so that the model can close the loop from a REACH preset; V_MID comes from ring_figures."""
     low = ring_run("ring_preset_low", [(band, figures["vreg_low_v"]) for band in range(BANDS)], vdd, folder,
-                   stop=PRESET_LOW_STOP, reruns=PRESET_LOW_RERUNS)
+                   reruns=PRESET_LOW_RERUNS)
     high = ring_run("ring_preset_high", [(band, figures["vreg_high_v"]) for band in range(BANDS)], vdd, folder)
     frequencies = [[low[band]["frequency"], figures[f"ring_mid_f_mhz_b{band}"] * 1e6, high[band]["frequency"]]
                    for band in range(BANDS)]

@@ -340,8 +340,8 @@ def stand_in_supply(frequency_mhz, band):
 
 def test_slow_ring_runs_again_for_its_edges(stand_in):
     entries = [(7, stand_in_supply(30.0, 7)), (0, 1.17)]
-    once = blocks.ring_run("ring_once", entries[1:], 1.8, stop=blocks.PRESET_LOW_STOP)
-    slow, fast = blocks.ring_run("ring_preset_low", entries, 1.8, stop=blocks.PRESET_LOW_STOP,
+    once = blocks.ring_run("ring_once", entries[1:], 1.8, stop=130e-9)
+    slow, fast = blocks.ring_run("ring_preset_low", entries, 1.8, stop=130e-9,
                                  reruns=blocks.PRESET_LOW_RERUNS)
     assert slow["frequency"] == pytest.approx(30e6, rel=1e-3)
     assert fast["frequency"] == pytest.approx(once[0]["frequency"], rel=1e-9)
@@ -359,12 +359,12 @@ def test_slow_ring_runs_again_for_its_edges(stand_in):
 
 def test_slow_ring_without_reruns_fails(stand_in):
     with pytest.raises(ValueError, match="band 7 ring gives 4 rising edges in 130 ns"):
-        blocks.ring_run("ring_preset_low", [(7, stand_in_supply(30.0, 7))], 1.8, stop=blocks.PRESET_LOW_STOP)
+        blocks.ring_run("ring_preset_low", [(7, stand_in_supply(30.0, 7))], 1.8, stop=130e-9)
 
 
 def test_ring_without_edges_fails_after_its_reruns(stand_in):
     with pytest.raises(ValueError, match="band 7 ring gives 0 rising edges in 520 ns"):
-        blocks.ring_run("ring_preset_low", [(7, 0.0)], 1.8, stop=blocks.PRESET_LOW_STOP, reruns=2)
+        blocks.ring_run("ring_preset_low", [(7, 0.0)], 1.8, stop=130e-9, reruns=2)
 
 
 def test_ring_stop_from_the_last_period():
