@@ -19,8 +19,8 @@ SETTLE_TIME = 150e-9
 HOLD_TIME = (80e-9, 120e-9)
 LEAST_WINDOW = 400e-9
 LONGEST_WINDOW = 2e-6
-LONGEST_FRACTION = 0.25
 LEAST_PERIODS = 0.2
+END_MARGIN = 10e-9
 HALF_PERIOD = 0.45
 SWITCH_START = 0.5
 LEAST_FB_PERIODS = 4
@@ -65,7 +65,7 @@ def _basis(first, last, frequency, middle, span, order):
                                          (numpy.cos(omega * first) - numpy.cos(omega * last)) / (omega * width)])
 
 
-def fundamental(times, values, frequency, weights=None, ends=None, order=1):
+def fundamental(times, values, frequency, weights=None, ends=None, order=1, run=1):
     """Offset, drift, amplitude and phase of the component at a known frequency.
 
     The least-squares model is a polynomial of the given order in (t - t_mid) plus amplitude
@@ -73,6 +73,8 @@ def fundamental(times, values, frequency, weights=None, ends=None, order=1):
     each value is the mean of the model from times to ends, as a frequency measured over whole
     cycles is. The samples must span a fifth of a period of the frequency or more, and order 0 is
     the only one that a span shorter than nearly half a period can tell from the sinusoid.
+    amplitude_err is the standard error of the amplitude from the residual, for samples that
+    overlap in runs of the given length.
     """
     times = numpy.asarray(times, dtype=float)
     values = numpy.asarray(values, dtype=float)
@@ -105,8 +107,38 @@ def fundamental(times, values, frequency, weights=None, ends=None, order=1):
     solution, *_ = numpy.linalg.lstsq(basis, target, rcond=None)
     offset, cosine, sine = solution[0], solution[-2], solution[-1]
     drift = solution[1] if order else 0.0
-    return {"offset": float(offset), "drift": float(drift / span), "amplitude": float(math.hypot(cosine, sine)),
-            "phase": float(math.atan2(-sine, cosine))}
+    amplitude = math.hypot(cosine, sine)
+    covariance = _covariance(basis, target - basis @ solution, run)[-2:, -2:]
+    if amplitude > 0:
+        gradient = numpy.array([cosine, sine]) / amplitude
+        error = math.sqrt(max(float(gradient @ covariance @ gradient), 0.0))
+    else:
+        error = math.sqrt(max(float(numpy.trace(covariance)) / 2, 0.0))
+    return {"offset": float(offset), "drift": float(drift / span), "amplitude": float(amplitude),
+            "phase": float(math.atan2(-sine, cosine)), "amplitude_err": error}
+
+
+def _covariance(basis, residual, run=1):
+    """Covariance of a least-squares solution from its residual.
+
+    Samples taken over overlapping runs of cycles share edges, so for run > 1 the residual's
+    products up to two runs apart enter with Bartlett weights (Newey and West), and the degrees of
+    freedom are counted in whole runs.
+    """
+    count, width = basis.shape
+    independent = count / run
+    if independent <= width:
+        raise ValueError(f"{count} samples in runs of {run} leave no residual for {width} terms")
+    inverse = numpy.linalg.inv(basis.T @ basis)
+    if run == 1:
+        return inverse * float(residual @ residual) / (count - width)
+    scores = basis * residual[:, None]
+    meat = scores.T @ scores
+    lags = 2 * run
+    for lag in range(1, min(lags, count - 1) + 1):
+        product = scores[lag:].T @ scores[:-lag]
+        meat += (1 - lag / (lags + 1)) * (product + product.T)
+    return inverse @ meat @ inverse * independent / (independent - width)
 
 
 def _time_weights(t):
@@ -120,8 +152,8 @@ def pushing(edges, t, vdd, ripple_hz, start, stop, cycles=1):
 
     The frequency is taken over runs of the given number of cycles, so a pattern that repeats
     every N cycles (the divider's load and supply current) averages out of each. Returns the ratio
-    of the fundamentals at ripple_hz (%/%), the mean frequency and the phase of the frequency
-    deviation against VDD in degrees (0 when the frequency rises with VDD).
+    of the fundamentals at ripple_hz (%/%) with its standard error, the mean frequency and the
+    phase of the frequency deviation against VDD in degrees (0 when the frequency rises with VDD).
     """
     t = numpy.asarray(t, dtype=float)
     vdd = numpy.asarray(vdd, dtype=float)
@@ -138,17 +170,20 @@ def pushing(edges, t, vdd, ripple_hz, start, stop, cycles=1):
     # window shorter than half a period has to rest on a start state that doesn't drift
     periods = (stop - start) * ripple_hz
     order = 2 if periods > 1 - 1e-6 else 1 if periods >= HALF_PERIOD else 0
-    clock = fundamental(first[inside], frequencies[inside], ripple_hz, ends=last[inside], order=order)
+    clock = fundamental(first[inside], frequencies[inside], ripple_hz, ends=last[inside], order=order, run=cycles)
 
     span = (t >= start) & (t <= stop)
     supply = fundamental(t[span], vdd[span], ripple_hz, weights=_time_weights(t[span]), order=min(order, 1))
     if not (supply["offset"] > 0 and supply["amplitude"] > LEAST_RIPPLE * supply["offset"]):
         raise ValueError("the supply carries no ripple at the fit frequency")
-    ratio = (clock["amplitude"] / clock["offset"]) / (supply["amplitude"] / supply["offset"])
+    deviation = clock["amplitude"] / clock["offset"]
+    ripple = supply["amplitude"] / supply["offset"]
+    ratio = deviation / ripple
+    error = math.hypot(clock["amplitude_err"] / clock["offset"], ratio * supply["amplitude_err"] / supply["offset"])
     phase = math.degrees(clock["phase"] - supply["phase"])
     phase = (phase + 180) % 360 - 180
-    return {"pct_per_pct": ratio, "f_hz": clock["offset"], "phase_deg": phase,
-            "vdd_ripple_fraction": supply["amplitude"] / supply["offset"]}
+    return {"pct_per_pct": ratio, "pct_per_pct_err": error / ripple, "f_hz": clock["offset"], "phase_deg": phase,
+            "vdd_ripple_fraction": ripple}
 
 
 def divide_counts(clock_edges, fb_edges, start, stop):
@@ -169,13 +204,21 @@ def divide_counts(clock_edges, fb_edges, start, stop):
     return numpy.diff(numpy.searchsorted(clock, boundaries))
 
 
-def worst(per_point):
-    """The largest figure of a mapping N -> figure, and its N."""
-    if not per_point:
-        raise ValueError("no points to take the worst of")
-    values = [float(value) for value in per_point.values()]
-    value, index = measure.worst(values, "max")
-    return value, list(per_point)[index]
+def gain_ratio(point, vdd):
+    """K_VCO VDD / f of a lock point (n, band, v_reg, kvco)."""
+    n, _, _, kvco = point
+    return kvco * vdd / (n * F_REF)
+
+
+def steepest(points, vdd):
+    """The lock point with the largest K_VCO VDD / f, the first of a tie."""
+    if not points:
+        raise ValueError("no lock points to choose from")
+    ratios = [gain_ratio(point, vdd) for point in points]
+    if not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise ValueError(f"K_VCO VDD / f of {ratios} is not positive and finite")
+    _, index = measure.worst(ratios, "max")
+    return points[index]
 
 
 def ripple_frequency(environment=None):
@@ -196,12 +239,14 @@ def ripple_frequency(environment=None):
 def window(ripple_hz):
     """The fit's window after the settling time: whole ripple periods and at least LEAST_WINDOW.
 
-    A period longer than LONGEST_WINDOW is fitted over its first quarter only, without a drift
-    term, because a whole period at 100 kHz costs over half an hour of CPU for each N.
+    A period longer than LONGEST_WINDOW is fitted over the least part of it that the fit accepts,
+    without a drift term, because a whole period at 100 kHz costs about an hour of CPU. The runs
+    of cycles at each end start and stop up to a clock cycle inside the window, so it holds
+    END_MARGIN more.
     """
     period = 1 / ripple_hz
     if period > LONGEST_WINDOW:
-        return SETTLE_TIME, SETTLE_TIME + LONGEST_FRACTION * period
+        return SETTLE_TIME, SETTLE_TIME + LEAST_PERIODS * period + END_MARGIN
     return SETTLE_TIME, SETTLE_TIME + max(1, math.ceil(LEAST_WINDOW / period - 1e-9)) * period
 
 
@@ -324,59 +369,57 @@ def run(folder=None):
     figures = {"ripple_hz": ripple_hz}
     cpu = _cpu()
 
+    # one lock point, the one with the larger K_VCO VDD / f (DR6)
     points = lock_points(corner["name"])
+    for point in points:
+        figures[f"kvco_vdd_over_f_n{point[0]}"] = gain_ratio(point, vdd)
+    n, band, v_reg, _ = steepest(points, vdd)
+    target = n * F_REF
+    figures["n"] = n
+    figures["band"] = band
+    figures["vreg_set_v"] = v_reg
+
     start, stop = window(ripple_hz)
     includes = snapshot(folder)
-    ring_figures, pad_figures, failures, saved = {}, {}, [], {}
+    max_step = 1 / target / STEPS_PER_CYCLE
 
-    for n, band, v_reg, kvco in points:
-        target = n * F_REF
-        figures[f"band_n{n}"] = band
-        figures[f"vreg_set_n{n}_v"] = v_reg
-        figures[f"kvco_vdd_over_f_n{n}"] = kvco * vdd / target
-        before = _cpu()
-        max_step = 1 / target / STEPS_PER_CYCLE
+    # V_CP must start where the op-amp holds it (V_REF plus its offset), or the filter's
+    # R2 C2 tail moves V_REG for the first microsecond; a short run without ripple finds it
+    held = spice.run(f"pushing_n{n}_hold", deck(n, band, v_reg, vdd / 2, vdd, ripple_hz, HOLD_TIME[1], max_step,
+                                                 ripple=0.0), folder, includes=includes)
+    v_cp = measure.mean_difference(held["time"], held["v(xcore.vcp)"], 0.0, *HOLD_TIME)
+    figures["vcp_set_v"] = v_cp
 
-        # V_CP must start where the op-amp holds it (V_REF plus its offset), or the filter's
-        # R2 C2 tail moves V_REG for the first microsecond; a short run without ripple finds it
-        held = spice.run(f"pushing_n{n}_hold", deck(n, band, v_reg, vdd / 2, vdd, ripple_hz, HOLD_TIME[1],
-                                                     max_step, ripple=0.0), folder, includes=includes)
-        v_cp = measure.mean_difference(held["time"], held["v(xcore.vcp)"], 0.0, *HOLD_TIME)
-        figures[f"vcp_set_n{n}_v"] = v_cp
-
-        vectors = spice.run(f"pushing_n{n}", deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step), folder,
-                            includes=includes)
-        point = measure_point(vectors, n, vdd, ripple_hz, start, stop)
-        figures[f"cpu_n{n}_s"] = _cpu() - before
-        figures[f"vreg_n{n}_v"] = point["v_reg"]
-        figures[f"f_n{n}_mhz"] = point["ring"]["f_hz"] / 1e6
-        figures[f"f_error_n{n}_pct"] = 100 * (point["ring"]["f_hz"] / target - 1)
-        figures[f"vdd_ripple_n{n}_pct"] = 100 * point["ring"]["vdd_ripple_fraction"]
-        figures[f"pushing_n{n}_pct_per_pct"] = point["ring"]["pct_per_pct"]
-        figures[f"pushing_pad_n{n}_pct_per_pct"] = point["pad"]["pct_per_pct"]
-        figures[f"phase_n{n}_deg"] = point["ring"]["phase_deg"]
-        figures[f"phase_pad_n{n}_deg"] = point["pad"]["phase_deg"]
-        figures[f"fb_periods_n{n}"] = len(point["counts"])
-        figures[f"fb_cycles_min_n{n}"] = int(point["counts"].min())
-        figures[f"fb_cycles_max_n{n}"] = int(point["counts"].max())
-        for name in ("ring_edges", "pad_edges", "fb_edges", "vdd_time", "vdd"):
-            saved[f"{name}_n{n}"] = point[name]
-        if len(point["counts"]) < LEAST_FB_PERIODS or numpy.any(point["counts"] != n):
-            failures.append(f"the divider set to N = {n} gave FB periods of {int(point['counts'].min())} to "
-                            f"{int(point['counts'].max())} cycles over {len(point['counts'])} periods")
-        if abs(point["ring"]["f_hz"] / target - 1) > FREQUENCY_TOLERANCE:
-            failures.append(f"N = {n} runs at {point['ring']['f_hz'] / 1e6:.1f} MHz, more than "
-                            f"{100 * FREQUENCY_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
-        ring_figures[n] = point["ring"]["pct_per_pct"]
-        pad_figures[n] = point["pad"]["pct_per_pct"]
-
+    vectors = spice.run(f"pushing_n{n}", deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step), folder,
+                        includes=includes)
+    point = measure_point(vectors, n, vdd, ripple_hz, start, stop)
+    figures["vreg_v"] = point["v_reg"]
+    figures["f_mhz"] = point["ring"]["f_hz"] / 1e6
+    figures["f_error_pct"] = 100 * (point["ring"]["f_hz"] / target - 1)
+    figures["vdd_ripple_pct"] = 100 * point["ring"]["vdd_ripple_fraction"]
+    figures["phase_deg"] = point["ring"]["phase_deg"]
+    figures["phase_pad_deg"] = point["pad"]["phase_deg"]
+    figures["fb_periods"] = len(point["counts"])
+    figures["fb_cycles_min"] = int(point["counts"].min())
+    figures["fb_cycles_max"] = int(point["counts"].max())
     numpy.savez(folder / POINTS_FILE, corner=corner["name"], ripple_hz=ripple_hz, start=start, stop=stop,
-                divides=numpy.array([point[0] for point in points]), **saved)
+                divides=numpy.array([n]), **{f"{name}_n{n}": point[name] for name in
+                                             ("ring_edges", "pad_edges", "fb_edges", "vdd_time", "vdd")})
     figures["cpu_s"] = _cpu() - cpu
+
+    failures = []
+    if len(point["counts"]) < LEAST_FB_PERIODS or numpy.any(point["counts"] != n):
+        failures.append(f"the divider set to N = {n} gave FB periods of {int(point['counts'].min())} to "
+                        f"{int(point['counts'].max())} cycles over {len(point['counts'])} periods")
+    if abs(point["ring"]["f_hz"] / target - 1) > FREQUENCY_TOLERANCE:
+        failures.append(f"N = {n} runs at {point['ring']['f_hz'] / 1e6:.1f} MHz, more than "
+                        f"{100 * FREQUENCY_TOLERANCE:.0f} % from {target / 1e6:.0f} MHz")
     if failures:
         raise PushingFailure("; ".join(failures), figures)
-    figures["pushing_pct_per_pct"], figures["worst_n"] = worst(ring_figures)
-    figures["pushing_pad_pct_per_pct"], figures["worst_pad_n"] = worst(pad_figures)
+    figures["pushing_pct_per_pct"] = point["ring"]["pct_per_pct"]
+    figures["pushing_pct_per_pct_err"] = point["ring"]["pct_per_pct_err"]
+    figures["pushing_pad_pct_per_pct"] = point["pad"]["pct_per_pct"]
+    figures["pushing_pad_pct_per_pct_err"] = point["pad"]["pct_per_pct_err"]
     return figures
 
 

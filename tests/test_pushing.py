@@ -82,7 +82,7 @@ def test_half_a_period_at_100_khz_with_drift():
         pytest.approx(0.04, rel=0.02)
 
 
-def test_quarter_period_at_100_khz_without_drift():
+def test_shortest_window_at_100_khz_without_drift():
     start, stop = pushing.window(1e5)
     edges = fm_edges(4e-4, 1e5, stop)
     t, vdd = supply(1e5, stop, points=30000)
@@ -91,7 +91,7 @@ def test_quarter_period_at_100_khz_without_drift():
     assert result["phase_deg"] == pytest.approx(0, abs=3)
 
 
-def test_quarter_period_keeps_the_sign():
+def test_shortest_window_keeps_the_sign():
     start, stop = pushing.window(1e5)
     edges = fm_edges(-1e-4, 1e5, stop)
     t, vdd = supply(1e5, stop, points=30000)
@@ -100,8 +100,8 @@ def test_quarter_period_keeps_the_sign():
     assert abs(result["phase_deg"]) == pytest.approx(180, abs=3)
 
 
-def test_drift_term_over_a_quarter_period_fails():
-    times = numpy.linspace(0, 2.5e-6, 200)
+def test_drift_term_over_a_fifth_of_a_period_fails():
+    times = numpy.linspace(0, 2.01e-6, 200)
     values = 1 + 1e-4 * numpy.sin(2 * math.pi * 1e5 * times)
     assert pushing.fundamental(times, values, 1e5, order=0)["amplitude"] == pytest.approx(1e-4, rel=1e-6)
     with pytest.raises(ValueError):
@@ -133,16 +133,98 @@ def test_fundamental_at_a_known_frequency():
     assert fit["phase"] == pytest.approx(0.7, abs=1e-6)
 
 
-# worst of the points
+# fit's standard error
 
-def test_worst_in_either_order():
-    assert pushing.worst({14: 0.031, 18: 0.052}) == (0.052, 18)
-    assert pushing.worst({14: 0.052, 18: 0.031}) == (0.052, 14)
+def noisy_sinusoid(sigma, seed=1, count=2000):
+    times = numpy.linspace(0, 2e-6, count)
+    rng = numpy.random.default_rng(seed)
+    return times, 1 + 1e-3 * numpy.cos(2 * math.pi * 1e6 * times + 0.3) + sigma * rng.standard_normal(count)
 
 
-def test_worst_of_nothing_fails():
+def test_standard_error_of_white_noise():
+    times, values = noisy_sinusoid(1e-4)
+    fit = pushing.fundamental(times, values, 1e6, order=0)
+    assert fit["amplitude_err"] == pytest.approx(1e-4 * math.sqrt(2 / len(times)), rel=0.1)
+    assert fit["amplitude"] == pytest.approx(1e-3, abs=4 * fit["amplitude_err"])
+
+
+def test_standard_error_scales_with_the_noise():
+    once = pushing.fundamental(*noisy_sinusoid(1e-4), 1e6, order=0)["amplitude_err"]
+    twice = pushing.fundamental(*noisy_sinusoid(2e-4), 1e6, order=0)["amplitude_err"]
+    fewer = pushing.fundamental(*noisy_sinusoid(1e-4, count=500), 1e6, order=0)["amplitude_err"]
+    assert twice / once == pytest.approx(2, rel=0.01)
+    assert fewer / once == pytest.approx(2, rel=0.15)
+
+
+def test_standard_error_matches_the_scatter_of_repeated_fits():
+    fits = [pushing.fundamental(*noisy_sinusoid(1e-4, seed=seed, count=400), 1e6, order=1) for seed in range(200)]
+    scatter = numpy.std([fit["amplitude"] for fit in fits])
+    assert numpy.mean([fit["amplitude_err"] for fit in fits]) == pytest.approx(scatter, rel=0.2)
+
+
+def test_standard_error_of_a_clean_signal_is_nil():
+    times = numpy.linspace(0, 2e-6, 500)
+    fit = pushing.fundamental(times, 1 + 1e-3 * numpy.sin(2 * math.pi * 1e6 * times), 1e6)
+    assert fit["amplitude_err"] < 1e-12
+
+
+def jittered_pushing(ripple_hz, stop, n, period_jitter, seed):
+    """Pushing of a clock whose periods carry white noise, as a wandering step pattern gives."""
+    rng = numpy.random.default_rng(seed)
+    edges = fm_edges(2e-4, ripple_hz, stop)
+    edges = edges + numpy.cumsum(period_jitter * rng.standard_normal(len(edges)))
+    t, vdd = supply(ripple_hz, stop)
+    return pushing.pushing(edges, t, vdd, ripple_hz, pushing.SETTLE_TIME, stop, cycles=n)
+
+
+def test_pushing_error_of_overlapping_spans_matches_their_scatter():
+    for ripple_hz, n in ((5e6, 14), (1e5, 18)):
+        stop = pushing.window(ripple_hz)[1]
+        results = [jittered_pushing(ripple_hz, stop, n, 50e-15, seed) for seed in range(40)]
+        scatter = numpy.std([result["pct_per_pct"] for result in results])
+        assert numpy.mean([result["pct_per_pct_err"] for result in results]) == pytest.approx(scatter, rel=0.35)
+
+
+def test_pushing_error_doubles_with_the_jitter():
+    stop = pushing.window(5e6)[1]
+    once = jittered_pushing(5e6, stop, 14, 50e-15, 3)["pct_per_pct_err"]
+    twice = jittered_pushing(5e6, stop, 14, 100e-15, 3)["pct_per_pct_err"]
+    assert twice / once == pytest.approx(2, rel=0.05)
+
+
+# lock point
+
+def point(n, ratio, vdd=VDD):
+    return n, 3, 1.2, ratio * n * pushing.F_REF / vdd
+
+
+def test_steepest_lock_point_in_either_order():
+    for first, second in ((3.1, 3.3), (3.3, 3.1)):
+        points = [point(14, first), point(18, second)]
+        chosen = 18 if second > first else 14
+        assert pushing.steepest(points, VDD)[0] == chosen
+        assert pushing.steepest(points[::-1], VDD)[0] == chosen
+
+
+def test_steepest_weighs_k_vco_by_frequency():
+    points = [(14, 4, 1.2, 1.3e9), (18, 2, 1.2, 1.6e9)]
+    assert pushing.gain_ratio(points[0], VDD) == pytest.approx(1.3e9 * VDD / 560e6)
+    assert pushing.steepest(points, VDD)[0] == 14
+
+
+def test_steepest_of_nothing_or_garbled_fails():
     with pytest.raises(ValueError):
-        pushing.worst({})
+        pushing.steepest([], VDD)
+    for bad in (math.nan, -1e9, 0.0):
+        with pytest.raises(ValueError):
+            pushing.steepest([point(14, 3.1), (18, 2, 1.2, bad)], VDD)
+
+
+def test_committed_band_tables_pick_the_steeper_point():
+    for corner, vdd in (("tt", 1.8), ("ss_hot", 1.71), ("ff_cold", 1.89)):
+        points = pushing.lock_points(corner)
+        chosen = pushing.steepest(points, vdd)
+        assert pushing.gain_ratio(chosen, vdd) == max(pushing.gain_ratio(each, vdd) for each in points)
 
 
 # missing or garbled inputs
@@ -204,8 +286,20 @@ def test_ripple_frequency_from_the_environment():
 def test_window_holds_whole_periods():
     assert pushing.window(5e6) == pytest.approx((150e-9, 550e-9))
     assert pushing.window(1e6) == pytest.approx((150e-9, 1.15e-6))
-    assert pushing.window(2e5) == pytest.approx((150e-9, 1.4e-6))
-    assert pushing.window(1e5) == pytest.approx((150e-9, 2.65e-6))
+    assert pushing.window(2e5) == pytest.approx((150e-9, 1.16e-6))
+    assert pushing.window(1e5) == pytest.approx((150e-9, 2.16e-6))
+
+
+def test_shortest_window_holds_a_fifth_of_a_period_at_both_ends():
+    start, stop = pushing.window(1e5)
+    for n, clock in ((14, 560e6), (18, 720e6)):
+        edges = numpy.arange(1, int(stop * clock) + 2) / clock
+        first, last, _ = pushing.span_frequencies(edges, n)
+        inside = (first >= start) & (last <= stop)
+        assert (last[inside].max() - first[inside].min()) * 1e5 >= pushing.LEAST_PERIODS
+    t, vdd = supply(1e5, stop, points=30000)
+    with pytest.raises(ValueError):
+        pushing.pushing(fm_edges(4e-4, 1e5, stop), t, vdd, 1e5, start, stop - 2 * pushing.END_MARGIN, cycles=18)
 
 
 # divider's count

@@ -102,6 +102,24 @@ All figures are from the schematic, made with `signoff sim signoff/pll.toml bloc
 | filter_c2_f | 199.8 p | 223.2 p | 177.5 p |
 | cpu_s | 107 | 108 | 173 |
 
+## Sign-off CPU
+
+The whole sign-off must fit 10,000 s of CPU (DR23). The table gives the CPU of each point of a bench before and after a change that made it cheaper. Before is the clean-clone CI run of c64558d, and after is the run named, on a machine shared with other work, so it reads high against CI.
+
+| Bench | Corner | Point | Before (s) | After (s) | Run after |
+|---|---|---|---|---|---|
+| pushing | tt | 100 kHz | 1587 | 850 | build/pushing_new_tt_1e5 |
+| pushing | tt | 1 MHz | 640 | 449 | build/pushing_new_tt_1e6 |
+| pushing | tt | 5 MHz | 332 | 303 | build/pushing_new_tt_5e6 |
+| pushing | ss_hot | 100 kHz | 1519 | 599 | build/pushing_new_ss_hot_1e5 |
+| pushing | ss_hot | 1 MHz | 646 | 422 | build/pushing_new_ss_hot_1e6 |
+| pushing | ss_hot | 5 MHz | 341 | 204 | build/pushing_new_ss_hot_5e6 |
+| pushing | ff_cold | 100 kHz | 1692 | 730 | build/pushing_new_ff_cold_1e5 |
+| pushing | ff_cold | 1 MHz | 958 | 505 | build/pushing_new_ff_cold_1e6 |
+| pushing | ff_cold | 5 MHz | 539 | 201 | build/pushing_new_ff_cold_5e6 |
+
+The pushing bench runs one lock point and fits 100 kHz over 2.01 µs (doc/blocks/pushing.md). Started together with the bench before, its tt point at 100 kHz took 954 s against 2072 s. The nine runs after took 4263 s together at their loads, and at the CI run's load the nine points come to about 3790 s against 8252 s.
+
 ## Open items
 
 The blocks bench prints the block figures only. The rows phase_margin, bandwidth_min, bandwidth_max, random_jitter, lock_time and supply_jitter need the loop model's figures, and the noise sources and the ring's impulse sensitivity are not measured yet. The loop bench has been run here only against a stand-in for the loop code.

@@ -59,6 +59,15 @@ Until this bench carried the divider, a fixed 21.3 fF on CLK (the divider's cloc
 
 The worst N is given in parentheses. The whole divider moves the figures by 3 % or less, and lowers the pad's figure at ss_hot from 0.0532 to 0.0517 %/%, which still misses 0.05. On the schematic oscillator cell, an earlier run with the divider and one with a 26.5 fF MIM stand-in at ss_hot and 5 MHz gave a pad figure of 0.0525 against 0.0547 (build/pushing2/ss_hot_5e6_s50div and ss_hot_5e6_s50).
 
+The divider was weighed again for its cost on the bench with one lock point, at tt and 5 MHz (N = 18). The divider's clock input takes 21.3 fF at 560 and at 720 MHz, measured as the charge that a clock source with 50 ps edges delivers on its rising edges, and a sky130_fd_pr__cap_mim_m3_1 of 3.12 × 3.12 µm takes 21.4 fF in the same measurement (build/pushing_clkload_tt). The stand-in run used a copy of pll_core.spice with that MIM in place of the divider and FB held low through 1 kΩ, and both runs went at the same time under the same load:
+
+| CLK load | Ring (%/%) | Pad (%/%) | CPU (s) | Run |
+|---|---|---|---|---|
+| whole divider | 0.01216 ± 0.00030 | 0.03296 ± 0.00077 | 273 | build/pushing_div_tt_5e6 |
+| 21.4 fF MIM | 0.01273 ± 0.00033 | 0.03392 ± 0.00091 | 168 | build/pushing_mim_tt_5e6 |
+
+The divider costs 38 % of the run (42 % in an earlier pair at a higher load, 312 against 181 s). Without it the ring's figure rises by 0.00057 and the pad's by 0.00096 %/%, each more than its standard error, so the bench keeps the whole divider and its count check.
+
 ### Time step
 
 The step cap sets the figure more than the error control does. At ss_hot and 5 MHz, with the MIM stand-in, the figures against the number of steps in a target period are:
@@ -73,7 +82,7 @@ The error falls roughly in proportion to the step, and it raises the figure. Ext
 
 ## Lock points
 
-For each corner the bench reads the committed band table (pll.bandtable, tests/cases/band_table_CORNER.csv) and takes the band and V_REG from `model.lock_point`, the band that the controller's search keeps for N and the V_REG where that band makes N × 40 MHz on the parabola through V_LOW, V_MID and V_HIGH. It runs N = 14 and N = 18. Every run checks that the ring's mean frequency over the window is within 2 % of N × 40 MHz, and gives no pushing figure otherwise.
+For each corner the bench reads the committed band table (pll.bandtable, tests/cases/band_table_CORNER.csv) and takes the band and V_REG from `model.lock_point`, the band that the controller's search keeps for N and the V_REG where that band makes N × 40 MHz on the parabola through V_LOW, V_MID and V_HIGH. It prints K_VCO VDD / f at N = 14 and at N = 18 (kvco_vdd_over_f_n14, kvco_vdd_over_f_n18) and runs only the lock point with the larger value, the worst lock point of DR6 and DR10, whose N it prints as n. This is N = 18 at tt and N = 14 at ss_hot and ff_cold. The run checks that the ring's mean frequency over the window is within 2 % of N × 40 MHz, and gives no pushing figure otherwise.
 
 | Corner | N | Band | V_REG set (V) | V_REG in the run (V) | V_CP (V) | K_VCO VDD / f | Frequency (MHz) | Error (%) |
 |---|---|---|---|---|---|---|---|---|
@@ -88,25 +97,64 @@ The rows are from the 5 MHz runs of build/push_final on the extracted oscillator
 
 K_VCO is the slope of the band table's parabola at the lock point. ff_cold at N = 14 needs band 7, which leaves no switch open.
 
+### Chosen lock point against the other
+
+The ring's pushing is K_VCO VDD / f times the share of the VDD ripple that reaches V_REG, so the steeper lock point pushes more wherever V_REG rejects the ripple equally at both. The rejection changes with the band's load current, and the pad adds the level shifter's and driver's delay modulation, so the steeper point does not give the larger figure everywhere. The clean-clone CI run of c64558d ran both N at every point (its figures are the CI columns of doc/crossings.md):
+
+| Corner, chosen N | Ripple | Ring, N = 14 and 18 (%/%) | Pad, N = 14 and 18 (%/%) | Chosen N larger, ring and pad |
+|---|---|---|---|---|
+| tt, 18 | 100 kHz | 0.0053, 0.0066 | 0.0055, 0.0068 | yes, yes |
+| tt, 18 | 1 MHz | 0.0056, 0.0054 | 0.0087, 0.0091 | no, yes |
+| tt, 18 | 5 MHz | 0.0131, 0.0122 | 0.0349, 0.0330 | no, no |
+| ss_hot, 14 | 100 kHz | 0.0043, 0.0050 | 0.0040, 0.0047 | no, no |
+| ss_hot, 14 | 1 MHz | 0.0046, 0.0071 | 0.0107, 0.0132 | no, no |
+| ss_hot, 14 | 5 MHz | 0.0179, 0.0173 | 0.0479, 0.0456 | yes, yes |
+| ff_cold, 14 | 100 kHz | 0.0122, 0.0110 | 0.0125, 0.0109 | yes, yes |
+| ff_cold, 14 | 1 MHz | 0.0111, 0.0091 | 0.0120, 0.0102 | yes, yes |
+| ff_cold, 14 | 5 MHz | 0.01205, 0.01205 | 0.0242, 0.0242 | equal, yes |
+
+The chosen N gives the larger figure at every frequency at ff_cold, at 5 MHz at ss_hot, where the largest figure of all stands (0.0479 at the pad), and at 100 kHz at tt. It does not at tt and 5 MHz, where N = 14 reads 8 % higher at the ring and 6 % higher at the pad, 2.5 to 3 times the fit's standard error there, nor at ss_hot and 1 MHz, where N = 18 reads 0.0071 against 0.0046 at the ring and 0.0132 against 0.0107 at the pad. At ss_hot and 100 kHz and at tt and 1 MHz the two N differ by less than the fit's standard error (see Sign-off cost). The largest figure of each corner over the three frequencies therefore falls at tt, from 0.0131 to 0.0122 %/% at the ring and from 0.0349 to 0.0330 %/% at the pad, and stays as it was at ss_hot and ff_cold. signoff/pending records this as pushing_lock_point.
+
 ## Measurement
 
 The ring's rising crossings of half the mean V_REG and the pad's rising crossings of VDD/2 give the edges. The frequency is taken over every run of N consecutive cycles, one FB period, so that any pattern that repeats with the divider's cycle averages out. Each run of N cycles is one sample, and the least-squares model is a drift polynomial in (t - t_mid) plus A cos(2π f t + φ) at the known ripple frequency, each term averaged over the same N cycles. The supply at the pll_core pin is fitted to the same model with trapezoid weights, because the simulator crowds its points at every edge. The figure is (A / offset) of the frequency divided by (A / offset) of VDD, in %/%, and the phase is that of the frequency against VDD (0 when the frequency rises with VDD).
 
-| Ripple | Window after 150 ns of settling | Drift terms | Simulated per N |
+| Ripple | Window after 150 ns of settling | Drift terms | Simulated |
 |---|---|---|---|
 | 5 MHz | two periods, 400 ns | offset, slope, curve | 0.55 µs |
 | 1 MHz | one period | offset, slope, curve | 1.15 µs |
-| 100 kHz | the first quarter of the period, 2.5 µs | offset only | 2.65 µs |
+| 100 kHz | a fifth of the period and 10 ns, 2.01 µs | offset only | 2.16 µs |
 
-Where the window holds whole periods the drift has a slope and a second-order term, which take out what remains of the start. A window of half a period or more can carry a slope, and a window shorter than that can carry none, because a slope and a quarter of a sinusoid can't be told apart. At 100 kHz the fit therefore rests on the start state above, and any drift left in the run goes straight into the figure. The fit refuses a window shorter than a fifth of a period.
+Where the window holds whole periods the drift has a slope and a second-order term, which take out what remains of the start. A window of half a period or more can carry a slope, and a window shorter than that can carry none, because a slope and a quarter of a sinusoid can't be told apart. At 100 kHz the fit therefore rests on the start state above, and any drift left in the run goes straight into the figure. The fit refuses samples that span less than a fifth of a period. The first and last runs of N cycles lie up to one ring cycle inside the window, so the 100 kHz window holds 10 ns more than that.
 
-Over a quarter period the in-phase part of the fit rests on the slope of the frequency and the quadrature part on its curvature, so the 100 kHz figure is the less certain one. The simulator adds its own frequency error, which shifts when the pattern of time steps within a ring cycle changes. In build/pushing2/pre_ss_hot_1e5 at N = 14 the steps locked from 53.3 to exactly 52.0 a cycle at 1.55 µs, and the frequency stepped down by 28 ppm with V_REG (15 µV) at that moment, which the fit took as a quadrature part (phase 95°). At ff_cold, N = 14 (build/pushing2/pre_ff_cold_1e5), the frequency wandered by up to 20 ppm about its trend with the step count moving between 58.0 and 58.9 a cycle. A 1 % ripple moves the frequency by 10 ppm for each 0.001 %/%, so these steps and wanders put about ±0.005 %/% on a 100 kHz figure. A regression of the frequency on the VDD of the same run, which reads only the in-phase part, is given beside the 100 kHz figures for comparison. At 1 MHz and 5 MHz the drift terms take most of such a step out.
+Over a fifth of a period the in-phase part of the fit rests on the slope of the frequency and the quadrature part on its curvature, so the 100 kHz figure is the less certain one. The simulator adds its own frequency error, which shifts when the pattern of time steps within a ring cycle changes. In build/pushing2/pre_ss_hot_1e5 at N = 14 the steps locked from 53.3 to exactly 52.0 a cycle at 1.55 µs, and the frequency stepped down by 28 ppm with V_REG (15 µV) at that moment, which the fit took as a quadrature part (phase 95°). At ff_cold, N = 14 (build/pushing2/pre_ff_cold_1e5), the frequency wandered by up to 20 ppm about its trend with the step count moving between 58.0 and 58.9 a cycle. A 1 % ripple moves the frequency by 10 ppm for each 0.001 %/%, so these steps and wanders put about ±0.005 %/% on a 100 kHz figure. A regression of the frequency on the VDD of the same run, which reads only the in-phase part, is given beside the 100 kHz figures for comparison. At 1 MHz and 5 MHz the drift terms take most of such a step out.
 
-The bench prints the worst of the two N for each row (pushing_pct_per_pct at the ring, pushing_pad_pct_per_pct at the pad, with worst_n and worst_pad_n), and for each N the band, the V_REG set and measured, the V_CP found, K_VCO VDD / f, the mean frequency and its error against N × 40 MHz, the VDD ripple found at the pin, the figure and phase at the ring and at the pad, and the CPU seconds of that N. cpu_s is the run's total.
+### Standard error
+
+Each figure is printed with its standard error, the fit's own noise. `fundamental` returns the standard error of the fitted amplitude (amplitude_err) from the covariance of its cosine and sine terms, which comes from the least-squares residual, and `pushing` divides it by the offset and the VDD ripple and adds the supply fit's share in quadrature. Neighbouring runs of N cycles share all but one cycle, so their residuals are not independent. The covariance is therefore the Newey–West estimate, with residual products up to 2N samples apart under Bartlett weights and the degrees of freedom counted in runs of N, because the plain formula reads the noise two to four times low where the simulated frequency wanders from cycle to cycle. On synthetic clocks whose periods carry white noise, the estimate gives 0.75 to 1.0 times the scatter of the figure over 40 seeds at 5 MHz, 1 MHz and 100 kHz. White noise on the edge times alone cancels between overlapping runs, and the estimate then reads two to four times high. At the 28 ps step cap the pad's crossings carry about 3 ps rms of such edge noise and the ring's about 0.3 ps (from the correlation of successive periods in build/pushing_quarter_ff_cold_1e5), so the pad's error is the more pessimistic. A step-pattern lock as described above acts on the whole window like a drift, and the error does not hold it.
+
+### Window at 100 kHz
+
+The 100 kHz window was chosen by refitting one full-length run at each corner over shorter windows, with the edges from the run's pushing_points.npz and VDD from its raw file. The full length is the quarter period (2.5 µs), the bench's window before. A shorter window is kept only if its figure, at the ring and at the pad, stays within the quarter-period figure's standard error at tt, ss_hot and ff_cold. The runs are build/pushing_quarter_ss_hot_1e5 and build/pushing_quarter_ff_cold_1e5 (N = 14, the chosen point) and, at tt, the N = 18 run of build/base/pushing, a run of the bench with both N.
+
+Figures in %/% with their standard errors:
+
+| Window (µs) | tt ring | tt pad | ss_hot ring | ss_hot pad | ff_cold ring | ff_cold pad |
+|---|---|---|---|---|---|---|
+| 2.01 | 0.0069 ± 0.0010 | 0.0064 ± 0.0021 | 0.0036 ± 0.0006 | 0.0048 ± 0.0024 | 0.0119 ± 0.0015 | 0.0121 ± 0.0047 |
+| 2.05 | 0.0070 ± 0.0010 | 0.0072 ± 0.0025 | 0.0034 ± 0.0004 | 0.0036 ± 0.0008 | 0.0107 ± 0.0015 | 0.0095 ± 0.0022 |
+| 2.125 | 0.0074 ± 0.0010 | 0.0065 ± 0.0020 | 0.0035 ± 0.0005 | 0.0043 ± 0.0019 | 0.0107 ± 0.0013 | 0.0107 ± 0.0035 |
+| 2.25 | 0.0078 ± 0.0009 | 0.0082 ± 0.0023 | 0.0036 ± 0.0008 | 0.0038 ± 0.0015 | 0.0109 ± 0.0011 | 0.0113 ± 0.0032 |
+| 2.375 | 0.0068 ± 0.0008 | 0.0065 ± 0.0017 | 0.0041 ± 0.0011 | 0.0040 ± 0.0018 | 0.0115 ± 0.0010 | 0.0119 ± 0.0032 |
+| 2.5 | 0.0066 ± 0.0007 | 0.0068 ± 0.0016 | 0.0043 ± 0.0010 | 0.0040 ± 0.0016 | 0.0122 ± 0.0009 | 0.0125 ± 0.0032 |
+
+At 2.01 µs every figure stays within the noise of the quarter period's, so the bench uses it, 2.16 µs of simulation against 2.65 µs. The windows from 2.05 to 2.25 µs miss at the ring at ff_cold, and those of 2.125 and 2.25 µs at tt, by up to 1.75 standard errors, so the figure wanders from one window to the next by about its own noise, and the 2.01 µs window agrees with the quarter period to within that noise only. The largest such wander, 0.0015 %/%, is 3 % of the limit.
+
+The bench prints each row's figure with its standard error (pushing_pct_per_pct and pushing_pct_per_pct_err at the ring, pushing_pad_pct_per_pct and pushing_pad_pct_per_pct_err at the pad), K_VCO VDD / f at both N, the N that ran (n), its band, the V_REG set and measured, the V_CP found, the mean frequency and its error against N × 40 MHz, the VDD ripple found at the pin, the phase at the ring and at the pad, the FB periods counted with their least and greatest count, and the run's CPU seconds (cpu_s).
 
 ## Results
 
-With the whole divider and the driver of attempt 2 in doc/attempts/pushing_pad.md, the bench gives the figures below on the extracted oscillator cell, with every other block on the schematic. All nine points are one run, `signoff sim signoff/pll.toml pushing --corner tt,ss_hot,ff_cold -j 2 --out build/push_final`, on a machine that ran about eight simulations at once. Every FB period that was counted held exactly N ring cycles. The phase is that of the pad's frequency against VDD, and CPU is the run's total (cpu_s).
+With the whole divider and the driver of attempt 2 in doc/attempts/pushing_pad.md, the bench gave the figures below on the extracted oscillator cell, with every other block on the schematic, while it still ran both N and fitted 100 kHz over a quarter period. All nine points are one run, `signoff sim signoff/pll.toml pushing --corner tt,ss_hot,ff_cold -j 2 --out build/push_final`, on a machine that ran about eight simulations at once. Every FB period that was counted held exactly N ring cycles. The phase is that of the pad's frequency against VDD, and CPU is the run's total (cpu_s).
 
 | Corner | Ripple | Ring, worst N (%/%) | Pad, worst N (%/%) | Ring, N = 14 and 18 | Pad, N = 14 and 18 | Phase at the pad (°) | FB periods counted, N = 14 and 18 | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -155,6 +203,26 @@ The ring meets 0.05 %/% at every point, with its largest figure, 0.0252 at N = 1
 The nine runs took 2909 s of CPU together on the loaded machine (about 7500 s before), of which the three 100 kHz runs took 1738 s. On the schematic oscillator cell the whole divider more than doubled the cost of a run (272 against 112 s at ss_hot and 5 MHz).
 
 The clean-clone CI run of commit c64558d (`signoff run signoff/pll.toml`, pushing bench) printed the worst pushing at the pad as 0.0349, 0.0479 and 0.0242 %/% and at the ring as 0.0131, 0.0179 and 0.0122 %/% at tt, ss_hot and ff_cold, the figures above to their rounding.
+
+## Sign-off cost
+
+The bench was the largest CPU item of the sign-off, 8252 s over its nine points in the clean-clone CI run of c64558d, because every point ran N = 14 and N = 18 and each 100 kHz point simulated 2.65 µs. It now runs one lock point (see Lock points) and fits 100 kHz over 2.01 µs (see Window at 100 kHz). The step cap of 50 steps a target cycle and the whole divider stay (see Time step and Divider). The table gives each point before, from that CI run with the worst N in parentheses, and after, from the run named, with the N that ran and the standard error of each figure. Every figure is from the extracted oscillator cell with every other block on the schematic. The after runs shared the machine with other work, at loads from 2 to 9, so their CPU reads high against the CI run's.
+
+| Corner | Ripple | Ring before (%/%) | Ring after (%/%) | Pad before (%/%) | Pad after (%/%) | CPU before (s) | CPU after (s) | Run after |
+|---|---|---|---|---|---|---|---|---|
+| tt | 100 kHz | 0.0066 (18) | 0.0069 ± 0.0010 (18) | 0.0068 (18) | 0.0064 ± 0.0021 | 1587 | 850 | build/pushing_new_tt_1e5 |
+| tt | 1 MHz | 0.0056 (14) | 0.0054 ± 0.0003 (18) | 0.0091 (18) | 0.0091 ± 0.0005 | 640 | 449 | build/pushing_new_tt_1e6 |
+| tt | 5 MHz | 0.0131 (14) | 0.0122 ± 0.0003 (18) | 0.0349 (14) | 0.0330 ± 0.0008 | 332 | 303 | build/pushing_new_tt_5e6 |
+| ss_hot | 100 kHz | 0.0050 (18) | 0.0036 ± 0.0006 (14) | 0.0047 (18) | 0.0048 ± 0.0024 | 1519 | 599 | build/pushing_new_ss_hot_1e5 |
+| ss_hot | 1 MHz | 0.0071 (18) | 0.0046 ± 0.0005 (14) | 0.0132 (18) | 0.0107 ± 0.0010 | 646 | 422 | build/pushing_new_ss_hot_1e6 |
+| ss_hot | 5 MHz | 0.0179 (14) | 0.0179 ± 0.0004 (14) | 0.0479 (14) | 0.0479 ± 0.0010 | 341 | 204 | build/pushing_new_ss_hot_5e6 |
+| ff_cold | 100 kHz | 0.0122 (14) | 0.0119 ± 0.0015 (14) | 0.0125 (14) | 0.0121 ± 0.0047 | 1692 | 730 | build/pushing_new_ff_cold_1e5 |
+| ff_cold | 1 MHz | 0.0111 (14) | 0.0111 ± 0.0006 (14) | 0.0120 (14) | 0.0120 ± 0.0021 | 958 | 505 | build/pushing_new_ff_cold_1e6 |
+| ff_cold | 5 MHz | 0.0121 (18) | 0.0120 ± 0.0004 (14) | 0.0242 (14) | 0.0242 ± 0.0015 | 539 | 201 | build/pushing_new_ff_cold_5e6 |
+
+A point whose N and window did not change gives the same figures as before to their last digit, and its standard error holds for the before figure as well. At 100 kHz the quarter-period figures of the chosen N were 0.0066 ± 0.0007, 0.0043 ± 0.0010 and 0.0122 ± 0.0009 at the ring and 0.0068 ± 0.0016, 0.0040 ± 0.0016 and 0.0125 ± 0.0032 at the pad (tt, ss_hot, ff_cold), and every after figure there lies within them (see Window at 100 kHz). The figures that fell by more than their noise are those at tt and 5 MHz and at ss_hot and 1 MHz, where the other N pushes more (see Chosen lock point against the other), and the ring's at ss_hot and 100 kHz, where the other N and the shorter window each take off about one standard error. The largest figure stays 0.0479 ± 0.0010 %/% at the pad at ss_hot and 5 MHz. The nine runs after took 4263 s of CPU together at their loads.
+
+To compare CPU under one load, the bench before this change and the present bench were started together on the tt point at 100 kHz, and another run of the present bench took the new one's place beside the old one once it had finished: 2072 s (1084 s of it for N = 18, build/pushing_same_old_tt_1e5) against 954 s (build/pushing_same_new_tt_1e5), 46 % of the point. The present bench at the CI run's load is estimated from that run's own CPU of the chosen N at each point (cpu_n14_s or cpu_n18_s, which hold the same decks at 1 and 5 MHz), with the 100 kHz points scaled by 0.88, the new run's 954 s against the 1084 s that the old one spent on N = 18: about 3790 s for the nine points against 8252 s, 46 % of it. Dropping the divider would have cut about 40 % more (see Divider), but it moved both figures by more than their noise.
 
 ## Running it
 
