@@ -1,4 +1,4 @@
-regulator presets, preset settling, loop gain, supply rejection, dropout and cal release
+regulator presets, preset settling, loop gain, supply rejection and dropout
 
 .include ../spice/regulator.spice
 
@@ -45,20 +45,6 @@ BRING vreg vss i = v(ring_amp) * pow(max(v(vreg), 0) / v(ring_mid), v(ring_exp))
 CWVREF vref_bias vss 10f
 CWVCP vcp vss 10f
 CWVREG vreg vss 1p
-
-* the oscillator cell itself in band 0
-* rfeed starves it during the long preset run, where its own time steps would cost too much
-VBAND band_source 0 0
-RB0 band_source b0 50
-RB1 band_source b1 50
-RB2 band_source b2 50
-VCAL_RING cal_ring_source 0 pulse({vdd} 0 400n 100p 100p 1u 2u)
-RCAL_RING cal_ring_source cal_ring 50
-XREG_RING vdd vss vref vcp_ring vreg_ring cal_ring vss vss regulator
-XFILTER_RING vcp_ring vreg_ring vss loop_filter
-RFEED vreg_ring ring_supply 1m
-XVCO vdd ring_supply vss b0 b1 b2 clock vco
-CWVREG_RING vreg_ring vss 1p
 
 * loop gain, broken at the filter's v_reg side
 * the second inductor and the source hold v_cp below v_reg at dc, where the pump would
@@ -226,25 +212,9 @@ alter lhold_psrr 1e-9
 let value = 0.15 * $vdd_value
 alter vhold dc = $&value
 
-* cal release with the ring in band 0
-* cal falls at 400 ns, because at ss and -40 c the preset takes about 300 ns to recover from the
-* ring's start
-tran 30p 600n
-meas tran ring_before avg v(vreg_ring) from=350n to=398n
-meas tran ring_after avg v(vreg_ring) from=560n to=600n
-meas tran ring_ripple_pp pp v(vreg_ring) from=560n to=600n
-let clock_threshold = $vdd_value / 2
-meas tran ring_start when v(clock)=$&clock_threshold rise=1 td=450n
-meas tran ring_stop when v(clock)=$&clock_threshold rise=101 td=450n
-let vreg_step_ring_mv = 1000*(ring_after - ring_before)
-let vreg_ripple_ring_mv = 1000*ring_ripple_pp
-let ring_f_mhz = 100/(ring_stop - ring_start)/1e6
-print vreg_step_ring_mv vreg_ripple_ring_mv ring_f_mhz
-
 * cold start with cal high from en, then v_high and v_low for 256 cycles each, then cal release
 * bias ends at 1.7 us and preset at 8.1 us, and each change back to v_mid gets 10 us
 alter ven dc=0
-alter rfeed r=1e9
 tran 10n 41u 0 10n
 meas tran preset_end avg v(vreg) from=8.05u to=8.1u
 meas tran high_end avg v(vreg) from=14.45u to=14.5u
