@@ -5,7 +5,7 @@ The plan was reviewed twice before design work, by reviewers who had no part in 
 specification and the plan alone. The first review found DR1 to DR9, which were fixed in the plan. The
 second found the cases R2-1 to R2-4, which were worked through once the blocks existed. A third review,
 held on the first transistor loop, found DR10 to DR16, and a review of the controller and the loop model
-found C1 to C10. The review of the drawn oscillator cell found V1 to V4. The tables keep the failing case, its severity, the fix or the reason for none, and the
+found C1 to C10. The review of the drawn oscillator cell found V1 to V4, and the review of the built specification DR18 to DR25. The tables keep the failing case, its severity, the fix or the reason for none, and the
 test or run that covers it.
 Where that test is not built yet, the row says so and the part stands in signoff/pending.
 The figures in the last column are from the schematic, or from the extracted oscillator cell where the
@@ -227,6 +227,74 @@ the preset, the dump node still sits at V_REF, and the V_REF net is loaded by th
 change was made with the pump's mismatch attempts (doc/attempts/spe_mismatch.md) and is covered by row
 dr2_vref_move (chargepump bench), which reads 0 mV at every corner because no pump device touches V_REF.
 
+
+Review of the built specification
+---------------------------------
+
+The built specification was reviewed on main after the frequency monitor, the flow and the datasheet had
+landed: the netlists, the benches, the loop and model code, the controller, the layout script and the
+pending list were read, and a clean clone, the divider and PFD benches at ss_hot, an operating point of
+pll_core in pll_ctrl's OFF state and closed-loop runs on a rippled VDD were run. DR17 is the project's own
+finding on the op-amp's noise (above), so these cases start at DR18. DR23 and DR24 are repaired; the others
+stand in signoff/pending under keys of their own until the parts that repair them are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR18
+     - the frequency monitor counts only in LOCKED, so a clock that is off frequency (LOCKING, FAULT, lost lock, stopped FB) never raises MON_FLAG
+     - monitor_above, monitor_below
+     - not built yet: windows from CLOSE on in every state, dropped only by a DIV write, ENABLE low or reset, and a flag on a stalled count handshake
+     - open, pending dr18_monitor_blind; the monitor bench's cases at 5 % and 30 % off in LOCKING and with FB stopped come with the repair
+   * - DR19
+     - the model picks its band by continuous frequency with a strict less-than, pll_ctrl by integer counts, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 (DR1 spread -8.64 % with band 3, not +3.4 %)
+     - dr1_bandwidth_spread_low, phase_margin, bandwidth rows
+     - not built yet: the controller's rule on counts in the model, every band it can keep at a near tie, the worst judged
+     - open, pending dr19_band_choice (and band_near_ties); a pytest that runs each committed band table through the model and pll_ctrl in Icarus comes with the repair
+   * - DR20
+     - the dump buffer's input is V_CP and the pump's VREF port reaches a wire estimate only, so dr2_vref_move reads 0 mV by construction
+     - the specification's pump, dr2_vref_move
+     - not built yet: the buffer's input on V_REF and a row on the dump node's offset from V_REF, within 10 mV
+     - open, pending dr20_dump_to_vref; chargepump bench at three corners and the pump samples come with the repair
+   * - DR21
+     - the drawn oscillator has no guard ring, and the level shifter on raw VDD sits about 10 µm from a ring column
+     - random jitter and pushing on a shared substrate
+     - not built yet: a P+ ring on VSS around the ring and its switches, an N-well ring to VDD outside it, the level shifter in its own ring
+     - open, pending dr21_guard_rings; ``signoff run signoff/vco.toml`` and the range rows on the re-extracted cell come with the repair
+   * - DR22
+     - in pll_ctrl's OFF state pll_core draws 417 µA at tt and 746 µA at ff_cold (the op-amp's bias string, and the level shifter, driver and divider held at their trip point by the stopped ring)
+     - power in power-down
+     - not built yet: EN on the op-amp's bias and the pass gate, an enable on the oscillator cell that parks the level shifter
+     - open, pending dr22_power_down; a power-down bench with a row of at most 10 µA comes with the repair
+   * - DR23
+     - one clean-clone .ci/run spent about 25,000 s of CPU (84 minutes on 8 cores, about 3.5 hours on 2), and a loaded machine pushed the pushing bench's tt point at 100 kHz past its 45-minute guard
+     - every landing from a 2-core machine
+     - KLU in the transient decks where it measured faster; an extracted oscillator with parallel fingers merged (37 MOSFETs for 70); the loop bench on the small-signal block figures alone; the planted R2 slip on the short margins bench; the pushing bench at the steeper lock point with a 2.01 µs window at 100 kHz; the regulator's cal release as its own deck; each guard at least three times its bench's CPU
+     - doc/blocks/measure.md (Sign-off CPU) gives each lever's CPU and figures before and after, and the README the CPU of every bench and fault in the clean-clone run CI_RUN_NAME
+   * - DR24
+     - model_agreement compared the acquisition from the preset band, whose 2 ns pump pulses take the op-amp out of its linear range, where the specification asks for the response to a phase step
+     - model_agreement
+     - after the in-lock window REF steps by 100 ps, and the model, started in its own lock with the transistors' first error, is compared over its settling time from the step; the acquisition stays as the project's row model_agreement_acquisition
+     - loop bench at three corners, rows model_agreement and model_agreement_acquisition (doc/blocks/loop.md); in CI_RUN_NAME CI_DR24_FIGURES
+   * - DR25
+     - the model's supply jitter (25.3 ps p-p at tt for 20 mV) is about half of what the closed transistor loop shows for a 20 mV, 1 MHz VDD ripple at tt
+     - supply_jitter (stretch)
+     - not built yet: the divider's and PFD's delay on raw VDD and the pump current's supply dependence, each from its own short run
+     - open, pending dr25_supply_jitter; a recorded transistor loop run with the ripple and the model within 20 % of it come with the repair
+
+Two faults of the loop bench were found on the way. Its deck started the band capacitors on open switches
+from the operating point, so the ring drifted as they were pumped up and the loop tracked the drift with a
+phase error of its own: at ss_hot the static phase error read -41.5 ps, of which 26 ps was that tracking,
+and the error after a phase step settled 17 ps from where it had been. The plates now start where the
+pumping stops, as in the pushing bench, and the ring's offset in pll_core fell from 1.6 mV to 0.2 mV at tt
+(doc/blocks/loop.md). The regulator bench carried the ring copy of its cal-release transient in every
+transient of its deck, which cost three quarters of its CPU (doc/blocks/regulator.md).
 
 Planted faults
 --------------

@@ -161,8 +161,8 @@ Other targets:
 
 | Target | What it runs |
 |---|---|
-| `make bench BENCH=regulator CORNER=ss_hot` | one block bench (bias, tspc, pfd, divider, chargepump, opamp, regulator, ring, vco_output, driver, pump) |
-| `make layout` | the oscillator cell drawn by Magic from layout/vco.tcl, into build/layout/vco.gds |
+| `make bench BENCH=regulator CORNER=ss_hot` | one block bench (bias, tspc, pfd, divider, chargepump, opamp, regulator, regulator_release, ring, vco_output, driver, pump, margins) |
+| `make layout` | the oscillator cell drawn by Magic from layout/vco.tcl, into build/layout/vco.gds, and its flat extraction with parallel fingers merged, build/layout/vco_merged.spice, which signoff/pll.toml simulates |
 | `make layout-plot` | doc/plots/vco_layout.png from the GDS, with KLayout's Python module |
 | `make blocks` | the block measurements and the model's figures at a corner |
 | `make loop-corners` | the transistor loop at tt, ss_hot and ff_cold, with the lock plots |

@@ -187,3 +187,12 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | blocks at ss_cold stopped with "band 5 ring gives 5 rising edges in 80 ns at 0.802 V" | blocks_ss_cold, first run | The V_LOW ring run for the model's band table stopped at 80 ns, and bands 5 to 7 run at 57 to 71 MHz at V_LOW there. | Fixed on main by 924fdf2 (130 ns). The run on it ends cleanly. |
 | blocks at ff_hot stops in its noise stage, first with "the supply noise bench holds V_REG at 1.0866 V, not 1.1012 V" and, with a servo gain of 100 that was tried and reverted (3412586), with "holds V_REG at 2.1307 V, not 1.1012 V" | blocks_ff_hot, first run on 11ee58d and the record's run on 3412586 | With the servo gain of one, V_REG was held off the lock point by the op-amp's offset, 14.6 mV at ff_hot. With main's servo gain of 100 (pll/noise.py, supply_deck) the operating point of the deck lands at V_REG = 2.13 V, above the 1.71 V supply, so that servo does not hold at ff_hot. A trial of the same gain in a scratch copy gave the same 2.1307 V. The model figures printed before the noise stage on 3412586 include phase_margin_deg = 55.0 and bandwidth_spread_pct = -0.77. | The gain of one was restored, because the gain of 100 also gave a false operating point at tt (2.14 V). A starting point for the .op near the lock point is the next change; the miss stands. |
 | blocks at ff_highrc timed out after 20 minutes | blocks_ff_highrc, first run | The machine was loaded (load 11 on 8 cores), and the run had 681 s of CPU in 20 minutes. | patience = 2 in benches/crossings.toml. The repeated run ended cleanly in 17.4 minutes. |
+
+## Sign-off CPU and the phase step
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the loop's static phase error at ss_hot read -41.5 ps and drifted by 2 ps over the 40-cycle window, and after a 200 ps REF phase step the error settled 17 ps from where it had been before the step, so the model missed by 24.8 % | loop1_ss_hot (extracted vco) | the deck started the band capacitors on open switches (every unit in band 0) from the operating point, and the switches pumped the plates up for microseconds, so the ring drifted and the loop tracked the drift with a phase error of its own (about 0.1 mV/µs of V_REG, 17 ps at 34 µA and 227 pF) | the plates start at 0.5 V_MID, where the pumping stops, as in the pushing bench: static phase error -15.2 ps, model error 4.6 % with the same step (loop2_ss_hot) |
+| the ring's offset in pll_core from the ring bench read 0.9 to 2.4 mV | the pulse runs of the blocks bench, loop1_CORNER | the same plate drift during the 1.4 µs pulse run and the CAL run | with the plates started at their level the CAL run reads 0.23 mV at tt and -0.12 mV at ss_hot, and the loop bench takes the offset from its own CAL run |
+| the regulator bench took 391 s of CPU at tt, three quarters of it for a 600 ns transient that feeds no row | reg_whole | the ring copy of the cal-release transient sat in the same deck as the preset and ac copies, so every transient evaluated every copy | the cal release is its own deck, regulator_release (90 and 37 s, reg_split and reg_release) |
+

@@ -58,7 +58,11 @@ The swaps found these faults:
 
 `pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz, which is the band the search selects (band 2 at tt, band 0 at ss_hot and band 5 at ff_cold on the extracted cell). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the first FB edge after 63 ns. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads that FB edge by 2 ns. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved.
 
-The length of the main run is a count of reference cycles, fixed before it starts. `model.settling_cycles` is given the loop parameters and the band table that this run's own blocks figures give (`model.parameters_from_blocks`, `blocks.ring_table`), the band, V_REG at the close from the CAL run and the 2 ns phase error. It returns the cycle at which the model's last 40 cycles first meet the lock criterion. The run lasts that many cycles plus a 40-cycle window, and lock is judged over that window. No figure depends on CPU time. The ngspice time-out (3 hours, pll/spice.py) and the bench's 120 minutes only guard against a hung run.
+The bench measures only the block figures that its model needs (`blocks.measure_all(loop=True)`): the rings at V_MID and half a band step either side, the pump currents, the op-amp and filter ac, the presets and the PFD's reset width. The model runs on these small-signal figures alone.
+
+The length of the main run is a count of reference cycles, fixed before it starts. `model.settling_cycles` is given the loop parameters and the band table that this run's own blocks figures give, the band, V_REG at the close from the CAL run and the 2 ns phase error. It returns the cycle at which the model's last 40 cycles first meet the lock criterion. The run lasts that many cycles plus a 40-cycle window, over which lock is judged, and then the REF phase step and the model's settling time from it (below). No figure depends on CPU time. The ngspice time-out (3 hours, pll/spice.py) and the bench's 120 minutes only guard against a hung run.
+
+A band capacitor on an open switch has its bottom plate on the switch's drain, and once the ring runs the plate is pumped up through the switch for microseconds (doc/blocks/pushing.md). Started from the operating point, the plates drifted the ring's frequency through the whole run, and the loop tracked that drift with a phase error of its own: the ss_hot run printed a static phase error of -41.5 ps, of which 26 ps was this tracking error, and its error after a phase step settled 17 ps away from where it had been before (build/runs/loop1_ss_hot against loop2_ss_hot). In the chip the band has run through the search and the preset wait before the loop closes, so the deck starts every plate on an open switch at 0.5 V_MID, where the pumping stops, as the pushing deck does.
 
 Lock is judged by `measure.lock_decision`, which needs one FB edge for each of the 40 REF edges, less than 20 ps peak to peak and at most 100 ps of mean error. Every run prints locked, error_pp_ps, error_mean_ps, vreg_v and f_out_mhz. The in-lock figures (static_phase_error_ps, vcp_offset_mv, ref_spur_dbc and power_mw) are printed only when that run locked, so a run that did not lock leaves those rows without a figure and they fail. tests/cases/loop_unlocked_raw.txt, a reduced run with FB drifting 2 ps a cycle, checks this.
 
@@ -116,11 +120,15 @@ The behavioural divider turns CLK into digital events at ngspice's time points, 
 
 ## Model agreement
 
-model_error_pct compares `model.simulate` with the settling run of the same bench. The model starts from that run's own initial state (band, V_REG at the close and the first cycle's phase error), with the parameters and band table of the same run's blocks figures. The phase error of each cycle is taken at the PFD: from the close, REF and FB edges are paired by count as the tristate PFD pairs them (`model.pfd_errors`, with the blocks bench's reset width), so it may exceed half a reference period during acquisition, up to the PFD's range of a full period either way. An edge that the PFD loses is a cycle slip, printed as cycle_slips, and the model's trajectory is taken by the same rule. The figure is the RMS of the model's per-cycle error less the run's, as a percentage of the run's own RMS. A different slip count, unequal lengths or a non-finite error fail the comparison. phase_error_peak_ns is the largest error of the run.
+The specification compares the model with the transistors on the response to a phase step. After the 40-cycle window in lock, every REF edge of the run comes 100 ps later (`loop.STEP_DELAY`; REF is then a piecewise-linear source with the same edges), and the run goes on for the model's settling time from such a step at its own lock point, 51 or 52 cycles. The transistors' response is the PFD's error in each cycle from the first REF edge after the step, paired by count as the PFD pairs them, less the static phase error of the window before the step. The model starts in its own lock, at the V_REG where its band table makes 720 MHz, with its filter and regulator at rest and its first error equal to the transistors' first error after the step. Its own static error (about 1 ps, from the pump's mismatch and the reset width), taken from a run without a step, is removed from its trajectory in the same way. model_error_pct is the RMS of the difference over the compared cycles, in per cent of the RMS of the transistors' response, and step_rms_ps is that RMS.
 
-The ring follows the band table through the whole settling (the frequency of each FB period is within 0.14 % of the table at the period's mean V_REG at tt and ff_cold), and the filter charge agrees (the model's filter, driven by the run's own pump pulses, ends within 0.05 mV of the run's V_REG at tt). The difference lies in the regulator. While the pump pulses are long (about 5 ns at tt, cycles 4 to 20), the mean of V_CP - V_REF over each period moves 5.3 mV below its value in lock, with V_REF steady, and V_REG follows it. A linear forward path with the measured gain cannot hold such a mean, so this is the op-amp's large-signal response to the V_CP steps of 40 to 70 mV that each pulse makes across R1 || R2. It acts as about 30 % more proportional gain on the early side, so the transistor loop undershoots less and returns more slowly than the linear model. The blocks bench now measures this response on trains of pump pulses in pll_core (pulse_rp_ohm figures), and the model adds the difference from its linear filter at each comparison (doc/blocks/model.md, Pulse response of the regulator).
+The step is kept small so that the op-amp stays in its linear range. Each pump pulse puts a spike on V_CP across R1 || R2 whose height grows with the pulse's width up to the node's time constant, and the run prints the largest |V_CP - V_REF| after the step (step_vcp_peak_mv) beside the largest in the window in lock, where the reset pulses alone make it (lock_vcp_peak_mv). Steps of 100 and 200 ps gave responses that, divided by the step, agree within 6.8 % RMS at tt and 6.1 % at ss_hot (build/runs/step100p_CORNER and loop2_CORNER, transistor loop on the extracted cell), which is about what the loop's scatter in lock (1 to 5 ps peak to peak) allows, so the loop is linear to 200 ps at least. The 200 ps step gave 4.4 and 4.6 % of model error at tt and ss_hot, the 100 ps step 7.1 and 7.0 %, with spikes of 36 and 30 mV against 24 and 19 mV. The bench takes 100 ps, the more linear of the two, which also costs 26 fewer cycles a corner.
 
-The same pulse run gives the ring's frequency under its own regulator during the periods in phase (pulse_ring_f_mhz at the mean V_REG pulse_ring_v). The ring bench supplies each ring from a source through 1 Ω, and in pll_core the band of the loop needs a few millivolts more V_REG for the same frequency. `loop.model_inputs` moves the levels of the comparison's band table by that offset (`loop.ring_offset`, printed as ring_offset_mv), which moves the model's lock point to the transistor loop's. The blocks bench's lock points and K_VCO stay on the ring bench. model_error_linear_pct is the same comparison with the model on its linear filter alone, printed for reference.
+The comparison over the acquisition from the preset band stays as the project's own row model_agreement_acquisition (model_error_acquisition_pct), with the same 20 %. It starts the model from the run's own V_REG at the close and its first phase error, pairs the edges by count from the close, and requires the same count of cycle slips on both sides. The first comparisons of the acquisition drive pump pulses of 2 ns and more, which take the op-amp out of its linear range (doc/attempts/model_agreement.md), so a small-signal model meets this row with less margin.
+
+Both comparisons take a band table moved by the ring's offset in pll_core (`loop.ring_offset`, ring_offset_mv). The CAL run before the close holds pll_core in the preset for 110 ns, and its last 40 ns give the ring's frequency and V_REG under its own regulator, with the level shifter, the driver and the divider running as in the chip. With the band plates started at their settled level the offset is 0.2 mV or less (0.23 mV at tt, -0.12 mV at ss_hot). Most of the 1 to 2 mV that the earlier pulse run measured was the plates' drift. step_lock_offset_mv, the transistor loop's V_REG in lock less the model's, is 0.03 mV or less at tt and ss_hot.
+
+The blocks bench still measures the regulator's response to trains of pump pulses (the pulse_rp_ohm figures) for the model's lock time. The loop bench does not, since neither of its comparisons uses it.
 
 ## Results
 

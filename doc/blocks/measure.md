@@ -120,6 +120,26 @@ The whole sign-off must fit 10,000 s of CPU (DR23). The table gives the CPU of e
 
 The pushing bench runs one lock point and fits 100 kHz over 2.01 µs (doc/blocks/pushing.md). Started together with the bench before, its tt point at 100 kHz took 954 s against 2072 s. The nine runs after took 4263 s together at their loads, and at the CI run's load the nine points come to about 3790 s against 8252 s.
 
+The other levers were each measured at tt with the change and without it, both runs on the same machine at about the same load (KLU in a deck, the merged oscillator netlist and the regulator's split were run side by side). The figures they touch are compared run for run.
+
+| Lever | Bench or deck | CPU without, with (s) | Figures without, with | Runs |
+|---|---|---|---|---|
+| `.options klu` | a blocks ring deck (eight rings, 30 ns) | 82, 62 | every band's frequency equal to 10^-12 | the ring_mid deck of build/base/loop, run again with KLU |
+| `.options klu` | ring bench | 166, 154 | equal | build/runs/pair_sparse_ring, pair_klu_ring |
+| `.options klu` | regulator bench (before its split) | 499, 396 | equal within 0.06 % (ring_start 0.26 ns later) | pair_sparse_regulator, pair_klu_regulator |
+| `.options klu` | bias, pfd, divider, vco_output benches | 55, 86, 124, 36 against 52, 80, 116, 31 | equal but bias's off current (0.086 against 0.086 nA, 0.16 %) | pair_sparse_CELL, pair_klu_CELL |
+| `.options klu` (not kept) | tspc, chargepump, driver, vco benches | 43, 16, 1.9, 22.6 against 44, 18, 2.4, 22.3 | equal | the same pairs; these decks stay on Sparse |
+| merged fingers | ring bench | 260, 213 | every band within 288 ppm | build/extract_ring_before, extract_ring_after (doc/blocks/layout.md) |
+| merged fingers | vco_output bench | 54, 46 | frequencies and duty equal | build/extract_vco_output_before, after |
+| regulator's cal release in its own deck | regulator bench | 391, 90 + 37 | within a few µV of V_REG (doc/blocks/regulator.md) | reg_whole, reg_split and reg_release |
+| V_LOW rings from 30 ns, slow bands again | blocks bench, V_LOW deck | 310, 27 | the band table equal (lock_time 3.70 and 3.75 µs, see below) | build/base/blocks and build/runs/blocks1_tt |
+
+The blocks bench took 941 s at tt with KLU in its transient decks, the merged netlist and the shorter V_LOW runs (build/runs/blocks1_tt, load about 2) against 1874 s before (build/base/blocks, load about 9): rings 97 against 250 s, the model's rings 74 against 438 s, the pulse run 476 against 677 s and the noise runs 267 against 477 s. Every printed figure moved by less than 0.3 % but the pulse run's at 1 ns (2 to 4 %, which two runs of the same deck showed before, doc/attempts/model_agreement.md), the ring's small ISF dc terms (0.0026 against 0.0028) and lock_time (3.70 against 3.75 µs, one reference cycle, through the 1 ns pulse figures).
+
+The loop bench takes only the small-signal block figures that its model needs. At tt its block measurements took 100 s (build/runs/step100p_tt) against 1363 s (build/base/loop: rings, pump, op-amp, filter, presets, reset width, the pulse run and the model's rings), and its transistor runs 1919 s over 5.17 µs of simulated time (the settling run, its window and the REF phase step of the model comparison, build/runs/step100p_tt) against 1870 s over 4.03 µs before. The in-lock figures moved because the band plates now start at their level (doc/blocks/loop.md).
+
+The planted R2 slip reran the blocks bench at three corners, about 3900 s in CI. It now fails row margins_bandwidth_max of the margins bench (3.08 MHz at tt against 2.5), which takes 41 s at tt (build/runs/margins_r2_tt, and 1.53 MHz without the slip in build/runs/margins1_tt).
+
 ## Open items
 
 The blocks bench prints the block figures only. The rows phase_margin, bandwidth_min, bandwidth_max, random_jitter, lock_time and supply_jitter need the loop model's figures, and the noise sources and the ring's impulse sensitivity are not measured yet. The loop bench has been run here only against a stand-in for the loop code.

@@ -50,7 +50,7 @@ on each side. At each comparison of error e the model adds to the ring's count
 
 which is the extra area ΔR_p Q of V_REG turned into ring cycles. ΔR_p is interpolated linearly on |e| between the bench's offsets, falls to zero at e = 0 and is held beyond 6 ns. Note that the area is added at once, while on the chip it builds up over the 15 ns or so after the pulse, before the next FB edge.
 
-The term moves only the trajectory (`simulate`, `settling_cycles` and `lock_time`). The phase margin, bandwidth, peaking and the noise estimate stay on T(s) above, because in lock the pulses are the reset width and the small-signal figures hold there. LoopParameters without pulse figures (`LoopParameters.nominal`, the logic bench) have no such term.
+The term moves only the trajectory (`simulate`, `settling_cycles` and `lock_time`). The phase margin, bandwidth, peaking and the noise estimate stay on T(s) above, because in lock the pulses are the reset width and the small-signal figures hold there. LoopParameters without pulse figures (`LoopParameters.nominal`, the logic bench, and `parameters_from_blocks(figures, pulse=False)` in the loop bench and the margins bench) have no such term.
 
 ## Control inputs
 
@@ -82,7 +82,9 @@ Every parameter comes from the blocks bench (`python3 -m pll.bench blocks`, run 
 | f(band, V_REG) | ring_{low,mid,high}_f_mhz_bK | the eight rings, each with its level shifter, driver and 1 pF pad, at V_MID and 5 % either side |
 | band, V_REG, K_VCO at lock | lock_band_nN, lock_vreg_v_nN, kvco_mhz_per_v_nN | the band the search picks at V_MID for N = 14 to 18, then rings of that band at the lock V_REG ± 10 mV, all rings of a level in one deck |
 
-The loop bench's comparison also moves the band table's levels by the ring's offset in pll_core, from the same pulse run (`loop.ring_offset`, doc/blocks/loop.md). The blocks bench's own rows use the ring bench's table as it stands.
+The loop bench's comparisons move the band table's levels by the ring's offset in pll_core, which its own CAL run measures (`loop.ring_offset`, doc/blocks/loop.md). The blocks bench's own rows use the ring bench's table as it stands.
+
+The margins bench (`python3 -m pll.bench margins`, `blocks.margin_figures`) computes the same phase margin and bandwidths from the pump currents, the op-amp's and the filter's ac and K_VCO measured at the lock points that the committed band table of the corner gives (tests/cases/band_table_CORNER.csv), with the op-amp loaded by the largest lock-point ring current. It runs the rings of two decks and no noise, pulse or preset run, so a circuit slip that moves these figures is caught in a few minutes (rows margins_phase_margin, margins_bandwidth_min and margins_bandwidth_max, and the planted fault F1).
 
 The band search is modelled as the controller runs it: three binary steps that keep a band still fast enough at V_MID, then the neighbour counted in a fourth window and kept if nearer. The margins and bandwidths use the measured K_VCO at each N's lock point, and the settling runs use the parabola.
 

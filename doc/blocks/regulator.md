@@ -12,7 +12,7 @@ Every figure in this note is from the schematic with junction areas and estimate
 | ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml regulator --corner ss_hot --at temp=-40` |
 | ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml regulator --corner ff_cold --at temp=105 --at vdd=1.71` |
 
-The op-amp figures come from the same commands with `opamp` in place of `regulator`.
+The op-amp figures come from the same commands with `opamp` in place of `regulator`, and the three ring rows (vreg_step_ring_mv, vreg_ripple_ring_mv, ring_f_mhz) with `regulator_release`.
 
 ## Performance
 
@@ -40,7 +40,7 @@ V_REG is set between V_LOW and V_HIGH (0.47 to 0.80 VDD), and over that range th
 | ring_f_mhz, band 0 at V_MID | | 1126 | 790 | 1611 | 880 | 1064 |
 | i_quiescent_ua, regulator without the ring | | 275 | 232 | 343 | 91 | 358 |
 
-The light load is the ring in band 0 at V_LOW and the heavy load the ring in band 0 at V_HIGH, the least and the most current the ring draws at the corner. The rejection is taken at V_MID with the ring's current there. The preset errors include V_REF's own residual error at the end of BIAS (0.02 to 0.13 % at the three corners, doc/blocks/bias.md), because every preset is a multiple of V_REF. Each run takes 175 to 240 s of CPU on a loaded machine, most of it in the 41 µs preset transient.
+The light load is the ring in band 0 at V_LOW and the heavy load the ring in band 0 at V_HIGH, the least and the most current the ring draws at the corner. The rejection is taken at V_MID with the ring's current there. The preset errors include V_REF's own residual error at the end of BIAS (0.02 to 0.13 % at the three corners, doc/blocks/bias.md), because every preset is a multiple of V_REF. The regulator bench once carried the ring copy below in the same deck, so every transient of the deck, and the 600 ns one at a 30 ps step in particular, paid for a regulator and an oscillator cell that only that transient needs. The copy is now its own deck, benches/regulator_release.sp, which holds no row. At tt the two decks took 90 and 37 s of CPU where the one deck took 391 s, run side by side on a loaded machine (build/runs/reg_split, reg_release and reg_whole of the run folder, schematic, KLU in both), and the printed figures agreed to within a few microvolts of V_REG: the preset errors by 0.0004 points or less (reach_high_err_pct 0.00884 against 0.00919 %), the ring's cal-release step by 1 µV (0.072 against 0.073 mV), and the ring's start by 0.5 ps.
 
 | Figure (schematic, opamp bench) | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
 |---|---|---|---|---|---|
@@ -111,7 +111,7 @@ The decode (an inverter on CAL, an inverter on P1, two 3-input NOR gates and a 3
 
 benches/regulator.sp first runs the ring cell in band 0 from an ideal supply at V_LOW, V_MID and V_HIGH at the corner and fits its mean supply current as i = i_mid (V_REG/V_MID)^n (n is 3.3 to 3.4 at the three corners). Every ring equivalent in the deck takes its current or its slope from that fit. The loop gain and the rejection use the ring's small-signal resistance V/(n i) in parallel with the current that makes up i, and the preset transient uses the fitted current itself, so the load falls to zero with V_REG from a cold start.
 
-The loop gain is taken with the loop broken at the filter's V_REG side (1 GH and 1 F), with an inductor and a source holding V_CP below V_REG at DC where the pump would. The rejection copy has V_REF from a divider on a quiet supply and the ripple only on the regulator's VDD, so it shows the regulator alone (V_REF's own ripple is in doc/blocks/bias.md). The preset copy has the bias block, the idle pump and the loop filter as in pll_core. In one 41 µs transient EN and FAST rise at 0.1 µs with CAL high, FAST falls 1.6 µs later, and V_REG is read at 8.1 µs (the end of BIAS and PRESET). P1 then selects V_HIGH for 256 reference cycles, V_MID returns for 10 µs, P0 selects V_LOW for 256 cycles, and CAL falls at 40 µs. Each error is taken against the settled operating point of the same copy. A second copy runs the ring cell itself in band 0 into the level shifter, with CAL falling at 400 ns, after the preset has recovered from the ring's start (about 300 ns at ss and -40 °C), and ring_f_mhz counts 100 cycles from 450 ns. This copy is starved through a 1 GΩ feed during the long transient, where its own time steps would cost too much.
+The loop gain is taken with the loop broken at the filter's V_REG side (1 GH and 1 F), with an inductor and a source holding V_CP below V_REG at DC where the pump would. The rejection copy has V_REF from a divider on a quiet supply and the ripple only on the regulator's VDD, so it shows the regulator alone (V_REF's own ripple is in doc/blocks/bias.md). The preset copy has the bias block, the idle pump and the loop filter as in pll_core. In one 41 µs transient EN and FAST rise at 0.1 µs with CAL high, FAST falls 1.6 µs later, and V_REG is read at 8.1 µs (the end of BIAS and PRESET). P1 then selects V_HIGH for 256 reference cycles, V_MID returns for 10 µs, P0 selects V_LOW for 256 cycles, and CAL falls at 40 µs. Each error is taken against the settled operating point of the same copy. The regulator_release deck runs the ring cell itself in band 0 into the level shifter on a second regulator copy, with CAL falling at 400 ns, after the preset has recovered from the ring's start (about 300 ns at ss and -40 °C), and ring_f_mhz counts 100 cycles from 450 ns.
 
 ## Design failures
 
