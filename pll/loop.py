@@ -47,7 +47,7 @@ OFFSET_WINDOW = 40e-9
 
 # a REF phase step after the in-lock window, small enough that V_CP's excursion stays within the
 # op-amp's linear range; the run prints that excursion
-STEP_DELAY = 100e-12
+STEP_DELAY = 200e-12
 
 
 class Unsettled(RuntimeError):

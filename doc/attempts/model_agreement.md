@@ -54,6 +54,19 @@ Most of the ring offset of the schematic runs above was a measurement error of t
 
 At ss_hot the loop starts in band 0, only 1 % fast, so its acquisition is short (transistor RMS 311 ps over 154 cycles, against 836 ps at tt). The first 20 cycles carry most of the difference (206 ps RMS). The transistor error falls from 1.93 ns to 0.78 ns in four cycles and the model with the pulse term to 1.11 ns, because the pulse run measures less proportional area for FB late (1379 to 1636 Ω against about 2050 Ω on the linear filter) while the loop's first comparisons act with more. The tail adds the transistor loop's static phase error of -34 ps, which the model does not hold. The row therefore still misses at ss_hot after three recorded attempts.
 
-## State
+## State of the acquisition comparison
 
 After three recorded attempts the row is met at tt (4.2 %) and ff_cold (9.3 %) and misses at ss_hot (27.7 %) on the extracted oscillator cell. The pulse term helps at tt and ff_cold and hurts at ss_hot, where the first comparisons of a short acquisition see more proportional area than the trains of the pulse run. A pulse run that starts with one large error after a period in phase, as the loop's first comparison does, and the static phase error of the PFD and pump in the model are the next steps.
+
+## Phase step
+
+The specification's comparison is on the response to a phase step, and the row model_agreement now measures that (doc/blocks/loop.md, Model agreement). The acquisition comparison above stays as the project's row model_agreement_acquisition, on the small-signal model, since the loop bench no longer runs the pulse trains. The model takes only the small-signal figures of the same run's blocks and is never fitted to a transistor trajectory. Every run below is the loop bench on the extracted oscillator cell with the schematic blocks.
+
+| Run | REF step | Band plates | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| loop1_CORNER, step100_tt | 200 ps (100 ps at tt in step100_tt) | from the operating point | 8.5 % (5.5 % at 100 ps) | 24.8 % | 8.4 % |
+| loop2_CORNER | 200 ps | at 0.5 V_MID | 4.4 % | 4.6 % | |
+| step100p_CORNER, loop3_ff_cold | 100 ps | at 0.5 V_MID | 7.1 % | 7.0 % | 16.0 % |
+
+The first runs missed at ss_hot because the transistor loop's error after the step settled 17 ps from its error before the step, which the model, linear about its lock, cannot follow. The band capacitors on open switches were being pumped up through their switches all through the run, the ring drifted, and the loop tracked the drift with a phase error that changed with the state of the loop (doc/failures.md). With the plates started at their level the residue is gone and both steps meet the row at tt and ss_hot. At ff_cold the 100 ps step comes nearer the limit, because the loop's own scatter in lock (7 ps peak to peak) is a larger share of the smaller response and the shortest pump pulses deliver less than their share of charge, so the bench keeps 200 ps. The acquisition figures of the same runs are 14.8 and 29.1 % (loop1), 14.3 and 18.3 % (loop2) and 14.1 and 18.3 % (step100p) at tt and ss_hot.
+

@@ -120,9 +120,9 @@ The behavioural divider turns CLK into digital events at ngspice's time points, 
 
 ## Model agreement
 
-The specification compares the model with the transistors on the response to a phase step. After the 40-cycle window in lock, every REF edge of the run comes 100 ps later (`loop.STEP_DELAY`; REF is then a piecewise-linear source with the same edges), and the run goes on for the model's settling time from such a step at its own lock point, 51 or 52 cycles. The transistors' response is the PFD's error in each cycle from the first REF edge after the step, paired by count as the PFD pairs them, less the static phase error of the window before the step. The model starts in its own lock, at the V_REG where its band table makes 720 MHz, with its filter and regulator at rest and its first error equal to the transistors' first error after the step. Its own static error (about 1 ps, from the pump's mismatch and the reset width), taken from a run without a step, is removed from its trajectory in the same way. model_error_pct is the RMS of the difference over the compared cycles, in per cent of the RMS of the transistors' response, and step_rms_ps is that RMS.
+The specification compares the model with the transistors on the response to a phase step. After the 40-cycle window in lock, every REF edge of the run comes 200 ps later (`loop.STEP_DELAY`; REF is then a piecewise-linear source with the same edges), and the run goes on for the model's settling time from such a step at its own lock point, 77 to 82 cycles. The transistors' response is the PFD's error in each cycle from the first REF edge after the step, paired by count as the PFD pairs them, less the static phase error of the window before the step. The model starts in its own lock, at the V_REG where its band table makes 720 MHz, with its filter and regulator at rest and its first error equal to the transistors' first error after the step. Its own static error (about 1 ps, from the pump's mismatch and the reset width), taken from a run without a step, is removed from its trajectory in the same way. model_error_pct is the RMS of the difference over the compared cycles, in per cent of the RMS of the transistors' response, and step_rms_ps is that RMS.
 
-The step is kept small so that the op-amp stays in its linear range. Each pump pulse puts a spike on V_CP across R1 || R2 whose height grows with the pulse's width up to the node's time constant, and the run prints the largest |V_CP - V_REF| after the step (step_vcp_peak_mv) beside the largest in the window in lock, where the reset pulses alone make it (lock_vcp_peak_mv). Steps of 100 and 200 ps gave responses that, divided by the step, agree within 6.8 % RMS at tt and 6.1 % at ss_hot (build/runs/step100p_CORNER and loop2_CORNER, transistor loop on the extracted cell), which is about what the loop's scatter in lock (1 to 5 ps peak to peak) allows, so the loop is linear to 200 ps at least. The 200 ps step gave 4.4 and 4.6 % of model error at tt and ss_hot, the 100 ps step 7.1 and 7.0 %, with spikes of 36 and 30 mV against 24 and 19 mV. The bench takes 100 ps, the more linear of the two, which also costs 26 fewer cycles a corner.
+The step is kept small so that the op-amp stays in its linear range. Each pump pulse puts a spike on V_CP across R1 || R2 whose height grows with the pulse's width up to the node's time constant, and the run prints the largest |V_CP - V_REF| after the step (step_vcp_peak_mv) beside the largest in the window in lock, where the reset pulses alone make it (lock_vcp_peak_mv). Steps of 100 and 200 ps gave responses that, divided by the step, agree within 6.8 % RMS at tt and 6.1 % at ss_hot (build/runs/step100p_CORNER and loop2_CORNER, transistor loop on the extracted cell), which is about what the loop's scatter in lock (1 to 5 ps peak to peak) allows, so the loop is linear to 200 ps at least. The 200 ps step gave 4.4 and 4.6 % of model error at tt and ss_hot, the 100 ps step 7.1 and 7.0 %, with spikes of 36 and 30 mV against 24 and 19 mV. At ff_cold the 100 ps step gave 16.0 % (build/runs/loop3_ff_cold): the loop's scatter in lock is largest there (7 ps peak to peak against a response of 25 ps RMS), and in its first ten cycles the transistor response decays more slowly than the model's, as if the pump delivered less than I_CP times the error for pulses that short. The bench therefore takes 200 ps, which costs 26 more cycles a corner than 100 ps.
 
 The comparison over the acquisition from the preset band stays as the project's own row model_agreement_acquisition (model_error_acquisition_pct), with the same 20 %. It starts the model from the run's own V_REG at the close and its first phase error, pairs the edges by count from the close, and requires the same count of cycle slips on both sides. The first comparisons of the acquisition drive pump pulses of 2 ns and more, which take the op-amp out of its linear range (doc/attempts/model_agreement.md), so a small-signal model meets this row with less margin.
 

@@ -136,7 +136,7 @@ The other levers were each measured at tt with the change and without it, both r
 
 The blocks bench took 941 s at tt with KLU in its transient decks, the merged netlist and the shorter V_LOW runs (build/runs/blocks1_tt, load about 2) against 1874 s before (build/base/blocks, load about 9): rings 97 against 250 s, the model's rings 74 against 438 s, the pulse run 476 against 677 s and the noise runs 267 against 477 s. Every printed figure moved by less than 0.3 % but the pulse run's at 1 ns (2 to 4 %, which two runs of the same deck showed before, doc/attempts/model_agreement.md), the ring's small ISF dc terms (0.0026 against 0.0028) and lock_time (3.70 against 3.75 µs, one reference cycle, through the 1 ns pulse figures).
 
-The loop bench takes only the small-signal block figures that its model needs. At tt its block measurements took 100 s (build/runs/step100p_tt) against 1363 s (build/base/loop: rings, pump, op-amp, filter, presets, reset width, the pulse run and the model's rings), and its transistor runs 1919 s over 5.17 µs of simulated time (the settling run, its window and the REF phase step of the model comparison, build/runs/step100p_tt) against 1870 s over 4.03 µs before. The in-lock figures moved because the band plates now start at their level (doc/blocks/loop.md).
+The loop bench takes only the small-signal block figures that its model needs. At tt its block measurements took 129 s (build/runs/loop2_tt) against 1363 s (build/base/loop: rings, pump, op-amp, filter, presets, reset width, the pulse run and the model's rings), and its transistor runs 2153 s over 5.78 µs of simulated time (the settling run, its window and the 77 cycles after the REF phase step of the model comparison) against 1870 s over 4.03 µs before, both at a load of 7 to 9. The in-lock figures moved because the band plates now start at their level (doc/blocks/loop.md).
 
 The planted R2 slip reran the blocks bench at three corners, about 3900 s in CI. It now fails row margins_bandwidth_max of the margins bench (3.08 MHz at tt against 2.5), which takes 41 s at tt (build/runs/margins_r2_tt, and 1.53 MHz without the slip in build/runs/margins1_tt).
 
