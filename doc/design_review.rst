@@ -276,12 +276,12 @@ stand in signoff/pending under keys of their own until the parts that repair the
      - one clean-clone .ci/run spent about 25,000 s of CPU (84 minutes on 8 cores, about 3.5 hours on 2), and a loaded machine pushed the pushing bench's tt point at 100 kHz past its 45-minute guard
      - every landing from a 2-core machine
      - KLU in the transient decks where it measured faster; an extracted oscillator with parallel fingers merged (37 MOSFETs for 70); the loop bench on the small-signal block figures alone; the planted R2 slip on the short margins bench; the pushing bench at the steeper lock point with a 2.01 µs window at 100 kHz; the regulator's cal release as its own deck; each guard at least three times its bench's CPU
-     - doc/blocks/measure.md (Sign-off CPU) gives each lever's CPU and figures before and after, and the README the CPU of every bench and fault in the clean-clone run CI_RUN_NAME
+     - doc/blocks/measure.md (Sign-off CPU) gives each lever's CPU and figures before and after, and the README the CPU of every bench and fault in the clean-clone CI run of 42cf019: 17,741 s in all against about 25,000 s, still above the 10,000 s asked for (ci_cpu in signoff/pending, doc/attempts/ci_cpu.md), with every guard at least three times its bench's CPU
    * - DR24
      - model_agreement compared the acquisition from the preset band, whose 2 ns pump pulses take the op-amp out of its linear range, where the specification asks for the response to a phase step
      - model_agreement
      - after the in-lock window REF steps by 100 ps, and the model, started in its own lock with the transistors' first error, is compared over its settling time from the step; the acquisition stays as the project's row model_agreement_acquisition
-     - loop bench at three corners, rows model_agreement and model_agreement_acquisition (doc/blocks/loop.md); in CI_RUN_NAME CI_DR24_FIGURES
+     - loop bench at three corners, rows model_agreement and model_agreement_acquisition (doc/blocks/loop.md); in the clean-clone CI run of 42cf019 the phase step gives 4.08, 4.02 and 8.39 % at tt, ss_hot and ff_cold, and the acquisition 14.33, 18.27 and 20.80 %, the last pending
    * - DR25
      - the model's supply jitter (25.3 ps p-p at tt for 20 mV) is about half of what the closed transistor loop shows for a 20 mV, 1 MHz VDD ripple at tt
      - supply_jitter (stretch)
@@ -301,7 +301,7 @@ Planted faults
 
 Each planted fault is a slip that a designer could make, held as a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The product keeps no switch for any of them. The figures in the last column
-come from the faulted runs named there. The clean-clone CI run of commit c64558d caught all four: bandwidth_max at 3.009 to 3.099 MHz, dr3_vref_ratio_low at 0.4737 and monitor_inside at 1 in the faults check of ``signoff run signoff/pll.toml`` (1754 s), and LVS in that of ``signoff run signoff/vco.toml``.
+come from the faulted runs named there. The clean-clone CI run of commit 42cf019 caught all four: margins_bandwidth_max at 3.007 to 3.107 MHz, dr3_vref_ratio_low at 0.4737 and monitor_inside at 1 in the faults check of ``signoff run signoff/pll.toml`` (107 s, against 1754 s when the R2 slip reran the blocks bench), and LVS in that of ``signoff run signoff/vco.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -313,8 +313,8 @@ come from the faulted runs named there. The clean-clone CI run of commit c64558d
      - Faulted run
    * - F1
      - the second half of R2 (XR2b) left out of spice/loop_filter.spice, so R2 is 4.0k
-     - bandwidth_max (model)
-     - tests/faults/loop_filter_r2_half.patch, blocks bench: bandwidth_max_mhz 3.078, 3.099 and 3.009 MHz at tt, ss_hot and ff_cold against 2.5 (``signoff run signoff/pll.toml --only faults``). R2b written with R1's length (1.34k in all) was tried first and moved phase_margin out only at ff_cold (41.4°), with 50.6° at ss_hot, so the half left out was kept
+     - margins_bandwidth_max (model)
+     - tests/faults/loop_filter_r2_half.patch, margins bench: bandwidth_max_mhz 3.083, 3.107 and 3.007 MHz at tt, ss_hot and ff_cold against 2.5 in the faults check of the clean-clone CI run of 42cf019; the blocks bench gave 3.078, 3.099 and 3.009 MHz on the same slip when it was the caught bench. R2b written with R1's length (1.34k in all) was tried first and moved phase_margin out only at ff_cold (41.4°), with 50.6° at ss_hot, so the half left out was kept
    * - F2
      - the lower V_REF divider resistor in spice/bias.spice drawn l=405 instead of l=450
      - dr3_vref_ratio_low

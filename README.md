@@ -63,52 +63,56 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit c64558d (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit 42cf019 (`signoff run
 signoff/pll.toml`, its spec/values.csv and each bench's log); doc/datasheet.md gives the same figures with
-their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only) in
-every bench, and every other block is its schematic with junction areas and estimated wire loads. Note
-that signoff's table labels every row of this kind models configuration "on the schematic"; the notes of
-the same run list the blocks simulated from their SPICE netlists, and vco is not among them. Figures marked
-model are from the sampled loop model with the block figures of the same corner and run; the random
-jitter is an estimate from .noise, the ring's impulse sensitivity on each of its three nodes and the edge
-noise of the PFD, divider, level shifter and driver, not from a noisy transient. The
-corners are tt (1.80 V, 25 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and capacitors high) and ff_cold
-(ff, 1.89 V, -40 °C, low). The transistor loop runs at N = 18 (720 MHz) from the preset band at V_MID with
-a 2 ns phase error, for the model's settling time at that corner plus 40 reference cycles, and the in-lock
-figures come only from runs that locked.
+their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only, with
+parallel fingers merged by `make layout`) in every bench, and every other block is its schematic with
+junction areas and estimated wire loads. Note that signoff's table labels every row of this kind models
+configuration "on the schematic"; the notes of the same run list the blocks simulated from their SPICE
+netlists, and vco is not among them. Figures marked model are from the sampled loop model with the block
+figures of the same corner and run; the random jitter is an estimate from .noise, the ring's impulse
+sensitivity on each of its three nodes and the edge noise of the PFD, divider, level shifter and driver,
+not from a noisy transient. The corners are tt (1.80 V, 25 °C), ss_hot (ss, 1.71 V, 105 °C, resistors and
+capacitors high) and ff_cold (ff, 1.89 V, -40 °C, low). The transistor loop runs at N = 18 (720 MHz) from
+the preset band at V_MID with a 2 ns phase error, for the model's settling time at that corner plus 40
+reference cycles, and then REF steps its phase by 200 ps and the run goes on for the model's settling time
+from that step. The in-lock figures come only from runs that locked.
 
 | Figure | tt | ss_hot | ff_cold | Limit | Source, bench |
 |---|---|---|---|---|---|
 | transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
-| settled after the close (µs) | 3.95 | 3.90 | 4.00 | | extracted vco, loop |
-| static phase error (ps) | 16.3 | 41.3 | 4.8 | 100 | extracted vco, loop |
-| V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.83 | 2.90 | 60 | extracted vco, loop |
-| reference spur (dBc) | -66.1 | -71.7 | -67.7 | -35 | extracted vco, loop |
-| power with the pad driver (mW) | 7.06 | | | 16 at tt | extracted vco, loop |
-| model against transistors, phase-error trajectory (%) | 4.2 | 26.4 | 9.2 | 20 | model and extracted vco, loop |
+| settled after the close (µs) | 3.78 | 3.78 | 4.23 | | extracted vco, loop |
+| static phase error (ps) | 10.2 | 15.3 | 5.0 | 100 | extracted vco, loop |
+| V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.82 | 2.90 | 60 | extracted vco, loop |
+| reference spur (dBc) | -61.8 | -59.8 | -64.9 | -35 | extracted vco, loop |
+| power with the pad driver (mW) | 7.05 | | | 16 at tt | extracted vco, loop |
+| model against transistors, response to a 200 ps REF phase step (%) | 4.1 | 4.0 | 8.4 | 20 | model and extracted vco, loop |
+| model against transistors, acquisition from the preset band (%) | 14.3 | 18.3 | 20.8 | 20 (project) | model and extracted vco, loop |
+| largest V_CP - V_REF after the phase step, in lock before it (mV) | 36.2, 6.2 | 29.9, 7.0 | 39.1, 11.5 | | extracted vco, loop |
 | V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.6 | | | 60 | extracted vco, pump |
-| pump UP/DN mismatch, worst of 10 samples (%) | 2.80 | | | 5 (plan) | extracted vco, pump |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.85 | | | 5 (plan) | extracted vco, pump |
 | static phase error from mismatch, worst of 10 samples (ps) | 16.9 | | | 15 (plan) | extracted vco, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0131 | 0.0179 | 0.0122 | 0.05 | extracted vco, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0349 | 0.0479 | 0.0242 | 0.05 (project) | extracted vco, pushing |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0121 | 0.0180 | 0.0119 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0331 | 0.0478 | 0.0246 | 0.05 (project) | extracted vco, pushing |
 | phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
-| closed-loop bandwidth over N 14 to 18 (MHz) | 1.406 to 1.529 | 1.318 to 1.485 | 1.482 to 1.590 | 0.8 to 2.5 | model, blocks |
-| bandwidth at N = 18 against N = 14 (%) | +3.4 | -9.7 | -4.8 | ±5 (DR1) | model, blocks |
-| random jitter, 10 kHz to 20 MHz (ps rms) | 7.19 | 9.20 | 5.42 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.70 | 4.20 | 3.28 | 10 (stretch) | model, blocks |
-| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 25.3 | 38.7 | 39.3 | 60 (stretch) | model, blocks |
-| lowest frequency covered (MHz) | 149.4 | 99.2 | 236.4 | at most 560 | extracted vco, ring with regulator |
-| highest frequency covered (MHz) | 1493.2 | 1066.2 | 2085.0 | at least 720 | extracted vco, ring with regulator |
-| least band overlap (MHz) | 394.9 | 271.4 | 573.2 | at least 15 | extracted vco, ring with regulator |
-| band 0 over band 7 at V_MID | 2.80 | 2.93 | 2.62 | at least 2.6 (plan) | extracted vco, ring |
-| largest band step at V_MID (%) | 20.7 | 22.4 | 19.6 | at most 25 (plan) | extracted vco, ring |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.529 | 1.319 to 1.485 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
+| bandwidth at N = 18 against N = 14 (%) | +3.4 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.19 | 9.21 | 5.41 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.78 | 4.15 | 3.35 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 25.3 | 38.5 | 39.3 | 60 (stretch) | model, blocks |
+| lowest frequency covered (MHz) | 149.4 | 100.1 | 234.8 | at most 560 | extracted vco, ring with regulator |
+| highest frequency covered (MHz) | 1493.7 | 1069.0 | 2081.1 | at least 720 | extracted vco, ring with regulator |
+| least band overlap (MHz) | 394.9 | 271.9 | 572.7 | at least 15 | extracted vco, ring with regulator |
+| band 0 over band 7 at V_MID | 2.80 | 2.93 | 2.63 | at least 2.6 (plan) | extracted vco, ring |
+| largest band step at V_MID (%) | 20.7 | 22.3 | 19.7 | at most 25 (plan) | extracted vco, ring |
 | V_REG/VDD, worst of 0.1, 1 and 5 MHz (dB) | -48.7 | -44.1 | -48.6 | -42 (plan) | schematic, regulator |
-| regulation loop margin, light and heavy load (°) | 60.4 | 62.6 | 54.2 | 50 | schematic, regulator |
+| regulation loop margin, light and heavy load (°) | 60.4 | 62.7 | 54.2 | 50 | schematic, regulator |
 | V_REG error at the end of PRESET from a cold start (%) | 0.008 | 0.039 | 0.133 | 0.5 (plan) | schematic, regulator |
 | V_REG error 256 cycles after a preset change (%) | 0.017 | 0.076 | 0.125 | 0.5 (plan) | schematic, regulator |
 | V_LOW preset over VDD | 0.4693 | 0.4688 | 0.4693 | 0.46 to 0.48 (plan) | schematic, regulator |
 | V_REF ripple with its real load (mV/V) | 0.98 | 0.98 | 0.98 | 2 (plan) | schematic, bias |
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
+| phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.530 | 63.1, 1.320 to 1.487 | 55.5, 1.481 to 1.590 | 50, 0.8 to 2.5 (project) | model, margins |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
 | monitor flag above, below and inside the range, bench failures | 1, 1, 0, 0 | | | 1, 1, 0, 0 | RTL, monitor (Icarus) |
 | pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
@@ -121,18 +125,46 @@ source, loaded as in pll_core: 1491.1, 1054.3 and 2084.4 MHz at tt, ss_hot and f
 its planted fault (one band capacitor unit left unconnected) fails LVS. The run prints the cell's area,
 8703.9 µm² (vco.area_um2). doc/blocks/layout.md gives the capacitance of each net, summed from the
 netlist that `signoff extract signoff/vco.toml vco` writes, and doc/blocks/vco.md every band before and
-after extraction.
+after extraction. signoff/pll.toml simulates build/layout/vco_merged.spice, the same extraction with its 70
+finger devices merged into the schematic's 37 (`extracted` on the vco cell, doc/blocks/layout.md).
 
-The mismatch samples run at tt only, as the rows ask. In this run the loop benches took 2226, 1976 and
-2536 s of CPU at tt, ss_hot and ff_cold, the blocks bench 1316, 1213 and 1403 s, the pushing bench 8252 s
-over its nine points (its 100 kHz points 1519 to 1692 s each), the ten pump samples 877 s, the flow bench
-528 s, and the logic and monitor benches 28 and 10 s. The faults check reran the blocks bench at the three
-corners under the planted R2 slip, the bias bench under the V_REF divider slip and the monitor bench under
-the long window, and caught all three in 1754 s of wall time. The whole of .ci/run took 5027 s (83.8
-minutes) on 8 cores with CI=true and an empty HOME, against the aim of 30 minutes: the spec group took
-3176 s and the faults 1754 s. With about 25,000 s of CPU, a 2-core machine would need about 3.5 hours.
-signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the recorded
-attempts on the rows that are still open.
+The mismatch samples run at tt only, as the rows ask. The faults check reran the margins bench at the
+three corners under the planted R2 slip (bandwidth_max 3.01 to 3.11 MHz), the bias bench under the V_REF
+divider slip (0.4737 of VDD) and the monitor bench under the long window, and caught all three in 107 s of
+wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
+recorded attempts on the rows that are still open.
+
+### CPU of the sign-off
+
+The whole .ci/run took 2880 s (48 minutes) on 8 cores with CI=true and an empty HOME, and 17,741 s of CPU
+(/usr/bin/time of .ci/run). The table gives each bench's CPU (cpu_s as printed, and for a deck bench the
+wall time of its single-threaded run) in that run, where eight jobs ran at once for most of it, beside the
+bench's guard. A job's CPU time at such a load is up to twice its time on an idle core, so the table reads
+high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp, regulator_release,
+vco_output, driver, behavioural) are not run by the sign-off.
+
+| Bench or fault | tt | ss_hot | ff_cold | Sum (s) | Guard (minutes) |
+|---|---|---|---|---|---|
+| loop | 2244 | 2085 | 2571 | 6900 | 150 |
+| pushing, 0.1 / 1 / 5 MHz | 820 / 492 / 263 | 633 / 387 / 212 | 766 / 435 / 194 | 4202 | 60 |
+| blocks | 1012 | 943 | 1078 | 3033 | 60 |
+| pump, 10 samples at tt | 80 to 111 a sample | | | 952 | 15 |
+| flow | 884 | | | 884 | 60 |
+| ring (deck) | 188 | 178 | 262 | 628 | 30 |
+| regulator (deck) | 79 | 76 | 93 | 248 | 30 |
+| bias (deck) | 55 | 55 | 79 | 189 | 30 |
+| chargepump (deck) | 14 | 18 | 17 | 49 | 30 |
+| margins | 32 | 35 | 37 | 104 | 15 |
+| logic, monitor | 57, 18 | | | 75 | 10, 10 |
+| fault: R2 slip on the margins bench | 35 | 37 | 37 | 108 | 15 |
+| fault: V_REF divider slip on the bias bench | 60 | 44 | 61 | 165 | 30 |
+| fault: monitor window | 18 | | | 18 | 10 |
+
+The benches and faults sum to 17,557 s, against about 25,000 s in the run of c64558d, and the budget of
+DR23 is 10,000 s. At this run's CPU a 2-core machine would need about 2.5 hours. The transistor loop alone
+is 39 % of it, and its phase step a third of each loop run. doc/attempts/ci_cpu.md records the attempts
+and doc/blocks/measure.md each lever with its figures before and after; the miss stands in
+signoff/pending as ci_cpu.
 
 ## Tools
 

@@ -132,7 +132,7 @@ The figures are taken at three corners. Four crossings that the specification's 
 
 ## Electrical characteristics
 
-The figures in this section come from the clean-clone CI run of commit c64558d unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
+The figures in this section come from the clean-clone CI run of commit 42cf019 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
 
 | Source | What was simulated |
 |---|---|
@@ -149,10 +149,10 @@ The figures in this section come from the clean-clone CI run of commit c64558d u
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency in lock | N = 18 | 719.996 (ss_hot) | 719.999 | 719.999 (ff_cold) | MHz | | loop | pll.toml, loop |
-| Lowest frequency covered | band 7 at V_LOW | 99.2 (ss_hot) | 149.4 | 236.4 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
-| Highest frequency covered | band 0 at V_HIGH | 1066.2 (ss_hot) | 1493.3 | 2084.5 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
-| Least overlap of adjacent bands | V_LOW to V_HIGH | 271.4 (ss_hot) | 394.9 | 573.2 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
+| Output frequency in lock | N = 18 | 719.996 (ff_cold) | 719.999 | 719.999 (ss_hot) | MHz | | loop | pll.toml, loop |
+| Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.8 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
+| Highest frequency covered | band 0 at V_HIGH | 1069.0 (ss_hot) | 1493.7 | 2081.1 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
+| Least overlap of adjacent bands | V_LOW to V_HIGH | 271.9 (ss_hot) | 394.9 | 572.7 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
 | Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, loaded as in pll_core | 1054.3 (ss_hot) | 1491.1 | 2084.4 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
 
 The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept.
@@ -167,30 +167,30 @@ The ring bench supplies the cell through the regulator at each preset level. Eac
 
 ### Lock and in-lock figures
 
-The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of initial phase error, for the model's settling time at that corner plus a 40-cycle window. It is locked when each of the 40 REF edges of that window has one FB edge, with the phase error within 20 ps peak to peak and a mean of at most 100 ps. The in-lock figures come only from a run that locked.
+The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of initial phase error, for the model's settling time at that corner plus a 40-cycle window. It is locked when each of the 40 REF edges of that window has one FB edge, with the phase error within 20 ps peak to peak and a mean of at most 100 ps. The in-lock figures come only from a run that locked. REF then steps its phase by 200 ps, and the loop's response is compared with the model's (Loop dynamics below).
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transistor loop locked | N = 18 | 1 (all corners) | 1 | 1 | | 1 at each corner | loop | pll.toml, loop |
-| Lock time from the preset band | worst over N, start level and closing phase | 3.28 (ff_cold) | 3.70 | 4.20 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
-| Static phase error, magnitude | N = 18, in lock | 4.8 (ff_cold) | 16.3 | 41.3 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
-| V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.83 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
+| Lock time from the preset band | worst over N, start level and closing phase | 3.35 (ff_cold) | 3.78 | 4.15 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
+| Static phase error, magnitude | N = 18, in lock | 5.0 (ff_cold) | 10.2 | 15.3 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
+| V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.82 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 1.54 (sample 1) | | 11.6 (sample 6) | mV | at most 60 | bench | pll.toml, pump |
-| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.03 (sample 7) | | 2.80 (sample 8) | % | at most 5 | bench | pll.toml, pump |
-| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 0.07 (sample 7) | | 16.88 (sample 4) | ps | at most 15, not met | bench | pll.toml, pump |
-| Reference spur | 40 MHz offset, N = 18 | -71.7 (ss_hot) | -66.1 | -66.1 (tt) | dBc | at most -35 | loop | pll.toml, loop |
+| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.05 (sample 7) | | 2.85 (sample 8) | % | at most 5 | bench | pll.toml, pump |
+| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 0.19 (sample 7) | | 16.91 (sample 4) | ps | at most 15, not met | bench | pll.toml, pump |
+| Reference spur | 40 MHz offset, N = 18 | -64.9 (ff_cold) | -61.8 | -59.8 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
 
-FB leads REF in lock at all three corners (signed static phase error -16.3, -41.3 and -4.8 ps at tt, ss_hot and ff_cold).
+FB leads REF in lock at all three corners (signed static phase error -10.2, -15.3 and -5.0 ps at tt, ss_hot and ff_cold).
 
 ### Jitter and supply sensitivity
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Random jitter | 10 kHz to 20 MHz, worst N of the corner | 5.42 (ff_cold) | 7.19 | 9.20 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
+| Random jitter | 10 kHz to 20 MHz, worst N of the corner | 5.41 (ff_cold) | 7.19 | 9.21 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
 | Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -96.4 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
 | Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 25.3 (tt) | 25.3 | 39.3 (ff_cold) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
-| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, worst of N = 14 and 18 | 0.0122 (ff_cold, 100 kHz) | 0.0131 | 0.0179 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
-| Supply pushing at the pad | as above, at CLK_OUT | 0.0242 (ff_cold, 5 MHz) | 0.0348 | 0.0479 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
+| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N with the larger K_VCO VDD / f (18 at tt, 14 at ss_hot and ff_cold) | 0.0119 (ff_cold, 5 MHz) | 0.0121 | 0.0180 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
+| Supply pushing at the pad | as above, at CLK_OUT | 0.0246 (ff_cold, 5 MHz) | 0.0331 | 0.0478 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 
 The random jitter and phase noise estimate holds these sources:
 
@@ -203,18 +203,20 @@ The random jitter and phase noise estimate holds these sources:
 
 The op-amp is the largest source (6.27, 8.01 and 4.68 ps at tt, ss_hot and ff_cold, same run), over the plan's 6 ps share at tt and ss_hot. The PFD, divider, level shifter and driver give 0.19 ps or less each. They add a white floor only, and their flicker noise, the noise of the PFD's reset path and the reference's own noise are not included.
 
-The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pump, from V_CP and V_REG set at the lock point of each N. The whole divider runs on CLK at that N, and every FB period that the bench counts must hold exactly N ring cycles.
+The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pump, from V_CP and V_REG set at the lock point of the N whose K_VCO VDD / f is larger (the worst lock point of DR6). The whole divider runs on CLK at that N, and every FB period that the bench counts must hold exactly N ring cycles. In the run of c64558d, which ran both N, the other N gave the larger figure at tt and 5 MHz (0.0131 against 0.0122 %/% at the ring, the largest figure at tt) and at ss_hot and 1 MHz (0.0071 against 0.0046), so the tt figure here may read up to 8 % low (signoff/pending, pushing_lock_point).
 
 ### Loop dynamics
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Phase margin | least over N = 14 to 18 | 55.5 (ff_cold) | 60.0 | 63.1 (ss_hot) | ° | at least 50 | model | pll.toml, blocks |
-| Closed-loop bandwidth | over N = 14 to 18 | 1.318 (ss_hot) | 1.406 to 1.529 | 1.590 (ff_cold) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
-| Bandwidth at N = 18 against N = 14 | band the controller selects | -9.7 (ss_hot) | +3.4 | +3.4 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
+| Closed-loop bandwidth | over N = 14 to 18 | 1.319 (ss_hot) | 1.407 to 1.529 | 1.589 (ff_cold) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
+| Bandwidth at N = 18 against N = 14 | band the model selects | -9.6 (ss_hot) | +3.4 | +3.4 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
 | Closed-loop peaking | greatest over N | 1.89 (ss_hot) | 2.23 | 2.71 (ff_cold) | dB | | model | pll.toml, blocks |
+| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 4.02 (ss_hot) | 4.08 | 8.39 (ff_cold) | % | at most 20 | model and loop | pll.toml, loop |
+| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.33 (tt) | 14.33 | 20.80 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
 
-The margins include half a reference period of sampling delay.
+The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 30 to 39 mV against 6 to 11 mV from the reset pulses in lock.
 
 ### Power, output and area
 
@@ -395,7 +397,7 @@ The cells take 36.2 % of the core. The flow and its timing took 376 s of wall ti
 | Plot | Content and run |
 |---|---|
 | [tuning_tt.png](plots/tuning_tt.png) | the frequency of each band at V_LOW, V_MID and V_HIGH at tt, extracted cell, ring bench run build/ext2_ring_tt |
-| [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, loop bench runs build/ext3_loop_CORNER |
+| [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, from the acquisition through the window in lock to the 200 ps REF phase step and its settling, loop bench of the clean-clone CI run of 42cf019 |
 | [phase_noise_tt.png](plots/phase_noise_tt.png), [phase_noise_ss_hot.png](plots/phase_noise_ss_hot.png), [phase_noise_ff_cold.png](plots/phase_noise_ff_cold.png) | output phase noise of each source, the PFD, divider, level shifter and driver included, at the worst N of the corner, model estimate, blocks bench runs build/jit_CORNER (doc/blocks/noise.md) |
 | [pushing_tt.png](plots/pushing_tt.png), [pushing_ss_hot.png](plots/pushing_ss_hot.png), [pushing_ff_cold.png](plots/pushing_ff_cold.png) | frequency at the ring and at the pad against 0.05 times the VDD deviation, 5 MHz ripple, with the whole divider and the present driver, pushing bench run build/push_final (doc/blocks/pushing.md) |
 | [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell, from build/layout/vco.gds |
@@ -445,15 +447,15 @@ A bench marked met ended cleanly with every row that bounds its figures met. A b
 
 ## Characteristics not yet met
 
-The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 45 of 48 spec items passed and exactly the three rows of the specification below open, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
+The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
 
 ### Rows of the specification
 
 | Row | Figure | Limit | Source | Reason |
 |---|---|---|---|---|
-| spe_mismatch | 16.88 ps in sample 4 at tt, with 15.46 and 15.14 ps in samples 1 and 6 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md) |
-| dr1_bandwidth_spread_low | -9.65 % at ss_hot (1.341 against 1.485 MHz), +3.40 % at tt and -4.76 % at ff_cold | at least -5 % | model | N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
-| model_agreement | 26.4 % at ss_hot (4.2 % at tt, 9.2 % at ff_cold) | at most 20 % | model against loop | the short acquisition at ss_hot is set by the first comparisons and by the loop's static phase error, which the model does not hold, after three recorded attempts (doc/attempts/model_agreement.md) |
+| spe_mismatch | 16.91 ps in sample 4 at tt, with 15.33 and 15.15 ps in samples 1 and 6 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md) |
+| dr1_bandwidth_spread_low | -9.61 % at ss_hot (1.343 against 1.485 MHz), +3.40 % at tt and -4.76 % at ff_cold | at least -5 % | model | N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
+| model_agreement_acquisition (project) | 20.80 % at ff_cold (14.33 % at tt, 18.27 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 4.08, 4.02 and 8.39 % (doc/attempts/model_agreement.md) |
 
 ### Block targets of the plan
 
@@ -484,9 +486,20 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 45 of 48 spec items p
 | crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops because its supply noise deck leaves V_REG 14.6 mV (the op-amp's offset) off the lock point, beyond its 10 mV check. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
 | opamp_crossings | the op-amp's unity gain is 11.0 MHz at ss_cold and 20.1 to 20.6 MHz at the 105 °C crossings, and its gain 39.5 dB at ff_hot | 50 MHz and 45 dB | schematic, opamp bench at the crossings |
 
-### Bench findings
+### Sign-off cost and bench coverage
 
 | Entry | Description |
 |---|---|
-| blocks_pulse_start | the pulse run of the blocks bench does not check V_REF at its start. With R2 at 1.34 kΩ, a planted slip that was tried, the tt deck's operating point failed and ngspice's fallback started it with V_REF at 0.243 V, and the bench then failed with a message that does not name the cause. A start check on V_REF, as the pump bench has, is the fix |
-| dump_node_row | no row judges the dump node's offset from V_CP (-0.19 mV at tt in the chargepump bench). The dump buffer's input taken from the dump node moves it to -874 mV at tt and is caught by no row, so a row of about 10 mV either way would guard the pump |
+| ci_cpu | the clean-clone CI run of 42cf019 spent 17,741 s of CPU (48 minutes on 8 cores), against about 25,000 s before and the 10,000 s that DR23 asks for. The transistor loop takes 6,900 s of it. doc/attempts/ci_cpu.md records the attempts |
+| pushing_lock_point | the pushing bench runs only the lock point with the larger K_VCO VDD / f. In the run of c64558d, which ran both, the other N gave the larger figure at tt and 5 MHz and at ss_hot and 1 MHz, all below 0.05 %/% (doc/blocks/pushing.md) |
+
+### Review cases not yet repaired
+
+| Entry | Case |
+|---|---|
+| dr18_monitor_blind | the frequency monitor counts only in LOCKED, so a clock off frequency in LOCKING or FAULT, or a stopped FB, never raises MON_FLAG |
+| dr19_band_choice | the model's band choice differs from pll_ctrl's at near ties, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 |
+| dr20_dump_to_vref | the pump's dump buffer follows V_CP, not V_REF, and no row judges the dump node's offset |
+| dr21_guard_rings | the drawn oscillator has no guard rings |
+| dr22_power_down | pll_core draws 417 µA at tt and 746 µA at ff_cold in pll_ctrl's OFF state |
+| dr25_supply_jitter | the model's supply jitter leaves out the divider's and PFD's delay on raw VDD and the pump current's supply dependence |

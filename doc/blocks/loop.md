@@ -132,22 +132,26 @@ The blocks bench still measures the regulator's response to trains of pump pulse
 
 ## Results
 
-The loop bench on the extracted oscillator cell (`signoff sim signoff/pll.toml loop --corner CORNER --out build/ext3_loop_CORNER` with PLL_PLOT_DIR=build/plots_ext) gives the figures below, and drew doc/plots/lock_CORNER.png. The oscillator is the extracted cell and every other block the schematic, and the model comparison holds the regulator's pulse term.
+The loop bench in the clean-clone CI run of 42cf019 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/loop/CORNER) gives the figures below. The oscillator is the extracted cell with its fingers merged and every other block the schematic, and the model is the small-signal model on the same run's block figures. doc/plots/lock_CORNER.png are drawn by `plots.lock` from the raw files of the same runs, from the acquisition to the phase step and its settling.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| preset band, its frequency at V_MID (MHz) | 2, 710.5 | 0, 726.3 | 5, 691.1 |
+| preset band, its frequency at V_MID (MHz) | 2, 710.6 | 0, 729.0 | 5, 688.6 |
+| ring offset in pll_core from the CAL run (mV) | 0.23 | -0.13 | 0.60 |
 | locked | 1 | 1 | 1 |
-| error peak to peak, last 40 cycles (ps) | 1.8 | 6.0 | 4.2 |
-| static phase error, signed (ps) | -9.00 | -33.77 | -4.24 |
-| V_CP - V_REF (mV) | 2.88 | 3.83 | 2.90 |
-| reference spur (dBc) | -62.3 | -71.2 | -63.3 |
-| power (mW) | 6.99 | 5.65 | 8.95 |
-| V_REG in lock (V) | 1.1769 | 1.1068 | 1.2517 |
-| run after the close (cycles) | 156 | 154 | 159 |
-| peak phase error (ns), cycle slips | 2.59, 0 | 1.93, 0 | 5.62, 0 |
-| model error, with and without the pulse term (%) | 4.2, 16.9 | 27.7, 22.5 | 9.3, 21.8 |
-| CPU of the loop runs, of the bench (s) | 892, 1478 | 825, 1365 | 1075, 1827 |
+| error peak to peak, window in lock (ps) | 3.4 | 1.3 | 6.9 |
+| static phase error, signed (ps) | -10.16 | -15.29 | -5.01 |
+| V_CP - V_REF (mV) | 2.88 | 3.82 | 2.90 |
+| reference spur (dBc) | -61.8 | -59.8 | -64.9 |
+| power (mW) | 7.05 | 5.70 | 9.02 |
+| V_REG in lock (V) | 1.1760 | 1.1036 | 1.2536 |
+| settling and window, after the step (cycles) | 151, 77 | 151, 80 | 169, 76 |
+| peak phase error in the acquisition (ns), cycle slips | 2.30, 0 | 1.93, 0 | 5.96, 0 |
+| largest V_CP - V_REF after the step, in the window before it (mV) | 36.2, 6.2 | 29.9, 7.0 | 39.1, 11.5 |
+| transistor response after the step, RMS (ps) | 45.5 | 44.9 | 45.7 |
+| model error on the phase step (%) | 4.08 | 4.02 | 8.39 |
+| model error on the acquisition (%) | 14.33 | 18.27 | 20.80 |
+| CPU of the loop runs, of the bench (s) | 2123, 2244 | 1971, 2085 | 2429, 2571 |
 
 The figures further below come from the schematic ring and level shifter with wire estimates, before the cell was drawn.
 
@@ -197,9 +201,9 @@ Each run below is the loop bench (`signoff sim signoff/pll.toml loop --corner CO
 
 ## Open points
 
-The three transistor runs need more CPU than CI leaves them, and ss_hot and ff_cold each pass 30 minutes on a loaded machine. No deck change tried so far saves CPU without moving the tt static phase error by more than 1 ps, and the two runs of the specification cost as much as the transistor run here. A behavioural divider that places FB at the interpolated CLK crossing, and a cheaper path for the level shifter and driver in the settling run, are what remain.
+The loop runs are the largest part of the sign-off's CPU (doc/attempts/ci_cpu.md). Every deck change tried so far that saves CPU moves the static phase error by more than 1 ps, the two runs of the specification cost as much as the transistor run here, and the phase step adds a third to each run.
 
-The model_agreement row fails at tt and ff_cold (24.5 and 23.9 % against 20 %) with the present regulator, where an earlier regulator gave 16.9 % at tt (new2_tt), and at ss_hot it is not measured because the transistor run slips a cycle during the acquisition. A comparison that follows the PFD through a slip, as the model does, would measure it. The transistor loop at tt undershoots less and returns more slowly than the model (6.6 ns against 7.6 ns at cycle 10, 0.9 ns against 0.3 ns at cycle 45, new2_tt).
+The acquisition comparison misses its 20 % at ff_cold (20.80 %) with the small-signal model, because the first comparisons take the op-amp out of its linear range. The blocks bench's pulse trains measure that response (doc/blocks/model.md), and carrying them into the loop bench again would cost about 470 s a corner.
 
 The ring's K_VCO VDD / f is 3.3 at the lock point, against 1.6 in the plan's bandwidth and pushing budgets. The filter was scaled for it, so the bandwidth stays near 1.5 MHz, but the pushing budget (DR6, 2.2 at the worst lock point) does not hold for this ring.
 

@@ -131,6 +131,7 @@ The other levers were each measured at tt with the change and without it, both r
 | `.options klu` (not kept) | tspc, chargepump, driver, vco benches | 43, 16, 1.9, 22.6 against 44, 18, 2.4, 22.3 | equal | the same pairs; these decks stay on Sparse |
 | merged fingers | ring bench | 260, 213 | every band within 288 ppm | build/extract_ring_before, extract_ring_after (doc/blocks/layout.md) |
 | merged fingers | vco_output bench | 54, 46 | frequencies and duty equal | build/extract_vco_output_before, after |
+| merged fingers, with the changes above | pushing bench, nine points | 4263 (unmerged, loads 2 to 9), 4202 (CI run of 42cf019) | largest point of each corner within 0.0004 %/%; single points moved by up to 0.0033 %/% (doc/blocks/pushing.md, Sign-off cost) | build/pushing_new_CORNER_F and the CI run |
 | regulator's cal release in its own deck | regulator bench | 391, 90 + 37 | within a few µV of V_REG (doc/blocks/regulator.md) | reg_whole, reg_split and reg_release |
 | V_LOW rings from 30 ns, slow bands again | blocks bench, V_LOW deck | 310, 27 | the band table equal (lock_time 3.70 and 3.75 µs, see below) | build/base/blocks and build/runs/blocks1_tt |
 
@@ -139,6 +140,8 @@ The blocks bench took 941 s at tt with KLU in its transient decks, the merged ne
 The loop bench takes only the small-signal block figures that its model needs. At tt its block measurements took 129 s (build/runs/loop2_tt) against 1363 s (build/base/loop: rings, pump, op-amp, filter, presets, reset width, the pulse run and the model's rings), and its transistor runs 2153 s over 5.78 µs of simulated time (the settling run, its window and the 77 cycles after the REF phase step of the model comparison) against 1870 s over 4.03 µs before, both at a load of 7 to 9. The in-lock figures moved because the band plates now start at their level (doc/blocks/loop.md).
 
 The planted R2 slip reran the blocks bench at three corners, about 3900 s in CI. It now fails row margins_bandwidth_max of the margins bench (3.08 MHz at tt against 2.5), which takes 41 s at tt (build/runs/margins_r2_tt, and 1.53 MHz without the slip in build/runs/margins1_tt).
+
+With every lever above, the clean-clone CI run of 42cf019 spent 17,741 s of CPU on the whole .ci/run, against about 25,000 s in that of c64558d; the README gives each bench's share and doc/attempts/ci_cpu.md the attempts. It is still above the 10,000 s budget.
 
 ## Open items
 

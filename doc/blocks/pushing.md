@@ -224,6 +224,10 @@ A point whose N and window did not change gives the same figures as before to th
 
 To compare CPU under one load, the bench before this change and the present bench were started together on the tt point at 100 kHz, and another run of the present bench took the new one's place beside the old one once it had finished: 2072 s (1084 s of it for N = 18, build/pushing_same_old_tt_1e5) against 954 s (build/pushing_same_new_tt_1e5), 46 % of the point. The present bench at the CI run's load is estimated from that run's own CPU of the chosen N at each point (cpu_n14_s or cpu_n18_s, which hold the same decks at 1 and 5 MHz), with the 100 kHz points scaled by 0.88, the new run's 954 s against the 1084 s that the old one spent on N = 18: about 3790 s for the nine points against 8252 s, 46 % of it. Dropping the divider would have cut about 40 % more (see Divider), but it moved both figures by more than their noise.
 
+The clean-clone CI run of 42cf019, on the merged oscillator netlist with eight jobs at once, took 4202 s for the nine points: 820, 492 and 263 s at tt, 633, 387 and 212 s at ss_hot and 766, 435 and 194 s at ff_cold for 0.1, 1 and 5 MHz. Its figures are 0.0069, 0.0056 and 0.0121 %/% at the ring and 0.0058, 0.0082 and 0.0331 at the pad at tt, 0.0059, 0.0049 and 0.0180 and 0.0048, 0.0108 and 0.0478 at ss_hot, and 0.0097, 0.0094 and 0.0119 and 0.0121, 0.0087 and 0.0246 at ff_cold.
+
+Against the runs after in the table above, which simulated signoff's own extraction of the oscillator with every finger a device, the largest point of each corner moved by 0.0004 %/% or less, and the 5 MHz points by less than their standard error. The 100 kHz point at ss_hot moved from 0.0036 to 0.0059 %/% at the ring, and the 1 MHz point at ff_cold from 0.0111 to 0.0094 at the ring and from 0.0120 to 0.0087 at the pad, by more than their standard errors but within the ±0.005 %/% that the simulator's time-step pattern puts on such points (Measurement). Which of the two netlists the difference follows was not run down.
+
 ## Running it
 
 `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. `make pushing CORNER=...` runs the 5 MHz point and redraws the corner's plot.
