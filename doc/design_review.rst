@@ -280,7 +280,7 @@ stand in signoff/pending under keys of their own until the parts that repair the
    * - DR24
      - model_agreement compared the acquisition from the preset band, whose 2 ns pump pulses take the op-amp out of its linear range, where the specification asks for the response to a phase step
      - model_agreement
-     - after the in-lock window REF steps by 100 ps, and the model, started in its own lock with the transistors' first error, is compared over its settling time from the step; the acquisition stays as the project's row model_agreement_acquisition
+     - after the in-lock window REF steps by 200 ps, and the model, started in its own lock with the transistors' first error, is compared over its settling time from the step; the acquisition stays as the project's row model_agreement_acquisition
      - loop bench at three corners, rows model_agreement and model_agreement_acquisition (doc/blocks/loop.md); in the clean-clone CI run of 42cf019 the phase step gives 4.08, 4.02 and 8.39 % at tt, ss_hot and ff_cold, and the acquisition 14.33, 18.27 and 20.80 %, the last pending
    * - DR25
      - the model's supply jitter (25.3 ps p-p at tt for 20 mV) is about half of what the closed transistor loop shows for a 20 mV, 1 MHz VDD ripple at tt
