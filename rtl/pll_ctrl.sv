@@ -39,6 +39,10 @@ module pll_ctrl (
     // the stall flag and the sequencer add two cycles, so FAULT_NOFB is out 256 cycles after the handshake starts
     localparam logic [7:0] LAST_HANDSHAKE_CYCLE = 8'd254;
 
+    // the monitor's handshake takes three FB edges and three REF edges, so it outlasts 64 cycles only with FB below
+    // about 1/20 of REF (50 counts a window), far under any range in use. Such an FB is taken as stopped.
+    localparam logic [10:0] LAST_MONITOR_HANDSHAKE = 11'd63;
+
     typedef enum logic [3:0] {
         OFF     = 4'd0,
         BIAS    = 4'd1,
@@ -60,8 +64,9 @@ module pll_ctrl (
 
     typedef enum logic [1:0] {
         MONITOR_IDLE  = 2'd0,
-        MONITOR_OPEN  = 2'd1,
-        MONITOR_CLOSE = 2'd2
+        MONITOR_ARM   = 2'd1,
+        MONITOR_OPEN  = 2'd2,
+        MONITOR_CLOSE = 2'd3
     } monitor_t;
 
     // registers
@@ -104,6 +109,7 @@ module pll_ctrl (
 
     // frequency monitor
     monitor_t    monitor;
+    logic        monitor_start, monitor_stop, monitor_read;
     logic [10:0] monitor_timer;
     logic        monitor_request;
     logic        monitor_ack_seen;
@@ -340,7 +346,11 @@ module pll_ctrl (
         end
     end
 
-    // monitor window, read only when the sequencer stays in LOCKED from the request to the read
+    // monitor windows, back to back from CLOSE on in every state until a DIV write, ENABLE low or reset
+    assign monitor_start = state == CLOSE || state == LOCKING || state == LOCKED || state == FAULT;
+    assign monitor_stop = !enable || div_accepted;
+    assign monitor_read = monitor == MONITOR_CLOSE && monitor_ack_seen && !monitor_ack_sync;
+
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             monitor <= MONITOR_IDLE;
@@ -356,39 +366,54 @@ module pll_ctrl (
             if (monitor_ack_sync)
                 monitor_ack_seen <= 1'b1;
 
-            case (monitor)
-                // the acknowledge must be low first, so a new window never goes on with a dropped window's count
-                MONITOR_IDLE:
-                    if (state == LOCKED && !monitor_ack_sync) begin
-                        monitor <= MONITOR_OPEN;
-                        monitor_request <= 1'b1;
-                        monitor_timer <= 11'd0;
-                        monitor_ack_seen <= 1'b0;
-                    end
+            if (monitor_stop) begin
+                monitor <= MONITOR_IDLE;
+                monitor_request <= 1'b0;
+            end else
+                case (monitor)
+                    MONITOR_IDLE:
+                        if (monitor_start) begin
+                            monitor <= MONITOR_ARM;
+                            monitor_timer <= 11'd0;
+                        end
 
-                MONITOR_OPEN:
-                    if (state != LOCKED) begin
-                        monitor <= MONITOR_IDLE;
-                        monitor_request <= 1'b0;
-                    end else if (monitor_timer == LAST_MONITOR_CYCLE) begin
-                        monitor <= MONITOR_CLOSE;
-                        monitor_request <= 1'b0;
-                    end else
-                        monitor_timer <= monitor_timer + 11'd1;
-
-                MONITOR_CLOSE:
-                    if (state != LOCKED)
-                        monitor <= MONITOR_IDLE;
-                    else if (monitor_ack_seen && !monitor_ack_sync) begin
-                        monitor <= MONITOR_IDLE;
-                        monitor_count <= monitor_fb_count;
-                        if (monitor_fb_count < monitor_low || monitor_fb_count > monitor_high)
+                    // the acknowledge must be low first, so a new window never goes on with a dropped window's count
+                    MONITOR_ARM:
+                        if (!monitor_ack_sync) begin
+                            monitor <= MONITOR_OPEN;
+                            monitor_request <= 1'b1;
+                            monitor_timer <= 11'd0;
+                            monitor_ack_seen <= 1'b0;
+                        end else if (monitor_timer == LAST_MONITOR_HANDSHAKE) begin
+                            monitor_timer <= 11'd0;
+                            monitor_count <= 16'd0;
                             monitor_flag <= 1'b1;
-                    end
+                        end else
+                            monitor_timer <= monitor_timer + 11'd1;
 
-                default:
-                    monitor <= MONITOR_IDLE;
-            endcase
+                    MONITOR_OPEN:
+                        if (monitor_timer == LAST_MONITOR_CYCLE) begin
+                            monitor <= MONITOR_CLOSE;
+                            monitor_request <= 1'b0;
+                            monitor_timer <= 11'd0;
+                        end else
+                            monitor_timer <= monitor_timer + 11'd1;
+
+                    MONITOR_CLOSE:
+                        if (monitor_read) begin
+                            monitor <= MONITOR_ARM;
+                            monitor_timer <= 11'd0;
+                            monitor_count <= monitor_fb_count;
+                            if (monitor_fb_count < monitor_low || monitor_fb_count > monitor_high)
+                                monitor_flag <= 1'b1;
+                        end else if (monitor_timer == LAST_MONITOR_HANDSHAKE) begin
+                            monitor <= MONITOR_ARM;
+                            monitor_timer <= 11'd0;
+                            monitor_count <= 16'd0;
+                            monitor_flag <= 1'b1;
+                        end else
+                            monitor_timer <= monitor_timer + 11'd1;
+                endcase
         end
     end
 
