@@ -94,8 +94,8 @@ class Watch:
     whose count equals FB's rising edges while the request was high, must set MON_FLAG when outside the
     range and leave it alone inside, and back-to-back reads must be spaced as the timing table gives. A
     stall must come only with FB stopped and must set MON_FLAG and clear MON_COUNT. A window may be dropped
-    only by a DIV write or ENABLE low, and the monitor must leave IDLE whenever the sequencer is past
-    PRESET."""
+    only by a DIV write or ENABLE low, and the monitor must leave IDLE whenever the sequencer is in CLOSE,
+    LOCKING, LOCKED or FAULT."""
 
     # signals read on every edge, while arming or closing, and while closing
     EVERY = ("monitor", "monitor_request", "monitor_count", "monitor_flag", "state", "enable")
