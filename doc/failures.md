@@ -196,3 +196,9 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the ring's offset in pll_core from the ring bench read 0.9 to 2.4 mV | the pulse runs of the blocks bench, loop1_CORNER | the same plate drift during the 1.4 µs pulse run and the CAL run | with the plates started at their level the CAL run reads 0.23 mV at tt and -0.12 mV at ss_hot, and the loop bench takes the offset from its own CAL run |
 | the regulator bench took 391 s of CPU at tt, three quarters of it for a 600 ns transient that feeds no row | reg_whole | the ring copy of the cal-release transient sat in the same deck as the preset and ac copies, so every transient evaluated every copy | the cal release is its own deck, regulator_release (90 and 37 s, reg_split and reg_release) |
 
+
+## Frequency monitor (DR18)
+
+| Failure | Cause | Fix |
+|---|---|---|
+| MON_FLAG stayed 0 for a clock far off frequency, and the monitor bench could show a flag only with FB 1.4 % fast | windows ran only in LOCKED and were dropped on leaving it, while an integer-N loop in lock counts exactly 1024, so any clock wrong enough to matter dropped LOCKED first | windows run from CLOSE on in every state and are dropped only by an accepted DIV write, ENABLE low or reset, and a handshake that stalls for 64 REF cycles sets MON_FLAG with MON_COUNT at 0 (monitor bench cases off_frequency, stopped_in_lock, stopped_from_start and lock_lost) |

@@ -180,13 +180,17 @@ Before a window opens, the acknowledge must be low. If it is still high (FB stop
 
 ### Frequency monitor
 
-The monitor counts FB edges over windows of exactly 1024 REF cycles while the sequencer is in LOCKED, and compares each count with a programmed range. FB is the divided clock, so a locked loop counts 1024 in a window at every N, and one count is 0.1 % of frequency. This is finer than the lock detector, whose good window of 63 to 65 counts in 64 allows about 1.6 %. A user who wants a flag outside ±0.5 % programs MON_LO = 1019 and MON_HI = 1029. The count itself carries up to one count of quantisation, so a frequency within 0.1 % of either end can read on either side of it.
+The monitor counts FB edges over windows of exactly 1024 REF cycles and compares each count with a programmed range. Windows run back to back from CLOSE on, in LOCKING, LOCKED and FAULT alike, and go on through the PRESET of a failed lock attempt, so a clock that is off frequency while the loop acquires, after a loss of lock or in FAULT is counted as well as a locked one. FB is the divided clock, so a locked loop counts 1024 in a window at every N, and one count is 0.1 % of frequency. This is finer than the lock detector, whose good window of 63 to 65 counts in 64 allows about 1.6 %. A user who wants a flag outside ±0.5 % programs MON_LO = 1019 and MON_HI = 1029. The count itself carries up to one count of quantisation, so a frequency within 0.1 % of either end can read on either side of it.
 
-The crossing repeats that of the band search with its own signals. The REF side raises monitor_request for 1024 cycles. It reaches the FB domain through monitor_request_meta and monitor_request_sync, and a 16-bit counter (monitor_fb_count) restarts at the first FB edge that sees it and counts while it stays high. The counter saturates at 0xFFFF. The acknowledge monitor_open returns through monitor_ack_meta and monitor_ack_sync, and REF reads the count into MON_COUNT only after it has seen the acknowledge high and then low again, when the count is held. A new window opens on the cycle after the read. The flow must treat monitor_fb_count into monitor_count as a held path and the monitor's two synchronisers as clock-domain crossings, as for the band search's.
+The crossing repeats that of the band search with its own signals. The REF side raises monitor_request for 1024 cycles. It reaches the FB domain through monitor_request_meta and monitor_request_sync, and a 16-bit counter (monitor_fb_count) restarts at the first FB edge that sees it and counts while it stays high. The counter saturates at 0xFFFF. The acknowledge monitor_open returns through monitor_ack_meta and monitor_ack_sync, and REF reads the count into MON_COUNT only after it has seen the acknowledge high and then low again, when the count is held. After the read the monitor arms again, and the next window opens on the following cycle if the acknowledge is low. The flow must treat monitor_fb_count into monitor_count as a held path and the monitor's two synchronisers as clock-domain crossings, as for the band search's.
 
-A complete window whose count is below MON_LO or above MON_HI sets MON_FLAG. Both ends lie inside the range, and the flag is sticky until STATUS is written with bit 9 set. A window is dropped when the sequencer leaves LOCKED at any time from the request to the read, which covers a loss of lock, a DIV write, ENABLE low and a reset. A dropped window changes neither MON_COUNT nor MON_FLAG, and the next window opens once the sequencer is back in LOCKED and the old acknowledge has fallen.
+A complete window whose count is below MON_LO or above MON_HI sets MON_FLAG. Both ends lie inside the range, and the flag is sticky until STATUS is written with bit 9 set. The first window opens in LOCKING, two cycles after CLOSE, so the first windows after a start also count the acquisition. To judge the locked loop alone, MON_FLAG is cleared after the first MON_COUNT update that follows LOCKED.
 
-The range is kept ordered. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused, the old value is kept and ERR is set. The reset range (0 to 0xFFFF) can never raise the flag. To move the range past its present ends, the end on that side is written first (MON_HI before MON_LO when raising it).
+Each half of the handshake is limited to 64 REF cycles: arming, which waits for the acknowledge to be low, and closing, which waits for it to rise and fall after the request has dropped. A handshake that runs out is a stall. It sets MON_FLAG, writes 0 to MON_COUNT and arms again, so with FB stopped the flag returns after every clear (64 cycles later when the acknowledge is stuck high, about 1090 cycles later when it never rose). Closing takes three FB edges and up to three REF edges, so only an FB below about 1/20 of REF (about 50 counts a window) runs out. Such an FB is flagged whatever the range, the reset range included.
+
+A window is dropped only by an accepted DIV write, by ENABLE low or by a reset. A loss of lock, a failed lock attempt and FAULT do not drop it. A dropped window changes neither MON_COUNT nor MON_FLAG. The monitor then stays idle until the sequencer reaches CLOSE again, and its next window opens once the old acknowledge has fallen.
+
+The range is kept ordered. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused, the old value is kept and ERR is set. No count lies outside the reset range (0 to 0xFFFF), so with it only a stall raises the flag. To move the range past its present ends, the end on that side is written first (MON_HI before MON_LO when raising it).
 
 ### Registers
 
@@ -198,7 +202,7 @@ The range is kept ordered. A write of MON_LO above MON_HI, or of MON_HI below MO
 | 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG, [10] FAULT_NOLOCK | read, and writing 1 clears LOST [5], ERR [8] and MON_FLAG [9] | 0 |
 | 4 | MON_LO | [15:0] lowest count inside the range | read, write (refused above MON_HI) | 0x0000 |
 | 5 | MON_HI | [15:0] highest count inside the range | read, write (refused below MON_LO) | 0xFFFF |
-| 6 | MON_COUNT | [15:0] FB count of the last complete monitor window | read only, writes ignored | 0 |
+| 6 | MON_COUNT | [15:0] FB count of the last complete monitor window, 0 after a stalled handshake | read only, writes ignored | 0 |
 | 7 | none | | read as 0 | 0 |
 
 A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO or MON_HI write.
@@ -215,8 +219,10 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 | lock: 4 good windows | about 4 × 72 |
 | handshake limit (FAULT_NOFB) | 256 |
 | failed attempt: preset, close, 4 bad windows | about 256 + 1 + 4 × 72 |
+| CLOSE to the first monitor request | 2 |
 | monitor window | 1024 |
 | monitor read to read, back to back | 1024 + 5 to 7 |
+| monitor handshake limit, arming or closing (stall) | 64 |
 
 ### Verification
 
@@ -247,48 +253,71 @@ The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first sy
 | lock_detector_bad_ratio, 62/64 and 66/64 | FB held at the ratio in LOCKING never locks and returns to PRESET after exactly 4 bad windows |
 | lock_detector_good_ratio, 63/64 and 65/64 | FB held at the ratio in LOCKING locks after exactly 4 good windows |
 
-The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic_final` (model, committed band tables of the extracted oscillator cell): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 1384 yosys cells (209 flops, the frequency monitor included) and 26.0 s of CPU. START to LOCKED took 962 to 970 cycles (24.2 µs) without REACH and 1369 cycles (34.2 µs) with it.
+The bench prints failures (failed cases plus the yosys check), fault_detected (1 when all three no-band cases raised FAULT_NOBAND and never closed the loop) and unknown_outputs (the largest count over the 10 edges). It exits non-zero when Icarus cannot build or a module leaves no results. From `signoff sim signoff/pll.toml logic --out build/logic_final` (model, committed band tables of the extracted oscillator cell): failures = 0, fault_detected = 1, unknown_outputs = 0 over 46 cases, 1384 yosys cells (209 flops, the frequency monitor included) and 26.0 s of CPU. START to LOCKED took 962 to 970 cycles (24.2 µs) without REACH and 1369 cycles (34.2 µs) with it. With the monitor windows of DR18, `signoff sim signoff/pll.toml logic --out build/logic_dr18` on commit 6aa38a1 gave failures = 0, fault_detected = 1 and unknown_outputs = 0 over the same 46 cases, with 1461 yosys cells (210 flops) and no yosys warning.
 
 Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
 ### Monitor bench
 
-The monitor bench (`python3 -m pll.monitor_bench`, the signoff bench monitor, `make monitor`) builds pll_ctrl alone in Icarus with a time precision of 1 fs and runs tests/logic/pll_ctrl_monitor.py. FB is a clock driven by the bench at a set x = 1024 f_FB / f_REF, neither through the loop model nor through a divider. Its period is rounded to 2 fs, which keeps x within 1e-7 of the value asked for, and none of the periods is a simple fraction of REF, so the window phase moves from one window to the next. A new period takes effect at a falling edge of FB, so no edge is lost or added. Every case writes its N to DIV, starts with MANUAL and BAND_SET = 3 so that the search is skipped, and reaches LOCKED through the lock detector on the bench's FB. N does not change FB, so the start of FB is offset by 3.1 ns × (N − 13) to give each N its own phase.
+The monitor bench (`python3 -m pll.monitor_bench`, the signoff bench monitor, `make monitor`) builds pll_ctrl alone in Icarus with a time precision of 1 fs and runs tests/logic/pll_ctrl_monitor.py. FB is a clock driven by the bench at a set x = 1024 f_FB / f_REF, neither through the loop model nor through a divider. Its period is rounded to 2 fs, which keeps x within 1e-7 of the value asked for, and none of the periods is a simple fraction of REF, so the window phase moves from one window to the next. A new period takes effect at a falling edge of FB, so no edge is lost or added, and FB can also be stopped low at a falling edge. The bench keeps every period it has driven. Every case writes its N to DIV and starts with MANUAL and BAND_SET = 3 so that the search is skipped. FB within the lock detector's 63 to 65 counts reaches LOCKED, and FB further off stays in LOCKING, retries from PRESET and ends in FAULT_NOLOCK. N does not change FB, so in monitor_range the start of FB is offset by 3.1 ns × (N − 13) to give each N its own phase.
 
-On every REF edge the bench follows monitor_request, the monitor's state, the sequencer's state and MON_COUNT, and each read must meet the following:
-- the request was high for exactly 1024 REF cycles,
-- the sequencer was in LOCKED from the request to the read,
-- in a window that started after FB's last change, the count is floor(x) or ceil(x),
-- in back-to-back windows, reads are spaced as the timing table gives,
-- MON_COUNT changes at no other time.
+On every REF edge the bench follows the monitor's state, request, handshake, MON_COUNT and MON_FLAG and the sequencer's state, and it requires the following:
+- a read comes from a request of exactly 1024 REF cycles, and its count equals the FB rising edges that the bench drove while the request was high (either count is accepted for an edge that falls exactly on a request edge),
+- a read outside MON_LO to MON_HI sets MON_FLAG, and MON_FLAG changes at no other time than such a read, a stall or a clear,
+- a stall comes only with FB stopped and leaves MON_COUNT at 0,
+- MON_COUNT changes at no other time than a read or a stall,
+- a window is dropped only by an accepted DIV write or ENABLE low,
+- the monitor leaves IDLE on the edge after the sequencer is in CLOSE, LOCKING, LOCKED or FAULT with ENABLE high and no DIV write, and at no other time,
+- in back-to-back windows, reads are spaced as the timing table gives.
 
 | Case | What is checked |
 |---|---|
-| monitor_range, N 14 to 18 | MON_LO = 1020 and MON_HI = 1028. With x = 1.01 × 1028 the first window sets MON_FLAG, a STATUS write without bit 9 keeps it and one with bit 9 clears it. With x = 0.99 × 1020 the first window after the change sets it. With x = 1020.5 and then 1027.5 (half a count inside each end), four windows each, with the flag cleared before every window, never set it. |
-| broken_window, div_write, enable_low, lock_lost | a window broken 400 cycles in by a DIV write (16 to 17), by ENABLE low followed by a new START, or by FB at 67/64 for one lock-detector window: nothing is read until LOCKED returns, MON_COUNT keeps the last complete window's count, MON_FLAG stays clear, and two windows are read after the relock |
+| monitor_range, N 14 to 18 | MON_LO = 1020 and MON_HI = 1028. With x = 1.01 × 1028 the first window sets MON_FLAG, a STATUS write without bit 9 keeps it and one with bit 9 clears it. With x = 0.99 × 1020 the first window after the change sets it. With x = 1020.5 and then 1027.5 (half a count inside each end), four windows each, every one wholly in LOCKED and with the flag cleared before it, never set it. |
+| off_frequency, fast_5, slow_5, fast_30, slow_30 | N = 16 with x = 1024 × 1.05, 0.95, 1.30 and 0.70 from the start. The first window must open in LOCKING and the second must run into FAULT, LOCKED must never be reached, each of the two windows must set MON_FLAG, and FAULT_NOLOCK must be set. |
+| stopped_in_lock | x = 1027.5, locked at N = 16, FB stopped 400 cycles into a window: the close handshake must stall, MON_FLAG must be set and MON_COUNT read 0, and after a clear the next arming must stall within 68 cycles and set the flag again, with FAULT and FAULT_NOFB in STATUS |
+| stopped_from_start | no FB edge at all from time zero: the first window, opened in LOCKING, must stall in its close handshake and set MON_FLAG with MON_COUNT at 0, the next window must do the same after a clear, and nothing may be read |
+| broken_window, div_write, enable_low | a window broken 400 cycles in by a DIV write (16 to 17), or by ENABLE low followed by a new START: exactly one window dropped, nothing read from it, MON_COUNT keeps the last complete window's count, MON_FLAG stays clear, and two windows are read after the restart |
 | broken_window, handshake | the same with the DIV write between the fall of the request and the read |
+| lock_lost | x = 1027.5, locked at N = 16, then x = 1072 (67 counts in 64) from 400 cycles into a window until LOCKED is left, then 1027.5 again: that window must be read, not dropped, with LOCKED and LOCKING in it, a count above 1028 and MON_FLAG and LOST set, and after the relock two windows must leave the cleared flag clear |
 | reset_mid_window | reset 300 cycles into a window that follows a flagged one: MON_LO 0, MON_HI 0xFFFF, MON_COUNT 0 and MON_FLAG 0, no unknown output bit over the first 10 edges after release, and after a new start a window at x = 1.01 × 1028 sets no flag with the reset range |
 | refused_range | MON_LO above MON_HI and MON_HI below MON_LO are refused with ERR set and the old value kept, equal ends are accepted, and a write to MON_COUNT is ignored |
 
 In broken_window the FB period is switched halfway through the window before the broken one. That window then counts 1025 or 1026 and the broken one would count 1027 or 1028, so a read of the broken window shows in MON_COUNT.
 
-The bench prints flag_above and flag_below (1 only when MON_FLAG was set at every N), flag_inside (1 when it was set inside the range at any N, or when a window there was never read), failures (failed cases), windows (reads whose count was checked against x) and cases. It exits non-zero when Icarus cannot build, the module leaves no results, or a flag is missing for any N. The figures below come from `signoff sim signoff/pll.toml monitor --out build/monitor_final`. They are from an RTL simulation in which FB is driven by the bench, so neither the loop model nor a transistor netlist is involved. The monitor bench of the clean-clone CI run of commit c64558d printed the same figures.
+The bench prints flag_above and flag_below (1 only when MON_FLAG was set at every N), flag_inside (1 when it was set inside the range at any N, or when a window there was never read), flag_off (1 only when all four off_frequency cases met every flag check above), flag_stopped (1 only when both stopped cases did), failures (failed cases), windows (reads whose count was checked against the bench's FB edges) and cases. It exits non-zero when Icarus cannot build, the module leaves no results, or a flag is missing for any N or case. The figures below come from `signoff sim signoff/pll.toml monitor --out build/monitor_dr18` on commit 9733347. They are from an RTL simulation in which FB is driven by the bench, so neither the loop model nor a transistor netlist is involved.
 
 | Figure | Value |
 |---|---|
 | flag_above | 1 |
 | flag_below | 1 |
 | flag_inside | 0 |
-| failures | 0 of 11 cases |
-| windows | 64 |
-| CPU | 7.2 s |
+| flag_off | 1 |
+| flag_stopped | 1 |
+| failures | 0 of 17 cases |
+| windows | 92 |
 
-Reads in back-to-back windows came 1030 or 1031 cycles apart in that run.
+All 73 back-to-back reads in that run came 1030 cycles apart. The off_frequency windows counted 1075 and 1076 (fast_5), 973 and 973 (slow_5), 1331 and 1331 (fast_30) and 717 and 716 (slow_30). The window that spans the loss of lock in lock_lost counted 1032. In stopped_in_lock the close handshake stalled 687 cycles after FB stopped (the 624 cycles left in the window and 64 of handshake) and the arming stalled 64 cycles after that. In stopped_from_start the two stalls came 1089 cycles apart.
 
-Each check was confirmed against a copy of rtl/pll_ctrl.sv with one change, and each copy failed the cases named: a window of 1025 cycles (every case but refused_range, with flag_inside = 1), MON_HI compared as outside when equal (monitor_range and broken_window), MON_LO compared likewise (monitor_range), a read without waiting for the acknowledge to fall (every case but refused_range), no drop while the request is high (broken_window with div_write and lock_lost), no drop during the handshake (broken_window with handshake), a refused MON_LO or MON_HI accepted, no ERR on a refusal, or a writable MON_COUNT (refused_range), MON_FLAG never cleared (monitor_range) and MON_HI reset to 0x0FFF (reset_mid_window). The planted fault tests/faults/monitor_window_long.patch is the 1025-cycle window. Applied to a copy of the project, it gave flag_inside = 1 and failures = 10 (`signoff sim signoff/pll.toml monitor --out build/monitor_window_long` in that copy), so it fails the row monitor_inside.
+Each check was confirmed against a copy of rtl/pll_ctrl.sv with one change, with the bench of commit 6aa38a1 run through `python3 -m pll.monitor_bench` outside the repository, and each copy failed the cases named:
+
+| Change | Cases failed |
+|---|---|
+| windows only in LOCKED and dropped on leaving it, as before DR18 | 16 of 17 (all but refused_range), flag_off = 0, flag_stopped = 0 |
+| windows not run in FAULT, and dropped on entering it | the four off_frequency cases and both stopped cases |
+| a stall that does not set MON_FLAG | stopped_in_lock, stopped_from_start |
+| no limit while arming | stopped_in_lock |
+| a handshake limit of 128 cycles | stopped_in_lock, stopped_from_start |
+| MON_COUNT kept on a stall | stopped_in_lock |
+| a window dropped on a loss of lock | lock_lost |
+| no drop on a DIV write | broken_window with div_write and handshake |
+| the FB count started at 0 | 15 of 17, flag_inside = 1 |
+| a read without waiting for the acknowledge to fall | 15 of 17, flag_above = 0, flag_below = 0 |
+| a window of 1025 cycles (tests/faults/monitor_window_long.patch) | 16 of 17, flag_inside = 1 |
+
+The last is the planted fault. Applied with `git apply` to a copy of commit 9733347 outside the repository, it gave flag_inside = 1 and failures = 16 (`signoff sim signoff/pll.toml monitor --out build/monitor_window_long` in that copy), so it fails the row monitor_inside.
 
 ### Open items
 
 The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables, which come from the extracted oscillator cell) put five choices within 2.5 counts of a tie. tt at N = 14 is a true tie (band 4 at 59.2 against band 3 at 68.9, 0.03 counts apart in distance). The others are ff_cold at N = 15 (band 6 at 66.2 against band 7 at 60.2, 1.60 apart), ss_hot at N = 14 (band 1 at 69.4 against band 2 at 56.8, 1.81 apart), ss_hot at N = 17 (2.37 apart) and ff_cold at N = 18 (2.33 apart). Within one count of a tie the window count's quantisation decides, so the bench accepts either band there and checks V_REG against the kept band's own lock point (tied_bands in tests/logic/pll_ctrl_cases.py). At tt, N = 14, the search keeps band 3 where model.lock_point gives band 4, and both lock.
 
-Two parts of the monitor are not exercised by any case, and copies without them passed the monitor bench. The counter's saturation at 0xFFFF cannot be reached while the lock detector holds LOCKED, because FB is then within 65/64 of REF. The wait for a low acknowledge before a window opens matters only if LOCKED returned within a few cycles of a dropped window, and a return to LOCKED takes at least four lock-detector windows.
+The counter's saturation at 0xFFFF is not exercised by any case. It needs FB at 64 times REF, and the fastest FB in the bench is 1.3 times REF. A refused DIV write does not drop a window by design (only an accepted one restarts the sequencer), but no monitor case writes one. No case runs FB between stopped and 0.7 of REF either, so the stall bound of about 50 counts a window comes from the handshake's edge count, not from a case.
