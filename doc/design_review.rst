@@ -250,8 +250,8 @@ stand in signoff/pending under keys of their own until the parts that repair the
    * - DR18
      - the frequency monitor counts only in LOCKED, so a clock that is off frequency (LOCKING, FAULT, lost lock, stopped FB) never raises MON_FLAG
      - monitor_above, monitor_below
-     - not built yet: windows from CLOSE on in every state, dropped only by a DIV write, ENABLE low or reset, and a flag on a stalled count handshake
-     - open, pending dr18_monitor_blind; the monitor bench's cases at 5 % and 30 % off in LOCKING and with FB stopped come with the repair
+     - windows run back to back from CLOSE on, in LOCKING, LOCKED and FAULT alike and through a failed attempt's PRESET, and are dropped only by an accepted DIV write, ENABLE low or reset; a handshake stalled for 64 REF cycles sets MON_FLAG and writes 0 to MON_COUNT
+     - monitor bench (RTL in Icarus, branch run of 9733347): FB 5 % and 30 % off flags the window opened in LOCKING and the one run into FAULT (flag_off = 1, row monitor_off_frequency), FB stopped in lock or never started flags its stall (flag_stopped = 1, row monitor_stopped), the window across a loss of lock counts 1032 and flags, and windows inside the range in LOCKED do not (flag_inside = 0); 0 failures of 17 cases
    * - DR19
      - the model picks its band by continuous frequency with a strict less-than, pll_ctrl by integer counts, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 (DR1 spread -8.64 % with band 3, not +3.4 %)
      - dr1_bandwidth_spread_low, phase_margin, bandwidth rows

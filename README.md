@@ -114,7 +114,7 @@ from that step. The in-lock figures come only from runs that locked.
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
 | phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.530 | 63.1, 1.320 to 1.487 | 55.5, 1.481 to 1.590 | 50, 0.8 to 2.5 (project) | model, margins |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
-| monitor flag above, below and inside the range, bench failures | 1, 1, 0, 0 | | | 1, 1, 0, 0 | RTL, monitor (Icarus) |
+| monitor flag above, below and inside the range, off frequency, FB stopped, bench failures | 1, 1, 0, 1, 1, 0 | | | 1, 1, 0, 1, 1, 0 | RTL, monitor (Icarus) |
 | pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
 | pll_ctrl setup slack, slow and fast corner (ns) | 1.211, 4.955 | | | 0 | routed pll_ctrl, flow |
 | pll_ctrl hold slack, slow and fast corner (ns) | 0.393, 0.179 | | | 0 | routed pll_ctrl, flow |
@@ -206,7 +206,7 @@ Other targets:
 | `make behavioural STAGE=loop_swap_regulator` | a stage of the behavioural loop |
 | `make tuning` | the ring bench and doc/plots/tuning_tt.png |
 | `make crossings` | every block bench, the pump and the pushing bench at the four crossing corners of benches/crossings.toml, JOBS runs at a time (3), recorded in doc/crossings.md |
-| `make monitor` | the frequency monitor in Icarus with FB from the bench: flags above, below and inside the range at every N, dropped windows, reset and refused range |
+| `make monitor` | the frequency monitor in Icarus with FB from the bench: flags above, below and inside the range at every N, FB 5 % and 30 % off in LOCKING and FAULT, FB stopped, loss of lock, dropped windows, reset and refused range |
 | `make flow` | pll_ctrl through the OpenROAD flow in $TMPDIR/pll_ctrl_flow, its figures and doc/plots/pll_ctrl_layout.png |
 | `make signoff` | the whole sign-off |
 

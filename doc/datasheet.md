@@ -284,30 +284,32 @@ The port is synchronous to REF and has no synchroniser, so the host must drive i
 | 3 | STATUS | 6 | FAULT_NOBAND | read | 0 | no band reaches the target |
 | 3 | STATUS | 7 | FAULT_NOFB | read | 0 | the FB handshake stalled |
 | 3 | STATUS | 8 | ERR | read, write 1 to clear | 0 | a register write was refused |
-| 3 | STATUS | 9 | MON_FLAG | read, write 1 to clear | 0 | a monitor window fell outside MON_LO to MON_HI, sticky |
+| 3 | STATUS | 9 | MON_FLAG | read, write 1 to clear | 0 | a monitor window counted outside MON_LO to MON_HI, or its handshake stalled (FB stopped), sticky |
 | 3 | STATUS | 10 | FAULT_NOLOCK | read | 0 | the fourth lock attempt failed |
 | 4 | MON_LO | 15:0 | MON_LO | read, write | 0x0000 | lowest count inside the range |
 | 5 | MON_HI | 15:0 | MON_HI | read, write | 0xFFFF | highest count inside the range |
-| 6 | MON_COUNT | 15:0 | MON_COUNT | read | 0 | FB count of the last complete monitor window |
+| 6 | MON_COUNT | 15:0 | MON_COUNT | read | 0 | FB count of the last complete monitor window, 0 after a stalled handshake |
 
 A DIV write outside 14 to 18 is refused, and the whole 16-bit word is compared, so 0x8010 is refused as well. The old N is kept, ERR is set and the sequence goes on undisturbed. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused in the same way. Writing STATUS acts only on bits 5, 8 and 9, where a 1 clears the flag. A write to MON_COUNT is ignored.
 
 ## Frequency monitor
 
-The monitor counts FB over windows of 1024 REF cycles (25.6 µs), back to back while the state is LOCKED. A window that does not both start and end in LOCKED is dropped, so MON_COUNT and MON_FLAG never see an acquisition. FB is the divided clock, so a locked loop counts 1024 at every N, and one count is about 0.1 % of frequency. This is finer than the lock detector, which accepts 63 to 65 counts in 64 (about 1.6 %).
+The monitor counts FB over windows of 1024 REF cycles (25.6 µs). Windows run back to back from CLOSE on, in LOCKING, LOCKED and FAULT alike and through the PRESET of a failed lock attempt, and a window is dropped only by an accepted DIV write, ENABLE low or reset. The first window opens in LOCKING two cycles after CLOSE, so the first windows after a start also count the acquisition. FB is the divided clock, so a locked loop counts 1024 at every N, and one count is about 0.1 % of frequency. This is finer than the lock detector, which accepts 63 to 65 counts in 64 (about 1.6 %).
 
-At the end of each complete window the count is written to MON_COUNT, and MON_FLAG is set when the count lies below MON_LO or above MON_HI. Both ends belong to the range. MON_FLAG is sticky until STATUS is written with bit 9 set. The reset range of 0 to 0xFFFF never flags. A range of ±0.5 % is MON_LO = 1019 and MON_HI = 1029.
+At the end of each complete window the count is written to MON_COUNT, and MON_FLAG is set when the count lies below MON_LO or above MON_HI. Both ends belong to the range. MON_FLAG is sticky until STATUS is written with bit 9 set. Each half of a window's handshake is limited to 64 REF cycles. A handshake that runs out (FB stopped, or below about 1/20 of REF) sets MON_FLAG whatever the range and writes 0 to MON_COUNT, and the monitor arms again, so a stopped FB sets the flag again after every clear. With the reset range of 0 to 0xFFFF only a stall flags. A range of ±0.5 % is MON_LO = 1019 and MON_HI = 1029.
 
-The monitor bench runs pll_ctrl alone in Icarus with FB driven by the bench at a set ratio to REF, so neither the loop model nor a transistor netlist is involved. Each case writes N (14 to 18), starts with MANUAL set and reaches LOCKED through the lock detector on the bench's FB. With MON_LO = 1020 and MON_HI = 1028, FB 1 % above MON_HI and 1 % below MON_LO must set MON_FLAG at every N, and FB half a count inside either end must never set it. Further cases break a window by a DIV write, ENABLE low, a loss of lock or a reset, and write an inverted range. In the CI run (RTL, pll.toml, monitor) the bench gave the figures below.
+The monitor bench runs pll_ctrl alone in Icarus with FB driven by the bench at a set ratio to REF, so neither the loop model nor a transistor netlist is involved. Each case writes N (14 to 18), starts with MANUAL set and reaches LOCKED through the lock detector on the bench's FB. With MON_LO = 1020 and MON_HI = 1028, FB 1 % above MON_HI and 1 % below MON_LO must set MON_FLAG at every N, and FB half a count inside either end must never set it. FB 5 % and 30 % fast and slow, which never locks, must set it in the window that opens in LOCKING and in the one that runs into FAULT, and FB stopped inside a locked window or never started must set it through a stalled handshake. Further cases break a window by a DIV write, ENABLE low or a reset, read the window that spans a loss of lock, and write an inverted range. In the CI run (RTL, pll.toml, monitor) the bench gave the figures below.
 
 | Row | Figure | Result | Limit |
 |---|---|---|---|
 | monitor_above | flag_above | 1 | 1 |
 | monitor_below | flag_below | 1 | 1 |
 | monitor_inside | flag_inside | 0 | 0 |
-| monitor_failures | failures | 0 of 11 cases | 0 |
+| monitor_off_frequency | flag_off | 1 | 1 |
+| monitor_stopped | flag_stopped | 1 | 1 |
+| monitor_failures | failures | 0 of 17 cases | 0 |
 
-The run checked the count of 64 windows against the set ratio.
+The run checked the count of 92 windows against the FB edges that the bench drove.
 
 ## Programming
 
@@ -336,7 +338,7 @@ LOCKED follows the lock detector alone, so it shows that each window counts with
 
 1. Program the range. A write is refused when it would put MON_LO above MON_HI, so write first the bound that widens the range. From reset, MON_LO and then MON_HI.
 2. Clear MON_FLAG by writing STATUS = 0x0200 once the range is set, so that a flag from an earlier range is not read as new.
-3. After at least one complete window in LOCKED, read MON_COUNT, and read MON_FLAG whenever the frequency must be checked. MON_COUNT less 1024 is the frequency error in steps of 1/1024 (about 0.1 %).
+3. Clear MON_FLAG after the first MON_COUNT update that follows LOCKED, because earlier windows count the acquisition, then read MON_FLAG whenever the frequency must be checked. MON_COUNT = 0 with MON_FLAG set means a stalled handshake. MON_COUNT less 1024 is the frequency error in steps of 1/1024 (about 0.1 %).
 
 A write of STATUS acts on each of these bits that it sets to 1, so a write meant to clear one flag must leave the other two bits at 0.
 
@@ -348,7 +350,7 @@ A write of STATUS acts on each of these bits that it sets to 1, so a write meant
 | FAULT_NOFB | the FB handshake stalls for 256 REF cycles (FB stopped) | FAULT, pump off. LOST is set if it happens in LOCKED | check VDD and the FB connection, then write DIV or restart with ENABLE low and then ENABLE and START |
 | FAULT_NOLOCK | the fourth lock attempt in a row fails | FAULT, pump off | with MANUAL, choose another BAND_SET or clear MANUAL, then write DIV. Without MANUAL, check the REF frequency and its quality |
 | ERR | a DIV write outside 14 to 18, or a MON_LO or MON_HI write that would invert the range | unchanged | write a valid value, then clear ERR with STATUS = 0x0100 |
-| MON_FLAG | a complete window in LOCKED counts outside MON_LO to MON_HI | unchanged | read MON_COUNT and LOST. The frequency has left the range while the lock detector still accepts it. Clear with STATUS = 0x0200 |
+| MON_FLAG | a complete window from CLOSE on counts outside MON_LO to MON_HI, or a monitor handshake stalls for 64 REF cycles | unchanged | read MON_COUNT (0 after a stall), LOST and the FAULT flags. With LOCKED still set, the frequency has left the range while the lock detector accepts it. Clear with STATUS = 0x0200 |
 
 FAULT is left only on a valid DIV write or ENABLE low. A new START from OFF also clears the three fault flags. The fault pin carries the three FAULT flags, not ERR or MON_FLAG.
 
@@ -497,7 +499,6 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items p
 
 | Entry | Case |
 |---|---|
-| dr18_monitor_blind | the frequency monitor counts only in LOCKED, so a clock off frequency in LOCKING or FAULT, or a stopped FB, never raises MON_FLAG |
 | dr19_band_choice | the model's band choice differs from pll_ctrl's at near ties, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 |
 | dr20_dump_to_vref | the pump's dump buffer follows V_CP, not V_REF, and no row judges the dump node's offset |
 | dr21_guard_rings | the drawn oscillator has no guard rings |
