@@ -322,7 +322,7 @@ come from the faulted runs named there. The clean-clone CI run of commit 42cf019
    * - F3
      - the frequency monitor's window one REF cycle too long (1025)
      - monitor_inside
-     - tests/faults/monitor_window_long.patch, monitor bench: flag_inside = 1 and failures = 10 on a patched copy (``signoff sim signoff/pll.toml monitor``)
+     - tests/faults/monitor_window_long.patch, monitor bench: flag_inside = 1 and failures = 16 on a patched copy of 9733347 (``signoff sim signoff/pll.toml monitor``)
    * - F4
      - one band capacitor unit of n2 left off its switch in layout/vco.tcl
      - lvs of signoff/vco.toml
