@@ -55,10 +55,14 @@ alter vcp dc = 0.6
 op
 let probe = i(vcp)
 set ioff06 = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoff06 = "$&probe"
 alter vcp dc = 1.2
 op
 let probe = i(vcp)
 set ioff12 = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoff12 = "$&probe"
 
 * up on
 alter vup dc = $vddval
@@ -67,14 +71,20 @@ alter vcp dc = $vrefval
 op
 let probe = i(vcp)
 set iup = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoffup = "$&probe"
 alter vcp dc = 0.6
 op
 let probe = i(vcp)
 set iup06 = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoffup06 = "$&probe"
 alter vcp dc = 1.2
 op
 let probe = i(vcp)
 set iup12 = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoffup12 = "$&probe"
 
 * dn on
 alter vup dc = 0
@@ -85,14 +95,20 @@ alter vcp dc = $vrefval
 op
 let probe = -i(vcp)
 set idn = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoffdn = "$&probe"
 alter vcp dc = 0.6
 op
 let probe = -i(vcp)
 set idn06 = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoffdn06 = "$&probe"
 alter vcp dc = 1.2
 op
 let probe = -i(vcp)
 set idn12 = "$&probe"
+let probe = v(xpump.dump) - v(vref)
+set dumpoffdn12 = "$&probe"
 
 * pulse trains
 alter vdn dc = 0
@@ -122,6 +138,21 @@ let i_vdd_ua = 1e6 * $ivdd
 let iref_ua = 1e6 * $iref
 let ibuf_ua = 1e6 * $ibuf
 let dump_offset_mv = 1000 * $dumpoffset
+
+* dump node against v_ref at all nine operating points, with v_cp held away from v_ref in six
+* set values go in one at a time, because compose reads "a -b" as a difference
+let dump_offsets = vector(9)
+let dump_offsets[0] = $dumpoffset
+let dump_offsets[1] = $dumpoff06
+let dump_offsets[2] = $dumpoff12
+let dump_offsets[3] = $dumpoffup
+let dump_offsets[4] = $dumpoffup06
+let dump_offsets[5] = $dumpoffup12
+let dump_offsets[6] = $dumpoffdn
+let dump_offsets[7] = $dumpoffdn06
+let dump_offsets[8] = $dumpoffdn12
+let dump_offset_high_mv = 1000 * vecmax(dump_offsets)
+let dump_offset_low_mv = 1000 * vecmin(dump_offsets)
 let vref_move_mv = 1000 * max(vref_high - vref_start, vref_start - vref_low)
 let dump_move_mv = 1000 * max(dump_high - dump_start, dump_start - dump_low)
 let pulse_charge_fc = 1e15 * 25n * icp_train
@@ -141,6 +172,8 @@ echo "iref_ua = $&iref_ua"
 echo "ibuf_ua = $&ibuf_ua"
 echo "v_iref = $viref"
 echo "dump_offset_mv = $&dump_offset_mv"
+echo "dump_offset_high_mv = $&dump_offset_high_mv"
+echo "dump_offset_low_mv = $&dump_offset_low_mv"
 echo "vref_move_mv = $&vref_move_mv"
 echo "dump_move_mv = $&dump_move_mv"
 echo "pulse_charge_fc = $&pulse_charge_fc"
