@@ -49,20 +49,20 @@ let probe = i(vsupply)
 set ivdd = "$&probe"
 let probe = i(vcp)
 set ioff = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffset = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffset = "$&dumpprobe"
 alter vcp dc = 0.6
 op
 let probe = i(vcp)
 set ioff06 = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoff06 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoff06 = "$&dumpprobe"
 alter vcp dc = 1.2
 op
 let probe = i(vcp)
 set ioff12 = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoff12 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoff12 = "$&dumpprobe"
 
 * up on
 alter vup dc = $vddval
@@ -71,20 +71,20 @@ alter vcp dc = $vrefval
 op
 let probe = i(vcp)
 set iup = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffup = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffup = "$&dumpprobe"
 alter vcp dc = 0.6
 op
 let probe = i(vcp)
 set iup06 = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffup06 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffup06 = "$&dumpprobe"
 alter vcp dc = 1.2
 op
 let probe = i(vcp)
 set iup12 = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffup12 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffup12 = "$&dumpprobe"
 
 * dn on
 alter vup dc = 0
@@ -95,20 +95,20 @@ alter vcp dc = $vrefval
 op
 let probe = -i(vcp)
 set idn = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffdn = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffdn = "$&dumpprobe"
 alter vcp dc = 0.6
 op
 let probe = -i(vcp)
 set idn06 = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffdn06 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffdn06 = "$&dumpprobe"
 alter vcp dc = 1.2
 op
 let probe = -i(vcp)
 set idn12 = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffdn12 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffdn12 = "$&dumpprobe"
 
 * pulse trains
 alter vdn dc = 0
@@ -140,17 +140,9 @@ let ibuf_ua = 1e6 * $ibuf
 let dump_offset_mv = 1000 * $dumpoffset
 
 * dump node against v_ref at all nine operating points, with v_cp held away from v_ref in six
-* set values go in one at a time, because compose reads "a -b" as a difference
-let dump_offsets = vector(9)
-let dump_offsets[0] = $dumpoffset
-let dump_offsets[1] = $dumpoff06
-let dump_offsets[2] = $dumpoff12
-let dump_offsets[3] = $dumpoffup
-let dump_offsets[4] = $dumpoffup06
-let dump_offsets[5] = $dumpoffup12
-let dump_offsets[6] = $dumpoffdn
-let dump_offsets[7] = $dumpoffdn06
-let dump_offsets[8] = $dumpoffdn12
+* each value goes in parentheses, because compose reads "a -b" as a difference
+* an empty value, from a dump node that was not found, leaves both figures empty
+compose dump_offsets values ($dumpoffset) ($dumpoff06) ($dumpoff12) ($dumpoffup) ($dumpoffup06) ($dumpoffup12) ($dumpoffdn) ($dumpoffdn06) ($dumpoffdn12)
 let dump_offset_high_mv = 1000 * vecmax(dump_offsets)
 let dump_offset_low_mv = 1000 * vecmin(dump_offsets)
 let vref_move_mv = 1000 * max(vref_high - vref_start, vref_start - vref_low)
