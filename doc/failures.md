@@ -196,3 +196,9 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the ring's offset in pll_core from the ring bench read 0.9 to 2.4 mV | the pulse runs of the blocks bench, loop1_CORNER | the same plate drift during the 1.4 µs pulse run and the CAL run | with the plates started at their level the CAL run reads 0.23 mV at tt and -0.12 mV at ss_hot, and the loop bench takes the offset from its own CAL run |
 | the regulator bench took 391 s of CPU at tt, three quarters of it for a 600 ns transient that feeds no row | reg_whole | the ring copy of the cal-release transient sat in the same deck as the preset and ac copies, so every transient evaluated every copy | the cal release is its own deck, regulator_release (90 and 37 s, reg_split and reg_release) |
 
+
+## Dump branch (DR20)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the pump's dump branch did not return to V_REF, and dr2_vref_move read 0 mV at every corner by construction | chargepump bench on 83b4864 (build/cp_main_tt) | the dump buffer's input was VCP, and the pump's VREF port reached only a wire estimate, so the dump node followed V_CP's steps in acquisition and no pump device touched V_REF | the buffer's input on VREF: the dump node sits -1.85 to +2.41 mV from V_REF at tt, ss_hot and ff_cold (rows dr20_dump_offset_high and dr20_dump_offset_low), and dr2_vref_move reads 0.014 to 0.030 mV (build/cp_CORNER on d050419). The static phase error of each pump sample moved by -1.00 ps per mV of its V_CP offset, because the switches' common sources now step by the op-amp's offset (doc/blocks/pump.md) |

@@ -1,6 +1,6 @@
 # Charge pump
 
-The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_CP by the pump's own unity-gain buffer, so both ends of every switch sit at the same voltage whatever the op-amp's offset, and no pump current reaches the V_REF net. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
+The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_REF by the pump's own unity-gain buffer, so the dump branch returns to V_REF while no pump current reaches the V_REF net, which carries only the buffer's input gate. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -10,7 +10,7 @@ The charge pump (spice/pump.spice) is a current-steering pump with cascoded sour
 | DN, DNB | input, logic | DN high steers the sink onto VCP, DNB is its complement |
 | IREF | input, current | 10 µA sourced by the bias block, sets I_CP = 4 × IREF |
 | IBUF | input, current | 10 µA sourced by the bias block, biases the cascodes and the dump buffer |
-| VREF | input | V_REF, not connected inside the cell since the dump buffer follows VCP |
+| VREF | input | V_REF, the dump buffer's reference, a gate only |
 | VCP | output | pump output, held at V_REF by the op-amp in lock |
 
 ## Current sources
@@ -27,17 +27,29 @@ The source current passes two mirror stages (the NMOS copy unit and the PMOS mir
 
 ## Dump buffer
 
-The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (8/1) whose gate is VCP, so the buffer draws no DC current from the V_CP net. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 4/0.5. The output is an lvt PMOS of 32/0.5 at the load's current density against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.5 pF of MIM with about 5 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
+The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (8/1) whose gate is VREF, so the dump node follows V_REF, as the specification asks. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 4/0.5. The output is an lvt PMOS of 32/0.5 at the load's current density against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.5 pF of MIM with about 5 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
 
-The buffer follows V_CP rather than V_REF. In lock V_CP sits at V_REF plus the op-amp's offset, and with the dump node at V_REF the common sources of both switch pairs moved by that offset at every steering edge, which put a charge in proportion to the offset into V_CP. In the samples of the earlier design (build/pumpbench/tt_samples_5) the timing part of the error, with the PFD's width difference taken off, followed V_CP - V_REF at roughly -0.5 ps per mV, read from the printed figures. The change has not been run on its own, so its share of the improvement below is not separated from the switch sizing. Between two sample runs of the present pump with different op-amps (build/pumpfix/final_samples and final_samples_2), sample 6 moved from 7.8 to 11.7 mV of V_CP offset while that part moved by 0.5 ps.
+The input devices were sized for 0.855 V at their gates, the lock point at 1.71 V, where V_CP and V_REF sit within a few millivolts of each other, so the sizes were kept when the input moved from VCP to VREF. The tail stays saturated at every corner (operating points of the chargepump deck with both switches off, build/tailcheck):
+
+| Corner | V_REF (V) | tail V_DS (V) | tail V_DSAT (V) | input gate capacitance (fF) |
+|---|---|---|---|---|
+| tt | 0.900 | 0.300 | 0.102 | 37.7 |
+| ss_hot | 0.855 | 0.272 | 0.126 | 36.8 |
+| ff_cold | 0.945 | 0.328 | 0.082 | 38.9 |
+
+The gate is the pump's only connection to V_REF and draws no DC current. Its 37 to 39 fF are small against the 15 pF of the bias block's output capacitor, behind which the filtered divider has megohms of source resistance, so V_REF's DC value does not move. The buffer's first-stage nodes follow VDD, and the gate couples them into V_REF through its own capacitance (the paths were not separated). In the bias bench, whose V_REF carries the pump, the worst V_REF ripple from 100 kHz to 5 MHz (ripple_mv_per_v, at 5 MHz in every case) rose from 0.98 to 1.13 mV/V at tt, from 0.98 to 1.13 mV/V at ss_hot and from 0.98 to 1.15 mV/V at ff_cold, against 2 mV/V (dr3_vref_ripple). V_REF's ratio to VDD and its settling after BIAS did not change in the printed digits. These are `signoff sim -j 1 signoff/pll.toml bias --corner CORNER --out build/bias_CORNER` on commit 09064bd, and the same in the copy of its parent 83b4864 (build/base).
+
+The buffer's own offset sets the dump node's offset from V_REF. It is -0.19 mV at tt with both switches off, and the output stage's load moves it to about -1.8 mV when the output sources the sink's 40 µA (UP on) and to about +2.2 mV when it absorbs the source's 40 µA (DN on). The chargepump bench holds the dump node within 10 mV of V_REF at every corner (rows dr20_dump_offset_high and dr20_dump_offset_low, figures below).
+
+In lock V_CP sits at V_REF plus the op-amp's offset, while the dump node now sits at V_REF plus the buffer's offset. At every steering edge the common sources of both switch pairs therefore move by the op-amp's offset, which puts a charge in proportion to it into V_CP. Against the buffer on V_CP, the static phase error of every pump sample moved by -1.00 ps per mV of V_CP - V_REF (Results below). During acquisition V_CP moves 40 to 70 mV from V_REF for a few cycles. The dump node now stays at V_REF through those steps, so the buffer no longer follows them and its input capacitance no longer couples its own nodes into the filter input.
 
 The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage, 160 µA in all at tt (i_vdd_ua below).
 
 ## Block testbench
 
-The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance. UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off.
+The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance. UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off. The dump node is read against V_REF at all nine operating points, which are both off, UP on and DN on, each at the three V_CP values (VDD/2 in place of V_REF with both off). At 0.6 V and 1.2 V, V_CP is about 0.3 V from V_REF, so a dump node that followed V_CP would read about ±300 mV there.
 
-The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz with 1.25 ns pulses (50 % width), which puts 5 % of I_CP on average into VCP and takes it from the dump node. From 2.1 µs, UP and DN are pulsed together for 250 ps, 20 times.
+The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz with 1.25 ns pulses (50 % width), which puts 5 % of I_CP on average into VCP and takes it from the dump node. From 2.1 µs, UP and DN are pulsed together for 250 ps, 20 times. V_REF is read through both trains against its mean over the 20 ns before them. With the buffer's gate on V_REF, this shows how much of the buffer's own movement reaches V_REF while it absorbs the one-sided train.
 
 | Figure | Meaning |
 |---|---|
@@ -47,21 +59,22 @@ The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz w
 | i_off_na, i_off_06_na, i_off_12_na | current out of VCP with both switches off, at V_REF, 0.6 V and 1.2 V |
 | i_vdd_ua | current from the pump's VDD pin, both off |
 | iref_ua, ibuf_ua, v_iref | reference currents from the bias cell and the IREF node voltage |
-| dump_offset_mv | dump node minus V_REF, both off |
+| dump_offset_mv | dump node minus V_REF, both off, V_CP at VDD/2 |
+| dump_offset_high_mv, dump_offset_low_mv | highest and lowest dump node minus V_REF over the nine operating points |
 | vref_move_mv | largest change of the V_REF net during both pulse trains |
 | dump_move_mv | largest change of the dump node during the one-sided train |
 | pulse_charge_fc | mean charge into VCP per 1.25 ns UP pulse |
 | reset_charge_fc | net charge into VCP per cycle with UP and DN on together for 250 ps |
 
-The runs, each made from the project's root, about 8 s of wall time each:
+The runs, each made from the project's root on commit d050419, took about 20 s of wall time and 19 to 21 s of CPU each:
 
 | Condition | Command |
 |---|---|
-| tt | `signoff sim signoff/pll.toml chargepump --corner tt --out build/pumpfix/cp_tt` |
-| ss_hot | `signoff sim signoff/pll.toml chargepump --corner ss_hot --out build/pumpfix/cp_ss_hot` |
-| ff_cold | `signoff sim signoff/pll.toml chargepump --corner ff_cold --out build/pumpfix/cp_ff_cold` |
-| ss, 1.71 V, -40 °C | `signoff sim signoff/pll.toml chargepump --corner ss_hot --at temp=-40 --out build/pumpfix/cp_ss_cold` |
-| ff, 1.71 V, 105 °C | `signoff sim signoff/pll.toml chargepump --corner ff_cold --at temp=105 --at vdd=1.71 --out build/pumpfix/cp_ff_hot` |
+| tt | `signoff sim -j 1 signoff/pll.toml chargepump --corner tt --out build/cp_tt` |
+| ss_hot | `signoff sim -j 1 signoff/pll.toml chargepump --corner ss_hot --out build/cp_ss_hot` |
+| ff_cold | `signoff sim -j 1 signoff/pll.toml chargepump --corner ff_cold --out build/cp_ff_cold` |
+| ss, 1.71 V, -40 °C | `signoff sim -j 1 signoff/pll.toml chargepump --corner ss_hot --at temp=-40 --out build/cp_ss_cold` |
+| ff, 1.71 V, 105 °C | `signoff sim -j 1 signoff/pll.toml chargepump --corner ff_cold --at temp=105 --at vdd=1.71 --out build/cp_ff_hot` |
 
 | Figure | Target | tt | ss_hot | ff_cold | ss, -40 °C | ff, 105 °C, 1.71 V |
 |---|---|---|---|---|---|---|
@@ -73,19 +86,23 @@ The runs, each made from the project's root, about 8 s of wall time each:
 | icp_dn_06_ua | within 5 % | 40.17 | 33.77 | 49.24 | 29.88 | 46.04 |
 | icp_dn_12_ua | within 5 % | 40.21 | 33.79 | 49.35 | 29.92 | 46.08 |
 | largest compliance error (%) | 5 | 0.16 | 0.22 | 0.17 | 0.26 | 0.25 |
-| i_off_na | 50 | 0.000002 | 0.0070 | 0.00000001 | 0 | 0.0070 |
-| i_off_06_na, i_off_12_na (larger) | 50 | 0.0006 | 0.0077 | 0.0007 | 0.0007 | 0.0065 |
+| i_off_na | 50 | 0.000002 | 0.0070 | 0.00000003 | 0.00000001 | 0.0070 |
+| i_off_06_na, i_off_12_na (larger) | 50 | 0.0006 | 0.0077 | 0.0007 | 0.0007 | 0.0088 |
 | i_vdd_ua | about 200 | 160.3 | 153.1 | 174.0 | 113.9 | 215.8 |
 | iref_ua | 10 at tt | 10.02 | 8.43 | 12.26 | 7.43 | 11.51 |
 | ibuf_ua | 10 | 9.94 | 10.07 | 10.11 | 7.01 | 14.32 |
 | v_iref (V) | 0.4 to 1.2 | 0.646 | 0.606 | 0.681 | 0.687 | 0.597 |
-| dump_offset_mv | | -0.19 | -0.15 | -0.16 | -0.34 | -0.11 |
-| vref_move_mv | 1 | 0 | 0 | 0 | 0 | 0 |
-| dump_move_mv | | 19.7 | 15.7 | 24.7 | 13.4 | 24.7 |
-| pulse_charge_fc | I_CP × 1.25 ns | 49.3 | 41.5 | 60.6 | 36.8 | 56.8 |
-| reset_charge_fc | | -0.48 | -0.48 | -0.44 | -0.41 | -0.47 |
+| dump_offset_mv | | -0.19 | -0.17 | -0.20 | -0.36 | -0.11 |
+| dump_offset_high_mv | 10 | 2.21 | 2.16 | 2.41 | 1.45 | 4.21 |
+| dump_offset_low_mv | -10 | -1.83 | -1.83 | -1.85 | -1.57 | -2.73 |
+| vref_move_mv | 1 | 0.021 | 0.014 | 0.030 | 0.013 | 0.029 |
+| dump_move_mv | | 19.8 | 15.7 | 24.8 | 13.5 | 24.8 |
+| pulse_charge_fc | I_CP × 1.25 ns | 49.3 | 41.5 | 60.5 | 36.8 | 56.8 |
+| reset_charge_fc | | -0.49 | -0.49 | -0.45 | -0.40 | -0.49 |
 
-vref_move_mv is exactly 0 because no device of the pump connects to VREF, and the V_REF net of the testbench is loaded by the bias cell alone.
+dump_offset_high_mv comes from DN on and dump_offset_low_mv from UP on. The operating points alone at tt (build/dumpmc/nominal_tt.sp) give -1.83 mV at the three UP points, +2.21 mV at the three DN points and -0.19 mV at the three with both off, so V_CP does not move the dump node. The currents are those of the pump with the buffer on V_CP to the printed digits, and the charges agree within 0.05 fC (the same bench at tt on the parent commit 83b4864, build/cp_main_tt). vref_move_mv read 0 there, because no device of the pump touched VREF.
+
+Under mismatch the buffer's random offset adds to these figures. Ten samples of the deck's nine operating points at tt, with the kit's mismatch switched on and seeds 1 to 10 as signoff writes a sample's header (build/dumpmc, run with ngspice outside signoff), gave dump_offset_high_mv from -2.1 to 10.9 mV and dump_offset_low_mv from -6.7 to 7.0 mV. Seed 8 gave 10.9 mV, beyond the 10 mV that the rows hold at the corners, where they run without samples.
 
 The compliance error is the largest of the four 0.6 V and 1.2 V currents against the same side's current at V_REF, worked out from the printed figures. These are systematic figures only. The mismatch of the pump in the loop comes from the pump-and-regulator bench below.
 
@@ -139,52 +156,59 @@ The transient uses trap with a 30 ps step cap and trtol = 1. With the default tr
 
 ### Results
 
-Corner runs, from the project's root:
+The runs below are from the project's root. The corner runs and the ten samples with the dump buffer on V_REF are on commit 09064bd, whose pump and pump bench are those of this note. The runs with the buffer on V_CP are the same commands in a copy of the parent commit 83b4864 (build/base, made with `git archive`), for comparison.
 
-| Corner | Command |
+| Run | Command |
 |---|---|
-| tt | `signoff sim signoff/pll.toml pump --corner tt --samples 0 --out build/pumpfix/final_tt` |
-| ss_hot | `signoff sim signoff/pll.toml pump --corner ss_hot --samples 0 --out build/pumpfix/final_ss_hot` |
-| ff_cold | `signoff sim signoff/pll.toml pump --corner ff_cold --samples 0 --out build/pumpfix/final_ff_cold` |
-| tt, 10 samples | `signoff sim -j 2 signoff/pll.toml pump --samples 10 --out build/pumpfix/final_samples_2` |
+| tt | `signoff sim -j 1 signoff/pll.toml pump --corner tt --samples 0 --out build/pump_nominal_tt` |
+| ss_hot | `signoff sim -j 1 signoff/pll.toml pump --corner ss_hot --samples 0 --out build/pump_nominal_ss_hot` |
+| ff_cold | `signoff sim -j 1 signoff/pll.toml pump --corner ff_cold --samples 0 --out build/pump_nominal_ff_cold` |
+| tt, 10 samples | `signoff sim signoff/pll.toml pump --corner tt --out build/pump_tt` |
+| buffer on V_CP | the same four in build/base, the samples with `-j 1` |
 
 The rows judge only the samples, so `--samples 0` is what prints a corner without mismatch.
 
 | Figure | Limit | tt | ss_hot | ff_cold | tt samples, worst |
 |---|---|---|---|---|---|
-| vcp_offset_mv | 60 | 2.89 | 3.98 | 2.76 | 11.70 (sample 6) |
-| mismatch_pct | 5 | 0.08 | 0.06 | 0.38 | 2.77 (sample 8) |
-| spe_mismatch_ps | 15 | 1.68 | 1.64 | 0.10 | 16.87 (sample 4) |
-| spe_current_ps |  | 0.20 | -0.19 | -0.77 |  |
-| spe_timing_ps |  | -1.88 | 1.83 | 0.88 |  |
-| icp_source_ua |  | 40.25 | 33.78 | 49.36 |  |
-| icp_sink_ua |  | 40.22 | 33.80 | 49.55 |  |
-| net_charge_fc |  | -0.068 | 0.056 | 0.005 |  |
-| reset_up_ps |  | 257.1 | 328.2 | 208.4 |  |
-| reset_dn_ps |  | 249.0 | 317.1 | 201.7 |  |
-| vreg_v |  | 1.1689 | 1.1279 | 1.1824 |  |
-| f_ring_mhz |  | 556.9 | 555.6 | 555.8 |  |
-| cpu_s |  | 52.9 | 52.0 | 48.5 | 49 to 71 |
+| vcp_offset_mv | 60 | 2.98 | 3.78 | 2.83 | 11.60 (sample 6) |
+| mismatch_pct | 5 | 0.05 | 0.19 | 0.37 | 2.77 (sample 8) |
+| spe_mismatch_ps | 15 | 1.58 | 6.56 | 1.41 | 16.73 (sample 1) |
+| spe_mismatch_ps, buffer on V_CP | | 1.57 | 1.29 | 0.60 | 17.09 (sample 4) |
+| spe_mismatch_signed_ps | | 1.58 | 6.56 | 1.41 | |
+| spe_mismatch_signed_ps, buffer on V_CP | | -1.57 | 1.29 | -0.60 | |
+| spe_current_ps |  | 0.14 | -0.61 | -0.75 |  |
+| spe_timing_ps |  | 1.44 | 7.17 | 2.16 |  |
+| icp_source_ua |  | 40.14 | 33.61 | 49.23 |  |
+| icp_sink_ua |  | 40.12 | 33.67 | 49.41 |  |
+| net_charge_fc |  | 0.063 | 0.221 | 0.070 |  |
+| reset_up_ps |  | 257.1 | 328.5 | 207.9 |  |
+| reset_dn_ps |  | 249.0 | 317.4 | 201.2 |  |
+| vreg_v |  | 1.2093 | 1.0647 | 1.2190 |  |
+| f_ring_mhz |  | 557.8 | 556.8 | 554.9 |  |
+| cpu_s |  | 91.9 | 83.2 | 84.4 | 94 to 107 |
 
-The ten samples at tt (run build/pumpfix/final_samples_2), signed as printed:
+The ten samples at tt, signed as printed. The error with the buffer on V_CP is from the comparison run, and every other column is from build/pump_tt:
 
-| Sample | V_CP - V_REF (mV) | source (µA) | sink (µA) | mismatch (%) | Q (fC) | error (ps) | current part (ps) | timing part (ps) | UP width (ps) | DN width (ps) | V_REG (V) | ring (MHz) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | -1.45 | 41.06 | 41.52 | -1.13 | 0.659 | 15.9 | -3.0 | 18.9 | 262.5 | 263.1 | 1.1703 | 559.1 | 50 |
-| 2 | -2.53 | 38.62 | 39.01 | -1.00 | -0.200 | -5.2 | -2.5 | -2.7 | 253.4 | 243.3 | 1.1693 | 556.6 | 52 |
-| 3 | -3.09 | 39.77 | 39.66 | 0.28 | -0.123 | -3.1 | 0.7 | -3.8 | 258.8 | 244.2 | 1.1688 | 556.2 | 49 |
-| 4 | -3.33 | 39.81 | 40.22 | -1.04 | -0.672 | -16.9 | -2.6 | -14.3 | 264.1 | 236.9 | 1.1686 | 557.2 | 51 |
-| 5 | -2.07 | 39.94 | 40.30 | -0.89 | 0.045 | 1.1 | -2.3 | 3.4 | 256.2 | 249.2 | 1.1698 | 555.4 | 61 |
-| 6 | 11.70 | 40.76 | 40.22 | 1.35 | 0.564 | 14.0 | 3.6 | 10.5 | 268.7 | 254.7 | 1.1834 | 572.5 | 65 |
-| 7 | -9.96 | 40.39 | 40.41 | -0.05 | -0.002 | -0.1 | -0.1 | 0.1 | 251.7 | 240.6 | 1.1618 | 550.3 | 67 |
-| 8 | -2.30 | 40.42 | 39.32 | 2.77 | 0.140 | 3.6 | 7.0 | -3.5 | 256.6 | 243.1 | 1.1695 | 553.9 | 66 |
-| 9 | -3.10 | 40.06 | 40.10 | -0.10 | 0.472 | 11.8 | -0.2 | 12.0 | 258.6 | 255.7 | 1.1687 | 559.2 | 63 |
-| 10 | 4.64 | 39.72 | 39.12 | 1.52 | -0.389 | -9.8 | 4.0 | -13.8 | 264.6 | 254.1 | 1.1765 | 564.8 | 71 |
+| Sample | V_CP - V_REF (mV) | source (µA) | sink (µA) | mismatch (%) | error, buffer on V_CP (ps) | error (ps) | current part (ps) | timing part (ps) | UP width (ps) | DN width (ps) | ring (MHz) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -1.54 | 40.99 | 41.43 | -1.06 | 15.42 | 16.73 | -2.8 | 19.5 | 263.1 | 263.6 | 558.4 | 101 |
+| 2 | -2.62 | 38.57 | 38.97 | -1.04 | -5.88 | -3.17 | -2.6 | -0.6 | 254.0 | 243.6 | 556.9 | 104 |
+| 3 | -3.18 | 39.71 | 39.62 | 0.23 | -2.29 | 0.93 | 0.6 | 0.4 | 259.0 | 244.4 | 557.8 | 104 |
+| 4 | -3.42 | 39.76 | 40.16 | -1.01 | -17.09 | -13.87 | -2.6 | -11.3 | 264.6 | 237.3 | 558.0 | 100 |
+| 5 | -2.16 | 39.86 | 40.27 | -1.02 | 1.59 | 3.39 | -2.6 | 6.0 | 255.9 | 248.9 | 557.1 | 102 |
+| 6 | 11.60 | 40.62 | 40.16 | 1.13 | 14.88 | 3.09 | 3.0 | 0.1 | 268.6 | 254.9 | 573.7 | 107 |
+| 7 | -10.05 | 40.37 | 40.37 | 0.00 | -0.07 | 9.93 | 0.0 | 9.9 | 251.6 | 240.4 | 550.8 | 99 |
+| 8 | -2.38 | 40.36 | 39.25 | 2.77 | 4.73 | 6.89 | 7.0 | -0.1 | 256.6 | 242.9 | 556.5 | 102 |
+| 9 | -3.19 | 39.98 | 40.05 | -0.18 | 12.75 | 15.79 | -0.5 | 16.3 | 258.6 | 255.8 | 558.2 | 97 |
+| 10 | 4.54 | 39.59 | 39.10 | 1.24 | -9.21 | -13.84 | 3.2 | -17.1 | 264.4 | 254.0 | 567.0 | 94 |
 
-vcp_offset_pump and pump_mismatch are met in every sample. spe_mismatch is met in eight samples and missed in samples 4 and 1 (16.9 and 15.9 ps against 15 ps). Across the samples the signed error has a spread (sigma) of 10.6 ps, against 12.7 ps before, and the mismatch 1.3 % against 2.7 % (signoff's summaries of this run and of build/pumpbench/tt_samples_5). The signed V_CP offset has a sigma of 5.7 mV. The same cells with the op-amp of a few minutes earlier (build/pumpfix/final_samples) missed only in sample 4 (16.9 ps), with sample 1 at 14.7 ps, which shows how close sample 1 lies to the limit.
+vcp_offset_pump and pump_mismatch are met in every sample (11.60 mV in sample 6 and 2.77 % in sample 8, against 11.60 mV and 2.81 % with the buffer on V_CP). spe_mismatch is missed in samples 1 and 9 (16.73 and 15.79 ps against 15 ps). With the buffer on V_CP the comparison run missed in samples 4 and 1 (17.09 and 15.42 ps), and the clean-clone CI run of 42cf019 in samples 4, 1 and 6 (16.91, 15.33 and 15.15 ps). The spread (sigma) of the signed error is 10.7 ps against 10.8 ps.
 
-The timing part now dominates the spread alone. Its largest single term is the PFD's width difference, which reaches 27.2 ps in sample 4 (UP wider, so the sink runs longer), and with the width difference taken off the switch timing of the pump still scatters by about 7 ps (samples 6 and 10 give +24.4 and -3.3 ps). Without mismatch the PFD's UP is 6.6 to 11.0 ps wider than DN at the three corners, and the switch sizing above cancels it together with the pump's own part. 
-The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The samples of the PFD kept their draws through the pump's changes here (sample 4 gave the largest width difference before and after, 25.5 and 27.2 ps), and a sample near a limit can change side with a change elsewhere.
+The change in each sample's error follows its V_CP offset. A line through the ten samples gives -1.00 ps per mV of V_CP - V_REF and -0.14 ps at zero offset, and no sample lies more than 0.3 ps from it. With the dump node at V_REF, the common sources of the switch pairs step by the op-amp's offset at every steering edge, and the charge that this puts into V_CP comes to about 40 aC per mV, 1 ps per mV at 40 µA. Samples 6 and 7, with the largest offsets (+11.6 and -10.1 mV), moved from 14.9 to 3.1 ps and from -0.1 to 9.9 ps. The buffer's own random offset does not enter the change, because it moves the dump node in both designs alike. The corners without mismatch moved the same way: +3.2 ps at tt and +2.0 ps at ff_cold, with V_CP 2.8 to 3.0 mV below V_REF, and +5.3 ps at ss_hot, with V_CP 3.8 mV below V_REF and I_CP at 33.7 µA, where ss_hot's figure rose from 1.29 to 6.56 ps.
+
+The timing part still dominates the spread. Its largest single term is the PFD's width difference, which reaches 27.3 ps in sample 4 (UP wider, so the sink runs longer). Without mismatch the PFD's UP is 6.7 to 11.2 ps wider than DN at the three corners, and the switch sizing above cancels it together with the pump's own part.
+
+The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The input of the dump buffer moved to another net and no device was added, so every sample kept its draws, and the V_CP offsets of the two runs agree to 0.001 mV.
 
 ## Design failures
 
@@ -197,6 +221,7 @@ Earlier designs, from runs that are not kept:
 | mismatch 2.7 % at ff, 1.89 V, 105 °C | lvt PMOS mirror left its input cascode 0.11 V of V_SD, and DIBL set the source units 66 mV apart | standard-threshold main PMOS devices |
 | a 40 µA step moved the dump node 48 mV, still 15 mV off 30 ns later (tt) | 10 µA tail slewing 1.25 pF of Miller capacitance and a 48 µm output gate | 20 µA tail, 0.5 pF with 5 kΩ, output at L = 0.5 µm, 2 pF on the dump node |
 | transient stopped at 100 ns with a time step too small | ngspice's default maximum step against the 25 ns pulse train | maximum step of 200 ps |
+| the dump branch followed V_CP, not V_REF as the specification asks, so dr2_vref_move read 0 mV by construction and the dump node took V_CP's 40 to 70 mV steps in acquisition (build/cp_main_tt, parent commit 83b4864) | the buffer's input was VCP, and the VREF port reached only a wire estimate | the buffer's input on VREF, dump node -1.85 to +2.41 mV from V_REF at the three corners (build/cp_CORNER) |
 
 The pump-and-regulator bench:
 
@@ -212,10 +237,12 @@ The pump-and-regulator bench:
 
 ## Open points
 
-I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings of the block testbench runs (build/pumpbench/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
+I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings of the block testbench runs (build/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
 
-spe_mismatch is missed in two samples of ten (16.9 ps in sample 4, 15.9 ps in sample 1). What remains is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q.
+spe_mismatch is missed in two samples of ten (16.73 ps in sample 1, 15.79 ps in sample 9, build/pump_tt). The dump node at V_REF adds -1.00 ps per mV of the op-amp's offset to each sample, so a lower op-amp offset would now lower the error too. What remains besides is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q.
 
-The ring runs up to 1.5 % off 560 MHz in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
+The ring runs up to 2.4 % off 560 MHz (573.7 MHz in sample 6 of build/pump_tt) in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
 
-The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/pumpbench/cp_ff_hot). It stays under 175 µA at the three locked corners.
+The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/cp_ff_hot). It stays under 175 µA at the three locked corners.
+
+The dump node's offset from V_REF is held to 10 mV at the corners only. Under mismatch the buffer's random offset took it to 10.9 mV in one of ten samples of the chargepump deck's operating points (seed 8, build/dumpmc). The pump bench's samples already carry that offset in their static phase error, as they did with the buffer on V_CP, but a dump-offset row with samples would miss there. A larger input pair and load mirror would lower it, at the cost of the output stage's gate load, and have not been tried.
