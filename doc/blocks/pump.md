@@ -210,6 +210,25 @@ The timing part still dominates the spread. Its largest single term is the PFD's
 
 The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The input of the dump buffer moved to another net and no device was added, so every sample kept its draws, and the V_CP offsets of the two runs agree to 0.001 mV.
 
+### In the loop
+
+The transistor loop was run once at tt with the dump buffer on V_REF (`signoff sim -j 1 signoff/pll.toml loop --corner tt --out build/loop_tt` on commit 09064bd, extracted vco, 2889 s of CPU at a load of about 5). The other figures are from the clean-clone CI run of 42cf019 with the buffer on V_CP (doc/blocks/loop.md). The loop was not run at ss_hot or ff_cold with this change.
+
+| Figure (tt, N = 18) | buffer on V_CP | buffer on V_REF |
+|---|---|---|
+| static phase error, signed (ps) | -10.16 | -7.81 |
+| error peak to peak, window in lock (ps) | 3.4 | 4.6 |
+| V_CP - V_REF (mV) | 2.88 | 2.88 |
+| reference spur (dBc) | -61.8 | -58.8 |
+| largest V_CP - V_REF in the window in lock (mV) | 6.2 | 8.2 |
+| largest V_CP - V_REF after the 200 ps step (mV) | 36.2 | 41.1 |
+| model_agreement, 200 ps step (%) | 4.08 | 4.78 |
+| model_agreement_acquisition (%) | 14.33 | 14.19 |
+| power (mW) | 7.05 | 7.05 |
+| settling and window after the step (cycles) | 151, 77 | 151, 77 |
+
+The static phase error moved by +2.35 ps. The pump samples' -1.00 ps per mV gives +2.9 ps for the loop's 2.88 mV of V_CP offset if V_CP sits below V_REF, as it does in the pump bench at tt (-2.98 mV). The loop prints the offset's size only. The spikes on V_CP in lock grew by 2 mV and the spur rose by 3 dB, still 23.8 dB inside the -35 dBc limit. The buffer's input gate (about 38 fF) no longer loads V_CP, and the switches' common sources now step between V_REF and the spiking V_CP, and either can raise the spikes. The two were not separated by a run.
+
 ## Design failures
 
 Earlier designs, from runs that are not kept:
