@@ -49,6 +49,8 @@ let probe = i(vsupply)
 set ivdd = "$&probe"
 let probe = i(vcp)
 set ioff = "$&probe"
+* the dump node goes through its own vector, because a failed let keeps the vector's last value
+* and probe still holds a current there
 let dumpprobe = v(xpump.dump) - v(vref)
 set dumpoffset = "$&dumpprobe"
 alter vcp dc = 0.6
