@@ -47,7 +47,7 @@ The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirro
 
 ## Block testbench
 
-The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance. UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off. The dump node is read against V_REF at all nine operating points, which are both off, UP on and DN on, each at the three V_CP values (VDD/2 in place of V_REF with both off). At 0.6 V and 1.2 V, V_CP is about 0.3 V from V_REF, so a dump node that followed V_CP would read about ±300 mV there.
+The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance. UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off. The dump node is read against V_REF at all nine operating points, which are both off, UP on and DN on, each at the three V_CP values (VDD/2 in place of V_REF with both off). At 0.6 V and 1.2 V, V_CP is about 0.3 V from V_REF, so a dump node that followed V_CP would read about ±300 mV there. The planted fault tests/faults/dump_buffer_on_vcp.patch puts the buffer's input back on VCP, and on a patched copy of commit d050419 the deck gave dump_offset_low_mv = -302, -257 and -347 mV at tt, ss_hot and ff_cold (15.5, 13.9 and 19.4 s of CPU, build/faultcheck).
 
 The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz with 1.25 ns pulses (50 % width), which puts 5 % of I_CP on average into VCP and takes it from the dump node. From 2.1 µs, UP and DN are pulsed together for 250 ps, 20 times. V_REF is read through both trains against its mean over the 20 ns before them. With the buffer's gate on V_REF, this shows how much of the buffer's own movement reaches V_REF while it absorbs the one-sided train.
 
