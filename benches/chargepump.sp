@@ -49,16 +49,22 @@ let probe = i(vsupply)
 set ivdd = "$&probe"
 let probe = i(vcp)
 set ioff = "$&probe"
-let probe = v(xpump.dump) - v(vref)
-set dumpoffset = "$&probe"
+* the dump node goes through its own vector, because a failed let keeps the vector's last value
+* and probe still holds a current there
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffset = "$&dumpprobe"
 alter vcp dc = 0.6
 op
 let probe = i(vcp)
 set ioff06 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoff06 = "$&dumpprobe"
 alter vcp dc = 1.2
 op
 let probe = i(vcp)
 set ioff12 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoff12 = "$&dumpprobe"
 
 * up on
 alter vup dc = $vddval
@@ -67,14 +73,20 @@ alter vcp dc = $vrefval
 op
 let probe = i(vcp)
 set iup = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffup = "$&dumpprobe"
 alter vcp dc = 0.6
 op
 let probe = i(vcp)
 set iup06 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffup06 = "$&dumpprobe"
 alter vcp dc = 1.2
 op
 let probe = i(vcp)
 set iup12 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffup12 = "$&dumpprobe"
 
 * dn on
 alter vup dc = 0
@@ -85,14 +97,20 @@ alter vcp dc = $vrefval
 op
 let probe = -i(vcp)
 set idn = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffdn = "$&dumpprobe"
 alter vcp dc = 0.6
 op
 let probe = -i(vcp)
 set idn06 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffdn06 = "$&dumpprobe"
 alter vcp dc = 1.2
 op
 let probe = -i(vcp)
 set idn12 = "$&probe"
+let dumpprobe = v(xpump.dump) - v(vref)
+set dumpoffdn12 = "$&dumpprobe"
 
 * pulse trains
 alter vdn dc = 0
@@ -122,6 +140,13 @@ let i_vdd_ua = 1e6 * $ivdd
 let iref_ua = 1e6 * $iref
 let ibuf_ua = 1e6 * $ibuf
 let dump_offset_mv = 1000 * $dumpoffset
+
+* dump node against v_ref at all nine operating points, with v_cp held away from v_ref in six
+* each value goes in parentheses, because compose reads "a -b" as a difference
+* an empty value, from a dump node that was not found, leaves both figures empty
+compose dump_offsets values ($dumpoffset) ($dumpoff06) ($dumpoff12) ($dumpoffup) ($dumpoffup06) ($dumpoffup12) ($dumpoffdn) ($dumpoffdn06) ($dumpoffdn12)
+let dump_offset_high_mv = 1000 * vecmax(dump_offsets)
+let dump_offset_low_mv = 1000 * vecmin(dump_offsets)
 let vref_move_mv = 1000 * max(vref_high - vref_start, vref_start - vref_low)
 let dump_move_mv = 1000 * max(dump_high - dump_start, dump_start - dump_low)
 let pulse_charge_fc = 1e15 * 25n * icp_train
@@ -141,6 +166,8 @@ echo "iref_ua = $&iref_ua"
 echo "ibuf_ua = $&ibuf_ua"
 echo "v_iref = $viref"
 echo "dump_offset_mv = $&dump_offset_mv"
+echo "dump_offset_high_mv = $&dump_offset_high_mv"
+echo "dump_offset_low_mv = $&dump_offset_low_mv"
 echo "vref_move_mv = $&vref_move_mv"
 echo "dump_move_mv = $&dump_move_mv"
 echo "pulse_charge_fc = $&pulse_charge_fc"

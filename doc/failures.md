@@ -202,3 +202,9 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | Failure | Cause | Fix |
 |---|---|---|
 | MON_FLAG stayed 0 for a clock far off frequency, and the monitor bench could show a flag only with FB 1.4 % fast | windows ran only in LOCKED and were dropped on leaving it, while an integer-N loop in lock counts exactly 1024, so any clock wrong enough to matter dropped LOCKED first | windows run from CLOSE on in every state and are dropped only by an accepted DIV write, ENABLE low or reset, and a handshake that stalls for 64 REF cycles sets MON_FLAG with MON_COUNT at 0 (monitor bench cases off_frequency, stopped_in_lock, stopped_from_start and lock_lost) |
+
+## Dump branch (DR20)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the pump's dump branch did not return to V_REF, and dr2_vref_move read 0 mV at every corner by construction | chargepump bench on 83b4864 (build/cp_main_tt) | the dump buffer's input was VCP, and the pump's VREF port reached only a wire estimate, so the dump node followed V_CP's steps in acquisition and no pump device touched V_REF | the buffer's input on VREF: the dump node sits -1.85 to +2.41 mV from V_REF at tt, ss_hot and ff_cold (rows dr20_dump_offset_high and dr20_dump_offset_low), and dr2_vref_move reads 0.014 to 0.030 mV (build/cp_CORNER on d050419). The static phase error of each pump sample moved by -1.00 ps per mV of its V_CP offset, because the switches' common sources now step by the op-amp's offset (doc/blocks/pump.md) |
