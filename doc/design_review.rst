@@ -29,7 +29,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - dump current into the unbuffered V_REF net put V_REF's source impedance in series with Z_f
      - blocks lock
      - dump node on the pump's own unity-gain buffer
-     - row dr2_vref_move (chargepump bench, 5 % one-sided charge): 0 mV at the three corners in the clean-clone CI runs of c089b47 and c64558d, because the dump buffer now follows V_CP and no pump device touches V_REF
+     - row dr2_vref_move (chargepump bench, 5 % one-sided charge): 0.021, 0.014 and 0.030 mV at tt, ss_hot and ff_cold (branch run of d050419), with the dump buffer's input on V_REF (DR20); the earlier 0 mV came from a buffer on V_CP that left V_REF untouched
    * - DR3
      - V_MID inherited V_REF's ±18 % window
      - bandwidth, pushing, headroom
@@ -222,10 +222,10 @@ ring, logic and output benches were run on the extracted cell at tt, ss_hot and 
      - planted fault tests/faults/vco_band_unit_open.patch
      - the faults check of ``signoff run signoff/vco.toml`` (LVS)
 
-The pump's dump buffer now follows V_CP instead of V_REF. Because the op-amp holds V_CP at V_REF in lock and in
-the preset, the dump node still sits at V_REF, and the V_REF net is loaded by the op-amp's input alone. The
-change was made with the pump's mismatch attempts (doc/attempts/spe_mismatch.md) and is covered by row
-dr2_vref_move (chargepump bench), which reads 0 mV at every corner because no pump device touches V_REF.
+The pump's dump buffer follows V_REF, as the specification asks (DR20). Its input gate is the pump's only
+load on V_REF (37 to 39 fF against the bias block's 15 pF), and row dr2_vref_move reads 0.014 to 0.030 mV at
+the three corners. For a while the buffer had followed V_CP, which the op-amp holds at V_REF in lock, and
+dr2_vref_move then read 0 mV because no pump device touched V_REF.
 
 
 Review of the built specification
@@ -260,8 +260,8 @@ stand in signoff/pending under keys of their own until the parts that repair the
    * - DR20
      - the dump buffer's input is V_CP and the pump's VREF port reaches a wire estimate only, so dr2_vref_move reads 0 mV by construction
      - the specification's pump, dr2_vref_move
-     - not built yet: the buffer's input on V_REF and a row on the dump node's offset from V_REF, within 10 mV
-     - open, pending dr20_dump_to_vref; chargepump bench at three corners and the pump samples come with the repair
+     - the buffer's input on VREF (XMN17), sizes kept; rows dr20_dump_offset_high and dr20_dump_offset_low hold the dump node within 10 mV of V_REF over the chargepump deck's nine operating points
+     - chargepump bench (branch run of d050419): -1.83 to +2.21, -1.83 to +2.16 and -1.85 to +2.41 mV at tt, ss_hot and ff_cold, dr2_vref_move 0.021, 0.014 and 0.030 mV; pump samples at tt (branch run of 09064bd): each sample's static phase error moved by -1.00 ps per mV of its V_CP offset, worst 16.73 ps (sample 1); planted fault tests/faults/dump_buffer_on_vcp.patch caught by dr20_dump_offset_low (-302 mV at tt)
    * - DR21
      - the drawn oscillator has no guard ring, and the level shifter on raw VDD sits about 10 µm from a ring column
      - random jitter and pushing on a shared substrate
@@ -327,3 +327,7 @@ come from the faulted runs named there. The clean-clone CI run of commit 42cf019
      - one band capacitor unit of n2 left off its switch in layout/vco.tcl
      - lvs of signoff/vco.toml
      - tests/faults/vco_band_unit_open.patch (case V5)
+   * - F5
+     - the dump buffer's input (XMN17) wired to VCP in place of VREF
+     - dr20_dump_offset_low
+     - tests/faults/dump_buffer_on_vcp.patch, chargepump bench on a patched copy (branch run of f04b3a9): dump_offset_low_mv -302, -257 and -347 mV at tt, ss_hot and ff_cold

@@ -45,7 +45,7 @@ the source and run of every figure, and signoff/pending lists every row that is 
 | tspc_dff | spice/tspc_dff.spice | true single-phase-clock flop with reset, used by the PFD and the divider |
 | pfd | spice/pfd.spice | tristate PFD of two TSPC flops, reset through a delay, EN holds both in reset |
 | divider | spice/divider.spice | 4/5 prescaler with program and swallow counters, N = 4P + S from 14 to 18 |
-| pump | spice/pump.spice | cascoded current-steering pump, 4 × IREF, dump node on its own unity-gain buffer, which follows V_CP (held at V_REF by the op-amp) |
+| pump | spice/pump.spice | cascoded current-steering pump, 4 × IREF, dump node on its own unity-gain buffer, which follows V_REF |
 | opamp | spice/opamp.spice | self-biased folded-cascode OTA with lvt folding sinks, into a complementary self-biased stage |
 | regulator | spice/regulator.spice | the op-amp, the pass PMOS, R_C and C_C to VDD, the CAL preset network (V_MID, V_LOW, V_HIGH) |
 | loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |

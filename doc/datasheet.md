@@ -69,7 +69,7 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
                       +------------+
 ```
 
-The pump's sources are steered either to V_CP or to a dump node that a unity-gain buffer in the pump holds at V_CP, so no pump current reaches the V_REF net. The filter holds R1 = 2 kΩ, C1 = 4 pF, R2 = 2 kΩ and C2 = 200 pF of res_high_po and cap_mim_m3_1, and I_CP is 4 × IREF (40 µA at tt) for every N. While CAL is high the regulator holds V_REG at a preset fraction of VDD chosen by P1 P0, and pll_ctrl keeps PUMP_EN low, so the pump dumps both currents. The oscillator cell (vco) holds the ring, its band capacitors and switches, and the level shifter. It is the only drawn block (layout/vco.tcl). Every other block is a schematic with junction areas and estimated wire loads.
+The pump's sources are steered either to V_CP or to a dump node that a unity-gain buffer in the pump holds at V_REF, so the dump branch returns to V_REF and no pump current reaches the V_REF net. The filter holds R1 = 2 kΩ, C1 = 4 pF, R2 = 2 kΩ and C2 = 200 pF of res_high_po and cap_mim_m3_1, and I_CP is 4 × IREF (40 µA at tt) for every N. While CAL is high the regulator holds V_REG at a preset fraction of VDD chosen by P1 P0, and pll_ctrl keeps PUMP_EN low, so the pump dumps both currents. The oscillator cell (vco) holds the ring, its band capacitors and switches, and the level shifter. It is the only drawn block (layout/vco.tcl). Every other block is a schematic with junction areas and estimated wire loads.
 
 The pad driver (spice/driver.spice) is a non-inverting chain of four inverters on VDD with a taper of about 2.8, ending in 44 µm of NMOS and 108 µm of PMOS. Every NMOS is lvt and the first stage is 2/5 µm, which keeps the chain's delay short. That delay sits on raw VDD, so it moves with supply ripple and adds to the pushing at the pad. The last stage is sized for edges under 150 ps at ss_hot into 1 pF and no larger, because the 1 pF load alone takes 2.3 mW of the driver's 3.5 mW budget at 720 MHz.
 
@@ -500,7 +500,6 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items p
 | Entry | Case |
 |---|---|
 | dr19_band_choice | the model's band choice differs from pll_ctrl's at near ties, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 |
-| dr20_dump_to_vref | the pump's dump buffer follows V_CP, not V_REF, and no row judges the dump node's offset |
 | dr21_guard_rings | the drawn oscillator has no guard rings |
 | dr22_power_down | pll_core draws 417 µA at tt and 746 µA at ff_cold in pll_ctrl's OFF state |
 | dr25_supply_jitter | the model's supply jitter leaves out the divider's and PFD's delay on raw VDD and the pump current's supply dependence |
