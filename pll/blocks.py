@@ -149,27 +149,39 @@ def ring_table(figures, vdd, tau_preset_s, folder=None):
 
 
 def lock_figures(vdd, parameters, table, folder=None):
-    """For each N, the band the search selects at V_MID and K_VCO measured with rings at the lock
-    V_REG plus and minus LOCK_STEP; all rings of one level share a deck."""
-    points = {n: model.lock_point(parameters, table, n) for n in model.DIVIDES}
+    """For each N, every band the search can keep at V_MID and K_VCO measured with rings at the lock
+    V_REG plus and minus LOCK_STEP; all rings of one level share a deck. The usual band's figures carry
+    the plain names, and another band's carry its number."""
+    points = {}
+    for n in model.DIVIDES:
+        points[n] = model.lock_points(parameters, table, n)
+        if len(points[n]) > 2:
+            raise ValueError(f"the search can keep bands {[point[0] for point in points[n]]} at N = {n}, "
+                             f"more than the two that the figures name")
+    keys = [(n, point) for n in model.DIVIDES for point in points[n]]
     runs = {}
     for name, sign in (("below", -1), ("above", 1)):
-        entries = [(points[n][0], points[n][1] + sign * LOCK_STEP) for n in model.DIVIDES]
+        entries = [(point[0], point[1] + sign * LOCK_STEP) for _, point in keys]
         runs[name] = ring_run(f"ring_lock_{name}", entries, vdd, folder)
 
-    figures, measured = {}, {}
-    for index, n in enumerate(model.DIVIDES):
+    figures, measured = {}, {n: [] for n in model.DIVIDES}
+    for index, (n, point) in enumerate(keys):
+        band = point[0]
         below, above = runs["below"][index], runs["above"][index]
         gain = (above["frequency"] - below["frequency"]) / (above["supply"] - below["supply"])
         if not gain > 0:
-            raise ValueError(f"the band {points[n][0]} ring does not speed up with V_REG at N = {n}")
+            raise ValueError(f"the band {band} ring does not speed up with V_REG at N = {n}")
         middle = (above["supply"] + below["supply"]) / 2
         target = n * parameters.f_ref
         v_lock = middle + (target - (above["frequency"] + below["frequency"]) / 2) / gain
-        measured[n] = (points[n][0], float(v_lock), float(gain))
-        figures[f"lock_band_n{n}"] = int(points[n][0])
-        figures[f"lock_vreg_v_n{n}"] = float(v_lock)
-        figures[f"kvco_mhz_per_v_n{n}"] = float(gain / 1e6)
+        measured[n].append((band, float(v_lock), float(gain)))
+        suffix = "" if band == points[n][0][0] else f"_b{band}"
+        if suffix:
+            figures[f"lock_band_other_n{n}"] = int(band)
+        else:
+            figures[f"lock_band_n{n}"] = int(band)
+        figures[f"lock_vreg_v_n{n}{suffix}"] = float(v_lock)
+        figures[f"kvco_mhz_per_v_n{n}{suffix}"] = float(gain / 1e6)
     figures["lock_ring_current_ma"] = float(max(run["current"] for name in runs for run in runs[name]) * 1e3)
     return figures, measured
 
@@ -670,7 +682,6 @@ def model_figures(figures, folder=None):
     found, measured = lock_figures(vdd, parameters, table, folder)
     results, _, _ = model.figures(parameters, table, kvco_at_lock=measured)
     found.update(results)
-    found["bandwidth_spread_pct"] = 100 * (results["bandwidth_n18_mhz"] / results["bandwidth_n14_mhz"] - 1)
     return found
 
 
@@ -693,7 +704,6 @@ def margin_figures(folder=None, regulator=REGULATOR):
                          opamp_gain=10 ** (figures["regulator_gain_db"] / 20))
     results, _, _ = model.figures(parameters, table, kvco_at_lock=measured, lock_times=False)
     figures.update(results)
-    figures["bandwidth_spread_pct"] = 100 * (results["bandwidth_n18_mhz"] / results["bandwidth_n14_mhz"] - 1)
     return figures
 
 
@@ -707,8 +717,13 @@ def noise_figures(figures, folder=None):
             raise
         return {}
     parameters = model.parameters_from_blocks(figures)
-    points = [(n, int(figures[f"lock_band_n{n}"]), figures[f"lock_vreg_v_n{n}"], figures[f"kvco_mhz_per_v_n{n}"] * 1e6)
-              for n in model.DIVIDES]
+    points = []
+    for n in model.DIVIDES:
+        points.append((n, int(figures[f"lock_band_n{n}"]), figures[f"lock_vreg_v_n{n}"],
+                       figures[f"kvco_mhz_per_v_n{n}"] * 1e6))
+        if f"lock_band_other_n{n}" in figures:
+            band = int(figures[f"lock_band_other_n{n}"])
+            points.append((n, band, figures[f"lock_vreg_v_n{n}_b{band}"], figures[f"kvco_mhz_per_v_n{n}_b{band}"] * 1e6))
     return noise.figures(figures["vdd_v"], parameters, points, folder)
 
 

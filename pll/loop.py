@@ -55,7 +55,11 @@ class Unsettled(RuntimeError):
 
 
 def preset_band(blocks_figures):
-    """The band whose frequency at V_MID is nearest the 720 MHz target, as the band search leaves it."""
+    """The band that the band search keeps for 720 MHz from the bands' frequencies at V_MID. Where a
+    near tie lets it keep either of two, the usual one is run, because a second transistor loop would
+    double the bench."""
+    from pll import model
+
     frequencies = []
     for band in range(BANDS):
         key = f"f_mid_mhz_b{band}"
@@ -65,7 +69,7 @@ def preset_band(blocks_figures):
     frequencies = numpy.array(frequencies)
     if not numpy.all(numpy.isfinite(frequencies)):
         raise ValueError("a band frequency at V_MID is not finite")
-    return int(numpy.argmin(numpy.abs(frequencies - TARGET_HZ))), frequencies
+    return int(model.kept_bands(frequencies, TARGET_HZ)[0]), frequencies
 
 
 def method(corner):

@@ -1,3 +1,4 @@
+import itertools
 import math
 import sys
 from dataclasses import dataclass, fields, replace
@@ -264,33 +265,108 @@ def pulse_excess(parameters):
 
 # lock point
 
+WINDOW_CYCLES = 64
+SEARCH_TARGET = 64
+CLOSE_COUNTS = (63, 65)
+SEARCH_STEP = 16
+COUNT_LIMIT = 255
+
+
+def search(count):
+    """pll_ctrl's band search on window counts: count(band, window) is the count of window 0 to 3.
+
+    Three binary steps keep the slowest band that counts at least 64; the fourth window counts that
+    band again and keeps the next slower band, counted below 64 in an earlier step, only when it is
+    strictly nearer 64. Returns (band, how) with how "close", "reach" (an end band beyond 63 to 65)
+    or "fault" (the kept band more than 16 counts off).
+    """
+    code, slow, band = 0, None, 4
+    for window, bit in enumerate((2, 1, 0)):
+        measured = min(count(band, window), COUNT_LIMIT)
+        found = band if measured >= SEARCH_TARGET else code
+        if measured < SEARCH_TARGET:
+            slow = measured
+        code, band = found, found | bit
+
+    measured = min(count(band, 3), COUNT_LIMIT)
+    low, high = CLOSE_COUNTS
+    if band == 0 and measured < low or band == BANDS - 1 and measured > high:
+        return band, "reach"
+    kept, distance = band, abs(measured - SEARCH_TARGET)
+    if slow is not None and band != BANDS - 1 and SEARCH_TARGET - slow < distance:
+        kept, distance = band + 1, SEARCH_TARGET - slow
+    return kept, "close" if distance <= SEARCH_STEP else "fault"
+
+
+def window_counts(frequencies, target_hz):
+    """FB edges in a 64-cycle window for each band's frequency at V_MID, not rounded."""
+    return WINDOW_CYCLES * numpy.asarray(frequencies, dtype=float) / target_hz
+
+
+def search_outcomes(frequencies, target_hz):
+    """Every (band, how) of search, for the bands' frequencies at V_MID, with each window counting the
+    floor or the ceiling of its band's count, as FB's phase at that window decides, and the share of
+    the phases that give it when every window sees a phase of its own. A whole count falls one way only."""
+    counts = window_counts(frequencies, target_hz)
+    if counts.shape != (BANDS,) or not numpy.all(numpy.isfinite(counts)) or numpy.any(counts <= 0):
+        raise ValueError(f"band frequencies {list(frequencies)} are not {BANDS} positive numbers")
+    outcomes = {}
+    for ceilings in itertools.product((0, 1), repeat=4):
+        share = 1.0
+
+        def count(band, window):
+            nonlocal share
+            below = math.floor(counts[band])
+            fraction = counts[band] - below
+            share *= fraction if ceilings[window] else 1 - fraction
+            return below + ceilings[window]
+
+        outcome = search(count)
+        if share > 0:
+            outcomes[outcome] = outcomes.get(outcome, 0.0) + float(share)
+    return outcomes
+
+
+def kept_bands(frequencies, target_hz):
+    """The bands pll_ctrl can keep for the bands' frequencies at V_MID, the usual one first: that kept
+    over the largest share of FB phases, then the rest in order."""
+    outcomes = search_outcomes(frequencies, target_hz)
+    faults = [band for band, how in outcomes if how == "fault"]
+    if faults:
+        raise ValueError(f"the band search can end in FAULT at {target_hz / 1e6:.0f} MHz, band {faults[0]} "
+                         f"being more than {SEARCH_STEP} counts off")
+    shares = {}
+    for (band, _), share in outcomes.items():
+        shares[band] = shares.get(band, 0.0) + share
+    usual = max(sorted(shares), key=lambda band: shares[band])
+    return (usual, *sorted(band for band in shares if band != usual))
+
+
 def select_band(table, target_hz):
-    """The band search at V_MID: three binary steps that keep a band still fast enough, then the
-    neighbour counted in a fourth window and kept if nearer. Band 0 or band 7 stands where the target
-    lies beyond them (the REACH case)."""
-    frequencies = table.f_hz[:, 1]
-    code = 0
-    for bit in (4, 2, 1):
-        if frequencies[code | bit] >= target_hz:
-            code |= bit
-    neighbour = code + 1
-    if frequencies[code] >= target_hz and neighbour < BANDS and \
-            abs(frequencies[neighbour] - target_hz) < abs(frequencies[code] - target_hz):
-        code = neighbour
-    return code
+    """kept_bands of the band table."""
+    return kept_bands(table.f_hz[:, 1], target_hz)
 
 
-def lock_point(parameters, table, n):
-    """Band, V_REG and K_VCO where the selected band makes n times the reference."""
+def lock_point(parameters, table, n, band=None):
+    """Band, V_REG and K_VCO where the band makes n times the reference; without band, the usual band
+    of select_band."""
     if n not in DIVIDES:
         raise ValueError(f"N = {n} is not 14 to 18")
     target = n * parameters.f_ref
-    band = select_band(table, target)
+    if band is None:
+        band = select_band(table, target)[0]
     v_reg = table.voltage(band, target)
     if v_reg is None or v_reg > parameters.v_reg_max:
         raise ValueError(f"band {band} does not reach {target / 1e6:.0f} MHz below the dropout ceiling "
                          f"within the table at corner {table.corner}")
     return band, v_reg, table.gain(band, v_reg)
+
+
+def lock_points(parameters, table, n):
+    """lock_point in every band that pll_ctrl can keep at n, the usual band first."""
+    if n not in DIVIDES:
+        raise ValueError(f"N = {n} is not 14 to 18")
+    return [lock_point(parameters, table, n, band) for band in select_band(table, n * parameters.f_ref)]
 
 
 # continuous-time design check
@@ -790,34 +866,24 @@ def settling_cycles(parameters, table, *, n, band, v_reg0, phase_error0_s, limit
     raise ValueError(f"no lock within {limit} reference cycles at N = {n}, band {band}")
 
 
-WINDOW_CYCLES = 64
-CLOSE_COUNTS = (63, 65)
+def close_levels(parameters, table, n, band=None):
+    """V_REG levels the loop can close from at N in the band (the usual band without one): V_MID, or
+    the REACH preset where the end band's count at V_MID lies outside 63 to 65. A count within one of
+    that range can fall either side with FB's phase, so both levels are returned there."""
+    band, _, _ = lock_point(parameters, table, n, band)
+    hows = {how for kept, how in search_outcomes(table.f_hz[:, 1], n * parameters.f_ref) if kept == band}
+    if not hows:
+        raise ValueError(f"the band search never keeps band {band} at N = {n}")
+    reach = parameters.v_low if band == BANDS - 1 else parameters.v_high
+    return [level for how, level in (("close", parameters.v_mid), ("reach", reach)) if how in hows]
 
 
-def close_levels(parameters, table, n):
-    """V_REG levels the loop can close from at N: V_MID, or the REACH preset where the end band's
-    count at V_MID lies outside 63 to 65. A count within one of that range can fall either side with
-    FB's phase, so both levels are returned there."""
-    band, _, _ = lock_point(parameters, table, n)
-    count = WINDOW_CYCLES * table.frequency(band, parameters.v_mid) / (n * parameters.f_ref)
-    low, high = CLOSE_COUNTS
-    if band == BANDS - 1 and count > high:
-        reach = parameters.v_low
-        certain = count >= high + 1
-    elif band == 0 and count < low:
-        reach = parameters.v_high
-        certain = count <= low - 1
-    else:
-        return [parameters.v_mid]
-    return [reach] if certain else [parameters.v_mid, reach]
-
-
-def lock_time(parameters, table, n, limit=4000):
-    """Seconds from the loop closing in the selected band to the lock criterion, the worst over the
-    levels of close_levels and over FB closing 10 ns early, in phase and 10 ns late, since CLOSE does
-    not align FB with REF."""
-    band, _, _ = lock_point(parameters, table, n)
-    levels = close_levels(parameters, table, n)
+def lock_time(parameters, table, n, band=None, limit=4000):
+    """Seconds from the loop closing in the band (the usual band without one) to the lock criterion,
+    the worst over the levels of close_levels and over FB closing 10 ns early, in phase and 10 ns late,
+    since CLOSE does not align FB with REF."""
+    band, _, _ = lock_point(parameters, table, n, band)
+    levels = close_levels(parameters, table, n, band)
 
     # a table that stops short of the REACH preset cannot give this figure, and V_MID would understate it
     lowest, highest = BELOW * table.v_low, ABOVE * table.v_high
@@ -833,28 +899,47 @@ def lock_time(parameters, table, n, limit=4000):
 
 # corner figures
 
-def figures(parameters, table, kvco_at_lock=None, lock_times=True):
-    """Model figures over N = 14 to 18: worst margin, bandwidth spread, DR1 ends and lock time.
+def _worst(values, pick):
+    """The (n, band) key of the worst value and the value; pick is min or max."""
+    key = pick(values, key=values.get)
+    return key, values[key]
 
-    kvco_at_lock maps N to (band, v_reg, K_VCO) measured at the lock point; without it the table's
-    slope stands in.
+
+def figures(parameters, table, kvco_at_lock=None, lock_times=True):
+    """Model figures over N = 14 to 18, each at the worst band that pll_ctrl can keep: worst margin,
+    bandwidth spread, DR1 ends and lock time, with the N and band that gave each.
+
+    kvco_at_lock maps N to a list of (band, v_reg, K_VCO) measured at the lock point of every band
+    that the search can keep; without it the table's slope stands in.
     """
-    points = {}
-    for n in DIVIDES:
-        points[n] = kvco_at_lock[n] if kvco_at_lock else lock_point(parameters, table, n)
-    rows = {n: loop_margins(parameters, points[n][2], n) for n in DIVIDES}
-    bandwidths = [rows[n]["bandwidth_mhz"] for n in DIVIDES]
-    result = {
-        "phase_margin_deg": min(row["phase_margin_deg"] for row in rows.values()),
-        "bandwidth_min_mhz": min(bandwidths),
-        "bandwidth_max_mhz": max(bandwidths),
-        "bandwidth_n14_mhz": rows[14]["bandwidth_mhz"],
-        "bandwidth_n18_mhz": rows[18]["bandwidth_mhz"],
+    points = {n: kvco_at_lock[n] if kvco_at_lock else lock_points(parameters, table, n) for n in DIVIDES}
+    rows = {(n, band): loop_margins(parameters, kvco, n) for n in DIVIDES for band, _, kvco in points[n]}
+    result = {}
+    for prefix, unit, figure, pick in (("phase_margin", "deg", "phase_margin_deg", min),
+                                       ("bandwidth_min", "mhz", "bandwidth_mhz", min),
+                                       ("bandwidth_max", "mhz", "bandwidth_mhz", max)):
+        (n, band), value = _worst({key: row[figure] for key, row in rows.items()}, pick)
+        result.update({f"{prefix}_{unit}": value, f"{prefix}_n": n, f"{prefix}_band": band})
+
+    # DR1 is judged at the pair of bands farthest from equal bandwidths
+    spreads = {(low[0], high[0]): 100 * (rows[(18, high[0])]["bandwidth_mhz"] / rows[(14, low[0])]["bandwidth_mhz"] - 1)
+               for low in points[14] for high in points[18]}
+    (low, high), _ = _worst({key: abs(value) for key, value in spreads.items()}, max)
+    result.update({
+        "bandwidth_spread_pct": spreads[(low, high)],
+        "bandwidth_spread_band_n14": low,
+        "bandwidth_spread_band_n18": high,
+        "bandwidth_spread_low_pct": min(spreads.values()),
+        "bandwidth_spread_high_pct": max(spreads.values()),
+        "bandwidth_n14_mhz": rows[(14, low)]["bandwidth_mhz"],
+        "bandwidth_n18_mhz": rows[(18, high)]["bandwidth_mhz"],
         "unity_min_mhz": min(row["unity_mhz"] for row in rows.values()),
         "peaking_max_db": max(row["peaking_db"] for row in rows.values()),
-    }
+    })
     if lock_times:
-        result["lock_time_us"] = max(lock_time(parameters, table, n) for n in DIVIDES) * 1e6
+        times = {(n, band): lock_time(parameters, table, n, band) for n, band in rows}
+        (n, band), value = _worst(times, max)
+        result.update({"lock_time_us": value * 1e6, "lock_time_n": n, "lock_time_band": band})
     return result, points, rows
 
 

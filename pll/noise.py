@@ -932,6 +932,10 @@ def figures(vdd, parameters, lock_points, folder):
 
     fastest = max(lock_points, key=lambda point: point[0])
 
+    # a second band at one N, where the band search can keep either, is named by its band
+    names = [f"n{n}" + (f"_b{band}" if any(other[0] == n for other in lock_points[:index]) else "")
+             for index, (n, band, _, _) in enumerate(lock_points)]
+
     # each job has its own folder, because every run rewrites its folder's .spiceinit
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         edge_job = pool.submit(edge_noise, vdd, fastest[1], fastest[2], fastest[0], parameters.f_ref,
@@ -939,8 +943,8 @@ def figures(vdd, parameters, lock_points, folder):
         pump_job = pool.submit(pump_noise, vdd, duty, folder / "noise_pump")
         path_job = pool.submit(path_sensitivity, vdd, fastest[1], fastest[2], 1 / (fastest[0] * parameters.f_ref),
                                folder / "noise_path", f"n{fastest[0]}")
-        jobs = [pool.submit(lock_point_noise, vdd, parameters, tuple(point), folder / f"noise_n{point[0]}")
-                for point in lock_points]
+        jobs = [pool.submit(lock_point_noise, vdd, parameters, tuple(point), folder / f"noise_{name}")
+                for point, name in zip(lock_points, names)]
         pump = pump_job.result()
         shifter, driver = path_job.result()
         edges = edge_job.result()
@@ -972,6 +976,7 @@ def figures(vdd, parameters, lock_points, folder):
         "random_jitter_ps": worst["jitter"],
         "phase_noise_dbc_1mhz": float(numpy.interp(math.log(SPOT_HZ), numpy.log(SWEEP_HZ), dbc_per_hz(worst["total"]))),
         "noise_worst_n": worst["n"],
+        "noise_worst_band": worst["band"],
     }
     for name in SOURCES:
         result[f"jitter_{name}_ps"] = worst["sources"][name]
@@ -986,8 +991,8 @@ def figures(vdd, parameters, lock_points, folder):
         result[f"jitter_ring_{node}_ps"] = jitter_ps(SWEEP_HZ, alone[node], worst["f_out"])
     for name, variance in edges.items():
         result[f"edge_{name}_fs"] = math.sqrt(variance) * 1e15
-    for row in rows:
-        result[f"random_jitter_n{row['n']}_ps"] = row["jitter"]
+    for name, row in zip(names, rows):
+        result[f"random_jitter_{name}_ps"] = row["jitter"]
     result["supply_jitter_pp_ps"] = max(row["supply_pp"] for row in rows)
     result["shifter_delay_ps_per_v"] = shifter * 1e12
     result["driver_delay_ps_per_v"] = driver * 1e12

@@ -268,7 +268,9 @@ def cpu_seconds():
 
 
 def lock_point(corner_name):
-    """Band and V_REG of the 560 MHz lock point from the corner's committed band table."""
+    """Band and V_REG of the 560 MHz lock point from the corner's committed band table, in the band the
+    search keeps over most FB phases; the pump sees the band only through the ring's load, so a near
+    tie does not earn a second set of samples."""
     from pll import bandtable, model
 
     table = bandtable.read(bandtable.path(corner_name))

@@ -253,7 +253,8 @@ def window(ripple_hz):
 # lock points
 
 def lock_points(corner_name):
-    """(n, band, v_reg, kvco) for each N: the band that the controller selects and the V_REG where it makes N x F_REF."""
+    """(n, band, v_reg, kvco) for each N and every band that the controller can keep there, with the V_REG
+    where it makes N x F_REF; the usual band comes first."""
     from pll import bandtable, model
 
     table = bandtable.read(bandtable.path(corner_name))
@@ -262,8 +263,8 @@ def lock_points(corner_name):
     parameters = model.LoopParameters.nominal(table)
     points = []
     for n in DIVIDES:
-        band, v_reg, kvco = model.lock_point(parameters, table, n)
-        points.append((n, int(band), float(v_reg), float(kvco)))
+        for band, v_reg, kvco in model.lock_points(parameters, table, n):
+            points.append((n, int(band), float(v_reg), float(kvco)))
     return points
 
 
@@ -369,10 +370,11 @@ def run(folder=None):
     figures = {"ripple_hz": ripple_hz}
     cpu = _cpu()
 
-    # one lock point, the one with the larger K_VCO VDD / f (DR6)
+    # one lock point, the one with the largest K_VCO VDD / f (DR6), over every band the controller can keep
     points = lock_points(corner["name"])
-    for point in points:
-        figures[f"kvco_vdd_over_f_n{point[0]}"] = gain_ratio(point, vdd)
+    for index, point in enumerate(points):
+        other = any(earlier[0] == point[0] for earlier in points[:index])
+        figures[f"kvco_vdd_over_f_n{point[0]}" + (f"_b{point[1]}" if other else "")] = gain_ratio(point, vdd)
     n, band, v_reg, _ = steepest(points, vdd)
     target = n * F_REF
     figures["n"] = n

@@ -50,7 +50,10 @@ def test_blocks_prints_figures_and_cpu_time(stand_in, monkeypatch, capsys):
     assert float(values["kvco_mhz_per_v_b7"]) == pytest.approx(550.0, rel=1e-3)
     assert float(values["random_jitter_ps"]) == 12.5
     assert float(values["phase_margin_deg"]) > 0
-    assert [point[0] for point in calls[0]] == [14, 15, 16, 17, 18]
+    # the stand-in bands run 1000 - 80 band MHz, so N = 14 (68.6 and 59.4 counts) and N = 18 (67.6 and 60.4)
+    # each lie within a count of a tie
+    assert [point[:2] for point in calls[0]] == [(14, 5), (14, 6), (15, 5), (16, 4), (17, 4), (18, 3), (18, 4)]
+    assert values["lock_band_other_n14"] == "6" and values["lock_band_other_n18"] == "4"
     assert float(values["cpu_s"]) > 0
 
 

@@ -224,13 +224,136 @@ def test_lock_index_either_order():
 def test_band_selection_keeps_the_nearer_neighbour():
     table = linear_table(f_mid=1000e6, step=0.85)
     frequencies = table.f_hz[:, 1]
-    assert model.select_band(table, frequencies[3] * 0.99) == 3
-    assert model.select_band(table, frequencies[3] * 0.95) == 3
-    assert model.select_band(table, frequencies[4] * 1.03) == 4
-    assert model.select_band(table, frequencies[0] * 1.2) == 0
-    assert model.select_band(table, frequencies[7] * 0.5) == 7
+    assert model.select_band(table, frequencies[3] * 0.99) == (3,)
+    assert model.select_band(table, frequencies[3] * 0.95) == (3,)
+    assert model.select_band(table, frequencies[4] * 1.03) == (4,)
+    assert model.select_band(table, frequencies[0] * 1.2) == (0,)
+    assert model.select_band(table, frequencies[7] * 0.5) == (7,)
     with pytest.raises(ValueError):
         model.lock_point(model.LoopParameters.nominal(table), table.scaled(3.0), 14)
+
+
+def counted(counts, seen=None):
+    """A window count that is the band's own whole count, noting the bands in the order counted."""
+    def count(band, window):
+        if seen is not None:
+            seen.append(band)
+        return counts[band]
+    return count
+
+
+def around(band, fast, slow):
+    """Whole counts for bands 0 to 7, with band counting fast, band + 1 slow and the rest 12 apart beyond."""
+    return [fast + 12 * (band - other) if other <= band else slow - 12 * (other - band - 1) for other in range(8)]
+
+
+def test_search_steps_through_the_binary_code_then_counts_the_code_again():
+    seen = []
+    assert model.search(counted(around(3, 68, 59), seen)) == (3, "close")
+    assert seen == [4, 2, 3, 3]
+    seen = []
+    assert model.search(counted(around(5, 66, 55), seen)) == (5, "close")
+    assert seen == [4, 6, 5, 5]
+    seen = []
+    assert model.search(counted(around(0, 64, 50), seen)) == (0, "close")
+    assert seen == [4, 2, 1, 0]
+
+
+@pytest.mark.parametrize("fast, slow, kept", [
+    (69, 59, 3), (68, 60, 3),   # 5 against 5 and 4 against 4: a tie keeps the faster band
+    (69, 60, 4), (68, 59, 3),   # 5 against 4 and 4 against 5
+    (65, 50, 3), (75, 63, 4)])
+def test_slower_band_only_when_strictly_nearer(fast, slow, kept):
+    assert model.search(counted(around(3, fast, slow))) == (kept, "close")
+
+
+def test_a_tie_keeps_the_faster_band_at_every_pair():
+    for band in range(7):
+        assert model.search(counted(around(band, 70, 58))) == (band, "close")
+        assert model.search(counted(around(band, 70, 59))) == (band + 1, "close")
+
+
+def test_search_counts_that_change_between_windows():
+    # band 3 counts 64 in its binary step and 63 in the fourth window, beside band 4's 54
+    counts = {3: iter([64, 63])}
+
+    def count(band, window):
+        return next(counts[band]) if band in counts else around(3, 64, 54)[band]
+
+    assert model.search(count) == (3, "close")
+
+
+@pytest.mark.parametrize("end, count, how", [(7, 65, "close"), (7, 66, "reach"), (0, 63, "close"), (0, 62, "reach")])
+def test_end_bands_reach_outside_63_to_65(end, count, how):
+    counts = [count - 12 * band for band in range(8)] if end == 0 else [count + 12 * (7 - band) for band in range(8)]
+    assert model.search(counted(counts)) == (end, how)
+
+
+def test_a_kept_band_beyond_16_counts_is_a_fault():
+    assert model.search(counted(around(3, 90, 40))) == (4, "fault")
+    assert model.search(counted(around(3, 80, 40))) == (3, "close")
+    table = linear_table(f_mid=1000e6, step=0.5)
+    with pytest.raises(ValueError, match="FAULT"):
+        model.select_band(table, table.f_hz[3, 1] * 0.75)
+
+
+def test_counts_saturate_at_255():
+    assert model.search(counted([400] * 7 + [66])) == (7, "reach")
+    assert model.search(counted([400] * 7 + [64])) == (7, "close")
+
+
+def tied_table(fast, slow, n=14):
+    """linear_table with bands 3 and 4 counting fast and slow at V_MID for N = n."""
+    target = n * model.F_REF
+    frequencies = [target * (fast / 64) * (fast / slow) ** (3 - band) for band in range(8)]
+    table = linear_table()
+    return replace(table, f_hz=table.f_hz / table.f_hz[:, 1:2] * numpy.array(frequencies)[:, None])
+
+
+def test_near_tie_returns_both_bands_with_their_shares():
+    # 68.9 and 59.2 counts, as at tt and N = 14: band 4 only where they fall as 69 and 60
+    outcomes = model.search_outcomes(tied_table(68.9, 59.2).f_hz[:, 1], 14 * model.F_REF)
+    assert outcomes.keys() == {(3, "close"), (4, "close")}
+    assert outcomes[(4, "close")] == pytest.approx(0.9 * 0.2, abs=1e-9)
+    assert sum(outcomes.values()) == pytest.approx(1.0)
+    assert model.select_band(tied_table(68.9, 59.2), 14 * model.F_REF) == (3, 4)
+
+    # the same tie the other way round: band 4 usual where both counts mostly round up
+    assert model.select_band(tied_table(68.1, 59.9), 14 * model.F_REF) == (3, 4)
+    assert model.select_band(tied_table(68.2, 59.95), 14 * model.F_REF) == (3, 4)
+    assert model.select_band(tied_table(68.05, 59.95), 14 * model.F_REF) == (3, 4)
+    assert model.select_band(tied_table(68.95, 59.95), 14 * model.F_REF) == (4, 3)
+
+
+def test_counts_a_full_count_from_a_tie_give_one_band():
+    assert model.select_band(tied_table(67.9, 58.2), 14 * model.F_REF) == (3,)
+    assert model.select_band(tied_table(69.5, 60.6), 14 * model.F_REF) == (4,)
+    assert model.select_band(tied_table(68.0, 60.0), 14 * model.F_REF) == (3,)
+    assert model.select_band(tied_table(69.0, 60.0), 14 * model.F_REF) == (4,)
+
+
+def test_continuous_nearness_is_not_the_rule():
+    # band 4 is nearer in frequency (4.8 against 4.9 counts), yet the counts keep band 3 unless they fall as 69, 60
+    table = tied_table(68.9, 59.2)
+    frequencies = table.f_hz[:, 1]
+    target = 14 * model.F_REF
+    assert abs(frequencies[4] - target) < abs(frequencies[3] - target)
+    assert model.select_band(table, target)[0] == 3
+
+
+def test_committed_tt_table_keeps_band_3_or_4_at_n_14():
+    from pll import bandtable
+    table = bandtable.read(bandtable.path("tt"))
+    assert model.select_band(table, 14 * model.F_REF) == (3, 4)
+    assert [point[0] for point in model.lock_points(model.LoopParameters.nominal(table), table, 14)] == [3, 4]
+    assert model.lock_point(model.LoopParameters.nominal(table), table, 14)[0] == 3
+    assert model.lock_point(model.LoopParameters.nominal(table), table, 14, band=4)[0] == 4
+
+
+@pytest.mark.parametrize("frequencies", [[700e6] * 7, [700e6] * 7 + [math.nan], [700e6] * 7 + [-1.0], []])
+def test_garbled_band_frequencies_fail(frequencies):
+    with pytest.raises(ValueError):
+        model.search_outcomes(frequencies, 560e6)
 
 
 def test_lock_point_solves_the_band_curve():
@@ -273,14 +396,70 @@ def test_design_margins_match_the_filter_table():
 def test_figures_take_the_worst_over_n():
     table = linear_table()
     parameters = model.LoopParameters.nominal(table)
-    points = {n: (0, 1.17, 1000e6 * (1 + 0.1 * (n - 14))) for n in model.DIVIDES}
+    points = {n: [(0, 1.17, 1000e6 * (1 + 0.1 * (n - 14)))] for n in model.DIVIDES}
     result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
-    assert result["bandwidth_min_mhz"] == pytest.approx(rows[14]["bandwidth_mhz"])
-    assert result["bandwidth_max_mhz"] == pytest.approx(rows[18]["bandwidth_mhz"])
+    assert result["bandwidth_min_mhz"] == pytest.approx(rows[(14, 0)]["bandwidth_mhz"])
+    assert result["bandwidth_max_mhz"] == pytest.approx(rows[(18, 0)]["bandwidth_mhz"])
+    assert (result["bandwidth_min_n"], result["bandwidth_max_n"]) == (14, 18)
     reversed_points = {n: points[32 - n] for n in model.DIVIDES}
     result, _, rows = model.figures(parameters, table, kvco_at_lock=reversed_points, lock_times=False)
-    assert result["bandwidth_min_mhz"] == pytest.approx(rows[18]["bandwidth_mhz"])
+    assert result["bandwidth_min_mhz"] == pytest.approx(rows[(18, 0)]["bandwidth_mhz"])
     assert result["phase_margin_deg"] == min(row["phase_margin_deg"] for row in rows.values())
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_figures_take_the_worst_band_at_a_tie(order):
+    table = linear_table()
+    parameters = model.LoopParameters.nominal(table)
+    points = {n: [(2, 1.17, 1000e6)] for n in model.DIVIDES}
+    points[14] = [(3, 1.17, 1000e6), (4, 1.17, 1200e6)][::order]
+    points[18] = [(2, 1.17, 800e6), (1, 1.17, 1000e6)][::order]
+    result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
+    bandwidth = {key: row["bandwidth_mhz"] for key, row in rows.items()}
+    assert len(rows) == 7
+    assert result["bandwidth_max_mhz"] == pytest.approx(bandwidth[(14, 4)])
+    assert (result["bandwidth_max_n"], result["bandwidth_max_band"]) == (14, 4)
+    assert (result["bandwidth_min_n"], result["bandwidth_min_band"]) == (18, 2)
+
+    # the DR1 spread at the pair farthest from equal: N = 18 in band 2 against N = 14 in band 4
+    spread = 100 * (bandwidth[(18, 2)] / bandwidth[(14, 4)] - 1)
+    assert spread < -20
+    assert result["bandwidth_spread_pct"] == pytest.approx(spread)
+    assert (result["bandwidth_spread_band_n14"], result["bandwidth_spread_band_n18"]) == (4, 2)
+    assert result["bandwidth_spread_low_pct"] == pytest.approx(spread)
+    assert result["bandwidth_spread_high_pct"] == pytest.approx(100 * (bandwidth[(18, 1)] / bandwidth[(14, 3)] - 1))
+    assert result["bandwidth_n14_mhz"] == pytest.approx(bandwidth[(14, 4)])
+    assert result["bandwidth_n18_mhz"] == pytest.approx(bandwidth[(18, 2)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spread_picks_the_larger_excess_either_side(order):
+    table = linear_table()
+    parameters = model.LoopParameters.nominal(table)
+    points = {n: [(2, 1.17, 1000e6)] for n in model.DIVIDES}
+    points[14] = [(3, 1.17, 700e6), (4, 1.17, 900e6)][::order]
+    points[18] = [(2, 1.17, 1100e6)]
+    result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
+    spreads = {band: 100 * (rows[(18, 2)]["bandwidth_mhz"] / rows[(14, band)]["bandwidth_mhz"] - 1) for band in (3, 4)}
+    assert spreads[3] > abs(spreads[4]) > 0
+    assert result["bandwidth_spread_pct"] == pytest.approx(spreads[3])
+    assert result["bandwidth_spread_band_n14"] == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_time_at_the_slower_band(monkeypatch, order):
+    table = tied_table(68.9, 59.2)
+    parameters = model.LoopParameters.nominal(table)
+    slow_band = 4 if order == 1 else 3
+
+    def settling(*args, band, **keywords):
+        return 500 if band == slow_band else 200
+
+    monkeypatch.setattr(model, "settling_cycles", settling)
+    result, points, _ = model.figures(parameters, table)
+    assert [point[0] for point in points[14]] == [3, 4]
+    assert result["lock_time_us"] == pytest.approx(500 * PERIOD * 1e6)
+    assert (result["lock_time_n"], result["lock_time_band"]) == (14, slow_band)
 
 
 @pytest.mark.parametrize("change", [dict(r2=-2e3), dict(c2=float("nan")), dict(icp_up=-1e-6), dict(v_high=1.9),

@@ -386,7 +386,8 @@ def test_run_with_fb_at_rest_fails():
 
 def test_lock_points_from_the_band_table():
     points = pushing.lock_points("tt")
-    assert [point[0] for point in points] == [14, 18]
+    # N = 14 lies within a count of a tie between bands 3 and 4 at tt
+    assert [point[:2] for point in points] == [(14, 3), (14, 4), (18, 2)]
     for n, band, v_reg, kvco in points:
         assert 0 <= band <= 7
         assert 0.8 < v_reg < 1.6

@@ -75,33 +75,23 @@ def lock_window(counts):
     return None
 
 
-def tied_bands(band_table, n, band):
-    """Neighbours of band whose distance from 64 counts at V_MID lies within one count of band's own,
-    where the quantised window count decides between them."""
-    counts = 64 * band_table.f_hz[:, 1] / (n * model.F_REF)
-    return {other for other in (band - 1, band + 1) if 0 <= other < len(counts)
-            and abs(abs(counts[other] - 64) - abs(counts[band] - 64)) < 1}
-
-
 async def lock(dut, feedback, n, limit=LOCK_LIMIT, what="lock"):
-    """Waits for LOCKED and checks the band and V_REG against the model's lock point, or against a
-    band tied with it within one count."""
+    """Waits for LOCKED and checks the band against those the model's search can keep, and V_REG
+    against that band's lock point."""
     start = feedback.cycle
     cycles = await wait_for(dut, lambda: state(dut) == STATE["LOCKED"], limit)
     assert cycles is not None, f"{what}: no lock within {limit} cycles, states {feedback.history[-12:]}"
     windows = list(feedback.windows)
     assert lock_window(windows) == len(windows), f"{what}: LOCKED after the windows {windows} in LOCKING"
-    band, v_reg, _ = model.lock_point(feedback.parameters, feedback.table, n)
     kept = int(dut.band.value)
-    if kept != band and kept in tied_bands(feedback.table, n, band):
-        dut._log.info("%s: band %d kept, tied within one count with the lock point's band %d", what, kept, band)
-        band, v_reg = kept, feedback.table.voltage(kept, n * model.F_REF)
-    assert kept == band, f"{what}: locked in band {kept}, lock point band {band}"
+    bands = model.select_band(feedback.table, n * model.F_REF)
+    assert kept in bands, f"{what}: locked in band {kept}, the search keeps {bands}"
+    band, v_reg, _ = model.lock_point(feedback.parameters, feedback.table, n, kept)
     assert int(dut.div.value) == n
     assert int(dut.locked.value) == 1
     assert abs(feedback.loop.v_reg - v_reg) < 5e-3, \
         f"{what}: V_REG {feedback.loop.v_reg:.4f} V, lock point {v_reg:.4f} V"
-    dut._log.info("%s: N = %d locked in band %d after %d cycles, V_REG %.4f V", what, n, band,
+    dut._log.info("%s: N = %d locked in band %d of %s after %d cycles, V_REG %.4f V", what, n, band, bands,
                   feedback.cycle - start, feedback.loop.v_reg)
     return feedback.cycle - start
 
@@ -124,15 +114,10 @@ async def until_state(dut, name, limit, extra=lambda: True):
 # lock at every N with every corner's band table
 
 def reach_expected(band_table, n):
-    """Whether the search must go through REACH: band 7 counting 66 or more, or band 0 counting 62 or
-    less, at V_MID. None where the count can fall either side of that with FB's phase."""
-    band = model.select_band(band_table, n * model.F_REF)
-    count = 64 * band_table.f_hz[band, 1] / (n * model.F_REF)
-    if band == 7 and count > max(GOOD_COUNTS):
-        return True if count >= max(GOOD_COUNTS) + 1 else None
-    if band == 0 and count < min(GOOD_COUNTS):
-        return True if count <= min(GOOD_COUNTS) - 1 else None
-    return False
+    """Whether the search must go through REACH (band 7 counting 66 or more, or band 0 counting 62 or
+    less, at V_MID), or None where the counts can fall either way with FB's phase."""
+    hows = {how for _, how in model.search_outcomes(band_table.f_hz[:, 1], n * model.F_REF)}
+    return None if len(hows) > 1 else hows == {"reach"}
 
 @cocotb.test()
 @cocotb.parametrize(corner=CORNERS, n=DIVIDES)
