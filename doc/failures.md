@@ -196,3 +196,9 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the ring's offset in pll_core from the ring bench read 0.9 to 2.4 mV | the pulse runs of the blocks bench, loop1_CORNER | the same plate drift during the 1.4 µs pulse run and the CAL run | with the plates started at their level the CAL run reads 0.23 mV at tt and -0.12 mV at ss_hot, and the loop bench takes the offset from its own CAL run |
 | the regulator bench took 391 s of CPU at tt, three quarters of it for a 600 ns transient that feeds no row | reg_whole | the ring copy of the cal-release transient sat in the same deck as the preset and ac copies, so every transient evaluated every copy | the cal release is its own deck, regulator_release (90 and 37 s, reg_split and reg_release) |
 
+
+## Band choice (DR19)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the blocks bench judged DR1 at tt with band 4 for N = 14 (+3.4 %), where pll_ctrl keeps band 3 unless band 3 counts 69 and band 4 counts 60 (-8.64 % with band 3) | blocks bench of the clean-clone CI run of 42cf019 (model) | model.select_band compared continuous frequencies at V_MID with a strict less-than, while pll_ctrl compares integer window counts, each the floor or ceiling of the ideal count with FB's phase | model.search applies pll_ctrl's rule to integer counts, select_band returns every band it can keep over the floor and ceiling of each window, and the blocks and margins benches judge the worst band; tests/test_band_search.py checks the model against pll_ctrl in Icarus on every committed band table (build/blocks_tt on cdc81b9: -8.64 % at band 3) |

@@ -39,7 +39,7 @@ The tt figure rests on a tie. For N = 14 band 3 counts 68.9 and band 4 counts 59
 | bandwidth_spread_pct | +3.40 | -8.64 |
 | phase margin, worst over N (°) | 60.0 | 60.1 |
 
-The row at tt therefore holds only for the band that the controller is less likely to keep.
+The row at tt therefore holds only for the band that the controller is less likely to keep. Since the band choice follows pll_ctrl's count rule (model.search, doc/blocks/model.md), the bench judges the row at the controller's bands, as in the last section.
 
 I_CP, R2 and C2 act on every N alike. A fix must therefore either choose the lock points or give I_CP the information that the search has found.
 
@@ -130,3 +130,19 @@ The filter cannot reach 5 % before the phase margin row fails, so the cell keeps
 ## State
 
 No attempt is in the design, and the row stays unmet at -9.7 % (ss_hot, CI run). Attempt 1 meets it at the three corners on transistor block figures (+3.4, +3.7 and -4.8 %) but would lose it again with a shift of the bands. Attempt 2 holds it within 3 % at every corner and shift in the model, and it is the change to build, with a 4-bit trim in the pump, T in pll_ctrl and the trim taken into the model's pump current for each N.
+
+## Judged at the controller's bands
+
+model.select_band now returns every band that pll_ctrl can keep from its integer window counts, and bandwidth_spread_pct is the pair of bands at N = 14 and N = 18 whose spread lies farthest from zero. The blocks bench ran on commit cdc81b9 with the extracted oscillator cell and the schematic of every other block (model figures).
+
+| Blocks bench, commit cdc81b9 | tt |
+|---|---|
+| run | build/blocks_tt |
+| bands the search can keep, N = 14 to 18 | 3 or 4, 3, 3, 2, 2 |
+| bandwidth at N = 14 (MHz) | 1.592 in band 3, 1.407 in band 4 |
+| bandwidth at N = 18 (MHz) | 1.454 in band 2 |
+| bandwidth_spread_pct, worst pair | -8.64 (band 3 at N = 14) |
+| spread over the pairs | -8.64 to +3.40 |
+
+At tt the row misses by 3.64 points at the band that the controller keeps over most FB phases, and no attempt above is in the design.
+

@@ -157,12 +157,14 @@ A higher band code switches in more capacitance, so it runs slower. The search i
 The fourth window counts c itself, which the three steps never count when c is 0. The controller then decides as follows:
 - c = 0 and the count is 62 or less: band 0 is still slow, so REACH presets V_HIGH (P1 P0 = 10).
 - c = 7 and the count is 66 or more: band 7 is still fast, so REACH presets V_LOW (P1 P0 = 01).
-- Otherwise c + 1 is kept if its distance from 64 is strictly smaller than that of c, and c is kept on a tie, as model.lock_point does.
+- Otherwise c + 1 is kept if its distance from 64 is strictly smaller than that of c, and c is kept on a tie.
 - The kept count must lie within 16 of 64 (one band step of 25 %), or the search ends in FAULT with FAULT_NOBAND.
 
 An end band that counts 63 to 65 is closed at V_MID. Its error is then within the lock detector's own window, and the loop pulls it in from V_MID by itself. At the REACH preset the band is far off instead (band 7 at V_LOW runs 61 % below 600 MHz in the committed ff_cold table), and the detour costs 256 cycles of preset, one more window and a longer settling. A one-count threshold would also make the path depend on FB's phase wherever the ideal count lies between 64 and 65 (ff_cold, N = 14, band 7 at 64.5 counts).
 
-REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised. Note that each count carries up to one count (1.6 %) of quantisation, so where the distances of the two candidate bands from 64 differ by less than 2 counts the search can keep either.
+REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised.
+
+A window counts the FB edges that fall within 64 REF periods, so a band whose ideal count at V_MID is 64 f / (N f_REF) counts its floor or its ceiling, as FB's phase at the window decides. The fourth window counts c again, and its count can differ from that of c's binary step. Near a tie the kept band therefore depends on the phases. At tt, N = 14 (committed band table) band 3 counts 68.9 and band 4 counts 59.2, so band 4 is kept only when they fall as 69 and 60, and band 3 otherwise. model.search in pll/model.py is the same rule on integer counts, and model.select_band tries the floor and the ceiling of every window and returns each band that the search can keep, the one kept over the larger share of phases first. tests/test_band_search.py runs pll_ctrl in Icarus on every committed band table at N = 14 to 18 with each of the 16 combinations of floor and ceiling in the four windows, and requires the model's outcome for each. FB runs at the kept band's frequency at V_MID over N, and as each window is requested its first edge is placed 0.2 % of an FB period after the window opens (the ceiling) or 0.2 % short of a whole period (the floor). A table with a count nearer a whole number than that fails the test, because these phases could not show both of its counts. The run takes about 80 s on a loaded machine.
 
 ### Lock detector
 
@@ -220,7 +222,7 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 
 ### Verification
 
-The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED with the band and the V_REG (within 5 mV) of model.lock_point, or of a neighbouring band whose distance from 64 counts lies within one count of the lock point band's, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
+The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED in one of the bands that model.select_band returns, with the V_REG (within 5 mV) of that band's model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
 
 | Case | What is checked |
 |---|---|
@@ -289,6 +291,6 @@ Each check was confirmed against a copy of rtl/pll_ctrl.sv with one change, and 
 
 ### Open items
 
-The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables, which come from the extracted oscillator cell) put five choices within 2.5 counts of a tie. tt at N = 14 is a true tie (band 4 at 59.2 against band 3 at 68.9, 0.03 counts apart in distance). The others are ff_cold at N = 15 (band 6 at 66.2 against band 7 at 60.2, 1.60 apart), ss_hot at N = 14 (band 1 at 69.4 against band 2 at 56.8, 1.81 apart), ss_hot at N = 17 (2.37 apart) and ff_cold at N = 18 (2.33 apart). Within one count of a tie the window count's quantisation decides, so the bench accepts either band there and checks V_REG against the kept band's own lock point (tied_bands in tests/logic/pll_ctrl_cases.py). At tt, N = 14, the search keeps band 3 where model.lock_point gives band 4, and both lock.
+The ideal counts of the two candidate bands at V_MID (64 f / (N f_REF) from the committed band tables, which come from the extracted oscillator cell) put five choices within 2.5 counts of a tie. tt at N = 14 is a true tie (band 4 at 59.2 against band 3 at 68.9, 0.03 counts apart in distance). The others are ff_cold at N = 15 (band 6 at 66.2 against band 7 at 60.2, 1.60 apart), ss_hot at N = 14 (band 1 at 69.4 against band 2 at 56.8, 1.81 apart), ss_hot at N = 17 (2.37 apart) and ff_cold at N = 18 (2.33 apart). Within one count of a tie the window count's quantisation decides. model.select_band returns both bands there (tt at N = 14 of the three corners' tables, ss_cold and ss_lowrc at N = 18 and ff_hot at N = 17 of the crossings' tables), and the bench accepts either and checks V_REG against the kept band's own lock point.
 
 Two parts of the monitor are not exercised by any case, and copies without them passed the monitor bench. The counter's saturation at 0xFFFF cannot be reached while the lock detector holds LOCKED, because FB is then within 65/64 of REF. The wait for a low acknowledge before a window opens matters only if LOCKED returned within a few cycles of a dropped window, and a return to LOCKED takes at least four lock-detector windows.

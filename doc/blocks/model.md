@@ -80,13 +80,38 @@ Every parameter comes from the blocks bench (`python3 -m pll.bench blocks`, run 
 | V_REG,max | vreg_max_v | the regulator with V_CP at ground and twice the V_MID ring current |
 | R_p late and early at 1, 3 and 6 ns | pulse_rp_ohm_late_1ns ... pulse_rp_ohm_early_6ns | pll_core with the divider cut from FB, REF and FB from the testbench: trains of six pump pulses after three periods in phase, in the band nearest 720 MHz at V_MID (see doc/blocks/measure.md) |
 | f(band, V_REG) | ring_{low,mid,high}_f_mhz_bK | the eight rings, each with its level shifter, driver and 1 pF pad, at V_MID and 5 % either side |
-| band, V_REG, K_VCO at lock | lock_band_nN, lock_vreg_v_nN, kvco_mhz_per_v_nN | the band the search picks at V_MID for N = 14 to 18, then rings of that band at the lock V_REG ± 10 mV, all rings of a level in one deck |
+| band, V_REG, K_VCO at lock | lock_band_nN, lock_vreg_v_nN, kvco_mhz_per_v_nN; lock_band_other_nN, lock_vreg_v_nN_bK, kvco_mhz_per_v_nN_bK | every band the search can keep at V_MID for N = 14 to 18, then rings of each at its lock V_REG ± 10 mV, all rings of a level in one deck; the usual band carries the plain names, and a second band the names with its number |
 
 The loop bench's comparisons move the band table's levels by the ring's offset in pll_core, which its own CAL run measures (`loop.ring_offset`, doc/blocks/loop.md). The blocks bench's own rows use the ring bench's table as it stands.
 
 The margins bench (`python3 -m pll.bench margins`, `blocks.margin_figures`) computes the same phase margin and bandwidths from the pump currents, the op-amp's and the filter's ac and K_VCO measured at the lock points that the committed band table of the corner gives (tests/cases/band_table_CORNER.csv), with the op-amp loaded by the largest lock-point ring current. It runs the rings of two decks and no noise, pulse or preset run, so a circuit slip that moves these figures is caught in a few minutes (rows margins_phase_margin, margins_bandwidth_min and margins_bandwidth_max, and the planted fault F1).
 
-The band search is modelled as the controller runs it: three binary steps that keep a band still fast enough at V_MID, then the neighbour counted in a fourth window and kept if nearer. The margins and bandwidths use the measured K_VCO at each N's lock point, and the settling runs use the parabola.
+## Band choice
+
+The band search is modelled on integer window counts, as pll_ctrl runs it (model.search, doc/blocks/digital.md). Three binary steps keep the slowest band that counts at least 64 at V_MID, a fourth window counts that band again, and the next slower band, counted below 64 in a binary step, is kept only when its distance from 64 is strictly smaller. A band that runs at f counts the floor or the ceiling of 64 f / (N f_REF) in a window, as FB's phase at the window decides. model.search_outcomes tries both in each of the four windows, and model.select_band returns every band that one of the 16 combinations keeps. The usual band, the one kept over the larger share of phases when each window's phase is uniform and independent, comes first. Away from a tie the set holds one band. Near a tie it holds two, as at tt, N = 14 on the committed table, where band 3 counts 68.9 and band 4 counts 59.2 and band 4 is kept only when they fall as 69 and 60 (a share of 0.13).
+
+The blocks and margins benches measure K_VCO at the lock point of every band in the set, and model.figures judges each figure at the worst band. phase_margin_deg, bandwidth_min_mhz and bandwidth_max_mhz come with the N and band that gave them (phase_margin_n, phase_margin_band and so on), and lock_time_us with lock_time_n and lock_time_band. bandwidth_spread_pct, the DR1 figure, is the pair of bands at N = 14 and N = 18 whose spread lies farthest from zero, named by bandwidth_spread_band_n14 and bandwidth_spread_band_n18, with bandwidth_spread_low_pct and bandwidth_spread_high_pct the least and greatest spread over the pairs. The noise estimate runs every lock point, names a second band's jitter random_jitter_nN_bK_ps and the worst point's band noise_worst_band.
+
+The other users take one band each. The pushing bench runs the point with the largest K_VCO VDD / f over every band that the search can keep at N = 14 and N = 18, which costs no run. The pump bench and the loop bench run the usual band, because a second band would double a bench whose rows do not hang on the band (the pump) or a transient of about 2000 s (the loop). The logic bench accepts any band of the set.
+
+The margins and bandwidths use the measured K_VCO at each lock point, and the settling runs use the parabola.
+
+The blocks bench at tt on commit cdc81b9 (`signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, extracted oscillator cell, schematic of every other block, model figures) finds bands 3 and 4 at N = 14 on its own rings as well, and one band at every other N. The figures below are from that run. The margins bench on the same commit (build/margins_tt, committed band table) gives the same pairs within 0.1 %.
+
+| Figure (model, build/blocks_tt) | value | N, band |
+|---|---|---|
+| lock point at N = 14, band 3 (usual) | 1.131 V, 1136.1 MHz/V | |
+| lock point at N = 14, band 4 | 1.211 V, 988.9 MHz/V | |
+| phase_margin_deg | 60.0 | 14, 4 |
+| bandwidth_min_mhz | 1.407 | 14, 4 |
+| bandwidth_max_mhz | 1.592 | 14, 3 |
+| bandwidth_spread_pct (DR1) | -8.64 | 14 in band 3, 18 in band 2 |
+| bandwidth spread over the pairs | -8.64 to +3.40 | |
+| lock_time_us | 3.80 | 14, 4 |
+| random_jitter_ps (model estimate) | 7.31 | 14, 3 (6.92 in band 4) |
+| supply_jitter_pp_ps | 25.3 | |
+
+The second band adds one ring to each of the two lock decks and one noise point. Rerun alone on this machine at a load of about 4, the lock decks took 16.7 and 23.3 s of CPU with six rings against 12.7 and 18.8 s with five, about 4 s a deck, and the noise point's four decks took 26.3 s, so a tie adds about 35 s to the blocks bench and 8 s to the margins bench.
 
 ## Band tables
 
@@ -124,7 +149,7 @@ The lock points above use the ring table of each blocks run, which holds the ban
 
 ## Lock time and initial phase
 
-lock_time_us is the worst over N = 14 to 18 of the time from the loop closing in the band the search picks to the lock criterion. The loop closes where the controller leaves V_REG (close_levels in pll/model.py). That is V_MID, except where the end band counts 66 or more (band 7) or 62 or less (band 0) at V_MID, when the search goes through REACH and the loop closes from V_LOW or V_HIGH. Where the ideal count lies within one count of that rule, FB's phase decides, so both starts are run. CLOSE does not align FB with REF, so each start is run with FB 10 ns early, in phase and 10 ns late, and the slowest counts. The frequency error at V_MID is up to half a band step and at a REACH preset up to a whole step, so the loop first slews its phase and then settles with the zero's time constant.
+lock_time_us is the worst over N = 14 to 18, and over the bands that the search can keep, of the time from the loop closing to the lock criterion. The loop closes where the controller leaves V_REG (close_levels in pll/model.py). That is V_MID, except where the end band counts 66 or more (band 7) or 62 or less (band 0) at V_MID, when the search goes through REACH and the loop closes from V_LOW or V_HIGH. Where the ideal count lies within one count of that rule, FB's phase decides, so both starts are run. CLOSE does not align FB with REF, so each start is run with FB 10 ns early, in phase and 10 ns late, and the slowest counts. The frequency error at V_MID is up to half a band step and at a REACH preset up to a whole step, so the loop first slews its phase and then settles with the zero's time constant.
 
 The figures need the band at the REACH preset, which the ring table of the blocks bench does not reach (it stops at 0.9 of V_MID less half a step, 1.049 V at ff_cold against V_LOW of 0.888 V). lock_time then fails rather than start from V_MID, so the blocks bench at ff_cold stops at N = 14, the one REACH point. With the parameters printed by build/model/blocks_X and the committed band tables, which span V_LOW to V_HIGH, lock_time gives the figures below (model).
 
@@ -138,7 +163,7 @@ At ff_cold, N = 14 takes 135 cycles from V_MID, so the REACH start adds 51. N = 
 
 ## Figures
 
-Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER).
+Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER). They predate the band choice on integer counts, and at tt they take band 4 alone for N = 14. Band choice above gives the tt figures at the controller's bands.
 
 | Figure (model) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -158,6 +183,6 @@ The bench's CPU time now includes the pulse run of pll_core (about 300 to 400 s 
 
 ## Open rows
 
-The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and K_VCO / f at a lock point is the kept band's K_VCO / f at V_MID times the count that the band gives at V_MID over 64. N = 14 locks in band 1, which counts 69.3 (K_VCO / f = 2.03 /V at the lock point), and N = 18 in band 0, which counts 64.6 and has 4 % less K_VCO / f at V_MID to begin with (1.82 /V at the lock point). I_CP, R2 and C2 act on every N alike. Neither another rule for the kept band nor a finer band trim holds the row across process in the model, while a pump current set from the kept band and its count holds it within 3 %. At tt, N = 14 lies on a tie between band 4, which the model keeps, and band 3, which the controller keeps unless band 3 counts 69 and band 4 counts 60, and a blocks run with band 3 gives -8.6 %. doc/attempts/dr1_bandwidth.md holds the analysis and three recorded attempts.
+The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and K_VCO / f at a lock point is the kept band's K_VCO / f at V_MID times the count that the band gives at V_MID over 64. N = 14 locks in band 1, which counts 69.3 (K_VCO / f = 2.03 /V at the lock point), and N = 18 in band 0, which counts 64.6 and has 4 % less K_VCO / f at V_MID to begin with (1.82 /V at the lock point). I_CP, R2 and C2 act on every N alike. Neither another rule for the kept band nor a finer band trim holds the row across process in the model, while a pump current set from the kept band and its count holds it within 3 %. At tt, N = 14 lies near a tie, and the search can keep band 3 or band 4. The bench now judges the pair farthest from equal bandwidths, band 3 at N = 14 with band 2 at N = 18, which gives -8.64 % (build/blocks_tt, see Band choice). doc/attempts/dr1_bandwidth.md holds the analysis and three recorded attempts.
 
 Random jitter meets 15 ps at every corner since the op-amp's noise was lowered (DR17). The op-amp with V_REF still gives 6.3 and 8.0 ps at tt and ss_hot, over the plan's 6 ps share (signoff/pending, opamp_noise_share).
