@@ -133,16 +133,15 @@ No attempt is in the design, and the row stays unmet at -9.7 % (ss_hot, CI run).
 
 ## Judged at the controller's bands
 
-model.select_band now returns every band that pll_ctrl can keep from its integer window counts, and bandwidth_spread_pct is the pair of bands at N = 14 and N = 18 whose spread lies farthest from zero. The blocks bench ran on commit cdc81b9 with the extracted oscillator cell and the schematic of every other block (model figures).
+model.select_band now returns every band that pll_ctrl can keep from its integer window counts, and bandwidth_spread_pct is the pair of bands at N = 14 and N = 18 whose spread lies farthest from zero. The blocks bench ran on commit cdc81b9 at each corner (`signoff sim signoff/pll.toml blocks --corner CORNER --out build/blocks_CORNER`), with the extracted oscillator cell and the schematic of every other block (model figures).
 
-| Blocks bench, commit cdc81b9 | tt |
-|---|---|
-| run | build/blocks_tt |
-| bands the search can keep, N = 14 to 18 | 3 or 4, 3, 3, 2, 2 |
-| bandwidth at N = 14 (MHz) | 1.592 in band 3, 1.407 in band 4 |
-| bandwidth at N = 18 (MHz) | 1.454 in band 2 |
-| bandwidth_spread_pct, worst pair | -8.64 (band 3 at N = 14) |
-| spread over the pairs | -8.64 to +3.40 |
+| Blocks bench, commit cdc81b9 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| run | build/blocks_tt | build/blocks_ss_hot | build/blocks_ff_cold |
+| bands the search can keep, N = 14 to 18 | 3 or 4, 3, 3, 2, 2 | 1, 1, 1, 0, 0 | 7, 6, 6, 5, 5 |
+| bandwidth at N = 14 (MHz) | 1.592 in band 3, 1.407 in band 4 | 1.485 | 1.555 |
+| bandwidth at N = 18 (MHz) | 1.454 | 1.343 | 1.480 |
+| bandwidth_spread_pct, worst pair | -8.64 (band 3 at N = 14) | -9.61 | -4.76 |
+| spread over the pairs | -8.64 to +3.40 | one pair | one pair |
 
-At tt the row misses by 3.64 points at the band that the controller keeps over most FB phases, and no attempt above is in the design.
-
+The row misses at tt by 3.64 points at the band that the controller keeps over most FB phases, and at ss_hot by 4.61 points as before. ff_cold meets it with 0.24 points to spare. No attempt above is in the design.

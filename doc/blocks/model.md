@@ -92,24 +92,27 @@ The band search is modelled on integer window counts, as pll_ctrl runs it (model
 
 The blocks and margins benches measure K_VCO at the lock point of every band in the set, and model.figures judges each figure at the worst band. phase_margin_deg, bandwidth_min_mhz and bandwidth_max_mhz come with the N and band that gave them (phase_margin_n, phase_margin_band and so on), and lock_time_us with lock_time_n and lock_time_band. bandwidth_spread_pct, the DR1 figure, is the pair of bands at N = 14 and N = 18 whose spread lies farthest from zero, named by bandwidth_spread_band_n14 and bandwidth_spread_band_n18, with bandwidth_spread_low_pct and bandwidth_spread_high_pct the least and greatest spread over the pairs. The noise estimate runs every lock point, names a second band's jitter random_jitter_nN_bK_ps and the worst point's band noise_worst_band.
 
-The other users take one band each. The pushing bench runs the point with the largest K_VCO VDD / f over every band that the search can keep at N = 14 and N = 18, which costs no run. The pump bench and the loop bench run the usual band, because a second band would double a bench whose rows do not hang on the band (the pump) or a transient of about 2000 s (the loop). The logic bench accepts any band of the set.
+The other users take one band each. The pushing bench runs the point with the largest K_VCO VDD / f over every band that the search can keep at N = 14 and N = 18, which costs no run. On the committed tt table that moves it from N = 18 in band 2 (3.23) to N = 14 in band 3 (3.57). The pump bench and the loop bench run the usual band, because a second band would double a bench whose rows do not hang on the band (the pump) or a transient of about 2000 s (the loop). The logic bench accepts any band of the set.
 
 The margins and bandwidths use the measured K_VCO at each lock point, and the settling runs use the parabola.
 
-The blocks bench at tt on commit cdc81b9 (`signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, extracted oscillator cell, schematic of every other block, model figures) finds bands 3 and 4 at N = 14 on its own rings as well, and one band at every other N. The figures below are from that run. The margins bench on the same commit (build/margins_tt, committed band table) gives the same pairs within 0.1 %.
+The blocks bench on commit cdc81b9 (`signoff sim signoff/pll.toml blocks --corner CORNER --out build/blocks_CORNER`, extracted oscillator cell, schematic of every other block, model figures) finds bands 3 and 4 at N = 14 at tt on its own rings, and one band at every other N and corner. The figures below are from those runs, each with the N and band it came from. The margins bench on the same commit at tt (build/margins_tt, committed band table) gives the same pairs, with a spread of -8.65 %.
 
-| Figure (model, build/blocks_tt) | value | N, band |
-|---|---|---|
-| lock point at N = 14, band 3 (usual) | 1.131 V, 1136.1 MHz/V | |
-| lock point at N = 14, band 4 | 1.211 V, 988.9 MHz/V | |
-| phase_margin_deg | 60.0 | 14, 4 |
-| bandwidth_min_mhz | 1.407 | 14, 4 |
-| bandwidth_max_mhz | 1.592 | 14, 3 |
-| bandwidth_spread_pct (DR1) | -8.64 | 14 in band 3, 18 in band 2 |
-| bandwidth spread over the pairs | -8.64 to +3.40 | |
-| lock_time_us | 3.80 | 14, 4 |
-| random_jitter_ps (model estimate) | 7.31 | 14, 3 (6.92 in band 4) |
-| supply_jitter_pp_ps | 25.3 | |
+| Figure (model) | tt (build/blocks_tt) | ss_hot (build/blocks_ss_hot) | ff_cold (build/blocks_ff_cold) |
+|---|---|---|---|
+| bands kept, N = 14 to 18 | 3 or 4, 3, 3, 2, 2 | 1, 1, 1, 0, 0 | 7, 6, 6, 5, 5 |
+| lock point at N = 14 | band 3: 1.131 V, 1136.1 MHz/V; band 4: 1.211 V, 988.9 MHz/V | 1.067 V, 1137.9 MHz/V | 1.224 V, 981.7 MHz/V |
+| phase_margin_deg | 60.0 (N = 14, band 4) | 63.1 (16, 1) | 55.5 (18, 5) |
+| bandwidth_min_mhz | 1.407 (14, 4) | 1.319 (16, 1) | 1.480 (18, 5) |
+| bandwidth_max_mhz | 1.592 (14, 3) | 1.485 (14, 1) | 1.589 (15, 6) |
+| bandwidth_spread_pct (DR1) | -8.64 (band 3 at 14, band 2 at 18) | -9.61 | -4.76 |
+| bandwidth spread over the pairs | -8.64 to +3.40 | | |
+| lock_time_us | 3.80 (14, 4) | 4.15 (14, 1) | 3.68 (18, 5) |
+| random_jitter_ps (model estimate) | 7.31 (14, 3; 6.92 in band 4) | 9.21 (14, 1) | 5.41 (15, 6) |
+| supply_jitter_pp_ps | 25.3 | 38.5 | 39.4 |
+| cpu_s of the bench | 1466 | 1141 | 1378 |
+
+The CPU times are from a machine at a load of 4 to 6.
 
 The second band adds one ring to each of the two lock decks and one noise point. Rerun alone on this machine at a load of about 4, the lock decks took 16.7 and 23.3 s of CPU with six rings against 12.7 and 18.8 s with five, about 4 s a deck, and the noise point's four decks took 26.3 s, so a tie adds about 35 s to the blocks bench and 8 s to the margins bench.
 
@@ -163,7 +166,7 @@ At ff_cold, N = 14 takes 135 cycles from V_MID, so the REACH start adds 51. N = 
 
 ## Figures
 
-Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER). They predate the band choice on integer counts, and at tt they take band 4 alone for N = 14. Band choice above gives the tt figures at the controller's bands.
+Every figure below is from the model, with the parameters of the same run. Random jitter is the estimate of pll/noise.py (device noise from .noise and the ring's impulse sensitivity), shaped by open_loop_gain, and is labelled as a model estimate. The runs are the blocks bench of the clean-clone CI run on the extracted oscillator cell (`signoff run signoff/pll.toml`, build/signoff/pll/spec/blocks/CORNER). They predate the band choice on integer counts, and at tt they take band 4 alone for N = 14. Band choice above gives the figures at the controller's bands.
 
 | Figure (model) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -183,6 +186,6 @@ The bench's CPU time now includes the pulse run of pll_core (about 300 to 400 s 
 
 ## Open rows
 
-The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and K_VCO / f at a lock point is the kept band's K_VCO / f at V_MID times the count that the band gives at V_MID over 64. N = 14 locks in band 1, which counts 69.3 (K_VCO / f = 2.03 /V at the lock point), and N = 18 in band 0, which counts 64.6 and has 4 % less K_VCO / f at V_MID to begin with (1.82 /V at the lock point). I_CP, R2 and C2 act on every N alike. Neither another rule for the kept band nor a finer band trim holds the row across process in the model, while a pump current set from the kept band and its count holds it within 3 %. At tt, N = 14 lies near a tie, and the search can keep band 3 or band 4. The bench now judges the pair farthest from equal bandwidths, band 3 at N = 14 with band 2 at N = 18, which gives -8.64 % (build/blocks_tt, see Band choice). doc/attempts/dr1_bandwidth.md holds the analysis and three recorded attempts.
+The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and K_VCO / f at a lock point is the kept band's K_VCO / f at V_MID times the count that the band gives at V_MID over 64. N = 14 locks in band 1, which counts 69.3 (K_VCO / f = 2.03 /V at the lock point), and N = 18 in band 0, which counts 64.6 and has 4 % less K_VCO / f at V_MID to begin with (1.82 /V at the lock point). I_CP, R2 and C2 act on every N alike. Neither another rule for the kept band nor a finer band trim holds the row across process in the model, while a pump current set from the kept band and its count holds it within 3 %. At tt, N = 14 lies near a tie, and the search can keep band 3 or band 4. The bench now judges the pair farthest from equal bandwidths, band 3 at N = 14 with band 2 at N = 18, which gives -8.64 % (build/blocks_tt, see Band choice), and ss_hot gives -9.61 % (build/blocks_ss_hot). doc/attempts/dr1_bandwidth.md holds the analysis and three recorded attempts.
 
 Random jitter meets 15 ps at every corner since the op-amp's noise was lowered (DR17). The op-amp with V_REF still gives 6.3 and 8.0 ps at tt and ss_hot, over the plan's 6 ps share (signoff/pending, opamp_noise_share).
