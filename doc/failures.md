@@ -208,3 +208,9 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | Failure | Run | Cause | Fix |
 |---|---|---|---|
 | the pump's dump branch did not return to V_REF, and dr2_vref_move read 0 mV at every corner by construction | chargepump bench on 83b4864 (build/cp_main_tt) | the dump buffer's input was VCP, and the pump's VREF port reached only a wire estimate, so the dump node followed V_CP's steps in acquisition and no pump device touched V_REF | the buffer's input on VREF: the dump node sits -1.85 to +2.41 mV from V_REF at tt, ss_hot and ff_cold (rows dr20_dump_offset_high and dr20_dump_offset_low), and dr2_vref_move reads 0.014 to 0.030 mV (build/cp_CORNER on d050419). The static phase error of each pump sample moved by -1.00 ps per mV of its V_CP offset, because the switches' common sources now step by the op-amp's offset (doc/blocks/pump.md) |
+
+## Band choice (DR19)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the blocks bench judged DR1 at tt with band 4 for N = 14 (+3.4 %), where pll_ctrl keeps band 3 unless band 3 counts 69 and band 4 counts 60 (-8.64 % with band 3) | blocks bench of the clean-clone CI run of 42cf019 (model) | model.select_band compared continuous frequencies at V_MID with a strict less-than, while pll_ctrl compares integer window counts, each the floor or ceiling of the ideal count with FB's phase | model.search applies pll_ctrl's rule to integer counts, select_band returns every band it can keep over the floor and ceiling of each window, and the blocks and margins benches judge the worst band; tests/test_band_search.py checks the model against pll_ctrl in Icarus on every committed band table (build/blocks_tt on cdc81b9: -8.64 % at band 3) |
