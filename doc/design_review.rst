@@ -255,8 +255,8 @@ stand in signoff/pending under keys of their own until the parts that repair the
    * - DR19
      - the model picks its band by continuous frequency with a strict less-than, pll_ctrl by integer counts, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 (DR1 spread -8.64 % with band 3, not +3.4 %)
      - dr1_bandwidth_spread_low, phase_margin, bandwidth rows
-     - not built yet: the controller's rule on counts in the model, every band it can keep at a near tie, the worst judged
-     - open, pending dr19_band_choice (and band_near_ties); a pytest that runs each committed band table through the model and pll_ctrl in Icarus comes with the repair
+     - model.search applies pll_ctrl's rule to integer window counts, and model.select_band returns every band that the floor or ceiling of each window can keep, the usual one first; the blocks and margins benches judge each figure at the worst band and print its N and band; the pushing bench takes the steepest point over those bands, the pump and loop benches the usual band
+     - tests/test_band_search.py runs every committed band table at N = 14 to 18 through the model and through pll_ctrl in Icarus over the 16 floor and ceiling combinations of its windows (it fails with the old rule at tt, N = 14 and ff_hot, N = 17); blocks bench (branch runs of cdc81b9): DR1 spread -8.64 % at tt (band 3 at N = 14), -9.61 % at ss_hot and -4.76 % at ff_cold, so dr1_bandwidth_spread_low stays pending
    * - DR20
      - the dump buffer's input is V_CP and the pump's VREF port reaches a wire estimate only, so dr2_vref_move reads 0 mV by construction
      - the specification's pump, dr2_vref_move

@@ -499,7 +499,6 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items p
 
 | Entry | Case |
 |---|---|
-| dr19_band_choice | the model's band choice differs from pll_ctrl's at near ties, so at tt and N = 14 the model's figures take band 4 where the controller keeps band 3 |
 | dr21_guard_rings | the drawn oscillator has no guard rings |
 | dr22_power_down | pll_core draws 417 µA at tt and 746 µA at ff_cold in pll_ctrl's OFF state |
 | dr25_supply_jitter | the model's supply jitter leaves out the divider's and PFD's delay on raw VDD and the pump current's supply dependence |
