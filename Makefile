@@ -12,7 +12,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSING_RECORD := build/crossings
 CI_RECORD ?=
 
-.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow
+.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow supply-ripple
 
 all: test
 
@@ -35,6 +35,9 @@ loop:
 loop-corners:
 	mkdir -p doc/plots
 	status=0; for corner in $(CORNERS); do PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $$corner --out build/loop_$$corner || status=1; done; exit $$status
+
+supply-ripple:
+	signoff sim $(CONFIG) supply_ripple --corner $(CORNER) --out build/supply_ripple_$(CORNER)
 
 tuning:
 	mkdir -p doc/plots

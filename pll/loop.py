@@ -49,6 +49,9 @@ OFFSET_WINDOW = 40e-9
 # op-amp's linear range; the run prints that excursion
 STEP_DELAY = 200e-12
 
+# a run with VDD ripple goes on this many reference cycles past its in-lock window, in place of the step
+RIPPLE_CYCLES = 40
+
 
 class Unsettled(RuntimeError):
     pass
@@ -92,20 +95,29 @@ def reference_source(ref_delay, stop, step=None):
     return ["Vclock ref_source 0 pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )"]
 
 
-def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, step=None, plates=None):
+def supply_source(ripple=None):
+    if ripple is None:
+        return "Vsupply supply 0 {vdd}"
+    amplitude, frequency, start = ripple
+    return f"Vsupply supply 0 sin({{vdd}} {amplitude:.6g} {frequency:.6g} {start:.6e})"
+
+
+def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, step=None, plates=None,
+         ripple=None):
     """Loop deck around pll_core at N = 18 in the given band.
 
     behavioural holds the oscillator model's parameters (fvco0, kvco) for a settling run with the
     behavioural ring and divider. start holds V_REG and V_CP for a run started in lock, with CAL low
     throughout and the pump enabled at close. step = (time, delay) moves every REF edge after time
     later by delay. plates is the level (V) at which the band capacitors on open switches start.
+    ripple = (amplitude, frequency, start) adds a sinusoid to VDD from start on.
     """
     code = [(band >> bit) & 1 for bit in range(3)]
     divide = [(N_LOCK >> bit) & 1 for bit in range(5)]
     cal_level = "0" if start else "{vdd}"
     lines = [
         "* supply and reference",
-        "Vsupply supply 0 {vdd}",
+        supply_source(ripple),
         "Rsupply supply vdd 0.1",
         *reference_source(ref_delay, stop, step),
         "Rclock ref_source ref 50",
@@ -414,14 +426,15 @@ def step_figures(vectors, vdd, parameters, table, band, result, window_stop, sto
     return found
 
 
-def settling_run(corner, band, blocks_figures, parameters, table, behavioural=None):
+def settling_run(corner, band, blocks_figures, parameters, table, behavioural=None, ripple=None):
     """The loop from the preset with FB 2 ns behind REF, for the model's settling time and the window,
-    then a REF phase step of STEP_DELAY and the model's settling time from that step."""
+    then a REF phase step of STEP_DELAY and the model's settling time from that step. A run with ripple
+    on VDD (see deck) has no phase step and goes on for RIPPLE_CYCLES after the window."""
     vdd = corner["vdd"]
     if behavioural:
         includes, cells, prefix = BEHAVIOURAL_INCLUDES, behavioural_cells(), "behavioural"
     else:
-        includes, cells, prefix = TRANSISTOR_INCLUDES, None, "loop"
+        includes, cells, prefix = TRANSISTOR_INCLUDES, None, "ripple" if ripple else "loop"
 
     # The preset is the regulator's own CAL mode, so the loop starts from a true dc point at V_MID.
     # A run that stays in CAL finds the FB edges and the ring's offset from the ring bench. The loop
@@ -444,15 +457,18 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
     if not behavioural and cycles > CYCLE_LIMIT:
         raise Unsettled(f"the transistor settling run needs {cycles} reference cycles at {corner['name']}, "
                         f"more than the design's {CYCLE_LIMIT}")
-    after = 0 if behavioural else step_cycles(parameters, table, band)
+    if behavioural:
+        after = 0
+    else:
+        after = RIPPLE_CYCLES if ripple else step_cycles(parameters, table, band)
 
     # the deck prints the stop time to 7 digits, so the run must be judged to that same rounded time
     window_stop = close + cycles * PERIOD
     stop = float(f"{close + (cycles + after) * PERIOD:.6e}")
     name = f"{prefix}_{corner['name']}"
-    step = None if behavioural else (window_stop, STEP_DELAY)
+    step = None if behavioural or ripple else (window_stop, STEP_DELAY)
     vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural, step=step,
-                                   plates=plates), includes, cells)
+                                   plates=plates, ripple=ripple), includes, cells)
     result.update(figures(vectors, vdd, window_stop, stop))
     result.update({
         "model_settling_cycles": settling,
