@@ -40,6 +40,11 @@ PATH_CYCLES = 72
 PATH_MEASURED = 20
 RIPPLE_START_HZ = 100e3
 RIPPLE_STOP_HZ = 10e6
+RIPPLE_SPOT_HZ = 1e6
+SUPPLY_PATHS = ("regulator", "shifter", "divider", "pfd", "pump", "driver")
+FEEDBACK_CLOCK_START = 2e-9
+FEEDBACK_AFTER = 1.5e-9
+FEEDBACK_ALIGNED = 1e-9
 
 SOURCES = ("ring", "opamp", "regulator", "vref", "filter", "pump", "iref", "pfd", "divider", "shifter", "driver")
 SUPPLY_GROUPS = {"xbias": "vref", "xregulator.xamp": "opamp", "xregulator": "regulator", "xfilter": "filter",
@@ -876,25 +881,195 @@ def path_sensitivity(vdd, band, v_reg, period, folder, tag):
     return shifter, total - shifter
 
 
-def supply_jitter(frequency, rejection, loop_gain, kvco_hz_per_v, f_out, shifter_s_per_v, driver_s_per_v,
-                  amplitude=RIPPLE_V, start=RIPPLE_START_HZ, stop=RIPPLE_STOP_HZ):
-    """Peak-to-peak output jitter (ps) for a sinusoidal VDD ripple of the given amplitude, worst over
-    start to stop. V_REG ripple and the level shifter's delay act inside the loop, so they see
-    1/(1+T); the pad driver follows the divider's tap and is not corrected."""
+def feedback_path_deck(vdd, v_ref, n, f_ref, ref_delay, stop, placing=False):
+    """Two copies of the divider, PFD, pump and bias, one on VDD a step low and one a step high, each
+    divider clocked at N times f_ref by a source that swings to its own VDD. REF, common to both, swings
+    to the nominal VDD as in the loop deck, and V_CP is held at V_REF. For placing, one divider alone
+    on the nominal VDD and no REF."""
+    divide = [(n >> bit) & 1 for bit in range(5)]
+    period = 1 / f_ref
+    clock = period / n
+    lines = [] if placing else [
+        f"vref_clock ref_source 0 pulse(0 {vdd} {ref_delay:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
+        "rref ref_source ref 50",
+        "vfast fast 0 0",
+        f"vhold held 0 {v_ref:.6g}",
+    ]
+    saved = [] if placing else ["v(ref)"]
+    copies = (("nominal", vdd),) if placing else (("low", vdd * (1 - PATH_STEP)), ("high", vdd * (1 + PATH_STEP)))
+    for name, level in copies:
+        lines += [
+            "* the supply ramps from zero, because the divider's flops leave the operating point unsolvable",
+            f"vdd_{name} vdd_{name} 0 pwl(0 0 1n {level:.6g})",
+            f"vclk_{name} clk_{name} 0 pulse(0 {level:.6g} {FEEDBACK_CLOCK_START:.3e} 50p 50p "
+            f"{clock / 2 - 50e-12:.6e} {clock:.6e})",
+            *(f"vn{bit}_{name} n{bit}_{name} 0 {level if bit_level else 0:.6g}" for bit, bit_level in enumerate(divide)),
+            f"xdivider_{name} vdd_{name} 0 clk_{name} n0_{name} n1_{name} n2_{name} n3_{name} n4_{name} fb_{name} divider",
+            f"cwclk_{name} clk_{name} 0 10f $ wire estimate of pll_core",
+            f"cwfb_{name} fb_{name} 0 6f $ wire estimate of pll_core",
+        ]
+        saved.append(f"v(fb_{name})")
+        if placing:
+            continue
+        lines += [
+            f"xpfd_{name} vdd_{name} 0 ref fb_{name} vdd_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
+            f"xbias_{name} vdd_{name} 0 vdd_{name} fast vref_{name} iref_{name} ibuf_{name} bias",
+            f"xpump_{name} vdd_{name} 0 dn_{name} dnb_{name} up_{name} upb_{name} iref_{name} ibuf_{name} held held pump",
+            *(f"cw{node}_{name} {node}_{name} 0 6f $ wire estimate of pll_core" for node in ("up", "upb", "dn", "dnb")),
+        ]
+        saved += [f"v(up_{name})", f"v(dn_{name})"]
+    step = clock / (STEPS_PER_CYCLE / 2)
+    lines += [".options method=trap klu rshunt=1e12",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+              ".save " + " ".join(saved)]
+    return "\n".join(lines) + "\n"
+
+
+def rising_near(t, values, level, time, span):
+    edges = measure.crossings(t, values, level)
+    edges = edges[numpy.abs(edges - time) < span]
+    if len(edges) != 1:
+        raise NoiseFailure(f"{len(edges)} rising edges where one was expected in the feedback path")
+    return float(edges[0])
+
+
+def feedback_sensitivity(vdd, v_ref, n, f_ref, folder, tag):
+    """Delay of FB behind REF per volt of VDD (s/V) through the divider, and through the PFD's two
+    paths as the difference of its FB-to-DN and REF-to-UP delays.
+
+    A run of the divider alone finds its first FB edge, and the second run puts REF's edges on it, so
+    that UP and DN carry only the reset width, as in lock. The comparison one period later is measured."""
+    period = 1 / f_ref
+    placing = spice.run(f"noise_feedback_{tag}_place",
+                        feedback_path_deck(vdd, v_ref, n, f_ref, 0.0, FEEDBACK_CLOCK_START + 1.2 * period,
+                                           placing=True), folder, includes=[DIVIDER])
+    t = placing["time"]
+    edges = measure.crossings(t, placing["v(fb_nominal)"], vdd / 2)
+    edges = edges[edges > FEEDBACK_CLOCK_START + 1e-9]
+    if not len(edges):
+        raise NoiseFailure("the divider gives no feedback edge in the placing run")
+    first = float(edges[0])
+
+    # REF's source crosses VDD/2 halfway up its 100 ps edge
+    measured = first + period
+    stop = measured + FEEDBACK_AFTER
+    vectors = spice.run(f"noise_feedback_{tag}", feedback_path_deck(vdd, v_ref, n, f_ref, first % period - 50e-12,
+                                                                     stop), folder, includes=[PFD, DIVIDER])
+    if vectors["time"][-1] < stop * 0.999:
+        raise NoiseFailure("the feedback path transient ended early")
+    return feedback_delays(vectors, vdd, measured)
+
+
+def feedback_delays(vectors, vdd, measured):
+    """The divider's and the PFD's shares from the REF edge nearest measured and each copy's FB, UP and
+    DN edges after it. A delay common to both PFD paths cancels."""
+    t = vectors["time"]
+    reference = rising_near(t, vectors["v(ref)"], vdd / 2, measured, FEEDBACK_ALIGNED)
+    found = {}
+    for name, level in (("low", vdd * (1 - PATH_STEP)), ("high", vdd * (1 + PATH_STEP))):
+        delays = {node: rising_near(t, vectors[f"v({node}_{name})"], level / 2, reference, FEEDBACK_ALIGNED)
+                  - reference for node in ("fb", "up", "dn")}
+        found[name] = {"divider": delays["fb"], "pfd": delays["dn"] - delays["fb"] - delays["up"]}
+    step = 2 * PATH_STEP * vdd
+    return {path: (found["high"][path] - found["low"][path]) / step for path in ("divider", "pfd")}
+
+
+def pump_current_deck(vdd, v_ref):
+    """Bias and pump on VDD a step low and a step high, each with UP alone on and with DN alone on,
+    V_CP held at V_REF through a sense source; an operating point."""
+    lines = ["vfast fast 0 0", f"vhold held 0 {v_ref:.6g}"]
+    names = []
+    for name, level in (("low", vdd * (1 - PATH_STEP)), ("high", vdd * (1 + PATH_STEP))):
+        lines.append(f"vdd_{name} vdd_{name} 0 {level:.6g}")
+        for side, up in (("source", True), ("sink", False)):
+            copy = f"{name}_{side}"
+            on, off = f"vdd_{name}", "0"
+            lines += [
+                f"xbias_{copy} vdd_{name} 0 vdd_{name} fast vref_{copy} iref_{copy} ibuf_{copy} bias",
+                f"xpump_{copy} vdd_{name} 0 {on if up else off} {off if up else on} {off if up else on} "
+                f"{on if up else off} iref_{copy} ibuf_{copy} held vcp_{copy} pump",
+                f"vsense_{copy} vcp_{copy} held 0",
+            ]
+            names.append(copy)
+    lines += [".control", "op", *(f"let current_{copy} = i(vsense_{copy})" for copy in names),
+              *(f"print current_{copy}" for copy in names), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_sensitivity(vdd, v_ref, reset_width, folder, tag):
+    """The move per volt of VDD (s/V) of the static phase error (I_up - I_dn) w / I_dn that the pump's
+    two currents set, as a delay of FB: an error that the loop holds FB late by counts negative."""
+    output = spice.run_text(f"noise_pump_supply_{tag}", pump_current_deck(vdd, v_ref), folder)
+    return pump_error_move(spice.printed(output), vdd, reset_width)
+
+
+def pump_error_move(printed, vdd, reset_width):
+    errors = {}
+    for name in ("low", "high"):
+        source = printed.get(f"current_{name}_source")
+        sink = printed.get(f"current_{name}_sink")
+        if source is None or sink is None:
+            raise NoiseFailure(f"the pump supply bench printed no current at the {name} supply")
+        sink = -sink
+        if not (source > 0 and sink > 0):
+            raise NoiseFailure(f"the pump gives {source * 1e6:.2f} uA up and {sink * 1e6:.2f} uA down "
+                               f"at the {name} supply")
+        errors[name] = (source - sink) * reset_width / sink
+    return -(errors["high"] - errors["low"]) / (2 * PATH_STEP * vdd)
+
+
+def supply_paths(frequency, rejection, loop_gain, kvco_hz_per_v, f_out, delays, amplitude=RIPPLE_V):
+    """Output phase (rad) at the pad from a sinusoidal VDD ripple of the given amplitude, for each path.
+
+    delays holds each stage's delay per volt of VDD (s/V): shifter and driver, and divider, pfd and pump
+    as a delay of FB. V_REG ripple and the level shifter's delay act inside the loop and see 1/(1+T). A
+    delay of FB is passed to the output by T/(1+T), with the sign that a late FB speeds the ring. The
+    pad driver is outside the loop."""
     frequency = numpy.asarray(frequency, dtype=float)
     rejection = numpy.asarray(rejection, dtype=complex)
     loop_gain = numpy.asarray(loop_gain, dtype=complex)
     if rejection.shape != frequency.shape or loop_gain.shape != frequency.shape:
         raise ValueError("ripple transfer and loop gain do not match their frequencies")
-    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
-    if inside.sum() < 2 or not numpy.all(numpy.isfinite(rejection[inside])):
-        raise ValueError(f"the sweep does not cover {start:.3g} to {stop:.3g} Hz")
+    missing = set(SUPPLY_PATHS) - {"regulator"} - set(delays)
+    if missing:
+        raise ValueError(f"no supply sensitivity of {', '.join(sorted(missing))}")
     omega_out = 2 * math.pi * f_out
-    f = frequency[inside]
-    regulated = kvco_hz_per_v / (1j * f) * rejection[inside] * amplitude
-    shifted = -omega_out * shifter_s_per_v * amplitude
-    phase = (regulated + shifted) / (1 + loop_gain[inside]) - omega_out * driver_s_per_v * amplitude
-    return float(numpy.max(2 * numpy.abs(phase) / omega_out) * 1e12)
+    error = 1 / (1 + loop_gain)
+    follow = loop_gain / (1 + loop_gain)
+    return {
+        "regulator": kvco_hz_per_v / (1j * frequency) * rejection * amplitude * error,
+        "shifter": -omega_out * delays["shifter"] * amplitude * error,
+        "divider": omega_out * delays["divider"] * amplitude * follow,
+        "pfd": omega_out * delays["pfd"] * amplitude * follow,
+        "pump": omega_out * delays["pump"] * amplitude * follow,
+        "driver": numpy.full(frequency.shape, -omega_out * delays["driver"] * amplitude, dtype=complex),
+    }
+
+
+def peak_to_peak_ps(phase, f_out):
+    return 2 * numpy.abs(phase) / (2 * math.pi * f_out) * 1e12
+
+
+def supply_jitter(frequency, paths, f_out, start=RIPPLE_START_HZ, stop=RIPPLE_STOP_HZ):
+    """Peak-to-peak output jitter (ps) of all paths together, worst over start to stop."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    inside = (frequency >= start * (1 - 1e-9)) & (frequency <= stop * (1 + 1e-9))
+    total = sum(paths.values())
+    if inside.sum() < 2 or not numpy.all(numpy.isfinite(total[inside])):
+        raise ValueError(f"the sweep does not cover {start:.3g} to {stop:.3g} Hz")
+    return float(numpy.max(peak_to_peak_ps(total[inside], f_out)))
+
+
+def supply_spot(frequency, paths, f_out, spot=RIPPLE_SPOT_HZ):
+    """Peak-to-peak output jitter (ps) at one ripple frequency of the sweep, of all paths together
+    ("total") and of each path alone."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    index = int(numpy.argmin(numpy.abs(numpy.log(frequency / spot))))
+    if abs(frequency[index] / spot - 1) > 1e-6:
+        raise ValueError(f"the sweep holds no point at {spot:.4g} Hz")
+    found = {name: float(peak_to_peak_ps(phase[index], f_out)) for name, phase in paths.items()}
+    found["total"] = float(peak_to_peak_ps(sum(phase[index] for phase in paths.values()), f_out))
+    return found
 
 
 # corner figures
@@ -939,10 +1114,15 @@ def figures(vdd, parameters, lock_points, folder):
         pump_job = pool.submit(pump_noise, vdd, duty, folder / "noise_pump")
         path_job = pool.submit(path_sensitivity, vdd, fastest[1], fastest[2], 1 / (fastest[0] * parameters.f_ref),
                                folder / "noise_path", f"n{fastest[0]}")
+        feedback_job = pool.submit(feedback_sensitivity, vdd, parameters.v_ref, fastest[0], parameters.f_ref,
+                                   folder / "noise_feedback", f"n{fastest[0]}")
+        pump_supply_job = pool.submit(pump_sensitivity, vdd, parameters.v_ref, parameters.reset_width_s,
+                                      folder / "noise_pump_supply", "lock")
         jobs = [pool.submit(lock_point_noise, vdd, parameters, tuple(point), folder / f"noise_n{point[0]}")
                 for point in lock_points]
         pump = pump_job.result()
         shifter, driver = path_job.result()
+        delays = {"shifter": shifter, "driver": driver, **feedback_job.result(), "pump": pump_supply_job.result()}
         edges = edge_job.result()
         measured = [job.result() for job in jobs]
 
@@ -958,12 +1138,14 @@ def figures(vdd, parameters, lock_points, folder):
         if missing:
             raise NoiseFailure(f"no noise from {', '.join(sorted(missing))} at N = {n}")
         total = sum(combined.values())
+        paths = supply_paths(SWEEP_HZ, rejection, loop_gain, kvco, f_out, delays)
         rows.append({
             "n": n, "band": band, "v_reg": v_reg, "kvco": kvco, "f_out": f_out, "loop_gain": loop_gain, "ring": ring,
             "densities": combined,
             "total": total, "jitter": jitter_ps(SWEEP_HZ, total, f_out),
             "sources": {name: jitter_ps(SWEEP_HZ, density, f_out) for name, density in combined.items()},
-            "supply_pp": supply_jitter(SWEEP_HZ, rejection, loop_gain, kvco, f_out, shifter, driver),
+            "supply_pp": supply_jitter(SWEEP_HZ, paths, f_out),
+            "supply_spot": supply_spot(SWEEP_HZ, paths, f_out),
         })
 
     worst = worst_row(rows)
@@ -989,8 +1171,15 @@ def figures(vdd, parameters, lock_points, folder):
     for row in rows:
         result[f"random_jitter_n{row['n']}_ps"] = row["jitter"]
     result["supply_jitter_pp_ps"] = max(row["supply_pp"] for row in rows)
-    result["shifter_delay_ps_per_v"] = shifter * 1e12
-    result["driver_delay_ps_per_v"] = driver * 1e12
+    spot = worst_spot(rows)
+    result["supply_jitter_1mhz_pp_ps"] = spot["supply_spot"]["total"]
+    result["supply_jitter_1mhz_n"] = spot["n"]
+    for name in SUPPLY_PATHS:
+        result[f"supply_jitter_1mhz_{name}_pp_ps"] = spot["supply_spot"][name]
+    for row in rows:
+        result[f"supply_jitter_1mhz_n{row['n']}_pp_ps"] = row["supply_spot"]["total"]
+    for name, delay in delays.items():
+        result[f"{name}_delay_ps_per_v"] = delay * 1e12
     return result
 
 
@@ -999,6 +1188,13 @@ def worst_row(rows):
     if not rows:
         raise ValueError("no lock points were estimated")
     return max(rows, key=lambda row: row["jitter"])
+
+
+def worst_spot(rows):
+    """The lock point with the largest supply jitter at RIPPLE_SPOT_HZ."""
+    if not rows:
+        raise ValueError("no lock points were estimated")
+    return max(rows, key=lambda row: row["supply_spot"]["total"])
 
 
 def write_curves(path, row):

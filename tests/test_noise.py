@@ -415,37 +415,154 @@ def test_curves_round_trip_and_garbled_table_fails(tmp_path):
 
 # supply ripple
 
+NO_DELAYS = {"shifter": 0.0, "driver": 0.0, "divider": 0.0, "pfd": 0.0, "pump": 0.0}
+
+
+def ripple_paths(frequency, rejection=None, gain=None, **delays):
+    zero = numpy.zeros(len(frequency), dtype=complex)
+    return noise.supply_paths(frequency, zero if rejection is None else rejection, zero if gain is None else gain,
+                              1.4e9, 720e6, {**NO_DELAYS, **delays})
+
+
 def test_driver_delay_alone_gives_twice_its_swing():
     frequency = numpy.logspace(5, 7, 41)
-    zero = numpy.zeros(len(frequency), dtype=complex)
-    pp = noise.supply_jitter(frequency, zero, zero, 1e9, 720e6, 0.0, -200e-12)
-    assert pp == pytest.approx(2 * 200e-12 * 20e-3 * 1e12, rel=1e-9)
+    paths = ripple_paths(frequency, driver=-200e-12)
+    assert noise.supply_jitter(frequency, paths, 720e6) == pytest.approx(2 * 200e-12 * 20e-3 * 1e12, rel=1e-9)
 
 
 def test_regulated_ripple_is_worst_at_the_lowest_frequency_without_a_loop():
     frequency = numpy.logspace(5, 7, 41)
-    rejection = numpy.full(len(frequency), 0.01, dtype=complex)
-    zero = numpy.zeros(len(frequency), dtype=complex)
-    pp = noise.supply_jitter(frequency, rejection, zero, 1.4e9, 720e6, 0.0, 0.0)
+    paths = ripple_paths(frequency, rejection=numpy.full(len(frequency), 0.01, dtype=complex))
     expected = 2 * 1.4e9 * 0.01 * 20e-3 / 100e3 / (2 * math.pi * 720e6) * 1e12
-    assert pp == pytest.approx(expected, rel=1e-9)
+    assert noise.supply_jitter(frequency, paths, 720e6) == pytest.approx(expected, rel=1e-9)
 
 
 def test_shifter_inside_the_loop_is_corrected_and_the_driver_is_not():
     frequency = numpy.array([1e5, 1e7])
     gain = numpy.full(2, 1e3, dtype=complex)
-    zero = numpy.zeros(2, dtype=complex)
-    shifter = noise.supply_jitter(frequency, zero, gain, 1.4e9, 720e6, -200e-12, 0.0)
-    driver = noise.supply_jitter(frequency, zero, gain, 1.4e9, 720e6, 0.0, -200e-12)
+    shifter = noise.supply_jitter(frequency, ripple_paths(frequency, gain=gain, shifter=-200e-12), 720e6)
+    driver = noise.supply_jitter(frequency, ripple_paths(frequency, gain=gain, driver=-200e-12), 720e6)
     assert driver == pytest.approx(8.0, rel=1e-9)
     assert shifter < 0.01 * driver
 
 
+def test_feedback_delays_pass_inside_the_bandwidth_and_not_beyond():
+    frequency = numpy.array([1e5, 1e7])
+    for path in ("divider", "pfd", "pump"):
+        inside = ripple_paths(frequency, gain=numpy.full(2, 1e3, dtype=complex), **{path: -400e-12})
+        beyond = ripple_paths(frequency, gain=numpy.full(2, 1e-3, dtype=complex), **{path: -400e-12})
+        assert noise.supply_jitter(frequency, inside, 720e6) == pytest.approx(16.0, rel=2e-3)
+        assert noise.supply_jitter(frequency, beyond, 720e6) == pytest.approx(0.016, rel=2e-3)
+
+
+def test_a_late_fb_moves_the_pad_as_an_early_driver():
+    # the loop advances the ring by a divider delay, which a driver delay of the same size takes back
+    frequency = numpy.array([1e5, 1e7])
+    gain = numpy.full(2, 1e6, dtype=complex)
+    both = ripple_paths(frequency, gain=gain, divider=-400e-12, driver=-400e-12)
+    opposed = ripple_paths(frequency, gain=gain, divider=-400e-12, driver=400e-12)
+    assert noise.supply_jitter(frequency, both, 720e6) < 1e-3
+    assert noise.supply_jitter(frequency, opposed, 720e6) == pytest.approx(32.0, rel=1e-4)
+
+
+def test_spot_figure_names_each_path_and_their_sum():
+    frequency = noise.SWEEP_HZ
+    paths = ripple_paths(frequency, gain=numpy.full(len(frequency), 1e6, dtype=complex), divider=-400e-12,
+                         driver=-100e-12)
+    spot = noise.supply_spot(frequency, paths, 720e6)
+    assert spot["divider"] == pytest.approx(16.0, rel=1e-4)
+    assert spot["driver"] == pytest.approx(4.0, rel=1e-9)
+    assert spot["total"] == pytest.approx(12.0, rel=1e-4)
+    assert spot["regulator"] == 0.0
+    with pytest.raises(ValueError):
+        noise.supply_spot(numpy.logspace(5, 7, 7) * 1.1, {"driver": numpy.ones(7)}, 720e6)
+
+
+def test_missing_path_sensitivity_fails():
+    frequency = numpy.logspace(5, 7, 5)
+    zero = numpy.zeros(5, dtype=complex)
+    with pytest.raises(ValueError):
+        noise.supply_paths(frequency, zero, zero, 1.4e9, 720e6, {"shifter": 0.0, "driver": 0.0})
+
+
+def test_worst_spot_is_taken_in_either_order():
+    rows = [{"n": 14, "supply_spot": {"total": 30.0}}, {"n": 18, "supply_spot": {"total": 41.0}}]
+    assert noise.worst_spot(rows)["n"] == 18
+    assert noise.worst_spot(rows[::-1])["n"] == 18
+    with pytest.raises(ValueError):
+        noise.worst_spot([])
+
+
 def test_ripple_sweep_outside_its_range_fails():
     frequency = numpy.logspace(3, 4, 11)
-    zero = numpy.zeros(len(frequency), dtype=complex)
     with pytest.raises(ValueError):
-        noise.supply_jitter(frequency, zero, zero, 1e9, 720e6, 0.0, 1e-12)
+        noise.supply_jitter(frequency, ripple_paths(frequency, driver=1e-12), 720e6)
+
+
+def feedback_record(fb_move, up_move, dn_move, vdd=1.8):
+    """REF at 20 ns and each copy's FB, UP and DN rising ramps, moved by the given s/V times the step."""
+    t = numpy.linspace(0, 40e-9, 40001)
+
+    def ramp(at, level):
+        return numpy.clip((t - at) / 100e-12 + 0.5, 0, 1) * level
+
+    vectors = {"time": t, "v(ref)": ramp(20e-9, vdd)}
+    for name, sign in (("low", -1), ("high", 1)):
+        level = vdd * (1 + sign * noise.PATH_STEP)
+        change = sign * noise.PATH_STEP * vdd
+        fb = 20e-9 + 10e-12 + fb_move * change
+        vectors[f"v(fb_{name})"] = ramp(fb, level)
+        vectors[f"v(up_{name})"] = ramp(20e-9 + 150e-12 + up_move * change, level)
+        vectors[f"v(dn_{name})"] = ramp(fb + 150e-12 + dn_move * change, level)
+    return vectors
+
+
+def test_feedback_shares_from_known_edges():
+    found = noise.feedback_delays(feedback_record(-400e-12, -100e-12, -300e-12), 1.8, 20e-9)
+    assert found["divider"] == pytest.approx(-400e-12, rel=0.02)
+    assert found["pfd"] == pytest.approx(-200e-12, rel=0.02)
+
+
+def test_a_delay_common_to_both_pfd_paths_cancels():
+    found = noise.feedback_delays(feedback_record(0.0, -250e-12, -250e-12), 1.8, 20e-9)
+    assert abs(found["pfd"]) < 2e-12
+    assert abs(found["divider"]) < 2e-12
+
+
+def test_feedback_record_without_an_edge_fails():
+    vectors = feedback_record(-400e-12, -100e-12, -300e-12)
+    vectors["v(dn_high)"] = numpy.zeros(len(vectors["time"]))
+    with pytest.raises(noise.NoiseFailure):
+        noise.feedback_delays(vectors, 1.8, 20e-9)
+    with pytest.raises(KeyError):
+        noise.feedback_delays({"time": vectors["time"], "v(ref)": vectors["v(ref)"]}, 1.8, 20e-9)
+
+
+def pump_currents(source_low, sink_low, source_high, sink_high):
+    return {"current_low_source": source_low, "current_low_sink": -sink_low,
+            "current_high_source": source_high, "current_high_sink": -sink_high}
+
+
+def test_pump_currents_that_scale_together_move_nothing():
+    printed = pump_currents(39.6e-6, 40.0e-6, 40.392e-6, 40.8e-6)
+    assert abs(noise.pump_error_move(printed, 1.8, 250e-12)) < 1e-16
+
+
+def test_a_source_that_rises_with_vdd_holds_fb_later():
+    # (I_up - I_dn) w / I_dn goes from 0 to 1 % of 250 ps over 36 mV, so the FB delay moves by -69.4 ps/V
+    printed = pump_currents(40e-6, 40e-6, 40.4e-6, 40e-6)
+    assert noise.pump_error_move(printed, 1.8, 250e-12) == pytest.approx(-2.5e-12 / 0.036, rel=1e-9)
+    printed = pump_currents(40.4e-6, 40e-6, 40e-6, 40e-6)
+    assert noise.pump_error_move(printed, 1.8, 250e-12) == pytest.approx(2.5e-12 / 0.036, rel=1e-9)
+
+
+def test_pump_currents_missing_or_of_the_wrong_sign_fail():
+    printed = pump_currents(40e-6, 40e-6, 40.4e-6, 40e-6)
+    del printed["current_high_sink"]
+    with pytest.raises(noise.NoiseFailure):
+        noise.pump_error_move(printed, 1.8, 250e-12)
+    with pytest.raises(noise.NoiseFailure):
+        noise.pump_error_move(pump_currents(40e-6, -40e-6, 40e-6, 40e-6), 1.8, 250e-12)
 
 
 def test_figures_need_lock_points_and_a_reset_width(tmp_path):

@@ -61,7 +61,20 @@ The densities are integrated exactly for a power law between the points of the s
 
 ### Supply ripple
 
-The stretch figure takes a 20 mV sinusoidal VDD ripple (amplitude) from 100 kHz to 10 MHz. V_REG/VDD comes from an .ac in the same run as the regulator's .noise. The level shifter and pad driver sit on raw VDD, so their delay per volt is measured in one transient where the ring drives two copies of the output path at VDD - 1 % and VDD + 1 %, each level shifter loaded by its driver into 1 pF and by two toggling flops for the prescaler clock. V_REG ripple and the level shifter's delay act inside the loop and see 1/(1 + T). The driver is outside the loop and is added directly, with its phase. The worst peak-to-peak over frequency and lock points is reported.
+The stretch figure takes a 20 mV sinusoidal VDD ripple (amplitude) from 100 kHz to 10 MHz and reports the worst peak-to-peak output jitter over frequency and lock points (supply_jitter_pp_ps). The same estimate at 1 MHz is printed as supply_jitter_1mhz_pp_ps, with each lock point's figure and, at the worst lock point, each path alone (supply_jitter_1mhz_PATH_pp_ps). The paths add as phasors, so the shares do not sum to the total.
+
+| Path | Measurement | Transfer to the pad's phase |
+|---|---|---|
+| regulator: the ring through V_REG | V_REG/VDD from an .ac in the same run as the regulator's .noise, with the bias (V_REF through its filter), the pump (off) and the op-amp on VDD | K_VCO / (j f) × V_REG/VDD, times 1/(1 + T) |
+| shifter | the level shifter's delay per volt, from the ring's edge to CLK | -2π f_out × delay, times 1/(1 + T) |
+| divider | the delay from CLK to FB per volt | 2π f_out × delay, times T/(1 + T) |
+| pfd | the FB-to-DN delay less the REF-to-UP delay, per volt | as the divider |
+| pump | the move per volt of the static error (I_up - I_dn) w / I_dn, as a delay of FB | as the divider |
+| driver | the pad driver's delay per volt | -2π f_out × delay, outside the loop |
+
+Every delay is quasi-static, from two copies of the stage at VDD - 1 % and VDD + 1 % in one deck. The level shifter and driver are measured behind two rings on the lock point's V_REG, each level shifter loaded by its driver into 1 pF and by two toggling flops for the prescaler clock (`path_sensitivity`). The divider and PFD are measured at the highest N with CLK from a source that swings to each copy's own VDD and REF from a source at the nominal VDD, as in the loop deck, with the pump and bias behind the PFD and V_CP held at V_REF (`feedback_sensitivity`). A run of the divider alone finds its first FB edge, and the second run puts REF's edges on it, so that UP and DN carry only the reset width as in lock, and one comparison a period later is measured. A delay common to the PFD's two paths does not move the comparison and cancels. The pump's currents come from an operating point of bias and pump on the two supplies with UP alone and DN alone on (`pump_sensitivity`). Both currents follow (VDD - V_SG)/R_SET together, so their shift per volt cancels in the comparison, and only their difference over the reset width moves the loop's static error.
+
+A delay of FB is corrected by the loop, which moves the ring the other way, so inside the loop bandwidth it reaches the pad in full and above it not at all. The level shifter's delay acts on CLK, which feeds both the divider and the driver, so the loop removes it inside the bandwidth. The driver follows CLK outside the loop.
 
 ## Results
 
@@ -121,7 +134,8 @@ The benches were run two at a time on a loaded machine, each with its own two ng
 - The noise of the PFD's reset path is common to UP and DN and is not included. The REF path starts at the REF pin, so the reference clock's own noise is outside the IP and not included either.
 - The ring's own supply-current noise acting through the regulator's output impedance is not included.
 - The pump's noise uses the reset width alone as its on-time, not the static phase error.
-- The supply-jitter figure uses the quasi-static delay sensitivity of the level shifter and driver. Above about 10 MHz the level shifter's 16 ns bias network no longer follows VDD, so the figure is less exact at the top of the sweep.
+- The supply-jitter figure uses quasi-static delay sensitivities. Above about 10 MHz the level shifter's 16 ns bias network no longer follows VDD, so the figure is less exact at the top of the sweep.
+- The supply-jitter figure leaves out the pump current's modulation of the loop gain, which acts only on a phase error, the reset width's move with VDD, which acts only through the pump's current mismatch, and any coupling other than through the nets that the decks hold (substrate, the REF input's own buffer outside the IP).
 
 ## Tests
 
