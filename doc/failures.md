@@ -196,3 +196,8 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the ring's offset in pll_core from the ring bench read 0.9 to 2.4 mV | the pulse runs of the blocks bench, loop1_CORNER | the same plate drift during the 1.4 µs pulse run and the CAL run | with the plates started at their level the CAL run reads 0.23 mV at tt and -0.12 mV at ss_hot, and the loop bench takes the offset from its own CAL run |
 | the regulator bench took 391 s of CPU at tt, three quarters of it for a 600 ns transient that feeds no row | reg_whole | the ring copy of the cal-release transient sat in the same deck as the preset and ac copies, so every transient evaluated every copy | the cal release is its own deck, regulator_release (90 and 37 s, reg_split and reg_release) |
 
+## Supply jitter
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the model's supply jitter at 1 MHz read about half of the transistor loop's (22.6 ps p-p at N = 18 against a 49.0 ps tone at the pad, 20 mV at tt) | supply_ripple_tt (extracted vco), blocks_tt | the estimate held V_REG, the level shifter and the driver only, and left out the divider's delay on raw VDD (-442 ps/V), which the loop passes to the pad inside its bandwidth, and the PFD's unequal delays from REF and FB (-130 ps/V) | both paths and the pump's current difference (-1.2 ps/V) measured in the blocks bench's noise step and passed to the pad through T/(1+T): 44.0 ps at N = 18, 10.2 % below the transistors |

@@ -156,6 +156,45 @@ Every figure below is from the model, with the parameters of the same run. Rando
 
 The bench's CPU time now includes the pulse run of pll_core (about 300 to 400 s a corner) and the noise runs. doc/plots/phase_noise_tt.png, phase_noise_ss_hot.png and phase_noise_ff_cold.png show the phase noise of the worst N from the same runs.
 
+## Supply jitter
+
+The supply-jitter estimate (pll/noise.py, `supply_paths`) drives the loop gain T(s) above with a 20 mV sinusoid on VDD and adds the paths from VDD to the pad as phasors. doc/blocks/noise.md gives each path's measurement.
+
+| Path | How VDD acts | Transfer to the pad |
+|---|---|---|
+| regulator | V_REG/VDD from the regulator's .ac with the bias (V_REF behind its filter), the pump at rest and the op-amp on VDD, times K_VCO | 1/(1 + T) |
+| shifter | the level shifter's delay on raw VDD, ahead of the divider and the driver | 1/(1 + T) |
+| divider | the divider's delay from CLK to FB | T/(1 + T) |
+| pfd | the FB-to-DN delay less the REF-to-UP delay, REF swinging to the nominal VDD | T/(1 + T) |
+| pump | the static error (I_up - I_dn) w / I_dn as both currents follow (VDD - V_SG)/R_SET | T/(1 + T) |
+| driver | the pad driver's delay | 1, outside the loop |
+
+The estimate leaves out the pump current's modulation of the loop gain (about 1.9 % for 20 mV at tt), which acts only on a phase error and adds no jitter in lock to first order, the reset width's move with VDD, which acts only through the pump's current mismatch, coupling through the substrate, which the capacitance-only extraction does not hold, and the REF input's own buffer, which lies outside the IP. Before DR25 it held the regulator, the shifter and the driver alone.
+
+At tt (blocks bench, `signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, commit 905bad0, extracted oscillator, other blocks on the schematic) the delays per volt of VDD are -170.1 ps (shifter), -167.9 ps (driver), -442.3 ps (divider), -129.8 ps (PFD) and -1.2 ps (pump, as a delay of FB), and the estimate gives the figures below (model).
+
+| Figure (model, tt) | Value |
+|---|---|
+| supply_jitter_pp_ps, worst over 100 kHz to 10 MHz and N | 48.75 ps |
+| supply_jitter_1mhz_pp_ps, worst N (14) | 44.78 ps |
+| supply_jitter_1mhz_n18_pp_ps | 43.98 ps |
+| shares at 1 MHz, N = 14: regulator, shifter, divider, pfd, pump, driver | 20.88, 6.92, 17.03, 5.00, 0.05, 6.72 ps |
+
+The divider is the second path after the regulator. Its delay of FB shifts the ring the other way, and inside the loop bandwidth the whole shift reaches the pad. The pump's two currents follow VDD together, so the comparison in lock hardly moves.
+
+### Check against the transistor loop
+
+The supply_ripple bench (pll/ripple.py, `make supply-ripple`, which runs `signoff sim signoff/pll.toml supply_ripple --corner tt --out build/supply_ripple_tt`) runs the loop bench's transistor deck at N = 18 from the preset band with a 20 mV, 1 MHz sinusoid on the supply source from 0.5 µs on (`loop.deck`, ripple). It has no phase step and goes on for 40 reference cycles after the in-lock window. The pad's rising crossings of VDD/2 over the last 2 µs, two periods of the ripple, give the time-interval error against a line fitted over the edge count (tie_pp_ps), and a line and a sinusoid at 1 MHz fitted together give the tone (tie_tone_pp_ps, twice its amplitude). The tone is the figure compared, because the model gives a pure sinusoid and the line-removed swing also holds the edges' own noise at the 28 ps step cap. The bench holds no row, so `signoff run` does not run it.
+
+| Figure (tt, N = 18) | Transistor loop | Model |
+|---|---|---|
+| pad jitter at 1 MHz, tone (ps p-p) | 48.96 | 43.98 (-10.2 %) |
+| pad jitter at 1 MHz, line removed (ps p-p) | 60.16 | |
+| phase of the pad's error against VDD | lags by 76.5° | lags by 73.3° |
+| model with the regulator, shifter and driver alone (ps p-p) | | 22.57 |
+
+The transistor run is build/supply_ripple_tt (commit a29c908, extracted oscillator, other blocks on the schematic, cpu_s 2336 on a machine at a load of 2 to 12). The error between FB and REF swings 51.0 ps peak to peak in the last 40 cycles, so the run prints locked = 0 by the 20 ps criterion, as a run with this ripple must. The transistor phase is the printed tie_tone_phase_deg (13.5°, of a cosine at t = 0) against the ripple's start. Refitted from the same raw file by a script outside the project, the error holds 1.74 ps rms after the line and the tone, and the tone over the last 1.5 µs reads 49.06 ps. The model's phase and its figure with three paths were computed the same way from the blocks run's printed figures and its V_REG/VDD raw file with supply_paths. The model reads 10.2 % below the transistors at N = 18, within the 20 % of DR25.
+
 ## Open rows
 
 The bandwidth at N = 18 is 9.7 % below N = 14 at ss_hot on the extracted oscillator cell, against the 5 % of DR1. I_CP is the same for every N, and K_VCO / f at a lock point is the kept band's K_VCO / f at V_MID times the count that the band gives at V_MID over 64. N = 14 locks in band 1, which counts 69.3 (K_VCO / f = 2.03 /V at the lock point), and N = 18 in band 0, which counts 64.6 and has 4 % less K_VCO / f at V_MID to begin with (1.82 /V at the lock point). I_CP, R2 and C2 act on every N alike. Neither another rule for the kept band nor a finer band trim holds the row across process in the model, while a pump current set from the kept band and its count holds it within 3 %. At tt, N = 14 lies on a tie between band 4, which the model keeps, and band 3, which the controller keeps unless band 3 counts 69 and band 4 counts 60, and a blocks run with band 3 gives -8.6 %. doc/attempts/dr1_bandwidth.md holds the analysis and three recorded attempts.
