@@ -169,7 +169,7 @@ The supply-jitter estimate (pll/noise.py, `supply_paths`) drives the loop gain T
 | pump | the static error (I_up - I_dn) w / I_dn as both currents follow (VDD - V_SG)/R_SET | T/(1 + T) |
 | driver | the pad driver's delay | 1, outside the loop |
 
-The estimate leaves out the pump current's modulation of the loop gain (about 1.9 % for 20 mV at tt), which acts only on a phase error and adds no jitter in lock to first order, the reset width's move with VDD, which acts only through the pump's current mismatch, coupling through the substrate, which the capacitance-only extraction does not hold, and the REF input's own buffer, which lies outside the IP. Before DR25 it held the regulator, the shifter and the driver alone.
+The estimate leaves out the pump current's modulation of the loop gain (about 1.9 % for 20 mV at tt), which acts only on a phase error and adds no jitter in lock to first order, the reset width's move with VDD, which acts only through the pump's current mismatch, coupling through the substrate, which the capacitance-only extraction does not hold, and the REF input's own buffer, which lies outside the IP. Before DR25 it held the regulator, the shifter and the driver alone, and the same bench gave 25.33 ps at tt (supply_jitter_pp_ps, on an export of commit 83b4864 on the same machine, with the same delays of the shifter and driver).
 
 At tt (blocks bench, `signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, commit 905bad0, extracted oscillator, other blocks on the schematic) the delays per volt of VDD are -170.1 ps (shifter), -167.9 ps (driver), -442.3 ps (divider), -129.8 ps (PFD) and -1.2 ps (pump, as a delay of FB), and the estimate gives the figures below (model).
 
