@@ -171,14 +171,17 @@ The supply-jitter estimate (pll/noise.py, `supply_paths`) drives the loop gain T
 
 The estimate leaves out the pump current's modulation of the loop gain (about 1.9 % for 20 mV at tt), which acts only on a phase error and adds no jitter in lock to first order, the reset width's move with VDD, which acts only through the pump's current mismatch, coupling through the substrate, which the capacitance-only extraction does not hold, and the REF input's own buffer, which lies outside the IP. Before DR25 it held the regulator, the shifter and the driver alone, and the same bench gave 25.33 ps at tt (supply_jitter_pp_ps, on an export of commit 83b4864 on the same machine, with the same delays of the shifter and driver).
 
-At tt (blocks bench, `signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, commit 905bad0, extracted oscillator, other blocks on the schematic) the delays per volt of VDD are -170.1 ps (shifter), -167.9 ps (driver), -442.3 ps (divider), -129.8 ps (PFD) and -1.2 ps (pump, as a delay of FB), and the estimate gives the figures below (model).
+The figures below are from the blocks bench (`signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, commit 905bad0, extracted oscillator, other blocks on the schematic), model estimates throughout. The pump's delay is the move of the static error as a delay of FB.
 
-| Figure (model, tt) | Value |
-|---|---|
-| supply_jitter_pp_ps, worst over 100 kHz to 10 MHz and N | 48.75 ps |
-| supply_jitter_1mhz_pp_ps, worst N (14) | 44.78 ps |
-| supply_jitter_1mhz_n18_pp_ps | 43.98 ps |
-| shares at 1 MHz, N = 14: regulator, shifter, divider, pfd, pump, driver | 20.88, 6.92, 17.03, 5.00, 0.05, 6.72 ps |
+| Figure (model) | tt | ss_hot |
+|---|---|---|
+| supply_jitter_pp_ps, worst over 100 kHz to 10 MHz and N | 48.75 ps | 57.69 ps |
+| supply_jitter_1mhz_pp_ps, worst N | 44.78 ps (N = 14) | 54.79 ps (N = 16) |
+| supply_jitter_1mhz_n18_pp_ps | 43.98 ps | 51.88 ps |
+| shares at 1 MHz at the worst N: regulator, shifter, divider, pfd, pump, driver | 20.88, 6.92, 17.03, 5.00, 0.05, 6.72 ps | 20.99, 9.46, 23.12, 6.24, 0.05, 9.19 ps |
+| delays per volt: shifter, driver, divider, pfd, pump | -170.1, -167.9, -442.3, -129.8, -1.2 ps | -238.4, -229.7, -649.7, -175.2, -1.5 ps |
+
+The ss_hot figures are from `signoff sim signoff/pll.toml blocks --corner ss_hot --out build/blocks_ss_hot` at commit 9a47a63, whose code is that of 905bad0, which ends with exit 1 for the known dr1_bandwidth_spread_low miss (-9.61 %). Before the new paths the CI run of 42cf019 gave 38.5 ps at ss_hot, so the stretch row's 60 ps is now met by 2.3 ps there.
 
 The divider is the second path after the regulator. Its delay of FB shifts the ring the other way, and inside the loop bandwidth the whole shift reaches the pad. The pump's two currents follow VDD together, so the comparison in lock hardly moves.
 
