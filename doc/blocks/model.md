@@ -173,15 +173,15 @@ The estimate leaves out the pump current's modulation of the loop gain (about 1.
 
 The figures below are from the blocks bench (`signoff sim signoff/pll.toml blocks --corner tt --out build/blocks_tt`, commit 905bad0, extracted oscillator, other blocks on the schematic), model estimates throughout. The pump's delay is the move of the static error as a delay of FB.
 
-| Figure (model) | tt | ss_hot |
-|---|---|---|
-| supply_jitter_pp_ps, worst over 100 kHz to 10 MHz and N | 48.75 ps | 57.69 ps |
-| supply_jitter_1mhz_pp_ps, worst N | 44.78 ps (N = 14) | 54.79 ps (N = 16) |
-| supply_jitter_1mhz_n18_pp_ps | 43.98 ps | 51.88 ps |
-| shares at 1 MHz at the worst N: regulator, shifter, divider, pfd, pump, driver | 20.88, 6.92, 17.03, 5.00, 0.05, 6.72 ps | 20.99, 9.46, 23.12, 6.24, 0.05, 9.19 ps |
-| delays per volt: shifter, driver, divider, pfd, pump | -170.1, -167.9, -442.3, -129.8, -1.2 ps | -238.4, -229.7, -649.7, -175.2, -1.5 ps |
+| Figure (model) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| supply_jitter_pp_ps, worst over 100 kHz to 10 MHz and N | 48.75 ps | 57.69 ps | 57.79 ps |
+| supply_jitter_1mhz_pp_ps, worst N | 44.78 ps (N = 14) | 54.79 ps (N = 16) | 52.70 ps (N = 15) |
+| supply_jitter_1mhz_n18_pp_ps | 43.98 ps | 51.88 ps | 51.66 ps |
+| shares at 1 MHz at the worst N: regulator, shifter, divider, pfd, pump, driver | 20.88, 6.92, 17.03, 5.00, 0.05, 6.72 ps | 20.99, 9.46, 23.12, 6.24, 0.05, 9.19 ps | 39.23, 4.60, 12.97, 3.79, 0.05, 4.61 ps |
+| delays per volt: shifter, driver, divider, pfd, pump | -170.1, -167.9, -442.3, -129.8, -1.2 ps | -238.4, -229.7, -649.7, -175.2, -1.5 ps | -111.4, -115.3, -293.9, -85.9, -1.2 ps |
 
-The ss_hot figures are from `signoff sim signoff/pll.toml blocks --corner ss_hot --out build/blocks_ss_hot` at commit 9a47a63, whose code is that of 905bad0, which ends with exit 1 for the known dr1_bandwidth_spread_low miss (-9.61 %). Before the new paths the CI run of 42cf019 gave 38.5 ps at ss_hot, so the stretch row's 60 ps is now met by 2.3 ps there.
+The ss_hot and ff_cold figures are from the same command at those corners (--out build/blocks_ss_hot at commit 9a47a63 and build/blocks_ff_cold at commit 4fbf874, whose code is that of 905bad0). The ss_hot run ends with exit 1 for the known dr1_bandwidth_spread_low miss (-9.61 %). Before the new paths the CI run of 42cf019 gave 38.5 ps at ss_hot and 39.3 ps at ff_cold, so the stretch row's 60 ps is now met by about 2.2 ps at both. At ff_cold the regulator's path is the largest, and the transistor check was run at tt only.
 
 The divider is the second path after the regulator. Its delay of FB shifts the ring the other way, and inside the loop bandwidth the whole shift reaches the pad. The pump's two currents follow VDD together, so the comparison in lock hardly moves.
 
