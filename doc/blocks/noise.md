@@ -98,7 +98,7 @@ All figures are model estimates at the worst lock point of each corner, from the
 | jitter_driver_ps | 0.014 | 0.021 | 0.016 | |
 | supply_jitter_pp_ps, regulator, shifter and driver alone | 27.2 | 41.7 | 37.9 | 60 (stretch) |
 
-The random jitter meets 15 ps at every corner. The op-amp with V_REF is the largest source (6.3, 8.0 and 4.7 ps together), over the plan's 6 ps share at tt and ss_hot (signoff/pending, opamp_noise_share). The ring gives 2.3, 3.1 and 1.8 ps, against 8 ps in the plan, and its three nodes contribute equally to within 1 %. The PFD, divider, level shifter and driver together give 0.16, 0.23 and 0.16 ps (root sum of squares), far inside their 4 ps share. The PFD's floor lies near -132 dBc/Hz inside the loop bandwidth at tt, at least 23 dB below the total from 10 kHz to 1 MHz, so these stages move the random jitter by less than 0.01 ps. The supply-jitter row of this table is from the estimate before the divider, PFD and pump paths were added. With them, the blocks bench at tt gives 48.75 ps against 60 ps (commit 905bad0, build/blocks_tt, doc/blocks/model.md), and ss_hot and ff_cold have not been run with them.
+The random jitter meets 15 ps at every corner. The op-amp with V_REF is the largest source (6.3, 8.0 and 4.7 ps together), over the plan's 6 ps share at tt and ss_hot (signoff/pending, opamp_noise_share). The ring gives 2.3, 3.1 and 1.8 ps, against 8 ps in the plan, and its three nodes contribute equally to within 1 %. The PFD, divider, level shifter and driver together give 0.16, 0.23 and 0.16 ps (root sum of squares), far inside their 4 ps share. The PFD's floor lies near -132 dBc/Hz inside the loop bandwidth at tt, at least 23 dB below the total from 10 kHz to 1 MHz, so these stages move the random jitter by less than 0.01 ps. The supply-jitter row of this table is from the estimate before the divider, PFD and pump paths were added. With them, the blocks bench gives 48.75, 57.69 and 57.79 ps at tt, ss_hot and ff_cold against 60 ps (code of commit 905bad0, build/blocks_CORNER, doc/blocks/model.md).
 
 The edge jitter of each stage at the lock point of the highest N is listed below (rms of one edge).
 
