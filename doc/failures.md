@@ -214,3 +214,9 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | Failure | Run | Cause | Fix |
 |---|---|---|---|
 | the blocks bench judged DR1 at tt with band 4 for N = 14 (+3.4 %), where pll_ctrl keeps band 3 unless band 3 counts 69 and band 4 counts 60 (-8.64 % with band 3) | blocks bench of the clean-clone CI run of 42cf019 (model) | model.select_band compared continuous frequencies at V_MID with a strict less-than, while pll_ctrl compares integer window counts, each the floor or ceiling of the ideal count with FB's phase | model.search applies pll_ctrl's rule to integer counts, select_band returns every band it can keep over the floor and ceiling of each window, and the blocks and margins benches judge the worst band; tests/test_band_search.py checks the model against pll_ctrl in Icarus on every committed band table (build/blocks_tt on cdc81b9: -8.64 % at band 3) |
+
+## Supply jitter
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the model's supply jitter at 1 MHz read about half of the transistor loop's (22.6 ps p-p at N = 18 against a 49.0 ps tone at the pad, 20 mV at tt) | supply_ripple_tt (extracted vco), blocks_tt | the estimate held V_REG, the level shifter and the driver only, and left out the divider's delay on raw VDD (-442 ps/V), which the loop passes to the pad inside its bandwidth, and the PFD's unequal delays from REF and FB (-130 ps/V) | both paths and the pump's current difference (-1.2 ps/V) measured in the blocks bench's noise step and passed to the pad through T/(1+T): 44.0 ps at N = 18, 10.2 % below the transistors |
