@@ -285,8 +285,8 @@ stand in signoff/pending under keys of their own until the parts that repair the
    * - DR25
      - the model's supply jitter (25.3 ps p-p at tt for 20 mV) is about half of what the closed transistor loop shows for a 20 mV, 1 MHz VDD ripple at tt
      - supply_jitter (stretch)
-     - not built yet: the divider's and PFD's delay on raw VDD and the pump current's supply dependence, each from its own short run
-     - open, pending dr25_supply_jitter; a recorded transistor loop run with the ripple and the model within 20 % of it come with the repair
+     - the divider's delay from CLK to FB, the PFD's FB-to-DN less REF-to-UP delay and the pump's current difference over the reset width on raw VDD, each from its own short run in the blocks bench's noise step (64.6 s of CPU a corner together), passed to the pad through T/(1+T); the figure at 1 MHz and each path's share are printed
+     - the supply_ripple bench (``make supply-ripple``, no rows, outside CI; branch run of a29c908, transistor loop at tt, N = 18) gives a 48.96 ps p-p tone in the pad's time-interval error for 20 mV at 1 MHz, and the blocks bench at tt (branch run of 905bad0) gives 43.98 ps at N = 18 (10.2 % low), against 22.57 ps with the three earlier paths alone; doc/blocks/model.md
 
 Two faults of the loop bench were found on the way. Its deck started the band capacitors on open switches
 from the operating point, so the ring drifted as they were pumped up and the loop tracked the drift with a

@@ -141,7 +141,7 @@ The whole .ci/run took 2880 s (48 minutes) on 8 cores with CI=true and an empty 
 wall time of its single-threaded run) in that run, where eight jobs ran at once for most of it, beside the
 bench's guard. A job's CPU time at such a load is up to twice its time on an idle core, so the table reads
 high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp, regulator_release,
-vco_output, driver, behavioural) are not run by the sign-off.
+vco_output, driver, behavioural, supply_ripple) are not run by the sign-off.
 
 | Bench or fault | tt | ss_hot | ff_cold | Sum (s) | Guard (minutes) |
 |---|---|---|---|---|---|
@@ -201,6 +201,7 @@ Other targets:
 | `make logic` | pll_ctrl in Icarus against the model, its reset test and Yosys |
 | `make pushing` | the pushing bench at 5 MHz and its plot |
 | `make phase-noise` | the blocks bench and the phase-noise plot by source |
+| `make supply-ripple` | the transistor loop at tt with a 20 mV, 1 MHz sinusoid on VDD and the pad's time-interval error, the check of the model's supply jitter (doc/blocks/model.md) |
 | `make band-tables` | the ring bench at the three corners and the committed band tables |
 | `make design` | the continuous-time loop check of the filter |
 | `make behavioural STAGE=loop_swap_regulator` | a stage of the behavioural loop |

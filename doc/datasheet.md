@@ -501,4 +501,3 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items p
 |---|---|
 | dr21_guard_rings | the drawn oscillator has no guard rings |
 | dr22_power_down | pll_core draws 417 µA at tt and 746 µA at ff_cold in pll_ctrl's OFF state |
-| dr25_supply_jitter | the model's supply jitter leaves out the divider's and PFD's delay on raw VDD and the pump current's supply dependence |
