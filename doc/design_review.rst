@@ -235,8 +235,9 @@ The built specification was reviewed on main after the frequency monitor, the fl
 landed: the netlists, the benches, the loop and model code, the controller, the layout script and the
 pending list were read, and a clean clone, the divider and PFD benches at ss_hot, an operating point of
 pll_core in pll_ctrl's OFF state and closed-loop runs on a rippled VDD were run. DR17 is the project's own
-finding on the op-amp's noise (above), so these cases start at DR18. DR23 and DR24 are repaired; the others
-stand in signoff/pending under keys of their own until the parts that repair them are built.
+finding on the op-amp's noise (above), so these cases start at DR18. DR18 to DR20 and DR23 to DR25 are
+repaired. DR21 and DR22, which both land in the oscillator cell, stand in signoff/pending under keys of their
+own until the parts that repair them are built.
 
 .. list-table::
    :header-rows: 1
