@@ -56,7 +56,7 @@ The swaps found these faults:
 
 ## Transistor loop
 
-`pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one whose measured frequency at V_MID is nearest 720 MHz, which is the band the search selects (band 2 at tt, band 0 at ss_hot and band 5 at ff_cold on the extracted cell). The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the first FB edge after 63 ns. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads that FB edge by 2 ns. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved.
+`pll.loop.run` builds the loop deck around pll_core with the leaf cells from the netlist and spice/pfd.spice, divider.spice, regulator.spice and pll_core.spice. VDD comes from {vdd} through 0.1 Ω, REF from a 50 Ω source with 100 ps edges, every control input from a logic-level source through 1 kΩ, and CLK_OUT drives 1 pF. N is 18, and the band is the one that pll_ctrl's search keeps for 720 MHz from the bands' measured frequencies at V_MID (`loop.preset_band` through `model.select_band`, band 2 at tt, band 0 at ss_hot and band 5 at ff_cold on the extracted cell). Where a near tie lets the search keep either of two bands, the usual one is run, because a second transistor loop would double the bench. The loop starts in the regulator's CAL mode, so the operating point is the preset itself (V_REG = V_MID, V_CP near V_REF, the filter capacitors charged), and the ring is started by a 200 ps current pulse at 1 ns. A run that stays in CAL finds the first FB edge after 63 ns. The main run then drops CAL and raises PUMP_EN 1 ns before a REF edge that leads that FB edge by 2 ns. Integration is trap with a 28 ps maximum step, and only REF, FB, V_CP, V_REF, V_REG, CLK_OUT and the supply current are saved.
 
 The deck can also put a sinusoid on the supply source (`loop.deck`, ripple = amplitude, frequency and start), which the loop bench never does. The supply_ripple bench runs it with 20 mV at 1 MHz from 0.5 µs and no phase step, for the check of the model's supply jitter (doc/blocks/model.md).
 
