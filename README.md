@@ -63,7 +63,7 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 42cf019 (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit d293831 (`signoff run
 signoff/pll.toml`, its spec/values.csv and each bench's log); doc/datasheet.md gives the same figures with
 their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only, with
 parallel fingers merged by `make layout`) in every bench, and every other block is its schematic with
@@ -82,24 +82,25 @@ from that step. The in-lock figures come only from runs that locked.
 |---|---|---|---|---|---|
 | transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
 | settled after the close (µs) | 3.78 | 3.78 | 4.23 | | extracted vco, loop |
-| static phase error (ps) | 10.2 | 15.3 | 5.0 | 100 | extracted vco, loop |
+| static phase error (ps) | 8.0 | 9.1 | 3.2 | 100 | extracted vco, loop |
 | V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.82 | 2.90 | 60 | extracted vco, loop |
-| reference spur (dBc) | -61.8 | -59.8 | -64.9 | -35 | extracted vco, loop |
+| reference spur (dBc) | -59.2 | -60.2 | -68.7 | -35 | extracted vco, loop |
 | power with the pad driver (mW) | 7.05 | | | 16 at tt | extracted vco, loop |
-| model against transistors, response to a 200 ps REF phase step (%) | 4.1 | 4.0 | 8.4 | 20 | model and extracted vco, loop |
-| model against transistors, acquisition from the preset band (%) | 14.3 | 18.3 | 20.8 | 20 (project) | model and extracted vco, loop |
-| largest V_CP - V_REF after the phase step, in lock before it (mV) | 36.2, 6.2 | 29.9, 7.0 | 39.1, 11.5 | | extracted vco, loop |
-| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.6 | | | 60 | extracted vco, pump |
-| pump UP/DN mismatch, worst of 10 samples (%) | 2.85 | | | 5 (plan) | extracted vco, pump |
-| static phase error from mismatch, worst of 10 samples (ps) | 16.9 | | | 15 (plan) | extracted vco, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0121 | 0.0180 | 0.0119 | 0.05 | extracted vco, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0331 | 0.0478 | 0.0246 | 0.05 (project) | extracted vco, pushing |
+| model against transistors, response to a 200 ps REF phase step (%) | 5.4 | 6.1 | 8.4 | 20 | model and extracted vco, loop |
+| model against transistors, acquisition from the preset band (%) | 14.1 | 18.3 | 20.8 | 20 (project) | model and extracted vco, loop |
+| largest V_CP - V_REF after the phase step, in lock before it (mV) | 40.9, 7.9 | 35.3, 10.1 | 44.3, 14.6 | | extracted vco, loop |
+| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.8 | | | 60 | extracted vco, pump |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.66 | | | 5 (plan) | extracted vco, pump |
+| static phase error from mismatch, worst of 10 samples (ps) | 16.5 | | | 15 (plan) | extracted vco, pump |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0115 | 0.0179 | 0.0134 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0333 | 0.0472 | 0.0237 | 0.05 (project) | extracted vco, pushing |
 | phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
-| closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.529 | 1.319 to 1.485 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
-| bandwidth at N = 18 against N = 14 (%) | +3.4 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
-| random jitter, 10 kHz to 20 MHz (ps rms) | 7.19 | 9.21 | 5.41 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.78 | 4.15 | 3.35 | 10 (stretch) | model, blocks |
-| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 25.3 | 38.5 | 39.3 | 60 (stretch) | model, blocks |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.592 | 1.319 to 1.485 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
+| bandwidth at N = 18 against N = 14, lowest and highest over the bands the controller can keep (%) | -8.6, +3.4 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.31 | 9.21 | 5.41 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.70 | 4.13 | 3.68 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 47.5 | 56.9 | 55.8 | 60 (stretch) | model, blocks |
+| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 49.0 (transistor loop) | 51.5 (model) | 50.0 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
 | lowest frequency covered (MHz) | 149.4 | 100.1 | 234.8 | at most 560 | extracted vco, ring with regulator |
 | highest frequency covered (MHz) | 1493.7 | 1069.0 | 2081.1 | at least 720 | extracted vco, ring with regulator |
 | least band overlap (MHz) | 394.9 | 271.9 | 572.7 | at least 15 | extracted vco, ring with regulator |
@@ -110,14 +111,15 @@ from that step. The in-lock figures come only from runs that locked.
 | V_REG error at the end of PRESET from a cold start (%) | 0.008 | 0.039 | 0.133 | 0.5 (plan) | schematic, regulator |
 | V_REG error 256 cycles after a preset change (%) | 0.017 | 0.076 | 0.125 | 0.5 (plan) | schematic, regulator |
 | V_LOW preset over VDD | 0.4693 | 0.4688 | 0.4693 | 0.46 to 0.48 (plan) | schematic, regulator |
-| V_REF ripple with its real load (mV/V) | 0.98 | 0.98 | 0.98 | 2 (plan) | schematic, bias |
+| V_REF ripple with its real load (mV/V) | 1.13 | 1.13 | 1.15 | 2 (plan) | schematic, bias |
+| dump node against V_REF, lowest and highest of nine operating points (mV) | -1.83, +2.21 | -1.83, +2.16 | -1.85, +2.41 | ±10 (DR20) | schematic, chargepump |
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
-| phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.530 | 63.1, 1.320 to 1.487 | 55.5, 1.481 to 1.590 | 50, 0.8 to 2.5 (project) | model, margins |
+| phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.593 | 63.1, 1.320 to 1.487 | 55.5, 1.481 to 1.590 | 50, 0.8 to 2.5 (project) | model, margins |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
 | monitor flag above, below and inside the range, off frequency, FB stopped, bench failures | 1, 1, 0, 1, 1, 0 | | | 1, 1, 0, 1, 1, 0 | RTL, monitor (Icarus) |
 | pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
-| pll_ctrl setup slack, slow and fast corner (ns) | 1.211, 4.955 | | | 0 | routed pll_ctrl, flow |
-| pll_ctrl hold slack, slow and fast corner (ns) | 0.393, 0.179 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl setup slack, slow and fast corner (ns) | 1.494, 5.019 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl hold slack, slow and fast corner (ns) | 0.342, 0.151 | | | 0 | routed pll_ctrl, flow |
 
 The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
 and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
@@ -128,43 +130,53 @@ netlist that `signoff extract signoff/vco.toml vco` writes, and doc/blocks/vco.m
 after extraction. signoff/pll.toml simulates build/layout/vco_merged.spice, the same extraction with its 70
 finger devices merged into the schematic's 37 (`extracted` on the vco cell, doc/blocks/layout.md).
 
-The mismatch samples run at tt only, as the rows ask. The faults check reran the margins bench at the
-three corners under the planted R2 slip (bandwidth_max 3.01 to 3.11 MHz), the bias bench under the V_REF
-divider slip (0.4737 of VDD) and the monitor bench under the long window, and caught all three in 107 s of
-wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
+The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make
+supply-ripple`, outside CI) on commit a29c908, whose loop deck is that of this run, and the model's from the
+blocks bench of this run (doc/blocks/model.md). At tt, N = 14 the band search can keep band 3 or band 4,
+and every model figure is the worse of the two (band 3 gives the -8.6 % of DR1 and the random jitter, band 4
+the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as the rows
+ask. The faults check reran the margins bench at the three corners under the planted R2 slip
+(bandwidth_max 3.01 to 3.25 MHz), the bias bench under the V_REF divider slip (0.4737 of VDD), the monitor
+bench under the long window and the chargepump bench with the dump buffer on V_CP (dump node 257 to 347 mV
+below V_REF), and caught all four in 95 s of wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
 recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off
 
-The whole .ci/run took 2880 s (48 minutes) on 8 cores with CI=true and an empty HOME, and 17,741 s of CPU
-(/usr/bin/time of .ci/run). The table gives each bench's CPU (cpu_s as printed, and for a deck bench the
-wall time of its single-threaded run) in that run, where eight jobs ran at once for most of it, beside the
-bench's guard. A job's CPU time at such a load is up to twice its time on an idle core, so the table reads
-high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp, regulator_release,
-vco_output, driver, behavioural, supply_ripple) are not run by the sign-off.
+The whole .ci/run took 3162 s (53 minutes) on 8 cores with CI=true and an empty HOME, and 18,732 s of CPU
+(/usr/bin/time of .ci/run, clean-clone run of d293831). The table gives each bench's CPU (cpu_s as printed,
+and for a deck bench the wall time of its single-threaded run) in that run, where eight jobs ran at once for
+most of it, beside the bench's guard. A job's CPU time at such a load is up to twice its time on an idle
+core, so the table reads high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp,
+regulator_release, vco_output, driver, behavioural, supply_ripple) are not run by the sign-off.
 
 | Bench or fault | tt | ss_hot | ff_cold | Sum (s) | Guard (minutes) |
 |---|---|---|---|---|---|
-| loop | 2244 | 2085 | 2571 | 6900 | 150 |
-| pushing, 0.1 / 1 / 5 MHz | 820 / 492 / 263 | 633 / 387 / 212 | 766 / 435 / 194 | 4202 | 60 |
-| blocks | 1012 | 943 | 1078 | 3033 | 60 |
-| pump, 10 samples at tt | 80 to 111 a sample | | | 952 | 15 |
-| flow | 884 | | | 884 | 60 |
-| ring (deck) | 188 | 178 | 262 | 628 | 30 |
-| regulator (deck) | 79 | 76 | 93 | 248 | 30 |
-| bias (deck) | 55 | 55 | 79 | 189 | 30 |
-| chargepump (deck) | 14 | 18 | 17 | 49 | 30 |
-| margins | 32 | 35 | 37 | 104 | 15 |
-| logic, monitor | 57, 18 | | | 75 | 10, 10 |
-| fault: R2 slip on the margins bench | 35 | 37 | 37 | 108 | 15 |
-| fault: V_REF divider slip on the bias bench | 60 | 44 | 61 | 165 | 30 |
-| fault: monitor window | 18 | | | 18 | 10 |
+| loop | 2355 | 2223 | 2750 | 7329 | 150 |
+| pushing, 0.1 / 1 / 5 MHz | 786 / 447 / 274 | 692 / 372 / 205 | 833 / 489 / 256 | 4354 | 60 |
+| blocks | 1189 | 1060 | 1235 | 3484 | 60 |
+| pump, 10 samples at tt | 74 to 115 a sample | | | 870 | 15 |
+| flow | 898 | | | 898 | 60 |
+| ring (deck) | 166 | 144 | 197 | 507 | 30 |
+| regulator (deck) | 94 | 93 | 85 | 272 | 30 |
+| bias (deck) | 48 | 44 | 70 | 162 | 30 |
+| chargepump (deck) | 18 | 17 | 16 | 51 | 30 |
+| margins | 53 | 37 | 49 | 139 | 15 |
+| logic, monitor | 66, 18 | | | 84 | 10, 10 |
+| fault: R2 slip on the margins bench | 41 | 30 | 37 | 108 | 15 |
+| fault: V_REF divider slip on the bias bench | 47 | 38 | 54 | 139 | 30 |
+| fault: monitor window | 20 | | | 20 | 10 |
+| fault: dump buffer on V_CP on the chargepump bench | 19 | 20 | 16 | 55 | 30 |
 
-The benches and faults sum to 17,557 s, against about 25,000 s in the run of c64558d, and the budget of
-DR23 is 10,000 s. At this run's CPU a 2-core machine would need about 2.5 hours. The transistor loop alone
-is 39 % of it, and its phase step a third of each loop run. doc/attempts/ci_cpu.md records the attempts
-and doc/blocks/measure.md each lever with its figures before and after; the miss stands in
-signoff/pending as ci_cpu.
+The benches and faults sum to 18,472 s, against 17,557 s in the run of 42cf019, about 25,000 s in that of
+c64558d, and the 10,000 s budget of DR23. The new parts cost little: the divider, PFD and pump supply runs
+of the model's supply jitter about 65 s a blocks corner, the second band at tt, N = 14 about 35 s, the
+dump-buffer fault 55 s, the band-set pytest about 85 s and the monitor's new cases about 2 s. The loop bench,
+whose deck changed only in the dump buffer's input, took 5 to 7 % more CPU than in the earlier run, which is
+within what the load moves a job here. At this
+run's CPU a 2-core machine would need about 2.6 hours. The transistor loop alone is 39 % of it, and its
+phase step a third of each loop run. doc/attempts/ci_cpu.md records the attempts and doc/blocks/measure.md
+each lever with its figures before and after; the miss stands in signoff/pending as ci_cpu.
 
 ## Tools
 

@@ -28,3 +28,7 @@ The whole of .ci/run should fit 10,000 s of CPU, so that a 2-core machine finish
 The transistor loop is 39 % of the whole. Each run holds the settling from the preset band, the 40-cycle window in lock and the 77 to 80 cycles after the phase step, 5.8 to 6.2 µs at the 28 ps step cap that 50 steps a 720 MHz cycle set, and the step alone is a third of it. The pushing bench holds three ripple frequencies at three corners, of which the 100 kHz points are half, and the blocks bench's pulse run (about 470 s a corner), which now serves only the model's lock time, is its largest single part.
 
 The total stays above 10,000 s after every lever that keeps the rows, corners, samples, ripple frequencies, faults and figures as they were, and `ci_cpu` in signoff/pending carries it. At this run's cost a 2-core machine would need about 2.5 hours, and less where its two jobs run nearer their idle-core time.
+
+## After the repairs of DR18 to DR20 and DR25
+
+The clean-clone CI run of d293831 spent 18,732 s in all (53 minutes on 8 cores), 18,472 s of it in the benches' and faults' cpu_s and the flow. The repairs added the divider, PFD and pump supply runs of the model's supply jitter (about 65 s a blocks corner), the second band at tt, N = 14 (about 35 s), the planted dump-buffer fault on the chargepump bench (55 s), the band-set pytest (about 85 s) and the monitor's new cases (about 2 s). The loop bench took 7,329 s against 6,900 s, with a deck that changed only in the dump buffer's input, and the pushing bench 4,354 s against 4,202 s, with its tt point now at N = 14 in band 3 (the steepest over the bands the controller can keep). No new lever was tried in this step, so the attempts above stand and ci_cpu stays pending.

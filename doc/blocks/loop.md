@@ -134,26 +134,28 @@ The blocks bench still measures the regulator's response to trains of pump pulse
 
 ## Results
 
-The loop bench in the clean-clone CI run of 42cf019 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/loop/CORNER) gives the figures below. The oscillator is the extracted cell with its fingers merged and every other block the schematic, and the model is the small-signal model on the same run's block figures. doc/plots/lock_CORNER.png are drawn by `plots.lock` from the raw files of the same runs, from the acquisition to the phase step and its settling.
+The loop bench in the clean-clone CI run of d293831 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/loop/CORNER) gives the figures below. The oscillator is the extracted cell with its fingers merged and every other block the schematic, and the model is the small-signal model on the same run's block figures. doc/plots/lock_CORNER.png are drawn by `plots.lock` from the raw files of the same runs, from the acquisition to the phase step and its settling.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | preset band, its frequency at V_MID (MHz) | 2, 710.6 | 0, 729.0 | 5, 688.6 |
-| ring offset in pll_core from the CAL run (mV) | 0.23 | -0.13 | 0.60 |
+| ring offset in pll_core from the CAL run (mV) | 0.25 | -0.13 | 0.57 |
 | locked | 1 | 1 | 1 |
-| error peak to peak, window in lock (ps) | 3.4 | 1.3 | 6.9 |
-| static phase error, signed (ps) | -10.16 | -15.29 | -5.01 |
+| error peak to peak, window in lock (ps) | 4.7 | 2.8 | 4.6 |
+| static phase error, signed (ps) | -7.96 | -9.15 | -3.21 |
 | V_CP - V_REF (mV) | 2.88 | 3.82 | 2.90 |
-| reference spur (dBc) | -61.8 | -59.8 | -64.9 |
+| reference spur (dBc) | -59.2 | -60.2 | -68.7 |
 | power (mW) | 7.05 | 5.70 | 9.02 |
 | V_REG in lock (V) | 1.1760 | 1.1036 | 1.2536 |
 | settling and window, after the step (cycles) | 151, 77 | 151, 80 | 169, 76 |
 | peak phase error in the acquisition (ns), cycle slips | 2.30, 0 | 1.93, 0 | 5.96, 0 |
-| largest V_CP - V_REF after the step, in the window before it (mV) | 36.2, 6.2 | 29.9, 7.0 | 39.1, 11.5 |
-| transistor response after the step, RMS (ps) | 45.5 | 44.9 | 45.7 |
-| model error on the phase step (%) | 4.08 | 4.02 | 8.39 |
-| model error on the acquisition (%) | 14.33 | 18.27 | 20.80 |
-| CPU of the loop runs, of the bench (s) | 2123, 2244 | 1971, 2085 | 2429, 2571 |
+| largest V_CP - V_REF after the step, in the window before it (mV) | 40.9, 7.9 | 35.3, 10.1 | 44.3, 14.6 |
+| transistor response after the step, RMS (ps) | 45.2 | 44.4 | 45.9 |
+| model error on the phase step (%) | 5.41 | 6.14 | 8.35 |
+| model error on the acquisition (%) | 14.14 | 18.29 | 20.80 |
+| CPU of the loop runs, of the bench (s) | 2252, 2355 | 2131, 2223 | 2638, 2750 |
+
+The CI run of 42cf019, before the pump's dump buffer followed V_REF (DR20), gave a static phase error of -10.16, -15.29 and -5.01 ps, a spur of -61.8, -59.8 and -64.9 dBc and a model error on the step of 4.08, 4.02 and 8.39 %. With the switches' common sources now stepping between V_REF and V_CP, the spur at tt is 2.6 dB higher and the step's model error 1.3 and 2.1 points higher at tt and ss_hot, each still far inside its limit.
 
 The figures further below come from the schematic ring and level shifter with wire estimates, before the cell was drawn.
 
