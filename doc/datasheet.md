@@ -132,7 +132,7 @@ The figures are taken at three corners. Four crossings that the specification's 
 
 ## Electrical characteristics
 
-The figures in this section come from the clean-clone CI run of commit 42cf019 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
+The figures in this section come from the clean-clone CI run of commit d293831 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
 
 | Source | What was simulated |
 |---|---|
@@ -149,13 +149,13 @@ The figures in this section come from the clean-clone CI run of commit 42cf019 u
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency in lock | N = 18 | 719.996 (ff_cold) | 719.999 | 719.999 (ss_hot) | MHz | | loop | pll.toml, loop |
+| Output frequency in lock | N = 18 | 719.997 (ss_hot) | 720.000 | 719.999 (ff_cold) | MHz | | loop | pll.toml, loop |
 | Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.8 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
 | Highest frequency covered | band 0 at V_HIGH | 1069.0 (ss_hot) | 1493.7 | 2081.1 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
 | Least overlap of adjacent bands | V_LOW to V_HIGH | 271.9 (ss_hot) | 394.9 | 572.7 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
 | Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, loaded as in pll_core | 1054.3 (ss_hot) | 1491.1 | 2084.4 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
 
-The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept.
+The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept (band 4 in about 13 % of FB phases). The model judges each of its figures at the worse of the two.
 
 | N | tt band, V_REG (V) | ss_hot band, V_REG (V) | ff_cold band, V_REG (V) |
 |---|---|---|---|
@@ -172,25 +172,27 @@ The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of in
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transistor loop locked | N = 18 | 1 (all corners) | 1 | 1 | | 1 at each corner | loop | pll.toml, loop |
-| Lock time from the preset band | worst over N, start level and closing phase | 3.35 (ff_cold) | 3.78 | 4.15 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
-| Static phase error, magnitude | N = 18, in lock | 5.0 (ff_cold) | 10.2 | 15.3 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
+| Lock time from the preset band | worst over N, start level, closing phase and the bands the controller can keep | 3.68 (ff_cold) | 3.70 | 4.13 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
+| Static phase error, magnitude | N = 18, in lock | 3.2 (ff_cold) | 8.0 | 9.1 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.82 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
-| V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 1.54 (sample 1) | | 11.6 (sample 6) | mV | at most 60 | bench | pll.toml, pump |
-| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.05 (sample 7) | | 2.85 (sample 8) | % | at most 5 | bench | pll.toml, pump |
-| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 0.19 (sample 7) | | 16.91 (sample 4) | ps | at most 15, not met | bench | pll.toml, pump |
-| Reference spur | 40 MHz offset, N = 18 | -64.9 (ff_cold) | -61.8 | -59.8 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
+| V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 1.36 (sample 1) | | 11.8 (sample 6) | mV | at most 60 | bench | pll.toml, pump |
+| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.08 (sample 7) | | 2.66 (sample 8) | % | at most 5 | bench | pll.toml, pump |
+| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 1.59 (sample 3) | | 16.55 (sample 1) | ps | at most 15, not met | bench | pll.toml, pump |
+| Reference spur | 40 MHz offset, N = 18 | -68.7 (ff_cold) | -59.2 | -59.2 (tt) | dBc | at most -35 | loop | pll.toml, loop |
 
-FB leads REF in lock at all three corners (signed static phase error -10.2, -15.3 and -5.0 ps at tt, ss_hot and ff_cold).
+FB leads REF in lock at all three corners (signed static phase error -8.0, -9.1 and -3.2 ps at tt, ss_hot and ff_cold). The pump's dump node follows V_REF within -1.85 to +2.41 mV over the chargepump bench's nine operating points at the three corners (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
 
 ### Jitter and supply sensitivity
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Random jitter | 10 kHz to 20 MHz, worst N of the corner | 5.41 (ff_cold) | 7.19 | 9.21 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
-| Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -96.4 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
-| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 25.3 (tt) | 25.3 | 39.3 (ff_cold) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
-| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N with the larger K_VCO VDD / f (18 at tt, 14 at ss_hot and ff_cold) | 0.0119 (ff_cold, 5 MHz) | 0.0121 | 0.0180 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
-| Supply pushing at the pad | as above, at CLK_OUT | 0.0246 (ff_cold, 5 MHz) | 0.0331 | 0.0478 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
+| Random jitter | 10 kHz to 20 MHz, worst N and band of the corner | 5.41 (ff_cold) | 7.31 | 9.21 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
+| Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -97.9 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
+| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 47.5 (tt) | 47.5 | 56.9 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
+| Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 43.1 (tt) | 43.1 | 51.5 (ss_hot) | ps p-p | | model | pll.toml, blocks |
+| Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 49.0 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a29c908, outside CI |
+| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0115 (tt, 5 MHz) | 0.0115 | 0.0179 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
+| Supply pushing at the pad | as above, at CLK_OUT | 0.0237 (ff_cold, 5 MHz) | 0.0333 | 0.0472 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 
 The random jitter and phase noise estimate holds these sources:
 
@@ -201,22 +203,22 @@ The random jitter and phase noise estimate holds these sources:
 | pump and IREF | current noise into V_CP, weighted by the PFD reset width |
 | PFD, divider, level shifter, pad driver | white timing noise of their edges at the lock point of the highest N |
 
-The op-amp is the largest source (6.27, 8.01 and 4.68 ps at tt, ss_hot and ff_cold, same run), over the plan's 6 ps share at tt and ss_hot. The PFD, divider, level shifter and driver give 0.19 ps or less each. They add a white floor only, and their flicker noise, the noise of the PFD's reset path and the reference's own noise are not included.
+The op-amp is the largest source (6.40, 8.01 and 4.67 ps at tt, ss_hot and ff_cold, same run), over the plan's 6 ps share at tt and ss_hot. The PFD, divider, level shifter and driver give 0.19 ps or less each. They add a white floor only, and their flicker noise, the noise of the PFD's reset path and the reference's own noise are not included.
 
-The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pump, from V_CP and V_REG set at the lock point of the N whose K_VCO VDD / f is larger (the worst lock point of DR6). The whole divider runs on CLK at that N, and every FB period that the bench counts must hold exactly N ring cycles. In the run of c64558d, which ran both N, the other N gave the larger figure at tt and 5 MHz (0.0131 against 0.0122 %/% at the ring, the largest figure at tt) and at ss_hot and 1 MHz (0.0071 against 0.0046), so the tt figure here may read up to 8 % low (signoff/pending, pushing_lock_point).
+The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pump, from V_CP and V_REG set at the lock point of the N whose K_VCO VDD / f is larger (the worst lock point of DR6). The whole divider runs on CLK at that N, and every FB period that the bench counts must hold exactly N ring cycles. In the run of c64558d, which ran both N, the other N gave the larger figure at tt and 5 MHz (0.0131 against 0.0122 %/% at the ring, the largest figure at tt) and at ss_hot and 1 MHz (0.0071 against 0.0046), so a figure here may read up to 8 % low (signoff/pending, pushing_lock_point). At tt the bench now runs N = 14 in band 3, the steepest point over the bands the controller can keep (K_VCO VDD / f 3.57, against 3.12 in band 4 and 3.23 at N = 18).
 
 ### Loop dynamics
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Phase margin | least over N = 14 to 18 | 55.5 (ff_cold) | 60.0 | 63.1 (ss_hot) | ° | at least 50 | model | pll.toml, blocks |
-| Closed-loop bandwidth | over N = 14 to 18 | 1.319 (ss_hot) | 1.407 to 1.529 | 1.589 (ff_cold) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
-| Bandwidth at N = 18 against N = 14 | band the model selects | -9.6 (ss_hot) | +3.4 | +3.4 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
+| Closed-loop bandwidth | over N = 14 to 18 and the bands the controller can keep | 1.319 (ss_hot) | 1.407 to 1.592 | 1.592 (tt) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
+| Bandwidth at N = 18 against N = 14 | over the bands the controller can keep at each | -9.6 (ss_hot) | -8.6 to +3.4 | +3.4 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
 | Closed-loop peaking | greatest over N | 1.89 (ss_hot) | 2.23 | 2.71 (ff_cold) | dB | | model | pll.toml, blocks |
-| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 4.02 (ss_hot) | 4.08 | 8.39 (ff_cold) | % | at most 20 | model and loop | pll.toml, loop |
-| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.33 (tt) | 14.33 | 20.80 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
+| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 5.41 (tt) | 5.41 | 8.35 (ff_cold) | % | at most 20 | model and loop | pll.toml, loop |
+| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.14 (tt) | 14.14 | 20.80 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
 
-The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 30 to 39 mV against 6 to 11 mV from the reset pulses in lock.
+The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 35 to 44 mV against 8 to 15 mV from the reset pulses in lock.
 
 ### Power, output and area
 
@@ -382,24 +384,24 @@ The flow bench (`signoff sim signoff/pll.toml flow`) runs the flow in a fresh fo
 
 | Row | Figure | Value | Limit | Source, run |
 |---|---|---|---|---|
-| | generic cells after yosys synthesis | 1384 | | RTL, pll.toml, logic |
+| | generic cells after yosys synthesis | 1461 | | RTL, pll.toml, logic |
 | flow_route | route_violations | 0 | 0 | flow, pll.toml, flow |
-| flow_setup_slow | setup_slack_slow_ns | 1.211 ns | at least 0 | flow, pll.toml, flow |
-| flow_hold_slow | hold_slack_slow_ns | 0.393 ns | at least 0 | flow, pll.toml, flow |
-| flow_setup_fast | setup_slack_fast_ns | 4.955 ns | at least 0 | flow, pll.toml, flow |
-| flow_hold_fast | hold_slack_fast_ns | 0.179 ns | at least 0 | flow, pll.toml, flow |
-| | cell_count | 1904 | | flow, pll.toml, flow |
-| | core_area_um2 | 14148.6 µm² | | flow, pll.toml, flow |
-| | die_area_um2 | 40830.3 µm² (202.1 µm square) | | flow, pll.toml, flow |
+| flow_setup_slow | setup_slack_slow_ns | 1.494 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_slow | hold_slack_slow_ns | 0.342 ns | at least 0 | flow, pll.toml, flow |
+| flow_setup_fast | setup_slack_fast_ns | 5.019 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_fast | hold_slack_fast_ns | 0.151 ns | at least 0 | flow, pll.toml, flow |
+| | cell_count | 1961 | | flow, pll.toml, flow |
+| | core_area_um2 | 14101 µm² | | flow, pll.toml, flow |
+| | die_area_um2 | 40892.9 µm² (202.2 µm square) | | flow, pll.toml, flow |
 
-The cells take 36.2 % of the core. The flow and its timing took 376 s of wall time in the CI run.
+The cells take 36.1 % of the core. The flow and its timing took 635 s of wall time in the CI run.
 
 ## Plots
 
 | Plot | Content and run |
 |---|---|
 | [tuning_tt.png](plots/tuning_tt.png) | the frequency of each band at V_LOW, V_MID and V_HIGH at tt, extracted cell, ring bench run build/ext2_ring_tt |
-| [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, from the acquisition through the window in lock to the 200 ps REF phase step and its settling, loop bench of the clean-clone CI run of 42cf019 |
+| [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, from the acquisition through the window in lock to the 200 ps REF phase step and its settling, loop bench of the clean-clone CI run of d293831 |
 | [phase_noise_tt.png](plots/phase_noise_tt.png), [phase_noise_ss_hot.png](plots/phase_noise_ss_hot.png), [phase_noise_ff_cold.png](plots/phase_noise_ff_cold.png) | output phase noise of each source, the PFD, divider, level shifter and driver included, at the worst N of the corner, model estimate, blocks bench runs build/jit_CORNER (doc/blocks/noise.md) |
 | [pushing_tt.png](plots/pushing_tt.png), [pushing_ss_hot.png](plots/pushing_ss_hot.png), [pushing_ff_cold.png](plots/pushing_ff_cold.png) | frequency at the ring and at the pad against 0.05 times the VDD deviation, 5 MHz ripple, with the whole divider and the present driver, pushing bench run build/push_final (doc/blocks/pushing.md) |
 | [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell, from build/layout/vco.gds |
@@ -449,15 +451,15 @@ A bench marked met ended cleanly with every row that bounds its figures met. A b
 
 ## Characteristics not yet met
 
-The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
+The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 53 of 56 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
 
 ### Rows of the specification
 
 | Row | Figure | Limit | Source | Reason |
 |---|---|---|---|---|
-| spe_mismatch | 16.91 ps in sample 4 at tt, with 15.33 and 15.15 ps in samples 1 and 6 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md) |
-| dr1_bandwidth_spread_low | -9.61 % at ss_hot (1.343 against 1.485 MHz), +3.40 % at tt and -4.76 % at ff_cold | at least -5 % | model | N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
-| model_agreement_acquisition (project) | 20.80 % at ff_cold (14.33 % at tt, 18.27 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 4.08, 4.02 and 8.39 % (doc/attempts/model_agreement.md) |
+| spe_mismatch | 16.55 ps in sample 1 at tt, with 15.65 ps in sample 9, at N = 14 in band 3 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md). With the dump node on V_REF each sample's error also moves by -1.00 ps per mV of its V_CP offset |
+| dr1_bandwidth_spread_low | -9.61 % at ss_hot (1.343 against 1.485 MHz), -8.64 % at tt (band 3 at N = 14, the band the controller keeps over most FB phases; band 4 gives +3.40 %) and -4.76 % at ff_cold, over the bands the controller can keep | at least -5 % | model | at ss_hot N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower, and at tt N = 14 in band 3 and N = 18 in band 2. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
+| model_agreement_acquisition (project) | 20.80 % at ff_cold (14.14 % at tt, 18.29 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 5.41, 6.14 and 8.35 % (doc/attempts/model_agreement.md) |
 
 ### Block targets of the plan
 
@@ -468,7 +470,7 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items p
 | regulator_margin | 54.2° of phase margin at ff_cold at light load. 54.7° at ss_lowrc and ff_highrc | 55° (the specification's 50° is met) | schematic, regulator bench |
 | opamp_noise_share | the op-amp's random jitter (under Jitter and supply sensitivity) exceeds the share at tt and ss_hot, and V_REF adds 0.46 and 0.50 ps there. At ss_cold and ss_lowrc the op-amp gave 9.1 and 7.2 ps in the noise estimate before the edge sources were added | 6 ps | estimate, blocks bench |
 | pfd_reset_width | PFD reset pulse 315.5 ps at ss_hot (247.2 ps at tt, blocks bench). 334.6 ps at ss_cold and 323.4 ps at ss_lowrc | about 250 ps | schematic, blocks and pfd benches |
-| band_near_ties | the committed band tables put a true tie at tt, N = 14 (bands 3 and 4, 0.03 counts apart), and four more choices within 2.5 counts of a tie (ff_cold N = 15 and 18, ss_hot N = 14 and 17). Either band locks. With band 3 at tt, N = 14, which the controller keeps, the bandwidth spread is -8.64 % (build/dr1_tie_tt), while the dr1 rows take band 4 | | model, on the band tables of the extracted cell |
+| band_near_ties | the committed band tables put a true tie at tt, N = 14 (bands 3 and 4, 0.03 counts apart), and four more choices within 2.5 counts of a tie (ff_cold N = 15 and 18, ss_hot N = 14 and 17). Either band locks. The model returns both bands where a window count can fall either way (only tt, N = 14 on the committed tables) and judges each figure at the worse, so the dr1 rows read -8.64 % at tt with band 3. A choice rule in pll_ctrl with margin against such ties is not built | | model, on the band tables of the extracted cell |
 | icp_r2_spread | the voltage across R_SET falls by 20.2 % at ss_cold (0.828 V against 1.038 V at tt), so I_CP R2 is 20.4 % low there. The model's bandwidth at ss_cold is still 1.52 to 1.81 MHz | 18 % | schematic, bias and chargepump benches at the crossings |
 | pump_power | the pump draws 215.8 µA at ff_hot and 232.6 µA at ss_lowrc, because IBUF rises to 14.3 and 16.3 µA there. The power row is judged at tt | about 200 µA | schematic, chargepump bench at the crossings |
 
@@ -492,7 +494,7 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 49 of 52 spec items p
 
 | Entry | Description |
 |---|---|
-| ci_cpu | the clean-clone CI run of 42cf019 spent 17,741 s of CPU (48 minutes on 8 cores), against about 25,000 s before and the 10,000 s that DR23 asks for. The transistor loop takes 6,900 s of it. doc/attempts/ci_cpu.md records the attempts |
+| ci_cpu | the clean-clone CI run of d293831 spent 18,732 s of CPU (53 minutes on 8 cores), against about 25,000 s before DR23 and the 10,000 s that it asks for. The transistor loop takes 7,329 s of it. doc/attempts/ci_cpu.md records the attempts |
 | pushing_lock_point | the pushing bench runs only the lock point with the larger K_VCO VDD / f. In the run of c64558d, which ran both, the other N gave the larger figure at tt and 5 MHz and at ss_hot and 1 MHz, all below 0.05 %/% (doc/blocks/pushing.md) |
 
 ### Review cases not yet repaired
