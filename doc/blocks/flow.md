@@ -71,21 +71,21 @@ pll/flow_bench.py is the command bench `flow` of signoff/pll.toml. It runs flow/
 
 ## Results
 
-The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench of the clean-clone CI run of commit c64558d (`signoff run signoff/pll.toml`, build/signoff/pll/spec/flow/tt/command.log, flow folder /tmp/pll_ctrl_flow_id42qsrn, 376 s of wall time and 528 s of CPU). The same figures, to the last printed digit, came from `signoff sim signoff/pll.toml flow --corner tt --out build/flow_bench` on the RTL of commit 0f69822, which already held the frequency monitor.
+The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench of the clean-clone CI run of commit d293831 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/flow/tt/command.log, flow folder /tmp/pll_ctrl_flow_azm9orpt, 635 s of wall time and 898 s of CPU with eight jobs on the machine). This RTL holds the frequency monitor that counts from CLOSE on (DR18).
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 1.211 | at least 0 |
-| hold_slack_slow_ns | 0.393 | at least 0 |
-| setup_slack_fast_ns | 4.955 | at least 0 |
-| hold_slack_fast_ns | 0.179 | at least 0 |
-| cell_count | 1904 | |
-| core_area_um2 | 14149 | |
-| die_area_um2 | 40830 (202.1 µm square) | |
-| utilisation_pct | 36.2 | |
+| setup_slack_slow_ns | 1.494 | at least 0 |
+| hold_slack_slow_ns | 0.342 | at least 0 |
+| setup_slack_fast_ns | 5.019 | at least 0 |
+| hold_slack_fast_ns | 0.151 | at least 0 |
+| cell_count | 1961 | |
+| core_area_um2 | 14101 | |
+| die_area_um2 | 40893 (202.2 µm square) | |
+| utilisation_pct | 36.1 | |
 
-Of the 1904 cells, 209 are flops, 518 are tap cells, 122 are repair buffers and 40 are in the clock trees. Synthesis gave 1303 cells. The worst setup path at the slow corner is the increment of monitor_fb_count in the FB domain. The worst hold check at both corners is the removal of reset_n at window_timer. In the build/flow_bench run the flow took 329 s of wall time and 467 s of CPU on 2 threads while the machine was loaded, and most of it was global (60 s) and detailed (186 s) routing. `make flow` on the same RTL and files (run folder /tmp/pll_ctrl_flow) gave the same figures to the last printed digit and the same routed database.
+Of the 1961 cells, 210 are flops, 518 are tap cells and 22 are clock buffers (6_final.v and the flow's logs in the same folder). Synthesis gave 1364 cells. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns at the slow and fast corners, and there the worst setup path at the slow corner was the increment of monitor_fb_count in the FB domain and the worst hold check at both corners the removal of reset_n at window_timer. `make flow` on the same RTL and files (run folder /tmp/pll_ctrl_flow) gives the same figures to the last printed digit.
 
 ![Routed pll_ctrl](../plots/pll_ctrl_layout.png)
 
