@@ -85,7 +85,7 @@ The figures below are from the routed layout, with the parasitics that the flow 
 | die_area_um2 | 40893 (202.2 µm square) | |
 | utilisation_pct | 36.1 | |
 
-Of the 1961 cells, 210 are flops, 518 are tap cells and 22 are clock buffers (6_final.v and the flow's logs in the same folder). Synthesis gave 1364 cells. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns at the slow and fast corners, and there the worst setup path at the slow corner was the increment of monitor_fb_count in the FB domain and the worst hold check at both corners the removal of reset_n at window_timer. `make flow` on the same RTL and files (run folder /tmp/pll_ctrl_flow) gives the same figures to the last printed digit.
+Of the 1961 cells, 210 are flops, 518 are tap cells and 22 are clock buffers (6_final.v and the flow's logs in the same folder). Synthesis gave 1364 cells. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns at the slow and fast corners, and there the worst setup path at the slow corner was the increment of monitor_fb_count in the FB domain and the worst hold check at both corners the removal of reset_n at window_timer. On the RTL of commit 0f69822, `make flow` (run folder /tmp/pll_ctrl_flow) gave the same figures as the flow bench to the last printed digit; it was not repeated on this RTL.
 
 ![Routed pll_ctrl](../plots/pll_ctrl_layout.png)
 
