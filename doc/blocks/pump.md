@@ -206,6 +206,8 @@ vcp_offset_pump and pump_mismatch are met in every sample (11.60 mV in sample 6 
 
 The change in each sample's error follows its V_CP offset. A line through the ten samples gives -1.00 ps per mV of V_CP - V_REF and -0.14 ps at zero offset, and no sample lies more than 0.3 ps from it. With the dump node at V_REF, the common sources of the switch pairs step by the op-amp's offset at every steering edge, and the charge that this puts into V_CP comes to about 40 aC per mV, 1 ps per mV at 40 µA. Samples 6 and 7, with the largest offsets (+11.6 and -10.1 mV), moved from 14.9 to 3.1 ps and from -0.1 to 9.9 ps. The buffer's own random offset does not enter the change, because it moves the dump node in both designs alike. The corners without mismatch moved the same way: +3.2 ps at tt and +2.0 ps at ff_cold, with V_CP 2.8 to 3.0 mV below V_REF, and +5.3 ps at ss_hot, with V_CP 3.8 mV below V_REF and I_CP at 33.7 µA, where ss_hot's figure rose from 1.29 to 6.56 ps.
 
+The clean-clone CI run of d293831 also carries the band choice of DR19, which moves the pump bench's lock point at tt from band 4 at 1.212 V to band 3 at 1.130 V, the band pll_ctrl keeps at N = 14 over most FB phases. There spe_mismatch is missed in samples 1 and 9 (16.55 and 15.65 ps), vcp_offset_pump reads 11.79 mV at worst (sample 6) and pump_mismatch 2.66 % (sample 8).
+
 The timing part still dominates the spread. Its largest single term is the PFD's width difference, which reaches 27.3 ps in sample 4 (UP wider, so the sink runs longer). Without mismatch the PFD's UP is 6.7 to 11.2 ps wider than DN at the three corners, and the switch sizing above cancels it together with the pump's own part.
 
 The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The input of the dump buffer moved to another net and no device was added, so every sample kept its draws, and the V_CP offsets of the two runs agree to 0.001 mV.

@@ -228,6 +228,8 @@ The clean-clone CI run of 42cf019, on the merged oscillator netlist with eight j
 
 Against the runs after in the table above, which simulated signoff's own extraction of the oscillator with every finger a device, the largest point of each corner moved by 0.0004 %/% or less, and the 5 MHz points by less than their standard error. The 100 kHz point at ss_hot moved from 0.0036 to 0.0059 %/% at the ring, and the 1 MHz point at ff_cold from 0.0111 to 0.0094 at the ring and from 0.0120 to 0.0087 at the pad, by more than their standard errors but within the ±0.005 %/% that the simulator's time-step pattern puts on such points (Measurement). Which of the two netlists the difference follows was not run down.
 
+The clean-clone CI run of d293831 runs the tt points at N = 14 in band 3, the steepest point over the bands that pll_ctrl can keep (K_VCO VDD / f 3.57, against 3.12 in band 4 and 3.23 at N = 18; DR19), and took 4354 s for the nine points: 786, 447 and 274 s at tt, 692, 372 and 205 s at ss_hot and 833, 489 and 256 s at ff_cold. Its figures are 0.0088, 0.0053 and 0.0115 %/% at the ring and 0.0077, 0.0090 and 0.0333 at the pad at tt, 0.0054, 0.0053 and 0.0179 and 0.0045, 0.0110 and 0.0472 at ss_hot, and 0.0104, 0.0102 and 0.0134 and 0.0091, 0.0098 and 0.0237 at ff_cold. The largest point stays the pad at ss_hot and 5 MHz.
+
 ## Running it
 
 `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. `make pushing CORNER=...` runs the 5 MHz point and redraws the corner's plot.
