@@ -131,8 +131,9 @@ after extraction. signoff/pll.toml simulates build/layout/vco_merged.spice, the 
 finger devices merged into the schematic's 37 (`extracted` on the vco cell, doc/blocks/layout.md).
 
 The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make
-supply-ripple`, outside CI) on commit a29c908, whose loop deck is that of this run, and the model's from the
-blocks bench of this run (doc/blocks/model.md). At tt, N = 14 the band search can keep band 3 or band 4,
+supply-ripple`, outside CI) on commit a29c908, whose pump still had its dump buffer on V_CP (DR20), and the
+model's from the blocks bench of this run (doc/blocks/model.md); the transistor run was not repeated on
+this commit. At tt, N = 14 the band search can keep band 3 or band 4,
 and every model figure is the worse of the two (band 3 gives the -8.6 % of DR1 and the random jitter, band 4
 the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as the rows
 ask. The faults check reran the margins bench at the three corners under the planted R2 slip
