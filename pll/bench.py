@@ -5,7 +5,7 @@ import time
 
 from pll import blocks
 
-USAGE = "usage: python3 -m pll.bench blocks|loop|margins"
+USAGE = "usage: python3 -m pll.bench blocks|loop|margins|ripple"
 
 
 def cpu_seconds():
@@ -22,7 +22,7 @@ def show(figures):
 
 
 def main(arguments):
-    if len(arguments) != 1 or arguments[0] not in ("blocks", "loop", "margins"):
+    if len(arguments) != 1 or arguments[0] not in ("blocks", "loop", "margins", "ripple"):
         print(USAGE, file=sys.stderr)
         return 2
 
@@ -36,9 +36,9 @@ def main(arguments):
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 0
 
-    # the loop bench takes only the small-signal figures that its model comparison needs
+    # the loop and ripple benches take only the small-signal figures that the loop deck needs
     try:
-        figures = blocks.measure_all(loop=arguments[0] == "loop")
+        figures = blocks.measure_all(loop=arguments[0] in ("loop", "ripple"))
     except blocks.BlockFailure as failure:
         show(failure.figures)
         for line in failure.failures:
@@ -50,13 +50,17 @@ def main(arguments):
         return 1
     show(figures)
 
-    if arguments[0] == "loop":
+    if arguments[0] in ("loop", "ripple"):
         # imported here so that the blocks bench runs while the loop code is missing or broken
         try:
-            from pll import loop
-            show(loop.run(figures))
+            if arguments[0] == "loop":
+                from pll import loop
+                show(loop.run(figures))
+            else:
+                from pll import ripple
+                show(ripple.run(figures))
         except Exception as error:
-            print(f"loop failed: {type(error).__name__}: {error}", file=sys.stderr)
+            print(f"{arguments[0]} failed: {type(error).__name__}: {error}", file=sys.stderr)
             print(f"cpu_s = {cpu_seconds():.1f}")
             return 1
 

@@ -1,5 +1,4 @@
 import math
-import sys
 
 import numpy
 
@@ -81,32 +80,3 @@ def run(blocks_figures):
     result.update(tie_figures(edges, start, stop, FREQUENCY))
     return result
 
-
-def main(arguments):
-    if arguments:
-        print("usage: python3 -m pll.ripple", file=sys.stderr)
-        return 2
-    from pll import bench, blocks
-
-    try:
-        figures = blocks.measure_all(loop=True)
-    except blocks.BlockFailure as failure:
-        for line in failure.failures:
-            print(f"ripple failed: blocks: {line}", file=sys.stderr)
-        print(f"cpu_s = {bench.cpu_seconds():.1f}")
-        return 1
-    except (RuntimeError, ValueError) as error:
-        print(f"ripple failed: blocks: {error}", file=sys.stderr)
-        return 1
-    try:
-        bench.show(run(figures))
-    except Exception as error:
-        print(f"ripple failed: {type(error).__name__}: {error}", file=sys.stderr)
-        print(f"cpu_s = {bench.cpu_seconds():.1f}")
-        return 1
-    print(f"cpu_s = {bench.cpu_seconds():.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv[1:]))

@@ -215,7 +215,7 @@ The divider is the second path after the regulator. Its delay of FB shifts the r
 
 ### Check against the transistor loop
 
-The supply_ripple bench (pll/ripple.py, `make supply-ripple`, which runs `signoff sim signoff/pll.toml supply_ripple --corner tt --out build/supply_ripple_tt`) runs the loop bench's transistor deck at N = 18 from the preset band with a 20 mV, 1 MHz sinusoid on the supply source from 0.5 µs on (`loop.deck`, ripple). It has no phase step and goes on for 40 reference cycles after the in-lock window. The pad's rising crossings of VDD/2 over the last 2 µs, two periods of the ripple, give the time-interval error against a line fitted over the edge count (tie_pp_ps), and a line and a sinusoid at 1 MHz fitted together give the tone (tie_tone_pp_ps, twice its amplitude). The tone is the figure compared, because the model gives a pure sinusoid and the line-removed swing also holds the edges' own noise at the 28 ps step cap. The bench holds no row, so `signoff run` does not run it.
+The supply_ripple bench (pll/ripple.py through `python3 -m pll.bench ripple`, `make supply-ripple`, which runs `signoff sim signoff/pll.toml supply_ripple --corner tt --out build/supply_ripple_tt`) runs the loop bench's transistor deck at N = 18 from the preset band with a 20 mV, 1 MHz sinusoid on the supply source from 0.5 µs on (`loop.deck`, ripple). It has no phase step and goes on for 40 reference cycles after the in-lock window. The pad's rising crossings of VDD/2 over the last 2 µs, two periods of the ripple, give the time-interval error against a line fitted over the edge count (tie_pp_ps), and a line and a sinusoid at 1 MHz fitted together give the tone (tie_tone_pp_ps, twice its amplitude). The tone is the figure compared, because the model gives a pure sinusoid and the line-removed swing also holds the edges' own noise at the 28 ps step cap. The bench holds no row, so `signoff run` does not run it.
 
 | Figure (tt, N = 18) | Transistor loop | Model |
 |---|---|---|
