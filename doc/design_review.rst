@@ -287,7 +287,7 @@ own until the parts that repair them are built.
      - the model's supply jitter (25.3 ps p-p at tt for 20 mV) is about half of what the closed transistor loop shows for a 20 mV, 1 MHz VDD ripple at tt
      - supply_jitter (stretch)
      - the divider's delay from CLK to FB, the PFD's FB-to-DN less REF-to-UP delay and the pump's current difference over the reset width on raw VDD, each from its own short run in the blocks bench's noise step (64.6 s of CPU a corner together), passed to the pad through T/(1+T); the figure at 1 MHz and each path's share are printed
-     - the supply_ripple bench (``make supply-ripple``, no rows, outside CI; branch run of a29c908, transistor loop at tt, N = 18) gives a 48.96 ps p-p tone in the pad's time-interval error for 20 mV at 1 MHz, and the blocks bench at tt (branch run of 905bad0) gives 43.98 ps at N = 18 (10.2 % low), against 22.57 ps with the three earlier paths alone; doc/blocks/model.md
+     - the supply_ripple bench (``make supply-ripple``, no rows, outside CI; branch run of a29c908, transistor loop at tt, N = 18) gives a 48.96 ps p-p tone in the pad's time-interval error for 20 mV at 1 MHz, and the blocks bench at tt (branch run of 905bad0) gives 43.98 ps at N = 18 (10.2 % low), against 22.57 ps with the three earlier paths alone; on the circuits of the clean-clone CI run of d293831 the transistor run (commit a3168b2) gives 47.27 ps and the CI run's model 43.08 ps (8.9 % low); doc/blocks/model.md
 
 Two faults of the loop bench were found on the way. Its deck started the band capacitors on open switches
 from the operating point, so the ring drifted as they were pumped up and the loop tracked the drift with a

@@ -100,7 +100,7 @@ from that step. The in-lock figures come only from runs that locked.
 | random jitter, 10 kHz to 20 MHz (ps rms) | 7.31 | 9.21 | 5.41 | 15 | model estimate, blocks |
 | lock time from the preset band (µs) | 3.70 | 4.13 | 3.68 | 10 (stretch) | model, blocks |
 | supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 47.5 | 56.9 | 55.8 | 60 (stretch) | model, blocks |
-| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 49.0 (transistor loop) | 51.5 (model) | 50.0 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
+| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 47.3 (transistor loop) | 51.5 (model) | 50.0 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
 | lowest frequency covered (MHz) | 149.4 | 100.1 | 234.8 | at most 560 | extracted vco, ring with regulator |
 | highest frequency covered (MHz) | 1493.7 | 1069.0 | 2081.1 | at least 720 | extracted vco, ring with regulator |
 | least band overlap (MHz) | 394.9 | 271.9 | 572.7 | at least 15 | extracted vco, ring with regulator |
@@ -131,9 +131,8 @@ after extraction. signoff/pll.toml simulates build/layout/vco_merged.spice, the 
 finger devices merged into the schematic's 37 (`extracted` on the vco cell, doc/blocks/layout.md).
 
 The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make
-supply-ripple`, outside CI) on commit a29c908, whose pump still had its dump buffer on V_CP (DR20), and the
-model's from the blocks bench of this run (doc/blocks/model.md); the transistor run was not repeated on
-this commit. At tt, N = 14 the band search can keep band 3 or band 4,
+supply-ripple`, outside CI) on commit a3168b2, whose circuits are those of this run, and the model's from
+the blocks bench of this run, 8.9 % below it (doc/blocks/model.md). At tt, N = 14 the band search can keep band 3 or band 4,
 and every model figure is the worse of the two (band 3 gives the -8.6 % of DR1 and the random jitter, band 4
 the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as the rows
 ask. The faults check reran the margins bench at the three corners under the planted R2 slip

@@ -190,7 +190,7 @@ FB leads REF in lock at all three corners (signed static phase error -8.0, -9.1 
 | Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -97.9 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
 | Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 47.5 (tt) | 47.5 | 56.9 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
 | Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 43.1 (tt) | 43.1 | 51.5 (ss_hot) | ps p-p | | model | pll.toml, blocks |
-| Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 49.0 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a29c908 (dump buffer still on V_CP), outside CI |
+| Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 47.3 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a3168b2, outside CI |
 | Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0115 (tt, 5 MHz) | 0.0115 | 0.0179 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
 | Supply pushing at the pad | as above, at CLK_OUT | 0.0237 (ff_cold, 5 MHz) | 0.0333 | 0.0472 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 

@@ -224,7 +224,7 @@ The supply_ripple bench (pll/ripple.py through `python3 -m pll.bench ripple`, `m
 | phase of the pad's error against VDD | lags by 76.5° | lags by 73.3° |
 | model with the regulator, shifter and driver alone (ps p-p) | | 22.57 |
 
-The transistor run is build/supply_ripple_tt (commit a29c908, extracted oscillator, other blocks on the schematic, cpu_s 2336 on a machine at a load of 2 to 12). The error between FB and REF swings 51.0 ps peak to peak in the last 40 cycles, so the run prints locked = 0 by the 20 ps criterion, as a run with this ripple must. The transistor phase is the printed tie_tone_phase_deg (13.5°, of a cosine at t = 0) against the ripple's start. Refitted from the same raw file by a script outside the project, the error holds 1.74 ps rms after the line and the tone, and the tone over the last 1.5 µs reads 49.06 ps. The model's phase and its figure with three paths were computed the same way from the blocks run's printed figures and its V_REG/VDD raw file with supply_paths. The model reads 10.2 % below the transistors at N = 18, within the 20 % of DR25. In the clean-clone CI run of d293831, whose pump has its dump buffer on V_REF (DR20), the blocks bench gives 43.08 ps at N = 18 and tt (12.0 % below the transistor run), 47.52 ps over the sweep and 43.96 ps at the worst N, with 51.50 and 50.02 ps at N = 18 at ss_hot and ff_cold. The transistor run was made before that change to the pump and was not repeated.
+The transistor run is build/supply_ripple_tt (commit a29c908, extracted oscillator, other blocks on the schematic, cpu_s 2336 on a machine at a load of 2 to 12). The error between FB and REF swings 51.0 ps peak to peak in the last 40 cycles, so the run prints locked = 0 by the 20 ps criterion, as a run with this ripple must. The transistor phase is the printed tie_tone_phase_deg (13.5°, of a cosine at t = 0) against the ripple's start. Refitted from the same raw file by a script outside the project, the error holds 1.74 ps rms after the line and the tone, and the tone over the last 1.5 µs reads 49.06 ps. The model's phase and its figure with three paths were computed the same way from the blocks run's printed figures and its V_REG/VDD raw file with supply_paths. The model reads 10.2 % below the transistors at N = 18, within the 20 % of DR25. In the clean-clone CI run of d293831, whose pump has its dump buffer on V_REF (DR20), the blocks bench gives 43.08 ps at N = 18 and tt (12.0 % below the transistor run), 47.52 ps over the sweep and 43.96 ps at the worst N, with 51.50 and 50.02 ps at N = 18 at ss_hot and ff_cold. The supply_ripple run repeated on commit a3168b2, whose circuits are those of that CI run (`make supply-ripple`, tt, cpu_s 1561.5), gives a tone of 47.27 ps p-p at the pad (57.97 ps with the line alone removed, FB against REF 50.2 ps p-p), so the model reads 8.9 % low on the same circuits.
 
 ## Open rows
 
