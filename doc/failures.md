@@ -214,6 +214,7 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | Failure | Run | Cause | Fix |
 |---|---|---|---|
 | the blocks bench judged DR1 at tt with band 4 for N = 14 (+3.4 %), where pll_ctrl keeps band 3 unless band 3 counts 69 and band 4 counts 60 (-8.64 % with band 3) | blocks bench of the clean-clone CI run of 42cf019 (model) | model.select_band compared continuous frequencies at V_MID with a strict less-than, while pll_ctrl compares integer window counts, each the floor or ceiling of the ideal count with FB's phase | model.search applies pll_ctrl's rule to integer counts, select_band returns every band it can keep over the floor and ceiling of each window, and the blocks and margins benches judge the worst band; tests/test_band_search.py checks the model against pll_ctrl in Icarus on every committed band table (build/blocks_tt on cdc81b9: -8.64 % at band 3) |
+| the clean-clone CI run of f3af015 ended SIGNOFF FAIL: dr1_bandwidth_spread_high, -9.61 % at ss_hot against at most 5, was judged to pass only by its sign | landed CI of f3af015 (blocks bench, model) | the dr1 rows moved to blocks.bandwidth_spread_low_pct and _high_pct, while the blocks bench's as_printed still named the old bandwidth_spread_pct; the spread is signed on purpose (N = 18 against N = 14), and the low row judges the same -9.61 % | as_printed names bandwidth_spread_high_pct; dr1_bandwidth_spread_low stays pending |
 
 ## Supply jitter
 
