@@ -1,4 +1,4 @@
-.subckt vco VDD VREG VSS B0 B1 B2 OUT
+.subckt vco VDD VREG VSS EN B0 B1 B2 OUT
 
 * ring stages
 XMN1 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.3 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ lvt for 0.8 v at ss, width sets 1.3 ma at v_mid
@@ -72,7 +72,18 @@ XMOP3 rout n3 VREG VREG sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 p
 * level shifter on vdd, in its own n-well
 * coupling and self bias
 XCC rout x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 ff, eight times the inverter input, passes about 0.9 of the swing
-XRF y x VSS sky130_fd_pr__res_high_po_0p35 l=270 $ 250 kohm, 10 mhz high-pass corner and under 40 mv of feedback ripple at 450 mhz
+* the feedback resistor is split in two halves around the enable switch, whose channel then sits at a
+* node that the first half has already filtered, so it conducts alike on both halves of the swing
+XRFa y rf_mid VSS sky130_fd_pr__res_high_po_0p35 l=135 $ half of 250 kohm, 10 mhz high-pass corner and under 40 mv of feedback ripple at 450 mhz
+XMRF rf_mid EN rf_end VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the feedback in power-down, a few kohm at mid-rail against 250 kohm
+XRFb rf_end x VSS sky130_fd_pr__res_high_po_0p35 l=135 $ other half of 250 kohm
+
+* enable
+* en low opens the feedback and grounds the input node, so y rests at vdd and OUT at vss with no current
+* in the shifter, the driver or the divider; en high lets the feedback settle x in about 15 ns
+XMENP en_bar EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, static
+XMENN en_bar EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, static
+XMXD x en_bar VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, its 0.2 ff on x costs under 0.5 % of the coupled swing
 
 * input inverter held at its trip point
 XMN4 y x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, its bias current flows all the time
