@@ -26,7 +26,7 @@ RN4 d4_source d4 1k
 RN0 d0 0 1k
 RN2 d2 0 1k
 RN3 d3 0 1k
-XVCO vdd vreg 0 b0 b1 b2 clk vco
+XVCO vdd vreg 0 vdd b0 b1 b2 clk vco
 Cwclk clk 0 10f
 XDIVIDER vdd 0 clk d0 d1 d2 d3 d4 fb divider
 XDRIVER vdd 0 clk pad driver

@@ -38,6 +38,39 @@ proc mcon {x y} {
   sky130::mcon_draw
 }
 
+# tap, local interconnect and metal1 on four centre lines
+proc tap_ring {type x1 y1 x2 y2 metal} {
+  set diffusion [dict get {p psd n nsd} $type]
+  set contact [dict get {p psc n nsc} $type]
+  foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+    wire $diffusion 0.5 $xa $ya $xb $yb
+    wire li 0.5 $xa $ya $xb $yb
+    wire $contact 0.17 $xa $ya $xb $yb
+    wire mcon 0.17 $xa $ya $xb $yb
+    wire m1 $metal $xa $ya $xb $yb
+  }
+}
+
+# n-tap ring in its own n-well band
+proc well_ring {x1 y1 x2 y2 metal} {
+  foreach {xa ya xb yb} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2  $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+    wire nwell 1.3 $xa $ya $xb $yb
+  }
+  tap_ring n $x1 $y1 $x2 $y2 $metal
+}
+
+# nmos gate to pmos gate, across a tap ring in metal2
+proc gate_cross {x from low high to} {
+  set side [expr {$x - 0.75}]
+  strap m1 0.3 $x $from $low
+  wire m1 0.3 $side $low $x $low
+  via 1 $side $low
+  wire m2 0.3 $side $low $side $high
+  via 1 $side $high
+  wire m1 0.3 $side $high $x $high
+  strap m1 0.3 $x $high $to
+}
+
 proc pin {name layer x y number use} {
   box values [expr {$x - 0.1}]um [expr {$y - 0.1}]um [expr {$x + 0.1}]um [expr {$y + 0.1}]um
   label $name c $layer
@@ -107,7 +140,6 @@ proc build {} {
   # rows
   set vss_y 0.25
   set vreg_y 15.55
-  set vdd_y 12.25
   set track_y {0 24.5 21.5 18.5}
   set track_lo 18.3
   set track_hi 24.7
@@ -118,15 +150,22 @@ proc build {} {
   set bus_y 43.0
   set cap_row_y {47.3 55.8 64.3 72.8}
   set column_x {0 20 44 68}
-  set shifter_x 92
   set column_end [expr {[lindex $column_x 3] + 17}]
-  set vss_link_x 89.5
+
+  # substrate ring on vss
+  lassign {-0.6 89.0 77.6} ring_left ring_right ring_top
+  tap_ring p $ring_left $vss_y $ring_right $ring_top 1.0
+
+  # n-well ring on vdd
+  set well_gap 2.05
+  well_ring [expr {$ring_left - $well_gap}] [expr {$vss_y - $well_gap}] \
+      [expr {$ring_right + $well_gap}] [expr {$ring_top + $well_gap}] 1.0
+  set edge_y [expr {$vss_y - $well_gap - 0.65}]
+  set edge_x [expr {$ring_left - $well_gap - 0.65}]
 
   # supply rails
-  wire m1 0.5 0.5 $vss_y [expr {$shifter_x + 22}] $vss_y
   wire m1 0.5 0.5 $vreg_y $column_end $vreg_y
-  wire m1 0.5 [lindex $column_x 1] $switch_vss_y [expr {$vss_link_x + 0.15}] $switch_vss_y
-  wire m1 0.3 $vss_link_x $vss_y $vss_link_x $switch_vss_y
+  wire m1 0.5 $ring_left $switch_vss_y $ring_right $switch_vss_y
 
   # band gate buffers, two inverters a bit
   set vreg_join 8.2
@@ -155,7 +194,10 @@ proc build {} {
     set gy [lindex $gtrack_y $bit]
     wire m2 0.3 [expr {$xb + 0.27}] 6.68 [expr {$xb + 0.27}] $gy
     wire m2 0.3 [expr {$xb + 0.27}] $gy [expr {[lindex $column_x 3] + 16}] $gy
-    pin B$bit m1 $xa 4.2 [expr {4 + $bit}] signal
+    wire m1 0.3 [expr {$xa - 1.0}] 4.2 $xa 4.2
+    via 1 [expr {$xa - 1.0}] 4.2
+    strap m2 0.3 [expr {$xa - 1.0}] $edge_y 4.2
+    pin B$bit m2 [expr {$xa - 1.0}] [expr {$edge_y + 0.2}] [expr {5 + $bit}] signal
     pin g$bit m2 [expr {$xb + 0.27}] $gy 0 signal
   }
 
@@ -247,62 +289,151 @@ proc build {} {
     pin n$k m3 [expr {$first + 0.5}] [lindex $track_y $k] 0 signal
   }
 
-  # level shifter on vdd
-  set xa [expr {$shifter_x + 2}]
-  set xb [expr {$shifter_x + 6}]
-  lassign [mos ln5 $nreg $xa 3.5 2 0.15 1 top] nguard5 ngate5 ndrain5
-  lassign [mos lp5 $preg $xa 8.5 4 0.15 1 bottom] pguard5 pgate5 pdrain5
-  lassign [mos ln4 $nreg $xb 3.5 1 0.15 1 top] nguard4 ngate4 ndrain4
-  lassign [mos lp4 $preg $xb 8.5 2 0.15 1 bottom] pguard4 pgate4 pdrain4
-  foreach x [list $xa $xb] ng [list $nguard5 $nguard4] pg [list $pguard5 $pguard4] \
-      gn [list $ngate5 $ngate4] gp [list $pgate5 $pgate4] dn [list $ndrain5 $ndrain4] dp [list $pdrain5 $pdrain4] {
-    strap m1 0.4 $x $ng $vss_y
-    strap m1 0.4 [expr {$x - 0.22}] $pg $vdd_y
-    strap m1 0.3 $x $gn $gp
-    wire m2 0.3 [expr {$x + 0.22}] $dn [expr {$x + 0.22}] $dp
+  # level shifter in its own substrate ring
+  lassign {95.1 110.5} left right
+  set bottom [expr {$edge_y + 0.5}]
+
+  set pitch 2.8
+  set enable_x [expr {$left + 3.5}]
+  set pull_x [expr {$enable_x + $pitch}]
+  set input_x [expr {$enable_x + 2 * $pitch}]
+  set output_x [expr {$enable_x + 3 * $pitch}]
+  lassign {3.0 7.0 4.2 6.1} gate_n gate_p jog_low jog_high
+  # pmos in one n-well inside a vdd tap ring, which keeps 0.38 um of implant spacing (nsdm.1) from
+  # the guard rings of the devices
+  set well_left [expr {$enable_x - 2.0}]
+  set well_right [expr {$output_x + 2.0}]
+  lassign {5.15 13.0} well_bottom well_top
+  set top [expr {$well_top + 29.8}]
+  tap_ring p $left $bottom $right $top 1.0
+  rect nwell [expr {$well_left - 0.65}] [expr {$well_bottom - 0.65}] \
+      [expr {$well_right + 0.65}] [expr {$well_top + 0.65}]
+  well_ring $well_left $well_bottom $well_right $well_top 0.8
+
+  # gate contacts of each row on one line
+  foreach {name device x w} [list ln5 $nreg $output_x 2  ln4 $nreg $input_x 1  lnd $nreg $pull_x 0.42 \
+      lne $nreg $enable_x 0.42] {
+    lassign [mos $name $device $x [expr {$gate_n - $w / 2.0 - 0.12}] $w 0.15 1 top] guard gate drain
+    strap m1 0.4 $x $guard $bottom
+    set drains($name) $drain
   }
-  wire m1 0.5 [expr {$shifter_x + 0.5}] $vdd_y [expr {$shifter_x + 9}] $vdd_y
+  foreach {name device x w} [list lp5 $preg $output_x 4  lp4 $preg $input_x 2  lpe $preg $enable_x 0.84] {
+    lassign [mos $name $device $x [expr {$gate_p + $w / 2.0 + 0.14}] $w 0.15 1 bottom] guard gate drain
+    strap m1 0.4 [expr {$x - 0.22}] $guard $well_top
+    set drains($name) $drain
+  }
+  foreach x [list $enable_x $input_x $output_x] nmos {lne ln4 ln5} pmos {lpe lp4 lp5} {
+    gate_cross $x $gate_n $jog_low $jog_high $gate_p
+    wire m2 0.3 [expr {$x + 0.22}] $drains($nmos) [expr {$x + 0.22}] $drains($pmos)
+  }
 
-  set rx [expr {$shifter_x + 16}]
-  # twelve 22.75 um segments extract as 270 um
-  place rf sky130_fd_pr__res_high_po_0p35 $rx 13.0 l 22.75 nx 12 snake 1 viagr 100
-  strap m1 0.4 [expr {$rx + 5.305}] $vss_y 1.5
-  set term_y 2.83
-  mcon [expr {$rx - 4.565}] $term_y
-  mcon [expr {$rx + 4.565}] $term_y
+  # en_bar to the pull-down gate
+  strap m1 0.3 $pull_x $gate_n $jog_low
+  wire m1 0.3 [expr {$pull_x - 0.75}] $jog_low $pull_x $jog_low
+  via 1 [expr {$pull_x - 0.75}] $jog_low
+  wire m2 0.3 [expr {$enable_x + 0.22}] $jog_low [expr {$pull_x - 0.75}] $jog_low
+  pin en_bar m2 [expr {$enable_x + 1.2}] $jog_low 0 signal
 
-  # x: coupling plate, resistor and input gate
-  place cc $mim [expr {$shifter_x + 5}] 20.0 w 5 l 5
-  wire m1 0.3 $xb 5.8 [expr {$rx - 4.565}] 5.8
-  pin x m1 [expr {$xb + 2}] 5.8 0 signal
-  wire m1 0.3 [expr {$rx - 4.565}] 5.8 [expr {$rx - 4.565}] $term_y
-  via 2 [expr {$shifter_x + 7.5}] 20.0
-  wire m2 0.3 [expr {$shifter_x + 7.5}] 20.0 [expr {$shifter_x + 7.5}] 5.8
-  via 1 [expr {$shifter_x + 7.5}] 5.8
+  # feedback halves and the enable switch between them
+  set channel_y [expr {$well_top + 2.7}]
+  set switch_x [expr {$input_x - 1.45}]
+  set switch_y [expr {$well_top + 2.55}]
+  place lrf $nreg $switch_x $switch_y w 1 l 0.15 nf 1 topc 0 botc 1 viagr 100
+  wire m1 0.23 $switch_x [expr {$switch_y - 0.62}] $switch_x [expr {$switch_y - 0.62}]
+  wire m1 0.4 [expr {$switch_x + 0.6}] [expr {$switch_y - 0.8}] $right [expr {$switch_y - 0.8}]
+  set resistor_y [expr {$well_top + 16.63}]
+  set term_y [expr {$resistor_y - 10.345}]
+  set lower_x [expr {$switch_x - 3.3}]
+  set upper_x [expr {$switch_x + 3.3}]
+  # six 23.1 um segments extract as 135.09 um
+  place rfb sky130_fd_pr__res_high_po_0p35 $lower_x $resistor_y l 23.1 nx 6 snake 1 viagl 100
+  place rfa sky130_fd_pr__res_high_po_0p35 $upper_x $resistor_y l 23.1 nx 6 snake 1 viagr 100
+  wire m1 0.4 $left $resistor_y [expr {$lower_x - 2.815}] $resistor_y
+  wire m1 0.4 [expr {$upper_x + 2.815}] $resistor_y $right $resistor_y
+  foreach rx [list $lower_x $upper_x] {
+    mcon [expr {$rx - 2.075}] $term_y
+    mcon [expr {$rx + 2.075}] $term_y
+  }
+  set end_x [expr {$switch_x - 0.22}]
+  set mid_x [expr {$switch_x + 0.22}]
+  wire m1 0.23 $end_x $switch_y $end_x $term_y
+  wire m1 0.23 $end_x $term_y [expr {$lower_x + 2.075}] $term_y
+  wire m1 0.23 $mid_x $switch_y $mid_x $term_y
+  wire m1 0.23 $mid_x $term_y [expr {$upper_x - 2.075}] $term_y
+  pin rf_end m1 $end_x [expr {$switch_y + 2.35}] 0 signal
+  pin rf_mid m1 $mid_x [expr {$switch_y + 2.35}] 0 signal
 
-  # y: resistor, input drain and output gate
-  wire m2 0.3 [expr {$xb + 0.22}] $term_y [expr {$xb + 0.22}] $ndrain4
-  wire m2 0.3 [expr {$xb + 0.22}] $term_y [expr {$rx + 4.565}] $term_y
-  pin y m2 [expr {$xb + 2}] $term_y 0 signal
-  via 1 [expr {$rx + 4.565}] $term_y
-  wire m1 0.3 $xa 5.0 [expr {$xa + 2}] 5.0
-  via 1 [expr {$xa + 2}] 5.0
-  wire m2 0.3 [expr {$xa + 2}] 5.0 [expr {$xb + 0.22}] 5.0
+  # x: pull-down drain, input gates, coupling plate and the lower half
+  set x_x [expr {$input_x - 0.75}]
+  set rise_x [expr {$pull_x + 0.22}]
+  wire m2 0.3 $rise_x $drains(lnd) $rise_x $channel_y
+  wire m2 0.3 $rise_x $well_bottom $x_x $well_bottom
+  wire m2 0.3 $rise_x $channel_y [expr {$lower_x - 2.075}] $channel_y
+  via 1 [expr {$lower_x - 2.075}] $channel_y
+  wire m1 0.3 [expr {$lower_x - 2.075}] $channel_y [expr {$lower_x - 2.075}] $term_y
+  pin x m2 $rise_x 10.0 0 signal
 
-  # rout from the third buffer copy to the coupling capacitor
-  set rout_x [expr {[lindex $column_x 3] + 15.22}]
-  set stack_x [expr {$shifter_x + 4.27}]
-  wire m2 0.3 $rout_x 13.5 $stack_x 13.5
-  via 2 $stack_x 13.5
-  via 3 $stack_x 13.5
-  rect m3 [expr {$stack_x - 0.3}] 13.2 [expr {$stack_x + 0.3}] 13.8
-  wire m4 0.4 $stack_x 13.5 $stack_x 20.0
+  # y: input drains, output gates and the upper half
+  set y_x [expr {$output_x - 0.75}]
+  wire m2 0.3 [expr {$input_x + 0.22}] $well_bottom $y_x $well_bottom
+  wire m2 0.3 $y_x $jog_high $y_x $channel_y
+  wire m2 0.3 $y_x $channel_y [expr {$upper_x + 2.075}] $channel_y
+  via 1 [expr {$upper_x + 2.075}] $channel_y
+  wire m1 0.3 [expr {$upper_x + 2.075}] $channel_y [expr {$upper_x + 2.075}] $term_y
+  pin y m2 $y_x 10.0 0 signal
+
+  # coupling capacitor over the nmos row, because over the well its bottom plate (x) took 1.3 ff
+  # more from vdd; rout comes across the rings in metal3
+  set plate_x [expr {$x_x - 2.5}]
+  set plate_y 1.6
+  place cc $mim $plate_x $plate_y w 5 l 5
+  wire m2 0.3 $x_x $plate_y $x_x $jog_low
+  via 2 $x_x $plate_y
+  set top_x [expr {$plate_x - 0.73}]
+  set rout_y 13.5
+  set gap_x 93.2
+  wire m2 0.3 [expr {[lindex $column_x 3] + 15.22}] $rout_y $gap_x $rout_y
+  via 2 $gap_x $rout_y
+  wire m3 0.3 $gap_x $rout_y $top_x $rout_y
+  via 3 $top_x $rout_y
+  wire m4 0.4 $top_x $rout_y $top_x $plate_y
+
+  # enable to the switch gate
+  set en_x [expr {$enable_x - 0.75}]
+  set en_y [expr {$well_top + 1.3}]
+  strap m2 0.3 $en_x $edge_y $en_y
+  via 1 $en_x $en_y
+  wire m1 0.3 $en_x $en_y $switch_x $en_y
+  strap m1 0.3 $switch_x $en_y [expr {$switch_y - 0.62}]
+
+  # vss and vdd between the rings
+  set vss_x 93.0
+  via 1 $ring_right $vss_y
+  wire m2 0.5 $ring_right $vss_y $left $vss_y
+  via 1 $left $vss_y
+  strap m2 0.5 $vss_x $edge_y $vss_y
+  set vdd_x [expr {$output_x + 1.5}]
+  strap m2 0.5 $vdd_x $edge_y $well_bottom
+  via 1 $vdd_x $well_bottom
+  set link_y 9.0
+  via 1 $well_left $link_y
+  wire m2 0.5 [expr {$ring_right + $well_gap}] $link_y $well_left $link_y
+  via 1 [expr {$ring_right + $well_gap}] $link_y
+
+  # vreg in from the left edge
+  rect m2 $edge_x [expr {$vreg_y - 0.25}] 1.3 [expr {$vreg_y + 0.25}]
+  via 1 0.5 $vreg_y
+  via 1 1.1 $vreg_y
+
+  # out down to the edge
+  strap m2 0.3 [expr {$output_x + 0.22}] $edge_y $drains(ln5)
 
   # ports
-  pin VDD m1 [expr {$shifter_x + 1}] $vdd_y 1 power
-  pin VREG m1 2.0 $vreg_y 2 power
-  pin VSS m1 2.0 $vss_y 3 ground
-  pin OUT m2 [expr {$xa + 0.22}] 6.0 7 signal
+  pin VDD m2 $vdd_x [expr {$edge_y + 0.2}] 1 power
+  pin VREG m2 [expr {$edge_x + 0.2}] $vreg_y 2 power
+  pin VSS m2 $vss_x [expr {$edge_y + 0.2}] 3 ground
+  pin EN m2 $en_x [expr {$edge_y + 0.2}] 4 signal
+  pin OUT m2 [expr {$output_x + 0.22}] [expr {$edge_y + 0.2}] 8 signal
 }
 
 if {[catch build message]} {
