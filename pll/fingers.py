@@ -12,6 +12,7 @@ from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 FINGER_KEYS = ("ad", "pd", "as", "ps", "w", "l")
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9}
 
 
 @dataclass
@@ -33,6 +34,11 @@ def _number(text, line):
     if not math.isfinite(value):
         raise ValueError(f"not a finite number: {text!r} in {line!r}")
     return value
+
+
+def _capacitance(text, line):
+    found = re.fullmatch(r"(.*?)([fpn]?)", text, re.IGNORECASE)
+    return _number(found.group(1), line) * SCALES[found.group(2).lower()]
 
 
 def _format(value):
@@ -105,6 +111,7 @@ def merge(text):
         raise ValueError(f"expected one .subckt and one .ends, found {len(header)} and {len(ends)}")
 
     body = []
+    capacitors = []
     groups = {}
     inside = False
     done = False
@@ -128,8 +135,9 @@ def merge(text):
             if len(tokens) != 4:
                 raise ValueError(f"a capacitor needs two nets and a value: {line!r}")
             # Magic writes couplings below its resolution as 0, which carry no capacitance
-            if _number(re.sub(r"[fF]$", "", tokens[3]), line) != 0:
-                body.append(line)
+            value = _capacitance(tokens[3], line)
+            if value != 0:
+                capacitors.append((*sorted(tokens[1:3]), value, tokens[3]))
         elif kind == "X" and MOS.search(line):
             finger = _finger(line)
             key = _key(finger)
@@ -153,6 +161,11 @@ def merge(text):
             written.append(_merged(fingers) if len(fingers) > 1 else _single(fingers[0]))
         else:
             written.append(item)
+
+    # Magic writes the capacitors in a different order, and so under other names, on every extraction,
+    # and ngspice's figures then move slightly with the order: they are written sorted and renumbered
+    for number, (first, second, _, text) in enumerate(sorted(capacitors)):
+        written.append(f"C{number} {first} {second} {text}")
     fingers = sum(len(group) for group in groups.values())
     netlist = "\n".join([header[0], *written, ends[0]]) + "\n"
     return netlist, fingers, len(groups)

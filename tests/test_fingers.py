@@ -32,6 +32,9 @@ def wrap(*lines):
     return "\n".join([".subckt cell a b g vb", *lines, ".ends"]) + "\n"
 
 
+GOOD = f"X1 a g b vb {NFET} ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.3"
+
+
 def test_stage_merges_to_the_schematic_devices():
     netlist, count, merged = fingers.merge((CASES / "vco_stage3_fingers.spice").read_text())
     assert (count, merged) == (12, 2)
@@ -49,7 +52,7 @@ def test_stage_merges_to_the_schematic_devices():
     assert "m=" not in netlist.lower()
 
     capacitors = [line for line in netlist.splitlines() if line.startswith("C")]
-    assert capacitors == ["C63 n1 VREG 9.82987f", "C101 n1 n3 3.07506f", "C138 n1 VSS 19.0758f"]
+    assert capacitors == ["C0 VREG n1 9.82987f", "C1 VSS n1 19.0758f", "C2 n1 n3 3.07506f"]
     assert netlist.splitlines()[0] == ".subckt stage3 VREG VSS n3 n1"
     assert netlist.splitlines()[-1] == ".ends"
 
@@ -87,10 +90,22 @@ def test_other_devices_pass_unchanged():
              f"X3 a g b vb {NFET} ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.3", "C1 a b 0.5f $ **FLOATING", "C2 a vb 0"]
     netlist, _, _ = fingers.merge("* title\n" + wrap(*lines))
     body = netlist.splitlines()[1:-1]
-    assert body == lines[:3] + ["C1 a b 0.5f"]
+    assert body == lines[:3] + ["C0 a b 0.5f"]
 
 
-GOOD = f"X1 a g b vb {NFET} ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.3"
+def test_capacitors_come_out_in_one_order_whatever_magic_wrote():
+    capacitors = ["C0 b a 0.002p", "C1 a g 0.5f", "C2 g vb 0.00125p", "C3 a b 1f", "C4 a vb 1.5f"]
+    renamed = [f"C{9 - number} {line.split(' ', 1)[1]}" for number, line in enumerate(capacitors)]
+    first, _, _ = fingers.merge(wrap(GOOD, *capacitors))
+    second, _, _ = fingers.merge(wrap(*reversed(renamed), GOOD))
+    assert first == second
+
+    # 0.002p is 2 fF, so it follows the 1 fF coupling on the same nets
+    written = [line for line in first.splitlines() if line.startswith("C")]
+    assert written == ["C0 a b 1f", "C1 a b 0.002p", "C2 a g 0.5f", "C3 a vb 1.5f", "C4 g vb 0.00125p"]
+    assert first.splitlines()[1] == GOOD
+
+
 
 
 @pytest.mark.parametrize("broken", [
@@ -108,6 +123,8 @@ GOOD = f"X1 a g b vb {NFET} ad=0.58 pd=4.29 as=0.58 ps=4.29 w=4 l=0.3"
     wrap(GOOD, "R1 a b 10"),
     wrap(GOOD, "C1 a b"),
     wrap(GOOD, "C1 a b ten"),
+    wrap(GOOD, "C1 a b 1x"),
+    wrap(GOOD, "C1 a b p"),
     wrap("C1 a b 1f"),
     wrap("+ w=4", GOOD),
     wrap(GOOD) + GOOD + "\n",
