@@ -221,3 +221,12 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | Failure | Run | Cause | Fix |
 |---|---|---|---|
 | the model's supply jitter at 1 MHz read about half of the transistor loop's (22.6 ps p-p at N = 18 against a 49.0 ps tone at the pad, 20 mV at tt) | supply_ripple_tt (extracted vco), blocks_tt | the estimate held V_REG, the level shifter and the driver only, and left out the divider's delay on raw VDD (-442 ps/V), which the loop passes to the pad inside its bandwidth, and the PFD's unequal delays from REF and FB (-130 ps/V) | both paths and the pump's current difference (-1.2 ps/V) measured in the blocks bench's noise step and passed to the pad through T/(1+T): 44.0 ps at N = 18, 10.2 % below the transistors |
+
+## Guard rings (DR21)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the drawn oscillator had no guard ring, and the level shifter on raw VDD sat 8.5 µm from the third ring column | layout/vco.tcl on ec9b7e0 | the cell held only the generators' own device taps | a substrate ring on VSS around the ring, its loads, switches and gate buffers, an N-well ring on VDD outside it, and the shifter in its own substrate ring, 2.9 µm beyond the N-well ring, with its PMOS in one well inside a VDD tap ring (`signoff run signoff/vco.toml` on f96318f: SIGNOFF PASS, 9458.3 µm²) |
+| `make layout` stopped in pll.fingers on the first drawing with the rings | make layout | Magic wrote the VDD wells' capacitance to the substrate in pF (0.128 pF), and pll.fingers read fF alone | pll.fingers reads f, p and n and refuses any other unit (tests/test_fingers.py) |
+| 9 nsdm.1 errors in the KLayout deck, none in Magic's full rules | `signoff run signoff/vco.toml` on the first drawing with the rings | the shifter's tap ring sat about 0.2 µm from the PMOS guard rings, so their N implants came closer than 0.38 µm without merging | the tap ring 2.0 µm from each device centre at the sides and its top side above the tallest PMOS |
+| the same oscillator gave slightly different figures after each `make layout` | make layout, three extractions of one GDS | Magic writes the extracted capacitors in a different order, under other names, on every run | pll.fingers writes them sorted by their nets and value and renumbered, so two builds give the same merged netlist byte for byte |
