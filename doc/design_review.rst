@@ -266,8 +266,8 @@ own until the parts that repair them are built.
    * - DR21
      - the drawn oscillator has no guard ring, and the level shifter on raw VDD sits about 10 µm from a ring column
      - random jitter and pushing on a shared substrate
-     - not built yet: a P+ ring on VSS around the ring and its switches, an N-well ring to VDD outside it, the level shifter in its own ring
-     - open, pending dr21_guard_rings; ``signoff run signoff/vco.toml`` and the range rows on the re-extracted cell come with the repair
+     - a continuous P+ substrate ring on VSS (0.5 µm tap and li, 1.0 µm metal1) around the ring stages, their buffer copies and MIM loads, the band switches and their gate buffers, an N-well ring on VDD outside it (1.3 µm well, 0.5 µm N+ tap, 1.0 µm metal1), and the level shifter with its enable devices in its own P+ ring on VSS 2.9 µm beyond the N-well ring, its PMOS in one N-well inside a VDD tap ring (layout/vco.tcl, doc/blocks/layout.md); the nearest shifter device is 12.0 µm from a ring column
+     - ``signoff run signoff/vco.toml`` (branch run of bef54cb): SIGNOFF PASS, DRC clean in both decks, LVS 68 devices and 8 ports, the planted fault caught by LVS, drawn_top 1488.0, 1052.2 and 2080.0 MHz, area 9458.3 µm² (8703.9 before); ring bench at tt on the re-extracted cell (a copy of f96318f with EN on its XVCO line): every band within 0.24 % of the cell before the rings; the range rows at three corners on the merged design come from the CI run
    * - DR22
      - in pll_ctrl's OFF state pll_core draws 417 µA at tt and 746 µA at ff_cold (the op-amp's bias string, and the level shifter, driver and divider held at their trip point by the stopped ring)
      - power in power-down

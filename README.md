@@ -49,7 +49,7 @@ the source and run of every figure, and signoff/pending lists every row that is 
 | opamp | spice/opamp.spice | self-biased folded-cascode OTA with lvt folding sinks, into a complementary self-biased stage |
 | regulator | spice/regulator.spice | the op-amp, the pass PMOS, R_C and C_C to VDD, the CAL preset network (V_MID, V_LOW, V_HIGH) |
 | loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |
-| vco | spice/vco.spice, layout/vco.tcl | the drawn cell: three inverters on V_REG with 3-bit binary MIM bands and band gates buffered on V_REG, and the level shifter (MIM coupling into a self-biased inverter on VDD) |
+| vco | spice/vco.spice, layout/vco.tcl | the drawn cell: three inverters on V_REG with 3-bit binary MIM bands and band gates buffered on V_REG, inside a substrate ring on VSS and an N-well ring on VDD, and the level shifter (MIM coupling into a self-biased inverter on VDD, parked by EN) in its own substrate and VDD tap rings |
 | driver | spice/driver.spice | tapered inverter chain into the 1 pF pad |
 | pll_core | spice/pll_core.spice | the analog top that holds every block above |
 | pll_ctrl | rtl/pll_ctrl.sv, flow/ | sequencer, band search with REACH, lock and loss-of-lock detector, frequency monitor and registers, clocked by REF; flow/run.sh takes it through OpenROAD |
@@ -123,12 +123,16 @@ from that step. The in-lock figures come only from runs that locked.
 
 The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
 and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
-source, loaded as in pll_core: 1491.1, 1054.3 and 2084.4 MHz at tt, ss_hot and ff_cold, at least 720), and
-its planted fault (one band capacitor unit left unconnected) fails LVS. The run prints the cell's area,
-8703.9 µm² (vco.area_um2). doc/blocks/layout.md gives the capacitance of each net, summed from the
-netlist that `signoff extract signoff/vco.toml vco` writes, and doc/blocks/vco.md every band before and
-after extraction. signoff/pll.toml simulates build/layout/vco_merged.spice, the same extraction with its 70
-finger devices merged into the schematic's 37 (`extracted` on the vco cell, doc/blocks/layout.md).
+source with EN at VDD, loaded as in pll_core: 1488.0, 1052.2 and 2080.0 MHz at tt, ss_hot and ff_cold, at
+least 720), and its planted fault (one band capacitor unit left unconnected) fails LVS. The run prints the
+cell's area, 9458.3 µm² (vco.area_um2, 8703.9 µm² before the guard rings of DR21). The ring and its band
+switches sit inside a continuous P+ ring on VSS with an N-well ring on VDD outside it, and the level shifter
+has its own P+ ring on VSS and a VDD tap ring around its N-well. doc/blocks/layout.md gives the rings and
+the capacitance of each net, summed from the netlist that `signoff extract signoff/vco.toml vco` writes,
+and doc/blocks/vco.md every band before and after extraction. signoff/pll.toml simulates
+build/layout/vco_merged.spice, the same extraction with its 74 finger devices merged into the schematic's 41
+and its capacitors written in a fixed order, so that one layout always gives the same netlist (`extracted`
+on the vco cell, doc/blocks/layout.md).
 
 The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make
 supply-ripple`, outside CI) on commit a3168b2, whose circuits are those of this run, and the model's from

@@ -69,7 +69,7 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
                       +------------+
 ```
 
-The pump's sources are steered either to V_CP or to a dump node that a unity-gain buffer in the pump holds at V_REF, so the dump branch returns to V_REF and no pump current reaches the V_REF net. The filter holds R1 = 2 kΩ, C1 = 4 pF, R2 = 2 kΩ and C2 = 200 pF of res_high_po and cap_mim_m3_1, and I_CP is 4 × IREF (40 µA at tt) for every N. While CAL is high the regulator holds V_REG at a preset fraction of VDD chosen by P1 P0, and pll_ctrl keeps PUMP_EN low, so the pump dumps both currents. The oscillator cell (vco) holds the ring, its band capacitors and switches, and the level shifter. It is the only drawn block (layout/vco.tcl). Every other block is a schematic with junction areas and estimated wire loads.
+The pump's sources are steered either to V_CP or to a dump node that a unity-gain buffer in the pump holds at V_REF, so the dump branch returns to V_REF and no pump current reaches the V_REF net. The filter holds R1 = 2 kΩ, C1 = 4 pF, R2 = 2 kΩ and C2 = 200 pF of res_high_po and cap_mim_m3_1, and I_CP is 4 × IREF (40 µA at tt) for every N. While CAL is high the regulator holds V_REG at a preset fraction of VDD chosen by P1 P0, and pll_ctrl keeps PUMP_EN low, so the pump dumps both currents. The oscillator cell (vco) holds the ring, its band capacitors and switches, and the level shifter. It is the only drawn block (layout/vco.tcl). The ring and its switches sit inside a P+ substrate ring on VSS with an N-well ring on VDD outside it, and the level shifter has its own substrate ring and VDD tap ring. The cell's EN input opens the level shifter's feedback and grounds its input while low, so that CLK rests at VSS. Every other block is a schematic with junction areas and estimated wire loads.
 
 The pad driver (spice/driver.spice) is a non-inverting chain of four inverters on VDD with a taper of about 2.8, ending in 44 µm of NMOS and 108 µm of PMOS. Every NMOS is lvt and the first stage is 2/5 µm, which keeps the chain's delay short. That delay sits on raw VDD, so it moves with supply ripple and adds to the pushing at the pad. The last stage is sized for edges under 150 ps at ss_hot into 1 pF and no larger, because the 1 pF load alone takes 2.3 mW of the driver's 3.5 mW budget at 720 MHz.
 
@@ -153,7 +153,7 @@ The figures in this section come from the clean-clone CI run of commit d293831 u
 | Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.8 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
 | Highest frequency covered | band 0 at V_HIGH | 1069.0 (ss_hot) | 1493.7 | 2081.1 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
 | Least overlap of adjacent bands | V_LOW to V_HIGH | 271.9 (ss_hot) | 394.9 | 572.7 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
-| Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, loaded as in pll_core | 1054.3 (ss_hot) | 1491.1 | 2084.4 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
+| Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, EN at VDD, loaded as in pll_core | 1052.2 (ss_hot) | 1488.0 | 2080.0 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
 
 The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept (band 4 in about 13 % of FB phases). The model judges each of its figures at the worse of the two.
 
@@ -228,7 +228,7 @@ The margins include half a reference period of sampling delay. The model takes i
 | CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 99.2 (ff_cold) | 117.6 | 138.0 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
-| Area of the oscillator cell | 114.0 × 76.35 µm | | 8703.9 | | µm² | | layout | vco.toml, vco.area_um2 |
+| Area of the oscillator cell | 114.3 × 82.75 µm, inside its guard rings | | 9458.3 | | µm² | | layout | vco.toml, vco.area_um2 |
 
 The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The duty cycle at the pad is printed by no committed bench, so none is given. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
