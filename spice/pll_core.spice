@@ -9,11 +9,11 @@ Xpfd VDD VSS REF FB PUMP_EN UP UPB DN DNB pfd
 Xpump VDD VSS DN DNB UP UPB IREF IBUF VREF VCP pump
 
 * integrator and supply of the ring
-Xregulator VDD VSS VREF VCP VREG CAL P0 P1 regulator
+Xregulator VDD VSS VREF VCP VREG CAL P0 P1 EN regulator
 Xfilter VCP VREG VSS loop_filter
 
 * oscillator and output path
-Xvco VDD VREG VSS B0 B1 B2 CLK vco
+Xvco VDD VREG VSS EN B0 B1 B2 CLK vco
 Xdivider VDD VSS CLK N0 N1 N2 N3 N4 FB divider
 Xdriver VDD VSS CLK CLK_OUT driver
 

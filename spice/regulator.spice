@@ -1,7 +1,8 @@
-.subckt regulator VDD VSS VREF VCP VREG CAL P0 P1
+.subckt regulator VDD VSS VREF VCP VREG CAL P0 P1 EN
 
 * error amplifier and pass device
-XAMP VDD VSS VCP VREF gate opamp
+XAMP VDD VSS VCP VREF gate EN opamp
+XGATEUP gate EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ holds the pass device off while en is low, minimum because the op-amp's output then draws nothing
 XPASS VREG gate VDD VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1.2 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18 $ l = 1.2 for gm/gds of 29 at ss 105 c and 56 at tt, which sets the rejection at 5 mhz, 4 mA within 0.2 V at ss 105 C
 
 * compensation
