@@ -34,7 +34,7 @@ Vcal cal_source 0 0
 Rcal cal_source cal 1k
 Rp0 0 p0 1k
 Rp1 0 p1 1k
-Xregulator vdd 0 vref vcp vreg cal p0 p1 regulator
+Xregulator vdd 0 vref vcp vreg cal p0 p1 en regulator
 Xfilter vcp vreg 0 loop_filter
 Bring vreg 0 i = 1.32m * pow(max(v(vreg), 0) / (0.65 * {vdd}), 3.4)
 

@@ -10,7 +10,7 @@ XRREF2 vref vss vss sky130_fd_pr__res_high_po_0p35 l=100
 XCREF vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower whose loop is open above a few hertz
-XAMP vdda vss vref inn out opamp
+XAMP vdda vss vref inn out vdda opamp
 LDC out inn 1G
 CAC inn drive 1
 VAC drive 0 dc 0 ac 1

@@ -16,7 +16,7 @@ XCREF2 vref vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * the sweep below runs it at v_low, v_mid and v_high and fits i = i_mid (v / v_mid)^n, and every
 * ring equivalent in this deck takes its current or its slope from that fit
 VRING_CAL vreg_cal 0 {0.65*vdd}
-XVCO_CAL vdd vreg_cal vss vss vss vss clock_cal vco
+XVCO_CAL vdd vreg_cal vss vdd vss vss vss clock_cal vco
 .ic v(xvco_cal.n1)=0
 VRING_AMP ring_amp 0 1.3m
 VRING_MID ring_mid 0 {0.65*vdd}
@@ -39,7 +39,7 @@ VP0 p0_source 0 dc 0 pulse(0 {vdd} 24.5u 100p 100p 6.4u 1)
 RP0 p0_source p0 1k
 VP1 p1_source 0 dc 0 pulse(0 {vdd} 8.1u 100p 100p 6.4u 1)
 RP1 p1_source p1 1k
-XREG vdd vss vref_bias vcp vreg cal p0 p1 regulator
+XREG vdd vss vref_bias vcp vreg cal p0 p1 en regulator
 XFILTER vcp vreg vss loop_filter
 BRING vreg vss i = v(ring_amp) * pow(max(v(vreg), 0) / v(ring_mid), v(ring_exp))
 CWVREF vref_bias vss 10f
@@ -48,7 +48,7 @@ CWVREG vreg vss 1p
 
 * loop gain, broken at the filter's v_reg side
 * the second inductor and the source hold v_cp below v_reg at dc, where the pump would
-XLOOP vdd vss vref vcp_loop vreg_loop vss vss vss regulator
+XLOOP vdd vss vref vcp_loop vreg_loop vss vss vss vdd regulator
 XFILTER_LOOP vcp_loop feedback vss loop_filter
 LBREAK vreg_loop feedback 1G
 CINJECT feedback inject 1
@@ -61,7 +61,7 @@ CWVREG_LOOP vreg_loop vss 1p
 
 * supply rejection at v_mid
 VDD_RIPPLE vdd_ripple 0 dc {vdd} ac 1
-XPSRR vdd_ripple vss vref vcp_psrr vreg_psrr vss vss vss regulator
+XPSRR vdd_ripple vss vref vcp_psrr vreg_psrr vss vss vss vdd_ripple regulator
 XFILTER_PSRR vcp_psrr vreg_psrr vss loop_filter
 LHOLD_PSRR vreg_psrr hold_psrr 1G
 VHOLD_PSRR hold_psrr vcp_psrr {0.15*vdd}
@@ -70,7 +70,7 @@ IRING_PSRR vss vreg_psrr 2.5m
 CWVREG_PSRR vreg_psrr vss 1p
 
 * dropout at 4 mA with v_cp held low
-XDROP vdd vss vref vss vreg_drop vss vss vss regulator
+XDROP vdd vss vref vss vreg_drop vss vss vss vdd regulator
 IDROP vreg_drop vss 4m
 
 .options method=trap klu

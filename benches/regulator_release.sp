@@ -19,10 +19,10 @@ RB1 band_source b1 50
 RB2 band_source b2 50
 VCAL_RING cal_ring_source 0 pulse({vdd} 0 400n 100p 100p 1u 2u)
 RCAL_RING cal_ring_source cal_ring 50
-XREG_RING vdd vss vref vcp_ring vreg_ring cal_ring vss vss regulator
+XREG_RING vdd vss vref vcp_ring vreg_ring cal_ring vss vss vdd regulator
 XFILTER_RING vcp_ring vreg_ring vss loop_filter
 RFEED vreg_ring ring_supply 1m
-XVCO vdd ring_supply vss b0 b1 b2 clock vco
+XVCO vdd ring_supply vss vdd b0 b1 b2 clock vco
 CWVREG_RING vreg_ring vss 1p
 
 .options method=trap klu

@@ -20,7 +20,7 @@ VP0 p0_source 0 0
 RP0 p0_source p0 50
 VP1 p1_source 0 0
 RP1 p1_source p1 50
-XREG vdd 0 vref vcp vreg cal p0 p1 regulator
+XREG vdd 0 vref vcp vreg cal p0 p1 vdd regulator
 XFILTER vcp vreg 0 loop_filter
 
 * band code
@@ -35,7 +35,7 @@ RB2 b2_source b2 50
 * the frequency is read at the ring's own output, because the level shifter's self-bias drifts for
 * tens of ns after the start
 VSENSE vreg vreg_ring 0
-XVCO vdd vreg_ring 0 b0 b1 b2 clk vco
+XVCO vdd vreg_ring 0 vdd b0 b1 b2 clk vco
 XDRIVER vdd 0 clk pad driver
 CPAD pad 0 1p
 

@@ -25,7 +25,7 @@ RD4 d4_source d4 1k
 RD0 d0 0 1k
 RD2 d2 0 1k
 RD3 d3 0 1k
-XVCO vdd_shift vreg 0 b0 b1 b2 clk vco
+XVCO vdd_shift vreg 0 vdd_shift b0 b1 b2 clk vco
 Cwclk clk 0 10f
 XDIVIDER vdd 0 clk d0 d1 d2 d3 d4 fb divider
 XDRIVER vdd 0 clk pad driver

@@ -56,7 +56,7 @@ def ring_deck(entries, vdd, stop=RING_STOP):
             f"vsup{index} sup{index} 0 {v_reg:.6g}",
             f"rsup{index} sup{index} vreg{index} 1",
             *(f"rb{bit}_{index} b{bit}_{index} {'band_high' if level else '0'} 1k" for bit, level in enumerate(bits)),
-            f"xvco{index} vdd vreg{index} 0 b0_{index} b1_{index} b2_{index} clk{index} vco",
+            f"xvco{index} vdd vreg{index} 0 vdd b0_{index} b1_{index} b2_{index} clk{index} vco",
             f"xdriver{index} vdd 0 clk{index} pad{index} driver",
             f"cpad{index} pad{index} 0 1p",
             "* n1 starts low so that the ring cannot rest at its metastable dc point",
@@ -261,8 +261,8 @@ def opamp_output(regulator):
         if words and words[0].lower().startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             if nodes and nodes[-1].lower() == "opamp":
-                if len(nodes) != 6:
-                    raise RuntimeError(f"the op-amp instance in {regulator} has {len(nodes) - 1} ports, not 5")
+                if len(nodes) != 7:
+                    raise RuntimeError(f"the op-amp instance in {regulator} has {len(nodes) - 1} ports, not 6")
                 return nodes[4].lower()
     raise RuntimeError(f"{regulator} holds no op-amp instance")
 
@@ -277,7 +277,7 @@ def opamp_deck(vdd, load_ohm, gate):
         "vcal cal 0 0",
         "vp0 p0 0 0",
         "vp1 p1 0 0",
-        "xregulator vdd 0 vref vcp vreg cal p0 p1 regulator",
+        "xregulator vdd 0 vref vcp vreg cal p0 p1 vdd regulator",
         "",
         "* ring as a resistor drawing the largest band current at V_MID, plus the V_REG wire",
         f"rring vreg 0 {load_ohm:.6g}",
@@ -441,7 +441,7 @@ def preset_deck(vdd, load_ohm):
             f"rcal_{name} {cal} cal_{name} 50",
             f"rp0_{name} {p0} p0_{name} 50",
             f"rp1_{name} {p1} p1_{name} 50",
-            f"xreg_{name} vdd 0 vref vcp_{name} vreg_{name} cal_{name} p0_{name} p1_{name} regulator",
+            f"xreg_{name} vdd 0 vref vcp_{name} vreg_{name} cal_{name} p0_{name} p1_{name} vdd regulator",
             f"xfilter_{name} vcp_{name} vreg_{name} 0 loop_filter",
             f"rring_{name} vreg_{name} 0 {load_ohm:.6g}",
         ]
@@ -449,7 +449,7 @@ def preset_deck(vdd, load_ohm):
         "",
         "* dropout: V_CP at ground turns the pass device fully on; twice the V_MID ring current stands",
         "* in for the ring near the ceiling",
-        "xreg_drop vdd 0 vref 0 vreg_drop 0 0 0 regulator",
+        "xreg_drop vdd 0 vref 0 vreg_drop 0 0 0 vdd regulator",
         f"idrop vreg_drop 0 {2 * MID_FRACTION * vdd / load_ohm:.6g}",
         "",
         ".options klu",

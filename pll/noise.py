@@ -301,7 +301,7 @@ def period_deck(vdd, band, v_reg, period):
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
     lines += [f"vsup sup 0 {v_reg:.6g}",
               "rsup sup vreg 1",
-              "xvco vdd vreg 0 b0 b1 b2 clk vco",
+              "xvco vdd vreg 0 vdd b0 b1 b2 clk vco",
               ".ic v(xvco.n1)=0",
               ".options klu",
               f".tran {step:.4e} {PERIOD_CYCLES * period:.6e} 0 {step:.4e}",
@@ -330,7 +330,7 @@ def isf_deck(vdd, band, v_reg, period):
     for copy in ("kicked", "reference"):
         lines += [f"vsup_{copy} sup_{copy} 0 {v_reg:.6g}",
                   f"rsup_{copy} sup_{copy} vreg_{copy} 1",
-                  f"xvco_{copy} vdd vreg_{copy} 0 b0 b1 b2 clk_{copy} vco"]
+                  f"xvco_{copy} vdd vreg_{copy} 0 vdd b0 b1 b2 clk_{copy} vco"]
     lines += [""]
     for place, node in enumerate(RING_NODES):
         points = ["0", "0"]
@@ -357,7 +357,7 @@ def frozen_deck(vdd, band, v_reg, points, frequency, name):
     name_pK_NODE.raw."""
     lines = [f"vdd vdd 0 {vdd}", f"vreg vreg 0 {v_reg:.6g}"]
     lines += [f"vb{bit} b{bit} 0 {vdd if level else 0}" for bit, level in enumerate(bands(band))]
-    lines += ["xvco vdd vreg 0 b0 b1 b2 clk vco", "vnoise probe 0 dc 0 ac 1"]
+    lines += ["xvco vdd vreg 0 vdd b0 b1 b2 clk vco", "vnoise probe 0 dc 0 ac 1"]
     for place, node in enumerate(RING_NODES):
         lines += [f"vhold_{node} held_{node} 0 dc {points[0][place]:.6g} ac 0",
                   f"vsense_{node} xvco.{node} held_{node} 0",
@@ -496,7 +496,7 @@ def supply_deck(vdd, v_reg, current, conductance, raw):
         f"vdnb dnb 0 {vdd}",
         "xbias vdd 0 en fast vref iref ibuf bias",
         "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
-        "xregulator vdd 0 vref vcp vreg cal p0 p1 regulator",
+        "xregulator vdd 0 vref vcp vreg cal p0 p1 vdd regulator",
         "xfilter vcp vreg 0 loop_filter",
         "cwvreg vreg 0 1p $ wire estimate of pll_core",
         f"gring vreg 0 cur='{current:.6g} + {conductance:.6g} * (v(vreg) - {v_reg:.6g})'",
@@ -606,7 +606,7 @@ def edge_deck(vdd, band, v_reg, n, f_ref):
 
 def edge_circuit(bias=True):
     return [
-        "xvco vdd vreg 0 b0 b1 b2 clk vco",
+        "xvco vdd vreg 0 vdd b0 b1 b2 clk vco",
         "xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
         "xdriver vdd 0 clk pad driver",
         "cpad pad 0 1p",
@@ -832,7 +832,7 @@ def output_path_deck(vdd, band, v_reg, period):
             f"vsup_{name} sup_{name} 0 {v_reg:.6g}",
             f"rsup_{name} sup_{name} vreg_{name} 1",
             f"vdd_{name} vdd_{name} 0 {level:.6g}",
-            f"xvco_{name} vdd_{name} vreg_{name} 0 b0 b1 b2 clk_{name} vco",
+            f"xvco_{name} vdd_{name} vreg_{name} 0 vdd_{name} b0 b1 b2 clk_{name} vco",
             f"xdriver_{name} vdd_{name} 0 clk_{name} pad_{name} driver",
             f"cpad_{name} pad_{name} 0 1p",
             *(f"xflop{index}_{name} vdd_{name} 0 clk_{name} qb{index}_{name} q{index}_{name} qb{index}_{name} "

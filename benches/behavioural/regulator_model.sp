@@ -1,4 +1,4 @@
-.subckt regulator VDD VSS VREF VCP VREG CAL P0 P1
+.subckt regulator VDD VSS VREF VCP VREG CAL P0 P1 EN
 * single-pole op-amp, 60 dB, and a pass device of 5 mS into the 600 ohm ring load
 Gopamp VSS gate VCP VREF 1m
 Ropamp gate gbias 1meg

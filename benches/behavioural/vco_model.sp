@@ -1,4 +1,4 @@
-.subckt vco VDD VREG VSS B0 B1 B2 OUT
+.subckt vco VDD VREG VSS EN B0 B1 B2 OUT
 * phase in cycles, frequency linear in V_REG about V_MID
 Bfreq VSS phase i={fvco0 + kvco*(v(VREG,VSS)-vmid)}
 Cphase phase VSS 1

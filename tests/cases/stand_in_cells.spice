@@ -1,7 +1,7 @@
 * behavioural stand-ins with known answers for the block measurements, test use only
 
 * f = 1000 - 80 band MHz at 1.17 V, slope 900 - 50 band MHz/V; draws V_REG / 500 ohm
-.subckt vco VDD VREG VSS B0 B1 B2 OUT
+.subckt vco VDD VREG VSS EN B0 B1 B2 OUT
 bband band VSS v={v(B0,VSS)/1.8 + 2*v(B1,VSS)/1.8 + 4*v(B2,VSS)/1.8}
 bfrequency frequency VSS v={(1000 - 80*v(band,VSS) + (900 - 50*v(band,VSS))*(v(VREG,VSS) - 1.17))*1e6}
 bout OUT VSS v={v(VDD,VSS)/2*(1 + sin(2*pi*v(frequency,VSS)*time))}
@@ -33,7 +33,7 @@ bdn VCP VSS i={v(DN,VSS) > 0.9 && v(DNB,VSS) < 0.9 ? 3.8*v(IREF,VSS)/10k : 0}
 .ends
 
 * 60 db, poles at 1 khz and 100 mhz, buffered so that the load does not move them
-.subckt opamp VDD VSS INP INN OUT
+.subckt opamp VDD VSS INP INN OUT EN
 gfirst VSS first INP INN 1m
 rfirst first VSS 100k
 cfirst first VSS 1.591549431n
