@@ -77,6 +77,11 @@ IDROP vreg_drop vss 4m
 .control
 let vdd_value = @vdd[dc]
 set vdd_value = "$&vdd_value"
+
+* en stays high until the cold start, because the regulator's op-amp now turns off with en, and an
+* operating point that starts from the ring runs with everything off fails its gmin stepping and falls
+* back to a transient op, which reads en's pulse at time zero
+alter @ven[pulse] = [ $vdd_value $vdd_value 100n 100p 100p 1 2 ]
 alter lbreak 1e-9
 alter cinject 1e-15
 alter lhold 1e-9
@@ -215,6 +220,7 @@ alter vhold dc = $&value
 * cold start with cal high from en, then v_high and v_low for 256 cycles each, then cal release
 * bias ends at 1.7 us and preset at 8.1 us, and each change back to v_mid gets 10 us
 alter ven dc=0
+alter @ven[pulse] = [ 0 $vdd_value 100n 100p 100p 1 2 ]
 tran 10n 41u 0 10n
 meas tran preset_end avg v(vreg) from=8.05u to=8.1u
 meas tran high_end avg v(vreg) from=14.45u to=14.5u
