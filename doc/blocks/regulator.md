@@ -89,6 +89,67 @@ The tap reaches V_CP through one lvt transmission gate (NMOS 20/0.15, PMOS 40/0.
 
 The decode (an inverter on CAL, an inverter on P1, two 3-input NOR gates and a 3-input NAND gate) runs from VDD inside the regulator.
 
+## Power-down
+
+EN is pll_core's EN, so the op-amp and the regulator are off whenever pll_ctrl is in OFF. In the op-amp an inverter makes en_bar, and every enable switch sits in a gate path, where it carries no current while EN is high.
+
+| Devices | While EN is low |
+|---|---|
+| XMFGN, XMFGP, XMFGD | part the foot diode XMB2's gate from bias_n and hold it at VSS, so the bias string carries no current |
+| XMBU | lifts bias_p to VDD, which turns off the tail XMT and the diode XMB1 |
+| XMCGN, XMCGP, XMCGD | part the cascode gates from bias_cascode and hold them at VSS |
+| XMCU | lifts the common-mode node to VDD, so the loads are off, the sinks hold the fold nodes at VSS, and out1, out2 and common rest at VDD with no current in XRC1 and XRC2 |
+| XMTGN, XMTGP, XMTGD | part XM9's gate from self_bias and hold it at VSS |
+
+The last group is needed because out1 and out2 at VDD turn on XM10 and XM11, and the output, held at VDD by the regulator, would otherwise drive XM11 into XM9, which XM10 connects as a diode. In the regulator a minimum PMOS (XGATEUP) holds the pass gate at VDD. With the pass device off V_REG falls to where the pass device's and the ring's leakage meet, 0.13 to 0.15 V.
+
+A switch in series with a current moves the op-amp's operating point. A PMOS switch at the top of the bias string cost 0.6 % of the tail current even as a pfet_01v8_lvt of 8/0.35 µm with its well on its source (about 275 Ω), and a footer in XM9's source must stay well under XM9's own 320 Ω in triode (XM9 runs at 14 mV). With every switch in a gate path the operating point is unchanged to the printed digits, and only the unity-gain frequency moves, by the transmission gate in the self-bias loop and the capacitance of the new nodes. Before is cf810d0 and after is fcc2c9b (the op-amp has not changed since), both `signoff sim signoff/pll.toml opamp --corner CORNER --schematic`.
+
+| Figure (schematic, opamp bench) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| dc_gain_db | 47.287 | 47.287 | 46.112 | 46.112 | 47.973 | 47.973 |
+| ugf_mhz | 72.39 | 72.01 | 25.06 | 25.03 | 140.33 | 139.46 |
+| phase_margin_deg | 123.74 | 123.54 | 131.37 | 131.24 | 107.26 | 107.12 |
+| pole1_hz | 94,974 | 94,974 | 66,413 | 66,410 | 141,540 | 141,540 |
+| pole2_hz | 321.0 M | 321.1 M | 256.3 M | 256.5 M | 384.9 M | 384.9 M |
+| stage1_gain_db | 18.031 | 18.031 | 17.655 | 17.655 | 18.741 | 18.741 |
+| offset_mv | 3.1033 | 3.1033 | 4.3364 | 4.3373 | 3.0142 | 3.0142 |
+| i_vdd_ua | 285.36 | 285.36 | 242.18 | 242.18 | 356.73 | 356.73 |
+
+The regulator bench's figures move as little. In the bench the regulator's EN has a source of its own, held high through the runs before the cold start, so that the settled points start from a running regulator as they did before the enable. The cold start then raises it with the bias's EN at 0.1 µs, as pll_ctrl does when it leaves OFF, and V_REG reaches the V_MID preset by the end of PRESET as before. Before is ec9b7e0 (the last commit before the oscillator's ports changed) and after is a461eea, both `signoff sim signoff/pll.toml regulator --corner CORNER --schematic`.
+
+| Figure (schematic, regulator bench) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| vreg_mid_v | 1.16789 | 1.16790 | 1.10842 | 1.10842 | 1.22623 | 1.22623 |
+| vcp_offset_mv | -2.957 | -2.956 | -3.978 | -3.978 | -2.930 | -2.929 |
+| regulation bandwidth, light / heavy (MHz) | 32.34 / 43.31 | 32.29 / 43.31 | 17.87 / 19.41 | 17.84 / 19.44 | 58.15 / 88.58 | 58.07 / 88.49 |
+| phase margin, light / heavy (deg) | 60.25 / 92.07 | 60.09 / 91.83 | 62.57 / 101.72 | 62.44 / 101.57 | 54.08 / 72.96 | 53.91 / 72.69 |
+| psrr_100k_db, psrr_1m_db, psrr_5m_db | -55.00, -55.13, -48.69 | -55.00, -55.13, -48.72 | -58.19, -55.40, -44.14 | -58.21, -55.43, -44.17 | -49.15, -49.71, -48.62 | -49.15, -49.72, -48.62 |
+| preset_err_pct, cold start | 0.0087 | 0.0078 | 0.0386 | 0.0386 | 0.1326 | 0.1325 |
+| reach_high_err_pct, reach_low_err_pct | 0.0092, 0.0173 | 0.0084, 0.0170 | 0.0312, 0.0756 | 0.0314, 0.0757 | 0.1244, 0.1253 | 0.1242, 0.1253 |
+| vreg_step_mv | 0.180 | 0.179 | 0.207 | 0.205 | 0.174 | 0.176 |
+| i_quiescent_ua | 274.97 | 275.00 | 231.95 | 231.97 | 342.74 | 342.76 |
+
+The regulator bench costs more CPU with the enable, at ff_cold most of all: 178.9 s against 59.6 s on ec9b7e0, run side by side at the same load (build/regulator4_ff_cold and the base's build/regulator2_ff_cold). `rusage` after each analysis (a copy of the deck, not kept) puts all of it in the three 40 ns ring-current runs, which take about as many time points (6,967 against 6,650 in the three) but over three times the Newton iterations (99,110 against 29,455, and 30,894 against 7,350 in the first), while the cold start costs the same (11,453 against 11,493 iterations). In those runs the bias is off and the op-amp runs with V_REF at 0. The op-amp of ec9b7e0 in the same deck brings the first run back to 7,720 iterations, and neither the oscillator cell of ec9b7e0 nor the regulator's pull-up does, so the cost lies in the op-amp's enable devices in that state. Which device it is was not found. Three other ways to hold the settled points failed: EN held high from the start (the third ring run's first operating point fell back to a transient op that ran for over 11 minutes at ff_cold), EN raised only before the settled points (the transient op settled with V_REG at 0.04 V at tt), and a `reset` before them (a fresh operating point also fails at tt and falls back the same way).
+
+The power-down bench (pll/powerdown.py, row powerdown_supply) solves an operating point of pll_core with every control low, as pll_ctrl leaves it in OFF, once with REF low and once with REF high, and reports the larger supply current. Beside the core it builds a copy of pll_core's own lines with each block, and the op-amp inside the regulator, on its own 0 V source from VDD, and it fails when the copy's currents do not add up to the core's. The figures below are from `signoff sim signoff/pll.toml powerdown --corner CORNER --schematic` on a461eea (REF high drew more at every corner, by under 1 %), in nA.
+
+| Block | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bias | 0.09 | 1.23 | 0.05 |
+| pfd | 3.14 | 26.04 | 0.73 |
+| pump | 0.43 | 7.35 | 0.10 |
+| opamp | 6.25 | 82.00 | 0.41 |
+| regulator, without the op-amp | 1.41 | 24.39 | 0.16 |
+| vco, VDD pin | 0.40 | 3.22 | 0.10 |
+| divider | 4.45 | 32.39 | 4714.1 |
+| driver | 11.99 | 79.13 | 3.58 |
+| supply_ua, whole core (µA) | 0.028 | 0.256 | 4.719 |
+| V_REG (V) | 0.135 | 0.154 | 0.133 |
+| CLK (µV) | 0.15 | 1.83 | 0.03 |
+
+At ff_cold the divider's five TSPC flops hold QB on a dynamic node while CLK is low, and at -40 °C their leakage is smaller than the 1 pS that ngspice's default gmin puts on each junction, so the operating point rests QB at 1.35 V and each output inverter draws about 0.94 µA. With gmin at 1e-15 S (a scratch copy of the bench's deck) QB rests at 1.84 V and the core draws 6.0 nA, 5.8 nA at 1e-18 S. The bench keeps the default gmin, whose figure is the larger. Holding the divider's flops in reset (RN) while EN is low would give QB a defined level in OFF and a defined count at the start, and it needs an EN port on the divider, which is not built. On cf810d0 with the oscillator's EN tied high, the state before the enable, the same bench gave 453.9 µA at tt, 360.4 µA at ss_hot and 769.9 µA at ff_cold (259.96, 219.71 and 366.80 µA of it in the op-amp). The bench took 3.2, 4.8 and 21.9 s of CPU at tt, ss_hot and ff_cold in that run (3.3, 5.0 and 27.8 s in an earlier run at a higher load), most of it at ff_cold in gmin stepping.
+
 ## Ports
 
 | opamp | Direction | Function |
@@ -97,6 +158,7 @@ The decode (an inverter on CAL, an inverter on P1, two 3-input NOR gates and a 3
 | INP | input | V_CP |
 | INN | input | V_REF |
 | OUT | output | pass-device gate |
+| EN | input | high to run, low cuts every current, VDD logic |
 
 | regulator | Direction | Function |
 |---|---|---|
@@ -106,6 +168,7 @@ The decode (an inverter on CAL, an inverter on P1, two 3-input NOR gates and a 3
 | VREG | output | ring supply, 0.16 to 3.4 mA |
 | CAL | input | preset mode, VDD logic |
 | P0, P1 | input | preset select, VDD logic |
+| EN | input | high to run, low turns the op-amp off and holds the pass device off, VDD logic |
 
 ## Testbench
 

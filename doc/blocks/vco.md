@@ -7,6 +7,7 @@ The oscillator cell `vco` holds the ring, its band capacitors, band switches and
 | VDD | supply | level shifter supply |
 | VREG | supply | regulated ring supply |
 | VSS | supply | ground |
+| EN | input | high to run, low parks the level shifter with OUT at VSS, VDD logic |
 | B0, B1, B2 | input | band code at VDD levels, B0 is the LSB |
 | OUT | output | clock at VDD levels, to the divider and the pad driver |
 
@@ -23,6 +24,12 @@ The ring clock (rout) comes from an inverter on V_REG driven from n3. The two ot
 ## Level shifter
 
 The level shifter couples rout through a 53 fF MIM capacitor into an inverter on VDD that a 250 kΩ res_high_po resistor holds at its trip point. A second inverter, a scaled copy of the first, gives the rail-to-rail clock. Both inverters use regular-Vt devices of equal overdrive at the trip point, so rising and falling edges are alike and the duty stays near 50 %. The RC of the bias network is about 16 ns, which puts the high-pass corner near 10 MHz and means the output needs about 60 ns to settle after power-up or after the input starts.
+
+## Power-down
+
+EN is pll_core's EN. While it is low, an NMOS switch in the middle of the level shifter's feedback resistor opens the feedback, and a minimum NMOS holds the shifter's input node x at VSS, so the input inverter's output y rests at VDD and OUT at VSS. No current then flows in either inverter, and CLK holds the divider's flops and the pad driver at a rail. The switch sits between the two halves of the 250 kΩ resistor, at a node that the first half has already filtered, so it conducts alike on both halves of the swing. The ring itself needs no switch, because the regulator holds its pass device off while EN is low and V_REG falls to leakage level. In a scratch deck at tt (the cell in band 0 on a 1.17 V source for V_REG, with the pad driver and 22 fF on OUT, not kept), EN rising at 20 ns gave the first full CLK edge 2.2 ns later and a period of 779 ps from the 20th edge on, while CLK sat within 1 µV of VSS before EN rose. In pll_core the regulator's preset brings V_REG up microseconds later, so the shifter is ready before the ring starts.
+
+Without the enable, a stopped ring left the shifter at its trip point. The power-down bench on cf810d0 with EN tied high (the former state, schematic of every cell) gave CLK at 0.617 V at tt, 0.495 V at ss_hot and 0.760 V at ff_cold, with 80.5, 66.1 and 117.7 µA in the shifter, 90.7, 72.7 and 20.8 µA in the divider and 22.7, 1.8 and 249.5 µA in the pad driver (at ff_cold the bench's per-block copy settled in another state of the divider's flops than the core, 750.5 against 769.9 µA, so the breakdown there is approximate). With the enable the cell draws 0.4, 3.2 and 0.1 nA from VDD and CLK rests within 2 µV of VSS at the three corners (powerdown bench on a461eea, schematic). doc/blocks/regulator.md gives the whole core's breakdown.
 
 ## Pad driver
 
