@@ -130,7 +130,7 @@ The regulator bench's figures move as little. In the bench the regulator's EN ha
 | vreg_step_mv | 0.180 | 0.179 | 0.207 | 0.205 | 0.174 | 0.176 |
 | i_quiescent_ua | 274.97 | 275.00 | 231.95 | 231.97 | 342.74 | 342.76 |
 
-The regulator bench costs more CPU with the enable, at ff_cold most of all: 82.4, 68.3 and 178.9 s at tt, ss_hot and ff_cold against 54.8, 51.3 and 59.6 s on ec9b7e0, each pair run side by side at the same load (build/regulator_pair_tt, regulator_pair_ss_hot and regulator4_ff_cold of both worktrees), 164 s more for the three corners. `rusage` after each analysis (a copy of the deck, not kept) puts all of it in the three 40 ns ring-current runs, which take about as many time points (6,967 against 6,650 in the three) but over three times the Newton iterations (99,110 against 29,455, and 30,894 against 7,350 in the first), while the cold start costs the same (11,453 against 11,493 iterations). In those runs the bias is off and the op-amp runs with V_REF at 0. The op-amp of ec9b7e0 in the same deck brings the first run back to 7,720 iterations, and neither the oscillator cell of ec9b7e0 nor the regulator's pull-up does, so the cost lies in the op-amp's enable devices in that state. Which device it is was not found. Three other ways to hold the settled points failed: EN held high from the start (the third ring run's first operating point fell back to a transient op that ran for over 11 minutes at ff_cold), EN raised only before the settled points (the transient op settled with V_REG at 0.04 V at tt), and a `reset` before them (a fresh operating point also fails at tt and falls back the same way).
+The regulator bench costs more CPU with the enable, at ff_cold most of all: 82.4, 68.3 and 178.9 s at tt, ss_hot and ff_cold against 54.8, 51.3 and 59.6 s on ec9b7e0, each pair run side by side at the same load (build/regulator_pair_tt and regulator_pair_ss_hot of both worktrees, and build/regulator4_ff_cold against the base's build/regulator2_ff_cold), 164 s more for the three corners. `rusage` after each analysis (a copy of the deck, not kept) puts all of it in the three 40 ns ring-current runs, which take about as many time points (6,967 against 6,650 in the three) but over three times the Newton iterations (99,110 against 29,455, and 30,894 against 7,350 in the first), while the cold start costs the same (11,453 against 11,493 iterations). In those runs the bias is off and the op-amp runs with V_REF at 0. The op-amp of ec9b7e0 in the same deck brings the first run back to 7,720 iterations, and neither the oscillator cell of ec9b7e0 nor the regulator's pull-up does, so the cost lies in the op-amp's enable devices in that state. Which device it is was not found. Three other ways to hold the settled points failed: EN held high from the start (the third ring run's first operating point fell back to a transient op that ran for over 11 minutes at ff_cold), EN raised only before the settled points (the transient op settled with V_REG at 0.04 V at tt), and a `reset` before them (a fresh operating point also fails at tt and falls back the same way).
 
 The power-down bench (pll/powerdown.py, row powerdown_supply) solves an operating point of pll_core with every control low, as pll_ctrl leaves it in OFF, once with REF low and once with REF high, and reports the larger supply current. Beside the core it builds a copy of pll_core's own lines with each block, and the op-amp inside the regulator, on its own 0 V source from VDD, and it fails when the copy's currents do not add up to the core's. The figures below are from `signoff sim signoff/pll.toml powerdown --corner CORNER --schematic` on a461eea (REF high drew more at every corner, by under 1 %), in nA.
 
