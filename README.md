@@ -86,6 +86,7 @@ from that step. The in-lock figures come only from runs that locked.
 | V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.82 | 2.90 | 60 | extracted vco, loop |
 | reference spur (dBc) | -59.2 | -60.2 | -68.7 | -35 | extracted vco, loop |
 | power with the pad driver (mW) | 7.05 | | | 16 at tt | extracted vco, loop |
+| supply current with every control low, as in OFF (µA) | 0.028 | 0.256 | 4.72 | 10 (DR22) | extracted vco, powerdown |
 | model against transistors, response to a 200 ps REF phase step (%) | 5.4 | 6.1 | 8.4 | 20 | model and extracted vco, loop |
 | model against transistors, acquisition from the preset band (%) | 14.1 | 18.3 | 20.8 | 20 (project) | model and extracted vco, loop |
 | largest V_CP - V_REF after the phase step, in lock before it (mV) | 40.9, 7.9 | 35.3, 10.1 | 44.3, 14.6 | | extracted vco, loop |

@@ -97,7 +97,7 @@ pll_ctrl drives the control inputs of pll_core, and FB returns to pll_ctrl. Each
 
 | pll_ctrl | pll_core | Domain | Function |
 |---|---|---|---|
-| en | EN | REF | bias enable. Low powers the bias down and arms its start-up |
+| en | EN | REF | core enable. Low powers the bias down and arms its start-up, turns the op-amp's bias and output stage off, holds the pass device off and parks the oscillator cell's level shifter with CLK at VSS |
 | fast | FAST | REF | with EN high, bypasses the V_REF filter (state BIAS only) |
 | cal | CAL | REF | regulator preset mode, V_REG held at the preset that P1 P0 select |
 | p1, p0 | P1, P0 | REF | preset: 00 V_MID (0.65 VDD), 01 V_LOW (0.47 VDD), 10 V_HIGH (0.80 VDD). 11 is never driven |
@@ -229,6 +229,7 @@ The margins include half a reference period of sampling delay. The model takes i
 | CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
 | Area of the oscillator cell | 114.3 × 82.75 µm, inside its guard rings | | 9458.3 | | µm² | | layout | vco.toml, vco.area_um2 |
+| Supply current in OFF | pll_core with every control low, REF static at either level | 0.028 (tt) | 0.028 | 4.72 (ff_cold) | µA | at most 10 | schematic, extracted vco | pll.toml, powerdown |
 
 The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The duty cycle at the pad is printed by no committed bench, so none is given. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
@@ -249,6 +250,8 @@ pll_ctrl leaves OFF only when ENABLE and START are both set, and reset clears bo
 | FAULT | 8 | 1 | 0 | 1 | 00 | 0 | until a valid DIV write or ENABLE low | | PRESET or OFF |
 
 ENABLE low returns any state to OFF on the next cycle, with all control outputs low and the band at 0. An unused state code falls into FAULT.
+
+In OFF pll_core draws 0.028 µA at tt, 0.256 µA at ss_hot and 4.72 µA at ff_cold with REF static at either level (powerdown bench, an operating point of pll_core with the extracted oscillator cell, row powerdown_supply, at most 10 µA). EN low turns off the bias, the op-amp's bias string and output stage, holds the pass device's gate at VDD, and parks the oscillator cell's level shifter, so V_REG rests at 0.13 to 0.15 V and CLK at VSS. At ff_cold 4.71 µA of the figure is the divider's flops, whose dynamic nodes float while CLK is low (divider_power_down). The bench prints each block's share. Leaving OFF, EN starts the bias, the op-amp and the level shifter together (doc/blocks/regulator.md gives the regulator's cold start before and after the enable).
 
 The band search is a successive approximation over B2..B0 with V_REG at V_MID. Each step sets a trial band, waits 16 cycles and counts FB over a 64-cycle window. A count of 64 or more keeps the trial bit. A fourth window counts the final band c, and the controller keeps c + 1 instead when its count lies strictly nearer 64. The kept count must lie within 16 of 64, or the search ends in FAULT with FAULT_NOBAND. REACH is taken only at the end bands, when band 0 still counts 62 or less (preset V_HIGH) or band 7 still counts 66 or more (preset V_LOW). REACH then closes the loop if the window reaches 64 from that side, and raises FAULT_NOBAND if it does not.
 
@@ -487,6 +490,7 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 53 of 56 spec items p
 | crossings_pushing_pad | the clock at the pad moves 0.0505 %/% at ss_lowrc, 5 MHz and N = 18 on the present driver (0.0459 at ff_hot). The ring's own figure there is 0.0228 %/% | 0.05 %/% | bench, pushing bench at the crossings |
 | crossings_ring | largest band step 26.6 % at ss_cold, band span 2.435 at ff_hot and 2.577 at ss_lowrc. The range rows are met. A finer top band step with about 12 % more band capacitance is the next change | 25 % and 2.6 (dr4) | bench, ring bench at the crossings |
 | crossings_dr1 | the bandwidth at N = 18 is 5.69 % below N = 14 at ss_cold, for the cause of dr1_bandwidth_spread_low | -5 % | model, blocks bench at ss_cold |
+| crossings_powerdown | pll_core draws 12.35 µA in OFF at ff_hot, 6.34 µA of it the pad driver's subthreshold leakage and 2.66 µA the op-amp's, and 0.060 µA at ss_cold | 10 µA | schematic and extracted vco, powerdown bench at the crossings (95f24a0) |
 | crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops because its supply noise deck leaves V_REG 14.6 mV (the op-amp's offset) off the lock point, beyond its 10 mV check. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
 | opamp_crossings | the op-amp's unity gain is 11.0 MHz at ss_cold and 20.1 to 20.6 MHz at the 105 °C crossings, and its gain 39.5 dB at ff_hot | 50 MHz and 45 dB | schematic, opamp bench at the crossings |
 
@@ -497,9 +501,8 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 53 of 56 spec items p
 | ci_cpu | the clean-clone CI run of d293831 spent 18,732 s of CPU (53 minutes on 8 cores), against about 25,000 s before DR23 and the 10,000 s that it asks for. The transistor loop takes 7,329 s of it. doc/attempts/ci_cpu.md records the attempts |
 | pushing_lock_point | the pushing bench runs only the lock point with the larger K_VCO VDD / f. In the run of c64558d, which ran both, the other N gave the larger figure at tt and 5 MHz and at ss_hot and 1 MHz, all below 0.05 %/% (doc/blocks/pushing.md) |
 
-### Review cases not yet repaired
+### States not yet defined
 
 | Entry | Case |
 |---|---|
-| dr21_guard_rings | the drawn oscillator has no guard rings |
-| dr22_power_down | pll_core draws 417 µA at tt and 746 µA at ff_cold in pll_ctrl's OFF state |
+| divider_power_down | in OFF the divider's TSPC flops hold QB on a dynamic node. At ff_cold the simulator's default gmin rests it at 1.35 V and the flops draw 4.71 of the core's 4.72 µA (6 nA with gmin at 1e-15 S), and the divider's count at start-up is not set. A reset of the flops while EN is low is not built |
