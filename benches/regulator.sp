@@ -80,6 +80,13 @@ XDROP vdd vss vref vss vreg_drop vss vss vss vdd regulator
 IDROP vreg_drop vss 4m
 
 .options method=trap klu
+
+* convergence aid
+* with the op-amp's enable the settled operating points failed their gmin and source stepping (at ss_hot
+* from the start, at tt once a .nodeset was tried), and ngspice's fallback transient op then settles in the
+* bias's zero-current state, where v_reg reads 25 to 37 mv; a 1 tohm shunt on every node lets the
+* stepping converge, and moves v_mid by 0.05 mv (0.005 %)
+.options rshunt=1e12
 .control
 let vdd_value = @vdd[dc]
 set vdd_value = "$&vdd_value"
