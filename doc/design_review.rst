@@ -24,7 +24,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - pump current scaled with N, so the bandwidth fell to 0.80 MHz at ss_hot and N = 14
      - bandwidth rows
      - I_CP fixed at 40 µA for every N
-     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 and over the bands the controller can keep, DR19): -8.6 (+3.4 with band 4 at N = 14), -9.6 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of d293831; the low row misses at tt and ss_hot after three recorded attempts (doc/attempts/dr1_bandwidth.md, signoff/pending)
+     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 and over the bands the controller can keep, DR19): -8.7 (+3.3 with band 4 at N = 14), -9.6 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of 47bcc06; the low row misses at tt and ss_hot after three recorded attempts (doc/attempts/dr1_bandwidth.md, signoff/pending)
    * - DR2
      - dump current into the unbuffered V_REF net put V_REF's source impedance in series with Z_f
      - blocks lock
@@ -302,7 +302,7 @@ Planted faults
 
 Each planted fault is a slip that a designer could make, held as a patch under tests/faults/ that the sign-off
 applies to a copy of the project. The product keeps no switch for any of them. The figures in the last column
-come from the faulted runs named there. The clean-clone CI run of commit d293831 caught all five: margins_bandwidth_max at 3.007 to 3.249 MHz, dr3_vref_ratio_low at 0.4737, monitor_inside at 1 and dr20_dump_offset_low at -257 to -347 mV in the faults check of ``signoff run signoff/pll.toml`` (95 s, against 1754 s when the R2 slip reran the blocks bench), and LVS in that of ``signoff run signoff/vco.toml``.
+come from the faulted runs named there. The clean-clone CI run of commit 47bcc06 caught all five: margins_bandwidth_max at 3.006 to 3.244 MHz, dr3_vref_ratio_low at 0.4737, monitor_inside at 1 and dr20_dump_offset_low at -257 to -347 mV in the faults check of ``signoff run signoff/pll.toml`` (115 s, against 1754 s when the R2 slip reran the blocks bench), and LVS in that of ``signoff run signoff/vco.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ come from the faulted runs named there. The clean-clone CI run of commit d293831
    * - F1
      - the second half of R2 (XR2b) left out of spice/loop_filter.spice, so R2 is 4.0k
      - margins_bandwidth_max (model)
-     - tests/faults/loop_filter_r2_half.patch, margins bench: bandwidth_max_mhz 3.249, 3.107 and 3.007 MHz at tt, ss_hot and ff_cold against 2.5 in the faults check of the clean-clone CI run of d293831 (3.083 MHz at tt in that of 42cf019, before band 3 at tt, N = 14 was judged as well); the blocks bench gave 3.078, 3.099 and 3.009 MHz on the same slip when it was the caught bench. R2b written with R1's length (1.34k in all) was tried first and moved phase_margin out only at ff_cold (41.4°), with 50.6° at ss_hot, so the half left out was kept
+     - tests/faults/loop_filter_r2_half.patch, margins bench: bandwidth_max_mhz 3.244, 3.100 and 3.006 MHz at tt, ss_hot and ff_cold against 2.5 in the faults check of the clean-clone CI run of 47bcc06 (3.249, 3.107 and 3.007 MHz in that of d293831, 3.083 MHz at tt in that of 42cf019, before band 3 at tt, N = 14 was judged as well); the blocks bench gave 3.078, 3.099 and 3.009 MHz on the same slip when it was the caught bench. R2b written with R1's length (1.34k in all) was tried first and moved phase_margin out only at ff_cold (41.4°), with 50.6° at ss_hot, so the half left out was kept
    * - F2
      - the lower V_REF divider resistor in spice/bias.spice drawn l=405 instead of l=450
      - dr3_vref_ratio_low

@@ -63,7 +63,7 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit d293831 (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit 47bcc06 (`signoff run
 signoff/pll.toml`, its spec/values.csv and each bench's log); doc/datasheet.md gives the same figures with
 their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only, with
 parallel fingers merged by `make layout`) in every bench, and every other block is its schematic with
@@ -81,41 +81,41 @@ from that step. The in-lock figures come only from runs that locked.
 | Figure | tt | ss_hot | ff_cold | Limit | Source, bench |
 |---|---|---|---|---|---|
 | transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
-| settled after the close (µs) | 3.78 | 3.78 | 4.23 | | extracted vco, loop |
-| static phase error (ps) | 8.0 | 9.1 | 3.2 | 100 | extracted vco, loop |
+| settled after the close (µs) | 3.83 | 3.75 | 4.23 | | extracted vco, loop |
+| static phase error (ps) | 7.6 | 8.0 | 3.6 | 100 | extracted vco, loop |
 | V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.82 | 2.90 | 60 | extracted vco, loop |
-| reference spur (dBc) | -59.2 | -60.2 | -68.7 | -35 | extracted vco, loop |
-| power with the pad driver (mW) | 7.05 | | | 16 at tt | extracted vco, loop |
+| reference spur (dBc) | -61.8 | -59.6 | -76.3 | -35 | extracted vco, loop |
+| power with the pad driver (mW) | 7.06 | | | 16 at tt | extracted vco, loop |
 | supply current with every control low, as in OFF (µA) | 0.028 | 0.256 | 4.72 | 10 (DR22) | extracted vco, powerdown |
-| model against transistors, response to a 200 ps REF phase step (%) | 5.4 | 6.1 | 8.4 | 20 | model and extracted vco, loop |
-| model against transistors, acquisition from the preset band (%) | 14.1 | 18.3 | 20.8 | 20 (project) | model and extracted vco, loop |
-| largest V_CP - V_REF after the phase step, in lock before it (mV) | 40.9, 7.9 | 35.3, 10.1 | 44.3, 14.6 | | extracted vco, loop |
-| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 11.8 | | | 60 | extracted vco, pump |
-| pump UP/DN mismatch, worst of 10 samples (%) | 2.66 | | | 5 (plan) | extracted vco, pump |
-| static phase error from mismatch, worst of 10 samples (ps) | 16.5 | | | 15 (plan) | extracted vco, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0115 | 0.0179 | 0.0134 | 0.05 | extracted vco, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0333 | 0.0472 | 0.0237 | 0.05 (project) | extracted vco, pushing |
+| model against transistors, response to a 200 ps REF phase step (%) | 4.3 | 9.2 | 8.0 | 20 | model and extracted vco, loop |
+| model against transistors, acquisition from the preset band (%) | 14.2 | 18.9 | 20.8 | 20 (project) | model and extracted vco, loop |
+| largest V_CP - V_REF after the phase step, in lock before it (mV) | 41.3, 8.0 | 35.3, 10.6 | 44.8, 14.1 | | extracted vco, loop |
+| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 7.2 | | | 60 | extracted vco, pump |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.69 | | | 5 (plan) | extracted vco, pump |
+| static phase error from mismatch, worst of 10 samples (ps) | 17.6 | | | 15 (plan) | extracted vco, pump |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0117 | 0.0189 | 0.0120 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0346 | 0.0485 | 0.0239 | 0.05 (project) | extracted vco, pushing |
 | phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
-| closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.592 | 1.319 to 1.485 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
-| bandwidth at N = 18 against N = 14, lowest and highest over the bands the controller can keep (%) | -8.6, +3.4 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
-| random jitter, 10 kHz to 20 MHz (ps rms) | 7.31 | 9.21 | 5.41 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.70 | 4.13 | 3.68 | 10 (stretch) | model, blocks |
-| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 47.5 | 56.9 | 55.8 | 60 (stretch) | model, blocks |
-| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 47.3 (transistor loop) | 51.5 (model) | 50.0 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
-| lowest frequency covered (MHz) | 149.4 | 100.1 | 234.8 | at most 560 | extracted vco, ring with regulator |
-| highest frequency covered (MHz) | 1493.7 | 1069.0 | 2081.1 | at least 720 | extracted vco, ring with regulator |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.590 | 1.317 to 1.483 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
+| bandwidth at N = 18 against N = 14, lowest and highest over the bands the controller can keep (%) | -8.7, +3.3 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.30 | 9.20 | 5.41 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.70 | 4.18 | 3.28 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 47.5 | 56.7 | 56.0 | 60 (stretch) | model, blocks |
+| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 47.3 (transistor loop) | 51.3 (model) | 50.2 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
+| lowest frequency covered (MHz) | 149.4 | 100.1 | 234.7 | at most 560 | extracted vco, ring with regulator |
+| highest frequency covered (MHz) | 1490.7 | 1066.7 | 2076.8 | at least 720 | extracted vco, ring with regulator |
 | least band overlap (MHz) | 394.9 | 271.9 | 572.7 | at least 15 | extracted vco, ring with regulator |
-| band 0 over band 7 at V_MID | 2.80 | 2.93 | 2.63 | at least 2.6 (plan) | extracted vco, ring |
+| band 0 over band 7 at V_MID | 2.80 | 2.92 | 2.62 | at least 2.6 (plan) | extracted vco, ring |
 | largest band step at V_MID (%) | 20.7 | 22.3 | 19.7 | at most 25 (plan) | extracted vco, ring |
 | V_REG/VDD, worst of 0.1, 1 and 5 MHz (dB) | -48.7 | -44.1 | -48.6 | -42 (plan) | schematic, regulator |
-| regulation loop margin, light and heavy load (°) | 60.4 | 62.7 | 54.2 | 50 | schematic, regulator |
-| V_REG error at the end of PRESET from a cold start (%) | 0.008 | 0.039 | 0.133 | 0.5 (plan) | schematic, regulator |
-| V_REG error 256 cycles after a preset change (%) | 0.017 | 0.076 | 0.125 | 0.5 (plan) | schematic, regulator |
-| V_LOW preset over VDD | 0.4693 | 0.4688 | 0.4693 | 0.46 to 0.48 (plan) | schematic, regulator |
+| regulation loop margin, light and heavy load (°) | 60.3 | 62.6 | 54.0 | 50 | schematic, regulator |
+| V_REG error at the end of PRESET from a cold start (%) | 0.013 | 0.044 | 0.129 | 0.5 (plan) | schematic, regulator |
+| V_REG error 256 cycles after a preset change (%) | 0.021 | 0.081 | 0.122 | 0.5 (plan) | schematic, regulator |
+| V_LOW preset over VDD | 0.4692 | 0.4687 | 0.4692 | 0.46 to 0.48 (plan) | schematic, regulator |
 | V_REF ripple with its real load (mV/V) | 1.13 | 1.13 | 1.15 | 2 (plan) | schematic, bias |
 | dump node against V_REF, lowest and highest of nine operating points (mV) | -1.83, +2.21 | -1.83, +2.16 | -1.85, +2.41 | ±10 (DR20) | schematic, chargepump |
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
-| phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.593 | 63.1, 1.320 to 1.487 | 55.5, 1.481 to 1.590 | 50, 0.8 to 2.5 (project) | model, margins |
+| phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.591 | 63.0, 1.317 to 1.484 | 55.5, 1.480 to 1.589 | 50, 0.8 to 2.5 (project) | model, margins |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
 | monitor flag above, below and inside the range, off frequency, FB stopped, bench failures | 1, 1, 0, 1, 1, 0 | | | 1, 1, 0, 1, 1, 0 | RTL, monitor (Icarus) |
 | pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
@@ -136,14 +136,15 @@ and its capacitors written in a fixed order, so that one layout always gives the
 on the vco cell, doc/blocks/layout.md).
 
 The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make
-supply-ripple`, outside CI) on commit a3168b2, whose circuits are those of this run, and the model's from
-the blocks bench of this run, 8.9 % below it (doc/blocks/model.md). At tt, N = 14 the band search can keep band 3 or band 4,
-and every model figure is the worse of the two (band 3 gives the -8.6 % of DR1 and the random jitter, band 4
+supply-ripple`, outside CI) on commit a3168b2, before the op-amp's enable and the guard rings, and the
+model's from the blocks bench of this run, 8.8 % below it (43.08 ps on a3168b2's circuits, doc/blocks/model.md); the
+transistor run was not repeated on this state. At tt, N = 14 the band search can keep band 3 or band 4,
+and every model figure is the worse of the two (band 3 gives the -8.7 % of DR1 and the random jitter, band 4
 the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as the rows
 ask. The faults check reran the margins bench at the three corners under the planted R2 slip
-(bandwidth_max 3.01 to 3.25 MHz), the bias bench under the V_REF divider slip (0.4737 of VDD), the monitor
+(bandwidth_max 3.01 to 3.24 MHz), the bias bench under the V_REF divider slip (0.4737 of VDD), the monitor
 bench under the long window and the chargepump bench with the dump buffer on V_CP (dump node 257 to 347 mV
-below V_REF), and caught all four in 95 s of wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
+below V_REF), and caught all four in 115 s of wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
 recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off

@@ -132,7 +132,7 @@ The figures are taken at three corners. Four crossings that the specification's 
 
 ## Electrical characteristics
 
-The figures in this section come from the clean-clone CI run of commit d293831 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
+The figures in this section come from the clean-clone CI run of commit 47bcc06 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
 
 | Source | What was simulated |
 |---|---|
@@ -149,9 +149,9 @@ The figures in this section come from the clean-clone CI run of commit d293831 u
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency in lock | N = 18 | 719.997 (ss_hot) | 720.000 | 719.999 (ff_cold) | MHz | | loop | pll.toml, loop |
-| Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.8 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
-| Highest frequency covered | band 0 at V_HIGH | 1069.0 (ss_hot) | 1493.7 | 2081.1 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
+| Output frequency in lock | N = 18 | 719.998 (ff_cold) | 720.001 | 720.000 (ss_hot) | MHz | | loop | pll.toml, loop |
+| Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.7 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
+| Highest frequency covered | band 0 at V_HIGH | 1066.7 (ss_hot) | 1490.7 | 2076.8 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
 | Least overlap of adjacent bands | V_LOW to V_HIGH | 271.9 (ss_hot) | 394.9 | 572.7 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
 | Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, EN at VDD, loaded as in pll_core | 1052.2 (ss_hot) | 1488.0 | 2080.0 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
 
@@ -159,11 +159,11 @@ The ring bench supplies the cell through the regulator at each preset level. Eac
 
 | N | tt band, V_REG (V) | ss_hot band, V_REG (V) | ff_cold band, V_REG (V) |
 |---|---|---|---|
-| 14 | 3, 1.130 | 1, 1.069 | 7, 1.222 |
-| 15 | 3, 1.166 | 1, 1.105 | 6, 1.207 |
-| 16 | 3, 1.202 | 1, 1.141 | 6, 1.245 |
-| 17 | 2, 1.145 | 0, 1.075 | 5, 1.218 |
-| 18 | 2, 1.176 | 0, 1.106 | 5, 1.252 |
+| 14 | 3, 1.131 | 1, 1.067 | 7, 1.224 |
+| 15 | 3, 1.167 | 1, 1.103 | 6, 1.209 |
+| 16 | 3, 1.203 | 1, 1.139 | 6, 1.247 |
+| 17 | 2, 1.146 | 0, 1.074 | 5, 1.220 |
+| 18 | 2, 1.177 | 0, 1.105 | 5, 1.254 |
 
 ### Lock and in-lock figures
 
@@ -172,27 +172,27 @@ The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of in
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transistor loop locked | N = 18 | 1 (all corners) | 1 | 1 | | 1 at each corner | loop | pll.toml, loop |
-| Lock time from the preset band | worst over N, start level, closing phase and the bands the controller can keep | 3.68 (ff_cold) | 3.70 | 4.13 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
-| Static phase error, magnitude | N = 18, in lock | 3.2 (ff_cold) | 8.0 | 9.1 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
-| V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.82 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
-| V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 1.36 (sample 1) | | 11.8 (sample 6) | mV | at most 60 | bench | pll.toml, pump |
-| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.08 (sample 7) | | 2.66 (sample 8) | % | at most 5 | bench | pll.toml, pump |
-| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 1.59 (sample 3) | | 16.55 (sample 1) | ps | at most 15, not met | bench | pll.toml, pump |
-| Reference spur | 40 MHz offset, N = 18 | -68.7 (ff_cold) | -59.2 | -59.2 (tt) | dBc | at most -35 | loop | pll.toml, loop |
+| Lock time from the preset band | worst over N, start level, closing phase and the bands the controller can keep | 3.28 (ff_cold) | 3.70 | 4.18 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
+| Static phase error, magnitude | N = 18, in lock | 3.6 (ff_cold) | 7.6 | 8.0 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
+| V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.83 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
+| V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 0.74 (sample 1) | | 7.23 (sample 3) | mV | at most 60 | bench | pll.toml, pump |
+| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.21 (sample 9) | | 2.69 (sample 8) | % | at most 5 | bench | pll.toml, pump |
+| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 1.41 (sample 7) | | 17.63 (sample 6) | ps | at most 15, not met | bench | pll.toml, pump |
+| Reference spur | 40 MHz offset, N = 18 | -76.3 (ff_cold) | -61.8 | -59.6 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
 
-FB leads REF in lock at all three corners (signed static phase error -8.0, -9.1 and -3.2 ps at tt, ss_hot and ff_cold). The pump's dump node follows V_REF within -1.85 to +2.41 mV over the chargepump bench's nine operating points at the three corners (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
+FB leads REF in lock at all three corners (signed static phase error -7.6, -8.0 and -3.6 ps at tt, ss_hot and ff_cold). The pump's dump node follows V_REF within -1.85 to +2.41 mV over the chargepump bench's nine operating points at the three corners (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
 
 ### Jitter and supply sensitivity
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Random jitter | 10 kHz to 20 MHz, worst N and band of the corner | 5.41 (ff_cold) | 7.31 | 9.21 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
+| Random jitter | 10 kHz to 20 MHz, worst N and band of the corner | 5.41 (ff_cold) | 7.30 | 9.20 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
 | Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -97.9 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
-| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 47.5 (tt) | 47.5 | 56.9 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
-| Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 43.1 (tt) | 43.1 | 51.5 (ss_hot) | ps p-p | | model | pll.toml, blocks |
-| Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 47.3 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a3168b2, outside CI |
-| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0115 (tt, 5 MHz) | 0.0115 | 0.0179 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
-| Supply pushing at the pad | as above, at CLK_OUT | 0.0237 (ff_cold, 5 MHz) | 0.0333 | 0.0472 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
+| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 47.5 (tt) | 47.5 | 56.7 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
+| Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 43.1 (tt) | 43.1 | 51.3 (ss_hot) | ps p-p | | model | pll.toml, blocks |
+| Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 47.3 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a3168b2 (before the op-amp's enable and the guard rings), outside CI |
+| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0117 (tt, 5 MHz) | 0.0117 | 0.0189 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
+| Supply pushing at the pad | as above, at CLK_OUT | 0.0239 (ff_cold, 5 MHz) | 0.0346 | 0.0485 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 
 The random jitter and phase noise estimate holds these sources:
 
@@ -212,11 +212,11 @@ The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pum
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Phase margin | least over N = 14 to 18 | 55.5 (ff_cold) | 60.0 | 63.1 (ss_hot) | ° | at least 50 | model | pll.toml, blocks |
-| Closed-loop bandwidth | over N = 14 to 18 and the bands the controller can keep | 1.319 (ss_hot) | 1.407 to 1.592 | 1.592 (tt) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
-| Bandwidth at N = 18 against N = 14 | over the bands the controller can keep at each | -9.6 (ss_hot) | -8.6 to +3.4 | +3.4 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
+| Closed-loop bandwidth | over N = 14 to 18 and the bands the controller can keep | 1.317 (ss_hot) | 1.407 to 1.590 | 1.590 (tt) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
+| Bandwidth at N = 18 against N = 14 | over the bands the controller can keep at each | -9.6 (ss_hot) | -8.7 to +3.3 | +3.3 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
 | Closed-loop peaking | greatest over N | 1.89 (ss_hot) | 2.23 | 2.71 (ff_cold) | dB | | model | pll.toml, blocks |
-| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 5.41 (tt) | 5.41 | 8.35 (ff_cold) | % | at most 20 | model and loop | pll.toml, loop |
-| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.14 (tt) | 14.14 | 20.80 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
+| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 4.30 (tt) | 4.30 | 9.15 (ss_hot) | % | at most 20 | model and loop | pll.toml, loop |
+| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.18 (tt) | 14.18 | 20.79 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
 
 The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 35 to 44 mV against 8 to 15 mV from the reset pulses in lock.
 
@@ -224,7 +224,7 @@ The margins include half a reference period of sampling delay. The model takes i
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF | 5.71 (ss_hot) | 7.05 | 9.02 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
+| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF | 5.71 (ss_hot) | 7.06 | 9.03 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
 | CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 99.2 (ff_cold) | 117.6 | 138.0 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
@@ -255,7 +255,7 @@ In OFF pll_core draws 0.028 µA at tt, 0.256 µA at ss_hot and 4.72 µA at ff_co
 
 The band search is a successive approximation over B2..B0 with V_REG at V_MID. Each step sets a trial band, waits 16 cycles and counts FB over a 64-cycle window. A count of 64 or more keeps the trial bit. A fourth window counts the final band c, and the controller keeps c + 1 instead when its count lies strictly nearer 64. The kept count must lie within 16 of 64, or the search ends in FAULT with FAULT_NOBAND. REACH is taken only at the end bands, when band 0 still counts 62 or less (preset V_HIGH) or band 7 still counts 66 or more (preset V_LOW). REACH then closes the loop if the window reaches 64 from that side, and raises FAULT_NOBAND if it does not.
 
-In the logic bench of the CI run (model, pll.toml, logic), START to LOCKED took 962 to 970 REF cycles (24.05 to 24.25 µs) in the cases without REACH, at each N and corner, and 1369 cycles (34.2 µs) in the cases that go through REACH. The loop needs longer to settle from a REACH preset, because the band starts further from the target there.
+In the logic bench of the CI run (model, pll.toml, logic), START to LOCKED took 962 to 969 REF cycles (24.05 to 24.23 µs) in the cases without REACH, at each N and corner, and 1365 to 1371 cycles (34.1 to 34.3 µs) in the cases that go through REACH. The loop needs longer to settle from a REACH preset, because the band starts further from the target there.
 
 ### Lock detector
 
@@ -404,7 +404,7 @@ The cells take 36.1 % of the core. The flow and its timing took 635 s of wall ti
 | Plot | Content and run |
 |---|---|
 | [tuning_tt.png](plots/tuning_tt.png) | the frequency of each band at V_LOW, V_MID and V_HIGH at tt, extracted cell, ring bench run build/ext2_ring_tt |
-| [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, from the acquisition through the window in lock to the 200 ps REF phase step and its settling, loop bench of the clean-clone CI run of d293831 |
+| [lock_tt.png](plots/lock_tt.png), [lock_ss_hot.png](plots/lock_ss_hot.png), [lock_ff_cold.png](plots/lock_ff_cold.png) | V_REG, V_CP, V_REF and the phase error of FB against REF in the transistor loop with the extracted oscillator, from the acquisition through the window in lock to the 200 ps REF phase step and its settling, loop bench of the clean-clone CI run of 6dd5dfa, whose loop circuits are those of 47bcc06, drawn by pll.plots.lock from its raw files |
 | [phase_noise_tt.png](plots/phase_noise_tt.png), [phase_noise_ss_hot.png](plots/phase_noise_ss_hot.png), [phase_noise_ff_cold.png](plots/phase_noise_ff_cold.png) | output phase noise of each source, the PFD, divider, level shifter and driver included, at the worst N of the corner, model estimate, blocks bench runs build/jit_CORNER (doc/blocks/noise.md) |
 | [pushing_tt.png](plots/pushing_tt.png), [pushing_ss_hot.png](plots/pushing_ss_hot.png), [pushing_ff_cold.png](plots/pushing_ff_cold.png) | frequency at the ring and at the pad against 0.05 times the VDD deviation, 5 MHz ripple, with the whole divider and the present driver, pushing bench run build/push_final (doc/blocks/pushing.md) |
 | [vco_layout.png](plots/vco_layout.png) | the drawn oscillator cell, from build/layout/vco.gds |
@@ -414,16 +414,17 @@ The plots come from the runs named in the table, which are not part of CI. The t
 
 ## Verification
 
-The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run signoff/vco.toml`, which .ci/run runs on a clean clone after the unit tests and `make layout`. Each row of the tables above names its bench. Four planted faults check that the benches catch a typical slip. Each is a patch under tests/faults/ that the sign-off applies to a copy of the project, and the named row must fail on that copy. The product holds no switch for any of them.
+The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run signoff/vco.toml`, which .ci/run runs on a clean clone after the unit tests and `make layout`. Each row of the tables above names its bench. Five planted faults check that the benches catch a typical slip. Each is a patch under tests/faults/ that the sign-off applies to a copy of the project, and the named row must fail on that copy. The product holds no switch for any of them.
 
 | Case | Slip | Patch | Row that catches it | Configuration | CI run |
 |---|---|---|---|---|---|
-| F1 | the second half of R2 left out of the loop filter, so R2 is 4.0 kΩ | tests/faults/loop_filter_r2_half.patch | bandwidth_max (model, blocks bench) | pll.toml | bandwidth_max fails, 3.08, 3.10 and 3.01 MHz at tt, ss_hot and ff_cold |
+| F1 | the second half of R2 left out of the loop filter, so R2 is 4.0 kΩ | tests/faults/loop_filter_r2_half.patch | margins_bandwidth_max (model, margins bench) | pll.toml | margins_bandwidth_max fails, 3.24, 3.10 and 3.01 MHz at tt, ss_hot and ff_cold |
 | F2 | the lower V_REF divider resistor drawn with l=405 in place of l=450, so V_REF sits near 0.474 VDD | tests/faults/vref_divider_short.patch | dr3_vref_ratio_low (bias bench) | pll.toml | dr3_vref_ratio_low fails, V_REF at 0.4737 VDD at every corner |
 | F3 | the monitor window one REF cycle too long (1025) | tests/faults/monitor_window_long.patch | monitor_inside (monitor bench) | pll.toml | monitor_inside fails, flag_inside = 1 |
 | F4 | one band capacitor unit on n2 left off its switch in layout/vco.tcl | tests/faults/vco_band_unit_open.patch | LVS | vco.toml | LVS fails, with one more MIM capacitor and one more net in the layout than in the schematic |
+| F5 | the pump's dump buffer fed from V_CP in place of V_REF | tests/faults/dump_buffer_on_vcp.patch | dr20_dump_offset_low (chargepump bench) | pll.toml | dr20_dump_offset_low fails, the dump node 257 to 347 mV below V_REF |
 
-The faults step passed in the CI run for both configurations, 3 of 3 in signoff/pll.toml and 1 of 1 in signoff/vco.toml.
+The faults step passed in the CI run for both configurations, 4 of 4 in signoff/pll.toml and 1 of 1 in signoff/vco.toml.
 
 ## Crossings
 
@@ -454,23 +455,23 @@ A bench marked met ended cleanly with every row that bounds its figures met. A b
 
 ## Characteristics not yet met
 
-The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 53 of 56 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
+The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 54 of 57 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
 
 ### Rows of the specification
 
 | Row | Figure | Limit | Source | Reason |
 |---|---|---|---|---|
-| spe_mismatch | 16.55 ps in sample 1 at tt, with 15.65 ps in sample 9, at N = 14 in band 3 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md). With the dump node on V_REF each sample's error also moves by -1.00 ps per mV of its V_CP offset |
-| dr1_bandwidth_spread_low | -9.61 % at ss_hot (1.343 against 1.485 MHz), -8.64 % at tt (band 3 at N = 14, the band the controller keeps over most FB phases; band 4 gives +3.40 %) and -4.76 % at ff_cold, over the bands the controller can keep | at least -5 % | model | at ss_hot N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower, and at tt N = 14 in band 3 and N = 18 in band 2. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
-| model_agreement_acquisition (project) | 20.80 % at ff_cold (14.14 % at tt, 18.29 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 5.41, 6.14 and 8.35 % (doc/attempts/model_agreement.md) |
+| spe_mismatch | 17.63 ps in sample 6 at tt, with 15.12 ps in sample 10, at N = 14 in band 3 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md). With the dump node on V_REF each sample's error also moves by -1.00 ps per mV of its V_CP offset |
+| dr1_bandwidth_spread_low | -9.63 % at ss_hot, -8.65 % at tt (band 3 at N = 14, the band the controller keeps over most FB phases; band 4 gives +3.27 %) and -4.77 % at ff_cold, over the bands the controller can keep | at least -5 % | model | at ss_hot N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower, and at tt N = 14 in band 3 and N = 18 in band 2. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
+| model_agreement_acquisition (project) | 20.79 % at ff_cold (14.18 % at tt, 18.91 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 5.41, 6.14 and 8.35 % (doc/attempts/model_agreement.md) |
 
 ### Block targets of the plan
 
 | Entry | Figure | Target | Source |
 |---|---|---|---|
 | regulator_crossings | V_REG rejects VDD ripple at 5 MHz by 40.4 dB at ss_cold and 39.8 dB at ff_hot (45.4 dB at both passive crossings). At ff_hot the op-amp's gain is 39.5 dB and its V_CP offset in CAL -15.2 mV | 42 dB | schematic, regulator and opamp benches at the crossings |
-| regulator_bandwidth | unity gain of the regulation loop is 17.8 MHz at ss_hot (32.4 MHz at tt, 58.5 MHz at ff_cold). 13.0 MHz at ss_cold, 14.4 MHz at ff_hot, 18.8 MHz at ss_lowrc | 20 MHz | schematic, regulator bench |
-| regulator_margin | 54.2° of phase margin at ff_cold at light load. 54.7° at ss_lowrc and ff_highrc | 55° (the specification's 50° is met) | schematic, regulator bench |
+| regulator_bandwidth | unity gain of the regulation loop is 17.8 MHz at ss_hot (32.3 MHz at tt, 58.2 MHz at ff_cold). 13.0 MHz at ss_cold, 14.4 MHz at ff_hot, 18.8 MHz at ss_lowrc | 20 MHz | schematic, regulator bench |
+| regulator_margin | 54.0° of phase margin at ff_cold at light load (54.2° before the op-amp's enable devices). 54.7° at ss_lowrc and ff_highrc before the enable | 55° (the specification's 50° is met) | schematic, regulator bench |
 | opamp_noise_share | the op-amp's random jitter (under Jitter and supply sensitivity) exceeds the share at tt and ss_hot, and V_REF adds 0.46 and 0.50 ps there. At ss_cold and ss_lowrc the op-amp gave 9.1 and 7.2 ps in the noise estimate before the edge sources were added | 6 ps | estimate, blocks bench |
 | pfd_reset_width | PFD reset pulse 315.5 ps at ss_hot (247.2 ps at tt, blocks bench). 334.6 ps at ss_cold and 323.4 ps at ss_lowrc | about 250 ps | schematic, blocks and pfd benches |
 | band_near_ties | the committed band tables put a true tie at tt, N = 14 (bands 3 and 4, 0.03 counts apart), and four more choices within 2.5 counts of a tie (ff_cold N = 15 and 18, ss_hot N = 14 and 17). Either band locks. The model returns both bands where a window count can fall either way (only tt, N = 14 on the committed tables) and judges each figure at the worse, so the dr1 rows read -8.64 % at tt with band 3. A choice rule in pll_ctrl with margin against such ties is not built | | model, on the band tables of the extracted cell |

@@ -134,6 +134,26 @@ The blocks bench still measures the regulator's response to trains of pump pulse
 
 ## Results
 
+The loop bench in the clean-clone CI run of 47bcc06 ran on the oscillator cell redrawn inside its guard rings (DR21) and re-extracted, with the enable devices of the op-amp, the pass gate and the level shifter (DR22) held on. Its figures are below, with the run of d293831 after them. The preset band and the lock band are unchanged at each corner. The model error on the phase step rose at ss_hot from 6.14 to 9.15 %, within its 20 %, and the reference spur fell at ff_cold from -68.7 to -76.3 dBc.
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| preset band, its frequency at V_MID (MHz) | 2, 709.5 | 0, 727.5 | 5, 688.5 |
+| ring offset in pll_core from the CAL run (mV) | 0.21 | -0.16 | 0.58 |
+| locked | 1 | 1 | 1 |
+| error peak to peak, window in lock (ps) | 4.2 | 2.0 | 5.5 |
+| static phase error, signed (ps) | -7.61 | -8.00 | -3.55 |
+| V_CP - V_REF (mV) | 2.88 | 3.83 | 2.90 |
+| reference spur (dBc) | -61.8 | -59.6 | -76.3 |
+| power (mW) | 7.06 | 5.71 | 9.03 |
+| V_REG in lock (V) | 1.1769 | 1.1047 | 1.2537 |
+| peak phase error in the acquisition (ns), cycle slips | 2.49, 0 | 1.93, 0 | 5.98, 0 |
+| largest V_CP - V_REF after the step, in the window before it (mV) | 41.3, 8.0 | 35.3, 10.6 | 44.8, 14.1 |
+| transistor response after the step, RMS (ps) | 45.6 | 44.5 | 45.7 |
+| model error on the phase step (%) | 4.30 | 9.15 | 8.01 |
+| model error on the acquisition (%) | 14.18 | 18.91 | 20.79 |
+| CPU of the loop runs, of the bench (s) | 1821, 1929 | 1688, 1794 | 2127, 2247 |
+
 The loop bench in the clean-clone CI run of d293831 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/loop/CORNER) gives the figures below. The oscillator is the extracted cell with its fingers merged and every other block the schematic, and the model is the small-signal model on the same run's block figures. doc/plots/lock_CORNER.png are drawn by `plots.lock` from the raw files of the same runs, from the acquisition to the phase step and its settling.
 
 | Figure | tt | ss_hot | ff_cold |

@@ -212,6 +212,8 @@ The timing part still dominates the spread. Its largest single term is the PFD's
 
 The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The input of the dump buffer moved to another net and no device was added, so every sample kept its draws, and the V_CP offsets of the two runs agree to 0.001 mV.
 
+The enable of DR22 added eleven devices to the op-amp, and the guard rings of DR21 re-extracted the oscillator, so in the clean-clone CI run of 47bcc06 every sample is a new draw and the samples cannot be compared one by one with the run of d293831. There spe_mismatch is missed in samples 6 and 10 (17.63 and 15.12 ps, against 16.55 and 15.65 ps in samples 1 and 9 before), with timing parts of 14.39 and -18.02 ps, the PFD's width difference under mismatch. vcp_offset_pump is at most 7.23 mV (sample 3) and pump_mismatch at most 2.69 % (sample 8), both met. The lock point at tt stays band 3, now at 1.131 V.
+
 ### In the loop
 
 The transistor loop was run once at tt with the dump buffer on V_REF (`signoff sim -j 1 signoff/pll.toml loop --corner tt --out build/loop_tt` on commit 09064bd, extracted vco, 2889 s of CPU at a load of about 5). The other figures are from the clean-clone CI run of 42cf019 with the buffer on V_CP (doc/blocks/loop.md). The loop was not run at ss_hot or ff_cold with this change.

@@ -230,6 +230,8 @@ Against the runs after in the table above, which simulated signoff's own extract
 
 The clean-clone CI run of d293831 runs the tt points at N = 14 in band 3, the steepest point over the bands that pll_ctrl can keep (K_VCO VDD / f 3.57, against 3.12 in band 4 and 3.23 at N = 18; DR19), and took 4354 s for the nine points: 786, 447 and 274 s at tt, 692, 372 and 205 s at ss_hot and 833, 489 and 256 s at ff_cold. Its figures are 0.0088, 0.0053 and 0.0115 %/% at the ring and 0.0077, 0.0090 and 0.0333 at the pad at tt, 0.0054, 0.0053 and 0.0179 and 0.0045, 0.0110 and 0.0472 at ss_hot, and 0.0104, 0.0102 and 0.0134 and 0.0091, 0.0098 and 0.0237 at ff_cold. The largest point stays the pad at ss_hot and 5 MHz.
 
+In the clean-clone CI run of 47bcc06, with the re-extracted oscillator cell inside its guard rings and the enable devices of DR22, the worst points are 0.0117, 0.0189 and 0.0120 %/% at the ring and 0.0346, 0.0485 and 0.0239 %/% at the pad at tt, ss_hot and ff_cold, each at 5 MHz (0.0115, 0.0179 and 0.0134, and 0.0333, 0.0472 and 0.0237 in the run of d293831). The largest move, 0.0010 %/% at the ring at ss_hot, is 2.2 times that point's standard error (0.00046 %/%), and was not traced to one of the two changes. The pad at ss_hot keeps 3 % margin to the project's 0.05 %/%.
+
 ## Running it
 
 `signoff sim signoff/pll.toml pushing --corner CORNER --at ripple_hz=5e6` runs one corner at one frequency. `python3 -m pll.pushing plot RUN_FOLDER PNG` draws the frequency deviation at the ring and at the pad for each N against 0.05 times the VDD deviation, from pushing_points.npz in a run folder. `make pushing CORNER=...` runs the 5 MHz point and redraws the corner's plot.
