@@ -176,6 +176,8 @@ benches/regulator.sp first runs the ring cell in band 0 from an ideal supply at 
 
 The loop gain is taken with the loop broken at the filter's V_REG side (1 GH and 1 F), with an inductor and a source holding V_CP below V_REG at DC where the pump would. The rejection copy has V_REF from a divider on a quiet supply and the ripple only on the regulator's VDD, so it shows the regulator alone (V_REF's own ripple is in doc/blocks/bias.md). The preset copy has the bias block, the idle pump and the loop filter as in pll_core. In one 41 µs transient EN and FAST rise at 0.1 µs with CAL high, FAST falls 1.6 µs later, and V_REG is read at 8.1 µs (the end of BIAS and PRESET). P1 then selects V_HIGH for 256 reference cycles, V_MID returns for 10 µs, P0 selects V_LOW for 256 cycles, and CAL falls at 40 µs. Each error is taken against the settled operating point of the same copy. The regulator_release deck runs the ring cell itself in band 0 into the level shifter on a second regulator copy, with CAL falling at 400 ns, after the preset has recovered from the ring's start (about 300 ns at ss and -40 °C), and ring_f_mhz counts 100 cycles from 450 ns.
 
+The deck sets `.options rshunt=1e12`, a 1 TΩ shunt to ground on every node. Without it, once the op-amp had its enable devices, the settled operating points failed gmin and source stepping at ss_hot, and ngspice's fallback transient op, which ramps the supplies with EN already high, left the beta multiplier in its zero-current state, so V_REG read 37 mV at every preset and the DR15 rows failed by three orders (clean-clone CI run of 6dd5dfa). With the shunt every operating point converges by gmin stepping at the three corners, and V_MID moves by 0.05 mV (regulator bench, runs build/regfix_CORNER on 47bcc06, schematic): V_LOW over VDD 0.4692, 0.4687 and 0.4692, preset error after a cold start 0.013, 0.044 and 0.129 %, and 256 cycles after a change 0.021, 0.081 and 0.122 % at tt, ss_hot and ff_cold.
+
 ## Design failures
 
 | Attempt | Figure | Cause | Fix |
