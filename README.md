@@ -149,38 +149,40 @@ recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off
 
-The whole .ci/run took 3162 s (53 minutes) on 8 cores with CI=true and an empty HOME, and 18,732 s of CPU
-(/usr/bin/time of .ci/run, clean-clone run of d293831). The table gives each bench's CPU (cpu_s as printed,
-and for a deck bench the wall time of its single-threaded run) in that run, where eight jobs ran at once for
-most of it, beside the bench's guard. A job's CPU time at such a load is up to twice its time on an idle
+The whole .ci/run took 2580 s (43 minutes) on 8 cores with CI=true and an empty HOME, and 15,502 s of CPU
+(/usr/bin/time of .ci/run, clean-clone run of 47bcc06). The table gives each bench's CPU (cpu_s as printed,
+and for a deck bench the wall time of its single-threaded run) in that run, where six jobs ran at once on
+average, beside the bench's guard. A job's CPU time at such a load is up to twice its time on an idle
 core, so the table reads high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp,
 regulator_release, vco_output, driver, behavioural, supply_ripple) are not run by the sign-off.
 
 | Bench or fault | tt | ss_hot | ff_cold | Sum (s) | Guard (minutes) |
 |---|---|---|---|---|---|
-| loop | 2355 | 2223 | 2750 | 7329 | 150 |
-| pushing, 0.1 / 1 / 5 MHz | 786 / 447 / 274 | 692 / 372 / 205 | 833 / 489 / 256 | 4354 | 60 |
-| blocks | 1189 | 1060 | 1235 | 3484 | 60 |
-| pump, 10 samples at tt | 74 to 115 a sample | | | 870 | 15 |
-| flow | 898 | | | 898 | 60 |
-| ring (deck) | 166 | 144 | 197 | 507 | 30 |
-| regulator (deck) | 94 | 93 | 85 | 272 | 30 |
-| bias (deck) | 48 | 44 | 70 | 162 | 30 |
-| chargepump (deck) | 18 | 17 | 16 | 51 | 30 |
-| margins | 53 | 37 | 49 | 139 | 15 |
-| logic, monitor | 66, 18 | | | 84 | 10, 10 |
-| fault: R2 slip on the margins bench | 41 | 30 | 37 | 108 | 15 |
-| fault: V_REF divider slip on the bias bench | 47 | 38 | 54 | 139 | 30 |
-| fault: monitor window | 20 | | | 20 | 10 |
-| fault: dump buffer on V_CP on the chargepump bench | 19 | 20 | 16 | 55 | 30 |
+| loop | 1994 | 1832 | 2242 | 6068 | 150 |
+| pushing, 0.1 / 1 / 5 MHz | 577 / 355 / 181 | 549 / 320 / 183 | 596 / 342 / 180 | 3283 | 60 |
+| blocks | 1001 | 893 | 1053 | 2947 | 60 |
+| pump, 10 samples at tt | 67 to 85 a sample | | | 774 | 15 |
+| flow | 690 | | | 690 | 60 |
+| ring (deck) | 166 | 152 | 210 | 528 | 30 |
+| regulator (deck) | 98 | 96 | 106 | 300 | 30 |
+| bias (deck) | 51 | 60 | 66 | 177 | 30 |
+| chargepump (deck) | 12 | 12 | 14 | 38 | 30 |
+| margins | 44 | 33 | 30 | 107 | 15 |
+| powerdown | 11 | 7 | 37 | 55 | 10 |
+| logic, monitor | 56, 13 | | | 69 | 10, 10 |
+| fault: R2 slip on the margins bench | 33 | 27 | 31 | 90 | 15 |
+| fault: V_REF divider slip on the bias bench | 43 | 35 | 55 | 133 | 30 |
+| fault: monitor window | 13 | | | 13 | 10 |
+| fault: dump buffer on V_CP on the chargepump bench | 11 | 10 | 10 | 31 | 30 |
 
-The benches and faults sum to 18,472 s, against 17,557 s in the run of 42cf019, about 25,000 s in that of
-c64558d, and the 10,000 s budget of DR23. The new parts cost little: the divider, PFD and pump supply runs
-of the model's supply jitter about 65 s a blocks corner, the second band at tt, N = 14 about 35 s, the
-dump-buffer fault 55 s, the band-set pytest about 85 s and the monitor's new cases about 2 s. The loop bench,
-whose deck changed only in the dump buffer's input, took 5 to 7 % more CPU than in the earlier run, which is
-within what the load moves a job here. At this
-run's CPU a 2-core machine would need about 2.6 hours. The transistor loop alone is 39 % of it, and its
+The benches and faults sum to 15,303 s, against 18,472 s in the run of d293831, about 25,000 s in that of
+c64558d, and the 10,000 s budget of DR23. Most of the fall is load: the run of d293831 had eight jobs at
+once for most of its length and this one about six, and the loop, pushing and blocks benches, whose decks
+changed only by the enable devices and the re-extracted cell, took 8 to 17 % less. The new parts cost
+little: the powerdown bench 55 s, the re-extracted cell with its enable devices about 9 % more on the ring bench (179.8 against
+165.3 s at tt, run side by side on its branch), and the
+regulator deck's shunt, which made its settled points converge by gmin stepping, left it at 300 s. At this
+run's CPU a 2-core machine would need about 2.2 hours. The transistor loop alone is 39 % of it, and its
 phase step a third of each loop run. doc/attempts/ci_cpu.md records the attempts and doc/blocks/measure.md
 each lever with its figures before and after; the miss stands in signoff/pending as ci_cpu.
 

@@ -32,3 +32,7 @@ The total stays above 10,000 s after every lever that keeps the rows, corners, s
 ## After the repairs of DR18 to DR20 and DR25
 
 The clean-clone CI run of d293831 spent 18,732 s in all (53 minutes on 8 cores), 18,472 s of it in the benches' and faults' cpu_s and the flow. The repairs added the divider, PFD and pump supply runs of the model's supply jitter (about 65 s a blocks corner), the second band at tt, N = 14 (about 35 s), the planted dump-buffer fault on the chargepump bench (55 s), the band-set pytest (about 85 s) and the monitor's new cases (about 2 s). The loop bench took 7,329 s against 6,900 s, with a deck that changed only in the dump buffer's input, and the pushing bench 4,354 s against 4,202 s, with its tt point now at N = 14 in band 3 (the steepest over the bands the controller can keep). No new lever was tried in this step, so the attempts above stand and ci_cpu stays pending.
+
+## After the guard rings and the power-down of DR21 and DR22
+
+The clean-clone CI run of 47bcc06 spent 15,502 s in all (43 minutes on 8 cores), 15,303 s of it in the benches' and faults' cpu_s and the flow. About six jobs ran at once on average, against eight for most of the run of d293831, and the loop, pushing and blocks benches took 8 to 17 % less on decks that changed only by the enable devices and the re-extracted cell, so most of the fall is the load and not a lever. The powerdown bench adds 55 s. No new lever was tried, and the total stays above 10,000 s.
