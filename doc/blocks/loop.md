@@ -152,7 +152,7 @@ The loop bench in the clean-clone CI run of 47bcc06 ran on the oscillator cell r
 | transistor response after the step, RMS (ps) | 45.6 | 44.5 | 45.7 |
 | model error on the phase step (%) | 4.30 | 9.15 | 8.01 |
 | model error on the acquisition (%) | 14.18 | 18.91 | 20.79 |
-| CPU of the loop runs, of the bench (s) | 1821, 1929 | 1688, 1794 | 2127, 2247 |
+| CPU of the loop runs, of the bench (s) | 1900, 1994 | 1749, 1832 | 2140, 2242 |
 
 The loop bench in the clean-clone CI run of d293831 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/loop/CORNER) gives the figures below. The oscillator is the extracted cell with its fingers merged and every other block the schematic, and the model is the small-signal model on the same run's block figures. doc/plots/lock_CORNER.png are drawn by `plots.lock` from the raw files of the same runs, from the acquisition to the phase step and its settling.
 
