@@ -272,7 +272,7 @@ divider's dynamic state in OFF (divider_power_down) and the power-down current a
      - in pll_ctrl's OFF state pll_core draws 417 µA at tt and 746 µA at ff_cold (the op-amp's bias string, and the level shifter, driver and divider held at their trip point by the stopped ring)
      - power in power-down
      - EN turns the op-amp off through switches in gate paths only (the foot diode's, the cascodes' and XM9's gates parted and held at VSS, bias_p and the common-mode node lifted to VDD), a PMOS holds the pass gate at VDD, and the oscillator cell's enable opens the level shifter's feedback and grounds its input, so CLK rests at VSS; row powerdown_supply (at most 10 µA at every corner)
-     - powerdown bench (pll/powerdown.py, tests/test_powerdown.py; an operating point of pll_core in OFF with each block on its own supply source, REF static at both levels; run on 95f24a0 with the extracted cell): 0.028, 0.256 and 4.72 µA at tt, ss_hot and ff_cold, against 453.9, 360.4 and 769.9 µA on cf810d0 (schematic); the op-amp, regulator, bias and ring benches within 0.6 % of cf810d0 and ec9b7e0 (doc/blocks/regulator.md); at ff_cold 4.71 µA is the divider's floating flops (divider_power_down), and at the ff_hot crossing the core draws 12.35 µA (crossings_powerdown)
+     - powerdown bench (pll/powerdown.py, tests/test_powerdown.py; an operating point of pll_core in OFF with each block on its own supply source, REF static at both levels; clean-clone CI run of 47bcc06, extracted cell): 0.028, 0.256 and 4.72 µA at tt, ss_hot and ff_cold, against 453.9, 360.4 and 769.9 µA on cf810d0 (schematic); the op-amp, regulator, bias and ring benches within 0.6 % of cf810d0 and ec9b7e0 (doc/blocks/regulator.md); at ff_cold 4.71 µA is the divider's floating flops (divider_power_down), and at the ff_hot crossing the core draws 12.35 µA (crossings_powerdown)
    * - DR23
      - one clean-clone .ci/run spent about 25,000 s of CPU (84 minutes on 8 cores, about 3.5 hours on 2), and a loaded machine pushed the pushing bench's tt point at 100 kHz past its 45-minute guard
      - every landing from a 2-core machine
