@@ -39,13 +39,7 @@ VP0 p0_source 0 dc 0 pulse(0 {vdd} 24.5u 100p 100p 6.4u 1)
 RP0 p0_source p0 1k
 VP1 p1_source 0 dc 0 pulse(0 {vdd} 8.1u 100p 100p 6.4u 1)
 RP1 p1_source p1 1k
-* the regulator's en has a source of its own, held high until the cold start, so that the runs before
-* it keep the regulator running while the bias rests, as they did before the regulator had an enable;
-* started from a regulator at rest, the settled operating points fail their gmin stepping, and
-* ngspice's fallback transient op then settles in a wrong state or runs for many minutes
-VENREG en_reg_source 0 dc {vdd} pulse({vdd} {vdd} 100n 100p 100p 1 2)
-RENREG en_reg_source en_reg 1k
-XREG vdd vss vref_bias vcp vreg cal p0 p1 en_reg regulator
+XREG vdd vss vref_bias vcp vreg cal p0 p1 en regulator
 XFILTER vcp vreg vss loop_filter
 BRING vreg vss i = v(ring_amp) * pow(max(v(vreg), 0) / v(ring_mid), v(ring_exp))
 CWVREF vref_bias vss 10f
@@ -228,7 +222,6 @@ alter vhold dc = $&value
 * cold start with cal high from en, then v_high and v_low for 256 cycles each, then cal release
 * bias ends at 1.7 us and preset at 8.1 us, and each change back to v_mid gets 10 us
 alter ven dc=0
-alter @venreg[pulse] = [ 0 $vdd_value 100n 100p 100p 1 2 ]
 tran 10n 41u 0 10n
 meas tran preset_end avg v(vreg) from=8.05u to=8.1u
 meas tran high_end avg v(vreg) from=14.45u to=14.5u

@@ -1,7 +1,5 @@
 import re
-import resource
 import sys
-import time
 
 from pll import spice
 
@@ -157,10 +155,6 @@ def figures(values, blocks):
     return result
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
-
 
 def run(folder=None, core=CORE, regulator=REGULATOR, includes=INCLUDES):
     corner = spice.corner()
@@ -172,19 +166,7 @@ def run(folder=None, core=CORE, regulator=REGULATOR, includes=INCLUDES):
 
 
 def main(arguments):
-    if arguments:
-        print("usage: python3 -m pll.powerdown (run by signoff, which sets the corner)", file=sys.stderr)
-        return 2
-    try:
-        result = run()
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"powerdown bench failed: {type(error).__name__}: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.1f}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+    return spice.command("pll.powerdown", "powerdown bench", run, arguments, (RuntimeError, ValueError, OSError))
 
 
 if __name__ == "__main__":

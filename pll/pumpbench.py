@@ -1,7 +1,5 @@
 import math
-import resource
 import sys
-import time
 
 import numpy
 
@@ -262,10 +260,6 @@ def figures(vectors, vdd, v_reg_start, shifts=None):
     }
 
 
-def cpu_seconds():
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return time.process_time() + children.ru_utime + children.ru_stime
-
 
 def lock_point(corner_name):
     """Band and V_REG of the 560 MHz lock point from the corner's committed band table, in the band the
@@ -288,19 +282,7 @@ def run(folder=None):
 
 
 def main(arguments):
-    if arguments:
-        print("usage: python3 -m pll.pumpbench (run by signoff, which sets the corner)", file=sys.stderr)
-        return 2
-    try:
-        result = run()
-    except (RuntimeError, ValueError, KeyError) as error:
-        print(f"pump bench failed: {type(error).__name__}: {error}", file=sys.stderr)
-        print(f"cpu_s = {cpu_seconds():.1f}")
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+    return spice.command("pll.pumpbench", "pump bench", run, arguments, (RuntimeError, ValueError, KeyError))
 
 
 if __name__ == "__main__":

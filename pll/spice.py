@@ -1,6 +1,9 @@
 import os
 import re
+import resource
 import subprocess
+import sys
+import time
 from pathlib import Path
 
 from pll import rawfile
@@ -120,3 +123,26 @@ def printed(text):
         except ValueError:
             continue
     return values
+
+
+def cpu_seconds():
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return time.process_time() + children.ru_utime + children.ru_stime
+
+
+def command(module, label, run, arguments, errors):
+    """main() of a command bench that signoff runs at its corner: run()'s figures and cpu_s printed,
+    exit 1 with the error on stderr when run() raises one of errors, 2 on arguments."""
+    if arguments:
+        print(f"usage: python3 -m {module} (run by signoff, which sets the corner)", file=sys.stderr)
+        return 2
+    try:
+        result = run()
+    except errors as error:
+        print(f"{label} failed: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"cpu_s = {cpu_seconds():.1f}")
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0

@@ -75,7 +75,7 @@ XCC rout x sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 53 ff, eight times the inverter 
 * the feedback resistor is split in two halves around the enable switch, whose channel then sits at a
 * node that the first half has already filtered, so it conducts alike on both halves of the swing
 XRFa y rf_mid VSS sky130_fd_pr__res_high_po_0p35 l=135 $ half of 250 kohm, 10 mhz high-pass corner and under 40 mv of feedback ripple at 450 mhz
-XMRF rf_mid EN rf_end VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the feedback in power-down, a few kohm at mid-rail against 250 kohm
+XMRF rf_mid EN rf_end VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the feedback in power-down, 7 to 41 kohm at 0.7 to 0.8 v at ss and -40 c, but 530 kohm at 0.9 v
 XRFb rf_end x VSS sky130_fd_pr__res_high_po_0p35 l=135 $ other half of 250 kohm
 
 * enable

@@ -93,3 +93,25 @@ def test_corner(monkeypatch):
 def test_timeout_is_only_a_guard():
     # the transistor loop takes up to about 30 minutes of CPU a corner on a loaded machine
     assert spice.TIMEOUT_S >= 4 * 1800
+
+
+def test_command_prints_figures_and_cpu(capsys):
+    assert spice.command("pll.example", "example bench", lambda: {"band": 3, "supply_ua": 0.0281742}, [],
+                         (ValueError,)) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:2] == ["band = 3", "supply_ua = 0.0281742"]
+    assert lines[2].startswith("cpu_s = ") and float(lines[2].split("=")[1]) >= 0
+
+
+def test_command_fails_on_a_listed_error(capsys):
+    def broken():
+        raise ValueError("ngspice printed no supply_low_ua")
+
+    assert spice.command("pll.example", "example bench", broken, [], (ValueError,)) == 1
+    captured = capsys.readouterr()
+    assert "example bench failed: ValueError: ngspice printed no supply_low_ua" in captured.err
+    assert captured.out.startswith("cpu_s = ")
+    with pytest.raises(KeyError):
+        spice.command("pll.example", "example bench", lambda: {}["missing"], [], (ValueError,))
+    assert spice.command("pll.example", "example bench", broken, ["extra"], (ValueError,)) == 2
+    assert "usage: python3 -m pll.example" in capsys.readouterr().err

@@ -239,3 +239,5 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the first op-amp enable lowered the unity-gain frequency into the bench's load from 72.4 to 49.5 MHz at tt | opamp bench at tt on scratch copies of spice/opamp.spice, not kept | a pfet_01v8 switch of 2/0.15 µm in series at the top of the bias string (about 4.7 kΩ at its 1.2 V of drive, against the string's 48 kΩ) cut the tail current by 6 %, and a 16 µm footer in XM9's source added about 30 Ω to XM9's 320 Ω in triode (54.8 MHz without the footer); a pfet_01v8_lvt switch of 8/0.35 µm with its well on its source still cost 0.6 % of the tail current and gave 68.7 MHz | the string is cut at the foot diode's gate and the output stage at XM9's gate, each by a transmission gate and a pull-down, so no switch carries current while EN is high: 72.0 MHz, and the operating point unchanged |
 | the regulator bench's settled points read V_REG at 6 µV at tt | regulator bench on c12ae70 (build/regulator_tt) | after the ring's current runs, in which EN's pulse was still low, the operating point failed its gmin and source stepping, and ngspice's fallback transient op read EN's pulse at time zero, with the bias, the op-amp and the pass device off | the regulator's EN has a source of its own in the bench, held high until the cold start, which raises it with the bias's EN (a461eea): V_MID 1.16790 V at tt against 1.16789 V on ec9b7e0; the bench's CPU at ff_cold rose from 59.6 to 178.9 s (doc/blocks/regulator.md) |
 | the regulator bench read V_REG at 37 mV at all three presets at ss_hot (preset_low_ratio 0.021, dr15 rows 2916 % and 3610 %), and at 25 mV at tt once a .nodeset on the bias was tried | clean-clone CI run of 6dd5dfa; regulator bench on scratch copies of its ss_hot and tt decks | with the op-amp's enable devices, the deck's settled operating points failed gmin and source stepping, and ngspice's fallback transient op ramps the supplies with EN already high, so the beta multiplier stays in its zero-current state and V_REF and V_REG rest near 0; the transients of the same run preset V_REG correctly | `.options rshunt=1e12` in benches/regulator.sp lets gmin stepping converge at every corner (no stepping failure in the three runs), and moves V_MID by 0.05 mV; the nodeset was dropped |
+| the regulator bench's own EN source for the regulator (a461eea) had become redundant once the deck's shunt let its operating points converge | regulator bench at tt, ss_hot and ff_cold with the regulator on the bias's EN and the shunt (review worktree of 4fea488, build/reg_noen_CORNER) | the source had worked around a convergence failure, not a property of the circuit, and kept the bench's regulator on an EN that pll_core does not have | the source was removed: every row's figure is within 0.0003 % of the CI run of 47bcc06 (dr15_reach_settled 0.0808 against 0.0809 % at ss_hot), and no operating point needs gmin or source stepping to fail |
+| the level shifter's enable switch XMRF, an NMOS alone in the middle of the feedback resistor, was written as a few kilohms at mid-rail; at ss, -40 °C and 1.71 V it is 41 kΩ at 0.8 V and 530 kΩ at 0.9 V | an operating point of the switch alone in a scratch deck at ss -40 °C (and 24.5 kΩ at 0.85 V at ss_hot) | an NMOS passes a node near mid-rail badly when its gate is only VDD and its threshold is high, as at the cold slow corner | the comment gives the measured values; the feedback still sets the DC level, with a lower high-pass corner and a slower settling after EN at the cold slow corner; a transmission gate (a PMOS on en_bar beside XMRF) is the repair, not made in this state (pending shifter_switch_cold) |

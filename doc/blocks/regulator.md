@@ -116,7 +116,7 @@ A switch in series with a current moves the op-amp's operating point. A PMOS swi
 | offset_mv | 3.1033 | 3.1033 | 4.3364 | 4.3373 | 3.0142 | 3.0142 |
 | i_vdd_ua | 285.36 | 285.36 | 242.18 | 242.18 | 356.73 | 356.73 |
 
-The regulator bench's figures move as little. In the bench the regulator's EN has a source of its own, held high through the runs before the cold start, so that the settled points start from a running regulator as they did before the enable. The cold start then raises it with the bias's EN at 0.1 µs, as pll_ctrl does when it leaves OFF, and V_REG reaches the V_MID preset by the end of PRESET as before. Before is ec9b7e0 (the last commit before the oscillator's ports changed) and after is a461eea, both `signoff sim signoff/pll.toml regulator --corner CORNER --schematic`.
+The regulator bench's figures move as little. On that branch the bench's regulator had an EN source of its own, held high through the runs before the cold start, so that the settled points started from a running regulator. The deck's shunt (below) made that source unnecessary, and the bench's regulator again shares the bias's EN, as in pll_core. The cold start raises both at 0.1 µs, as pll_ctrl does when it leaves OFF, and V_REG reaches the V_MID preset by the end of PRESET as before. Before is ec9b7e0 (the last commit before the oscillator's ports changed) and after is a461eea, both `signoff sim signoff/pll.toml regulator --corner CORNER --schematic`.
 
 | Figure (schematic, regulator bench) | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
 |---|---|---|---|---|---|---|
