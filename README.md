@@ -149,42 +149,41 @@ recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off
 
-The whole .ci/run took 2580 s (43 minutes) on 8 cores with CI=true and an empty HOME, and 15,502 s of CPU
-(/usr/bin/time of .ci/run, clean-clone run of 47bcc06). The table gives each bench's CPU (cpu_s as printed,
-and for a deck bench the wall time of its single-threaded run) in that run, where six jobs ran at once on
-average, beside the bench's guard. A job's CPU time at such a load is up to twice its time on an idle
-core, so the table reads high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp,
+The whole .ci/run took 2695 s (45 minutes) on 8 cores with CI=true and an empty HOME, and 15,708 s of CPU
+(/usr/bin/time of .ci/run, clean-clone run of 5ada80d). The table gives each bench's CPU (cpu_s as printed,
+and for a deck bench the wall time of its single-threaded run) in that run, where about six jobs ran at once,
+beside the bench's guard. A job's CPU time at such a load is up to twice its time on an idle core, so the
+table reads high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp,
 regulator_release, vco_output, driver, behavioural, supply_ripple) are not run by the sign-off.
 
 | Bench or fault | tt | ss_hot | ff_cold | Sum (s) | Guard (minutes) |
 |---|---|---|---|---|---|
-| loop | 1994 | 1832 | 2242 | 6068 | 150 |
-| pushing, 0.1 / 1 / 5 MHz | 577 / 355 / 181 | 549 / 320 / 183 | 596 / 342 / 180 | 3283 | 60 |
-| blocks | 1001 | 893 | 1053 | 2947 | 60 |
-| pump, 10 samples at tt | 67 to 85 a sample | | | 774 | 15 |
-| flow | 690 | | | 690 | 60 |
-| ring (deck) | 166 | 152 | 210 | 528 | 30 |
-| regulator (deck) | 98 | 96 | 106 | 300 | 30 |
-| bias (deck) | 51 | 60 | 66 | 177 | 30 |
-| chargepump (deck) | 12 | 12 | 14 | 38 | 30 |
-| margins | 44 | 33 | 30 | 107 | 15 |
-| powerdown | 11 | 7 | 37 | 55 | 10 |
-| logic, monitor | 56, 13 | | | 69 | 10, 10 |
-| fault: R2 slip on the margins bench | 33 | 27 | 31 | 90 | 15 |
-| fault: V_REF divider slip on the bias bench | 43 | 35 | 55 | 133 | 30 |
-| fault: monitor window | 13 | | | 13 | 10 |
-| fault: dump buffer on V_CP on the chargepump bench | 11 | 10 | 10 | 31 | 30 |
+| loop | 1949 | 1816 | 2289 | 6054 | 150 |
+| pushing, 0.1 / 1 / 5 MHz | 617 / 360 / 213 | 573 / 313 / 155 | 609 / 362 / 185 | 3387 | 60 |
+| blocks | 896 | 804 | 933 | 2632 | 60 |
+| pump, 10 samples at tt | 83 to 116 a sample | | | 972 | 15 |
+| flow | 642 | | | 642 | 60 |
+| ring (deck) | 234 | 207 | 254 | 695 | 30 |
+| regulator (deck) | 97 | 89 | 86 | 272 | 30 |
+| bias (deck) | 58 | 51 | 72 | 181 | 30 |
+| chargepump (deck) | 20 | 10 | 11 | 41 | 30 |
+| margins | 31 | 26 | 29 | 85 | 15 |
+| powerdown | 11 | 6 | 26 | 43 | 10 |
+| logic, monitor | 44, 11 | | | 55 | 10, 10 |
+| fault: R2 slip on the margins bench | 56 | 41 | 46 | 143 | 15 |
+| fault: V_REF divider slip on the bias bench | 65 | 53 | 67 | 185 | 30 |
+| fault: monitor window | 19 | | | 19 | 10 |
+| fault: dump buffer on V_CP on the chargepump bench | 14 | 13 | 18 | 45 | 30 |
 
-The benches and faults sum to 15,303 s, against 18,472 s in the run of d293831, about 25,000 s in that of
+The benches and faults sum to 15,451 s, against 18,472 s in the run of d293831, about 25,000 s in that of
 c64558d, and the 10,000 s budget of DR23. Most of the fall is load: the run of d293831 had eight jobs at
 once for most of its length and this one about six, and the loop, pushing and blocks benches, whose decks
-changed only by the enable devices and the re-extracted cell, took 8 to 17 % less. The new parts cost
-little: the powerdown bench 55 s, the re-extracted cell with its enable devices about 9 % more on the ring bench (179.8 against
-165.3 s at tt, run side by side on its branch), and the
-regulator deck's shunt, which made its settled points converge by gmin stepping, left it at 300 s. At this
-run's CPU a 2-core machine would need about 2.2 hours. The transistor loop alone is 39 % of it, and its
-phase step a third of each loop run. doc/attempts/ci_cpu.md records the attempts and doc/blocks/measure.md
-each lever with its figures before and after; the miss stands in signoff/pending as ci_cpu.
+changed only by the enable devices and the re-extracted cell, took 17 %, 22 % and 24 % less. The powerdown
+bench adds 43 s. The ring bench took 695 s against 507 s in the run of d293831; the share of that due to the
+cell's new devices and the share due to load were not measured apart in the CI run. At this run's CPU a
+2-core machine would need about 2.2 hours. The transistor loop alone is 39 % of it, and its phase step a
+third of each loop run. doc/attempts/ci_cpu.md records the attempts and doc/blocks/measure.md each lever
+with its figures before and after; the miss stands in signoff/pending as ci_cpu.
 
 ## Tools
 

@@ -499,7 +499,7 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 54 of 57 spec items p
 
 | Entry | Description |
 |---|---|
-| ci_cpu | the clean-clone CI run of 47bcc06 spent 15,502 s of CPU (43 minutes on 8 cores), against 18,732 s in the run of d293831 under a heavier load, about 25,000 s before DR23 and the 10,000 s that it asks for. The transistor loop takes 6,068 s of it. doc/attempts/ci_cpu.md records the attempts |
+| ci_cpu | the clean-clone CI run of 5ada80d spent 15,708 s of CPU (45 minutes on 8 cores), against 18,732 s in the run of d293831 under a heavier load, about 25,000 s before DR23 and the 10,000 s that it asks for. The transistor loop takes 6,054 s of it. doc/attempts/ci_cpu.md records the attempts |
 | pushing_lock_point | the pushing bench runs only the lock point with the larger K_VCO VDD / f. In the run of c64558d, which ran both, the other N gave the larger figure at tt and 5 MHz and at ss_hot and 1 MHz, all below 0.05 %/% (doc/blocks/pushing.md) |
 
 ### States not yet defined

@@ -36,3 +36,5 @@ The clean-clone CI run of d293831 spent 18,732 s in all (53 minutes on 8 cores),
 ## After the guard rings and the power-down of DR21 and DR22
 
 The clean-clone CI run of 47bcc06 spent 15,502 s in all (43 minutes on 8 cores), 15,303 s of it in the benches' and faults' cpu_s and the flow. About six jobs ran at once on average, against eight for most of the run of d293831, and the loop, pushing and blocks benches took 8 to 17 % less on decks that changed only by the enable devices and the re-extracted cell, so most of the fall is the load and not a lever. The powerdown bench adds 55 s. No new lever was tried, and the total stays above 10,000 s.
+
+The clean-clone CI run of 5ada80d, after the review's changes (the regulator bench's regulator back on the bias's EN, the command benches' main in pll.spice), spent 15,708 s in all (45 minutes), 15,451 s in the benches' and faults' cpu_s and the flow.
