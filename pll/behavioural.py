@@ -50,7 +50,10 @@ def stage_body(deck, parameters):
     for line in deck.splitlines()[1:]:
         match = re.match(r"(?i)\.include\s+(\S+)", line)
         if match:
-            line = f'.include "{(FOLDER / match[1]).resolve()}"'
+            path = (FOLDER / match[1]).resolve()
+            if path == (spice.ROOT / spice.CORE).resolve():
+                path = spice.transient_core()
+            line = f'.include "{path}"'
         if line.strip().lower() != ".end":
             lines.append(line)
     lines.append(".param " + " ".join(f"{name}={value:.6e}" for name, value in parameters.items()))

@@ -618,7 +618,9 @@ def pulse_deck(vdd, band, offsets, first_edge):
         *(control(f"b{bit}", level) for bit, level in enumerate(code)),
         *(control(f"n{bit}", level) for bit, level in enumerate(divide)),
         "",
-        "xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb pulse_core",
+        "* the duty monitor disabled, its output tied low as the transient core holds its averager alone",
+        "xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb low low low low low low low low low low "
+        "pulse_core",
         "cpad clk_out 0 1p",
         "",
         "* a short pulse starts the ring at 1 ns, as in the loop deck",
@@ -641,7 +643,7 @@ def pulse_figures(vdd, figures, folder=None, regulator=REGULATOR, pfd=PFD, divid
     capacitance = figures["filter_c1_f"] + figures["filter_c2_f"]
     folder = spice._folder(folder)
     cell = folder / "pulse_core.spice"
-    cell.write_text(pulse_core(spice.ROOT / core))
+    cell.write_text(pulse_core(spice.transient_core(folder) if core == CORE else spice.ROOT / core))
     offsets = model.pulse_sequence()
     first_edge = PULSE_CLOSE + 1e-9
     vectors = spice.run("pulse", pulse_deck(vdd, band, offsets, first_edge), folder,

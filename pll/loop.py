@@ -26,7 +26,8 @@ PHASE_STEP = 2e-9
 WINDOW_CYCLES = 40
 MAX_STEP = 28e-12
 SAVED = ("v(ref)", "v(fb)", "v(xcore.vcp)", "v(xcore.vref)", "v(xcore.vreg)", "v(clk_out)", "i(vsupply)")
-IN_LOCK = ("static_phase_error_ps", "static_phase_error_signed_ps", "vcp_offset_mv", "ref_spur_dbc", "power_mw")
+IN_LOCK = ("static_phase_error_ps", "static_phase_error_signed_ps", "vcp_offset_mv", "ref_spur_dbc", "power_mw",
+           "duty_pct")
 
 # The method of each corner is part of the design. The behavioural settling run costs as much CPU as the
 # transistor run at ss_hot and ff_cold (the level shifter, the driver and the rest of the loop still run
@@ -142,7 +143,9 @@ def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, 
     lines += [_control(f"n{bit}", level) for bit, level in enumerate(divide)]
     lines += [
         "",
-        "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb pll_core",
+        "* the duty monitor disabled, its output tied low as the transient core holds its averager alone",
+        "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb low low low low low low low low low low "
+        "pll_core",
         "Cpad clk_out 0 1p",
         "",
     ]
@@ -240,6 +243,7 @@ def figures(vectors, vdd, stop, end=None):
                                                      start, stop)) * 1e3,
         "ref_spur_dbc": measure.reference_spur_dbc(out_edges, F_REF, start, stop),
         "power_mw": measure.average_power(t, vectors["i(vsupply)"], vdd, start, stop) * 1e3,
+        "duty_pct": measure.duty_cycle(t, vectors["v(clk_out)"], vdd / 2, start, stop) * 100,
     })
     return result
 
@@ -393,6 +397,7 @@ def step_agreement(parameters, table, band, deviation):
 
 
 def _simulate(name, text, includes, cells=None):
+    includes = tuple(spice.transient_core() if name == spice.CORE else name for name in includes)
     return spice.run(name, text, includes=includes, cells=cells)
 
 

@@ -82,6 +82,46 @@ def frequency(t, v, level, start, stop):
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
+def duty_cycle(t, v, level, start, stop):
+    """High time over period, summed over the whole cycles between rising crossings of level in [start, stop]."""
+    t, (v,) = _waveform(t, v)
+    start, stop = _window(start, stop, t[0], t[-1])
+    rises = crossings(t, v, level)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise ValueError(f"fewer than two rising crossings of {level} in [{start}, {stop}]")
+    falls = crossings(t, v, level, rising=False)
+    high = 0.0
+    for first, second in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > first) & (falls < second)]
+        if len(inside) != 1:
+            raise ValueError(f"{len(inside)} falling crossings of {level} between rises at {first:.6g} and {second:.6g} s")
+        high += inside[0] - first
+    return high / (rises[-1] - rises[0])
+
+
+def edge_times(t, v, low, high, start, stop):
+    """Mean low-to-high rise time and high-to-low fall time of the whole edges inside [start, stop]."""
+    t, (v,) = _waveform(t, v)
+    start, stop = _window(start, stop, t[0], t[-1])
+    if not low < high:
+        raise ValueError(f"levels {low} and {high} are not in order")
+    result = []
+    for rising, first, last in ((True, low, high), (False, high, low)):
+        begins = crossings(t, v, first, rising)
+        ends = crossings(t, v, last, rising)
+        begins = begins[(begins >= start) & (begins <= stop)]
+        spans = []
+        for begin in begins:
+            later = ends[ends > begin]
+            if len(later) and later[0] <= stop:
+                spans.append(later[0] - begin)
+        if not spans:
+            raise ValueError(f"no whole {'rising' if rising else 'falling'} edge in [{start}, {stop}]")
+        result.append(float(numpy.mean(spans)))
+    return tuple(result)
+
+
 def _pairing(ref_edges, fb_edges):
     """For each FB edge, the index of its nearest REF edge (-1 beyond half a period of all) and its error."""
     after = numpy.searchsorted(ref_edges, fb_edges).clip(1, len(ref_edges) - 1)

@@ -6,7 +6,8 @@ from pll import spice
 CORE = "spice/pll_core.spice"
 REGULATOR = "spice/regulator.spice"
 INCLUDES = ("spice/pfd.spice", "spice/divider.spice", CORE)
-CONTROLS = ("en", "fast", "cal", "p0", "p1", "pump_en", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4")
+CONTROLS = ("en", "fast", "cal", "p0", "p1", "pump_en", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4",
+            "duty_en", "swap", "d0", "d1", "d2", "d3", "d4", "d5", "d6")
 BALANCE_UA = 0.05
 
 

@@ -302,7 +302,8 @@ def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRA
     lines += [_level(f"n{bit}", level) for bit, level in enumerate(divide)]
     lines += [
         "",
-        "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb pll_core",
+        "* the duty monitor disabled, its output tied low as the transient core holds its averager alone",
+        "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb 0 0 0 0 0 0 0 0 0 0 pll_core",
         "Cpad clk_out 0 1p",
         "",
         "* the filter starts charged to the lock point with V_CP where the op-amp holds it, and the",
@@ -334,7 +335,8 @@ def snapshot(folder):
     copies = []
     for name in INCLUDES:
         copy = kept / Path(name).name
-        copy.write_text((spice.ROOT / name).read_text())
+        source = spice.transient_core(folder) if name == spice.CORE else spice.ROOT / name
+        copy.write_text(Path(source).read_text())
         copies.append(copy.resolve())
     return copies
 

@@ -125,6 +125,29 @@ def printed(text):
     return values
 
 
+CORE = "spice/pll_core.spice"
+
+
+def transient_core(folder=None):
+    """pll_core as the transient loop decks include it, written into the run folder. The duty monitor,
+    disabled there, stands as its averager, the only part of it on the pad, because its 540 idle
+    transistors would otherwise be evaluated at every time step of the loop."""
+    folder = _folder(folder)
+    lines = (ROOT / CORE).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if re.match(r"(?i)xduty\s", line)]
+    if len(found) != 1:
+        raise ValueError(f"pll_core holds {len(found)} duty monitors, not one")
+    words = lines[found[0]].split("$")[0].split()
+    if len(words) != 16 or words[-1].lower() != "duty":
+        raise ValueError(f"the duty monitor's instance does not parse: {lines[found[0]]}")
+    lines[found[0]:found[0] + 1] = [
+        f"Xduty_averager {words[2]} {words[4]} duty_average duty_averager",
+        f"Cduty_average duty_average {words[2]} 8f $ the swap selector, the comparator's gate and the route"]
+    path = folder / "pll_core_transient.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path.resolve()
+
+
 def cpu_seconds():
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return time.process_time() + children.ru_utime + children.ru_stime

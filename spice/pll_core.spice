@@ -1,4 +1,5 @@
 .subckt pll_core VDD VSS REF EN FAST CAL P0 P1 PUMP_EN B0 B1 B2 N0 N1 N2 N3 N4 CLK_OUT FB
++ DUTY_EN SWAP D0 D1 D2 D3 D4 D5 D6 DUTY_OUT
 * references
 Xbias VDD VSS EN FAST VREF IREF IBUF bias
 
@@ -16,6 +17,9 @@ Xfilter VCP VREG VSS loop_filter
 Xvco VDD VREG VSS EN B0 B1 B2 CLK vco
 Xdivider VDD VSS CLK N0 N1 N2 N3 N4 FB divider
 Xdriver VDD VSS CLK CLK_OUT driver
+
+* duty-cycle monitor at the pad, clocked by REF
+Xduty VDD VSS DUTY_EN CLK_OUT SWAP D0 D1 D2 D3 D4 D5 D6 REF DUTY_OUT duty
 
 Cwvref VREF VSS 10f $ wire estimate
 Cwiref IREF VSS 8f $ wire estimate

@@ -65,6 +65,7 @@ def test_locked_run_prints_lock_figures():
     assert result["vcp_offset_mv"] == pytest.approx(2, rel=1e-3)
     assert result["power_mw"] == pytest.approx(9, rel=1e-3)
     assert result["f_out_mhz"] == pytest.approx(120, rel=1e-4)
+    assert result["duty_pct"] == pytest.approx(50, abs=0.1)
 
     # 10 ps of time error at 40 MHz on 120 MHz: 20 log10(pi 120 MHz 10 ps)
     assert result["ref_spur_dbc"] == pytest.approx(20 * math.log10(math.pi * 120e6 * 10e-12), abs=0.2)

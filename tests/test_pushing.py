@@ -416,7 +416,12 @@ def test_snapshot_keeps_the_included_netlists(tmp_path):
     assert [copy.name for copy in copies] == [Path(name).name for name in pushing.INCLUDES]
     for copy, name in zip(copies, pushing.INCLUDES):
         assert copy.is_absolute()
-        assert copy.read_text() == (Path(__file__).parent.parent / name).read_text()
+        source = (Path(__file__).parent.parent / name).read_text()
+        if name == "spice/pll_core.spice":
+            assert "Xduty_averager VSS CLK_OUT duty_average duty_averager" in copy.read_text()
+            assert " duty\n" in source and " duty\n" not in copy.read_text()
+        else:
+            assert copy.read_text() == source
 
 
 def test_plot_without_a_run_fails(tmp_path):

@@ -115,3 +115,24 @@ def test_command_fails_on_a_listed_error(capsys):
         spice.command("pll.example", "example bench", lambda: {}["missing"], [], (ValueError,))
     assert spice.command("pll.example", "example bench", broken, ["extra"], (ValueError,)) == 2
     assert "usage: python3 -m pll.example" in capsys.readouterr().err
+
+
+def test_transient_core_keeps_only_the_monitor_averager(tmp_path, monkeypatch):
+    path = spice.transient_core(tmp_path)
+    text = path.read_text()
+    original = (spice.ROOT / spice.CORE).read_text()
+    assert "Xduty_averager VSS CLK_OUT duty_average duty_averager" in text
+    assert " duty\n" in original and " duty\n" not in text
+    assert len(text.splitlines()) == len(original.splitlines()) + 1
+
+
+def test_transient_core_refuses_a_core_without_one_monitor(tmp_path, monkeypatch):
+    original = (spice.ROOT / spice.CORE).read_text()
+    line = next(line for line in original.splitlines() if line.lower().startswith("xduty "))
+    for text in (original.replace(line, ""), original.replace(line, line + "\n" + line)):
+        root = tmp_path / f"root{len(text)}"
+        (root / "spice").mkdir(parents=True)
+        (root / spice.CORE).write_text(text)
+        monkeypatch.setattr(spice, "ROOT", root)
+        with pytest.raises(ValueError, match="duty monitors"):
+            spice.transient_core(tmp_path)

@@ -27,7 +27,9 @@ Rn2 low n2 1k
 Rn3 low n3 1k
 Rn4 high n4 1k
 
-Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb pll_core
+* the duty monitor disabled, its output tied low as the transient core holds its averager alone
+Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb
++ 0 0 0 0 0 0 0 0 0 0 pll_core
 Cpad clk_out 0 1p
 
 .options method=trap

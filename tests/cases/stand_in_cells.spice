@@ -50,3 +50,8 @@ c2 zero VREG 6p
 r1 VCP ripple 10k
 c1 ripple VREG 0.5p
 .ends
+
+.subckt duty_averager VSS CLK AVERAGE
+ravg CLK AVERAGE 85k
+cavg AVERAGE VSS 1p
+.ends

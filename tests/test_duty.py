@@ -1,0 +1,135 @@
+import numpy
+import pytest
+
+from pll import duty, measure
+
+VDD = 1.8
+PERIOD = 1 / 720e6
+
+
+def trapezoid(high_fraction, rise, fall, periods=12, points=24000):
+    """A clock whose vdd/2 crossings give high_fraction, with linear edges of rise and fall seconds."""
+    t = numpy.linspace(0, periods * PERIOD, points * periods // 12 + 1)
+    phase = t % PERIOD
+    high = high_fraction * PERIOD
+    v = numpy.interp(phase, [0, rise / 2, high - fall / 2, high + fall / 2, PERIOD - rise / 2, PERIOD],
+                     [VDD / 2, VDD, VDD, 0, 0, VDD / 2])
+    return t, v
+
+
+def test_duty_cycle_of_a_known_clock():
+    t, v = trapezoid(0.4, 120e-12, 60e-12)
+    assert measure.duty_cycle(t, v, VDD / 2, PERIOD, 11 * PERIOD) == pytest.approx(0.4, abs=1e-4)
+    assert measure.duty_cycle(t, VDD - v, VDD / 2, PERIOD, 11 * PERIOD) == pytest.approx(0.6, abs=1e-4)
+
+
+def test_duty_cycle_refuses_short_or_garbled_input():
+    t, v = trapezoid(0.5, 100e-12, 100e-12)
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, VDD / 2, 2.2 * PERIOD, 2.8 * PERIOD)
+    v[500] = numpy.nan
+    with pytest.raises(ValueError):
+        measure.duty_cycle(t, v, VDD / 2, PERIOD, 11 * PERIOD)
+
+
+def test_edge_times_keep_rise_and_fall_apart():
+    t, v = trapezoid(0.5, 100e-12, 50e-12)
+    rise, fall = measure.edge_times(t, v, 0.1 * VDD, 0.9 * VDD, PERIOD, 11 * PERIOD)
+    assert rise == pytest.approx(80e-12, rel=0.01)
+    assert fall == pytest.approx(40e-12, rel=0.01)
+    with pytest.raises(ValueError):
+        measure.edge_times(t, v, 0.9 * VDD, 0.1 * VDD, PERIOD, 11 * PERIOD)
+
+
+def test_reading_and_flag_follow_the_register_rule():
+    assert duty.reading(65, 63) == 129
+    assert duty.flagged(2 * duty.DUTY_LO) == 0
+    assert duty.flagged(2 * duty.DUTY_LO - 1) == 1
+    assert duty.flagged(2 * duty.DUTY_HI) == 0
+    assert duty.flagged(2 * duty.DUTY_HI + 1) == 1
+
+
+def test_trip_finds_the_highest_code_below_the_input_from_either_side():
+    def decision(code):
+        return code < 64.3
+
+    assert duty.trip(decision, 60) == 64
+    assert duty.trip(decision, 70) == 64
+    assert duty.trip(lambda code: True, 120) == 127
+    assert duty.trip(lambda code: False, 3) == 0
+
+
+def test_trip_halves_the_range_far_from_the_input():
+    calls = []
+
+    def decision(code):
+        calls.append(code)
+        return code < 100.5
+
+    assert duty.trip(decision, 10) == 100
+    assert len(calls) < duty.SEARCH_STEPS + 10
+    assert duty.trip(lambda code: code < 3.5, 120) == 3
+
+
+class FakeSession:
+    def __init__(self, text):
+        self.text = text
+        self.commands = []
+
+    def run(self, commands):
+        self.commands += commands
+        return self.text
+
+
+def test_decide_undoes_the_swap_and_refuses_an_unresolved_output():
+    high = FakeSession("decision_v = 1.79\n")
+    assert duty.decide(high, VDD, 64, 0) is True
+    assert duty.decide(high, VDD, 64, 1) is False
+    assert "alter vd6 dc=1.8" in high.commands
+    assert duty.decide(FakeSession("decision_v = 0.01\n"), VDD, 64, 1) is True
+    with pytest.raises(ValueError):
+        duty.decide(FakeSession("decision_v = 0.9\n"), VDD, 64, 0)
+    with pytest.raises(ValueError):
+        duty.decide(FakeSession("nothing\n"), VDD, 64, 0)
+
+
+def settle_vectors(lag):
+    t, v = trapezoid(0.45, 100e-12, 80e-12, periods=24, points=48000)
+    stop = t[-1]
+    mean = measure.mean_difference(t, v, 0.0, stop - 20 * PERIOD, stop)
+    average = numpy.full(len(t), mean - lag)
+    return {"time": t, "v(pad_d0)": v, "v(average_d0)": average, "v(xaverager_d0.mid)": average}, stop
+
+
+def test_settled_reads_duty_and_refuses_a_lagging_averager():
+    vectors, stop = settle_vectors(0.0)
+    state = duty.settled(vectors, "d0", VDD, 720e6, stop)
+    assert state["duty"] == pytest.approx(0.45, abs=1e-4)
+    assert state["rise_ps"] == pytest.approx(80, rel=0.01)
+    assert state["fall_ps"] == pytest.approx(64, rel=0.01)
+    assert state["ripple_pct"] == pytest.approx(0.0, abs=1e-9)
+    lagging, stop = settle_vectors(0.001 * VDD)
+    with pytest.raises(ValueError):
+        duty.settled(lagging, "d0", VDD, 720e6, stop)
+    del vectors["v(pad_d0)"]
+    with pytest.raises(ValueError):
+        duty.settled(vectors, "d0", VDD, 720e6, stop)
+
+
+def test_settle_time_takes_the_slower_step_and_refuses_an_unsettled_tap():
+    text = "down_settled = 1.5e-07\nup_settled = 1.2e-07\ndown_end_v = 1e-4\nup_end_v = 2e-4\nquarter = 3.5e-3\n"
+    assert duty.settle_time(text) == pytest.approx(145.0)
+    swapped = text.replace("1.5e-07", "X").replace("1.2e-07", "1.5e-07").replace("X", "1.2e-07")
+    assert duty.settle_time(swapped) == pytest.approx(145.0)
+    with pytest.raises(ValueError):
+        duty.settle_time(text.replace("up_end_v = 2e-4", "up_end_v = 4e-3"))
+    with pytest.raises(ValueError):
+        duty.settle_time(text.replace("quarter", "eighth"))
+
+
+def test_source_sets_the_width_from_the_duty():
+    line = duty.source("in", "clk", VDD, 0.4, 720e6)[0]
+    width = float(line.split()[-2].replace(")", ""))
+    assert width + duty.EDGE_S == pytest.approx(0.4 / 720e6, rel=1e-5)
+    with pytest.raises(ValueError):
+        duty.source("in", "clk", VDD, 0.05, 720e6)
