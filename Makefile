@@ -12,7 +12,7 @@ CROSSING_CONFIG := benches/crossings.toml
 CROSSING_RECORD := build/crossings
 CI_RECORD ?=
 
-.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow supply-ripple
+.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow supply-ripple duty
 
 all: test
 
@@ -51,6 +51,9 @@ logic:
 
 monitor:
 	signoff sim $(CONFIG) monitor
+
+duty:
+	signoff sim $(CONFIG) duty --corner $(CORNER) --out build/duty_$(CORNER)
 
 band-tables:
 	for corner in $(CORNERS); do \

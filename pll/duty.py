@@ -17,6 +17,7 @@ SETTLE_PERIODS = 500
 WINDOW_PERIODS = 20
 SETTLED_PCT = 0.02
 DECISION_NS = 5.0
+DECISION_LATE_NS = 13.0
 SEARCH_STEPS = 8
 DUTY_SETTLE_CYCLES = 12
 REF_PERIOD_NS = 25.0
@@ -164,17 +165,22 @@ class Session:
 
 
 def decide(session, vdd, code, swap):
-    """True when the comparator finds the averager above the tap of code."""
+    """True when the comparator finds the averager above the tap of code. A decision not out at
+    DECISION_NS is run again up to DECISION_LATE_NS, just before REF rises and pll_ctrl samples it."""
     commands = [f"alter vd{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
-    commands += [f"alter vswap dc={swap * vdd:.6g}", f"tran 20p {DECISION_NS}n 0 20p",
-                 "let decision_v = v(out)[length(v(out)) - 1]", "print decision_v", "destroy all"]
-    values = spice.printed(session.run(commands))
-    if "decision_v" not in values:
-        raise ValueError(f"no decision printed at code {code}, swap {swap}")
-    level = values["decision_v"] / vdd
-    if 0.2 < level < 0.8:
-        raise ValueError(f"the comparator's output rests at {level:.2f} of vdd at code {code}, swap {swap}")
-    return (level > 0.5) != bool(swap)
+    commands.append(f"alter vswap dc={swap * vdd:.6g}")
+    for stop in (DECISION_NS, DECISION_LATE_NS):
+        commands += [f"tran 20p {stop}n 0 20p", "let decision_v = v(out)[length(v(out)) - 1]", "print decision_v",
+                     "destroy all"]
+        values = spice.printed(session.run(commands))
+        if "decision_v" not in values:
+            raise ValueError(f"no decision printed at code {code}, swap {swap}")
+        level = values["decision_v"] / vdd
+        if not 0.2 < level < 0.8:
+            return (level > 0.5) != bool(swap)
+        commands = []
+    raise ValueError(f"the comparator's output rests at {level:.2f} of vdd {DECISION_LATE_NS} ns into a decision "
+                     f"at code {code}, swap {swap}")
 
 
 def trip(decision, start):
@@ -277,6 +283,7 @@ def run(folder=None):
         errors[duty] = 100 * (readings[duty] / 256 - state["duty"])
         label = round(100 * duty)
         result[f"pad_duty_{label}_pct"] = 100 * state["duty"]
+        result[f"average_{label}_pct"] = 100 * state["average"] / vdd
         result[f"code_low_{label}"] = codes[0]
         result[f"code_high_{label}"] = codes[1]
         result[f"error_{label}_pct"] = errors[duty]

@@ -130,7 +130,7 @@ CORE = "spice/pll_core.spice"
 
 def transient_core(folder=None):
     """pll_core as the transient loop decks include it, written into the run folder. The duty monitor,
-    disabled there, stands as its averager, the only part of it on the pad, because its 540 idle
+    disabled there, stands as its averager, the only part of it on the pad, because its 573 idle
     transistors would otherwise be evaluated at every time step of the loop."""
     folder = _folder(folder)
     lines = (ROOT / CORE).read_text().splitlines()

@@ -89,6 +89,10 @@ def test_decide_undoes_the_swap_and_refuses_an_unresolved_output():
     assert duty.decide(FakeSession("decision_v = 0.01\n"), VDD, 64, 1) is True
     with pytest.raises(ValueError):
         duty.decide(FakeSession("decision_v = 0.9\n"), VDD, 64, 0)
+    late = FakeSession("decision_v = 0.9\n")
+    late.texts = ["decision_v = 0.9\n", "decision_v = 1.78\n"]
+    late.run = lambda commands: late.texts.pop(0)
+    assert duty.decide(late, VDD, 64, 0) is True
     with pytest.raises(ValueError):
         duty.decide(FakeSession("nothing\n"), VDD, 64, 0)
 

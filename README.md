@@ -33,8 +33,10 @@ shifter) is drawn in Magic by layout/vco.tcl, and every bench simulates its extr
 loop closes on transistors, with the extracted oscillator, and locks at tt, ss_hot and ff_cold. pll_ctrl,
 the controller in rtl/, brings the loop up, searches the band and watches lock, and it is verified in
 Icarus against the sampled loop model of pll/model.py, whose parameters come from the block benches at
-each corner. pll_ctrl also holds the frequency monitor, and it goes through the stock OpenROAD flow on
-sky130hd by flow/run.sh. doc/datasheet.md is the reference manual for a user who integrates the IP, with
+each corner. pll_ctrl also holds the frequency monitor and the duty monitor's conversion, and it goes
+through the stock OpenROAD flow on sky130hd by flow/run.sh. The duty monitor (spice/duty.spice) measures
+the duty cycle at the pad with an RC averager, a resistor-string DAC across VDD and a clocked comparator
+with an input swap, and pll_ctrl's SAR reads it in 1/256 of the period. doc/datasheet.md is the reference manual for a user who integrates the IP, with
 the source and run of every figure, and signoff/pending lists every row that is not met.
 
 ## Blocks
@@ -51,6 +53,7 @@ the source and run of every figure, and signoff/pending lists every row that is 
 | loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |
 | vco | spice/vco.spice, layout/vco.tcl | the drawn cell: three inverters on V_REG with 3-bit binary MIM bands and band gates buffered on V_REG, inside a substrate ring on VSS and an N-well ring on VDD, and the level shifter (MIM coupling into a self-biased inverter on VDD, parked by EN) in its own substrate and VDD tap rings |
 | driver | spice/driver.spice | tapered inverter chain into the 1 pF pad |
+| duty | spice/duty.spice | duty-cycle monitor on the pad: two-section RC averager, 128-unit resistor string across VDD with an lvt transmission-gate tree, StrongARM comparator clocked by REF behind an input swap; EN low cuts every current |
 | pll_core | spice/pll_core.spice | the analog top that holds every block above |
 | pll_ctrl | rtl/pll_ctrl.sv, flow/ | sequencer, band search with REACH, lock and loss-of-lock detector, frequency monitor and registers, clocked by REF; flow/run.sh takes it through OpenROAD |
 | model | pll/model.py | sampled z-domain loop model, with the band tables of tests/cases/ for the logic bench |
@@ -227,6 +230,7 @@ Other targets:
 | `make tuning` | the ring bench and doc/plots/tuning_tt.png |
 | `make crossings` | every block bench, the pump and the pushing bench at the four crossing corners of benches/crossings.toml, JOBS runs at a time (3), recorded in doc/crossings.md |
 | `make monitor` | the frequency monitor in Icarus with FB from the bench: flags above, below and inside the range at every N, FB 5 % and 30 % off in LOCKING and FAULT, FB stopped, loss of lock, dropped windows, reset and refused range |
+| `make duty CORNER=ss_hot` | the duty monitor's bench at a corner: the pad driver into 1 pF from sources of 40 to 60 % duty, the monitor's reading against the pad's crossings, flags, current and the DAC's settling |
 | `make flow` | pll_ctrl through the OpenROAD flow in $TMPDIR/pll_ctrl_flow, its figures and doc/plots/pll_ctrl_layout.png |
 | `make signoff` | the whole sign-off |
 

@@ -241,3 +241,12 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the regulator bench read V_REG at 37 mV at all three presets at ss_hot (preset_low_ratio 0.021, dr15 rows 2916 % and 3610 %), and at 25 mV at tt once a .nodeset on the bias was tried | clean-clone CI run of 6dd5dfa; regulator bench on scratch copies of its ss_hot and tt decks | with the op-amp's enable devices, the deck's settled operating points failed gmin and source stepping, and ngspice's fallback transient op ramps the supplies with EN already high, so the beta multiplier stays in its zero-current state and V_REF and V_REG rest near 0; the transients of the same run preset V_REG correctly | `.options rshunt=1e12` in benches/regulator.sp lets gmin stepping converge at every corner (no stepping failure in the three runs), and moves V_MID by 0.05 mV; the nodeset was dropped |
 | the regulator bench's own EN source for the regulator (a461eea) had become redundant once the deck's shunt let its operating points converge | regulator bench at tt, ss_hot and ff_cold with the regulator on the bias's EN and the shunt (review worktree of 4fea488, build/reg_noen_CORNER) | the source had worked around a convergence failure, not a property of the circuit, and kept the bench's regulator on an EN that pll_core does not have | the source was removed: every row's figure is within 0.0003 % of the CI run of 47bcc06 (dr15_reach_settled 0.0808 against 0.0809 % at ss_hot), and no operating point needs gmin or source stepping to fail |
 | the level shifter's enable switch XMRF, an NMOS alone in the middle of the feedback resistor, was written as a few kilohms at mid-rail; at ss, -40 °C and 1.71 V it is 41 kΩ at 0.8 V and 530 kΩ at 0.9 V | an operating point of the switch alone in a scratch deck at ss -40 °C (and 24.5 kΩ at 0.85 V at ss_hot) | an NMOS passes a node near mid-rail badly when its gate is only VDD and its threshold is high, as at the cold slow corner | the comment gives the measured values; the feedback still sets the DC level, with a lower high-pass corner and a slower settling after EN at the cold slow corner; a transmission gate (a PMOS on en_bar beside XMRF) is the repair, not made in this state (pending shifter_switch_cold) |
+
+## Duty monitor
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the disabled monitor drew 48.6 µA | operating point of the first duty.spice with EN low, scratch deck at tt | the NAND set-reset latch after the comparator rested at its balance point with both outputs near mid-rail, and its gates and the output inverters conducted | EN low forces the latch's output low, so the latch has one resting state: 1.9 nA |
+| at ff_cold the comparator found the averager at 1.1405 V above a tap of 1.1655 V with SWAP low and with it high, so the reading was 1.34 points high at 60 %, and at ss_hot one search walked 16 codes below the trip | duty bench on the first comparator (build/duty_ff1, build/duty_ss1) | the latch's gates loaded the two sides of the StrongARM stage by the latch's state, more capacitance on the side that had lost the last decision, which pulled the next decision toward the last one whatever the swap | each side drives one minimum inverter, whose load does not depend on the latch, into a NOR latch: the codes with SWAP low and high agree at every corner (64 and 64 at 50 %) |
+| a half-scale step of the tap was still 15 mV from its final value 200 ns after the step at ss_hot | settling deck of the tap tree in a scratch folder, standard-threshold transmission gates of 1/2 µm | at mid-rail and ss the body effect leaves a standard NMOS and PMOS nearly off, about 16 kΩ a gate, seven in series with the 500 fF tap capacitor | lvt gates (1/0.15 µm NMOS, 2/0.35 µm PMOS) and a string of 625 Ω units: 249.6 ns to a quarter step at ss_hot, and pll_ctrl gives each bit 12 REF cycles |
+| at ss_hot with both inputs near 0.68 V the comparator had not decided 5 ns after REF fell | duty bench at ss_hot with a 0.42/0.15 µm lvt input pair (build/duty_ss1) | the small pair carried little current at 40 % of 1.71 V and 105 °C | a 2/0.15 µm lvt pair and a 4 µm tail: the decision is out within 2 ns there, and the kick stays common to both inputs behind the swap selectors |
