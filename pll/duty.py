@@ -19,9 +19,9 @@ SETTLED_PCT = 0.02
 DECISION_NS = 5.0
 DECISION_LATE_NS = 13.0
 SEARCH_STEPS = 8
-DUTY_SETTLE_CYCLES = 12
+DUTY_SETTLE_CYCLES = 14
 REF_PERIOD_NS = 25.0
-SETTLE_RUN_NS = 300.0
+SETTLE_RUN_NS = 500.0
 DONE = "@@done@@"
 
 
@@ -164,23 +164,39 @@ class Session:
         self.log.close()
 
 
+def decision(values, vdd):
+    """OUT's level once the comparator has decided and the latch has followed, None before; the latch holds
+    the last decision until then, so OUT alone cannot tell a slow decision from a made one."""
+    missing = [name for name in ("decision_v", "plus_side_v", "minus_side_v") if name not in values]
+    if missing:
+        raise ValueError(f"no {', '.join(missing)} printed")
+    plus, minus = values["plus_side_v"] / vdd, values["minus_side_v"] / vdd
+    if plus < 0.8 and minus < 0.8:
+        return None
+    if not ((plus > 0.8 and minus < 0.2) or (minus > 0.8 and plus < 0.2)):
+        raise ValueError(f"both sides of the comparator moved ({plus:.2f} and {minus:.2f} of vdd)")
+    out = values["decision_v"] / vdd
+    if 0.2 < out < 0.8 or (out > 0.5) != (plus > 0.5):
+        return None
+    return out > 0.5
+
+
 def decide(session, vdd, code, swap):
     """True when the comparator finds the averager above the tap of code. A decision not out at
     DECISION_NS is run again up to DECISION_LATE_NS, just before REF rises and pll_ctrl samples it."""
     commands = [f"alter vd{bit} dc={value * vdd:.6g}" for bit, value in enumerate(code_bits(code))]
     commands.append(f"alter vswap dc={swap * vdd:.6g}")
     for stop in (DECISION_NS, DECISION_LATE_NS):
-        commands += [f"tran 20p {stop}n 0 20p", "let decision_v = v(out)[length(v(out)) - 1]", "print decision_v",
-                     "destroy all"]
-        values = spice.printed(session.run(commands))
-        if "decision_v" not in values:
-            raise ValueError(f"no decision printed at code {code}, swap {swap}")
-        level = values["decision_v"] / vdd
-        if not 0.2 < level < 0.8:
-            return (level > 0.5) != bool(swap)
+        commands += [f"tran 20p {stop}n 0 20p", "let decision_v = v(out)[length(v(out)) - 1]",
+                     "let plus_side_v = v(xduty.xcmp.xb)[length(v(out)) - 1]",
+                     "let minus_side_v = v(xduty.xcmp.yb)[length(v(out)) - 1]",
+                     "print decision_v plus_side_v minus_side_v", "destroy all"]
+        above = decision(spice.printed(session.run(commands)), vdd)
+        if above is not None:
+            return above != bool(swap)
         commands = []
-    raise ValueError(f"the comparator's output rests at {level:.2f} of vdd {DECISION_LATE_NS} ns into a decision "
-                     f"at code {code}, swap {swap}")
+    raise ValueError(f"the comparator and its latch have not decided {DECISION_LATE_NS} ns into a decision at "
+                     f"code {code}, swap {swap}")
 
 
 def trip(decision, start):

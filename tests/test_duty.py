@@ -81,20 +81,28 @@ class FakeSession:
         return self.text
 
 
-def test_decide_undoes_the_swap_and_refuses_an_unresolved_output():
-    high = FakeSession("decision_v = 1.79\n")
+def made(out, plus, minus):
+    return f"decision_v = {out}\nplus_side_v = {plus}\nminus_side_v = {minus}\n"
+
+
+def test_decide_undoes_the_swap_and_waits_for_a_decision():
+    high = FakeSession(made(1.79, 1.8, 0.0))
     assert duty.decide(high, VDD, 64, 0) is True
     assert duty.decide(high, VDD, 64, 1) is False
     assert "alter vd6 dc=1.8" in high.commands
-    assert duty.decide(FakeSession("decision_v = 0.01\n"), VDD, 64, 1) is True
-    with pytest.raises(ValueError):
-        duty.decide(FakeSession("decision_v = 0.9\n"), VDD, 64, 0)
-    late = FakeSession("decision_v = 0.9\n")
-    late.texts = ["decision_v = 0.9\n", "decision_v = 1.78\n"]
-    late.run = lambda commands: late.texts.pop(0)
+    assert duty.decide(FakeSession(made(0.01, 0.0, 1.79)), VDD, 64, 1) is True
+    late = FakeSession("")
+    texts = [made(0.0, 0.0, 0.0), made(1.79, 1.8, 0.0)]
+    late.run = lambda commands: texts.pop(0)
     assert duty.decide(late, VDD, 64, 0) is True
-    with pytest.raises(ValueError):
-        duty.decide(FakeSession("nothing\n"), VDD, 64, 0)
+    with pytest.raises(ValueError, match="not decided"):
+        duty.decide(FakeSession(made(0.0, 0.1, 0.1)), VDD, 64, 0)
+
+
+def test_decide_refuses_a_garbled_decision():
+    for text in (made(0.0, 1.8, 0.0), made(0.9, 1.8, 0.0), made(1.8, 1.8, 1.8), "decision_v = 1.8\n"):
+        with pytest.raises(ValueError):
+            duty.decide(FakeSession(text), VDD, 64, 0)
 
 
 def settle_vectors(lag):

@@ -39,7 +39,7 @@ Sources of 40, 44, 50, 56 and 60 % duty at 720 MHz drive the pad driver into 1 p
 | flags at 44 / 50 / 56 %, range 58 to 70 | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 |
 | supply current, enabled (µA) | at most 100 | 27.4 | 20.7 | 33.2 |
 | ripple at 560 MHz (% of VDD) | at most 0.1 | 0.023 | 0.014 | 0.041 |
-| DAC settling to a quarter step after a half-scale step (ns) | at most 287.5 | 167.9 | 249.6 | 115.6 |
+| DAC settling to a quarter step after a half-scale step (ns) | at most 337.5 | 167.9 | 249.6 | 115.6 |
 | CPU of the bench (s) | | 96.4 | 93.9 | 111.6 |
 
 Over 10 mismatch samples at tt the worst error is -0.646 points (sample 6, at 60 %), and the errors at 40, 50 and 60 % spread from -0.639 to -0.094 points. The comparator's offset moves the two codes apart by up to 5 steps (sample 7, codes 67 and 62 at 50 %), and the swap cancels it. A sample run holds the error duties alone and takes 38 to 55 s of CPU.
@@ -48,10 +48,10 @@ The error is made of two parts. The averager measures the pad's mean voltage, wh
 
 ## Timing
 
-The comparator evaluates while REF is low, and pll_ctrl reads its decision on the next rising edge. A half-scale step of the tap settles to a quarter step in 250 ns at ss_hot, so pll_ctrl gives each bit 12 REF cycles (DUTY_SETTLE). A conversion of both SWAP levels then takes 2 × 7 × 12 = 168 REF cycles, and the first one after DUTY_EN rises waits 16 cycles more.
+The comparator evaluates while REF is low, and pll_ctrl reads its decision on the next rising edge. A half-scale step of the tap settles to a quarter step in 250 ns at ss_hot and 303 ns at ss and -40 °C, so pll_ctrl gives each bit 14 REF cycles (DUTY_SETTLE), of which the comparator sees 13.5. A conversion of both SWAP levels then takes 2 × 7 × 14 = 196 REF cycles (4.9 µs), and the first one after DUTY_EN rises waits 16 cycles more.
 
 ## Bench
 
-Each decision is a 5 ns transient of the whole block with the pad driver running, REF falling at 1 ns, and the averager started through .ic from its state at the end of the settling run, so that a corner costs minutes and not the 700 ns of the averager's settling for every decision. ngspice runs in pipe mode on one deck for each duty, so each decision costs a transient and not a model load. The search walks from the code the averager's mean predicts, and halves the remaining range after 8 codes without a change. The decision read at 5 ns must sit within 20 % of a rail, or the bench stops. The supply current is the mean over a whole REF cycle with the comparator clocked, and the settling time is a 300 ns run of the block alone with the pad at VDD/2.
+Each decision is a 5 ns transient of the whole block with the pad driver running, REF falling at 1 ns, and the averager started through .ic from its state at the end of the settling run, so that a corner costs minutes and not the 700 ns of the averager's settling for every decision. ngspice runs in pipe mode on one deck for each duty, so each decision costs a transient and not a model load. The search walks from the code the averager's mean predicts, and halves the remaining range after 8 codes without a change. A decision counts only when one side of the StrongARM stage has fallen and the other has not, read at the inverters behind them, and OUT agrees with it. The latch holds the last decision until the stage decides, so OUT alone would read a slow decision as the previous one. A decision not made at 5 ns runs again to 13 ns, just before REF rises and pll_ctrl samples it, and one not made by then stops the bench. The supply current is the mean over a whole REF cycle with the comparator clocked, and the settling time is a 500 ns run of the block alone with the pad at VDD/2.
 
 The loop, pushing and blocks benches carry pll_core with the monitor disabled, and there the monitor stands as its averager alone (spice.transient_core), because the block's 573 transistors would be evaluated at every time step of those runs. The averager is the only part on the pad, and the rest draws nanoamperes with EN low, so only the REF input's gate load (a few fF on an ideal source) is left out.
