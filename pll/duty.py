@@ -20,6 +20,7 @@ DECISION_NS = 5.0
 DECISION_LATE_NS = 13.0
 SEARCH_STEPS = 8
 DUTY_SETTLE_CYCLES = 14
+DUTY_EDGE = 1
 REF_PERIOD_NS = 25.0
 SETTLE_RUN_NS = 500.0
 DONE = "@@done@@"
@@ -42,8 +43,9 @@ def code_bits(code):
 
 
 def reading(code_low, code_high):
-    """DUTY as pll_ctrl writes it, the two codes' sum plus one, in 1/256 of the period."""
-    return code_low + code_high + 1
+    """DUTY as pll_ctrl writes it, in 1/256 of the period: the two codes' sum, one to centre the two floors,
+    and DUTY_EDGE for the pad's mean lying below its crossing duty, held at 255."""
+    return min(code_low + code_high + 1 + DUTY_EDGE, 255)
 
 
 def flagged(duty_register, low=DUTY_LO, high=DUTY_HI):

@@ -42,7 +42,9 @@ def test_edge_times_keep_rise_and_fall_apart():
 
 
 def test_reading_and_flag_follow_the_register_rule():
-    assert duty.reading(65, 63) == 129
+    assert duty.reading(65, 63) == 130
+    assert duty.reading(63, 65) == 130
+    assert duty.reading(127, 127) == 255
     assert duty.flagged(2 * duty.DUTY_LO) == 0
     assert duty.flagged(2 * duty.DUTY_LO - 1) == 1
     assert duty.flagged(2 * duty.DUTY_HI) == 0
