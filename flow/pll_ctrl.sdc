@@ -8,7 +8,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # port electrical
-set inputs [list [get_ports rst_n] [get_ports address*] [get_ports write_data*] [get_ports write]]
+set inputs [list [get_ports rst_n] [get_ports address*] [get_ports write_data*] [get_ports write] \
+    [get_ports duty_compare]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $inputs [get_ports ref_clk] [get_ports fb]]
 set_load 0.01 [all_outputs]
 
@@ -29,6 +30,12 @@ set_output_delay -clock REF -min 0.0 [all_outputs]
 set_input_delay -clock REF 0.0 [get_ports rst_n]
 set_max_delay 6.7 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# duty comparator
+# The duty block's latch can resolve late near balance, so OUT is taken as asynchronous to REF. It enters the two-flop
+# synchroniser duty_compare_meta, duty_compare_sync, and its input delay on REF places it under the REF to *_meta
+# bound below.
+set_input_delay -clock REF 0.0 [get_ports duty_compare]
 
 # clock crossings
 # REF and FB are asynchronous. The band search's window request and the monitor's request cross to FB, and fb_open

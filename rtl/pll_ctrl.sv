@@ -2,7 +2,7 @@ module pll_ctrl (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        fb,
-    input  logic [2:0]  address,
+    input  logic [3:0]  address,
     input  logic [15:0] write_data,
     input  logic        write,
     output logic [15:0] read_data,
@@ -15,16 +15,23 @@ module pll_ctrl (
     output logic [2:0]  band,
     output logic [4:0]  div,
     output logic        locked,
-    output logic        fault
+    output logic        fault,
+    input  logic        duty_compare,
+    output logic        duty_enable,
+    output logic        duty_swap,
+    output logic [6:0]  duty_code
 );
 
-    localparam logic [2:0] ADDRESS_CTRL = 3'd0;
-    localparam logic [2:0] ADDRESS_DIV = 3'd1;
-    localparam logic [2:0] ADDRESS_BAND = 3'd2;
-    localparam logic [2:0] ADDRESS_STATUS = 3'd3;
-    localparam logic [2:0] ADDRESS_MON_LO = 3'd4;
-    localparam logic [2:0] ADDRESS_MON_HI = 3'd5;
-    localparam logic [2:0] ADDRESS_MON_COUNT = 3'd6;
+    localparam logic [3:0] ADDRESS_CTRL = 4'd0;
+    localparam logic [3:0] ADDRESS_DIV = 4'd1;
+    localparam logic [3:0] ADDRESS_BAND = 4'd2;
+    localparam logic [3:0] ADDRESS_STATUS = 4'd3;
+    localparam logic [3:0] ADDRESS_MON_LO = 4'd4;
+    localparam logic [3:0] ADDRESS_MON_HI = 4'd5;
+    localparam logic [3:0] ADDRESS_MON_COUNT = 4'd6;
+    localparam logic [3:0] ADDRESS_DUTY_LO = 4'd7;
+    localparam logic [3:0] ADDRESS_DUTY_HI = 4'd8;
+    localparam logic [3:0] ADDRESS_DUTY = 4'd9;
 
     localparam logic [7:0] TARGET = 8'd64;
     localparam logic [7:0] TARGET_LOW = 8'd63;
@@ -42,6 +49,16 @@ module pll_ctrl (
     // the monitor's handshake takes three FB edges and three REF edges, so it outlasts 64 cycles only with FB below
     // about 1/20 of REF (50 counts a window), far under any range in use. Such an FB is taken as stopped.
     localparam logic [10:0] LAST_MONITOR_HANDSHAKE = 11'd63;
+
+    // duty monitor waits, set by the duty block's bench
+    localparam logic [4:0] DUTY_START = 5'd16;
+    localparam logic [4:0] DUTY_SETTLE = 5'd4;
+
+    // a bit is decided DUTY_SETTLE + 2 cycles after its trial code, because OUT passes duty_compare_meta and
+    // duty_compare_sync first. The decision is then the one whose evaluation began at the REF fall
+    // DUTY_SETTLE - 1/2 cycles after the code, and never an earlier one.
+    localparam logic [4:0] LAST_DUTY_WAIT = DUTY_START - 5'd1;
+    localparam logic [4:0] LAST_DUTY_BIT_CYCLE = DUTY_SETTLE + 5'd1;
 
     typedef enum logic [3:0] {
         OFF     = 4'd0,
@@ -69,12 +86,19 @@ module pll_ctrl (
         MONITOR_CLOSE = 2'd3
     } monitor_t;
 
+    typedef enum logic [1:0] {
+        DUTY_IDLE    = 2'd0,
+        DUTY_WAIT    = 2'd1,
+        DUTY_CONVERT = 2'd2
+    } duty_t;
+
     // registers
     logic       enable, start, manual;
     logic [4:0] divide;
     logic [2:0] band_set;
     logic       error;
     logic [15:0] monitor_low, monitor_high;
+    logic [6:0]  duty_low, duty_high;
 
     // sequencer
     state_t     state, state_next;
@@ -117,6 +141,19 @@ module pll_ctrl (
     logic [15:0] monitor_count;
     logic        monitor_flag;
 
+    // duty monitor
+    duty_t       duty;
+    logic        duty_run;
+    logic [4:0]  duty_timer;
+    logic [6:0]  duty_trial;
+    logic [6:0]  duty_first;
+    logic [7:0]  duty_reading;
+    logic        duty_flag;
+    logic        duty_compare_meta, duty_compare_sync;
+    logic        duty_above;
+    logic [6:0]  duty_kept;
+    logic [7:0]  duty_sum;
+
     // fb domain
     logic       fb_reset_meta, fb_reset_n;
     logic       request_meta, request_sync;
@@ -141,8 +178,9 @@ module pll_ctrl (
 
     // register port
     logic write_ctrl, write_div, write_band, write_status, write_low, write_high;
-    logic div_valid, div_accepted, clear_lost, clear_flag;
-    logic low_refused, high_refused;
+    logic write_duty_low, write_duty_high;
+    logic div_valid, div_accepted, clear_lost, clear_flag, clear_duty_flag;
+    logic low_refused, high_refused, duty_low_refused, duty_high_refused;
 
     assign write_ctrl = write && address == ADDRESS_CTRL;
     assign write_div = write && address == ADDRESS_DIV;
@@ -150,12 +188,17 @@ module pll_ctrl (
     assign write_status = write && address == ADDRESS_STATUS;
     assign write_low = write && address == ADDRESS_MON_LO;
     assign write_high = write && address == ADDRESS_MON_HI;
+    assign write_duty_low = write && address == ADDRESS_DUTY_LO;
+    assign write_duty_high = write && address == ADDRESS_DUTY_HI;
     assign div_valid = write_data >= 16'd14 && write_data <= 16'd18;
     assign div_accepted = write_div && div_valid;
     assign clear_lost = write_status && write_data[5];
     assign clear_flag = write_status && write_data[9];
+    assign clear_duty_flag = write_status && write_data[11];
     assign low_refused = write_low && write_data > monitor_high;
     assign high_refused = write_high && write_data < monitor_low;
+    assign duty_low_refused = write_duty_low && write_data > {9'd0, duty_high};
+    assign duty_high_refused = write_duty_high && (write_data < {9'd0, duty_low} || write_data > 16'd127);
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -167,10 +210,14 @@ module pll_ctrl (
             error <= 1'b0;
             monitor_low <= 16'h0000;
             monitor_high <= 16'hFFFF;
+            duty_low <= 7'd0;
+            duty_high <= 7'd127;
+            duty_enable <= 1'b0;
         end else begin
             if (write_ctrl) begin
                 enable <= write_data[0];
                 manual <= write_data[2];
+                duty_enable <= write_data[3];
             end
 
             // start is a command, dropped once the sequence leaves OFF
@@ -191,7 +238,13 @@ module pll_ctrl (
             if (write_high && !high_refused)
                 monitor_high <= write_data;
 
-            if ((write_div && !div_valid) || low_refused || high_refused)
+            if (write_duty_low && !duty_low_refused)
+                duty_low <= write_data[6:0];
+
+            if (write_duty_high && !duty_high_refused)
+                duty_high <= write_data[6:0];
+
+            if ((write_div && !div_valid) || low_refused || high_refused || duty_low_refused || duty_high_refused)
                 error <= 1'b1;
             else if (write_status && write_data[8])
                 error <= 1'b0;
@@ -203,14 +256,17 @@ module pll_ctrl (
             read_data <= 16'd0;
         else
             case (address)
-                ADDRESS_CTRL:      read_data <= {13'd0, manual, start, enable};
+                ADDRESS_CTRL:      read_data <= {12'd0, duty_enable, manual, start, enable};
                 ADDRESS_DIV:       read_data <= {11'd0, divide};
                 ADDRESS_BAND:      read_data <= {9'd0, band_found, 1'b0, band_set};
-                ADDRESS_STATUS:    read_data <= {5'd0, fault_nolock, monitor_flag, error, fault_nofb, fault_noband,
-                                                 lost, locked, state};
+                ADDRESS_STATUS:    read_data <= {4'd0, duty_flag, fault_nolock, monitor_flag, error, fault_nofb,
+                                                 fault_noband, lost, locked, state};
                 ADDRESS_MON_LO:    read_data <= monitor_low;
                 ADDRESS_MON_HI:    read_data <= monitor_high;
                 ADDRESS_MON_COUNT: read_data <= monitor_count;
+                ADDRESS_DUTY_LO:   read_data <= {9'd0, duty_low};
+                ADDRESS_DUTY_HI:   read_data <= {9'd0, duty_high};
+                ADDRESS_DUTY:      read_data <= {8'd0, duty_reading};
                 default:           read_data <= 16'd0;
             endcase
     end
@@ -413,6 +469,86 @@ module pll_ctrl (
                             monitor_flag <= 1'b1;
                         end else
                             monitor_timer <= monitor_timer + 11'd1;
+                endcase
+        end
+    end
+
+    // duty monitor
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            duty_compare_meta <= 1'b0;
+            duty_compare_sync <= 1'b0;
+        end else begin
+            duty_compare_meta <= duty_compare;
+            duty_compare_sync <= duty_compare_meta;
+        end
+    end
+
+    // conversions follow DUTY_EN as written, so duty_code and duty_swap drop on the same edge as duty_enable
+    assign duty_run = write_ctrl ? write_data[3] : duty_enable;
+    assign duty_above = duty_compare_sync ^ duty_swap;
+    assign duty_kept = duty_above ? duty_code : duty_code & ~duty_trial;
+    assign duty_sum = {1'b0, duty_first} + {1'b0, duty_kept};
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            duty <= DUTY_IDLE;
+            duty_timer <= 5'd0;
+            duty_trial <= 7'd0;
+            duty_code <= 7'd0;
+            duty_swap <= 1'b0;
+            duty_first <= 7'd0;
+            duty_reading <= 8'd0;
+            duty_flag <= 1'b0;
+        end else begin
+            if (clear_duty_flag)
+                duty_flag <= 1'b0;
+
+            if (!duty_run) begin
+                duty <= DUTY_IDLE;
+                duty_trial <= 7'd0;
+                duty_code <= 7'd0;
+                duty_swap <= 1'b0;
+            end else
+                case (duty)
+                    DUTY_IDLE: begin
+                        duty <= DUTY_WAIT;
+                        duty_timer <= 5'd0;
+                    end
+
+                    DUTY_WAIT:
+                        if (duty_timer == LAST_DUTY_WAIT) begin
+                            duty <= DUTY_CONVERT;
+                            duty_timer <= 5'd0;
+                            duty_trial <= 7'b1000000;
+                            duty_code <= 7'b1000000;
+                        end else
+                            duty_timer <= duty_timer + 5'd1;
+
+                    DUTY_CONVERT:
+                        if (duty_timer != LAST_DUTY_BIT_CYCLE)
+                            duty_timer <= duty_timer + 5'd1;
+                        else begin
+                            duty_timer <= 5'd0;
+                            if (!duty_trial[0]) begin
+                                duty_trial <= duty_trial >> 1;
+                                duty_code <= duty_kept | (duty_trial >> 1);
+                            end else begin
+                                duty_trial <= 7'b1000000;
+                                duty_code <= 7'b1000000;
+                                duty_swap <= !duty_swap;
+                                if (!duty_swap)
+                                    duty_first <= duty_kept;
+                                else begin
+                                    duty_reading <= duty_sum;
+                                    if (duty_sum < {duty_low, 1'b0} || duty_sum > {duty_high, 1'b0})
+                                        duty_flag <= 1'b1;
+                                end
+                            end
+                        end
+
+                    default:
+                        duty <= DUTY_IDLE;
                 endcase
         end
     end

@@ -8,9 +8,11 @@ PERIOD_PS = 25000
 STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "REACH", "CLOSE", "LOCKING", "LOCKED", "FAULT")
 STATE = {name: code for code, name in enumerate(STATES)}
 
-ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6}
-ENABLE, START, MANUAL = 1, 2, 4
-LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT, NOLOCK_BIT = (1 << bit for bit in range(4, 11))
+ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6, "DUTY_LO": 7,
+           "DUTY_HI": 8, "DUTY": 9}
+ENABLE, START, MANUAL, DUTY_EN = 1, 2, 4, 8
+LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT, NOLOCK_BIT, DUTY_FLAG_BIT = (
+    1 << bit for bit in range(4, 12))
 GOOD_COUNTS = range(63, 66)
 
 PINS = ("en", "fast", "cal", "p0", "p1", "pump_en", "band")

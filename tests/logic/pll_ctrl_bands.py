@@ -116,6 +116,7 @@ async def band_search_phases(dut):
     dut.address.value = 0
     dut.write_data.value = 0
     dut.write.value = 0
+    dut.duty_compare.value = 0
     Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start()
     feedback = SearchFeedback(dut, table(CORNERS[0]))
     cocotb.start_soon(feedback.run())

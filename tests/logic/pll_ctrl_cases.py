@@ -44,6 +44,7 @@ async def bring_up(dut, band_table, n, manual_band=None):
     dut.address.value = 0
     dut.write_data.value = 0
     dut.write.value = 0
+    dut.duty_compare.value = 0
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     feedback = Feedback(dut, band_table)
     cocotb.start_soon(feedback.run())
@@ -348,6 +349,7 @@ async def div_write_other_states(dut):
     assert state(dut) == STATE["PRESET"], f"state {state(dut)} after a write in CLOSE"
     await FallingEdge(dut.ref_clk)
     dut.write.value = 0
+    dut.duty_compare.value = 0
 
     await until_state(dut, "LOCKING", LOCK_LIMIT)
     await ClockCycles(dut.ref_clk, 40)

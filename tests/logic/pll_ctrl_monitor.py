@@ -30,7 +30,8 @@ FIRST_READ_LIMIT = 2 * WINDOW
 
 MONITOR_IDLE, MONITOR_ARM, MONITOR_OPEN, MONITOR_CLOSE = range(4)
 RUNNING_STATES = {STATE[name] for name in ("CLOSE", "LOCKING", "LOCKED", "FAULT")}
-OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault")
+OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault",
+           "duty_enable", "duty_swap", "duty_code")
 
 
 def record(group, key, value):
@@ -237,6 +238,7 @@ async def bring_up(dut, x, phase_ns=0):
     dut.address.value = 0
     dut.write_data.value = 0
     dut.write.value = 0
+    dut.duty_compare.value = 0
     dut.fb.value = 0
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     if phase_ns:

@@ -5,7 +5,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 from pll_ctrl_cases import record
 
 EDGES = 10
-OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault")
+OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault",
+           "duty_enable", "duty_swap", "duty_code")
 
 
 def unknown_bits(dut):
@@ -21,6 +22,7 @@ async def unknown_outputs_after_reset(dut):
     dut.address.value = 0
     dut.write_data.value = 0
     dut.write.value = 0
+    dut.duty_compare.value = 0
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start(start_high=False)
     await ClockCycles(dut.ref_clk, 3)
     await FallingEdge(dut.ref_clk)
