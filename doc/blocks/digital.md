@@ -118,7 +118,7 @@ With the pump as its load (pump bench, doc/blocks/pump.md), UP is 6.6 to 11.0 ps
 
 ## Controller
 
-pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search and the loop close, runs the lock and loss-of-lock detector and the frequency monitor, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
+pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search and the loop close, runs the lock and loss-of-lock detector, the frequency monitor and the duty monitor's conversions, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
 
 ### Ports
 
@@ -127,12 +127,16 @@ pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It seq
 | ref_clk | input | REF, 40 MHz, clocks everything except the two FB counters |
 | rst_n | input | asynchronous reset, active low, released on REF and on FB through two-flop synchronisers |
 | fb | input | divided clock from pll_core, asynchronous to REF during the search |
-| address[2:0], write_data[15:0], write | input | register port, sampled on the rising edge of REF |
+| address[3:0], write_data[15:0], write | input | register port, sampled on the rising edge of REF |
 | read_data[15:0] | output | the register at address, one REF cycle after address is presented |
 | en, fast, cal, p0, p1, pump_en | output | pll_core's EN, FAST, CAL, P0, P1 and PUMP_EN |
 | band[2:0] | output | B2..B0 |
 | div[4:0] | output | N4..N0, binary N |
 | locked, fault | output | state LOCKED, and FAULT_NOBAND, FAULT_NOFB or FAULT_NOLOCK |
+| duty_compare | input | the duty block's OUT, taken through two flops because it can resolve late near balance |
+| duty_enable | output | the duty block's EN, the DUTY_EN bit itself |
+| duty_swap | output | the duty block's SWAP, 0 while the duty monitor is off |
+| duty_code[6:0] | output | D6..D0, the DAC's trial code, 0 while the duty monitor is off |
 
 ### States
 
@@ -194,20 +198,45 @@ A window is dropped only by an accepted DIV write, by ENABLE low or by a reset. 
 
 The range is kept ordered. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused, the old value is kept and ERR is set. No count lies outside the reset range (0 to 0xFFFF), so with it only a stall raises the flag. To move the range past its present ends, the end on that side is written first (MON_HI before MON_LO when raising it).
 
+### Duty monitor
+
+The duty monitor measures the duty cycle of the clock at the pad through the duty block, which holds an RC averager of the pad clock (its output is the duty times VDD), a 7-bit DAC across VDD and a clocked comparator with an input swap. pll_ctrl runs a successive approximation over the DAC, once with SWAP low and once with SWAP high, and adds the two codes. duty_enable is the DUTY_EN bit of CTRL itself, so the block is powered exactly while the bit is set, and conversions run in every state of the sequencer from OFF to FAULT.
+
+DUTY_START REF cycles after DUTY_EN is set, the first trial code (64) is applied with SWAP low. Each bit's trial code is applied on a rising edge of REF and decided DUTY_SETTLE + 2 cycles later. The bit is kept when the averager is above the tap, which is OUT xor SWAP. After bit 0 the SWAP-low code is held, and SWAP rises on the same edge as the next trial code of 64, so a change of SWAP has the same settling as a new code. After bit 0 of the SWAP-high half, the sum of the two codes is written to DUTY, DUTY_FLAG is judged, and the next conversion starts at once with SWAP low.
+
+The comparator evaluates while REF is low and holds OUT from about 2 ns after REF falls until the next fall. OUT passes duty_compare_meta and duty_compare_sync, because a comparator near balance can resolve late. The decision read DUTY_SETTLE + 2 cycles after a trial code therefore comes from the evaluation that began at the REF fall DUTY_SETTLE - 1/2 cycles after the code, and no earlier evaluation can reach a decision. DUTY_START and DUTY_SETTLE are localparams of rtl/pll_ctrl.sv, 16 and 4 until the duty block's bench sets them.
+
+| Figure | REF cycles |
+|---|---|
+| DUTY_EN set to the first trial code | DUTY_START = 16 |
+| one bit | DUTY_SETTLE + 2 = 6 |
+| one conversion, 14 bits | 2 × 7 × (DUTY_SETTLE + 2) = 84 (2.1 µs) |
+| DUTY_EN set to the first DUTY update | DUTY_START + 84 = 100 (2.5 µs) |
+| DUTY update to update | 84 |
+
+DUTY is the reading in 1/128 of the period with one fractional bit, so it is 256 times the duty. The tap of code c lies at (c - 0.5)/128 of VDD (0 V for code 0), so without offset each half ends at the nearest code to 128 times the duty. A comparator offset moves the two halves by equal amounts in opposite directions and cancels in the sum. The half step is kept because the 7-bit step of 0.78 percentage points is close to the accuracy row of 1.0 point, and rounding the sum to 1/128 would add up to 0.39 points.
+
+A complete conversion whose DUTY is below 2 × DUTY_LO or above 2 × DUTY_HI sets DUTY_FLAG. Both ends lie inside the range, and the flag is sticky until STATUS is written with bit 11 set. No reading lies outside the reset range (0 to 127). The range is kept ordered as MON_LO and MON_HI are. A write of DUTY_LO above DUTY_HI, or of DUTY_HI below DUTY_LO, is refused, the old value is kept and ERR is set. The whole 16-bit word is compared, so a value above 127 is refused as well.
+
+Clearing DUTY_EN, or a reset, ends a conversion on that edge. duty_enable falls, duty_code and duty_swap return to 0, and DUTY and DUTY_FLAG keep their values (a reset clears them to 0). No flag is judged from the broken conversion, and the next DUTY_EN starts again with the DUTY_START wait. A CTRL write that keeps DUTY_EN set does not restart a conversion.
+
 ### Registers
 
 | Address | Register | Bits | Access | Reset |
 |---|---|---|---|---|
-| 0 | CTRL | [0] ENABLE, [1] START, [2] MANUAL | read, write | 0 |
+| 0 | CTRL | [0] ENABLE, [1] START, [2] MANUAL, [3] DUTY_EN | read, write | 0 |
 | 1 | DIV | [4:0] N, 14 to 18 | read, write | 18 |
 | 2 | BAND | [2:0] BAND_SET, [6:4] BAND_FOUND | BAND_SET read and write, BAND_FOUND read only | 0 |
-| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG, [10] FAULT_NOLOCK | read, and writing 1 clears LOST [5], ERR [8] and MON_FLAG [9] | 0 |
+| 3 | STATUS | [3:0] STATE, [4] LOCKED, [5] LOST, [6] FAULT_NOBAND, [7] FAULT_NOFB, [8] ERR, [9] MON_FLAG, [10] FAULT_NOLOCK, [11] DUTY_FLAG | read, and writing 1 clears LOST [5], ERR [8], MON_FLAG [9] and DUTY_FLAG [11] | 0 |
 | 4 | MON_LO | [15:0] lowest count inside the range | read, write (refused above MON_HI) | 0x0000 |
 | 5 | MON_HI | [15:0] highest count inside the range | read, write (refused below MON_LO) | 0xFFFF |
 | 6 | MON_COUNT | [15:0] FB count of the last complete monitor window, 0 after a stalled handshake | read only, writes ignored | 0 |
-| 7 | none | | read as 0 | 0 |
+| 7 | DUTY_LO | [6:0] lowest reading inside the range, in 1/128 of the period | read, write (refused above DUTY_HI or 127) | 0 |
+| 8 | DUTY_HI | [6:0] highest reading inside the range, in 1/128 of the period | read, write (refused below DUTY_LO or above 127) | 127 |
+| 9 | DUTY | [7:0] sum of the SWAP-low and SWAP-high codes of the last complete conversion, 256 times the duty | read only, writes ignored | 0 |
+| 10 to 15 | none | | read as 0 | 0 |
 
-A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO or MON_HI write.
+A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO, MON_HI, DUTY_LO or DUTY_HI write.
 
 ### Timing
 
@@ -228,7 +257,7 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 
 ### Verification
 
-The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs two cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED in one of the bands that model.select_band returns, with the V_REG (within 5 mV) of that band's model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
+The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs three cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED in one of the bands that model.select_band returns, with the V_REG (within 5 mV) of that band's model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
 
 | Case | What is checked |
 |---|---|
@@ -259,9 +288,24 @@ The bench prints failures (failed cases plus the yosys check), fault_detected (1
 
 Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
+pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/duty_comparator.py. The averager sits at the duty times VDD, the tap follows the DAC formula above and moves exponentially from its last value whenever duty_code changes, and the comparator adds an input offset. It evaluates at every REF fall on the tap reached at that instant and drives duty_compare 2 ns later. VDD is 1.8 V, the offset 8 mV and the time constant 10 ns until the duty block's bench gives its own figures. As an option, an evaluation that begins less than DUTY_SETTLE - 1/2 cycles after the last change of duty_code or duty_swap returns the wrong answer. The module reads DUTY_START and DUTY_SETTLE from pll_ctrl itself. A watcher follows the duty pins on every REF edge. duty_code and duty_swap must be 0 while duty_enable is low, the first trial code must come DUTY_START cycles after duty_enable rises, every later change of code or SWAP DUTY_SETTLE + 2 cycles after the last, and every reading 84 cycles after its first trial code. DUTY and DUTY_FLAG may change only on a reading (or a clear), and the flag may fall only on a STATUS write with bit 11.
+
+| Case | What is checked |
+|---|---|
+| reading, duty 40, 45, 50, 55 and 60 % with the offset +8 and -8 mV | two readings each with ENABLE low (state OFF), each within 1 of 256 times the duty, and DUTY read back through the port |
+| unsettled_decisions, the same ten | a reading with wrong answers from every evaluation that began before the settle, then one with the comparator put right, which must be equal and within 1 of 256 times the duty |
+| flag | DUTY_LO = 58 and DUTY_HI = 70 (45.3 to 54.7 %): 50 % leaves DUTY_FLAG clear, 56 % and 44 % set it, a STATUS write of bit 11 clears it and leaves ERR, and one of bits 5, 8 and 9 clears ERR and leaves it |
+| refused_range | DUTY_LO above DUTY_HI, DUTY_HI below DUTY_LO and either above 127 refused with ERR and the old value, equal ends accepted, DUTY read only, reset values 0 and 127, addresses 10 to 15 read as 0 |
+| broken_conversion, DUTY_EN low, DUTY_EN toggled, reset | a conversion broken in its SWAP-high half after the averager moved from 40 to 60 %: pins at 0 on that edge, DUTY and the cleared flag kept (0 after reset), no reading with DUTY_EN low, and the first reading after DUTY_EN is set again 100 cycles later at 60 % with the flag |
+| loop_states | DUTY_EN set in OFF, then START at N = 16 on the tt band table, lock, and FB stopped until FAULT: readings unbroken through OFF, BIAS, PRESET, SEARCH, CLOSE, LOCKING, LOCKED and FAULT, right in LOCKED and FAULT, and a CTRL write that keeps DUTY_EN leaves the conversion running |
+
+From `signoff sim signoff/pll.toml logic --out build/dutylogic_logic` (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1817 yosys cells (266 flops) and no yosys warning, in 24.6 s of CPU. The readings were 103, 115, 128, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (42 in each first conversion) every reading was the same as without them. loop_states took 19 readings. The reset test counts duty_enable, duty_swap and duty_code among its outputs.
+
+The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. The watcher finds bits 5 cycles apart, and unsettled_decisions reads 254 at 40 % with the wrong early answers against 103 without them.
+
 ### Monitor bench
 
-The monitor bench (`python3 -m pll.monitor_bench`, the signoff bench monitor, `make monitor`) builds pll_ctrl alone in Icarus with a time precision of 1 fs and runs tests/logic/pll_ctrl_monitor.py. FB is a clock driven by the bench at a set x = 1024 f_FB / f_REF, neither through the loop model nor through a divider. Its period is rounded to 2 fs, which keeps x within 1e-7 of the value asked for, and none of the periods is a simple fraction of REF, so the window phase moves from one window to the next. A new period takes effect at a falling edge of FB, so no edge is lost or added, and FB can also be stopped low at a falling edge. The bench keeps every period it has driven. Every case writes its N to DIV and starts with MANUAL and BAND_SET = 3 so that the search is skipped. FB within the lock detector's 63 to 65 counts reaches LOCKED, and FB further off stays in LOCKING, retries from PRESET and ends in FAULT_NOLOCK. N does not change FB, so in monitor_range the start of FB is offset by 3.1 ns × (N − 13) to give each N its own phase.
+The monitor bench (`python3 -m pll.monitor_bench`, the signoff bench monitor, `make monitor`) builds pll_ctrl alone in Icarus with a time precision of 1 fs and runs tests/logic/pll_ctrl_monitor.py with duty_compare held low and DUTY_EN clear. FB is a clock driven by the bench at a set x = 1024 f_FB / f_REF, neither through the loop model nor through a divider. Its period is rounded to 2 fs, which keeps x within 1e-7 of the value asked for, and none of the periods is a simple fraction of REF, so the window phase moves from one window to the next. A new period takes effect at a falling edge of FB, so no edge is lost or added, and FB can also be stopped low at a falling edge. The bench keeps every period it has driven. Every case writes its N to DIV and starts with MANUAL and BAND_SET = 3 so that the search is skipped. FB within the lock detector's 63 to 65 counts reaches LOCKED, and FB further off stays in LOCKING, retries from PRESET and ends in FAULT_NOLOCK. N does not change FB, so in monitor_range the start of FB is offset by 3.1 ns × (N − 13) to give each N its own phase.
 
 On every REF edge the bench follows the monitor's state, request, handshake, MON_COUNT and MON_FLAG and the sequencer's state, and it requires the following:
 - a read comes from a request of exactly 1024 REF cycles, and its count equals the FB rising edges that the bench drove while the request was high (either count is accepted for an edge that falls exactly on a request edge),
@@ -297,6 +341,8 @@ The bench prints flag_above and flag_below (1 only when MON_FLAG was set at ever
 | flag_stopped | 1 |
 | failures | 0 of 17 cases |
 | windows | 92 |
+
+With the duty monitor in pll_ctrl, `signoff sim signoff/pll.toml monitor --out build/dutylogic_monitor` gave the same figures, failures = 0 over the 17 cases and 92 windows, in 7.9 s of CPU.
 
 All 73 back-to-back reads in that run came 1030 cycles apart. The off_frequency windows counted 1075 and 1076 (fast_5), 973 and 973 (slow_5), 1331 and 1331 (fast_30) and 717 and 716 (slow_30). The window that spans the loss of lock in lock_lost counted 1032. In stopped_in_lock the close handshake stalled 687 cycles after FB stopped (the 624 cycles left in the window and 64 of handshake) and the arming stalled 64 cycles after that. In stopped_from_start the two stalls came 1089 cycles apart.
 

@@ -45,6 +45,7 @@ The register port (address, write_data, write) and every output are timed agains
 | Paths | Exception | Reason |
 |---|---|---|
 | from rst_n | max delay 6.7 ns, no hold | rst_n reaches only reset_meta and reset_n (REF) and fb_reset_meta and fb_reset_n (FB), which release the reset on their own clock |
+| from duty_compare | input delay 0 on REF, so the REF to *_meta/D bound below applies | the duty comparator's OUT can resolve late near balance, so it is taken as asynchronous into duty_compare_meta and duty_compare_sync |
 | REF to *_meta/D | max delay 6.7 ns without clock latency, no hold | window_request and monitor_request enter the two-flop synchronisers request_meta, request_sync and monitor_request_meta, monitor_request_sync |
 | FB to *_meta/D | max delay 6.7 ns without clock latency, no hold | fb_open and monitor_open enter ack_meta, ack_sync and monitor_ack_meta, monitor_ack_sync |
 | FB to measure_count, monitor_count and monitor_flag | max delay 25 ns without clock latency, no hold | the FB counts are held data, loaded two REF cycles after the open flag fell, and each count stopped one FB cycle before the flag fell |
@@ -71,21 +72,23 @@ pll/flow_bench.py is the command bench `flow` of signoff/pll.toml. It runs flow/
 
 ## Results
 
-The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench of the clean-clone CI run of commit d293831 (`signoff run signoff/pll.toml`, build/signoff/pll/spec/flow/tt/command.log, flow folder /tmp/pll_ctrl_flow_azm9orpt, 635 s of wall time and 898 s of CPU with eight jobs on the machine). This RTL holds the frequency monitor that counts from CLOSE on (DR18).
+The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench run `signoff sim signoff/pll.toml flow --out build/dutylogic_flow` (flow folder /tmp/pll_ctrl_flow_dwrujmum, 277 s of wall time and 442 s of CPU). This RTL holds the duty monitor's logic beside the frequency monitor.
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 1.494 | at least 0 |
-| hold_slack_slow_ns | 0.342 | at least 0 |
-| setup_slack_fast_ns | 5.019 | at least 0 |
-| hold_slack_fast_ns | 0.151 | at least 0 |
-| cell_count | 1961 | |
-| core_area_um2 | 14101 | |
-| die_area_um2 | 40893 (202.2 µm square) | |
-| utilisation_pct | 36.1 | |
+| setup_slack_slow_ns | 1.358 | at least 0 |
+| hold_slack_slow_ns | 0.371 | at least 0 |
+| setup_slack_fast_ns | 5.034 | at least 0 |
+| hold_slack_fast_ns | 0.168 | at least 0 |
+| cell_count | 2471 | |
+| core_area_um2 | 18052 | |
+| die_area_um2 | 50710 | |
+| utilisation_pct | 36.8 | |
 
-Of the 1961 cells, 210 are flops, 518 are tap cells and 22 are clock buffers (6_final.v and the flow's logs in the same folder). Synthesis gave 1364 cells. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns at the slow and fast corners, and there the worst setup path at the slow corner was the increment of monitor_fb_count in the FB domain and the worst hold check at both corners the removal of reset_n at window_timer. On the RTL of commit 0f69822, `make flow` (run folder /tmp/pll_ctrl_flow) gave the same figures as the flow bench to the last printed digit; it was not repeated on this RTL.
+Of the 2471 cells, 266 are flops, 664 are tap cells and 35 are clock buffers (6_final.v and 6_final.def in the same folder). Synthesis gave 1651 cells. The worst setup path at both corners is the increment of monitor_fb_count in the FB domain, and the worst hold check at both corners the removal of reset_n at window_request. duty_compare reaches duty_compare_meta in 0.35 ns at the slow corner against its 6.7 ns bound.
+
+The clean-clone CI run of d293831, on the RTL before the duty monitor, gave 1961 cells (210 flops, 518 tap cells), setup slack 1.494 and 5.019 ns and hold slack 0.342 and 0.151 ns at the slow and fast corners, and 0 route violations (build/signoff/pll/spec/flow/tt/command.log of that run, flow folder /tmp/pll_ctrl_flow_azm9orpt). The duty monitor adds 56 flops and about 490 cells, a quarter of them tap cells for the larger core, and moves no slack by more than 0.14 ns. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns.
 
 ![Routed pll_ctrl](../plots/pll_ctrl_layout.png)
 
