@@ -129,6 +129,12 @@ class Feedback:
         return any(state == name for _, state in self.history)
 
 
+def hold_in_reset(dut):
+    """Reset asserted and every other input of pll_ctrl but ref_clk driven low."""
+    for name in ("rst_n", "fb", "address", "write_data", "write", "duty_compare"):
+        getattr(dut, name).value = 0
+
+
 async def write_register(dut, name, value):
     await FallingEdge(dut.ref_clk)
     dut.address.value = ADDRESS[name]
@@ -144,6 +150,18 @@ async def read_register(dut, name):
     await RisingEdge(dut.ref_clk)
     await ReadOnly()
     return int(dut.read_data.value)
+
+
+async def refused_write(dut, name, value, kept, refused):
+    """Writes value to name and returns a miss, or None when the register then reads kept and ERR is set
+    exactly when refused. ERR is cleared afterwards."""
+    await write_register(dut, name, value)
+    read = await read_register(dut, name)
+    error = bool(await read_register(dut, "STATUS") & ERR_BIT)
+    await write_register(dut, "STATUS", ERR_BIT)
+    if read != kept or error != refused:
+        return f"{name} = {value}: reads {read}, ERR {int(error)}"
+    return None
 
 
 async def wait_for(dut, condition, limit):

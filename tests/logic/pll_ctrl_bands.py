@@ -7,7 +7,8 @@ import numpy
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, ValueChange, with_timeout
 
-from feedback import ENABLE, PERIOD_PS, START, STATE, STATES, Feedback, table, wait_for, write_register
+from feedback import (ENABLE, PERIOD_PS, START, STATE, STATES, Feedback, hold_in_reset, table, wait_for,
+                      write_register)
 from pll import model
 
 # the band tables that the pytest running this module names
@@ -111,12 +112,7 @@ async def search_once(dut, feedback, n, ceilings):
 async def band_search_phases(dut):
     """Every committed band table at N = 14 to 18, each window counting the floor or the ceiling."""
     assert CORNERS, "no band tables named in $BAND_SEARCH_CORNERS"
-    dut.rst_n.value = 0
-    dut.fb.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write.value = 0
-    dut.duty_compare.value = 0
+    hold_in_reset(dut)
     Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start()
     feedback = SearchFeedback(dut, table(CORNERS[0]))
     cocotb.start_soon(feedback.run())

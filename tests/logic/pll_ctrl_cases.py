@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from feedback import (ENABLE, ERR_BIT, GOOD_COUNTS, LOCKED_BIT, LOST_BIT, MANUAL, NOBAND_BIT, NOFB_BIT, NOLOCK_BIT,
-                      START, STATE, Feedback, read_register, table, wait_for, write_register)
+                      START, STATE, Feedback, hold_in_reset, read_register, table, wait_for, write_register)
 from pll import model
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -39,12 +39,7 @@ def record(name, value):
 
 
 async def bring_up(dut, band_table, n, manual_band=None):
-    dut.rst_n.value = 0
-    dut.fb.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write.value = 0
-    dut.duty_compare.value = 0
+    hold_in_reset(dut)
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     feedback = Feedback(dut, band_table)
     cocotb.start_soon(feedback.run())
@@ -349,7 +344,6 @@ async def div_write_other_states(dut):
     assert state(dut) == STATE["PRESET"], f"state {state(dut)} after a write in CLOSE"
     await FallingEdge(dut.ref_clk)
     dut.write.value = 0
-    dut.duty_compare.value = 0
 
     await until_state(dut, "LOCKING", LOCK_LIMIT)
     await ClockCycles(dut.ref_clk, 40)

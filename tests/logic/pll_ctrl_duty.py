@@ -4,7 +4,8 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from duty_comparator import OFFSET, DutyComparator, resolved
 from feedback import (DUTY_EN, DUTY_FLAG_BIT, ENABLE, ERR_BIT, LOST_BIT, MANUAL, MON_FLAG_BIT, PERIOD_PS, START,
-                      STATE, Feedback, read_register, table, wait_for, write_register)
+                      STATE, Feedback, hold_in_reset, read_register, refused_write, table, wait_for,
+                      write_register)
 
 PERIOD_NS = PERIOD_PS / 1000
 BITS = 7
@@ -117,12 +118,7 @@ class Watch:
 
 
 async def bring_up(dut, duty, offset=OFFSET, wrong_before_ns=None):
-    dut.rst_n.value = 0
-    dut.fb.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write.value = 0
-    dut.duty_compare.value = 0
+    hold_in_reset(dut)
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     comparator = DutyComparator(dut, duty, offset, wrong_before_ns)
     cocotb.start_soon(comparator.run())
@@ -259,28 +255,13 @@ async def flag(dut):
 async def refused_range(dut):
     await bring_up(dut, INSIDE)
     misses = []
-
-    async def attempt(name, value, kept, refused):
-        await write_register(dut, name, value)
-        read = await read_register(dut, name)
-        error = bool(await read_register(dut, "STATUS") & ERR_BIT)
-        if read != kept or error != refused:
-            misses.append(f"{name} = {value}: reads {read}, ERR {int(error)}")
-        await write_register(dut, "STATUS", ERR_BIT)
-
     if (await read_register(dut, "DUTY_LO"), await read_register(dut, "DUTY_HI")) != (0, 127):
         misses.append("DUTY_LO and DUTY_HI not 0 and 127 after reset")
-    await attempt("DUTY_HI", HIGH, HIGH, False)
-    await attempt("DUTY_LO", LOW, LOW, False)
-    await attempt("DUTY_LO", HIGH + 1, LOW, True)
-    await attempt("DUTY_HI", LOW - 1, HIGH, True)
-    await attempt("DUTY_LO", HIGH, HIGH, False)
-    await attempt("DUTY_HI", HIGH - 1, HIGH, True)
-    await attempt("DUTY_LO", LOW, LOW, False)
-    await attempt("DUTY_HI", 0x80 | HIGH, HIGH, True)
-    await attempt("DUTY_LO", 0x8000 | LOW, LOW, True)
-    await attempt("DUTY_HI", 127, 127, False)
-    await attempt("DUTY", 0x55, 0, False)
+    attempts = (("DUTY_HI", HIGH, HIGH, False), ("DUTY_LO", LOW, LOW, False), ("DUTY_LO", HIGH + 1, LOW, True),
+                ("DUTY_HI", LOW - 1, HIGH, True), ("DUTY_LO", HIGH, HIGH, False), ("DUTY_HI", HIGH - 1, HIGH, True),
+                ("DUTY_LO", LOW, LOW, False), ("DUTY_HI", 0x80 | HIGH, HIGH, True),
+                ("DUTY_LO", 0x8000 | LOW, LOW, True), ("DUTY_HI", 127, 127, False), ("DUTY", 0x55, 0, False))
+    misses += [miss for attempt in attempts if (miss := await refused_write(dut, *attempt))]
     for address in range(10, 16):
         await write_register(dut, "CTRL", 0xFFF0)
         if await read_address(dut, address):
@@ -346,6 +327,15 @@ async def broken_conversion(dut, cause):
 
 # conversions with the loop running, through LOCKED and FAULT
 
+async def reading_in(comparator, watch, state, duty):
+    """A reading in state from a conversion that began after the averager moved to duty."""
+    comparator.duty = duty
+    await watch.next_reading()
+    found = await watch.next_reading()
+    if found is None or found["state"] != STATE[state] or abs(reading_error(found["value"], duty)) > 1:
+        watch.miss(f"reading in {state} {found}")
+
+
 @cocotb.test()
 async def loop_states(dut):
     """DUTY_EN is set with ENABLE and START, the loop locks at N = 16 on the tt band table, and FB is then
@@ -359,20 +349,12 @@ async def loop_states(dut):
     await write_register(dut, "CTRL", ENABLE | START | DUTY_EN)
     cycles = await wait_for(dut, lambda: int(dut.state.value) == STATE["LOCKED"], LOCK_LIMIT)
     assert cycles is not None, f"no lock within {LOCK_LIMIT} cycles, states {feedback.history[-8:]}"
-    comparator.duty = DUTIES[3]
-    await watch.next_reading()
-    found = await watch.next_reading()
-    if found is None or found["state"] != STATE["LOCKED"] or abs(reading_error(found["value"], DUTIES[3])) > 1:
-        watch.miss(f"reading in LOCKED {found}")
+    await reading_in(comparator, watch, "LOCKED", DUTIES[3])
 
     feedback.stopped = True
     cycles = await wait_for(dut, lambda: int(dut.state.value) == STATE["FAULT"], FAULT_LIMIT)
     assert cycles is not None, f"no FAULT within {FAULT_LIMIT} cycles of FB stopping"
-    comparator.duty = DUTIES[2]
-    await watch.next_reading()
-    found = await watch.next_reading()
-    if found is None or found["state"] != STATE["FAULT"] or abs(reading_error(found["value"], DUTIES[2])) > 1:
-        watch.miss(f"reading in FAULT {found}")
+    await reading_in(comparator, watch, "FAULT", DUTIES[2])
 
     # a CTRL write that keeps DUTY_EN set leaves the conversion running
     await write_register(dut, "CTRL", ENABLE | MANUAL | DUTY_EN)

@@ -7,7 +7,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge, Time
 from cocotb.utils import get_sim_time
 
 from feedback import (ENABLE, ERR_BIT, LOST_BIT, MANUAL, MON_FLAG_BIT, NOFB_BIT, NOLOCK_BIT, START, STATE, STATES,
-                      read_register, wait_for, write_register)
+                      hold_in_reset, read_register, refused_write, wait_for, write_register)
 from pll.monitor_bench import DIVIDES, OFF_PERCENT, WINDOW, rising_edges
 
 REF_PERIOD_FS = 25_000_000
@@ -234,12 +234,7 @@ class Watch:
 
 async def bring_up(dut, x, phase_ns=0):
     """REF, and FB at x unless x is None, which leaves FB low from time zero."""
-    dut.rst_n.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write.value = 0
-    dut.duty_compare.value = 0
-    dut.fb.value = 0
+    hold_in_reset(dut)
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     if phase_ns:
         await Timer(phase_ns, unit="ns")
@@ -607,22 +602,8 @@ async def reset_mid_window(dut):
 @cocotb.test()
 async def refused_range(dut):
     await bring_up(dut, 1024.3)
-    misses = []
-
-    async def attempt(name, value, kept, refused):
-        await write_register(dut, name, value)
-        read = await read_register(dut, name)
-        error = bool(await read_register(dut, "STATUS") & ERR_BIT)
-        if read != kept or error != refused:
-            misses.append(f"{name} = {value}: reads {read}, ERR {int(error)}")
-        await write_register(dut, "STATUS", ERR_BIT)
-
-    await attempt("MON_HI", HIGH, HIGH, False)
-    await attempt("MON_LO", LOW, LOW, False)
-    await attempt("MON_LO", HIGH + 1, LOW, True)
-    await attempt("MON_HI", LOW - 1, HIGH, True)
-    await attempt("MON_LO", HIGH, HIGH, False)
-    await attempt("MON_HI", HIGH - 1, HIGH, True)
-    await attempt("MON_HI", HIGH, HIGH, False)
-    await attempt("MON_COUNT", 0x1234, 0, False)
+    attempts = (("MON_HI", HIGH, HIGH, False), ("MON_LO", LOW, LOW, False), ("MON_LO", HIGH + 1, LOW, True),
+                ("MON_HI", LOW - 1, HIGH, True), ("MON_LO", HIGH, HIGH, False), ("MON_HI", HIGH - 1, HIGH, True),
+                ("MON_HI", HIGH, HIGH, False), ("MON_COUNT", 0x1234, 0, False))
+    misses = [miss for attempt in attempts if (miss := await refused_write(dut, *attempt))]
     assert not misses, "; ".join(misses)

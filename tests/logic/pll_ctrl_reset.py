@@ -2,6 +2,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
+from feedback import hold_in_reset
 from pll_ctrl_cases import record
 
 EDGES = 10
@@ -17,12 +18,7 @@ def unknown_bits(dut):
 @cocotb.test()
 async def unknown_outputs_after_reset(dut):
     record("unknown_outputs", -1)
-    dut.rst_n.value = 0
-    dut.fb.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write.value = 0
-    dut.duty_compare.value = 0
+    hold_in_reset(dut)
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start(start_high=False)
     await ClockCycles(dut.ref_clk, 3)
     await FallingEdge(dut.ref_clk)
