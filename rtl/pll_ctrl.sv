@@ -50,15 +50,15 @@ module pll_ctrl (
     // about 1/20 of REF (50 counts a window), far under any range in use. Such an FB is taken as stopped.
     localparam logic [10:0] LAST_MONITOR_HANDSHAKE = 11'd63;
 
-    // duty monitor waits, set by the duty block's bench
-    localparam logic [4:0] DUTY_START = 5'd16;
-    localparam logic [4:0] DUTY_SETTLE = 5'd4;
+    // duty monitor waits, set by the duty block's bench. duty_timer holds up to 1023 cycles.
+    localparam logic [9:0] DUTY_START = 10'd16;
+    localparam logic [9:0] DUTY_SETTLE = 10'd4;
 
     // a bit is decided DUTY_SETTLE + 2 cycles after its trial code, because OUT passes duty_compare_meta and
     // duty_compare_sync first. The decision is then the one whose evaluation began at the REF fall
     // DUTY_SETTLE - 1/2 cycles after the code, and never an earlier one.
-    localparam logic [4:0] LAST_DUTY_WAIT = DUTY_START - 5'd1;
-    localparam logic [4:0] LAST_DUTY_BIT_CYCLE = DUTY_SETTLE + 5'd1;
+    localparam logic [9:0] LAST_DUTY_WAIT = DUTY_START - 10'd1;
+    localparam logic [9:0] LAST_DUTY_BIT_CYCLE = DUTY_SETTLE + 10'd1;
 
     typedef enum logic [3:0] {
         OFF     = 4'd0,
@@ -144,7 +144,7 @@ module pll_ctrl (
     // duty monitor
     duty_t       duty;
     logic        duty_run;
-    logic [4:0]  duty_timer;
+    logic [9:0]  duty_timer;
     logic [6:0]  duty_trial;
     logic [6:0]  duty_first;
     logic [7:0]  duty_reading;
@@ -493,7 +493,7 @@ module pll_ctrl (
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
             duty <= DUTY_IDLE;
-            duty_timer <= 5'd0;
+            duty_timer <= 10'd0;
             duty_trial <= 7'd0;
             duty_code <= 7'd0;
             duty_swap <= 1'b0;
@@ -513,23 +513,23 @@ module pll_ctrl (
                 case (duty)
                     DUTY_IDLE: begin
                         duty <= DUTY_WAIT;
-                        duty_timer <= 5'd0;
+                        duty_timer <= 10'd0;
                     end
 
                     DUTY_WAIT:
                         if (duty_timer == LAST_DUTY_WAIT) begin
                             duty <= DUTY_CONVERT;
-                            duty_timer <= 5'd0;
+                            duty_timer <= 10'd0;
                             duty_trial <= 7'b1000000;
                             duty_code <= 7'b1000000;
                         end else
-                            duty_timer <= duty_timer + 5'd1;
+                            duty_timer <= duty_timer + 10'd1;
 
                     DUTY_CONVERT:
                         if (duty_timer != LAST_DUTY_BIT_CYCLE)
-                            duty_timer <= duty_timer + 5'd1;
+                            duty_timer <= duty_timer + 10'd1;
                         else begin
-                            duty_timer <= 5'd0;
+                            duty_timer <= 10'd0;
                             if (!duty_trial[0]) begin
                                 duty_trial <= duty_trial >> 1;
                                 duty_code <= duty_kept | (duty_trial >> 1);

@@ -204,7 +204,7 @@ The duty monitor measures the duty cycle of the clock at the pad through the dut
 
 DUTY_START REF cycles after DUTY_EN is set, the first trial code (64) is applied with SWAP low. Each bit's trial code is applied on a rising edge of REF and decided DUTY_SETTLE + 2 cycles later. The bit is kept when the averager is above the tap, which is OUT xor SWAP. After bit 0 the SWAP-low code is held, and SWAP rises on the same edge as the next trial code of 64, so a change of SWAP has the same settling as a new code. After bit 0 of the SWAP-high half, the sum of the two codes is written to DUTY, DUTY_FLAG is judged, and the next conversion starts at once with SWAP low.
 
-The comparator evaluates while REF is low and holds OUT from about 2 ns after REF falls until the next fall. OUT passes duty_compare_meta and duty_compare_sync, because a comparator near balance can resolve late. The decision read DUTY_SETTLE + 2 cycles after a trial code therefore comes from the evaluation that began at the REF fall DUTY_SETTLE - 1/2 cycles after the code, and no earlier evaluation can reach a decision. DUTY_START and DUTY_SETTLE are localparams of rtl/pll_ctrl.sv, 16 and 4 until the duty block's bench sets them.
+The comparator evaluates while REF is low and holds OUT from about 2 ns after REF falls until the next fall. OUT passes duty_compare_meta and duty_compare_sync, because a comparator near balance can resolve late. The decision read DUTY_SETTLE + 2 cycles after a trial code therefore comes from the evaluation that began at the REF fall DUTY_SETTLE - 1/2 cycles after the code, and no earlier evaluation can reach a decision. DUTY_START and DUTY_SETTLE are localparams of rtl/pll_ctrl.sv, 16 and 4 until the duty block's bench sets them. duty_timer has 10 bits, so DUTY_START may be raised to 1023 and DUTY_SETTLE to 1022 without other changes.
 
 | Figure | REF cycles |
 |---|---|
@@ -217,6 +217,8 @@ The comparator evaluates while REF is low and holds OUT from about 2 ns after RE
 DUTY is the reading in 1/128 of the period with one fractional bit, so it is 256 times the duty. The tap of code c lies at (c - 0.5)/128 of VDD (0 V for code 0), so without offset each half ends at the nearest code to 128 times the duty. A comparator offset moves the two halves by equal amounts in opposite directions and cancels in the sum. The half step is kept because the 7-bit step of 0.78 percentage points is close to the accuracy row of 1.0 point, and rounding the sum to 1/128 would add up to 0.39 points.
 
 A complete conversion whose DUTY is below 2 × DUTY_LO or above 2 × DUTY_HI sets DUTY_FLAG. Both ends lie inside the range, and the flag is sticky until STATUS is written with bit 11 set. No reading lies outside the reset range (0 to 127). The range is kept ordered as MON_LO and MON_HI are. A write of DUTY_LO above DUTY_HI, or of DUTY_HI below DUTY_LO, is refused, the old value is kept and ERR is set. The whole 16-bit word is compared, so a value above 127 is refused as well.
+
+In OFF the oscillator's level shifter is parked and the pad rests at a rail, so a conversion there reads 0 or 254 and raises DUTY_FLAG against any range narrower than the reset range. To judge the locked clock alone, DUTY_FLAG is cleared after the second DUTY update that follows LOCKED, because the first can come from a conversion that began before it.
 
 Clearing DUTY_EN, or a reset, ends a conversion on that edge. duty_enable falls, duty_code and duty_swap return to 0, and DUTY and DUTY_FLAG keep their values (a reset clears them to 0). No flag is judged from the broken conversion, and the next DUTY_EN starts again with the DUTY_START wait. A CTRL write that keeps DUTY_EN set does not restart a conversion.
 
@@ -299,7 +301,7 @@ pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/
 | broken_conversion, DUTY_EN low, DUTY_EN toggled, reset | a conversion broken in its SWAP-high half after the averager moved from 40 to 60 %: pins at 0 on that edge, DUTY and the cleared flag kept (0 after reset), no reading with DUTY_EN low, and the first reading after DUTY_EN is set again 100 cycles later at 60 % with the flag |
 | loop_states | DUTY_EN set in OFF, then START at N = 16 on the tt band table, lock, and FB stopped until FAULT: readings unbroken through OFF, BIAS, PRESET, SEARCH, CLOSE, LOCKING, LOCKED and FAULT, right in LOCKED and FAULT, and a CTRL write that keeps DUTY_EN leaves the conversion running |
 
-From `signoff sim signoff/pll.toml logic --out build/dutylogic_logic` (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1817 yosys cells (266 flops) and no yosys warning, in 28.3 s of CPU. The readings were 103, 115, 128, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (42 in each first conversion) every reading was the same as without them. loop_states took 19 readings. The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
+From `signoff sim signoff/pll.toml logic --out build/dutylogic_logic` (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1840 yosys cells (271 flops) and no yosys warning, in 27.8 s of CPU. The readings were 103, 115, 128, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (42 in each first conversion) every reading was the same as without them. loop_states took 19 readings. The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
 
 The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. The watcher finds bits 5 cycles apart, and unsettled_decisions reads 254 at 40 % with the wrong early answers against 103 without them. Applied with `git apply` to a copy of commit dff8293 outside the repository, it gave failures = 25 (`signoff sim signoff/pll.toml logic --out build/dutylogic_early_read` in that copy), so it fails the row logic_bench, and signoff/pll.toml lists it among the faults.
 
@@ -342,7 +344,7 @@ The bench prints flag_above and flag_below (1 only when MON_FLAG was set at ever
 | failures | 0 of 17 cases |
 | windows | 92 |
 
-With the duty monitor in pll_ctrl, `signoff sim signoff/pll.toml monitor --out build/dutylogic_monitor` gave the same figures, failures = 0 over the 17 cases and 92 windows, in 7.5 s of CPU.
+With the duty monitor in pll_ctrl, `signoff sim signoff/pll.toml monitor --out build/dutylogic_monitor` gave the same figures, failures = 0 over the 17 cases and 92 windows, in 8.9 s of CPU.
 
 All 73 back-to-back reads in that run came 1030 cycles apart. The off_frequency windows counted 1075 and 1076 (fast_5), 973 and 973 (slow_5), 1331 and 1331 (fast_30) and 717 and 716 (slow_30). The window that spans the loss of lock in lock_lost counted 1032. In stopped_in_lock the close handshake stalled 687 cycles after FB stopped (the 624 cycles left in the window and 64 of handshake) and the arming stalled 64 cycles after that. In stopped_from_start the two stalls came 1089 cycles apart.
 
