@@ -8,9 +8,11 @@ PERIOD_PS = 25000
 STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "REACH", "CLOSE", "LOCKING", "LOCKED", "FAULT")
 STATE = {name: code for code, name in enumerate(STATES)}
 
-ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6}
-ENABLE, START, MANUAL = 1, 2, 4
-LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT, NOLOCK_BIT = (1 << bit for bit in range(4, 11))
+ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6, "DUTY_LO": 7,
+           "DUTY_HI": 8, "DUTY": 9}
+ENABLE, START, MANUAL, DUTY_EN = 1, 2, 4, 8
+LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT, NOLOCK_BIT, DUTY_FLAG_BIT = (
+    1 << bit for bit in range(4, 12))
 GOOD_COUNTS = range(63, 66)
 
 PINS = ("en", "fast", "cal", "p0", "p1", "pump_en", "band")
@@ -127,6 +129,12 @@ class Feedback:
         return any(state == name for _, state in self.history)
 
 
+def hold_in_reset(dut):
+    """Reset asserted and every other input of pll_ctrl but ref_clk driven low."""
+    for name in ("rst_n", "fb", "address", "write_data", "write", "duty_compare"):
+        getattr(dut, name).value = 0
+
+
 async def write_register(dut, name, value):
     await FallingEdge(dut.ref_clk)
     dut.address.value = ADDRESS[name]
@@ -142,6 +150,18 @@ async def read_register(dut, name):
     await RisingEdge(dut.ref_clk)
     await ReadOnly()
     return int(dut.read_data.value)
+
+
+async def refused_write(dut, name, value, kept, refused):
+    """Writes value to name and returns a miss, or None when the register then reads kept and ERR is set
+    exactly when refused. ERR is cleared afterwards."""
+    await write_register(dut, name, value)
+    read = await read_register(dut, name)
+    error = bool(await read_register(dut, "STATUS") & ERR_BIT)
+    await write_register(dut, "STATUS", ERR_BIT)
+    if read != kept or error != refused:
+        return f"{name} = {value}: reads {read}, ERR {int(error)}"
+    return None
 
 
 async def wait_for(dut, condition, limit):

@@ -9,7 +9,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from feedback import (ENABLE, ERR_BIT, GOOD_COUNTS, LOCKED_BIT, LOST_BIT, MANUAL, NOBAND_BIT, NOFB_BIT, NOLOCK_BIT,
-                      START, STATE, Feedback, read_register, table, wait_for, write_register)
+                      START, STATE, Feedback, hold_in_reset, read_register, table, wait_for, write_register)
 from pll import model
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -39,11 +39,7 @@ def record(name, value):
 
 
 async def bring_up(dut, band_table, n, manual_band=None):
-    dut.rst_n.value = 0
-    dut.fb.value = 0
-    dut.address.value = 0
-    dut.write_data.value = 0
-    dut.write.value = 0
+    hold_in_reset(dut)
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     feedback = Feedback(dut, band_table)
     cocotb.start_soon(feedback.run())
