@@ -50,9 +50,15 @@ module pll_ctrl (
     // about 1/20 of REF (50 counts a window), far under any range in use. Such an FB is taken as stopped.
     localparam logic [10:0] LAST_MONITOR_HANDSHAKE = 11'd63;
 
-    // duty monitor waits, set by the duty block's bench. duty_timer holds up to 1023 cycles.
+    // duty monitor waits. A half-scale step of the duty block's tap settles to a quarter step in 303 ns at
+    // ss and -40 C, within the 13.5 cycles before its decision. duty_timer holds up to 1023 cycles.
     localparam logic [9:0] DUTY_START = 10'd16;
-    localparam logic [9:0] DUTY_SETTLE = 10'd4;
+    localparam logic [9:0] DUTY_SETTLE = 10'd14;
+
+    // the pad's mean voltage, which the duty block averages, lies 0.41 to 0.57 % of the period below its
+    // duty at the vdd/2 crossings, as the driver's rising edge ends in a longer tail than its falling one,
+    // so the reading gains one 1/256 step besides the one that centres the two codes' floors
+    localparam logic [8:0] DUTY_EDGE = 9'd1;
 
     // a bit is decided DUTY_SETTLE + 2 cycles after its trial code, because OUT passes duty_compare_meta and
     // duty_compare_sync first. The decision is then the one whose evaluation began at the REF fall
@@ -153,6 +159,7 @@ module pll_ctrl (
     logic        duty_above;
     logic [6:0]  duty_kept;
     logic [7:0]  duty_sum;
+    logic [8:0]  duty_total;
 
     // fb domain
     logic       fb_reset_meta, fb_reset_n;
@@ -488,7 +495,8 @@ module pll_ctrl (
     assign duty_run = write_ctrl ? write_data[3] : duty_enable;
     assign duty_above = duty_compare_sync ^ duty_swap;
     assign duty_kept = duty_above ? duty_code : duty_code & ~duty_trial;
-    assign duty_sum = {1'b0, duty_first} + {1'b0, duty_kept};
+    assign duty_total = {2'b0, duty_first} + {2'b0, duty_kept} + 9'd1 + DUTY_EDGE;
+    assign duty_sum = duty_total[8] ? 8'hff : duty_total[7:0];
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin

@@ -17,10 +17,11 @@ class Signal:
 
 def test_taps():
     assert tap_voltage(0) == 0.0
-    assert tap_voltage(1) == pytest.approx(0.5 / 128 * 1.8)
-    assert tap_voltage(64) == pytest.approx(63.5 / 128 * 1.8)
-    assert tap_voltage(127) == pytest.approx(126.5 / 128 * 1.8)
-    assert tap_voltage(64, vdd=1.71) == pytest.approx(63.5 / 128 * 1.71)
+    assert tap_voltage(1) == pytest.approx(1 / 128 * 1.8)
+    assert tap_voltage(64) == pytest.approx(0.9)
+    assert tap_voltage(127) == pytest.approx(127 / 128 * 1.8)
+    assert tap_voltage(64, vdd=1.71) == pytest.approx(0.855)
+    assert duty_comparator.average(0.5) == pytest.approx((0.5 - duty_comparator.EDGE) * 1.8)
 
 
 @pytest.mark.parametrize("code", [-1, 128])
@@ -59,7 +60,7 @@ def test_comparator_evaluates_the_tap_reached():
     target = tap_voltage(64)
     assert comparator.tap(10.0) == pytest.approx(target * (1 - math.exp(-10.0 / duty_comparator.TAU_NS)))
 
-    # 0.9 V against a tap still far below it, then settled just under it
+    # the averager at 0.892 V against a tap still far below it, then settled above it
     assert comparator.evaluate(1.0) == 1
     comparator.follow(65, 0, 100.0)
     assert comparator.evaluate(101.0) == 1
@@ -67,16 +68,16 @@ def test_comparator_evaluates_the_tap_reached():
 
 
 def test_comparator_is_wrong_only_before_the_settle():
-    comparator = DutyComparator(None, duty=0.5, offset=0.0, wrong_before_ns=87.5)
-    comparator.follow(65, 0, 0.0)
-    assert comparator.evaluate(62.5) == 1
-    assert comparator.evaluate(87.5) == 0
+    comparator = DutyComparator(None, duty=0.5, offset=0.0, wrong_before_ns=400.0)
+    comparator.follow(66, 0, 0.0)
+    assert comparator.evaluate(350.0) == 1
+    assert comparator.evaluate(400.0) == 0
     assert comparator.wrong == 1
 
     # a change of SWAP alone restarts the count
-    comparator.follow(65, 1, 200.0)
-    assert comparator.evaluate(212.5) == 0
-    assert comparator.evaluate(287.5) == 1
+    comparator.follow(66, 1, 1000.0)
+    assert comparator.evaluate(1100.0) == 0
+    assert comparator.evaluate(1400.0) == 1
     assert comparator.wrong == 2
 
 

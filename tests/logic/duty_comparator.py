@@ -3,19 +3,22 @@ import math
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-# duty block as pll_ctrl sees it, until the analog bench gives its own figures
+# duty block as pll_ctrl sees it, from the duty bench (schematic): the widest code split of the tt mismatch
+# samples (5 steps, codes 67 and 62 at 50 %), the tap's settling at ss_hot (250 ns to a quarter step of a
+# half-scale step), and the pad's mean below its crossing duty (0.41 to 0.57 points)
 VDD = 1.8
-OFFSET = 8e-3
-TAU_NS = 10.0
+OFFSET = 35e-3
+TAU_NS = 45.0
+EDGE = 0.0045
 OUTPUT_DELAY_NS = 2.0
 STEPS = 128
 
 
 def tap_voltage(code, vdd=VDD):
-    """The DAC's tap for code 0 to 127, half a step under code/128 of VDD, and 0 V for code 0."""
+    """The DAC's tap for code 0 to 127, code/128 of VDD."""
     if not 0 <= code < STEPS:
         raise ValueError(f"DAC code {code} outside 0 to {STEPS - 1}")
-    return 0.0 if code == 0 else (code - 0.5) / STEPS * vdd
+    return code / STEPS * vdd
 
 
 def settling(start, target, elapsed_ns, tau_ns=TAU_NS):
@@ -23,6 +26,11 @@ def settling(start, target, elapsed_ns, tau_ns=TAU_NS):
     if elapsed_ns < 0:
         raise ValueError(f"negative settling time {elapsed_ns} ns")
     return target + (start - target) * math.exp(-elapsed_ns / tau_ns)
+
+
+def average(duty, vdd=VDD):
+    """The averager's output for a pad clock of duty at its vdd/2 crossings."""
+    return (duty - EDGE) * vdd
 
 
 def compare(average, tap, swap, offset=OFFSET):
@@ -62,7 +70,7 @@ class DutyComparator:
         self.code, self.swap = code, swap
 
     def evaluate(self, now_ns):
-        out = compare(self.duty * VDD, self.tap(now_ns), self.swap, self.offset)
+        out = compare(average(self.duty), self.tap(now_ns), self.swap, self.offset)
         self.evaluations += 1
         if self.wrong_before_ns is not None and now_ns - self.applied_ns < self.wrong_before_ns:
             self.wrong += 1

@@ -204,17 +204,17 @@ The duty monitor measures the duty cycle of the clock at the pad through the dut
 
 DUTY_START REF cycles after DUTY_EN is set, the first trial code (64) is applied with SWAP low. Each bit's trial code is applied on a rising edge of REF and decided DUTY_SETTLE + 2 cycles later. The bit is kept when the averager is above the tap, which is OUT xor SWAP. After bit 0 the SWAP-low code is held, and SWAP rises on the same edge as the next trial code of 64, so a change of SWAP has the same settling as a new code. After bit 0 of the SWAP-high half, the sum of the two codes is written to DUTY, DUTY_FLAG is judged, and the next conversion starts at once with SWAP low.
 
-The comparator evaluates while REF is low and holds OUT from about 2 ns after REF falls until the next fall. OUT passes duty_compare_meta and duty_compare_sync, because a comparator near balance can resolve late. The decision read DUTY_SETTLE + 2 cycles after a trial code therefore comes from the evaluation that began at the REF fall DUTY_SETTLE - 1/2 cycles after the code, and no earlier evaluation can reach a decision. DUTY_START and DUTY_SETTLE are localparams of rtl/pll_ctrl.sv, 16 and 4 until the duty block's bench sets them. duty_timer has 10 bits, so DUTY_START may be raised to 1023 and DUTY_SETTLE to 1022 without other changes.
+The comparator evaluates while REF is low and holds OUT from about 2 ns after REF falls until the next fall. OUT passes duty_compare_meta and duty_compare_sync, because a comparator near balance can resolve late. The decision read DUTY_SETTLE + 2 cycles after a trial code therefore comes from the evaluation that began at the REF fall DUTY_SETTLE - 1/2 cycles after the code, and no earlier evaluation can reach a decision. DUTY_START and DUTY_SETTLE are localparams of rtl/pll_ctrl.sv, 16 and 14. A half-scale step of the duty block's tap settles to a quarter step in 249.6 ns at ss_hot and 302.5 ns at ss and -40 °C (duty bench, schematic), within the 13.5 cycles (337.5 ns) before its decision, and the duty bench's row duty_settle holds that bound. duty_timer has 10 bits, so DUTY_START may be raised to 1023 and DUTY_SETTLE to 1022 without other changes.
 
 | Figure | REF cycles |
 |---|---|
 | DUTY_EN set to the first trial code | DUTY_START = 16 |
-| one bit | DUTY_SETTLE + 2 = 6 |
-| one conversion, 14 bits | 2 × 7 × (DUTY_SETTLE + 2) = 84 (2.1 µs) |
-| DUTY_EN set to the first DUTY update | DUTY_START + 84 = 100 (2.5 µs) |
-| DUTY update to update | 84 |
+| one bit | DUTY_SETTLE + 2 = 16 |
+| one conversion, 14 bits | 2 × 7 × (DUTY_SETTLE + 2) = 224 (5.6 µs) |
+| DUTY_EN set to the first DUTY update | DUTY_START + 224 = 240 (6.0 µs) |
+| DUTY update to update | 224 |
 
-DUTY is the reading in 1/128 of the period with one fractional bit, so it is 256 times the duty. The tap of code c lies at (c - 0.5)/128 of VDD (0 V for code 0), so without offset each half ends at the nearest code to 128 times the duty. A comparator offset moves the two halves by equal amounts in opposite directions and cancels in the sum. The half step is kept because the 7-bit step of 0.78 percentage points is close to the accuracy row of 1.0 point, and rounding the sum to 1/128 would add up to 0.39 points.
+DUTY is the reading in 1/128 of the period with one fractional bit, so it is 256 times the duty. The tap of code c lies at c/128 of VDD, so without offset each half ends at floor(128 V_avg / VDD). A comparator offset moves the two halves by equal amounts in opposite directions and cancels in the sum, and one 1/256 step centres the two floors. The averager's mean V_avg / VDD lies 0.41 to 0.57 points below the pad's duty at its VDD/2 crossings (duty bench), so DUTY_EDGE adds one step more, and DUTY is the sum plus 2, held at 255. The half step is kept because the 7-bit step of 0.78 percentage points is close to the accuracy row of 1.0 point, and rounding the sum to 1/128 would add up to 0.39 points.
 
 A complete conversion whose DUTY is below 2 × DUTY_LO or above 2 × DUTY_HI sets DUTY_FLAG. Both ends lie inside the range, and the flag is sticky until STATUS is written with bit 11 set. No reading lies outside the reset range (0 to 127). The range is kept ordered as MON_LO and MON_HI are. A write of DUTY_LO above DUTY_HI, or of DUTY_HI below DUTY_LO, is refused, the old value is kept and ERR is set. The whole 16-bit word is compared, so a value above 127 is refused as well.
 
@@ -235,7 +235,7 @@ Clearing DUTY_EN, or a reset, ends a conversion on that edge. duty_enable falls,
 | 6 | MON_COUNT | [15:0] FB count of the last complete monitor window, 0 after a stalled handshake | read only, writes ignored | 0 |
 | 7 | DUTY_LO | [6:0] lowest reading inside the range, in 1/128 of the period | read, write (refused above DUTY_HI or 127) | 0 |
 | 8 | DUTY_HI | [6:0] highest reading inside the range, in 1/128 of the period | read, write (refused below DUTY_LO or above 127) | 127 |
-| 9 | DUTY | [7:0] sum of the SWAP-low and SWAP-high codes of the last complete conversion, 256 times the duty | read only, writes ignored | 0 |
+| 9 | DUTY | [7:0] sum of the SWAP-low and SWAP-high codes of the last complete conversion plus 2, held at 255, 256 times the duty | read only, writes ignored | 0 |
 | 10 to 15 | none | | read as 0 | 0 |
 
 A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO, MON_HI, DUTY_LO or DUTY_HI write.
@@ -290,20 +290,20 @@ The bench prints failures (failed cases plus the yosys check), fault_detected (1
 
 Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
-pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/duty_comparator.py. The averager sits at the duty times VDD, the tap follows the DAC formula above and moves exponentially from its last value whenever duty_code changes, and the comparator adds an input offset. It evaluates at every REF fall on the tap reached at that instant and drives duty_compare 2 ns later. VDD is 1.8 V, the offset 8 mV and the time constant 10 ns until the duty block's bench gives its own figures. As an option, an evaluation that begins less than DUTY_SETTLE - 1/2 cycles after the last change of duty_code or duty_swap returns the wrong answer. The module reads DUTY_START and DUTY_SETTLE from pll_ctrl itself. A watcher follows the duty pins on every REF edge. duty_code and duty_swap must be 0 while duty_enable is low, the first trial code must come DUTY_START cycles after duty_enable rises, every later change of code or SWAP DUTY_SETTLE + 2 cycles after the last, and every reading 84 cycles after its first trial code. DUTY and DUTY_FLAG may change only on a reading (or a clear), and the flag may fall only on a STATUS write with bit 11.
+pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/duty_comparator.py. The averager sits at the duty less EDGE (0.45 points) times VDD, the tap follows the DAC formula above and moves exponentially from its last value whenever duty_code changes, and the comparator adds an input offset. It evaluates at every REF fall on the tap reached at that instant and drives duty_compare 2 ns later. VDD is 1.8 V, the offset 35 mV (the widest code split of the duty bench's tt mismatch samples, 5 steps) and the time constant 45 ns (the tap's settling at ss_hot, 249.6 ns to a quarter step of a half-scale step). As an option, an evaluation that begins less than DUTY_SETTLE - 1/2 cycles after the last change of duty_code or duty_swap returns the wrong answer. The module reads DUTY_START and DUTY_SETTLE from pll_ctrl itself. A watcher follows the duty pins on every REF edge. duty_code and duty_swap must be 0 while duty_enable is low, the first trial code must come DUTY_START cycles after duty_enable rises, every later change of code or SWAP DUTY_SETTLE + 2 cycles after the last, and every reading 2 × 7 × (DUTY_SETTLE + 2) cycles after its first trial code. DUTY and DUTY_FLAG may change only on a reading (or a clear), and the flag may fall only on a STATUS write with bit 11.
 
 | Case | What is checked |
 |---|---|
-| reading, duty 40, 45, 50, 55 and 60 % with the offset +8 and -8 mV | two readings each with ENABLE low (state OFF), each within 1 of 256 times the duty, and DUTY read back through the port |
+| reading, duty 40, 45, 50, 55 and 60 % with the offset +35 and -35 mV | two readings each with ENABLE low (state OFF), each within 1 of 256 times the duty, and DUTY read back through the port |
 | unsettled_decisions, the same ten | a reading with wrong answers from every evaluation that began before the settle, then one with the comparator put right, which must be equal and within 1 of 256 times the duty |
 | flag | DUTY_LO = 58 and DUTY_HI = 70 (45.3 to 54.7 %): 50 % leaves DUTY_FLAG clear, 56 % and 44 % set it, a STATUS write of bit 11 clears it and leaves ERR, and one of bits 5, 8 and 9 clears ERR and leaves it |
 | refused_range | DUTY_LO above DUTY_HI, DUTY_HI below DUTY_LO and either above 127 refused with ERR and the old value, equal ends accepted, DUTY read only, reset values 0 and 127, addresses 10 to 15 read as 0 |
-| broken_conversion, DUTY_EN low, DUTY_EN toggled, reset | a conversion broken in its SWAP-high half after the averager moved from 40 to 60 %: pins at 0 on that edge, DUTY and the cleared flag kept (0 after reset), no reading with DUTY_EN low, and the first reading after DUTY_EN is set again 100 cycles later at 60 % with the flag |
+| broken_conversion, DUTY_EN low, DUTY_EN toggled, reset | a conversion broken in its SWAP-high half after the averager moved from 40 to 60 %: pins at 0 on that edge, DUTY and the cleared flag kept (0 after reset), no reading with DUTY_EN low, and the first reading after DUTY_EN is set again DUTY_START + 224 cycles later at 60 % with the flag |
 | loop_states | DUTY_EN set in OFF, then START at N = 16 on the tt band table, lock, and FB stopped until FAULT: readings unbroken through OFF, BIAS, PRESET, SEARCH, CLOSE, LOCKING, LOCKED and FAULT, right in LOCKED and FAULT, and a CTRL write that keeps DUTY_EN leaves the conversion running |
 
-From `signoff sim signoff/pll.toml logic --out build/dutylogic_logic` on the RTL of commit b57f438 (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1840 yosys cells (271 flops) and no yosys warning, in 27.8 s of CPU. The readings were 103, 115, 128, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (42 in each first conversion) every reading was the same as without them. loop_states took 19 readings. The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
+From `signoff sim signoff/pll.toml logic --out build/logic_final` on the RTL of commit 12fad50 with DUTY_SETTLE = 14, DUTY_EDGE = 1 and the duty bench's figures in the model (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1845 yosys cells, in 34.8 s of CPU. The readings were 103, 115, 127, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (182 in each first conversion) every reading was the same as without them. On the RTL of commit b57f438, with DUTY_SETTLE = 4, the tap at (c - 0.5)/128 and the model at 8 mV and 10 ns, the same bench (`--out build/dutylogic_logic`) gave failures = 0 over the same 72 cases with 1840 yosys cells (271 flops). The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
 
-The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. The watcher finds bits 5 cycles apart, and unsettled_decisions reads 254 at 40 % with the wrong early answers against 103 without them. Applied with `git apply` to a copy of commit b57f438 outside the repository, it gave failures = 25 (`signoff sim signoff/pll.toml logic --out build/dutylogic_early_read` in that copy), so it fails the row logic_bench, and signoff/pll.toml lists it among the faults.
+The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. On the RTL of commit b57f438 the watcher found bits 5 cycles apart, and unsettled_decisions read 254 at 40 % with the wrong early answers against 103 without them. Applied with `git apply` to a copy of commit b57f438 outside the repository, it gave failures = 25 (`signoff sim signoff/pll.toml logic --out build/dutylogic_early_read` in that copy), so it fails the row logic_bench, and signoff/pll.toml lists it among the faults.
 
 ### Monitor bench
 

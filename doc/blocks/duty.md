@@ -1,6 +1,6 @@
 # Duty-cycle monitor
 
-The duty monitor (spice/duty.spice) measures the duty cycle of CLK_OUT at the pad. A two-section RC averager turns the pad clock into its mean voltage, duty × VDD, and a clocked comparator compares that voltage with a tap of a 128-unit resistor string across VDD. pll_ctrl runs a 7-bit successive approximation over the tap code, once with the comparator's inputs in one order and once swapped, and reports the sum of the two codes. Because the string spans the same VDD that the pad driver swings, the reading does not depend on the supply.
+The duty monitor (spice/duty.spice) measures the duty cycle of CLK_OUT at the pad. A two-section RC averager turns the pad clock into its mean voltage, duty × VDD, and a clocked comparator compares that voltage with a tap of a 128-unit resistor string across VDD. pll_ctrl runs a 7-bit successive approximation over the tap code, once with the comparator's inputs in one order and once swapped, and reports the sum of the two codes with a fixed correction. Because the string spans the same VDD that the pad driver swings, the reading does not depend on the supply.
 
 Every figure in this note is from the schematic with junction areas and estimated wire loads. The block is not drawn. The duty bench (pll/duty.py) makes them, from the project's root:
 
@@ -22,7 +22,7 @@ Every figure in this note is from the schematic with junction areas and estimate
 | comparator | StrongARM stage, lvt input pair of 2/0.15 µm, 4 µm tail, each side buffered by a minimum inverter into a NOR set-reset latch | evaluates while REF is low and decides within 2 ns at ss_hot with both inputs at 40 % of 1.71 V |
 | enable | EN low opens both string switches, holds the comparator in precharge and forces the latch's output low | the block draws 1.2 nA at tt and 0.67 nA at ff_cold in pll_core's power-down (powerdown bench, build/pd_tt and build/pd_ff) |
 
-The comparator's output OUT is high when its positive input is above its negative one. With SWAP low the positive input is the averager, so pll_ctrl keeps a bit when OUT is high; with SWAP high it keeps a bit when OUT is low. The SAR with SWAP low ends on floor(128 × V_avg / VDD + offset) and the one with SWAP high on floor(128 × V_avg / VDD - offset), in LSB. pll_ctrl writes their sum plus one to DUTY, the reading in 1/256 of the period, which cancels the offset and centres the quantization, so the reading lies within half a step (0.39 percentage points) of the averager's mean for any offset that keeps both codes inside 0 to 127.
+The comparator's output OUT is high when its positive input is above its negative one. With SWAP low the positive input is the averager, so pll_ctrl keeps a bit when OUT is high; with SWAP high it keeps a bit when OUT is low. The SAR with SWAP low ends on floor(128 × V_avg / VDD + offset) and the one with SWAP high on floor(128 × V_avg / VDD - offset), in LSB. Their sum cancels the offset, and one more 1/256 step centres the two floors, so that sum lies within half a step (0.39 percentage points) of the averager's mean for any offset that keeps both codes inside 0 to 127. The averager's mean lies 0.41 to 0.57 points below the pad's crossing duty (see Performance), so pll_ctrl adds one further step (DUTY_EDGE) and writes the sum plus two, held at 255, to DUTY, the reading in 1/256 of the period.
 
 The only part on the pad is the averager's first resistor. It loads CLK_OUT with 1.2 fF of its body and 8 fF of estimated route, about 9 fF of the pad's 1 pF budget. The bench puts 1 pF on the pad in addition, and the pad's edges with that load are 118 / 83 ps (rise / fall) at tt and 139 / 110 ps at ss_hot, under 150 ps.
 
@@ -32,23 +32,28 @@ Sources of 40, 44, 50, 56 and 60 % duty at 720 MHz drive the pad driver into 1 p
 
 | Figure (schematic, duty bench) | Row | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| reading error at 40 / 50 / 60 % (points) | at most 1.0 | -0.571 / -0.416 / -0.268 | -0.660 / -0.493 / -0.357 | -0.529 / -0.368 / -0.221 |
-| reading error at 44 / 56 % (points) | | -0.650 / -0.175 | -0.757 / -0.264 | -0.623 / -0.117 |
+| reading error at 40 / 50 / 60 % (points) | at most 1.0 | -0.180 / -0.025 / +0.122 | -0.269 / -0.103 / +0.034 | -0.138 / +0.023 / +0.169 |
+| reading error at 44 / 56 % (points) | | -0.260 / +0.216 | -0.366 / +0.127 | -0.232 / +0.273 |
+| pad's duty from the 50 % source (%) | | 50.806 | 50.884 | 50.758 |
 | averager's mean below the pad's crossing duty (points) | | 0.45 | 0.41 | 0.44 |
 | codes with SWAP low / high at 50 % | | 64 / 64 | 64 / 64 | 64 / 64 |
 | flags at 44 / 50 / 56 %, range 58 to 70 | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 | 1 / 0 / 1 |
 | supply current, enabled (µA) | at most 100 | 27.4 | 20.7 | 33.2 |
 | ripple at 560 MHz (% of VDD) | at most 0.1 | 0.023 | 0.014 | 0.041 |
 | DAC settling to a quarter step after a half-scale step (ns) | at most 337.5 | 167.9 | 249.6 | 115.6 |
-| CPU of the bench (s) | | 96.4 | 93.9 | 111.6 |
+| CPU of the bench (s) | | 151.8 | 139.0 | 161.6 |
 
-Over 10 mismatch samples at tt the worst error is -0.646 points (sample 6, at 60 %), and the errors at 40, 50 and 60 % spread from -0.639 to -0.094 points. The comparator's offset moves the two codes apart by up to 5 steps (sample 7, codes 67 and 62 at 50 %), and the swap cancels it. A sample run holds the error duties alone and takes 38 to 55 s of CPU.
+The runs are build/duty_mc (tt with its samples), build/duty_ss_hot and build/duty_ff_cold on commit e976c46, with about ten jobs at once on the machine. Over 10 mismatch samples at tt the worst error is 0.297 points (sample 7), and the worst of each sample lies between 0.132 and 0.297 points. The comparator's offset moves the two codes apart by up to 5 steps (sample 7, codes 67 and 62 at 50 %), and the swap cancels it. The same samples at ss_hot and ff_cold (`--corner ss_hot` and `--corner ff_cold`, which run them there too) give at most 0.353 and 0.314 points. A sample run holds the error duties alone.
 
-The error is made of two parts. The averager measures the pad's mean voltage, which equals the duty at the VDD/2 crossings only for edges that are straight lines. The driver's rising edge is slower and ends in a longer tail than its falling one, so the mean lies 0.41 to 0.45 points below the crossing duty at every corner and every duty. The rest is the quantization, at most half a step of 1/128. The kit's res_high_po model has no voltage coefficient (its voltage terms are commented out), so a nonlinearity of the averager's resistors, which would move the mean, is not simulated.
+The error is made of two parts. The averager measures the pad's mean voltage, which equals the duty at the VDD/2 crossings only for edges that are straight lines. The driver's rising edge is slower and ends in a longer tail than its falling one, so the mean lies 0.41 to 0.45 points below the crossing duty at the three corners and at every duty, and DUTY_EDGE takes back 0.39 of it. The rest is the quantization, at most half a step of 1/128. The correction holds for the driver into 1 pF. A lighter pad has shorter tails, and the reading then comes out high by up to the 0.39 points of the correction. The kit's res_high_po model has no voltage coefficient (its voltage terms are commented out), so a nonlinearity of the averager's resistors, which would move the mean, is not simulated.
+
+## Crossings
+
+`signoff sim benches/crossings.toml duty --corner ss_cold` and `--corner ff_hot` ran the bench at the two transistor crossings with the reading before DUTY_EDGE (sum plus one). At ss, 1.71 V and -40 °C the nominal errors were -0.46 / -0.29 / -0.15 points at 40, 50 and 60 %, one of ten mismatch samples read -1.003 points at 50 %, the tap settled in 302.5 ns and the pad's rise time was 150.1 ps. At ff, 105 °C and 1.71 V the errors were -0.34 / -0.19 / -0.04 points and the worst sample -0.93 points. The mean lies 0.57 points below the crossing duty at ss and -40 °C and 0.35 points at ff and 105 °C, so with DUTY_EDGE these readings move up by 0.39 points. The crossings were not run again with it.
 
 ## Timing
 
-The comparator evaluates while REF is low, and pll_ctrl reads its decision on the next rising edge. A half-scale step of the tap settles to a quarter step in 250 ns at ss_hot and 303 ns at ss and -40 °C, so pll_ctrl gives each bit 14 REF cycles (DUTY_SETTLE), of which the comparator sees 13.5. A conversion of both SWAP levels then takes 2 × 7 × 14 = 196 REF cycles (4.9 µs), and the first one after DUTY_EN rises waits 16 cycles more.
+The comparator evaluates while REF is low and holds its decision in the latch until the next evaluation. A half-scale step of the tap settles to a quarter step in 250 ns at ss_hot and 303 ns at ss and -40 °C, so the decision that pll_ctrl takes for a bit comes from the evaluation that begins 13.5 REF cycles after its trial code (DUTY_SETTLE = 14). OUT passes two synchroniser flops in pll_ctrl, so a bit takes DUTY_SETTLE + 2 = 16 cycles, a conversion of both SWAP levels 2 × 7 × 16 = 224 cycles (5.6 µs), and the first reading comes 16 + 224 = 240 cycles (6.0 µs) after DUTY_EN is set (doc/blocks/digital.md).
 
 ## Bench
 
