@@ -2,7 +2,7 @@
 
 humming-rail is an integer-N clock PLL for the forwarded clock of a die-to-die link on SKY130. It multiplies a 40 MHz reference by N = 14 to 18 and drives the link's clock pad. The ring oscillator runs on a regulated supply V_REG, and the op-amp that regulates V_REG is also the integrator of the loop filter, which sits between the pump output V_CP and V_REG. The op-amp therefore holds V_CP at V_REF at every corner and frequency, and pump charge into V_CP lowers the frequency, so UP and DN are crossed at the pump. The technique follows "A 990-µW 1.6-GHz PLL Based on a Novel Supply-Regulated Active-Loop-Filter VCO" (Choi et al., IEEE TCAS-II, 2013), section II.
 
-The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and holds all analog blocks as transistors. pll_ctrl (rtl/pll_ctrl.sv) is synthesisable logic clocked by REF that brings the loop up, searches the band, watches lock and frequency, and holds the registers.
+The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and holds all analog blocks as transistors. pll_ctrl (rtl/pll_ctrl.sv) is synthesisable logic clocked by REF that brings the loop up, searches the band, watches lock and frequency, runs the duty monitor's conversions and holds the registers.
 
 ## Features
 
@@ -11,6 +11,7 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
 - Automatic band search with end-band presets, or a band set by register
 - Lock and loss-of-lock detector with a sticky LOST flag, and fault flags for a missing band, a stopped FB and a failed lock
 - Frequency monitor over 1024 reference cycles with a programmed range and a sticky flag
+- Duty-cycle monitor at the pad, read in 1/256 of the period within 0.4 percentage points, with a programmed range and a sticky flag
 - pll_ctrl routed by the stock OpenROAD flow on sky130hd
 - Four-stage inverter driver for a 1 pF pad
 - Synchronous 16-bit register port clocked by REF
@@ -18,12 +19,12 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
 ## Block diagram
 
 ```
-               address[2:0], write_data[15:0], write   read_data[15:0]
+               address[3:0], write_data[15:0], write   read_data[15:0]
                                   |                          ^
                                   v                          |
   rst_n ------------>+-------------------------------------------------+
                      | pll_ctrl: sequencer, band search, lock          |---> locked
-  REF ----+--------->| detector, frequency monitor, registers          |---> fault
+  REF ----+--------->| detector, frequency and duty monitors, registers|---> fault
           |          +-----------------------+-------------------------+
           |                                  |                    ^ fb
           |      EN, FAST, CAL, P1, P0,      |                    |
@@ -67,11 +68,20 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
           +-----------| divider    |<-----------+                 |
                       | (N4..N0)   |---------------- FB ----------+
                       +------------+
+
+                           +----------------------------+
+  CLK_OUT at the pad ----->| duty: averager, DAC,       |---> duty_compare to pll_ctrl
+  REF (CMP_CLK) ---------->| comparator with input swap |
+  duty_enable, duty_swap,  |                            |
+  duty_code[6:0] --------->|                            |
+  from pll_ctrl            +----------------------------+
 ```
 
 The pump's sources are steered either to V_CP or to a dump node that a unity-gain buffer in the pump holds at V_REF, so the dump branch returns to V_REF and no pump current reaches the V_REF net. The filter holds R1 = 2 kΩ, C1 = 4 pF, R2 = 2 kΩ and C2 = 200 pF of res_high_po and cap_mim_m3_1, and I_CP is 4 × IREF (40 µA at tt) for every N. While CAL is high the regulator holds V_REG at a preset fraction of VDD chosen by P1 P0, and pll_ctrl keeps PUMP_EN low, so the pump dumps both currents. The oscillator cell (vco) holds the ring, its band capacitors and switches, and the level shifter. It is the only drawn block (layout/vco.tcl). The ring and its switches sit inside a P+ substrate ring on VSS with an N-well ring on VDD outside it, and the level shifter has its own substrate ring and VDD tap ring. The cell's EN input opens the level shifter's feedback and grounds its input while low, so that CLK rests at VSS. Every other block is a schematic with junction areas and estimated wire loads.
 
 The pad driver (spice/driver.spice) is a non-inverting chain of four inverters on VDD with a taper of about 2.8, ending in 44 µm of NMOS and 108 µm of PMOS. Every NMOS is lvt and the first stage is 2/5 µm, which keeps the chain's delay short. That delay sits on raw VDD, so it moves with supply ripple and adds to the pushing at the pad. The last stage is sized for edges under 150 ps at ss_hot into 1 pF and no larger, because the 1 pF load alone takes 2.3 mW of the driver's 3.5 mW budget at 720 MHz.
+
+The duty monitor (spice/duty.spice) sits on CLK_OUT at the pad. A two-section RC averager (65 kΩ and 300 fF, 20 kΩ and 1 pF) turns the pad clock into its mean voltage, a 128-unit res_high_po string across VDD with a seven-level lvt transmission-gate tree gives the tap of the code that pll_ctrl drives, and a StrongARM comparator clocked by REF compares the two behind an input swap. Only the averager's first resistor is on the pad, about 9 fF of the pad's 1 pF with its route. DUTY_EN low opens the string's switches and holds the comparator in precharge. doc/blocks/duty.md gives its design.
 
 ## Pins
 
@@ -83,7 +93,7 @@ The pad driver (spice/driver.spice) is a non-inverting chain of four inverters o
 | VSS | supply | analog supply | ground, substrate and resistor body |
 | REF | input | REF | 40 MHz reference, to pll_core's REF and pll_ctrl's ref_clk |
 | rst_n | input | asynchronous | pll_ctrl reset, active low, released through synchronisers on REF and on FB |
-| address[2:0] | input | REF | register address |
+| address[3:0] | input | REF | register address |
 | write_data[15:0] | input | REF | register write data |
 | write | input | REF | write strobe, sampled on the rising edge of REF |
 | read_data[15:0] | output | REF | the register at address, one REF cycle after address is presented |
@@ -105,6 +115,12 @@ pll_ctrl drives the control inputs of pll_core, and FB returns to pll_ctrl. Each
 | band[2:0] | B2..B0 | REF | band code, B0 the LSB. A higher code switches in more capacitance and runs slower |
 | div[4:0] | N4..N0 | REF, static | divide ratio in binary, 14 to 18, N0 the LSB |
 | fb | FB | FB | divided clock, one rising edge every N output cycles, to the PFD and to pll_ctrl |
+| duty_enable | DUTY_EN | REF | the DUTY_EN bit of CTRL. Low cuts every current of the duty monitor |
+| duty_swap | SWAP | REF | the comparator's input swap, 0 while the duty monitor is off |
+| duty_code[6:0] | D6..D0 | REF | the DAC's trial code, tap at c/128 of VDD, 0 while the duty monitor is off |
+| duty_compare | DUTY_OUT | REF | the comparator's decision, evaluated while REF is low and held until the next evaluation, taken through two flops |
+
+pll_core also takes REF to the duty monitor's comparator clock (CMP_CLK).
 
 FB is asynchronous to REF until the loop locks. pll_ctrl counts it in the FB clock domain and returns the count through a handshake (see Integration). pll_core's control inputs are VDD-level logic, so pll_ctrl's outputs must swing from VSS to pll_core's VDD.
 
@@ -231,7 +247,7 @@ The margins include half a reference period of sampling delay. The model takes i
 | Area of the oscillator cell | 114.3 × 82.75 µm, inside its guard rings | | 9458.3 | | µm² | | layout | vco.toml, vco.area_um2 |
 | Supply current in OFF | pll_core with every control low, REF static at either level | 0.028 (tt) | 0.028 | 4.72 (ff_cold) | µA | at most 10 | schematic, extracted vco | pll.toml, powerdown |
 
-The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The duty cycle at the pad is printed by no committed bench, so none is given. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
+The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The loop bench prints the pad's duty in lock from its own waveform (loop.duty_pct): 49.42 % at tt in the branch run build/loop_tt_duty on commit 7c02bd9, with the oscillator cell extracted, which is the duty that the duty monitor reads there. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
 ## Start-up sequence
 
@@ -273,13 +289,14 @@ In LOCKING and LOCKED FB is counted in back-to-back 64-cycle windows, with about
 
 ## Registers
 
-The port is synchronous to REF and has no synchroniser, so the host must drive it from the REF domain. A write takes effect on the REF edge that samples write high, and read_data shows the register at address one REF cycle later. Bits not listed read 0, and address 7 reads 0.
+The port is synchronous to REF and has no synchroniser, so the host must drive it from the REF domain. A write takes effect on the REF edge that samples write high, and read_data shows the register at address one REF cycle later. Bits not listed read 0, and addresses 10 to 15 read 0.
 
 | Address | Register | Bits | Field | Access | Reset | Function |
 |---|---|---|---|---|---|---|
 | 0 | CTRL | 0 | ENABLE | read, write | 0 | low returns the sequence to OFF |
 | 0 | CTRL | 1 | START | read, write | 0 | with ENABLE, starts the sequence from OFF. Reads 0 once BIAS is entered |
 | 0 | CTRL | 2 | MANUAL | read, write | 0 | skip the search and close the loop in BAND_SET |
+| 0 | CTRL | 3 | DUTY_EN | read, write | 0 | powers the duty monitor and runs its conversions back to back in every state |
 | 1 | DIV | 4:0 | N | read, write | 18 | divide ratio, 14 to 18 |
 | 2 | BAND | 2:0 | BAND_SET | read, write | 0 | band used when MANUAL is set |
 | 2 | BAND | 6:4 | BAND_FOUND | read | 0 | band in use after the search, REACH or a MANUAL start |
@@ -291,11 +308,15 @@ The port is synchronous to REF and has no synchroniser, so the host must drive i
 | 3 | STATUS | 8 | ERR | read, write 1 to clear | 0 | a register write was refused |
 | 3 | STATUS | 9 | MON_FLAG | read, write 1 to clear | 0 | a monitor window counted outside MON_LO to MON_HI, or its handshake stalled (FB stopped), sticky |
 | 3 | STATUS | 10 | FAULT_NOLOCK | read | 0 | the fourth lock attempt failed |
+| 3 | STATUS | 11 | DUTY_FLAG | read, write 1 to clear | 0 | a complete duty conversion read below 2 × DUTY_LO or above 2 × DUTY_HI, sticky |
 | 4 | MON_LO | 15:0 | MON_LO | read, write | 0x0000 | lowest count inside the range |
 | 5 | MON_HI | 15:0 | MON_HI | read, write | 0xFFFF | highest count inside the range |
 | 6 | MON_COUNT | 15:0 | MON_COUNT | read | 0 | FB count of the last complete monitor window, 0 after a stalled handshake |
+| 7 | DUTY_LO | 6:0 | DUTY_LO | read, write | 0 | lowest duty inside the range, in 1/128 of the period |
+| 8 | DUTY_HI | 6:0 | DUTY_HI | read, write | 127 | highest duty inside the range, in 1/128 of the period |
+| 9 | DUTY | 7:0 | DUTY | read | 0 | the last complete reading, 256 times the duty |
 
-A DIV write outside 14 to 18 is refused, and the whole 16-bit word is compared, so 0x8010 is refused as well. The old N is kept, ERR is set and the sequence goes on undisturbed. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused in the same way. Writing STATUS acts only on bits 5, 8 and 9, where a 1 clears the flag. A write to MON_COUNT is ignored.
+A DIV write outside 14 to 18 is refused, and the whole 16-bit word is compared, so 0x8010 is refused as well. The old N is kept, ERR is set and the sequence goes on undisturbed. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused in the same way, and so is a write of DUTY_LO above DUTY_HI, of DUTY_HI below DUTY_LO, or of either above 127. Writing STATUS acts only on bits 5, 8, 9 and 11, where a 1 clears the flag. A write to MON_COUNT or DUTY is ignored.
 
 ## Frequency monitor
 
@@ -315,6 +336,36 @@ The monitor bench runs pll_ctrl alone in Icarus with FB driven by the bench at a
 | monitor_failures | failures | 0 of 17 cases | 0 |
 
 The run checked the count of 92 windows against the FB edges that the bench drove.
+
+## Duty monitor
+
+The duty monitor runs while DUTY_EN is set, whatever the loop's state. DUTY_START (16) REF cycles after DUTY_EN is set, pll_ctrl runs a 7-bit successive approximation over the duty monitor's DAC with SWAP low and then another with SWAP high. Each bit's trial code is applied on a rising edge of REF, the comparator evaluates while REF is low, and the decision for the bit is the one whose evaluation began 13.5 cycles after the code (DUTY_SETTLE = 14), taken through two synchroniser flops. The SWAP-low half ends on floor(128 V_avg / VDD + offset) and the SWAP-high half on floor(128 V_avg / VDD - offset), where V_avg is the averager's output and offset the comparator's, so their sum cancels the offset. DUTY is that sum plus 2, held at 255: one step centres the two floors, and one (DUTY_EDGE) takes back the 0.41 to 0.57 points by which the pad's mean voltage lies below its duty at the VDD/2 crossings, because the driver's rising edge ends in a longer tail than its falling one. DUTY_FLAG is set when DUTY lies below 2 × DUTY_LO or above 2 × DUTY_HI. Both ends belong to the range.
+
+| Timing | REF cycles |
+|---|---|
+| one bit | DUTY_SETTLE + 2 = 16 |
+| one conversion, both SWAP levels | 2 × 7 × 16 = 224 (5.6 µs) |
+| DUTY_EN set to the first DUTY update | 16 + 224 = 240 (6.0 µs) |
+| DUTY update to update | 224 |
+
+Clearing DUTY_EN, or a reset, ends a conversion at once. DUTY and DUTY_FLAG keep their values (a reset clears them), and no flag is judged from the broken conversion. The averager is always on the pad, so it follows the clock whether or not the monitor is enabled, and its slow pole of about 100 ns settles a new duty within the DUTY_START wait. In OFF the pad rests at a rail, so a reading there is 1 or 255.
+
+The duty bench (`signoff sim signoff/pll.toml duty`) drives the pad driver into 1 pF from sources of 40, 44, 50, 56 and 60 % duty at 720 MHz, measures the pad's duty at its VDD/2 crossings, and finds the code that each SWAP half ends on from decisions of the duty monitor's transistors on the running pad, started from the averager's settled state. The reading is DUTY / 256 by pll_ctrl's rule.
+
+| Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Reading error | pad duty 40, 50 and 60 % (sources), worst of the three | 0.169 (ff_cold) | 0.180 | 0.269 (ss_hot) | points | at most 1.0 | schematic | pll.toml, duty |
+| Reading error, mismatch | 10 samples at tt, worst of 40, 50 and 60 % each | 0.132 | | 0.297 | points | at most 1.0 | schematic | pll.toml, duty |
+| Flags | range 58 to 70, sources of 44, 50 and 56 % | | 1, 0, 1 | | | 1, 0, 1 | schematic | pll.toml, duty |
+| Supply current | enabled, comparator clocked by REF | 20.7 (ss_hot) | 27.4 | 33.2 (ff_cold) | µA | at most 100 | schematic | pll.toml, duty |
+| Supply current | disabled, in pll_core's power-down | | 0.0012 | | µA | | schematic | powerdown, build/pd_tt |
+| Ripple at the comparator | 560 MHz, 50 %, peak to peak | 0.014 (ss_hot) | 0.023 | 0.041 (ff_cold) | % of VDD | at most 0.1 | schematic | pll.toml, duty |
+| DAC settling | half-scale step to a quarter step | 115.6 (ff_cold) | 167.9 | 249.6 (ss_hot) | ns | at most 337.5 | schematic | pll.toml, duty |
+| Pad rise / fall time | driver into 1 pF with the monitor, 50 % source | | 118.2 / 83.3 | 138.6 / 110.1 (ss_hot) | ps | at most 150 | schematic | pll.toml, duty |
+| Load on CLK_OUT | the averager's first resistor and its route | | 9 | | fF | part of the pad's 1 pF | estimate | spice/duty.spice |
+| Area | 128 string units, 127 selectors, comparator and 2.3 pF of MIM, not drawn | | 8000 | | µm² | | estimate | doc/blocks/duty.md |
+
+The figures above are from the branch runs named in doc/blocks/duty.md and stand for the CI run until it is recorded here. The reading error lies within half a step (0.39 points) of the averager's mean for any comparator offset that keeps both codes inside 0 to 127, and the rest is the difference between the pad's mean and its crossing duty, which DUTY_EDGE takes back for the driver into 1 pF. A lighter pad reads high by up to 0.39 points. The logic bench runs the conversion against a model of the block with the duty bench's figures (doc/blocks/digital.md).
 
 ## Programming
 
@@ -347,6 +398,12 @@ LOCKED follows the lock detector alone, so it shows that each window counts with
 
 A write of STATUS acts on each of these bits that it sets to 1, so a write meant to clear one flag must leave the other two bits at 0.
 
+### Duty monitor
+
+1. Program the range in 1/128 of the period. DUTY_LO = 58 and DUTY_HI = 70 give 45.3 to 54.7 %. A write is refused when it would put DUTY_LO above DUTY_HI, so write first the bound that widens the range.
+2. Set DUTY_EN in CTRL together with the bits already set (ENABLE and START keep their meaning, so write CTRL = 0x0009 with the loop running and MANUAL clear).
+3. Clear DUTY_FLAG by writing STATUS = 0x0800 after the second DUTY update that follows LOCKED, because earlier readings can hold the acquisition, then read DUTY and DUTY_FLAG whenever the duty must be checked. DUTY / 2.56 is the duty in percent.
+
 ### Faults
 
 | Flag | Raised when | State afterwards | What to do |
@@ -354,17 +411,18 @@ A write of STATUS acts on each of these bits that it sets to 1, so a write meant
 | FAULT_NOBAND | no band counts within 16 of 64 at V_MID, or REACH does not reach the target | FAULT, V_REG at V_MID, pump off | check the REF frequency and N, then write DIV to search again. A repeat means the target lies outside the oscillator's range at this condition |
 | FAULT_NOFB | the FB handshake stalls for 256 REF cycles (FB stopped) | FAULT, pump off. LOST is set if it happens in LOCKED | check VDD and the FB connection, then write DIV or restart with ENABLE low and then ENABLE and START |
 | FAULT_NOLOCK | the fourth lock attempt in a row fails | FAULT, pump off | with MANUAL, choose another BAND_SET or clear MANUAL, then write DIV. Without MANUAL, check the REF frequency and its quality |
-| ERR | a DIV write outside 14 to 18, or a MON_LO or MON_HI write that would invert the range | unchanged | write a valid value, then clear ERR with STATUS = 0x0100 |
+| ERR | a DIV write outside 14 to 18, or a MON_LO, MON_HI, DUTY_LO or DUTY_HI write that would invert the range | unchanged | write a valid value, then clear ERR with STATUS = 0x0100 |
 | MON_FLAG | a complete window from CLOSE on counts outside MON_LO to MON_HI, or a monitor handshake stalls for 64 REF cycles | unchanged | read MON_COUNT (0 after a stall), LOST and the FAULT flags. With LOCKED still set, the frequency has left the range while the lock detector accepts it. Clear with STATUS = 0x0200 |
+| DUTY_FLAG | a complete duty conversion reads outside 2 × DUTY_LO to 2 × DUTY_HI | unchanged | read DUTY. Clear with STATUS = 0x0800 |
 
-FAULT is left only on a valid DIV write or ENABLE low. A new START from OFF also clears the three fault flags. The fault pin carries the three FAULT flags, not ERR or MON_FLAG.
+FAULT is left only on a valid DIV write or ENABLE low. A new START from OFF also clears the three fault flags. The fault pin carries the three FAULT flags, not ERR, MON_FLAG or DUTY_FLAG.
 
 ## Integration
 
 - REF must reach pll_core's REF and pll_ctrl's ref_clk. The outputs of pll_ctrl change on the rising edge of REF, and rst_n low clears them at once.
 - FB is counted in pll_ctrl by a counter clocked by FB. The window request crosses to FB and the acknowledge back to REF through two-flop synchronisers, and the count crosses as held data that REF reads only after the handshake. Timing must treat the FB counts into measure_count and monitor_count as held paths (a maximum delay of one REF period) and the synchronisers as clock-domain crossings, as flow/pll_ctrl.sdc does (see pll_ctrl implementation).
 - rst_n is released on REF and on FB by separate synchronisers. The FB side leaves reset on the second FB edge after rst_n rises, so it waits for the ring to start.
-- CLK_OUT is the driver's output and is sized for the 1 pF pad alone.
+- CLK_OUT is the driver's output and is sized for the 1 pF pad, of which the duty monitor's averager takes about 9 fF. The duty monitor's reading holds the driver's edge shape into 1 pF (DUTY_EDGE).
 
 ## pll_ctrl implementation
 

@@ -301,7 +301,7 @@ pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/
 | broken_conversion, DUTY_EN low, DUTY_EN toggled, reset | a conversion broken in its SWAP-high half after the averager moved from 40 to 60 %: pins at 0 on that edge, DUTY and the cleared flag kept (0 after reset), no reading with DUTY_EN low, and the first reading after DUTY_EN is set again DUTY_START + 224 cycles later at 60 % with the flag |
 | loop_states | DUTY_EN set in OFF, then START at N = 16 on the tt band table, lock, and FB stopped until FAULT: readings unbroken through OFF, BIAS, PRESET, SEARCH, CLOSE, LOCKING, LOCKED and FAULT, right in LOCKED and FAULT, and a CTRL write that keeps DUTY_EN leaves the conversion running |
 
-From `signoff sim signoff/pll.toml logic --out build/logic_final` on the RTL of commit 12fad50 with DUTY_SETTLE = 14, DUTY_EDGE = 1 and the duty bench's figures in the model (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1845 yosys cells, in 34.8 s of CPU. The readings were 103, 115, 127, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (182 in each first conversion) every reading was the same as without them. On the RTL of commit b57f438, with DUTY_SETTLE = 4, the tap at (c - 0.5)/128 and the model at 8 mV and 10 ns, the same bench (`--out build/dutylogic_logic`) gave failures = 0 over the same 72 cases with 1840 yosys cells (271 flops). The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
+From `signoff sim signoff/pll.toml logic --out build/logic_final` on the RTL of commit 9e4f3b9 with DUTY_SETTLE = 14, DUTY_EDGE = 1 and the duty bench's figures in the model (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1845 yosys cells, in 34.8 s of CPU. The readings were 103, 115, 127, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (182 in each first conversion) every reading was the same as without them. On the RTL of commit b57f438, with DUTY_SETTLE = 4, the tap at (c - 0.5)/128 and the model at 8 mV and 10 ns, the same bench (`--out build/dutylogic_logic`) gave failures = 0 over the same 72 cases with 1840 yosys cells (271 flops). The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
 
 The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. On the RTL of commit b57f438 the watcher found bits 5 cycles apart, and unsettled_decisions read 254 at 40 % with the wrong early answers against 103 without them. Applied with `git apply` to a copy of commit b57f438 outside the repository, it gave failures = 25 (`signoff sim signoff/pll.toml logic --out build/dutylogic_early_read` in that copy), so it fails the row logic_bench, and signoff/pll.toml lists it among the faults.
 

@@ -26,6 +26,8 @@ The comparator's output OUT is high when its positive input is above its negativ
 
 The only part on the pad is the averager's first resistor. It loads CLK_OUT with 1.2 fF of its body and 8 fF of estimated route, about 9 fF of the pad's 1 pF budget. The bench puts 1 pF on the pad in addition, and the pad's edges with that load are 118 / 83 ps (rise / fall) at tt and 139 / 110 ps at ss_hot, under 150 ps.
 
+The block is not drawn. Its area is estimated at about 8000 µm²: the string's 128 units of 2.85 by 4.25 µm with their heads and spacing take about 2500 µm², the three MIM capacitors (2.3 pF) about 1100 µm² with their spacing, the 127 selectors of four lvt devices in shared wells about 1500 µm², and the averager's resistors, the comparator, the inverters and the switches about 400 µm², or 5500 µm² of devices, with half as much again for the routing of 14 select lines through the tree.
+
 ## Performance
 
 Sources of 40, 44, 50, 56 and 60 % duty at 720 MHz drive the pad driver into 1 pF. The bench measures the pad's duty at its VDD/2 crossings over the last 20 cycles of a 694 ns run, in which the averager has settled (the bench refuses a run in which the averager's mean differs from the pad's mean by more than 0.02 % of VDD), and then finds the code that the SAR ends on at each SWAP level from decisions of the whole block on the running pad, started from the averager's settled state.
