@@ -23,6 +23,7 @@ DUTY_SETTLE_CYCLES = 14
 DUTY_EDGE = 1
 REF_PERIOD_NS = 25.0
 SETTLE_RUN_NS = 500.0
+STEP_NS = 5.0
 DONE = "@@done@@"
 
 
@@ -237,36 +238,42 @@ def supply(session, vdd):
 
 
 def settle_time_deck(vdd):
-    """The block with the pad at vdd/2: code 127 to 64 at 5 ns in one copy, 0 to 64 in another, and a
+    """The block with the pad at vdd/2: code 127 to 64 at STEP_NS in one copy, 0 to 64 in another, and a
     third held at 64 as the final value."""
     lines = [f"vdd vdd 0 {vdd:.6g}", f"ven en 0 {vdd:.6g}", f"vclk clk 0 {vdd / 2:.6g}", "vswap swap 0 0",
              f"vreference reference 0 {vdd:.6g}",
-             f"vfalling falling 0 pwl(0 {vdd:.6g} 5n {vdd:.6g} 5.1n 0)",
-             f"vrising rising 0 pwl(0 0 5n 0 5.1n {vdd:.6g})",
+             f"vfalling falling 0 pwl(0 {vdd:.6g} {STEP_NS}n {vdd:.6g} {STEP_NS + 0.1}n 0)",
+             f"vrising rising 0 pwl(0 0 {STEP_NS}n 0 {STEP_NS + 0.1}n {vdd:.6g})",
              f"vhigh high 0 {vdd:.6g}", "vlow low 0 0",
              "xdown vdd 0 en clk swap falling falling falling falling falling falling high reference out_down duty",
              "xup vdd 0 en clk swap low low low low low low rising reference out_up duty",
              "xfinal vdd 0 en clk swap low low low low low low high reference out_final duty",
-             ".options method=trap klu", ".control",
+             ".options method=trap klu", ".control", "set filetype=binary",
              f"tran 0.1n {SETTLE_RUN_NS}n",
-             "let quarter = v(xfinal.tap)[0] / 256",
-             "let down_error = abs(v(xdown.tap) - v(xfinal.tap))", "let up_error = abs(v(xup.tap) - v(xfinal.tap))",
-             "meas tran down_settled when down_error=$&quarter fall=last",
-             "meas tran up_settled when up_error=$&quarter fall=last",
-             "let down_end_v = down_error[length(down_error) - 1]", "let up_end_v = up_error[length(up_error) - 1]",
-             "print down_settled up_settled down_end_v up_end_v quarter", ".endc"]
+             "write settle_time.raw v(xdown.tap) v(xup.tap) v(xfinal.tap)", ".endc"]
     return "\n".join(lines)
 
 
-def settle_time(text):
-    values = spice.printed(text)
-    names = ("down_settled", "up_settled", "down_end_v", "up_end_v", "quarter")
-    missing = [name for name in names if name not in values]
+def settle_time(vectors, vdd):
+    """Time from the code step until both taps stay within a quarter step (vdd/512) of the held one."""
+    names = ("time", "v(xdown.tap)", "v(xup.tap)", "v(xfinal.tap)")
+    missing = [name for name in names if name not in vectors]
     if missing:
-        raise ValueError(f"the settling run printed no {', '.join(missing)}")
-    if values["down_end_v"] >= values["quarter"] or values["up_end_v"] >= values["quarter"]:
-        raise ValueError(f"the tap is not within a quarter step of its final value after {SETTLE_RUN_NS} ns")
-    return 1e9 * (max(values["down_settled"], values["up_settled"]) - 5e-9)
+        raise ValueError(f"the settling run holds no {', '.join(missing)}")
+    t = numpy.real(vectors["time"])
+    final = numpy.real(vectors["v(xfinal.tap)"])
+    quarter = vdd / 512
+    worst = STEP_NS * 1e-9
+    for name in ("v(xdown.tap)", "v(xup.tap)"):
+        error = numpy.abs(numpy.real(vectors[name]) - final)
+        if error[-1] >= quarter:
+            raise ValueError(f"{name} is {error[-1] * 1e3:.2f} mV from its final value after {SETTLE_RUN_NS} ns")
+        outside = numpy.flatnonzero(error >= quarter)
+        if len(outside):
+            worst = max(worst, t[outside[-1] + 1])
+    if t[-1] < SETTLE_RUN_NS * 1e-9 * (1 - 1e-6):
+        raise ValueError(f"the settling run ends at {t[-1]:.4g} s")
+    return 1e9 * worst - STEP_NS
 
 
 def sample_run():
@@ -318,8 +325,8 @@ def run(folder=None):
         reference = states[f"d{duties.index(0.5)}"]
         result["rise_ps"] = reference["rise_ps"]
         result["fall_ps"] = reference["fall_ps"]
-        text = spice.run_text("settle_time", settle_time_deck(vdd), folder)
-        result["settle_ns"] = settle_time(text)
+        spice.run_text("settle_time", settle_time_deck(vdd), folder)
+        result["settle_ns"] = settle_time(rawfile.read(spice._folder(folder) / "settle_time.raw"), vdd)
         result["settle_budget_ns"] = (DUTY_SETTLE_CYCLES - 0.5) * REF_PERIOD_NS
     return result
 

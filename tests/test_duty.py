@@ -130,15 +130,28 @@ def test_settled_reads_duty_and_refuses_a_lagging_averager():
         duty.settled(vectors, "d0", VDD, 720e6, stop)
 
 
+def settle_run(down_tau, up_tau, end=500e-9):
+    t = numpy.linspace(0, end, 5001)
+    final = numpy.full(len(t), 0.9)
+    after = numpy.clip(t - 5e-9, 0, None)
+    down = 0.9 + 0.88 * numpy.exp(-after / down_tau)
+    up = 0.9 - 0.9 * numpy.exp(-after / up_tau)
+    return {"time": t, "v(xdown.tap)": down, "v(xup.tap)": up, "v(xfinal.tap)": final}
+
+
 def test_settle_time_takes_the_slower_step_and_refuses_an_unsettled_tap():
-    text = "down_settled = 1.5e-07\nup_settled = 1.2e-07\ndown_end_v = 1e-4\nup_end_v = 2e-4\nquarter = 3.5e-3\n"
-    assert duty.settle_time(text) == pytest.approx(145.0)
-    swapped = text.replace("1.5e-07", "X").replace("1.2e-07", "1.5e-07").replace("X", "1.2e-07")
-    assert duty.settle_time(swapped) == pytest.approx(145.0)
+    quarter = 1.8 / 512
+    slow = 40e-9 * numpy.log(0.88 / quarter)
+    assert duty.settle_time(settle_run(40e-9, 20e-9), 1.8) == pytest.approx(slow * 1e9, abs=0.2)
+    assert duty.settle_time(settle_run(20e-9, 40e-9), 1.8) == pytest.approx(40e-9 * numpy.log(0.9 / quarter) * 1e9,
+                                                                          abs=0.2)
+    assert duty.settle_time(settle_run(1e-12, 1e-12), 1.8) == pytest.approx(0.0, abs=0.2)
     with pytest.raises(ValueError):
-        duty.settle_time(text.replace("up_end_v = 2e-4", "up_end_v = 4e-3"))
+        duty.settle_time(settle_run(200e-9, 20e-9), 1.8)
+    vectors = settle_run(40e-9, 20e-9)
+    del vectors["v(xfinal.tap)"]
     with pytest.raises(ValueError):
-        duty.settle_time(text.replace("quarter", "eighth"))
+        duty.settle_time(vectors, 1.8)
 
 
 def test_source_sets_the_width_from_the_duty():
