@@ -51,7 +51,18 @@ The error is made of two parts. The averager measures the pad's mean voltage, wh
 
 ## Crossings
 
-`signoff sim benches/crossings.toml duty --corner ss_cold` and `--corner ff_hot` ran the bench at the two transistor crossings with the reading before DUTY_EDGE (sum plus one). At ss, 1.71 V and -40 °C the nominal errors were -0.46 / -0.29 / -0.15 points at 40, 50 and 60 %, one of ten mismatch samples read -1.003 points at 50 %, the tap settled in 302.5 ns and the pad's rise time was 150.1 ps. At ff, 105 °C and 1.71 V the errors were -0.34 / -0.19 / -0.04 points and the worst sample -0.93 points. The mean lies 0.57 points below the crossing duty at ss and -40 °C and 0.35 points at ff and 105 °C, so with DUTY_EDGE these readings move up by 0.39 points. The crossings were not run again with it.
+`signoff sim benches/crossings.toml duty --corner ss_cold` and `--corner ff_hot` (build/duty_ss_cold2 and build/duty_ff_hot2, outside CI) ran the bench with its mismatch samples at the two transistor crossings.
+
+| Figure (schematic, duty bench) | ss, 1.71 V, -40 °C | ff, 1.71 V, 105 °C |
+|---|---|---|
+| reading error at 40 / 50 / 60 % (points) | -0.069 / +0.097 / +0.242 | +0.051 / +0.201 / +0.353 |
+| worst of ten mismatch samples (points) | 0.613 | 0.537 |
+| averager's mean below the pad's crossing duty (points) | 0.57 | 0.35 |
+| DAC settling (ns) | 302.5 | 136.3 |
+| pad rise / fall (ps) | 150.1 / 85.4 | 115.9 / 91.1 |
+| supply current (µA) | 23.8 | 29.2 |
+
+The pad's rise time at ss and -40 °C misses the 150 ps of the row duty_pad_rise by 0.1 ps (pending crossings_duty). Before DUTY_EDGE and the decision check on the latch, one ss and -40 °C sample read -1.003 points, and a comparator decision slower than 5 ns there was read as the latch's old state.
 
 ## Timing
 
