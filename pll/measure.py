@@ -71,25 +71,25 @@ def crossings(t, v, level, rising=True):
     return t[index] + share * (t[index + 1] - t[index])
 
 
-def frequency(t, v, level, start, stop):
-    """Mean frequency over the whole cycles between rising crossings inside [start, stop]."""
+def _rises(t, v, level, start, stop):
     t, (v,) = _waveform(t, v)
     start, stop = _window(start, stop, t[0], t[-1])
     edges = crossings(t, v, level)
     edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 2:
         raise ValueError(f"fewer than two rising crossings of {level} in [{start}, {stop}]")
+    return edges
+
+
+def frequency(t, v, level, start, stop):
+    """Mean frequency over the whole cycles between rising crossings inside [start, stop]."""
+    edges = _rises(t, v, level, start, stop)
     return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def duty_cycle(t, v, level, start, stop):
     """High time over period, summed over the whole cycles between rising crossings of level in [start, stop]."""
-    t, (v,) = _waveform(t, v)
-    start, stop = _window(start, stop, t[0], t[-1])
-    rises = crossings(t, v, level)
-    rises = rises[(rises >= start) & (rises <= stop)]
-    if len(rises) < 2:
-        raise ValueError(f"fewer than two rising crossings of {level} in [{start}, {stop}]")
+    rises = _rises(t, v, level, start, stop)
     falls = crossings(t, v, level, rising=False)
     high = 0.0
     for first, second in zip(rises[:-1], rises[1:]):
