@@ -66,7 +66,7 @@ so (a scratch deck or run).
 
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit 47bcc06 (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit bf1b16b (`signoff run
 signoff/pll.toml`, its spec/values.csv and each bench's log); doc/datasheet.md gives the same figures with
 their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only, with
 parallel fingers merged by `make layout`) in every bench, and every other block is its schematic with
@@ -85,24 +85,25 @@ from that step. The in-lock figures come only from runs that locked.
 |---|---|---|---|---|---|
 | transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
 | settled after the close (µs) | 3.83 | 3.75 | 4.23 | | extracted vco, loop |
-| static phase error (ps) | 7.6 | 8.0 | 3.6 | 100 | extracted vco, loop |
+| static phase error (ps) | 6.9 | 8.5 | 3.5 | 100 | extracted vco, loop |
 | V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.82 | 2.90 | 60 | extracted vco, loop |
-| reference spur (dBc) | -61.8 | -59.6 | -76.3 | -35 | extracted vco, loop |
-| power with the pad driver (mW) | 7.06 | | | 16 at tt | extracted vco, loop |
-| supply current with every control low, as in OFF (µA) | 0.028 | 0.256 | 4.72 | 10 (DR22) | extracted vco, powerdown |
-| model against transistors, response to a 200 ps REF phase step (%) | 4.3 | 9.2 | 8.0 | 20 | model and extracted vco, loop |
-| model against transistors, acquisition from the preset band (%) | 14.2 | 18.9 | 20.8 | 20 (project) | model and extracted vco, loop |
-| largest V_CP - V_REF after the phase step, in lock before it (mV) | 41.3, 8.0 | 35.3, 10.6 | 44.8, 14.1 | | extracted vco, loop |
+| reference spur (dBc) | -65.0 | -60.4 | -68.6 | -35 | extracted vco, loop |
+| power with the pad driver (mW) | 7.07 | | | 16 at tt | extracted vco, loop |
+| duty cycle at the pad in lock (%) | 49.42 | 49.25 | 49.73 | | extracted vco, loop |
+| supply current with every control low, as in OFF (µA) | 0.029 | 0.264 | 4.72 | 10 (DR22) | extracted vco, powerdown |
+| model against transistors, response to a 200 ps REF phase step (%) | 4.2 | 8.0 | 10.4 | 20 | model and extracted vco, loop |
+| model against transistors, acquisition from the preset band (%) | 14.1 | 19.0 | 20.7 | 20 (project) | model and extracted vco, loop |
+| largest V_CP - V_REF after the phase step, in lock before it (mV) | 41.2, 8.1 | 35.3, 10.3 | 44.8, 14.5 | | extracted vco, loop |
 | V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 7.2 | | | 60 | extracted vco, pump |
 | pump UP/DN mismatch, worst of 10 samples (%) | 2.69 | | | 5 (plan) | extracted vco, pump |
 | static phase error from mismatch, worst of 10 samples (ps) | 17.6 | | | 15 (plan) | extracted vco, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0117 | 0.0189 | 0.0120 | 0.05 | extracted vco, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0346 | 0.0485 | 0.0239 | 0.05 (project) | extracted vco, pushing |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0117 | 0.0184 | 0.0141 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0334 | 0.0470 | 0.0247 | 0.05 (project) | extracted vco, pushing |
 | phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
 | closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.590 | 1.317 to 1.483 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
 | bandwidth at N = 18 against N = 14, lowest and highest over the bands the controller can keep (%) | -8.7, +3.3 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
 | random jitter, 10 kHz to 20 MHz (ps rms) | 7.30 | 9.20 | 5.41 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.70 | 4.18 | 3.28 | 10 (stretch) | model, blocks |
+| lock time from the preset band (µs) | 3.88 | 4.10 | 3.68 | 10 (stretch) | model, blocks |
 | supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 47.5 | 56.7 | 56.0 | 60 (stretch) | model, blocks |
 | supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 47.3 (transistor loop) | 51.3 (model) | 50.2 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
 | lowest frequency covered (MHz) | 149.4 | 100.1 | 234.7 | at most 560 | extracted vco, ring with regulator |
@@ -122,8 +123,14 @@ from that step. The in-lock figures come only from runs that locked.
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
 | monitor flag above, below and inside the range, off frequency, FB stopped, bench failures | 1, 1, 0, 1, 1, 0 | | | 1, 1, 0, 1, 1, 0 | RTL, monitor (Icarus) |
 | pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
-| pll_ctrl setup slack, slow and fast corner (ns) | 1.494, 5.019 | | | 0 | routed pll_ctrl, flow |
-| pll_ctrl hold slack, slow and fast corner (ns) | 0.342, 0.151 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl setup slack, slow and fast corner (ns) | 1.097, 4.952 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl hold slack, slow and fast corner (ns) | 0.387, 0.128 | | | 0 | routed pll_ctrl, flow |
+| duty monitor's reading error, worst of 40, 50 and 60 % (points) | 0.180 | 0.269 | 0.169 | 1.0 (project) | schematic, duty |
+| duty monitor's reading error, worst of 10 mismatch samples (points) | 0.297 | | | 1.0 (project) | schematic, duty |
+| duty flag above, below and inside 45 to 55 % | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 (project) | schematic, duty |
+| duty monitor's supply current, enabled (µA) | 27.4 | 20.7 | 33.2 | 100 (project) | schematic, duty |
+| duty monitor's ripple at 560 MHz (% of VDD), DAC settling (ns) | 0.023, 168.0 | 0.014, 249.7 | 0.041, 115.7 | 0.1, 337.5 (project) | schematic, duty |
+| pad rise and fall with the duty monitor on it (ps) | 118.2, 83.3 | 138.6, 110.1 | 99.8, 65.1 | 150 (project) | schematic, duty |
 
 The drawn cell itself (`signoff run signoff/vco.toml` in the same CI run) passes DRC in the KLayout deck
 and in Magic's full rules, LVS against spice/vco.spice, and its row drawn_top (band 0 at 0.80 VDD from a
@@ -146,47 +153,51 @@ and every model figure is the worse of the two (band 3 gives the -8.7 % of DR1 a
 the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as the rows
 ask. The faults check reran the margins bench at the three corners under the planted R2 slip
 (bandwidth_max 3.01 to 3.24 MHz), the bias bench under the V_REF divider slip (0.4737 of VDD), the monitor
-bench under the long window and the chargepump bench with the dump buffer on V_CP (dump node 257 to 347 mV
-below V_REF), and caught all four in 115 s of wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
+bench under the long window, the chargepump bench with the dump buffer on V_CP (dump node 257 to 347 mV
+below V_REF), the logic bench with each duty bit read one REF cycle early (25 failures) and the duty bench
+with the top half of the DAC's string cut from VDD (reading error 58.7 to 58.8 points, DUTY_FLAG inside the
+range), and caught all six in 1329 s of wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
 recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off
 
-The whole .ci/run took 2695 s (45 minutes) on 8 cores with CI=true and an empty HOME, and 15,708 s of CPU
-(/usr/bin/time of .ci/run, clean-clone run of 5ada80d). The table gives each bench's CPU (cpu_s as printed,
-and for a deck bench the wall time of its single-threaded run) in that run, where about six jobs ran at once,
-beside the bench's guard. A job's CPU time at such a load is up to twice its time on an idle core, so the
-table reads high against a quiet machine. Benches without a row (tspc, pfd, divider, opamp,
-regulator_release, vco_output, driver, behavioural, supply_ripple) are not run by the sign-off.
+The whole .ci/run took 2518 s (42 minutes) on 8 cores with CI=true and an empty HOME, and 9,578 s of CPU
+(/usr/bin/time of .ci/run, clean-clone run of bf1b16b). The table gives each bench's CPU (cpu_s as printed,
+and for a deck bench the wall time of its single-threaded run) in that run, beside the bench's guard.
+Benches without a row (tspc, pfd, divider, opamp, regulator_release, vco_output, driver, behavioural,
+supply_ripple) are not run by the sign-off.
 
 | Bench or fault | tt | ss_hot | ff_cold | Sum (s) | Guard (minutes) |
 |---|---|---|---|---|---|
-| loop | 1949 | 1816 | 2289 | 6054 | 150 |
-| pushing, 0.1 / 1 / 5 MHz | 617 / 360 / 213 | 573 / 313 / 155 | 609 / 362 / 185 | 3387 | 60 |
-| blocks | 896 | 804 | 933 | 2632 | 60 |
-| pump, 10 samples at tt | 83 to 116 a sample | | | 972 | 15 |
-| flow | 642 | | | 642 | 60 |
-| ring (deck) | 234 | 207 | 254 | 695 | 30 |
-| regulator (deck) | 97 | 89 | 86 | 272 | 30 |
-| bias (deck) | 58 | 51 | 72 | 181 | 30 |
-| chargepump (deck) | 20 | 10 | 11 | 41 | 30 |
-| margins | 31 | 26 | 29 | 85 | 15 |
-| powerdown | 11 | 6 | 26 | 43 | 10 |
-| logic, monitor | 44, 11 | | | 55 | 10, 10 |
-| fault: R2 slip on the margins bench | 56 | 41 | 46 | 143 | 15 |
-| fault: V_REF divider slip on the bias bench | 65 | 53 | 67 | 185 | 30 |
-| fault: monitor window | 19 | | | 19 | 10 |
-| fault: dump buffer on V_CP on the chargepump bench | 14 | 13 | 18 | 45 | 30 |
+| loop | 884 | 797 | 1027 | 2708 | 150 |
+| pushing, 0.1 / 1 / 5 MHz | 254 / 140 / 74 | 229 / 129 / 70 | 283 / 157 / 88 | 1425 | 60 |
+| blocks | 454 | 417 | 484 | 1355 | 60 |
+| duty, 10 samples at tt | 151, and 38 to 64 a sample | 140 | 164 | 926 | 20 |
+| pump, 10 samples at tt | 38 to 45 a sample | | | 410 | 15 |
+| flow | 446 | | | 446 | 60 |
+| ring (deck) | 93 | 86 | 108 | 288 | 30 |
+| regulator (deck) | 35 | 34 | 37 | 107 | 30 |
+| bias (deck) | 30 | 29 | 32 | 91 | 30 |
+| chargepump (deck) | 10 | 9 | 11 | 29 | 30 |
+| margins | 19 | 16 | 19 | 53 | 15 |
+| powerdown | 21 | 30 | 51 | 103 | 10 |
+| logic, monitor | 26, 8 | | | 34 | 10, 10 |
+| fault: R2 slip on the margins bench | | | | 104 | 15 |
+| fault: V_REF divider slip on the bias bench | | | | 184 | 30 |
+| fault: monitor window | | | | 16 | 10 |
+| fault: dump buffer on V_CP on the chargepump bench | | | | 50 | 30 |
+| fault: duty bit read early on the logic bench | | | | 54 | 10 |
+| fault: DAC string cut from VDD on the duty bench | 430 | 443 | 455 | 1328 | 20 |
 
-The benches and faults sum to 15,451 s, against 18,472 s in the run of d293831, about 25,000 s in that of
-c64558d, and the 10,000 s budget of DR23. Most of the fall is load: the run of d293831 had eight jobs at
-once for most of its length and this one about six, and the loop, pushing and blocks benches, whose decks
-changed only by the enable devices and the re-extracted cell, took 17 %, 22 % and 24 % less. The powerdown
-bench adds 43 s. The ring bench took 695 s against 507 s in the run of d293831; the share of that due to the
-cell's new devices and the share due to load were not measured apart in the CI run. At this run's CPU a
-2-core machine would need about 2.2 hours. The transistor loop alone is 39 % of it, and its phase step a
-third of each loop run. doc/attempts/ci_cpu.md records the attempts and doc/blocks/measure.md each lever
-with its figures before and after; the miss stands in signoff/pending as ci_cpu.
+The benches and faults sum to 9,709 s (a bench's cpu_s holds the ngspice runs it waits for, a deck bench
+counts its wall time, and the faults' share was read from their own logs), and /usr/bin/time gave 9,578 s
+for the whole .ci/run, within the 10,000 s budget of DR23, against 15,708 s in the
+clean-clone run of 5ada80d. The same benches took 49 % to 59 % less CPU than in that run (the loop 2708 s
+against 6054 s, the pushing bench 1425 s against 3387 s, the blocks bench 1355 s against 2632 s), and their
+decks changed only by the duty monitor's averager on the pad, so the fall is the machine's and not the
+design's: the run of 5ada80d had about six jobs at once, and this run's load was not recorded. The duty bench and its fault add 2254 s, the fault the more because
+a cut string sends every search to the end of the code range. On a loaded machine the total may again pass
+10,000 s. At this run's CPU a 2-core machine would need about 80 minutes.
 
 ## Tools
 

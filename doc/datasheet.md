@@ -148,7 +148,7 @@ The figures are taken at three corners. Four crossings that the specification's 
 
 ## Electrical characteristics
 
-The figures in this section come from the clean-clone CI run of commit 47bcc06 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
+The figures in this section come from the clean-clone CI run of commit bf1b16b unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
 
 | Source | What was simulated |
 |---|---|
@@ -165,7 +165,7 @@ The figures in this section come from the clean-clone CI run of commit 47bcc06 u
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency in lock | N = 18 | 719.998 (ff_cold) | 720.001 | 720.000 (ss_hot) | MHz | | loop | pll.toml, loop |
+| Output frequency in lock | N = 18 | 719.999 (ss_hot) | 720.001 | 720.000 (ff_cold) | MHz | | loop | pll.toml, loop |
 | Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.7 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
 | Highest frequency covered | band 0 at V_HIGH | 1066.7 (ss_hot) | 1490.7 | 2076.8 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
 | Least overlap of adjacent bands | V_LOW to V_HIGH | 271.9 (ss_hot) | 394.9 | 572.7 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
@@ -188,15 +188,15 @@ The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of in
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transistor loop locked | N = 18 | 1 (all corners) | 1 | 1 | | 1 at each corner | loop | pll.toml, loop |
-| Lock time from the preset band | worst over N, start level, closing phase and the bands the controller can keep | 3.28 (ff_cold) | 3.70 | 4.18 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
-| Static phase error, magnitude | N = 18, in lock | 3.6 (ff_cold) | 7.6 | 8.0 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
+| Lock time from the preset band | worst over N, start level, closing phase and the bands the controller can keep | 3.68 (ff_cold) | 3.88 | 4.10 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
+| Static phase error, magnitude | N = 18, in lock | 3.5 (ff_cold) | 6.9 | 8.5 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.83 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 0.74 (sample 1) | | 7.23 (sample 3) | mV | at most 60 | bench | pll.toml, pump |
 | Pump UP/DN mismatch | 10 mismatch samples at tt | 0.21 (sample 9) | | 2.69 (sample 8) | % | at most 5 | bench | pll.toml, pump |
 | Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 1.41 (sample 7) | | 17.63 (sample 6) | ps | at most 15, not met | bench | pll.toml, pump |
-| Reference spur | 40 MHz offset, N = 18 | -76.3 (ff_cold) | -61.8 | -59.6 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
+| Reference spur | 40 MHz offset, N = 18 | -68.6 (ff_cold) | -65.0 | -60.4 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
 
-FB leads REF in lock at all three corners (signed static phase error -7.6, -8.0 and -3.6 ps at tt, ss_hot and ff_cold). The pump's dump node follows V_REF within -1.85 to +2.41 mV over the chargepump bench's nine operating points at the three corners (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
+FB leads REF in lock at all three corners (signed static phase error -6.9, -8.5 and -3.5 ps at tt, ss_hot and ff_cold). The pump's dump node follows V_REF within -1.85 to +2.41 mV over the chargepump bench's nine operating points at the three corners (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
 
 ### Jitter and supply sensitivity
 
@@ -207,8 +207,8 @@ FB leads REF in lock at all three corners (signed static phase error -7.6, -8.0 
 | Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 47.5 (tt) | 47.5 | 56.7 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
 | Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 43.1 (tt) | 43.1 | 51.3 (ss_hot) | ps p-p | | model | pll.toml, blocks |
 | Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 47.3 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a3168b2 (before the op-amp's enable and the guard rings), outside CI |
-| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0117 (tt, 5 MHz) | 0.0117 | 0.0189 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
-| Supply pushing at the pad | as above, at CLK_OUT | 0.0239 (ff_cold, 5 MHz) | 0.0346 | 0.0485 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
+| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0117 (tt, 5 MHz) | 0.0117 | 0.0184 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
+| Supply pushing at the pad | as above, at CLK_OUT | 0.0247 (ff_cold, 5 MHz) | 0.0334 | 0.0470 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 
 The random jitter and phase noise estimate holds these sources:
 
@@ -231,8 +231,8 @@ The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pum
 | Closed-loop bandwidth | over N = 14 to 18 and the bands the controller can keep | 1.317 (ss_hot) | 1.407 to 1.590 | 1.590 (tt) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
 | Bandwidth at N = 18 against N = 14 | over the bands the controller can keep at each | -9.6 (ss_hot) | -8.7 to +3.3 | +3.3 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
 | Closed-loop peaking | greatest over N | 1.89 (ss_hot) | 2.23 | 2.71 (ff_cold) | dB | | model | pll.toml, blocks |
-| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 4.30 (tt) | 4.30 | 9.15 (ss_hot) | % | at most 20 | model and loop | pll.toml, loop |
-| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.18 (tt) | 14.18 | 20.79 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
+| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 4.25 (tt) | 4.25 | 10.38 (ff_cold) | % | at most 20 | model and loop | pll.toml, loop |
+| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.15 (tt) | 14.15 | 20.65 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
 
 The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 35 to 44 mV against 8 to 15 mV from the reset pulses in lock.
 
@@ -240,14 +240,15 @@ The margins include half a reference period of sampling delay. The model takes i
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF | 5.71 (ss_hot) | 7.06 | 9.03 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
+| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF and the duty monitor's averager | 5.72 (ss_hot) | 7.07 | 9.05 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
 | CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 99.2 (ff_cold) | 117.6 | 138.0 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
 | Area of the oscillator cell | 114.3 × 82.75 µm, inside its guard rings | | 9458.3 | | µm² | | layout | vco.toml, vco.area_um2 |
-| Supply current in OFF | pll_core with every control low, REF static at either level | 0.028 (tt) | 0.028 | 4.72 (ff_cold) | µA | at most 10 | schematic, extracted vco | pll.toml, powerdown |
+| Supply current in OFF | pll_core with every control low, REF static at either level, duty monitor included | 0.029 (tt) | 0.029 | 4.72 (ff_cold) |
+| Duty cycle at the pad | N = 18 in lock, from the loop's own waveform at the VDD/2 crossings | 49.25 (ss_hot) | 49.42 | 49.73 (ff_cold) | % | | loop | pll.toml, loop | µA | at most 10 | schematic, extracted vco | pll.toml, powerdown |
 
-The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The loop bench prints the pad's duty in lock from its own waveform (loop.duty_pct): 49.42 % at tt in the branch run build/loop_tt_duty on commit 7c02bd9, with the oscillator cell extracted, which is the duty that the duty monitor reads there. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
+The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The duty cycle at the pad is what the duty monitor reads in the chip, and the duty monitor's own figures are under Duty monitor. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
 ## Start-up sequence
 
@@ -360,12 +361,12 @@ The duty bench (`signoff sim signoff/pll.toml duty`) drives the pad driver into 
 | Supply current | enabled, comparator clocked by REF | 20.7 (ss_hot) | 27.4 | 33.2 (ff_cold) | µA | at most 100 | schematic | pll.toml, duty |
 | Supply current | disabled, in pll_core's power-down | | 0.0012 | | µA | | schematic | powerdown, build/pd_tt |
 | Ripple at the comparator | 560 MHz, 50 %, peak to peak | 0.014 (ss_hot) | 0.023 | 0.041 (ff_cold) | % of VDD | at most 0.1 | schematic | pll.toml, duty |
-| DAC settling | half-scale step to a quarter step | 115.6 (ff_cold) | 167.9 | 249.6 (ss_hot) | ns | at most 337.5 | schematic | pll.toml, duty |
+| DAC settling | half-scale step to a quarter step | 115.7 (ff_cold) | 168.0 | 249.7 (ss_hot) | ns | at most 337.5 | schematic | pll.toml, duty |
 | Pad rise / fall time | driver into 1 pF with the monitor, 50 % source | | 118.2 / 83.3 | 138.6 / 110.1 (ss_hot) | ps | at most 150 | schematic | pll.toml, duty |
 | Load on CLK_OUT | the averager's first resistor and its route | | 9 | | fF | part of the pad's 1 pF | estimate | spice/duty.spice |
 | Area | 128 string units, 127 selectors, comparator and 2.3 pF of MIM, not drawn | | 8000 | | µm² | | estimate | doc/blocks/duty.md |
 
-The figures above are from the branch runs named in doc/blocks/duty.md and stand for the CI run until it is recorded here. The reading error lies within half a step (0.39 points) of the averager's mean for any comparator offset that keeps both codes inside 0 to 127, and the rest is the difference between the pad's mean and its crossing duty, which DUTY_EDGE takes back for the driver into 1 pF. A lighter pad reads high by up to 0.39 points. The logic bench runs the conversion against a model of the block with the duty bench's figures (doc/blocks/digital.md).
+The figures above are from the clean-clone CI run of bf1b16b (pll.toml, duty, and for the disabled current the powerdown bench of build/pd_tt), in which the duty bench took 926 s of CPU with its samples. The reading error lies within half a step (0.39 points) of the averager's mean for any comparator offset that keeps both codes inside 0 to 127, and the rest is the difference between the pad's mean and its crossing duty, which DUTY_EDGE takes back for the driver into 1 pF. A lighter pad reads high by up to 0.39 points. The logic bench runs the conversion against a model of the block with the duty bench's figures (doc/blocks/digital.md).
 
 ## Programming
 
@@ -445,17 +446,17 @@ The flow bench (`signoff sim signoff/pll.toml flow`) runs the flow in a fresh fo
 
 | Row | Figure | Value | Limit | Source, run |
 |---|---|---|---|---|
-| | generic cells after yosys synthesis | 1461 | | RTL, pll.toml, logic |
+| | generic cells after yosys synthesis | 1845 | | RTL, pll.toml, logic |
 | flow_route | route_violations | 0 | 0 | flow, pll.toml, flow |
-| flow_setup_slow | setup_slack_slow_ns | 1.494 ns | at least 0 | flow, pll.toml, flow |
-| flow_hold_slow | hold_slack_slow_ns | 0.342 ns | at least 0 | flow, pll.toml, flow |
-| flow_setup_fast | setup_slack_fast_ns | 5.019 ns | at least 0 | flow, pll.toml, flow |
-| flow_hold_fast | hold_slack_fast_ns | 0.151 ns | at least 0 | flow, pll.toml, flow |
-| | cell_count | 1961 | | flow, pll.toml, flow |
-| | core_area_um2 | 14101 µm² | | flow, pll.toml, flow |
-| | die_area_um2 | 40892.9 µm² (202.2 µm square) | | flow, pll.toml, flow |
+| flow_setup_slow | setup_slack_slow_ns | 1.097 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_slow | hold_slack_slow_ns | 0.387 ns | at least 0 | flow, pll.toml, flow |
+| flow_setup_fast | setup_slack_fast_ns | 4.952 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_fast | hold_slack_fast_ns | 0.128 ns | at least 0 | flow, pll.toml, flow |
+| | cell_count | 2530 | | flow, pll.toml, flow |
+| | core_area_um2 | 18346 µm² | | flow, pll.toml, flow |
+| | die_area_um2 | 51708.5 µm² (227.4 µm square) | | flow, pll.toml, flow |
 
-The cells take 36.1 % of the core. The flow and its timing took 635 s of wall time in the CI run.
+The cells take 36.6 % of the core. The flow and its timing took 360 s of wall time and 446 s of CPU in the CI run.
 
 ## Plots
 
@@ -472,7 +473,7 @@ The plots come from the runs named in the table, which are not part of CI. The t
 
 ## Verification
 
-The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run signoff/vco.toml`, which .ci/run runs on a clean clone after the unit tests and `make layout`. Each row of the tables above names its bench. Five planted faults check that the benches catch a typical slip. Each is a patch under tests/faults/ that the sign-off applies to a copy of the project, and the named row must fail on that copy. The product holds no switch for any of them.
+The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run signoff/vco.toml`, which .ci/run runs on a clean clone after the unit tests and `make layout`. Each row of the tables above names its bench. Seven planted faults check that the benches catch a typical slip. Each is a patch under tests/faults/ that the sign-off applies to a copy of the project, and the named row must fail on that copy. The product holds no switch for any of them.
 
 | Case | Slip | Patch | Row that catches it | Configuration | CI run |
 |---|---|---|---|---|---|
@@ -481,8 +482,10 @@ The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run 
 | F3 | the monitor window one REF cycle too long (1025) | tests/faults/monitor_window_long.patch | monitor_inside (monitor bench) | pll.toml | monitor_inside fails, flag_inside = 1 |
 | F4 | one band capacitor unit on n2 left off its switch in layout/vco.tcl | tests/faults/vco_band_unit_open.patch | LVS | vco.toml | LVS fails, with one more MIM capacitor and one more net in the layout than in the schematic |
 | F5 | the pump's dump buffer fed from V_CP in place of V_REF | tests/faults/dump_buffer_on_vcp.patch | dr20_dump_offset_low (chargepump bench) | pll.toml | dr20_dump_offset_low fails, the dump node 257 to 347 mV below V_REF |
+| F6 | each duty bit decided one REF cycle early, as if one synchroniser flop were left out | tests/faults/duty_early_read.patch | logic_bench (logic bench) | pll.toml | logic_bench fails, failures = 25 |
+| F7 | the upper half of the duty monitor's resistor string cut from its top | tests/faults/duty_string_top_open.patch | duty_error (duty bench) | pll.toml | duty_error fails, 58.7 to 58.8 points at the three corners |
 
-The faults step passed in the CI run for both configurations, 4 of 4 in signoff/pll.toml and 1 of 1 in signoff/vco.toml.
+The faults step passed in the CI run for both configurations, 6 of 6 in signoff/pll.toml and 1 of 1 in signoff/vco.toml.
 
 ## Crossings
 
@@ -513,7 +516,7 @@ A bench marked met ended cleanly with every row that bounds its figures met. A b
 
 ## Characteristics not yet met
 
-The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 54 of 57 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
+The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 64 of 67 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
 
 ### Rows of the specification
 
@@ -521,7 +524,7 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 54 of 57 spec items p
 |---|---|---|---|---|
 | spe_mismatch | 17.63 ps in sample 6 at tt, with 15.12 ps in sample 10, at N = 14 in band 3 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md). With the dump node on V_REF each sample's error also moves by -1.00 ps per mV of its V_CP offset |
 | dr1_bandwidth_spread_low | -9.63 % at ss_hot, -8.65 % at tt (band 3 at N = 14, the band the controller keeps over most FB phases; band 4 gives +3.27 %) and -4.77 % at ff_cold, over the bands the controller can keep | at least -5 % | model | at ss_hot N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower, and at tt N = 14 in band 3 and N = 18 in band 2. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
-| model_agreement_acquisition (project) | 20.79 % at ff_cold (14.18 % at tt, 18.91 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 5.41, 6.14 and 8.35 % (doc/attempts/model_agreement.md) |
+| model_agreement_acquisition (project) | 20.65 % at ff_cold (14.15 % at tt, 18.99 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 4.25, 7.98 and 10.38 % (doc/attempts/model_agreement.md) |
 
 ### Block targets of the plan
 
@@ -556,11 +559,10 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 54 of 57 spec items p
 | crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops because its supply noise deck leaves V_REG 14.6 mV (the op-amp's offset) off the lock point, beyond its 10 mV check. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
 | opamp_crossings | the op-amp's unity gain is 11.0 MHz at ss_cold and 20.1 to 20.6 MHz at the 105 °C crossings, and its gain 39.5 dB at ff_hot | 50 MHz and 45 dB | schematic, opamp bench at the crossings |
 
-### Sign-off cost and bench coverage
+### Bench coverage
 
 | Entry | Description |
 |---|---|
-| ci_cpu | the clean-clone CI run of 5ada80d spent 15,708 s of CPU (45 minutes on 8 cores), against 18,732 s in the run of d293831 under a heavier load, about 25,000 s before DR23 and the 10,000 s that it asks for. The transistor loop takes 6,054 s of it. doc/attempts/ci_cpu.md records the attempts |
 | pushing_lock_point | the pushing bench runs only the lock point with the larger K_VCO VDD / f. In the run of c64558d, which ran both, the other N gave the larger figure at tt and 5 MHz and at ss_hot and 1 MHz, all below 0.05 %/% (doc/blocks/pushing.md) |
 
 ### States not yet defined

@@ -38,3 +38,7 @@ The clean-clone CI run of d293831 spent 18,732 s in all (53 minutes on 8 cores),
 The clean-clone CI run of 47bcc06 spent 15,502 s in all (43 minutes on 8 cores), 15,303 s of it in the benches' and faults' cpu_s and the flow. About six jobs ran at once on average, against eight for most of the run of d293831, and the loop, pushing and blocks benches took 8 to 17 % less on decks that changed only by the enable devices and the re-extracted cell, so most of the fall is the load and not a lever. The powerdown bench adds 55 s. No new lever was tried, and the total stays above 10,000 s.
 
 The clean-clone CI run of 5ada80d, after the review's changes (the regulator bench's regulator back on the bias's EN, the command benches' main in pll.spice), spent 15,708 s in all (45 minutes), 15,451 s in the benches' and faults' cpu_s and the flow.
+
+## With the duty monitor
+
+The clean-clone CI run of bf1b16b spent 9,578 s in all by /usr/bin/time (42 minutes on 8 cores), within the 10,000 s, and its benches' and faults' cpu_s, with the deck benches' wall times, sum to 9,709 s. The duty bench added 926 s (about 150 s a corner and 38 to 64 s for each of the ten tt samples) and its planted fault, the DAC's string cut from VDD, 1,328 s, because every search of a cut string runs to the end of the code range. The benches that were there before took 49 to 59 % less than in the run of 5ada80d on decks that changed only by the duty monitor's averager on the pad (the loop 2,708 s against 6,054 s), so the fall below the budget is the machine's load, which this run did not record. ci_cpu left signoff/pending with this run, and a run on a machine as loaded as that of 5ada80d would again pass 10,000 s.

@@ -45,7 +45,7 @@ Sources of 40, 44, 50, 56 and 60 % duty at 720 MHz drive the pad driver into 1 p
 | DAC settling to a quarter step after a half-scale step (ns) | at most 337.5 | 167.9 | 249.6 | 115.6 |
 | CPU of the bench (s) | | 151.8 | 139.0 | 161.6 |
 
-The runs are build/duty_mc (tt with its samples), build/duty_ss_hot and build/duty_ff_cold on commit e976c46, with about ten jobs at once on the machine. Over 10 mismatch samples at tt the worst error is 0.297 points (sample 7), and the worst of each sample lies between 0.132 and 0.297 points. The comparator's offset moves the two codes apart by up to 5 steps (sample 7, codes 67 and 62 at 50 %), and the swap cancels it. The same samples at ss_hot and ff_cold (`--corner ss_hot` and `--corner ff_cold`, which run them there too) give at most 0.353 and 0.314 points. A sample run holds the error duties alone.
+The runs are build/duty_mc (tt with its samples), build/duty_ss_hot and build/duty_ff_cold on commit e976c46, with about ten jobs at once on the machine. The clean-clone CI run of bf1b16b gave the same figures, the DAC's settling read from the raw file as 168.0, 249.7 and 115.7 ns, in 151, 140 and 164 s of CPU at the corners and 38 to 64 s a sample. Over 10 mismatch samples at tt the worst error is 0.297 points (sample 7), and the worst of each sample lies between 0.132 and 0.297 points. The comparator's offset moves the two codes apart by up to 5 steps (sample 7, codes 67 and 62 at 50 %), and the swap cancels it. The same samples at ss_hot and ff_cold (`--corner ss_hot` and `--corner ff_cold`, which run them there too) give at most 0.353 and 0.314 points. A sample run holds the error duties alone.
 
 The error is made of two parts. The averager measures the pad's mean voltage, which equals the duty at the VDD/2 crossings only for edges that are straight lines. The driver's rising edge is slower and ends in a longer tail than its falling one, so the mean lies 0.41 to 0.45 points below the crossing duty at the three corners and at every duty, and DUTY_EDGE takes back 0.39 of it. The rest is the quantization, at most half a step of 1/128. The correction holds for the driver into 1 pF. A lighter pad has shorter tails, and the reading then comes out high by up to the 0.39 points of the correction. The kit's res_high_po model has no voltage coefficient (its voltage terms are commented out), so a nonlinearity of the averager's resistors, which would move the mean, is not simulated.
 
