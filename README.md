@@ -145,19 +145,19 @@ build/layout/vco_merged.spice, the same extraction with its 74 finger devices me
 and its capacitors written in a fixed order, so that one layout always gives the same netlist (`extracted`
 on the vco cell, doc/blocks/layout.md).
 
-The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make
-supply-ripple`, outside CI) on commit a3168b2, before the op-amp's enable and the guard rings, and the
-model's from the blocks bench of this run, 8.8 % below it (43.08 ps on a3168b2's circuits, doc/blocks/model.md); the
-transistor run was not repeated on this state. At tt, N = 14 the band search can keep band 3 or band 4,
-and every model figure is the worse of the two (band 3 gives the -8.7 % of DR1 and the random jitter, band 4
-the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as the rows
-ask. The faults check reran the margins bench at the three corners under the planted R2 slip
+The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make supply-
+ripple`, outside CI) on commit a3168b2, before the op-amp's enable and the guard rings, and the model's
+from the blocks bench of this run, 8.8 % below it (43.08 ps on a3168b2's circuits, doc/blocks/model.md);
+the transistor run was not repeated on this state. At tt, N = 14 the band search can keep band 3 or band
+4, and every model figure is the worse of the two (band 3 gives the -8.7 % of DR1 and the random jitter,
+band 4 the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as
+the rows ask. The faults check reran the margins bench at the three corners under the planted R2 slip
 (bandwidth_max 3.01 to 3.24 MHz), the bias bench under the V_REF divider slip (0.4737 of VDD), the monitor
 bench under the long window, the chargepump bench with the dump buffer on V_CP (dump node 257 to 347 mV
 below V_REF), the logic bench with each duty bit read one REF cycle early (25 failures) and the duty bench
-with the top half of the DAC's string cut from VDD (reading error 58.7 to 58.8 points, DUTY_FLAG inside the
-range), and caught all six in 1329 s of wall time. signoff/pending lists every row that is not met with its reason, and doc/attempts/ keeps the
-recorded attempts on the rows that are still open.
+with the top half of the DAC's string cut from VDD (reading error 58.7 to 58.8 points, DUTY_FLAG inside
+the range), and caught all six in 1329 s of wall time. signoff/pending lists every row that is not met
+with its reason, and doc/attempts/ keeps the recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off
 
@@ -191,13 +191,14 @@ supply_ripple) are not run by the sign-off.
 
 The benches and faults sum to 9,709 s (a bench's cpu_s holds the ngspice runs it waits for, a deck bench
 counts its wall time, and the faults' share was read from their own logs), and /usr/bin/time gave 9,578 s
-for the whole .ci/run, within the 10,000 s budget of DR23, against 15,708 s in the
-clean-clone run of 5ada80d. The same benches took 49 % to 59 % less CPU than in that run (the loop 2708 s
-against 6054 s, the pushing bench 1425 s against 3387 s, the blocks bench 1355 s against 2632 s), and their
-decks changed only by the duty monitor's averager on the pad, so the fall is the machine's and not the
-design's: the run of 5ada80d had about six jobs at once, and this run's load was not recorded. The duty bench and its fault add 2254 s, the fault the more because
-a cut string sends every search to the end of the code range. On a loaded machine the total may again pass
-10,000 s. At this run's CPU a 2-core machine would need about 80 minutes.
+for the whole .ci/run, within the 10,000 s budget of DR23, against 15,708 s in the clean-clone run of
+5ada80d. The same benches took 49 % to 59 % less CPU than in that run (the loop 2708 s against 6054 s, the
+pushing bench 1425 s against 3387 s, the blocks bench 1355 s against 2632 s), and their decks changed only
+by the duty monitor's averager on the pad, so the fall is the machine's and not the design's: the run of
+5ada80d had about six jobs at once, and this run's load was not recorded. The duty bench and its fault add
+2254 s, the fault the more because a cut string sends every search to the end of the code range. On a
+loaded machine the total may again pass 10,000 s. At this run's CPU a 2-core machine would need about 80
+minutes.
 
 ## Tools
 

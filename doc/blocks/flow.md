@@ -72,27 +72,24 @@ pll/flow_bench.py is the command bench `flow` of signoff/pll.toml. It runs flow/
 
 ## Results
 
-The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench run `signoff sim signoff/pll.toml flow --out build/dutylogic_flow` on commit b57f438 (flow folder /tmp/pll_ctrl_flow_t05qx1v8, 245 s of wall time and 384 s of CPU). This RTL holds the duty monitor's logic beside the frequency monitor.
+The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench of the clean-clone CI run of bf1b16b (360 s of wall time and 446 s of CPU). This RTL holds the duty monitor's logic, with 14 REF cycles a bit, beside the frequency monitor.
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 1.500 | at least 0 |
-| hold_slack_slow_ns | 0.292 | at least 0 |
-| setup_slack_fast_ns | 5.019 | at least 0 |
-| hold_slack_fast_ns | 0.143 | at least 0 |
-| cell_count | 2427 | |
-| core_area_um2 | 17895 | |
-| die_area_um2 | 50362 (224.4 µm square) | |
+| setup_slack_slow_ns | 1.097 | at least 0 |
+| hold_slack_slow_ns | 0.387 | at least 0 |
+| setup_slack_fast_ns | 4.952 | at least 0 |
+| hold_slack_fast_ns | 0.128 | at least 0 |
+| cell_count | 2530 | |
+| core_area_um2 | 18346 | |
+| die_area_um2 | 51708.5 (227.4 µm square) | |
 | utilisation_pct | 36.6 | |
 
-Of the 2427 cells, 271 are flops, 664 are tap cells and 34 are clock buffers (6_final.v and 6_final.def in the same folder). Synthesis gave 1601 cells. The worst setup path at both corners is the increment of monitor_fb_count in the FB domain, and the worst hold check at both corners the removal of reset_n at band_set[0]. duty_compare reaches duty_compare_meta in 0.35 ns at the slow corner and 0.13 ns at the fast one, against its 6.7 ns bound.
+`make flow FLOW_RUN=/tmp/flowplot` on the same RTL gave the same figures and drew the figure below. The flow bench run `signoff sim signoff/pll.toml flow --out build/dutylogic_flow` on commit b57f438, whose duty monitor gave each bit 6 cycles, gave 2427 cells (271 flops, 664 tap cells, 34 clock buffers), setup slack 1.500 and 5.019 ns and hold slack 0.292 and 0.143 ns. There the worst setup path at both corners was the increment of monitor_fb_count in the FB domain, the worst hold check the removal of reset_n at band_set[0], and duty_compare reached duty_compare_meta in 0.35 ns at the slow corner and 0.13 ns at the fast one, against its 6.7 ns bound. The present RTL has 0.40 ns less setup slack at the slow corner, and the worst path of the CI run was not read from its reports.
 
-The clean-clone CI run of d293831, on the RTL before the duty monitor, gave 1961 cells (210 flops, 518 tap cells), setup slack 1.494 and 5.019 ns and hold slack 0.342 and 0.151 ns at the slow and fast corners, and 0 route violations (build/signoff/pll/spec/flow/tt/command.log of that run, flow folder /tmp/pll_ctrl_flow_azm9orpt). The duty monitor adds 61 flops and 466 cells, 146 of them tap cells for the larger core, and moves no slack by more than 0.05 ns. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns.
+The clean-clone CI run of d293831, on the RTL before the duty monitor, gave 1961 cells (210 flops, 518 tap cells), setup slack 1.494 and 5.019 ns and hold slack 0.342 and 0.151 ns at the slow and fast corners, and 0 route violations. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns.
 
-On the same RTL, `make flow FLOW_RUN=/tmp/dutylogic/pll_ctrl_flow` gave the same figures as the flow bench to the last printed digit and drew the figure below.
-
-The clean-clone CI run of d293831, on the RTL before the duty monitor, gave 1961 cells (210 flops, 518 tap cells), setup slack 1.494 and 5.019 ns and hold slack 0.342 and 0.151 ns at the slow and fast corners, and 0 route violations (build/signoff/pll/spec/flow/tt/command.log of that run, flow folder /tmp/pll_ctrl_flow_azm9orpt). The duty monitor adds 56 flops and about 490 cells, a quarter of them tap cells for the larger core, and moves no slack by more than 0.14 ns. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns.
 
 ![Routed pll_ctrl](../plots/pll_ctrl_layout.png)
 
