@@ -25,6 +25,12 @@ Supply-Regulated Active-Loop-Filter VCO" (Choi et al., IEEE TCAS-II, 2013), sect
           |                  BAND[2:0]  |
           +----+------------------------+
                +--> driver --> CLK_OUT (pad, 1 pF)
+                                  |
+                     +------------+------------+
+                     | duty: RC averager, DAC, |---> DUTY_OUT to pll_ctrl
+                     | comparator clocked by   |<--- D6..D0, SWAP, DUTY_EN
+                     | REF, input swap         |
+                     +-------------------------+
 ```
 
 Every analog block is a hand-written SPICE subcircuit on the kit's devices, with junction areas and
