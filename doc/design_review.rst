@@ -277,7 +277,7 @@ divider's dynamic state in OFF (divider_power_down) and the power-down current a
      - one clean-clone .ci/run spent about 25,000 s of CPU (84 minutes on 8 cores, about 3.5 hours on 2), and a loaded machine pushed the pushing bench's tt point at 100 kHz past its 45-minute guard
      - every landing from a 2-core machine
      - KLU in the transient decks where it measured faster; an extracted oscillator with parallel fingers merged (37 MOSFETs for 70); the loop bench on the small-signal block figures alone; the planted R2 slip on the short margins bench; the pushing bench at the steeper lock point with a 2.01 µs window at 100 kHz; the regulator's cal release as its own deck; each guard at least three times its bench's CPU
-     - doc/blocks/measure.md (Sign-off CPU) gives each lever's CPU and figures before and after, and the README the CPU of every bench and fault in the clean-clone CI run of 42cf019: 17,741 s in all against about 25,000 s, with every guard at least three times its bench's CPU. The clean-clone run of bf1b16b, with the duty monitor, spent 9,578 s (/usr/bin/time), within the 10,000 s, on a machine whose load was not recorded, and the same benches took about half their CPU of the run of 5ada80d (15,708 s), so the margin rests on the load (doc/attempts/ci_cpu.md)
+     - doc/blocks/measure.md (Sign-off CPU) gives each lever's CPU and figures before and after, and the README the CPU of every bench and fault in the clean-clone CI run of 42cf019: 17,741 s in all against about 25,000 s, with every guard at least three times its bench's CPU. With the duty monitor the clean-clone runs of bf1b16b and ec187c4 spent 9,578 s and 11,028 s on the same design, against 15,708 s in that of 5ada80d, so the total moves with the machine's load and stays above the 10,000 s asked for (ci_cpu in signoff/pending, doc/attempts/ci_cpu.md)
    * - DR24
      - model_agreement compared the acquisition from the preset band, whose 2 ns pump pulses take the op-amp out of its linear range, where the specification asks for the response to a phase step
      - model_agreement

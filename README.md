@@ -202,9 +202,11 @@ for the whole .ci/run, within the 10,000 s budget of DR23, against 15,708 s in t
 pushing bench 1425 s against 3387 s, the blocks bench 1355 s against 2632 s), and their decks changed only
 by the duty monitor's averager on the pad, so the fall is the machine's and not the design's: the run of
 5ada80d had about six jobs at once, and this run's load was not recorded. The duty bench and its fault add
-2254 s, the fault the more because a cut string sends every search to the end of the code range. On a
-loaded machine the total may again pass 10,000 s. At this run's CPU a 2-core machine would need about 80
-minutes.
+2254 s, the fault the more because a cut string sends every search to the end of the code range. The
+clean-clone run of ec187c4, on the same circuits, benches and faults, spent 11,028 s (/usr/bin/time, 45
+minutes), with the loop at 3,177 s, the pushing bench at 1,689 s and the duty bench at 1,116 s, so the
+total moves by about 15 % with the load and the budget is not held; ci_cpu stays in signoff/pending. At
+this run's CPU a 2-core machine would need about 80 minutes.
 
 ## Tools
 

@@ -559,10 +559,11 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 64 of 67 spec items p
 | crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops because its supply noise deck leaves V_REG 14.6 mV (the op-amp's offset) off the lock point, beyond its 10 mV check. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
 | opamp_crossings | the op-amp's unity gain is 11.0 MHz at ss_cold and 20.1 to 20.6 MHz at the 105 °C crossings, and its gain 39.5 dB at ff_hot | 50 MHz and 45 dB | schematic, opamp bench at the crossings |
 
-### Bench coverage
+### Sign-off cost and bench coverage
 
 | Entry | Description |
 |---|---|
+| ci_cpu | the clean-clone CI run of ec187c4 spent 11,028 s of CPU (45 minutes on 8 cores) and that of bf1b16b, on the same design, 9,578 s, against the 10,000 s that DR23 asks for. The total moves by about 15 % with the machine's load, and the duty bench and its planted fault add about 2,300 s. doc/attempts/ci_cpu.md records the attempts |
 | pushing_lock_point | the pushing bench runs only the lock point with the larger K_VCO VDD / f. In the run of c64558d, which ran both, the other N gave the larger figure at tt and 5 MHz and at ss_hot and 1 MHz, all below 0.05 %/% (doc/blocks/pushing.md) |
 
 ### States not yet defined

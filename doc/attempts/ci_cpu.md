@@ -41,4 +41,4 @@ The clean-clone CI run of 5ada80d, after the review's changes (the regulator ben
 
 ## With the duty monitor
 
-The clean-clone CI run of bf1b16b spent 9,578 s in all by /usr/bin/time (42 minutes on 8 cores), within the 10,000 s, and its benches' and faults' cpu_s, with the deck benches' wall times, sum to 9,709 s. The duty bench added 926 s (about 150 s a corner and 38 to 64 s for each of the ten tt samples) and its planted fault, the DAC's string cut from VDD, 1,328 s, because every search of a cut string runs to the end of the code range. The benches that were there before took 49 to 59 % less than in the run of 5ada80d on decks that changed only by the duty monitor's averager on the pad (the loop 2,708 s against 6,054 s), so the fall below the budget is the machine's load, which this run did not record. ci_cpu left signoff/pending with this run, and a run on a machine as loaded as that of 5ada80d would again pass 10,000 s.
+The clean-clone CI run of bf1b16b spent 9,578 s in all by /usr/bin/time (42 minutes on 8 cores), within the 10,000 s, and its benches' and faults' cpu_s, with the deck benches' wall times, sum to 9,709 s. The duty bench added 926 s (about 150 s a corner and 38 to 64 s for each of the ten tt samples) and its planted fault, the DAC's string cut from VDD, 1,328 s, because every search of a cut string runs to the end of the code range. The benches that were there before took 49 to 59 % less than in the run of 5ada80d on decks that changed only by the duty monitor's averager on the pad (the loop 2,708 s against 6,054 s), so the fall below the budget is the machine's load, which this run did not record. The clean-clone CI run of ec187c4, with the same circuits, benches and faults and only documents changed, spent 11,028 s (45 minutes): the loop 3,177 s, the pushing bench 1,689 s, the blocks bench 1,520 s, the duty bench 1,116 s and the duty fault 1,345 s. The total thus moves by about 15 % between two runs of one design, and ci_cpu stays in signoff/pending. A planted duty fault whose search ends early, such as one that moves the string's taps by a few steps, would cost about a third of the present one.
