@@ -11,6 +11,8 @@ CROSSING_DECKS := ring bias tspc pfd divider chargepump opamp regulator regulato
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_RECORD := build/crossings
 CI_RECORD ?=
+# every target that simulates the oscillator depends on its extraction, so that a fresh clone builds it first
+EXTRACTED := build/layout/vco_merged.spice
 
 .PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow supply-ripple duty
 
@@ -19,27 +21,27 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-bench:
+bench: $(EXTRACTED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-behavioural:
+behavioural: $(EXTRACTED)
 	STAGE=$(STAGE) signoff sim $(CONFIG) behavioural --corner $(CORNER)
 
-blocks:
+blocks: $(EXTRACTED)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-loop:
+loop: $(EXTRACTED)
 	mkdir -p doc/plots
 	PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $(CORNER)
 
-loop-corners:
+loop-corners: $(EXTRACTED)
 	mkdir -p doc/plots
 	status=0; for corner in $(CORNERS); do PLL_PLOT_DIR=$(CURDIR)/doc/plots signoff sim $(CONFIG) loop --corner $$corner --out build/loop_$$corner || status=1; done; exit $$status
 
-supply-ripple:
+supply-ripple: $(EXTRACTED)
 	signoff sim $(CONFIG) supply_ripple --corner $(CORNER) --out build/supply_ripple_$(CORNER)
 
-tuning:
+tuning: $(EXTRACTED)
 	mkdir -p doc/plots
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/tuning_$(CORNER)
 	$(PYTHON) -m pll.plots ring-log build/tuning_$(CORNER)/spec/ring/$(CORNER)/run.log doc/plots/tuning_$(CORNER).png
@@ -55,13 +57,13 @@ monitor:
 duty:
 	signoff sim $(CONFIG) duty --corner $(CORNER) --out build/duty_$(CORNER)
 
-band-tables:
+band-tables: $(EXTRACTED)
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) ring --corner $$corner --out build/band_tables/ring_$$corner || exit 1; \
 	  $(PYTHON) -m pll.band_generator build/band_tables/ring_$$corner tests/cases/band_table_$$corner.csv || exit 1; \
 	done
 
-pushing:
+pushing: $(EXTRACTED)
 	mkdir -p doc/plots
 	signoff sim $(CONFIG) pushing --corner $(CORNER) --at ripple_hz=5e6 --out build/pushing_$(CORNER)
 	$(PYTHON) -m pll.pushing plot build/pushing_$(CORNER)/spec/pushing/$(CORNER)_ripple_hz_5000000.0 doc/plots/pushing_$(CORNER).png
@@ -69,18 +71,18 @@ pushing:
 design:
 	$(PYTHON) -m pll.model design
 
-phase-noise:
+phase-noise: $(EXTRACTED)
 	mkdir -p doc/plots
 	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks_$(CORNER)
 	$(PYTHON) -m pll.noise plot build/blocks_$(CORNER)/spec/blocks/$(CORNER)/phase_noise_$(CORNER).csv doc/plots/phase_noise_$(CORNER).png
 
-signoff:
+signoff: $(EXTRACTED)
 	signoff run $(CONFIG)
 
 pending:
 	@cat signoff/pending
 
-crossings:
+crossings: $(EXTRACTED)
 	$(PYTHON) -m pll.crossings run $(CROSSING_RECORD) $(CROSSING_DECKS) --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) --jobs $(JOBS)
 
 # pump and pushing read the band table of their crossing
@@ -93,7 +95,7 @@ crossings:
 	$(PYTHON) -m pll.crossings run $(CROSSING_RECORD) pump blocks pushing --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) --jobs $(JOBS)
 	$(PYTHON) -m pll.crossings doc $(CROSSING_RECORD) doc/crossings.md --corners "$(CROSSINGS)" --config $(CROSSING_CONFIG) $(if $(CI_RECORD),--ci $(CI_RECORD))
 
-layout: build/layout/vco.gds build/layout/vco_merged.spice
+layout: build/layout/vco.gds $(EXTRACTED)
 
 build/layout/vco.gds: layout/vco.tcl
 	rm -rf build/layout && mkdir -p build/layout

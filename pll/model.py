@@ -280,6 +280,13 @@ def search(count):
     strictly nearer 64. Returns (band, how) with how "close", "reach" (an end band beyond 63 to 65)
     or "fault" (the kept band more than 16 counts off).
     """
+    band, how, _ = counted_search(count)
+    return band, how
+
+
+def counted_search(count):
+    """search, with the kept band's own count at V_MID as the third item: the fourth window's count,
+    or the slower band's count from its earlier step where that band is kept."""
     code, slow, band = 0, None, 4
     for window, bit in enumerate((2, 1, 0)):
         measured = min(count(band, window), COUNT_LIMIT)
@@ -291,11 +298,46 @@ def search(count):
     measured = min(count(band, 3), COUNT_LIMIT)
     low, high = CLOSE_COUNTS
     if band == 0 and measured < low or band == BANDS - 1 and measured > high:
-        return band, "reach"
-    kept, distance = band, abs(measured - SEARCH_TARGET)
+        return band, "reach", measured
+    kept, distance, kept_count = band, abs(measured - SEARCH_TARGET), measured
     if slow is not None and band != BANDS - 1 and SEARCH_TARGET - slow < distance:
-        kept, distance = band + 1, SEARCH_TARGET - slow
-    return kept, "close" if distance <= SEARCH_STEP else "fault"
+        kept, distance, kept_count = band + 1, SEARCH_TARGET - slow, slow
+    return kept, "close" if distance <= SEARCH_STEP else "fault", kept_count
+
+
+# pump trim
+
+TRIM_BASE = 16
+TRIM_CODES = 32
+TRIM_UNIT = 32
+
+# K_VCO / f at V_MID of band 3 over that of each band, in eighths of a trim step, the mean of the blocks
+# bench at tt, ss_hot and ff_cold (the three corners agree within 1.6 %)
+TRIM_WEIGHTS = (284, 270, 260, 256, 254, 253, 253, 252)
+
+
+def trim(band, count):
+    """pll_ctrl's pump trim T, with I_CP = 40 uA T / 32, for the kept band and its count at V_MID in a
+    64-cycle window: round(8 W / count) in whole numbers, held to 16 to 47. The loop's gain follows
+    I_CP (K_VCO / f) at the lock point, and (K_VCO / f) there is the band's own at V_MID times count / 64."""
+    if band not in range(BANDS):
+        raise ValueError(f"band {band} is not 0 to {BANDS - 1}")
+    if not isinstance(count, (int, numpy.integer)) or not 0 < count <= COUNT_LIMIT:
+        raise ValueError(f"count {count!r} is not a whole number from 1 to {COUNT_LIMIT}")
+    value = (16 * TRIM_WEIGHTS[band] + int(count)) // (2 * int(count))
+    return min(max(value, TRIM_BASE), TRIM_BASE + TRIM_CODES - 1)
+
+
+def manual_trim(band):
+    """The trim of a MANUAL start, which has no count: the band's weight taken at 64 counts."""
+    return trim(band, SEARCH_TARGET)
+
+
+def trim_code(value):
+    """The five trim bits (T0 first) that give T."""
+    if value not in range(TRIM_BASE, TRIM_BASE + TRIM_CODES):
+        raise ValueError(f"trim {value!r} is not {TRIM_BASE} to {TRIM_BASE + TRIM_CODES - 1}")
+    return tuple((value - TRIM_BASE) >> bit & 1 for bit in range(5))
 
 
 def window_counts(frequencies, target_hz):

@@ -668,3 +668,44 @@ def test_simulate_counts_slips_as_the_pfd_loses_edges():
     assert numpy.all(numpy.abs(run["phase_error_s"]) < PERIOD)
     record = _pfd_record(parameters, table, 18, 0, v_fast, 2e-9, 400)
     assert run["phase_error_s"] == pytest.approx(record[:400], abs=1e-15)
+
+
+def test_trim_follows_the_count():
+    # band 3 weighs 256/8 = 32 steps: 64 counts keep 40 uA, 48 counts ask for 64 x 32 / 48 = 42.7
+    assert model.trim(3, 64) == 32
+    assert model.trim(3, 48) == 43
+    assert model.trim(3, 80) == 26
+    # band 0's weight of 35.5 steps gives more current than band 7's 31.5 at one count
+    assert model.trim(0, 64) == 36
+    assert model.trim(7, 64) == 32
+    assert model.trim(0, 60) > model.trim(7, 60)
+
+
+def test_trim_is_held_to_the_code_range():
+    assert model.trim(0, 20) == 47
+    assert model.trim(7, 200) == 16
+    assert model.manual_trim(2) == model.trim(2, 64)
+
+
+@pytest.mark.parametrize("band, count", [(8, 64), (-1, 64), (3, 0), (3, 256), (3, 64.0), (3, None)])
+def test_trim_refuses_a_band_or_count_it_cannot_hold(band, count):
+    with pytest.raises(ValueError):
+        model.trim(band, count)
+
+
+def test_trim_code_bits():
+    assert model.trim_code(16) == (0, 0, 0, 0, 0)
+    assert model.trim_code(32) == (0, 0, 0, 0, 1)
+    assert model.trim_code(17) == (1, 0, 0, 0, 0)
+    assert model.trim_code(47) == (1, 1, 1, 1, 1)
+    for value in (15, 48, None):
+        with pytest.raises(ValueError):
+            model.trim_code(value)
+
+
+def test_counted_search_names_the_kept_count():
+    # band 3 counts 70 and band 4 counts 60: band 4 is strictly nearer 64 and is kept with its own count
+    counts = {0: 120, 1: 100, 2: 85, 3: 70, 4: 60, 5: 52, 6: 46, 7: 41}
+    assert model.counted_search(lambda band, window: counts[band]) == (4, "close", 60)
+    counts[4] = 57
+    assert model.counted_search(lambda band, window: counts[band]) == (3, "close", 70)
