@@ -349,6 +349,25 @@ def search_outcomes(frequencies, target_hz):
     """Every (band, how) of search, for the bands' frequencies at V_MID, with each window counting the
     floor or the ceiling of its band's count, as FB's phase at that window decides, and the share of
     the phases that give it when every window sees a phase of its own. A whole count falls one way only."""
+    outcomes = {}
+    for (band, how, _), share in counted_outcomes(frequencies, target_hz).items():
+        outcomes[(band, how)] = outcomes.get((band, how), 0.0) + share
+    return outcomes
+
+
+def trim_outcomes(frequencies, target_hz):
+    """Every (band, T) that pll_ctrl can set after a search that closes or reaches, with its share of
+    the FB phases as in search_outcomes."""
+    outcomes = {}
+    for (band, how, count), share in counted_outcomes(frequencies, target_hz).items():
+        if how != "fault":
+            key = (band, trim(band, count))
+            outcomes[key] = outcomes.get(key, 0.0) + share
+    return outcomes
+
+
+def counted_outcomes(frequencies, target_hz):
+    """Every (band, how, kept count) of counted_search, with its share, as in search_outcomes."""
     counts = window_counts(frequencies, target_hz)
     if counts.shape != (BANDS,) or not numpy.all(numpy.isfinite(counts)) or numpy.any(counts <= 0):
         raise ValueError(f"band frequencies {list(frequencies)} are not {BANDS} positive numbers")
@@ -363,7 +382,7 @@ def search_outcomes(frequencies, target_hz):
             share *= fraction if ceilings[window] else 1 - fraction
             return below + ceilings[window]
 
-        outcome = search(count)
+        outcome = counted_search(count)
         if share > 0:
             outcomes[outcome] = outcomes.get(outcome, 0.0) + float(share)
     return outcomes

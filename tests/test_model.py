@@ -709,3 +709,13 @@ def test_counted_search_names_the_kept_count():
     assert model.counted_search(lambda band, window: counts[band]) == (4, "close", 60)
     counts[4] = 57
     assert model.counted_search(lambda band, window: counts[band]) == (3, "close", 70)
+
+
+def test_trim_outcomes_follow_the_count_phases():
+    # band 3 at 64.5 counts: the fourth window counts 64 or 65, both close in band 3 at T = 32
+    frequencies = [640e6 * 64.5 / 64 * 1.17 ** (3 - band) for band in range(8)]
+    assert model.trim_outcomes(frequencies, 640e6) == pytest.approx({(3, 32): 1.0})
+    # band 3 at 56.5 counts against band 2 at 66.1: band 2 kept, counting 66 or 67
+    frequencies = [640e6 * 56.5 / 64 * 1.17 ** (3 - band) for band in range(8)]
+    outcomes = model.trim_outcomes(frequencies, 640e6)
+    assert outcomes == pytest.approx({(2, 32): 0.895, (2, 31): 0.105})
