@@ -961,46 +961,101 @@ def lock_time(parameters, table, n, band=None, limit=4000):
 # corner figures
 
 def _worst(values, pick):
-    """The (n, band) key of the worst value and the value; pick is min or max."""
+    """The (n, band, T) key of the worst value and the value; pick is min or max."""
     key = pick(values, key=values.get)
     return key, values[key]
 
 
-def figures(parameters, table, kvco_at_lock=None, lock_times=True):
-    """Model figures over N = 14 to 18, each at the worst band that pll_ctrl can keep: worst margin,
-    bandwidth spread, DR1 ends and lock time, with the N and band that gave each.
+def trim_currents(figures):
+    """{T: (I_UP, I_DN)} in amperes from the blocks bench's icp_up_ua_t{T} and icp_dn_ua_t{T}, every T."""
+    currents = {}
+    for value in range(TRIM_BASE, TRIM_BASE + TRIM_CODES):
+        try:
+            up, down = (float(figures[f"icp_{side}_ua_t{value}"]) * 1e-6 for side in ("up", "dn"))
+        except KeyError as missing:
+            raise ValueError(f"blocks figures lack {missing.args[0]}") from None
+        if not (math.isfinite(up) and math.isfinite(down) and up > 0 and down > 0):
+            raise ValueError(f"the pump gives {up * 1e6} uA up and {down * 1e6} uA down at T = {value}")
+        currents[value] = (up, down)
+    return currents
+
+
+def trimmed(parameters, currents, value):
+    """The parameters with the pump currents measured at trim T; T None keeps them."""
+    if value is None:
+        return parameters
+    if value not in currents:
+        raise ValueError(f"no pump current measured at T = {value}")
+    up, down = currents[value]
+    return replace(parameters, icp_up=up, icp_dn=down)
+
+
+def trim_settings(parameters, table, points, currents=None):
+    """(band, v_reg, K_VCO, T) at each N: every lock point of points with every trim that pll_ctrl can set
+    in its band (trim_outcomes), or with T None where no currents are given."""
+    settings = {}
+    for n in DIVIDES:
+        if currents is None:
+            settings[n] = [(band, v_reg, kvco, None) for band, v_reg, kvco in points[n]]
+            continue
+        trims = sorted(trim_outcomes(table.f_hz[:, 1], n * parameters.f_ref))
+        settings[n] = []
+        for band, v_reg, kvco in points[n]:
+            values = [value for kept, value in trims if kept == band]
+            if not values:
+                raise ValueError(f"the band search never keeps band {band} at N = {n}")
+            settings[n] += [(band, v_reg, kvco, value) for value in values]
+    return settings
+
+
+def figures(parameters, table, kvco_at_lock=None, lock_times=True, currents=None):
+    """Model figures over N = 14 to 18, each at the worst band and trim that pll_ctrl can set: worst
+    margin, bandwidth spread, DR1 ends and lock time, with the N, band and trim T that gave each.
 
     kvco_at_lock maps N to a list of (band, v_reg, K_VCO) measured at the lock point of every band
-    that the search can keep; without it the table's slope stands in.
+    that the search can keep; without it the table's slope stands in. currents ({T: (I_UP, I_DN)},
+    trim_currents) judges each band at every T of trim_outcomes with the pump currents measured there;
+    without currents every point keeps the parameters' pump current (T None), as an untrimmed pump.
     """
     points = {n: kvco_at_lock[n] if kvco_at_lock else lock_points(parameters, table, n) for n in DIVIDES}
-    rows = {(n, band): loop_margins(parameters, kvco, n) for n in DIVIDES for band, _, kvco in points[n]}
+    settings = trim_settings(parameters, table, points, currents)
+    rows = {(n, band, value): loop_margins(trimmed(parameters, currents, value), kvco, n)
+            for n in DIVIDES for band, _, kvco, value in settings[n]}
     result = {}
     for prefix, unit, figure, pick in (("phase_margin", "deg", "phase_margin_deg", min),
                                        ("bandwidth_min", "mhz", "bandwidth_mhz", min),
                                        ("bandwidth_max", "mhz", "bandwidth_mhz", max)):
-        (n, band), value = _worst({key: row[figure] for key, row in rows.items()}, pick)
-        result.update({f"{prefix}_{unit}": value, f"{prefix}_n": n, f"{prefix}_band": band})
+        (n, band, value), worst = _worst({key: row[figure] for key, row in rows.items()}, pick)
+        result.update({f"{prefix}_{unit}": worst, f"{prefix}_n": n, f"{prefix}_band": band})
+        if value is not None:
+            result[f"{prefix}_trim"] = value
 
-    # DR1 is judged at the pair of bands farthest from equal bandwidths
-    spreads = {(low[0], high[0]): 100 * (rows[(18, high[0])]["bandwidth_mhz"] / rows[(14, low[0])]["bandwidth_mhz"] - 1)
-               for low in points[14] for high in points[18]}
+    # DR1 is judged at the pair of settings farthest from equal bandwidths
+    low_keys = [key for key in rows if key[0] == 14]
+    high_keys = [key for key in rows if key[0] == 18]
+    spreads = {(low, high): 100 * (rows[high]["bandwidth_mhz"] / rows[low]["bandwidth_mhz"] - 1)
+               for low in low_keys for high in high_keys}
     (low, high), _ = _worst({key: abs(value) for key, value in spreads.items()}, max)
     result.update({
         "bandwidth_spread_pct": spreads[(low, high)],
-        "bandwidth_spread_band_n14": low,
-        "bandwidth_spread_band_n18": high,
+        "bandwidth_spread_band_n14": low[1],
+        "bandwidth_spread_band_n18": high[1],
         "bandwidth_spread_low_pct": min(spreads.values()),
         "bandwidth_spread_high_pct": max(spreads.values()),
-        "bandwidth_n14_mhz": rows[(14, low)]["bandwidth_mhz"],
-        "bandwidth_n18_mhz": rows[(18, high)]["bandwidth_mhz"],
+        "bandwidth_n14_mhz": rows[low]["bandwidth_mhz"],
+        "bandwidth_n18_mhz": rows[high]["bandwidth_mhz"],
         "unity_min_mhz": min(row["unity_mhz"] for row in rows.values()),
         "peaking_max_db": max(row["peaking_db"] for row in rows.values()),
     })
+    if currents is not None:
+        result.update({"bandwidth_spread_trim_n14": low[2], "bandwidth_spread_trim_n18": high[2]})
     if lock_times:
-        times = {(n, band): lock_time(parameters, table, n, band) for n, band in rows}
-        (n, band), value = _worst(times, max)
-        result.update({"lock_time_us": value * 1e6, "lock_time_n": n, "lock_time_band": band})
+        times = {(n, band, value): lock_time(trimmed(parameters, currents, value), table, n, band)
+                 for n, band, value in rows}
+        (n, band, value), worst = _worst(times, max)
+        result.update({"lock_time_us": worst * 1e6, "lock_time_n": n, "lock_time_band": band})
+        if value is not None:
+            result["lock_time_trim"] = value
     return result, points, rows
 
 

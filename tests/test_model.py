@@ -398,12 +398,12 @@ def test_figures_take_the_worst_over_n():
     parameters = model.LoopParameters.nominal(table)
     points = {n: [(0, 1.17, 1000e6 * (1 + 0.1 * (n - 14)))] for n in model.DIVIDES}
     result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
-    assert result["bandwidth_min_mhz"] == pytest.approx(rows[(14, 0)]["bandwidth_mhz"])
-    assert result["bandwidth_max_mhz"] == pytest.approx(rows[(18, 0)]["bandwidth_mhz"])
+    assert result["bandwidth_min_mhz"] == pytest.approx(rows[(14, 0, None)]["bandwidth_mhz"])
+    assert result["bandwidth_max_mhz"] == pytest.approx(rows[(18, 0, None)]["bandwidth_mhz"])
     assert (result["bandwidth_min_n"], result["bandwidth_max_n"]) == (14, 18)
     reversed_points = {n: points[32 - n] for n in model.DIVIDES}
     result, _, rows = model.figures(parameters, table, kvco_at_lock=reversed_points, lock_times=False)
-    assert result["bandwidth_min_mhz"] == pytest.approx(rows[(18, 0)]["bandwidth_mhz"])
+    assert result["bandwidth_min_mhz"] == pytest.approx(rows[(18, 0, None)]["bandwidth_mhz"])
     assert result["phase_margin_deg"] == min(row["phase_margin_deg"] for row in rows.values())
 
 
@@ -415,7 +415,7 @@ def test_figures_take_the_worst_band_at_a_tie(order):
     points[14] = [(3, 1.17, 1000e6), (4, 1.17, 1200e6)][::order]
     points[18] = [(2, 1.17, 800e6), (1, 1.17, 1000e6)][::order]
     result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
-    bandwidth = {key: row["bandwidth_mhz"] for key, row in rows.items()}
+    bandwidth = {key[:2]: row["bandwidth_mhz"] for key, row in rows.items()}
     assert len(rows) == 7
     assert result["bandwidth_max_mhz"] == pytest.approx(bandwidth[(14, 4)])
     assert (result["bandwidth_max_n"], result["bandwidth_max_band"]) == (14, 4)
@@ -440,7 +440,7 @@ def test_spread_picks_the_larger_excess_either_side(order):
     points[14] = [(3, 1.17, 700e6), (4, 1.17, 900e6)][::order]
     points[18] = [(2, 1.17, 1100e6)]
     result, _, rows = model.figures(parameters, table, kvco_at_lock=points, lock_times=False)
-    spreads = {band: 100 * (rows[(18, 2)]["bandwidth_mhz"] / rows[(14, band)]["bandwidth_mhz"] - 1) for band in (3, 4)}
+    spreads = {band: 100 * (rows[(18, 2, None)]["bandwidth_mhz"] / rows[(14, band, None)]["bandwidth_mhz"] - 1) for band in (3, 4)}
     assert spreads[3] > abs(spreads[4]) > 0
     assert result["bandwidth_spread_pct"] == pytest.approx(spreads[3])
     assert result["bandwidth_spread_band_n14"] == 3
@@ -719,3 +719,48 @@ def test_trim_outcomes_follow_the_count_phases():
     frequencies = [640e6 * 56.5 / 64 * 1.17 ** (3 - band) for band in range(8)]
     outcomes = model.trim_outcomes(frequencies, 640e6)
     assert outcomes == pytest.approx({(2, 32): 0.895, (2, 31): 0.105})
+
+
+def linear_currents(scale=1.0):
+    return {value: (40e-6 * value / 32 * scale, 40e-6 * value / 32 * scale) for value in range(16, 48)}
+
+
+def test_trim_currents_read_every_code():
+    figures = {f"icp_{side}_ua_t{value}": 40 * value / 32 for value in range(16, 48) for side in ("up", "dn")}
+    currents = model.trim_currents(figures)
+    assert currents[16] == pytest.approx((20e-6, 20e-6))
+    assert currents[47] == pytest.approx((58.75e-6, 58.75e-6))
+    figures["icp_dn_ua_t30"] = 0.0
+    with pytest.raises(ValueError):
+        model.trim_currents(figures)
+    del figures["icp_up_ua_t47"]
+    with pytest.raises(ValueError):
+        model.trim_currents(figures)
+
+
+def test_figures_judge_each_band_at_its_trims():
+    from pll import bandtable
+    table = bandtable.read(bandtable.path("tt"))
+    parameters = model.LoopParameters.nominal(table)
+    result, _, rows = model.figures(parameters, table, lock_times=False, currents=linear_currents())
+    for n in model.DIVIDES:
+        expected = set(model.trim_outcomes(table.f_hz[:, 1], n * parameters.f_ref))
+        assert {key[1:] for key in rows if key[0] == n} == expected
+    untrimmed, _, _ = model.figures(parameters, table, lock_times=False)
+    assert untrimmed["bandwidth_spread_low_pct"] < -5
+    assert abs(result["bandwidth_spread_low_pct"]) < abs(untrimmed["bandwidth_spread_low_pct"])
+    assert abs(result["bandwidth_spread_high_pct"]) < 5
+
+
+def test_figures_take_the_measured_current_at_the_trim():
+    from pll import bandtable
+    table = bandtable.read(bandtable.path("ss_hot"))
+    parameters = model.LoopParameters.nominal(table)
+    currents = linear_currents()
+    base, _, rows = model.figures(parameters, table, lock_times=False, currents=currents)
+    (n, band, value), = [key for key in rows if key[0] == 14]
+    currents[value] = (2 * currents[value][0], 2 * currents[value][1])
+    doubled, _, doubled_rows = model.figures(parameters, table, lock_times=False, currents=currents)
+    assert doubled_rows[(n, band, value)]["bandwidth_mhz"] > 1.5 * rows[(n, band, value)]["bandwidth_mhz"]
+    assert doubled["bandwidth_spread_low_pct"] < base["bandwidth_spread_low_pct"] - 20
+    assert doubled["bandwidth_spread_trim_n14"] == value
