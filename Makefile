@@ -11,10 +11,11 @@ CROSSING_DECKS := ring bias tspc pfd divider chargepump opamp regulator regulato
 CROSSING_CONFIG := benches/crossings.toml
 CROSSING_RECORD := build/crossings
 CI_RECORD ?=
+SHIFT_RUN ?=
 # every target that simulates the oscillator depends on its extraction, so that a fresh clone builds it first
 EXTRACTED := build/layout/vco_merged.spice
 
-.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow supply-ripple duty
+.PHONY: all layout layout-plot test bench behavioural loop blocks plots tuning signoff pending crossings clean logic monitor band-tables design phase-noise pushing loop-corners flow supply-ripple duty dr1-shifts
 
 all: test
 
@@ -75,6 +76,16 @@ phase-noise: $(EXTRACTED)
 	mkdir -p doc/plots
 	signoff sim $(CONFIG) blocks --corner $(CORNER) --out build/blocks_$(CORNER)
 	$(PYTHON) -m pll.noise plot build/blocks_$(CORNER)/spec/blocks/$(CORNER)/phase_noise_$(CORNER).csv doc/plots/phase_noise_$(CORNER).png
+
+# the DR1 spread over common shifts of every band, with and without the pump trim, from the blocks bench at
+# each corner (run here, or read from a sign-off run with SHIFT_RUN=build/signoff/pll)
+dr1-shifts: $(EXTRACTED)
+ifeq ($(SHIFT_RUN),)
+	for corner in $(CORNERS); do signoff sim $(CONFIG) blocks --corner $$corner --out build/shifts_$$corner || exit 1; done
+	$(PYTHON) -m pll.shifts $(foreach corner,$(CORNERS),$(corner)=build/shifts_$(corner)/spec/blocks/$(corner)/command.log)
+else
+	$(PYTHON) -m pll.shifts $(foreach corner,$(CORNERS),$(corner)=$(SHIFT_RUN)/spec/blocks/$(corner)/command.log)
+endif
 
 signoff: $(EXTRACTED)
 	signoff run $(CONFIG)

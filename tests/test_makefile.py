@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 SIMULATING = ("bench", "behavioural", "blocks", "loop", "loop-corners", "supply-ripple", "tuning", "band-tables",
-              "pushing", "phase-noise", "signoff", "crossings")
+              "pushing", "phase-noise", "signoff", "crossings", "dr1-shifts")
 
 
 @pytest.fixture(scope="module")
