@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "pll_ctrl.sv"
 TESTS = ROOT / "tests" / "logic"
 TOP = "pll_ctrl"
-MODULES = ("pll_ctrl_reset", "pll_ctrl_cases", "pll_ctrl_duty")
+MODULES = ("pll_ctrl_reset", "pll_ctrl_cases", "pll_ctrl_trim", "pll_ctrl_duty")
 NO_BAND_CASES = ("no_band_slow", "no_band_fast", "no_band_gap")
 
 # ABC says this of every design that yosys maps, because yosys hands it the logic between flops only

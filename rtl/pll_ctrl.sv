@@ -14,6 +14,7 @@ module pll_ctrl (
     output logic        pump_en,
     output logic [2:0]  band,
     output logic [4:0]  div,
+    output logic [4:0]  trim,
     output logic        locked,
     output logic        fault,
     input  logic        duty_compare,
@@ -32,6 +33,7 @@ module pll_ctrl (
     localparam logic [3:0] ADDRESS_DUTY_LO = 4'd7;
     localparam logic [3:0] ADDRESS_DUTY_HI = 4'd8;
     localparam logic [3:0] ADDRESS_DUTY = 4'd9;
+    localparam logic [3:0] ADDRESS_ICP = 4'd10;
 
     localparam logic [7:0] TARGET = 8'd64;
     localparam logic [7:0] TARGET_LOW = 8'd63;
@@ -42,6 +44,19 @@ module pll_ctrl (
     localparam logic [7:0] LAST_WINDOW_CYCLE = 8'd63;
     localparam logic [7:0] LAST_WAIT_CYCLE = 8'd255;
     localparam logic [10:0] LAST_MONITOR_CYCLE = 11'd1023;
+
+    // pump trim T, with I_CP = 40 uA T / 32, and its code T - 16 on the trim pins
+    localparam logic [5:0] TRIM_BASE = 6'd16;
+    localparam logic [5:0] TRIM_TOP = 6'd47;
+    localparam logic [5:0] TRIM_RESET = 6'd32;
+    localparam logic [4:0] TRIM_RESET_CODE = 5'd16;
+
+    // TRIM lasts TRIM_CYCLES. The divider loads in its first cycle and finds one quotient bit a cycle, and the pins
+    // move on the edge that ends cycle TRIM_APPLY, so the pump settles for TRIM_CYCLES - TRIM_APPLY - 1 cycles of TRIM
+    // and the cycle of CLOSE (225 ns in all) before PUMP_EN rises.
+    localparam logic [7:0] TRIM_CYCLES = 8'd16;
+    localparam logic [7:0] TRIM_LAST_STEP = 8'd6;
+    localparam logic [7:0] TRIM_APPLY = 8'd7;
 
     // the stall flag and the sequencer add two cycles, so FAULT_NOFB is out 256 cycles after the handshake starts
     localparam logic [7:0] LAST_HANDSHAKE_CYCLE = 8'd254;
@@ -75,7 +90,8 @@ module pll_ctrl (
         CLOSE   = 4'd5,
         LOCKING = 4'd6,
         LOCKED  = 4'd7,
-        FAULT   = 4'd8
+        FAULT   = 4'd8,
+        TRIM    = 4'd9
     } state_t;
 
     typedef enum logic [1:0] {
@@ -105,6 +121,8 @@ module pll_ctrl (
     logic       error;
     logic [15:0] monitor_low, monitor_high;
     logic [6:0]  duty_low, duty_high;
+    logic        manual_trim_enable;
+    logic [5:0]  manual_trim;
 
     // sequencer
     state_t     state, state_next;
@@ -127,6 +145,15 @@ module pll_ctrl (
     logic [1:0] attempts, attempts_next;
     logic       measure_start, measure_start_next;
     logic       measure_abort, measure_abort_next;
+    logic [7:0] trim_count, trim_count_next;
+
+    // pump trim divider
+    logic [12:0] trim_remainder;
+    logic [13:0] trim_divisor;
+    logic [5:0]  trim_quotient;
+    logic        trim_step;
+    logic [5:0]  trim_computed, trim_value, trim_offset, trim_in_use;
+    logic [4:0]  trim_code;
 
     // window and count handshake
     window_t    window;
@@ -185,9 +212,9 @@ module pll_ctrl (
 
     // register port
     logic write_ctrl, write_div, write_band, write_status, write_low, write_high;
-    logic write_duty_low, write_duty_high;
+    logic write_duty_low, write_duty_high, write_icp;
     logic div_valid, div_accepted, clear_lost, clear_flag, clear_duty_flag;
-    logic low_refused, high_refused, duty_low_refused, duty_high_refused;
+    logic low_refused, high_refused, duty_low_refused, duty_high_refused, icp_refused;
 
     assign write_ctrl = write && address == ADDRESS_CTRL;
     assign write_div = write && address == ADDRESS_DIV;
@@ -197,6 +224,7 @@ module pll_ctrl (
     assign write_high = write && address == ADDRESS_MON_HI;
     assign write_duty_low = write && address == ADDRESS_DUTY_LO;
     assign write_duty_high = write && address == ADDRESS_DUTY_HI;
+    assign write_icp = write && address == ADDRESS_ICP;
     assign div_valid = write_data >= 16'd14 && write_data <= 16'd18;
     assign div_accepted = write_div && div_valid;
     assign clear_lost = write_status && write_data[5];
@@ -206,6 +234,7 @@ module pll_ctrl (
     assign high_refused = write_high && write_data < monitor_low;
     assign duty_low_refused = write_duty_low && write_data > {9'd0, duty_high};
     assign duty_high_refused = write_duty_high && (write_data < {9'd0, duty_low} || write_data > 16'd127);
+    assign icp_refused = write_icp && (write_data[13:8] < TRIM_BASE || write_data[13:8] > TRIM_TOP);
 
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -220,6 +249,8 @@ module pll_ctrl (
             duty_low <= 7'd0;
             duty_high <= 7'd127;
             duty_enable <= 1'b0;
+            manual_trim_enable <= 1'b0;
+            manual_trim <= TRIM_RESET;
         end else begin
             if (write_ctrl) begin
                 enable <= write_data[0];
@@ -251,7 +282,14 @@ module pll_ctrl (
             if (write_duty_high && !duty_high_refused)
                 duty_high <= write_data[6:0];
 
-            if ((write_div && !div_valid) || low_refused || high_refused || duty_low_refused || duty_high_refused)
+            // both ICP fields wait for the next TRIM, so a write never moves the pins
+            if (write_icp && !icp_refused) begin
+                manual_trim_enable <= write_data[15];
+                manual_trim <= write_data[13:8];
+            end
+
+            if ((write_div && !div_valid) || low_refused || high_refused || duty_low_refused || duty_high_refused
+                || icp_refused)
                 error <= 1'b1;
             else if (write_status && write_data[8])
                 error <= 1'b0;
@@ -274,6 +312,7 @@ module pll_ctrl (
                 ADDRESS_DUTY_LO:   read_data <= {9'd0, duty_low};
                 ADDRESS_DUTY_HI:   read_data <= {9'd0, duty_high};
                 ADDRESS_DUTY:      read_data <= {8'd0, duty_reading};
+                ADDRESS_ICP:       read_data <= {manual_trim_enable, 1'b0, manual_trim, 2'b00, trim_in_use};
                 default:           read_data <= 16'd0;
             endcase
     end
@@ -565,6 +604,7 @@ module pll_ctrl (
     logic [7:0] distance_low, distance_high;
     logic [2:0] kept;
     logic [7:0] kept_distance;
+    logic [7:0] kept_count;
     logic       window_good;
     logic [2:0] code_found;
 
@@ -576,9 +616,11 @@ module pll_ctrl (
     always_comb begin
         kept = band;
         kept_distance = distance_low;
+        kept_count = measure_count;
         if (slow_valid && band != 3'd7 && distance_high < distance_low) begin
             kept = band + 3'd1;
             kept_distance = distance_high;
+            kept_count = slow_count;
         end
     end
 
@@ -603,6 +645,7 @@ module pll_ctrl (
         attempts_next = attempts;
         measure_start_next = 1'b0;
         measure_abort_next = 1'b0;
+        trim_count_next = trim_count;
 
         if (clear_lost)
             lost_next = 1'b0;
@@ -647,9 +690,11 @@ module pll_ctrl (
                     if (timer != LAST_WAIT_CYCLE)
                         timer_next = timer + 8'd1;
                     else if (manual) begin
-                        state_next = CLOSE;
+                        state_next = TRIM;
+                        timer_next = 8'd0;
                         band_next = band_set;
                         band_found_next = band_set;
+                        trim_count_next = TARGET;
                     end else begin
                         state_next = SEARCH;
                         timer_next = 8'd0;
@@ -688,19 +733,23 @@ module pll_ctrl (
                                 default: band_next = code_found;
                             endcase
                             step_next = step + 2'd1;
-                        // a count of 63 to 65 at an end band closes at V_MID, because the loop's own range covers it
+                        // a count of 63 to 65 at an end band closes at V_MID, because the loop's own range covers it.
+                        // REACH keeps the count at V_MID for the trim, as its own window is taken at the preset.
                         end else if (band == 3'd0 && measure_count < TARGET_LOW) begin
                             state_next = REACH;
                             reach_high_next = 1'b1;
                             preset_next = 2'b10;
+                            trim_count_next = measure_count;
                         end else if (band == 3'd7 && measure_count > TARGET_HIGH) begin
                             state_next = REACH;
                             reach_high_next = 1'b0;
                             preset_next = 2'b01;
+                            trim_count_next = measure_count;
                         end else if (kept_distance <= BAND_STEP) begin
-                            state_next = CLOSE;
+                            state_next = TRIM;
                             band_next = kept;
                             band_found_next = kept;
+                            trim_count_next = kept_count;
                         end else begin
                             state_next = FAULT;
                             fault_noband_next = 1'b1;
@@ -723,7 +772,8 @@ module pll_ctrl (
                     end else if (measure_done) begin
                         measuring_next = 1'b0;
                         if (reach_high ? measure_count >= TARGET : measure_count <= TARGET) begin
-                            state_next = CLOSE;
+                            state_next = TRIM;
+                            timer_next = 8'd0;
                             band_found_next = band;
                         end else begin
                             state_next = FAULT;
@@ -731,6 +781,12 @@ module pll_ctrl (
                             preset_next = 2'b00;
                         end
                     end
+
+                TRIM:
+                    if (timer == TRIM_CYCLES - 8'd1)
+                        state_next = CLOSE;
+                    else
+                        timer_next = timer + 8'd1;
 
                 CLOSE: begin
                     state_next = LOCKING;
@@ -808,6 +864,7 @@ module pll_ctrl (
             attempts <= 2'd0;
             measure_start <= 1'b0;
             measure_abort <= 1'b0;
+            trim_count <= 8'd0;
         end else begin
             state <= state_next;
             timer <= timer_next;
@@ -827,6 +884,49 @@ module pll_ctrl (
             attempts <= attempts_next;
             measure_start <= measure_start_next;
             measure_abort <= measure_abort_next;
+            trim_count <= trim_count_next;
+        end
+    end
+
+    // pump trim, T = round(8 W / count) held to 16 to 47, with W the band's weight in eighths of a step
+    function automatic logic [8:0] trim_weight(input logic [2:0] index);
+        case (index)
+            3'd0:    trim_weight = 9'd284;
+            3'd1:    trim_weight = 9'd270;
+            3'd2:    trim_weight = 9'd260;
+            3'd3:    trim_weight = 9'd256;
+            3'd4:    trim_weight = 9'd254;
+            3'd5:    trim_weight = 9'd253;
+            3'd6:    trim_weight = 9'd253;
+            default: trim_weight = 9'd252;
+        endcase
+    endfunction
+
+    // restoring division of 16 W + count by 2 count, six quotient bits. A quotient of 64 or more leaves all six
+    // set, and a count of 0 does too, so both give the top trim.
+    assign trim_step = {1'b0, trim_remainder} >= trim_divisor;
+    assign trim_computed = trim_quotient < TRIM_BASE ? TRIM_BASE : trim_quotient > TRIM_TOP ? TRIM_TOP : trim_quotient;
+    assign trim_value = manual_trim_enable ? manual_trim : trim_computed;
+    assign trim_offset = trim_value - TRIM_BASE;
+    assign trim_code = trim_offset[4:0];
+    assign trim_in_use = {1'b0, trim} + TRIM_BASE;
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n) begin
+            trim_remainder <= 13'd0;
+            trim_divisor <= 14'd0;
+            trim_quotient <= 6'd0;
+        end else if (state == TRIM) begin
+            if (timer == 8'd0) begin
+                trim_remainder <= {trim_weight(band), 4'd0} + {5'd0, trim_count};
+                trim_divisor <= {trim_count, 6'd0};
+                trim_quotient <= 6'd0;
+            end else if (timer <= TRIM_LAST_STEP) begin
+                if (trim_step)
+                    trim_remainder <= trim_remainder - trim_divisor[12:0];
+                trim_divisor <= trim_divisor >> 1;
+                trim_quotient <= {trim_quotient[4:0], trim_step};
+            end
         end
     end
 
@@ -842,16 +942,23 @@ module pll_ctrl (
             band <= 3'd0;
             locked <= 1'b0;
             fault <= 1'b0;
+            trim <= TRIM_RESET_CODE;
         end else begin
             en <= state_next != OFF;
             fast <= state_next == BIAS;
             cal <= state_next == BIAS || state_next == PRESET || state_next == SEARCH
-                   || state_next == REACH || state_next == FAULT;
+                   || state_next == REACH || state_next == TRIM || state_next == FAULT;
             {p1, p0} <= preset_next;
             pump_en <= state_next == LOCKING || state_next == LOCKED;
             band <= band_next;
             locked <= state_next == LOCKED;
             fault <= fault_noband_next || fault_nofb_next || fault_nolock_next;
+
+            // the trim moves only while the pump is off, so OFF returns it to 32 one edge after PUMP_EN fell
+            if (state == TRIM && timer == TRIM_APPLY)
+                trim <= trim_code;
+            else if (state == OFF)
+                trim <= TRIM_RESET_CODE;
         end
     end
 

@@ -1,3 +1,5 @@
+from dataclasses import replace
+
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
@@ -5,15 +7,19 @@ from pll import bandtable, model
 
 PERIOD_PS = 25000
 
-STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "REACH", "CLOSE", "LOCKING", "LOCKED", "FAULT")
+STATES = ("OFF", "BIAS", "PRESET", "SEARCH", "REACH", "CLOSE", "LOCKING", "LOCKED", "FAULT", "TRIM")
 STATE = {name: code for code, name in enumerate(STATES)}
 
 ADDRESS = {"CTRL": 0, "DIV": 1, "BAND": 2, "STATUS": 3, "MON_LO": 4, "MON_HI": 5, "MON_COUNT": 6, "DUTY_LO": 7,
-           "DUTY_HI": 8, "DUTY": 9}
+           "DUTY_HI": 8, "DUTY": 9, "ICP": 10}
 ENABLE, START, MANUAL, DUTY_EN = 1, 2, 4, 8
 LOCKED_BIT, LOST_BIT, NOBAND_BIT, NOFB_BIT, ERR_BIT, MON_FLAG_BIT, NOLOCK_BIT, DUTY_FLAG_BIT = (
     1 << bit for bit in range(4, 12))
 GOOD_COUNTS = range(63, 66)
+ICP_MANUAL_EN = 1 << 15
+
+# the pump current at T = 32
+PUMP_UNIT_A = 40e-6
 
 PINS = ("en", "fast", "cal", "p0", "p1", "pump_en", "band")
 
@@ -22,9 +28,15 @@ def table(corner):
     return bandtable.read(bandtable.path(corner))
 
 
+def trim_value(dut):
+    """T from the trim pins, which carry T - 16."""
+    return int(dut.trim.value) + model.TRIM_BASE
+
+
 class Feedback:
     """FB from the sampled loop model: each REF period the controller's pins go into
-    SampledLoop.reference_cycle and the FB rising edges it returns are driven with 50 % duty.
+    SampledLoop.reference_cycle and the FB rising edges it returns are driven with 50 % duty. Both pump
+    currents follow the trim pins, 40 uA T / 32.
     With held_ratio set, FB runs at exactly that fraction of REF instead whenever held_when(state, pins)
     holds, by default while PUMP_EN is high."""
 
@@ -46,12 +58,21 @@ class Feedback:
         self.held_edges = None
         self.windows = []
         self.locking_entries = 0
+        self.trim = None
+        self.fourth_counts = []
 
     def replace_table(self, band_table):
         """A new plant with the same V_REG, as when the ring's frequencies move under the loop."""
         self.parameters = model.LoopParameters.nominal(band_table)
         self.loop = model.SampledLoop(self.parameters, band_table, v_reg=self.loop.v_reg)
         self.table = band_table
+        self.trim = None
+
+    def set_pump(self, trim):
+        if trim != self.trim:
+            current = PUMP_UNIT_A * trim / model.TRIM_UNIT
+            self.loop.parameters = replace(self.parameters, icp_up=current, icp_dn=current)
+            self.trim = trim
 
     def pins(self):
         values = {name: int(getattr(self.dut, name).value) for name in PINS}
@@ -88,10 +109,13 @@ class Feedback:
                         self.locking_entries += 1
                 self.state = state
 
-            # counts of the windows completed since LOCKING was last entered
+            # counts of the windows completed since LOCKING was last entered, and of each search's fourth
             if int(dut.measure_done.value) and state == STATE["LOCKING"]:
                 self.windows.append(int(dut.measure_count.value))
+            if int(dut.measure_done.value) and state == STATE["SEARCH"] and int(dut.step.value) == 3:
+                self.fourth_counts.append(int(dut.measure_count.value))
 
+            self.set_pump(trim_value(dut))
             pins = self.pins()
             if pins["pump_en"]:
                 self.pump_cycles += 1
@@ -127,6 +151,48 @@ class Feedback:
 
     def visited(self, name):
         return any(state == name for _, state in self.history)
+
+
+class TrimWatch:
+    """Follows the trim pins on every REF edge. They may change only on an edge that leaves TRIM or OFF,
+    with PUMP_EN low before and after it, and one edge in OFF leaves T at 32. Reset is exempt. A miss
+    raises at once, which fails the running case."""
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.cycle = 0
+        self.last = None
+        self.changes = []
+
+    def miss(self, text):
+        raise AssertionError(f"trim watch, cycle {self.cycle}: {text}")
+
+    async def run(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.ref_clk)
+            await ReadOnly()
+            self.cycle += 1
+            if str(dut.rst_n.value) != "1":
+                self.last = None
+                continue
+            names = ("trim", "pump_en", "state")
+            values = {name: str(getattr(dut, name).value) for name in names}
+            if any(bit not in "01" for text in values.values() for bit in text):
+                self.miss(f"unknown bits in {values}")
+            now = {name: int(text, 2) for name, text in values.items()}
+            now["trim"] += model.TRIM_BASE
+            last, self.last = self.last, now
+            if last is None:
+                continue
+            if now["trim"] != last["trim"]:
+                if last["pump_en"] or now["pump_en"]:
+                    self.miss(f"T moved from {last['trim']} to {now['trim']} with PUMP_EN high")
+                if last["state"] not in (STATE["TRIM"], STATE["OFF"]):
+                    self.miss(f"T moved from {last['trim']} to {now['trim']} in state {last['state']}")
+                self.changes.append((self.cycle, last["state"], now["trim"]))
+            if last["state"] == STATE["OFF"] and now["trim"] != 32:
+                self.miss(f"T = {now['trim']} after an edge in OFF")
 
 
 def hold_in_reset(dut):

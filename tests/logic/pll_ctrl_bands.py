@@ -7,13 +7,17 @@ import numpy
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, ValueChange, with_timeout
 
-from feedback import (ENABLE, PERIOD_PS, START, STATE, STATES, Feedback, hold_in_reset, table, wait_for,
+from feedback import (ENABLE, PERIOD_PS, START, STATE, STATES, Feedback, hold_in_reset, table, trim_value, wait_for,
                       write_register)
 from pll import model
 
-# the band tables that the pytest running this module names
-CORNERS = [name for name in os.environ.get("BAND_SEARCH_CORNERS", "").split(",") if name]
+# the band tables that the pytest running this module names, each a committed table with a scale and its N
+TABLES = json.loads(os.environ.get("BAND_SEARCH_TABLES", "[]"))
 WINDOWS = 4
+
+# REACH counts its window half a count beyond 64 on the side it looks for, so that it always closes and the
+# trim that follows is seen
+REACH_HIGH, REACH_LOW = 64.5 / 64, 63.5 / 64
 
 # the first FB edge of a window comes this share of an FB period after the window opens (the ceiling) or
 # this share before a period has passed (the floor), so a count whose fraction lies closer to a whole
@@ -22,6 +26,7 @@ EARLY = 0.002
 
 PRESET_LIMIT = 400
 SEARCH_LIMIT = 600
+CLOSE_LIMIT = 500
 
 
 class Still:
@@ -32,8 +37,8 @@ class Still:
 class SearchFeedback(Feedback):
     """FB at the present band's frequency at V_MID over N, with its phase set again as each window of
     the search opens, so that each window counts the ceiling or the floor of its band's count as
-    ceilings[window] asks. The sampled loop and the pin reads are left out, because the search sees only
-    the band's frequency and they would double the run."""
+    ceilings[window] asks, and in REACH at REACH_HIGH or REACH_LOW of the target. The sampled loop and the
+    pin reads are left out, because the search sees only the band's frequency and they would double the run."""
 
     def __init__(self, dut, band_table):
         super().__init__(dut, band_table)
@@ -58,7 +63,11 @@ class SearchFeedback(Feedback):
 
     def _held(self, now):
         band, n = int(self.band.value), int(self.divide.value)
-        period = 1e12 * n / self.table.f_hz[band, 1]
+        if int(self.dut.state.value) == STATE["REACH"]:
+            frequency = n * model.F_REF * (REACH_HIGH if int(self.dut.p1.value) else REACH_LOW)
+        else:
+            frequency = self.table.f_hz[band, 1]
+        period = 1e12 * n / frequency
         origin, index, previous = self.held_edges or (None, 1, None)
         if previous != period:
             origin = self.last_rise if self.last_rise is not None else now
@@ -97,24 +106,30 @@ async def changed(dut, condition):
 
 
 async def search_once(dut, feedback, n, ceilings):
-    """One search from PRESET with the given window phases; the state and band it leaves SEARCH with."""
+    """One search from PRESET with the given window phases: the state it leaves SEARCH for, the state
+    that follows (CLOSE or FAULT), the band and T there, and T before the search."""
     feedback.ceilings, feedback.window = ceilings, 0
     feedback.opens, feedback.rises = [], []
     await write_register(dut, "DIV", n)
+    before = trim_value(dut)
     await with_timeout(changed(dut, lambda state: state == STATE["SEARCH"]), PRESET_LIMIT * PERIOD_PS, "ps")
     await with_timeout(changed(dut, lambda state: state != STATE["SEARCH"]), SEARCH_LIMIT * PERIOD_PS, "ps")
     assert feedback.window == WINDOWS and feedback.rises == feedback.opens, \
         f"windows opened at {feedback.rises} ps, phases set for {feedback.opens} ps"
-    return STATES[int(dut.state.value)], int(dut.band.value)
+    left = STATES[int(dut.state.value)]
+    ends = (STATE["CLOSE"], STATE["FAULT"])
+    await with_timeout(changed(dut, lambda state: state in ends), CLOSE_LIMIT * PERIOD_PS, "ps")
+    return {"state": left, "end": STATES[int(dut.state.value)], "band": int(dut.band.value),
+            "trim": trim_value(dut), "trim_before": before}
 
 
 @cocotb.test()
 async def band_search_phases(dut):
-    """Every committed band table at N = 14 to 18, each window counting the floor or the ceiling."""
-    assert CORNERS, "no band tables named in $BAND_SEARCH_CORNERS"
+    """Every named band table at its N, each window counting the floor or the ceiling."""
+    assert TABLES, "no band tables named in $BAND_SEARCH_TABLES"
     hold_in_reset(dut)
     Clock(dut.ref_clk, PERIOD_PS, unit="ps", impl="gpi").start()
-    feedback = SearchFeedback(dut, table(CORNERS[0]))
+    feedback = SearchFeedback(dut, table(TABLES[0]["name"]))
     cocotb.start_soon(feedback.run())
     await ClockCycles(dut.ref_clk, 4)
     await FallingEdge(dut.ref_clk)
@@ -124,16 +139,16 @@ async def band_search_phases(dut):
     assert await wait_for(dut, lambda: int(dut.state.value) == STATE["PRESET"], 100) is not None
 
     found = []
-    for corner in CORNERS:
-        feedback.replace_table(table(corner))
-        for n in model.DIVIDES:
+    for index, spec in enumerate(TABLES):
+        feedback.replace_table(table(spec["name"]).scaled(spec["scale"]))
+        for n in spec["divides"]:
             counts = model.window_counts(feedback.table.f_hz[:, 1], n * model.F_REF)
             fractions = counts - numpy.floor(counts)
             assert numpy.all((fractions >= EARLY) & (fractions <= 1 - EARLY)), \
-                f"{corner}, N = {n}: count fractions {fractions} too near a whole count for the window phases"
+                f"{spec}, N = {n}: count fractions {fractions} too near a whole count for the window phases"
             for ceilings in itertools.product((0, 1), repeat=WINDOWS):
-                state, band = await search_once(dut, feedback, n, ceilings)
-                found.append({"corner": corner, "n": n, "ceilings": list(ceilings), "state": state, "band": band})
+                outcome = await search_once(dut, feedback, n, ceilings)
+                found.append({"table": index, "n": n, "ceilings": list(ceilings), **outcome})
 
     with open(os.environ["BAND_SEARCH_RECORD"], "w") as file:
         json.dump(found, file, indent=1)

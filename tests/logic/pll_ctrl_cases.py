@@ -9,13 +9,19 @@ from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from feedback import (ENABLE, ERR_BIT, GOOD_COUNTS, LOCKED_BIT, LOST_BIT, MANUAL, NOBAND_BIT, NOFB_BIT, NOLOCK_BIT,
-                      START, STATE, Feedback, hold_in_reset, read_register, table, wait_for, write_register)
-from pll import model
+                      START, STATE, Feedback, TrimWatch, hold_in_reset, read_register, table, trim_value, wait_for,
+                      write_register)
+from pll import bandtable, model
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
+
+# every committed band table, the three corners' and the crossings'
+CROSSINGS = {path.stem.removeprefix("band_table_") for path in bandtable.CASES.glob("band_table_*.csv")} - set(CORNERS)
+TABLES = CORNERS + tuple(sorted(CROSSINGS))
+
 DIVIDES = (14, 15, 16, 17, 18)
 
-# START to LOCKED takes about 970 cycles, and about 1370 through REACH
+# START to LOCKED takes about 985 cycles, and about 1390 through REACH
 LOCK_LIMIT = 1500
 HOLD_CYCLES = 400
 RELOCK_LIMIT = 1500
@@ -38,20 +44,22 @@ def record(name, value):
         json.dump(figures, file, indent=1)
 
 
-async def bring_up(dut, band_table, n, manual_band=None):
+async def bring_up(dut, band_table, n, manual_band=None, start=True):
     hold_in_reset(dut)
     Clock(dut.ref_clk, 25, unit="ns", impl="gpi").start()
     feedback = Feedback(dut, band_table)
     cocotb.start_soon(feedback.run())
+    feedback.watch = TrimWatch(dut)
+    cocotb.start_soon(feedback.watch.run())
     await ClockCycles(dut.ref_clk, 4)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
     await ClockCycles(dut.ref_clk, 4)
 
     await write_register(dut, "DIV", n)
-    if manual_band is None:
+    if start and manual_band is None:
         await write_register(dut, "CTRL", ENABLE | START)
-    else:
+    elif start:
         await write_register(dut, "BAND", manual_band)
         await write_register(dut, "CTRL", ENABLE | START | MANUAL)
     return feedback
@@ -71,9 +79,10 @@ def lock_window(counts):
     return None
 
 
-async def lock(dut, feedback, n, limit=LOCK_LIMIT, what="lock"):
-    """Waits for LOCKED and checks the band against those the model's search can keep, and V_REG
-    against that band's lock point."""
+async def lock(dut, feedback, n, limit=LOCK_LIMIT, what="lock", trim="search"):
+    """Waits for LOCKED and checks the band against those the model's search can keep, V_REG against
+    that band's lock point, and T against model.trim_outcomes after a search (trim "search") or against
+    the value given."""
     start = feedback.cycle
     cycles = await wait_for(dut, lambda: state(dut) == STATE["LOCKED"], limit)
     assert cycles is not None, f"{what}: no lock within {limit} cycles, states {feedback.history[-12:]}"
@@ -87,8 +96,14 @@ async def lock(dut, feedback, n, limit=LOCK_LIMIT, what="lock"):
     assert int(dut.locked.value) == 1
     assert abs(feedback.loop.v_reg - v_reg) < 5e-3, \
         f"{what}: V_REG {feedback.loop.v_reg:.4f} V, lock point {v_reg:.4f} V"
-    dut._log.info("%s: N = %d locked in band %d of %s after %d cycles, V_REG %.4f V", what, n, band, bands,
-                  feedback.cycle - start, feedback.loop.v_reg)
+    value = trim_value(dut)
+    if trim == "search":
+        outcomes = model.trim_outcomes(feedback.table.f_hz[:, 1], n * model.F_REF)
+        assert (kept, value) in outcomes, f"{what}: band {kept} with T = {value}, the model gives {sorted(outcomes)}"
+    elif trim is not None:
+        assert value == trim, f"{what}: T = {value}, not {trim}"
+    dut._log.info("%s: N = %d locked in band %d of %s with T = %d after %d cycles, V_REG %.4f V", what, n, band,
+                  bands, value, feedback.cycle - start, feedback.loop.v_reg)
     return feedback.cycle - start
 
 
@@ -116,7 +131,7 @@ def reach_expected(band_table, n):
     return None if len(hows) > 1 else hows == {"reach"}
 
 @cocotb.test()
-@cocotb.parametrize(corner=CORNERS, n=DIVIDES)
+@cocotb.parametrize(corner=TABLES, n=DIVIDES)
 async def lock_every_n(dut, corner, n):
     band_table = table(corner)
     feedback = await bring_up(dut, band_table, n)
@@ -127,6 +142,11 @@ async def lock_every_n(dut, corner, n):
     await hold(dut, feedback)
     status = await read_register(dut, "BAND")
     assert (status >> 4) & 7 == int(dut.band.value), f"BAND_FOUND {(status >> 4) & 7}"
+    icp = await read_register(dut, "ICP")
+    assert icp == 32 << 8 | trim_value(dut), f"ICP {icp:#06x} with T = {trim_value(dut)} on the pins"
+    # T = 32 leaves the pins as they were
+    changes = feedback.watch.changes
+    assert len(changes) <= 1 and all(where == STATE["TRIM"] for _, where, _ in changes), f"T changes {changes}"
 
 
 # end bands through REACH
@@ -138,9 +158,14 @@ def scaled_beyond(band_table, n, end, margin):
 
 
 async def reach_case(dut, band_table, n, end):
+    """Lock through REACH, with T from the end band's count in the fourth window at V_MID."""
     feedback = await bring_up(dut, band_table, n)
     await lock(dut, feedback, n, limit=LOCK_LIMIT, what=f"band {end} through REACH")
     assert feedback.visited("REACH"), f"REACH not visited, states {feedback.history}"
+    assert int(dut.band.value) == end
+    count = feedback.fourth_counts[-1]
+    assert trim_value(dut) == model.trim(end, count), f"T = {trim_value(dut)} after a fourth count of {count}"
+    dut._log.info("REACH from band %d counting %d at V_MID: T = %d", end, count, trim_value(dut))
     await hold(dut, feedback)
 
 
@@ -200,6 +225,7 @@ async def no_band_case(dut, band_table, n, figure):
     assert raised, f"STATUS {status:#06x}, states {feedback.history}"
     assert not closed, f"the loop was closed, states {feedback.history}"
     assert int(dut.cal.value) == 1 and int(dut.pump_en.value) == 0
+    assert trim_value(dut) == 32 and not feedback.watch.changes, f"T = {trim_value(dut)} in FAULT without a trim"
 
 
 @cocotb.test()
@@ -473,7 +499,7 @@ async def manual_band(dut):
     band_table = table("tt")
     band, _, _ = model.lock_point(model.LoopParameters.nominal(band_table), band_table, 16)
     feedback = await bring_up(dut, band_table, 16, manual_band=band)
-    await lock(dut, feedback, 16, what="manual band")
+    await lock(dut, feedback, 16, what="manual band", trim=model.manual_trim(band))
     assert not feedback.visited("SEARCH")
     await hold(dut, feedback)
 

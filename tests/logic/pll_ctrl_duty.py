@@ -4,7 +4,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, ReadOnly, RisingEdge
 
 from duty_comparator import OFFSET, DutyComparator, resolved
 from feedback import (DUTY_EN, DUTY_FLAG_BIT, ENABLE, ERR_BIT, LOST_BIT, MANUAL, MON_FLAG_BIT, PERIOD_PS, START,
-                      STATE, Feedback, hold_in_reset, read_register, refused_write, table, wait_for,
+                      STATE, Feedback, TrimWatch, hold_in_reset, read_register, refused_write, table, wait_for,
                       write_register)
 
 PERIOD_NS = PERIOD_PS / 1000
@@ -124,6 +124,7 @@ async def bring_up(dut, duty, offset=OFFSET, wrong_before_ns=None):
     cocotb.start_soon(comparator.run())
     watch = Watch(dut)
     cocotb.start_soon(watch.run())
+    cocotb.start_soon(TrimWatch(dut).run())
     await ClockCycles(dut.ref_clk, 4)
     await FallingEdge(dut.ref_clk)
     dut.rst_n.value = 1
@@ -262,7 +263,7 @@ async def refused_range(dut):
                 ("DUTY_LO", LOW, LOW, False), ("DUTY_HI", 0x80 | HIGH, HIGH, True),
                 ("DUTY_LO", 0x8000 | LOW, LOW, True), ("DUTY_HI", 127, 127, False), ("DUTY", 0x55, 0, False))
     misses += [miss for attempt in attempts if (miss := await refused_write(dut, *attempt))]
-    for address in range(10, 16):
+    for address in range(11, 16):
         await write_register(dut, "CTRL", 0xFFF0)
         if await read_address(dut, address):
             misses.append(f"address {address} reads other than 0")

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 
 import cocotb
@@ -14,13 +15,18 @@ REF_PERIOD_FS = 25_000_000
 LOW, HIGH = 1020, 1028
 BAND = 3
 
-# BIAS, PRESET, CLOSE and four lock-detector windows take about 610 cycles
+# BIAS, PRESET, TRIM, CLOSE and four lock-detector windows take about 630 cycles
 LOCK_LIMIT = 1000
 INSIDE_WINDOWS = 4
 
-# reads come 1024 + 5 to 7 cycles apart: one cycle raises the next request, the acknowledge falls three FB edges after
-# the request does, and the read follows on the third REF edge after that
-GAP_CYCLES = range(5, 8)
+
+def gap_cycles(period_fs):
+    """Cycles beyond 1024 between back-to-back reads. With FB near REF they are 5 to 7: one cycle raises the
+    next request, the acknowledge falls three FB edges after the request does, and the read follows on the
+    third REF edge after that. A slower FB stretches those three edges to up to 3 FB periods, so the widest
+    gap grows to 4 + floor(3 T_FB / T_REF)."""
+    return range(5, max(7, 4 + math.floor(3 * (period_fs or REF_PERIOD_FS) / REF_PERIOD_FS)) + 1)
+
 
 # a stalled handshake is given up on its 64th cycle
 STALL_CYCLES = 64
@@ -30,7 +36,7 @@ FIRST_READ_LIMIT = 2 * WINDOW
 
 MONITOR_IDLE, MONITOR_ARM, MONITOR_OPEN, MONITOR_CLOSE = range(4)
 RUNNING_STATES = {STATE[name] for name in ("CLOSE", "LOCKING", "LOCKED", "FAULT")}
-OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault",
+OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "trim", "locked", "fault",
            "duty_enable", "duty_swap", "duty_code")
 
 
@@ -202,7 +208,7 @@ class Watch:
         if not inside <= count <= closed:
             self.miss(f"MON_COUNT {count}, expected {inside}" + ("" if inside == closed else f" to {closed}"))
         gap = None if self.previous is None else self.cycle - self.previous["cycle"] - WINDOW
-        if gap is not None and gap not in GAP_CYCLES:
+        if gap is not None and gap not in gap_cycles(self.clock.period_fs):
             self.miss(f"updates {WINDOW} + {gap} cycles apart")
         spacing = "first of its run" if gap is None else f"{WINDOW + gap} cycles after the last"
         self.dut._log.info("MON_COUNT %d from a window of %s cycles from %s through %s, %s", count, window["length"],

@@ -6,7 +6,7 @@ from feedback import hold_in_reset
 from pll_ctrl_cases import record
 
 EDGES = 10
-OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "locked", "fault",
+OUTPUTS = ("read_data", "en", "fast", "cal", "p0", "p1", "pump_en", "band", "div", "trim", "locked", "fault",
            "duty_enable", "duty_swap", "duty_code")
 
 

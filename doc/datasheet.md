@@ -301,7 +301,7 @@ The port is synchronous to REF and has no synchroniser, so the host must drive i
 | 1 | DIV | 4:0 | N | read, write | 18 | divide ratio, 14 to 18 |
 | 2 | BAND | 2:0 | BAND_SET | read, write | 0 | band used when MANUAL is set |
 | 2 | BAND | 6:4 | BAND_FOUND | read | 0 | band in use after the search, REACH or a MANUAL start |
-| 3 | STATUS | 3:0 | STATE | read | 0 | state code (see Start-up sequence) |
+| 3 | STATUS | 3:0 | STATE | read | 0 | state code (see Start-up sequence), 9 for TRIM, where the pump trim is set before CLOSE |
 | 3 | STATUS | 4 | LOCKED | read | 0 | state LOCKED |
 | 3 | STATUS | 5 | LOST | read, write 1 to clear | 0 | a lock has ended, sticky |
 | 3 | STATUS | 6 | FAULT_NOBAND | read | 0 | no band reaches the target |
@@ -316,6 +316,9 @@ The port is synchronous to REF and has no synchroniser, so the host must drive i
 | 7 | DUTY_LO | 6:0 | DUTY_LO | read, write | 0 | lowest duty inside the range, in 1/128 of the period |
 | 8 | DUTY_HI | 6:0 | DUTY_HI | read, write | 127 | highest duty inside the range, in 1/128 of the period |
 | 9 | DUTY | 7:0 | DUTY | read | 0 | the last complete reading, 256 times the duty |
+| 10 | ICP | 5:0 | T | read | 32 | pump trim in use, I_CP = 40 µA × T / 32, set in TRIM from the band found and its count at V_MID |
+| 10 | ICP | 13:8 | MANUAL_T | read, write | 32 | trim applied in place of the computed one while ICP_MANUAL_EN is set, 16 to 47, other values refused with ERR and both fields kept. Takes effect at the next TRIM |
+| 10 | ICP | 15 | ICP_MANUAL_EN | read, write | 0 | TRIM applies MANUAL_T. Takes effect at the next TRIM |
 
 A DIV write outside 14 to 18 is refused, and the whole 16-bit word is compared, so 0x8010 is refused as well. The old N is kept, ERR is set and the sequence goes on undisturbed. A write of MON_LO above MON_HI, or of MON_HI below MON_LO, is refused in the same way, and so is a write of DUTY_LO above DUTY_HI, of DUTY_HI below DUTY_LO, or of either above 127. Writing STATUS acts only on bits 5, 8, 9 and 11, where a 1 clears the flag. A write to MON_COUNT or DUTY is ignored.
 

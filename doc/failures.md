@@ -216,6 +216,12 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the blocks bench judged DR1 at tt with band 4 for N = 14 (+3.4 %), where pll_ctrl keeps band 3 unless band 3 counts 69 and band 4 counts 60 (-8.64 % with band 3) | blocks bench of the clean-clone CI run of 42cf019 (model) | model.select_band compared continuous frequencies at V_MID with a strict less-than, while pll_ctrl compares integer window counts, each the floor or ceiling of the ideal count with FB's phase | model.search applies pll_ctrl's rule to integer counts, select_band returns every band it can keep over the floor and ceiling of each window, and the blocks and margins benches judge the worst band; tests/test_band_search.py checks the model against pll_ctrl in Icarus on every committed band table (build/blocks_tt on cdc81b9: -8.64 % at band 3) |
 | the clean-clone CI run of f3af015 ended SIGNOFF FAIL: dr1_bandwidth_spread_high, -9.61 % at ss_hot against at most 5, was judged to pass only by its sign | landed CI of f3af015 (blocks bench, model) | the dr1 rows moved to blocks.bandwidth_spread_low_pct and _high_pct, while the blocks bench's as_printed still named the old bandwidth_spread_pct; the spread is signed on purpose (N = 18 against N = 14), and the low row judges the same -9.61 % | as_printed names bandwidth_spread_high_pct; dr1_bandwidth_spread_low stays pending |
 
+## Pump trim (DR1)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the monitor bench failed off_frequency with FB at 0.7 of REF once TRIM was added, with two reads 1024 + 8 cycles apart | first monitor bench run on the RTL with TRIM (RTL simulation, its folder later reused) | the bench allowed 1024 + 5 to 7 cycles between reads, which holds with FB near REF only. The acknowledge falls three FB edges after the request, up to 4.3 REF cycles at 0.7 of REF, and TRIM's 16 cycles moved the window's phase against FB onto that case | the bound is 4 + floor(3 T_FB / T_REF) cycles at most, never below 7, and the timing table gives 5 to 7 for FB near REF. The rerun (/work/runs/logic/trim_monitor) passed all 17 cases, with reads 1029 to 1032 cycles apart |
+
 ## Supply jitter
 
 | Failure | Run | Cause | Fix |

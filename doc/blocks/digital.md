@@ -118,7 +118,7 @@ With the pump as its load (pump bench, doc/blocks/pump.md), UP is 6.6 to 11.0 ps
 
 ## Controller
 
-pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search and the loop close, runs the lock and loss-of-lock detector, the frequency monitor and the duty monitor's conversions, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
+pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It sequences the bias, the regulator preset, the band search, the pump trim and the loop close, runs the lock and loss-of-lock detector, the frequency monitor and the duty monitor's conversions, and holds the registers. Every pin that goes to pll_core comes straight from a flop, so a state decode cannot glitch EN, CAL or PUMP_EN. The same source is read by Icarus 13 (-g2012) and by yosys through read_slang.
 
 ### Ports
 
@@ -132,6 +132,7 @@ pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It seq
 | en, fast, cal, p0, p1, pump_en | output | pll_core's EN, FAST, CAL, P0, P1 and PUMP_EN |
 | band[2:0] | output | B2..B0 |
 | div[4:0] | output | N4..N0, binary N |
+| trim[4:0] | output | TRIM4..TRIM0, the pump trim T - 16 |
 | locked, fault | output | state LOCKED, and FAULT_NOBAND, FAULT_NOFB or FAULT_NOLOCK |
 | duty_compare | input | the duty block's OUT, taken through two flops because it can resolve late near balance |
 | duty_enable | output | the duty block's EN, the DUTY_EN bit itself |
@@ -144,15 +145,16 @@ pll_ctrl (rtl/pll_ctrl.sv) is synthesisable SystemVerilog clocked by REF. It seq
 |---|---|---|---|---|---|---|---|
 | OFF | 0 | 0 | 0 | 0 | 00 | 0 | to BIAS when ENABLE and START are both set |
 | BIAS | 1 | 1 | 1 | 1 | 00 | 0 | to PRESET after 64 cycles, which drops FAST |
-| PRESET | 2 | 1 | 0 | 1 | 00 | 0 | after 256 cycles, to SEARCH, or to CLOSE with BAND_SET when MANUAL is set |
-| SEARCH | 3 | 1 | 0 | 1 | 00 | 0 | to CLOSE, REACH or FAULT after the fourth window |
-| REACH | 4 | 1 | 0 | 1 | 10 or 01 | 0 | to CLOSE when the target is reached, otherwise to FAULT |
+| PRESET | 2 | 1 | 0 | 1 | 00 | 0 | after 256 cycles, to SEARCH, or to TRIM with BAND_SET when MANUAL is set |
+| SEARCH | 3 | 1 | 0 | 1 | 00 | 0 | to TRIM, REACH or FAULT after the fourth window |
+| REACH | 4 | 1 | 0 | 1 | 10 or 01 | 0 | to TRIM when the target is reached, otherwise to FAULT |
+| TRIM | 9 | 1 | 0 | 1 | held | 0 | to CLOSE after TRIM_CYCLES (16) cycles |
 | CLOSE | 5 | 1 | 0 | 0 | held | 0 | to LOCKING on the next cycle |
 | LOCKING | 6 | 1 | 0 | 0 | held | 1 | to LOCKED after 4 good windows in a row, to PRESET after 4 bad ones, or to FAULT when those are the fourth failed attempt |
 | LOCKED | 7 | 1 | 0 | 0 | held | 1 | to LOCKING on a bad window, or to FAULT when the handshake stalls, and either sets LOST |
 | FAULT | 8 | 1 | 0 | 1 | 00 | 0 | only on a valid DIV write or ENABLE low |
 
-Two events override the table. ENABLE low returns every state to OFF on the next cycle, with all pins low and BAND at 0. A valid DIV write returns every state after BIAS to PRESET on the edge that takes the write, and clears FAULT_NOBAND, FAULT_NOFB, FAULT_NOLOCK and the count of failed attempts. In OFF and BIAS the new N is only stored. Because the sequence leaves OFF only on ENABLE and START, and reset clears both, EN stays low while VDD comes up. START is a command bit and reads back as 0 once BIAS is entered. An unused state code falls into FAULT.
+Two events override the table. ENABLE low returns every state to OFF on the next cycle, with all pins low and BAND at 0, and the trim returns to T = 32 one cycle later. A valid DIV write returns every state after BIAS to PRESET on the edge that takes the write, and clears FAULT_NOBAND, FAULT_NOFB, FAULT_NOLOCK and the count of failed attempts. In OFF and BIAS the new N is only stored. Because the sequence leaves OFF only on ENABLE and START, and reset clears both, EN stays low while VDD comes up. START is a command bit and reads back as 0 once BIAS is entered. An unused state code falls into FAULT.
 
 ### Band search
 
@@ -166,9 +168,42 @@ The fourth window counts c itself, which the three steps never count when c is 0
 
 An end band that counts 63 to 65 is closed at V_MID. Its error is then within the lock detector's own window, and the loop pulls it in from V_MID by itself. At the REACH preset the band is far off instead (band 7 at V_LOW runs 61 % below 600 MHz in the committed ff_cold table), and the detour costs 256 cycles of preset, one more window and a longer settling. A one-count threshold would also make the path depend on FB's phase wherever the ideal count lies between 64 and 65 (ff_cold, N = 14, band 7 at 64.5 counts).
 
-REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The loop is then closed from that preset, and otherwise FAULT_NOBAND is raised.
+REACH waits 256 cycles for the new preset and counts one window. At V_HIGH the target is reached when the count is at least 64, and at V_LOW when it is at most 64. The pump is then trimmed and the loop closed from that preset, and otherwise FAULT_NOBAND is raised.
 
-A window counts the FB edges that fall within 64 REF periods, so a band whose ideal count at V_MID is 64 f / (N f_REF) counts its floor or its ceiling, as FB's phase at the window decides. The fourth window counts c again, and its count can differ from that of c's binary step. Near a tie the kept band therefore depends on the phases. At tt, N = 14 (committed band table) band 3 counts 68.9 and band 4 counts 59.2, so band 4 is kept only when they fall as 69 and 60, and band 3 otherwise. model.search in pll/model.py is the same rule on integer counts, and model.select_band tries the floor and the ceiling of every window and returns each band that the search can keep, the one kept over the larger share of phases first. tests/test_band_search.py runs pll_ctrl in Icarus on every committed band table at N = 14 to 18 with each of the 16 combinations of floor and ceiling in the four windows, and requires the model's outcome for each. FB runs at the kept band's frequency at V_MID over N, and as each window is requested its first edge is placed 0.2 % of an FB period after the window opens (the ceiling) or 0.2 % short of a whole period (the floor). A table with a count nearer a whole number than that fails the test, because these phases could not show both of its counts. The run takes about 80 s on a loaded machine.
+A window counts the FB edges that fall within 64 REF periods, so a band whose ideal count at V_MID is 64 f / (N f_REF) counts its floor or its ceiling, as FB's phase at the window decides. The fourth window counts c again, and its count can differ from that of c's binary step. Near a tie the kept band therefore depends on the phases. At tt, N = 14 (committed band table) band 3 counts 68.9 and band 4 counts 59.2, so band 4 is kept only when they fall as 69 and 60, and band 3 otherwise. model.search in pll/model.py is the same rule on integer counts, and model.select_band tries the floor and the ceiling of every window and returns each band that the search can keep, the one kept over the larger share of phases first. tests/test_band_search.py runs pll_ctrl in Icarus on every committed band table at N = 14 to 18 with each of the 16 combinations of floor and ceiling in the four windows, and requires the model's outcome for each, band and T alike (model.counted_search and model.trim), and the same sets of (band, how) and of (band, T) as model.search_outcomes and model.trim_outcomes. FB runs at the kept band's frequency at V_MID over N, and as each window is requested its first edge is placed 0.2 % of an FB period after the window opens (the ceiling) or 0.2 % short of a whole period (the floor). A table with a count nearer a whole number than that fails the test, because these phases could not show both of its counts. In REACH FB runs half a count beyond 64 on the side that REACH looks for, so REACH always closes and its trim is seen. Seven more tables, the tt table scaled so that an end band counts 30.5, 50.5 or 62.5 (band 0) or 66.5, 100.5, 200.5 or 300.5 (band 7) at V_MID for one N, take REACH over the whole trim range, with T held at 47 and at 16 and with the count saturated at 255. The run took 53 s.
+
+### Pump trim
+
+The loop's unity-gain frequency follows I_CP K_VCO / N. The band search leaves each N near V_MID of its own band, and both the band's K_VCO / f and the place inside it change with N, so with a fixed pump the bandwidth at N = 18 lies up to 10 % from that at N = 14 (doc/attempts/dr1_bandwidth.md). pll_ctrl therefore sets the pump current from the search's result, I_CP = 40 µA × T / 32, on the five trim pins that carry T - 16 to pll_core's TRIM0 to TRIM4.
+
+K_VCO / f at the lock point is the kept band's own K_VCO / f at V_MID times k / 64, where k is the band's count at V_MID in a 64-cycle window. Holding I_CP K_VCO / N constant asks for T in proportion to the band's weight over k:
+
+    T = floor((16 W + k) / (2 k)), held to 16 to 47
+
+This is 8 W / k rounded to the nearest step, with W the band's weight in eighths of a step. k is the kept band's own count, which is the fourth window's count when band c is kept and the count of its binary step when the slower neighbour c + 1 is kept. After REACH, k is the end band's count in the fourth window at V_MID, and the count of REACH's own window at the preset is not used. A MANUAL start has no count and takes k = 64. model.trim, model.manual_trim and model.trim_outcomes in pll/model.py hold the same rule.
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| W, eighths of a step | 284 | 270 | 260 | 256 | 254 | 253 | 253 | 252 |
+| T at 64 counts (MANUAL) | 36 | 34 | 33 | 32 | 32 | 32 | 32 | 32 |
+
+W is 256 times the ratio of band 3's K_VCO / f at V_MID to the band's own, averaged over the blocks bench at tt, ss_hot and ff_cold on b025104 (/work/runs/base_blocks_tt, base_blocks_ss_hot and base_blocks_ff_cold, kvco_mhz_per_v_bN over f_mid_mhz_bN, extracted oscillator cell). The three corners agree within 1.6 %. Band 1 spreads most (268.3 at ff_cold to 272.3 at ss_hot), and every other band lies within 0.6 %. A kept count within 16 of 64 gives T from 25 (band 7 at 80 counts) to 47 (band 0 at 48).
+
+The weights are a table by band because a second count at another preset would cost more than it gives. It needs that preset and 256 more cycles of settling, about 6.4 µs of start-up, and the count difference between two presets of about 30 resolves K_VCO to only about 3 %, coarser than the weights' spread of 1.6 % over the corners.
+
+TRIM follows SEARCH or REACH when they close, and PRESET in MANUAL, with CAL high, PUMP_EN low and P1 P0 held. Its first cycle loads a restoring divider with 16 W + k and 2 k, and the next six find one quotient bit each. A quotient of 64 or more leaves all six bits set, so it is held at 47 like any other above 47. The pins move on the edge that ends the eighth cycle, and TRIM lasts TRIM_CYCLES, a localparam of 16 cycles for now, which leaves the pump 8 cycles of TRIM and the cycle of CLOSE (225 ns) to settle before PUMP_EN rises. The pump's settling after a trim step has not been measured yet, and TRIM_CYCLES will be set from it.
+
+The trim pins change only in TRIM and one cycle after OFF is entered (back to 32), so they never move while PUMP_EN is high. Reset sets 32. FAULT, a loss of lock and a DIV write keep the present T until the next TRIM, and a valid DIV write always leads to one through a new search.
+
+ICP (address 10) reads the trim. With ICP_MANUAL_EN set, TRIM applies MANUAL_T in place of the computed T. A write to ICP never moves the pins. It takes effect at the next TRIM, so MANUAL_T is applied by a DIV write or a new start, and clearing ICP_MANUAL_EN returns to the computed T at the next search in the same way.
+
+| Bits | Field | Access | Reset |
+|---|---|---|---|
+| 15 | ICP_MANUAL_EN | read, write | 0 |
+| 13:8 | MANUAL_T | read, write, 16 to 47 | 32 |
+| 5:0 | T in use, the trim pins plus 16 | read | 32 |
+
+Bits 14, 7 and 6 read 0. A write whose MANUAL_T lies outside 16 to 47 (0 to 15 or 48 to 63) is refused like a bad DIV. Both fields keep their old values and ERR is set.
 
 ### Lock detector
 
@@ -236,9 +271,10 @@ Clearing DUTY_EN, or a reset, ends a conversion on that edge. duty_enable falls,
 | 7 | DUTY_LO | [6:0] lowest reading inside the range, in 1/128 of the period | read, write (refused above DUTY_HI or 127) | 0 |
 | 8 | DUTY_HI | [6:0] highest reading inside the range, in 1/128 of the period | read, write (refused below DUTY_LO or above 127) | 127 |
 | 9 | DUTY | [7:0] sum of the SWAP-low and SWAP-high codes of the last complete conversion plus 2, held at 255, 256 times the duty | read only, writes ignored | 0 |
-| 10 to 15 | none | | read as 0 | 0 |
+| 10 | ICP | [15] ICP_MANUAL_EN, [13:8] MANUAL_T, [5:0] T in use | ICP_MANUAL_EN and MANUAL_T read and write (refused outside 16 to 47), T read only | 0x2020 |
+| 11 to 15 | none | | read as 0 | 0 |
 
-A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO, MON_HI, DUTY_LO or DUTY_HI write.
+A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is refused. The old N stays on div[4:0] and ERR is set, and the sequencer does not restart. BAND_FOUND is the band in use after the search, REACH or a MANUAL start. ERR is also set by a refused MON_LO, MON_HI, DUTY_LO, DUTY_HI or ICP write.
 
 ### Timing
 
@@ -248,27 +284,28 @@ A DIV write of any value outside 14 to 18 (the whole 16-bit word is compared) is
 | PRESET | 256 |
 | search step: wait, start, window, handshake | 16 + 2 + 64 + about 6 |
 | REACH: preset wait, window, handshake | 256 + 2 + 64 + about 6 |
+| TRIM: load, six quotient bits, apply, settle | 16 (TRIM_CYCLES), pins moved after 8 |
 | CLOSE | 1 |
 | lock: 4 good windows | about 4 × 72 |
 | handshake limit (FAULT_NOFB) | 256 |
-| failed attempt: preset, close, 4 bad windows | about 256 + 1 + 4 × 72 |
+| failed attempt: preset, trim, close, 4 bad windows | about 256 + 16 + 1 + 4 × 72 |
 | CLOSE to the first monitor request | 2 |
 | monitor window | 1024 |
-| monitor read to read, back to back | 1024 + 5 to 7 |
+| monitor read to read, back to back, FB near REF | 1024 + 5 to 7 |
 | monitor handshake limit, arming or closing (stall) | 64 |
 
 ### Verification
 
-The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs three cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED in one of the bands that model.select_band returns, with the V_REG (within 5 mV) of that band's model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
+The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first synthesises rtl/pll_ctrl.sv with `yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl; stat"`. A yosys error, or any warning other than ABC's note that the mapped network is combinational, counts as one failure. It then builds pll_ctrl alone in Icarus and runs four cocotb modules from tests/logic in separate simulations. pll_ctrl_reset holds reset from time zero, releases it, and counts the output bits that are X or Z at each of the first 10 REF edges after release. The internal reset is still held for two of those edges by its synchroniser, so a flop left out of reset shows only on the later ones. pll_ctrl_cases drives FB from the loop model. On every REF edge the bench reads pll_ctrl's pins, passes them to SampledLoop.reference_cycle with LoopParameters.nominal of the band table and both pump currents at 40 µA × T / 32 from the trim pins, and drives FB high at each returned edge time and low half an FB period later. A case that locks must end in LOCKED in one of the bands that model.select_band returns, with the V_REG (within 5 mV) of that band's model.lock_point, within 1500 cycles of START, and must hold LOCKED with LOST clear for 400 more cycles. After a search the band and T on the pins must be one of model.trim_outcomes for the table and N. A trim watch follows the pins on every REF edge in every case of pll_ctrl_cases, pll_ctrl_trim and pll_ctrl_duty. The trim may change only on an edge that leaves TRIM or OFF, with PUMP_EN low before and after that edge, and one edge in OFF must leave T at 32. A miss fails the case at once. The bench also records the count of every window completed in LOCKING, and LOCKED must come exactly at the window that completes the first run of 4 counts within 63 to 65. Some cases hold FB at an exact fraction of REF (count/64) in chosen states instead of the loop model.
 
 | Case | What is checked |
 |---|---|
-| lock_every_n, N 14 to 18 at tt, ss_hot and ff_cold | lock with each corner's committed band table, and REACH taken exactly where the end band's ideal count at V_MID is 66 or more (or 62 or less) |
+| lock_every_n, N 14 to 18 with every committed band table (tt, ss_hot, ff_cold, ss_cold, ff_hot, ss_lowrc, ff_highrc) | lock, (band, T) one of model.trim_outcomes, ICP reading T, the pins moved at most once and in TRIM, and REACH taken exactly where the end band's ideal count at V_MID is 66 or more (or 62 or less) |
 | reach_ff_cold_560 | N = 14 at ff_cold locks in band 7, through REACH exactly when band 7's ideal count at V_MID is 66 or more (64.5 counts in the committed table, so no REACH) |
-| reach_beyond_band_7, reach_beyond_band_0 | tt table scaled so that N = 16 lies 3 % beyond band 7 or band 0 at V_MID, which must lock through REACH |
+| reach_beyond_band_7, reach_beyond_band_0 | tt table scaled so that N = 16 lies 3 % beyond band 7 or band 0 at V_MID, which must lock through REACH with T = model.trim of the end band and its fourth-window count |
 | reach_rule_band_7, counts 65 and 66 | ff_cold scaled so that band 7 counts 65.3 at N = 15, with FB held at the count while the search counts band 7: 65 must close at V_MID and 66 must go through REACH, and both lock |
-| no_band_slow, no_band_fast | tt table scaled so that band 0 at V_HIGH is 10 % slow (N = 18) or band 7 at V_LOW 10 % fast (N = 14), which must raise FAULT_NOBAND with PUMP_EN never high |
-| no_band_gap | tt table with bands 0 to 3 moved up and 4 to 7 down so that bands 3 and 4 lie a factor of 2 apart around N = 16 (90.5 and 45.3 counts), which must raise FAULT_NOBAND |
+| no_band_slow, no_band_fast | tt table scaled so that band 0 at V_HIGH is 10 % slow (N = 18) or band 7 at V_LOW 10 % fast (N = 14), which must raise FAULT_NOBAND with PUMP_EN never high and T left at 32 |
+| no_band_gap | tt table with bands 0 to 3 moved up and 4 to 7 down so that bands 3 and 4 lie a factor of 2 apart around N = 16 (90.5 and 45.3 counts), which must raise FAULT_NOBAND with T left at 32 |
 | fb_stopped_in_search, fb_stopped_in_lock | FB stopped inside a window, then FAULT_NOFB within 256 cycles of the window's close, with LOST set only when the stall ends a lock |
 | fb_stopped_before_window | FB stopped inside a LOCKED window and a DIV write 10 cycles later, so the next search window cannot arm, then FAULT_NOFB within 256 cycles of arming with no window opened |
 | div_write_in_search, steps 0 to 3 | DIV write inside each window of the search, then PRESET on the next edge and lock at the new N |
@@ -280,7 +317,7 @@ The logic bench (`python3 -m pll.logic_bench`, the signoff bench logic) first sy
 | lasting_loss | band table scaled under the locked loop so that the band falls 5 % short at the top of V_REG, then LOST, a new search and lock in another band with LOST still set |
 | enable_low_mid_sequence | every pin low at once, nothing starts on ENABLE alone, and a new start locks |
 | reset_mid_sequence | reset inside REACH (ff_cold scaled so that band 7 counts 69 at N = 14), then every pin low, nothing starts without ENABLE and START, and a new start locks |
-| manual_band | MANUAL with BAND_SET at the lock point's band locks without a search |
+| manual_band | MANUAL with BAND_SET at the lock point's band locks without a search, with T = model.manual_trim of the band |
 | manual_band_no_lock | MANUAL with band 7 at N = 18 at tt, which cannot lock: FAULT_NOLOCK after exactly 4 LOCKING attempts, PUMP_EN low, and a DIV write clears it |
 | search_band_no_lock | tt table with bands 3 and 4 at 90 and 50 counts for N = 16 and bands 4 to 7 nearly flat in V_REG, so the search keeps band 4 and it never locks: FAULT_NOLOCK after exactly 4 LOCKING attempts |
 | lock_detector_bad_ratio, 62/64 and 66/64 | FB held at the ratio in LOCKING never locks and returns to PRESET after exactly 4 bad windows |
@@ -290,6 +327,43 @@ The bench prints failures (failed cases plus the yosys check), fault_detected (1
 
 Each new check was confirmed by running the cases against a copy of rtl/pll_ctrl.sv with one change, and each copy failed its case: a good window widened to 62 to 66 (lock_detector_bad_ratio), LOCKED after one good window (lock_every_n and lock_detector_good_ratio), REACH on a one-count excess (reach_rule_band_7 at 65), DIV compared on its low 5 bits (bad_div_values), START without reset (unknown_outputs_after_reset), no failed-attempt limit (manual_band_no_lock and search_band_no_lock), no LOST on a stall in LOCKED (fb_stopped_in_lock) and no time-out while arming (fb_stopped_before_window).
 
+pll_ctrl_trim checks the pump trim and the ICP register with FB from the loop model, as pll_ctrl_cases does.
+
+| Case | What is checked |
+|---|---|
+| manual_trim_override | tt at N = 16 locks with T = 34. ICP_MANUAL_EN with MANUAL_T = 40 leaves the pins alone while locked, a DIV write then trims to 40 (once, in TRIM) and the loop locks with it, and with the enable cleared the next DIV write returns to T = 34 |
+| refused_manual_trim | ICP reads 0x2020 after reset. MANUAL_T of 15, 48, 63 and 0 is refused with ERR and both fields kept, in OFF and while locked, 16 and 47 are accepted, bits 14, 7 and 6 read 0, and no write moves the pins |
+| div_write_recomputes | ss_hot locked at N = 14 (T = 31), then DIV writes of 16 and 18 while locked, each moving the pins once, in TRIM, to a T of model.trim_outcomes (35 and 36) |
+| manual_start_trim | a MANUAL start in each band 0 to 7 gives model.manual_trim of the band, and with ICP_MANUAL_EN MANUAL_T = 20. TRIM lasts TRIM_CYCLES with CAL high and PUMP_EN low, the pins move only on the edge that ends its cycle TRIM_APPLY, CLOSE and LOCKING follow, and ENABLE low returns T to 32 one edge after OFF |
+| fault_keeps_trim | tt locked at N = 16, then FB stopped: FAULT_NOFB with the locked T on the pins and in ICP for 200 cycles, and a DIV write trims again and locks at N = 17 |
+
+From `signoff sim signoff/pll.toml logic --out /work/runs/logic/trim_logic` on the RTL with the trim (model, committed band tables of the extracted oscillator cell, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 97 cases, 2161 yosys cells (324 flops) and 42.6 s of CPU (48.3 to 51.8 s in earlier runs of the same cases on a busier machine). The same bench on b025104 (`--out /work/runs/logic/base_logic`) gave 72 cases, 1845 cells and 27.7 s of CPU. START to LOCKED took 979 to 984 cycles (24.6 µs) in lock_every_n, none of which takes REACH, and 1381 to 1387 cycles (34.6 µs) through REACH, 16 cycles of TRIM more than before. T on the pins after each search of lock_every_n was the following.
+
+| Table | N = 14 | 15 | 16 | 17 | 18 |
+|---|---|---|---|---|---|
+| tt | band 3, T = 30 | 3, 32 | 3, 34 | 2, 31 | 2, 33 |
+| ss_hot | 1, 31 | 1, 33 | 1, 35 | 0, 33 | 0, 36 |
+| ff_cold | 7, 31 | 6, 31 | 6, 33 | 5, 31 | 5, 33 |
+| ss_cold | 2, 36 | 1, 32 | 1, 34 | 1, 37 | 0, 32 |
+| ff_hot | 4, 32 | 3, 31 | 3, 33 | 2, 31 | 2, 32 |
+| ss_lowrc | 2, 33 | 2, 35 | 1, 32 | 1, 34 | 0, 33 |
+| ff_highrc | 5, 31 | 5, 33 | 4, 31 | 4, 33 | 3, 30 |
+
+Each trim check was confirmed against a copy of rtl/pll_ctrl.sv with one change (/work/runs/logic/mutations), run through `python3 -m pll.logic_bench` in that copy, and each copy failed the cases named.
+
+| Change | Cases failed |
+|---|---|
+| T applied in CLOSE instead of TRIM | 55, every case that closes the loop with a T other than 32 (trim watch) |
+| the kept neighbour trimmed from band c's count | 22, among them lock_every_n at 13 table and N pairs |
+| no rounding term (floor of 8 W / c) | 17, among them lock_every_n at 8 pairs and the REACH cases |
+| REACH trimmed from its own window at the preset | reach_beyond_band_7, reach_beyond_band_0, reach_rule_band_7 at 66 |
+| MANUAL_T of 48 accepted | refused_manual_trim |
+| an ICP write moving the pins at once | manual_trim_override |
+| T kept in OFF | manual_start_trim, div_write_other_states |
+| TRIM one cycle long (state left at timer = TRIM_CYCLES) | manual_start_trim, manual_trim_override |
+
+tests/test_band_search.py failed on the second and fourth changes as well. A TRIM_CYCLES of 15 in the RTL passes, because the bench reads TRIM_CYCLES from pll_ctrl itself, as it reads DUTY_START and DUTY_SETTLE.
+
 pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/duty_comparator.py. The averager sits at the duty less EDGE (0.45 points) times VDD, the tap follows the DAC formula above and moves exponentially from its last value whenever duty_code changes, and the comparator adds an input offset. It evaluates at every REF fall on the tap reached at that instant and drives duty_compare 2 ns later. VDD is 1.8 V, the offset 35 mV (the widest code split of the duty bench's tt mismatch samples, 5 steps) and the time constant 45 ns (the tap's settling at ss_hot, 249.6 ns to a quarter step of a half-scale step). As an option, an evaluation that begins less than DUTY_SETTLE - 1/2 cycles after the last change of duty_code or duty_swap returns the wrong answer. The module reads DUTY_START and DUTY_SETTLE from pll_ctrl itself. A watcher follows the duty pins on every REF edge. duty_code and duty_swap must be 0 while duty_enable is low, the first trial code must come DUTY_START cycles after duty_enable rises, every later change of code or SWAP DUTY_SETTLE + 2 cycles after the last, and every reading 2 × 7 × (DUTY_SETTLE + 2) cycles after its first trial code. DUTY and DUTY_FLAG may change only on a reading (or a clear), and the flag may fall only on a STATUS write with bit 11.
 
 | Case | What is checked |
@@ -297,13 +371,13 @@ pll_ctrl_duty drives duty_compare from a model of the duty block in tests/logic/
 | reading, duty 40, 45, 50, 55 and 60 % with the offset +35 and -35 mV | two readings each with ENABLE low (state OFF), each within 1 of 256 times the duty, and DUTY read back through the port |
 | unsettled_decisions, the same ten | a reading with wrong answers from every evaluation that began before the settle, then one with the comparator put right, which must be equal and within 1 of 256 times the duty |
 | flag | DUTY_LO = 58 and DUTY_HI = 70 (45.3 to 54.7 %): 50 % leaves DUTY_FLAG clear, 56 % and 44 % set it, a STATUS write of bit 11 clears it and leaves ERR, and one of bits 5, 8 and 9 clears ERR and leaves it |
-| refused_range | DUTY_LO above DUTY_HI, DUTY_HI below DUTY_LO and either above 127 refused with ERR and the old value, equal ends accepted, DUTY read only, reset values 0 and 127, addresses 10 to 15 read as 0 |
+| refused_range | DUTY_LO above DUTY_HI, DUTY_HI below DUTY_LO and either above 127 refused with ERR and the old value, equal ends accepted, DUTY read only, reset values 0 and 127, addresses 11 to 15 read as 0 |
 | broken_conversion, DUTY_EN low, DUTY_EN toggled, reset | a conversion broken in its SWAP-high half after the averager moved from 40 to 60 %: pins at 0 on that edge, DUTY and the cleared flag kept (0 after reset), no reading with DUTY_EN low, and the first reading after DUTY_EN is set again DUTY_START + 224 cycles later at 60 % with the flag |
 | loop_states | DUTY_EN set in OFF, then START at N = 16 on the tt band table, lock, and FB stopped until FAULT: readings unbroken through OFF, BIAS, PRESET, SEARCH, CLOSE, LOCKING, LOCKED and FAULT, right in LOCKED and FAULT, and a CTRL write that keeps DUTY_EN leaves the conversion running |
 
 From `signoff sim signoff/pll.toml logic --out build/logic_final` on the RTL of commit 9e4f3b9 with DUTY_SETTLE = 14, DUTY_EDGE = 1 and the duty bench's figures in the model (model of the duty block, RTL simulation): failures = 0, fault_detected = 1 and unknown_outputs = 0 over 72 cases, 26 of them in pll_ctrl_duty, with 1845 yosys cells, in 34.8 s of CPU. The readings were 103, 115, 127, 141 and 153 at 40 to 60 % (256 times the duty is 102.4, 115.2, 128, 140.8 and 153.6) with either sign of the offset. With the wrong early answers (182 in each first conversion) every reading was the same as without them. On the RTL of commit b57f438, with DUTY_SETTLE = 4, the tap at (c - 0.5)/128 and the model at 8 mV and 10 ns, the same bench (`--out build/dutylogic_logic`) gave failures = 0 over the same 72 cases with 1840 yosys cells (271 flops). The reset test counts duty_enable, duty_swap and duty_code among its outputs, and on a copy of rtl/pll_ctrl.sv with duty_code left out of reset it gave unknown_outputs = 7.
 
-The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. On the RTL of commit b57f438 the watcher found bits 5 cycles apart, and unsettled_decisions read 254 at 40 % with the wrong early answers against 103 without them. Applied with `git apply` to a copy of commit b57f438 outside the repository, it gave failures = 25 (`signoff sim signoff/pll.toml logic --out build/dutylogic_early_read` in that copy), so it fails the row logic_bench, and signoff/pll.toml lists it among the faults.
+The planted fault tests/faults/duty_early_read.patch takes each bit's decision one REF cycle early, as if the count left out one synchroniser flop, so the decision comes from an evaluation that began DUTY_SETTLE - 3/2 cycles after the trial code. Every duty case but refused_range fails on it. On the RTL of commit b57f438 the watcher found bits 5 cycles apart, and unsettled_decisions read 254 at 40 % with the wrong early answers against 103 without them. Applied with `git apply` to a copy of commit b57f438 outside the repository, it gave failures = 25 (`signoff sim signoff/pll.toml logic --out build/dutylogic_early_read` in that copy), so it fails the row logic_bench, and signoff/pll.toml lists it among the faults. On the RTL with the pump trim it still applies (`git apply --check`, then `git apply` on a copy of the working tree outside the repository) and gave failures = 25 of 97 cases, the same 25 duty cases, with no trim case failing (`signoff sim signoff/pll.toml logic --out /work/runs/logic/fault_early_read` in that copy).
 
 ### Monitor bench
 
@@ -316,7 +390,7 @@ On every REF edge the bench follows the monitor's state, request, handshake, MON
 - MON_COUNT changes at no other time than a read or a stall,
 - a window is dropped only by an accepted DIV write or ENABLE low,
 - the monitor leaves IDLE on the edge after the sequencer is in CLOSE, LOCKING, LOCKED or FAULT with ENABLE high and no DIV write, and at no other time,
-- in back-to-back windows, reads are spaced as the timing table gives.
+- in back-to-back windows, reads are 1024 + 5 to 7 cycles apart, and up to 1024 + 4 + floor(3 T_FB / T_REF) with FB slower than REF, because the acknowledge falls three FB edges after the request.
 
 | Case | What is checked |
 |---|---|
@@ -345,6 +419,8 @@ The bench prints flag_above and flag_below (1 only when MON_FLAG was set at ever
 | windows | 92 |
 
 With the duty monitor in pll_ctrl, `signoff sim signoff/pll.toml monitor --out build/dutylogic_monitor` gave the same figures, failures = 0 over the 17 cases and 92 windows, in 8.9 s of CPU.
+
+With the pump trim in pll_ctrl, `signoff sim signoff/pll.toml monitor --out /work/runs/logic/trim_monitor` gave the same figures, failures = 0 over the 17 cases and 92 windows, in 10.3 s of CPU. Its 73 back-to-back reads came 1029 to 1032 cycles apart, 69 of them 1030, and the 1032 was in slow_30, with FB at 0.7 of REF.
 
 All 73 back-to-back reads in that run came 1030 cycles apart. The off_frequency windows counted 1075 and 1076 (fast_5), 973 and 973 (slow_5), 1331 and 1331 (fast_30) and 717 and 716 (slow_30). The window that spans the loss of lock in lock_lost counted 1032. In stopped_in_lock the close handshake stalled 687 cycles after FB stopped (the 624 cycles left in the window and 64 of handshake) and the arming stalled 64 cycles after that. In stopped_from_start the two stalls came 1089 cycles apart.
 

@@ -72,21 +72,23 @@ pll/flow_bench.py is the command bench `flow` of signoff/pll.toml. It runs flow/
 
 ## Results
 
-The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in the flow bench of the clean-clone CI run of bf1b16b (360 s of wall time and 446 s of CPU). This RTL holds the duty monitor's logic, with 14 REF cycles a bit, beside the frequency monitor.
+The figures below are from the routed layout, with the parasitics that the flow extracts (6_final.spef), in `make flow FLOW_RUN=/work/runs/logic/flow` on the RTL with the pump trim (444 s of wall time, 759 s of CPU for the flow, the per-corner timing and the plot with two flow threads). This RTL holds the TRIM state with its divider and the ICP register beside the frequency and duty monitors. The run also drew the figure below.
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow_ns | 1.097 | at least 0 |
-| hold_slack_slow_ns | 0.387 | at least 0 |
-| setup_slack_fast_ns | 4.952 | at least 0 |
-| hold_slack_fast_ns | 0.128 | at least 0 |
-| cell_count | 2530 | |
-| core_area_um2 | 18346 | |
-| die_area_um2 | 51708.5 (227.4 µm square) | |
-| utilisation_pct | 36.6 | |
+| setup_slack_slow_ns | 1.618 | at least 0 |
+| hold_slack_slow_ns | 0.259 | at least 0 |
+| setup_slack_fast_ns | 5.080 | at least 0 |
+| hold_slack_fast_ns | 0.117 | at least 0 |
+| cell_count | 3061 | |
+| core_area_um2 | 22037 | |
+| die_area_um2 | 62777.8 (250.6 µm square) | |
+| utilisation_pct | 36.3 | |
 
-`make flow FLOW_RUN=/tmp/flowplot` on the same RTL gave the same figures and drew the figure below. The flow bench run `signoff sim signoff/pll.toml flow --out build/dutylogic_flow` on commit b57f438, whose duty monitor gave each bit 6 cycles, gave 2427 cells (271 flops, 664 tap cells, 34 clock buffers), setup slack 1.500 and 5.019 ns and hold slack 0.292 and 0.143 ns. There the worst setup path at both corners was the increment of monitor_fb_count in the FB domain, the worst hold check the removal of reset_n at band_set[0], and duty_compare reached duty_compare_meta in 0.35 ns at the slow corner and 0.13 ns at the fast one, against its 6.7 ns bound. The present RTL has 0.40 ns less setup slack at the slow corner, and the worst path of the CI run was not read from its reports.
+The layout holds 324 flops, 782 tap cells and 51 clock buffers. The worst setup path at both corners is the increment of monitor_fb_count in the FB domain, and the worst hold check at both corners is the removal of reset_n at monitor_timer[2]. In the REF group the worst setup slack is 5.350 ns at the slow corner, on the register port's input into duty_high, so the trim divider's paths have more. The SDC was not changed for the trim, and its new output trim[4:0] takes the output delay of every other output.
+
+Before the trim, the clean-clone CI run of bf1b16b (360 s of wall time and 446 s of CPU), with the duty monitor at 14 REF cycles a bit, gave 2530 cells, setup slack 1.097 and 4.952 ns and hold slack 0.387 and 0.128 ns at the slow and fast corners, a die of 51708.5 µm² and 0 route violations. The flow bench run `signoff sim signoff/pll.toml flow --out build/dutylogic_flow` on commit b57f438, whose duty monitor gave each bit 6 cycles, gave 2427 cells (271 flops, 664 tap cells, 34 clock buffers), setup slack 1.500 and 5.019 ns and hold slack 0.292 and 0.143 ns. There the worst setup path at both corners was the increment of monitor_fb_count in the FB domain, the worst hold check the removal of reset_n at band_set[0], and duty_compare reached duty_compare_meta in 0.35 ns at the slow corner and 0.13 ns at the fast one, against its 6.7 ns bound.
 
 The clean-clone CI run of d293831, on the RTL before the duty monitor, gave 1961 cells (210 flops, 518 tap cells), setup slack 1.494 and 5.019 ns and hold slack 0.342 and 0.151 ns at the slow and fast corners, and 0 route violations. The clean-clone CI run of c64558d, on the RTL before the monitor counted from CLOSE on, gave 1904 cells (209 flops), setup slack 1.211 and 4.955 ns and hold slack 0.393 and 0.179 ns.
 
