@@ -18,7 +18,7 @@ Rfast fast_source fast 1k
 Vbias vdd vdd_bias 0
 Xbias vdd_bias 0 en fast vref iref ibuf bias
 
-* pump as in pll_core with PUMP_EN low, both currents dumped
+* pump as in pll_core with PUMP_EN low, both currents dumped, at the nominal trim t = 32
 * the series sources read IREF and IBUF, and the sweep below lifts the iref pin through viref
 Viref iref iref_pump 0
 Vibuf ibuf ibuf_pump 0
@@ -26,7 +26,12 @@ Rup 0 up 1k
 Rdn 0 dn 1k
 Rupb vdd upb 1k
 Rdnb vdd dnb 1k
-Xpump vdd 0 dn dnb up upb iref_pump ibuf_pump vref vcp pump
+Rt0 0 t0 1k
+Rt1 0 t1 1k
+Rt2 0 t2 1k
+Rt3 0 t3 1k
+Rt4 vdd t4 1k
+Xpump vdd 0 dn dnb up upb iref_pump ibuf_pump vref vcp t0 t1 t2 t3 t4 pump
 
 * regulator with cal low, filter and the ring's supply current
 * the ring draws 1.32 ma at v_mid at tt and rises as v_reg to the power 3.4, from the regulator bench's fit

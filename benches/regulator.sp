@@ -32,7 +32,12 @@ RUP vss up 1k
 RDN vss dn 1k
 RUPB vdd upb 1k
 RDNB vdd dnb 1k
-XPUMP vdd vss dn dnb up upb iref ibuf vref_bias vcp pump
+RT0 vss t0 1k
+RT1 vss t1 1k
+RT2 vss t2 1k
+RT3 vss t3 1k
+RT4 vdd t4 1k
+XPUMP vdd vss dn dnb up upb iref ibuf vref_bias vcp t0 t1 t2 t3 t4 pump
 VCAL cal_source 0 dc {vdd} pulse({vdd} 0 40u 100p 100p 1 2)
 RCAL cal_source cal 1k
 VP0 p0_source 0 dc 0 pulse(0 {vdd} 24.5u 100p 100p 6.4u 1)

@@ -27,6 +27,9 @@ DIVIDER = "spice/divider.spice"
 PULSE_CLOSE = 60e-9
 PULSE_MAX_STEP = 28e-12
 PULSE_VREF_TOLERANCE = 0.025
+TRIMS = tuple(range(model.TRIM_BASE, model.TRIM_BASE + model.TRIM_CODES))
+# half the bias block's 10 uA; an unstarted bias gives nanoamperes
+PUMP_IREF_LEAST = 5e-6
 
 
 def _cpu():
@@ -186,67 +189,98 @@ def lock_figures(vdd, parameters, table, folder=None):
     return figures, measured
 
 
-def pump_deck(vdd):
-    """Bias and pump with V_CP held at the bias's own V_REF, then UP alone and DN alone."""
-    high, low = f"{vdd}", "0"
-
-    def steps(*pairs):
-        points = []
-        for time, level in pairs:
-            points += [f"{time:.6g}", level]
-        return "pwl(" + " ".join(points) + ")"
-
-    def pulse(start, stop):
-        return steps((0, low), (start, low), (start + 100e-12, high), (stop, high), (stop + 100e-12, low))
-
-    def pulse_bar(start, stop):
-        return steps((0, high), (start, high), (start + 100e-12, low), (stop, low), (stop + 100e-12, high))
-
-    return "\n".join([
+def pump_deck(vdd, trims=TRIMS):
+    """Bias and pump with V_CP held at the bias's own V_REF, then UP alone and DN alone at each trim T,
+    an operating point each, every one printed with V_REF and the bias's IREF."""
+    lines = [
         f"vdd vdd 0 {vdd}",
-        f"ven en_source 0 {steps((0, low), (100e-9, low), (100.1e-9, high))}",
+        f"ven en_source 0 {vdd}",
         "ren en_source en 50",
-        f"vfast fast_source 0 {steps((0, high), (1e-6, high), (1.0001e-6, low))}",
+        "vfast fast_source 0 0",
         "rfast fast_source fast 50",
-        "xbias vdd 0 en fast vref iref ibuf bias",
+        "xbias vdd 0 en fast vref iref_source ibuf bias",
+        "viref iref_source iref 0",
         "",
-        f"vup up_source 0 {pulse(1.5e-6, 2e-6)}",
-        f"vupb upb_source 0 {pulse_bar(1.5e-6, 2e-6)}",
-        f"vdn dn_source 0 {pulse(2e-6, 2.5e-6)}",
-        f"vdnb dnb_source 0 {pulse_bar(2e-6, 2.5e-6)}",
+        f"vup up_source 0 {vdd}",
+        "vupb upb_source 0 0",
+        "vdn dn_source 0 0",
+        f"vdnb dnb_source 0 {vdd}",
         "rup up_source up 50",
         "rupb upb_source upb 50",
         "rdn dn_source dn 50",
         "rdnb dnb_source dnb 50",
-        "xpump vdd 0 up upb dn dnb iref ibuf vref vcp pump",
+        *spice.trim_lines(trims[0], vdd),
+        "xpump vdd 0 up upb dn dnb iref ibuf vref vcp trim0 trim1 trim2 trim3 trim4 pump",
         f"vhold vcp 0 {vdd / 2}",
         "",
-        ".save v(vref) v(vcp) i(vhold)",
-        "",
-        "* the first run finds the settled V_REF, and the second holds V_CP there",
-        ".options klu",
+        "* the first operating point finds V_REF, and V_CP is held there from then on",
         ".control",
-        "set filetype=binary",
-        "tran 1n 1.4u",
-        "let vref_settled = v(vref)[length(v(vref)) - 1]",
-        "alter vhold dc = $&vref_settled",
-        "tran 1n 2.5u",
-        "write pump.raw",
-        ".endc",
-    ]) + "\n"
+        "op",
+        "let vref_held = v(vref)",
+        "alter vhold dc = $&vref_held",
+    ]
+    # every value is kept as a variable and printed at the end, because each operating point makes a new
+    # plot and its notes on stderr would land inside a line printed between the analyses
+    names = []
+    for trim in trims:
+        lines += [f"alter vtrim{bit} dc = {vdd if high else 0}" for bit, high in enumerate(model.trim_code(trim))]
+        for side, up in (("up", True), ("dn", False)):
+            lines += [f"alter vup dc = {vdd if up else 0}", f"alter vupb dc = {0 if up else vdd}",
+                      f"alter vdn dc = {0 if up else vdd}", f"alter vdnb dc = {vdd if up else 0}", "op"]
+            for name, value in (("icp", "i(vhold)" if up else "-i(vhold)"), ("vref", "v(vref)"), ("vcp", "v(vcp)"),
+                                ("iref", "i(viref)")):
+                names.append(f"{name}_{side}_t{trim}")
+                lines += [f"let probe = {value}", f'set {names[-1]} = "$&probe"']
+    lines += [f'echo "{name} = ${name}"' for name in names]
+    return "\n".join(lines + [".endc"]) + "\n"
+
+
+def trim_figures(up, down):
+    """Linearity of the trim from I_CP up and down (A) at every T of TRIMS: the worst step against the
+    mean step and the worst distance from the line through the end codes, both in LSB of that mean
+    step, and the largest and smallest steps in % of the current at the nominal T, each the worst of
+    the two directions."""
+    figures = {"trim_dnl_lsb": 0.0, "trim_inl_lsb": 0.0, "trim_step_max_pct": -math.inf, "trim_step_min_pct": math.inf}
+    nominal = TRIMS.index(spice.TRIM_NOMINAL)
+    for name, currents in (("up", up), ("down", down)):
+        currents = numpy.asarray(currents, dtype=float)
+        if currents.shape != (len(TRIMS),) or not numpy.all(numpy.isfinite(currents)) or numpy.any(currents <= 0):
+            raise ValueError(f"I_CP {name} is not {len(TRIMS)} positive currents, one for each trim")
+        mean = (currents[-1] - currents[0]) / (len(TRIMS) - 1)
+        if not mean > 0:
+            raise ValueError(f"I_CP {name} does not rise from T = {TRIMS[0]} to {TRIMS[-1]}")
+        steps = numpy.diff(currents)
+        line = currents[0] + mean * numpy.arange(len(TRIMS))
+        figures["trim_dnl_lsb"] = max(figures["trim_dnl_lsb"], float(numpy.max(numpy.abs(steps / mean - 1))))
+        figures["trim_inl_lsb"] = max(figures["trim_inl_lsb"], float(numpy.max(numpy.abs(currents - line)) / mean))
+        figures["trim_step_max_pct"] = max(figures["trim_step_max_pct"], float(steps.max() / currents[nominal]) * 100)
+        figures["trim_step_min_pct"] = min(figures["trim_step_min_pct"], float(steps.min() / currents[nominal]) * 100)
+    return figures
 
 
 def pump_figures(vdd, folder=None):
-    """I_CP sourced into V_CP with UP on and sunk from it with DN on, V_CP at V_REF."""
-    vectors = spice.run("pump", pump_deck(vdd), folder)
-    t = vectors["time"]
-    for start, stop in ((1.8e-6, 2e-6), (2.3e-6, 2.5e-6)):
-        offset = measure.mean_difference(t, vectors["v(vcp)"], vectors["v(vref)"], start, stop)
-        if abs(offset) > 5e-3:
-            raise ValueError(f"V_CP sits {offset * 1e3:.1f} mV from V_REF while the pump is measured")
-    up = measure.mean_difference(t, vectors["i(vhold)"], 0.0, 1.8e-6, 2e-6)
-    down = -measure.mean_difference(t, vectors["i(vhold)"], 0.0, 2.3e-6, 2.5e-6)
-    return {"icp_up_ua": float(up * 1e6), "icp_dn_ua": float(down * 1e6)}
+    """I_CP sourced into V_CP with UP on and sunk from it with DN on, V_CP at V_REF, at every trim T; the
+    plain names hold the nominal T."""
+    values = spice.printed(spice.run_text("pump", pump_deck(vdd), folder))
+    figures, currents = {}, {"up": [], "dn": []}
+    for trim in TRIMS:
+        for side in ("up", "dn"):
+            names = [f"{name}_{side}_t{trim}" for name in ("icp", "vref", "vcp", "iref")]
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise ValueError(f"the pump deck printed no {', '.join(missing)}")
+            current, v_ref, v_cp, i_ref = (values[name] for name in names)
+            if not i_ref > PUMP_IREF_LEAST:
+                raise ValueError(f"the bias gives IREF = {i_ref * 1e6:.3g} uA at T = {trim} ({side}); it did not start")
+            if not abs(v_ref / vdd - 0.5) < PULSE_VREF_TOLERANCE or abs(v_cp - v_ref) > 1e-3:
+                raise ValueError(f"V_CP = {v_cp:.4f} V and V_REF = {v_ref:.4f} V at T = {trim} ({side}); V_CP is "
+                                 "not held at a settled V_REF")
+            currents[side].append(current)
+            figures[f"icp_{side}_ua_t{trim}"] = current * 1e6
+    figures["icp_up_ua"] = figures[f"icp_up_ua_t{spice.TRIM_NOMINAL}"]
+    figures["icp_dn_ua"] = figures[f"icp_dn_ua_t{spice.TRIM_NOMINAL}"]
+    figures.update(trim_figures(currents["up"], currents["dn"]))
+    return figures
 
 
 def opamp_output(regulator):
@@ -415,7 +449,7 @@ def filter_figures(folder=None):
             "filter_r2_ohm": values["r2"], "filter_c2_f": values["c2"]}
 
 
-def preset_deck(vdd, load_ohm):
+def preset_deck(vdd, load_ohm, trim=spice.TRIM_NOMINAL):
     """The regulator in CAL stepped from V_MID to V_HIGH, beside static copies at V_LOW and V_HIGH and a
     copy with V_CP held at ground for the dropout ceiling; each drives the filter and a ring equivalent."""
     high = f"{vdd}"
@@ -429,7 +463,8 @@ def preset_deck(vdd, load_ohm):
         "xbias vdd 0 en fast vref iref ibuf bias",
         f"vhigh logic_high 0 {vdd}",
         "* an idle pump loads iref and ibuf as in pll_core",
-        "xpump vdd 0 0 logic_high 0 logic_high iref ibuf vref vcp_pump pump",
+        *spice.trim_lines(trim, vdd),
+        "xpump vdd 0 0 logic_high 0 logic_high iref ibuf vref vcp_pump trim0 trim1 trim2 trim3 trim4 pump",
         f"vpump vcp_pump 0 {vdd / 2}",
         f"vstep step_source 0 {step}",
     ]
@@ -500,7 +535,7 @@ def preset_figures(vdd, folder=None, ring_current=1.3e-3, regulator=REGULATOR):
             "vreg_max_v": float(numpy.min(vectors["v(vreg_drop)"])), "vdd_v": float(vdd)}
 
 
-def pfd_deck(vdd):
+def pfd_deck(vdd, trim=spice.TRIM_NOMINAL):
     """REF and FB in phase through 50 ohm with 100 ps edges, the PFD driving the pump's switch gates
     crossed as in pll_core, V_CP held at V_REF's nominal level."""
     period = 1 / model.F_REF
@@ -517,7 +552,8 @@ def pfd_deck(vdd):
         "rfast fast_source fast 1k",
         "xbias vdd 0 en fast vref iref ibuf bias",
         "xpfd vdd 0 ref fb en up upb dn dnb pfd",
-        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
+        *spice.trim_lines(trim, vdd),
+        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp trim0 trim1 trim2 trim3 trim4 pump",
         f"vhold vcp 0 {vdd / 2}",
         "",
         ".options klu",
@@ -578,7 +614,7 @@ def pulse_core(core):
     return "\n".join(lines) + "\n"
 
 
-def pulse_deck(vdd, band, offsets, first_edge):
+def pulse_deck(vdd, band, offsets, first_edge, trim=spice.TRIM_NOMINAL):
     """pll_core with FB from the testbench: the CAL preset at V_MID until PULSE_CLOSE, then one REF edge a
     period with FB rising offsets[k] after the k-th (positive when FB is late). FB falls with REF, so a
     detector that also compares falling edges sees the same error."""
@@ -617,10 +653,11 @@ def pulse_deck(vdd, band, offsets, first_edge):
         control("p1", 0),
         *(control(f"b{bit}", level) for bit, level in enumerate(code)),
         *(control(f"n{bit}", level) for bit, level in enumerate(divide)),
+        *spice.trim_lines(trim, vdd),
         "",
         "* the duty monitor disabled, its output tied low as the transient core holds its averager alone",
         "xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb low low low low low low low low low low "
-        "pulse_core",
+        "trim0 trim1 trim2 trim3 trim4 pulse_core",
         "cpad clk_out 0 1p",
         "",
         "* a short pulse starts the ring at 1 ns, as in the loop deck",

@@ -108,7 +108,7 @@ def supply_source(ripple=None):
 
 
 def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, step=None, plates=None,
-         ripple=None):
+         ripple=None, trim=spice.TRIM_NOMINAL):
     """Loop deck around pll_core at N = 18 in the given band.
 
     behavioural holds the oscillator model's parameters (fvco0, kvco) for a settling run with the
@@ -141,11 +141,12 @@ def deck(band, ref_delay, stop, close=CLOSE_TIME, behavioural=None, start=None, 
     ]
     lines += [_control(f"b{bit}", level) for bit, level in enumerate(code)]
     lines += [_control(f"n{bit}", level) for bit, level in enumerate(divide)]
+    lines += spice.trim_lines(trim, "{vdd}")
     lines += [
         "",
         "* the duty monitor disabled, its output tied low as the transient core holds its averager alone",
         "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb low low low low low low low low low low "
-        "pll_core",
+        "trim0 trim1 trim2 trim3 trim4 pll_core",
         "Cpad clk_out 0 1p",
         "",
     ]

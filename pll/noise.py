@@ -479,7 +479,7 @@ def ring_noise(vdd, band, v_reg, f_out, folder, tag):
 
 # regulator, bias, filter and pump
 
-def supply_deck(vdd, v_reg, current, conductance, raw):
+def supply_deck(vdd, v_reg, current, conductance, raw, trim=spice.TRIM_NOMINAL):
     """Bias, pump (off), regulator and filter with the ring as its large-signal current and small-signal
     conductance. A servo through 1 MH holds V_REG at the lock point at dc and is open at the sweep.
     The .noise of V_REG is followed by V_REG/VDD from an .ac, in the same raw file."""
@@ -494,8 +494,9 @@ def supply_deck(vdd, v_reg, current, conductance, raw):
         f"vupb upb 0 {vdd}",
         "vdn dn 0 0",
         f"vdnb dnb 0 {vdd}",
+        *spice.trim_lines(trim, vdd),
         "xbias vdd 0 en fast vref iref ibuf bias",
-        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
+        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp trim0 trim1 trim2 trim3 trim4 pump",
         "xregulator vdd 0 vref vcp vreg cal p0 p1 vdd regulator",
         "xfilter vcp vreg 0 loop_filter",
         "cwvreg vreg 0 1p $ wire estimate of pll_core",
@@ -519,7 +520,7 @@ def supply_deck(vdd, v_reg, current, conductance, raw):
     ]) + "\n"
 
 
-def pump_deck(vdd, raw):
+def pump_deck(vdd, raw, trim=spice.TRIM_NOMINAL):
     """Bias and pump with UP and DN both on, V_CP held at V_REF; the output is the current into V_CP."""
     return "\n".join([
         f"vdd vdd 0 {vdd}",
@@ -529,8 +530,9 @@ def pump_deck(vdd, raw):
         "vupb upb 0 0",
         f"vdn dn 0 {vdd}",
         "vdnb dnb 0 0",
+        *spice.trim_lines(trim, vdd),
         "xbias vdd 0 en fast vref iref ibuf bias",
-        "xpump vdd 0 up upb dn dnb iref ibuf vref vcp pump",
+        "xpump vdd 0 up upb dn dnb iref ibuf vref vcp trim0 trim1 trim2 trim3 trim4 pump",
         "ehold held 0 vref 0 1",
         "vsense vcp held 0",
         "hsense sense 0 vsense 1",
@@ -578,7 +580,7 @@ def pump_noise(vdd, duty, folder):
 
 # digital edges
 
-def edge_deck(vdd, band, v_reg, n, f_ref):
+def edge_deck(vdd, band, v_reg, n, f_ref, trim=spice.TRIM_NOMINAL):
     """The oscillator cell at a lock point driving the divider at N and the pad driver, and the divider
     driving the PFD against REF, with the pump and bias behind the PFD, loaded as in pll_core."""
     divide = [(n >> bit) & 1 for bit in range(5)]
@@ -596,7 +598,7 @@ def edge_deck(vdd, band, v_reg, n, f_ref):
         f"vref_clock ref_source 0 pulse(0 {vdd} {period / 2:.6e} 100p 100p {period / 2 - 100e-12:.6e} {period:.6e})",
         "rref ref_source ref 50",
         "ikick 0 xvco.n1 pulse(0 300u 1.5n 50p 50p 200p 1)",
-        *edge_circuit(),
+        *edge_circuit(vdd, trim),
         ".options method=trap klu rshunt=1e12",
         f".tran {step:.4e} {EDGE_REF_PERIODS * period:.6e} 0 {step:.4e}",
         ".save " + " ".join(f"v({node})" for node in EDGE_HELD),
@@ -604,15 +606,16 @@ def edge_deck(vdd, band, v_reg, n, f_ref):
     return "\n".join(lines) + "\n"
 
 
-def edge_circuit(bias=True):
+def edge_circuit(vdd, trim, bias=True):
     return [
+        *spice.trim_lines(trim, vdd),
         "xvco vdd vreg 0 vdd b0 b1 b2 clk vco",
         "xdivider vdd 0 clk n0 n1 n2 n3 n4 fb divider",
         "xdriver vdd 0 clk pad driver",
         "cpad pad 0 1p",
         "xpfd vdd 0 ref fb en up upb dn dnb pfd",
         *(["xbias vdd 0 en fast vref iref ibuf bias"] if bias else []),
-        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp pump",
+        "xpump vdd 0 dn dnb up upb iref ibuf vref vcp trim0 trim1 trim2 trim3 trim4 pump",
         "ehold vcp 0 vref 0 1",
         "cwclk clk 0 10f $ wire estimate of pll_core",
         "cwfb fb 0 6f $ wire estimate of pll_core",
@@ -673,7 +676,7 @@ def edge_chains(t, vectors, n, f_ref):
     return chains
 
 
-def frozen_edge_deck(vdd, band, v_reg, n, states, senses, name):
+def frozen_edge_deck(vdd, band, v_reg, n, states, senses, name, trim=spice.TRIM_NOMINAL):
     """The edge circuit with every held node at its transient voltage at each frozen state; for each
     (state, node) in senses a .noise of the current into the node at EDGE_WHITE_HZ, and after the last
     state of a node an .ac of its admittance, in name_eK.raw for the K-th node."""
@@ -689,7 +692,7 @@ def frozen_edge_deck(vdd, band, v_reg, n, states, senses, name):
         "vnoise probe 0 dc 0 ac 1",
         "* the bias block is left out and its outputs are held, because its start-up makes every operating",
         "* point of this deck need gmin stepping",
-        *edge_circuit(bias=False),
+        *edge_circuit(vdd, trim, bias=False),
     ]
     for index, node in enumerate(EDGE_HELD):
         lines += [f"vhold{index} held{index} 0 dc {states[0][index]:.6g} ac 0",
@@ -881,7 +884,7 @@ def path_sensitivity(vdd, band, v_reg, period, folder, tag):
     return shifter, total - shifter
 
 
-def feedback_path_deck(vdd, v_ref, n, f_ref, ref_delay, stop, placing=False):
+def feedback_path_deck(vdd, v_ref, n, f_ref, ref_delay, stop, placing=False, trim=spice.TRIM_NOMINAL):
     """Two copies of the divider, PFD, pump and bias, one on VDD a step low and one a step high, each
     divider clocked at N times f_ref by a source that swings to its own VDD. REF, common to both, swings
     to the nominal VDD as in the loop deck, and V_CP is held at V_REF. For placing, one divider alone
@@ -914,7 +917,9 @@ def feedback_path_deck(vdd, v_ref, n, f_ref, ref_delay, stop, placing=False):
         lines += [
             f"xpfd_{name} vdd_{name} 0 ref fb_{name} vdd_{name} up_{name} upb_{name} dn_{name} dnb_{name} pfd",
             f"xbias_{name} vdd_{name} 0 vdd_{name} fast vref_{name} iref_{name} ibuf_{name} bias",
-            f"xpump_{name} vdd_{name} 0 dn_{name} dnb_{name} up_{name} upb_{name} iref_{name} ibuf_{name} held held pump",
+            *spice.trim_lines(trim, f"{level:.6g}", f"trim{{bit}}_{name}"),
+            f"xpump_{name} vdd_{name} 0 dn_{name} dnb_{name} up_{name} upb_{name} iref_{name} ibuf_{name} held held "
+            f"trim0_{name} trim1_{name} trim2_{name} trim3_{name} trim4_{name} pump",
             *(f"cw{node}_{name} {node}_{name} 0 6f $ wire estimate of pll_core" for node in ("up", "upb", "dn", "dnb")),
         ]
         saved += [f"v(up_{name})", f"v(dn_{name})"]
@@ -974,20 +979,22 @@ def feedback_delays(vectors, vdd, measured):
     return {path: (found["high"][path] - found["low"][path]) / step for path in ("divider", "pfd")}
 
 
-def pump_current_deck(vdd, v_ref):
+def pump_current_deck(vdd, v_ref, trim=spice.TRIM_NOMINAL):
     """Bias and pump on VDD a step low and a step high, each with UP alone on and with DN alone on,
     V_CP held at V_REF through a sense source; an operating point."""
     lines = ["vfast fast 0 0", f"vhold held 0 {v_ref:.6g}"]
     names = []
     for name, level in (("low", vdd * (1 - PATH_STEP)), ("high", vdd * (1 + PATH_STEP))):
         lines.append(f"vdd_{name} vdd_{name} 0 {level:.6g}")
+        lines += spice.trim_lines(trim, f"{level:.6g}", f"trim{{bit}}_{name}")
         for side, up in (("source", True), ("sink", False)):
             copy = f"{name}_{side}"
             on, off = f"vdd_{name}", "0"
             lines += [
                 f"xbias_{copy} vdd_{name} 0 vdd_{name} fast vref_{copy} iref_{copy} ibuf_{copy} bias",
                 f"xpump_{copy} vdd_{name} 0 {on if up else off} {off if up else on} {off if up else on} "
-                f"{on if up else off} iref_{copy} ibuf_{copy} held vcp_{copy} pump",
+                f"{on if up else off} iref_{copy} ibuf_{copy} held vcp_{copy} "
+                f"trim0_{name} trim1_{name} trim2_{name} trim3_{name} trim4_{name} pump",
                 f"vsense_{copy} vcp_{copy} held 0",
             ]
             names.append(copy)

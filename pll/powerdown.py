@@ -7,7 +7,7 @@ CORE = "spice/pll_core.spice"
 REGULATOR = "spice/regulator.spice"
 INCLUDES = ("spice/pfd.spice", "spice/divider.spice", CORE)
 CONTROLS = ("en", "fast", "cal", "p0", "p1", "pump_en", "b0", "b1", "b2", "n0", "n1", "n2", "n3", "n4",
-            "duty_en", "swap", "d0", "d1", "d2", "d3", "d4", "d5", "d6")
+            "duty_en", "swap", "d0", "d1", "d2", "d3", "d4", "d5", "d6", "trim0", "trim1", "trim2", "trim3", "trim4")
 BALANCE_UA = 0.05
 
 

@@ -48,7 +48,7 @@ def _level(name, high):
     return f"R{name} {'high' if high else '0'} {name} 1k"
 
 
-def deck(band, v_reg, vdd, shifts=None):
+def deck(band, v_reg, vdd, shifts=None, trim=spice.TRIM_NOMINAL):
     """Bias, PFD, pump, regulator and filter with the ring in its band and its loads, opened at the
     oscillator: REF and FB come from 50 ohm sources and V_REG starts at the lock point."""
     shifts = feedback_shifts() if shifts is None else list(shifts)
@@ -64,6 +64,7 @@ def deck(band, v_reg, vdd, shifts=None):
         "* pll_core's control inputs in lock",
         _level("en", 1), _level("fast", 0), _level("cal", 0), _level("p0", 0), _level("p1", 0), _level("pump_en", 1),
         *(_level(f"b{bit}", level) for bit, level in enumerate(code)),
+        *spice.trim_lines(trim, "{vdd}"),
         "",
         "* reference and feedback clocks",
         f"Vref ref_source 0 {clock_pwl(edges, vdd)}",
@@ -74,7 +75,7 @@ def deck(band, v_reg, vdd, shifts=None):
         "* blocks as in pll_core, up and dn crossed at the pump",
         "Xbias vdd 0 en fast vref iref ibuf bias",
         "Xpfd vdd 0 ref fb pump_en up upb dn dnb pfd",
-        "Xpump vdd 0 dn dnb up upb iref ibuf vref vcp_pump pump",
+        "Xpump vdd 0 dn dnb up upb iref ibuf vref vcp_pump trim0 trim1 trim2 trim3 trim4 pump",
         "Vsense vcp_pump vcp 0",
         "Xregulator vdd 0 vref vcp vreg cal p0 p1 vdd regulator",
         "Xfilter vcp vreg 0 loop_filter",
@@ -91,6 +92,7 @@ def deck(band, v_reg, vdd, shifts=None):
         "Cwup up 0 6f", "Cwupb upb 0 6f", "Cwdn dn 0 6f", "Cwdnb dnb 0 6f",
         "Cwvcp vcp 0 10f", "Cwvreg vreg 0 1p", "Cwclk clk 0 10f",
         "Cwout clk_out 0 10f",
+        *(f"Cwtrim{bit} trim{bit} 0 8f" for bit in range(5)),
         "",
         "* the filter starts charged to the lock point with V_CP at V_REF, and one ring node low so",
         "* that the ring starts at once",

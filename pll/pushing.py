@@ -279,14 +279,15 @@ def switch_nodes(band):
     return [f"xcore.xvco.s{stage}{bit}" for bit in range(3) if not (band >> bit) & 1 for stage in (1, 2, 3)]
 
 
-def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRACTION):
+def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRACTION, trim=spice.TRIM_NOMINAL):
     """pll_core with PUMP_EN low and V_REG held by the integrator, on a VDD with 1 % ripple."""
     bits = [(band >> bit) & 1 for bit in range(3)]
     divide = [(n >> bit) & 1 for bit in range(5)]
     floating = " ".join(f"v({node})={SWITCH_START * v_reg:.6g}" for node in switch_nodes(band))
+    rippled = f"dc {vdd} sin({vdd} {ripple * vdd:.6g} {ripple_hz:.6g} 0 0 0)"
     lines = [
         "* supply with its ripple",
-        f"Vsupply supply 0 dc {vdd} sin({vdd} {ripple * vdd:.6g} {ripple_hz:.6g} 0 0 0)",
+        f"Vsupply supply 0 {rippled}",
         f"Rsupply supply vdd {SUPPLY_OHM:g}",
         "",
         "* controller outputs and the stopped reference, each through 1 kohm from the rippled vdd",
@@ -300,10 +301,12 @@ def deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, ripple=RIPPLE_FRA
     ]
     lines += [_level(f"b{bit}", level) for bit, level in enumerate(bits)]
     lines += [_level(f"n{bit}", level) for bit, level in enumerate(divide)]
+    lines += ["* the trim bits from sources that ripple as vdd does", *spice.trim_lines(trim, rippled)]
     lines += [
         "",
         "* the duty monitor disabled, its output tied low as the transient core holds its averager alone",
-        "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb 0 0 0 0 0 0 0 0 0 0 pll_core",
+        "Xcore vdd 0 ref en fast cal p0 p1 pump_en b0 b1 b2 n0 n1 n2 n3 n4 clk_out fb 0 0 0 0 0 0 0 0 0 0 "
+        "trim0 trim1 trim2 trim3 trim4 pll_core",
         "Cpad clk_out 0 1p",
         "",
         "* the filter starts charged to the lock point with V_CP where the op-amp holds it, and the",

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from pll import rawfile
+from pll import model, rawfile
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -126,6 +126,21 @@ def printed(text):
 
 
 CORE = "spice/pll_core.spice"
+TRIM_NOMINAL = 32
+
+
+def trim_lines(value, high, node="trim{bit}"):
+    """Sources that drive the pump's five trim nodes (node with its bit number, T0 first) to the bits of
+    T, each level through 1 kohm as the decks drive pll_core's control inputs. high is the high level's
+    source value: a number, a parameter such as "{vdd}" or a whole specification such as a rippled
+    supply's. Each bit has its own source, so that a deck can alter the code, and the resistors, which
+    stand for pll_ctrl's outputs, are left out of a .noise analysis's sources."""
+    level = f"{high:.6g}" if isinstance(high, (int, float)) else str(high)
+    lines = []
+    for bit, set_high in enumerate(model.trim_code(value)):
+        name = node.format(bit=bit)
+        lines += [f"V{name} {name}_source 0 {level if set_high else 0}", f"R{name} {name}_source {name} 1k noisy=0"]
+    return lines
 
 
 def transient_core(folder=None):

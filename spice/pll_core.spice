@@ -1,5 +1,5 @@
 .subckt pll_core VDD VSS REF EN FAST CAL P0 P1 PUMP_EN B0 B1 B2 N0 N1 N2 N3 N4 CLK_OUT FB
-+ DUTY_EN SWAP D0 D1 D2 D3 D4 D5 D6 DUTY_OUT
++ DUTY_EN SWAP D0 D1 D2 D3 D4 D5 D6 DUTY_OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 * references
 Xbias VDD VSS EN FAST VREF IREF IBUF bias
 
@@ -7,7 +7,7 @@ Xbias VDD VSS EN FAST VREF IREF IBUF bias
 Xpfd VDD VSS REF FB PUMP_EN UP UPB DN DNB pfd
 
 * up and dn are crossed here because the op-amp integrator inverts
-Xpump VDD VSS DN DNB UP UPB IREF IBUF VREF VCP pump
+Xpump VDD VSS DN DNB UP UPB IREF IBUF VREF VCP TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 pump
 
 * integrator and supply of the ring
 Xregulator VDD VSS VREF VCP VREG CAL P0 P1 EN regulator
@@ -33,4 +33,9 @@ Cwvreg VREG VSS 1p $ wire estimate, with the bottom plates of the filter capacit
 Cwclk CLK VSS 10f $ wire estimate
 Cwfb FB VSS 6f $ wire estimate
 Cwout CLK_OUT VSS 10f $ wire estimate
+Cwtrim0 TRIM0 VSS 8f $ wire estimate
+Cwtrim1 TRIM1 VSS 8f $ wire estimate
+Cwtrim2 TRIM2 VSS 8f $ wire estimate
+Cwtrim3 TRIM3 VSS 8f $ wire estimate
+Cwtrim4 TRIM4 VSS 8f $ wire estimate
 .ends

@@ -1,18 +1,41 @@
-.subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP
+.subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP T0 T1 T2 T3 T4
+
+* current trim
+* a group of units is the unit repeated by m, because the kit's threshold depends on the total width and
+* on nf, and mult scales the group's mismatch as that of so many units
+XMN27 trimmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmn1, so the bias block's iref output sits where it did
+XMN28 IREF ncascode trimmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xmn2
+XMN29 copytrim IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, copies the 10 uA into the pmos diode
+XMN30 trimgate ncascode copytrim VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same vds as the iref diode
+XMP15 trimgate trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=32 m=32 $ diode of 32 units, 10 uA
+XMP16 trimfixed trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ 16 units always on, t = 16
+XMP17 trim0 trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit, 0.3125 uA, gm/i near 9 per volt
+XMP18 trim1 trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2 m=2 $ 2 units
+XMP19 trim2 trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4 m=4 $ 4 units
+XMP20 trim3 trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=8 m=8 $ 8 units
+XMP21 trim4 trimgate VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16 $ 16 units
+* the switches sit in the drains of saturated units, so their resistance sets no current, and each is as
+* wide as its units need for the same drop
+XMN31 refgate VDD trimfixed VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ always on, gives the fixed units the switched units' drop
+XMN32 refgate T0 trim0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 1 mv at 0.31 uA
+XMN33 refgate T1 trim1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice t0
+XMN34 refgate T2 trim2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times t0
+XMN35 refgate T3 trim3 VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ eight times t0
+XMN36 refgate T4 trim4 VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sixteen times t0
 
 * reference and dn sink
-XMN1 refmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 10 uA at vov near 0.12 V, 32 um2 for matching
-XMN2 IREF ncascode refmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode, so both units see the same vds
-XMN3 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
-XMN4 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
-XMN5 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
-XMN6 sinkmid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN1 refmid refgate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 10 uA at vov near 0.12 V, 32 um2 for matching
+XMN2 refgate ncascode refmid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode, so both units see the same vds
+XMN3 sinkmid refgate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN4 sinkmid refgate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN5 sinkmid refgate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
+XMN6 sinkmid refgate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, four make 40 uA
 XMN7 sinkout ncascode sinkmid VSS sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ vov near 0.12 V at 40 uA
 XMN8 VCP DN sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ its channel charge balances the pmos switch's at tt
 XMN9 dump DNB sinkout VSS sky130_fd_pr__nfet_01v8_lvt w=3.6 l=0.25 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ same as the vcp switch
 
 * up source
-XMN10 copymid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 10 uA into the pmos mirror
+XMN10 copymid refgate VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ unit, 10 uA into the pmos mirror
 XMN11 pgate ncascode copymid VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter of the sink cascode
 XMP1 pmirrormid pgate VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ unit, vov near 0.15 V at 10 uA, 80 um2 for matching
 XMP2 pgate pcascode pmirrormid VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ quarter of the source cascode
@@ -53,6 +76,21 @@ XC2 dump VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF carries a 1 ns step bef
 
 * wire estimates
 Cwiref IREF VSS 3f $ wire estimate
+Cwrefgate refgate VSS 4f $ wire estimate
+Cwtrimmid trimmid VSS 1f $ wire estimate
+Cwcopytrim copytrim VSS 1f $ wire estimate
+Cwtrimgate trimgate VSS 8f $ wire estimate, across the 79 units
+Cwtrimfixed trimfixed VSS 2f $ wire estimate
+Cwtrim0 trim0 VSS 1f $ wire estimate
+Cwtrim1 trim1 VSS 1f $ wire estimate
+Cwtrim2 trim2 VSS 1f $ wire estimate
+Cwtrim3 trim3 VSS 2f $ wire estimate
+Cwtrim4 trim4 VSS 2f $ wire estimate
+Cwt0 T0 VSS 2f $ wire estimate
+Cwt1 T1 VSS 2f $ wire estimate
+Cwt2 T2 VSS 2f $ wire estimate
+Cwt3 T3 VSS 2f $ wire estimate
+Cwt4 T4 VSS 2f $ wire estimate
 Cwibuf IBUF VSS 4f $ wire estimate
 Cwrefmid refmid VSS 1f $ wire estimate
 Cwsinkmid sinkmid VSS 3f $ wire estimate
@@ -72,3 +110,4 @@ Cwbufcomp bufcomp VSS 1f $ wire estimate
 Cwvcp VCP VSS 4f $ wire estimate
 Cwvref VREF VSS 3f $ wire estimate
 .ends
+

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from pll import blocks
+from pll import blocks, spice
 
 CASES = Path(__file__).parent / "cases"
 REGULATOR = CASES / "stand_in_regulator.spice"
@@ -62,6 +62,16 @@ def test_ring_frequency_and_gain_per_band(figures):
 def test_pump_currents_keep_their_direction(figures):
     assert figures["icp_up_ua"] == pytest.approx(40.0, rel=1e-3)
     assert figures["icp_dn_ua"] == pytest.approx(38.0, rel=1e-3)
+
+
+def test_pump_currents_follow_the_trim(figures):
+    for trim in (16, 17, 31, 32, 47):
+        assert figures[f"icp_up_ua_t{trim}"] == pytest.approx(40.0 * trim / 32, rel=1e-3)
+        assert figures[f"icp_dn_ua_t{trim}"] == pytest.approx(38.0 * trim / 32, rel=1e-3)
+    assert figures["trim_dnl_lsb"] == pytest.approx(0, abs=0.01)
+    assert figures["trim_inl_lsb"] == pytest.approx(0, abs=0.01)
+    assert figures["trim_step_max_pct"] == pytest.approx(3.125, rel=1e-3)
+    assert figures["trim_step_min_pct"] == pytest.approx(3.125, rel=1e-3)
 
 
 def test_opamp_gain_and_poles(figures):
@@ -161,6 +171,92 @@ def test_pulse_deck_holds_the_sequence():
     assert falls == pytest.approx([73.5e-9 + index * 25e-9 for index in range(3)], abs=1e-15)
     assert "rb0 high b0 1k" in deck and "rb1 low b1 1k" in deck and "rb2 high b2 1k" in deck
     assert "rn1 high n1 1k" in deck and "rn4 high n4 1k" in deck and "rn0 low n0 1k" in deck
+
+
+def test_pump_deck_steps_every_trim():
+    deck = blocks.pump_deck(1.8)
+    for trim in blocks.TRIMS:
+        assert f'echo "icp_up_t{trim} = $icp_up_t{trim}"' in deck and f'echo "icp_dn_t{trim} = $icp_dn_t{trim}"' in deck
+    lines = deck.splitlines()
+    steps = [index for index, line in enumerate(lines) if line.startswith("alter vtrim0 ")]
+    assert len(steps) == 32
+    for trim, index in zip(blocks.TRIMS, steps):
+        levels = [float(lines[index + bit].split()[-1]) for bit in range(5)]
+        assert [int(level > 0.9) for level in levels] == [(trim - 16) >> bit & 1 for bit in range(5)]
+
+
+def test_pump_refuses_a_bias_that_did_not_start(tmp_path, monkeypatch):
+    text = (CASES / "stand_in_cells.spice").read_text()
+    assert "bref VDD IREF i={v(EN,VSS) > 0.9 ? 10u : 0}" in text
+    netlist = tmp_path / "unstarted.spice"
+    netlist.write_text(text.replace("bref VDD IREF i={v(EN,VSS) > 0.9 ? 10u : 0}", "bref VDD IREF i=10n"))
+    signoff_environment(monkeypatch, tmp_path, netlist=netlist)
+    with pytest.raises(ValueError, match="did not start"):
+        blocks.pump_figures(1.8)
+
+
+def test_pump_refuses_a_missing_value(stand_in, monkeypatch):
+    printed = spice.run_text
+
+    def without_one(name, body, folder=None, includes=()):
+        return printed(name, body, folder, includes).replace("icp_dn_t40 =", "icp_dn_t40 :")
+
+    monkeypatch.setattr(spice, "run_text", without_one)
+    with pytest.raises(ValueError, match="icp_dn_t40"):
+        blocks.pump_figures(1.8)
+
+
+def ideal_trim(scale=1.0):
+    return scale * 1.25e-6 * numpy.arange(16, 48)
+
+
+def test_trim_figures_of_a_straight_trim():
+    found = blocks.trim_figures(ideal_trim(), ideal_trim(0.95))
+    assert found == pytest.approx({"trim_dnl_lsb": 0, "trim_inl_lsb": 0, "trim_step_max_pct": 3.125,
+                                   "trim_step_min_pct": 3.125}, abs=1e-9)
+
+
+def test_trim_figures_each_against_its_own_nominal_current():
+    # a factor of 2 between the directions leaves every figure where it was
+    found = blocks.trim_figures(ideal_trim(), ideal_trim(2))
+    assert found["trim_step_max_pct"] == pytest.approx(3.125)
+    assert found["trim_dnl_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("doubled", ["up", "down"])
+def test_trim_figures_find_a_long_step_in_either_direction(doubled):
+    long = ideal_trim()
+    long[20:] += 1.25e-6
+    up, down = (long, ideal_trim()) if doubled == "up" else (ideal_trim(), long)
+    found = blocks.trim_figures(up, down)
+    mean = 32 / 31
+    assert found["trim_dnl_lsb"] == pytest.approx(2 / mean - 1)
+    assert found["trim_step_max_pct"] == pytest.approx(100 * 2.5e-6 / long[16])
+    assert found["trim_step_min_pct"] == pytest.approx(100 * 1.25e-6 / long[16])
+    # the line through the end codes rises 32/31 unit steps a code, and T = 35 lies 19/31 of a step below it
+    assert found["trim_inl_lsb"] == pytest.approx(19 / 32)
+
+
+@pytest.mark.parametrize("bowed", ["up", "down"])
+def test_trim_figures_of_a_bowed_trim(bowed):
+    trim = numpy.arange(16, 48)
+    bow = ideal_trim() + 1e-9 * (trim - 16) * (47 - trim)
+    up, down = (bow, ideal_trim()) if bowed == "up" else (ideal_trim(), bow)
+    found = blocks.trim_figures(up, down)
+    assert found["trim_inl_lsb"] == pytest.approx(240e-9 / 1.25e-6)
+    assert found["trim_step_max_pct"] == pytest.approx(100 * (1.25e-6 + 30e-9) / bow[16])
+
+
+@pytest.mark.parametrize("up, down", [
+    (ideal_trim()[::-1], ideal_trim()),
+    (ideal_trim(), -ideal_trim()),
+    (ideal_trim()[:-1], ideal_trim()),
+    (numpy.where(numpy.arange(32) == 5, numpy.nan, ideal_trim()), ideal_trim()),
+    (ideal_trim(), numpy.full(32, 40e-6)),
+], ids=["falling", "negative", "short", "nan", "flat"])
+def test_trim_figures_refuse_a_broken_trim(up, down):
+    with pytest.raises(ValueError):
+        blocks.trim_figures(up, down)
 
 
 def test_missing_block_fails_loudly(stand_in, tmp_path, monkeypatch):

@@ -57,3 +57,30 @@ def test_vref_move_during_up_pulses(tmp_path, current):
 
 def test_vref_still_without_a_load(tmp_path):
     assert run_deck(tmp_path, STAND_IN)["vref_move_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign, high, low", [("+", 6.5, -2.5), ("-", 4.5, -4.5)], ids=["t47 higher", "t47 lower"])
+def test_dump_offsets_judged_at_the_worse_trim(tmp_path, sign, high, low):
+    figures = run_deck(tmp_path, STAND_IN.replace(DUMP, f"{DUMP} {sign} 2m * v(T0) / 1.8"))
+    assert figures["dump_offset_high_t32_mv"] == pytest.approx(4.5, abs=0.01)
+    assert figures["dump_offset_low_t32_mv"] == pytest.approx(-2.5, abs=0.01)
+    assert figures["dump_offset_high_t47_mv"] == pytest.approx(4.5 + float(f"{sign}2"), abs=0.01)
+    assert figures["dump_offset_low_t47_mv"] == pytest.approx(-2.5 + float(f"{sign}2"), abs=0.01)
+    assert figures["dump_offset_high_mv"] == pytest.approx(high, abs=0.01)
+    assert figures["dump_offset_low_mv"] == pytest.approx(low, abs=0.01)
+
+
+def test_currents_at_both_trims(tmp_path):
+    figures = run_deck(tmp_path, STAND_IN)
+    assert figures["icp_up_ua"] == pytest.approx(40, rel=1e-3)
+    assert figures["icp_dn_ua"] == pytest.approx(40, rel=1e-3)
+    assert figures["icp_up_t47_ua"] == pytest.approx(58.75, rel=1e-3)
+    assert figures["icp_dn_06_t47_ua"] == pytest.approx(58.75, rel=1e-3)
+
+
+def test_vref_move_judged_at_the_worse_trim(tmp_path):
+    kick = "rdump dump VSS 1meg\nbref VREF VSS i = 20n * v(UP) / 1.8 * (1 + v(T0) / 1.8)"
+    figures = run_deck(tmp_path, STAND_IN.replace("rdump dump VSS 1meg", kick))
+    assert figures["vref_move_t32_mv"] == pytest.approx(1.0, abs=0.02)
+    assert figures["vref_move_t47_mv"] == pytest.approx(2.0, abs=0.04)
+    assert figures["vref_move_mv"] == pytest.approx(2.0, abs=0.04)

@@ -172,6 +172,14 @@ def test_transistor_deck_kicks_the_ring():
     assert "pwl(0 {vdd} 1.700000e-07 {vdd} 1.701000e-07 0)" in text
 
 
+def test_deck_drives_the_trim():
+    text = loop.deck(2, 3e-9, 1e-6, close=170e-9)
+    assert "Vtrim4 trim4_source 0 {vdd}" in text and "Vtrim3 trim3_source 0 0" in text
+    assert "low low low low low low low low low low trim0 trim1 trim2 trim3 trim4 pll_core" in text
+    text = loop.deck(2, 3e-9, 1e-6, close=170e-9, trim=47)
+    assert all(f"Vtrim{bit} trim{bit}_source 0 {{vdd}}" in text for bit in range(5))
+
+
 def test_behavioural_deck_sets_the_oscillator():
     text = loop.deck(1, 3e-9, 1e-6, behavioural={"fvco0": 665e6, "kvco": 1.3e9})
     assert "xvco.n1" not in text

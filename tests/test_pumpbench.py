@@ -196,11 +196,19 @@ def test_figures_dead_pump():
 
 def test_deck_opens_loop_and_crosses_pump():
     text = pumpbench.deck(4, 1.1719, 1.8)
-    assert "Xpump vdd 0 dn dnb up upb iref ibuf vref vcp_pump pump" in text
+    assert "Xpump vdd 0 dn dnb up upb iref ibuf vref vcp_pump trim0 trim1 trim2 trim3 trim4 pump" in text
+    assert "Vtrim4 trim4_source 0 {vdd}" in text and "Vtrim0 trim0_source 0 0" in text
     assert "Rref ref_source ref 50" in text and "Rfb fb_source fb 50" in text
     assert "Rb2 high b2 1k" in text and "Rb0 0 b0 1k" in text
     assert ".param vreg_start=1.171900" in text
     assert "XCdivider clk 0 sky130_fd_pr__cap_mim_m3_1" in text
+
+
+def test_deck_sets_the_trim_it_is_given():
+    text = pumpbench.deck(4, 1.1719, 1.8, trim=47)
+    assert all(f"Vtrim{bit} trim{bit}_source 0 {{vdd}}" in text for bit in range(5))
+    text = pumpbench.deck(4, 1.1719, 1.8, trim=16)
+    assert all(f"Vtrim{bit} trim{bit}_source 0 0" in text for bit in range(5))
 
 
 def test_feedback_steps_late_then_early():

@@ -443,6 +443,15 @@ def test_deck_opens_the_loop_on_a_rippled_supply():
     assert ".tran 2.78e-11 7e-07 0 2.78e-11" in text
 
 
+def test_deck_drives_the_trim_from_the_rippled_supply():
+    text = pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12)
+    assert "Vtrim4 trim4_source 0 dc 1.8 sin(1.8 0.018 5e+06 0 0 0)" in text
+    assert all(f"Vtrim{bit} trim{bit}_source 0 0" in text for bit in range(4))
+    assert "0 0 0 0 0 0 0 0 0 0 trim0 trim1 trim2 trim3 trim4 pll_core" in text
+    text = pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12, trim=17)
+    assert "Vtrim0 trim0_source 0 dc 1.8 sin(1.8 0.018 5e+06 0 0 0)" in text and "Vtrim4 trim4_source 0 0" in text
+
+
 def test_deck_keeps_the_whole_divider():
     text = pushing.deck(18, 2, 1.13, 0.9007, 1.8, 5e6, 700e-9, 27.8e-12)
     assert ".subckt" not in text.lower()

@@ -136,3 +136,24 @@ def test_transient_core_refuses_a_core_without_one_monitor(tmp_path, monkeypatch
         monkeypatch.setattr(spice, "ROOT", root)
         with pytest.raises(ValueError, match="duty monitors"):
             spice.transient_core(tmp_path)
+
+
+def test_trim_lines_at_the_nominal_trim():
+    lines = spice.trim_lines(32, 1.8)
+    assert "Vtrim4 trim4_source 0 1.8" in lines and "Rtrim4 trim4_source trim4 1k noisy=0" in lines
+    assert all(f"Vtrim{bit} trim{bit}_source 0 0" in lines for bit in range(4))
+    assert len(lines) == 10
+
+
+@pytest.mark.parametrize("value, high", [(16, []), (17, [0]), (18, [1]), (24, [3]), (47, [0, 1, 2, 3, 4])])
+def test_trim_lines_set_each_bit_in_order(value, high):
+    lines = spice.trim_lines(value, "{vdd}", "t{bit}_low")
+    for bit in range(5):
+        assert f"Vt{bit}_low t{bit}_low_source 0 {'{vdd}' if bit in high else 0}" in lines
+        assert f"Rt{bit}_low t{bit}_low_source t{bit}_low 1k noisy=0" in lines
+
+
+@pytest.mark.parametrize("value", [15, 48, 32.5])
+def test_trim_lines_refuse_a_trim_out_of_range(value):
+    with pytest.raises(ValueError):
+        spice.trim_lines(value, 1.8)

@@ -2,7 +2,7 @@
 * bias 1 ua, pfd 1 ua per volt of REF, pump 0.5 ua, op-amp 3 ua, regulator 0.9 ua into V_REG at 0.9 V,
 * oscillator cell 0.5 ua from VDD, divider 0.2 ua, driver 0.1 ua; 6.2 ua with REF low, 8.0 ua with REF high
 .subckt pll_core VDD VSS REF EN FAST CAL P0 P1 PUMP_EN B0 B1 B2 N0 N1 N2 N3 N4 CLK_OUT FB
-+ DUTY_EN SWAP D0 D1 D2 D3 D4 D5 D6 DUTY_OUT
++ DUTY_EN SWAP D0 D1 D2 D3 D4 D5 D6 DUTY_OUT TRIM0 TRIM1 TRIM2 TRIM3 TRIM4
 Xbias VDD VSS EN VREF bias_stub
 Xpfd VDD VSS REF pfd_stub
 Xpump VDD VSS pump_stub

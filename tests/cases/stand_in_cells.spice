@@ -24,12 +24,15 @@ bref VDD IREF i={v(EN,VSS) > 0.9 ? 10u : 0}
 bbuf VDD IBUF i={v(EN,VSS) > 0.9 ? 10u : 0}
 .ends
 
-* up sources 40 ua and dn sinks 38 ua, scaled from iref's 10 ua
-.subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP
+* up sources 40 ua and dn sinks 38 ua at t = 32, scaled from iref's 10 ua and by t / 32, where the trim t is
+* 16 plus the bits t0 to t4
+.subckt pump VDD VSS UP UPB DN DNB IREF IBUF VREF VCP T0 T1 T2 T3 T4
 rref IREF VSS 10k
 rbuf IBUF VSS 10k
-bup VDD VCP i={v(UP,VSS) > 0.9 && v(UPB,VSS) < 0.9 ? 4*v(IREF,VSS)/10k : 0}
-bdn VCP VSS i={v(DN,VSS) > 0.9 && v(DNB,VSS) < 0.9 ? 3.8*v(IREF,VSS)/10k : 0}
+btrim trim VSS v={16 + (v(T0,VSS) > 0.9) + 2*(v(T1,VSS) > 0.9) + 4*(v(T2,VSS) > 0.9) + 8*(v(T3,VSS) > 0.9) + 16*(v(T4,VSS) > 0.9)}
+rtrim trim VSS 1meg
+bup VDD VCP i={v(UP,VSS) > 0.9 && v(UPB,VSS) < 0.9 ? 4*v(IREF,VSS)/10k*v(trim,VSS)/32 : 0}
+bdn VCP VSS i={v(DN,VSS) > 0.9 && v(DNB,VSS) < 0.9 ? 3.8*v(IREF,VSS)/10k*v(trim,VSS)/32 : 0}
 .ends
 
 * 60 db, poles at 1 khz and 100 mhz, buffered so that the load does not move them

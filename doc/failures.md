@@ -11,6 +11,7 @@ doc/blocks/ give the run that made each figure.
 | bias, pump | IBUF added (bias sources 10 µA from the beta multiplier into the pump) | the beta multiplier biases the pump's cascodes and its dump buffer, which had no other way in |
 | pfd | EN added after FB | EN low holds both flops in reset, so UP and DN stay low and the pump dumps both currents (PUMP_EN), with no gate in the pump's switching path |
 | loop_filter | VSS added | the body terminal of res_high_po must be tied to the substrate |
+| pump, pll_core | T0 to T4 appended to the pump, wired to TRIM0 to TRIM4 appended to pll_core | pll_ctrl sets I_CP in 1/32 steps from the band search's result, so that the bandwidth at N = 18 stays near that at N = 14 |
 
 ## Bias
 
@@ -32,6 +33,8 @@ doc/blocks/ give the run that made each figure.
 | UP/DN mismatch 2.7 % at ff, 1.89 V, 105 °C | the lvt PMOS mirror left its input cascode 0.11 V of V_SD, and DIBL set the source units 66 mV apart | standard-threshold main PMOS devices |
 | a 40 µA step moved the dump node by 48 mV, still 15 mV off 30 ns later (tt) | a 10 µA tail slewing 1.25 pF of Miller capacitance into a 48 µm output gate | 20 µA tail, 0.5 pF with 5 kΩ, output device at L = 0.5 µm, 2 pF on the dump node |
 | transient stopped at 100 ns with a time step too small | ngspice's default maximum step against the 25 ns pulse train | maximum step of 200 ps in the testbench |
+| trim groups as single devices gave 6.6 (one 16 µm device) and 12.3 (sixteen 1 µm fingers) times the current of the 1 µm unit, where 16 was meant (scratch operating point, tt) | the kit's threshold depends on the total width and on nf | each group is the unit repeated by m, with mult for its mismatch |
+| I_CP down grows faster than T at high codes, largest step 3.171, 3.141 and 3.240 % of the T = 32 current at tt, ss_hot and ff_cold against 3.125 % (blocks runs /work/runs/pump/blocks_CORNER) | XMN1's drain sits 5 to 8 mV below the sink units', and at T = 47 both come within 11 to 34 mV of V_DSAT under the fixed cascode bias, so the sinks gain on the reference. The trim's reference itself steps at most 3.1246 % | open. A weaker cascode bias diode XMN14 met the step at ff_cold only at 0.42/3, which put XMN7 in triode at ss_hot with V_CP at 0.6 V |
 
 ## Op-amp and regulator
 

@@ -49,7 +49,10 @@ Every function refuses empty, non-numeric or too short input, NaN, unsorted time
 | f_mid_mhz_b0 .. b7 | MHz | each band's ring with its level_shifter, which drives a driver into 1 pF, supplied from a source through 1 ohm at V_MID = 0.65 VDD |
 | kvco_mhz_per_v_b0 .. b7 | MHz/V | the same at V_MID - 5 % and V_MID + 5 % (half a band step either side), frequency difference over the difference of the ring's own supply |
 | ring_current_ma | mA | largest band's mean supply current at V_MID |
-| icp_up_ua, icp_dn_ua | µA | bias and pump with V_CP held by a source at the bias's settled V_REF, UP alone and then DN alone (both currents read positive) |
+| icp_up_ua, icp_dn_ua | µA | bias and pump with V_CP held by a source at the bias's settled V_REF, UP alone and then DN alone (both currents read positive), at the nominal trim T = 32 |
+| icp_up_ua_t16 .. icp_dn_ua_t47 | µA | the same at every trim T from 16 to 47 |
+| trim_dnl_lsb, trim_inl_lsb | LSB | the trim's worst step against its mean step, and its worst distance from the line through the end codes, in that mean step, the worse of UP and DN |
+| trim_step_max_pct, trim_step_min_pct | % | the trim's largest and smallest step against the same direction's current at T = 32 |
 | opamp_gain_db, opamp_ugf_mhz | dB, MHz | .ac from V_CP to the pass device's gate inside the regulator, CAL low, ring as a resistor |
 | opamp_pole1_hz, opamp_pole2_hz | Hz | -3 dB point, and the frequency at which the phase reaches -135° |
 | filter_r1_ohm, filter_c1_f, filter_r2_ohm, filter_c2_f | Ω, F | two series RC branches fitted to the loop_filter cell's admittance from V_CP to V_REG, 1 kHz to 1 GHz |
@@ -60,7 +63,7 @@ Every function refuses empty, non-numeric or too short input, NaN, unsorted time
 
 The ring measurement runs three decks of 30 ns, one for each supply level, with one ring for each band. The rings start with OUT held low by `.ic`, and the frequency is taken at half the ring's supply from the fourth rising edge to the end of the run. The first cycles after the release run up to 2 % short, and a window that began at a fixed 5 ns took one of them into the slow bands' average, which moved band 4 at ss_hot by 4 % and made its K_VCO lower than band 5's. A ring that gives fewer than six rising edges in 30 ns fails the measurement, so a ring below about 200 MHz needs a longer run.
 
-The pump deck raises EN at 100 ns so that the bias block's start-up latch acts, keeps FAST high for the first microsecond, and runs twice. The first run finds V_REF at 1.4 µs and the second holds V_CP there. The currents are averaged over the last 200 ns of each 500 ns pulse, and a V_CP more than 5 mV from V_REF during either window fails the measurement.
+The pump deck solves operating points of the bias and the pump. The first finds V_REF and V_CP is held there from then on, and then each trim code, set through 1 kΩ by `spice.trim_lines`, gets one with UP alone on and one with DN alone on. Each operating point prints I_CP, V_REF, V_CP and the bias's IREF. An IREF under 5 µA (a bias that did not start), a V_REF more than 2.5 % from VDD/2, a V_CP more than 1 mV from V_REF or a missing value fails the measurement, and so does a trim whose currents are not positive or do not rise from T = 16 to 47. The deck takes 4 to 9 s of CPU.
 
 The op-amp is measured inside the regulator with its own load, the pass device's gate with R_C and C_C. The gate net is the fifth node of the regulator's `opamp` instance. V_REG is loaded by a resistor that draws the largest band current at V_MID, and a DC servo from V_REG through a divider and a 1 MH inductor sets V_CP so that V_REG sits at V_MID with V_REF on INN. The AC enters V_CP through 1 F. A response whose low-frequency phase is not near 0° (INP acting as the inverting input) fails the measurement. Note that the response from V_CP to the gate carries the zero of R_C and C_C (near 19 MHz with 410 Ω and 20 pF), so the two-pole figures describe it well only up to about 10 MHz. At tt the phase at the unity-gain frequency is about -50° where a two-pole response with the same poles would give -96°.
 

@@ -1,6 +1,6 @@
 # Charge pump
 
-The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source of 40 µA and an NMOS sink of 40 µA run all the time, and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_REF by the pump's own unity-gain buffer, so the dump branch returns to V_REF while no pump current reaches the V_REF net, which carries only the buffer's input gate. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
+The charge pump (spice/pump.spice) is a current-steering pump with cascoded sources. A PMOS source and an NMOS sink of 40 µA × T / 32 run all the time, where T is the pump trim from 16 to 47 (40 µA at the nominal T = 32), and each is steered by a differential switch pair either to V_CP or to a dump node. The dump node is held at V_REF by the pump's own unity-gain buffer, so the dump branch returns to V_REF while no pump current reaches the V_REF net, which carries only the buffer's input gate. With UP and DN both low, both currents go to the dump node, which is the pump-off state used in CAL and with PUMP_EN low. In pll_core the PFD's UP drives the pump's DN and the PFD's DN drives the pump's UP, because the op-amp integrator inverts. Every figure below is from the schematic with junction areas and estimated wire loads, and names the run that made it.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -8,22 +8,113 @@ The charge pump (spice/pump.spice) is a current-steering pump with cascoded sour
 | VSS | supply | ground |
 | UP, UPB | input, logic | UP high steers the source into VCP, UPB is its complement |
 | DN, DNB | input, logic | DN high steers the sink onto VCP, DNB is its complement |
-| IREF | input, current | 10 µA sourced by the bias block, sets I_CP = 4 × IREF |
+| IREF | input, current | 10 µA sourced by the bias block, sets I_CP = 4 × IREF × T / 32 |
 | IBUF | input, current | 10 µA sourced by the bias block, biases the cascodes and the dump buffer |
 | VREF | input | V_REF, the dump buffer's reference, a gate only |
 | VCP | output | pump output, held at V_REF by the op-amp in lock |
+| T0 to T4 | input, logic | trim code T - 16 from pll_ctrl, T0 the LSB, static levels at VDD |
 
 ## Current sources
 
-IREF enters a cascoded diode (nfet_01v8, W/L = 16/2, with a 4/0.5 cascode whose gate is the common NMOS cascode bias). The reference unit therefore works at the same drain voltage as the four sink units and their 16/0.5 cascode, which keeps the ratio at 4.0 at every corner. A plain diode was tried first and lost current, because its drain sat far above the sinks' drains.
+The reference current, IREF × T / 32 from the trim below, enters a cascoded diode (XMN1 and XMN2, nfet_01v8, W/L = 16/2, with a 4/0.5 cascode whose gate is the common NMOS cascode bias). The reference unit therefore works at the same drain voltage as the four sink units and their 16/0.5 cascode, which keeps the ratio at 4.0 at every corner. A plain diode was tried first and lost current, because its drain sat far above the sinks' drains.
 
-A fifth NMOS unit copies 10 µA into a wide-swing PMOS mirror of pfet_01v8 units (W/L = 40/2) with an lvt cascode (40/0.35 for the source, 10/0.35 for the input). The main PMOS devices use the standard threshold on purpose. Their V_SG leaves the input cascode enough drain voltage, whereas lvt main devices starved it at ff, 1.89 V and 105 °C and the UP current then ran above DN.
+A fifth NMOS unit copies the reference into a wide-swing PMOS mirror of pfet_01v8 units (W/L = 40/2) with an lvt cascode (40/0.35 for the source, 10/0.35 for the input). The main PMOS devices use the standard threshold on purpose. Their V_SG leaves the input cascode enough drain voltage, whereas lvt main devices starved it at ff, 1.89 V and 105 °C and the UP current then ran above DN.
 
 The cascode gates come from IBUF. A half unit draws 5 µA through a weak lvt PMOS diode (2/1) to make the PMOS cascode gate, and a copy of that PMOS drives a weak NMOS diode (0.7/2) for the NMOS cascode gate. This leaves the cascodes and switches enough headroom for V_CP from 0.6 to 1.2 V at 1.71 V, as the compliance figures below show.
 
 The switches are lvt devices, PMOS 6/0.35 and NMOS 3.6/0.25. The PMOS pair needs the low threshold to conduct 40 µA at V_CP = 0.6 V, where its source is only about 1.0 V above ground. The NMOS size is set by the static phase error rather than by the current. Each steering edge puts channel charge and gate coupling of both pairs into V_CP, and the PMOS and NMOS parts cancel only near one ratio of gate areas. In the pump bench at tt without mismatch, the timing part of the error was +7.9 ps with an NMOS switch of 2/0.15, -15.6 ps with 6/0.35 (the PMOS size) and is -1.8 ps with 3.6/0.25. Its larger gate also loads the PFD's UP and UPB, which drive it, and widens UP at V_DD/2 by about 2 ps against DN.
 
 The source current passes two mirror stages (the NMOS copy unit and the PMOS mirror) and the sink current one. A second stage for the sink would add its own mismatch rather than cancel the source's, so the units are instead drawn at four times the gate area of the first design (32 µm² NMOS, 80 µm² PMOS) at the same W/L. The overdrive stays near 0.12 V (NMOS) and 0.15 V (PMOS), so the cascode biases and the headroom are unchanged, and the threshold part of the mismatch is halved. The worst of the ten mismatch samples fell from 5.05 % to 2.70 %.
+
+## Current trim
+
+pll_ctrl sets I_CP from the band search's result through the bits T0 to T4, which carry T - 16, so that I_CP = 40 µA × T / 32 for T from 16 to 47. The trim scales the reference current that enters the XMN1/XMN2 diode, which feeds both the sink units and, through the fifth unit, the PMOS mirror of the source. Every device from XMN1's gate onwards keeps its size, so at T = 32 the UP/DN match is that of the untrimmed pump, and at every other code both sides see the same reference.
+
+IREF enters a cascoded NMOS diode (XMN27/XMN28) identical to XMN1/XMN2, so the bias block's output sits at the voltage it had before (0.646 V at tt). An identical NMOS unit (XMN29/XMN30) copies the 10 µA into a PMOS diode of 32 units. The unit is pfet_01v8 of W/L = 1/4, 0.3125 µA at a gm/I near 9 V⁻¹, 1/32 of the nominal reference. The DAC is binary-weighted. A fixed group of 16 units and switched groups of 1, 2, 4, 8 and 16 units share the diode's gate, and their drains meet at the drain of XMN2, so that the reference is IREF × T / 32. Five switches and no decoder serve the five bits, and a code change moves whole groups on a gate whose current never changes. Each group is the unit repeated by m on the kit device, with mult set to the same count so that the kit scales the group's mismatch as that of so many units. Over 30 mismatch seeds at tt, a group of 16 by m and sixteen separate units gave the same spread of current, 0.80 % and 0.78 % (scratch deck /work/runs/pump/scratch/mc), and the group costs one device evaluation in place of sixteen. Wider devices or more fingers would not do: the kit's threshold depends on the total width and on nf, and in a scratch operating point a single device 16 µm wide gave 6.6 times the current of the 1 µm unit, and sixteen 1 µm fingers 12.3 times.
+
+Each group's drain reaches XMN2's drain through an NMOS switch (nfet_01v8, L = 0.15 µm) whose gate is its trim bit. The switch sits in the drain of saturated units, so its resistance sets no current. The switch widths follow the group sizes, from 0.5 µm for T0 to 8 µm for T4, so every unit sees the same drop of about 1 mV, and the fixed group has its own switch with its gate at VDD for the same drop. A group whose switch is open carries no current, because its drain rises to VDD. The bits are static levels and load only these gates. With EN low IREF and IBUF are zero, so the trim draws nothing. The copy into the PMOS diode adds 10 µA to the pump's VDD current at every code, and the reference, now drawn from the pump's VDD, another 10 µA × T / 32.
+
+The reference is slightly concave in T, because the units' drains rise with the current of XMN1 while the diode's does not. In operating points of the bias and pump alone (scratch deck /work/runs/pump/scratch/dac_sweep.py, with XMN1's drain current read at every code), the reference is 5.013, 10.022 and 14.715 µA at T = 16, 32 and 47 at tt, and its largest step is 3.1245 % of the T = 32 value at tt and ss_hot and 3.1246 % at ff_cold, at T = 16 or 17.
+
+### I_CP at every trim
+
+The blocks bench measures I_CP at every T with V_CP held at V_REF, UP alone and DN alone, an operating point each in one deck (pll/blocks.py, pump_deck and pump_figures). It refuses a run in which the bias gives less than 5 µA of IREF at any operating point, or in which V_REF leaves VDD/2 by more than 2.5 % or V_CP leaves V_REF by more than 1 mV. The plain names icp_up_ua and icp_dn_ua hold T = 32.
+
+| Figure | Meaning |
+|---|---|
+| icp_up_ua_tT, icp_dn_ua_tT | I_CP into (UP) and out of (DN) VCP at trim T, 16 to 47 |
+| trim_dnl_lsb | largest step's distance from the mean step of the end codes, in that mean step, the worse direction |
+| trim_inl_lsb | largest distance from the line through the end codes, in the mean step, the worse direction |
+| trim_step_max_pct, trim_step_min_pct | largest and smallest step in % of the same direction's current at T = 32 |
+
+The table holds the currents in µA from the blocks runs /work/runs/pump/blocks_tt, blocks_ss_hot and blocks_ff_cold (`signoff sim signoff/pll.toml blocks --corner CORNER --out /work/runs/pump/blocks_CORNER`, schematic with the extracted oscillator).
+
+| T | T4 to T0 | tt up | tt down | ss_hot up | ss_hot down | ff_cold up | ff_cold down |
+|---|---|---|---|---|---|---|---|
+| 16 | 00000 | 20.04 | 20.09 | 16.88 | 16.91 | 24.51 | 24.59 |
+| 17 | 00001 | 21.29 | 21.34 | 17.94 | 17.96 | 26.04 | 26.13 |
+| 18 | 00010 | 22.55 | 22.60 | 18.99 | 19.02 | 27.57 | 27.66 |
+| 19 | 00011 | 23.80 | 23.85 | 20.05 | 20.08 | 29.10 | 29.20 |
+| 20 | 00100 | 25.05 | 25.11 | 21.10 | 21.13 | 30.63 | 30.74 |
+| 21 | 00101 | 26.30 | 26.36 | 22.15 | 22.19 | 32.15 | 32.29 |
+| 22 | 00110 | 27.55 | 27.62 | 23.21 | 23.24 | 33.68 | 33.83 |
+| 23 | 00111 | 28.80 | 28.88 | 24.26 | 24.30 | 35.21 | 35.37 |
+| 24 | 01000 | 30.05 | 30.14 | 25.31 | 25.36 | 36.74 | 36.91 |
+| 25 | 01001 | 31.30 | 31.39 | 26.36 | 26.41 | 38.27 | 38.46 |
+| 26 | 01010 | 32.55 | 32.65 | 27.42 | 27.47 | 39.79 | 40.00 |
+| 27 | 01011 | 33.80 | 33.91 | 28.47 | 28.53 | 41.32 | 41.55 |
+| 28 | 01100 | 35.05 | 35.17 | 29.52 | 29.59 | 42.85 | 43.10 |
+| 29 | 01101 | 36.29 | 36.42 | 30.58 | 30.64 | 44.37 | 44.65 |
+| 30 | 01110 | 37.54 | 37.68 | 31.63 | 31.70 | 45.90 | 46.20 |
+| 31 | 01111 | 38.79 | 38.94 | 32.68 | 32.76 | 47.43 | 47.75 |
+| 32 | 10000 | 40.04 | 40.20 | 33.73 | 33.81 | 48.95 | 49.30 |
+| 33 | 10001 | 41.29 | 41.47 | 34.78 | 34.87 | 50.47 | 50.86 |
+| 34 | 10010 | 42.53 | 42.73 | 35.83 | 35.93 | 52.00 | 52.42 |
+| 35 | 10011 | 43.78 | 43.99 | 36.89 | 36.99 | 53.52 | 53.98 |
+| 36 | 10100 | 45.03 | 45.25 | 37.94 | 38.05 | 55.04 | 55.54 |
+| 37 | 10101 | 46.27 | 46.52 | 38.99 | 39.11 | 56.57 | 57.10 |
+| 38 | 10110 | 47.52 | 47.78 | 40.04 | 40.16 | 58.09 | 58.67 |
+| 39 | 10111 | 48.77 | 49.05 | 41.09 | 41.22 | 59.61 | 60.24 |
+| 40 | 11000 | 50.01 | 50.31 | 42.14 | 42.28 | 61.12 | 61.82 |
+| 41 | 11001 | 51.25 | 51.58 | 43.19 | 43.34 | 62.64 | 63.39 |
+| 42 | 11010 | 52.50 | 52.85 | 44.24 | 44.40 | 64.16 | 64.97 |
+| 43 | 11011 | 53.74 | 54.12 | 45.28 | 45.46 | 65.67 | 66.55 |
+| 44 | 11100 | 54.98 | 55.39 | 46.33 | 46.52 | 67.19 | 68.14 |
+| 45 | 11101 | 56.23 | 56.66 | 47.38 | 47.58 | 68.70 | 69.73 |
+| 46 | 11110 | 57.47 | 57.93 | 48.43 | 48.65 | 70.21 | 71.32 |
+| 47 | 11111 | 58.71 | 59.21 | 49.48 | 49.71 | 71.72 | 72.92 |
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| trim_dnl_lsb | 0.010 | 0.004 | 0.024 |
+| trim_inl_lsb | 0.060 | 0.024 | 0.150 |
+| trim_step_max_pct | 3.171 | 3.141 | 3.240 |
+| trim_step_min_pct | 3.098 | 3.105 | 3.085 |
+| largest UP step (%), at T = 16 | 3.1247 | 3.1244 | 3.1254 |
+| largest DN step (%), at T = 46 | 3.1713 | 3.1406 | 3.2395 |
+| UP - DN over their mean at T = 16, 32, 47 (%) | -0.21, -0.41, -0.85 | -0.13, -0.25, -0.47 | -0.32, -0.72, -1.65 |
+
+The last three rows are worked out from the printed currents. The trim is monotonic at every corner, with its smallest step at 3.085 % of I_CP at T = 32. The steps of UP lie within 0.0004 points of the 3.125 % that the trim's LSB gives, while the steps of DN grow from T = 16 to 47 and reach 3.24 % at ff_cold. The reference itself stays below 3.125 % (above), so the growth comes from the sink mirror at high current. XMN1's drain sits 4 to 8 mV below the sink units' drains, because XMN2 (4 µm) and XMN7 (16 µm) fall in different width bins of the kit at the same current density, and at T = 47 both drains come within 34 mV (tt) and 11 mV (ff_cold) of V_DSAT under the fixed NMOS cascode bias. The sinks then gain on the reference as T rises, which also takes UP - DN from -0.41 % at T = 32 to -0.85 % at T = 47 at tt. A weaker cascode bias diode XMN14 would hold the sinks further from V_DSAT: in the scratch sweeps (/work/runs/pump/scratch/sweep.py) 0.42/3 brought the largest DN step at ff_cold to 3.1246 %, but at ss_hot it left XMN7 in triode with V_CP at 0.6 V and T = 47, and 0.42/2.5 still gave 3.128 % at ff_cold. It would also change the match at T = 32, so XMN14 is kept.
+
+### Headroom
+
+The trim leaves the switched branches and the output units as they were, so the headroom at T = 47 is that of the sources and sinks at 1.47 times their nominal current. At T = 47 and V_CP = 0.6 V the sink cascode XMN7 keeps a V_DS of 0.35 V against a V_DSAT of 0.14 V at ss_hot. The chargepump bench below holds I_CP at V_CP = 0.6 V and 1.2 V within 0.4 % of its value at V_REF at T = 32 and 47 at every corner (icp_*_t47_ua), and at T = 16 the scratch operating points gave under 0.2 %. The dump buffer absorbs the source current while DN is on, up to 71.7 µA at ff_cold and T = 47 against its eight IBUF sink units, and the dump node then sits 5.0 mV above V_REF (dump_offset_high_t47_mv), within the 10 mV of DR20. The crossings were not run with the trim. The lowest IBUF of the earlier crossing runs, 7.0 µA at ss, -40 °C and 1.71 V, gives 56 µA of sink capacity there, against an I_CP of about 43.5 µA at T = 47 scaled from that run's 29.6 µA at T = 32.
+
+### Settling after a trim change
+
+pll_ctrl changes the trim while the pump is off and dumping (CAL), and PUMP_EN rises only after a wait. A scratch transient (/work/runs/pump/settle/settle.py, bias and pump with UP and DN low, V_CP held at V_REF, a 0 V source in series with the source and sink cascodes, the bits stepped through 1 kΩ with 100 ps edges, Gear integration with a 0.5 ns step cap) gives the time from the code step until the current stays within 0.5 % of its final value:
+
+| Corner | source, 16 to 47 (ns) | source, 47 to 16 (ns) | sink, 16 to 47 (ns) | sink, 47 to 16 (ns) |
+|---|---|---|---|---|
+| tt | 94 | 129 | 76 | 106 |
+| ss_hot | 115 | 157 | 92 | 132 |
+| ff_cold | 77 | 105 | 62 | 85 |
+
+The worst is 157 ns, the source falling from T = 47 to 16 at ss_hot, where the PMOS mirror's gate is slowest. It is 7 reference cycles of 25 ns, and a wait of 10 cycles (250 ns) leaves 1.6 times margin. A 0.2 ns step cap changed the ss_hot figures by under 0.5 ns. With the trapezoidal method the sense sources carried a numerical ringing of ±0.4 µA from one time point to the next, which decayed over microseconds, so the deck uses Gear. The crossings were not run.
+
+### Power-down
+
+The powerdown bench holds every control of pll_core low, TRIM0 to TRIM4 among them (T = 16). There the pump draws 0.55, 7.52 and 0.25 nA at tt, ss_hot and ff_cold, against 0.43, 7.35 and 0.10 nA on the parent commit, and the whole core 29.5 nA, 264.1 nA and 4.720 µA (`signoff sim signoff/pll.toml powerdown --corner CORNER --out /work/runs/pump/powerdown_CORNER`, and /work/runs/pump/base_runs for the parent). The same decks with TRIM4 high (T = 32, /work/runs/pump/scratch/powerdown_t32, run with ngspice in the runs' models and cells) gave 0.72, 8.08 and 0.43 nA for the pump and 29.6 nA, 264.7 nA and 4.720 µA for the core. The closed T4 switch lets the subthreshold leakage of its 16 units reach XMN1, which adds 0.16 to 0.56 nA.
 
 ## Dump buffer
 
@@ -43,11 +134,13 @@ The buffer's own offset sets the dump node's offset from V_REF. It is -0.19 mV a
 
 In lock V_CP sits at V_REF plus the op-amp's offset, while the dump node now sits at V_REF plus the buffer's offset. At every steering edge the common sources of both switch pairs therefore move by the op-amp's offset, which puts a charge in proportion to it into V_CP. Against the buffer on V_CP, the static phase error of every pump sample moved by -1.00 ps per mV of V_CP - V_REF (Results below). During acquisition V_CP moves 40 to 70 mV from V_REF for a few cycles. The dump node now stays at V_REF through those steps, so the buffer no longer follows them and its input capacitance no longer couples its own nodes into the filter input.
 
-The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage, 160 µA in all at tt (i_vdd_ua below).
+The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage, 160 µA at tt, and the trim adds 10 µA for its copy and 10 µA for the reference at T = 32, 180 µA in all (i_vdd_ua below). At T = 47 the pump, the mirror and the reference take 47/32 of their nominal currents, 209 µA at tt.
 
 ## Block testbench
 
 The testbench is benches/chargepump.sp (bench `chargepump`). IREF, IBUF and V_REF come from the bias cell with EN high and FAST low, so V_REF has the bias block's real source impedance. UP, UPB, DN and DNB are driven from 50 Ω sources with 100 ps edges, and VCP is held by a DC source through 10 Ω. The currents are read from operating points, with VCP at V_REF, 0.6 V and 1.2 V. The pump's own VDD current is read with both switches off. The dump node is read against V_REF at all nine operating points, which are both off, UP on and DN on, each at the three V_CP values (VDD/2 in place of V_REF with both off). At 0.6 V and 1.2 V, V_CP is about 0.3 V from V_REF, so a dump node that followed V_CP would read about ±300 mV there. The planted fault tests/faults/dump_buffer_on_vcp.patch puts the buffer's input back on VCP, and on a patched copy of commit d050419 the deck gave dump_offset_low_mv = -302, -257 and -347 mV at tt, ss_hot and ff_cold (15.5, 13.9 and 19.4 s of CPU, build/faultcheck).
+
+The deck runs the nine operating points and the transient below at the nominal T = 32 and again at T = 47, where the dump buffer absorbs the most current. The trim bits come from sources through 1 kΩ. The figures at T = 32 keep their names and those at T = 47 carry _t47. The rows of DR20 and DR2 judge the worse code: dump_offset_high_mv is the higher of dump_offset_high_t32_mv and dump_offset_high_t47_mv, dump_offset_low_mv the lower of the two lows, and vref_move_mv the larger of vref_move_t32_mv and vref_move_t47_mv.
 
 The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz with 1.25 ns pulses (50 % width), which puts 5 % of I_CP on average into VCP and takes it from the dump node. From 2.1 µs, UP and DN are pulsed together for 250 ps, 20 times. V_REF is read through both trains against its mean over the 20 ns before them. With the buffer's gate on V_REF, this shows how much of the buffer's own movement reaches V_REF while it absorbs the one-sided train.
 
@@ -60,13 +153,32 @@ The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz w
 | i_vdd_ua | current from the pump's VDD pin, both off |
 | iref_ua, ibuf_ua, v_iref | reference currents from the bias cell and the IREF node voltage |
 | dump_offset_mv | dump node minus V_REF, both off, V_CP at VDD/2 |
-| dump_offset_high_mv, dump_offset_low_mv | highest and lowest dump node minus V_REF over the nine operating points |
-| vref_move_mv | largest change of the V_REF net during both pulse trains |
+| dump_offset_high_mv, dump_offset_low_mv | highest and lowest dump node minus V_REF over the nine operating points of both codes |
+| dump_offset_high_t32_mv ... dump_offset_low_t47_mv | the same for each code |
+| vref_move_mv, vref_move_t32_mv, vref_move_t47_mv | largest change of the V_REF net during both pulse trains, the worse code and each code |
 | dump_move_mv | largest change of the dump node during the one-sided train |
 | pulse_charge_fc | mean charge into VCP per 1.25 ns UP pulse |
 | reset_charge_fc | net charge into VCP per cycle with UP and DN on together for 250 ps |
 
-The runs, each made from the project's root on commit d050419, took about 20 s of wall time and 19 to 21 s of CPU each:
+With the trim the runs are `signoff sim signoff/pll.toml chargepump --corner CORNER --out /work/runs/pump/chargepump_CORNER`, and the same in a copy of the parent commit eb6ce42 (/work/runs/pump/base, made with `git archive`, runs in /work/runs/pump/base_runs) for comparison. Both codes together take about 16 s of CPU a corner.
+
+| Figure | Target | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| icp_up_ua, icp_dn_ua | 4 × IREF | 40.04, 40.20 | 33.73, 33.81 | 48.95, 49.30 |
+| icp_up_t47_ua, icp_dn_t47_ua | 4 × IREF × 47/32 | 58.71, 59.21 | 49.48, 49.71 | 71.72, 72.92 |
+| mismatch_pct, mismatch_t47_pct | | -0.41, -0.85 | -0.25, -0.47 | -0.72, -1.65 |
+| largest compliance error at T = 32, 47 (%) | 5 | 0.16, 0.27 | 0.22, 0.38 | 0.17, 0.39 |
+| i_vdd_ua, i_vdd_t47_ua | | 180.3, 208.7 | 170.0, 193.8 | 198.5, 233.6 |
+| dump_offset_high_t32_mv, dump_offset_high_t47_mv | 10 | 2.21, 4.09 | 2.16, 3.77 | 2.40, 5.02 |
+| dump_offset_low_t32_mv, dump_offset_low_t47_mv | -10 | -1.83, -2.48 | -1.83, -2.49 | -1.85, -2.50 |
+| vref_move_t32_mv, vref_move_t47_mv | 1 | 0.021, 0.029 | 0.014, 0.020 | 0.030, 0.042 |
+| dump_move_mv, dump_move_t47_mv | | 19.8, 28.7 | 15.7, 22.9 | 24.8, 35.6 |
+| pulse_charge_fc, pulse_charge_t47_fc | I_CP × 1.25 ns | 49.3, 72.6 | 41.5, 61.2 | 60.5, 88.9 |
+| reset_charge_fc, reset_charge_t47_fc | | -0.54, -0.70 | -0.50, -0.60 | -0.53, -0.76 |
+
+T = 47 is the worse code for every judged row, so the rows read dump_offset_high_mv of 4.09, 3.77 and 5.02 mV, dump_offset_low_mv of -2.48, -2.49 and -2.50 mV and vref_move_mv of 0.029, 0.020 and 0.042 mV. Against the parent commit, every figure at T = 32 agrees to the printed digits except i_vdd_ua (160.3, 153.1 and 174.0 µA there) and reset_charge_fc (-0.49, -0.49 and -0.45 fC there). The reset charge is the net of two 10 fC pulses, and its change of up to 0.08 fC was not traced further.
+
+The table below is from the runs before the trim, each made from the project's root on commit d050419, which took about 20 s of wall time and 19 to 21 s of CPU each:
 
 | Condition | Command |
 |---|---|
@@ -214,6 +326,8 @@ The draws of a sample are made over the whole netlist in order, so a change in a
 
 The enable of DR22 added eleven devices to the op-amp, and the guard rings of DR21 re-extracted the oscillator, so in the clean-clone CI run of 47bcc06 every sample is a new draw and the samples cannot be compared one by one with the run of d293831. There spe_mismatch is missed in samples 6 and 10 (17.63 and 15.12 ps, against 16.55 and 15.65 ps in samples 1 and 9 before), with timing parts of 14.39 and -18.02 ps, the PFD's width difference under mismatch. vcp_offset_pump is at most 7.23 mV (sample 3) and pump_mismatch at most 2.69 % (sample 8), both met. The lock point at tt stays band 3, now at 1.131 V.
 
+The trim added seventeen kit devices to the pump, so every sample is again a new draw. At the nominal T = 32 (`signoff sim signoff/pll.toml pump --corner tt --samples 10 -j 2 --out /work/runs/pump/pump_tt_samples`, 41 to 46 s of CPU a sample) vcp_offset_pump is at most 10.09 mV (sample 7) and pump_mismatch at most 2.53 % (sample 2), both met, against 7.23 mV and 2.69 % in the clean-clone CI run of 47bcc06. spe_mismatch is missed in samples 2, 9 and 4 (19.31, 18.15 and 16.53 ps), against two samples (17.63 and 15.12 ps) there. The timing parts of those three samples are -12.93, 13.89 and -15.43 ps, and sample 4's UP pulse is 27.0 ps wider than its DN pulse, so the PFD's width difference under mismatch still leads. Sample 2 adds the largest current part, -6.38 ps from -2.53 % of mismatch. The spread (sigma) of the signed error over the ten samples is 13.5 ps. The trim's own mismatch acts on the source and the sink alike and leaves their match alone, but it widens the spread of I_CP itself. The mean of source and sink runs from 37.6 to 42.0 µA over the samples (a sigma of 2.9 %), against 38.8 to 41.2 µA before. In scratch operating points of the bias and pump over 20 mismatch seeds (/work/runs/pump/scratch/mc2), the sigma of I_CP / IREF at T = 32 rose from 1.71 % to 2.48 %, and to 2.22 % with the IREF diode and its copy at 32/4.
+
 ### In the loop
 
 The transistor loop was run once at tt with the dump buffer on V_REF (`signoff sim -j 1 signoff/pll.toml loop --corner tt --out build/loop_tt` on commit 09064bd, extracted vco, 2889 s of CPU at a load of about 5). The other figures are from the clean-clone CI run of 42cf019 with the buffer on V_CP (doc/blocks/loop.md). The loop was not run at ss_hot or ff_cold with this change.
@@ -260,12 +374,14 @@ The pump-and-regulator bench:
 
 ## Open points
 
-I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings of the block testbench runs (build/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
+I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA at T = 32 between the corners and crossings of the block testbench runs (build/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
+
+The trim's DN steps exceed 1/32 of the T = 32 current at high codes at every corner (3.24 % at ff_cold), and UP - DN grows to -1.65 % at T = 47 at ff_cold, both from the sink mirror near V_DSAT under a cascode bias that does not follow the reference. A cascode bias that scales with the trimmed reference would hold the mirror's drains at a fixed distance from V_DSAT, but it changes the match at T = 32 and needs its own start-up, and it has not been tried. The crossings were not run with the trim.
 
 spe_mismatch is missed in two samples of ten (16.73 ps in sample 1, 15.79 ps in sample 9, build/pump_tt). The dump node at V_REF adds -1.00 ps per mV of the op-amp's offset to each sample, so a lower op-amp offset would now lower the error too. What remains besides is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q.
 
 The ring runs up to 2.4 % off 560 MHz (573.7 MHz in sample 6 of build/pump_tt) in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
 
-The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/cp_ff_hot). It stays under 175 µA at the three locked corners.
+The supply current reached 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/cp_ff_hot, before the trim, which adds about 20 µA at T = 32). With the trim it is 170 to 199 µA at the three locked corners at T = 32 and 194 to 234 µA at T = 47.
 
 The dump node's offset from V_REF is held to 10 mV at the corners only. Under mismatch the buffer's random offset took it to 10.9 mV in one of ten samples of the chargepump deck's operating points (seed 8, build/dumpmc). The pump bench's samples already carry that offset in their static phase error, as they did with the buffer on V_CP, but a dump-offset row with samples would miss there. A larger input pair and load mirror would lower it, at the cost of the output stage's gate load, and have not been tried.

@@ -170,6 +170,8 @@ With the whole divider and the driver of attempt 2 in doc/attempts/pushing_pad.m
 
 The ring and the pad meet 0.05 %/% at every point. The largest pad figure is 0.0479 %/% at ss_hot, 5 MHz and N = 14, and the largest ring figure is 0.0179 %/% at the same point. The nine points took 5652 s of CPU together, against 3729 s for the CI run with the stand-in. At ss_hot the 100 kHz figure is 0.0050 %/% at the ring, against 0.0158 in the CI run with the stand-in below. That point was not run with the stand-in and the new driver, so it is not known how much of the difference comes from the divider and how much from the simulator's step pattern described under Measurement. doc/plots/pushing_CORNER.png is drawn from the 5 MHz runs of build/push_final.
 
+The pump trim's bits TRIM0 to TRIM4 are held at the nominal T = 32, each through 1 kΩ from a source of its own that carries the same rippled supply (`spice.trim_lines`). At tt and 5 MHz (N = 14, band 3) the bench gives 0.01124 ± 0.00034 %/% at the ring and 0.03304 ± 0.00109 %/% at the pad, against 0.01166 ± 0.00040 and 0.03336 ± 0.00073 on the parent commit eb6ce42 (`signoff sim signoff/pll.toml pushing --corner tt --at ripple_hz=5e6 -j 1`, in /work/runs/pump/pushing_tt_5mhz and in a copy of eb6ce42 into /work/runs/pump/base_runs/pushing_tt_5mhz). Both moves are within about one standard error of the fits.
+
 ### Earlier figures
 
 On the extracted oscillator cell, with the divider's 21.3 fF stand-in and the earlier driver (four standard-threshold stages with a taper of 3.5), the clean-clone CI run (`signoff run signoff/pll.toml`, build/signoff/pll/spec/pushing) gave the worst of N = 14 and 18 below.
