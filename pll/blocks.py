@@ -714,14 +714,56 @@ def pulse_figures(vdd, figures, folder=None, regulator=REGULATOR, pfd=PFD, divid
 
 
 def model_figures(figures, folder=None):
-    """Lock points and the loop model's figures over N = 14 to 18."""
+    """Lock points and the loop model's figures over N = 14 to 18, each band at every trim that pll_ctrl
+    can set there with the pump currents measured at that trim; the untrimmed pump's spread and
+    bandwidths are printed beside them."""
     vdd = figures["vdd_v"]
     parameters = model.parameters_from_blocks(figures)
+    currents = model.trim_currents(figures)
     table = ring_table(figures, vdd, parameters.tau_preset_s, folder)
     found, measured = lock_figures(vdd, parameters, table, folder)
-    results, _, _ = model.figures(parameters, table, kvco_at_lock=measured)
+    results, _, rows = model.figures(parameters, table, kvco_at_lock=measured, currents=currents)
     found.update(results)
+    found.update(row_figures(rows))
+    for n in model.DIVIDES:
+        found[f"lock_trim_n{n}"] = model.usual_trim(table.f_hz[:, 1], n * parameters.f_ref, found[f"lock_band_n{n}"])
+
+    untrimmed, _, plain_rows = model.figures(parameters, table, kvco_at_lock=measured, lock_times=False)
+    for name in ("bandwidth_spread_low_pct", "bandwidth_spread_high_pct", "bandwidth_min_mhz", "bandwidth_max_mhz",
+                 "phase_margin_deg"):
+        found[f"untrimmed_{name}"] = untrimmed[name]
+    found.update({f"untrimmed_{name}": value for name, value in row_figures(plain_rows).items()})
     return found
+
+
+def row_figures(rows):
+    """Bandwidth and phase margin of every (N, band, trim) row of model.figures, named by all three."""
+    found = {}
+    for (n, band, trim), row in rows.items():
+        suffix = f"_n{n}_b{band}" + ("" if trim is None else f"_t{trim}")
+        found[f"bandwidth_mhz{suffix}"] = row["bandwidth_mhz"]
+        found[f"phase_margin_deg{suffix}"] = row["phase_margin_deg"]
+    return found
+
+
+def lock_settings(figures):
+    """(n, band, v_reg, kvco, T) at every lock point of the printed figures and every trim that the search
+    can set in its band, from the bands' frequencies at V_MID; the usual band and trim first."""
+    frequencies = [float(figures[f"f_mid_mhz_b{band}"]) * 1e6 for band in range(BANDS)]
+    settings = []
+    for n in model.DIVIDES:
+        points = [(int(figures[f"lock_band_n{n}"]), figures[f"lock_vreg_v_n{n}"], figures[f"kvco_mhz_per_v_n{n}"] * 1e6)]
+        if f"lock_band_other_n{n}" in figures:
+            band = int(figures[f"lock_band_other_n{n}"])
+            points.append((band, figures[f"lock_vreg_v_n{n}_b{band}"], figures[f"kvco_mhz_per_v_n{n}_b{band}"] * 1e6))
+        outcomes = model.trim_outcomes(frequencies, n * model.F_REF)
+        for band, v_reg, kvco in points:
+            shares = {trim: share for (kept, trim), share in outcomes.items() if kept == band}
+            if not shares:
+                raise ValueError(f"the band search never keeps band {band} at N = {n}")
+            for trim in sorted(shares, key=lambda trim: (-shares[trim], trim)):
+                settings.append((n, band, v_reg, kvco, trim))
+    return settings
 
 
 def margin_figures(folder=None, regulator=REGULATOR):
@@ -741,8 +783,10 @@ def margin_figures(folder=None, regulator=REGULATOR):
     parameters = replace(nominal, **{field: float(figures[name]) * scale for field, (name, scale)
                                      in model.FIGURES.items() if name in figures},
                          opamp_gain=10 ** (figures["regulator_gain_db"] / 20))
-    results, _, _ = model.figures(parameters, table, kvco_at_lock=measured, lock_times=False)
+    results, _, rows = model.figures(parameters, table, kvco_at_lock=measured, lock_times=False,
+                                     currents=model.trim_currents(figures))
     figures.update(results)
+    figures.update(row_figures(rows))
     return figures
 
 
@@ -756,14 +800,7 @@ def noise_figures(figures, folder=None):
             raise
         return {}
     parameters = model.parameters_from_blocks(figures)
-    points = []
-    for n in model.DIVIDES:
-        points.append((n, int(figures[f"lock_band_n{n}"]), figures[f"lock_vreg_v_n{n}"],
-                       figures[f"kvco_mhz_per_v_n{n}"] * 1e6))
-        if f"lock_band_other_n{n}" in figures:
-            band = int(figures[f"lock_band_other_n{n}"])
-            points.append((n, band, figures[f"lock_vreg_v_n{n}_b{band}"], figures[f"kvco_mhz_per_v_n{n}_b{band}"] * 1e6))
-    return noise.figures(figures["vdd_v"], parameters, points, folder)
+    return noise.figures(figures["vdd_v"], parameters, lock_settings(figures), folder, model.trim_currents(figures))
 
 
 def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None, loop=False):

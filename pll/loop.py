@@ -76,6 +76,18 @@ def preset_band(blocks_figures):
     return int(model.kept_bands(frequencies, TARGET_HZ)[0]), frequencies
 
 
+def loop_inputs(blocks_figures):
+    """Preset band, its trim, the bands' frequencies at V_MID, and model_inputs with the pump currents
+    that the blocks bench measured at that trim."""
+    from pll import model
+
+    band, frequencies = preset_band(blocks_figures)
+    trim = model.usual_trim(frequencies, TARGET_HZ, band)
+    parameters, table = model_inputs(blocks_figures)
+    parameters = model.trimmed(parameters, model.trim_currents(blocks_figures), trim)
+    return band, trim, frequencies, parameters, table
+
+
 def method(corner):
     return "two_run" if corner in TWO_RUN else "transistor"
 
@@ -436,7 +448,8 @@ def step_figures(vectors, vdd, parameters, table, band, result, window_stop, sto
     return found
 
 
-def settling_run(corner, band, blocks_figures, parameters, table, behavioural=None, ripple=None):
+def settling_run(corner, band, blocks_figures, parameters, table, behavioural=None, ripple=None,
+                 trim=spice.TRIM_NOMINAL):
     """The loop from the preset with FB 2 ns behind REF, for the model's settling time and the window,
     then a REF phase step of STEP_DELAY and the model's settling time from that step. A run with ripple
     on VDD (see deck) has no phase step and goes on for RIPPLE_CYCLES after the window."""
@@ -452,7 +465,7 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
     # PFD ahead of the first REF edge.
     plates = SWITCH_START * MID_FRACTION * vdd
     opening = _simulate(f"{prefix}_open", deck(band, 0.0, CLOSE_TIME + 2 * PERIOD, close=CLOSE_TIME + 3 * PERIOD,
-                                                behavioural=behavioural, plates=plates), includes, cells)
+                                                behavioural=behavioural, plates=plates, trim=trim), includes, cells)
     feedback = _first_feedback_edge(opening, vdd, CLOSE_TIME + PHASE_STEP + 1e-9)
     close = feedback - PHASE_STEP - 1e-9
     ref_delay = (feedback - PHASE_STEP) % PERIOD
@@ -478,7 +491,7 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
     name = f"{prefix}_{corner['name']}"
     step = None if behavioural or ripple else (window_stop, STEP_DELAY)
     vectors = _simulate(name, deck(band, ref_delay, stop, close, behavioural=behavioural, step=step,
-                                   plates=plates, ripple=ripple), includes, cells)
+                                   plates=plates, ripple=ripple, trim=trim), includes, cells)
     result.update(figures(vectors, vdd, window_stop, stop))
     result.update({
         "model_settling_cycles": settling,
@@ -575,13 +588,13 @@ def ten_cycle_check(late, early, vdd):
     return result
 
 
-def ten_cycle_runs(corner, band, state):
+def ten_cycle_runs(corner, band, state, trim=spice.TRIM_NOMINAL):
     """Ten reference cycles on transistors alone, started in lock from the settling run's final state."""
     vdd = corner["vdd"]
     name = corner["name"]
     plates = SWITCH_START * state["v_reg"]
     opening = _simulate(f"ten_open_{name}", deck(band, 0.0, TEN_OPENING, close=TEN_OPENING + PERIOD, start=state,
-                                                 plates=plates),
+                                                 plates=plates, trim=trim),
                         TRANSISTOR_INCLUDES)
     feedback = _first_feedback_edge(opening, vdd, TEN_SETTLE + PHASE_STEP)
     runs = []
@@ -589,7 +602,8 @@ def ten_cycle_runs(corner, band, state):
         close = feedback - step - 1e-9
         ref_delay = (feedback - step) % PERIOD
         stop = float(f"{close + (TEN_CYCLES + 0.5) * PERIOD:.6e}")
-        vectors = _simulate(f"ten_{label}_{name}", deck(band, ref_delay, stop, close, start=state, plates=plates),
+        vectors = _simulate(f"ten_{label}_{name}", deck(band, ref_delay, stop, close, start=state, plates=plates,
+                                                        trim=trim),
                             TRANSISTOR_INCLUDES)
         _ended(vectors, stop)
         runs.append((vectors, close))
@@ -599,22 +613,22 @@ def ten_cycle_runs(corner, band, state):
 def run(blocks_figures):
     """The loop at 720 MHz from the preset band at this corner, by the corner's method."""
     corner = spice.corner()
-    band, frequencies = preset_band(blocks_figures)
-    parameters, table = model_inputs(blocks_figures)
+    band, trim, frequencies, parameters, table = loop_inputs(blocks_figures)
     cpu = _cpu()
-    result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6}
+    result = {"preset_band": band, "preset_f_mhz": frequencies[band] / 1e6, "trim": trim,
+              "trim_icp_up_ua": parameters.icp_up * 1e6, "trim_icp_dn_ua": parameters.icp_dn * 1e6}
 
     if method(corner["name"]) == "transistor":
         result["two_run"] = 0
-        settled, vectors, close, _ = settling_run(corner, band, blocks_figures, parameters, table)
+        settled, vectors, close, _ = settling_run(corner, band, blocks_figures, parameters, table, trim=trim)
         result.update(settled)
     else:
         result["two_run"] = 1
         settled, vectors, close, state = settling_run(corner, band, blocks_figures, parameters, table,
-                                                      behavioural=oscillator_model(blocks_figures))
+                                                      behavioural=oscillator_model(blocks_figures), trim=trim)
         result["settling_cpu_s"] = _cpu() - cpu
         try:
-            checked = ten_cycle_runs(corner, band, state)
+            checked = ten_cycle_runs(corner, band, state, trim)
         except (RuntimeError, ValueError) as error:
             print(f"loop failed: ten transistor cycles: {error}", file=sys.stderr)
             checked = {"ten_cycle_ok": 0}

@@ -366,6 +366,14 @@ def trim_outcomes(frequencies, target_hz):
     return outcomes
 
 
+def usual_trim(frequencies, target_hz, band):
+    """Of the trims that the search can set in band, the one over the largest share of FB phases."""
+    shares = {value: share for (kept, value), share in trim_outcomes(frequencies, target_hz).items() if kept == band}
+    if not shares:
+        raise ValueError(f"the band search never keeps band {band} at {target_hz / 1e6:.0f} MHz")
+    return max(sorted(shares), key=lambda value: shares[value])
+
+
 def counted_outcomes(frequencies, target_hz):
     """Every (band, how, kept count) of counted_search, with its share, as in search_outcomes."""
     counts = window_counts(frequencies, target_hz)

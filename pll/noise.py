@@ -566,12 +566,12 @@ def supply_noise(vdd, v_reg, current, conductance, folder, tag):
     return grouped(devices, SUPPLY_GROUPS), rejection
 
 
-def pump_noise(vdd, duty, folder):
-    """Current noise into V_CP while both sources are on, weighted by their share of the period:
+def pump_noise(vdd, duty, folder, trim=spice.TRIM_NOMINAL):
+    """Current noise into V_CP while both sources are on at trim T, weighted by their share of the period:
     the white part by the duty and the flicker part by its square, which is what reaches baseband."""
     raw = run_folder(folder) / "noise_pump.raw"
     raw.unlink(missing_ok=True)
-    spice.run_text("noise_pump", pump_deck(vdd, raw.name), folder)
+    spice.run_text("noise_pump", pump_deck(vdd, raw.name, trim), folder)
     vectors = rawfile.read(raw)
     devices = on_grid(vectors["frequency"], device_spectra(vectors))
     weighted = {path: (duty * (total - flick) + duty ** 2 * flick, flick) for path, (total, flick) in devices.items()}
@@ -1003,10 +1003,10 @@ def pump_current_deck(vdd, v_ref, trim=spice.TRIM_NOMINAL):
     return "\n".join(lines) + "\n"
 
 
-def pump_sensitivity(vdd, v_ref, reset_width, folder, tag):
+def pump_sensitivity(vdd, v_ref, reset_width, folder, tag, trim=spice.TRIM_NOMINAL):
     """The move per volt of VDD (s/V) of the static phase error (I_up - I_dn) w / I_dn that the pump's
-    two currents set, as a delay of FB: an error that the loop holds FB late by counts negative."""
-    output = spice.run_text(f"noise_pump_supply_{tag}", pump_current_deck(vdd, v_ref), folder)
+    two currents set at trim T, as a delay of FB: an error that the loop holds FB late by counts negative."""
+    output = spice.run_text(f"noise_pump_supply_{tag}", pump_current_deck(vdd, v_ref, trim), folder)
     return pump_error_move(spice.printed(output), vdd, reset_width)
 
 
@@ -1092,7 +1092,8 @@ def run_folder(folder):
 
 
 def lock_point_noise(vdd, parameters, point, folder):
-    """Every source's output phase density at one lock point (n, band, v_reg, kvco)."""
+    """The ring's free-running noise, V_REG's noise and its rejection at one lock point (n, band, v_reg,
+    kvco); the pump's trim does not enter them."""
     n, band, v_reg, kvco = point
     f_out = n * parameters.f_ref
     tag = f"n{n}"
@@ -1102,47 +1103,73 @@ def lock_point_noise(vdd, parameters, point, folder):
     return ring, supply, rejection
 
 
-def figures(vdd, parameters, lock_points, folder):
-    """Model estimate of random jitter from 10 kHz to 20 MHz at each lock point; the worst is returned."""
+def figures(vdd, parameters, lock_points, folder, currents=None):
+    """Model estimate of random jitter from 10 kHz to 20 MHz at each lock point; the worst is returned.
+
+    A lock point is (n, band, v_reg, kvco) or (n, band, v_reg, kvco, T) with the pump trim T, whose pump
+    currents come from currents ({T: (I_UP, I_DN)}) and whose pump noise is simulated at that trim."""
     if not lock_points:
         raise ValueError("no lock points to estimate")
+    points = [tuple(point) if len(point) == 5 else (*point, None) for point in lock_points]
+    if any(len(point) != 5 for point in points):
+        raise ValueError("a lock point is neither (n, band, v_reg, kvco) nor (n, band, v_reg, kvco, T)")
     folder = run_folder(folder)
     corner = os.environ.get("SIGNOFF_CORNER", "corner")
     duty = parameters.reset_width_s * parameters.f_ref
     if not 0 < duty < 0.1:
         raise ValueError(f"pump duty {duty} from the reset width is not plausible")
 
-    fastest = max(lock_points, key=lambda point: point[0])
+    fastest = max(points, key=lambda point: point[0])
+    fastest_trim = spice.TRIM_NOMINAL if fastest[4] is None else fastest[4]
 
-    # a second band at one N, where the band search can keep either, is named by its band
-    names = [f"n{n}" + (f"_b{band}" if any(other[0] == n for other in lock_points[:index]) else "")
-             for index, (n, band, _, _) in enumerate(lock_points)]
+    # a second band or trim at one N, where the search can give either, is named by its band and trim
+    names = []
+    for index, (n, band, _, _, trim) in enumerate(points):
+        earlier = [other for other in points[:index] if other[0] == n]
+        name = f"n{n}"
+        if earlier:
+            name += f"_b{band}"
+            if any(other[1] == band for other in earlier):
+                name += f"_t{trim}"
+        names.append(name)
+
+    # the ring and V_REG noise of a band's lock point serve every trim there
+    places = {}
+    for point, name in zip(points, names):
+        places.setdefault(point[:4], name)
+    trims = sorted({spice.TRIM_NOMINAL if point[4] is None else point[4] for point in points})
 
     # each job has its own folder, because every run rewrites its folder's .spiceinit
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         edge_job = pool.submit(edge_noise, vdd, fastest[1], fastest[2], fastest[0], parameters.f_ref,
                                folder / "noise_edges", f"n{fastest[0]}")
-        pump_job = pool.submit(pump_noise, vdd, duty, folder / "noise_pump")
+        pump_jobs = {trim: pool.submit(pump_noise, vdd, duty,
+                                       folder / ("noise_pump" if trim == spice.TRIM_NOMINAL else f"noise_pump_t{trim}"),
+                                       trim)
+                     for trim in trims}
         path_job = pool.submit(path_sensitivity, vdd, fastest[1], fastest[2], 1 / (fastest[0] * parameters.f_ref),
                                folder / "noise_path", f"n{fastest[0]}")
         feedback_job = pool.submit(feedback_sensitivity, vdd, parameters.v_ref, fastest[0], parameters.f_ref,
                                    folder / "noise_feedback", f"n{fastest[0]}")
         pump_supply_job = pool.submit(pump_sensitivity, vdd, parameters.v_ref, parameters.reset_width_s,
-                                      folder / "noise_pump_supply", "lock")
-        jobs = [pool.submit(lock_point_noise, vdd, parameters, tuple(point), folder / f"noise_{name}")
-                for point, name in zip(lock_points, names)]
-        pump = pump_job.result()
+                                      folder / "noise_pump_supply", "lock", fastest_trim)
+        jobs = {place: pool.submit(lock_point_noise, vdd, parameters, place, folder / f"noise_{name}")
+                for place, name in places.items()}
+        pumps = {trim: job.result() for trim, job in pump_jobs.items()}
         shifter, driver = path_job.result()
         delays = {"shifter": shifter, "driver": driver, **feedback_job.result(), "pump": pump_supply_job.result()}
         edges = edge_job.result()
-        measured = [job.result() for job in jobs]
+        measured = {place: job.result() for place, job in jobs.items()}
 
     rows = []
-    for point, (ring, supply, rejection) in zip(lock_points, measured):
-        n, band, v_reg, kvco = point
+    for point in points:
+        n, band, v_reg, kvco, trim = point
+        ring, supply, rejection = measured[point[:4]]
+        own = parameters if trim is None else model.trimmed(parameters, currents, trim)
+        pump = pumps[spice.TRIM_NOMINAL if trim is None else trim]
         f_out = n * parameters.f_ref
-        loop_gain = model.open_loop_gain(SWEEP_HZ, parameters, kvco, n)
-        combined = shaped(SWEEP_HZ, loop_gain, kvco, n, parameters.icp_lock, vco={"ring": ring["density"]},
+        loop_gain = model.open_loop_gain(SWEEP_HZ, own, kvco, n)
+        combined = shaped(SWEEP_HZ, loop_gain, kvco, n, own.icp_lock, vco={"ring": ring["density"]},
                           supply=supply, pump=pump)
         combined.update(edge_densities(SWEEP_HZ, loop_gain, n, parameters.f_ref, edges))
         missing = set(SOURCES) - set(combined)
@@ -1151,8 +1178,8 @@ def figures(vdd, parameters, lock_points, folder):
         total = sum(combined.values())
         paths = supply_paths(SWEEP_HZ, rejection, loop_gain, kvco, f_out, delays)
         rows.append({
-            "n": n, "band": band, "v_reg": v_reg, "kvco": kvco, "f_out": f_out, "loop_gain": loop_gain, "ring": ring,
-            "densities": combined,
+            "n": n, "band": band, "trim": trim, "v_reg": v_reg, "kvco": kvco, "f_out": f_out, "loop_gain": loop_gain,
+            "icp": own.icp_lock, "ring": ring, "densities": combined,
             "total": total, "jitter": jitter_ps(SWEEP_HZ, total, f_out),
             "sources": {name: jitter_ps(SWEEP_HZ, density, f_out) for name, density in combined.items()},
             "supply_pp": supply_jitter(SWEEP_HZ, paths, f_out),
@@ -1167,6 +1194,8 @@ def figures(vdd, parameters, lock_points, folder):
         "noise_worst_n": worst["n"],
         "noise_worst_band": worst["band"],
     }
+    if worst["trim"] is not None:
+        result["noise_worst_trim"] = worst["trim"]
     for name in SOURCES:
         result[f"jitter_{name}_ps"] = worst["sources"][name]
     ring = worst["ring"]
@@ -1175,7 +1204,7 @@ def figures(vdd, parameters, lock_points, folder):
     for node, own in ring["nodes"].items():
         result[f"isf_gamma_rms_{node}"] = own["gamma_rms"]
         result[f"isf_gamma_dc_{node}"] = own["gamma_dc"]
-        alone = shaped(SWEEP_HZ, worst["loop_gain"], worst["kvco"], worst["n"], parameters.icp_lock,
+        alone = shaped(SWEEP_HZ, worst["loop_gain"], worst["kvco"], worst["n"], worst["icp"],
                        vco={node: own["density"]})
         result[f"jitter_ring_{node}_ps"] = jitter_ps(SWEEP_HZ, alone[node], worst["f_out"])
     for name, variance in edges.items():

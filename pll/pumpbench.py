@@ -264,21 +264,23 @@ def figures(vectors, vdd, v_reg_start, shifts=None):
 
 
 def lock_point(corner_name):
-    """Band and V_REG of the 560 MHz lock point from the corner's committed band table, in the band the
-    search keeps over most FB phases; the pump sees the band only through the ring's load, so a near
-    tie does not earn a second set of samples."""
+    """Band, V_REG and pump trim of the 560 MHz lock point from the corner's committed band table, in the
+    band and at the trim that the search sets over most FB phases; the pump sees the band only through
+    the ring's load, so a near tie does not earn a second set of samples."""
     from pll import bandtable, model
 
     table = bandtable.read(bandtable.path(corner_name))
-    band, v_reg, _ = model.lock_point(model.LoopParameters.nominal(table), table, N_LOCK)
-    return band, v_reg
+    parameters = model.LoopParameters.nominal(table)
+    band, v_reg, _ = model.lock_point(parameters, table, N_LOCK)
+    trim = model.usual_trim(table.f_hz[:, 1], N_LOCK * parameters.f_ref, band)
+    return band, v_reg, trim
 
 
 def run(folder=None):
     corner = spice.corner()
-    band, v_reg = lock_point(corner["name"])
-    vectors = spice.run("pump", deck(band, v_reg, corner["vdd"]), folder, includes=INCLUDES)
-    result = {"band": band, "vreg_target_v": v_reg}
+    band, v_reg, trim = lock_point(corner["name"])
+    vectors = spice.run("pump", deck(band, v_reg, corner["vdd"], trim=trim), folder, includes=INCLUDES)
+    result = {"band": band, "vreg_target_v": v_reg, "trim": trim}
     result.update(figures(vectors, corner["vdd"], v_reg))
     return result
 

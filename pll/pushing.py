@@ -268,6 +268,15 @@ def lock_points(corner_name):
     return points
 
 
+def lock_trim(corner_name, n, band):
+    """The pump trim that the search sets with band at N over most FB phases; the pump is off in this
+    bench, so the trim moves only the current that the dump buffer takes."""
+    from pll import bandtable, model
+
+    table = bandtable.read(bandtable.path(corner_name))
+    return model.usual_trim(table.f_hz[:, 1], n * F_REF, band)
+
+
 # bench
 
 def _level(name, high):
@@ -382,8 +391,10 @@ def run(folder=None):
         figures[f"kvco_vdd_over_f_n{point[0]}" + (f"_b{point[1]}" if other else "")] = gain_ratio(point, vdd)
     n, band, v_reg, _ = steepest(points, vdd)
     target = n * F_REF
+    trim = lock_trim(corner["name"], n, band)
     figures["n"] = n
     figures["band"] = band
+    figures["trim"] = trim
     figures["vreg_set_v"] = v_reg
 
     start, stop = window(ripple_hz)
@@ -393,12 +404,12 @@ def run(folder=None):
     # V_CP must start where the op-amp holds it (V_REF plus its offset), or the filter's
     # R2 C2 tail moves V_REG for the first microsecond; a short run without ripple finds it
     held = spice.run(f"pushing_n{n}_hold", deck(n, band, v_reg, vdd / 2, vdd, ripple_hz, HOLD_TIME[1], max_step,
-                                                 ripple=0.0), folder, includes=includes)
+                                                 ripple=0.0, trim=trim), folder, includes=includes)
     v_cp = measure.mean_difference(held["time"], held["v(xcore.vcp)"], 0.0, *HOLD_TIME)
     figures["vcp_set_v"] = v_cp
 
-    vectors = spice.run(f"pushing_n{n}", deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step), folder,
-                        includes=includes)
+    vectors = spice.run(f"pushing_n{n}", deck(n, band, v_reg, v_cp, vdd, ripple_hz, stop, max_step, trim=trim),
+                        folder, includes=includes)
     point = measure_point(vectors, n, vdd, ripple_hz, start, stop)
     figures["vreg_v"] = point["v_reg"]
     figures["f_mhz"] = point["ring"]["f_hz"] / 1e6

@@ -64,11 +64,10 @@ def run(blocks_figures):
     from pll import loop, spice
 
     corner = spice.corner()
-    band, frequencies = loop.preset_band(blocks_figures)
-    parameters, table = loop.model_inputs(blocks_figures)
-    result = {"preset_band": band, "ripple_mv": AMPLITUDE * 1e3, "ripple_hz": FREQUENCY}
+    band, trim, _, parameters, table = loop.loop_inputs(blocks_figures)
+    result = {"preset_band": band, "trim": trim, "ripple_mv": AMPLITUDE * 1e3, "ripple_hz": FREQUENCY}
     settled, vectors, close, _ = loop.settling_run(corner, band, blocks_figures, parameters, table,
-                                                   ripple=(AMPLITUDE, FREQUENCY, START))
+                                                   ripple=(AMPLITUDE, FREQUENCY, START), trim=trim)
     result.update(settled)
     stop = settled["sim_us"] * 1e-6
     start = stop - WINDOW

@@ -484,3 +484,48 @@ def test_pulse_run_refuses_a_wrong_vref_at_its_start(tmp_path, monkeypatch, bott
     with pytest.raises(ValueError, match="V_REF starts the pulse run at .* within 45 mV") as failure:
         blocks.pulse_figures(1.8, figures, regulator=PRESET_REGULATOR, pfd=PFD, divider=DIVIDER)
     assert float(str(failure.value).split()[6]) == pytest.approx(v_ref, abs=2e-3)
+
+
+def printed_lock_figures(table):
+    from pll import model
+
+    figures = {f"f_mid_mhz_b{band}": table.f_hz[band, 1] / 1e6 for band in range(8)}
+    parameters = model.LoopParameters.nominal(table)
+    for n in model.DIVIDES:
+        for index, (band, v_reg, kvco) in enumerate(model.lock_points(parameters, table, n)):
+            suffix = "" if index == 0 else f"_b{band}"
+            figures[f"lock_band_n{n}" if index == 0 else f"lock_band_other_n{n}"] = band
+            figures[f"lock_vreg_v_n{n}{suffix}"] = v_reg
+            figures[f"kvco_mhz_per_v_n{n}{suffix}"] = kvco / 1e6
+    return figures
+
+
+def test_lock_settings_name_every_trim_of_every_kept_band():
+    from pll import bandtable, model
+
+    table = bandtable.read(bandtable.path("tt"))
+    settings = blocks.lock_settings(printed_lock_figures(table))
+    at_14 = [(band, trim) for n, band, _, _, trim in settings if n == 14]
+    # band 3 over most phases at T = 30, band 4 at T = 34
+    assert at_14 == [(3, 30), (4, 34)]
+    at_17 = [(band, trim) for n, band, _, _, trim in settings if n == 17]
+    assert at_17 == [(2, 31), (2, 32)]
+    for n in model.DIVIDES:
+        expected = set(model.trim_outcomes(table.f_hz[:, 1], n * model.F_REF))
+        assert {(band, trim) for m, band, _, _, trim in settings if m == n} == expected
+
+
+def test_lock_settings_refuse_a_band_the_search_never_keeps():
+    from pll import bandtable
+
+    figures = printed_lock_figures(bandtable.read(bandtable.path("tt")))
+    figures["lock_band_n18"] = 7
+    with pytest.raises(ValueError):
+        blocks.lock_settings(figures)
+
+
+def test_row_figures_name_band_and_trim():
+    rows = {(14, 3, 30): {"bandwidth_mhz": 1.5, "phase_margin_deg": 60.0},
+            (18, 2, None): {"bandwidth_mhz": 1.4, "phase_margin_deg": 61.0}}
+    assert blocks.row_figures(rows) == {"bandwidth_mhz_n14_b3_t30": 1.5, "phase_margin_deg_n14_b3_t30": 60.0,
+                                        "bandwidth_mhz_n18_b2": 1.4, "phase_margin_deg_n18_b2": 61.0}

@@ -574,3 +574,53 @@ def test_figures_need_lock_points_and_a_reset_width(tmp_path):
         noise.figures(1.8, parameters, [], tmp_path)
     with pytest.raises(ValueError):
         noise.figures(1.8, parameters, [(18, 2, 1.13, 1.4e9)], tmp_path)
+
+
+def stubbed_noise(monkeypatch, pump_calls):
+    """noise.figures' simulations replaced by flat spectra: ring, V_REG and edge noise the same at every
+    point, and pump current noise of 1e-22 A^2/Hz at every trim, recorded by trim."""
+    flat = numpy.ones(len(noise.SWEEP_HZ))
+
+    def lock_point_noise(vdd, parameters, place, folder):
+        ring = {"density": 1e-12 * flat, "nodes": {}, "current": 1e-3, "frequency": place[0] * 40e6}
+        return ring, {"opamp": 1e-18 * flat}, 1e-3 * flat.astype(complex)
+
+    def pump_noise(vdd, duty, folder, trim=32):
+        pump_calls.append(trim)
+        return {"pump": 1e-22 * flat}
+
+    edges = {name: 1e-26 for name in ("pfd", "divider", "shifter_rise", "shifter_fall", "driver_rise", "driver_fall")}
+    monkeypatch.setattr(noise, "lock_point_noise", lock_point_noise)
+    monkeypatch.setattr(noise, "pump_noise", pump_noise)
+    monkeypatch.setattr(noise, "edge_noise", lambda *args: edges)
+    monkeypatch.setattr(noise, "path_sensitivity", lambda *args: (1e-12, 1e-12))
+    monkeypatch.setattr(noise, "feedback_sensitivity", lambda *args: {"divider": 1e-12, "pfd": 1e-12})
+    monkeypatch.setattr(noise, "pump_sensitivity", lambda *args: 1e-12)
+    monkeypatch.setattr(noise, "write_curves", lambda *args: None)
+    monkeypatch.setattr(noise, "SOURCES", ("ring", "opamp", "pump", "pfd", "divider", "shifter", "driver"))
+
+
+def test_figures_take_each_trims_current_and_pump_noise(monkeypatch, tmp_path):
+    parameters = model.LoopParameters(
+        f_ref=40e6, icp_up=40e-6, icp_dn=40e-6, r1=2e3, c1=4e-12, r2=2e3, c2=200e-12, opamp_gain=660.0,
+        opamp_pole1_hz=77e3, opamp_pole2_hz=60e6, reset_width_s=250e-12, tau_preset_s=1.8e-6, vdd=1.8,
+        v_ref=0.9, v_low=0.846, v_mid=1.17, v_high=1.44, v_reg_max=1.55)
+    currents = {trim: (40e-6 * trim / 32, 40e-6 * trim / 32) for trim in range(16, 48)}
+    points = [(14, 3, 1.13, 1.4e9, 30), (14, 3, 1.13, 1.4e9, 31), (14, 4, 1.2, 1.3e9, 34), (18, 2, 1.17, 1.4e9, 33)]
+    calls = []
+    stubbed_noise(monkeypatch, calls)
+    result = noise.figures(1.8, parameters, points, tmp_path, currents)
+    assert sorted(calls) == [30, 31, 33, 34]
+    for name in ("n14", "n14_b3_t31", "n14_b4", "n18"):
+        assert f"random_jitter_{name}_ps" in result
+
+    # a larger pump current lowers the pump's share, as (2 pi N / I_CP)^2 says
+    assert result["random_jitter_n14_b3_t31_ps"] != result["random_jitter_n14_ps"]
+    low = noise.figures(1.8, parameters, [(14, 3, 1.13, 1.4e9, 16)], tmp_path, currents)
+    high = noise.figures(1.8, parameters, [(14, 3, 1.13, 1.4e9, 47)], tmp_path, currents)
+    assert high["jitter_pump_ps"] < low["jitter_pump_ps"]
+    assert high["noise_worst_trim"] == 47
+
+    # a trim without a measured current fails
+    with pytest.raises(ValueError):
+        noise.figures(1.8, parameters, [(14, 3, 1.13, 1.4e9, 30)], tmp_path, {32: (40e-6, 40e-6)})

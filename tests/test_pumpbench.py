@@ -252,5 +252,7 @@ def test_lock_point_from_committed_table():
     from pll import bandtable
 
     table = bandtable.read(bandtable.path("tt"))
-    band, v_reg = pumpbench.lock_point("tt")
+    band, v_reg, trim = pumpbench.lock_point("tt")
     assert table.frequency(band, v_reg) == pytest.approx(560e6, abs=0, rel=1e-6)
+    # band 3 counts 68.8 at V_MID, so the trim is round(8 x 256 / 68 or 69) = 30
+    assert (band, trim) == (3, 30)
