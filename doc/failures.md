@@ -65,6 +65,7 @@ was not kept.
 | QB dipped to 0.71 V at ss_hot with D held low across an edge | equal stacks in the middle and output stages | middle stack widened to 1.5 µm, output stack narrowed (dip now to 1.13 V) |
 | PFD reset pulse 875 ps at ss_hot | reset taken from the buffered outputs through five gates, and a minimum reset PMOS | reset from the flop outputs through one AOI21 and a driver, with a foot NMOS in the output stack (323 ps) |
 | UP 7 ps wider than DN for equal leads and lags at ss_hot | a single NMOS stack in the reset gate | stack repeated in mirrored order (below 0.1 ps) |
+| spe_mismatch rose from 17.63 to 18.87 ps (tt, sample 6) with the PFD's flops and first output stages at twice the width | the wider devices cut the PFD's part of the error from 9.7 to 3.7 ps RMS, but samples 6 and 10 are set by the offset of the pump's dump buffer, which the PFD's part had partly cancelled | not kept (attempt 4 of doc/attempts/spe_mismatch.md) |
 | divider testbench had not finished after ten minutes | five dividers simulated at once for 230 ns | one divider, moduli changed by alter, 20 ps step |
 
 ## Loop bring-up

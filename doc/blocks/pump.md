@@ -212,7 +212,7 @@ The timing part still dominates the spread. Its largest single term is the PFD's
 
 The draws of a sample are made over the whole netlist in order, so a change in any cell can give a sample new values. The input of the dump buffer moved to another net and no device was added, so every sample kept its draws, and the V_CP offsets of the two runs agree to 0.001 mV.
 
-The enable of DR22 added eleven devices to the op-amp, and the guard rings of DR21 re-extracted the oscillator, so in the clean-clone CI run of 47bcc06 every sample is a new draw and the samples cannot be compared one by one with the run of d293831. There spe_mismatch is missed in samples 6 and 10 (17.63 and 15.12 ps, against 16.55 and 15.65 ps in samples 1 and 9 before), with timing parts of 14.39 and -18.02 ps, the PFD's width difference under mismatch. vcp_offset_pump is at most 7.23 mV (sample 3) and pump_mismatch at most 2.69 % (sample 8), both met. The lock point at tt stays band 3, now at 1.131 V.
+The enable of DR22 added eleven devices to the op-amp, and the guard rings of DR21 re-extracted the oscillator, so in the clean-clone CI run of 47bcc06 every sample is a new draw and the samples cannot be compared one by one with the run of d293831. There spe_mismatch is missed in samples 6 and 10 (17.63 and 15.12 ps, against 16.55 and 15.65 ps in samples 1 and 9 before), with timing parts of 14.39 and -18.02 ps. Reruns of those two samples with the threshold shifts of some devices set to zero put 10.1 and -15.0 ps of the error on the dump buffer's input stage (XMN17, XMN18, XMP12 and XMP13) and only 1.2 and 3.4 ps on the PFD (doc/attempts/spe_mismatch.md, attempt 4). vcp_offset_pump is at most 7.23 mV (sample 3) and pump_mismatch at most 2.69 % (sample 8), both met. The lock point at tt stays band 3, now at 1.131 V.
 
 ### In the loop
 
@@ -262,10 +262,10 @@ The pump-and-regulator bench:
 
 I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore spans 29.6 to 49.3 µA between the corners and crossings of the block testbench runs (build/cp_*) while the ratio to IREF stays within 4.0 ± 0.03. The loop must read I_CP per corner rather than take 40 µA.
 
-spe_mismatch is missed in two samples of ten (16.73 ps in sample 1, 15.79 ps in sample 9, build/pump_tt). The dump node at V_REF adds -1.00 ps per mV of the op-amp's offset to each sample, so a lower op-amp offset would now lower the error too. What remains besides is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q.
+spe_mismatch is missed in two samples of ten (16.73 ps in sample 1, 15.79 ps in sample 9, build/pump_tt). The dump node at V_REF adds -1.00 ps per mV of the op-amp's offset to each sample, so a lower op-amp offset would now lower the error too. What remains besides is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q. In the later draws of the run of 47bcc06 the PFD's part is 9.7 ps RMS over the ten samples, and a PFD with its flops and first output stages at twice the width brings it to 3.7 ps, but the two samples that miss are set by the dump buffer's offset (attempt 4 of doc/attempts/spe_mismatch.md).
 
 The ring runs up to 2.4 % off 560 MHz (573.7 MHz in sample 6 of build/pump_tt) in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
 
 The supply current reaches 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/cp_ff_hot). It stays under 175 µA at the three locked corners.
 
-The dump node's offset from V_REF is held to 10 mV at the corners only. Under mismatch the buffer's random offset took it to 10.9 mV in one of ten samples of the chargepump deck's operating points (seed 8, build/dumpmc). The pump bench's samples already carry that offset in their static phase error, as they did with the buffer on V_CP, but a dump-offset row with samples would miss there. A larger input pair and load mirror would lower it, at the cost of the output stage's gate load, and have not been tried.
+The dump node's offset from V_REF is held to 10 mV at the corners only. Under mismatch the buffer's random offset took it to 10.9 mV in one of ten samples of the chargepump deck's operating points (seed 8, build/dumpmc). The pump bench's samples already carry that offset in their static phase error, as they did with the buffer on V_CP, but a dump-offset row with samples would miss there. A larger input pair and load mirror would lower it, at the cost of the output stage's gate load, and have not been tried. The same offset now sets most of the static phase error in the two pump-bench samples that miss spe_mismatch.
