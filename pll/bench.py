@@ -36,9 +36,10 @@ def main(arguments):
         print(f"cpu_s = {cpu_seconds():.1f}")
         return 0
 
-    # the loop and ripple benches take only the small-signal figures that the loop deck needs
+    # the loop and ripple benches take only the small-signal figures that the loop deck needs, and the
+    # loop bench the area run of the model's large-signal path besides
     try:
-        figures = blocks.measure_all(loop=arguments[0] in ("loop", "ripple"))
+        figures = blocks.measure_all(loop=arguments[0] in ("loop", "ripple"), areas=arguments[0] == "loop")
     except blocks.BlockFailure as failure:
         show(failure.figures)
         for line in failure.failures:

@@ -27,6 +27,12 @@ DIVIDER = "spice/divider.spice"
 PULSE_CLOSE = 60e-9
 PULSE_MAX_STEP = 28e-12
 PULSE_VREF_TOLERANCE = 0.025
+AREA_WIDTHS_S = (0.5e-9, 1e-9, 2e-9, 4e-9, 8e-9)
+AREA_CLOSE = 60e-9
+AREA_DELAY = 1e-9
+AREA_SETTLE = 6
+AREA_QUIET = 2
+AREA_SHIFTS = 64
 
 
 def _cpu():
@@ -676,6 +682,206 @@ def pulse_figures(vdd, figures, folder=None, regulator=REGULATOR, pfd=PFD, divid
     return found
 
 
+def area_name(side, width):
+    return f"vcp_area_mv_ns_{side}_{width * 1e12:.0f}ps"
+
+
+def area_sequence(widths=AREA_WIDTHS_S):
+    """FB minus REF of each reference period of the area run: AREA_SETTLE periods in phase, then one
+    period with FB late and AREA_QUIET in phase, and one with FB early and AREA_QUIET in phase, for each
+    width."""
+    sequence = [0.0] * AREA_SETTLE
+    for width in widths:
+        for sign in (1, -1):
+            sequence += [sign * width] + [0.0] * AREA_QUIET
+    return sequence
+
+
+def area_deck(vdd, band, offsets, reset_width):
+    """Bias, pump, regulator, filter and the ring in the band, wired and loaded as in pll_core, in the CAL
+    preset at V_MID until AREA_CLOSE. The pump's switches are then driven as the crossed PFD drives them,
+    one REF edge a period from AREA_DELAY after the close with FB offsets[k] after the k-th: a late FB
+    holds the sink on from REF and the source from FB, both until the reset width after the later edge."""
+    period = 1 / model.F_REF
+    edge = 100e-12
+    if not edge < reset_width < period / 10:
+        raise ValueError(f"reset width {reset_width!r} s is not between the 100 ps edges and a tenth of the period")
+    first = AREA_CLOSE + AREA_DELAY
+    stop = first + (len(offsets) - 0.5) * period
+    spans = {"sink": [], "source": []}
+    for index, offset in enumerate(offsets):
+        reference = first + index * period
+        feedback = reference + offset
+        end = max(reference, feedback) + reset_width
+        spans["sink"].append((reference, end))
+        spans["source"].append((feedback, end))
+
+    def wave(times, high, low):
+        points = [f"0 {low}"]
+        for rise, fall in times:
+            points += [f"{rise:.6e} {low}", f"{rise + edge:.6e} {high}", f"{fall:.6e} {high}", f"{fall + edge:.6e} {low}"]
+        rows = [" ".join(points[start:start + 8]) for start in range(0, len(points), 8)]
+        return ["pwl(" + rows[0], *(f"+ {row}" for row in rows[1:]), "+ )"]
+
+    code = [(band >> bit) & 1 for bit in range(3)]
+    lines = [
+        f"vsupply supply 0 {vdd}",
+        "rsupply supply vdd 0.1",
+        f"vhigh high 0 {vdd}",
+        "vlow low 0 0",
+        f"vcal cal_source 0 pwl(0 {vdd} {AREA_CLOSE:.6e} {vdd} {AREA_CLOSE + edge:.6e} 0)",
+        "rcal cal_source cal 1k",
+        "ren high en 1k",
+        "rfast low fast 1k",
+        "rp0 low p0 1k",
+        "rp1 low p1 1k",
+        *(f"rb{bit} {'high' if level else 'low'} b{bit} 1k" for bit, level in enumerate(code)),
+        "",
+        "* the pump's switch gates as the PFD's outputs drive them, through 50 ohm",
+    ]
+    for name, times in spans.items():
+        for suffix, high, low in (("", vdd, 0), ("_bar", 0, vdd)):
+            head, *rest = wave(times, high, low)
+            lines += [f"v{name}{suffix} {name}{suffix}_source 0 {head}", *rest,
+                      f"r{name}{suffix} {name}{suffix}_source {name}{suffix} 50"]
+    lines += [
+        "",
+        "xbias vdd 0 en fast vref iref ibuf bias",
+        "xpump vdd 0 source source_bar sink sink_bar iref ibuf vref vcp pump",
+        "xregulator vdd 0 vref vcp vreg cal p0 p1 en regulator",
+        "xfilter vcp vreg 0 loop_filter",
+        "xvco vdd vreg 0 en b0 b1 b2 clk vco",
+        "xdriver vdd 0 clk clk_out driver",
+        "cpad clk_out 0 1p",
+        "",
+        "* pll_core's wire estimates on the nets that this run holds",
+        "cwvref vref 0 10f",
+        "cwiref iref 0 8f",
+        "cwibuf ibuf 0 8f",
+        "cwvcp vcp 0 10f",
+        "cwvreg vreg 0 1p",
+        "cwclk clk 0 10f",
+        "",
+        "* a short pulse starts the ring at 1 ns, as in the loop deck",
+        ".nodeset v(xvco.n1)=0",
+        "ikick 0 xvco.n1 pulse(0 300u 1n 50p 50p 200p 1)",
+        f".nodeset v(vref)={vdd / 2} v(vcp)={vdd / 2} v(vreg)={MID_FRACTION * vdd}",
+        "",
+        ".options method=trap klu rshunt=1e12",
+        f".tran 20p {stop:.6e} 0 {PULSE_MAX_STEP:.3e}",
+        ".save v(vcp) v(vref) v(vreg)",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _averaged_integral(t, excursion, ring_period, period):
+    """integral(begin, end) of the excursion, averaged over AREA_SHIFTS positions of the window spread
+    over one ring period before it; with fixed, only the end moves."""
+    t, (excursion,) = measure._waveform(t, excursion)
+    if not (math.isfinite(ring_period) and 0 < ring_period < period):
+        raise ValueError(f"ring period {ring_period!r} s is not inside one reference period")
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum((excursion[1:] + excursion[:-1]) / 2 * numpy.diff(t))))
+    shifts = (numpy.arange(AREA_SHIFTS) + 0.5) / AREA_SHIFTS * ring_period
+
+    def integral(begin, end, fixed=False):
+        if begin - ring_period < t[0] or end > t[-1] * (1 + 1e-9):
+            raise ValueError(f"the window from {begin * 1e9:.1f} to {end * 1e9:.1f} ns lies outside the run")
+        starts = numpy.interp(begin if fixed else begin - shifts, t, cumulative)
+        return float(numpy.mean(numpy.interp(end - shifts, t, cumulative) - starts))
+
+    return integral
+
+
+def pulse_areas(t, excursion, offsets, first, ring_period, period=1 / model.F_REF):
+    """{offset: area} of V_CP - V_REF (V s) that each period out of phase leaves, REF edges from first:
+    the integral over the period centred on its REF edge and the AREA_QUIET after it, less the mean of
+    the period before, which is in phase as they are.
+
+    The free-running ring puts a ripple of a few millivolts on V_CP at its own frequency, and a window
+    that cuts it at an arbitrary phase leaves up to a millivolt nanosecond. Every integral is therefore
+    averaged over AREA_SHIFTS positions of its window spread over one ring period.
+    """
+    integral = _averaged_integral(t, excursion, ring_period, period)
+    offsets = list(offsets)
+    found = {}
+    for index, offset in enumerate(offsets):
+        if offset == 0:
+            continue
+        span = offsets[index - 1:index + AREA_QUIET + 1]
+        if index < 1 or len(span) < AREA_QUIET + 2 or any(span[:1] + span[2:]):
+            raise ValueError(f"the period at {offset * 1e9:+g} ns is not between periods in phase")
+        if offset in found:
+            raise ValueError(f"the offset {offset * 1e9:+g} ns appears twice")
+        begin = first + (index - 0.5) * period
+        end = begin + (AREA_QUIET + 1) * period
+        rest = integral(begin - period, begin) / period
+        found[offset] = integral(begin, end) - rest * (end - begin)
+    if not found:
+        raise ValueError("the area run holds no period out of phase")
+    return found
+
+
+def release_area(t, excursion, offsets, close, first, ring_period, period=1 / model.F_REF):
+    """Area of V_CP - V_REF (V s) that the fall of CAL at close leaves: the integral from close to the
+    last period in phase before the first period out of phase, less the mean of that last period. Its
+    start is not averaged over the ring's ripple, because V_CP sits on the preset tap before it, so the
+    window is half a ring period shorter on average."""
+    settle = next((index for index, offset in enumerate(offsets) if offset), 0)
+    if settle < 2 or not close < first:
+        raise ValueError(f"the area run holds {settle} periods in phase after the close, fewer than two")
+    integral = _averaged_integral(t, excursion, ring_period, period)
+    begin = first + (settle - 1.5) * period
+    rest = integral(begin, begin + period) / period
+    return integral(close, begin, fixed=True) - rest * (begin - ring_period / 2 - close)
+
+
+def area_figures(vdd, figures, folder=None, regulator=REGULATOR):
+    """Area of V_CP - V_REF that one comparison with FB late or early by each of AREA_WIDTHS_S leaves
+    beyond the comparisons in phase, and the area that the fall of CAL leaves, in the band that the
+    search keeps for 720 MHz at V_MID. The linear forward path holds V_CP at V_REF but for
+    (V_MID - V_REG) / A0, so V_REG carries these areas beyond the model's linear filter."""
+    target = max(model.DIVIDES) * model.F_REF
+    try:
+        frequencies = [float(figures[f"f_mid_mhz_b{band}"]) * 1e6 for band in range(BANDS)]
+        reset_width = float(figures["pfd_reset_ps"]) * 1e-12
+    except KeyError as missing:
+        raise ValueError(f"the area run needs the figure {missing.args[0]}") from None
+    band = int(model.kept_bands(frequencies, target)[0])
+    offsets = area_sequence()
+    first = AREA_CLOSE + AREA_DELAY
+    period = 1 / model.F_REF
+    vectors = spice.run("area", area_deck(vdd, band, offsets, reset_width), folder, includes=[regulator])
+    t = vectors["time"]
+    stop = first + (len(offsets) - 0.5) * period
+    if t[-1] < stop * (1 - 1e-9):
+        raise RuntimeError(f"the area run ended at {t[-1] * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
+    v_ref = float(vectors["v(vref)"][0])
+    if not abs(v_ref / vdd - 0.5) < PULSE_VREF_TOLERANCE:
+        raise ValueError(f"V_REF starts the area run at {v_ref:.4f} V, not {vdd / 2:.3f} V within "
+                         f"{PULSE_VREF_TOLERANCE * vdd * 1e3:.0f} mV; the operating point failed")
+    excursion = vectors["v(vcp)"] - vectors["v(vref)"]
+    areas = pulse_areas(t, excursion, offsets, first, 1 / frequencies[band])
+    found = {"area_band": band,
+             "vcp_area_mv_ns_release": release_area(t, excursion, offsets, AREA_CLOSE, first, 1 / frequencies[band]) * 1e12}
+    for offset, area in areas.items():
+        found[area_name("late" if offset > 0 else "early", abs(offset))] = area * 1e12
+    return found
+
+
+def area_tables(figures, widths=AREA_WIDTHS_S):
+    """The LoopParameters fields of the area run's figures."""
+    if "vcp_area_mv_ns_release" not in figures:
+        raise ValueError("blocks figures lack vcp_area_mv_ns_release")
+    tables = {"vcp_area_widths_s": tuple(widths), "vcp_area_release_vs": float(figures["vcp_area_mv_ns_release"]) * 1e-12}
+    for side in ("late", "early"):
+        names = [area_name(side, width) for width in widths]
+        absent = [name for name in names if name not in figures]
+        if absent:
+            raise ValueError(f"blocks figures lack {', '.join(absent)}")
+        tables[f"vcp_area_{side}_vs"] = tuple(float(figures[name]) * 1e-12 for name in names)
+    return tables
+
+
 def model_figures(figures, folder=None):
     """Lock points and the loop model's figures over N = 14 to 18."""
     vdd = figures["vdd_v"]
@@ -729,10 +935,11 @@ def noise_figures(figures, folder=None):
     return noise.figures(figures["vdd_v"], parameters, points, folder)
 
 
-def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None, loop=False):
+def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None, loop=False, areas=False):
     """Every block figure at the current corner, then the loop model's figures from them; raises
-    BlockFailure naming each block that failed. With loop, only the small-signal figures that the
-    loop bench's model takes: no pulse trains, lock points, model figures or noise."""
+    BlockFailure naming each block that failed. With loop, only the small-signal figures that the loop
+    bench's model takes, and with areas also the area run of its large-signal path: no pulse trains,
+    lock points, model figures or noise."""
     vdd = spice.corner()["vdd"]
     regulator = regulator or REGULATOR
     figures, failures = {}, []
@@ -757,6 +964,10 @@ def measure_all(folder=None, regulator=None, noise=True, pfd=None, divider=None,
     if failures:
         raise BlockFailure(figures, failures)
     if loop:
+        if areas:
+            attempt("area", area_figures, vdd, dict(figures), folder, regulator)
+        if failures:
+            raise BlockFailure(figures, failures)
         return figures
     attempt("pulse", pulse_figures, vdd, dict(figures), folder, regulator, pfd or PFD, divider or DIVIDER)
     if failures:

@@ -2,6 +2,7 @@ import math
 import os
 import resource
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy
@@ -308,6 +309,16 @@ def model_inputs(blocks_figures):
     return parameters, table
 
 
+def large_signal(parameters, blocks_figures, band):
+    """The loop parameters with the area run's figures, for the comparison over the acquisition; the
+    area run must have used the loop's band."""
+    from pll import blocks
+
+    if blocks_figures.get("area_band") != band:
+        raise ValueError(f"the area run used band {blocks_figures.get('area_band')}, not the loop's band {band}")
+    return replace(parameters, **blocks.area_tables(blocks_figures))
+
+
 def moved(table, offset):
     """The band table with its levels moved by offset volts."""
     from pll import bandtable
@@ -495,8 +506,12 @@ def settling_run(corner, band, blocks_figures, parameters, table, behavioural=No
         result["phase_error_initial_ps"] = float(trajectory[0]) * 1e12
         result["phase_error_peak_ns"] = float(trajectory[numpy.argmax(numpy.abs(trajectory))]) * 1e9
         result["cycle_slips"] = slips
-        result["model_error_acquisition_pct"] = model_agreement(parameters, table, band, trajectory,
-                                                                result["vreg_close_v"], slips)
+        result["model_error_acquisition_linear_pct"] = model_agreement(parameters, table, band, trajectory,
+                                                                       result["vreg_close_v"], slips)
+        if not ripple:
+            result["model_error_acquisition_pct"] = model_agreement(large_signal(parameters, blocks_figures, band),
+                                                                    table, band, trajectory, result["vreg_close_v"],
+                                                                    slips)
     except (RuntimeError, ValueError) as error:
         print(f"loop failed: model agreement on the acquisition: {error}", file=sys.stderr)
     if step:

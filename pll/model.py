@@ -21,6 +21,7 @@ PULSE_QUIET = 3
 PULSE_TRAIN = 6
 PULSE_SKIP = 3
 PULSE_TABLES = ("pulse_offsets_s", "pulse_rp_late_ohm", "pulse_rp_early_ohm")
+AREA_TABLES = ("vcp_area_widths_s", "vcp_area_late_vs", "vcp_area_early_vs")
 
 
 @dataclass(frozen=True)
@@ -33,6 +34,12 @@ class LoopParameters:
     pulse_rp_late_ohm and pulse_rp_early_ohm hold the proportional resistance that the blocks bench
     measures on trains of pump pulses with FB late or early by each of pulse_offsets_s (see
     pulse_resistances). They are left empty where only the small-signal figures are known.
+
+    vcp_area_late_vs and vcp_area_early_vs hold the area of V_CP - V_REF (V s) that one comparison
+    leaves with FB late or early by each of vcp_area_widths_s, and vcp_area_release_vs the area that
+    the fall of CAL leaves, which the loop bench's area run measures (blocks.area_figures). The linear
+    forward path leaves none, so V_REG carries them on top of the linear filter. The pulse tables and
+    the area tables describe the same departure, so at most one kind is given.
     """
 
     f_ref: float
@@ -56,6 +63,10 @@ class LoopParameters:
     pulse_offsets_s: tuple = ()
     pulse_rp_late_ohm: tuple = ()
     pulse_rp_early_ohm: tuple = ()
+    vcp_area_widths_s: tuple = ()
+    vcp_area_late_vs: tuple = ()
+    vcp_area_early_vs: tuple = ()
+    vcp_area_release_vs: float = 0.0
 
     def __post_init__(self):
         tables = [getattr(self, name) for name in PULSE_TABLES]
@@ -66,8 +77,9 @@ class LoopParameters:
                 raise ValueError(f"{name} = {table!r} holds a value that is not a positive number")
         if list(tables[0]) != sorted(set(tables[0])):
             raise ValueError("the pulse offsets do not rise")
+        self._check_areas()
         for field in fields(self):
-            if field.name in PULSE_TABLES:
+            if field.name in PULSE_TABLES + AREA_TABLES + ("vcp_area_release_vs",):
                 continue
             value = getattr(self, field.name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -84,6 +96,29 @@ class LoopParameters:
             raise ValueError("V_LOW, V_MID, V_HIGH and the dropout ceiling are not in order below VDD")
         if not 0 < self.v_ref < self.vdd:
             raise ValueError(f"V_REF {self.v_ref} V is not inside the supply")
+
+    def _check_areas(self):
+        tables = [getattr(self, name) for name in AREA_TABLES]
+        if not all(isinstance(table, tuple) and len(table) == len(tables[0]) for table in tables):
+            raise ValueError("the area widths and both areas must be tuples of one length")
+        for name, table in zip(AREA_TABLES, tables):
+            if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in table):
+                raise ValueError(f"{name} = {table!r} holds a value that is not a finite number")
+        widths, late, early = tables
+        if not all(value > 0 for value in widths) or list(widths) != sorted(set(widths)):
+            raise ValueError(f"the area widths {widths!r} are not positive and rising")
+        if widths and widths[-1] >= 1 / self.f_ref:
+            raise ValueError(f"an area width of {widths[-1]} s reaches a reference period")
+
+        release = self.vcp_area_release_vs
+        if not isinstance(release, (int, float)) or not math.isfinite(release):
+            raise ValueError(f"vcp_area_release_vs = {release!r} is not a finite number")
+
+        # no pulse can shift V_CP by more than the supply for a whole period
+        if any(abs(area) >= self.vdd / self.f_ref for area in late + early + (release,)):
+            raise ValueError("an area of V_CP - V_REF exceeds VDD times the reference period")
+        if (widths or release) and self.pulse_offsets_s:
+            raise ValueError("the pulse tables and the area tables describe the same departure; give one")
 
     @property
     def period(self):
@@ -139,8 +174,9 @@ def parameters_from_blocks(figures, pulse=True):
 
 
 def small_signal(parameters):
-    """The same parameters without the pulse figures, so that the model runs on its linear filter alone."""
-    return replace(parameters, **{name: () for name in PULSE_TABLES})
+    """The same parameters without the pulse or area figures, so that the model runs on its linear filter
+    alone."""
+    return replace(parameters, vcp_area_release_vs=0.0, **{name: () for name in PULSE_TABLES + AREA_TABLES})
 
 
 def pulse_name(prefix, side, offset):
@@ -591,6 +627,10 @@ class SampledLoop:
         self._curves = [numpy.polyfit(table.levels, table.f_hz[band], 2) for band in range(BANDS)]
         self._reach = (BELOW * table.v_low, ABOVE * table.v_high)
         self._excess = pulse_excess(parameters)
+        self._areas = None
+        if parameters.vcp_area_widths_s:
+            self._areas = tuple(numpy.array((0.0,) + getattr(parameters, name)) for name in AREA_TABLES)
+        self._release = 0.0
         self.band = None
 
     def _frequency(self, band, v_reg):
@@ -613,6 +653,13 @@ class SampledLoop:
         if bounded != v_reg:
             self.x = self.filter.held(self.x, bounded)
         self.v_reg = bounded
+
+    def release(self):
+        """CAL falls: the filter holds V_REG with V_CP at V_REF, and the release's area waits for the
+        next comparison."""
+        self.x = self.filter.equilibrium(self.v_reg)
+        self.cal = False
+        self._release = self.parameters.vcp_area_release_vs
 
     def _pump_current(self):
         p = self.parameters
@@ -707,12 +754,36 @@ class SampledLoop:
         charge = (p.icp_dn if error > 0 else p.icp_up) * error
         self.cycles += self._frequency(self.band, self.v_reg)[1] * excess * charge
 
+    def _area_kick(self, error):
+        """Ring cycles that the area of V_CP - V_REF, which one comparison of this error leaves, adds
+        through V_REG: K_VCO A(error). A is interpolated on |error| between the area run's widths and held
+        beyond the last. Below the first width it falls as the square of the error, as the rectified
+        part of a smooth response does, to none at zero error, where the small-signal figures hold. The
+        first comparison after CAL falls also takes the area that the release leaves, which builds up
+        over the periods after it."""
+        if self.band is None:
+            return
+        gain = self._frequency(self.band, self.v_reg)[1]
+        self.cycles += gain * self._release
+        self._release = 0.0
+        if self._areas is None:
+            return
+        widths, late, early = self._areas
+        areas = late if error > 0 else early
+        width = abs(error)
+        if width < widths[1]:
+            area = areas[1] * (width / widths[1]) ** 2
+        else:
+            area = numpy.interp(width, widths, areas)
+        self.cycles += gain * area
+
     def _reference_edge(self, now):
         if self.reset_end is not None:
             return
         if self.dn:
             self.errors.append(self.dn_since - now)
             self._pulse_kick(self.errors[-1])
+            self._area_kick(self.errors[-1])
             self.up = True
             self.reset_end = now + self.parameters.reset_width_s
         elif not self.up:
@@ -725,6 +796,7 @@ class SampledLoop:
         if self.up:
             self.errors.append(now - self.up_since)
             self._pulse_kick(self.errors[-1])
+            self._area_kick(self.errors[-1])
             self.dn = True
             self.reset_end = now + self.parameters.reset_width_s
         elif not self.dn:
@@ -767,8 +839,7 @@ class SampledLoop:
             return self._advance_preset(period, band, n, target)
 
         if self.cal:
-            self.x = self.filter.equilibrium(self.v_reg)
-            self.cal = False
+            self.release()
 
         if not pump_en:
             self._clear_pfd()
@@ -803,8 +874,7 @@ def _closed_loop(parameters, table, n, band, v_reg0, phase_error0_s):
     if abs(phase_error0_s) >= parameters.period / 2:
         raise ValueError("the initial phase error must lie within half a reference period")
     loop = SampledLoop(parameters, table, v_reg=v_reg0)
-    loop.x = loop.filter.equilibrium(v_reg0)
-    loop.cal = False
+    loop.release()
     frequency = loop._frequency(band, v_reg0)[0]
     if frequency <= 0:
         raise ValueError(f"V_REG {v_reg0} V is below the table's reach")

@@ -388,3 +388,147 @@ def test_pulse_run_refuses_a_wrong_vref_at_its_start(tmp_path, monkeypatch, bott
     with pytest.raises(ValueError, match="V_REF starts the pulse run at .* within 45 mV") as failure:
         blocks.pulse_figures(1.8, figures, regulator=PRESET_REGULATOR, pfd=PFD, divider=DIVIDER)
     assert float(str(failure.value).split()[6]) == pytest.approx(v_ref, abs=2e-3)
+
+
+# area run
+
+def switch_edges(deck, name):
+    """(rise, fall) times of one switch gate's PWL in a deck."""
+    lines = deck.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith(f"v{name} "))
+    words = lines[start].split("pwl(", 1)[1].split()
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        words += line.lstrip("+").replace(")", " ").split()
+    times, levels = [float(word) for word in words[0::2]], [float(word) for word in words[1::2]]
+    rises = [times[index - 1] for index in range(1, len(times)) if levels[index] > levels[index - 1]]
+    falls = [times[index - 1] for index in range(1, len(times)) if levels[index] < levels[index - 1]]
+    return rises, falls
+
+
+def test_area_sequence_keeps_each_pulse_between_periods_in_phase():
+    sequence = blocks.area_sequence((1e-9, 3e-9))
+    settle, quiet = blocks.AREA_SETTLE, blocks.AREA_QUIET
+    assert sequence == [0.0] * settle + [1e-9] + [0.0] * quiet + [-1e-9] + [0.0] * quiet + [3e-9] + [0.0] * quiet \
+        + [-3e-9] + [0.0] * quiet
+
+
+def test_area_deck_drives_the_switches_as_the_pfd():
+    offsets, reset, first = [0.0, 2e-9, 0.0, -3e-9, 0.0], 0.2e-9, blocks.AREA_CLOSE + blocks.AREA_DELAY
+    deck = blocks.area_deck(1.8, 6, offsets, reset)
+    references = [first + index * 25e-9 for index in range(5)]
+    sink, source = switch_edges(deck, "sink"), switch_edges(deck, "source")
+
+    # REF sets the sink and FB the source, both clear the reset width after the later edge
+    assert sink[0] == pytest.approx(references, abs=1e-15)
+    assert source[0] == pytest.approx([edge + offset for edge, offset in zip(references, offsets)], abs=1e-15)
+    ends = [max(edge, edge + offset) + reset for edge, offset in zip(references, offsets)]
+    assert sink[1] == pytest.approx(ends, abs=1e-15) and source[1] == pytest.approx(ends, abs=1e-15)
+    assert switch_edges(deck, "sink_bar")[1] == pytest.approx(references, abs=1e-15)
+    assert "xpump vdd 0 source source_bar sink sink_bar iref ibuf vref vcp pump" in deck
+    assert "rb0 low b0 1k" in deck and "rb1 high b1 1k" in deck and "rb2 high b2 1k" in deck
+    with pytest.raises(ValueError, match="reset width"):
+        blocks.area_deck(1.8, 6, offsets, 50e-12)
+
+
+def area_excursion(offsets, first, areas, ring_period):
+    """V_CP - V_REF of an area run: -3 mV at rest, a 3 mV ripple at the ring's frequency, and after each
+    period out of phase a decay of 3 ns whose area is areas[offset]."""
+    t = numpy.arange(0.0, first + (len(offsets) - 0.5) * 25e-9 + 10e-12, 5e-12)
+    excursion = -3e-3 + 3e-3 * numpy.sin(2 * math.pi * t / ring_period + 0.4)
+    for index, offset in enumerate(offsets):
+        if offset:
+            start = first + index * 25e-9
+            after = t >= start
+            excursion[after] += areas[offset] / 3e-9 * numpy.exp(-(t[after] - start) / 3e-9)
+    return t, excursion
+
+
+def test_pulse_areas_of_known_decays():
+    offsets = blocks.area_sequence((0.5e-9, 2e-9))
+    areas = {0.5e-9: -8e-12, -0.5e-9: -14e-12, 2e-9: -45e-12, -2e-9: 30e-12}
+    first, ring = blocks.AREA_CLOSE + blocks.AREA_DELAY, 1 / 688.5e6
+    found = blocks.pulse_areas(*area_excursion(offsets, first, areas, ring), offsets, first, ring)
+    assert sorted(found) == sorted(areas)
+    for offset, area in areas.items():
+        assert found[offset] == pytest.approx(area, abs=0.1e-12)
+
+
+def test_pulse_areas_refuse_bad_runs():
+    offsets = blocks.area_sequence((1e-9,))
+    first, ring = blocks.AREA_CLOSE + blocks.AREA_DELAY, 1 / 688.5e6
+    t, excursion = area_excursion(offsets, first, {1e-9: -20e-12, -1e-9: -20e-12}, ring)
+    garbled = excursion.copy()
+    garbled[5000] = math.nan
+    with pytest.raises(ValueError, match="NaN"):
+        blocks.pulse_areas(t, garbled, offsets, first, ring)
+    with pytest.raises(ValueError, match="outside the run"):
+        blocks.pulse_areas(t[:-2000], excursion[:-2000], offsets, first, ring)
+    with pytest.raises(ValueError, match="between periods in phase"):
+        blocks.pulse_areas(t, excursion, [0.0, 1e-9, -1e-9, 0.0, 0.0], first, ring)
+    with pytest.raises(ValueError, match="appears twice"):
+        blocks.pulse_areas(t, excursion, [0.0, 1e-9, 0.0, 0.0, 1e-9, 0.0, 0.0], first, ring)
+    with pytest.raises(ValueError, match="no period out of phase"):
+        blocks.pulse_areas(t, excursion, [0.0] * 5, first, ring)
+    with pytest.raises(ValueError, match="ring period"):
+        blocks.pulse_areas(t, excursion, offsets, first, 30e-9)
+
+
+def test_release_area_of_a_known_decay():
+    offsets = blocks.area_sequence((1e-9,))
+    close, first, ring = blocks.AREA_CLOSE, blocks.AREA_CLOSE + blocks.AREA_DELAY, 1 / 688.5e6
+    t, excursion = area_excursion(offsets, first, {1e-9: -20e-12, -1e-9: -30e-12}, ring)
+
+    # V_CP sits 20 mV low on the preset tap, and after the close it decays by 10 ns to its rest
+    cal = t < close
+    excursion[cal] -= 20e-3
+    excursion[~cal] += 12e-3 * numpy.exp(-(t[~cal] - close) / 10e-9)
+    found = blocks.release_area(t, excursion, offsets, close, first, ring)
+
+    # the window's start is not averaged over the ripple, which leaves up to 3 mV Tr / 2 pi
+    assert found == pytest.approx(120e-12, abs=0.8e-12)
+    with pytest.raises(ValueError, match="fewer than two"):
+        blocks.release_area(t, excursion, [0.0, 1e-9] + offsets[2:], close, first, ring)
+    garbled = excursion.copy()
+    garbled[100] = math.inf
+    with pytest.raises(ValueError, match="infinity"):
+        blocks.release_area(t, garbled, offsets, close, first, ring)
+
+
+def test_area_tables_from_the_figures():
+    figures = {blocks.area_name(side, width): (-10.0 if side == "late" else 5.0) * (index + 1)
+               for index, width in enumerate(blocks.AREA_WIDTHS_S) for side in ("late", "early")}
+    assert blocks.area_name("late", 0.5e-9) == "vcp_area_mv_ns_late_500ps"
+    with pytest.raises(ValueError, match="vcp_area_mv_ns_release"):
+        blocks.area_tables(figures)
+    figures["vcp_area_mv_ns_release"] = 120.0
+    tables = blocks.area_tables(figures)
+    assert tables["vcp_area_release_vs"] == pytest.approx(120e-12, rel=1e-12)
+    assert tables["vcp_area_widths_s"] == blocks.AREA_WIDTHS_S
+    assert tables["vcp_area_late_vs"] == pytest.approx([-10e-12 * (index + 1) for index in range(5)], rel=1e-12)
+    assert tables["vcp_area_early_vs"] == pytest.approx([5e-12 * (index + 1) for index in range(5)], rel=1e-12)
+    del figures["vcp_area_mv_ns_early_2000ps"]
+    with pytest.raises(ValueError, match="vcp_area_mv_ns_early_2000ps"):
+        blocks.area_tables(figures)
+
+
+def test_area_run_on_the_stand_ins(figures, tmp_path, monkeypatch):
+    signoff_environment(monkeypatch, tmp_path, netlist=design_filter_netlist(tmp_path))
+    found = blocks.area_figures(1.8, figures, regulator=PRESET_REGULATOR)
+    assert found["area_band"] == figures["pulse_band"] == 3
+    names = [blocks.area_name(side, width) for width in blocks.AREA_WIDTHS_S for side in ("late", "early")]
+    assert sorted(name for name in found if name not in ("area_band", "vcp_area_mv_ns_release")) == sorted(names)
+    assert math.isfinite(found["vcp_area_mv_ns_release"])
+    assert all(math.isfinite(found[name]) for name in names)
+
+    # the stand-in regulator is linear and slower than the window, so each area follows the pulse's
+    # charge: V_CP sags after a late FB (the pump sinks) and rises after an early one
+    for side, sign in (("late", -1), ("early", 1)):
+        areas = [found[blocks.area_name(side, width)] for width in (2e-9, 4e-9, 8e-9)]
+        assert sign * areas[0] > 10
+        assert areas[1] / areas[0] == pytest.approx(2, rel=0.05)
+        assert areas[2] / areas[1] == pytest.approx(2, rel=0.05)
+    missing = {name: value for name, value in figures.items() if name != "pfd_reset_ps"}
+    with pytest.raises(ValueError, match="pfd_reset_ps"):
+        blocks.area_figures(1.8, missing, regulator=PRESET_REGULATOR)

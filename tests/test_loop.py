@@ -359,3 +359,21 @@ def test_step_agreement_known_answers():
         loop.step_agreement(parameters, table, band, response[:1])
     with pytest.raises(ValueError):
         loop.step_agreement(parameters, table, band, numpy.full(60, math.nan))
+
+
+def test_large_signal_takes_the_area_run_of_the_loops_band():
+    from pll import blocks, model
+    parameters = model.LoopParameters.nominal(ring_table())
+    figures = {blocks.area_name(side, width): (-20.0 if side == "late" else -35.0) * (index + 1)
+               for index, width in enumerate(blocks.AREA_WIDTHS_S) for side in ("late", "early")}
+    figures.update(area_band=5, vcp_area_mv_ns_release=150.0)
+    large = loop.large_signal(parameters, figures, 5)
+    assert large.vcp_area_release_vs == pytest.approx(150e-12)
+    assert large.vcp_area_widths_s == blocks.AREA_WIDTHS_S
+    assert large.vcp_area_late_vs[2] == pytest.approx(-60e-12) and large.vcp_area_early_vs[2] == pytest.approx(-105e-12)
+    assert model.small_signal(large) == parameters
+    with pytest.raises(ValueError, match="band 5, not the loop's band 4"):
+        loop.large_signal(parameters, figures, 4)
+    del figures["vcp_area_mv_ns_late_8000ps"]
+    with pytest.raises(ValueError, match="vcp_area_mv_ns_late_8000ps"):
+        loop.large_signal(parameters, figures, 5)

@@ -609,6 +609,94 @@ def test_bad_pulse_tables_fail(change):
         replace(model.LoopParameters.nominal(linear_table()), **tables)
 
 
+# areas of V_CP - V_REF
+
+AREAS = dict(vcp_area_widths_s=(0.5e-9, 1e-9, 4e-9), vcp_area_late_vs=(-10e-12, -30e-12, -80e-12),
+             vcp_area_early_vs=(-4e-12, -50e-12, -120e-12))
+
+
+@pytest.mark.parametrize("error, area", [(1e-9, -30e-12), (-1e-9, -50e-12), (2.5e-9, -55e-12), (-2.5e-9, -85e-12),
+                                         (9e-9, -80e-12), (-9e-9, -120e-12), (0.25e-9, -2.5e-12),
+                                         (-0.25e-9, -1e-12), (0.0, 0.0)])
+def test_area_kick_adds_the_measured_area(error, area):
+    table = linear_table()
+    parameters = replace(model.LoopParameters.nominal(table), **AREAS)
+    loop = model.SampledLoop(parameters, table, v_reg=1.15)
+    loop.band = 0
+    loop._area_kick(error)
+    assert loop.cycles == pytest.approx(table.gain(0, 1.15) * area, rel=1e-9, abs=1e-15)
+
+
+def test_area_kick_needs_the_band_and_the_tables():
+    table = linear_table()
+    loop = model.SampledLoop(replace(model.LoopParameters.nominal(table), **AREAS), table, v_reg=1.15)
+    loop._area_kick(2e-9)
+    assert loop.cycles == 0.0
+    plain = model.SampledLoop(model.LoopParameters.nominal(table), table, v_reg=1.15)
+    plain.band = 0
+    plain._area_kick(2e-9)
+    assert plain.cycles == 0.0
+
+
+def test_area_tables_move_only_the_trajectory():
+    table = linear_table()
+    plain = model.LoopParameters.nominal(table)
+    v_lock = table.voltage(0, 18 * 40e6)
+    start = dict(n=18, band=0, v_reg0=v_lock, phase_error0_s=3e-9, cycles=60)
+    areas = replace(plain, **AREAS)
+
+    # a negative area lowers V_REG, so the late FB is corrected more slowly
+    assert model.simulate(areas, table, **start)["phase_error_s"][1] > \
+        model.simulate(plain, table, **start)["phase_error_s"][1] + 20e-12
+    assert model.loop_margins(areas, 1.4e9, 18) == model.loop_margins(plain, 1.4e9, 18)
+    assert numpy.array_equal(model.simulate(model.small_signal(areas), table, **start)["phase_error_s"],
+                             model.simulate(plain, table, **start)["phase_error_s"])
+
+
+def test_release_area_goes_to_the_first_comparison():
+    table = linear_table()
+    plain = model.LoopParameters.nominal(table)
+    released = replace(plain, vcp_area_release_vs=60e-12)
+    v_lock = table.voltage(0, 18 * 40e6)
+    start = dict(n=18, band=0, v_reg0=v_lock, phase_error0_s=2e-9, cycles=4)
+    before = model.simulate(plain, table, **start)["phase_error_s"]
+    after = model.simulate(released, table, **start)["phase_error_s"]
+
+    # 60 pV s at the first comparison lets the ring count K A more cycles before the second FB edge
+    assert after[0] == before[0]
+    assert before[1] - after[1] == pytest.approx(table.gain(0, v_lock) * 60e-12 / (18 * 40e6), rel=0.02)
+    assert model.small_signal(released) == plain
+
+    # CAL's fall holds the area for the next comparison, once
+    loop = model.SampledLoop(released, table, v_reg=v_lock)
+    loop.reference_cycle(en=1, fast=0, cal=1, p0=0, p1=0, pump_en=0, band=0, n=18)
+    assert loop._release == 0.0
+    loop.reference_cycle(en=1, fast=0, cal=0, p0=0, p1=0, pump_en=0, band=0, n=18)
+    assert loop._release == 60e-12
+    loop.cycles = 0.0
+    loop._area_kick(1e-9)
+    assert loop.cycles == pytest.approx(table.gain(0, loop.v_reg) * 60e-12, rel=1e-9)
+    loop._area_kick(1e-9)
+    assert loop.cycles == pytest.approx(table.gain(0, loop.v_reg) * 60e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", [dict(vcp_area_widths_s=(1e-9, 4e-9)), dict(vcp_area_widths_s=(1e-9, 0.5e-9, 4e-9)),
+                                    dict(vcp_area_widths_s=(0.0, 1e-9, 4e-9)),
+                                    dict(vcp_area_widths_s=(0.5e-9, 1e-9, 30e-9)),
+                                    dict(vcp_area_late_vs=(-10e-12, float("nan"), -80e-12)),
+                                    dict(vcp_area_early_vs=[-4e-12, -50e-12, -120e-12]),
+                                    dict(vcp_area_late_vs=(-10e-12, -30e-12, -50e-9)),
+                                    dict(vcp_area_early_vs=(-4e-12, "-50e-12", -120e-12)),
+                                    dict(pulse_offsets_s=(1e-9,), pulse_rp_late_ohm=(1.0,), pulse_rp_early_ohm=(1.0,)),
+                                    dict(vcp_area_release_vs=float("nan")), dict(vcp_area_release_vs=80e-9),
+                                    dict(vcp_area_release_vs=None)])
+def test_bad_area_tables_fail(change):
+    tables = dict(AREAS)
+    tables.update(change)
+    with pytest.raises(ValueError):
+        replace(model.LoopParameters.nominal(linear_table()), **tables)
+
+
 def test_design_command(capsys):
     assert model.main(["design", "1350"]) == 0
     assert "phase_margin_deg" in capsys.readouterr().out

@@ -196,6 +196,12 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | the ring's offset in pll_core from the ring bench read 0.9 to 2.4 mV | the pulse runs of the blocks bench, loop1_CORNER | the same plate drift during the 1.4 µs pulse run and the CAL run | with the plates started at their level the CAL run reads 0.23 mV at tt and -0.12 mV at ss_hot, and the loop bench takes the offset from its own CAL run |
 | the regulator bench took 391 s of CPU at tt, three quarters of it for a 600 ns transient that feeds no row | reg_whole | the ring copy of the cal-release transient sat in the same deck as the preset and ac copies, so every transient evaluated every copy | the cal release is its own deck, regulator_release (90 and 37 s, reg_split and reg_release) |
 
+## Acquisition comparison (attempt 4)
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| the area run's first comparison, late by 0.5 ns, read -40.4 mV ns at ss_hot against -7.4 mV ns at 1 ns | area4_ss_hot (/work/runs/acq), three periods in phase after the close | the fall of CAL leaves V_CP above its rest for two to three periods, and the period before the first comparison, which gives the rest, still held 0.5 mV of it | six periods in phase after the close: -3.6 mV ns (area5_ss_hot) |
+| the release area read 1 % high (2.2 mV ns on a test decay of 120 mV ns) | tests/test_blocks.py, release area of a known decay | its window's start is fixed at the fall of CAL and only its end is averaged over the ring's ripple, so the window is half a ring period shorter on average, while the rest was taken over its full length | the rest is taken over the shorter length (`blocks.release_area`) |
 
 ## Frequency monitor (DR18)
 

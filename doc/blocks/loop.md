@@ -60,7 +60,7 @@ The swaps found these faults:
 
 The deck can also put a sinusoid on the supply source (`loop.deck`, ripple = amplitude, frequency and start), which the loop bench never does. The supply_ripple bench runs it with 20 mV at 1 MHz from 0.5 µs and no phase step, for the check of the model's supply jitter (doc/blocks/model.md).
 
-The bench measures only the block figures that its model needs (`blocks.measure_all(loop=True)`): the rings at V_MID and half a band step either side, the pump currents, the op-amp and filter ac, the presets and the PFD's reset width. The model runs on these small-signal figures alone.
+The bench measures only the block figures that its model needs (`blocks.measure_all(loop=True, areas=True)`): the rings at V_MID and half a band step either side, the pump currents, the op-amp and filter ac, the presets and the PFD's reset width, and the area run of the model's large-signal path (doc/blocks/measure.md). The run length and the phase-step comparison take the small-signal figures alone, and only the acquisition comparison takes the area run's figures as well.
 
 The length of the main run is a count of reference cycles, fixed before it starts. `model.settling_cycles` is given the loop parameters and the band table that this run's own blocks figures give, the band, V_REG at the close from the CAL run and the 2 ns phase error. It returns the cycle at which the model's last 40 cycles first meet the lock criterion. The run lasts that many cycles plus a 40-cycle window, over which lock is judged, and then the REF phase step and the model's settling time from it (below). No figure depends on CPU time. The ngspice time-out (3 hours, pll/spice.py) and the bench's 120 minutes only guard against a hung run.
 
@@ -126,7 +126,7 @@ The specification compares the model with the transistors on the response to a p
 
 The step is kept small so that the op-amp stays in its linear range. Each pump pulse puts a spike on V_CP across R1 || R2 whose height grows with the pulse's width up to the node's time constant, and the run prints the largest |V_CP - V_REF| after the step (step_vcp_peak_mv) beside the largest in the window in lock, where the reset pulses alone make it (lock_vcp_peak_mv). Steps of 100 and 200 ps gave responses that, divided by the step, agree within 6.8 % RMS at tt and 6.1 % at ss_hot (build/runs/step100p_CORNER and loop2_CORNER, transistor loop on the extracted cell), which is about what the loop's scatter in lock (1 to 5 ps peak to peak) allows, so the loop is linear to 200 ps at least. The 200 ps step gave 4.4 and 4.6 % of model error at tt and ss_hot, the 100 ps step 7.1 and 7.0 %, with spikes of 36 and 30 mV against 24 and 19 mV. At ff_cold the 100 ps step gave 16.0 % (build/runs/loop3_ff_cold): the loop's scatter in lock is largest there (7 ps peak to peak against a response of 25 ps RMS), and in its first ten cycles the transistor response decays more slowly than the model's, as if the pump delivered less than I_CP times the error for pulses that short. The bench therefore takes 200 ps, which costs 26 more cycles a corner than 100 ps.
 
-The comparison over the acquisition from the preset band stays as the project's own row model_agreement_acquisition (model_error_acquisition_pct), with the same 20 %. It starts the model from the run's own V_REG at the close and its first phase error, pairs the edges by count from the close, and requires the same count of cycle slips on both sides. The first comparisons of the acquisition drive pump pulses of 2 ns and more, which take the op-amp out of its linear range (doc/attempts/model_agreement.md), so a small-signal model meets this row with less margin.
+The comparison over the acquisition from the preset band stays as the project's own row model_agreement_acquisition (model_error_acquisition_pct), with the same 20 %. It starts the model from the run's own V_REG at the close and its first phase error, pairs the edges by count from the close, and requires the same count of cycle slips on both sides. The first comparisons of the acquisition drive pump pulses of 2 ns and more, after which the op-amp leaves V_CP below V_REF on average, and the fall of CAL leaves it above V_REF for the first periods, so this comparison runs the model with the area run's figures (`loop.large_signal`, doc/blocks/model.md). The area run must have used the loop's band. The same comparison on the small-signal model alone is printed beside it as model_error_acquisition_linear_pct, and the supply-ripple bench prints only that one.
 
 Both comparisons take a band table moved by the ring's offset in pll_core (`loop.ring_offset`, ring_offset_mv). The CAL run before the close holds pll_core in the preset for 110 ns, and its last 40 ns give the ring's frequency and V_REG under its own regulator, with the level shifter, the driver and the divider running as in the chip. With the band plates started at their settled level the offset is 0.2 mV or less (0.23 mV at tt, -0.12 mV at ss_hot). Most of the 1 to 2 mV that the earlier pulse run measured was the plates' drift. step_lock_offset_mv, the transistor loop's V_REG in lock less the model's, is 0.03 mV or less at tt and ss_hot.
 
@@ -227,7 +227,7 @@ Each run below is the loop bench (`signoff sim signoff/pll.toml loop --corner CO
 
 The loop runs are the largest part of the sign-off's CPU (doc/attempts/ci_cpu.md). Every deck change tried so far that saves CPU moves the static phase error by more than 1 ps, the two runs of the specification cost as much as the transistor run here, and the phase step adds a third to each run.
 
-The acquisition comparison misses its 20 % at ff_cold (20.80 %) with the small-signal model, because the first comparisons take the op-amp out of its linear range. The blocks bench's pulse trains measure that response (doc/blocks/model.md), and carrying them into the loop bench again would cost about 470 s a corner.
+The acquisition comparison missed its 20 % at ff_cold (20.80 %) with the small-signal model, because the first comparisons take the op-amp out of its linear range. The loop bench's area run now carries that response and the fall of CAL into the comparison for 60 to 63 s a corner, against about 470 s for the blocks bench's pulse trains, and the comparison reads 1.57, 12.25 and 8.60 % at tt, ss_hot and ff_cold (doc/attempts/model_agreement.md, attempt 4).
 
 The ring's K_VCO VDD / f is 3.3 at the lock point, against 1.6 in the plan's bandwidth and pushing budgets. The filter was scaled for it, so the bandwidth stays near 1.5 MHz, but the pushing budget (DR6, 2.2 at the worst lock point) does not hold for this ring.
 

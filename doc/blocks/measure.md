@@ -57,6 +57,9 @@ Every function refuses empty, non-numeric or too short input, NaN, unsorted time
 | pulse_step_mv_late_1ns .. pulse_step_mv_early_6ns | mV | V_REG step per pulse of the same trains |
 | pulse_band | | the band of those trains, the one nearest 720 MHz at V_MID |
 | pulse_ring_f_mhz, pulse_ring_v | MHz, V | mean frequency of CLK and mean V_REG over the periods in phase of the same run, after the first train |
+| vcp_area_mv_ns_late_500ps .. vcp_area_mv_ns_early_8000ps | mV ns | area of V_CP - V_REF that one comparison with FB late or early by 0.5, 1, 2, 4 and 8 ns leaves beyond the comparisons in phase; loop bench only |
+| vcp_area_mv_ns_release | mV ns | area of V_CP - V_REF that the fall of CAL leaves, from the same run |
+| area_band | | the band of that run, the one that the search keeps for 720 MHz at V_MID |
 
 The ring measurement runs three decks of 30 ns, one for each supply level, with one ring for each band. The rings start with OUT held low by `.ic`, and the frequency is taken at half the ring's supply from the fourth rising edge to the end of the run. The first cycles after the release run up to 2 % short, and a window that began at a fixed 5 ns took one of them into the slow bands' average, which moved band 4 at ss_hot by 4 % and made its K_VCO lower than band 5's. A ring that gives fewer than six rising edges in 30 ns fails the measurement, so a ring below about 200 MHz needs a longer run.
 
@@ -67,6 +70,10 @@ The op-amp is measured inside the regulator with its own load, the pass device's
 The filter fit starts from a linear least-squares solution and is refined on the relative error of the admittance. A fit worse than 5 % anywhere in the sweep fails. The branch with the larger capacitor is reported as R2 and C2, the zero branch.
 
 The pulse measurement runs pll_core itself with the divider's output cut from the PFD's FB input (`blocks.pulse_core`), so every block and wire load is as in the chip and the divider still loads the ring. REF and FB come from 50 Ω sources with 100 ps edges and every control input from a logic-level source through 1 kΩ, as in the loop deck, with N = 18. The regulator holds the CAL preset at V_MID until 60 ns, and then CAL falls and PUMP_EN rises 1 ns before the first REF edge. For each offset, late and then early, the sequence (`model.pulse_sequence`) holds three periods with FB in phase and six with FB rising that much after (or before) REF, and FB always falls with REF. The mean of V_REG over each period, centred on the REF edge, gives the step and R_p through `model.pulse_resistances`, from a line through the last three windows of each train and the last window before it. The periods in phase after the first train also give the ring's frequency at CLK and the mean V_REG, the ring under its own regulator. A train in which V_REG steps the wrong way, or an R_p that is not positive, fails the measurement. The run is 1.41 µs long with the loop deck's 28 ps step cap, and it costs 240 to 283 s of CPU (cpu_pulse_s of the loop runs build/agree3/r1_CORNER).
+
+The area run (`blocks.area_figures`) belongs to the loop bench alone (`measure_all(loop=True, areas=True)`). Its deck (`blocks.area_deck`) holds the bias, pump, regulator, filter and the ring of the band that the search keeps for 720 MHz, with its driver into 1 pF, wired as in pll_core with pll_core's wire estimates on V_REF, IREF, IBUF, V_CP, V_REG and CLK. The divider is left out, as in the ring bench, because it loads CLK and not V_REG. The regulator holds the CAL preset at V_MID until 60 ns. CAL then falls, and from 1 ns later the pump's four switch gates are driven from 50 Ω sources with 100 ps edges as the crossed PFD drives them, one REF edge a period: REF turns the sink on and FB the source, and both turn off the measured reset width after the later edge. The sequence (`blocks.area_sequence`) holds six periods in phase and then, for each width of 0.5, 1, 2, 4 and 8 ns, one period with FB late followed by two in phase and one with FB early followed by two in phase, 36 periods in all (0.95 µs with the 28 ps step cap of the loop deck). The area of a comparison out of phase is the integral of V_CP - V_REF over its own period, centred on the REF edge, and the two after it, less the mean of the period before (`blocks.pulse_areas`). The ring runs free at about 700 MHz and puts a ripple of a few millivolts on V_CP, so each integral is averaged over 64 positions of its window spread over one ring period (at the band's frequency at V_MID), which leaves less than 0.1 mV ns. The release area is the integral from the fall of CAL to the sixth period in phase, less that period's mean (`blocks.release_area`). Its start is not averaged, because V_CP sits on the preset tap before it. A window outside the run, a comparison without periods in phase on both sides, a garbled waveform, or a V_REF more than 45 mV from VDD/2 at the start fails the measurement.
+
+The run leaves the pump's charge as it is: the change of charge on C1 and C2 from the period before a comparison to the period after it was within 3 % of I_CP times the width at 0.5 ns and within 1 % from 2 ns at ff_cold (/work/runs/acq/area2_ff_cold, filter nodes saved). With three periods in phase after the close, the first comparison still took part of the release into its area (-40 mV ns in place of -3.6 mV ns at ss_hot, /work/runs/acq/area4_ss_hot), so the run holds six.
 
 ## Tests
 

@@ -52,6 +52,18 @@ which is the extra area ΔR_p Q of V_REG turned into ring cycles. ΔR_p is inter
 
 The term moves only the trajectory (`simulate`, `settling_cycles` and `lock_time`). The phase margin, bandwidth, peaking and the noise estimate stay on T(s) above, because in lock the pulses are the reset width and the small-signal figures hold there. LoopParameters without pulse figures (`LoopParameters.nominal`, the logic bench, and `parameters_from_blocks(figures, pulse=False)` in the loop bench and the margins bench) have no such term.
 
+### Area of V_CP - V_REF after a comparison
+
+The loop bench carries the same departure into its acquisition comparison in another form. The op-amp pulls the pass gate down more weakly than it pulls it up, so V_CP recovers more slowly from a dip below V_REF than from a rise above it, and every pump pulse of a nanosecond or more leaves a net negative area of V_CP - V_REF behind it, whichever way it pushed. The linear forward path leaves almost none (the static (V_MID - V_REG)/A0 of a 10 mV step of V_REG comes to about 0.2 mV ns a period), and V_REG = V_CP - (V_CP - V_REG), where the second term is the filter's and follows the charge, so V_REG carries the whole area on top of the linear filter. The loop bench's area run (`blocks.area_figures`, doc/blocks/measure.md) measures it for one comparison with FB late or early by 0.5, 1, 2, 4 and 8 ns (vcp_area_mv_ns_late_500ps ... vcp_area_mv_ns_early_8000ps), and these become vcp_area_widths_s, vcp_area_late_vs and vcp_area_early_vs. At each comparison of error e the model adds to the ring's count
+
+    Δn = K_VCO(V_REG) A(e)
+
+with A taken from the late table for e > 0 and the early one for e < 0. A is interpolated linearly on |e| between the widths and held beyond 8 ns, which is longer than any error of an acquisition from the preset (at most 6 ns at ff_cold). Below 0.5 ns it falls as e², as the rectified part of any smooth response does, to none at e = 0. The area deck's own shorter pulses support this: at ff_cold an early FB of 0.1, 0.2 and 0.3 ns left -0.6, -2.5 and -5.7 mV ns against -0.58, -2.3 and -5.2 mV ns from the square law on the -14.5 mV ns at 0.5 ns of the same run (/work/runs/acq/area3_ff_cold, the deck with widths of 0.1 to 0.7 ns, schematic). A late FB of 0.2 and 0.3 ns left -1.6 and -3.1 mV ns against -1.1 and -2.4 mV ns from the law. As with the pulse term, the area is added at once, while on the chip it builds up over the 10 to 30 ns after the pulse.
+
+The fall of CAL leaves an area of its own. The loop deck and the area run both leave the preset after 60 to 85 ns, while the regulator is still settling from its operating point, and V_CP then sits above its rest for the first two or three periods. The area run measures this as vcp_area_mv_ns_release, which becomes vcp_area_release_vs. `SampledLoop.release`, which CAL's fall and the start of `simulate` both call, puts the filter at rest at V_REG and holds the release area for the next comparison, which adds K_VCO times it to the ring's count. In the chip CAL lasts through the band search, for microseconds, so the preset has settled when CAL falls.
+
+Only `loop.large_signal` gives these figures, for the acquisition comparison (model_error_acquisition_pct). The loop bench's run length, its phase-step comparison and every other user keep the small-signal parameters, and `small_signal` removes them. The phase step's errors lie below 0.2 ns, where the square law is an extrapolation. With the comparison areas the step comparison would move from 4.2 to 6.2 % at tt, from 8.0 to 7.9 % at ss_hot and from 10.4 to 13.1 % at ff_cold (recomputed from the loop runs of doc/attempts/model_agreement.md, attempt 4), because at tt and ff_cold the transistor loop's first cycles after the step are slower than the small-signal model's and the areas speed the model up. The pulse tables and the area figures describe the same departure, so LoopParameters refuses both at once.
+
 ## Control inputs
 
 SampledLoop.reference_cycle takes pll_core's input levels for one reference period and returns the FB rising edges inside it, measured from the REF edge that starts it.
@@ -79,6 +91,8 @@ Every parameter comes from the blocks bench (`python3 -m pll.bench blocks`, run 
 | tau_preset_s | tau_preset_us | the same regulator stepped from V_MID to V_HIGH: slope of log of the remaining step from 60 % to 3 % |
 | V_REG,max | vreg_max_v | the regulator with V_CP at ground and twice the V_MID ring current |
 | R_p late and early at 1, 3 and 6 ns | pulse_rp_ohm_late_1ns ... pulse_rp_ohm_early_6ns | pll_core with the divider cut from FB, REF and FB from the testbench: trains of six pump pulses after three periods in phase, in the band nearest 720 MHz at V_MID (see doc/blocks/measure.md) |
+| area of V_CP - V_REF, late and early, at 0.5, 1, 2, 4 and 8 ns (loop bench only) | vcp_area_mv_ns_late_500ps ... vcp_area_mv_ns_early_8000ps | bias, pump, regulator, filter and the ring in the preset band from the CAL preset at V_MID, the pump's switches driven as the PFD drives them, one comparison out of phase between periods in phase (see doc/blocks/measure.md) |
+| area of V_CP - V_REF after the fall of CAL (loop bench only) | vcp_area_mv_ns_release | the same run, from the fall of CAL to its sixth period in phase |
 | f(band, V_REG) | ring_{low,mid,high}_f_mhz_bK | the eight rings, each with its level shifter, driver and 1 pF pad, at V_MID and 5 % either side |
 | band, V_REG, K_VCO at lock | lock_band_nN, lock_vreg_v_nN, kvco_mhz_per_v_nN; lock_band_other_nN, lock_vreg_v_nN_bK, kvco_mhz_per_v_nN_bK | every band the search can keep at V_MID for N = 14 to 18, then rings of each at its lock V_REG ± 10 mV, all rings of a level in one deck; the usual band carries the plain names, and a second band the names with its number |
 
