@@ -301,10 +301,10 @@ def model_error_pct(transistor, model):
     return 100 * math.sqrt(float(numpy.mean((model - transistor) ** 2))) / scale
 
 
-def model_inputs(blocks_figures):
+def model_inputs(blocks_figures, corner_name=None):
     """Small-signal loop parameters from this run's blocks figures, and a band table over V_MID and half
     a band step either side from the same run's rings, which holds the whole settling of a loop that
-    starts at V_MID."""
+    starts at V_MID; the table is named for corner_name, or for the signoff corner without one."""
     from pll import bandtable, model
 
     parameters = model.parameters_from_blocks(blocks_figures, pulse=False)
@@ -316,7 +316,7 @@ def model_inputs(blocks_figures):
                        for band in range(BANDS)]
     except KeyError as missing:
         raise ValueError(f"blocks figures lack {missing.args[0]}") from None
-    table = bandtable.BandTable(corner=spice.corner()["name"], vdd=parameters.vdd, v_low=supplies[0],
+    table = bandtable.BandTable(corner=corner_name or spice.corner()["name"], vdd=parameters.vdd, v_low=supplies[0],
                                 v_mid=supplies[1], v_high=supplies[2], f_hz=numpy.array(frequencies),
                                 tau_preset_s=parameters.tau_preset_s)
     return parameters, table

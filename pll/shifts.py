@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy
 
-from pll import bandtable, model
+from pll import model
 
 FACTORS = tuple(round(0.85 + 0.01 * step, 2) for step in range(36))
 LIMIT_PCT = 5.0
@@ -46,8 +46,9 @@ def closes_everywhere(table, f_ref=model.F_REF):
 def spreads(parameters, table, currents=None, factors=FACTORS):
     """(factor, lowest, highest) DR1 spread in % for every shift of the bands' frequencies and K_VCO by a
     common factor (K_VCO / f unchanged) that keeps every target inside bands 0 to 7, by the model's
-    figures with the controller's band rule, with the trim where currents are given."""
-    found = []
+    figures with the controller's band rule, with the trim where currents are given; and the factors
+    whose lock points lie beyond the table's reach, which are left out."""
+    found, beyond = [], []
     for factor in factors:
         shifted = table.scaled(factor)
         if not closes_everywhere(shifted, parameters.f_ref):
@@ -55,11 +56,12 @@ def spreads(parameters, table, currents=None, factors=FACTORS):
         try:
             result, _, _ = model.figures(parameters, shifted, lock_times=False, currents=currents)
         except ValueError:
+            beyond.append(factor)
             continue
         found.append((factor, result["bandwidth_spread_low_pct"], result["bandwidth_spread_high_pct"]))
     if not found:
         raise ValueError(f"no shift keeps every target inside the bands at corner {table.corner}")
-    return found
+    return found, beyond
 
 
 def summary(found, limit=LIMIT_PCT):
@@ -71,15 +73,21 @@ def summary(found, limit=LIMIT_PCT):
 
 
 def corner_estimate(corner, figures):
-    """summary of the spreads with and without the trim at one corner: the committed band table, the loop
-    parameters of the blocks bench and the pump currents it measured at every trim."""
-    table = bandtable.read(bandtable.path(corner))
-    parameters = model.parameters_from_blocks(figures, pulse=False)
-    trimmed = spreads(parameters, table, model.trim_currents(figures))
-    plain = spreads(parameters, table)
-    if [shift[0] for shift in trimmed] != [shift[0] for shift in plain]:
+    """summary of the spreads with and without the trim at one corner, from one blocks run: its loop
+    parameters, the pump currents it measured at every trim, and its rings at V_MID and half a band step
+    either side (the loop bench's own table), whose slope is K_VCO near V_MID where the loop locks."""
+    from pll import loop
+
+    parameters, table = loop.model_inputs(figures, corner)
+    estimate = {}
+    for kind, currents in (("trim", model.trim_currents(figures)), ("untrimmed", None)):
+        found, beyond = spreads(parameters, table, currents)
+        estimate[kind] = summary(found)
+        estimate[kind]["beyond_reach"] = len(beyond)
+    if estimate["trim"]["shifts"] + estimate["trim"]["beyond_reach"] != \
+            estimate["untrimmed"]["shifts"] + estimate["untrimmed"]["beyond_reach"]:
         raise ValueError(f"the shifts with and without the trim differ at corner {corner}")
-    return {"trim": summary(trimmed), "untrimmed": summary(plain)}
+    return estimate
 
 
 def main(arguments):

@@ -43,8 +43,8 @@ def test_a_shift_that_sends_a_target_past_band_0_is_left_out():
 def test_trim_narrows_the_spread_over_the_shifts():
     table = bandtable.read(bandtable.path("tt"))
     parameters = model.LoopParameters.nominal(table)
-    trimmed = shifts.summary(shifts.spreads(parameters, table, linear_currents()))
-    plain = shifts.summary(shifts.spreads(parameters, table))
+    trimmed = shifts.summary(shifts.spreads(parameters, table, linear_currents())[0])
+    plain = shifts.summary(shifts.spreads(parameters, table)[0])
     assert trimmed["shifts"] == plain["shifts"] == len(shifts.FACTORS)
     assert plain["outside"] > trimmed["outside"]
     assert plain["low_pct"] < -5 < trimmed["low_pct"]
