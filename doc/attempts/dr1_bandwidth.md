@@ -145,3 +145,21 @@ model.select_band now returns every band that pll_ctrl can keep from its integer
 | spread over the pairs | -8.64 to +3.40 | one pair | one pair |
 
 The row misses at tt by 3.64 points at the band that the controller keeps over most FB phases, and at ss_hot by 4.61 points as before. ff_cold meets it with 0.24 points to spare. No attempt above is in the design.
+
+## Attempt 2 built: the pump trim from the search
+
+Attempt 2 is now the design. The pump has a five-bit trim of its reference current (I_CP = 40 µA × T / 32 for T from 16 to 47, doc/blocks/pump.md), pll_ctrl sets T in a TRIM state after the search from the kept band and its count (doc/blocks/digital.md), and the model judges every band at every trim that the search can set, with the pump currents that the blocks bench measures at that trim (doc/blocks/model.md, Pump trim). The rule differs from the scratch estimate above in two ways. The weights are kept in eighths of a step (284, 270, 260, 256, 254, 253, 253, 252 for bands 0 to 7, the mean K_VCO / f ratios of the blocks bench at tt, ss_hot and ff_cold on commit b025104, /work/runs/base_blocks_CORNER), because whole steps of W put up to 1.5 % into the ratio of bands 0 and 1. The range runs from 16 to 47, so that every count the search can close on (48 to 80) is served, where the corners and crossings on their committed band tables ask for 30 to 38.
+
+| Blocks bench (model on transistor block figures) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| run | /work/runs/lead/blocks1_tt | /work/runs/lead/blocks1_ss_hot | /work/runs/lead/blocks1_ff_cold |
+| trims at N = 14 to 18, usual first | 30 (band 3) or 34 (band 4), 32, 34, 31 or 32, 33 | 31, 33 or 34, 35 or 36, 33, 35 or 36 | 32 or 31, 31 or 30, 33, 31 or 32, 33 |
+| DR1 spread, lowest and highest (%) | -0.52, +0.62 | +1.24, +3.99 | -2.34, +0.25 |
+| the same without the trim (%) | -8.65, +3.27 | -9.63, -9.63 | -4.77, -4.77 |
+| bandwidth over N 14 to 18 (MHz) | 1.483 to 1.527 | 1.432 to 1.498 | 1.506 to 1.558 |
+| phase margin, worst (°) | 60.7 | 63.8 | 55.8 |
+
+The DR1 rows are met at the three corners on these runs, and the phase margin and bandwidth rows stay met. At ss_hot the highest spread, +3.99 %, pairs N = 14 in band 1 at T = 31 with N = 18 in band 0 at T = 36, which the fourth window sets when band 0 counts 64 rather than 65 (about a quarter of FB phases). There T = 36 lies 2.5 % above 8 W / c for the band's true count of 64.7, and the weights add 0.9 %, since ss_hot's band 1 weighs 34.04 steps against the mean 33.74.
+
+With the bands shifted by a common factor (`make dr1-shifts`, doc/blocks/model.md), the trim holds the spread within -3.98 to +4.49 % at every shift that keeps the targets inside the bands (36, 23 and 17 shifts at tt, ss_hot and ff_cold), where the untrimmed pump leaves ±5 % at 19, 18 and 7 of them.
+

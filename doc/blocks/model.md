@@ -130,6 +130,45 @@ The CPU times are from a machine at a load of 4 to 6.
 
 The second band adds one ring to each of the two lock decks and one noise point. Rerun alone on this machine at a load of about 4, the lock decks took 16.7 and 23.3 s of CPU with six rings against 12.7 and 18.8 s with five, about 4 s a deck, and the noise point's four decks took 26.3 s, so a tie adds about 35 s to the blocks bench and 8 s to the margins bench.
 
+## Pump trim
+
+The loop's unity-gain frequency follows I_CP K_VCO R2 / N, and the band search leaves each N at a place of its own inside its band, so with a fixed I_CP the bandwidth at N = 18 missed that at N = 14 by up to 9.6 % (doc/attempts/dr1_bandwidth.md). pll_ctrl now sets I_CP = 40 µA × T / 32 once the search ends, from the kept band and the count that band gave at V_MID:
+
+    T = round(8 W_band / c),  held to 16 to 47
+
+With K_VCO nearly constant inside a band, K_VCO / f at the lock point is the band's own K_VCO / f at V_MID times c / 64, and W_band (model.TRIM_WEIGHTS, in eighths of a step) is K_VCO / f at V_MID of band 3 over that of the band. model.trim is the controller's rule in integers, model.counted_search gives the count that the controller takes (the fourth window's, or the slower band's from its binary step where that band is kept), and model.trim_outcomes returns every (band, T) that the search can set over FB's phases with its share. tests/test_band_search.py holds the model and pll_ctrl in Icarus to the same (band, T) sets on every committed band table.
+
+The blocks bench measures I_UP and I_DN at every T (icp_up_ua_tT, icp_dn_ua_tT, doc/blocks/pump.md), and model.figures judges each band that the search can keep at every T that it can set there, with the pump currents measured at that T (model.trimmed). A row is named by N, band and T (bandwidth_mhz_nN_bK_tT, phase_margin_deg_nN_bK_tT), and each worst figure names its trim (phase_margin_trim, lock_time_trim, bandwidth_spread_trim_n14 and _n18). The blocks bench also prints the same figures of an untrimmed pump, every point at the measured T = 32 current (untrimmed_bandwidth_spread_low_pct and so on). The noise estimate takes every (N, band, T): the ring and V_REG noise of a band's lock point serve all its trims, while the pump's current noise is simulated at each T that occurs and shaped with that T's current. The loop and supply-ripple benches run pll_core at the T that the controller sets with the preset band at 720 MHz over most FB phases (model.usual_trim), with the model's pump current measured at that T in the same run, and the pump and pushing benches take the usual T of their own lock points.
+
+The blocks bench on commit a38decd (`signoff sim signoff/pll.toml blocks --corner CORNER --out /work/runs/lead/blocks1_CORNER`, extracted oscillator cell, schematic of every other block, model figures) gives:
+
+| N | tt band, T: bandwidth (MHz) | untrimmed | ss_hot band, T: bandwidth | untrimmed | ff_cold band, T: bandwidth | untrimmed |
+|---|---|---|---|---|---|---|
+| 14 | 3, 30: 1.500; 4, 34: 1.483 | 1.590; 1.407 | 1, 31: 1.440 | 1.484 | 7, 32: 1.554; 7, 31: 1.514 | 1.554 |
+| 15 | 3, 32: 1.498 | 1.498 | 1, 33: 1.437; 1, 34: 1.478 | 1.396 | 6, 31: 1.547; 6, 30: 1.506 | 1.588 |
+| 16 | 3, 34: 1.494 | 1.417 | 1, 35: 1.432; 1, 36: 1.470 | 1.318 | 6, 33: 1.538 | 1.499 |
+| 17 | 2, 31: 1.485; 2, 32: 1.527 | 1.527 | 0, 33: 1.461 | 1.419 | 5, 31: 1.518; 5, 32: 1.558 | 1.558 |
+| 18 | 2, 33: 1.493 | 1.453 | 0, 35: 1.458; 0, 36: 1.498 | 1.341 | 5, 33: 1.517 | 1.480 |
+| DR1 spread, lowest and highest (%) | -0.52, +0.62 | -8.65, +3.27 | +1.24, +3.99 | -9.63 | -2.34, +0.25 | -4.77 |
+| phase margin, worst (°) | 60.7 (14, 4, 34) | 60.0 | 63.8 (16, 1, 35) | 63.1 | 55.8 (15, 6, 30) | 55.5 |
+| lock time, worst (µs) | 3.70 | | 4.08 | | 3.25 | |
+| random jitter, worst (ps rms, model estimate) | 7.57 (14, 3, 30) | | 9.35 (14, 1, 31) | | 5.62 (15, 6, 30) | |
+| supply jitter (ps p-p) | 46.2 | | 55.0 | | 57.8 | |
+
+The usual trim comes first at each N. The remaining spread is the trim's step of 1/32 (T from floor or ceiling counts can differ by one step, as at tt, N = 17), the count's own step of 1/64 and the spread of W_band over the corners (1.6 % for band 1). The random jitter rises by 0.2 ps at each corner, because the trim lowers I_CP where the count is high (T = 30 and 31 at the worst points), which raises the pump's and R2's share.
+
+The margins bench on the same commit at tt (/work/runs/lead/margins1_tt, committed band table) gives 60.6°, 1.484 to 1.528 MHz.
+
+`make dr1-shifts` (pll/shifts.py) estimates how the trim holds when the bands move: every band's frequency and K_VCO move by a common factor from 0.85 to 1.20 in steps of 0.01 (K_VCO / f unchanged), the shifts that keep every target inside bands 0 to 7 without REACH are kept, and the DR1 spread is taken with the controller's rule, with and without the trim, on the parameters, trim currents and rings (V_MID and half a band step either side) of a blocks run at each corner. On the blocks runs above:
+
+| Corner | shifts | outside ±5 % with the trim | spread with the trim (%) | outside ±5 % untrimmed | spread untrimmed (%) |
+|---|---|---|---|---|---|
+| tt | 36 | 0 | -3.90 to +4.36 | 19 | -9.05 to +4.90 |
+| ss_hot | 23 | 0 | -3.98 to +4.49 | 18 | -9.91 to +4.74 |
+| ff_cold | 17 | 0 | -3.12 to +2.63 | 7 | -11.64 to +9.34 |
+
+It is an estimate on the model and the corner's own rings, not a row.
+
 ## Band tables
 
 tests/cases/band_table_tt.csv, band_table_ss_hot.csv and band_table_ff_cold.csv hold every band's frequency at V_LOW, V_MID and V_HIGH and the preset time constant for the logic bench and the other users of SampledLoop. They are generated by
