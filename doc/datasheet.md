@@ -258,9 +258,10 @@ pll_ctrl leaves OFF only when ENABLE and START are both set, and reset clears bo
 |---|---|---|---|---|---|---|---|---|---|
 | OFF | 0 | 0 | 0 | 0 | 00 | 0 | until ENABLE and START | | BIAS |
 | BIAS | 1 | 1 | 1 | 1 | 00 | 0 | 64 | 1.6 | PRESET, FAST falls |
-| PRESET | 2 | 1 | 0 | 1 | 00 | 0 | 256 | 6.4 | SEARCH, or CLOSE in BAND_SET when MANUAL is set |
-| SEARCH | 3 | 1 | 0 | 1 | 00 | 0 | four windows of about 88 (16 + 2 + 64 + about 6) | about 8.8 | CLOSE, REACH or FAULT |
-| REACH | 4 | 1 | 0 | 1 | 10 or 01 | 0 | about 328 (256 + 2 + 64 + about 6) | about 8.2 | CLOSE or FAULT |
+| PRESET | 2 | 1 | 0 | 1 | 00 | 0 | 256 | 6.4 | SEARCH, or TRIM in BAND_SET when MANUAL is set |
+| SEARCH | 3 | 1 | 0 | 1 | 00 | 0 | four windows of about 88 (16 + 2 + 64 + about 6) | about 8.8 | TRIM, REACH or FAULT |
+| REACH | 4 | 1 | 0 | 1 | 10 or 01 | 0 | about 328 (256 + 2 + 64 + about 6) | about 8.2 | TRIM or FAULT |
+| TRIM | 9 | 1 | 0 | 1 | held | 0 | 16 | 0.4 | CLOSE |
 | CLOSE | 5 | 1 | 0 | 0 | held | 0 | 1 | 0.025 | LOCKING |
 | LOCKING | 6 | 1 | 0 | 0 | held | 1 | at least 4 windows of about 72 | at least 7.2 | LOCKED, PRESET or FAULT |
 | LOCKED | 7 | 1 | 0 | 0 | held | 1 | | | LOCKING on a bad window, FAULT when FB stalls |
@@ -272,7 +273,9 @@ In OFF pll_core draws 0.028 µA at tt, 0.256 µA at ss_hot and 4.72 µA at ff_co
 
 The band search is a successive approximation over B2..B0 with V_REG at V_MID. Each step sets a trial band, waits 16 cycles and counts FB over a 64-cycle window. A count of 64 or more keeps the trial bit. A fourth window counts the final band c, and the controller keeps c + 1 instead when its count lies strictly nearer 64. The kept count must lie within 16 of 64, or the search ends in FAULT with FAULT_NOBAND. REACH is taken only at the end bands, when band 0 still counts 62 or less (preset V_HIGH) or band 7 still counts 66 or more (preset V_LOW). REACH then closes the loop if the window reaches 64 from that side, and raises FAULT_NOBAND if it does not.
 
-In the logic bench of the CI run (model, pll.toml, logic), START to LOCKED took 962 to 969 REF cycles (24.05 to 24.23 µs) in the cases without REACH, at each N and corner, and 1365 to 1371 cycles (34.1 to 34.3 µs) in the cases that go through REACH. The loop needs longer to settle from a REACH preset, because the band starts further from the target there.
+TRIM sets the pump current from the search's result (Calibration below). It computes T in its first seven cycles, moves the trim pins on the edge that ends the eighth, and waits the other eight cycles and CLOSE (225 ns in all) before PUMP_EN rises, against the pump's 157 ns to settle within 0.5 % after a full-scale step at ss_hot (doc/blocks/pump.md). CAL stays high, so the pump is off and dumping whenever the pins move.
+
+In the logic bench on commit c43150d (model, `signoff sim signoff/pll.toml logic`, /work/runs/lead/logic1), START to LOCKED took 979 to 984 REF cycles (24.5 to 24.6 µs) in the cases without REACH, at each N with each of the seven committed band tables, and 1381 to 1387 cycles (34.5 to 34.7 µs) in the cases that go through REACH. The loop needs longer to settle from a REACH preset, because the band starts further from the target there.
 
 ### Lock detector
 
@@ -290,7 +293,7 @@ In LOCKING and LOCKED FB is counted in back-to-back 64-cycle windows, with about
 
 ## Registers
 
-The port is synchronous to REF and has no synchroniser, so the host must drive it from the REF domain. A write takes effect on the REF edge that samples write high, and read_data shows the register at address one REF cycle later. Bits not listed read 0, and addresses 10 to 15 read 0.
+The port is synchronous to REF and has no synchroniser, so the host must drive it from the REF domain. A write takes effect on the REF edge that samples write high, and read_data shows the register at address one REF cycle later. Bits not listed read 0, and addresses 11 to 15 read 0.
 
 | Address | Register | Bits | Field | Access | Reset | Function |
 |---|---|---|---|---|---|---|
@@ -486,7 +489,7 @@ The sign-off configurations are `signoff run signoff/pll.toml` and `signoff run 
 | F4 | one band capacitor unit on n2 left off its switch in layout/vco.tcl | tests/faults/vco_band_unit_open.patch | LVS | vco.toml | LVS fails, with one more MIM capacitor and one more net in the layout than in the schematic |
 | F5 | the pump's dump buffer fed from V_CP in place of V_REF | tests/faults/dump_buffer_on_vcp.patch | dr20_dump_offset_low (chargepump bench) | pll.toml | dr20_dump_offset_low fails, the dump node 257 to 347 mV below V_REF |
 | F6 | each duty bit decided one REF cycle early, as if one synchroniser flop were left out | tests/faults/duty_early_read.patch | logic_bench (logic bench) | pll.toml | logic_bench fails, failures = 25 |
-| F7 | the upper half of the duty monitor's resistor string cut from its top | tests/faults/duty_string_top_open.patch | duty_error (duty bench) | pll.toml | duty_error fails, 58.7 to 58.8 points at the three corners |
+| F7 | the duty monitor's top string switch drawn at L = 5 µm in place of 0.15 µm | tests/faults/duty_top_switch_long.patch | duty_error (duty bench) | pll.toml | duty_error fails, 2.47, 3.16 and 2.51 points at tt, ss_hot and ff_cold (duty bench on a patched copy of commit c43150d, /work/runs/lead/dutyfault2_CORNER) |
 
 The faults step passed in the CI run for both configurations, 6 of 6 in signoff/pll.toml and 1 of 1 in signoff/vco.toml.
 

@@ -10,6 +10,7 @@ The whole of .ci/run should fit 10,000 s of CPU, so that a 2-core machine finish
 | 2 | a 100 ps phase step in place of 200 ps, 26 fewer cycles a corner | loop at tt 1919 s against 2153 s of transistor runs (build/runs/step100p_tt, loop2_tt) | not kept: the model error at ff_cold rose to 16.0 % against 8.4 % (loop3_ff_cold), because the loop's scatter in lock is a larger share of the smaller response |
 | 3 | the pushing bench with a 21.4 fF MIM in the divider's place | 168 s against 273 s at tt and 5 MHz (build/pushing_mim_tt_5e6, pushing_div_tt_5e6) | not kept: the ring's figure rose from 0.01216 ± 0.00030 to 0.01273 ± 0.00033 %/% and the pad's from 0.03296 ± 0.00077 to 0.03392 ± 0.00091, each by more than its standard error (doc/blocks/pushing.md) |
 | 4 | KLU in the tspc, chargepump, driver and vco decks | 43, 16, 1.9 and 22.6 s against 44, 18, 2.4 and 22.3 s | not kept: no CPU saved (doc/blocks/measure.md) |
+| 5 | the planted duty fault moved from the string cut from VDD to the top string switch drawn at L = 5 µm, which moves every trip code by about three steps, so each search ends after a few decisions | 199, 198 and 238 s of CPU at tt, ss_hot and ff_cold on a patched copy of c43150d (/work/runs/lead/dutyfault2_CORNER, /usr/bin/time, a machine at a load of about 9), against 148 s for the unpatched bench at tt beside it; the fault's rows fail by 2.47 to 3.16 points | kept; about 635 s against the 1,328 s of the cut string in the run of bf1b16b |
 
 ## Where the CPU goes
 
