@@ -21,8 +21,9 @@ def fake_noise(monkeypatch, figures):
     calls = []
     module = types.ModuleType("pll.noise")
 
-    def measure(vdd, parameters, lock_points, folder):
+    def measure(vdd, parameters, lock_points, folder, currents):
         calls.append(lock_points)
+        assert set(currents) == set(range(16, 48))
         return figures(vdd, parameters, lock_points)
 
     module.figures = measure
@@ -52,7 +53,9 @@ def test_blocks_prints_figures_and_cpu_time(stand_in, monkeypatch, capsys):
     assert float(values["phase_margin_deg"]) > 0
     # the stand-in bands run 1000 - 80 band MHz, so N = 14 (68.6 and 59.4 counts) and N = 18 (67.6 and 60.4)
     # each lie within a count of a tie
-    assert [point[:2] for point in calls[0]] == [(14, 5), (14, 6), (15, 5), (16, 4), (17, 4), (18, 3), (18, 4)]
+    assert [point[:2] for point in dict.fromkeys(point[:2] for point in calls[0])] == [
+        (14, 5), (14, 6), (15, 5), (16, 4), (17, 4), (18, 3), (18, 4)]
+    assert all(point[4] in range(16, 48) for point in calls[0])
     assert values["lock_band_other_n14"] == "6" and values["lock_band_other_n18"] == "4"
     assert float(values["cpu_s"]) > 0
 
