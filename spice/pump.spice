@@ -57,11 +57,11 @@ XMN14 ncascode ncascode VSS VSS sky130_fd_pr__nfet_01v8 w=0.7 l=2 ad=0.203 as=0.
 * dump buffer
 XMN15 buftail IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, two make the 20 uA tail
 XMN16 buftail IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, two make the 20 uA tail
-XMN17 bufdrive VREF buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ lvt keeps the tail saturated at vref = 0.855 V
-XMN18 bufmirror dump buftail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same as the vref input
-XMP12 bufmirror bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ short, so the output gate stays light
-XMP13 bufdrive bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the diode load
-XMP14 dump bufdrive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ eight loads at their density, 80 uA
+XMN17 bufdrive VREF buftail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt keeps the tail saturated at vref = 0.855 V, wide for offset, and no wider, because its gate-drain overlap couples vdd into vref
+XMN18 bufmirror dump buftail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ same as the vref input
+XMP12 bufmirror bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ l = 1 for matching, w sets its vsg at the output device's
+XMP13 bufdrive bufmirror VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ same as the diode load
+XMP14 dump bufdrive VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ 80 uA at about the diode load's vsg
 XMN19 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
 XMN20 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
 XMN21 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
@@ -70,8 +70,8 @@ XMN23 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58
 XMN24 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
 XMN25 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
 XMN26 dump IBUF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ unit, eight make 80 uA, half of it spare when sinking
-XC1 bufdrive bufcomp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, unity gain near 40 MHz
-XR1 bufcomp dump VSS sky130_fd_pr__res_high_po_0p35 l=5 $ about 5 kohm, zero near the output pole
+XC1 bufdrive bufcomp sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.66 pF for the wider input pair, unity gain near 40 MHz
+XR1 bufcomp dump VSS sky130_fd_pr__res_high_po_0p35 l=5.5 $ about 6.4 kohm, its zero near the output pole wins back the phase of the load mirror's pole
 XC2 dump VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF carries a 1 ns step before the buffer answers
 
 * wire estimates

@@ -35,6 +35,7 @@ doc/blocks/ give the run that made each figure.
 | transient stopped at 100 ns with a time step too small | ngspice's default maximum step against the 25 ns pulse train | maximum step of 200 ps in the testbench |
 | trim groups as single devices gave 6.6 (one 16 µm device) and 12.3 (sixteen 1 µm fingers) times the current of the 1 µm unit, where 16 was meant (scratch operating point, tt) | the kit's threshold depends on the total width and on nf | each group is the unit repeated by m, with mult for its mismatch |
 | I_CP down grows faster than T at high codes, largest step 3.171, 3.141 and 3.240 % of the T = 32 current at tt, ss_hot and ff_cold against 3.125 % (blocks runs /work/runs/pump/blocks_CORNER) | XMN1's drain sits 5 to 8 mV below the sink units', and at T = 47 both come within 11 to 34 mV of V_DSAT under the fixed cascode bias, so the sinks gain on the reference. The trim's reference itself steps at most 3.1246 % | open. A weaker cascode bias diode XMN14 met the step at ff_cold only at 0.42/3, which put XMN7 in triode at ss_hot with V_CP at 0.6 V |
+| dr3_vref_ripple 2.01 to 2.13 mV/V against 2 mV/V (bias bench, tt to ff_cold) with a dump buffer input pair of 48/1 for a lower offset | the gate-drain overlap of the V_REF input couples the buffer's first-stage output, which follows VDD, into V_REF's 15 pF | input pair 16/1 with a 14/1 load mirror, 1.30 to 1.34 mV/V, offset sigma 2.74 mV against 5.24 mV first (attempt 5 of doc/attempts/spe_mismatch.md) |
 
 ## Op-amp and regulator
 
@@ -68,7 +69,7 @@ was not kept.
 | QB dipped to 0.71 V at ss_hot with D held low across an edge | equal stacks in the middle and output stages | middle stack widened to 1.5 µm, output stack narrowed (dip now to 1.13 V) |
 | PFD reset pulse 875 ps at ss_hot | reset taken from the buffered outputs through five gates, and a minimum reset PMOS | reset from the flop outputs through one AOI21 and a driver, with a foot NMOS in the output stack (323 ps) |
 | UP 7 ps wider than DN for equal leads and lags at ss_hot | a single NMOS stack in the reset gate | stack repeated in mirrored order (below 0.1 ps) |
-| spe_mismatch rose from 17.63 to 18.87 ps (tt, sample 6) with the PFD's flops and first output stages at twice the width | the wider devices cut the PFD's part of the error from 9.7 to 3.7 ps RMS, but samples 6 and 10 are set by the offset of the pump's dump buffer, which the PFD's part had partly cancelled | not kept (attempt 4 of doc/attempts/spe_mismatch.md) |
+| spe_mismatch rose from 17.63 to 18.87 ps (tt, sample 6) with the PFD's flops and first output stages at twice the width | the wider devices cut the PFD's part of the error from 9.7 to 3.7 ps RMS, but samples 6 and 10 are set by the offset of the pump's dump buffer, which the PFD's part had partly cancelled | not kept then, and kept in attempt 5 of doc/attempts/spe_mismatch.md together with a dump buffer of lower offset (at most 12.36 ps) |
 | divider testbench had not finished after ten minutes | five dividers simulated at once for 230 ns | one divider, moduli changed by alter, 20 ps step |
 
 ## Loop bring-up

@@ -18,7 +18,7 @@ When D is low across a rising edge, QB dips for a moment while middle discharges
 
 ## PFD
 
-pfd holds two tspc_dff with D tied to VDD, clocked by REF and FB. Each Q feeds two paths of equal input load. UP is Q through an inverter, a pass gate and a driver, and UPB is Q through three inverters, so the crossings of UPB and UP lie within 12 ps of each other at the three corners and within 20 ps at ss, -40 °C. DN and DNB mirror them.
+pfd holds two pfd_dff with D tied to VDD, clocked by REF and FB. pfd_dff is tspc_dff with its output stack, the reset pfet on QB and the output inverter at twice the width, so that the short-channel devices that time both edges of each pulse have about half the threshold spread. Each Q feeds two paths of equal input load, whose first two stages are at twice the width of the first design for the same reason (attempts 4 and 5 of doc/attempts/spe_mismatch.md). The divider keeps tspc_dff. UP is Q through an inverter, a pass gate and a driver, and UPB is Q through three inverters, so the crossings of UPB and UP lie within 12 ps of each other at the three corners and within 20 ps at ss, -40 °C. DN and DNB mirror them.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -28,7 +28,7 @@ pfd holds two tspc_dff with D tied to VDD, clocked by REF and FB. Each Q feeds t
 | UP, UPB | output | REF leads, and its complement |
 | DN, DNB | output | FB leads, and its complement |
 
-The reset gate is an AOI21 of the two flop outputs and the inverse of EN, followed by an inverter and a strong driver on the shared RN net. The nfet stack of the gate is repeated in mirrored order, so REF and FB see the same load and either arrival order gives the same reset delay. The reset is taken from the flop outputs, so the pulse width is the delay of that loop and the output buffers only shift both edges. The width at zero phase offset is 253 ps at tt. Both outputs reach the rail at every corner, so there is no dead zone.
+The reset gate is an AOI21 of the two flop outputs and the inverse of EN, followed by an inverter and a strong driver on the shared RN net. The nfet stack of the gate is repeated in mirrored order, so REF and FB see the same load and either arrival order gives the same reset delay. The reset is taken from the flop outputs, so the pulse width is the delay of that loop and the output buffers only shift both edges. The width at zero phase offset is 245 ps at tt. Both outputs reach the rail at every corner, so there is no dead zone.
 
 ## Divider
 
@@ -69,18 +69,18 @@ In a scratch run of the same flop at ss_hot the toggle still divides by exactly 
 
 | Figure | tt | ss_hot | ff_cold | ff_cold at 105 °C | ss_hot at -40 °C |
 |---|---|---|---|---|---|
-| up_width_plus_ps (REF leads 1 ns) | 1248.9 | 1318.3 | 1201.6 | 1209.6 | 1331.7 |
-| dn_width_plus_ps | 243.3 | 310.8 | 196.9 | 204.5 | 325.1 |
-| up_width_minus_ps (REF lags 1 ns) | 243.3 | 310.8 | 196.9 | 204.5 | 325.1 |
-| dn_width_minus_ps | 1248.9 | 1318.2 | 1201.6 | 1209.6 | 1331.7 |
-| reset_ps (overlap at zero offset) | 252.8 | 323.4 | 204.6 | 215.4 | 334.6 |
-| path_asymmetry_ps | 0.00 | 0.01 | 0.00 | 0.01 | 0.00 |
-| up_skew_rise_ps (UPB fall after UP rise) | 2.7 | 4.2 | 4.9 | 2.8 | 10.7 |
-| up_skew_fall_ps (UPB rise after UP fall) | -8.9 | -11.4 | -6.5 | -8.0 | -19.4 |
+| up_width_plus_ps (REF leads 1 ns) | 1239.2 | 1309.0 | 1189.8 | 1206.1 | 1306.1 |
+| dn_width_plus_ps | 237.8 | 307.4 | 188.3 | 204.8 | 304.2 |
+| up_width_minus_ps (REF lags 1 ns) | 237.8 | 307.4 | 188.4 | 204.8 | 304.2 |
+| dn_width_minus_ps | 1239.3 | 1309.0 | 1189.8 | 1206.1 | 1306.1 |
+| reset_ps (overlap at zero offset) | 245.4 | 317.4 | 194.4 | 213.6 | 311.8 |
+| path_asymmetry_ps | -0.01 | 0.00 | 0.00 | 0.00 | 0.00 |
+| up_skew_rise_ps (UPB fall after UP rise) | 4.6 | 3.7 | 5.9 | 7.2 | 5.8 |
+| up_skew_fall_ps (UPB rise after UP fall) | -5.2 | -8.9 | -1.5 | -2.7 | -12.9 |
 | en_off (UP and DN below 10 % with EN low) | 1 | 1 | 1 | 1 | 1 |
-| idle_up_max_v over the idle period | 1.3e-6 | 3.4e-6 | 2.2e-6 | 1.1e-4 | 1.4e-6 |
+| idle_up_max_v over the idle period | 1.3e-6 | 3.6e-6 | 5.0e-6 | 1.1e-4 | 2.0e-6 |
 
-The DN and DNB skews equal the UP ones. In scratch runs of the same netlist at zero offset, UP and DN peaked at 1.75 V at ss_hot and 1.95 V at ff_cold, so both reach the rail within the reset pulse.
+The DN and DNB skews equal the UP ones. The pfd figures are from /work/runs/pfd5/pfd_bench, pfd_bench_ff_hot and pfd_bench_ss_cold. In the pump bench at the lock point, UP and DN peak at 1.86, 1.76 and 1.95 V at tt, ss_hot and ff_cold, so both reach the rail within the reset pulse.
 
 ### divider (CLK through 50 Ω, 100 ps edges, FB loaded with a tspc_dff clock input)
 
@@ -108,13 +108,13 @@ The first divider bench simulated five dividers at once for 230 ns and had not f
 
 ## Open items
 
-The reset pulse at zero offset is 323 ps at ss_hot and 335 ps at ss, -40 °C. With the 5 % pump mismatch this is 16 to 17 ps of static phase error against the 15 ps share in the budget. It is 253 ps at tt and 205 ps at ff_cold.
+The reset pulse at zero offset is 317 ps at ss_hot and 312 ps at ss, -40 °C. With the 5 % pump mismatch this is 16 ps of static phase error against the 15 ps share in the budget. It is 245 ps at tt and 194 ps at ff_cold.
 
-At ss, -40 °C, UPB rises 19 ps before UP falls. The pass gate of the UP path is slower than the inverter it stands in for when the devices are slow and cold, and its size has not yet been tuned at that crossing.
+At ss, -40 °C, UPB rises 13 ps before UP falls. The pass gate of the UP path is slower than the inverter it stands in for when the devices are slow and cold, and its size has not yet been tuned at that crossing.
 
 The figures come from the schematic only. No layout exists yet for these blocks.
 
-With the pump as its load (pump bench, doc/blocks/pump.md), UP is 6.6 to 11.0 ps wider than DN at the three corners without mismatch, and at tt the difference grew from 6.5 to 11.3 ps when the pump's NMOS switches (on UP and UPB) were widened from 2/0.15 to 6/0.35 against its PMOS switches (on DN and DNB), so it follows the pump's gate loads. The pump's switch sizes cancel it at tt. Under mismatch the difference reaches 27.2 ps (tt, sample 4 of build/pumpfix/final_samples_2), and it is the largest term left in the static phase error. Wider output paths do not cure it (a sigma of 12.8 ps fell only to 10.2 ps at twice the width in a 20-seed scratch deck, build/pumpfix/pfdmc), so most of it comes from the flops' clock-to-Q and reset-to-Q delays.
+With the pump as its load (pump bench, doc/blocks/pump.md), UP is 6.6 to 11.0 ps wider than DN at the three corners without mismatch, and at tt the difference grew from 6.5 to 11.3 ps when the pump's NMOS switches (on UP and UPB) were widened from 2/0.15 to 6/0.35 against its PMOS switches (on DN and DNB), so it follows the pump's gate loads. The pump's switch sizes cancel it at tt. Under mismatch the difference reaches 27.2 ps (tt, sample 4 of build/pumpfix/final_samples_2), and it is the largest term left in the static phase error. Wider output paths do not cure it (a sigma of 12.8 ps fell only to 10.2 ps at twice the width in a 20-seed scratch deck, build/pumpfix/pfdmc), so most of it comes from the flops' clock-to-Q and reset-to-Q delays. With pfd_dff and the wider first stages, the PFD's part of the static phase error in the pump bench's ten samples fell from 9.7 to 3.7 ps RMS (attempt 5 of doc/attempts/spe_mismatch.md).
 
 ## Controller
 

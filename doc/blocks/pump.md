@@ -98,7 +98,7 @@ The last three rows are worked out from the printed currents. The trim is monoto
 
 ### Headroom
 
-The trim leaves the switched branches and the output units as they were, so the headroom at T = 47 is that of the sources and sinks at 1.47 times their nominal current. At T = 47 and V_CP = 0.6 V the sink cascode XMN7 keeps a V_DS of 0.35 V against a V_DSAT of 0.14 V at ss_hot. The chargepump bench below holds I_CP at V_CP = 0.6 V and 1.2 V within 0.4 % of its value at V_REF at T = 32 and 47 at every corner (icp_*_t47_ua), and at T = 16 the scratch operating points gave under 0.2 %. The dump buffer absorbs the source current while DN is on, up to 71.7 µA at ff_cold and T = 47 against its eight IBUF sink units, and the dump node then sits 5.0 mV above V_REF (dump_offset_high_t47_mv), within the 10 mV of DR20. The crossings were not run with the trim. The lowest IBUF of the earlier crossing runs, 7.0 µA at ss, -40 °C and 1.71 V, gives 56 µA of sink capacity there, against an I_CP of about 43.5 µA at T = 47 scaled from that run's 29.6 µA at T = 32.
+The trim leaves the switched branches and the output units as they were, so the headroom at T = 47 is that of the sources and sinks at 1.47 times their nominal current. At T = 47 and V_CP = 0.6 V the sink cascode XMN7 keeps a V_DS of 0.35 V against a V_DSAT of 0.14 V at ss_hot. The chargepump bench below holds I_CP at V_CP = 0.6 V and 1.2 V within 0.4 % of its value at V_REF at T = 32 and 47 at every corner (icp_*_t47_ua), and at T = 16 the scratch operating points gave under 0.2 %. The dump buffer absorbs the source current while DN is on, up to 71.7 µA at ff_cold and T = 47 against its eight IBUF sink units, and the dump node then sits 3.1 mV above V_REF (dump_offset_high_t47_mv), within the 10 mV of DR20. The crossings were not run with the trim. The lowest IBUF of the earlier crossing runs, 7.0 µA at ss, -40 °C and 1.71 V, gives 56 µA of sink capacity there, against an I_CP of about 43.5 µA at T = 47 scaled from that run's 29.6 µA at T = 32.
 
 ### Settling after a trim change
 
@@ -118,23 +118,27 @@ The powerdown bench holds every control of pll_core low, TRIM0 to TRIM4 among th
 
 ## Dump buffer
 
-The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (8/1) whose gate is VREF, so the dump node follows V_REF, as the specification asks. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 4/0.5. The output is an lvt PMOS of 32/0.5 at the load's current density against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.5 pF of MIM with about 5 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
+The buffer is a two-stage Miller op-amp in unity feedback. The non-inverting input is an lvt NMOS (16/1) whose gate is VREF, so the dump node follows V_REF, as the specification asks. The tail carries 20 µA from two IBUF units, and the load is an lvt PMOS mirror of 14/1, whose V_SG at 10 µA is that of the output device at 80 µA. The output is an lvt PMOS of 32/0.5 against eight IBUF sink units (80 µA), so the buffer can sink the full 40 µA with 40 µA to spare and can source without limit. Compensation is 0.66 pF of MIM with about 6.4 kΩ of res_high_po in series, and the dump node carries 2 pF of MIM to absorb pulse edges before the loop answers.
 
-The input devices were sized for 0.855 V at their gates, the lock point at 1.71 V, where V_CP and V_REF sit within a few millivolts of each other, so the sizes were kept when the input moved from VCP to VREF. The tail stays saturated at every corner (operating points of the chargepump deck with both switches off, build/tailcheck):
+The input pair and the load mirror set the buffer's random offset, which moves the dump node and with it the static phase error (attempt 5 of doc/attempts/spe_mismatch.md). The first design's 8/1 pair and 4/0.5 mirror gave an offset sigma of 5.24 mV from the kit's mismatch coefficients, 73 % of its variance from the mirror. The mirror is now at L = 1 µm and the pair twice as wide, which gives 2.74 mV (2.16 mV over 40 seeds of a scratch deck, against 4.16 mV before). The pair is no wider, because the gate-drain overlap of the V_REF input couples the first stage's output, which follows VDD, into V_REF. A 48/1 pair gave 2.04 mV but raised V_REF's supply ripple past dr3_vref_ripple. The compensation was set again for the larger pair and mirror. In a scratch deck of the buffer in unity feedback the unity-gain frequency is 39.9, 31.4 and 51.9 MHz and the phase margin 74.5, 76.7 and 72.8 degrees at tt, ss_hot and ff_cold, against 38.1, 29.7 and 50.6 MHz and 73.0, 74.6 and 71.9 degrees for the first design, and the gain margin 25.6 to 26.3 dB against 28.3 to 29.8 dB.
+
+The input devices were sized for 0.855 V at their gates, the lock point at 1.71 V. The tail stays saturated at every corner (operating points of the bias block and the pump with both switches off at T = 32, scratch deck /work/runs/pfd5/scratch/tail.py):
 
 | Corner | V_REF (V) | tail V_DS (V) | tail V_DSAT (V) | input gate capacitance (fF) |
 |---|---|---|---|---|
-| tt | 0.900 | 0.300 | 0.102 | 37.7 |
-| ss_hot | 0.855 | 0.272 | 0.126 | 36.8 |
-| ff_cold | 0.945 | 0.328 | 0.082 | 38.9 |
+| tt | 0.900 | 0.333 | 0.102 | 72.0 |
+| ss_hot | 0.855 | 0.311 | 0.126 | 70.3 |
+| ff_cold | 0.945 | 0.356 | 0.082 | 74.7 |
 
-The gate is the pump's only connection to V_REF and draws no DC current. Its 37 to 39 fF are small against the 15 pF of the bias block's output capacitor, behind which the filtered divider has megohms of source resistance, so V_REF's DC value does not move. The buffer's first-stage nodes follow VDD, and the gate couples them into V_REF through its own capacitance (the paths were not separated). In the bias bench, whose V_REF carries the pump, the worst V_REF ripple from 100 kHz to 5 MHz (ripple_mv_per_v, at 5 MHz in every case) rose from 0.98 to 1.13 mV/V at tt, from 0.98 to 1.13 mV/V at ss_hot and from 0.98 to 1.15 mV/V at ff_cold, against 2 mV/V (dr3_vref_ripple). V_REF's ratio to VDD and its settling after BIAS did not change in the printed digits. These are `signoff sim -j 1 signoff/pll.toml bias --corner CORNER --out build/bias_CORNER` on commit 09064bd, and the same in the copy of its parent 83b4864 (build/base).
+The gate is the pump's only connection to V_REF and draws no DC current. Its 70 to 75 fF are small against the 15 pF of the bias block's output capacitor, behind which the filtered divider has megohms of source resistance, so V_REF's DC value does not move. The buffer's first-stage nodes follow VDD, and the gate couples them into V_REF through its own capacitance, mostly through the overlap on the first stage's output, whose share grows with the input device's width. In the bias bench, whose V_REF carries the pump, the worst V_REF ripple from 100 kHz to 5 MHz (ripple_mv_per_v, at 5 MHz) was 0.98 mV/V with no buffer input on V_REF (commit 83b4864), 1.13 to 1.15 mV/V with the 8/1 pair and is 1.30 to 1.34 mV/V at the three corners with the 16/1 pair, against 2 mV/V (dr3_vref_ripple). With a 48/1 pair it was 2.01 to 2.13 mV/V. V_REF's ratio to VDD and its settling after BIAS did not change in the printed digits. These are `signoff sim signoff/pll.toml bias --corner tt,ss_hot,ff_cold` (/work/runs/pfd5/b_bias, a_bias and base_bias).
 
-The buffer's own offset sets the dump node's offset from V_REF. It is -0.19 mV at tt with both switches off, and the output stage's load moves it to about -1.8 mV when the output sources the sink's 40 µA (UP on) and to about +2.2 mV when it absorbs the source's 40 µA (DN on). The chargepump bench holds the dump node within 10 mV of V_REF at every corner (rows dr20_dump_offset_high and dr20_dump_offset_low, figures below).
+The buffer's own offset sets the dump node's offset from V_REF. It is 0.09 mV at tt with both switches off, and the output stage's load moves it to -0.84 mV when the output sources the sink's 40 µA (UP on) and to +1.43 mV when it absorbs the source's 40 µA (DN on), against -0.19, -1.83 and +2.21 mV with the first input stage. The chargepump bench holds the dump node within 10 mV of V_REF at every corner (rows dr20_dump_offset_high and dr20_dump_offset_low, figures below).
 
 In lock V_CP sits at V_REF plus the op-amp's offset, while the dump node now sits at V_REF plus the buffer's offset. At every steering edge the common sources of both switch pairs therefore move by the op-amp's offset, which puts a charge in proportion to it into V_CP. Against the buffer on V_CP, the static phase error of every pump sample moved by -1.00 ps per mV of V_CP - V_REF (Results below). During acquisition V_CP moves 40 to 70 mV from V_REF for a few cycles. The dump node now stays at V_REF through those steps, so the buffer no longer follows them and its input capacitance no longer couples its own nodes into the filter input.
 
 The supply current is designed as 40 µA for the pump, 10 µA for the PMOS mirror, 10 µA for the cascode biases, 20 µA for the tail and 80 µA for the output stage, 160 µA at tt, and the trim adds 10 µA for its copy and 10 µA for the reference at T = 32, 180 µA in all (i_vdd_ua below). At T = 47 the pump, the mirror and the reference take 47/32 of their nominal currents, 209 µA at tt.
+
+A 1.25 ns UP pulse, which takes the source current from the dump node, dips it by 18.7 mV at tt (scratch deck at T = 30). The 2 pF carries the dip, and the buffer brings the node back within 1 mV in 14.3 ns and within 0.1 mV in 22.4 ns, after an overshoot of 4.6 mV, against 15.1 ns, 20.4 ns and 4.0 mV with the first input stage.
 
 ## Block testbench
 
@@ -160,7 +164,7 @@ The DR2 case is a transient. From 50 ns, UP alone is pulsed 80 times at 40 MHz w
 | pulse_charge_fc | mean charge into VCP per 1.25 ns UP pulse |
 | reset_charge_fc | net charge into VCP per cycle with UP and DN on together for 250 ps |
 
-With the trim the runs are `signoff sim signoff/pll.toml chargepump --corner CORNER --out /work/runs/pump/chargepump_CORNER`, and the same in a copy of the parent commit eb6ce42 (/work/runs/pump/base, made with `git archive`, runs in /work/runs/pump/base_runs) for comparison. Both codes together take about 16 s of CPU a corner.
+With the trim and the present dump buffer the runs are `signoff sim signoff/pll.toml chargepump --corner tt,ss_hot,ff_cold --out /work/runs/pfd5/b_chargepump`. Both codes together take about 16 s of CPU a corner.
 
 | Figure | Target | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -168,15 +172,15 @@ With the trim the runs are `signoff sim signoff/pll.toml chargepump --corner COR
 | icp_up_t47_ua, icp_dn_t47_ua | 4 × IREF × 47/32 | 58.71, 59.21 | 49.48, 49.71 | 71.72, 72.92 |
 | mismatch_pct, mismatch_t47_pct | | -0.41, -0.85 | -0.25, -0.47 | -0.72, -1.65 |
 | largest compliance error at T = 32, 47 (%) | 5 | 0.16, 0.27 | 0.22, 0.38 | 0.17, 0.39 |
-| i_vdd_ua, i_vdd_t47_ua | | 180.3, 208.7 | 170.0, 193.8 | 198.5, 233.6 |
-| dump_offset_high_t32_mv, dump_offset_high_t47_mv | 10 | 2.21, 4.09 | 2.16, 3.77 | 2.40, 5.02 |
-| dump_offset_low_t32_mv, dump_offset_low_t47_mv | -10 | -1.83, -2.48 | -1.83, -2.49 | -1.85, -2.50 |
-| vref_move_t32_mv, vref_move_t47_mv | 1 | 0.021, 0.029 | 0.014, 0.020 | 0.030, 0.042 |
-| dump_move_mv, dump_move_t47_mv | | 19.8, 28.7 | 15.7, 22.9 | 24.8, 35.6 |
-| pulse_charge_fc, pulse_charge_t47_fc | I_CP × 1.25 ns | 49.3, 72.6 | 41.5, 61.2 | 60.5, 88.9 |
-| reset_charge_fc, reset_charge_t47_fc | | -0.54, -0.70 | -0.50, -0.60 | -0.53, -0.76 |
+| i_vdd_ua, i_vdd_t47_ua | | 180.4, 208.8 | 170.1, 193.9 | 198.6, 233.7 |
+| dump_offset_high_t32_mv, dump_offset_high_t47_mv | 10 | 1.43, 2.44 | 1.18, 2.02 | 1.70, 3.15 |
+| dump_offset_low_t32_mv, dump_offset_low_t47_mv | -10 | -0.84, -1.22 | -0.99, -1.37 | -0.75, -1.13 |
+| vref_move_t32_mv, vref_move_t47_mv | 1 | 0.039, 0.055 | 0.026, 0.037 | 0.058, 0.080 |
+| dump_move_mv, dump_move_t47_mv | | 19.9, 28.9 | 15.8, 23.0 | 25.2, 36.3 |
+| pulse_charge_fc, pulse_charge_t47_fc | I_CP × 1.25 ns | 49.3, 72.7 | 41.5, 61.3 | 60.5, 88.9 |
+| reset_charge_fc, reset_charge_t47_fc | | -0.53, -0.69 | -0.51, -0.60 | -0.51, -0.74 |
 
-T = 47 is the worse code for every judged row, so the rows read dump_offset_high_mv of 4.09, 3.77 and 5.02 mV, dump_offset_low_mv of -2.48, -2.49 and -2.50 mV and vref_move_mv of 0.029, 0.020 and 0.042 mV. Against the parent commit, every figure at T = 32 agrees to the printed digits except i_vdd_ua (160.3, 153.1 and 174.0 µA there) and reset_charge_fc (-0.49, -0.49 and -0.45 fC there). The reset charge is the net of two 10 fC pulses, and its change of up to 0.08 fC was not traced further.
+T = 47 is the worse code for every judged row, so the rows read dump_offset_high_mv of 2.44, 2.02 and 3.15 mV, dump_offset_low_mv of -1.22, -1.37 and -1.13 mV and vref_move_mv of 0.055, 0.037 and 0.080 mV. With the first input stage (/work/runs/pfd5/base_chargepump) they read 4.09, 3.77 and 5.02 mV, -2.48, -2.49 and -2.50 mV and 0.029, 0.020 and 0.042 mV, dump_move_mv was 0.1 to 0.4 mV lower and dump_move_t47_mv 0.1 to 0.7 mV lower, and every other figure agrees within 0.1 µA and 0.03 fC. The larger input gate is the only change on V_REF, and vref_move_mv nearly doubled with it. Before the trim, against the parent commit eb6ce42, every figure at T = 32 agreed to the printed digits except i_vdd_ua (160.3, 153.1 and 174.0 µA there) and reset_charge_fc (-0.49, -0.49 and -0.45 fC there). The reset charge is the net of two 10 fC pulses, and its change of up to 0.08 fC was not traced further.
 
 The table below is from the runs before the trim, each made from the project's root on commit d050419, which took about 20 s of wall time and 19 to 21 s of CPU each:
 
@@ -214,7 +218,7 @@ The table below is from the runs before the trim, each made from the project's r
 
 dump_offset_high_mv comes from DN on and dump_offset_low_mv from UP on. The operating points alone at tt (build/dumpmc/nominal_tt.sp) give -1.83 mV at the three UP points, +2.21 mV at the three DN points and -0.19 mV at the three with both off, so V_CP does not move the dump node. The currents are those of the pump with the buffer on V_CP to the printed digits, and the charges agree within 0.05 fC (the same bench at tt on the parent commit 83b4864, build/cp_main_tt). vref_move_mv read 0 there, because no device of the pump touched VREF.
 
-Under mismatch the buffer's random offset adds to these figures. Ten samples of the deck's nine operating points at tt, with the kit's mismatch switched on and seeds 1 to 10 as signoff writes a sample's header (build/dumpmc, run with ngspice outside signoff), gave dump_offset_high_mv from -2.1 to 10.9 mV and dump_offset_low_mv from -6.7 to 7.0 mV. Seed 8 gave 10.9 mV, beyond the 10 mV that the rows hold at the corners, where they run without samples.
+Under mismatch the buffer's random offset adds to these figures. With the first input stage, ten samples of the deck's nine operating points at tt (build/dumpmc, seeds 1 to 10 as signoff writes a sample's header, run with ngspice outside signoff) gave dump_offset_high_mv from -2.1 to 10.9 mV, and seed 8 went beyond the 10 mV that the rows hold at the corners, where they run without samples. Ten seeds of the same nine operating points in a scratch deck of the bias block and the pump (/work/runs/pfd5/scratch/tail.py) put the dump node between -11.1 and 11.9 mV from V_REF with the first input stage and between -4.9 and 6.7 mV with the present one, at T = 32 and 47.
 
 The compliance error is the largest of the four 0.6 V and 1.2 V currents against the same side's current at V_REF, worked out from the printed figures. These are systematic figures only. The mismatch of the pump in the loop comes from the pump-and-regulator bench below.
 
@@ -328,6 +332,8 @@ The enable of DR22 added eleven devices to the op-amp, and the guard rings of DR
 
 The trim added seventeen kit devices to the pump, so every sample is again a new draw. At the nominal T = 32 (`signoff sim signoff/pll.toml pump --corner tt --samples 10 -j 2 --out /work/runs/pump/pump_tt_samples`, 41 to 46 s of CPU a sample) vcp_offset_pump is at most 10.09 mV (sample 7) and pump_mismatch at most 2.53 % (sample 2), both met, against 7.23 mV and 2.69 % in the clean-clone CI run of 47bcc06. spe_mismatch is missed in samples 2, 9 and 4 (19.31, 18.15 and 16.53 ps), against two samples (17.63 and 15.12 ps) there. The timing parts of those three samples are -12.93, 13.89 and -15.43 ps, and sample 4's UP pulse is 27.0 ps wider than its DN pulse, so the PFD's width difference under mismatch still leads. Sample 2 adds the largest current part, -6.38 ps from -2.53 % of mismatch. The spread (sigma) of the signed error over the ten samples is 13.5 ps. The trim's own mismatch acts on the source and the sink alike and leaves their match alone, but it widens the spread of I_CP itself. The mean of source and sink runs from 37.6 to 42.0 µA over the samples (a sigma of 2.9 %), against 38.8 to 41.2 µA before. In scratch operating points of the bias and pump over 20 mismatch seeds (/work/runs/pump/scratch/mc2), the sigma of I_CP / IREF at T = 32 rose from 1.71 % to 2.48 %, and to 2.22 % with the IREF diode and its copy at 32/4.
 
+The pump bench now runs at the trim of the lock point (T = 30 at tt, 31 at ss_hot and 32 at ff_cold). There, with the PFD's flops in pfd_dff and the present dump buffer, spe_mismatch is at most 12.36 ps over the ten samples (sample 7), pump_mismatch at most 2.51 % (sample 2) and vcp_offset_pump at most 10.09 mV (sample 7), against 19.54 ps, 2.50 % and 10.09 mV for the tspc_dff flops and the first input stage (`signoff sim signoff/pll.toml pump --corner tt --samples 10`, /work/runs/pfd5/b_tt_samples and base_tt_samples). The same changes kept every sample's draws, so the samples compare one by one. Attempt 5 of doc/attempts/spe_mismatch.md gives them with the part that the PFD and the buffer's input stage set. Without mismatch the error is 2.67, 2.75 and 3.74 ps at tt, ss_hot and ff_cold, against 1.23, 5.87 and 0.49 ps before (/work/runs/pfd5/b_pump_corners, base_pump_tt and base_pump_corners), and the PFD's reset pulses are 248.7/241.4, 322.6/312.9 and 197.5/191.2 ps (UP/DN).
+
 ### In the loop
 
 The transistor loop was run once at tt with the dump buffer on V_REF (`signoff sim -j 1 signoff/pll.toml loop --corner tt --out build/loop_tt` on commit 09064bd, extracted vco, 2889 s of CPU at a load of about 5). The other figures are from the clean-clone CI run of 42cf019 with the buffer on V_CP (doc/blocks/loop.md). The loop was not run at ss_hot or ff_cold with this change.
@@ -359,6 +365,7 @@ Earlier designs, from runs that are not kept:
 | a 40 µA step moved the dump node 48 mV, still 15 mV off 30 ns later (tt) | 10 µA tail slewing 1.25 pF of Miller capacitance and a 48 µm output gate | 20 µA tail, 0.5 pF with 5 kΩ, output at L = 0.5 µm, 2 pF on the dump node |
 | transient stopped at 100 ns with a time step too small | ngspice's default maximum step against the 25 ns pulse train | maximum step of 200 ps |
 | the dump branch followed V_CP, not V_REF as the specification asks, so dr2_vref_move read 0 mV by construction and the dump node took V_CP's 40 to 70 mV steps in acquisition (build/cp_main_tt, parent commit 83b4864) | the buffer's input was VCP, and the VREF port reached only a wire estimate | the buffer's input on VREF, dump node -1.85 to +2.41 mV from V_REF at the three corners (build/cp_CORNER) |
+| dr3_vref_ripple 2.01 to 2.13 mV/V against 2 mV/V with a 48/1 buffer input pair (/work/runs/pfd5/a_bias) | the input's gate-drain overlap couples the first stage's output, which follows VDD, into V_REF | input pair 16/1, 1.30 to 1.34 mV/V (/work/runs/pfd5/b_bias) |
 
 The pump-and-regulator bench:
 
@@ -368,7 +375,7 @@ The pump-and-regulator bench:
 | V_REG at 0.33 V, V_REF 0.017 V (tt, sample 2) | build/pumpbench/tt_samples_1 | the operating point failed with the whole divider in the deck, and ngspice's transient fallback left the bias filter uncharged | divider replaced by its clock load; the bench now refuses a run whose V_REF starts off VDD/2 |
 | net charge scattered 0.05 to 0.77 fC from cycle to cycle (tt) | prototype decks | the default trtol at a 30 ps cap | trtol = 1 |
 | pump_mismatch 6.14 % (tt, sample 1, earlier op-amp and regulator), 5.05 % (tt, sample 8) | build/pumpbench/tt_samples_2, tt_samples_5 | the source passes two mirror stages and the sink one, with units near 0.12 to 0.15 V of overdrive | units at four times the gate area and the same W/L, 2.77 % worst (build/pumpfix/final_samples_2) |
-| spe_mismatch up to 26.2 ps (tt, seven of ten samples) | build/pumpbench/tt_samples_5 | unequal UP and DN widths from the PFD, unequal switch timing in the pump, and a dump node at V_REF while V_CP sat at the op-amp's offset | dump buffer on V_CP, NMOS switch 3.6/0.25, 16.9 ps worst, two samples of ten above 15 ps (build/pumpfix/final_samples_2), open, see below |
+| spe_mismatch up to 26.2 ps (tt, seven of ten samples) | build/pumpbench/tt_samples_5 | unequal UP and DN widths from the PFD, unequal switch timing in the pump, and a dump node at V_REF while V_CP sat at the op-amp's offset | dump buffer on V_CP, NMOS switch 3.6/0.25, 16.9 ps worst, two samples of ten above 15 ps (build/pumpfix/final_samples_2), then the PFD's flops in pfd_dff and a dump buffer of lower offset, 12.36 ps worst at T = 30 (/work/runs/pfd5/b_tt_samples) |
 | timing part -15.6 ps without mismatch (tt) | build/pumpfix/tree/build/pumpfix/a1_tt | NMOS switch at the PMOS switch's 6/0.35, whose channel charge and load on the PFD's UP outweigh the PMOS pair | NMOS switch 3.6/0.25, -1.9 ps |
 | timing part -20.9 ps (NMOS switch 6/0.35) and -6.8 ps (3/0.25) without mismatch (tt) | build/pumpfix/tree/build/pumpfix/a2a_tt, build/pumpfix/tree2/build/pumpfix/a2b_tt | PFD output drivers at twice the width, whose faster edges moved the balance of injected charge towards the sink | drivers kept at their size |
 
@@ -378,10 +385,10 @@ I_CP follows IREF, which the bias block sets as (VDD - V_SG)/R_SET. It therefore
 
 The trim's DN steps exceed 1/32 of the T = 32 current at high codes at every corner (3.24 % at ff_cold), and UP - DN grows to -1.65 % at T = 47 at ff_cold, both from the sink mirror near V_DSAT under a cascode bias that does not follow the reference. A cascode bias that scales with the trimmed reference would hold the mirror's drains at a fixed distance from V_DSAT, but it changes the match at T = 32 and needs its own start-up, and it has not been tried. The crossings were not run with the trim.
 
-spe_mismatch is missed in two samples of ten (16.73 ps in sample 1, 15.79 ps in sample 9, build/pump_tt). The dump node at V_REF adds -1.00 ps per mV of the op-amp's offset to each sample, so a lower op-amp offset would now lower the error too. What remains besides is mostly the PFD's UP and DN width difference under mismatch, with the pump's switch timing second. In a scratch deck of the PFD alone, with the pump's switch gates as loads and 20 seeds (build/pumpfix/pfdmc, run.py), the width difference had a sigma of 12.8 ps. Output paths at 1.5, 2 and 3 times the width gave 10.9, 10.2 and 10.8 ps and widened the pulses by 9 to 40 ps, so the rest comes from the two tspc_dff flops, whose clock-to-Q and reset-to-Q delays set each width. The next step lies in the flop's output stage and the load that the PFD puts on Q. In the later draws of the run of 47bcc06 the PFD's part is 9.7 ps RMS over the ten samples, and a PFD with its flops and first output stages at twice the width brings it to 3.7 ps, but the two samples that miss are set by the dump buffer's offset (attempt 4 of doc/attempts/spe_mismatch.md).
+spe_mismatch is met in all ten samples at tt since attempt 5 of doc/attempts/spe_mismatch.md (at most 12.36 ps, sample 7, at T = 30), with the PFD's flops in pfd_dff and the present dump buffer. The two worst samples (12.36 and -11.36 ps) are set by the op-amp's offset, about 1 ps per mV of V_CP - V_REF, because the dump node holds V_REF while V_CP sits at the op-amp's offset. A lower op-amp offset is the next step if the margin must grow.
 
 The ring runs up to 2.4 % off 560 MHz (573.7 MHz in sample 6 of build/pump_tt) in the samples with the largest V_CP offsets, because V_REG moves with V_CP from the lock point. Its effect on the figures has not been checked, and a start that charges the filter for the sample's own offset would need a second run.
 
 The supply current reached 216 µA at ff, 105 °C, 1.71 V, where IBUF is 14.3 µA (build/cp_ff_hot, before the trim, which adds about 20 µA at T = 32). With the trim it is 170 to 199 µA at the three locked corners at T = 32 and 194 to 234 µA at T = 47.
 
-The dump node's offset from V_REF is held to 10 mV at the corners only. Under mismatch the buffer's random offset took it to 10.9 mV in one of ten samples of the chargepump deck's operating points (seed 8, build/dumpmc). The pump bench's samples already carry that offset in their static phase error, as they did with the buffer on V_CP, but a dump-offset row with samples would miss there. A larger input pair and load mirror would lower it, at the cost of the output stage's gate load, and have not been tried. The same offset now sets most of the static phase error in the two pump-bench samples that miss spe_mismatch.
+The dump node's offset from V_REF is held to 10 mV at the corners only. With the present input stage ten mismatch seeds of the chargepump deck's operating points stayed within -4.9 and 6.7 mV (scratch deck), against 11.9 mV at worst with the first one. The input pair cannot grow much further, because its gate-drain overlap couples VDD into V_REF (dr3_vref_ripple reads 1.34 mV/V at worst against 2 mV/V), and a larger load mirror costs phase margin.
