@@ -50,10 +50,11 @@ the source and run of every figure, and signoff/pending lists every row that is 
 | Block | File | Function |
 |---|---|---|
 | bias | spice/bias.spice | beta multiplier with start-up (IBUF), IREF = (VDD - V_SG)/R_SET, V_REF = VDD/2 behind a two-section filter with the FAST bypass |
-| tspc_dff | spice/tspc_dff.spice | true single-phase-clock flop with reset, used by the PFD and the divider |
+| tspc_dff | spice/tspc_dff.spice | true single-phase-clock flop with reset, used by the divider |
+| pfd_dff | spice/pfd_dff.spice | the PFD's own TSPC flop, with a wider output stack for matching between UP and DN |
 | pfd | spice/pfd.spice | tristate PFD of two TSPC flops, reset through a delay, EN holds both in reset |
 | divider | spice/divider.spice | 4/5 prescaler with program and swallow counters, N = 4P + S from 14 to 18 |
-| pump | spice/pump.spice | cascoded current-steering pump, 4 × IREF, dump node on its own unity-gain buffer, which follows V_REF |
+| pump | spice/pump.spice | cascoded current-steering pump of 40 µA × T / 32, whose five-bit trim (T from 16 to 47) scales the reference current, dump node on its own unity-gain buffer, which follows V_REF |
 | opamp | spice/opamp.spice | self-biased folded-cascode OTA with lvt folding sinks, into a complementary self-biased stage |
 | regulator | spice/regulator.spice | the op-amp, the pass PMOS, R_C and C_C to VDD, the CAL preset network (V_MID, V_LOW, V_HIGH) |
 | loop_filter | spice/loop_filter.spice | R1 2 kΩ, C1 4 pF, R2 2 kΩ, C2 200 pF between V_CP and V_REG |
