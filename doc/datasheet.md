@@ -9,6 +9,7 @@ The IP has two parts. pll_core (spice/pll_core.spice) is the analog top and hold
 - Output from 560 to 720 MHz in 40 MHz steps (N × 40 MHz), from a single 1.8 V supply
 - Supply-regulated three-stage ring with a 3-bit band trim, and an active loop filter around the regulator's op-amp
 - Automatic band search with end-band presets, or a band set by register
+- Pump current set by the search from the band and its count, which holds the loop bandwidth within a few per cent over N, or set by register
 - Lock and loss-of-lock detector with a sticky LOST flag, and fault flags for a missing band, a stopped FB and a failed lock
 - Frequency monitor over 1024 reference cycles with a programmed range and a sticky flag
 - Duty-cycle monitor at the pad, read in 1/256 of the period within 0.4 percentage points, with a programmed range and a sticky flag
@@ -290,6 +291,22 @@ In LOCKING and LOCKED FB is counted in back-to-back 64-cycle windows, with about
 | Failed attempts before FAULT_NOLOCK | 4, counted from the last LOCKED, valid DIV write or ENABLE low |
 | LOCKED to LOCKING | 1 bad window, which sets LOST |
 | Handshake limit | 256 REF cycles, then FAULT_NOFB with the pump off |
+
+## Calibration
+
+pll_ctrl calibrates the loop at every start, after every accepted DIV write and after a failed lock attempt, with the pump off and V_REG held at V_MID by the regulator's preset (CAL high). It measures the oscillator in each band that its search tries, as FB edges counted in a 64-cycle window of REF, and sets two things from those counts before the loop closes: the band (B2..B0) and the pump current.
+
+The loop's bandwidth follows I_CP × K_VCO / N. The search leaves each N at a place of its own inside its band, and with K_VCO nearly constant inside a band, K_VCO / f at the lock point is the band's own K_VCO / f at V_MID times its count over 64. A fixed pump current therefore left the bandwidth at N = 18 up to 9.6 % below that at N = 14. In TRIM the controller sets
+
+    I_CP = 40 µA × T / 32,   T = round(8 W / c), held to 16 to 47
+
+where c is the kept band's count at V_MID (the fourth window's count, or the slower band's count from its binary step where that band is kept) and W is K_VCO / f at V_MID of band 3 over that of the kept band, in eighths of a step. The weights are fixed in the logic, as the mean of the blocks bench at tt, ss_hot and ff_cold, whose ratios agree within 1.6 %.
+
+| Band | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| W (eighths of a step) | 284 | 270 | 260 | 256 | 254 | 253 | 253 | 252 |
+
+A REACH start takes T from the end band's count at V_MID, and a MANUAL start takes the band's weight at 64 counts (T = round(W / 8)). With ICP_MANUAL_EN set, TRIM applies MANUAL_T in place of the computed T. The trim pins move only in TRIM, while the pump is off, and at reset and in OFF they rest at T = 32. A table by band was chosen over a K_VCO measured by a second count at another preset, because the second count needs another preset and 256 more cycles of settling (about 6.4 µs of start-up), and the difference of two counts near 30 apart resolves K_VCO only to about 3 %, coarser than the weights' spread.
 
 ## Registers
 
