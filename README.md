@@ -71,9 +71,44 @@ their tests, and doc/crossings.md the crossing runs.
 A few figures in doc/blocks come from throwaway decks that are not kept in the project, and those say
 so (a scratch deck or run).
 
+## Calibration
+
+pll_ctrl calibrates the loop at every start, after every accepted DIV write and after a failed lock
+attempt, with the pump off and V_REG held at V_MID by the regulator's preset. It counts FB over a
+64-cycle window of REF in each band that its binary search tries, keeps the band whose count lies nearest
+64, and then, in its TRIM state, sets the pump current from that band and its count:
+I_CP = 40 µA × T / 32 with T = round(8 W / c), held to 16 to 47, where c is the kept band's count and W
+is K_VCO / f at V_MID of band 3 over that of the kept band, in eighths of a step (284, 270, 260, 256, 254,
+253, 253, 252 for bands 0 to 7). The bandwidth follows I_CP × K_VCO / N, and K_VCO / f at the lock point
+is the band's own K_VCO / f at V_MID times c / 64, so T holds the bandwidth over N where a fixed current
+let it move by up to 9.6 %. The trim pins move only in TRIM, while the pump is off, 225 ns before PUMP_EN
+rises. The ICP register (address 10) reads the T in use and holds a manual T with its enable, which the
+next TRIM applies; a manual T outside 16 to 47 is refused and sets ERR. A REACH start takes T from the end
+band's count at V_MID, and a MANUAL start the band's weight at 64 counts. The pump's trim scales the
+reference current of the mirror that feeds both its source and its sink, in steps of 1/32 of the nominal
+current (doc/blocks/pump.md), and the blocks bench measures I_CP at every T, which the model takes at the
+T that the controller sets (doc/blocks/model.md).
+
+| Bandwidth over N (MHz), model, blocks bench of the CI run of 746e990 | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| with the trim, N = 14 to 18 | 1.483 to 1.527 | 1.432 to 1.498 | 1.506 to 1.558 |
+| N = 18 against N = 14 with the trim (%) | -0.52 to +0.62 | +1.24 to +3.99 | -2.34 to +0.25 |
+| with a fixed T = 32, N = 14 to 18 | 1.407 to 1.590 | 1.318 to 1.484 | 1.480 to 1.588 |
+| N = 18 against N = 14 with a fixed T = 32 (%) | -8.65 to +3.27 | -9.63 | -4.77 |
+
+The trim that the search sets over most FB phases is 30, 32, 34, 31 and 33 at N = 14 to 18 at tt, 31, 33,
+35, 33 and 35 at ss_hot and 32, 31, 33, 31 and 33 at ff_cold (the same run; the logic bench locks with T
+from 30 to 37 over the seven committed band tables). At the four crossings the blocks bench gives a DR1
+spread of -0.17 to +0.56 % (ss, -40 °C), -0.87 to +1.79 % (ff, 105 °C, 1.71 V), -0.99 to +1.60 % (ss,
+105 °C, low passives) and +0.24 % (ff, -40 °C, high passives), against -5.66 to +11.79, -0.87, -9.10 to +1.58
+and +3.42 % with a fixed T = 32 (`signoff sim benches/crossings.toml blocks`, commit 549d456, model). With
+every band shifted by a common factor from 0.85 to 1.20, `make dr1-shifts` finds the spread within ±5 % at
+every shift with the trim and outside it at 19 of 36, 18 of 23 and 7 of 17 shifts without
+(doc/blocks/model.md).
+
 ## Results
 
-Every figure below comes from the clean-clone run of .ci/run on commit bf1b16b (`signoff run
+Every figure below comes from the clean-clone run of .ci/run on commit 746e990 (`signoff run
 signoff/pll.toml`, its spec/values.csv and each bench's log); doc/datasheet.md gives the same figures with
 their minimum and maximum corners. The oscillator cell is its extracted netlist (capacitance only, with
 parallel fingers merged by `make layout`) in every bench, and every other block is its schematic with
@@ -91,28 +126,31 @@ from that step. The in-lock figures come only from runs that locked.
 | Figure | tt | ss_hot | ff_cold | Limit | Source, bench |
 |---|---|---|---|---|---|
 | transistor loop locked at 720 MHz | 1 | 1 | 1 | 1 | extracted vco, loop |
-| settled after the close (µs) | 3.83 | 3.75 | 4.23 | | extracted vco, loop |
-| static phase error (ps) | 6.9 | 8.5 | 3.5 | 100 | extracted vco, loop |
-| V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.82 | 2.90 | 60 | extracted vco, loop |
-| reference spur (dBc) | -65.0 | -60.4 | -68.6 | -35 | extracted vco, loop |
-| power with the pad driver (mW) | 7.07 | | | 16 at tt | extracted vco, loop |
-| duty cycle at the pad in lock (%) | 49.42 | 49.25 | 49.73 | | extracted vco, loop |
-| supply current with every control low, as in OFF (µA) | 0.029 | 0.264 | 4.72 | 10 (DR22) | extracted vco, powerdown |
-| model against transistors, response to a 200 ps REF phase step (%) | 4.2 | 8.0 | 10.4 | 20 | model and extracted vco, loop |
-| model against transistors, acquisition from the preset band (%) | 14.1 | 19.0 | 20.7 | 20 (project) | model and extracted vco, loop |
-| largest V_CP - V_REF after the phase step, in lock before it (mV) | 41.2, 8.1 | 35.3, 10.3 | 44.8, 14.5 | | extracted vco, loop |
-| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 7.2 | | | 60 | extracted vco, pump |
-| pump UP/DN mismatch, worst of 10 samples (%) | 2.69 | | | 5 (plan) | extracted vco, pump |
-| static phase error from mismatch, worst of 10 samples (ps) | 17.6 | | | 15 (plan) | extracted vco, pump |
-| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0117 | 0.0184 | 0.0141 | 0.05 | extracted vco, pushing |
-| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0334 | 0.0470 | 0.0247 | 0.05 (project) | extracted vco, pushing |
-| phase margin, worst over N 14 to 18 (°) | 60.0 | 63.1 | 55.5 | 50 | model, blocks |
-| closed-loop bandwidth over N 14 to 18 (MHz) | 1.407 to 1.590 | 1.317 to 1.483 | 1.480 to 1.589 | 0.8 to 2.5 | model, blocks |
-| bandwidth at N = 18 against N = 14, lowest and highest over the bands the controller can keep (%) | -8.7, +3.3 | -9.6 | -4.8 | ±5 (DR1) | model, blocks |
-| random jitter, 10 kHz to 20 MHz (ps rms) | 7.30 | 9.20 | 5.41 | 15 | model estimate, blocks |
-| lock time from the preset band (µs) | 3.88 | 4.10 | 3.68 | 10 (stretch) | model, blocks |
-| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 47.5 | 56.7 | 56.0 | 60 (stretch) | model, blocks |
-| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 43.1 (model), 47.3 (transistor loop) | 51.3 (model) | 50.2 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
+| settled after the close (µs) | 3.78 | 3.75 | 3.85 | | extracted vco, loop |
+| static phase error (ps) | 1.1 | 13.3 | 4.2 | 100 | extracted vco, loop |
+| V_CP - V_REF in lock at 720 MHz (mV) | 2.88 | 3.83 | 2.90 | 60 | extracted vco, loop |
+| reference spur (dBc) | -61.8 | -60.8 | -62.9 | -35 | extracted vco, loop |
+| power with the pad driver (mW) | 7.12 | | | 16 at tt | extracted vco, loop |
+| duty cycle at the pad in lock (%) | 49.42 | 49.24 | 49.75 | | extracted vco, loop |
+| supply current with every control low, as in OFF (µA) | 0.030 | 0.268 | 4.72 | 10 (DR22) | extracted vco, powerdown |
+| model against transistors, response to a 200 ps REF phase step (%) | 10.4 | 6.7 | 9.2 | 20 | model and extracted vco, loop |
+| model against transistors, acquisition from the preset band (%) | 1.5 | 12.1 | 8.9 | 20 (project) | model with the area run and extracted vco, loop |
+| largest V_CP - V_REF after the phase step, in lock before it (mV) | 40.7, 11.3 | 39.1, 8.5 | 46.9, 21.4 | | extracted vco, loop |
+| V_CP - V_REF at 560 MHz, worst of 10 mismatch samples (mV) | 10.1 | | | 60 | extracted vco, pump |
+| pump UP/DN mismatch, worst of 10 samples (%) | 2.51 | | | 5 (plan) | extracted vco, pump |
+| static phase error from mismatch, worst of 10 samples (ps) | 12.4 | | | 15 (plan) | extracted vco, pump |
+| supply pushing at the ring, worst of 0.1, 1 and 5 MHz (%/%) | 0.0114 | 0.0199 | 0.0120 | 0.05 | extracted vco, pushing |
+| supply pushing at the pad, worst of 0.1, 1 and 5 MHz (%/%) | 0.0337 | 0.0483 | 0.0252 | 0.05 (project) | extracted vco, pushing |
+| phase margin, worst over N 14 to 18 and the bands and trims the controller can set (°) | 60.7 | 63.8 | 55.8 | 50 | model, blocks |
+| closed-loop bandwidth over N 14 to 18 (MHz) | 1.483 to 1.527 | 1.432 to 1.498 | 1.506 to 1.558 | 0.8 to 2.5 | model, blocks |
+| bandwidth at N = 18 against N = 14, lowest and highest over the bands and trims the controller can set (%) | -0.52, +0.62 | +1.24, +3.99 | -2.34, +0.25 | ±5 (DR1) | model, blocks |
+| bandwidth at N = 18 against N = 14 with the pump at a fixed T = 32 (%) | -8.65, +3.27 | -9.63 | -4.77 | | model, blocks |
+| pump trim T at N = 14 to 18, usual outcome of the search (I_CP = 40 µA × T / 32) | 30, 32, 34, 31, 33 | 31, 33, 35, 33, 35 | 32, 31, 33, 31, 33 | 16 to 47 | model rule, blocks |
+| I_CP up and down at T = 32 (µA) | 40.04, 40.20 | 33.73, 33.81 | 48.95, 49.30 | | schematic, blocks |
+| random jitter, 10 kHz to 20 MHz (ps rms) | 7.56 | 9.35 | 5.62 | 15 | model estimate, blocks |
+| lock time from the preset band (µs) | 3.73 | 4.05 | 3.58 | 10 (stretch) | model, blocks |
+| supply jitter, 20 mV ripple 0.1 to 10 MHz (ps p-p) | 43.3 | 52.7 | 54.2 | 60 (stretch) | model, blocks |
+| supply jitter at the pad, 20 mV at 1 MHz, N = 18 (ps p-p) | 41.4 (model), 47.3 (transistor loop) | 52.1 (model) | 49.1 (model) | model within 20 % of the loop (DR25) | model, blocks; extracted vco, supply_ripple |
 | lowest frequency covered (MHz) | 149.4 | 100.1 | 234.7 | at most 560 | extracted vco, ring with regulator |
 | highest frequency covered (MHz) | 1490.7 | 1066.7 | 2076.8 | at least 720 | extracted vco, ring with regulator |
 | least band overlap (MHz) | 394.9 | 271.9 | 572.7 | at least 15 | extracted vco, ring with regulator |
@@ -123,15 +161,15 @@ from that step. The in-lock figures come only from runs that locked.
 | V_REG error at the end of PRESET from a cold start (%) | 0.013 | 0.044 | 0.129 | 0.5 (plan) | schematic, regulator |
 | V_REG error 256 cycles after a preset change (%) | 0.021 | 0.081 | 0.122 | 0.5 (plan) | schematic, regulator |
 | V_LOW preset over VDD | 0.4692 | 0.4687 | 0.4692 | 0.46 to 0.48 (plan) | schematic, regulator |
-| V_REF ripple with its real load (mV/V) | 1.13 | 1.13 | 1.15 | 2 (plan) | schematic, bias |
-| dump node against V_REF, lowest and highest of nine operating points (mV) | -1.83, +2.21 | -1.83, +2.16 | -1.85, +2.41 | ±10 (DR20) | schematic, chargepump |
+| V_REF ripple with its real load (mV/V) | 1.31 | 1.30 | 1.34 | 2 (plan) | schematic, bias |
+| dump node against V_REF, lowest and highest of nine operating points at T = 32 and 47 (mV) | -1.22, +2.44 | -1.37, +2.02 | -1.13, +3.15 | ±10 (DR20) | schematic, chargepump |
 | V_REF error at the end of BIAS (%) | 0.019 | 0.057 | 0.133 | 1 (plan) | schematic, bias |
-| phase margin and bandwidth on the margins bench (°, MHz) | 60.0, 1.407 to 1.591 | 63.0, 1.317 to 1.484 | 55.5, 1.480 to 1.589 | 50, 0.8 to 2.5 (project) | model, margins |
+| phase margin and bandwidth on the margins bench (°, MHz) | 60.6, 1.484 to 1.528 | 63.8, 1.433 to 1.499 | 55.8, 1.514 to 1.558 | 50, 0.8 to 2.5 (project) | model, margins |
 | logic bench failures, calibration fault, unknown outputs | 0, 1, 0 | | | 0, 1, 0 | model, logic (Icarus) |
 | monitor flag above, below and inside the range, off frequency, FB stopped, bench failures | 1, 1, 0, 1, 1, 0 | | | 1, 1, 0, 1, 1, 0 | RTL, monitor (Icarus) |
 | pll_ctrl route violations | 0 | | | 0 | routed pll_ctrl, flow |
-| pll_ctrl setup slack, slow and fast corner (ns) | 1.097, 4.952 | | | 0 | routed pll_ctrl, flow |
-| pll_ctrl hold slack, slow and fast corner (ns) | 0.387, 0.128 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl setup slack, slow and fast corner (ns) | 1.618, 5.080 | | | 0 | routed pll_ctrl, flow |
+| pll_ctrl hold slack, slow and fast corner (ns) | 0.259, 0.117 | | | 0 | routed pll_ctrl, flow |
 | duty monitor's reading error, worst of 40, 50 and 60 % (points) | 0.180 | 0.269 | 0.169 | 1.0 (project) | schematic, duty |
 | duty monitor's reading error, worst of 10 mismatch samples (points) | 0.297 | | | 1.0 (project) | schematic, duty |
 | duty flag above, below and inside 45 to 55 % | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 | 1, 1, 0 (project) | schematic, duty |
@@ -153,17 +191,19 @@ and its capacitors written in a fixed order, so that one layout always gives the
 on the vco cell, doc/blocks/layout.md).
 
 The transistor loop's figure at 1 MHz of supply ripple is from the supply_ripple bench (`make supply-
-ripple`, outside CI) on commit a3168b2, before the op-amp's enable and the guard rings, and the model's
-from the blocks bench of this run, 8.8 % below it (43.08 ps on a3168b2's circuits, doc/blocks/model.md);
-the transistor run was not repeated on this state. At tt, N = 14 the band search can keep band 3 or band
-4, and every model figure is the worse of the two (band 3 gives the -8.7 % of DR1 and the random jitter,
-band 4 the least bandwidth, the phase margin and the lock time). The mismatch samples run at tt only, as
-the rows ask. The faults check reran the margins bench at the three corners under the planted R2 slip
-(bandwidth_max 3.01 to 3.24 MHz), the bias bench under the V_REF divider slip (0.4737 of VDD), the monitor
-bench under the long window, the chargepump bench with the dump buffer on V_CP (dump node 257 to 347 mV
-below V_REF), the logic bench with each duty bit read one REF cycle early (25 failures) and the duty bench
-with the top half of the DAC's string cut from VDD (reading error 58.7 to 58.8 points, DUTY_FLAG inside
-the range), and caught all six in 1329 s of wall time. signoff/pending lists every row that is not met
+ripple`, outside CI) on commit a3168b2, before the op-amp's enable, the guard rings, the pump trim and the
+PFD's own flops, and the model's from the blocks bench of this run, 12.5 % below it; the transistor run was
+not repeated on this state. At tt, N = 14 the band search can keep band 3 or band 4, each with its own trim,
+and every model figure is the worst over the bands and trims that the controller can set (band 3 at T = 30
+gives the random jitter, band 4 at T = 34 the least bandwidth, the phase margin and the lock time). The
+transistor loop runs at the trim that pll_ctrl sets with the preset band (T = 33, 35 and 33 at tt, ss_hot
+and ff_cold), and the pump bench's samples at that of its 560 MHz lock point (T = 30 in band 3). The
+mismatch samples run at tt only, as the rows ask. The faults check reran the margins bench at the three
+corners under the planted R2 slip (bandwidth_max FAULT_R2), the bias bench under the V_REF divider slip
+(FAULT_VREF of VDD), the monitor bench under the long window, the chargepump bench with the dump buffer on
+V_CP (dump node FAULT_DUMP below V_REF), the logic bench with each duty bit read one REF cycle early
+(FAULT_LOGIC failures) and the duty bench with the top string switch drawn at L = 5 µm (reading error
+FAULT_DUTY points), and caught all six in FAULT_WALL s of wall time. signoff/pending lists every row that is not met
 with its reason, and doc/attempts/ keeps the recorded attempts on the rows that are still open.
 
 ### CPU of the sign-off
