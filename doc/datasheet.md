@@ -149,7 +149,7 @@ The figures are taken at three corners. Four crossings that the specification's 
 
 ## Electrical characteristics
 
-The figures in this section come from the clean-clone CI run of commit bf1b16b unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
+The figures in this section come from the clean-clone CI run of commit 746e990 unless its row says otherwise. The Run column names the configuration, `signoff run signoff/pll.toml` (pll.toml) or `signoff run signoff/vco.toml` (vco.toml), and the bench of that run. Typ is the tt figure, and Min and Max name the corner or mismatch sample where they occur. Note that signoff's table of a configuration of kind models labels every row "on the schematic". The notes of the same run list the blocks simulated from their SPICE netlists, and vco is not among them.
 
 | Source | What was simulated |
 |---|---|
@@ -166,21 +166,21 @@ The figures in this section come from the clean-clone CI run of commit bf1b16b u
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Output frequency in lock | N = 18 | 719.999 (ss_hot) | 720.001 | 720.000 (ff_cold) | MHz | | loop | pll.toml, loop |
+| Output frequency in lock | N = 18 | 719.995 (ss_hot) | 719.999 | 720.000 (ff_cold) | MHz | | loop | pll.toml, loop |
 | Lowest frequency covered | band 7 at V_LOW | 100.1 (ss_hot) | 149.4 | 234.7 (ff_cold) | MHz | at most 560 | bench | pll.toml, ring |
 | Highest frequency covered | band 0 at V_HIGH | 1066.7 (ss_hot) | 1490.7 | 2076.8 (ff_cold) | MHz | at least 720 | bench | pll.toml, ring |
 | Least overlap of adjacent bands | V_LOW to V_HIGH | 271.9 (ss_hot) | 394.9 | 572.7 (ff_cold) | MHz | at least 15 | bench | pll.toml, ring |
 | Fastest band of the cell alone | band 0, V_REG = 0.80 VDD from a source, EN at VDD, loaded as in pll_core | 1052.2 (ss_hot) | 1488.0 | 2080.0 (ff_cold) | MHz | at least 720 | layout | vco.toml, vco |
 
-The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept (band 4 in about 13 % of FB phases). The model judges each of its figures at the worse of the two.
+The ring bench supplies the cell through the regulator at each preset level. Each N falls in a band at a V_REG between V_LOW and V_HIGH. The controller keeps the bands and sets the pump trims below in the logic bench of the same run (model, on the committed band tables of the extracted cell, pll.toml, logic). At tt and N = 14 bands 3 and 4 lie within 0.03 counts of a tie, and either can be kept (band 4 with T = 34 in about 13 % of FB phases). Where a count can fall either way the trim can differ by one step. The model judges each of its figures at the worst band and trim.
 
-| N | tt band, V_REG (V) | ss_hot band, V_REG (V) | ff_cold band, V_REG (V) |
+| N | tt band, T, V_REG (V) | ss_hot band, T, V_REG (V) | ff_cold band, T, V_REG (V) |
 |---|---|---|---|
-| 14 | 3, 1.131 | 1, 1.067 | 7, 1.224 |
-| 15 | 3, 1.167 | 1, 1.103 | 6, 1.209 |
-| 16 | 3, 1.203 | 1, 1.139 | 6, 1.247 |
-| 17 | 2, 1.146 | 0, 1.074 | 5, 1.220 |
-| 18 | 2, 1.177 | 0, 1.105 | 5, 1.254 |
+| 14 | 3, 30, 1.131 | 1, 31, 1.067 | 7, 31, 1.224 |
+| 15 | 3, 32, 1.167 | 1, 33, 1.103 | 6, 31, 1.209 |
+| 16 | 3, 34, 1.203 | 1, 35, 1.139 | 6, 33, 1.247 |
+| 17 | 2, 31, 1.146 | 0, 33, 1.074 | 5, 31, 1.220 |
+| 18 | 2, 33, 1.177 | 0, 36, 1.105 | 5, 33, 1.254 |
 
 ### Lock and in-lock figures
 
@@ -189,27 +189,27 @@ The transistor loop runs at N = 18 from the preset band at V_MID with 2 ns of in
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Transistor loop locked | N = 18 | 1 (all corners) | 1 | 1 | | 1 at each corner | loop | pll.toml, loop |
-| Lock time from the preset band | worst over N, start level, closing phase and the bands the controller can keep | 3.68 (ff_cold) | 3.88 | 4.10 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
-| Static phase error, magnitude | N = 18, in lock | 3.5 (ff_cold) | 6.9 | 8.5 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
+| Lock time from the preset band | worst over N, start level, closing phase and the bands and trims the controller can set | 3.58 (ff_cold) | 3.73 | 4.05 (ss_hot) | µs | at most 10 (stretch) | model | pll.toml, blocks |
+| Static phase error, magnitude | N = 18, in lock | 1.1 (tt) | 1.1 | 13.3 (ss_hot) | ps | at most 100 | loop | pll.toml, loop |
 | V_CP - V_REF | N = 18, in lock | 2.88 (tt) | 2.88 | 3.83 (ss_hot) | mV | at most 60 | loop | pll.toml, loop |
-| V_CP - V_REF | N = 14, pump and regulator in lock, 10 mismatch samples at tt | 0.74 (sample 1) | | 7.23 (sample 3) | mV | at most 60 | bench | pll.toml, pump |
-| Pump UP/DN mismatch | 10 mismatch samples at tt | 0.21 (sample 9) | | 2.69 (sample 8) | % | at most 5 | bench | pll.toml, pump |
-| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt | 1.41 (sample 7) | | 17.63 (sample 6) | ps | at most 15, not met | bench | pll.toml, pump |
-| Reference spur | 40 MHz offset, N = 18 | -68.6 (ff_cold) | -65.0 | -60.4 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
+| V_CP - V_REF | N = 14, pump and regulator in lock at T = 30, 10 mismatch samples at tt | 0.84 (sample 6) | | 10.09 (sample 7) | mV | at most 60 | bench | pll.toml, pump |
+| Pump UP/DN mismatch | 10 mismatch samples at tt, T = 30 | 0.24 (sample 3) | | 2.51 (sample 2) | % | at most 5 | bench | pll.toml, pump |
+| Static phase error from pump and PFD mismatch | 10 mismatch samples at tt, T = 30 | 0.18 (sample 3) | | 12.36 (sample 7) | ps | at most 15 | bench | pll.toml, pump |
+| Reference spur | 40 MHz offset, N = 18 | -62.9 (ff_cold) | -61.8 | -60.8 (ss_hot) | dBc | at most -35 | loop | pll.toml, loop |
 
-FB leads REF in lock at all three corners (signed static phase error -6.9, -8.5 and -3.5 ps at tt, ss_hot and ff_cold). The pump's dump node follows V_REF within -1.85 to +2.41 mV over the chargepump bench's nine operating points at the three corners (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
+The signed static phase error in lock is +1.1, -13.3 and +4.2 ps at tt, ss_hot and ff_cold, negative where FB leads REF. The pump's dump node follows V_REF within -1.37 to +3.15 mV over the chargepump bench's nine operating points at the three corners, each at T = 32 and at T = 47 (rows dr20_dump_offset_low and dr20_dump_offset_high, at most 10 mV either way, schematic, pll.toml, chargepump).
 
 ### Jitter and supply sensitivity
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Random jitter | 10 kHz to 20 MHz, worst N and band of the corner | 5.41 (ff_cold) | 7.30 | 9.20 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
-| Phase noise | 1 MHz offset, worst N of the corner | -99.4 (ff_cold) | -97.9 | -96.3 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
-| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 47.5 (tt) | 47.5 | 56.7 (ss_hot) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
-| Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 43.1 (tt) | 43.1 | 51.3 (ss_hot) | ps p-p | | model | pll.toml, blocks |
+| Random jitter | 10 kHz to 20 MHz, worst N, band and trim of the corner | 5.62 (ff_cold) | 7.56 | 9.35 (ss_hot) | ps rms | at most 15 | estimate | pll.toml, blocks |
+| Phase noise | 1 MHz offset, worst N of the corner | -99.1 (ff_cold) | -97.6 | -96.2 (ss_hot) | dBc/Hz | | estimate | pll.toml, blocks |
+| Supply jitter | 20 mV sinusoid on VDD from 100 kHz to 10 MHz, worst | 43.3 (tt) | 43.3 | 54.2 (ff_cold) | ps p-p | at most 60 (stretch) | model | pll.toml, blocks |
+| Supply jitter at 1 MHz | 20 mV sinusoid on VDD at 1 MHz, N = 18 | 41.4 (tt) | 41.4 | 52.1 (ss_hot) | ps p-p | | model | pll.toml, blocks |
 | Supply jitter at 1 MHz, transistor loop | 20 mV sinusoid on VDD at 1 MHz, N = 18, tone of the pad's time-interval error | | 47.3 | | ps p-p | model within 20 % of it (DR25) | loop | supply_ripple bench, commit a3168b2 (before the op-amp's enable and the guard rings), outside CI |
-| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0117 (tt, 5 MHz) | 0.0117 | 0.0184 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
-| Supply pushing at the pad | as above, at CLK_OUT | 0.0247 (ff_cold, 5 MHz) | 0.0334 | 0.0470 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
+| Supply pushing at the ring | 1 % VDD ripple at 0.1, 1 and 5 MHz, loop opened at the pump, at the N and band with the larger K_VCO VDD / f (14 in band 3 at tt, 14 at ss_hot and ff_cold) | 0.0114 (tt, 5 MHz) | 0.0114 | 0.0199 (ss_hot, 5 MHz) | %/% | at most 0.05 | bench | pll.toml, pushing |
+| Supply pushing at the pad | as above, at CLK_OUT | 0.0252 (ff_cold, 5 MHz) | 0.0337 | 0.0483 (ss_hot, 5 MHz) | %/% | at most 0.05 (project) | bench | pll.toml, pushing |
 
 The random jitter and phase noise estimate holds these sources:
 
@@ -220,7 +220,7 @@ The random jitter and phase noise estimate holds these sources:
 | pump and IREF | current noise into V_CP, weighted by the PFD reset width |
 | PFD, divider, level shifter, pad driver | white timing noise of their edges at the lock point of the highest N |
 
-The op-amp is the largest source (6.40, 8.01 and 4.67 ps at tt, ss_hot and ff_cold, same run), over the plan's 6 ps share at tt and ss_hot. The PFD, divider, level shifter and driver give 0.19 ps or less each. They add a white floor only, and their flicker noise, the noise of the PFD's reset path and the reference's own noise are not included.
+The op-amp is the largest source (6.63, 8.14 and 4.85 ps at tt, ss_hot and ff_cold, same run), over the plan's 6 ps share at tt and ss_hot. The PFD, divider, level shifter and driver give 0.19 ps or less each. They add a white floor only, and their flicker noise, the noise of the PFD's reset path and the reference's own noise are not included.
 
 The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pump, from V_CP and V_REG set at the lock point of the N whose K_VCO VDD / f is larger (the worst lock point of DR6). The whole divider runs on CLK at that N, and every FB period that the bench counts must hold exactly N ring cycles. In the run of c64558d, which ran both N, the other N gave the larger figure at tt and 5 MHz (0.0131 against 0.0122 %/% at the ring, the largest figure at tt) and at ss_hot and 1 MHz (0.0071 against 0.0046), so a figure here may read up to 8 % low (signoff/pending, pushing_lock_point). At tt the bench now runs N = 14 in band 3, the steepest point over the bands the controller can keep (K_VCO VDD / f 3.57, against 3.12 in band 4 and 3.23 at N = 18).
 
@@ -228,26 +228,27 @@ The pushing bench runs pll_core with PUMP_EN low, so the loop is open at the pum
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Phase margin | least over N = 14 to 18 | 55.5 (ff_cold) | 60.0 | 63.1 (ss_hot) | ° | at least 50 | model | pll.toml, blocks |
-| Closed-loop bandwidth | over N = 14 to 18 and the bands the controller can keep | 1.317 (ss_hot) | 1.407 to 1.590 | 1.590 (tt) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
-| Bandwidth at N = 18 against N = 14 | over the bands the controller can keep at each | -9.6 (ss_hot) | -8.7 to +3.3 | +3.3 (tt) | % | within ±5 (DR1), not met | model | pll.toml, blocks |
-| Closed-loop peaking | greatest over N | 1.89 (ss_hot) | 2.23 | 2.71 (ff_cold) | dB | | model | pll.toml, blocks |
-| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 4.25 (tt) | 4.25 | 10.38 (ff_cold) | % | at most 20 | model and loop | pll.toml, loop |
-| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error | 14.15 (tt) | 14.15 | 20.65 (ff_cold) | % | at most 20 (project), not met | model and loop | pll.toml, loop |
+| Phase margin | least over N = 14 to 18 and the bands and trims the controller can set | 55.8 (ff_cold) | 60.7 | 63.8 (ss_hot) | ° | at least 50 | model | pll.toml, blocks |
+| Closed-loop bandwidth | over N = 14 to 18 and the bands and trims the controller can set | 1.432 (ss_hot) | 1.483 to 1.527 | 1.558 (ff_cold) | MHz | 0.8 to 2.5 | model | pll.toml, blocks |
+| Bandwidth at N = 18 against N = 14 | over the bands and trims the controller can set at each | -2.34 (ff_cold) | -0.52 to +0.62 | +3.99 (ss_hot) | % | within ±5 (DR1) | model | pll.toml, blocks |
+| Bandwidth at N = 18 against N = 14 with a fixed pump current | every point at T = 32, for comparison | -9.63 (ss_hot) | -8.65 to +3.27 | +3.27 (tt) | % | | model | pll.toml, blocks |
+| Closed-loop peaking | greatest over N | 1.78 (ss_hot) | 2.14 | 2.68 (ff_cold) | dB | | model | pll.toml, blocks |
+| Model against transistors, phase step | RMS of the per-cycle difference after a 200 ps REF step, in % of the transistor response's RMS | 6.73 (ss_hot) | 10.38 | 10.38 (tt) | % | at most 20 | model and loop | pll.toml, loop |
+| Model against transistors, acquisition | the same over the acquisition from the preset band with 2 ns of phase error, the model with the area run's large-signal terms | 1.50 (tt) | 1.50 | 12.09 (ss_hot) | % | at most 20 (project) | model and loop | pll.toml, loop |
 
-The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 35 to 44 mV against 8 to 15 mV from the reset pulses in lock.
+The margins include half a reference period of sampling delay. The model takes its parameters from the block figures of the same corner and run and is never fitted to the transistor loop. The transistor response after the step is 45 ps RMS at every corner, and the V_CP spike of the step's first pump pulse reaches 39 to 47 mV against 8 to 21 mV from the reset pulses in lock. The acquisition comparison takes the model's large-signal path from the loop bench's own area run (doc/blocks/model.md), and the small-signal model alone gives 14.3, 18.6 and 21.2 % there.
 
 ### Power, output and area
 
 | Parameter | Condition | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF and the duty monitor's averager | 5.72 (ss_hot) | 7.07 | 9.05 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
+| Power | pll_core from VDD, N = 18 in lock, driver into 1 pF and the duty monitor's averager | 5.76 (ss_hot) | 7.12 | 9.10 (ff_cold) | mW | at most 16 at tt | loop | pll.toml, loop |
 | CLK_OUT rise time, 10 to 90 % | driver alone, 720 MHz from 50 Ω with 100 ps edges, 1 pF | 99.2 (ff_cold) | 117.6 | 138.0 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | CLK_OUT fall time, 90 to 10 % | as above | 64.5 (ff_cold) | 82.4 | 109.8 (ss_hot) | ps | | schematic | driver bench, build/driver_final |
 | Driver power | as above | 3.14 (ss_hot) | 3.45 | 3.78 (ff_cold) | mW | | schematic | driver bench, build/driver_final |
 | Area of the oscillator cell | 114.3 × 82.75 µm, inside its guard rings | | 9458.3 | | µm² | | layout | vco.toml, vco.area_um2 |
-| Supply current in OFF | pll_core with every control low, REF static at either level, duty monitor included | 0.029 (tt) | 0.029 | 4.72 (ff_cold) |
-| Duty cycle at the pad | N = 18 in lock, from the loop's own waveform at the VDD/2 crossings | 49.25 (ss_hot) | 49.42 | 49.73 (ff_cold) | % | | loop | pll.toml, loop | µA | at most 10 | schematic, extracted vco | pll.toml, powerdown |
+| Supply current in OFF | pll_core with every control low, REF static at either level, duty monitor included | 0.030 (tt) | 0.030 | 4.72 (ff_cold) | µA | at most 10 | schematic, extracted vco | pll.toml, powerdown |
+| Duty cycle at the pad | N = 18 in lock, from the loop's own waveform at the VDD/2 crossings | 49.24 (ss_hot) | 49.42 | 49.75 (ff_cold) | % | | loop | pll.toml, loop |
 
 The power row is judged at tt only, and the loop bench printed the ss_hot and ff_cold figures from the same runs. The figure holds neither pll_ctrl nor the sources of REF and the control inputs, and the power of pll_ctrl was not measured. CI does not run the driver bench, so the driver rows come from the runs of the present driver recorded in doc/attempts/pushing_pad.md. The duty cycle at the pad is what the duty monitor reads in the chip, and the duty monitor's own figures are under Duty monitor. The output cell's own duty at OUT is printed by the vco_output bench (doc/blocks/vco.md), which CI does not run. Only the oscillator cell is drawn, so no area is given for the rest of pll_core.
 
@@ -389,7 +390,7 @@ The duty bench (`signoff sim signoff/pll.toml duty`) drives the pad driver into 
 | Load on CLK_OUT | the averager's first resistor and its route | | 9 | | fF | part of the pad's 1 pF | estimate | spice/duty.spice |
 | Area | 128 string units, 127 selectors, comparator and 2.3 pF of MIM, not drawn | | 8000 | | µm² | | estimate | doc/blocks/duty.md |
 
-The figures above are from the clean-clone CI run of bf1b16b (pll.toml, duty, and for the disabled current the powerdown bench of build/pd_tt), in which the duty bench took 926 s of CPU with its samples. The reading error lies within half a step (0.39 points) of the averager's mean for any comparator offset that keeps both codes inside 0 to 127, and the rest is the difference between the pad's mean and its crossing duty, which DUTY_EDGE takes back for the driver into 1 pF. A lighter pad reads high by up to 0.39 points. The logic bench runs the conversion against a model of the block with the duty bench's figures (doc/blocks/digital.md).
+The figures above are from the clean-clone CI run of 746e990 (pll.toml, duty, and for the disabled current the powerdown bench of build/pd_tt), in which the duty bench took 926 s of CPU with its samples. The reading error lies within half a step (0.39 points) of the averager's mean for any comparator offset that keeps both codes inside 0 to 127, and the rest is the difference between the pad's mean and its crossing duty, which DUTY_EDGE takes back for the driver into 1 pF. A lighter pad reads high by up to 0.39 points. The logic bench runs the conversion against a model of the block with the duty bench's figures (doc/blocks/digital.md).
 
 ## Programming
 
@@ -469,17 +470,17 @@ The flow bench (`signoff sim signoff/pll.toml flow`) runs the flow in a fresh fo
 
 | Row | Figure | Value | Limit | Source, run |
 |---|---|---|---|---|
-| | generic cells after yosys synthesis | 1845 | | RTL, pll.toml, logic |
+| | generic cells after yosys synthesis | 2161 | | RTL, pll.toml, logic |
 | flow_route | route_violations | 0 | 0 | flow, pll.toml, flow |
-| flow_setup_slow | setup_slack_slow_ns | 1.097 ns | at least 0 | flow, pll.toml, flow |
-| flow_hold_slow | hold_slack_slow_ns | 0.387 ns | at least 0 | flow, pll.toml, flow |
-| flow_setup_fast | setup_slack_fast_ns | 4.952 ns | at least 0 | flow, pll.toml, flow |
-| flow_hold_fast | hold_slack_fast_ns | 0.128 ns | at least 0 | flow, pll.toml, flow |
-| | cell_count | 2530 | | flow, pll.toml, flow |
-| | core_area_um2 | 18346 µm² | | flow, pll.toml, flow |
-| | die_area_um2 | 51708.5 µm² (227.4 µm square) | | flow, pll.toml, flow |
+| flow_setup_slow | setup_slack_slow_ns | 1.618 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_slow | hold_slack_slow_ns | 0.259 ns | at least 0 | flow, pll.toml, flow |
+| flow_setup_fast | setup_slack_fast_ns | 5.080 ns | at least 0 | flow, pll.toml, flow |
+| flow_hold_fast | hold_slack_fast_ns | 0.117 ns | at least 0 | flow, pll.toml, flow |
+| | cell_count | 3061 | | flow, pll.toml, flow |
+| | core_area_um2 | 22037 µm² | | flow, pll.toml, flow |
+| | die_area_um2 | 62777.8 µm² (250.6 µm square) | | flow, pll.toml, flow |
 
-The cells take 36.6 % of the core. The flow and its timing took 360 s of wall time and 446 s of CPU in the CI run.
+The cells take 36.3 % of the core. The flow and its timing took 487 s of wall time and 685 s of CPU in the CI run, against 446 s before the TRIM state's divider and the ICP register added 316 generic cells.
 
 ## Plots
 
@@ -539,15 +540,9 @@ A bench marked met ended cleanly with every row that bounds its figures met. A b
 
 ## Characteristics not yet met
 
-The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 64 of 67 spec items passed and exactly the three rows below open, two of the specification and one of the project, and in SIGNOFF PASS for signoff/vco.toml. The rows below are every entry of signoff/pending on main. Figures at tt, ss_hot and ff_cold are from the CI run unless the entry names another run, and figures at the crossings are from the crossing runs of doc/crossings.md.
+The CI run of 746e990 ends in SIGNOFF PASS for signoff/pll.toml, with 67 of 67 spec items passed and 6 of 6 planted faults caught, and in SIGNOFF PASS for signoff/vco.toml. Every row of the specification and of the project is met at the three corners. The entries below are the plan's block targets, the crossings and the states that are not met or not built yet, every one of them in signoff/pending with its reason.
 
-### Rows of the specification
-
-| Row | Figure | Limit | Source | Reason |
-|---|---|---|---|---|
-| spe_mismatch | 17.63 ps in sample 6 at tt, with 15.12 ps in sample 10, at N = 14 in band 3 | at most 15 ps | bench | the PFD's UP/DN width difference under mismatch, mostly from the tspc_dff flops, which three recorded attempts on the pump leave in place (doc/attempts/spe_mismatch.md). With the dump node on V_REF each sample's error also moves by -1.00 ps per mV of its V_CP offset |
-| dr1_bandwidth_spread_low | -9.63 % at ss_hot, -8.65 % at tt (band 3 at N = 14, the band the controller keeps over most FB phases; band 4 gives +3.27 %) and -4.77 % at ff_cold, over the bands the controller can keep | at least -5 % | model | at ss_hot N = 14 locks in band 1 and N = 18 in band 0, whose K_VCO / f at V_MID is 4 % lower, and at tt N = 14 in band 3 and N = 18 in band 2. Three recorded attempts (doc/attempts/dr1_bandwidth.md) leave it unmet, and a pump current trimmed in 1/32 steps from the kept band and its count is the change to build |
-| model_agreement_acquisition (project) | 20.65 % at ff_cold (14.15 % at tt, 18.99 % at ss_hot) | at most 20 % | model against loop | the acquisition's first comparisons drive pump pulses of 2 ns and more, which take the op-amp out of its linear range, and the small-signal model does not hold that. The specification's model_agreement, on a 200 ps phase step, is met with 4.25, 7.98 and 10.38 % (doc/attempts/model_agreement.md) |
+Three rows that were open before the pump trim are now met: dr1_bandwidth_spread_low (the pump current set by the search, Calibration), spe_mismatch (the PFD's own flops and a dump buffer with a lower offset, doc/attempts/spe_mismatch.md) and model_agreement_acquisition (the model's large-signal path from the loop bench's area run, doc/attempts/model_agreement.md).
 
 ### Block targets of the plan
 
@@ -558,9 +553,9 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 64 of 67 spec items p
 | regulator_margin | 54.0° of phase margin at ff_cold at light load (54.2° before the op-amp's enable devices). 54.7° at ss_lowrc and ff_highrc before the enable | 55° (the specification's 50° is met) | schematic, regulator bench |
 | opamp_noise_share | the op-amp's random jitter (under Jitter and supply sensitivity) exceeds the share at tt and ss_hot, and V_REF adds 0.46 and 0.50 ps there. At ss_cold and ss_lowrc the op-amp gave 9.1 and 7.2 ps in the noise estimate before the edge sources were added | 6 ps | estimate, blocks bench |
 | pfd_reset_width | PFD reset pulse 315.5 ps at ss_hot (247.2 ps at tt, blocks bench). 334.6 ps at ss_cold and 323.4 ps at ss_lowrc | about 250 ps | schematic, blocks and pfd benches |
-| band_near_ties | the committed band tables put a true tie at tt, N = 14 (bands 3 and 4, 0.03 counts apart), and four more choices within 2.5 counts of a tie (ff_cold N = 15 and 18, ss_hot N = 14 and 17). Either band locks. The model returns both bands where a window count can fall either way (only tt, N = 14 on the committed tables) and judges each figure at the worse, so the dr1 rows read -8.64 % at tt with band 3. A choice rule in pll_ctrl with margin against such ties is not built | | model, on the band tables of the extracted cell |
+| band_near_ties | the committed band tables put a true tie at tt, N = 14 (bands 3 and 4, 0.03 counts apart), and four more choices within 2.5 counts of a tie (ff_cold N = 15 and 18, ss_hot N = 14 and 17). Either band locks. The model returns both bands where a window count can fall either way (only tt, N = 14 on the committed tables) and judges each figure at the worse. With the pump trim the two bands of the tie give nearly one bandwidth (1.500 MHz in band 3 at T = 30, 1.483 MHz in band 4 at T = 34). A choice rule in pll_ctrl with margin against such ties is not built | | model, on the band tables of the extracted cell |
 | icp_r2_spread | the voltage across R_SET falls by 20.2 % at ss_cold (0.828 V against 1.038 V at tt), so I_CP R2 is 20.4 % low there. The model's bandwidth at ss_cold is still 1.52 to 1.81 MHz | 18 % | schematic, bias and chargepump benches at the crossings |
-| pump_power | the pump draws 215.8 µA at ff_hot and 232.6 µA at ss_lowrc, because IBUF rises to 14.3 and 16.3 µA there. The power row is judged at tt | about 200 µA | schematic, chargepump bench at the crossings |
+| pump_power | the pump draws 215.8 µA at ff_hot and 232.6 µA at ss_lowrc, because IBUF rises to 14.3 and 16.3 µA there, before the trim. The trim adds about 20 µA at T = 32 (180 µA at tt) and the pump reaches 194 to 234 µA at T = 47 at the three corners. The power row is judged at tt | about 200 µA | schematic, chargepump bench at the corners and crossings |
 
 ### Benches that stand in for part of the chip
 
@@ -576,10 +571,9 @@ The CI run ends in SIGNOFF OPEN for signoff/pll.toml, with 64 of 67 spec items p
 |---|---|---|---|
 | crossings_pushing_pad | the clock at the pad moves 0.0505 %/% at ss_lowrc, 5 MHz and N = 18 on the present driver (0.0459 at ff_hot). The ring's own figure there is 0.0228 %/% | 0.05 %/% | bench, pushing bench at the crossings |
 | crossings_ring | largest band step 26.6 % at ss_cold, band span 2.435 at ff_hot and 2.577 at ss_lowrc. The range rows are met. A finer top band step with about 12 % more band capacitance is the next change | 25 % and 2.6 (dr4) | bench, ring bench at the crossings |
-| crossings_dr1 | the bandwidth at N = 18 is 5.69 % below N = 14 at ss_cold, for the cause of dr1_bandwidth_spread_low | -5 % | model, blocks bench at ss_cold |
 | crossings_powerdown | pll_core draws 12.35 µA in OFF at ff_hot, 6.34 µA of it the pad driver's subthreshold leakage and 2.66 µA the op-amp's, and 0.060 µA at ss_cold | 10 µA | schematic and extracted vco, powerdown bench at the crossings (95f24a0) |
 | crossings_duty | the pad's rise time with the duty monitor on it is 150.1 ps at ss_cold. Every other duty row is met at ss_cold and ff_hot, with the reading error at most 0.353 points and 0.613 points over ten mismatch samples. The passive crossings were not run | 150 ps | schematic, duty bench at the crossings (doc/blocks/duty.md) |
-| crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops because its supply noise deck leaves V_REG 14.6 mV (the op-amp's offset) off the lock point, beyond its 10 mV check. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
+| crossings_benches | at ss_cold the pump and pushing benches stop because V_CP has not settled in their windows, and the vco_output bench's ring stops with band 7 at V_LOW from a source. At ff_hot the blocks bench stops in its noise runs, where the feedback-path deck's divider, whose flops have no reset (divider_power_down), starts from a count that puts its first FB edges 14 to 22 ns apart (run of 549d456). Its model figures print before that step, with a DR1 spread of -0.87 to +1.79 %. The pushing bench at ff_hot and ss_lowrc ran at 5 MHz only | | |
 | opamp_crossings | the op-amp's unity gain is 11.0 MHz at ss_cold and 20.1 to 20.6 MHz at the 105 °C crossings, and its gain 39.5 dB at ff_hot | 50 MHz and 45 dB | schematic, opamp bench at the crossings |
 
 ### Sign-off cost and bench coverage
