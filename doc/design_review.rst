@@ -23,8 +23,8 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
    * - DR1
      - pump current scaled with N, so the bandwidth fell to 0.80 MHz at ss_hot and N = 14
      - bandwidth rows
-     - I_CP fixed at 40 µA for every N
-     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 and over the bands the controller can keep, DR19): -8.7 (+3.3 with band 4 at N = 14), -9.6 and -4.8 % at tt, ss_hot and ff_cold in the clean-clone CI run of 47bcc06; the low row misses at tt and ss_hot after three recorded attempts (doc/attempts/dr1_bandwidth.md, signoff/pending)
+     - I_CP independent of N; then, since a fixed 40 µA left the band search's lock points 9.6 % apart in bandwidth, a pump current set from the search: pll_ctrl's TRIM state sets I_CP = 40 µA × T / 32 from the kept band and its count at V_MID, through a five-bit trim of the pump's reference mirror (attempt 2 of doc/attempts/dr1_bandwidth.md, built)
+     - rows dr1_bandwidth_spread_low and dr1_bandwidth_spread_high (blocks bench, model over N 14 to 18 and over every band and trim the controller can set, with I_CP measured at each trim): -0.52 to +0.62, +1.24 to +3.99 and -2.34 to +0.25 % at tt, ss_hot and ff_cold in the clean-clone CI run of 746e990, against -8.65 to +3.27, -9.63 and -4.77 % with a fixed T = 32 in the same run; -0.17 to +1.79 % at the four crossings (blocks bench of benches/crossings.toml, commit 549d456); `make dr1-shifts` for shifted bands; tests/test_band_search.py holds the model's (band, T) sets to pll_ctrl's in Icarus
    * - DR2
      - dump current into the unbuffered V_REF net put V_REF's source impedance in series with Z_f
      - blocks lock
@@ -109,7 +109,7 @@ row says so, in ``signoff run signoff/pll.toml`` at tt, ss_hot and ff_cold.
      - no mismatch was simulated, though the budget spends 16 ps and 15 mV on it
      - vcp_offset_pump, static_phase_error
      - the pump bench runs 10 fixed-seed samples; pump mirror units of four times the gate area and lvt NMOS switches sized against the PMOS injection
-     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples); spe_mismatch stays unmet at 16.88 ps (the worst of 10 samples in the clean-clone CI run of c64558d) after three attempts (doc/attempts/spe_mismatch.md)
+     - rows vcp_offset_pump, pump_mismatch and spe_mismatch (pump bench, 10 samples at the lock point's trim, T = 30); spe_mismatch, unmet after three attempts on the pump, is met after the fourth and fifth on the PFD's own flops and the dump buffer's input stage: 12.36 ps in the worst sample of the clean-clone CI run of 746e990 (doc/attempts/spe_mismatch.md)
    * - DR15
      - the preset settled with 1.6 to 2 µs of time constant and left V_REG 19 mV short at ss_hot at the end of PRESET
      - lock from start-up
@@ -282,7 +282,7 @@ divider's dynamic state in OFF (divider_power_down) and the power-down current a
      - model_agreement compared the acquisition from the preset band, whose 2 ns pump pulses take the op-amp out of its linear range, where the specification asks for the response to a phase step
      - model_agreement
      - after the in-lock window REF steps by 200 ps, and the model, started in its own lock with the transistors' first error, is compared over its settling time from the step; the acquisition stays as the project's row model_agreement_acquisition
-     - loop bench at three corners, rows model_agreement and model_agreement_acquisition (doc/blocks/loop.md); in the clean-clone CI run of 42cf019 the phase step gives 4.08, 4.02 and 8.39 % at tt, ss_hot and ff_cold, and the acquisition 14.33, 18.27 and 20.80 %, the last pending
+     - loop bench at three corners, rows model_agreement and model_agreement_acquisition (doc/blocks/loop.md); in the clean-clone CI run of 42cf019 the phase step gives 4.08, 4.02 and 8.39 % at tt, ss_hot and ff_cold, and the acquisition 14.33, 18.27 and 20.80 %; with the model's large-signal path from the loop bench's area run (attempt 4 of doc/attempts/model_agreement.md) the clean-clone CI run of 746e990 gives 10.38, 6.73 and 9.18 % on the phase step and 1.50, 12.09 and 8.86 % on the acquisition
    * - DR25
      - the model's supply jitter (25.3 ps p-p at tt for 20 mV) is about half of what the closed transistor loop shows for a 20 mV, 1 MHz VDD ripple at tt
      - supply_jitter (stretch)
