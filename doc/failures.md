@@ -267,3 +267,10 @@ The stretch row supply_jitter (60 ps) is missed at ss_cold with 128.8 ps peak to
 | at ff_cold the comparator found the averager at 1.1405 V above a tap of 1.1655 V with SWAP low and with it high, so the reading was 1.34 points high at 60 %, and at ss_hot one search walked 16 codes below the trip | duty bench on the first comparator (build/duty_ff1, build/duty_ss1) | the latch's gates loaded the two sides of the StrongARM stage by the latch's state, more capacitance on the side that had lost the last decision, which pulled the next decision toward the last one whatever the swap | each side drives one minimum inverter, whose load does not depend on the latch, into a NOR latch: the codes with SWAP low and high agree at every corner (64 and 64 at 50 %) |
 | a half-scale step of the tap was still 15 mV from its final value 200 ns after the step at ss_hot | settling deck of the tap tree in a scratch folder, standard-threshold transmission gates of 1/2 µm | at mid-rail and ss the body effect leaves a standard NMOS and PMOS nearly off, about 16 kΩ a gate, seven in series with the 500 fF tap capacitor | lvt gates (1/0.15 µm NMOS, 2/0.35 µm PMOS) and a string of 625 Ω units: 249.6 ns to a quarter step at ss_hot, and pll_ctrl gives each bit 14 REF cycles, which also covers the 302.5 ns at ss and -40 °C (crossing run build/duty_ss_cold) |
 | at ss_hot with both inputs near 0.68 V the comparator had not decided 5 ns after REF fell | duty bench at ss_hot with a 0.42/0.15 µm lvt input pair (build/duty_ss1) | the small pair carried little current at 40 % of 1.71 V and 105 °C | a 2/0.15 µm lvt pair and a 4 µm tail: the decision is out within 2 ns there, and the kick stays common to both inputs behind the swap selectors |
+
+## Sign-off and make targets
+
+| Failure | Run | Cause | Fix |
+|---|---|---|---|
+| `make loop` on a fresh clone stopped with make's Error 1 within a second | the README's main command on a fresh clone with an empty HOME | the loop bench simulates build/layout/vco_merged.spice, which only `make layout` wrote, and no target that simulates the oscillator depended on it | every target that simulates the oscillator depends on the extraction, and tests/test_makefile.py runs `make -n` of each on a tree without build/ and requires the drawing and the extraction before the simulation |
+| the planted dump-buffer fault ended in ERROR (the patch did not apply) and signoff/pll.toml in SIGNOFF FAIL, with 67 of 67 spec items passed | clean-clone CI run of 55075a0 | the dump buffer's input pair was resized after the patch was cut, so its hunk no longer matched; two more patches applied only with an offset or fuzz | the three patches were cut again against the present tree, and tests/test_faults.py requires every planted fault to apply exactly with `git apply --check` |
