@@ -163,3 +163,6 @@ The DR1 rows are met at the three corners on these runs, and the phase margin an
 
 With the bands shifted by a common factor (`make dr1-shifts`, doc/blocks/model.md), the trim holds the spread within -3.98 to +4.49 % at every shift that keeps the targets inside the bands (36, 23 and 17 shifts at tt, ss_hot and ff_cold), where the untrimmed pump leaves ±5 % at 19, 18 and 7 of them.
 
+## State
+
+The rows are met. In the clean-clone CI run of 746e990 the blocks bench gives -0.52 to +0.62 % at tt, +1.24 to +3.99 % at ss_hot and -2.34 to +0.25 % at ff_cold over every band and trim that the controller can set, the same figures as the runs of a38decd above, and -8.65 to +3.27, -9.63 and -4.77 % for the same lock points at a fixed T = 32. At the four crossings (`signoff sim benches/crossings.toml blocks --corner CROSSING`, commit 549d456, /work/runs/lead/xblocks_CROSSING) the spread is -0.17 to +0.56 % at ss, -40 °C, -0.87 to +1.79 % at ff, 105 °C and 1.71 V (printed before that run stopped in its noise step), -0.99 to +1.60 % at ss, 105 °C with low passives and +0.24 % at ff, -40 °C with high passives, against -5.66 to +11.79, -0.87, -9.10 to +1.58 and +3.42 % at a fixed T = 32.
